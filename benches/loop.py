@@ -1,0 +1,367 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# loop.py  open-loop presets, then the closed loop on transistors
+# ------------------------------------------------------------------------------
+"""Closed-loop bench of CUEVA at one corner.
+
+Under signoff the models, corner and leaf cells come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Outside it (make loop), the same corner is built from the
+limits file and blocks/, and --standin swaps leaves for their behavioural
+stand-ins in benches/standins/.
+"""
+
+import argparse
+import json
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LEAVES = ["pfd", "pump", "filter", "replica", "ring", "d2s", "presc", "counter"]
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# loop settings
+CHANNEL = {"p": 10, "s": 0}
+TARGET_ERROR = 0.1e-2          # open-loop frequency error allowed at the preset
+KVCO_NOMINAL = 5.8e9           # Hz/V that pump code 16 is scaled for
+TRIM_NOMINAL = 16
+STEP_PS = 100.0                # reference lags the first feedback edge by this
+LOCK_TOLERANCE = 10e-12
+LOCK_CYCLES = 20
+POWER_CYCLES = 10
+SOURCE_OHMS = 200              # reference driver impedance
+EDGE = 20e-12                  # reference and enable edges
+RAMP = 0.5e-9                  # supply ramp; every run starts powered down (uic)
+RELEASE = 2e-9                 # enable rises here, once the converter's self-bias has settled
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner and netlist
+# ------------------------------------------------------------------------------
+
+def local_corner(name):
+    limits = tomllib.loads((ROOT / "signoff/cueva.limits.toml").read_text())
+    for corner in limits["corner"]:
+        if corner["name"] == name:
+            return corner
+    raise BenchError(f"no corner {name} in the limits file")
+
+
+def local_header(corner):
+    lines = [f"* {corner['name']}",
+             f".include {os.environ['PDK_ROOT']}/asap7/models/ngspice/{MODELS[corner['process']]}",
+             ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def local_netlist(standins):
+    text = []
+    for leaf in LEAVES:
+        path = ROOT / ("benches/standins" if leaf in standins else "blocks") / f"{leaf}.sp"
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
+def spiceinit(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+class Simulator:
+    def __init__(self, folder, header, netlist, environment, vdd):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.environment = environment
+        self.vdd = vdd
+        self.cpu = {}
+
+    def run(self, name, body, outputs):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* CUEVA loop bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
+                        f".include {ROOT / 'blocks/cueva.sp'}\n{body}\n.end\n")
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                  stdout=handle, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+               or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        if done.returncode != 0 or bad:
+            raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise BenchError(f"{name} wrote no {output}; see {log}")
+
+
+def code_nodes(value, bits):
+    return " ".join("vdd" if value >> bit & 1 else "0" for bit in reversed(range(bits)))
+
+
+def oscillator_body(vctrl, band, stop, divider):
+    lines = [
+        f"Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})",
+        f"Vctl vctrl 0 {vctrl:.6f}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        f"xring vbn vbp {code_nodes(band, 5)} op on vdd 0 ring",
+        "xd2s op on clk vdd 0 d2s",
+        "Cspine clk 0 {cspine}",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}",
+    ]
+    if divider:
+        p = CHANNEL["p"]
+        lines += [
+            "xpresc clk mc q vdd 0 presc",
+            f"xcount q {code_nodes(p, 4)} {code_nodes(CHANNEL['s'], 1)} mc fb vdd 0 counter",
+            "Cmc mc 0 {cwire}", "Cq q 0 {cwire}", "Cfb fb 0 {cwire}",
+        ]
+    else:
+        lines += ["Cload clk 0 1f"]
+    saved = "v(op)-v(on) v(fb)" if divider else "v(op)-v(on)"
+    lines += [
+        f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}}",
+        ".option method=trap",
+        f".tran 1p {stop:.4g} 0 1p uic",
+        ".control", "run", f"wrdata osc.txt {saved}", ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def ring_frequency(folder, settle, divider=False):
+    names = ["diff", "fb"] if divider else ["diff"]
+    table = measure.read_wrdata(folder / "osc.txt", names)
+    edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
+    return measure.frequency(edges, start=settle), table
+
+
+# ------------------------------------------------------------------------------
+# Open-loop presets
+# ------------------------------------------------------------------------------
+
+def presets(sim, target, log):
+    vdd = sim.vdd
+    measured = {}
+
+    def oscillate(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in measured:
+            name = f"open_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
+            sim.run(name, oscillator_body(vctrl, band, 4e-9, False), ["osc.txt"])
+            measured[key] = ring_frequency(sim.folder, 1.5e-9)[0]
+            log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": measured[key]})
+        return measured[key]
+
+    # band: successive approximation at mid window
+    middle = vdd / 2
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | 1 << bit
+        if oscillate(trial, middle) >= target:
+            band = trial
+    if oscillate(band, middle) < target:
+        raise BenchError(f"band 0 runs at {oscillate(0, middle) / 1e9:.3f} GHz at mid window, below the target")
+    if band < 31 and abs(oscillate(band + 1, middle) - target) < abs(oscillate(band, middle) - target):
+        band += 1
+
+    # control voltage: secant on the chosen band
+    points = [(middle, oscillate(band, middle))]
+    step = 0.05 * vdd if points[0][1] < target else -0.05 * vdd
+    points.append((middle + step, oscillate(band, middle + step)))
+    for _ in range(6):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 / target - 1) < TARGET_ERROR / 2:
+            break
+        if f1 == f0:
+            raise BenchError("the ring frequency does not move with vctrl")
+        guess = v1 + (target - f1) * (v1 - v0) / (f1 - f0)
+        guess = min(max(guess, 0.1 * vdd), 0.9 * vdd)
+        points.append((guess, oscillate(band, guess)))
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    kvco = (f1 - f0) / (v1 - v0)
+    vctrl = v1
+
+    # divider count and starting error
+    sim.run("open_final", oscillator_body(vctrl, band, 14e-9, True), ["osc.txt"])
+    frequency, table = ring_frequency(sim.folder, 2e-9, divider=True)
+    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    count_ok = 0
+    if len(fb_edges) >= 3:
+        fb_frequency = measure.frequency(fb_edges[1:])
+        count_ok = int(abs(frequency / fb_frequency / n - 1) < 0.01)
+    log.append({"run": "open_final", "band": band, "vctrl": vctrl, "f_hz": frequency, "fb_edges": len(fb_edges)})
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "frequency": frequency,
+            "error": frequency / target - 1, "count_ok": count_ok}
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def loop_body(preset, trim, ref_delay, enabled, stop, rc_node):
+    p, s = CHANNEL["p"], CHANNEL["s"]
+    period = 1 / 250e6
+    en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
+          else "Ven ensrc 0 0")
+    v = preset["vctrl"]
+    lines = [
+        f"Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})",
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
+        f"Rref refsrc ref {SOURCE_OHMS}",
+        en,
+        f"Ren ensrc en {SOURCE_OHMS}",
+        f"xtop ref en {code_nodes(trim, 5)} 0 0 0 {code_nodes(preset['band'], 5)} {code_nodes(p, 4)} "
+        f"{code_nodes(s, 1)} clk fb vctrl vdd 0 cueva",
+        "Cspine clk 0 {cspine}",
+        "Cref ref 0 {cwire}", "Cen en 0 {cwire}", "Cfb fb 0 {cwire}",
+        f".ic v(vctrl)={v:.6f} v(xtop.xfilt.{rc_node})={v:.6f} v(xtop.op)={{vdd/2+0.05}} v(xtop.on)={{vdd/2-0.05}}",
+        ".option method=trap minbreak=1e-13",
+        f".tran 1p {stop:.6g} 0 2.5p uic",
+        ".control", "run",
+        "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(clk)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def first_feedback(sim, preset, trim, rc_node):
+    """First feedback edge and the reference pin's delay, with the PFD held off."""
+    sim.run("align", loop_body(preset, trim, 1e-9, False, 12e-9, rc_node), ["loop.txt"])
+    table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
+    half = sim.vdd / 2
+    fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + 0.3e-9]
+    ref = measure.crossings(table["time"], table["ref"], half, "rise")
+    if not fb or not ref:
+        raise BenchError("no feedback or reference edge in the alignment run")
+    return fb, ref[0] - 1e-9
+
+
+def closed_loop(sim, preset, trim, stop, rc_node):
+    fb, ref_delay = first_feedback(sim, preset, trim, rc_node)
+    start = fb[0]
+    if start + STEP_PS * 1e-12 - ref_delay < RELEASE + 0.2e-9:
+        if len(fb) < 2:
+            raise BenchError("the first feedback edge comes before the PFD is enabled, and there is no second")
+        start = fb[1]
+    delay = start + STEP_PS * 1e-12 - ref_delay
+    sim.run("loop", loop_body(preset, trim, delay, True, stop, rc_node), ["loop.txt"])
+    table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
+    half = sim.vdd / 2
+    period = 1 / 250e6
+    ref = measure.crossings(table["time"], table["ref"], half, "rise")
+    fb = measure.crossings(table["time"], table["fb"], half, "rise")
+    errors = measure.phase_errors(ref, fb, period)
+    locked, when = measure.lock(errors, LOCK_TOLERANCE, LOCK_CYCLES)
+    window_stop = ref[-1]
+    window_start = window_stop - POWER_CYCLES * period
+    current = measure.average(table["time"], table["idd"], window_start, window_stop)
+    clk = measure.crossings(table["time"], table["clk"], half, "rise")
+    fout = measure.frequency(clk, start=window_start, stop=window_stop)
+    with open(sim.folder / "phase_error.csv", "w") as handle:
+        handle.write("time_s,error_s\n")
+        for moment, error in errors:
+            handle.write(f"{moment:.6e},{error:.6e}\n")
+    return {"locked": int(locked), "lock_s": when, "power_w": -current * sim.vdd, "fout": fout,
+            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": stop}
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--standin", default="", help="comma-separated leaves to replace by stand-ins, or all")
+    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/loop/CORNER)")
+    parser.add_argument("--length-us", type=float, default=0.4, help="closed-loop run length")
+    parser.add_argument("--rc-node", default="zero", help="the filter's R-C1 node, for its preset")
+    options = parser.parse_args()
+
+    standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
+    if standins - set(LEAVES):
+        raise BenchError(f"unknown leaves {sorted(standins - set(LEAVES))}")
+    under_signoff = "SIGNOFF_NETLIST" in os.environ
+    if under_signoff:
+        if standins:
+            raise BenchError("stand-ins are for design runs, never under signoff")
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        environment = dict(os.environ)
+        target = 2 * CHANNEL["p"] * float(os.environ["SIGNOFF_FREF"]) + CHANNEL["s"] * float(os.environ["SIGNOFF_FREF"])
+    else:
+        corner = local_corner(options.corner)
+        tag = options.corner + ("-standin-" + "-".join(sorted(standins)) if standins else "")
+        folder = spiceinit(pathlib.Path(options.out) if options.out else ROOT / "build/loop" / tag)
+        header = folder / "header.spice"
+        header.write_text(local_header(corner))
+        netlist = folder / "cells.spice"
+        netlist.write_text(local_netlist(standins))
+        vdd = corner["vdd"]
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        fref = corner["params"]["fref"]
+        target = (2 * CHANNEL["p"] + CHANNEL["s"]) * fref
+
+    sim = Simulator(folder, header, netlist, environment, vdd)
+    log = []
+    preset = presets(sim, target, log)
+    trim = min(31, max(1, round(TRIM_NOMINAL * KVCO_NOMINAL / preset["kvco"])))
+    result = closed_loop(sim, preset, trim, options.length_us * 1e-6, options.rc_node)
+    open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
+    record = {"corner": options.corner, "standins": sorted(standins), "preset": preset, "trim": trim,
+              "result": result, "cpu_s": sim.cpu, "open_runs": log}
+    (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    figures = [
+        ("locked", result["locked"]),
+        ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
+        ("power_mw", result["power_w"] * 1e3),
+        ("fout_ghz", result["fout"] / 1e9),
+        ("first_error_ps", result["first_error"] * 1e12),
+        ("last_error_ps", result["last_error"] * 1e12),
+        ("sim_us", result["stop"] * 1e6),
+        ("cpu_min", sim.cpu["loop"] / 60),
+        ("open_cpu_min", open_cpu / 60),
+        ("start_err_pct", preset["error"] * 100),
+        ("band", preset["band"]),
+        ("trim", trim),
+        ("vctrl_v", preset["vctrl"]),
+        ("kvco_ghz_v", preset["kvco"] / 1e9),
+        ("count_ok", preset["count_ok"]),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# preset.py  filter preset settling from the far rails
+# ------------------------------------------------------------------------------
+"""Preset of vctrl and the R-C1 node to the mid tap, from 0 V and from vdd.
+
+Prints preset_us, the slowest of the four settling times to 0.5% of vdd, and
+preset_err_pct, the largest distance from the tap when the preset ends.
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+STOP = 0.6e-6                  # preset window; the start-up budget allows 0.35 us
+TOLERANCE = 0.005              # share of vdd
+RC_NODE = "zero"               # the filter's R-C1 node
+
+
+def deck(header, netlist, start):
+    return f"""* CUEVA filter preset from {start}
+.include {header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+Vcal calsrc 0 PWL(0 0 10p 0 60p {{vdd}})
+Rcal calsrc cal 200
+Ccal cal 0 {{cwire}}
+xfilt vctrl cal 0 0 vdd 0 filter
+Cload vctrl 0 0.2f
+.ic v(vctrl)={start} v(xfilt.{RC_NODE})={start}
+* Gear with a 5 ps step limit: longer steps stall the Newton iteration on
+* the cal edge at some corners.
+.option method=gear
+.tran 0.5n {STOP:.4g} 0 5p
+.control
+run
+wrdata preset.txt v(vctrl) v(xfilt.{RC_NODE})
+.endc
+.end
+"""
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    target = vdd / 2
+    waveforms, errors = [], []
+    for label, start in (("low", "0"), ("high", "{vdd}")):
+        name = f"preset_{label}"
+        (folder / f"{name}.sp").write_text(deck(header, netlist, start))
+        (folder / "preset.txt").unlink(missing_ok=True)
+        with open(folder / f"{name}.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        text = (folder / f"{name}.log").read_text(errors="replace")
+        if done.returncode or "Error" in text or "Timestep too small" in text:
+            raise measure.MeasureError(f"ngspice failed in {name}; see {folder / name}.log")
+        table = measure.read_wrdata(folder / "preset.txt", ["vctrl", "rc"])
+        for node in ("vctrl", "rc"):
+            waveforms.append((f"{node} from {label}", table["time"], table[node], target))
+            errors.append(abs(table[node][-1] - target) / vdd)
+    name, moment = measure.worst_settling(waveforms, TOLERANCE * vdd)
+    print(f"preset_us = {moment * 1e6:.4g}")
+    print(f"preset_err_pct = {max(errors) * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except measure.MeasureError as error:
+        print(f"preset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

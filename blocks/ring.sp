@@ -1,0 +1,83 @@
+* ------------------------------------------------------------------------------
+* ring.sp  four-stage source-coupled ring with band capacitors
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Delay cell
+* ------------------------------------------------------------------------------
+.subckt ring_cell inp inn outp outn vbn vbp vdd vss
+
+* input pair
+Nin1  outn inp  tail vss nmos_slvt nfin=64 l=20n  $ slvt and wide: low vgs leaves the tail 0.1 V at vdd/2 input
+Nin2  outp inn  tail vss nmos_slvt nfin=64 l=20n  $ matched to Nin1
+
+* tail
+Ntail tail vbn  vss  vss nmos_lvt  nfin=48 l=40n  $ twice minimum length for flicker noise, 0.2 to 0.55 mA
+
+* symmetric loads
+Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=8  l=20n  $ replica-controlled part, wide enough to keep vbp above 0.19 V
+Ndio1 outn outn vdd  vdd pmos_slvt nfin=10 l=20n  $ diode part, bounds the swing near 0.4 V peak
+Nctl2 outp vbp  vdd  vdd pmos_slvt nfin=8  l=20n  $ matched to Nctl1
+Ndio2 outp outp vdd  vdd pmos_slvt nfin=10 l=20n  $ matched to Ndio1
+
+Ctail tail vss {cwire}
+.ends ring_cell
+
+* ------------------------------------------------------------------------------
+* Band capacitors on one output
+* ------------------------------------------------------------------------------
+.subckt ring_band net b4 b3 b2 b1 b0 vss
+
+* fixed load
+Cfix  net vss {12f*cap_spread}
+
+* binary bank, bit high puts the capacitor in
+C0    net x0  {4.5f*cap_spread}
+N0    x0  b0  vss vss nmos_lvt nfin=3  l=20n  $ 3 fins a unit keeps RC near 8 ps
+C1    net x1  {9f*cap_spread}
+N1    x1  b1  vss vss nmos_lvt nfin=6  l=20n  $ scaled with the capacitor
+C2    net x2  {18f*cap_spread}
+N2    x2  b2  vss vss nmos_lvt nfin=12 l=20n  $ scaled with the capacitor
+C3    net x3  {36f*cap_spread}
+N3    x3  b3  vss vss nmos_lvt nfin=24 l=20n  $ scaled with the capacitor
+C4    net x4  {72f*cap_spread}
+N4    x4  b4  vss vss nmos_lvt nfin=48 l=20n  $ scaled with the capacitor
+
+Cx0   x0  vss {cwire}
+Cx1   x1  vss {cwire}
+Cx2   x2  vss {cwire}
+Cx3   x3  vss {cwire}
+Cx4   x4  vss {cwire}
+.ends ring_band
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+.subckt ring vbn vbp b4 b3 b2 b1 b0 op on vdd vss
+
+* stages, inverted at the first
+X1    on  op  s1p s1n vbn vbp vdd vss ring_cell
+X2    s1p s1n s2p s2n vbn vbp vdd vss ring_cell
+X3    s2p s2n s3p s3n vbn vbp vdd vss ring_cell
+X4    s3p s3n op  on  vbn vbp vdd vss ring_cell
+
+* bands
+Xb1   s1p b4 b3 b2 b1 b0 vss ring_band
+Xb2   s1n b4 b3 b2 b1 b0 vss ring_band
+Xb3   s2p b4 b3 b2 b1 b0 vss ring_band
+Xb4   s2n b4 b3 b2 b1 b0 vss ring_band
+Xb5   s3p b4 b3 b2 b1 b0 vss ring_band
+Xb6   s3n b4 b3 b2 b1 b0 vss ring_band
+Xb7   op  b4 b3 b2 b1 b0 vss ring_band
+Xb8   on  b4 b3 b2 b1 b0 vss ring_band
+
+* wire load
+Cs1p  s1p vss {cwire}
+Cs1n  s1n vss {cwire}
+Cs2p  s2p vss {cwire}
+Cs2n  s2n vss {cwire}
+Cs3p  s3p vss {cwire}
+Cs3n  s3n vss {cwire}
+Cop   op  vss {cwire}
+Con   on  vss {cwire}
+.ends ring

@@ -1,0 +1,154 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  CUEVA plan review findings and their cover
+.. ------------------------------------------------------------------------------
+
+=========================
+CUEVA design review table
+=========================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below was worked as a concrete case,
+the plan was fixed, and no limit was eased. The last column names the test or
+run that covers the finding. A bench that is not built yet is marked so, and
+its part stands in the pending list (``signoff/pending``).
+
+The findings and their cover are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The ladder preset vctrl through R, so C1 charged in 1.6 us (2.3 us at
+       ss) and lock took 12.3 to 12.8 us at ss. A shorter wait left vctrl
+       moving during the gain counts, which then read 32% low.
+     - serious
+     - Transistor switches drive both vctrl and the R-C1 node from ladder taps
+       of 1 kOhm or less, and the ladder is powered only during calibration.
+     - Bench ``preset`` (row preset_settle, every corner). The model's lock
+       time at ss on the worst channel is not built yet.
+   * - DR2
+     - 16 binary bands gave an 11 to 19% step at code 0, so a count error of
+       1/32 could keep a band that can't reach the target, a 4-step search
+       never measured code 0, and a 10% temperature drift could rail vctrl.
+     - serious
+     - 32 bands of about 40% span, a step rule that includes the count error,
+       asymmetry and drift, 64-cycle search counts, and up to two band moves.
+     - Tuning bench (step over span per code) and the model's window check:
+       not built yet. The ring carries 32 bands now.
+   * - DR3
+     - The range budget was set at tt, which left code 0 near 4.5 to 4.8 GHz at
+       ss and too little margin at ff for the low end.
+     - serious
+     - Range budget set at the corners: code 0 above 5.5 GHz at ss, code 31
+       below 2.25 GHz at ff.
+     - Tuning bench at ss and ff, also with doubled wire loads: not built yet.
+   * - DR4
+     - The ring reaches 5.3 to 6.1 GHz at tt during search and acquisition, so
+       the counter sees about 3 GHz. Dropped counts raise the trim code and
+       pin the closed loop at the rail.
+     - serious
+     - Converter, prescaler and counter rated to the ring's top frequency, and
+       trim fails on a difference of 0 or less or a code outside 1 to 31.
+     - Div bench at the top frequency at every corner: not built yet. The
+       loop bench checks the count of its own channel in its open-loop run.
+   * - DR5
+     - The lock detector closed its windows on the reference edge that the
+       feedback edges sit on, so counts read 31, 32 or 33.
+     - serious
+     - Cumulative count difference sampled on the falling reference edge, lock
+       within ±1 for 128 cycles, loss at ±2.
+     - Logic bench cases with aligned edges and ±5 ps jitter, and with a 1%
+       frequency error: not built yet.
+   * - DR6
+     - A calibration that can't succeed went unseen and relocked forever, and
+       P=10 with S=1 (N=21) was accepted.
+     - serious
+     - Fail state with the PFD in reset, three relock tries, and registers that
+       refuse a ratio outside 10 to 20.
+     - Logic bench cases at 1% inside and beyond each end of the range, and
+       refused writes: not built yet.
+   * - DR7
+     - A stopped reference left DN asserted, railed vctrl and kept lock set.
+     - serious
+     - A feedback-domain reference watch clears lock and holds the PFD in reset.
+     - Model case with the reference stopped for 1 us: not built yet.
+   * - DR8
+     - A DC-coupled converter with 14 to 20 mV offset against a 0.3 V ring
+       swing gives a 3-sigma duty error of 4.5 to 6.4%.
+     - serious
+     - The converter cancels its own offsets with AC coupling into self-biased
+       inverters.
+     - D2S bench at 5 GHz under mismatch at every corner: not built yet. The
+       converter in the loop is the AC-coupled design.
+   * - DR9
+     - The transistor loop at 32 min/us could not show lock in its budget.
+     - serious
+     - Presets from a short open-loop transistor run, the reference aligned to
+       the first feedback edge plus 100 ps, lock judged on the phase error,
+       and the two-run form for a corner over 30 minutes.
+     - Loop bench prints sim_us, cpu_min and start_err_pct at every corner.
+   * - DR10
+     - 256-cycle counts at ±0.125 vdd gave about 21 counts, so one count moved
+       the loop gain by 10%.
+     - minor
+     - Counts at 0.3 and 0.7 vdd give about 40 counts, and the bandwidth budget
+       is 6.2 to 10.6 MHz.
+     - Logic case with a ±2 count error and the model's bandwidth at ff: not
+       built yet.
+   * - DR11
+     - Bandwidth and peaking were judged only in each channel's usual band.
+     - minor
+     - Rows judge every channel in each band that can serve it.
+     - Model bench over both bands: not built yet.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification gave three more cases. They
+are listed in the following table with their state in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A five-step binary search can stop a whole step from the target, and
+       pump_trim accepts any target inside the window's ends. Calibrated cold
+       at 0.73 vdd, the ring slows 10% when hot and needs about 0.85 vdd,
+       outside the window.
+     - serious
+     - Keep the nearer of the two codes that bracket the target, and prefer a
+       neighbouring band when less than 10% frequency margin remains.
+     - The loop bench's open-loop search keeps the nearer code. Model cases
+       that drift the ring ±10% after lock: not built yet.
+   * - R2
+     - No row gates the divider's count, and divide-by-3 never runs in a gated
+       transistor test, so a slow mc path at ss (N=19 counted as 18) would
+       lock at the wrong frequency with every row passing.
+     - serious
+     - A project row holds the div bench's errors to 0 at every corner over
+       every (P, S) at its channel frequency and at the ring's top frequency.
+     - Div bench and its row: not built yet.
+   * - R3
+     - Cycle slips during acquisition leave the cumulative count difference at
+       -2 although the loop has locked, so lock is never declared and the
+       sequencer ends in its fail state.
+     - serious
+     - Until lock is declared, zero the difference and restart the 128-cycle
+       count whenever it leaves ±1. Keep the baseline fixed after lock.
+     - Logic bench sweep of the release phase at the largest accepted
+       frequency error: not built yet.

@@ -1,0 +1,88 @@
+# CUEVA
+
+CUEVA is the fabric clock generator of a network-on-chip switch die. It is an integer-N charge-pump
+PLL that multiplies a 250 MHz reference by N = 2P + S (P from 5 to 10, S 0 or 1) to 2.5 to 5.0 GHz
+in 250 MHz steps. It runs from 0.7 V ±5% over -20 to 125 °C and is designed at transistor level on
+the ASAP7 predictive FinFET models, as hand-written SPICE schematics with estimated wire loads.
+
+The oscillator is a four-stage source-coupled differential ring with 32 switched-capacitor bands.
+Its delay cells are held at their trip point (vdd/2) by a replica bias, the technique carried over
+from a published 130 nm ring. An AC-coupled converter that cancels its own offsets drives the clock
+spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow counter extends to N.
+
+## 1. Block diagram
+
+```
+              +-----+ up/upb +------+       +--------+ vbn  +------+ op/on +-----+ clk
+  ref ------->|     |------->|      | vctrl |        |----->|      |------>|     |-----+---> spine
+              | PFD |        | pump |---+-->|replica | vbp  | ring |       | d2s |     |   (20 fF)
+        +---->|     |------->|      |   |   |  bias  |----->|      |       |     |     |
+        |     +-----+ dn/dnb +------+   |   +--------+      +------+       +-----+     |
+        |        ^en            ^t4..t0 |                     ^b4..b0                  |
+        |                               v                                              |
+        |                          +--------+                                          |
+        |                          | filter |<-- cal, lvl1 lvl0 (preset ladder)       |
+        |                          +--------+                                          |
+        |  fb   +---------+   q    +-----------+                                       |
+        +-------| counter |<-------| prescaler |<--------------------------------------+
+                |  P, S   |------->|    2/3    |
+                +---------+   mc   +-----------+
+```
+
+The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires them. The codes
+(en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic, which is not built yet.
+
+## 2. Results
+
+The results are given in the following table. Each figure names the run that made it. All are from
+the schematic at the corner named, with 0.15 fF on every local net.
+
+RESULTS_TABLE
+
+Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
+prints after every sign-off run.
+
+## 3. Running
+
+The project needs the `signoff` command, installed on the design machines and in CI. It judges every
+row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+The closed loop on transistors at the typical corner is run by:
+
+    make loop
+
+The tests (measurement code, then the whole sign-off) are run by:
+
+    make test
+
+The sign-off alone is the test command of CI:
+
+    signoff run signoff/cueva.toml
+
+Other targets are given in the following table.
+
+| Target | Run |
+|---|---|
+| `make preset` | filter preset bench at tt |
+| `make loop-corners` | closed loop at ss and ff, recorded in `runs/` |
+| `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
+| `make plots` | lock transient plot from the last tt loop run |
+
+## 4. Tools and packages
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of every specification row |
+| ngspice 45 with OSDI | every simulation, one thread a run |
+| ASAP7 kit (`$PDK_ROOT/asap7`) | BSIM-CMG models |
+| Python 3.11, pytest | benches, measurement code and its tests |
+| matplotlib | plots only |
+
+## 5. Documents
+
+| Document | Contents |
+|---|---|
+| `doc/design_review.rst` | plan review findings and the run that covers each |
+| `doc/notes/` | design failures met on the way, with cause and fix |
+| `doc/plots/` | lock transient |
