@@ -35,10 +35,13 @@ STEP_PS = 100.0                # reference lags the first feedback edge by this
 LOCK_TOLERANCE = 10e-12
 LOCK_CYCLES = 20
 POWER_CYCLES = 10
+CHECK_CYCLES = 10              # transistor cycles of the two-run form
+SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
 EDGE = 20e-12                  # reference and enable edges
-RAMP = 0.5e-9                  # supply ramp; every run starts powered down (uic)
-RELEASE = 2e-9                 # enable rises here, once the converter's self-bias has settled
+RELEASE = 6e-9                 # enable rises here, once the ring and the converter's self-bias have settled
+SEARCH_RUN = (8e-9, 5e-9)      # open-loop run length and the start of its measurement
+FINAL_RUN = (16e-9, 6e-9)      # the same with the dividers
 
 
 class BenchError(Exception):
@@ -85,8 +88,9 @@ def spiceinit(folder):
 # ------------------------------------------------------------------------------
 
 class Simulator:
-    def __init__(self, folder, header, netlist, environment, vdd):
+    def __init__(self, folder, header, netlist, environment, vdd, tspc=True):
         self.folder = folder
+        self.tspc = tspc
         self.header = header
         self.netlist = netlist
         self.environment = environment
@@ -121,9 +125,9 @@ def code_nodes(value, bits):
     return " ".join("vdd" if value >> bit & 1 else "0" for bit in reversed(range(bits)))
 
 
-def oscillator_body(vctrl, band, stop, divider):
+def oscillator_body(vctrl, band, stop, divider, tspc=True):
     lines = [
-        f"Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})",
+        "Vdd vdd 0 {vdd}",
         f"Vctl vctrl 0 {vctrl:.6f}",
         "xrep vctrl vbn vbp vdd 0 replica",
         f"xring vbn vbp {code_nodes(band, 5)} op on vdd 0 ring",
@@ -140,21 +144,24 @@ def oscillator_body(vctrl, band, stop, divider):
         ]
     else:
         lines += ["Cload clk 0 1f"]
-    saved = "v(op)-v(on) v(fb)" if divider else "v(op)-v(on)"
+    saved = "v(op)-v(on) v(vbn) v(fb)" if divider else "v(op)-v(on) v(vbn)"
+    start = f"v(clk)=0 v(xpresc.a)={{vdd}} v(xpresc.b)=0" if divider and tspc else ""
     lines += [
-        f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}}",
+        f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}} {start}",
         ".option method=trap",
-        f".tran 1p {stop:.4g} 0 1p uic",
+        f".tran 1p {stop:.4g} 0 1p",
         ".control", "run", f"wrdata osc.txt {saved}", ".endc",
     ]
     return "\n".join(lines)
 
 
 def ring_frequency(folder, settle, divider=False):
-    names = ["diff", "fb"] if divider else ["diff"]
+    """Ring frequency, mean vbn over the same edges, and the table."""
+    names = ["diff", "vbn", "fb"] if divider else ["diff", "vbn"]
     table = measure.read_wrdata(folder / "osc.txt", names)
-    edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
-    return measure.frequency(edges, start=settle), table
+    edges = [edge for edge in measure.crossings(table["time"], table["diff"], 0.0, "rise") if edge >= settle]
+    vbn = measure.average(table["time"], table["vbn"], edges[0], edges[-1]) if len(edges) > 1 else None
+    return measure.frequency(edges), vbn, table
 
 
 # ------------------------------------------------------------------------------
@@ -163,15 +170,17 @@ def ring_frequency(folder, settle, divider=False):
 
 def presets(sim, target, log):
     vdd = sim.vdd
-    measured = {}
+    measured, bias = {}, {}
 
     def oscillate(band, vctrl):
         key = (band, round(vctrl, 6))
         if key not in measured:
             name = f"open_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
-            sim.run(name, oscillator_body(vctrl, band, 4e-9, False), ["osc.txt"])
-            measured[key] = ring_frequency(sim.folder, 1.5e-9)[0]
-            log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": measured[key]})
+            sim.run(name, oscillator_body(vctrl, band, SEARCH_RUN[0], False), ["osc.txt"])
+            frequency, vbn, _ = ring_frequency(sim.folder, SEARCH_RUN[1])
+            measured[key] = frequency
+            bias[key] = vbn
+            log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": frequency, "vbn": vbn})
         return measured[key]
 
     # band: successive approximation at mid window
@@ -202,33 +211,40 @@ def presets(sim, target, log):
     (v0, f0), (v1, f1) = points[-2], points[-1]
     kvco = (f1 - f0) / (v1 - v0)
     vctrl = v1
+    fit = sorted((bias[key], frequency) for key, frequency in measured.items() if key[0] == band)
 
-    # divider count and starting error
-    sim.run("open_final", oscillator_body(vctrl, band, 14e-9, True), ["osc.txt"])
-    frequency, table = ring_frequency(sim.folder, 2e-9, divider=True)
-    fb_edges = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    # divider count and starting error, with up to two corrections on the long run
     n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    for attempt in range(3):
+        name = f"open_final{attempt}"
+        sim.run(name, oscillator_body(vctrl, band, FINAL_RUN[0], True, sim.tspc), ["osc.txt"])
+        frequency, final_vbn, table = ring_frequency(sim.folder, FINAL_RUN[1], divider=True)
+        fb_edges = [edge for edge in measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+                    if edge >= FINAL_RUN[1]]
+        log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": frequency, "fb_edges": len(fb_edges)})
+        if abs(frequency / target - 1) < TARGET_ERROR / 2 or attempt == 2:
+            break
+        vctrl += (target - frequency) / kvco
     count_ok = 0
-    if len(fb_edges) >= 3:
-        fb_frequency = measure.frequency(fb_edges[1:])
+    if len(fb_edges) >= 2:
+        fb_frequency = measure.frequency(fb_edges)
         count_ok = int(abs(frequency / fb_frequency / n - 1) < 0.01)
-    log.append({"run": "open_final", "band": band, "vctrl": vctrl, "f_hz": frequency, "fb_edges": len(fb_edges)})
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "frequency": frequency,
-            "error": frequency / target - 1, "count_ok": count_ok}
+            "error": frequency / target - 1, "count_ok": count_ok, "fit": fit, "vbn": final_vbn}
 
 
 # ------------------------------------------------------------------------------
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_body(preset, trim, ref_delay, enabled, stop, rc_node):
+def loop_body(preset, trim, ref_delay, enabled, stop, rc_node, tspc=True):
     p, s = CHANNEL["p"], CHANNEL["s"]
     period = 1 / 250e6
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
           else "Ven ensrc 0 0")
     v = preset["vctrl"]
     lines = [
-        f"Vdd vdd 0 PWL(0 0 {RAMP:.3g} {{vdd}})",
+        "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
         f"Rref refsrc ref {SOURCE_OHMS}",
         en,
@@ -238,8 +254,9 @@ def loop_body(preset, trim, ref_delay, enabled, stop, rc_node):
         "Cspine clk 0 {cspine}",
         "Cref ref 0 {cwire}", "Cen en 0 {cwire}", "Cfb fb 0 {cwire}",
         f".ic v(vctrl)={v:.6f} v(xtop.xfilt.{rc_node})={v:.6f} v(xtop.op)={{vdd/2+0.05}} v(xtop.on)={{vdd/2-0.05}}",
+        f".ic v(clk)=0 v(xtop.xpresc.a)={{vdd}} v(xtop.xpresc.b)=0" if tspc else "",
         ".option method=trap minbreak=1e-13",
-        f".tran 1p {stop:.6g} 0 2.5p uic",
+        f".tran 1p {stop:.6g} 0 2.5p",
         ".control", "run",
         "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(clk)",
         ".endc",
@@ -249,7 +266,7 @@ def loop_body(preset, trim, ref_delay, enabled, stop, rc_node):
 
 def first_feedback(sim, preset, trim, rc_node):
     """First feedback edge and the reference pin's delay, with the PFD held off."""
-    sim.run("align", loop_body(preset, trim, 1e-9, False, 12e-9, rc_node), ["loop.txt"])
+    sim.run("align", loop_body(preset, trim, 1e-9, False, RELEASE + 12e-9, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
     fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + 0.3e-9]
@@ -259,15 +276,20 @@ def first_feedback(sim, preset, trim, rc_node):
     return fb, ref[0] - 1e-9
 
 
-def closed_loop(sim, preset, trim, stop, rc_node):
+def aligned_reference(sim, preset, trim, rc_node):
+    """(feedback edge, reference source delay) that puts the reference STEP_PS after that edge."""
     fb, ref_delay = first_feedback(sim, preset, trim, rc_node)
     start = fb[0]
     if start + STEP_PS * 1e-12 - ref_delay < RELEASE + 0.2e-9:
         if len(fb) < 2:
             raise BenchError("the first feedback edge comes before the PFD is enabled, and there is no second")
         start = fb[1]
-    delay = start + STEP_PS * 1e-12 - ref_delay
-    sim.run("loop", loop_body(preset, trim, delay, True, stop, rc_node), ["loop.txt"])
+    return start, start + STEP_PS * 1e-12 - ref_delay
+
+
+def closed_loop(sim, preset, trim, stop, rc_node):
+    _, delay = aligned_reference(sim, preset, trim, rc_node)
+    sim.run("loop", loop_body(preset, trim, delay, True, stop, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
     period = 1 / 250e6
@@ -288,6 +310,84 @@ def closed_loop(sim, preset, trim, stop, rc_node):
             "first_error": errors[0][1], "last_error": errors[-1][1], "stop": stop}
 
 
+def transistor_cycles(sim, preset, trim, rc_node):
+    """Ten reference cycles on transistors from the presets: count, correction and power."""
+    period = 1 / 250e6
+    start, delay = aligned_reference(sim, preset, trim, rc_node)
+    stop = start + STEP_PS * 1e-12 + CHECK_CYCLES * period + 0.5e-9
+    sim.run("cycles", loop_body(preset, trim, delay, True, stop, rc_node, sim.tspc), ["loop.txt"])
+    table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
+    half = sim.vdd / 2
+    ref = measure.crossings(table["time"], table["ref"], half, "rise")
+    if len(ref) != CHECK_CYCLES + 1:
+        raise BenchError(f"{len(ref)} reference edges in the transistor cycles, where {CHECK_CYCLES + 1} were expected")
+    fb = measure.crossings(table["time"], table["fb"], half, "rise")
+    clk = measure.crossings(table["time"], table["clk"], half, "rise")
+    errors = measure.phase_errors(ref, fb, period)
+    marks = [min(fb, key=lambda edge: abs(edge - moment)) for moment in ref]
+    counts = measure.counts_between(marks, clk)
+    n = 2 * CHANNEL["p"] + CHANNEL["s"]
+
+    # vctrl just before the first and the last reference edge, with the pump idle
+    before_first = measure.value_at(table["time"], table["vctrl"], ref[0] - 0.2e-9)
+    before_last = measure.value_at(table["time"], table["vctrl"], ref[-1] - 0.2e-9)
+    corrects = measure.corrects(errors[0][1], errors[-1][1], before_last - before_first)
+    current = measure.average(table["time"], table["idd"], ref[0], ref[-1])
+    with open(sim.folder / "cycles_error.csv", "w") as handle:
+        handle.write("time_s,error_s,ring_cycles\n")
+        for (moment, error), count in zip(errors, counts + [""]):
+            handle.write(f"{moment:.6e},{error:.6e},{count}\n")
+    return {"count_ok": int(all(count == n for count in counts)), "counts": counts,
+            "correction_ok": int(corrects), "vctrl_change": before_last - before_first,
+            "first_error": errors[0][1], "last_error": errors[-1][1], "power_w": -current * sim.vdd,
+            "fout": measure.frequency(clk, start=ref[0], stop=ref[-1]), "stop": stop}
+
+
+def without_cells(text, names):
+    """A netlist with the named subcircuits taken out."""
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept)
+
+
+def fitted_ring(preset, vdd):
+    """The ring stand-in fitted to the open-loop transistor points of the chosen band.
+
+    The stand-in runs f = top * (1 + gain * (vbn / vdd - 0.5)) with its band step
+    set to 0, since only the chosen band runs. The slope is a least-squares fit
+    over every point of the band, and the line passes through the check run at
+    the preset, so the settling run starts at the frequency that run measured.
+    """
+    points = preset["fit"]
+    if len(points) < 2:
+        raise BenchError("the chosen band has fewer than two open-loop points to fit")
+    mean_vbn = sum(vbn for vbn, _ in points) / len(points)
+    mean_f = sum(f for _, f in points) / len(points)
+    spread = sum((vbn - mean_vbn) ** 2 for vbn, _ in points)
+    if spread == 0:
+        raise BenchError("vbn did not move between the open-loop points")
+    slope = sum((vbn - mean_vbn) * (f - mean_f) for vbn, f in points) / spread
+    vbn1, f1 = preset["vbn"], preset["frequency"]
+    top = f1 + slope * (vdd / 2 - vbn1)
+    gain = slope * vdd / top
+    text = (ROOT / "benches/standins/ring.sp").read_text()
+    values = {"top_frequency": f"{top:.6e}", "control_gain": f"{gain:.6f}", "band_step": "0"}
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) >= 4 and words[0] == ".param" and words[1] in values:
+            line = f".param {words[1]} = {values[words[1]]}"
+        lines.append(line)
+    return "\n".join(lines), {"top_hz": top, "gain": gain}
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -299,6 +399,8 @@ def main():
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/loop/CORNER)")
     parser.add_argument("--length-us", type=float, default=0.4, help="closed-loop run length")
     parser.add_argument("--rc-node", default="zero", help="the filter's R-C1 node, for its preset")
+    parser.add_argument("--form", choices=["whole", "two"], default="whole",
+                        help="whole transistor loop, or the two-run form (fitted ring and dividers, then ten cycles)")
     options = parser.parse_args()
 
     standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
@@ -317,7 +419,7 @@ def main():
     else:
         corner = local_corner(options.corner)
         tag = options.corner + ("-standin-" + "-".join(sorted(standins)) if standins else "")
-        folder = spiceinit(pathlib.Path(options.out) if options.out else ROOT / "build/loop" / tag)
+        folder = spiceinit((pathlib.Path(options.out) if options.out else ROOT / "build/loop" / tag).resolve())
         header = folder / "header.spice"
         header.write_text(local_header(corner))
         netlist = folder / "cells.spice"
@@ -327,25 +429,69 @@ def main():
         fref = corner["params"]["fref"]
         target = (2 * CHANNEL["p"] + CHANNEL["s"]) * fref
 
-    sim = Simulator(folder, header, netlist, environment, vdd)
+    sim = Simulator(folder, header, netlist, environment, vdd, tspc="presc" not in standins)
     log = []
     preset = presets(sim, target, log)
     trim = min(31, max(1, round(TRIM_NOMINAL * KVCO_NOMINAL / preset["kvco"])))
-    result = closed_loop(sim, preset, trim, options.length_us * 1e-6, options.rc_node)
-    open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
-    record = {"corner": options.corner, "standins": sorted(standins), "preset": preset, "trim": trim,
-              "result": result, "cpu_s": sim.cpu, "open_runs": log}
-    (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
+    length = options.length_us * 1e-6
+    record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,
+              "trim": trim, "open_runs": log}
+    figures = [("form", 1 if options.form == "whole" else 2)]
 
-    figures = [
-        ("locked", result["locked"]),
-        ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
-        ("power_mw", result["power_w"] * 1e3),
-        ("fout_ghz", result["fout"] / 1e9),
-        ("first_error_ps", result["first_error"] * 1e12),
-        ("last_error_ps", result["last_error"] * 1e12),
-        ("sim_us", result["stop"] * 1e6),
-        ("cpu_min", sim.cpu["loop"] / 60),
+    if options.form == "whole":
+        result = closed_loop(sim, preset, trim, length, options.rc_node)
+        record["result"] = result
+        figures += [
+            ("locked", result["locked"]),
+            ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
+            ("power_mw", result["power_w"] * 1e3),
+            ("fout_ghz", result["fout"] / 1e9),
+            ("first_error_ps", result["first_error"] * 1e12),
+            ("last_error_ps", result["last_error"] * 1e12),
+            ("sim_us", result["stop"] * 1e6),
+            ("cpu_min", sim.cpu["loop"] / 60),
+        ]
+    else:
+        # settling run: transistors but for a fitted ring and the dividers
+        settle_folder = folder / "settle"
+        settle_folder.mkdir(exist_ok=True)
+        ring, fit = fitted_ring(preset, vdd)
+        cells = without_cells(netlist.read_text(), SETTLE_STANDINS)
+        standin_text = [ring] + [(ROOT / f"benches/standins/{name}.sp").read_text() for name in SETTLE_STANDINS[1:]]
+        (settle_folder / "cells.spice").write_text("\n".join([cells] + standin_text) + "\n")
+        settle_sim = Simulator(settle_folder, header, settle_folder / "cells.spice", environment, vdd, tspc=False)
+        settle = closed_loop(settle_sim, preset, trim, length, options.rc_node)
+
+        # ten reference cycles on transistors alone
+        cycles = transistor_cycles(sim, preset, trim, options.rc_node)
+        record.update(settle=settle, fit=fit, cycles=cycles)
+        locked = settle["locked"] and cycles["count_ok"] and cycles["correction_ok"]
+        figures += [
+            ("locked", int(locked)),
+            ("power_mw", cycles["power_w"] * 1e3),
+            ("settle_locked", settle["locked"]),
+            ("settle_lock_us", (settle["lock_s"] or 0) * 1e6 if settle["locked"] else -1),
+            ("settle_first_error_ps", settle["first_error"] * 1e12),
+            ("settle_last_error_ps", settle["last_error"] * 1e12),
+            ("settle_fout_ghz", settle["fout"] / 1e9),
+            ("settle_sim_us", settle["stop"] * 1e6),
+            ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
+            ("fit_top_ghz", fit["top_hz"] / 1e9),
+            ("fit_gain", fit["gain"]),
+            ("cycles_count_ok", cycles["count_ok"]),
+            ("cycles_correction_ok", cycles["correction_ok"]),
+            ("cycles_vctrl_change_mv", cycles["vctrl_change"] * 1e3),
+            ("cycles_first_error_ps", cycles["first_error"] * 1e12),
+            ("cycles_last_error_ps", cycles["last_error"] * 1e12),
+            ("cycles_fout_ghz", cycles["fout"] / 1e9),
+            ("cycles_sim_us", cycles["stop"] * 1e6),
+            ("cycles_cpu_min", sim.cpu["cycles"] / 60),
+        ]
+
+    record["cpu_s"] = sim.cpu
+    (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
+    open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
+    figures += [
         ("open_cpu_min", open_cpu / 60),
         ("start_err_pct", preset["error"] * 100),
         ("band", preset["band"]),

@@ -136,16 +136,8 @@ def average(time, value, start, stop):
         raise MeasureError("the window must have stop after start")
     if start < time[0] or stop > time[-1]:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
-
-    def at(moment):
-        for index in range(1, len(time)):
-            if time[index] >= moment:
-                span = time[index] - time[index - 1]
-                share = 0.0 if span == 0 else (moment - time[index - 1]) / span
-                return value[index - 1] + share * (value[index] - value[index - 1])
-        return value[-1]
-
-    points = [(start, at(start))] + [(t, v) for t, v in zip(time, value) if start < t < stop] + [(stop, at(stop))]
+    points = [(start, value_at(time, value, start))] + [(t, v) for t, v in zip(time, value) if start < t < stop]
+    points.append((stop, value_at(time, value, stop)))
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 
@@ -175,3 +167,39 @@ def worst_settling(waveforms, tolerance, start=0.0):
         raise MeasureError("no waveform to judge")
     times = [(name, settling_time(time, value, target, tolerance, start)) for name, time, value, target in waveforms]
     return max(times, key=lambda item: item[1])
+
+
+# ------------------------------------------------------------------------------
+# Division and correction
+# ------------------------------------------------------------------------------
+
+def counts_between(marks, edges):
+    """Number of edges in each interval [mark k, mark k+1) of consecutive marks."""
+    if len(marks) < 2:
+        raise MeasureError(f"{len(marks)} marks; two or more are needed to count between them")
+    return [sum(1 for edge in edges if start <= edge < stop) for start, stop in zip(marks, marks[1:])]
+
+
+def value_at(time, value, moment):
+    """Value interpolated at moment, which must lie inside the waveform."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.4e} s lies outside the waveform")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (moment - time[index - 1]) / span
+            return value[index - 1] + share * (value[index] - value[index - 1])
+    return value[-1]
+
+
+def corrects(first_error, last_error, control_change):
+    """True when the loop pulls the phase error toward zero with the right control sign.
+
+    A late feedback edge (positive error) needs a faster ring, so the control
+    must rise. The error must also have shrunk without crossing zero.
+    """
+    if first_error == 0:
+        raise MeasureError("a zero starting error has no sign to correct")
+    right_sign = control_change * first_error > 0
+    shrinks = abs(last_error) < abs(first_error) and last_error * first_error > 0
+    return right_sign and shrinks

@@ -95,7 +95,10 @@ The findings and their cover are listed in the following table.
      - Presets from a short open-loop transistor run, the reference aligned to
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
-     - Loop bench prints sim_us, cpu_min and start_err_pct at every corner.
+     - Loop bench at every corner, in the two-run form because the whole
+       transistor run exceeds 30 minutes (WHOLE_CPU). It prints each run's
+       simulated length and CPU time and the starting frequency error.
+       ``make loop-whole`` keeps the whole run, recorded in ``runs/``.
    * - DR10
      - 256-cycle counts at ±0.125 vdd gave about 21 counts, so one count moved
        the loop gain by 10%.

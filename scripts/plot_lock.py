@@ -29,6 +29,10 @@ def main():
     folder, output = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
     label = sys.argv[3] if len(sys.argv) == 4 else str(folder)
     record = json.loads((folder / "loop.json").read_text())
+    if record["form"] == "two":
+        folder, result = folder / "settle", record["settle"]
+    else:
+        result = record["result"]
     table = measure.read_wrdata(folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     rows = [line.split(",") for line in (folder / "phase_error.csv").read_text().split("\n")[1:] if line]
     if not rows:
@@ -49,7 +53,6 @@ def main():
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
     lower.legend(loc="upper right")
-    result = record["result"]
     upper.set_title(f"CUEVA lock at {record['corner']}, band {record['preset']['band']}, trim {record['trim']} "
                     f"({'locked' if result['locked'] else 'not locked'})\n{label}", fontsize=9)
     figure.tight_layout()

@@ -185,3 +185,44 @@ def test_garbled_wrdata_file_fails():
 def test_short_row_fails():
     with pytest.raises(MeasureError):
         measure.read_wrdata(CASES / "wrdata_short_row.txt", ["ref", "fb"])
+
+
+# ------------------------------------------------------------------------------
+# Division and correction
+# ------------------------------------------------------------------------------
+
+def test_counts_between_feedback_edges():
+    clk = [0.2e-9 * k for k in range(100)]
+    fb = [0.0, 4e-9, 8e-9, 11.8e-9]
+    assert measure.counts_between(fb, clk) == [20, 20, 19]
+
+
+def test_counts_need_two_marks():
+    with pytest.raises(MeasureError):
+        measure.counts_between([1e-9], [0.5e-9, 1.5e-9])
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert measure.value_at([0.0, 2.0], [1.0, 3.0], 0.5) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        measure.value_at([0.0, 2.0], [1.0, 3.0], 2.5)
+
+
+def test_early_feedback_needs_a_falling_control():
+    assert measure.corrects(-100e-12, -60e-12, -0.2e-3)
+    assert not measure.corrects(-100e-12, -60e-12, +0.2e-3)
+
+
+def test_late_feedback_needs_a_rising_control():
+    assert measure.corrects(100e-12, 60e-12, 0.2e-3)
+    assert not measure.corrects(100e-12, 60e-12, -0.2e-3)
+
+
+def test_growing_or_crossing_error_is_no_correction():
+    assert not measure.corrects(-100e-12, -120e-12, -0.2e-3)
+    assert not measure.corrects(-100e-12, 60e-12, -0.2e-3)
+
+
+def test_zero_starting_error_fails():
+    with pytest.raises(MeasureError):
+        measure.corrects(0.0, 1e-12, 1e-3)

@@ -65,7 +65,8 @@ Other targets are given in the following table.
 | Target | Run |
 |---|---|
 | `make preset` | filter preset bench at tt |
-| `make loop-corners` | closed loop at ss and ff, recorded in `runs/` |
+| `make loop-corners` | loop bench at ss and ff, recorded in `runs/` |
+| `make loop-whole CORNER=tt` | whole closed loop on transistors for 0.4 us, recorded in `runs/` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
 | `make plots` | lock transient plot from the last tt loop run |
 

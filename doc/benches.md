@@ -10,7 +10,7 @@ The built benches are given in the following table.
 
 | Bench | Cells | Figures |
 |---|---|---|
-| loop | all eight leaves | locked, lock_us, power_mw, fout_ghz, first_error_ps, last_error_ps, sim_us, cpu_min, open_cpu_min, start_err_pct, band, trim, vctrl_v, kvco_ghz_v, count_ok |
+| loop | all eight leaves | locked, power_mw, settle_* (settling run), fit_*, cycles_* (transistor run), open_cpu_min, start_err_pct, band, trim, vctrl_v, kvco_ghz_v, count_ok |
 | preset | filter | preset_us, preset_err_pct |
 
 ### 1.1 Loop
@@ -18,19 +18,37 @@ The built benches are given in the following table.
 The loop bench (`benches/loop.py`) first runs the replica, ring and converter open loop with vctrl
 held by a source. A binary search over the band code at 0.5 vdd finds the largest code that still
 reaches 5.0 GHz, and the nearer of that code and the next one is kept. A secant search on vctrl then
-brings the frequency within 0.05% of 5.0 GHz. A 14 ns run with the prescaler and counter checks the
-count of 20 (count_ok) and gives the starting frequency error. The pump code is scaled from the
-measured oscillator gain, code 16 standing for 5.8 GHz/V, as the trim will do.
+brings the frequency within 0.05% of 5.0 GHz. Each search run lasts 8 ns and is measured from 5 ns,
+after the replica and the converter's self-bias have settled. A 16 ns run with the prescaler and
+counter checks the count of 20 (count_ok), corrects vctrl from its own frequency up to twice, and
+gives the starting frequency error (start_err_pct). The pump code is scaled from the measured
+oscillator gain, code 16 standing for 5.8 GHz/V, as the trim will do.
 
-The closed loop then starts from that band, code and vctrl, with vctrl and the R-C1 node set by
-`.ic`. A short run with the PFD held in reset finds the first feedback edge, and the reference is
-placed 100 ps after it. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm, and en
-rises 0.2 ns into the run. Every block is transistors. The run lasts 0.4 us at a 2.5 ps step limit.
+Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
+`.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
+nodes held at a valid state. A run with the PFD held in reset finds the first feedback edge after
+6 ns, and the reference is placed 100 ps after it. The reference is a 250 MHz pulse with 20 ps
+edges through 200 ohm, and en rises at 6 ns. The phase error is the feedback edge less the nearest
+reference edge at the PFD's pins.
 
-The phase error is the feedback edge less the nearest reference edge at the PFD's pins. The loop is
-locked when the last 20 or more reference cycles all lie within ±10 ps, and lock_us is the start of
-that final run. Power is the supply current averaged over the last ten reference cycles, times
-vdd. The bench exits non-zero when any ngspice run fails or a waveform can't be measured.
+The whole closed loop on transistors needs more than 30 minutes of CPU time for 0.4 us at tt, so
+the bench runs the two-run form of the specification under signoff (`--form two`):
+
+1. The settling run has every block on transistors except the ring, the prescaler and the counter,
+   which are the behavioural stand-ins. The ring stand-in is fitted at that corner to the bench's
+   own open-loop transistor runs of the chosen band: a least-squares slope of frequency against vbn,
+   through the frequency of the 16 ns check run. It runs for 0.4 us. The loop is locked when the
+   last 20 or more reference cycles all lie within ±10 ps (settle_locked), and settle_lock_us is the
+   start of that final run.
+2. The transistor run has every block on transistors and starts from the same presets and the same
+   100 ps step. It runs for ten reference cycles, which must each hold 20 ring cycles between
+   feedback edges (cycles_count_ok). The phase error must shrink without crossing zero, and vctrl
+   must move with the sign that does so (cycles_correction_ok). power_mw is the supply current
+   averaged over these ten cycles, times vdd.
+
+locked is 1 when settle_locked, cycles_count_ok and cycles_correction_ok are all 1. `make loop-whole`
+runs the whole closed loop on transistors (`--form whole`) and records its figures in `runs/`. The
+bench exits non-zero when any ngspice run fails or a waveform can't be measured.
 
 ### 1.2 Preset
 
