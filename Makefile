@@ -55,9 +55,13 @@ loop-whole: build
 loop-standin: build
 	$(PYTHON) benches/loop.py --form whole --corner tt --standin $(STANDIN)
 
-# lock transient plot from the whole transistor run at tt (make loop-whole first)
+# lock transient plots: the settling run of the loop bench at tt (make loop) and the whole
+# transistor run (make loop-whole)
 plots:
-	$(PYTHON) scripts/plot_lock.py build/loop/whole-tt doc/plots/lock_tt.png "make loop-whole, tt, every block on transistors"
+	$(PYTHON) scripts/plot_lock.py build/signoff/cueva.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
+	    "loop bench, two-run form, settling run at tt (benches/loop.py --form two)"
+	$(PYTHON) scripts/plot_lock.py build/loop/whole-tt doc/plots/lock_tt_whole.png \
+	    "make loop-whole, tt, every block on transistors"
 
 clean:
 	rm -rf build

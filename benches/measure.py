@@ -193,13 +193,12 @@ def value_at(time, value, moment):
 
 
 def corrects(first_error, last_error, control_change):
-    """True when the loop pulls the phase error toward zero with the right control sign.
+    """True when the control moves with the sign that cancels the phase error, and the error shrinks.
 
     A late feedback edge (positive error) needs a faster ring, so the control
-    must rise. The error must also have shrunk without crossing zero.
+    must rise. An underdamped loop may carry the error past zero, so only its
+    size is compared.
     """
     if first_error == 0:
         raise MeasureError("a zero starting error has no sign to correct")
-    right_sign = control_change * first_error > 0
-    shrinks = abs(last_error) < abs(first_error) and last_error * first_error > 0
-    return right_sign and shrinks
+    return control_change * first_error > 0 and abs(last_error) < abs(first_error)

@@ -96,7 +96,7 @@ The findings and their cover are listed in the following table.
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner, in the two-run form because the whole
-       transistor run exceeds 30 minutes (WHOLE_CPU). It prints each run's
+       transistor run exceeds 30 minutes (46 minutes of CPU for 0.4 us at tt). It prints each run's
        simulated length and CPU time and the starting frequency error.
        ``make loop-whole`` keeps the whole run, recorded in ``runs/``.
    * - DR10

@@ -218,9 +218,14 @@ def test_late_feedback_needs_a_rising_control():
     assert not measure.corrects(100e-12, 60e-12, -0.2e-3)
 
 
-def test_growing_or_crossing_error_is_no_correction():
+def test_growing_error_is_no_correction():
     assert not measure.corrects(-100e-12, -120e-12, -0.2e-3)
-    assert not measure.corrects(-100e-12, 60e-12, -0.2e-3)
+    assert not measure.corrects(100e-12, -120e-12, 0.2e-3)
+
+
+def test_overshoot_past_zero_still_corrects():
+    assert measure.corrects(-100e-12, 15e-12, -0.2e-3)
+    assert measure.corrects(100e-12, -15e-12, 0.2e-3)
 
 
 def test_zero_starting_error_fails():

@@ -37,7 +37,32 @@ The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires th
 The results are given in the following table. Each figure names the run that made it. All are from
 the schematic at the corner named, with 0.15 fF on every local net.
 
-RESULTS_TABLE
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, two-run form, schematic |
+| power at 5 GHz (mW) | 1.38 | 1.03 | 1.75 | 12 at tt | loop bench, transistor cycles run, schematic |
+| settling run lock time (us) | 0.062 | 0.066 | 0.194 | | loop bench, settling run (fitted ring, divider stand-ins) |
+| settling run last phase error (ps) | 2.6 | 3.4 | 4.4 | ±10 | loop bench, settling run |
+| transistor cycles: ring cycles per reference cycle | 20 | 20 | 20 | 20 | loop bench, transistor cycles run, schematic |
+| transistor cycles: phase error after 10 cycles (ps) | +15.5 | +36.2 | +18.8 | from -100 | loop bench, transistor cycles run, schematic |
+| transistor cycles: vctrl change (mV) | -0.16 | -0.08 | -0.14 | falling | loop bench, transistor cycles run, schematic |
+| starting frequency error (%) | -0.001 | +0.011 | -0.022 | 0.1 | loop bench, open-loop check run, schematic |
+| band, pump code | 5, 10 | 2, 11 | 10, 16 | | loop bench, open-loop search, schematic |
+| oscillator gain at the preset (GHz/V) | 9.14 | 8.09 | 5.87 | | loop bench, open-loop search, schematic |
+| CPU time: settling run, cycles run (min) | 20.4, 5.2 | 20.5, 5.2 | 22.0, 5.8 | | loop bench |
+| filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench, schematic |
+| whole transistor loop at tt, locked in 0.4 us | 0 | | | 1 | make loop-whole, schematic |
+| whole transistor loop at tt, phase error at 0.4 us (ps) | +17.0 | | | ±10 | make loop-whole, schematic |
+| whole transistor loop at tt, power (mW) | 1.39 | | | 12 | make loop-whole, schematic |
+| whole transistor loop at tt, CPU time (min) | 46.4 | | | 30 | make loop-whole |
+
+The loop bench figures above come from `benches/loop.py --form two` at each corner, the bench that
+`signoff run` calls. The whole closed loop on transistors took 46 minutes of CPU time for 0.4 us at
+tt, over the 30 minutes allowed, so CI runs the two-run form, and `make loop-whole` keeps the whole
+run, recorded in `runs/loop-whole-tt.txt`. That run has not locked within 0.4 us: the phase error
+overshoots to +49 ps and is still +17 ps at the end, falling by about 0.3 ps a cycle. In closed loop
+the transistor ring settles at a vctrl 1.0 mV above the open-loop preset, and the loop must move C1
+by that much through its slow R-C1 tail. It stands in `signoff/pending` as loop-whole.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.
@@ -68,7 +93,7 @@ Other targets are given in the following table.
 | `make loop-corners` | loop bench at ss and ff, recorded in `runs/` |
 | `make loop-whole CORNER=tt` | whole closed loop on transistors for 0.4 us, recorded in `runs/` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
-| `make plots` | lock transient plot from the last tt loop run |
+| `make plots` | lock transient plots from the last `make loop` and `make loop-whole` runs |
 
 ## 4. Tools and packages
 
@@ -86,4 +111,5 @@ Other targets are given in the following table.
 |---|---|
 | `doc/design_review.rst` | plan review findings and the run that covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
-| `doc/plots/` | lock transient |
+| `doc/plots/lock_tt.png` | lock transient of the settling run at tt (two-run form) |
+| `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt |

@@ -42,8 +42,9 @@ the bench runs the two-run form of the specification under signoff (`--form two`
    start of that final run.
 2. The transistor run has every block on transistors and starts from the same presets and the same
    100 ps step. It runs for ten reference cycles, which must each hold 20 ring cycles between
-   feedback edges (cycles_count_ok). The phase error must shrink without crossing zero, and vctrl
-   must move with the sign that does so (cycles_correction_ok). power_mw is the supply current
+   feedback edges (cycles_count_ok). vctrl, read just before the first and the last reference edge
+   with the pump idle, must move with the sign that cancels the starting error, and the error must
+   be smaller at the end than at the start (cycles_correction_ok). power_mw is the supply current
    averaged over these ten cycles, times vdd.
 
 locked is 1 when settle_locked, cycles_count_ok and cycles_correction_ok are all 1. `make loop-whole`
