@@ -49,20 +49,22 @@ the schematic at the corner named, with 0.15 fF on every local net.
 | starting frequency error (%) | -0.001 | +0.011 | -0.022 | 0.1 | loop bench, open-loop check run, schematic |
 | band, pump code | 5, 10 | 2, 11 | 10, 16 | | loop bench, open-loop search, schematic |
 | oscillator gain at the preset (GHz/V) | 9.14 | 8.09 | 5.87 | | loop bench, open-loop search, schematic |
-| CPU time: settling run, cycles run (min) | 20.4, 5.2 | 20.5, 5.2 | 22.0, 5.8 | | loop bench |
+| CPU time: settling run, cycles run (min) | 22.1, 5.6 | 20.7, 5.3 | 22.2, 5.4 | | loop bench, clean-clone CI run |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench, schematic |
 | whole transistor loop at tt, locked in 0.4 us | 0 | | | 1 | make loop-whole, schematic |
 | whole transistor loop at tt, phase error at 0.4 us (ps) | +17.0 | | | ±10 | make loop-whole, schematic |
 | whole transistor loop at tt, power (mW) | 1.39 | | | 12 | make loop-whole, schematic |
 | whole transistor loop at tt, CPU time (min) | 46.4 | | | 30 | make loop-whole |
 
-The loop bench figures above come from `benches/loop.py --form two` at each corner, the bench that
-`signoff run` calls. The whole closed loop on transistors took 46 minutes of CPU time for 0.4 us at
-tt, over the 30 minutes allowed, so CI runs the two-run form, and `make loop-whole` keeps the whole
-run, recorded in `runs/loop-whole-tt.txt`. That run has not locked within 0.4 us: the phase error
+The loop and preset figures above come from `signoff run signoff/cueva.toml` in a clean clone
+(`.ci/run`, 39 minutes on 8 cores), which calls `benches/loop.py --form two` at each corner. The
+whole closed loop on transistors took 46 minutes of CPU time for 0.4 us at tt, over the 30 minutes
+allowed, so CI runs the two-run form, and `make loop-whole` keeps the whole run, recorded in `runs/loop-whole-tt.txt`. That run has not locked within 0.4 us: the phase error
 overshoots to +49 ps and is still +17 ps at the end, falling by about 0.3 ps a cycle. In closed loop
 the transistor ring settles at a vctrl 1.0 mV above the open-loop preset, and the loop must move C1
-by that much through its slow R-C1 tail. It stands in `signoff/pending` as loop-whole.
+by that much through its slow R-C1 tail. The drift comes from the bottom plates of the band
+capacitors whose switches are off, which float and charge up over about 100 ns. It stands in
+`signoff/pending` as loop-whole.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.

@@ -14,7 +14,19 @@ more than the 16 ns open-loop check run found. The loop can only move C1 by that
 R-C1 tail, which is what the slow decay is. The open-loop check measures from 6 ns to 16 ns, so a
 slower drift of the ring's frequency after that would be missed.
 
-Not fixed yet. The fix is to find the slow part of the ring's settling with a longer open-loop run,
-then either hold that node at its final level in the ring (for example the bottom plates of the
-band capacitors whose switches are off, which float) or measure the preset after it. The item
-stands in the pending list as loop-whole.
+A 150 ns open-loop run of replica, ring and converter at the same vctrl (band 5, tt) confirmed the
+drift and found its node. The results are given in the following table (means over each window).
+
+| Window (ns) | Ring (GHz) | vbp (V) | Off plate, bit 4 (V) | Off plate, bit 3 (V) |
+|---|---|---|---|---|
+| 6 to 16 | 4.99993 | 0.30252 | 0.0095 | 0.0092 |
+| 30 to 50 | 4.99566 | 0.30252 | 0.0404 | 0.0400 |
+| 125 to 150 | 4.99461 | 0.30252 | 0.0695 | 0.0692 |
+
+vbn and vbp stay put, while the bottom plates of the band capacitors whose switches are off charge
+up slowly. Their switches conduct a little on every cycle in which the plate is pulled below vss, so
+the off capacitors load the ring less at the start than they do later, and the frequency falls.
+
+Not fixed yet. The fix is to hold every off plate at a defined level in the ring (for example a
+small PMOS to vdd gated by the band bit, which also turns the off switch hard off), then to rerun
+the tuning and the whole loop. The item stands in the pending list as loop-whole.
