@@ -16,41 +16,41 @@ C2      vctrl  vss    {1.2p*cap_spread}
 * ------------------------------------------------------------------------------
 * input inverters
 Ncalbp   calb   cal    vdd  vdd  pmos_lvt nfin=4 l=20n   $ drives the 320-fin power switch gate
-Ncalbn   calb   cal    vss  vss  nmos_lvt nfin=4 l=20n
+Ncalbn   calb   cal    vss  vss  nmos_lvt nfin=4 l=20n   $ inverter, minimum, static
 Ncalonp  calon  calb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ drives the 224-fin power switch gate
-Ncalonn  calon  calb   vss  vss  nmos_lvt nfin=4 l=20n
+Ncalonn  calon  calb   vss  vss  nmos_lvt nfin=4 l=20n   $ inverter, minimum, static
 Nlvl1bp  lvl1b  lvl1   vdd  vdd  pmos_lvt nfin=1 l=20n   $ minimum, static
-Nlvl1bn  lvl1b  lvl1   vss  vss  nmos_lvt nfin=1 l=20n
-Nlvl0bp  lvl0b  lvl0   vdd  vdd  pmos_lvt nfin=1 l=20n
-Nlvl0bn  lvl0b  lvl0   vss  vss  nmos_lvt nfin=1 l=20n
+Nlvl1bn  lvl1b  lvl1   vss  vss  nmos_lvt nfin=1 l=20n   $ inverter, minimum, static
+Nlvl0bp  lvl0b  lvl0   vdd  vdd  pmos_lvt nfin=1 l=20n   $ inverter, minimum, static
+Nlvl0bn  lvl0b  lvl0   vss  vss  nmos_lvt nfin=1 l=20n   $ inverter, minimum, static
 
 * 0.3 vdd select (lvl=01)
 Nlow1p   lowb   cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ same gate as the other two selects
-Nlow2p   lowb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n
-Nlow3p   lowb   lvl0   vdd  vdd  pmos_lvt nfin=2 l=20n
-Nlow1n   lowb   cal    low1 vss  nmos_lvt nfin=2 l=20n
-Nlow2n   low1   lvl1b  low2 vss  nmos_lvt nfin=2 l=20n
-Nlow3n   low2   lvl0   vss  vss  nmos_lvt nfin=2 l=20n
+Nlow2p   lowb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nlow3p   lowb   lvl0   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nlow1n   lowb   cal    low1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nlow2n   low1   lvl1b  low2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nlow3n   low2   lvl0   vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
 Nlowp    low    lowb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ 112 fins of switch gate
-Nlown    low    lowb   vss  vss  nmos_lvt nfin=4 l=20n
+Nlown    low    lowb   vss  vss  nmos_lvt nfin=4 l=20n   $ select driver, minimum, static
 
 * 0.5 vdd select (lvl=00)
 Nmid1p   midb   cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ drives the 36-fin pmos half
-Nmid2p   midb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n
-Nmid3p   midb   lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n
-Nmid1n   midb   cal    mid1 vss  nmos_lvt nfin=2 l=20n
-Nmid2n   mid1   lvl1b  mid2 vss  nmos_lvt nfin=2 l=20n
-Nmid3n   mid2   lvl0b  vss  vss  nmos_lvt nfin=2 l=20n
+Nmid2p   midb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nmid3p   midb   lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nmid1n   midb   cal    mid1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nmid2n   mid1   lvl1b  mid2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nmid3n   mid2   lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
 Nmidp    mid    midb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ 144 fins of switch gate
-Nmidn    mid    midb   vss  vss  nmos_lvt nfin=4 l=20n
+Nmidn    mid    midb   vss  vss  nmos_lvt nfin=4 l=20n   $ select driver, minimum, static
 
 * 0.7 vdd select (lvl=10), active low only
 Nhigh1p  highb  cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ drives 52 fins of pmos switch gate
-Nhigh2p  highb  lvl1   vdd  vdd  pmos_lvt nfin=2 l=20n
-Nhigh3p  highb  lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n
-Nhigh1n  highb  cal    high1 vss nmos_lvt nfin=2 l=20n
-Nhigh2n  high1  lvl1   high2 vss nmos_lvt nfin=2 l=20n
-Nhigh3n  high2  lvl0b  vss  vss  nmos_lvt nfin=2 l=20n
+Nhigh2p  highb  lvl1   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nhigh3p  highb  lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nhigh1n  highb  cal    high1 vss nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nhigh2n  high1  lvl1   high2 vss nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nhigh3n  high2  lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
 
 * ------------------------------------------------------------------------------
 * preset ladder
@@ -60,22 +60,22 @@ Nhigh3n  high2  lvl0b  vss  vss  nmos_lvt nfin=2 l=20n
 * bleed resistor parks the unpowered ladder at vss, which keeps every pmos
 * tap switch reverse biased.
 Npowerp1  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ ten make about 30 ohm, rvt for low leakage while off
-Npowerp2  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp3  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp4  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp5  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp6  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp7  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp8  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp9  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
-Npowerp10 ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n
+Npowerp2  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp3  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp4  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp5  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp6  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp7  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp8  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp9  ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowerp10 ladtop calb   vdd    vdd  pmos_rvt nfin=32 l=20n   $ one finger of the split power switch
 Npowern1  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ seven match the pmos switch
-Npowern2  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
-Npowern3  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
-Npowern4  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
-Npowern5  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
-Npowern6  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
-Npowern7  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n
+Npowern2  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowern3  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowern4  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowern5  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowern6  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
+Npowern7  ladbot calon  vss    vss  nmos_rvt nfin=32 l=20n   $ one finger of the split power switch
 Rbleed   ladbot vss    {100k*res_spread}
 Rtop     ladtop tap7   {450*res_spread}
 Rupper   tap7   tap5   {320*res_spread}
@@ -91,30 +91,30 @@ Rbottom  tap3   ladbot {450*res_spread}
 
 * 0.3 vdd, nmos only
 Nlowz1a  zero   low    lowzm  vss  nmos_lvt nfin=24 l=20n  $ two in series, under 0.2k at vgs 0.49 V
-Nlowz1b  zero   low    lowzm  vss  nmos_lvt nfin=24 l=20n
-Nlowz2a  lowzm  low    tap3   vss  nmos_lvt nfin=24 l=20n
-Nlowz2b  lowzm  low    tap3   vss  nmos_lvt nfin=24 l=20n
+Nlowz1b  zero   low    lowzm  vss  nmos_lvt nfin=24 l=20n   $ as its partner in the tap switch
+Nlowz2a  lowzm  low    tap3   vss  nmos_lvt nfin=24 l=20n   $ as its partner in the tap switch
+Nlowz2b  lowzm  low    tap3   vss  nmos_lvt nfin=24 l=20n   $ as its partner in the tap switch
 Nlowzu   lowzm  low    vdd    vdd  pmos_lvt nfin=1  l=20n  $ pulls the middle to vdd, any size
 Nlowc1   vctrl  low    lowcm  vss  nmos_lvt nfin=8  l=20n  $ C2 only
-Nlowc2   lowcm  low    tap3   vss  nmos_lvt nfin=8  l=20n
-Nlowcu   lowcm  low    vdd    vdd  pmos_lvt nfin=1  l=20n
+Nlowc2   lowcm  low    tap3   vss  nmos_lvt nfin=8  l=20n   $ as its partner in the tap switch
+Nlowcu   lowcm  low    vdd    vdd  pmos_lvt nfin=1  l=20n   $ as its partner in the tap switch
 
 * 0.5 vdd, transmission gate
 Nmidz1a  zero   mid    midzm  vss  nmos_lvt nfin=32 l=20n  $ both halves conduct near mid-rail
-Nmidz1b  zero   mid    midzm  vss  nmos_lvt nfin=32 l=20n
-Nmidz2a  midzm  mid    tap5   vss  nmos_lvt nfin=32 l=20n
-Nmidz2b  midzm  mid    tap5   vss  nmos_lvt nfin=32 l=20n
-Nmidzu   midzm  mid    vdd    vdd  pmos_lvt nfin=1  l=20n
-Nmidzp   zero   midb   tap5   vdd  pmos_lvt nfin=32 l=20n
-Nmidc1   vctrl  mid    midcm  vss  nmos_lvt nfin=8  l=20n
-Nmidc2   midcm  mid    tap5   vss  nmos_lvt nfin=8  l=20n
-Nmidcu   midcm  mid    vdd    vdd  pmos_lvt nfin=1  l=20n
-Nmidcp   vctrl  midb   tap5   vdd  pmos_lvt nfin=4  l=20n
+Nmidz1b  zero   mid    midzm  vss  nmos_lvt nfin=32 l=20n   $ as its partner in the tap switch
+Nmidz2a  midzm  mid    tap5   vss  nmos_lvt nfin=32 l=20n   $ as its partner in the tap switch
+Nmidz2b  midzm  mid    tap5   vss  nmos_lvt nfin=32 l=20n   $ as its partner in the tap switch
+Nmidzu   midzm  mid    vdd    vdd  pmos_lvt nfin=1  l=20n   $ as its partner in the tap switch
+Nmidzp   zero   midb   tap5   vdd  pmos_lvt nfin=32 l=20n   $ as its partner in the tap switch
+Nmidc1   vctrl  mid    midcm  vss  nmos_lvt nfin=8  l=20n   $ as its partner in the tap switch
+Nmidc2   midcm  mid    tap5   vss  nmos_lvt nfin=8  l=20n   $ as its partner in the tap switch
+Nmidcu   midcm  mid    vdd    vdd  pmos_lvt nfin=1  l=20n   $ as its partner in the tap switch
+Nmidcp   vctrl  midb   tap5   vdd  pmos_lvt nfin=4  l=20n   $ as its partner in the tap switch
 
 * 0.7 vdd, pmos only
 Nhighza  zero   highb  tap7   vdd  pmos_lvt nfin=24 l=20n  $ under 0.2k at vsg 0.47 V, slow corner
-Nhighzb  zero   highb  tap7   vdd  pmos_lvt nfin=24 l=20n
-Nhighc   vctrl  highb  tap7   vdd  pmos_lvt nfin=4  l=20n
+Nhighzb  zero   highb  tap7   vdd  pmos_lvt nfin=24 l=20n   $ as its partner in the tap switch
+Nhighc   vctrl  highb  tap7   vdd  pmos_lvt nfin=4  l=20n   $ as its partner in the tap switch
 
 * ------------------------------------------------------------------------------
 * wire load

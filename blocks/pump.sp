@@ -10,14 +10,14 @@
 .subckt pump_amp inp inn out vbp vbt vdd vss
 Nntail   ntail  vbt    vss    vss  nmos_lvt  nfin=8 l=150n  $ 5 uA, long for output resistance
 Nnin1    nload  inp    ntail  vss  nmos_slvt nfin=8 l=40n   $ slvt keeps the pair on down to 0.4 vdd
-Nnin2    out    inn    ntail  vss  nmos_slvt nfin=8 l=40n
-Nnload1  nload  nload  vdd    vdd  pmos_lvt  nfin=2 l=200n
-Nnload2  out    nload  vdd    vdd  pmos_lvt  nfin=2 l=200n
+Nnin2    out    inn    ntail  vss  nmos_slvt nfin=8 l=40n   $ matched to the other input
+Nnload1  nload  nload  vdd    vdd  pmos_lvt  nfin=2 l=200n   $ mirror load, long for gain
+Nnload2  out    nload  vdd    vdd  pmos_lvt  nfin=2 l=200n   $ mirror load, long for gain
 Nptail   ptail  vbp    vdd    vdd  pmos_lvt  nfin=8 l=150n  $ 5 uA, long for output resistance
 Npin1    pload  inp    ptail  vdd  pmos_slvt nfin=8 l=40n   $ slvt keeps the pair on up to 0.6 vdd
-Npin2    out    inn    ptail  vdd  pmos_slvt nfin=8 l=40n
+Npin2    out    inn    ptail  vdd  pmos_slvt nfin=8 l=40n   $ matched to the other input
 Npload1  pload  pload  vss    vss  nmos_lvt  nfin=4 l=200n  $ balanced output near vbn
-Npload2  out    pload  vss    vss  nmos_lvt  nfin=4 l=200n
+Npload2  out    pload  vss    vss  nmos_lvt  nfin=4 l=200n   $ mirror load, long for gain
 Cntail   ntail  vss {cwire}
 Cnload   nload  vss {cwire}
 Cptail   ptail  vss {cwire}
@@ -34,7 +34,7 @@ Cout     out    vss {cwire}
 Nbiasp   vbp    vbp    vdd    vdd  pmos_lvt nfin=4 l=150n  $ two units, sets vbp for every source cell
 Rbias    vbp    vss    {146k*res_spread}
 Nbiast   vbt    vbp    vdd    vdd  pmos_lvt nfin=4 l=150n  $ copy for the amplifier tails
-Nbiasn   vbt    vbt    vss    vss  nmos_lvt nfin=4 l=150n
+Nbiasn   vbt    vbt    vss    vss  nmos_lvt nfin=4 l=150n   $ diode for the amplifier tails
 
 * ------------------------------------------------------------------------------
 * code gating
@@ -43,54 +43,54 @@ Nbiasn   vbt    vbt    vss    vss  nmos_lvt nfin=4 l=150n
 * rail. The code is static, so minimum devices are enough.
 
 * bit 4
-Nt4invp   t4b    t4     vdd    vdd  pmos_lvt nfin=1 l=20n
-Nt4invn   t4b    t4     vss    vss  nmos_lvt nfin=1 l=20n
-Ngp4n     gp4    t4     vbp    vss  nmos_lvt nfin=1 l=20n
-Ngp4p     gp4    t4b    vbp    vdd  pmos_lvt nfin=1 l=20n
-Ngp4off   gp4    t4     vdd    vdd  pmos_lvt nfin=1 l=20n
-Ngn4n     gn4    t4     vbn    vss  nmos_lvt nfin=1 l=20n
-Ngn4p     gn4    t4b    vbn    vdd  pmos_lvt nfin=1 l=20n
-Ngn4off   gn4    t4b    vss    vss  nmos_lvt nfin=1 l=20n
+Nt4invp   t4b    t4     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Nt4invn   t4b    t4     vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp4n     gp4    t4     vbp    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp4p     gp4    t4b    vbp    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp4off   gp4    t4     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn4n     gn4    t4     vbn    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn4p     gn4    t4b    vbn    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn4off   gn4    t4b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
 
 * bit 3
-Nt3invp   t3b    t3     vdd    vdd  pmos_lvt nfin=1 l=20n
-Nt3invn   t3b    t3     vss    vss  nmos_lvt nfin=1 l=20n
-Ngp3n     gp3    t3     vbp    vss  nmos_lvt nfin=1 l=20n
-Ngp3p     gp3    t3b    vbp    vdd  pmos_lvt nfin=1 l=20n
-Ngp3off   gp3    t3     vdd    vdd  pmos_lvt nfin=1 l=20n
-Ngn3n     gn3    t3     vbn    vss  nmos_lvt nfin=1 l=20n
-Ngn3p     gn3    t3b    vbn    vdd  pmos_lvt nfin=1 l=20n
-Ngn3off   gn3    t3b    vss    vss  nmos_lvt nfin=1 l=20n
+Nt3invp   t3b    t3     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Nt3invn   t3b    t3     vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp3n     gp3    t3     vbp    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp3p     gp3    t3b    vbp    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp3off   gp3    t3     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn3n     gn3    t3     vbn    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn3p     gn3    t3b    vbn    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn3off   gn3    t3b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
 
 * bit 2
-Nt2invp   t2b    t2     vdd    vdd  pmos_lvt nfin=1 l=20n
-Nt2invn   t2b    t2     vss    vss  nmos_lvt nfin=1 l=20n
-Ngp2n     gp2    t2     vbp    vss  nmos_lvt nfin=1 l=20n
-Ngp2p     gp2    t2b    vbp    vdd  pmos_lvt nfin=1 l=20n
-Ngp2off   gp2    t2     vdd    vdd  pmos_lvt nfin=1 l=20n
-Ngn2n     gn2    t2     vbn    vss  nmos_lvt nfin=1 l=20n
-Ngn2p     gn2    t2b    vbn    vdd  pmos_lvt nfin=1 l=20n
-Ngn2off   gn2    t2b    vss    vss  nmos_lvt nfin=1 l=20n
+Nt2invp   t2b    t2     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Nt2invn   t2b    t2     vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp2n     gp2    t2     vbp    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp2p     gp2    t2b    vbp    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp2off   gp2    t2     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn2n     gn2    t2     vbn    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn2p     gn2    t2b    vbn    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn2off   gn2    t2b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
 
 * bit 1
-Nt1invp   t1b    t1     vdd    vdd  pmos_lvt nfin=1 l=20n
-Nt1invn   t1b    t1     vss    vss  nmos_lvt nfin=1 l=20n
-Ngp1n     gp1    t1     vbp    vss  nmos_lvt nfin=1 l=20n
-Ngp1p     gp1    t1b    vbp    vdd  pmos_lvt nfin=1 l=20n
-Ngp1off   gp1    t1     vdd    vdd  pmos_lvt nfin=1 l=20n
-Ngn1n     gn1    t1     vbn    vss  nmos_lvt nfin=1 l=20n
-Ngn1p     gn1    t1b    vbn    vdd  pmos_lvt nfin=1 l=20n
-Ngn1off   gn1    t1b    vss    vss  nmos_lvt nfin=1 l=20n
+Nt1invp   t1b    t1     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Nt1invn   t1b    t1     vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp1n     gp1    t1     vbp    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp1p     gp1    t1b    vbp    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp1off   gp1    t1     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn1n     gn1    t1     vbn    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn1p     gn1    t1b    vbn    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn1off   gn1    t1b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
 
 * bit 0
-Nt0invp   t0b    t0     vdd    vdd  pmos_lvt nfin=1 l=20n
-Nt0invn   t0b    t0     vss    vss  nmos_lvt nfin=1 l=20n
-Ngp0n     gp0    t0     vbp    vss  nmos_lvt nfin=1 l=20n
-Ngp0p     gp0    t0b    vbp    vdd  pmos_lvt nfin=1 l=20n
-Ngp0off   gp0    t0     vdd    vdd  pmos_lvt nfin=1 l=20n
-Ngn0n     gn0    t0     vbn    vss  nmos_lvt nfin=1 l=20n
-Ngn0p     gn0    t0b    vbn    vdd  pmos_lvt nfin=1 l=20n
-Ngn0off   gn0    t0b    vss    vss  nmos_lvt nfin=1 l=20n
+Nt0invp   t0b    t0     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Nt0invn   t0b    t0     vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp0n     gp0    t0     vbp    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp0p     gp0    t0b    vbp    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngp0off   gp0    t0     vdd    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn0n     gn0    t0     vbn    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn0p     gn0    t0b    vbn    vdd  pmos_lvt nfin=1 l=20n   $ static code gating, minimum
+Ngn0off   gn0    t0b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating, minimum
 
 * ------------------------------------------------------------------------------
 * binary current cells
@@ -99,18 +99,18 @@ Ngn0off   gn0    t0b    vss    vss  nmos_lvt nfin=1 l=20n
 
 * source cells
 Nsrc4a   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n  $ 16 units
-Nsrc4b   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n
-Nsrc3    srcp   gp3    vdd    vdd  pmos_lvt nfin=16 l=150n
-Nsrc2    srcp   gp2    vdd    vdd  pmos_lvt nfin=8 l=150n
-Nsrc1    srcp   gp1    vdd    vdd  pmos_lvt nfin=4 l=150n
+Nsrc4b   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n   $ second half of the 16-unit weight
+Nsrc3    srcp   gp3    vdd    vdd  pmos_lvt nfin=16 l=150n   $ binary weight, units of two fins
+Nsrc2    srcp   gp2    vdd    vdd  pmos_lvt nfin=8 l=150n   $ binary weight, units of two fins
+Nsrc1    srcp   gp1    vdd    vdd  pmos_lvt nfin=4 l=150n   $ binary weight, units of two fins
 Nsrc0    srcp   gp0    vdd    vdd  pmos_lvt nfin=2 l=150n  $ one unit
 
 * sink cells
 Nsnk4a   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n  $ 16 units
-Nsnk4b   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n
-Nsnk3    snkn   gn3    vss    vss  nmos_lvt nfin=16 l=150n
-Nsnk2    snkn   gn2    vss    vss  nmos_lvt nfin=8 l=150n
-Nsnk1    snkn   gn1    vss    vss  nmos_lvt nfin=4 l=150n
+Nsnk4b   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n   $ second half of the 16-unit weight
+Nsnk3    snkn   gn3    vss    vss  nmos_lvt nfin=16 l=150n   $ binary weight, units of two fins
+Nsnk2    snkn   gn2    vss    vss  nmos_lvt nfin=8 l=150n   $ binary weight, units of two fins
+Nsnk1    snkn   gn1    vss    vss  nmos_lvt nfin=4 l=150n   $ binary weight, units of two fins
 Nsnk0    snkn   gn0    vss    vss  nmos_lvt nfin=2 l=150n  $ one unit
 
 * ------------------------------------------------------------------------------
@@ -119,7 +119,7 @@ Nsnk0    snkn   gn0    vss    vss  nmos_lvt nfin=2 l=150n  $ one unit
 Nupon    vctrl  upb    srcp   vdd  pmos_lvt nfin=16 l=20n  $ under 25 mV drop at code 31
 Nupoff   idle   up     srcp   vdd  pmos_lvt nfin=16 l=20n  $ twin of the output switch
 Ndnon    vctrl  dn     snkn   vss  nmos_lvt nfin=12 l=20n  $ under 25 mV drop at code 31
-Ndnoff   idle   dnb    snkn   vss  nmos_lvt nfin=12 l=20n
+Ndnoff   idle   dnb    snkn   vss  nmos_lvt nfin=12 l=20n   $ as the steering switch it parks
 
 * ------------------------------------------------------------------------------
 * idle node buffer
@@ -136,7 +136,7 @@ Chold    idle   vss    {0.5p*cap_spread}
 Nrepsrc  repp   vbp    vdd    vdd  pmos_lvt nfin=4 l=150n  $ two units
 Nrepup   rep    vss    repp   vdd  pmos_lvt nfin=2 l=20n   $ on-switch copy at the code 16 density
 Nrepdn   rep    vdd    repn   vss  nmos_lvt nfin=2 l=20n  $ nearest fin count to the code 16 density
-Nrepsnk  repn   vbn    vss    vss  nmos_lvt nfin=4 l=150n
+Nrepsnk  repn   vbn    vss    vss  nmos_lvt nfin=4 l=150n   $ replica of one sink unit
 xregul   rep    vctrl  vbn    vbp  vbt  vdd  vss  pump_amp
 Ccomp    vbn    vss    {4p*cap_spread}
 
