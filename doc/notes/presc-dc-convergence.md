@@ -8,3 +8,6 @@ devices add no gmin across the channel, so the Newton matrix is close to singula
 now set `.option rshunt=1e9`, which gives every node 1 nS to ground. All 62 divider decks then
 reached an operating point at tt, ss and ff. A value of 1e10 was not enough for every deck. Any
 bench that contains the prescaler needs the same option.
+
+The loop bench does not use the shunt. It holds the clock net and the prescaler's two dynamic nodes
+by `.ic` during its operating point instead (loop-operating-point.md).
