@@ -14,6 +14,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -88,6 +89,8 @@ def spiceinit(folder):
 # ------------------------------------------------------------------------------
 
 class Simulator:
+    total_cpu = 0.0            # every run of every simulator in this bench, seconds
+
     def __init__(self, folder, header, netlist, environment, vdd, tspc=True):
         self.folder = folder
         self.tspc = tspc
@@ -98,6 +101,9 @@ class Simulator:
         self.cpu = {}
 
     def run(self, name, body, outputs):
+        length = re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.MULTILINE)
+        print(f"loop bench: {name}, {float(length.group(1)) * 1e9 if length else 0:.1f} ns simulated, "
+              f"{Simulator.total_cpu / 60:.1f} CPU minutes so far", file=sys.stderr, flush=True)
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* CUEVA loop bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
@@ -110,6 +116,7 @@ class Simulator:
                                   stdout=handle, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        Simulator.total_cpu += self.cpu[name]
         text = log.read_text(errors="replace")
         bad = [line for line in text.splitlines()
                if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
@@ -500,8 +507,11 @@ def main():
         ("kvco_ghz_v", preset["kvco"] / 1e9),
         ("count_ok", preset["count_ok"]),
     ]
+    figures.append(("cpu_min", Simulator.total_cpu / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    print("not measured yet: step_err_pct (the agreement of model and transistors), because the loop model "
+          "is not built", file=sys.stderr)
     return 0
 
 

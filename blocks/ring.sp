@@ -26,7 +26,12 @@ Ctail tail vss {cwire}
 * ------------------------------------------------------------------------------
 * Band capacitors on one output
 * ------------------------------------------------------------------------------
-.subckt ring_band net b4 b3 b2 b1 b0 vss
+* An off switch leaves its bottom plate on the inverted bit through a large
+* resistor, so the plate sits at vdd and the switch is reverse-biased. A
+* floating plate pumped itself up over 100 ns and slowed the ring by 0.18%.
+* Each resistor is scaled against its capacitor for one time constant of
+* about 9 ns, and stays 6 times above the off switch's reactance at 5 GHz.
+.subckt ring_band net b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss
 
 * fixed load
 Cfix  net vss {12f*cap_spread}
@@ -34,14 +39,19 @@ Cfix  net vss {12f*cap_spread}
 * binary bank, bit high puts the capacitor in
 C0    net x0  {4.5f*cap_spread}
 N0    x0  b0  vss vss nmos_lvt nfin=3  l=20n  $ 3 fins a unit keeps RC near 8 ps
+R0    x0  b0b {500k*res_spread}
 C1    net x1  {9f*cap_spread}
 N1    x1  b1  vss vss nmos_lvt nfin=6  l=20n  $ scaled with the capacitor
+R1    x1  b1b {250k*res_spread}
 C2    net x2  {18f*cap_spread}
 N2    x2  b2  vss vss nmos_lvt nfin=12 l=20n  $ scaled with the capacitor
+R2    x2  b2b {125k*res_spread}
 C3    net x3  {36f*cap_spread}
 N3    x3  b3  vss vss nmos_lvt nfin=24 l=20n  $ scaled with the capacitor
+R3    x3  b3b {62.5k*res_spread}
 C4    net x4  {72f*cap_spread}
 N4    x4  b4  vss vss nmos_lvt nfin=48 l=20n  $ scaled with the capacitor
+R4    x4  b4b {31.25k*res_spread}
 
 Cx0   x0  vss {cwire}
 Cx1   x1  vss {cwire}
@@ -61,17 +71,34 @@ X2    s1p s1n s2p s2n vbn vbp vdd vss ring_cell
 X3    s2p s2n s3p s3n vbn vbp vdd vss ring_cell
 X4    s3p s3n op  on  vbn vbp vdd vss ring_cell
 
+* inverted bits for the plate holders, no static current
+Nb4p  b4b b4  vdd vdd pmos_lvt nfin=2  l=20n  $ drives only resistors, minimum size
+Nb4n  b4b b4  vss vss nmos_lvt nfin=2  l=20n
+Nb3p  b3b b3  vdd vdd pmos_lvt nfin=2  l=20n
+Nb3n  b3b b3  vss vss nmos_lvt nfin=2  l=20n
+Nb2p  b2b b2  vdd vdd pmos_lvt nfin=2  l=20n
+Nb2n  b2b b2  vss vss nmos_lvt nfin=2  l=20n
+Nb1p  b1b b1  vdd vdd pmos_lvt nfin=2  l=20n
+Nb1n  b1b b1  vss vss nmos_lvt nfin=2  l=20n
+Nb0p  b0b b0  vdd vdd pmos_lvt nfin=2  l=20n
+Nb0n  b0b b0  vss vss nmos_lvt nfin=2  l=20n
+
 * bands
-Xb1   s1p b4 b3 b2 b1 b0 vss ring_band
-Xb2   s1n b4 b3 b2 b1 b0 vss ring_band
-Xb3   s2p b4 b3 b2 b1 b0 vss ring_band
-Xb4   s2n b4 b3 b2 b1 b0 vss ring_band
-Xb5   s3p b4 b3 b2 b1 b0 vss ring_band
-Xb6   s3n b4 b3 b2 b1 b0 vss ring_band
-Xb7   op  b4 b3 b2 b1 b0 vss ring_band
-Xb8   on  b4 b3 b2 b1 b0 vss ring_band
+Xb1   s1p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb2   s1n b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb3   s2p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb4   s2n b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb5   s3p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb6   s3n b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb7   op  b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
+Xb8   on  b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
 
 * wire load
+Cb4b  b4b vss {cwire}
+Cb3b  b3b vss {cwire}
+Cb2b  b2b vss {cwire}
+Cb1b  b1b vss {cwire}
+Cb0b  b0b vss {cwire}
 Cs1p  s1p vss {cwire}
 Cs1n  s1n vss {cwire}
 Cs2p  s2p vss {cwire}
