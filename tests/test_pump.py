@@ -1,0 +1,341 @@
+# ------------------------------------------------------------------------------
+# test_pump.py  known answers for the pump bench measurements
+# ------------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import pump  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from pump import BenchError, CalibrationError  # noqa: E402
+
+FREF = 250e6
+PERIOD = 1 / FREF
+
+
+def sampled(function, stop, steps_per_cycle=200):
+    """Samples of function on an uneven grid, finer in the first quarter of each cycle."""
+    time, moment = [], 0.0
+    while moment <= stop:
+        time.append(moment)
+        phase = (moment % PERIOD) / PERIOD
+        moment += PERIOD / steps_per_cycle * (0.3 if phase < 0.25 else 1.4)
+    return time, [function(t) for t in time]
+
+
+# ------------------------------------------------------------------------------
+# Fourier component over whole cycles
+# ------------------------------------------------------------------------------
+
+def test_sinusoid_amplitude_reads_back():
+    amplitude = 1e-3
+
+    def wave(t):
+        return 0.35 + amplitude * math.sin(2 * math.pi * FREF * t + 0.7)
+
+    time, value = sampled(wave, 10 * PERIOD)
+    found = pump.fourier_amplitude(time, value, FREF, 3.3 * PERIOD, 4)
+    assert found == pytest.approx(amplitude, rel=0.01)
+
+
+def test_ramp_is_removed_before_the_component():
+    amplitude = 50e-6
+
+    def wave(t):
+        return 0.2 + 2e3 * t + amplitude * math.cos(2 * math.pi * FREF * t)
+
+    time, value = sampled(wave, 10 * PERIOD)
+    found = pump.fourier_amplitude(time, value, FREF, 2 * PERIOD, 5)
+    assert found == pytest.approx(amplitude, rel=0.01)
+
+
+def test_second_harmonic_is_not_the_fundamental():
+    def wave(t):
+        return 1e-3 * math.sin(4 * math.pi * FREF * t)
+
+    time, value = sampled(wave, 10 * PERIOD)
+    assert pump.fourier_amplitude(time, value, FREF, 2 * PERIOD, 4) < 1e-5
+
+
+def test_spike_train_fundamental():
+    # a 1 mV, 40 ps rectangle each cycle has a fundamental of 2 mV x sin(pi d)/pi, d = 40 ps / 4 ns
+    width = 40e-12
+    time, value = [], []
+    for cycle in range(10):
+        start = cycle * PERIOD
+        for moment, level in [(start, 0.0), (start + 1e-12, 1e-3), (start + width - 1e-12, 1e-3),
+                              (start + width, 0.0)]:
+            time.append(moment)
+            value.append(level)
+    time.append(10 * PERIOD)
+    value.append(0.0)
+    duty = width / PERIOD
+    expected = 2 * 1e-3 * math.sin(math.pi * duty) / math.pi * (1 - 1e-12 / width)
+    found = pump.fourier_amplitude(time, value, FREF, 2 * PERIOD - 1e-9, 6)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_fourier_window_outside_the_waveform_fails():
+    time, value = sampled(lambda t: 0.0, 4 * PERIOD)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(time, value, FREF, PERIOD, 4)
+
+
+def test_fourier_needs_whole_cycles_and_samples():
+    time, value = sampled(lambda t: 0.0, 8 * PERIOD)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(time, value, FREF, PERIOD, 2.5)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(time, value, FREF, PERIOD, 1)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude([], [], FREF, 0.0, 2)
+    with pytest.raises(MeasureError):
+        pump.fourier_amplitude(time, value[:-1], FREF, PERIOD, 4)
+
+
+# ------------------------------------------------------------------------------
+# Spur and worst channel
+# ------------------------------------------------------------------------------
+
+def test_spur_of_a_known_modulation():
+    # beta = 9 GHz/V x 50 uV / 250 MHz = 1.8e-3, spur = 20 log10(0.9e-3)
+    assert pump.spur_dbc(9e9, 50e-6, FREF) == pytest.approx(-60.915, abs=0.01)
+    assert pump.spur_dbc(9e9, 100e-6, FREF) == pytest.approx(-60.915 + 6.021, abs=0.01)
+
+
+def test_spur_needs_positive_inputs():
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(9e9, 0.0, FREF)
+    with pytest.raises(MeasureError):
+        pump.spur_dbc(-9e9, 50e-6, FREF)
+
+
+def test_worst_is_the_highest_in_either_order():
+    results = [(12, -61.0), (17, -48.5)]
+    assert pump.worst(results) == (17, -48.5)
+    assert pump.worst(list(reversed(results))) == (17, -48.5)
+
+
+def test_worst_fails_on_nothing_or_garbage():
+    with pytest.raises(MeasureError):
+        pump.worst([])
+    with pytest.raises(MeasureError):
+        pump.worst([(10, -50.0), (11, float("nan"))])
+    with pytest.raises(MeasureError):
+        pump.worst([(10, "-50")])
+
+
+# ------------------------------------------------------------------------------
+# Charge against offset
+# ------------------------------------------------------------------------------
+
+def pulses(charges, edges, width=50e-12):
+    """Rectangular current pulses of the given charges, one after each edge."""
+    time, value = [0.0], [0.0]
+    for charge, edge in zip(charges, edges):
+        level = charge / width
+        time += [edge, edge + 1e-13, edge + width - 1e-13, edge + width]
+        value += [0.0, level, level, 0.0]
+    time.append(edges[-1] + PERIOD)
+    value.append(0.0)
+    return time, value
+
+
+def test_charge_per_cycle_known_pulses():
+    edges = [1e-9 + k * PERIOD for k in range(4)]
+    wanted = [0.2e-15, -0.5e-15, 0.0, 1.0e-15]
+    time, current = pulses(wanted, edges)
+    found = pump.charges(time, current, edges, PERIOD)
+    assert found == pytest.approx(wanted, abs=0.005e-15)
+
+
+def test_charge_needs_edges_inside_the_waveform():
+    time, current = pulses([1e-15], [1e-9])
+    with pytest.raises(MeasureError):
+        pump.charges(time, current, [], PERIOD)
+    with pytest.raises(MeasureError):
+        pump.charges(time, current, [0.1e-9], PERIOD)
+
+
+def linear_pump(gain, zero=0.0, dead=0.0, step=1.0):
+    """(offset, charge) of a pump with a dead zone of ±dead and a gain step of `step` within ±5 ps."""
+    points = []
+    for offset_ps in [-50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50]:
+        x = offset_ps * 1e-12 - zero
+        if abs(x) <= dead:
+            charge = 0.0
+        else:
+            effective = x - math.copysign(dead, x)
+            charge = gain * (effective * step if abs(x) <= 5e-12 else 5e-12 * step * math.copysign(1, x)
+                             + (x - 5e-12 * math.copysign(1, x)))
+        points.append((offset_ps * 1e-12, charge))
+    return points
+
+
+def test_gain_ratio_of_a_clean_pump_is_one():
+    assert pump.gain_ratio(linear_pump(20e-6), 5e-12, 50e-12) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_dead_zone_reads_near_zero():
+    assert pump.gain_ratio(linear_pump(20e-6, dead=6e-12), 5e-12, 50e-12) < 0.05
+
+
+def test_gain_step_near_zero_reads_far_from_one():
+    assert pump.gain_ratio(linear_pump(20e-6, step=2.0), 5e-12, 50e-12) > 1.6
+
+
+def test_swapped_offset_sign_is_caught():
+    swapped = [(-offset, charge) for offset, charge in linear_pump(20e-6)]
+    with pytest.raises(MeasureError):
+        pump.gain_ratio(swapped, 5e-12, 50e-12)
+    with pytest.raises(MeasureError):
+        pump.zero_offset([point for point in swapped if abs(point[0]) <= 5e-12])
+
+
+def test_zero_offset_of_a_leaky_pump():
+    points = [(x, charge) for x, charge in linear_pump(20e-6, zero=1.5e-12) if abs(x) <= 5e-12]
+    assert pump.zero_offset(points) == pytest.approx(1.5e-12, abs=1e-15)
+    points = [(x, charge) for x, charge in linear_pump(20e-6, zero=-0.8e-12) if abs(x) <= 5e-12]
+    assert pump.zero_offset(points) == pytest.approx(-0.8e-12, abs=1e-15)
+
+
+def test_charge_gain_needs_both_sides():
+    with pytest.raises(MeasureError):
+        pump.charge_gain([(1e-12, 1e-17), (5e-12, 5e-17)], 5e-12)
+    with pytest.raises(MeasureError):
+        pump.line([(1e-12, 1e-17)])
+
+
+# ------------------------------------------------------------------------------
+# Band choice and trim rule
+# ------------------------------------------------------------------------------
+
+def lookup(table):
+    def count(code):
+        return table[code]
+    return count
+
+
+def test_count_drops_fractions():
+    assert pump.count(5.0e9, 5.0e9, 64) == 64
+    assert pump.count(4.999e9, 5.0e9, 64) == 63
+    assert pump.count(5.5e9, 5.0e9, 128) == 140
+    with pytest.raises(BenchError):
+        pump.count(0.0, 5.0e9, 64)
+
+
+def test_band_search_ends_on_slowest_code_that_reaches():
+    # counts fall by 3 a code: code 12 counts 64, code 13 counts 61
+    table = {code: 100 - 3 * code for code in range(32)}
+    assert pump.band_choice(lookup(table)) == 12
+
+
+def test_band_search_keeps_the_nearer_slower_code():
+    # code 12 counts 70 and code 13 counts 62: 13 is nearer to 64
+    table = {code: 130 - 5 * code for code in range(32)}
+    assert pump.band_choice(lookup(table)) == 13
+
+
+def test_band_search_tie_keeps_the_faster_code():
+    table = {code: 64 + 2 * (12 - code) for code in range(32)}
+    table[12], table[13] = 66, 62
+    assert pump.band_choice(lookup(table)) == 12
+
+
+def test_band_search_from_code_zero():
+    # no trial code reaches the target, so code 0 is compared with code 1
+    table = {code: 60 - code for code in range(32)}
+    assert pump.band_choice(lookup(table)) == 0
+
+
+def test_band_search_missing_or_garbled_count_fails():
+    table = {code: 100 - 3 * code for code in range(32)}
+    del table[13]
+    with pytest.raises(KeyError):
+        pump.band_choice(lookup(table))
+    table = {code: 100.5 - 3 * code for code in range(32)}
+    with pytest.raises(BenchError):
+        pump.band_choice(lookup(table))
+
+
+def test_trim_rounds_half_up():
+    assert pump.trim_code(110, 150) == 17      # 665 / 40 = 16.6
+    assert pump.trim_code(100, 138) == 18      # 665 / 38 = 17.5
+    assert pump.trim_code(100, 366) == 3       # 665 / 266 = 2.5
+
+
+def test_trim_fails_on_no_difference():
+    with pytest.raises(CalibrationError):
+        pump.trim_code(130, 130)
+    with pytest.raises(CalibrationError):
+        pump.trim_code(131, 130)
+
+
+def test_trim_fails_outside_the_code_range():
+    with pytest.raises(CalibrationError):
+        pump.trim_code(120, 140)               # 33
+    with pytest.raises(CalibrationError):
+        pump.trim_code(0, 1400)                # 0
+
+
+def test_calibration_without_a_move():
+    assert pump.calibrate(12, lookup({12: (110, 150)})) == (12, 17, 0)
+
+
+def test_calibration_moves_faster_when_the_top_is_short():
+    # band 12: E_high = 136 + 36 / 8 = 140.5 < 140.8
+    assert pump.calibrate(12, lookup({12: (100, 136), 11: (110, 150)})) == (11, 17, 1)
+
+
+def test_calibration_moves_slower_when_the_bottom_is_short():
+    # band 12: E_low = 122 - 40 / 8 = 117 > 115.2
+    assert pump.calibrate(12, lookup({12: (122, 162), 13: (110, 150)})) == (13, 17, 1)
+
+
+def test_calibration_margin_just_held_and_just_missed():
+    # E_high = 136 + 39 / 8 = 140.875 holds; 136 + 38 / 8 = 140.75 is short
+    assert pump.calibrate(12, lookup({12: (97, 136)})) == (12, 17, 0)
+    assert pump.calibrate(12, lookup({12: (98, 136), 11: (110, 150)})) == (11, 17, 1)
+
+
+def test_calibration_fails_when_both_ends_are_short():
+    with pytest.raises(CalibrationError):
+        pump.calibrate(12, lookup({12: (125, 135)}))
+
+
+def test_calibration_fails_after_two_moves():
+    table = {12: (100, 136), 11: (100, 136), 10: (100, 136)}
+    with pytest.raises(CalibrationError):
+        pump.calibrate(12, lookup(table))
+
+
+def test_calibration_missing_counts_fail():
+    with pytest.raises(KeyError):
+        pump.calibrate(12, lookup({12: (100, 136)}))
+
+
+# ------------------------------------------------------------------------------
+# Locked point on the band's curve
+# ------------------------------------------------------------------------------
+
+def test_locked_point_on_a_known_curve():
+    def curve(v):
+        return 4e9 + 9e9 * (v - 0.35) + 2e9 * (v - 0.35) ** 2
+
+    points = [(v, curve(v)) for v in (0.21, 0.35, 0.49)]
+    vctrl, gain = pump.locked_point(points, 4.5e9, 0.175, 0.525)
+    assert curve(vctrl) == pytest.approx(4.5e9, rel=1e-9)
+    assert gain == pytest.approx(9e9 + 4e9 * (vctrl - 0.35), rel=1e-9)
+
+
+def test_locked_point_outside_the_window_or_falling_fails():
+    points = [(0.21, 4e9), (0.35, 4.5e9), (0.49, 5e9)]
+    with pytest.raises(BenchError):
+        pump.locked_point(points, 6e9, 0.175, 0.525)
+    with pytest.raises(BenchError):
+        pump.locked_point([(v, -f) for v, f in points], -4.5e9, 0.175, 0.525)
+    with pytest.raises(BenchError):
+        pump.locked_point(points[:2], 4.2e9, 0.175, 0.525)
