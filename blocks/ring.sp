@@ -29,28 +29,28 @@ Ctail tail vss {cwire}
 * An off switch leaves its bottom plate on the inverted bit through a large
 * resistor, so the plate sits at vdd and the switch is reverse-biased. A
 * floating plate pumped itself up over 100 ns and slowed the ring by 0.18%.
-* Each resistor is scaled against its capacitor for one time constant of
-* about 9 ns, and stays 6 times above the off switch's reactance at 5 GHz.
+* Each resistor is scaled against its capacitor for a time constant of
+* 1.75 ns, and stays 4 times above the off switch's reactance at 5 GHz.
 .subckt ring_band net b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss
 
 * fixed load
 Cfix  net vss {12f*cap_spread}
 
 * binary bank, bit high puts the capacitor in
-C0    net x0  {4.5f*cap_spread}
-N0    x0  b0  vss vss nmos_lvt nfin=3  l=20n  $ 3 fins a unit keeps RC near 8 ps
+C0    net x0  {3.5f*cap_spread}
+N0    x0  b0  vss vss nmos_lvt nfin=2  l=20n  $ unit sized for the step rule at codes 0 to 3, see ring-band-step.md
 R0    x0  b0b {500k*res_spread}
-C1    net x1  {9f*cap_spread}
-N1    x1  b1  vss vss nmos_lvt nfin=6  l=20n  $ scaled with the capacitor
+C1    net x1  {7f*cap_spread}
+N1    x1  b1  vss vss nmos_lvt nfin=4  l=20n  $ scaled with the capacitor
 R1    x1  b1b {250k*res_spread}
-C2    net x2  {18f*cap_spread}
-N2    x2  b2  vss vss nmos_lvt nfin=12 l=20n  $ scaled with the capacitor
+C2    net x2  {14f*cap_spread}
+N2    x2  b2  vss vss nmos_lvt nfin=8  l=20n  $ scaled with the capacitor
 R2    x2  b2b {125k*res_spread}
-C3    net x3  {36f*cap_spread}
-N3    x3  b3  vss vss nmos_lvt nfin=24 l=20n  $ scaled with the capacitor
+C3    net x3  {28f*cap_spread}
+N3    x3  b3  vss vss nmos_lvt nfin=16 l=20n  $ scaled with the capacitor
 R3    x3  b3b {62.5k*res_spread}
-C4    net x4  {72f*cap_spread}
-N4    x4  b4  vss vss nmos_lvt nfin=48 l=20n  $ scaled with the capacitor
+C4    net x4  {56f*cap_spread}
+N4    x4  b4  vss vss nmos_lvt nfin=32 l=20n  $ scaled with the capacitor
 R4    x4  b4b {31.25k*res_spread}
 
 Cx0   x0  vss {cwire}

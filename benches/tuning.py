@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# tuning.py  band tuning curves, overlap, step over span and drift
+# ------------------------------------------------------------------------------
+"""Tuning bench of the replica, ring and converter at one corner.
+
+Runs under signoff only: the models, corner and cells come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every file is written in $SIGNOFF_DIR.
+"""
+
+import os
+import pathlib
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CODES = 32
+WINDOW = (0.25, 0.5, 0.75)     # control window, share of vdd
+TOP = 1.0                      # vctrl of the top-frequency point on code 0
+COUNT_ERROR = 1 / 64           # band search count error
+
+# run timing
+STEPS_PER_CYCLE = 50
+FIRST_STEP_HZ = 25e9           # step of the first run, before any frequency is known
+RAMP = 0.2e-9                  # vctrl ramp between levels
+STEP_CAP = 4e-12               # converter edges stall the solver at longer steps
+FIRST_SETTLE = (5e-9, 6)       # (seconds, cycles) from the operating point, the longer counts
+SETTLE = (4e-9, 2)             # the same after each vctrl ramp
+MEASURE = (0.5e-9, 5)          # measurement window at the end of each level
+MIN_CYCLES = 3                 # whole cycles a window must hold
+STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
+ATTEMPTS = 3
+
+# drift run
+DRIFT_STOP = 150e-9
+DRIFT_EARLY = (9e-9, 11e-9)
+DRIFT_LATE = (130e-9, 150e-9)
+DRIFT_STEP_MARGIN = 1.05       # step set for this much above the target
+
+
+class TuningError(Exception):
+    pass
+
+
+class StallError(TuningError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def window_frequencies(time, value, windows, min_cycles=MIN_CYCLES):
+    """Frequency over the whole cycles of each (start, stop) window, from rising zero crossings."""
+    edges = measure.crossings(time, value, 0.0, "rise")
+    result = []
+    for start, stop in windows:
+        if not stop > start:
+            raise TuningError(f"window {start:.4e} to {stop:.4e} s is empty")
+        if start < time[0] or stop > time[-1]:
+            raise TuningError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
+        inside = [edge for edge in edges if start <= edge <= stop]
+        if len(inside) < min_cycles + 1:
+            raise TuningError(f"{max(len(inside) - 1, 0)} whole cycles from {start:.4e} to {stop:.4e} s, "
+                              f"{min_cycles} or more are needed")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return result
+
+
+def creep(time, value, start, stop):
+    """Frequency over the second half of a window against the first half, less one."""
+    middle = (start + stop) / 2
+    first, second = window_frequencies(time, value, [(start, middle), (middle, stop)], min_cycles=1)
+    return second / first - 1
+
+
+def _checked(table):
+    """The table as a list of (f25, f50, f75), in code order, after checks."""
+    if len(table) < 2:
+        raise TuningError(f"{len(table)} codes in the table; two or more are needed")
+    rows = []
+    for code, row in enumerate(table):
+        if len(row) != 3:
+            raise TuningError(f"code {code} has {len(row)} frequencies, where three were expected")
+        try:
+            low, middle, high = (float(value) for value in row)
+        except (TypeError, ValueError):
+            raise TuningError(f"code {code} has a frequency that is not a number: {row!r}") from None
+        if not low > 0 or not middle > 0 or not high > 0:
+            raise TuningError(f"code {code} has a frequency that is not positive")
+        if not low < middle < high:
+            raise TuningError(f"code {code} does not rise across the window: {low:.4g}, {middle:.4g}, {high:.4g}")
+        rows.append((low, middle, high))
+    return rows
+
+
+def overlaps(table):
+    """Overlap of each adjacent pair (k, k+1) as a share of the narrower band's range.
+
+    A band's range is [f(0.25 vdd), f(0.75 vdd)]. The overlap is the length of the
+    intersection of the two ranges over the narrower range. A pair is in order
+    when code k+1 lies below code k at both ends. A gap, or a pair out of order,
+    reads negative.
+    """
+    rows = _checked(table)
+    result = []
+    for (fast_low, _, fast_high), (slow_low, _, slow_high) in zip(rows, rows[1:]):
+        shared = min(fast_high, slow_high) - max(fast_low, slow_low)
+        narrower = min(fast_high - fast_low, slow_high - slow_low)
+        in_order = slow_low < fast_low and slow_high < fast_high
+        share = abs(shared) / narrower
+        result.append(share if in_order and shared > 0 else -share)
+    return result
+
+
+def step_over_span(table):
+    """(step, span, asymmetry, margin) of each code k but the last, all as shares.
+
+    step = f_k(0.5) / f_k+1(0.5) - 1, span = (f_k(0.75) - f_k(0.25)) / f_k(0.5),
+    asymmetry = |(f_k(0.75) - f_k(0.5)) - (f_k(0.5) - f_k(0.25))| / (2 f_k(0.5)),
+    margin = span / 2 - 1/64 - asymmetry - step, which the rule holds above zero.
+    """
+    rows = _checked(table)
+    result = []
+    for (low, middle, high), (_, next_middle, _) in zip(rows, rows[1:]):
+        step = middle / next_middle - 1
+        span = (high - low) / middle
+        asymmetry = abs((high - middle) - (middle - low)) / (2 * middle)
+        result.append((step, span, asymmetry, span / 2 - COUNT_ERROR - asymmetry - step))
+    return result
+
+
+def worst(values):
+    """(index, value) of the least value."""
+    if not values:
+        raise TuningError("no values to judge")
+    index = min(range(len(values)), key=lambda k: values[k])
+    return index, values[index]
+
+
+def drift(time, value, early=DRIFT_EARLY, late=DRIFT_LATE):
+    """Frequency over the late window against the early window, less one."""
+    first, last = window_frequencies(time, value, [early, late])
+    return last / first - 1
+
+
+def drift_point(table, target):
+    """(code, vctrl share) that runs the ring at target, as the band search would choose.
+
+    The code is the slowest one still reaching the target at 0.5 vdd, or the next
+    slower one when that lies nearer. The vctrl share comes from the parabola
+    through the code's three points, and must fall inside the window.
+    """
+    rows = _checked(table)
+    reaching = [code for code, row in enumerate(rows) if row[1] >= target]
+    if not reaching:
+        raise TuningError(f"no code reaches {target / 1e9:.3f} GHz at 0.5 vdd")
+    code = max(reaching)
+    if code + 1 < len(rows) and abs(rows[code + 1][1] - target) < abs(rows[code][1] - target):
+        code += 1
+    low, middle, high = rows[code]
+    if not low <= target <= high:
+        raise TuningError(f"code {code} does not reach {target / 1e9:.3f} GHz inside the window")
+
+    # parabola in x = (share - 0.5) / 0.25, from -1 to 1
+    a = (high + low - 2 * middle) / 2
+    b = (high - low) / 2
+    c = middle - target
+    if abs(a) < 1e-9 * abs(b):
+        x = -c / b
+    else:
+        roots = [(-b + sign * (b * b - 4 * a * c) ** 0.5) / (2 * a) for sign in (1, -1)] if b * b >= 4 * a * c else []
+        inside = [root for root in roots if -1 - 1e-9 <= root <= 1 + 1e-9]
+        if not inside:
+            raise TuningError(f"the curve of code {code} does not cross {target / 1e9:.3f} GHz inside the window")
+        x = min(inside, key=abs)
+    return code, 0.5 + 0.25 * x
+
+
+def write_table(path, table):
+    """The per-code table as CSV, frequencies in GHz and shares in %."""
+    rows = _checked(table)
+    steps = step_over_span(table) + [None]
+    with open(path, "w") as handle:
+        handle.write("code,f25_ghz,f50_ghz,f75_ghz,step_pct,span_pct,asym_pct,margin_pct\n")
+        for code, ((low, middle, high), rule) in enumerate(zip(rows, steps)):
+            extra = ",".join(f"{value * 100:.4f}" for value in rule) if rule else ",,,"
+            handle.write(f"{code},{low / 1e9:.6f},{middle / 1e9:.6f},{high / 1e9:.6f},{extra}\n")
+
+
+def read_table(path):
+    """The (f25, f50, f75) rows of a table that write_table wrote, in Hz."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise TuningError(f"can't read {path}: {error}") from None
+    if not lines or not lines[0].startswith("code,f25_ghz,f50_ghz,f75_ghz"):
+        raise TuningError(f"{path}: no tuning table header")
+    table = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split(",")
+        try:
+            code = int(words[0])
+            row = [float(word) * 1e9 for word in words[1:4]]
+        except (ValueError, IndexError):
+            raise TuningError(f"{path}:{number}: can't read {line[:60]!r}") from None
+        if code != len(table):
+            raise TuningError(f"{path}:{number}: code {code} where {len(table)} was expected")
+        table.append(row)
+    _checked(table)
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+class Simulator:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.cpu = {}
+        self.retries = 0
+        self.records = []
+
+    def run(self, name, body, output):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* CUEVA tuning bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        (self.folder / output).unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+               or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        if any("Timestep too small" in line for line in bad):
+            raise StallError(f"ngspice stalled in {name}: {bad[0]}; see {log}")
+        if done.returncode != 0 or bad:
+            raise TuningError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+        table = measure.read_wrdata(self.folder / output, ["diff"])
+        return table["time"], table["diff"]
+
+
+def code_nodes(code):
+    return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
+
+
+def oscillator_body(code, levels, step, stop, output):
+    """Replica, ring and converter with vctrl stepped through (start, value) levels."""
+    points = [f"0 {levels[0][1]:.6f}"]
+    for (_, before), (start, after) in zip(levels, levels[1:]):
+        points += [f"{start - RAMP:.9g} {before:.6f}", f"{start:.9g} {after:.6f}"]
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vctl vctrl 0 PWL({' '.join(points)})",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        f"xring vbn vbp {code_nodes(code)} op on vdd 0 ring",
+        "xd2s op on clk vdd 0 d2s",
+        "Cspine clk 0 {cspine}",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}", "Cclk clk 0 {cwire}",
+        ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}",
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
+        ".control", "run", f"wrdata {output} v(op)-v(on)", ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def schedule(shares, expected, vdd):
+    """Levels (start, vctrl) and measurement windows for one run.
+
+    Each level settles for the longer of a time and a count of cycles at the
+    expected frequency, then is measured over the longer of a time and a count
+    of cycles.
+    """
+    levels, windows = [], []
+    moment = 0.0
+    for index, (share, frequency) in enumerate(zip(shares, expected)):
+        period = 1 / frequency
+        seconds, cycles = FIRST_SETTLE if index == 0 else SETTLE
+        start = moment + (RAMP if index else 0.0)
+        begin = start + max(seconds, cycles * period)
+        end = begin + max(MEASURE[0], MEASURE[1] * period)
+        levels.append((start, share * vdd))
+        windows.append((begin, end))
+        moment = end
+    return levels, windows, moment
+
+
+def sweep_code(sim, name, code, shares, expected, fastest):
+    """Frequencies and window creeps of one code at the given vctrl shares.
+
+    The step is set from the fastest frequency expected. A run that comes out
+    faster is repeated at a step from its own frequencies. A run that stalls
+    on a time point is repeated at a shorter step, since the kit's models
+    can stall the trap integration at a single point.
+    """
+    step = min(1 / (STEPS_PER_CYCLE * fastest), STEP_CAP)
+    for attempt in range(ATTEMPTS):
+        levels, windows, stop = schedule(shares, expected, sim.vdd)
+        stop += 2 * step
+        run = name + (f"_retry{attempt}" if attempt else "")
+        try:
+            time, diff = sim.run(run, oscillator_body(code, levels, step, stop, f"{run}.txt"), f"{run}.txt")
+        except StallError:
+            sim.retries += 1
+            step *= STEP_SHRINK
+            continue
+        frequencies = window_frequencies(time, diff, windows)
+        creeps = [creep(time, diff, start, end) for start, end in windows]
+        sim.records.append((run, code, step, stop, sim.cpu[run], shares, frequencies, creeps))
+        if max(frequencies) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
+            return frequencies, creeps
+        sim.retries += 1
+        step = min(1 / (STEPS_PER_CYCLE * max(frequencies)), STEP_CAP)
+        expected = frequencies
+    raise TuningError(f"{name} failed {ATTEMPTS} times")
+
+
+def drift_run(sim, code, vctrl, target):
+    """Frequency of the early window and the drift, at a fixed code and vctrl."""
+    step = min(1 / (STEPS_PER_CYCLE * target * DRIFT_STEP_MARGIN), STEP_CAP)
+    for attempt in range(ATTEMPTS):
+        run = "drift" + (f"_retry{attempt}" if attempt else "")
+        try:
+            time, diff = sim.run(run, oscillator_body(code, [(0.0, vctrl)], step, DRIFT_STOP + 2 * step, f"{run}.txt"),
+                                 f"{run}.txt")
+        except StallError:
+            sim.retries += 1
+            step *= STEP_SHRINK
+            continue
+        early, late = window_frequencies(time, diff, [DRIFT_EARLY, DRIFT_LATE])
+        sim.records.append((run, code, step, DRIFT_STOP, sim.cpu[run], [vctrl / sim.vdd] * 2, [early, late], []))
+        if max(early, late) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
+            return early, late / early - 1
+        sim.retries += 1
+        step = min(1 / (STEPS_PER_CYCLE * max(early, late)), STEP_CAP)
+    raise TuningError(f"the drift run failed {ATTEMPTS} times")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    target = 20 * float(os.environ["SIGNOFF_FREF"])
+    sim = Simulator(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), vdd)
+
+    # code 0 at vctrl = vdd first, since it bounds every other frequency
+    (top,), _ = sweep_code(sim, "top", 0, [TOP], [FIRST_STEP_HZ], FIRST_STEP_HZ)
+
+    # every code across the window, fastest first
+    table, creeps = [], []
+    # top times the share underestimates code 0, which keeps its windows long enough
+    expected = [top * share / TOP for share in WINDOW]
+    for code in range(CODES):
+        fastest = top if code == 0 else max(expected)
+        frequencies, code_creeps = sweep_code(sim, f"code{code:02d}", code, list(WINDOW), expected, fastest)
+        table.append(frequencies)
+        creeps += code_creeps
+        expected = frequencies
+    write_table(folder / "tuning.csv", table)
+
+    # drift at the 5 GHz point
+    code, share = drift_point(table, target)
+    drift_start, drift_share = drift_run(sim, code, share * vdd, target)
+
+    overlap_code, overlap = worst(overlaps(table))
+    rules = step_over_span(table)
+    margin_code, margin = worst([rule[3] for rule in rules])
+    ratio_code, ratio = worst([-rule[0] / rule[1] for rule in rules])
+    figures = [
+        ("f_low_ghz", table[-1][0] / 1e9),
+        ("f_high_ghz", table[0][2] / 1e9),
+        ("f_top_ghz", top / 1e9),
+        ("overlap_pct", overlap * 100),
+        ("overlap_code", overlap_code),
+        ("step_span_max", -ratio),
+        ("step_span_code", ratio_code),
+        ("step_margin_pct", margin * 100),
+        ("step_margin_code", margin_code),
+        ("settle_pct", max(abs(value) for value in creeps) * 100),
+        ("drift_pct", drift_share * 100),
+        ("drift_band", code),
+        ("drift_vctrl_v", share * vdd),
+        ("drift_ghz", drift_start / 1e9),
+        ("retries", sim.retries),
+        ("cpu_min", sum(sim.cpu.values()) / 60),
+    ]
+    with open(folder / "runs.csv", "w") as handle:
+        handle.write("run,code,step_ps,stop_ns,cpu_s,vctrl_share,f_ghz,creep_pct\n")
+        for run, number, step, stop, cpu, shares, frequencies, changes in sim.records:
+            handle.write(f"{run},{number},{step * 1e12:.4f},{stop * 1e9:.3f},{cpu:.2f},"
+                         f"{' '.join(f'{value:.4f}' for value in shares)},"
+                         f"{' '.join(f'{value / 1e9:.6f}' for value in frequencies)},"
+                         f"{' '.join(f'{value * 100:.4f}' for value in changes)}\n")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TuningError, measure.MeasureError, KeyError) as error:
+        print(f"tuning bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# test_tuning.py  known answers for the tuning bench measurements
+# ------------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import tuning  # noqa: E402
+from tuning import TuningError  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+GHZ = 1e9
+
+
+def chirp(pieces, step=2e-12):
+    """A differential sine through (duration, frequency) pieces, phase kept continuous."""
+    time, value = [], []
+    moment, phase = 0.0, 0.0
+    for duration, frequency in pieces:
+        end = moment + duration
+        while moment < end - step / 2:
+            time.append(moment)
+            value.append(0.3 * math.sin(2 * math.pi * phase))
+            moment += step
+            phase += frequency * step
+    return time, value
+
+
+def table_of(*rows):
+    return [[low * GHZ, middle * GHZ, high * GHZ] for low, middle, high in rows]
+
+
+# three bands whose overlaps, steps and spans are worked by hand
+BANDS = table_of((10.0, 12.0, 14.0), (8.0, 9.5, 11.0), (6.5, 7.5, 8.5))
+
+
+# ------------------------------------------------------------------------------
+# Frequency per window
+# ------------------------------------------------------------------------------
+
+def test_each_window_reads_its_own_frequency():
+    time, value = chirp([(4e-9, 5 * GHZ), (4e-9, 2.5 * GHZ)])
+    first, second = tuning.window_frequencies(time, value, [(1e-9, 3.9e-9), (5e-9, 7.9e-9)])
+    assert first == pytest.approx(5 * GHZ, rel=1e-4)
+    assert second == pytest.approx(2.5 * GHZ, rel=1e-4)
+
+
+def test_inverted_signal_gives_the_same_frequency():
+    time, value = chirp([(4e-9, 5 * GHZ)])
+    inverted = [-sample for sample in value]
+    assert tuning.window_frequencies(time, inverted, [(0.5e-9, 3.9e-9)])[0] == pytest.approx(5 * GHZ, rel=1e-4)
+
+
+def test_window_with_too_few_cycles_fails():
+    time, value = chirp([(4e-9, 1 * GHZ)])
+    with pytest.raises(TuningError):
+        tuning.window_frequencies(time, value, [(0.1e-9, 2.5e-9)])
+
+
+def test_window_outside_the_waveform_fails():
+    time, value = chirp([(4e-9, 5 * GHZ)])
+    with pytest.raises(TuningError):
+        tuning.window_frequencies(time, value, [(3e-9, 5e-9)])
+
+
+def test_flat_waveform_fails():
+    time = [k * 1e-12 for k in range(4000)]
+    with pytest.raises(TuningError):
+        tuning.window_frequencies(time, [0.1] * len(time), [(0.5e-9, 3.5e-9)])
+
+
+def test_creep_has_the_sign_of_the_change():
+    time, value = chirp([(2e-9, 5 * GHZ), (2e-9, 5.05 * GHZ)])
+    assert tuning.creep(time, value, 0.0, 3.99e-9) == pytest.approx(0.01, rel=0.05)
+    time, value = chirp([(2e-9, 5.05 * GHZ), (2e-9, 5 * GHZ)])
+    assert tuning.creep(time, value, 0.0, 3.99e-9) == pytest.approx(-0.0099, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Overlap
+# ------------------------------------------------------------------------------
+
+def test_overlap_of_hand_worked_bands():
+    # [10, 14] and [8, 11] share 1 of the narrower 3; [8, 11] and [6.5, 8.5] share 0.5 of 2
+    assert tuning.overlaps(BANDS) == pytest.approx([1 / 3, 0.25])
+
+
+def test_swapped_pair_reads_negative():
+    swapped = [BANDS[0], BANDS[2], BANDS[1]]
+    result = tuning.overlaps(swapped)
+    assert result[0] == pytest.approx(-0.75)     # gap of 1.5 under the narrower 2
+    assert result[1] == pytest.approx(-0.25)     # touching, but out of order
+    assert tuning.worst(result) == (0, pytest.approx(-0.75))
+
+
+def test_bands_that_do_not_touch_read_negative():
+    apart = table_of((10.0, 12.0, 14.0), (6.0, 7.0, 8.0))
+    assert tuning.overlaps(apart) == pytest.approx([-1.0])
+
+
+def test_nested_band_is_out_of_order():
+    nested = table_of((8.0, 11.0, 14.0), (9.0, 10.0, 11.0))
+    assert tuning.overlaps(nested) == pytest.approx([-1.0])
+
+
+def test_overlap_uses_the_narrower_span():
+    wide = table_of((10.0, 12.0, 14.0), (6.0, 9.0, 12.0))
+    assert tuning.overlaps(wide) == pytest.approx([0.5])
+
+
+def test_worst_overlap_in_both_orders():
+    assert tuning.worst([0.4, 0.2, 0.3]) == (1, 0.2)
+    assert tuning.worst([0.2, 0.4, 0.3]) == (0, 0.2)
+    assert tuning.worst([0.3, 0.4, 0.2]) == (2, 0.2)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(TuningError):
+        tuning.worst([])
+
+
+# ------------------------------------------------------------------------------
+# Step over span
+# ------------------------------------------------------------------------------
+
+def test_step_span_and_asymmetry_by_hand():
+    first, second = tuning.step_over_span(BANDS)
+    step, span, asymmetry, margin = first
+    assert step == pytest.approx(12.0 / 9.5 - 1)
+    assert span == pytest.approx(4.0 / 12.0)
+    assert asymmetry == pytest.approx(0.0)
+    assert margin == pytest.approx(4.0 / 24.0 - 1 / 64 - (12.0 / 9.5 - 1))
+
+    step, span, asymmetry, margin = second
+    assert step == pytest.approx(9.5 / 7.5 - 1)
+    assert span == pytest.approx(3.0 / 9.5)
+    assert asymmetry == pytest.approx(0.0)
+
+
+def test_asymmetry_is_positive_for_either_bend():
+    compressed_top = table_of((8.0, 10.0, 11.5), (7.0, 9.0, 10.0))
+    compressed_bottom = table_of((8.5, 10.0, 12.0), (7.0, 9.0, 10.0))
+    for table in (compressed_top, compressed_bottom):
+        step, span, asymmetry, margin = tuning.step_over_span(table)[0]
+        assert asymmetry == pytest.approx(0.5 / 20)
+        assert span == pytest.approx(0.35)
+        assert step == pytest.approx(10.0 / 9.0 - 1)
+        assert margin == pytest.approx(0.175 - 1 / 64 - 0.025 - 1 / 9)
+
+
+def test_span_is_not_halved_or_doubled():
+    narrow = table_of((9.0, 10.0, 11.0), (8.0, 9.0, 10.0))
+    wide = table_of((8.0, 10.0, 12.0), (7.0, 9.0, 11.0))
+    assert tuning.step_over_span(narrow)[0][1] == pytest.approx(0.2)
+    assert tuning.step_over_span(wide)[0][1] == pytest.approx(0.4)
+    assert tuning.step_over_span(wide)[0][3] - tuning.step_over_span(narrow)[0][3] == pytest.approx(0.1)
+
+
+def test_largest_step_over_span_in_both_orders():
+    big_first = table_of((10.0, 12.0, 14.0), (8.0, 9.5, 11.0), (6.5, 8.0, 9.5))
+    big_last = table_of((10.0, 12.0, 14.0), (9.0, 11.0, 13.0), (6.5, 8.0, 9.5))
+    for table, index in ((big_first, 0), (big_last, 1)):
+        rules = tuning.step_over_span(table)
+        worst_index, _ = tuning.worst([-step / span for step, span, _, _ in rules])
+        assert worst_index == index
+        assert tuning.worst([rule[3] for rule in rules])[0] == index
+
+
+def test_band_that_does_not_rise_fails():
+    with pytest.raises(TuningError):
+        tuning.step_over_span(table_of((10.0, 12.0, 11.0), (8.0, 9.0, 10.0)))
+
+
+def test_missing_frequency_fails():
+    with pytest.raises(TuningError):
+        tuning.step_over_span([[10 * GHZ, 12 * GHZ, 14 * GHZ], [8 * GHZ, 9 * GHZ]])
+
+
+def test_one_code_is_too_few():
+    with pytest.raises(TuningError):
+        tuning.overlaps(table_of((10.0, 12.0, 14.0)))
+
+
+def test_garbled_frequency_fails():
+    with pytest.raises(TuningError):
+        tuning.overlaps([[10 * GHZ, "12x", 14 * GHZ], [8 * GHZ, 9 * GHZ, 10 * GHZ]])
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+def test_drift_of_a_slowing_ring_is_negative():
+    time, value = chirp([(20e-9, 5 * GHZ), (10e-9, 4.99 * GHZ)])
+    result = tuning.drift(time, value, early=(9e-9, 11e-9), late=(22e-9, 29.9e-9))
+    assert result == pytest.approx(-0.002, rel=0.02)
+
+
+def test_drift_of_a_speeding_ring_is_positive():
+    time, value = chirp([(20e-9, 4.99 * GHZ), (10e-9, 5 * GHZ)])
+    result = tuning.drift(time, value, early=(9e-9, 11e-9), late=(22e-9, 29.9e-9))
+    assert result == pytest.approx(0.002004, rel=0.02)
+
+
+def test_drift_needs_the_late_window():
+    time, value = chirp([(20e-9, 5 * GHZ)])
+    with pytest.raises(TuningError):
+        tuning.drift(time, value, early=(9e-9, 11e-9), late=(130e-9, 150e-9))
+
+
+def test_drift_point_takes_the_nearer_of_two_codes():
+    table = table_of((4.4, 5.4, 6.4), (4.1, 5.1, 6.1), (3.7, 4.6, 5.5))
+    assert tuning.drift_point(table, 5 * GHZ) == (1, pytest.approx(0.475))
+    table = table_of((4.4, 5.4, 6.4), (4.3, 5.3, 6.3), (4.0, 4.9, 5.8))
+    assert tuning.drift_point(table, 5 * GHZ) == (2, pytest.approx(0.5 + 0.25 / 9))
+
+
+def test_drift_point_follows_a_bent_curve():
+    # 5.5 + 1.25 x - 0.25 x^2 = 5 at x = (1.25 - sqrt(2.0625)) / 0.5
+    table = table_of((4.0, 5.5, 6.5), (3.0, 4.0, 4.5))
+    code, share = tuning.drift_point(table, 5.0 * GHZ)
+    assert (code, share) == (0, pytest.approx(0.5 + 0.25 * (1.25 - math.sqrt(2.0625)) / 0.5))
+    code, share = tuning.drift_point(table, 4.0 * GHZ)
+    assert (code, share) == (1, pytest.approx(0.5))
+
+
+def test_drift_point_out_of_reach_fails():
+    with pytest.raises(TuningError):
+        tuning.drift_point(table_of((3.0, 4.0, 4.5), (2.0, 3.0, 3.5)), 5 * GHZ)
+
+
+# ------------------------------------------------------------------------------
+# Per-code table
+# ------------------------------------------------------------------------------
+
+def test_table_survives_a_round_trip(tmp_path):
+    path = tmp_path / "tuning.csv"
+    tuning.write_table(path, BANDS)
+    assert tuning.read_table(path) == [pytest.approx(row, rel=1e-6) for row in BANDS]
+    lines = path.read_text().splitlines()
+    assert lines[1].split(",")[4] == f"{(12.0 / 9.5 - 1) * 100:.4f}"
+    assert lines[-1].endswith(",,,,")
+
+
+def test_table_from_the_cases_is_read():
+    table = tuning.read_table(CASES / "tuning_three_codes.csv")
+    assert tuning.overlaps(table) == pytest.approx([1 / 3, 0.25])
+
+
+def test_garbled_table_fails():
+    with pytest.raises(TuningError):
+        tuning.read_table(CASES / "tuning_garbled.csv")
+
+
+def test_table_with_a_missing_code_fails():
+    with pytest.raises(TuningError):
+        tuning.read_table(CASES / "tuning_missing_code.csv")
+
+
+def test_missing_table_fails():
+    with pytest.raises(TuningError):
+        tuning.read_table(CASES / "no_such_table.csv")
