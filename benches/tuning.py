@@ -32,6 +32,7 @@ SETTLE = (4e-9, 2)             # the same after each vctrl ramp
 MEASURE = (0.5e-9, 5)          # measurement window at the end of each level
 MIN_CYCLES = 3                 # whole cycles a window must hold
 STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
+SLOWER = 0.4                   # expected frequency change on a retry after a short window
 ATTEMPTS = 3
 
 # drift run
@@ -315,7 +316,13 @@ def sweep_code(sim, name, code, shares, expected, fastest):
             sim.retries += 1
             step *= STEP_SHRINK
             continue
-        frequencies = window_frequencies(time, diff, windows)
+        try:
+            frequencies = window_frequencies(time, diff, windows)
+        except TuningError:
+            # slower than the previous code: a band out of order, so lengthen the windows
+            sim.retries += 1
+            expected = [frequency * SLOWER for frequency in expected]
+            continue
         creeps = [creep(time, diff, start, end) for start, end in windows]
         sim.records.append((run, code, step, stop, sim.cpu[run], shares, frequencies, creeps))
         if max(frequencies) * step * STEPS_PER_CYCLE <= 1 + 1e-6:

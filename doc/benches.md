@@ -12,6 +12,9 @@ The built benches are given in the following table.
 |---|---|---|
 | loop | all eight leaves | locked, power_mw, settle_* (settling run), fit_*, cycles_* (transistor run), open_cpu_min, start_err_pct, band, trim, vctrl_v, kvco_ghz_v, count_ok |
 | preset | filter | preset_us, preset_err_pct |
+| tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
+| d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
+| pump | pfd, pump, filter, replica, ring | spur_dbc, spur_channel, spur_window_dbc, unit_ua, gain_zero_ratio, charge_fc_*, cal_failures, band_N*, trim_N*, cpu_min |
 
 ### 1.1 Loop
 
@@ -57,15 +60,109 @@ The preset bench (`benches/preset.py`) raises cal with lvl = 00 and both filter 
 again with both at vdd. preset_us is the slowest of the four times to settle within 0.5% of vdd of
 the mid tap. The start-up budget allows 0.35 us, which is the project row preset_settle.
 
+### 1.3 Tuning
+
+The tuning bench (`benches/tuning.py`) runs the replica, ring and converter open loop, with the
+converter output loaded by the spine capacitance and vctrl driven by a source. Every band code has
+its own run from the operating point. vctrl starts at 0.25 vdd and is stepped to 0.5 vdd and 0.75 vdd
+by 0.2 ns ramps. A level settles for 5 ns from the operating point and 4 ns after a ramp, or for 6
+and 2 ring cycles where those are longer. The frequency is then taken from the rising zero crossings
+of op - on, over the whole cycles of the next 0.5 ns or 5 cycles. Code 0 first runs alone at vctrl =
+vdd (f_top_ghz), which bounds every other frequency. The codes then run from 0 to 31, each with a
+maximum step of a fiftieth of the period of the previous code's fastest level, and never above 4 ps,
+since the converter's edges stall the solver at longer steps. A run faster than its step allows is
+repeated at a step from its own frequencies, a run whose window holds fewer than three whole cycles
+(a code slower than the one before it) is repeated with longer windows, and a run that stalls is
+repeated at 0.8 times the step, three attempts in all. retries counts each repeat. The per-code table is written to `tuning.csv` in
+the run folder, and every run's step, CPU time and frequencies to `runs.csv`.
+
+The figures are defined in the following table. f(k, x) is the frequency of code k at vctrl = x vdd,
+and a band's range is [f(k, 0.25), f(k, 0.75)].
+
+| Figure | Definition |
+|---|---|
+| f_low_ghz | f(31, 0.25) |
+| f_high_ghz | f(0, 0.75) |
+| f_top_ghz | f(0, 1.0), the rating that the dividers must meet (printed only) |
+| overlap_pct | least overlap over the 31 pairs (k, k+1), see below |
+| step_span_max | largest step(k) / S(k) over codes 0 to 30 |
+| step_margin_pct | least S(k)/2 - 1/64 - A(k) - step(k) over codes 0 to 30, held above 0 by the band step rule (CUEVA Architecture, section 2) and the project row step_margin |
+| drift_pct | ring frequency from 130 to 150 ns against 9 to 11 ns, less one, at fixed code and vctrl near 5 GHz, held within ±0.03% by the project row ring_drift |
+| settle_pct | largest change of frequency between the two halves of any measurement window |
+
+The overlap of a pair is the length of the intersection of the two ranges divided by the narrower of
+the two ranges. A pair is in order when code k+1 lies below code k at both ends of the window. A
+pair out of order, or one whose ranges leave a gap, reads as minus the size of its intersection or
+gap, so it can never count as overlap.
+
+For every code k from 0 to 30, step(k) = f(k, 0.5) / f(k+1, 0.5) - 1, the span is
+S(k) = (f(k, 0.75) - f(k, 0.25)) / f(k, 0.5), and the asymmetry is
+A(k) = |(f(k, 0.75) - f(k, 0.5)) - (f(k, 0.5) - f(k, 0.25))| / (2 f(k, 0.5)). Note that S/2 - A is
+the smaller half of the band over f(k, 0.5).
+
+The drift run takes the code that the band search would choose for 5.0 GHz at 0.5 vdd (the slowest
+code still reaching it, or the next slower one when that lies nearer) and the vctrl where the
+parabola through that code's three points reaches 5.0 GHz. It then runs for 150 ns from the
+operating point with 50 steps a cycle.
+
+The ring settles after a step with time constants of 1 to 3 ns, from the band plates' resistors and
+from the replica's vbp loop, which is slowest at ss. A level can therefore read up to about 0.3% low
+at ss, where settle_pct is largest.
+
+With cwire doubled to 0.3 fF (`signoff sim signoff/cueva.toml tuning --corner ss --at
+cwire=0.3e-15`, and the same at ff) every tuning row still held. The results are given in the
+following table, beside those at the nominal wire load. Doubled wire loads were not run at tt.
+
+| Figure | ss | ss, cwire doubled | ff | ff, cwire doubled |
+|---|---|---|---|---|
+| f_low_ghz | 0.70 | 0.70 | 2.13 | 2.13 |
+| f_high_ghz | 7.73 | 7.39 | 18.59 | 17.61 |
+| overlap_pct | 77.9 | 76.9 | 77.5 | 76.2 |
+| step_margin_pct | 3.85 | 3.19 | 4.32 | 3.41 |
+| drift_pct | -0.008 | +0.002 | +0.004 | +0.004 |
+
+### 1.4 Converter
+
+The converter bench (`benches/d2s.py`) drives the converter from the ring itself, at the band and
+vctrl that a short open-loop search finds for 5.0 GHz, into the spine capacitance and the
+prescaler with mc held low. For each of the seeds 1 to 30 it writes its own copy of the netlist in
+which every device of the converter and of the ring's last stage carries a threshold offset
+(`delvtrand`) drawn from a normal distribution of sigma `sigma_vth`. The offsets are read back from
+ngspice and must match the draw, with no two devices of a seed sharing a value (mismatch_repeats).
+Each seed settles for 8 ns and its duty is then measured over ten cycles at a 1 ps step (200 steps
+a cycle). duty_low_pct is the lower of the worst seed and the mean less 3 sigma, and duty_high_pct
+the higher of the worst seed and the mean plus 3 sigma. The seed furthest from 50% is run again
+from a cold operating point for 20 ns, and start_diff_pct is the difference. A last run holds the
+ring at code 0 with vctrl at vdd, where top_count_ok is 1 when every prescaler cycle holds exactly
+two converter cycles.
+
+### 1.5 Pump
+
+The pump bench (`benches/pump.py`) first calibrates every channel from N = 10 to 20 on the ring, by
+the band choice and trim rule of the logic (CUEVA logic, sections 2 and 3), with whole counts
+taken from the ring's measured frequencies. The ring runs open loop through the replica with vctrl
+from a source, and its differential output carries 0.8 fF a side in place of the converter. The
+ring's gain at each channel's locked vctrl comes from a parabola through the band's three points.
+
+unit_ua is the pump's current for one code step, into vctrl held at 0.5 vdd. The charge sweep drives
+the PFD from ref and fb sources through 200 ohm with 20 ps edges, and integrates the pump's net
+charge per reference cycle at offsets from -50 to +50 ps. gain_zero_ratio is the slope over ±5 ps
+as a share of the slope over ±50 ps. A dead zone reads near 0. The spur run then places fb at the
+offset of zero net charge, which the pump's leakage and mismatch set, with the filter and replica
+free on vctrl at the channel's locked level. Vm is the amplitude of the reference-frequency part of
+vctrl over four whole cycles after six, with the slow drift of the R-C1 node removed as a line, and
+
+    spur_dbc = 20 log10(Kvco Vm / (2 fref))
+
+spur_dbc is the worst channel, and spur_window_dbc the worst of vctrl at 0.25, 0.5 and 0.75 vdd at
+that channel's code and gain. cal_failures counts the channels that the rule could not calibrate.
+
 ## 2. Not built yet
 
 The rules for the benches not built yet are given in the following table.
 
 | Bench | Rule |
 |---|---|
-| tuning | f_low_ghz, f_high_ghz and overlap_pct inside the window, and the step over span of every code, at each corner and with wire loads doubled |
-| d2s | 30 fixed seeds of 10 mV threshold mismatch on the converter and the ring's last stage, 5 GHz into the 20 fF spine |
-| pump | spur_dbc at the trimmed current with the ring's measured gain, worst channel |
 | div | errors over all twelve (P, S) at each channel frequency and at the ring's top frequency, at every corner |
 | model | lock_us, bw_min_mhz, bw_max_mhz, peaking_db and jitter_ps from block benches at the same corner |
 
