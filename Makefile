@@ -20,9 +20,9 @@ build/.setup: requirements.txt | build
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# main job: closed loop on transistors at the typical corner (two-run form)
+# main job: whole closed loop on transistors at the typical corner
 loop: setup
-	$(PYTHON) benches/loop.py --form two --corner tt
+	$(PYTHON) benches/loop.py --form whole --corner tt
 
 # tests: measurement code, then the whole sign-off
 test: unit signoff
@@ -84,13 +84,14 @@ FORCE:
 loop-standin: build
 	$(PYTHON) benches/loop.py --form whole --corner tt --standin $(STANDIN)
 
-# lock transient plots: the settling run of the loop bench at tt (make loop) and the whole
-# transistor run (make loop-whole)
+# lock transient of the whole transistor run at tt (make loop-whole), and the tuning curves of
+# the tuning bench at tt, ss and ff (signoff sim $(CONFIG) tuning --corner tt,ss,ff)
+TUNING_RUNS ?= build/signoff/cueva.sim.tuning/spec/tuning
 plots: setup
-	$(PYTHON) scripts/plot_lock.py build/signoff/cueva.sim.loop/spec/loop/tt doc/plots/lock_tt.png \
-	    "loop bench, two-run form, settling run at tt (benches/loop.py --form two)"
 	$(PYTHON) scripts/plot_lock.py build/loop/whole-tt doc/plots/lock_tt_whole.png \
 	    "make loop-whole, tt, every block on transistors"
+	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png "tuning bench (signoff sim tuning) at tt, ss and ff" \
+	    $(TUNING_RUNS)/tt $(TUNING_RUNS)/ss $(TUNING_RUNS)/ff
 
 clean:
 	rm -rf build

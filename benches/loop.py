@@ -30,8 +30,9 @@ MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # loop settings
 CHANNEL = {"p": 10, "s": 0}
 TARGET_ERROR = 0.1e-2          # open-loop frequency error allowed at the preset
-KVCO_NOMINAL = 5.8e9           # Hz/V that pump code 16 is scaled for
-TRIM_NOMINAL = 16
+TRIM_K = 665                   # trim rule: code = round(K / (C7 - C3))
+GAIN_CYCLES = 128              # reference cycles of each gain count
+SEARCH_CYCLES = 64             # reference cycles of each band search count
 STEP_PS = 100.0                # reference lags the first feedback edge by this
 LOCK_TOLERANCE = 10e-12
 LOCK_CYCLES = 20
@@ -190,17 +191,37 @@ def presets(sim, target, log):
             log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": frequency, "vbn": vbn})
         return measured[key]
 
-    # band: successive approximation at mid window
+    def count(band, level, cycles):
+        return int(cycles * oscillate(band, level * vdd) / target)
+
+    # band: successive approximation on 64-cycle counts, then the nearer of the bracketing codes
     middle = vdd / 2
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
-        if oscillate(trial, middle) >= target:
+        if count(trial, 0.5, SEARCH_CYCLES) >= SEARCH_CYCLES:
             band = trial
-    if oscillate(band, middle) < target:
+    if count(band, 0.5, SEARCH_CYCLES) < SEARCH_CYCLES:
         raise BenchError(f"band 0 runs at {oscillate(0, middle) / 1e9:.3f} GHz at mid window, below the target")
-    if band < 31 and abs(oscillate(band + 1, middle) - target) < abs(oscillate(band, middle) - target):
+    if band < 31 and (abs(count(band + 1, 0.5, SEARCH_CYCLES) - SEARCH_CYCLES)
+                      < abs(count(band, 0.5, SEARCH_CYCLES) - SEARCH_CYCLES)):
         band += 1
+
+    # gain counts, with up to two band moves for the 10% margin, and the trim code
+    for moves in range(3):
+        c3, c7 = count(band, 0.3, GAIN_CYCLES), count(band, 0.7, GAIN_CYCLES)
+        low, high = c3 - (c7 - c3) / 8, c7 + (c7 - c3) / 8
+        short_high, short_low = high < 1.1 * GAIN_CYCLES, low > 0.9 * GAIN_CYCLES
+        if not (short_high or short_low):
+            break
+        if short_high and short_low or moves == 2 or not 0 <= band + (1 if short_low else -1) <= 31:
+            raise BenchError(f"band {band} leaves less than 10% margin (counts {c3}, {c7}): calibration fails")
+        band += 1 if short_low else -1
+    if c7 <= c3:
+        raise BenchError(f"gain counts {c3} at 0.3 vdd and {c7} at 0.7 vdd: the trim rule fails")
+    trim = round(TRIM_K / (c7 - c3))
+    if not 1 <= trim <= 31:
+        raise BenchError(f"trim code {trim} from counts {c3} and {c7} lies outside 1 to 31")
 
     # control voltage: secant on the chosen band
     points = [(middle, oscillate(band, middle))]
@@ -236,7 +257,7 @@ def presets(sim, target, log):
     if len(fb_edges) >= 2:
         fb_frequency = measure.frequency(fb_edges)
         count_ok = int(abs(frequency / fb_frequency / n - 1) < 0.01)
-    return {"band": band, "vctrl": vctrl, "kvco": kvco, "frequency": frequency,
+    return {"band": band, "vctrl": vctrl, "kvco": kvco, "counts": (c3, c7), "trim": trim, "frequency": frequency,
             "error": frequency / target - 1, "count_ok": count_ok, "fit": fit, "vbn": final_vbn}
 
 
@@ -439,7 +460,7 @@ def main():
     sim = Simulator(folder, header, netlist, environment, vdd, tspc="presc" not in standins)
     log = []
     preset = presets(sim, target, log)
-    trim = min(31, max(1, round(TRIM_NOMINAL * KVCO_NOMINAL / preset["kvco"])))
+    trim = preset["trim"]
     length = options.length_us * 1e-6
     record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,
               "trim": trim, "open_runs": log}
@@ -456,7 +477,7 @@ def main():
             ("first_error_ps", result["first_error"] * 1e12),
             ("last_error_ps", result["last_error"] * 1e12),
             ("sim_us", result["stop"] * 1e6),
-            ("cpu_min", sim.cpu["loop"] / 60),
+            ("loop_cpu_min", sim.cpu["loop"] / 60),
         ]
     else:
         # settling run: transistors but for a fitted ring and the dividers
@@ -503,6 +524,8 @@ def main():
         ("start_err_pct", preset["error"] * 100),
         ("band", preset["band"]),
         ("trim", trim),
+        ("gain_count_low", preset["counts"][0]),
+        ("gain_count_high", preset["counts"][1]),
         ("vctrl_v", preset["vctrl"]),
         ("kvco_ghz_v", preset["kvco"] / 1e9),
         ("count_ok", preset["count_ok"]),
