@@ -8,6 +8,7 @@
 * ------------------------------------------------------------------------------
 Rtop   vdd   vref  {40k*res_spread}
 Rbot   vref  vss   {40k*res_spread}
+Cvdec  vref  vss   {200f*cap_spread}  $ 4 ns with the divider, holds vref against the ring's kickback
 
 * ------------------------------------------------------------------------------
 * Control voltage to current

@@ -42,15 +42,20 @@ The findings and their cover are listed in the following table.
      - serious
      - 32 bands of about 40% span, a step rule that includes the count error,
        asymmetry and drift, 64-cycle search counts, and up to two band moves.
-     - Tuning bench (step over span per code) and the model's window check:
-       not built yet. The ring carries 32 bands now.
+     - Tuning bench: step over span of every code at each corner, held by the
+       project row step_margin (least margin 6.4% at tt, 3.9% at ss, 4.3% at
+       ff, all at code 3). The bands chosen at one end of the temperature
+       range and run at the other, and the model's window check, wait for the
+       model.
    * - DR3
      - The range budget was set at tt, which left code 0 near 4.5 to 4.8 GHz at
        ss and too little margin at ff for the low end.
      - serious
      - Range budget set at the corners: code 0 above 5.5 GHz at ss, code 31
        below 2.25 GHz at ff.
-     - Tuning bench at ss and ff, also with doubled wire loads: not built yet.
+     - Tuning bench (rows range_low and range_high): code 0 at 0.75 vdd runs
+       at 7.73 GHz at ss, and code 31 at 0.25 vdd at 2.13 GHz at ff. The
+       same with doubled wire loads waits for the layout step.
    * - DR4
      - The ring reaches 5.3 to 6.1 GHz at tt during search and acquisition, so
        the counter sees about 3 GHz. Dropped counts raise the trim code and
@@ -87,18 +92,20 @@ The findings and their cover are listed in the following table.
      - serious
      - The converter cancels its own offsets with AC coupling into self-biased
        inverters.
-     - D2S bench at 5 GHz under mismatch at every corner: not built yet. The
-       converter in the loop is the AC-coupled design.
+     - D2S bench at 5 GHz, 30 seeds of threshold mismatch on the converter
+       and the ring's last stage, at every corner: duty from 47.75% (ss) to
+       52.18% (ss) against 46 to 54%, sigma 0.56 to 0.74%.
    * - DR9
      - The transistor loop at 32 min/us could not show lock in its budget.
      - serious
      - Presets from a short open-loop transistor run, the reference aligned to
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
-     - Loop bench at every corner, in the two-run form because the whole
-       transistor run exceeds 30 minutes (46 minutes of CPU for 0.4 us at tt). It prints each run's
-       simulated length and CPU time and the starting frequency error.
-       ``make loop-whole`` keeps the whole run, recorded in ``runs/``.
+     - Loop bench at every corner. With the band plates held (L1) the whole
+       transistor run takes about 21 minutes of CPU for 0.4 us, so the bench
+       runs it whole under signoff. It prints each run's simulated length and
+       CPU time and the starting frequency error. ``make loop-whole`` records
+       the same run in ``runs/``.
    * - DR10
      - 256-cycle counts at ±0.125 vdd gave about 21 counts, so one count moved
        the loop gain by 10%.
@@ -155,3 +162,63 @@ are listed in the following table with their state in this design.
        count whenever it leaves ±1. Keep the baseline fixed after lock.
      - Logic bench sweep of the release phase at the largest accepted
        frequency error: not built yet.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was read as a designer would read it, with five short
+open-loop runs of replica, ring and converter beside it. The findings are
+listed in the following table with the fix made and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The band capacitors' bottom plates floated while their switch was off
+       and charged over about 100 ns, which slowed the ring by 0.18%. The
+       whole transistor loop at tt was still 17 ps off after 0.4 us.
+     - serious
+     - Every off plate is held at the inverted bit through a resistor scaled
+       to its capacitor (500 kOhm for the smallest, about 9 ns for each), from
+       five small inverters in the ring.
+     - Tuning bench, project row ring_drift (±0.03%): +0.015% at tt, -0.008%
+       at ss, +0.004% at ff. ``make loop-whole`` at tt, ss and ff, recorded in
+       ``runs/``: locked at 0.17, 0.27 and 0.29 us, 3.9, 7.4 and 5.9 ps at
+       0.4 us.
+   * - L2
+     - The two-run form can't see a slow effect in the ring or the dividers,
+       since its ring is fitted to 8 ns runs and its transistor part lasts
+       40 ns.
+     - serious
+     - Where the whole transistor run shows lock and 20 held cycles within
+       30 minutes of CPU, that corner's lock rows use it.
+     - Not built yet: it waits for the loop model, which sets the run length
+       from the predicted settling. The drift row of the tuning bench stands
+       beside the two-run form meanwhile.
+   * - L3
+     - The dividers must count at the ring's top frequency, 17.7 GHz at ff
+       (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.
+     - serious
+     - L3_FIX
+     - L3_RUN
+   * - L4
+     - No run showed the pump's net charge against the phase offset near
+       zero, so a dead zone or a gain step there would go unseen.
+     - minor
+     - The pump bench sweeps the offset of ref against fb from -50 to +50 ps
+       at the locked vctrl and trimmed code.
+     - Pump bench, project row pump_gain_zero (0.8 to 1.25): the gain over
+       ±5 ps is 1.06 times that over ±50 ps at tt, ss and ff, with no dead
+       zone.
+   * - L5
+     - Several notes cited scratch decks outside the repository.
+     - minor
+     - Each note now names the bench or make target that shows the failure,
+       or says that its deck was not kept.
+     - The notes in ``doc/notes/``, read one by one.

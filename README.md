@@ -34,37 +34,47 @@ The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires th
 
 ## 2. Results
 
-The results are given in the following table. Each figure names the run that made it. All are from
-the schematic at the corner named, with 0.15 fF on every local net.
+The results are given in the following table. Each figure names the run that made it, and every
+figure is from the schematic at the corner named, with 0.15 fF on every local net.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, two-run form, schematic |
-| power at 5 GHz (mW) | 1.38 | 1.03 | 1.75 | 12 at tt | loop bench, transistor cycles run, schematic |
-| settling run lock time (us) | 0.062 | 0.066 | 0.194 | | loop bench, settling run (fitted ring, divider stand-ins) |
-| settling run last phase error (ps) | 2.6 | 3.4 | 4.4 | ±10 | loop bench, settling run |
-| transistor cycles: ring cycles per reference cycle | 20 | 20 | 20 | 20 | loop bench, transistor cycles run, schematic |
-| transistor cycles: phase error after 10 cycles (ps) | +15.5 | +36.2 | +18.8 | from -100 | loop bench, transistor cycles run, schematic |
-| transistor cycles: vctrl change (mV) | -0.16 | -0.08 | -0.14 | falling | loop bench, transistor cycles run, schematic |
-| starting frequency error (%) | -0.001 | +0.011 | -0.022 | 0.1 | loop bench, open-loop check run, schematic |
-| band, pump code | 5, 10 | 2, 11 | 10, 16 | | loop bench, open-loop search, schematic |
-| oscillator gain at the preset (GHz/V) | 9.14 | 8.09 | 5.87 | | loop bench, open-loop search, schematic |
-| CPU time: settling run, cycles run (min) | 22.1, 5.6 | 20.7, 5.3 | 22.2, 5.4 | | loop bench, clean-clone CI run |
-| filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench, schematic |
-| whole transistor loop at tt, locked in 0.4 us | 0 | | | 1 | make loop-whole, schematic |
-| whole transistor loop at tt, phase error at 0.4 us (ps) | +17.0 | | | ±10 | make loop-whole, schematic |
-| whole transistor loop at tt, power (mW) | 1.39 | | | 12 | make loop-whole, schematic |
-| whole transistor loop at tt, CPU time (min) | 46.4 | | | 30 | make loop-whole |
+| locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | make loop-whole |
+| lock time of the whole transistor loop (us) | 0.170 | 0.270 | 0.294 | | make loop-whole |
+| phase error at 0.4 us (ps) | +3.9 | +7.4 | +5.9 | ±10 | make loop-whole |
+| power at 5 GHz (mW) | 1.25 | 0.96 | 1.69 | 12 at tt | make loop-whole |
+| starting frequency error (%) | +0.027 | -0.003 | +0.015 | 0.1 | make loop-whole, open-loop check run |
+| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 3, 13 (106, 158) | 14, 14 (115, 161) | | make loop-whole, open-loop search |
+| loop bench CPU time (min) | 20.8 | 20.5 | 21.7 | 30 | make loop-whole |
+| lowest frequency, code 31 at 0.25 vdd (GHz) | 1.162 | 0.704 | 2.134 | 2.5 at most | tuning bench |
+| highest frequency, code 0 at 0.75 vdd (GHz) | 11.93 | 7.73 | 18.59 | 5.0 at least | tuning bench |
+| top frequency, code 0 at vdd (GHz) | 12.40 | 7.94 | 19.53 | | tuning bench |
+| band overlap, worst adjacent pair (%) | 78.6 | 77.9 | 77.5 | 10 at least | tuning bench |
+| step rule margin, worst code (%) | 6.43 | 3.85 | 4.32 | 0 at least | tuning bench |
+| ring drift from 10 ns to 150 ns (%) | +0.015 | -0.008 | +0.004 | ±0.03 | tuning bench |
+| converter duty, low (%) | 48.23 | 47.75 | 48.66 | 46 at least | d2s bench, 30 seeds |
+| converter duty, high (%) | 52.17 | 52.18 | 52.03 | 54 at most | d2s bench, 30 seeds |
+| reference spur, worst channel (dBc) | -97.4 | -99.1 | -101.8 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -88.2 | -87.6 | -87.5 | | pump bench |
+| pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.063 | 1.060 | 1.060 | 0.8 to 1.25 | pump bench |
+| divider count errors over 132 cases | DIV_TT | DIV_SS | DIV_FF | 0 | div bench |
+| filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The loop and preset figures above come from `signoff run signoff/cueva.toml` in a clean clone
-(`.ci/run`, 39 minutes on 8 cores), which calls `benches/loop.py --form two` at each corner. The
-whole closed loop on transistors took 46 minutes of CPU time for 0.4 us at tt, over the 30 minutes
-allowed, so CI runs the two-run form, and `make loop-whole` keeps the whole run, recorded in `runs/loop-whole-tt.txt`. That run has not locked within 0.4 us: the phase error
-overshoots to +49 ps and is still +17 ps at the end, falling by about 0.3 ps a cycle. In closed loop
-the transistor ring settles at a vctrl 1.0 mV above the open-loop preset, and the loop must move C1
-by that much through its slow R-C1 tail. The drift comes from the bottom plates of the band
-capacitors whose switches are off, which float and charge up over about 100 ns. It stands in
-`signoff/pending` as loop-whole.
+The loop figures come from `make loop-whole` at each corner, recorded in `runs/`. The tuning,
+converter and pump figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`. The
+whole closed loop on transistors now takes about 21 minutes of CPU time for 0.4 us, within the 30
+minutes a corner allowed, so the loop bench runs it whole under signoff at every corner. The
+two-run form (`--form two`) is kept for diagnosis. The first whole run at tt never settled, because
+the bottom plates of the band capacitors whose switches were off floated and drifted the ring by
+0.18% over 100 ns. Each plate is now held at its inverted bit through a resistor, and the tuning
+bench holds the drift within ±0.03% (the project row ring_drift).
+
+The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
+transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
+bench was also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the
+passives at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`.
+CROSSINGS_SUMMARY
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.
@@ -75,27 +85,26 @@ The project needs the `signoff` command, installed on the design machines and in
 row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-The closed loop on transistors at the typical corner is run by:
+The whole closed loop on transistors at the typical corner is run by the following command. It
+installs the Python packages first, prints a line for each simulation that it starts, and ends with
+the loop's figures and a line on what is not measured yet.
 
     make loop
 
-The tests (measurement code, then the whole sign-off) are run by:
+The tests (measurement code, then the whole sign-off, with the packages installed first) are run by
+the following command, which is the test command of CI:
 
     make test
-
-The sign-off alone is the test command of CI:
-
-    signoff run signoff/cueva.toml
 
 Other targets are given in the following table.
 
 | Target | Run |
 |---|---|
 | `make preset` | filter preset bench at tt |
-| `make loop-corners` | loop bench at ss and ff, recorded in `runs/` |
 | `make loop-whole CORNER=tt` | whole closed loop on transistors for 0.4 us, recorded in `runs/` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
-| `make plots` | lock transient plots from the last `make loop` and `make loop-whole` runs |
+| `make -j8 crossings` | each block's shortest bench at the four crossings, recorded in `runs/crossings/` |
+| `make plots` | lock transient of the last `make loop-whole CORNER=tt`, and tuning curves from the tuning bench at tt, ss and ff |
 
 ## 4. Tools and packages
 
@@ -105,7 +114,7 @@ Other targets are given in the following table.
 | ngspice 45 with OSDI | every simulation, one thread a run |
 | ASAP7 kit (`$PDK_ROOT/asap7`) | BSIM-CMG models |
 | Python 3.11, pytest | benches, measurement code and its tests |
-| matplotlib | plots only |
+| matplotlib 3.9 | plots only |
 
 ## 5. Documents
 
@@ -113,5 +122,7 @@ Other targets are given in the following table.
 |---|---|
 | `doc/design_review.rst` | plan review findings and the run that covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
-| `doc/plots/lock_tt.png` | lock transient of the settling run at tt (two-run form) |
-| `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt |
+| `doc/benches.md` | what each bench runs and how its figures are defined |
+| `doc/logic.md` | the logic's rules: band choice, trim rule, lock detection |
+| `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt (make loop-whole) |
+| `doc/plots/tuning.png` | tuning curves of the 32 bands at tt, ss and ff (tuning bench) |

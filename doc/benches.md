@@ -10,7 +10,7 @@ The built benches are given in the following table.
 
 | Bench | Cells | Figures |
 |---|---|---|
-| loop | all eight leaves | locked, power_mw, settle_* (settling run), fit_*, cycles_* (transistor run), open_cpu_min, start_err_pct, band, trim, vctrl_v, kvco_ghz_v, count_ok |
+| loop | all eight leaves | locked, lock_us, power_mw, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -19,13 +19,15 @@ The built benches are given in the following table.
 ### 1.1 Loop
 
 The loop bench (`benches/loop.py`) first runs the replica, ring and converter open loop with vctrl
-held by a source. A binary search over the band code at 0.5 vdd finds the largest code that still
-reaches 5.0 GHz, and the nearer of that code and the next one is kept. A secant search on vctrl then
-brings the frequency within 0.05% of 5.0 GHz. Each search run lasts 8 ns and is measured from 5 ns,
-after the replica and the converter's self-bias have settled. A 16 ns run with the prescaler and
-counter checks the count of 20 (count_ok), corrects vctrl from its own frequency up to twice, and
-gives the starting frequency error (start_err_pct). The pump code is scaled from the measured
-oscillator gain, code 16 standing for 5.8 GHz/V, as the trim will do.
+held by a source, and calibrates the 5 GHz channel (N = 20) by the rules of the logic (CUEVA logic,
+sections 2 and 3), with whole counts taken from the ring's measured frequencies. A binary search on
+64-cycle counts at 0.5 vdd finds the slowest code that still reaches the target, and the nearer of
+that code and the next one is kept. The counts at 0.3 and 0.7 vdd over 128 cycles then give the
+margin check and the pump code, round(665 / (C7 - C3)). A secant search on vctrl brings the
+frequency within 0.05% of 5.0 GHz. Each search run lasts 8 ns and is measured from 5 ns, after the
+replica and the converter's self-bias have settled. A 16 ns run with the prescaler and counter
+checks the count of 20 (count_ok), corrects vctrl from its own frequency up to twice, and gives the
+starting frequency error (start_err_pct).
 
 Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
 `.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
@@ -34,8 +36,15 @@ nodes held at a valid state. A run with the PFD held in reset finds the first fe
 edges through 200 ohm, and en rises at 6 ns. The phase error is the feedback edge less the nearest
 reference edge at the PFD's pins.
 
-The whole closed loop on transistors needs more than 30 minutes of CPU time for 0.4 us at tt, so
-the bench runs the two-run form of the specification under signoff (`--form two`):
+Under signoff the bench runs the whole closed loop on transistors (`--form whole`) for 0.4 us,
+which takes about 21 minutes of CPU time a corner. The loop is locked when the last 20 or more
+reference cycles all lie within ±10 ps (locked), and lock_us is the start of that final run.
+power_mw is the supply current averaged over the last ten reference cycles, times vdd. The bench
+prints a line for each simulation that it starts, with its simulated length and the CPU minutes so
+far, and cpu_min at the end.
+
+The two-run form of the specification (`--form two`) serves where the whole run would take over
+30 minutes, and is kept for diagnosis:
 
 1. The settling run has every block on transistors except the ring, the prescaler and the counter,
    which are the behavioural stand-ins. The ring stand-in is fitted at that corner to the bench's
@@ -50,9 +59,9 @@ the bench runs the two-run form of the specification under signoff (`--form two`
    be smaller at the end than at the start (cycles_correction_ok). power_mw is the supply current
    averaged over these ten cycles, times vdd.
 
-locked is 1 when settle_locked, cycles_count_ok and cycles_correction_ok are all 1. `make loop-whole`
-runs the whole closed loop on transistors (`--form whole`) and records its figures in `runs/`. The
-bench exits non-zero when any ngspice run fails or a waveform can't be measured.
+In that form locked is 1 when settle_locked, cycles_count_ok and cycles_correction_ok are all 1.
+`make loop-whole` runs the whole form outside signoff and records its figures in `runs/`. The bench
+exits non-zero when any ngspice run fails or a waveform can't be measured.
 
 ### 1.2 Preset
 
