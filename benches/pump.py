@@ -298,6 +298,7 @@ class Simulator:
         self.netlist = netlist
         self.environment = environment
         self.cpu = {}
+        self.op_retries = 0
 
     def run(self, name, body, outputs):
         deck = self.folder / f"{name}.sp"
@@ -507,6 +508,33 @@ def pfd_lines(code, ref_source, fb_source):
     ]
 
 
+def pfd_run(sim, name, lines, output):
+    """A run with the PFD preset to its idle state, once more as a nodeset if the operating point fails.
+
+    The .ic keeps the flip-flops off their metastable midpoint. At some
+    crossings (ss at -20 C) the preset state has no operating point of its
+    own, and a nodeset then lets the solver settle next to it.
+    """
+    try:
+        sim.run(name, "\n".join(lines), [output])
+        return
+    except BenchError:
+        text = (sim.folder / f"{name}.log").read_text(errors="replace")
+        if "Transient op failed" not in text and "operating point could not" not in text:
+            raise
+    retry = []
+    for line in lines:
+        if line.startswith(".ic") and PFD_IDLE in line:
+            rest = line.replace(PFD_IDLE, "").strip()
+            if rest != ".ic":
+                retry.append(rest)
+            retry.append(f".nodeset {PFD_IDLE}")
+        else:
+            retry.append(line)
+    sim.op_retries += 1
+    sim.run(f"{name}_nodeset", "\n".join(retry), [output])
+
+
 def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
     """(pin offset, net charge) per reference cycle with vctrl held, and the source-to-pin skew."""
     period = 1 / fref
@@ -520,7 +548,7 @@ def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
         f".tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}",
         ".control", "run", "wrdata charge.txt v(ref) v(fb) i(vctl)", ".endc",
     ]
-    sim.run(name, "\n".join(lines), ["charge.txt"])
+    pfd_run(sim, name, lines, "charge.txt")
     table = measure.read_wrdata(sim.folder / "charge.txt", ["ref", "fb", "current"])
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
@@ -552,7 +580,7 @@ def spur_run(sim, name, code, vctrl, offset, vdd, fref):
         f".tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}",
         ".control", "run", "wrdata spur.txt v(vctrl) v(xfilt.zero)", ".endc",
     ]
-    sim.run(name, "\n".join(lines), ["spur.txt"])
+    pfd_run(sim, name, lines, "spur.txt")
     table = measure.read_wrdata(sim.folder / "spur.txt", ["vctrl", "zero"])
     start = FIRST_EDGE + (SPUR_SETTLE_CYCLES - 0.25) * period
     amplitude = fourier_amplitude(table["time"], table["vctrl"], fref, start, SPUR_CYCLES)
@@ -663,6 +691,7 @@ def main():
         figures.append((f"band_N{n}", channels[n].get("band", -1)))
     for n in CHANNELS:
         figures.append((f"trim_N{n}", channels[n].get("code", -1)))
+    figures.append(("op_retries", sim.op_retries))
     figures.append(("cpu_min", sum(sim.cpu.values()) / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

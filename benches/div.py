@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# div.py  divider count at every ratio and at the ring's top
+# ------------------------------------------------------------------------------
+"""Divider bench of CUEVA at one corner, run by signoff."""
+
+import csv
+import math
+import os
+import pathlib
+import resource
+import statistics
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+# ratio order
+# Each step but one moves the code bits one way only, so a step that meets the
+# counter's load edge can only load a value between the old and the new ratio.
+RATIOS = [(6, 1), (7, 1), (6, 0), (7, 0), (5, 0), (5, 1), (8, 1), (9, 1), (9, 0), (8, 0), (10, 0)]
+
+# run settings
+STEPS_PER_CYCLE = 50
+MAX_STEP = 4e-12               # solver aborts grow above 5 ps (doc/notes/div-timestep.md)
+RETRIES = 2                    # reruns of an aborted divider run, each at 0.8 of the step
+MARGIN = 0.05                  # allowed error of the frequency estimate
+CHANNEL_TOLERANCE = 0.04       # largest error of a channel run's frequency
+SOURCE_OHMS = 200              # code driver impedance
+EDGE = 20e-12                  # code edges
+START = 0.5e-9                 # ring start-up before the first window
+FIRST_SETTLE = 31              # ring cycles of the count left from the operating point
+MOST_JUDGED = 2                # whole intervals judged at each ratio
+
+# survey settings
+TOP_STEP = 0.8e-12             # top survey step, good to 25 GHz
+SURVEY_SEGMENT = 3e-9
+SURVEY_SETTLE = 1e-9
+SURVEY_CODES = [4, 8, 12, 16, 20, 24, 28, 31]
+GAIN_CODE = 8
+GAIN_POINTS = (0.4, 0.6)       # vctrl as shares of vdd for the relative gain
+
+
+class BenchError(Exception):
+    pass
+
+
+class SolverAbort(BenchError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Ratios and schedule
+# ------------------------------------------------------------------------------
+
+def valid(p, s):
+    return 5 <= p <= 10 and s in (0, 1) and not (p == 10 and s == 1)
+
+
+def code_bits(p, s):
+    """p3 p2 p1 p0 s."""
+    return [p >> 3 & 1, p >> 2 & 1, p >> 1 & 1, p & 1, s]
+
+
+def settling_cycles(old, new):
+    """Longest feedback interval, in ring cycles, that can hold a change of ratio.
+
+    A change that meets the counter's load edge can load any mix of the old and
+    the new bits. A load below 3 gives no feedback edge of its own and runs on
+    into the next count.
+    """
+    for p, s in (old, new):
+        if not valid(p, s):
+            raise BenchError(f"P={p} S={s} is not a valid ratio")
+    old_bits, new_bits = code_bits(*old), code_bits(*new)
+    differ = [bit for bit in range(5) if old_bits[bit] != new_bits[bit]]
+    longest = 0
+    for mix in range(2 ** len(differ)):
+        bits = list(old_bits)
+        for index, bit in enumerate(differ):
+            if mix >> index & 1:
+                bits[bit] = new_bits[bit]
+        p = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
+        cycles = 2 * p + bits[4] if p >= 3 else 6 + 2 * new[0] + new[1]
+        longest = max(longest, cycles)
+    return longest
+
+
+def schedule(ratios, period, start=START, margin=MARGIN):
+    """(change, stop, p, s) for each ratio, and the end of the run.
+
+    Each window holds the longest settling interval and one whole interval of
+    the new ratio, with the frequency estimate allowed to be off by margin.
+    """
+    if period <= 0 or margin < 0:
+        raise BenchError("the period must be positive and the margin not negative")
+    windows, moment, previous = [], start, None
+    for p, s in ratios:
+        settle = FIRST_SETTLE if previous is None else settling_cycles(previous, (p, s))
+        length = (settle + 2 * p + s) * period * (1 + margin) + EDGE + period
+        windows.append((moment, moment + length, p, s))
+        moment += length
+        previous = (p, s)
+    return windows, moment
+
+
+# ------------------------------------------------------------------------------
+# Count measurement
+# ------------------------------------------------------------------------------
+
+def _edge_list(name, edges):
+    try:
+        edges = [float(edge) for edge in edges]
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} edges are not numbers") from None
+    if any(math.isnan(edge) or math.isinf(edge) for edge in edges):
+        raise MeasureError(f"{name} edges hold nan or inf")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise MeasureError(f"{name} edges are not in time order")
+    return edges
+
+
+def judge_counts(ring, feedback, windows, most=MOST_JUDGED):
+    """Ring edges counted in whole feedback intervals, judged against each window's ratio.
+
+    windows holds (start, stop, n): the ratio n applies from start, once its
+    code has settled, until stop. An interval [fb k, fb k+1) is whole when it
+    starts at or after start and ends by stop. The interval in which the code
+    changes is the settling interval and is never judged. The first `most`
+    whole intervals of each window are counted. A window is right when it has
+    one or more of them and each holds exactly n ring edges. Returns one
+    {"n", "counts", "worst", "ok"} for each window, worst being the count
+    furthest from n (the lower on a tie) or None.
+    """
+    ring = _edge_list("ring", ring)
+    feedback = _edge_list("feedback", feedback)
+    if len(ring) < 2:
+        raise MeasureError(f"{len(ring)} ring edges; two or more are needed")
+    if most < 1:
+        raise MeasureError("at least one interval must be judged")
+    if not windows:
+        raise MeasureError("no windows to judge")
+    previous_stop = None
+    for window in windows:
+        if len(window) != 3:
+            raise MeasureError(f"window {window!r} is not (start, stop, n)")
+        start, stop, n = window
+        if not isinstance(n, int) or n < 1:
+            raise MeasureError(f"ratio {n!r} is not a positive whole number")
+        if not start < stop:
+            raise MeasureError(f"window {start:.4e} to {stop:.4e} s is empty")
+        if previous_stop is not None and start < previous_stop:
+            raise MeasureError("windows overlap or are out of order")
+        previous_stop = stop
+    spacing = statistics.median(later - earlier for earlier, later in zip(ring, ring[1:]))
+
+    results = []
+    for start, stop, n in windows:
+        intervals = [(first, second) for first, second in zip(feedback, feedback[1:])
+                     if first >= start and second <= stop][:most]
+        counts = []
+        for first, second in intervals:
+            if not ring[0] < first or ring[-1] < second - 1.5 * spacing:
+                raise MeasureError(f"the ring edges do not cover the interval from {first:.4e} s")
+            inside = [edge for edge in ring if first - spacing <= edge <= second + spacing]
+            if any(later - earlier > 1.5 * spacing for earlier, later in zip(inside, inside[1:])):
+                raise MeasureError(f"the ring edges have a gap in the interval from {first:.4e} s")
+            counts.append(sum(1 for edge in ring if first <= edge < second))
+        worst = max(counts, key=lambda count: (abs(count - n), -count)) if counts else None
+        results.append({"n": n, "counts": counts, "worst": worst,
+                        "ok": bool(counts) and all(count == n for count in counts)})
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+class Simulator:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.header = header
+        self.netlist = netlist
+        self.cpu = {}
+        self.aborts = []
+
+    def run(self, name, body, output):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* CUEVA div bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        (self.folder / output).unlink(missing_ok=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+               or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        if done.returncode != 0 or bad:
+            kind = SolverAbort if any("Timestep too small" in line for line in bad) else BenchError
+            raise kind(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+        if not (self.folder / output).is_file():
+            raise BenchError(f"{name} wrote no {output}; see {log}")
+        return self.folder / output
+
+
+def rails(value, bits):
+    return " ".join("vdd" if value >> bit & 1 else "0" for bit in reversed(range(bits)))
+
+
+def stepped_source(name, node, levels, times):
+    """PWL source through the driver impedance: levels[k] from times[k], with EDGE edges."""
+    points = [f"0 {levels[0]}"]
+    for moment, before, after in zip(times[1:], levels, levels[1:]):
+        points.append(f"{moment:.6e} {before} {moment + EDGE:.6e} {after}")
+    return [f"V{name} {node}src 0 PWL({' '.join(points)})", f"R{name} {node}src {node} {SOURCE_OHMS}",
+            f"C{name} {node} 0 {{cwire}}"]
+
+
+def chain(band_nodes):
+    return [
+        "Vdd vdd 0 {vdd}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        f"xring vbn vbp {band_nodes} op on vdd 0 ring",
+        "xd2s op on clk vdd 0 d2s",
+        "Cspine clk 0 {cspine}",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}",
+    ]
+
+
+def transient(step, stop, saved, output, start_nodes=""):
+    return [
+        f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}} {start_nodes}",
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control", "run", f"wrdata {output} {saved}", ".endc",
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Frequency survey
+# ------------------------------------------------------------------------------
+
+def survey_body(points, vdd, step):
+    """Ring, replica and converter through (band, vctrl) points, one segment each."""
+    times = [SURVEY_SEGMENT * index for index in range(len(points))]
+    lines = chain("b4 b3 b2 b1 b0")
+    for bit in range(5):
+        levels = ["{vdd}" if band >> bit & 1 else "0" for band, _ in points]
+        lines += stepped_source(f"b{bit}", f"b{bit}", levels, times)
+    vctrl = [f"{value:.6f}" for _, value in points]
+    pwl = [f"0 {vctrl[0]}"] + [f"{moment:.6e} {before} {moment + EDGE:.6e} {after}"
+                               for moment, before, after in zip(times[1:], vctrl, vctrl[1:])]
+    lines.append(f"Vctl vctrl 0 PWL({' '.join(pwl)})")
+    lines += transient(step, SURVEY_SEGMENT * len(points), "v(op)-v(on)", "survey.txt")
+    return "\n".join(lines)
+
+
+def survey(sim, name, points, vdd, step):
+    """Frequency at each (band, vctrl) point from the settled part of its segment.
+
+    A point with fewer than three rising edges there gives None, since it runs
+    below every channel.
+    """
+    path = sim.run(name, survey_body(points, vdd, step), "survey.txt")
+    table = measure.read_wrdata(path, ["diff"])
+    edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
+    found = []
+    for index in range(len(points)):
+        start = SURVEY_SEGMENT * index + SURVEY_SETTLE
+        stop = SURVEY_SEGMENT * (index + 1)
+        inside = [edge for edge in edges if start <= edge <= stop]
+        found.append(measure.frequency(inside) if len(inside) >= 3 else None)
+    fastest = max(value for value in found if value is not None)
+    if fastest * step * STEPS_PER_CYCLE > 1:
+        raise BenchError(f"{name} ran at {fastest / 1e9:.3f} GHz, too fast for its step")
+    return found
+
+
+def band_model(mid, gain_points, vdd, lowest):
+    """(frequency at vdd/2 for each band code down to the lowest channel, relative gain per volt).
+
+    The period is interpolated linearly in the band code between the surveyed
+    codes, since it grows with the switched capacitance. Codes past the first
+    surveyed code below the lowest channel are left out.
+    """
+    codes = sorted(mid)
+    if codes[0] != 0 or any(mid[code] is None for code in codes[:2]):
+        raise BenchError("the survey must measure band code 0 and the next surveyed code")
+    last = next((code for code in codes if mid[code] is not None and mid[code] < lowest), None)
+    if last is None or any(mid[code] is None for code in codes if code <= last):
+        raise BenchError(f"the surveyed bands do not reach down to {lowest / 1e9:.3f} GHz")
+    frequency = {}
+    for code in range(last + 1):
+        upper = next(known for known in codes if known >= code)
+        lower = max(known for known in codes if known <= code)
+        share = 0.0 if upper == lower else (code - lower) / (upper - lower)
+        period = (1 - share) / mid[lower] + share / mid[upper]
+        frequency[code] = 1 / period
+    (low_share, low_f), (high_share, high_f) = gain_points
+    if low_f is None or high_f is None or not high_f > low_f:
+        raise BenchError("the ring does not speed up with vctrl")
+    gain = math.log(high_f / low_f) / ((high_share - low_share) * vdd)
+    return frequency, gain
+
+
+def choose(target, frequency, gain, vdd):
+    """(band, vctrl, expected frequency) nearest the target, vctrl inside the window."""
+    band = min(frequency, key=lambda code: (abs(math.log(frequency[code] / target)), code))
+    vctrl = vdd / 2 + math.log(target / frequency[band]) / gain
+    vctrl = min(max(vctrl, 0.25 * vdd), 0.75 * vdd)
+    return band, vctrl, frequency[band] * math.exp(gain * (vctrl - vdd / 2))
+
+
+# ------------------------------------------------------------------------------
+# Divider runs
+# ------------------------------------------------------------------------------
+
+def divider_body(band, vctrl, windows, stop, step):
+    times = [change for change, _, _, _ in windows]
+    times[0] = 0.0
+    lines = chain(rails(band, 5)) + [f"Vctl vctrl 0 {vctrl:.6f}"]
+    lines += [
+        "xpresc clk mc q vdd 0 presc",
+        "xcount q p3 p2 p1 p0 s mc fb vdd 0 counter",
+        "Cmc mc 0 {cwire}", "Cq q 0 {cwire}", "Cfb fb 0 {cwire}",
+    ]
+
+    # PFD input stage as the feedback load
+    lines += [
+        "Nfbp fbm fb vdd vdd pmos_lvt nfin=2 l=20n",
+        "Nfbn fbm fb 0 0 nmos_lvt nfin=2 l=20n",
+        "Cfbm fbm 0 {cwire}",
+    ]
+
+    # ratio codes
+    bits = [code_bits(p, s) for _, _, p, s in windows]
+    for index, node in enumerate(["p3", "p2", "p1", "p0", "s"]):
+        levels = ["{vdd}" if code[index] else "0" for code in bits]
+        lines += stepped_source(node, node, levels, times)
+
+    lines += transient(step, stop, "v(op)-v(on) v(fb) v(clk)", "div.txt",
+                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0")
+    return "\n".join(lines)
+
+
+def divider_run(sim, name, band, vctrl, estimate, vdd):
+    """Every ratio at one ring frequency: (frequency, rows, clock swing)."""
+    period = 1 / estimate
+    windows, stop = schedule(RATIOS, period)
+    step = min(period / (STEPS_PER_CYCLE * (1 + MARGIN)), MAX_STEP)
+
+    # A solver abort moves with the step, so an aborted run is repeated at a
+    # smaller one. Every attempt is kept and counted in the CPU time.
+    for attempt in range(RETRIES + 1):
+        try:
+            path = sim.run(name if attempt == 0 else f"{name}_retry{attempt}",
+                           divider_body(band, vctrl, windows, stop, step), "div.txt")
+            break
+        except SolverAbort as error:
+            sim.aborts.append(str(error))
+            if attempt == RETRIES:
+                raise
+            step *= 0.8
+    table = measure.read_wrdata(path, ["diff", "fb", "clk"])
+    ring = measure.crossings(table["time"], table["diff"], 0.0, "rise")
+    feedback = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    frequency = measure.frequency(ring, start=START)
+    if not estimate / (1 + MARGIN) <= frequency <= estimate * (1 + MARGIN):
+        raise BenchError(f"{name} ran at {frequency / 1e9:.4f} GHz against {estimate / 1e9:.4f} GHz expected, "
+                         "outside the margin its schedule allows")
+    judged = judge_counts(ring, feedback, [(change + EDGE, end, 2 * p + s) for change, end, p, s in windows])
+    settled = [value for moment, value in zip(table["time"], table["clk"]) if moment >= START]
+    rows = []
+    for (change, _, p, s), result in zip(windows, judged):
+        rows.append({"run": name, "band": band, "vctrl_v": round(vctrl, 5), "f_ghz": round(frequency / 1e9, 5),
+                     "p": p, "s": s, "n": result["n"], "counts": " ".join(str(count) for count in result["counts"]),
+                     "worst": "" if result["worst"] is None else result["worst"], "ok": int(result["ok"]),
+                     "change_ns": round(change * 1e9, 4)})
+    return frequency, rows, (min(settled), max(settled))
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fref = float(os.environ["SIGNOFF_FREF"])
+    sim = Simulator(folder, header, netlist)
+
+    # ring top and band survey
+    top, fastest = survey(sim, "survey_top", [(0, vdd), (0, vdd / 2)], vdd, TOP_STEP)
+    if top is None or fastest is None:
+        raise BenchError("the ring did not run at band code 0")
+    points = [(code, vdd / 2) for code in SURVEY_CODES] + [(GAIN_CODE, share * vdd) for share in GAIN_POINTS]
+    found = survey(sim, "survey_bands", points, vdd, 1 / (STEPS_PER_CYCLE * fastest * (1 + MARGIN)))
+    mid = {0: fastest}
+    mid.update(zip(SURVEY_CODES, found))
+    frequency, gain = band_model(mid, list(zip(GAIN_POINTS, found[len(SURVEY_CODES):])), vdd, 10 * fref)
+    with open(folder / "div_survey.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "f_ghz"])
+        writer.writerow([0, vdd, round(top / 1e9, 5)])
+        for (code, vctrl), value in zip([(0, vdd / 2)] + points, [fastest] + found):
+            writer.writerow([code, round(vctrl, 5), "" if value is None else round(value / 1e9, 5)])
+
+    # one run per channel, then the top
+    rows, channel_errors = [], []
+    for n in range(10, 21):
+        target = n * fref
+        band, vctrl, estimate = choose(target, frequency, gain, vdd)
+        measured, found_rows, _ = divider_run(sim, f"div_{n * fref / 1e9:.2f}".replace(".", "g"),
+                                              band, vctrl, estimate, vdd)
+        error = measured / target - 1
+        if abs(error) > CHANNEL_TOLERANCE:
+            raise BenchError(f"channel {target / 1e9:.2f} GHz ran at {measured / 1e9:.4f} GHz, "
+                             f"outside ±{CHANNEL_TOLERANCE * 100:.0f}%")
+        channel_errors.append(error)
+        rows += found_rows
+    f_top, found_rows, swing = divider_run(sim, "div_top", 0, vdd, top, vdd)
+    rows += found_rows
+
+    with open(folder / "div_cases.csv", "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    figures = [
+        ("div_errors", sum(1 for row in rows if not row["ok"])),
+        ("cases", len(rows)),
+        ("intervals", sum(len(row["counts"].split()) for row in rows)),
+        ("f_top_ghz", f_top / 1e9),
+        ("top_clk_low_v", swing[0]),
+        ("top_clk_high_v", swing[1]),
+        ("channel_err_pct", max(channel_errors, key=abs) * 100),
+        ("solver_retries", len(sim.aborts)),
+        ("cpu_min", sum(sim.cpu.values()) / 60),
+    ]
+    (folder / "div_aborts.txt").write_text("".join(f"{abort}\n" for abort in sim.aborts))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, KeyError) as error:
+        print(f"div bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

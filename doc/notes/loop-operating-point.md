@@ -9,7 +9,7 @@ kick on the ring never reaches it at DC and its output rests near mid-rail. The 
 then sits between the rails, and the outputs of its two TSPC stages are held only by leakage.
 
 Two fixes were tried first. A shunt of 1e8 ohm on every node (`rshunt`) converged, but it puts a
-100 ps time constant on a 1 fF dynamic node and nanoamperes of leakage on vctrl. Starting powered
+100 ns time constant on a 1 fF dynamic node and nanoamperes of leakage on vctrl. Starting powered
 down instead (a 0.5 ns supply ramp and `uic`) needed no operating point, but the pump's bias
 (146 kOhm into the gates of every current cell) then took hundreds of nanoseconds to settle. In the
 settling run at tt the pump drove vctrl up by 2 mV in the first 35 ns after release while the

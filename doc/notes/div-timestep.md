@@ -1,0 +1,27 @@
+# Divider runs abort with "Timestep too small"
+
+The first tt run of the div bench (`signoff sim signoff/cueva.toml div --corner tt`) aborted in its
+2.5 GHz run with "Timestep too small" 0.88 ns after the start, the step cut down to 1e-23 s. That run
+had a 7.6 ps step limit, which is 50 steps a cycle at 2.5 GHz with the bench's 5% margin. The 5 GHz
+run of the same bench, with a 3.8 ps limit, had counted every ratio right.
+
+The abort moves or vanishes with the step limit and with the order of the subcircuits in the
+netlist, and changes of reltol, abstol, gmin, rshunt, itl4 or the KLU solver did not cure it. Gear
+aborted as well, so it is not trapezoidal ringing alone. The prescaler is needed for it. Without the
+prescaler the ring and converter ran clean at 7.7 ps, and the prescaler alone, clocked at 2.5 GHz
+through 200 ohm with 20 ps edges, aborted at every one of eight clock phases with a 6 ps limit at tt
+and at none with 5 ps. The threshold was 7 ps at ff and above 7 ps at ss. The whole chain at tt
+aborted in 1 of 6 runs at 5.5 ps and in none at 5 ps.
+
+The bench was then given a 4 ps step limit (MAX_STEP in `benches/div.py`), which leaves the
+50-step rule in force above 4.76 GHz and adds steps below it. With it the tt and ss runs passed, but
+the ff run (`signoff sim signoff/cueva.toml div --corner ff`) aborted in its 3 GHz run at 72 ns with
+the 4 ps limit, so no step limit found so far is safe at every point of a long run. The cause inside
+the solver was not found.
+
+A divider run that aborts this way is therefore run again from the start at 0.8 of its step, up to
+twice. Every attempt keeps its deck and log, its CPU time is counted in cpu_min, and the bench prints
+solver_retries and lists each abort in `div_aborts.txt` in the run folder. A run that still aborts
+fails the bench. In the next ff run, 5 of the 12 divider runs aborted once (3.0, 3.75, 4.25, 4.5 and
+5.0 GHz) and each passed on its first rerun, so the retries cost that corner about 5 CPU minutes.
+No circuit change was made, since the same prescaler runs clean at a smaller step at every corner.
