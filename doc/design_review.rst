@@ -63,8 +63,8 @@ The findings and their cover are listed in the following table.
      - serious
      - Converter, prescaler and counter rated to the ring's top frequency, and
        trim fails on a difference of 0 or less or a code outside 1 to 31.
-     - Div bench at the top frequency at every corner: not built yet. The
-       loop bench checks the count of its own channel in its open-loop run.
+     - Div bench at the ring's top (19.5 GHz at ff) and at every channel,
+       with every valid (P, S), at every corner: 0 errors in 132 cases.
    * - DR5
      - The lock detector closed its windows on the reference edge that the
        feedback edges sit on, so counts read 31, 32 or 33.
@@ -152,7 +152,7 @@ are listed in the following table with their state in this design.
      - serious
      - A project row holds the div bench's errors to 0 at every corner over
        every (P, S) at its channel frequency and at the ring's top frequency.
-     - Div bench and its row: not built yet.
+     - Div bench, project row div_errors at 0 at every corner.
    * - R3
      - Cycle slips during acquisition leave the cumulative count difference at
        -2 although the loop has locked, so lock is never declared and the
@@ -205,8 +205,11 @@ listed in the following table with the fix made and the run that covers each.
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
        (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.
      - serious
-     - L3_FIX
-     - L3_RUN
+     - The converter, prescaler and counter count at the ring's top as they
+       are (19.5 GHz at ff), so neither was changed.
+     - Div bench, project rows div_errors (0) and div_cases (132) at every
+       corner, with every valid (P, S) at each channel and at the top. The
+       d2s bench's row d2s_top checks the converter there.
    * - L4
      - No run showed the pump's net charge against the phase offset near
        zero, so a dead zone or a gain step there would go unseen.

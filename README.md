@@ -58,7 +58,7 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -88.2 | -87.6 | -87.5 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
 | pump charge gain near zero, share of that at ±50 ps | 1.063 | 1.060 | 1.060 | 0.8 to 1.25 | pump bench |
-| divider count errors over 132 cases | DIV_TT | DIV_SS | DIV_FF | 0 | div bench |
+| divider count errors over 132 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
 The loop figures come from `make loop-whole` at each corner, recorded in `runs/`. The tuning,
@@ -74,7 +74,11 @@ The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.
 transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
 bench was also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the
 passives at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`.
-CROSSINGS_SUMMARY
+At the crossings the preset, converter and pump rows held, except that the pump bench found no
+operating point for one spur run at ss and -20 °C. The tuning bench missed its step rule at ss with
+passives -20% (-6.2% at code 3) and its drift row at ss cold (+0.037%) and at ff with passives +20%
+(+0.044%). The div bench has not been run at the crossings. Each of these stands in
+`signoff/pending`.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.

@@ -166,13 +166,23 @@ vctrl over four whole cycles after six, with the slow drift of the R-C1 node rem
 spur_dbc is the worst channel, and spur_window_dbc the worst of vctrl at 0.25, 0.5 and 0.75 vdd at
 that channel's code and gain. cal_failures counts the channels that the rule could not calibrate.
 
+### 1.6 Divider
+
+The div bench (`benches/div.py`) drives the prescaler and counter from the ring through the
+converter, which also carries the spine. Two short survey runs pick band and vctrl for each channel
+and measure the ring's top (code 0, vctrl at vdd). One transient per frequency then steps P and S
+through the 11 valid ratios from sources through 200 ohm with 20 ps edges. The interval in which a
+ratio changes is never judged, and the next one or two whole intervals must each hold exactly
+N = 2P + S ring cycles. div_errors counts the (frequency, P, S) cases with a wrong interval and
+cases counts the cases judged (132). A run that aborts on a too-small time step is run again at 0.8
+of its step, twice at most.
+
 ## 2. Not built yet
 
 The rules for the benches not built yet are given in the following table.
 
 | Bench | Rule |
 |---|---|
-| div | errors over all twelve (P, S) at each channel frequency and at the ring's top frequency, at every corner |
 | model | lock_us, bw_min_mhz, bw_max_mhz, peaking_db and jitter_ps from block benches at the same corner |
 
 The div bench comes with a project row that holds div.errors to 0 at every corner. No other row
