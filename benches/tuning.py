@@ -33,7 +33,8 @@ MEASURE = (0.5e-9, 5)          # measurement window at the end of each level
 MIN_CYCLES = 3                 # whole cycles a window must hold
 STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
 SLOWER = 0.4                   # expected frequency change on a retry after a short window
-ATTEMPTS = 3
+RETRY_MARGIN = 1.02            # a finer step runs a little faster, so a rerun's step allows for it
+ATTEMPTS = 4
 
 # drift run
 DRIFT_STOP = 150e-9
@@ -301,7 +302,8 @@ def sweep_code(sim, name, code, shares, expected, fastest):
     """Frequencies and window creeps of one code at the given vctrl shares.
 
     The step is set from the fastest frequency expected. A run that comes out
-    faster is repeated at a step from its own frequencies. A run that stalls
+    faster is repeated at a step from its own frequencies, with a 2% margin
+    since the finer step itself runs the ring a little faster. A run that stalls
     on a time point is repeated at a shorter step, since the kit's models
     can stall the trap integration at a single point.
     """
@@ -328,7 +330,7 @@ def sweep_code(sim, name, code, shares, expected, fastest):
         if max(frequencies) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
             return frequencies, creeps
         sim.retries += 1
-        step = min(1 / (STEPS_PER_CYCLE * max(frequencies)), STEP_CAP)
+        step = min(1 / (STEPS_PER_CYCLE * max(frequencies) * RETRY_MARGIN), STEP_CAP)
         expected = frequencies
     raise TuningError(f"{name} failed {ATTEMPTS} times")
 
@@ -350,7 +352,7 @@ def drift_run(sim, code, vctrl, target):
         if max(early, late) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
             return early, late / early - 1
         sim.retries += 1
-        step = min(1 / (STEPS_PER_CYCLE * max(early, late)), STEP_CAP)
+        step = min(1 / (STEPS_PER_CYCLE * max(early, late) * RETRY_MARGIN), STEP_CAP)
     raise TuningError(f"the drift run failed {ATTEMPTS} times")
 
 

@@ -80,6 +80,12 @@ passives -20% (-6.2% at code 3) and its drift row at ss cold (+0.037%) and at ff
 (+0.044%). The div bench has not been run at the crossings. Each of these stands in
 `signoff/pending`.
 
+The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
+bench at every corner: the band bits b3 and b4 swapped at the ring's bank instances
+(`tests/faults/ring_band_bits_swapped.patch`). Under it the band overlap row must fail. A patched copy
+run with `signoff sim signoff/cueva.toml tuning` gave an overlap of -155% at tt and -177% at ff, at
+codes 15 and 16.
+
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.
 
