@@ -219,7 +219,7 @@ def presets(sim, target, log):
         band += 1 if short_low else -1
     if c7 <= c3:
         raise BenchError(f"gain counts {c3} at 0.3 vdd and {c7} at 0.7 vdd: the trim rule fails")
-    trim = round(TRIM_K / (c7 - c3))
+    trim = (2 * TRIM_K + c7 - c3) // (2 * (c7 - c3))     # round half up
     if not 1 <= trim <= 31:
         raise BenchError(f"trim code {trim} from counts {c3} and {c7} lies outside 1 to 31")
 
@@ -315,8 +315,8 @@ def aligned_reference(sim, preset, trim, rc_node):
     return start, start + STEP_PS * 1e-12 - ref_delay
 
 
-def closed_loop(sim, preset, trim, stop, rc_node):
-    _, delay = aligned_reference(sim, preset, trim, rc_node)
+def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
+    _, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
     sim.run("loop", loop_body(preset, trim, delay, True, stop, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
@@ -335,7 +335,7 @@ def closed_loop(sim, preset, trim, stop, rc_node):
         for moment, error in errors:
             handle.write(f"{moment:.6e},{error:.6e}\n")
     return {"locked": int(locked), "lock_s": when, "power_w": -current * sim.vdd, "fout": fout,
-            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": stop}
+            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": stop, "errors": errors}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -417,6 +417,114 @@ def fitted_ring(preset, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Forms of the closed-loop run
+# ------------------------------------------------------------------------------
+
+def whole_form(sim, preset, length, rc_node, record, aligned=None):
+    """Figures of the whole closed loop on transistors."""
+    result = closed_loop(sim, preset, preset["trim"], length, rc_node, aligned)
+    record["result"] = result
+    return [
+        ("form", 1),
+        ("locked", result["locked"]),
+        ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
+        ("power_mw", result["power_w"] * 1e3),
+        ("fout_ghz", result["fout"] / 1e9),
+        ("first_error_ps", result["first_error"] * 1e12),
+        ("last_error_ps", result["last_error"] * 1e12),
+        ("sim_us", result["stop"] * 1e6),
+        ("loop_cpu_min", sim.cpu["loop"] / 60),
+    ]
+
+
+def two_run_form(sim, preset, length, rc_node, record):
+    """Figures of the settling run with a fitted ring and dividers, and ten cycles on transistors."""
+    trim = preset["trim"]
+
+    # settling run: transistors but for a fitted ring and the dividers
+    settle_folder = sim.folder / "settle"
+    settle_folder.mkdir(exist_ok=True)
+    ring, fit = fitted_ring(preset, sim.vdd)
+    cells = without_cells(sim.netlist.read_text(), SETTLE_STANDINS)
+    standin_text = [ring] + [(ROOT / f"benches/standins/{name}.sp").read_text() for name in SETTLE_STANDINS[1:]]
+    (settle_folder / "cells.spice").write_text("\n".join([cells] + standin_text) + "\n")
+    settle_sim = Simulator(settle_folder, sim.header, settle_folder / "cells.spice", sim.environment, sim.vdd,
+                           tspc=False)
+    settle = closed_loop(settle_sim, preset, trim, length, rc_node)
+
+    # ten reference cycles on transistors alone
+    cycles = transistor_cycles(sim, preset, trim, rc_node)
+    record.update(settle=settle, fit=fit, cycles=cycles)
+    locked = settle["locked"] and cycles["count_ok"] and cycles["correction_ok"]
+    return [
+        ("form", 2),
+        ("locked", int(locked)),
+        ("power_mw", cycles["power_w"] * 1e3),
+        ("settle_locked", settle["locked"]),
+        ("settle_lock_us", (settle["lock_s"] or 0) * 1e6 if settle["locked"] else -1),
+        ("settle_first_error_ps", settle["first_error"] * 1e12),
+        ("settle_last_error_ps", settle["last_error"] * 1e12),
+        ("settle_fout_ghz", settle["fout"] / 1e9),
+        ("settle_sim_us", settle["stop"] * 1e6),
+        ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
+        ("fit_top_ghz", fit["top_hz"] / 1e9),
+        ("fit_gain", fit["gain"]),
+        ("cycles_count_ok", cycles["count_ok"]),
+        ("cycles_correction_ok", cycles["correction_ok"]),
+        ("cycles_vctrl_change_mv", cycles["vctrl_change"] * 1e3),
+        ("cycles_first_error_ps", cycles["first_error"] * 1e12),
+        ("cycles_last_error_ps", cycles["last_error"] * 1e12),
+        ("cycles_fout_ghz", cycles["fout"] / 1e9),
+        ("cycles_sim_us", cycles["stop"] * 1e6),
+        ("cycles_cpu_min", sim.cpu["cycles"] / 60),
+    ]
+
+
+def preset_figures(sim, preset):
+    """Figures of the open-loop presets."""
+    open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
+    return [
+        ("open_cpu_min", open_cpu / 60),
+        ("start_err_pct", preset["error"] * 100),
+        ("band", preset["band"]),
+        ("trim", preset["trim"]),
+        ("gain_count_low", preset["counts"][0]),
+        ("gain_count_high", preset["counts"][1]),
+        ("vctrl_v", preset["vctrl"]),
+        ("kvco_ghz_v", preset["kvco"] / 1e9),
+        ("count_ok", preset["count_ok"]),
+    ]
+
+
+# ------------------------------------------------------------------------------
+# Bench set-up
+# ------------------------------------------------------------------------------
+
+def setup(corner_name, standins, out):
+    """(folder, header, netlist, vdd, environment, target) under signoff, or built from the limits file."""
+    if standins - set(LEAVES):
+        raise BenchError(f"unknown leaves {sorted(standins - set(LEAVES))}")
+    n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    if "SIGNOFF_NETLIST" in os.environ:
+        if standins:
+            raise BenchError("stand-ins are for design runs, never under signoff")
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return folder, header, netlist, vdd, dict(os.environ), n * float(os.environ["SIGNOFF_FREF"])
+    corner = local_corner(corner_name)
+    tag = corner_name + ("-standin-" + "-".join(sorted(standins)) if standins else "")
+    folder = spiceinit((pathlib.Path(out) if out else ROOT / "build/loop" / tag).resolve())
+    header = folder / "header.spice"
+    header.write_text(local_header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text(local_netlist(standins))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    return folder, header, netlist, corner["vdd"], environment, n * corner["params"]["fref"]
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -432,109 +540,24 @@ def main():
     options = parser.parse_args()
 
     standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
-    if standins - set(LEAVES):
-        raise BenchError(f"unknown leaves {sorted(standins - set(LEAVES))}")
-    under_signoff = "SIGNOFF_NETLIST" in os.environ
-    if under_signoff:
-        if standins:
-            raise BenchError("stand-ins are for design runs, never under signoff")
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        environment = dict(os.environ)
-        target = 2 * CHANNEL["p"] * float(os.environ["SIGNOFF_FREF"]) + CHANNEL["s"] * float(os.environ["SIGNOFF_FREF"])
-    else:
-        corner = local_corner(options.corner)
-        tag = options.corner + ("-standin-" + "-".join(sorted(standins)) if standins else "")
-        folder = spiceinit((pathlib.Path(options.out) if options.out else ROOT / "build/loop" / tag).resolve())
-        header = folder / "header.spice"
-        header.write_text(local_header(corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text(local_netlist(standins))
-        vdd = corner["vdd"]
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-        fref = corner["params"]["fref"]
-        target = (2 * CHANNEL["p"] + CHANNEL["s"]) * fref
-
+    folder, header, netlist, vdd, environment, target = setup(options.corner, standins, options.out)
     sim = Simulator(folder, header, netlist, environment, vdd, tspc="presc" not in standins)
     log = []
     preset = presets(sim, target, log)
-    trim = preset["trim"]
-    length = options.length_us * 1e-6
     record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,
-              "trim": trim, "open_runs": log}
-    figures = [("form", 1 if options.form == "whole" else 2)]
-
+              "trim": preset["trim"], "open_runs": log}
     if options.form == "whole":
-        result = closed_loop(sim, preset, trim, length, options.rc_node)
-        record["result"] = result
-        figures += [
-            ("locked", result["locked"]),
-            ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
-            ("power_mw", result["power_w"] * 1e3),
-            ("fout_ghz", result["fout"] / 1e9),
-            ("first_error_ps", result["first_error"] * 1e12),
-            ("last_error_ps", result["last_error"] * 1e12),
-            ("sim_us", result["stop"] * 1e6),
-            ("loop_cpu_min", sim.cpu["loop"] / 60),
-        ]
+        figures = whole_form(sim, preset, options.length_us * 1e-6, options.rc_node, record)
     else:
-        # settling run: transistors but for a fitted ring and the dividers
-        settle_folder = folder / "settle"
-        settle_folder.mkdir(exist_ok=True)
-        ring, fit = fitted_ring(preset, vdd)
-        cells = without_cells(netlist.read_text(), SETTLE_STANDINS)
-        standin_text = [ring] + [(ROOT / f"benches/standins/{name}.sp").read_text() for name in SETTLE_STANDINS[1:]]
-        (settle_folder / "cells.spice").write_text("\n".join([cells] + standin_text) + "\n")
-        settle_sim = Simulator(settle_folder, header, settle_folder / "cells.spice", environment, vdd, tspc=False)
-        settle = closed_loop(settle_sim, preset, trim, length, options.rc_node)
-
-        # ten reference cycles on transistors alone
-        cycles = transistor_cycles(sim, preset, trim, options.rc_node)
-        record.update(settle=settle, fit=fit, cycles=cycles)
-        locked = settle["locked"] and cycles["count_ok"] and cycles["correction_ok"]
-        figures += [
-            ("locked", int(locked)),
-            ("power_mw", cycles["power_w"] * 1e3),
-            ("settle_locked", settle["locked"]),
-            ("settle_lock_us", (settle["lock_s"] or 0) * 1e6 if settle["locked"] else -1),
-            ("settle_first_error_ps", settle["first_error"] * 1e12),
-            ("settle_last_error_ps", settle["last_error"] * 1e12),
-            ("settle_fout_ghz", settle["fout"] / 1e9),
-            ("settle_sim_us", settle["stop"] * 1e6),
-            ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
-            ("fit_top_ghz", fit["top_hz"] / 1e9),
-            ("fit_gain", fit["gain"]),
-            ("cycles_count_ok", cycles["count_ok"]),
-            ("cycles_correction_ok", cycles["correction_ok"]),
-            ("cycles_vctrl_change_mv", cycles["vctrl_change"] * 1e3),
-            ("cycles_first_error_ps", cycles["first_error"] * 1e12),
-            ("cycles_last_error_ps", cycles["last_error"] * 1e12),
-            ("cycles_fout_ghz", cycles["fout"] / 1e9),
-            ("cycles_sim_us", cycles["stop"] * 1e6),
-            ("cycles_cpu_min", sim.cpu["cycles"] / 60),
-        ]
-
+        figures = two_run_form(sim, preset, options.length_us * 1e-6, options.rc_node, record)
+    figures += preset_figures(sim, preset)
     record["cpu_s"] = sim.cpu
     (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
-    open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
-    figures += [
-        ("open_cpu_min", open_cpu / 60),
-        ("start_err_pct", preset["error"] * 100),
-        ("band", preset["band"]),
-        ("trim", trim),
-        ("gain_count_low", preset["counts"][0]),
-        ("gain_count_high", preset["counts"][1]),
-        ("vctrl_v", preset["vctrl"]),
-        ("kvco_ghz_v", preset["kvco"] / 1e9),
-        ("count_ok", preset["count_ok"]),
-    ]
     figures.append(("cpu_min", Simulator.total_cpu / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    print("not measured yet: step_err_pct (the agreement of model and transistors), because the loop model "
-          "is not built", file=sys.stderr)
+    print("not measured here: step_err_pct (the agreement of model and transistors), which bench loop "
+          "(model/cueva_model.py loop) measures", file=sys.stderr)
     return 0
 
 

@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# agreement.py  model against transistors on a phase step
+# ------------------------------------------------------------------------------
+"""Phase-step agreement and the settling that sets the transistor run's length."""
+
+import math
+
+
+class AgreementError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Phase-error records
+# ------------------------------------------------------------------------------
+
+def _checked(name, errors):
+    """(edge, error) pairs as floats, edges strictly rising."""
+    if not errors:
+        raise AgreementError(f"the {name} run has no phase errors")
+    pairs = []
+    for item in errors:
+        try:
+            edge, error = (float(value) for value in item)
+        except (TypeError, ValueError):
+            raise AgreementError(f"the {name} run holds a record that is not (edge, error): {item!r}") from None
+        if math.isnan(edge) or math.isnan(error) or math.isinf(edge) or math.isinf(error):
+            raise AgreementError(f"the {name} run holds nan or inf")
+        pairs.append((edge, error))
+    if any(later <= earlier for (earlier, _), (later, _) in zip(pairs, pairs[1:])):
+        raise AgreementError(f"the {name} run's reference edges are not in time order")
+    return pairs
+
+
+def step_error(model, transistors, step, period):
+    """(largest difference as a share of the step, reference cycle where it occurs).
+
+    Both runs start from the same presets with the reference placed `step`
+    after the first feedback edge, so their k-th reference edges belong
+    together. Every cycle of the transistor run is compared, which needs the
+    model run to be at least as long. The first errors of the two runs must
+    both lie within a tenth of the step of -step, since a run that starts
+    anywhere else was not given the same step.
+    """
+    if not step > 0 or not period > 0:
+        raise AgreementError("the step and the period must be positive")
+    model = _checked("model", model)
+    transistors = _checked("transistor", transistors)
+    if len(model) < len(transistors):
+        raise AgreementError(f"the model run holds {len(model)} reference cycles, "
+                             f"fewer than the transistor run's {len(transistors)}")
+    for name, run in (("model", model), ("transistor", transistors)):
+        if abs(run[0][1] + step) > 0.1 * step:
+            raise AgreementError(f"the {name} run starts at {run[0][1] * 1e12:.1f} ps, "
+                                 f"not at the step of {-step * 1e12:.1f} ps")
+    differences = [abs(ours - theirs) for (_, ours), (_, theirs) in zip(model, transistors)]
+    worst = max(range(len(differences)), key=lambda index: (differences[index], -index))
+    return differences[worst] / step, worst
+
+
+# ------------------------------------------------------------------------------
+# Run length
+# ------------------------------------------------------------------------------
+
+def settled(errors, tolerance, cycles):
+    """Reference cycle from which the error stays within tolerance to the end, or None.
+
+    The run must hold at least `cycles` edges inside the window at its end.
+    """
+    if tolerance <= 0 or cycles < 1:
+        raise AgreementError("the tolerance and the cycle count must be positive")
+    errors = _checked("model", errors)
+    start = len(errors)
+    while start > 0 and abs(errors[start - 1][1]) < tolerance:
+        start -= 1
+    if len(errors) - start < cycles:
+        return None
+    return start
+
+
+def run_length(first_edge, settling, held, margin, period):
+    """End of the transistor run: its first reference edge, the settling cycles, the held cycles and a margin."""
+    if settling is None:
+        raise AgreementError("the model did not settle, so it can't set the transistor run's length")
+    if settling < 0 or held < 1 or margin < 0 or not period > 0 or first_edge < 0:
+        raise AgreementError("the cycle counts, the period and the first edge must not be negative")
+    return first_edge + (settling + held + margin) * period

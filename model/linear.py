@@ -1,0 +1,372 @@
+# ------------------------------------------------------------------------------
+# linear.py  linear loop model, trim rule and band margin check
+# ------------------------------------------------------------------------------
+import cmath
+import math
+from fractions import Fraction
+
+CHANNELS         = range(10, 21)
+GAIN_CYCLES      = 128
+TRIM_K           = 665
+CODE_MIN         = 1
+CODE_MAX         = 31
+MARGIN           = Fraction(1, 10)
+
+SWEEP_START      = 1e-6         # times fref
+SWEEP_STOP       = 10.0         # times fref
+SWEEP_PER_DECADE = 100
+BISECT_TOLERANCE = 1e-4
+HALF_POWER       = 1 / math.sqrt(2)
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parameter access
+# ------------------------------------------------------------------------------
+
+def _lookup(params, *path):
+    value = params
+    for key in path:
+        try:
+            value = value[key]
+        except (KeyError, IndexError, TypeError):
+            raise ModelError(f"parameter {'.'.join(map(str, path))} is missing") from None
+    return value
+
+
+def _real(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{name} is not a number: {value!r}")
+    if math.isnan(value) or math.isinf(value):
+        raise ModelError(f"{name} is {value}")
+    return float(value)
+
+
+def _number(params, *path, low=None, positive=False):
+    name = ".".join(map(str, path))
+    value = _real(_lookup(params, *path), name)
+    if positive and value <= 0:
+        raise ModelError(f"{name} must be positive, not {value}")
+    if low is not None and value < low:
+        raise ModelError(f"{name} must be {low} or more, not {value}")
+    return value
+
+
+def _whole(value, name):
+    value = _real(value, name)
+    if not value.is_integer():
+        raise ModelError(f"{name} is not a whole count: {value}")
+    return int(value)
+
+
+def _band_key(band):
+    if isinstance(band, bool):
+        raise ModelError(f"band {band!r} is not a band code")
+    try:
+        code = int(band)
+    except (TypeError, ValueError):
+        raise ModelError(f"band {band!r} is not a band code") from None
+    if str(code) != str(band).strip():
+        raise ModelError(f"band {band!r} is not a band code")
+    return str(code)
+
+
+def _fit(params, band):
+    key = _band_key(band)
+    coefficients = _lookup(params, "ring", "fit", key)
+    if not isinstance(coefficients, (list, tuple)) or len(coefficients) != 3:
+        raise ModelError(f"fit of band {key} must hold three coefficients, not {coefficients!r}")
+    return [_real(c, f"ring.fit.{key}") for c in coefficients]
+
+
+def _fitted_range(params, band):
+    key = _band_key(band)
+    points = _lookup(params, "ring", "points", key)
+    if not isinstance(points, (list, tuple)) or len(points) < 2:
+        raise ModelError(f"band {key} has fewer than two measured points")
+    voltages = []
+    for point in points:
+        if not isinstance(point, (list, tuple)) or len(point) != 2:
+            raise ModelError(f"point {point!r} of band {key} is not a (vctrl, f) pair")
+        voltages.append(_real(point[0], f"ring.points.{key}"))
+    return min(voltages), max(voltages)
+
+
+def _vdd(params):
+    return _number(params, "vdd", positive=True)
+
+
+def _fref(params):
+    return _number(params, "fref", positive=True)
+
+
+# ------------------------------------------------------------------------------
+# Ring tuning
+# ------------------------------------------------------------------------------
+
+def f_ring(params, band, v):
+    c0, c1, c2 = _fit(params, band)
+    x = _real(v, "vctrl") / _vdd(params) - 0.5
+    return c0 + c1 * x + c2 * x * x
+
+
+def kvco(params, band, v):
+    _, c1, c2 = _fit(params, band)
+    vdd = _vdd(params)
+    x = _real(v, "vctrl") / vdd - 0.5
+    return (c1 + 2 * c2 * x) / vdd
+
+
+def operating_vctrl(params, band, n):
+    c0, c1, c2 = _fit(params, band)
+    vdd = _vdd(params)
+    low, high = _fitted_range(params, band)
+    target = _whole(n, "N") * _fref(params)
+
+    # roots of c2 x^2 + c1 x + (c0 - target), in the form that keeps the small root accurate
+    c = c0 - target
+    if c2 == 0:
+        roots = [] if c1 == 0 else [-c / c1]
+    else:
+        discriminant = c1 * c1 - 4 * c2 * c
+        if discriminant < 0:
+            roots = []
+        else:
+            q = -0.5 * (c1 + math.copysign(math.sqrt(discriminant), c1))
+            roots = [q / c2] + ([c / q] if q != 0 else [])
+
+    # Only a root on a rising slope can hold lock, since the pump polarity assumes Kvco > 0.
+    found = [vdd * (x + 0.5) for x in roots if c1 + 2 * c2 * x > 0]
+    found = [v for v in found if low <= v <= high]
+    if not found:
+        raise ModelError(f"band {_band_key(band)} does not reach {target / 1e9:.4g} GHz on a rising "
+                         f"slope between {low:.4g} V and {high:.4g} V")
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Gain counts, trim rule and band margin
+# ------------------------------------------------------------------------------
+
+def counts(params, band, n):
+    vdd = _vdd(params)
+    divided = _whole(n, "N") * _fref(params)
+    c3 = math.floor(GAIN_CYCLES * f_ring(params, band, 0.3 * vdd) / divided)
+    c7 = math.floor(GAIN_CYCLES * f_ring(params, band, 0.7 * vdd) / divided)
+    return c3, c7
+
+
+def trim_code(c3, c7):
+    c3, c7 = _whole(c3, "C3"), _whole(c7, "C7")
+    difference = c7 - c3
+    if difference <= 0:
+        raise ModelError(f"calibration fails: D = C7 - C3 = {c7} - {c3} = {difference}")
+
+    # round half up, as the logic does, where round() would round half to even
+    code = math.floor(Fraction(TRIM_K, difference) + Fraction(1, 2))
+    if not CODE_MIN <= code <= CODE_MAX:
+        raise ModelError(f"calibration fails: code {code} from D = {difference} is outside "
+                         f"{CODE_MIN} to {CODE_MAX}")
+    return code
+
+
+def keeps_margin(c3, c7):
+    c3, c7 = _whole(c3, "C3"), _whole(c7, "C7")
+    extension = Fraction(c7 - c3, 8)
+    low_end = c3 - extension
+    high_end = c7 + extension
+    return high_end >= (1 + MARGIN) * GAIN_CYCLES and low_end <= (1 - MARGIN) * GAIN_CYCLES
+
+
+def served_bands(params, n):
+    fit = _lookup(params, "ring", "fit")
+    if not isinstance(fit, dict) or not fit:
+        raise ModelError("the ring fit holds no bands")
+    bands = sorted(int(_band_key(key)) for key in fit)
+    return [band for band in bands if keeps_margin(*counts(params, band, n))]
+
+
+# ------------------------------------------------------------------------------
+# Loop elements
+# ------------------------------------------------------------------------------
+
+def pump_current(params, code):
+    code = _whole(code, "pump code")
+    codes = _lookup(params, "pump", "codes")
+    up = _lookup(params, "pump", "up_a")
+    down = _lookup(params, "pump", "dn_a")
+    if not all(isinstance(table, (list, tuple)) for table in (codes, up, down)):
+        raise ModelError("pump codes, up_a and dn_a must be lists")
+    if not len(codes) == len(up) == len(down):
+        raise ModelError(f"pump tables differ in length: {len(codes)} codes, {len(up)} up, {len(down)} down")
+    for index, entry in enumerate(codes):
+        if _whole(entry, "pump.codes") == code:
+            up_a = _real(up[index], f"pump.up_a[{index}]")
+            down_a = _real(down[index], f"pump.dn_a[{index}]")
+            if up_a <= 0 or down_a <= 0:
+                raise ModelError(f"pump currents at code {code} must be positive: up {up_a}, dn {down_a}")
+            return (up_a + down_a) / 2
+    raise ModelError(f"pump code {code} was not measured")
+
+
+def _filter_values(params):
+    r = _number(params, "filter", "r_ohm", positive=True)
+    c1 = _number(params, "filter", "c1_f", positive=True)
+    c2 = _number(params, "filter", "c2_f", low=0.0)
+    return r, c1, c2
+
+
+def filter_impedance(params, f_hz):
+    r, c1, c2 = _filter_values(params)
+    s = 2j * math.pi * _real(f_hz, "frequency")
+    return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+
+def loop_delay(params):
+    return (_number(params, "pfd", "reset_s", low=0.0)
+            + _number(params, "div", "delay_s", low=0.0))
+
+
+# ------------------------------------------------------------------------------
+# Loop gain and closed loop
+# ------------------------------------------------------------------------------
+
+def _loop_constants(params, n, band, code):
+    n = _whole(n, "N")
+    if n <= 0:
+        raise ModelError(f"N must be positive, not {n}")
+    gain = kvco(params, band, operating_vctrl(params, band, n))
+    return n, pump_current(params, code), gain, loop_delay(params)
+
+
+def _open_loop(params, f_hz, n, icp, gain, tau):
+    w = 2 * math.pi * f_hz
+    return icp * filter_impedance(params, f_hz) * gain / (1j * w * n) * cmath.exp(-1j * w * tau)
+
+
+def _closed_loop(params, f_hz, n, icp, gain, tau):
+    g = _open_loop(params, f_hz, n, icp, gain, tau)
+    return g / (1 + g)
+
+
+def open_loop(params, f_hz, n, band, code):
+    return _open_loop(params, _real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
+
+
+def closed_loop(params, f_hz, n, band, code):
+    return _closed_loop(params, _real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth and peaking
+# ------------------------------------------------------------------------------
+
+def _peak(magnitude, frequencies, index):
+    """Golden-section refinement of a sampled maximum, on a log frequency axis."""
+    low = math.log(frequencies[max(index - 1, 0)])
+    high = math.log(frequencies[min(index + 1, len(frequencies) - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if magnitude(math.exp(left)) < magnitude(math.exp(right)):
+            low = left
+        else:
+            high = right
+    return magnitude(math.exp((low + high) / 2))
+
+
+def bandwidth_peaking(params, n, band, code):
+    constants = _loop_constants(params, n, band, code)
+    fref = _fref(params)
+
+    def magnitude(f):
+        return abs(_closed_loop(params, f, *constants))
+
+    # log sweep
+    steps = round(math.log10(SWEEP_STOP / SWEEP_START) * SWEEP_PER_DECADE)
+    frequencies = [fref * SWEEP_START * (SWEEP_STOP / SWEEP_START) ** (k / steps) for k in range(steps + 1)]
+    magnitudes = [magnitude(f) for f in frequencies]
+    if magnitudes[0] < HALF_POWER:
+        raise ModelError(f"closed loop is below -3 dB already at {frequencies[0]:.3g} Hz")
+    crossing = next((k for k, m in enumerate(magnitudes) if m < HALF_POWER), None)
+    if crossing is None:
+        raise ModelError(f"closed loop stays above -3 dB up to {frequencies[-1]:.3g} Hz")
+
+    # A loop without phase margin still gives a finite |G/(1+G)|, so check stability first. The
+    # phase is unwrapped along the sweep because the loop delay can carry it past -360 degrees.
+    phase = cmath.phase(_open_loop(params, frequencies[0], *constants))
+    phase -= 2 * math.pi if phase > 0 else 0
+    for f in frequencies:
+        g = _open_loop(params, f, *constants)
+        phase += math.remainder(cmath.phase(g) - phase, 2 * math.pi)
+        if abs(g) < 1:
+            break
+    else:
+        raise ModelError(f"loop gain stays above 1 up to {frequencies[-1]:.3g} Hz")
+    if phase <= -math.pi:
+        raise ModelError(f"loop is unstable: phase margin {math.degrees(phase + math.pi):.1f} degrees "
+                         f"near {f:.3g} Hz")
+
+    # bisection on the first -3 dB crossing
+    low, high = frequencies[crossing - 1], frequencies[crossing]
+    while high / low - 1 > BISECT_TOLERANCE:
+        middle = math.sqrt(low * high)
+        if magnitude(middle) < HALF_POWER:
+            high = middle
+        else:
+            low = middle
+    bandwidth = math.sqrt(low * high)
+
+    top = max(range(len(magnitudes)), key=magnitudes.__getitem__)
+    peak = max(magnitudes[top], _peak(magnitude, frequencies, top))
+    peaking = 20 * math.log10(peak) if peak > 1 else 0.0
+    return bandwidth, peaking
+
+
+# ------------------------------------------------------------------------------
+# Every channel in every band that can serve it
+# ------------------------------------------------------------------------------
+
+def sweep(params):
+    rows = []
+    for n in CHANNELS:
+        bands = served_bands(params, n)
+        if not bands:
+            raise ModelError(f"no band can serve channel N = {n}")
+        for band in bands:
+            try:
+                c3, c7 = counts(params, band, n)
+                code = trim_code(c3, c7)
+                vctrl = operating_vctrl(params, band, n)
+                bandwidth, peaking = bandwidth_peaking(params, n, band, code)
+            except ModelError as error:
+                raise ModelError(f"channel N = {n}, band {band}: {error}") from None
+            rows.append({
+                "n": n, "band": band, "code": code, "c3": c3, "c7": c7,
+                "vctrl": vctrl, "kvco": kvco(params, band, vctrl), "icp": pump_current(params, code),
+                "bw_hz": bandwidth, "peaking_db": peaking,
+            })
+    return rows
+
+
+def summary(rows):
+    if not rows:
+        raise ModelError("no rows to summarise")
+    for row in rows:
+        for key in ("n", "band", "bw_hz", "peaking_db"):
+            if key not in row:
+                raise ModelError(f"row {row!r} has no {key}")
+            _real(row[key], key)
+
+    narrowest = min(rows, key=lambda row: row["bw_hz"])
+    widest = max(rows, key=lambda row: row["bw_hz"])
+    highest = max(rows, key=lambda row: row["peaking_db"])
+    return {
+        "bw_min_mhz": narrowest["bw_hz"] / 1e6, "bw_min_n": narrowest["n"], "bw_min_band": narrowest["band"],
+        "bw_max_mhz": widest["bw_hz"] / 1e6, "bw_max_n": widest["n"], "bw_max_band": widest["band"],
+        "peaking_db": highest["peaking_db"], "peaking_n": highest["n"], "peaking_band": highest["band"],
+    }

@@ -1,0 +1,155 @@
+// ------------------------------------------------------------------------------
+// cueva_pump_filter.sv  charge pump, loop filter and preset model
+// ------------------------------------------------------------------------------
+`timescale 1s/1fs
+
+module cueva_pump_filter #(
+  parameter real            TICK_S,
+  parameter logic [1983:0]  UP_A,        // code k in word k-1
+  parameter logic [1983:0]  DN_A,
+  parameter real            LEAK_A,
+  parameter real            R_OHM,
+  parameter real            C1_F,
+  parameter real            C2_F,
+  parameter real            PRESET_OHM,
+  parameter real            LEVEL_LOW_V,
+  parameter real            LEVEL_MID_V,
+  parameter real            LEVEL_HIGH_V,
+  parameter real            START_V      // vctrl and the R-C1 node at time 0
+) (
+  input  logic              up,
+  input  logic              dn,
+  input  logic [4:0]        t,
+  input  logic              cal,
+  input  logic [1:0]        lvl,
+  output real               vctrl
+);
+
+  real        v;              // vctrl, on C2
+  real        z;              // R-C1 node
+  realtime    last;
+
+  // x' = A x + u for x = (v, z), held between input changes
+  real        a, b, c, d;
+  real        u1, u2;
+  real        l1, l2;         // eigenvalues of A, l1 the smaller in size
+  real        p11, p12, p21, p22, q1, q2;   // one tick
+
+  function automatic real per_code(input logic [1983:0] words, input logic [4:0] code);
+    return code == 5'd0 ? 0.0 : $bitstoreal(words[(int'(code) - 1) * 64 +: 64]);
+  endfunction
+
+  function automatic real growth(input real rate, input real span);
+    real x;
+    x = rate * span;
+    if (x > -1e-4 && x < 1e-4) return span * (1.0 + x / 2.0 + x * x / 6.0);
+    return ($exp(x) - 1.0) / rate;
+  endfunction
+
+  // ------------------------------------------------------------------------------
+  // Exact step
+  // ------------------------------------------------------------------------------
+  // Sylvester's formula gives x(t) = M1 (e1 x0 + g1 u) + M2 (e2 x0 + g2 u),
+  // with Mi the spectral projectors of A, ei = exp(li t) and
+  // gi = (ei - 1) / li. Without the preset l1 is exactly zero, so the total
+  // charge grows linearly and nothing is lost to rounding.
+  task automatic propagate(input real span, input real v0, input real z0, output real v1, output real z1);
+    real e1, e2, g1, g2, y1v, y1z, y2v, y2z;
+
+    e1  = $exp(l1 * span);
+    e2  = $exp(l2 * span);
+    g1  = growth(l1, span);
+    g2  = growth(l2, span);
+    y1v = e1 * v0 + g1 * u1;
+    y1z = e1 * z0 + g1 * u2;
+    y2v = e2 * v0 + g2 * u1;
+    y2z = e2 * z0 + g2 * u2;
+    v1  = ((a - l2) * y1v + b * y1z - (a - l1) * y2v - b * y2z) / (l1 - l2);
+    z1  = (c * y1v + (d - l2) * y1z - c * y2v - (d - l1) * y2z) / (l1 - l2);
+  endtask
+
+  task automatic advance;
+    real span, next;
+
+    span = $realtime - last;
+    last = $realtime;
+    if (span <= 0.0) return;
+    if (span > 0.999999 * TICK_S && span < 1.000001 * TICK_S) begin
+      next = p11 * v + p12 * z + q1;
+      z    = p21 * v + p22 * z + q2;
+      v    = next;
+    end else
+      propagate(span, v, z, v, z);
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Drive
+  // ------------------------------------------------------------------------------
+  task automatic update;
+    real  current, conductance, level, half, spread;
+    logic tap;
+
+    current = LEAK_A + (up === 1'b1 ? per_code(UP_A, t) : 0.0) - (dn === 1'b1 ? per_code(DN_A, t) : 0.0);
+
+    // lvl 11 selects no tap
+    tap = 1'b1;
+    case (lvl)
+      2'b00:   level = LEVEL_MID_V;
+      2'b01:   level = LEVEL_LOW_V;
+      2'b10:   level = LEVEL_HIGH_V;
+      default: begin
+        level = 0.0;
+        tap   = 1'b0;
+      end
+    endcase
+    conductance = cal === 1'b1 && tap ? 1.0 / PRESET_OHM : 0.0;
+
+    a  = -(1.0 / R_OHM + conductance) / C2_F;
+    b  = 1.0 / (R_OHM * C2_F);
+    c  = 1.0 / (R_OHM * C1_F);
+    d  = -(1.0 / R_OHM + conductance) / C1_F;
+    u1 = (current + conductance * level) / C2_F;
+    u2 = conductance * level / C1_F;
+
+    // small eigenvalue from the determinant, which is exactly zero without the preset
+    half   = (a + d) / 2.0;
+    spread = $sqrt((a - d) * (a - d) / 4.0 + b * c);
+    l2     = half - spread;
+    l1     = conductance * (2.0 / R_OHM + conductance) / (C1_F * C2_F) / l2;
+
+    // one-tick propagator
+    propagate(TICK_S, 0.0, 0.0, q1, q2);
+    propagate(TICK_S, 1.0, 0.0, p11, p21);
+    propagate(TICK_S, 0.0, 1.0, p12, p22);
+    p11 = p11 - q1;
+    p21 = p21 - q2;
+    p12 = p12 - q1;
+    p22 = p22 - q2;
+  endtask
+
+  // ------------------------------------------------------------------------------
+  // Output
+  // ------------------------------------------------------------------------------
+  initial begin
+    v     = START_V;
+    z     = START_V;
+    last  = 0.0;
+    update;
+    vctrl = START_V;
+
+    // codes set at time 0 may raise no event here
+    #0 update;
+  end
+
+  always @(up or dn or t or cal or lvl) begin
+    advance;
+    update;
+    vctrl = v;
+  end
+
+  always #(TICK_S) begin
+    advance;
+    vctrl = v;
+  end
+
+endmodule

@@ -1,0 +1,431 @@
+# ------------------------------------------------------------------------------
+# test_model_jitter.py  known answers for the jitter budget estimate
+# ------------------------------------------------------------------------------
+import math
+import os
+import pathlib
+import stat
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import jitter  # noqa: E402
+from jitter import JitterError  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+FC = 1e-15
+BAND = jitter.BAND_HZ
+
+
+def flat(level_dbc, points=2):
+    offsets = jitter.grid(per_decade=points) if points > 2 else list(BAND)
+    return offsets, [level_dbc] * len(offsets)
+
+
+# ------------------------------------------------------------------------------
+# Integration
+# ------------------------------------------------------------------------------
+
+def test_flat_spectrum_gives_the_hand_figure():
+    # -100 dBc/Hz from 100 kHz to 100 MHz: sqrt(2 * 1e-10 * 99.9e6) / (2 pi 5e9) = 4.4994 ps
+    for points in (2, 20):
+        offsets, levels = flat(-100.0, points)
+        assert jitter.rms_jitter(offsets, levels, 5e9) == pytest.approx(4.49936e-12, rel=1e-5, abs=0)
+
+
+def test_falling_spectrum_gives_the_hand_figure():
+    # 1e-8 (1 MHz / f)^2: area 1e4 (1/1e5 - 1/1e8) = 0.0999, so sqrt(0.1998) / (2 pi 5e9) = 14.228 ps
+    offsets = jitter.grid()
+    levels = [10 * math.log10(1e-8 * (1e6 / f) ** 2) for f in offsets]
+    assert jitter.rms_jitter(offsets, levels, 5e9) == pytest.approx(14.2282e-12, rel=1e-4, abs=0)
+    assert jitter.rms_jitter(list(BAND), [levels[0], levels[-1]], 5e9) == pytest.approx(14.2282e-12, rel=1e-4, abs=0)
+
+
+def test_carrier_frequency_scales_the_jitter():
+    offsets, levels = flat(-100.0)
+    at_5 = jitter.rms_jitter(offsets, levels, 5e9)
+    assert jitter.rms_jitter(offsets, levels, 2.5e9) == pytest.approx(2 * at_5, rel=1e-9, abs=0)
+    assert jitter.rms_jitter(offsets, levels, 10e9) == pytest.approx(at_5 / 2, rel=1e-9, abs=0)
+
+
+def test_one_over_f_segment_is_exact():
+    # 1e-9 (1 MHz / f) over one decade: 1e-3 ln 10
+    assert jitter.integrate([1e6, 1e7], [1e-9, 1e-10]) == pytest.approx(1e-3 * math.log(10), rel=1e-12, abs=0)
+
+
+def test_spectrum_short_of_the_band_fails():
+    with pytest.raises(JitterError):
+        jitter.rms_jitter([1e6, 1e8], [-100.0, -100.0], 5e9)
+    with pytest.raises(JitterError):
+        jitter.rms_jitter([1e5, 1e7], [-100.0, -100.0], 5e9)
+
+
+def test_bad_spectra_fail():
+    with pytest.raises(JitterError):
+        jitter.integrate([1e5, 1e6], [1e-10, 0.0])
+    with pytest.raises(JitterError):
+        jitter.integrate([1e6, 1e5], [1e-10, 1e-10])
+    with pytest.raises(JitterError):
+        jitter.integrate([1e5, 1e6], [1e-10, float("nan")])
+    with pytest.raises(JitterError):
+        jitter.rms_jitter(*flat(-100.0), 0.0)
+
+
+def test_log_interpolation_follows_a_power_law_and_does_not_extrapolate():
+    values = jitter.log_interpolate([1e5, 1e8], [1e-6, 1e-12], [1e6, 1e7])
+    assert values == pytest.approx([1e-8, 1e-10], rel=1e-9, abs=0)
+    with pytest.raises(JitterError):
+        jitter.log_interpolate([1e5, 1e8], [1e-6, 1e-12], [1e9])
+
+
+# ------------------------------------------------------------------------------
+# Sums, shares and the largest source
+# ------------------------------------------------------------------------------
+
+def test_shares_and_dominant_source_in_both_orders():
+    first = {"ring": 1.0, "bias": 3.0}
+    second = {"bias": 3.0, "ring": 1.0}
+    for variances in (first, second):
+        assert jitter.shares(variances) == pytest.approx({"ring": 25.0, "bias": 75.0})
+        assert jitter.dominant(variances) == "bias"
+    assert jitter.dominant({"ring": 3.0, "bias": 1.0}) == "ring"
+    with pytest.raises(JitterError):
+        jitter.shares({"ring": 0.0})
+
+
+def test_relative_sign_follows_the_largest_product_in_both_orders():
+    assert jitter.relative_signs({"pair": [1e-25, -5e-24]}) == {"pair": -1.0}
+    assert jitter.relative_signs({"pair": [-5e-24, 1e-25]}) == {"pair": -1.0}
+    assert jitter.relative_signs({"tail": [5e-24, -1e-25]}) == {"tail": 1.0}
+    assert jitter.relative_signs({"load": [0.0, 0.0]}) == {"load": 1.0}
+
+
+# ------------------------------------------------------------------------------
+# Kicks and impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def test_kick_plan_combs_cover_the_cycle_and_repeat_with_twice_the_charge():
+    period = 200 * PS
+    kicks = jitter.kick_plan(1e-9, period)
+    assert len(kicks) == 40
+    cycles = [(centre - 1e-9) / period for centre, _, _ in kicks]
+    assert all(3.75 - 1e-9 <= b - a < 4.75 for a, b in zip(cycles, cycles[1:]))
+    phases = [cycle % 1 for cycle in cycles]
+    assert phases[:4] == pytest.approx([0.0, 0.125, 0.25, 0.375], abs=1e-9)
+    small = sorted(phase for phase, (_, charge, _) in zip(phases, kicks) if charge == jitter.KICK_CHARGE)
+    assert len(small) == 32
+    assert max(b - a for a, b in zip(small, small[1:])) == pytest.approx(1 / 32, abs=1e-6)
+    large = [phase for phase, (_, charge, _) in zip(phases, kicks) if charge == 2 * jitter.KICK_CHARGE]
+    assert large == pytest.approx([0.0, 0.5, 1 / 32, 0.5 + 1 / 32, 2 / 32, 0.5 + 2 / 32, 3 / 32, 0.5 + 3 / 32],
+                                  abs=1e-6)
+
+
+def test_settled_period_extrapolates_a_geometric_decay():
+    # 200 ps approached as 0.1, 0.05, 0.025 ps above it: the limit is 200 ps
+    periods = [200.1 * PS, 200.05 * PS, 200.025 * PS]
+    assert jitter.settled_period(periods) == pytest.approx(200 * PS, rel=1e-9, abs=0)
+    assert jitter.settled_period([199.9 * PS, 199.95 * PS, 199.975 * PS]) == pytest.approx(200 * PS, rel=1e-9, abs=0)
+
+
+def test_settled_period_keeps_the_last_window_when_not_settling():
+    for periods in ([200.0, 200.1, 200.0], [200.0, 200.1, 200.2], [200.0, 200.0, 200.1]):
+        assert jitter.settled_period([value * PS for value in periods]) == periods[-1] * PS
+    with pytest.raises(JitterError):
+        jitter.settled_period([200 * PS, 0.0, 200 * PS])
+
+
+def synthetic_edges(kicks, steps, period, drift, stop):
+    """Rising and falling zero crossings of a ring whose phase steps at each kick."""
+    rising, falling = [], []
+    k = 0
+    while True:
+        base = k * period + drift * k * k
+        if base > stop:
+            break
+        half = (k + 0.5) * period + drift * (k + 0.5) ** 2 + 1 * PS
+        for time, store in ((base, rising), (half, falling)):
+            store.append(time + sum(step for (centre, _, _), step in zip(kicks, steps) if centre < time))
+        k += 1
+    return rising, falling
+
+
+def test_kick_shifts_recover_known_steps_under_drift_and_a_glitch():
+    period = 200 * PS
+    kicks = jitter.kick_plan(2e-9, period, combs=1)
+    steps = [(k - 4.5) * 0.3 * PS for k in range(len(kicks))]
+    rising, falling = synthetic_edges(kicks, steps, period, 2e-3 * PS, kicks[-1][0] + 6 * period)
+
+    # a glitch pair just after the first crossing that follows kick 3
+    crossing = min(edge for edge in rising + falling if edge > kicks[3][0])
+    if crossing in rising:
+        extra_rise, extra_fall = crossing + 0.7 * PS, crossing + 0.2 * PS
+    else:
+        extra_rise, extra_fall = crossing + 0.2 * PS, crossing + 0.7 * PS
+    rising, falling = sorted(rising + [extra_rise]), sorted(falling + [extra_fall])
+
+    shifts = jitter.kick_shifts(rising, falling, kicks, period)
+    assert [shift[1] for shift in shifts] == pytest.approx(steps, abs=1e-4 * PS)
+    assert all(shift[3] < 1e-4 * PS for shift in shifts)
+    phases = [shift[0] for shift in shifts]
+    assert phases[:6] == pytest.approx([0.0, 0.125, 0.25, 0.375, 0.5, 0.0], abs=0.02)
+
+
+def test_kick_too_near_the_end_fails():
+    period = 200 * PS
+    kicks = jitter.kick_plan(2e-9, period, combs=1)
+    rising, falling = synthetic_edges(kicks, [0.0] * len(kicks), period, 0.0, kicks[-1][0] + 2 * period)
+    with pytest.raises(JitterError):
+        jitter.kick_shifts(rising, falling, kicks, period)
+
+
+def test_sensitivity_sign_and_scale():
+    # a later edge is a phase lag: -2 pi (1 ps / 200 ps) / 1 fC
+    (_, late), = jitter.sensitivities([(0.3, 1 * PS, 200 * PS, 0.0)], [1 * FC])
+    assert late == pytest.approx(-math.pi * 1e13, rel=1e-12, abs=0)
+    (_, early), = jitter.sensitivities([(0.3, -1 * PS, 200 * PS, 0.0)], [2 * FC])
+    assert early == pytest.approx(math.pi * 1e13 / 2, rel=1e-12, abs=0)
+
+
+def test_isf_statistics_from_a_synthetic_kick_table():
+    # s(x) = 1e14 sin(2 pi x) - 2e13 rad/C, read back from the shifts it would cause
+    period, charge = 200 * PS, 0.5 * FC
+    phases = [k / 32 for k in range(32)]
+    table = []
+    for phase in phases:
+        value = 1e14 * math.sin(2 * math.pi * phase) - 2e13
+        table.append((phase, -value * charge * period / (2 * math.pi), period, 0.0))
+    samples = jitter.sensitivities(table, [charge] * len(table))
+    rms, mean = jitter.isf_statistics(samples)
+    assert mean == pytest.approx(-2e13, rel=1e-9, abs=0)
+    assert rms == pytest.approx(math.sqrt(1e28 / 2 + 4e26), rel=3e-3, abs=0)
+    for phase in (0.001, 0.5, 0.999):
+        assert jitter.periodic_value(samples, phase) == pytest.approx(
+            1e14 * math.sin(2 * math.pi * phase) - 2e13, abs=2e11)
+
+
+def test_linearity_compares_each_large_kick_with_the_small_curve():
+    small = [(k / 32, math.sin(2 * math.pi * k / 32)) for k in range(32)]
+    rms, _ = jitter.isf_statistics(small)
+    for scale, expected in ((1.0, 0.0), (1.2, 0.2 / rms), (0.8, 0.2 / rms)):
+        large = [(0.25, scale), (0.75, -scale)]
+        charges = [1.0] * len(small) + [2.0] * len(large)
+        kept, figure = jitter.linearity(small + large, charges)
+        assert kept == small
+        assert figure == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(JitterError):
+        jitter.linearity(small, [1.0] * len(small))
+
+
+def test_widest_gap_includes_the_wrap_in_both_orders():
+    samples = [(0.1, 1.0), (0.5, 2.0), (0.6, 3.0)]
+    assert jitter.widest_gap(samples) == pytest.approx(0.5)
+    assert jitter.widest_gap(list(reversed(samples))) == pytest.approx(0.5)
+    assert jitter.widest_gap([(0.1, 1.0), (0.2, 2.0), (0.7, 3.0)]) == pytest.approx(0.5)
+
+
+def test_samples_sharing_a_phase_fail():
+    with pytest.raises(JitterError):
+        jitter.isf_statistics([(0.1, 1.0), (0.1, 2.0), (0.5, 0.0)])
+
+
+# ------------------------------------------------------------------------------
+# Held cell: weighted device noise
+# ------------------------------------------------------------------------------
+
+def held_point(transfers, white, flicker):
+    """{output: {device: (total, flicker)}} at [low frequency, top] for outputs p, n and their sum."""
+    point = {}
+    for output in "pns":
+        point[output] = {}
+        for device, (into_p, into_n) in transfers.items():
+            gain = {"p": abs(into_p), "n": abs(into_n), "s": abs(into_p + into_n)}[output]
+            point[output][device] = ([gain * math.hypot(white, flicker), gain * white], [gain * flicker, 0.0])
+    return point
+
+
+def test_common_mode_device_cancels_and_differential_device_adds():
+    # tail: -0.5 into each output; pair: +0.3 into outp, -0.7 into outn
+    transfers = {"tail": (-0.5, -0.5), "pair": (0.3, -0.7)}
+    points = [held_point(transfers, 1e-12, 2e-12)] * 2
+    weights = [(1e14, -1e14)] * 2
+    white, flicker = jitter.cell_terms(weights, points)
+    assert white == pytest.approx((1e14 * 1e-12) ** 2, rel=1e-9, abs=0)
+    assert flicker == pytest.approx([(1e14 * 2e-12) ** 2, 0.0], rel=1e-9, abs=1e-12)
+
+
+def test_flicker_follows_the_mean_and_white_the_mean_square():
+    # one device into outp only, weight +1e14 at one point and -1e14 at the other
+    points = [held_point({"load": (1.0, 0.0)}, 1e-12, 2e-12)] * 2
+    white, flicker = jitter.cell_terms([(1e14, 0.0), (-1e14, 0.0)], points)
+    assert white == pytest.approx(1e4, rel=1e-9, abs=0)
+    assert flicker[0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_points_listing_other_devices_fail():
+    first = held_point({"load": (1.0, 0.0)}, 1e-12, 0.0)
+    second = held_point({"other": (1.0, 0.0)}, 1e-12, 0.0)
+    with pytest.raises(JitterError):
+        jitter.cell_terms([(1.0, 0.0)] * 2, [first, second])
+
+
+# ------------------------------------------------------------------------------
+# ngspice output files
+# ------------------------------------------------------------------------------
+
+def test_noise_raw_gives_each_device_and_its_flicker():
+    frequencies, devices = jitter.device_noise(jitter.read_raw(CASES / "model_jitter_noise.raw"))
+    assert frequencies == [1e5, 1e6]
+    assert sorted(devices) == ["n.x1.m1", "n.x1.m2"]
+    total, flicker = devices["n.x1.m1"]
+    assert [jitter.white_power(t, f) for t, f in zip(total, flicker)] == pytest.approx([5e-24, 5e-24], rel=1e-9, abs=0)
+    assert flicker == pytest.approx([2e-12, 2e-12 / math.sqrt(10)], rel=1e-9, abs=0)
+
+
+def test_duty_scales_white_noise_and_its_square_flicker():
+    frequencies, devices = jitter.device_noise(jitter.read_raw(CASES / "model_jitter_noise.raw"))
+    spectrum = jitter.duty_spectrum(devices, len(frequencies), 0.01)
+    assert spectrum == pytest.approx([0.01 * 21e-24 + 1e-4 * 4e-24, 0.01 * 21e-24 + 1e-4 * 4e-25], rel=1e-9, abs=0)
+    with pytest.raises(JitterError):
+        jitter.duty_spectrum(devices, len(frequencies), 1.5)
+
+
+def test_ac_raw_reads_complex_values():
+    vectors = jitter.read_raw(CASES / "model_jitter_ac.raw")
+    assert jitter.column(vectors, "i(vop)")[0] == pytest.approx(complex(-1.7e-4, 1e-12))
+    with pytest.raises(JitterError):
+        jitter.column(vectors, "i(vbn)")
+
+
+@pytest.mark.parametrize("name", ["model_jitter_noise_garbled.raw", "model_jitter_noise_short.raw",
+                                  "model_jitter_noise_units.raw", "model_jitter_noise_missing.raw",
+                                  "model_jitter_noise.csv"])
+def test_missing_or_garbled_noise_output_fails(name):
+    with pytest.raises(JitterError):
+        jitter.device_noise(jitter.read_raw(CASES / name))
+
+
+def test_noise_output_without_devices_fails():
+    vectors = [("frequency", [1e5]), ("onoise_spectrum", [1e-12])]
+    with pytest.raises(JitterError):
+        jitter.device_noise(vectors)
+
+
+# ------------------------------------------------------------------------------
+# Noise table
+# ------------------------------------------------------------------------------
+
+def test_noise_table_round_trip(tmp_path):
+    offsets = [1e5, 1e6, 1e8]
+    spectra = {"ring": [1e-11, 1e-10, 1e-12], "bias": [1e-12] * 3, "pump": [1e-10, 1e-11, 1e-14],
+               "resistor": [1e-13] * 3}
+    jitter.write_noise_table(tmp_path / "noise.csv", offsets, spectra, [1e-6, 1e-8, 1e-12])
+    table = jitter.read_noise_table(tmp_path / "noise.csv")
+    assert table["offset_hz"] == offsets
+    assert table["pump_dbc"][0] == pytest.approx(-100.0, abs=1e-3)
+    assert table["total_dbc"][0] == pytest.approx(10 * math.log10(1.111e-10), abs=1e-3)
+
+
+def test_noise_case_table_reads():
+    table = jitter.read_noise_table(CASES / "model_jitter_noise.csv")
+    assert table["total_dbc"] == pytest.approx([-99.543, -98.458, -119.508])
+
+
+@pytest.mark.parametrize("name", ["model_jitter_noise_garbled.csv", "model_jitter_noise_missing.csv",
+                                  "model_jitter_absent.csv", "model_jitter_noise.raw"])
+def test_missing_or_garbled_table_fails(name):
+    with pytest.raises(JitterError):
+        jitter.read_noise_table(CASES / name)
+
+
+def test_table_whose_total_is_not_the_sum_fails(tmp_path):
+    text = (CASES / "model_jitter_noise.csv").read_text().replace("-99.543", "-96.543")
+    (tmp_path / "noise.csv").write_text(text)
+    with pytest.raises(JitterError):
+        jitter.read_noise_table(tmp_path / "noise.csv")
+
+
+# ------------------------------------------------------------------------------
+# Loop shaping
+# ------------------------------------------------------------------------------
+
+# a made-up nokit loop: 6 kOhm, 48 pF, 1.2 pF, 12 uA at code 12, a straight tuning line
+PARAMS = {
+    "corner": "tt", "vdd": 0.7, "fref": 250e6, "temp": 25,
+    "ring": {"points": {"7": [[0.21, 4.0e9], [0.35, 5.05e9], [0.49, 6.1e9]]}, "fit": {"7": [5.05e9, 5.25e9, 0.0]}},
+    "pump": {"codes": list(range(1, 32)), "up_a": [1e-6 * c for c in range(1, 32)],
+             "dn_a": [1e-6 * c for c in range(1, 32)], "leak_a": 0.0},
+    "pfd": {"reset_s": 40e-12},
+    "div": {"delay_s": 45e-12, "f_max_hz": 20e9, "f_max_bound": "measured"},
+    "filter": {"r_ohm": 6e3, "c1_f": 48e-12, "c2_f": 1.2e-12},
+    "preset": {"r_ohm": 1e3, "levels_v": {"0.3": 0.21, "0.5": 0.35, "0.7": 0.49}},
+}
+
+
+def test_pump_passes_in_band_and_ring_passes_out_of_band():
+    offsets = [1e5, 1e8]
+    spectra = jitter.shaped_spectra(PARAMS, 7, 0.34, 20, 12, offsets, [1e-6, 1e-13], [1e-6, 1e-13], [1e-24, 1e-24])
+    in_band = 20 ** 2 * 1e-24 * (2 * math.pi / 12e-6) ** 2 / 2
+    assert spectra["pump"][0] == pytest.approx(in_band, rel=0.01, abs=0)
+    assert spectra["pump"][1] < in_band / 100
+    assert spectra["ring"][1] == pytest.approx(1e-13, rel=0.05, abs=0)
+    assert spectra["ring"][0] < 1e-6 / 1000
+    assert spectra["bias"] == spectra["ring"]
+
+
+@pytest.mark.parametrize("change", [{"pfd": {}}, {"fref": "250e6"}, {"ring": {"fit": {}, "points": {}}}])
+def test_missing_or_garbled_parameters_fail_before_any_run(tmp_path, change):
+    with pytest.raises(JitterError):
+        jitter.budget(dict(PARAMS, **change), 7, 0.34, tmp_path, "header.spice", "netlist.spice", 0.7)
+    assert not list((tmp_path / "jitter_runs").glob("*.sp"))
+
+
+@pytest.mark.parametrize("band", [32, -1, "seven", True])
+def test_band_that_is_not_a_code_fails(tmp_path, band):
+    with pytest.raises(JitterError):
+        jitter.budget(PARAMS, band, 0.34, tmp_path, "header.spice", "netlist.spice", 0.7)
+
+
+def test_control_voltage_outside_the_supply_fails(tmp_path):
+    with pytest.raises(JitterError):
+        jitter.budget(PARAMS, 7, 0.75, tmp_path, "header.spice", "netlist.spice", 0.7)
+
+
+# ------------------------------------------------------------------------------
+# Simulator checks
+# ------------------------------------------------------------------------------
+
+def fake_ngspice(folder, text, output=None):
+    script = folder / "ngspice"
+    lines = ["#!/bin/sh", f"printf '%s\\n' '{text}'"]
+    if output:
+        lines.append(f"echo 1 > {output}")
+    script.write_text("\n".join(lines) + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("text, output", [
+    ("threads=1 Error: unknown subckt ring_cell", "out.txt"),
+    ("threads=1 doAnalyses: Timestep too small", "out.txt"),
+    ("threads=4", "out.txt"),
+    ("threads=1", None),
+])
+def test_a_run_that_fails_or_writes_nothing_raises(tmp_path, monkeypatch, text, output):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, text, output)
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    sim = jitter.Simulator(tmp_path / "run", "header.spice", "netlist.spice")
+    with pytest.raises(JitterError):
+        sim.run("deck", "", ["out.txt"])
+
+
+def test_a_clean_run_passes(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    fake_ngspice(bin_folder, "threads=1", "out.txt")
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    sim = jitter.Simulator(tmp_path / "run", "header.spice", "netlist.spice")
+    sim.run("deck", "", ["out.txt"])
+    assert "deck" in sim.cpu

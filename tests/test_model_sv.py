@@ -1,0 +1,344 @@
+# ------------------------------------------------------------------------------
+# test_model_sv.py  known answers for the SystemVerilog loop model
+# ------------------------------------------------------------------------------
+import math
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import phase_step  # noqa: E402
+from phase_step import SimulationError  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+FREF = 250e6
+TICK = 1e-12
+LOCK_BAND = 16
+LOCK_V = 0.35                  # band 16 runs at exactly 5 GHz here
+STEP = 100e-12
+
+
+def loop_params():
+    """Made-up values near the real loop: Kvco 9 GHz/V at 5 GHz, 15 uA at code 15."""
+    fit = {str(band): [5e9 * (1 - 0.02 * (band - LOCK_BAND)), 6.3e9 * (1 - 0.02 * (band - LOCK_BAND)), -0.5e9]
+           for band in range(32)}
+    return {
+        "corner": "tt", "vdd": VDD, "fref": FREF, "temp": 25,
+        "ring": {"points": {}, "fit": fit},
+        "pump": {"codes": list(range(1, 32)), "up_a": [1e-6 * code for code in range(1, 32)],
+                 "dn_a": [1e-6 * code for code in range(1, 32)], "leak_a": 0.0},
+        "pfd": {"reset_s": 40e-12},
+        "div": {"delay_s": 45e-12, "f_max_hz": 20e9, "f_max_bound": "measured"},
+        "filter": {"r_ohm": 6e3, "c1_f": 48e-12, "c2_f": 1.2e-12},
+        "preset": {"r_ohm": 1e3, "levels_v": {"0.3": 0.21, "0.5": 0.35, "0.7": 0.49}},
+    }
+
+
+def fitted(params, band, v):
+    c0, c1, c2 = params["ring"]["fit"][str(band)]
+    x = min(max(v, 0.0), params["vdd"]) / params["vdd"] - 0.5
+    return c0 + c1 * x + c2 * x * x
+
+
+def run_case(params, name, settings, folder):
+    log, _ = phase_step.simulate(params, f"model_sv_{name}_tb", [CASES / f"model_sv_{name}_tb.sv"],
+                                 settings, folder)
+    return log
+
+
+def rk4(derivative, state, start, times, step):
+    """States at each of times from an ODE solved with fixed steps."""
+    moment, out = start, []
+    for target in times:
+        while moment < target - 1e-18:
+            h = min(step, target - moment)
+            k1 = derivative(state)
+            k2 = derivative([s + h / 2 * k for s, k in zip(state, k1)])
+            k3 = derivative([s + h / 2 * k for s, k in zip(state, k2)])
+            k4 = derivative([s + h * k for s, k in zip(state, k3)])
+            state = [s + h / 6 * (a + 2 * b + 2 * c + d) for s, a, b, c, d in zip(state, k1, k2, k3, k4)]
+            moment += h
+        out.append(state)
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band, vctrl", [(16, 0.35), (0, 0.6), (31, 0.1), (8, 0.9), (24, -0.2)])
+def test_free_running_frequency_follows_the_fit(tmp_path, band, vctrl):
+    params = loop_params()
+    edges = phase_step.free_run(params, band, vctrl, 20e-9, tmp_path)
+    expected = fitted(params, band, vctrl)
+    assert measure.frequency(edges) == pytest.approx(expected, rel=1e-4)
+
+
+def spike_shift(params, tmp_path, shape, height, width, fraction):
+    """Phase moved by a spike that starts fraction of a cycle after a rising edge, in cycles."""
+    f0 = fitted(params, LOCK_BAND, LOCK_V)
+    first = TICK + 0.5 / f0
+    start = first + (10 + fraction) / f0
+    settings = {"band": LOCK_BAND, "vctrl_v": LOCK_V, "start_s": start, "shape": shape, "height_v": height,
+                "width_s": width, "stop_s": start + 20 / f0}
+    edges = run_case(params, "spike", settings, tmp_path)["clk"]
+    before = [edge for edge in edges if edge < start][-1]
+    after = [edge for edge in edges if edge > start + width + 3 * TICK]
+    assert len(after) > 10
+    shifts = [f0 * (before + round((edge - before) * f0) / f0 - edge) for edge in after]
+    assert max(shifts) - min(shifts) < 2e-5
+    return sum(shifts) / len(shifts)
+
+
+def exact_shift(params, shape, height, width):
+    f0 = fitted(params, LOCK_BAND, LOCK_V)
+    if shape == 0:
+        return (fitted(params, LOCK_BAND, LOCK_V + height) - f0) * width
+    steps = [2 * height * (1 - abs((k + 0.5) / 10 - 1)) for k in range(20)]
+    return sum((fitted(params, LOCK_BAND, LOCK_V + level) - f0) * width / 20 for level in steps)
+
+
+def test_spike_moves_the_phase_by_its_area(tmp_path):
+    params = loop_params()
+    c0, c1, c2 = params["ring"]["fit"][str(LOCK_BAND)]
+    kvco = (c1 + 2 * c2 * (LOCK_V / VDD - 0.5)) / VDD
+    area = 0.05 * 20e-12
+    rectangle = spike_shift(params, tmp_path / "rectangle", 0, 0.05, 20e-12, 0.2)
+    triangle = spike_shift(params, tmp_path / "triangle", 1, 0.05, 20e-12, 0.2)
+    assert rectangle == pytest.approx(kvco * area, rel=0.02)
+    assert triangle == pytest.approx(kvco * area, rel=0.02)
+    assert rectangle == pytest.approx(exact_shift(params, 0, 0.05, 20e-12), rel=2e-3)
+    assert triangle == pytest.approx(exact_shift(params, 1, 0.05, 20e-12), rel=2e-3)
+    assert triangle == pytest.approx(rectangle, rel=0.01)
+
+
+def test_a_spike_is_not_a_period_jump(tmp_path):
+    params = loop_params()
+    early = spike_shift(params, tmp_path / "early", 0, 0.05, 20e-12, 0.05)
+    late = spike_shift(params, tmp_path / "late", 0, 0.05, 20e-12, 0.8)
+    assert early > 0
+    assert late == pytest.approx(early, rel=2e-3)
+
+
+def test_a_falling_spike_slows_the_ring(tmp_path):
+    params = loop_params()
+    shift = spike_shift(params, tmp_path, 0, -0.05, 20e-12, 0.3)
+    assert shift == pytest.approx(exact_shift(params, 0, -0.05, 20e-12), rel=2e-3)
+    assert shift < 0
+
+
+# ------------------------------------------------------------------------------
+# Divider and PFD
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n", [10, 15, 20])
+def test_divider_counts_n_ring_edges(tmp_path, n):
+    params = loop_params()
+    settings = {"band": LOCK_BAND, "vctrl_v": LOCK_V, "p": n // 2, "s": n % 2, "stop_s": 6 * n * 200e-12}
+    log = run_case(params, "div", settings, tmp_path)
+    assert len(log["fb"]) >= 5
+    assert measure.counts_between(log["fb"], log["clk"]) == [n] * (len(log["fb"]) - 1)
+    for edge in log["fb"]:
+        ring = max(clk for clk in log["clk"] if clk < edge)
+        assert edge - ring == pytest.approx(params["div"]["delay_s"], abs=2e-15)
+
+
+def test_divider_drops_edges_above_its_highest_frequency(tmp_path):
+    params = loop_params()
+    params["div"]["f_max_hz"] = 4e9
+    settings = {"band": LOCK_BAND, "vctrl_v": LOCK_V, "p": 10, "s": 0, "stop_s": 12 * 20 * 200e-12}
+    log = run_case(params, "div", settings, tmp_path)
+    assert measure.counts_between(log["fb"], log["clk"]) == [40] * (len(log["fb"]) - 1)
+
+
+def pfd_widths(params, tmp_path, offset, en=1):
+    settings = {"en": en, "first_s": 1e-9, "offset_s": offset, "stop_s": 1e-9 + 3 / FREF + 1e-9}
+    log = run_case(params, "pfd", settings, tmp_path)
+    widths = {}
+    for name in ("up", "dn"):
+        rises, falls = log.get(f"{name}_rise", []), log.get(f"{name}_fall", [])
+        assert len(rises) == len(falls)
+        widths[name] = [fall - rise for rise, fall in zip(rises, falls)]
+    return widths, log
+
+
+@pytest.mark.parametrize("offset, up, dn", [(30e-12, 70e-12, 40e-12), (-30e-12, 40e-12, 70e-12)])
+def test_pfd_pulse_widths(tmp_path, offset, up, dn):
+    params = loop_params()
+    widths, log = pfd_widths(params, tmp_path, offset)
+    assert len(widths["up"]) == len(log["ref"]) == 4
+    assert widths["up"] == pytest.approx([up] * 4, abs=2e-15)
+    assert widths["dn"] == pytest.approx([dn] * 4, abs=2e-15)
+
+
+def test_pfd_held_in_reset_when_disabled(tmp_path):
+    widths, log = pfd_widths(loop_params(), tmp_path, 30e-12, en=0)
+    assert len(log["ref"]) == 4
+    assert widths == {"up": [], "dn": []}
+
+
+# ------------------------------------------------------------------------------
+# Pump, filter and preset
+# ------------------------------------------------------------------------------
+
+def filter_reference(params, current, level, preset, start, times):
+    r, c1, c2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+    g = 1 / params["preset"]["r_ohm"] if preset else 0.0
+
+    def derivative(state):
+        v, z = state
+        return [(current - (v - z) / r - g * (v - level)) / c2, ((v - z) / r - g * (z - level)) / c1]
+
+    return rk4(derivative, [start, start], 0.0, times, 2e-12)
+
+
+FILTER_CASES = [
+    # up, dn, code, cal, lvl, start, current, level
+    (1, 0, 15, 0, 0, 0.35, 15e-6, None),
+    (0, 1, 7, 0, 0, 0.35, -5.6e-6, None),
+    (1, 1, 15, 0, 0, 0.35, 3e-6, None),
+    (1, 0, 0, 0, 0, 0.35, 0.0, None),
+    (0, 0, 15, 1, 0, 0.20, 0.0, 0.35),
+    (0, 0, 15, 1, 1, 0.35, 0.0, 0.21),
+    (0, 0, 15, 1, 2, 0.35, 0.0, 0.49),
+    (0, 0, 15, 1, 3, 0.30, 0.0, None),
+]
+
+
+@pytest.mark.parametrize("up, dn, code, cal, lvl, start, current, level", FILTER_CASES)
+def test_pump_filter_and_preset(tmp_path, up, dn, code, cal, lvl, start, current, level):
+    params = loop_params()
+    params["pump"]["dn_a"] = [0.8e-6 * code for code in range(1, 32)]
+    settings = {"up": up, "dn": dn, "code": code, "cal": cal, "lvl": lvl, "start_v": start,
+                "sample_s": 2e-9, "samples": 20}
+    log = run_case(params, "filter", settings, tmp_path)
+    times = [2e-9 * (k + 1) for k in range(20)]
+    reference = filter_reference(params, current, level or 0.0, level is not None, start, times)
+    assert log["vctrl"] == pytest.approx([v for v, _ in reference], abs=10e-6)
+    assert log["node"] == pytest.approx([z for _, z in reference], abs=10e-6)
+
+
+def test_leakage_charges_vctrl(tmp_path):
+    params = loop_params()
+    params["pump"]["leak_a"] = 1e-6
+    settings = {"up": 0, "dn": 0, "code": 15, "cal": 0, "lvl": 0, "start_v": 0.35, "sample_s": 2e-9, "samples": 20}
+    log = run_case(params, "filter", settings, tmp_path)
+    reference = filter_reference(params, 1e-6, 0.0, False, 0.35, [2e-9 * (k + 1) for k in range(20)])
+    assert log["vctrl"] == pytest.approx([v for v, _ in reference], abs=10e-6)
+    assert log["vctrl"][-1] > 0.35 + 5e-3
+
+
+# ------------------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------------------
+
+def linear_errors(params, band, code, vctrl0, errors, n=20):
+    """Phase error of the continuous-time loop at each reference edge, from the first error."""
+    c0, c1, c2 = params["ring"]["fit"][str(band)]
+    up, dn = params["pump"]["up_a"][code - 1], params["pump"]["dn_a"][code - 1]
+    leak = params["pump"]["leak_a"]
+    r, c_1, c_2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+
+    def derivative(state):
+        error, v, z = state
+        x = v / VDD - 0.5
+        f = c0 + c1 * x + c2 * x * x
+        current = FREF * (up if error > 0 else dn) * error + leak
+        return [(n * FREF - f) / f, (current - (v - z) / r) / c_2, (v - z) / r / c_1]
+
+    times = [moment for moment, _ in errors]
+    states = rk4(derivative, [errors[0][1], vctrl0, vctrl0], times[0], times, 10e-12)
+    return [state[0] for state in states]
+
+
+def test_phase_step_settles(tmp_path):
+    params = loop_params()
+    errors = phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, STEP, 0.8e-6, tmp_path)
+    assert errors[0][1] == pytest.approx(-STEP, abs=1e-12)
+    assert errors[1][1] == pytest.approx(-STEP, abs=10e-12)
+    locked, _ = measure.lock(errors, 1e-12, 20)
+    assert locked
+    assert len(errors) == pytest.approx(0.8e-6 * FREF, abs=1)
+
+    # against the continuous-time loop, loosely while the pump pulses are wide
+    reference = linear_errors(params, LOCK_BAND, 15, LOCK_V, errors)
+    gaps = [abs(error - expected) for (_, error), expected in zip(errors, reference)]
+    assert max(gaps) < 8e-12
+    assert max(gaps[25:]) < 0.3e-12
+
+
+def test_leakage_offsets_the_locked_phase(tmp_path):
+    params = loop_params()
+    params["pump"]["leak_a"] = 150e-9
+    errors = phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, 0.0, 0.3e-6, tmp_path)
+    reference = linear_errors(params, LOCK_BAND, 15, LOCK_V, errors)
+    gaps = [abs(error - expected) for (_, error), expected in zip(errors, reference)]
+    assert max(gaps) < 0.5e-12
+    assert errors[-1][1] < -10e-12
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def without_band(params):
+    del params["ring"]["fit"]["7"]
+
+
+def negative_capacitance(params):
+    params["filter"]["c1_f"] = -48e-12
+
+
+def short_pump_table(params):
+    params["pump"]["up_a"] = params["pump"]["up_a"][:-1]
+
+
+def text_in_a_value(params):
+    params["pfd"]["reset_s"] = "40p"
+
+
+def missing_level(params):
+    del params["preset"]["levels_v"]["0.7"]
+
+
+def stray_band(params):
+    params["ring"]["fit"]["32"] = [1e9, 1e9, 0.0]
+
+
+@pytest.mark.parametrize("garble", [without_band, negative_capacitance, short_pump_table, text_in_a_value,
+                                    missing_level, stray_band])
+def test_garbled_parameters_fail(tmp_path, garble):
+    params = loop_params()
+    garble(params)
+    with pytest.raises(SimulationError):
+        phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, STEP, 20e-9, tmp_path)
+    assert not (tmp_path / "model.vvp").exists()
+
+
+@pytest.mark.parametrize("n, band, code", [(21, 16, 15), (9, 16, 15), (20, 32, 15), (20, 16, -1), (20.0, 16, 15)])
+def test_codes_out_of_range_fail(tmp_path, n, band, code):
+    with pytest.raises(SimulationError):
+        phase_step.phase_step(loop_params(), n, band, code, LOCK_V, STEP, 20e-9, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["model_sv_log_garbled.txt", "model_sv_log_cut.txt", "model_sv_absent.txt"])
+def test_bad_logs_fail(name):
+    with pytest.raises(SimulationError):
+        phase_step.read_log(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["unknown", "fatal"])
+def test_compile_and_run_errors_fail(tmp_path, name):
+    with pytest.raises(SimulationError):
+        run_case(loop_params(), name, {"stop_s": 1e-9}, tmp_path)
+
+
+def test_missing_simulator_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        phase_step.free_run(loop_params(), LOCK_BAND, LOCK_V, 1e-9, tmp_path)
