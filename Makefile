@@ -76,13 +76,17 @@ loop-standin: build
 	$(PYTHON) benches/loop.py --form whole --corner tt --standin $(STANDIN)
 
 # lock transient of the whole transistor run at tt (make loop-whole), and the tuning curves of
-# the tuning bench at tt, ss and ff (signoff sim $(CONFIG) tuning --corner tt,ss,ff)
+# the tuning bench at tt, ss and ff (signoff sim $(CONFIG) tuning --corner tt,ss,ff), and phase noise
+# by source from the model bench at tt (signoff sim $(CONFIG) model --corner tt)
 TUNING_RUNS ?= build/signoff/cueva.sim.tuning/spec/tuning
+MODEL_RUN   ?= build/signoff/cueva.sim.model/spec/model/tt
 plots: setup
 	$(PYTHON) scripts/plot_lock.py build/loop/whole-tt doc/plots/lock_tt_whole.png \
 	    "make loop-whole, tt, every block on transistors"
 	$(PYTHON) scripts/plot_tuning.py doc/plots/tuning.png "tuning bench (signoff sim tuning) at tt, ss and ff" \
 	    $(TUNING_RUNS)/tt $(TUNING_RUNS)/ss $(TUNING_RUNS)/ff
+	$(PYTHON) scripts/plot_noise.py doc/plots/phase_noise.png "model bench (signoff sim model) at tt" \
+	    $(MODEL_RUN)/jitter_noise.csv
 
 clean:
 	rm -rf build

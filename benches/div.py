@@ -18,21 +18,23 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ratio order
-# Each step but one moves the code bits one way only, so a step that meets the
-# counter's load edge can only load a value between the old and the new ratio.
+# Every ratio but the last is counted twice, once judged and once while the
+# next code is applied, so the largest ratio goes last.
 RATIOS = [(6, 1), (7, 1), (6, 0), (7, 0), (5, 0), (5, 1), (8, 1), (9, 1), (9, 0), (8, 0), (10, 0)]
 
 # run settings
 STEPS_PER_CYCLE = 50
-MAX_STEP = 4e-12               # solver aborts grow above 5 ps (doc/notes/div-timestep.md)
+MAX_STEP = 4e-12               # Newton diverges at counter edges above about 5 ps
 RETRIES = 2                    # reruns of an aborted divider run, each at 0.8 of the step
 MARGIN = 0.05                  # allowed error of the frequency estimate
 CHANNEL_TOLERANCE = 0.04       # largest error of a channel run's frequency
 SOURCE_OHMS = 200              # code driver impedance
 EDGE = 20e-12                  # code edges
+LOGIC_DELAY = 1e-12            # sequencer bridges and state machine
 START = 0.5e-9                 # ring start-up before the first window
-FIRST_SETTLE = 31              # ring cycles of the count left from the operating point
+START_COUNT = 8                # counter state at the operating point
 MOST_JUDGED = 2                # whole intervals judged at each ratio
+STATE_FILE = "div_states.txt"
 
 # survey settings
 TOP_STEP = 0.8e-12             # top survey step, good to 25 GHz
@@ -52,7 +54,7 @@ class SolverAbort(BenchError):
 
 
 # ------------------------------------------------------------------------------
-# Ratios and schedule
+# Ratios and sequence
 # ------------------------------------------------------------------------------
 
 def valid(p, s):
@@ -64,46 +66,85 @@ def code_bits(p, s):
     return [p >> 3 & 1, p >> 2 & 1, p >> 1 & 1, p & 1, s]
 
 
-def settling_cycles(old, new):
-    """Longest feedback interval, in ring cycles, that can hold a change of ratio.
+def sequence_states(ratios):
+    """d_state table that steps through the ratios on falling feedback edges.
 
-    A change that meets the counter's load edge can load any mix of the old and
-    the new bits. A load below 3 gives no feedback edge of its own and runs on
-    into the next count.
+    Each ratio holds for two feedback intervals. The code changes just after
+    fb falls, which is one counter cycle after the load, so the interval in
+    which it changes still counts the old ratio and the next one is whole.
+    The last state raises done (the sixth output) and stays.
     """
-    for p, s in (old, new):
+    for p, s in ratios:
         if not valid(p, s):
             raise BenchError(f"P={p} S={s} is not a valid ratio")
-    old_bits, new_bits = code_bits(*old), code_bits(*new)
-    differ = [bit for bit in range(5) if old_bits[bit] != new_bits[bit]]
-    longest = 0
-    for mix in range(2 ** len(differ)):
-        bits = list(old_bits)
-        for index, bit in enumerate(differ):
-            if mix >> index & 1:
-                bits[bit] = new_bits[bit]
-        p = 8 * bits[0] + 4 * bits[1] + 2 * bits[2] + bits[3]
-        cycles = 2 * p + bits[4] if p >= 3 else 6 + 2 * new[0] + new[1]
-        longest = max(longest, cycles)
-    return longest
+    if not ratios:
+        raise BenchError("no ratios to sequence")
+    lines = []
+    outputs = [code_bits(p, s) + [0] for p, s in ratios for _ in range(2)] + [code_bits(*ratios[-1]) + [1]]
+    for state, bits in enumerate(outputs):
+        following = min(state + 1, len(outputs) - 1)
+        lines.append(f"{state} {' '.join(f'{bit}s' for bit in bits)} 0 -> {following}")
+    return "\n".join(lines) + "\n"
 
 
-def schedule(ratios, period, start=START, margin=MARGIN):
-    """(change, stop, p, s) for each ratio, and the end of the run.
+def run_limit(ratios, period, margin=MARGIN):
+    """Longest divider run: start-up, two intervals of every ratio and the step to done.
 
-    Each window holds the longest settling interval and one whole interval of
-    the new ratio, with the frequency estimate allowed to be off by margin.
+    Each counter cycle is taken as three ring cycles and the period as long as
+    the margin allows. The run normally ends earlier, when done rises.
     """
     if period <= 0 or margin < 0:
         raise BenchError("the period must be positive and the margin not negative")
-    windows, moment, previous = [], start, None
-    for p, s in ratios:
-        settle = FIRST_SETTLE if previous is None else settling_cycles(previous, (p, s))
-        length = (settle + 2 * p + s) * period * (1 + margin) + EDGE + period
-        windows.append((moment, moment + length, p, s))
-        moment += length
-        previous = (p, s)
-    return windows, moment
+    cycles = 3 * START_COUNT + sum(2 * (2 * p + s) for p, s in ratios) + 3 * 2
+    return START + cycles * period * (1 + margin)
+
+
+def code_changes(time, bits, level, settle=EDGE):
+    """(time, word) for the first code word and for each change of it.
+
+    bits holds one waveform for each code bit. A change is dated at the first
+    point where the word differs from the last settled one, and its new word is
+    read settle later, when the edge is over.
+    """
+    if not bits or any(len(column) != len(time) for column in bits):
+        raise MeasureError("each code bit needs one value for each time point")
+    if len(time) < 2:
+        raise MeasureError("the code waveform needs two or more points")
+    words = [tuple(int(value > level) for value in point) for point in zip(*bits)]
+    changes = [(time[0], words[0])]
+    index = 1
+    while index < len(time):
+        if words[index] != changes[-1][1]:
+            moment = time[index]
+            later = next((other for other in range(index, len(time)) if time[other] >= moment + settle), None)
+            if later is None:
+                raise MeasureError(f"the code is still moving at the end of the run ({moment:.4e} s)")
+            if words[later] != changes[-1][1]:
+                changes.append((moment, words[later]))
+            index = later
+        index += 1
+    return changes
+
+
+def ratio_windows(changes, ratios, end, start=START, settle=EDGE):
+    """(start, stop, n) for each ratio that the code reached, in order.
+
+    The first ratio applies from start and every later one from settle after
+    its change. Each applies until the next change, or to the end of the run.
+    A code word out of the sequence is an error. Ratios that the code never
+    reached are left out, so they are judged without an interval.
+    """
+    expected = [tuple(code_bits(p, s)) for p, s in ratios]
+    words = [word for _, word in changes]
+    if len(words) > len(expected) or words != expected[:len(words)]:
+        raise MeasureError(f"the code ran {words} against the sequence {expected}")
+    windows = []
+    for index, (moment, _) in enumerate(changes):
+        p, s = ratios[index]
+        begin = start if index == 0 else moment + settle
+        finish = changes[index + 1][0] if index + 1 < len(changes) else end
+        windows.append((begin, finish, 2 * p + s))
+    return windows
 
 
 # ------------------------------------------------------------------------------
@@ -178,6 +219,25 @@ def judge_counts(ring, feedback, windows, most=MOST_JUDGED):
 # Simulation
 # ------------------------------------------------------------------------------
 
+def log_errors(text):
+    """Lines of an ngspice log that make the run worthless.
+
+    A divider run ends on its own stop condition. With XSPICE devices in the
+    deck, ngspice reports that stop as "Too many iterations without
+    convergence" rather than as a pause, so the doAnalyses line right after
+    "condition met" is passed over. The caller must check that the condition
+    really holds at the end of the data.
+    """
+    bad, lines = [], text.splitlines()
+    for index, line in enumerate(lines):
+        if index > 0 and line.startswith("doAnalyses: ") and lines[index - 1].startswith("1 : condition met: stop"):
+            continue
+        if (line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+                or "simulation(s) aborted" in line or "doAnalyses: " in line):
+            bad.append(line)
+    return bad
+
+
 class Simulator:
     def __init__(self, folder, header, netlist):
         self.folder = folder
@@ -197,10 +257,7 @@ class Simulator:
                                   stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
-               or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        bad = log_errors(log.read_text(errors="replace"))
         if done.returncode != 0 or bad:
             kind = SolverAbort if any("Timestep too small" in line for line in bad) else BenchError
             raise kind(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
@@ -233,12 +290,12 @@ def chain(band_nodes):
     ]
 
 
-def transient(step, stop, saved, output, start_nodes=""):
+def transient(step, stop, saved, output, start_nodes="", until="", options=""):
     return [
         f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}} {start_nodes}",
-        ".option method=trap",
+        f".option method=trap {options}".rstrip(),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control", "run", f"wrdata {output} {saved}", ".endc",
+        ".control", *([f"stop when {until}"] if until else []), "run", f"wrdata {output} {saved}", ".endc",
     ]
 
 
@@ -321,9 +378,7 @@ def choose(target, frequency, gain, vdd):
 # Divider runs
 # ------------------------------------------------------------------------------
 
-def divider_body(band, vctrl, windows, stop, step):
-    times = [change for change, _, _, _ in windows]
-    times[0] = 0.0
+def divider_body(band, vctrl, stop, step, vdd):
     lines = chain(rails(band, 5)) + [f"Vctl vctrl 0 {vctrl:.6f}"]
     lines += [
         "xpresc clk mc q vdd 0 presc",
@@ -338,51 +393,126 @@ def divider_body(band, vctrl, windows, stop, step):
         "Cfbm fbm 0 {cwire}",
     ]
 
-    # ratio codes
-    bits = [code_bits(p, s) for _, _, p, s in windows]
-    for index, node in enumerate(["p3", "p2", "p1", "p0", "s"]):
-        levels = ["{vdd}" if code[index] else "0" for code in bits]
-        lines += stepped_source(node, node, levels, times)
+    # ratio sequencer on falling feedback edges
+    nodes = ["p3", "p2", "p1", "p0", "s"]
+    lines += [
+        "Vlow low 0 0",
+        "afbsense [fb low] [fb_d low_d] fb_sense",
+        f".model fb_sense adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} "
+        f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
+        "afbfall fb_d fb_fall fall_sense",
+        f".model fall_sense d_inverter(rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
+        f"asequence [low_d] fb_fall low_d [{' '.join(f'{node}_d' for node in nodes)} done_d] sequencer",
+        f'.model sequencer d_state(clk_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g} '
+        f'state_file="{STATE_FILE}" reset_state=0)',
+        f"acode [{' '.join(f'{node}_d' for node in nodes)} done_d] "
+        f"[{' '.join(f'{node}src' for node in nodes)} done] code_driver",
+        f".model code_driver dac_bridge(out_low=0 out_high={{vdd}} t_rise={EDGE:g} t_fall={EDGE:g})",
+    ]
+    for node in nodes:
+        lines += [f"R{node} {node}src {node} {SOURCE_OHMS}", f"C{node} {node} 0 {{cwire}}"]
 
-    lines += transient(step, stop, "v(op)-v(on) v(fb) v(clk)", "div.txt",
-                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0")
+    # The counter is started at START_COUNT. Left to the operating point it can
+    # start in a state above 10 and take up to 31 ring cycles to its first load.
+    count = "".join(f" v(xcount.c{bit})={{vdd}}" if START_COUNT >> bit & 1 else f" v(xcount.c{bit})=0"
+                    for bit in range(4))
+
+    # XSPICE devices lower trtol to 1 for the whole deck, which adds about a
+    # sixth more time points at the counter edges. xtrtol keeps the default.
+    saved = "v(op)-v(on) v(fb) v(clk) " + " ".join(f"v({node})" for node in nodes + ["done"])
+    lines += transient(step, stop, saved, "div.txt",
+                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0" + count + " v(fb)=0 v(mc)=0",
+                       until=f"v(done) > {vdd / 2:.4f}", options="xtrtol=7")
     return "\n".join(lines)
 
 
-def divider_run(sim, name, band, vctrl, estimate, vdd):
-    """Every ratio at one ring frequency: (frequency, rows, clock swing)."""
-    period = 1 / estimate
-    windows, stop = schedule(RATIOS, period)
-    step = min(period / (STEPS_PER_CYCLE * (1 + MARGIN)), MAX_STEP)
+def closed_windows(windows, aborted):
+    """Windows that an aborted run finished, every one but the last reached.
 
-    # A solver abort moves with the step, so an aborted run is repeated at a
-    # smaller one. Every attempt is kept and counted in the CPU time.
-    for attempt in range(RETRIES + 1):
-        try:
-            path = sim.run(name if attempt == 0 else f"{name}_retry{attempt}",
-                           divider_body(band, vctrl, windows, stop, step), "div.txt")
-            break
-        except SolverAbort as error:
-            sim.aborts.append(str(error))
-            if attempt == RETRIES:
-                raise
-            step *= 0.8
-    table = measure.read_wrdata(path, ["diff", "fb", "clk"])
+    The run stopped inside the last window it reached, so that ratio and the
+    ones after it must run again.
+    """
+    return windows[:-1] if aborted else windows
+
+
+def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step):
+    """One run through ratios: (judged windows, frequency, clock swing, aborted)."""
+    period = 1 / estimate
+    stop = run_limit(ratios, period)
+    (sim.folder / STATE_FILE).write_text(sequence_states(ratios))
+    output = sim.folder / "div.txt"
+    try:
+        sim.run(name, divider_body(band, vctrl, stop, step, vdd), "div.txt")
+        aborted = False
+    except SolverAbort as error:
+        sim.aborts.append(str(error))
+        if not output.is_file():
+            return [], None, None, True
+        aborted = True
+
+    nodes = ["p3", "p2", "p1", "p0", "s"]
+    table = measure.read_wrdata(output, ["diff", "fb", "clk"] + nodes + ["done"])
+    if not aborted and table["time"][-1] < stop * (1 - 1e-6) and not table["done"][-1] > vdd / 2:
+        raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s before done rose")
     ring = measure.crossings(table["time"], table["diff"], 0.0, "rise")
     feedback = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
-    frequency = measure.frequency(ring, start=START)
+
+    # An abort can cut a code edge short, so its last EDGE of data is left out
+    # when reading the code.
+    end = table["time"][-1] - (EDGE if aborted else 0.0)
+    kept = sum(1 for moment in table["time"] if moment <= end)
+    changes = code_changes(table["time"][:kept], [table[node][:kept] for node in nodes], vdd / 2)
+    windows = closed_windows(ratio_windows(changes, ratios, table["time"][kept - 1]), aborted)
+    if not windows:
+        return [], None, None, aborted
+    frequency = measure.frequency(ring, start=START, stop=windows[-1][1])
     if not estimate / (1 + MARGIN) <= frequency <= estimate * (1 + MARGIN):
         raise BenchError(f"{name} ran at {frequency / 1e9:.4f} GHz against {estimate / 1e9:.4f} GHz expected, "
-                         "outside the margin its schedule allows")
-    judged = judge_counts(ring, feedback, [(change + EDGE, end, 2 * p + s) for change, end, p, s in windows])
-    settled = [value for moment, value in zip(table["time"], table["clk"]) if moment >= START]
+                         "outside the margin its step allows")
+    judged = judge_counts(ring, feedback, windows)
+    settled = [value for moment, value in zip(table["time"], table["clk"]) if START <= moment <= windows[-1][1]]
+    return list(zip(judged, [change for change, _ in changes])), frequency, (min(settled), max(settled)), aborted
+
+
+def divider_run(sim, name, band, vctrl, estimate, vdd):
+    """Every ratio at one ring frequency: (frequency, rows, clock swing).
+
+    A solver abort moves with the step, so after an abort the ratios not yet
+    finished are run again from the start at 0.8 of the step. The ratios
+    finished before the abort are kept, since every time point written up to
+    it had converged. Every attempt is kept and counted in the CPU time.
+    """
+    step = min(1 / (estimate * STEPS_PER_CYCLE * (1 + MARGIN)), MAX_STEP)
+    remaining, found, frequencies, swings = list(RATIOS), [], [], []
+    for attempt in range(RETRIES + 1):
+        label = name if attempt == 0 else f"{name}_retry{attempt}"
+        judged, frequency, swing, aborted = divider_attempt(sim, label, band, vctrl, estimate, vdd, remaining, step)
+        found += [(label, result, change, frequency) for result, change in judged]
+        if frequency is not None:
+            frequencies.append(frequency)
+            swings.append(swing)
+        remaining = remaining[len(judged):]
+        if not aborted:
+            break
+        if attempt == RETRIES:
+            raise BenchError(f"{name} aborted {RETRIES + 1} times with {len(remaining)} ratios left")
+        step *= 0.8
+
     rows = []
-    for (change, _, p, s), result in zip(windows, judged):
-        rows.append({"run": name, "band": band, "vctrl_v": round(vctrl, 5), "f_ghz": round(frequency / 1e9, 5),
+    for index, (p, s) in enumerate(RATIOS):
+        if index < len(found):
+            label, result, change, frequency = found[index]
+            change, frequency = round(change * 1e9, 4), round(frequency / 1e9, 5)
+        else:
+            label, result, change, frequency = name, {"n": 2 * p + s, "counts": [], "worst": None, "ok": False}, "", ""
+        rows.append({"run": label, "band": band, "vctrl_v": round(vctrl, 5), "f_ghz": frequency,
                      "p": p, "s": s, "n": result["n"], "counts": " ".join(str(count) for count in result["counts"]),
                      "worst": "" if result["worst"] is None else result["worst"], "ok": int(result["ok"]),
-                     "change_ns": round(change * 1e9, 4)})
-    return frequency, rows, (min(settled), max(settled))
+                     "change_ns": change})
+    if not frequencies:
+        raise BenchError(f"{name} judged no ratio")
+    swing = (min(low for low, _ in swings), max(high for _, high in swings))
+    return frequencies[-1], rows, swing
 
 
 # ------------------------------------------------------------------------------

@@ -55,7 +55,15 @@ PUMP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 
 # The DC solution leaves both PFD flip-flops at a metastable midpoint, and a
 # looser chgtol lets the step grow across the reset pulse until ngspice stops.
-PFD_IDLE = "v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0"
+PFD_IDLE = {"xpfd.qu": 0.0, "xpfd.qd": 0.0, "xpfd.rst": 0.0}
+
+# The inner nodes of the nmos stacks that are off in the idle state (umy, dmy
+# and bothx in the PFD, high1, low1 and low2 in the filter's decode with cal
+# low) are held by leakage alone. At ss and -20 C the operating point fails
+# unless they are preset as well, so they start discharged.
+PFD_STACKS = {"xpfd.umy": 0.0, "xpfd.dmy": 0.0, "xpfd.bothx": 0.0}
+FILTER_STACKS = {"xfilt.high1": 0.0, "xfilt.low1": 0.0, "xfilt.low2": 0.0}
+IDLE_LEVEL = 0.1               # of vdd, up and dn at the first time point
 
 # pump sweeps
 FIRST_EDGE = 1e-9
@@ -64,6 +72,7 @@ SWEEP_PS = [-50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50]
 SEARCH_PS = [-4, 0, 4]
 NEAR_PS = 5
 WIDE_PS = 50
+OFFSET_SLACK = 0.5e-12         # pin offsets scatter by a few fs about the nominal ones
 SPUR_SETTLE_CYCLES = 6
 SPUR_CYCLES = 4
 SPUR_LEVELS = (0.25, 0.5, 0.75)
@@ -189,7 +198,7 @@ def line(points):
 
 def charge_gain(points, span):
     """Slope of charge against offset over the points within ±span, with both signs present."""
-    chosen = [(x, y) for x, y in points if abs(x) <= span * (1 + 1e-6)]
+    chosen = [(x, y) for x, y in points if abs(x) <= span + OFFSET_SLACK]
     if not any(x < 0 for x, _ in chosen) or not any(x > 0 for x, _ in chosen):
         raise measure.MeasureError(f"no points on both sides of zero within ±{span:.3g}")
     return line(chosen)[0]
@@ -298,7 +307,6 @@ class Simulator:
         self.netlist = netlist
         self.environment = environment
         self.cpu = {}
-        self.op_retries = 0
 
     def run(self, name, body, outputs):
         deck = self.folder / f"{name}.sp"
@@ -508,31 +516,17 @@ def pfd_lines(code, ref_source, fb_source):
     ]
 
 
-def pfd_run(sim, name, lines, output):
-    """A run with the PFD preset to its idle state, once more as a nodeset if the operating point fails.
+def preset(voltages):
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in voltages.items())
 
-    The .ic keeps the flip-flops off their metastable midpoint. At some
-    crossings (ss at -20 C) the preset state has no operating point of its
-    own, and a nodeset then lets the solver settle next to it.
-    """
-    try:
-        sim.run(name, "\n".join(lines), [output])
-        return
-    except BenchError:
-        text = (sim.folder / f"{name}.log").read_text(errors="replace")
-        if "Transient op failed" not in text and "operating point could not" not in text:
-            raise
-    retry = []
-    for line in lines:
-        if line.startswith(".ic") and PFD_IDLE in line:
-            rest = line.replace(PFD_IDLE, "").strip()
-            if rest != ".ic":
-                retry.append(rest)
-            retry.append(f".nodeset {PFD_IDLE}")
-        else:
-            retry.append(line)
-    sim.op_retries += 1
-    sim.run(f"{name}_nodeset", "\n".join(retry), [output])
+
+def idle_start(table, vdd, name):
+    """BenchError unless up and dn start below IDLE_LEVEL of vdd, as the idle presets give."""
+    for output in ("up", "dn"):
+        if output not in table or not table[output]:
+            raise BenchError(f"{name}: no {output} waveform to check the start")
+        if not abs(table[output][0]) < IDLE_LEVEL * vdd:
+            raise BenchError(f"{name}: {output} starts at {table[output][0]:.4g} V, not idle")
 
 
 def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
@@ -543,13 +537,14 @@ def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
     lines = pfd_lines(code, clock_pwl([0.0] * len(delays), vdd, period), clock_pwl(delays, vdd, period))
     lines += [
         f"Vctl vctrl 0 {vctrl:.6f}",
-        f".ic {PFD_IDLE}",
+        preset(PFD_IDLE | PFD_STACKS),
         f".option {PUMP_OPTIONS}",
         f".tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}",
-        ".control", "run", "wrdata charge.txt v(ref) v(fb) i(vctl)", ".endc",
+        ".control", "run", "wrdata charge.txt v(ref) v(fb) i(vctl) v(up) v(dn)", ".endc",
     ]
-    pfd_run(sim, name, lines, "charge.txt")
-    table = measure.read_wrdata(sim.folder / "charge.txt", ["ref", "fb", "current"])
+    sim.run(name, "\n".join(lines), ["charge.txt"])
+    table = measure.read_wrdata(sim.folder / "charge.txt", ["ref", "fb", "current", "up", "dn"])
+    idle_start(table, vdd, name)
     ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
     fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
     if len(ref) != len(delays):
@@ -575,13 +570,14 @@ def spur_run(sim, name, code, vctrl, offset, vdd, fref):
         "xfilt vctrl 0 0 0 vdd 0 filter",
         "xrep vctrl vbn vbp vdd 0 replica",
         "Cvctrl vctrl 0 {cwire}", "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}",
-        f".ic v(vctrl)={vctrl:.6f} v(xfilt.zero)={vctrl:.6f} {PFD_IDLE}",
+        preset({"vctrl": vctrl, "xfilt.zero": vctrl} | PFD_IDLE | PFD_STACKS | FILTER_STACKS),
         f".option {PUMP_OPTIONS}",
         f".tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}",
-        ".control", "run", "wrdata spur.txt v(vctrl) v(xfilt.zero)", ".endc",
+        ".control", "run", "wrdata spur.txt v(vctrl) v(xfilt.zero) v(up) v(dn)", ".endc",
     ]
-    pfd_run(sim, name, lines, "spur.txt")
-    table = measure.read_wrdata(sim.folder / "spur.txt", ["vctrl", "zero"])
+    sim.run(name, "\n".join(lines), ["spur.txt"])
+    table = measure.read_wrdata(sim.folder / "spur.txt", ["vctrl", "zero", "up", "dn"])
+    idle_start(table, vdd, name)
     start = FIRST_EDGE + (SPUR_SETTLE_CYCLES - 0.25) * period
     amplitude = fourier_amplitude(table["time"], table["vctrl"], fref, start, SPUR_CYCLES)
     drift = (measure.value_at(table["time"], table["zero"], start + SPUR_CYCLES * period)
@@ -691,7 +687,6 @@ def main():
         figures.append((f"band_N{n}", channels[n].get("band", -1)))
     for n in CHANNELS:
         figures.append((f"trim_N{n}", channels[n].get("code", -1)))
-    figures.append(("op_retries", sim.op_retries))
     figures.append(("cpu_min", sum(sim.cpu.values()) / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

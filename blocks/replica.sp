@@ -6,47 +6,52 @@
 * ------------------------------------------------------------------------------
 * Trip point reference
 * ------------------------------------------------------------------------------
-Rtop   vdd   vref  {40k*res_spread}
-Rbot   vref  vss   {40k*res_spread}
-Cvdec  vref  vss   {200f*cap_spread}  $ 4 ns with the divider, holds vref against the ring's kickback
+Rtop   vdd   vref  {2k*res_spread}   $ 1 kOhm at vref, 13 dB less noise than a 40 kOhm pair
+Rbot   vref  vss   {2k*res_spread}
+Cvdec  vref  vss   {10p*cap_spread}  $ 20 ns with the divider, filters its noise above 8 MHz
+Cvdeu  vref  vdd   {10p*cap_spread}  $ half returned to vdd so vref follows vdd/2 on a supply step
 
 * ------------------------------------------------------------------------------
 * Control voltage to current
 * ------------------------------------------------------------------------------
+* The converter and the vbn copy carry 16 times the current that the ring's
+* ratios alone would need, with every width scaled up and every resistor down
+* by the same factor. The transfer to vbn is unchanged and their noise falls by
+* 12 dB against the signal, because it dominated the ring's bias noise.
 
 * degenerated input
-Nvi    pvi   vctrl svi   vss nmos_slvt nfin=12 l=40n  $ slvt so it conducts near the bottom of the window
-Rdeg   svi   vss   {4.3k*res_spread}
+Nvi    pvi   vctrl svi   vss nmos_slvt nfin=192 l=40n  $ slvt so it conducts near the bottom of the window
+Rdeg   svi   vss   {268.75*res_spread}                 $ 4.3 kOhm over 16, sets the span
 
 * mirror into vbn
-Npd    pvi   pvi   vdd   vdd pmos_slvt nfin=32 l=40n  $ slvt and wide so Npm stays saturated with vbn near 0.55 V
-Npm    vbn   pvi   vdd   vdd pmos_slvt nfin=32 l=40n  $ 1:1 with Npd
+Npd    pvi   pvi   vdd   vdd pmos_slvt nfin=512 l=40n  $ slvt and wide so Npm stays saturated with vbn near 0.55 V
+Npm    vbn   pvi   vdd   vdd pmos_slvt nfin=512 l=40n  $ 1:1 with Npd
 
 * fixed part, sets the low end of the window
-Rfix   pvi   vss   {24k*res_spread}
+Rfix   pvi   vss   {1.5k*res_spread}                   $ 24 kOhm over 16
 
-* tail replica, one eighth of a ring stage
-Nbi    vbn   vref  bsrc  vss nmos_slvt nfin=16 l=20n  $ copies the input pair so the tail sees its own vds
-Nbd    bsrc  vbn   vss   vss nmos_lvt  nfin=6  l=40n  $ ring tail over 8
+* tail replica, two ring stages
+Nbi    vbn   vref  bsrc  vss nmos_slvt nfin=256 l=20n  $ copies the input pairs so the tails see their own vds
+Nbd    bsrc  vbn   vss   vss nmos_lvt  nfin=96  l=40n  $ two ring tails
 Cbn    vbn   vss   {100f*cap_spread}
 
 * ------------------------------------------------------------------------------
 * Replica half cell
 * ------------------------------------------------------------------------------
-Nrt    rtail vbn   vss   vss nmos_lvt  nfin=12 l=40n  $ ring tail over 4
-Nri    rep   vref  rtail vss nmos_slvt nfin=32 l=20n  $ both inputs of a stage over 4
-Nrc    rep   vbp   vdd   vdd pmos_slvt nfin=4  l=20n  $ both control loads over 4
-Nrd    rep   rep   vdd   vdd pmos_slvt nfin=5  l=20n  $ both diode loads over 4
+Nrt    rtail vbn   vss   vss nmos_lvt  nfin=24 l=40n  $ ring tail over 2, 3 dB less noise than a quarter cell
+Nri    rep   vref  rtail vss nmos_slvt nfin=64 l=20n  $ both inputs of a stage over 2
+Nrc    rep   vbp   vdd   vdd pmos_slvt nfin=8  l=20n  $ both control loads over 2
+Nrd    rep   rep   vdd   vdd pmos_slvt nfin=10 l=20n  $ both diode loads over 2
 
 * ------------------------------------------------------------------------------
 * Common-mode amplifier
 * ------------------------------------------------------------------------------
-Nat    atail vbn   vss   vss nmos_lvt  nfin=4  l=40n  $ about 27 uA, tracks the ring current
-Na1    amir  rep   atail vss nmos_slvt nfin=4  l=20n  $ non-inverting input, rep high pulls vbp up
-Na2    vbp   vref  atail vss nmos_slvt nfin=4  l=20n  $ matched to Na1
-Na3    amir  amir  vdd   vdd pmos_lvt  nfin=2  l=40n  $ mirror load
-Na4    vbp   amir  vdd   vdd pmos_lvt  nfin=2  l=40n  $ matched to Na3
-Cbp    vbp   vdd   {50f*cap_spread}
+Nat    atail vbn   vss   vss nmos_lvt  nfin=8  l=40n  $ about 50 uA at 5 GHz, tracks the ring current
+Na1    amir  rep   atail vss nmos_slvt nfin=8  l=20n  $ non-inverting input, rep high pulls vbp up
+Na2    vbp   vref  atail vss nmos_slvt nfin=8  l=20n  $ matched to Na1
+Na3    amir  amir  vdd   vdd pmos_lvt  nfin=4  l=40n  $ mirror load
+Na4    vbp   amir  vdd   vdd pmos_lvt  nfin=4  l=40n  $ matched to Na3
+Cbp    vbp   vdd   {100f*cap_spread}                  $ doubled with the amplifier's gm
 
 * ------------------------------------------------------------------------------
 * Wire load

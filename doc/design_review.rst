@@ -102,23 +102,28 @@ The findings and their cover are listed in the following table.
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner. With the band plates held (L1) the whole
-       transistor run takes about 21 minutes of CPU for 0.4 us, so the bench
-       runs it whole under signoff. It prints each run's simulated length and
-       CPU time and the starting frequency error. ``make loop-whole`` records
-       the same run in ``runs/``.
+       transistor run takes 18 to 25 minutes of CPU for 0.4 us, and the whole
+       bench 30 to 31 minutes on a loaded machine (signoff sim loop at tt, ss
+       and ff), so the bench runs it whole under signoff. It prints each run's
+       simulated length and CPU time and the starting frequency error.
+       ``make loop-whole`` records the transistor run alone in ``runs/``.
    * - DR10
      - 256-cycle counts at ±0.125 vdd gave about 21 counts, so one count moved
        the loop gain by 10%.
      - minor
      - Counts at 0.3 and 0.7 vdd give about 40 counts, and the bandwidth budget
        is 6.2 to 10.6 MHz.
-     - Logic case with a ±2 count error and the model's bandwidth at ff: not
-       built yet.
+     - Model bench at ff: bandwidth 5.18 to 10.73 MHz and peaking 1.26 dB at
+       the trim codes of the rule (14 to 17). The logic case with a ±2 count
+       error waits for the logic bench.
    * - DR11
      - Bandwidth and peaking were judged only in each channel's usual band.
      - minor
      - Rows judge every channel in each band that can serve it.
-     - Model bench over both bands: not built yet.
+     - Model bench: every channel in every band that passes the margin check,
+       45 channel and band pairs at tt, 31 at ss and 53 at ff, with the
+       bandwidth from 5.18 MHz (ff) to 10.73 MHz (ff) and peaking at most
+       1.26 dB (ff).
 
 2. Second review of the plan
 ============================
@@ -198,9 +203,12 @@ listed in the following table with the fix made and the run that covers each.
      - serious
      - Where the whole transistor run shows lock and 20 held cycles within
        30 minutes of CPU, that corner's lock rows use it.
-     - Not built yet: it waits for the loop model, which sets the run length
-       from the predicted settling. The drift row of the tuning bench stands
-       beside the two-run form meanwhile.
+     - Loop bench at every corner: the model's phase step from the same
+       presets gives the settling (model_settle_us), and the whole transistor
+       run is used where the model puts lock and 20 held cycles within its
+       0.4 us. The bench prints the form, the simulated length and the CPU
+       time. The model settled about 2.7 times sooner than the transistors at
+       tt, so the run keeps its fixed length rather than the predicted one.
    * - L3
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
        (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.

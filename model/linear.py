@@ -16,6 +16,8 @@ SWEEP_START      = 1e-6         # times fref
 SWEEP_STOP       = 10.0         # times fref
 SWEEP_PER_DECADE = 100
 BISECT_TOLERANCE = 1e-4
+FIT_TERMS        = 6            # most coefficients a band fit may hold
+ROOT_INTERVALS   = 256          # search grid of the operating vctrl
 HALF_POWER       = 1 / math.sqrt(2)
 
 
@@ -77,9 +79,20 @@ def _band_key(band):
 def _fit(params, band):
     key = _band_key(band)
     coefficients = _lookup(params, "ring", "fit", key)
-    if not isinstance(coefficients, (list, tuple)) or len(coefficients) != 3:
-        raise ModelError(f"fit of band {key} must hold three coefficients, not {coefficients!r}")
+    if not isinstance(coefficients, (list, tuple)) or not 1 <= len(coefficients) <= FIT_TERMS:
+        raise ModelError(f"fit of band {key} must hold 1 to {FIT_TERMS} coefficients, not {coefficients!r}")
     return [_real(c, f"ring.fit.{key}") for c in coefficients]
+
+
+def _polynomial(coefficients, x):
+    value = 0.0
+    for c in reversed(coefficients):
+        value = value * x + c
+    return value
+
+
+def _slope(coefficients, x):
+    return _polynomial([k * c for k, c in enumerate(coefficients)][1:], x)
 
 
 def _fitted_range(params, band):
@@ -108,43 +121,47 @@ def _fref(params):
 # ------------------------------------------------------------------------------
 
 def f_ring(params, band, v):
-    c0, c1, c2 = _fit(params, band)
     x = _real(v, "vctrl") / _vdd(params) - 0.5
-    return c0 + c1 * x + c2 * x * x
+    return _polynomial(_fit(params, band), x)
 
 
 def kvco(params, band, v):
-    _, c1, c2 = _fit(params, band)
     vdd = _vdd(params)
     x = _real(v, "vctrl") / vdd - 0.5
-    return (c1 + 2 * c2 * x) / vdd
+    return _slope(_fit(params, band), x) / vdd
 
 
 def operating_vctrl(params, band, n):
-    c0, c1, c2 = _fit(params, band)
+    coefficients = _fit(params, band)
     vdd = _vdd(params)
     low, high = _fitted_range(params, band)
     target = _whole(n, "N") * _fref(params)
 
-    # roots of c2 x^2 + c1 x + (c0 - target), in the form that keeps the small root accurate
-    c = c0 - target
-    if c2 == 0:
-        roots = [] if c1 == 0 else [-c / c1]
-    else:
-        discriminant = c1 * c1 - 4 * c2 * c
-        if discriminant < 0:
-            roots = []
-        else:
-            q = -0.5 * (c1 + math.copysign(math.sqrt(discriminant), c1))
-            roots = [q / c2] + ([c / q] if q != 0 else [])
+    def error(v):
+        return _polynomial(coefficients, v / vdd - 0.5) - target
 
-    # Only a root on a rising slope can hold lock, since the pump polarity assumes Kvco > 0.
-    found = [vdd * (x + 0.5) for x in roots if c1 + 2 * c2 * x > 0]
-    found = [v for v in found if low <= v <= high]
-    if not found:
-        raise ModelError(f"band {_band_key(band)} does not reach {target / 1e9:.4g} GHz on a rising "
-                         f"slope between {low:.4g} V and {high:.4g} V")
-    return found[0]
+    # Only a crossing on a rising slope can hold lock, since the pump polarity assumes Kvco > 0.
+    # The grid is far finer than the spacing of the roots of a fit of FIT_TERMS coefficients.
+    grid = [low + (high - low) * k / ROOT_INTERVALS for k in range(ROOT_INTERVALS + 1)]
+    for left, right in zip(grid, grid[1:]):
+        if error(left) > 0 or error(right) < 0:
+            continue
+        if error(left) == 0:
+            root = left
+        else:
+            for _ in range(200):
+                middle = (left + right) / 2
+                if middle in (left, right):
+                    break
+                if error(middle) < 0:
+                    left = middle
+                else:
+                    right = middle
+            root = right if abs(error(right)) < abs(error(left)) else left
+        if _slope(coefficients, root / vdd - 0.5) > 0:
+            return root
+    raise ModelError(f"band {_band_key(band)} does not reach {target / 1e9:.4g} GHz on a rising "
+                     f"slope between {low:.4g} V and {high:.4g} V")
 
 
 # ------------------------------------------------------------------------------

@@ -31,6 +31,7 @@ BANDS = 32
 CODES = list(range(1, 32))
 TICK_S = 1e-12                 # oscillator and filter time step
 FLOOR_HZ = 1e6                 # lowest ring frequency of the fit
+FIT_TERMS = 6                  # coefficients a band takes in params.svh, zero padded
 LEVELS = {"0.3": "LOW", "0.5": "MID", "0.7": "HIGH"}
 MODEL = ["cueva_osc.sv", "cueva_div.sv", "cueva_pfd.sv", "cueva_pump_filter.sv", "cueva_pll.sv"]
 
@@ -77,17 +78,30 @@ def _series(params, *path, length, positive=False):
     return [_real(value, f"{name}[{index}]", positive) for index, value in enumerate(values)]
 
 
-def model_values(params):
-    """The values the SystemVerilog model takes, checked, as a flat dict."""
+def model_values(params, bands=None):
+    """The values the SystemVerilog model takes, checked, as a flat dict.
+
+    bands names the bands that must carry a fit, every band when None. A band
+    left out is written as a zero fit, so the ring would run at the frequency
+    floor there; a run that holds its band static needs only that band's fit.
+    """
+    needed = set(range(BANDS)) if bands is None else set(bands)
     fits = _lookup(params, "ring", "fit")
     if not isinstance(fits, dict):
-        raise SimulationError("ring.fit must map each band to [c0, c1, c2]")
+        raise SimulationError("ring.fit must map each band to a list of coefficients")
     strays = set(fits) - {str(band) for band in range(BANDS)}
     if strays:
         raise SimulationError(f"ring.fit has bands outside 0 to {BANDS - 1}: {sorted(strays)}")
     fit = []
     for band in range(BANDS):
-        fit += _series(params, "ring", "fit", str(band), length=3)
+        if band not in needed and str(band) not in fits:
+            fit += [0.0] * FIT_TERMS
+            continue
+        coefficients = _lookup(params, "ring", "fit", str(band))
+        if not isinstance(coefficients, list) or not 1 <= len(coefficients) <= FIT_TERMS:
+            raise SimulationError(f"ring.fit.{band} must be a list of 1 to {FIT_TERMS} coefficients")
+        fit += _series(params, "ring", "fit", str(band), length=len(coefficients))
+        fit += [0.0] * (FIT_TERMS - len(coefficients))
 
     if _lookup(params, "pump", "codes") != CODES:
         raise SimulationError("pump.codes must be the codes 1 to 31 in order")
@@ -100,6 +114,7 @@ def model_values(params):
     values = {
         "VDD": _number(params, "vdd", positive=True),
         "FREF_HZ": _number(params, "fref", positive=True),
+        "FIT_TERMS": FIT_TERMS,
         "FIT": fit,
         "UP_A": _series(params, "pump", "up_a", length=len(CODES), positive=True),
         "DN_A": _series(params, "pump", "dn_a", length=len(CODES), positive=True),
@@ -132,9 +147,9 @@ def _words(values):
     return "{ \\\n" + ", \\\n".join(reversed(lines)) + " \\\n}"
 
 
-def params_header(params, tick_s=TICK_S, floor_hz=FLOOR_HZ):
+def params_header(params, tick_s=TICK_S, floor_hz=FLOOR_HZ, bands=None):
     """Text of params.svh: one macro per model value."""
-    values = model_values(params)
+    values = model_values(params, bands)
     corner = _lookup(params, "corner")
     if not isinstance(corner, str) or not re.fullmatch(r"[\w.-]+", corner):
         raise SimulationError(f"corner must be a plain name, not {corner!r}")
@@ -195,14 +210,14 @@ def read_log(path):
     return log
 
 
-def simulate(params, top, sources, settings, folder, tick_s=TICK_S):
+def simulate(params, top, sources, settings, folder, tick_s=TICK_S, bands=None):
     """Compile and run one testbench in folder and return its log and CPU seconds."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "params.svh").write_text(params_header(params, tick_s))
+    (folder / "params.svh").write_text(params_header(params, tick_s, bands=bands))
     (folder / "run.svh").write_text(run_header(settings))
     for name in ("model.vvp", "edges.txt"):
         (folder / name).unlink(missing_ok=True)
@@ -237,11 +252,12 @@ def _code(value, name, bits):
     return value
 
 
-def phase_step(params, n, band, code, vctrl0, step_s, stop_s, folder):
+def phase_step(params, n, band, code, vctrl0, step_s, stop_s, folder, only_band=False):
     """(reference edge, feedback edge minus reference edge) of a phase step from presets.
 
     vctrl and the R-C1 node start at vctrl0 with the codes static and en high,
-    and the reference starts step_s after the first feedback edge.
+    and the reference starts step_s after the first feedback edge. With
+    only_band, the band's own fit is the only one required.
     """
     if isinstance(n, bool) or not isinstance(n, int) or not 10 <= n <= 20:
         raise SimulationError(f"the ratio must be a whole number from 10 to 20, not {n!r}")
@@ -254,7 +270,8 @@ def phase_step(params, n, band, code, vctrl0, step_s, stop_s, folder):
         "step_s": _real(step_s, "step_s", low=0.0),
         "stop_s": _real(stop_s, "stop_s", positive=True),
     }
-    edges, _ = simulate(params, "cueva_pll_tb", [SOURCES / "cueva_pll_tb.sv"], settings, folder)
+    edges, _ = simulate(params, "cueva_pll_tb", [SOURCES / "cueva_pll_tb.sv"], settings, folder,
+                        bands=[band] if only_band else None)
     if "ref" not in edges or "fb" not in edges:
         raise SimulationError(f"the run in {folder} logged no reference or no feedback edge")
     try:

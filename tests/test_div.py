@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_div.py  known answers for the divider count and schedule
+# test_div.py  known answers for the divider count and sequence
 # ------------------------------------------------------------------------------
 import math
 import pathlib
@@ -175,7 +175,7 @@ def test_garbled_waveform_fails():
 
 
 # ------------------------------------------------------------------------------
-# Ratios and schedule
+# Ratios and sequence
 # ------------------------------------------------------------------------------
 
 def test_every_valid_ratio_is_run_once():
@@ -188,28 +188,146 @@ def test_every_valid_ratio_is_run_once():
 def test_invalid_ratios_are_refused():
     assert not div.valid(10, 1) and not div.valid(4, 1) and not div.valid(11, 0)
     with pytest.raises(div.BenchError):
-        div.settling_cycles((9, 1), (10, 1))
+        div.sequence_states([(9, 1), (10, 1)])
+    with pytest.raises(div.BenchError):
+        div.sequence_states([])
 
 
-def test_settling_of_a_one_way_step_is_the_longer_ratio():
-    assert div.settling_cycles((6, 1), (7, 1)) == 15
-    assert div.settling_cycles((7, 1), (6, 0)) == 15
-    assert div.settling_cycles((5, 0), (5, 1)) == 11
+def test_sequence_holds_each_ratio_for_two_intervals():
+    assert div.sequence_states([(6, 1), (10, 0)]).splitlines() == [
+        "0 0s 1s 1s 0s 1s 0s 0 -> 1",
+        "1 0s 1s 1s 0s 1s 0s 0 -> 2",
+        "2 1s 0s 1s 0s 0s 0s 0 -> 3",
+        "3 1s 0s 1s 0s 0s 0s 0 -> 4",
+        "4 1s 0s 1s 0s 0s 1s 0 -> 4",
+    ]
 
 
-def test_settling_of_a_crossing_step_allows_every_mix():
-    # 01011 to 10001 can load p = 13 with s = 1
-    assert div.settling_cycles((5, 1), (8, 1)) == 27
-    assert div.settling_cycles((8, 1), (5, 1)) == 27
-    # 00111 to 01000 can load 0, which runs on into the next count
-    assert div.settling_cycles((7, 1), (8, 0)) == 31
+def test_largest_ratio_is_last():
+    assert max(div.RATIOS, key=lambda ratio: 2 * ratio[0] + ratio[1]) == div.RATIOS[-1]
 
 
-def test_schedule_holds_the_settling_and_one_whole_interval():
-    windows, stop = div.schedule([(10, 0), (5, 0)], PERIOD, start=1e-9, margin=0.0)
-    assert windows[0][0] == pytest.approx(1e-9)
-    assert windows[1][0] - windows[0][0] == pytest.approx((31 + 20) * PERIOD + div.EDGE + PERIOD)
-    assert stop - windows[1][0] == pytest.approx((30 + 10) * PERIOD + div.EDGE + PERIOD)
+def test_run_limit_holds_start_up_and_two_intervals_of_each_ratio():
+    limit = div.run_limit([(10, 0), (5, 0)], PERIOD, margin=0.0)
+    assert limit == pytest.approx(div.START + (3 * div.START_COUNT + 2 * 30 + 6) * PERIOD)
+    assert div.run_limit([(10, 0)], PERIOD, margin=0.1) - div.START == pytest.approx(
+        1.1 * (div.run_limit([(10, 0)], PERIOD, margin=0.0) - div.START))
+    with pytest.raises(div.BenchError):
+        div.run_limit([(10, 0)], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Code sequence
+# ------------------------------------------------------------------------------
+
+def code_waveform(words, changes, step=5e-12, end=3e-9, skew=None):
+    """Sampled code bits that move from words[k] to words[k+1] at changes[k].
+
+    skew maps a bit to a delay of its own edge, which leaves a mixed word on
+    the way.
+    """
+    skew = skew or {}
+    time = [index * step for index in range(int(round(end / step)) + 1)]
+    bits = []
+    for bit in range(len(words[0])):
+        column = []
+        for moment in time:
+            word = words[0]
+            for index, change in enumerate(changes):
+                if moment >= change + skew.get(bit, 0.0):
+                    word = words[index + 1]
+            column.append(0.7 * word[bit])
+        bits.append(column)
+    return time, bits
+
+
+def test_code_changes_are_dated_and_read():
+    words = [(0, 1, 1, 0, 1), (0, 1, 1, 1, 1), (0, 1, 1, 0, 0)]
+    time, bits = code_waveform(words, [1e-9, 2e-9])
+    changes = div.code_changes(time, bits, 0.35)
+    assert [word for _, word in changes] == words
+    assert [moment for moment, _ in changes] == pytest.approx([0.0, 1e-9, 2e-9], abs=5e-12)
+
+
+def test_mixed_word_inside_an_edge_is_not_a_change():
+    words = [(0, 1, 1, 0, 1), (1, 0, 0, 0, 1)]
+    time, bits = code_waveform(words, [1e-9], skew={0: 10e-12})
+    changes = div.code_changes(time, bits, 0.35)
+    assert [word for _, word in changes] == words
+    assert changes[1][0] == pytest.approx(1e-9, abs=5e-12)
+
+
+def test_code_still_moving_at_the_end_fails():
+    time, bits = code_waveform([(0, 1, 1, 0, 1), (0, 1, 1, 1, 1)], [3e-9 - 5e-12])
+    with pytest.raises(MeasureError):
+        div.code_changes(time, bits, 0.35)
+
+
+def test_garbled_code_waveform_fails():
+    time, bits = code_waveform([(0, 1, 1, 0, 1), (0, 1, 1, 1, 1)], [1e-9])
+    with pytest.raises(MeasureError):
+        div.code_changes(time, [column[:-1] for column in bits], 0.35)
+    with pytest.raises(MeasureError):
+        div.code_changes(time, [], 0.35)
+
+
+def test_windows_follow_the_changes():
+    ratios = [(6, 1), (7, 1), (6, 0)]
+    changes = [(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1)), (9e-9, (0, 1, 1, 0, 0))]
+    windows = div.ratio_windows(changes, ratios, 14e-9)
+    assert windows == [(div.START, 4e-9, 13), (4e-9 + div.EDGE, 9e-9, 15), (9e-9 + div.EDGE, 14e-9, 12)]
+
+
+def test_stalled_sequence_leaves_the_later_ratios_unjudged():
+    ratios = [(6, 1), (7, 1), (6, 0)]
+    windows = div.ratio_windows([(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1))], ratios, 14e-9)
+    assert [window[2] for window in windows] == [13, 15]
+
+
+def test_code_out_of_sequence_fails():
+    ratios = [(6, 1), (7, 1), (6, 0)]
+    full = [(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1)), (9e-9, (0, 1, 1, 0, 0))]
+    for changes in ([(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 0, 0))],
+                    [(0.0, (0, 1, 1, 1, 1))],
+                    full + [(12e-9, (0, 1, 1, 0, 1))]):
+        with pytest.raises(MeasureError):
+            div.ratio_windows(changes, ratios, 14e-9)
+
+
+def test_aborted_run_keeps_every_window_but_the_last_reached():
+    windows = [(0.5e-9, 4e-9, 13), (4.02e-9, 9e-9, 15), (9.02e-9, 10e-9, 12)]
+    assert div.closed_windows(windows, aborted=True) == windows[:2]
+    assert div.closed_windows(windows, aborted=False) == windows
+    assert div.closed_windows(windows[:1], aborted=True) == []
+
+
+# ------------------------------------------------------------------------------
+# Simulator log
+# ------------------------------------------------------------------------------
+
+STOPPED = """No. of Data Rows : 16853
+1 : condition met: stop  when v(done) > 0.35
+doAnalyses: Too many iterations without convergence
+
+run simulation interrupted
+"""
+
+
+def test_requested_stop_is_not_an_error():
+    assert div.log_errors(STOPPED) == []
+    assert div.log_errors(STOPPED.replace("Too many iterations without convergence", "pause requested")) == []
+
+
+def test_same_message_without_the_stop_is_an_error():
+    text = STOPPED.replace("1 : condition met: stop  when v(done) > 0.35\n", "")
+    assert div.log_errors(text) == ["doAnalyses: Too many iterations without convergence"]
+
+
+def test_solver_abort_is_an_error():
+    text = ('doAnalyses: TRAN:  Timestep too small; time = 1.94e-09, timestep = 1e-23: trouble with node "xrep.vref"\n'
+            "run simulation(s) aborted\n")
+    assert len(div.log_errors(text)) == 2
+    assert div.log_errors("Error: incomplete or empty netlist\n") == ["Error: incomplete or empty netlist"]
 
 
 # ------------------------------------------------------------------------------

@@ -94,6 +94,22 @@ def test_operating_point_takes_the_rising_root():
     assert linear.f_ring(params, 0, vctrl) == pytest.approx(20 * FREF, rel=1e-12)
 
 
+def test_cubic_fit_and_its_slope():
+    # x = +0.2 at 0.49 V: 5 + 0.8 - 0.08 + 0.2 * 0.008 = 5.7216 GHz, slope (4 - 0.8 + 0.6 * 0.04) / 0.7 GHz/V
+    params = one_band([5e9, 4e9, -2e9, 0.2e9])
+    assert linear.f_ring(params, 0, 0.49) == pytest.approx(5.7216e9, rel=1e-12)
+    assert linear.kvco(params, 0, 0.49) == pytest.approx(3.224e9 / VDD, rel=1e-12)
+    assert linear.kvco(params, 0, 0.21) == pytest.approx(4.824e9 / VDD, rel=1e-12)
+
+
+def test_operating_point_takes_the_lowest_rising_root_of_a_cubic():
+    # 5 - 3 x + 80 x^3 = 5 (GHz) at x = 0 (falling) and x = +-sqrt(3 / 80) = +-0.19365 (rising).
+    params = one_band([5e9, -3e9, 0.0, 80e9])
+    vctrl = linear.operating_vctrl(params, 0, 20)
+    assert vctrl == pytest.approx(VDD * (0.5 - math.sqrt(3 / 80)), rel=1e-9)
+    assert linear.kvco(params, 0, vctrl) == pytest.approx(6e9 / VDD, rel=1e-9)
+
+
 def test_operating_point_outside_the_fitted_range_fails():
     params = one_band([5e9, 4e9, -2e9], volts=(0.21, 0.35, 0.49))
     assert linear.operating_vctrl(params, 0, 20) == pytest.approx(0.35, rel=1e-12)
@@ -421,7 +437,11 @@ def test_garbled_case_fails():
     (-48e-12, ("filter", "c1_f")),
     (float("nan"), ("filter", "r_ohm")),
     (True, ("vdd",)),
-    ([3.75e9, 3.0e9], ("ring", "fit", "0")),
+    ([], ("ring", "fit", "0")),
+    ([3.75e9, 3.0e9, 0.0, 0.0, 0.0, 0.0, 0.0], ("ring", "fit", "0")),
+    ([3.75e9, "3.0e9", 0.0], ("ring", "fit", "0")),
+    ([3.75e9, 3.0e9, None], ("ring", "fit", "0")),
+    ({"c0": 3.75e9}, ("ring", "fit", "0")),
     ([10.5e-6], ("pump", "up_a")),
     (-10e-12, ("pfd", "reset_s")),
 ])

@@ -10,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import linear  # noqa: E402
 import measure  # noqa: E402
 import phase_step  # noqa: E402
 from phase_step import SimulationError  # noqa: E402
@@ -40,9 +41,8 @@ def loop_params():
 
 
 def fitted(params, band, v):
-    c0, c1, c2 = params["ring"]["fit"][str(band)]
     x = min(max(v, 0.0), params["vdd"]) / params["vdd"] - 0.5
-    return c0 + c1 * x + c2 * x * x
+    return sum(c * x ** k for k, c in enumerate(params["ring"]["fit"][str(band)]))
 
 
 def run_case(params, name, settings, folder):
@@ -79,6 +79,33 @@ def test_free_running_frequency_follows_the_fit(tmp_path, band, vctrl):
     assert measure.frequency(edges) == pytest.approx(expected, rel=1e-4)
 
 
+# 5 - 3 x + 80 x^3 (GHz) at 0.21 V (x = -0.2): 5 + 0.6 - 0.64 = 4.96 GHz, and at 0.63 V (x = +0.4):
+# 5 - 1.2 + 5.12 = 8.92 GHz. The quintic adds 100 x^5 (-0.032 and +1.024 GHz).
+@pytest.mark.parametrize("fit, vctrl, expected", [
+    ([5e9, -3e9, 0.0, 80e9], 0.21, 4.96e9),
+    ([5e9, -3e9, 0.0, 80e9], 0.63, 8.92e9),
+    ([5e9, -3e9, 0.0, 80e9, 0.0, 100e9], 0.21, 4.928e9),
+    ([5e9, -3e9, 0.0, 80e9, 0.0, 100e9], 0.63, 9.944e9),
+    ([3e9], 0.63, 3e9),
+])
+def test_free_running_frequency_follows_a_longer_fit(tmp_path, fit, vctrl, expected):
+    params = loop_params()
+    params["ring"]["fit"]["5"] = fit
+    edges = phase_step.free_run(params, 5, vctrl, 20e-9, tmp_path)
+    assert measure.frequency(edges) == pytest.approx(expected, rel=1e-4)
+
+
+def test_short_fits_are_padded_with_zeros():
+    params = loop_params()
+    params["ring"]["fit"]["5"] = [5e9, -3e9, 0.0, 80e9]
+    values = phase_step.model_values(params)
+    assert values["FIT_TERMS"] == phase_step.FIT_TERMS == linear.FIT_TERMS == 6
+    assert len(values["FIT"]) == 32 * 6
+    assert values["FIT"][30:36] == [5e9, -3e9, 0.0, 80e9, 0.0, 0.0]
+    assert values["FIT"][36:42] == params["ring"]["fit"]["6"] + [0.0, 0.0, 0.0]
+    assert "`define CUEVA_FIT_TERMS      6" in phase_step.params_header(params)
+
+
 def spike_shift(params, tmp_path, shape, height, width, fraction):
     """Phase moved by a spike that starts fraction of a cycle after a rising edge, in cycles."""
     f0 = fitted(params, LOCK_BAND, LOCK_V)
@@ -105,8 +132,8 @@ def exact_shift(params, shape, height, width):
 
 def test_spike_moves_the_phase_by_its_area(tmp_path):
     params = loop_params()
-    c0, c1, c2 = params["ring"]["fit"][str(LOCK_BAND)]
-    kvco = (c1 + 2 * c2 * (LOCK_V / VDD - 0.5)) / VDD
+    x = LOCK_V / VDD - 0.5
+    kvco = sum(k * c * x ** (k - 1) for k, c in enumerate(params["ring"]["fit"][str(LOCK_BAND)]) if k) / VDD
     area = 0.05 * 20e-12
     rectangle = spike_shift(params, tmp_path / "rectangle", 0, 0.05, 20e-12, 0.2)
     triangle = spike_shift(params, tmp_path / "triangle", 1, 0.05, 20e-12, 0.2)
@@ -239,15 +266,13 @@ def test_leakage_charges_vctrl(tmp_path):
 
 def linear_errors(params, band, code, vctrl0, errors, n=20):
     """Phase error of the continuous-time loop at each reference edge, from the first error."""
-    c0, c1, c2 = params["ring"]["fit"][str(band)]
     up, dn = params["pump"]["up_a"][code - 1], params["pump"]["dn_a"][code - 1]
     leak = params["pump"]["leak_a"]
     r, c_1, c_2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
 
     def derivative(state):
         error, v, z = state
-        x = v / VDD - 0.5
-        f = c0 + c1 * x + c2 * x * x
+        f = fitted(params, band, v)
         current = FREF * (up if error > 0 else dn) * error + leak
         return [(n * FREF - f) / f, (current - (v - z) / r) / c_2, (v - z) / r / c_1]
 
@@ -310,14 +335,47 @@ def stray_band(params):
     params["ring"]["fit"]["32"] = [1e9, 1e9, 0.0]
 
 
+def seven_coefficients(params):
+    params["ring"]["fit"]["7"] = [5e9, 6e9, 0.0, 0.0, 0.0, 0.0, 1e9]
+
+
+def no_coefficients(params):
+    params["ring"]["fit"]["7"] = []
+
+
+def text_coefficient(params):
+    params["ring"]["fit"]["7"][1] = "6.3e9"
+
+
+def coefficients_as_a_dict(params):
+    params["ring"]["fit"]["7"] = {"c0": 5e9, "c1": 6.3e9}
+
+
 @pytest.mark.parametrize("garble", [without_band, negative_capacitance, short_pump_table, text_in_a_value,
-                                    missing_level, stray_band])
+                                    missing_level, stray_band, seven_coefficients, no_coefficients,
+                                    text_coefficient, coefficients_as_a_dict])
 def test_garbled_parameters_fail(tmp_path, garble):
     params = loop_params()
     garble(params)
     with pytest.raises(SimulationError):
         phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, STEP, 20e-9, tmp_path)
     assert not (tmp_path / "model.vvp").exists()
+
+
+def test_a_static_band_needs_only_its_own_fit(tmp_path):
+    full = phase_step.phase_step(loop_params(), 20, LOCK_BAND, 15, LOCK_V, STEP, 60e-9, tmp_path / "full")
+    params = loop_params()
+    params["ring"]["fit"] = {str(LOCK_BAND): params["ring"]["fit"][str(LOCK_BAND)]}
+    alone = phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, STEP, 60e-9, tmp_path / "alone",
+                                  only_band=True)
+    assert alone == full
+
+
+def test_a_static_band_without_its_fit_fails(tmp_path):
+    params = loop_params()
+    del params["ring"]["fit"][str(LOCK_BAND)]
+    with pytest.raises(SimulationError):
+        phase_step.phase_step(params, 20, LOCK_BAND, 15, LOCK_V, STEP, 20e-9, tmp_path, only_band=True)
 
 
 @pytest.mark.parametrize("n, band, code", [(21, 16, 15), (9, 16, 15), (20, 32, 15), (20, 16, -1), (20.0, 16, 15)])

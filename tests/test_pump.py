@@ -8,6 +8,7 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
 import pump  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from pump import BenchError, CalibrationError  # noqa: E402
@@ -209,6 +210,26 @@ def test_charge_gain_needs_both_sides():
         pump.line([(1e-12, 1e-17)])
 
 
+def test_end_points_a_few_fs_out_still_count():
+    # a pump with twice the gain within ±5 ps, so dropping an end point moves the ratio
+    points = linear_pump(20e-6, step=2.0)
+    expected = pump.gain_ratio(points, 5e-12, 50e-12)
+    for end in (0, -1):
+        for near in (3, 7):
+            moved = list(points)
+            x, charge = moved[end]
+            moved[end] = (x * (1 + 4e-5), charge)
+            x, charge = moved[near]
+            moved[near] = (x * (1 + 4e-4), charge)
+            assert pump.gain_ratio(moved, 5e-12, 50e-12) == pytest.approx(expected, rel=1e-3)
+
+
+def test_next_offset_out_of_the_span_is_left_out():
+    points = linear_pump(20e-6, step=2.0)
+    inner = [point for point in points if abs(point[0]) <= 5e-12]
+    assert pump.charge_gain(points, 5e-12) == pytest.approx(pump.line(inner)[0], rel=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Band choice and trim rule
 # ------------------------------------------------------------------------------
@@ -339,3 +360,61 @@ def test_locked_point_outside_the_window_or_falling_fails():
         pump.locked_point([(v, -f) for v, f in points], -4.5e9, 0.175, 0.525)
     with pytest.raises(BenchError):
         pump.locked_point(points[:2], 4.2e9, 0.175, 0.525)
+
+
+# ------------------------------------------------------------------------------
+# Start state of the PFD runs
+# ------------------------------------------------------------------------------
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+SPUR_VECTORS = ["vctrl", "zero", "up", "dn"]
+VDD_SS = 0.665
+
+
+def start_table(name):
+    return measure.read_wrdata(CASES / name, SPUR_VECTORS)
+
+
+def test_idle_start_passes():
+    pump.idle_start(start_table("pump_start_idle.txt"), VDD_SS, "spur_n20")
+
+
+def test_metastable_start_fails():
+    # both flip-flops midway leave up and dn at vdd
+    with pytest.raises(BenchError, match="up starts at 0.665"):
+        pump.idle_start(start_table("pump_start_metastable.txt"), VDD_SS, "spur_n20")
+
+
+def test_either_output_high_fails():
+    for high, low in (("up", "dn"), ("dn", "up")):
+        table = start_table("pump_start_idle.txt")
+        table[high] = [0.07] + table[high][1:]
+        with pytest.raises(BenchError, match=f"{high} starts"):
+            pump.idle_start(table, VDD_SS, "charge_n12")
+        table[high] = [0.06] + table[high][1:]
+        pump.idle_start(table, VDD_SS, "charge_n12")
+
+
+def test_start_without_outputs_fails():
+    table = start_table("pump_start_idle.txt")
+    del table["dn"]
+    with pytest.raises(BenchError, match="no dn waveform"):
+        pump.idle_start(table, VDD_SS, "spur_n20")
+    table = start_table("pump_start_idle.txt")
+    table["up"] = []
+    with pytest.raises(BenchError, match="no up waveform"):
+        pump.idle_start(table, VDD_SS, "spur_n20")
+
+
+def test_cut_start_file_fails():
+    with pytest.raises(MeasureError):
+        start_table("pump_start_cut.txt")
+
+
+def test_preset_names_every_node():
+    line = pump.preset({"vctrl": 0.348037, "xfilt.zero": 0.348037} | pump.PFD_IDLE | pump.PFD_STACKS
+                       | pump.FILTER_STACKS)
+    assert line.startswith(".ic v(vctrl)=0.348037 v(xfilt.zero)=0.348037 ")
+    for node in ("xpfd.qu", "xpfd.qd", "xpfd.rst", "xpfd.umy", "xpfd.dmy", "xpfd.bothx",
+                 "xfilt.high1", "xfilt.low1", "xfilt.low2"):
+        assert f" v({node})=0 " in line + " "

@@ -2,12 +2,14 @@
 // cueva_osc.sv  phase-integrating ring oscillator model
 // ------------------------------------------------------------------------------
 `timescale 1s/1fs
+`include "params.svh"
 
 module cueva_osc #(
   parameter real              VDD,
   parameter real              TICK_S,
   parameter real              FLOOR_HZ,
-  parameter logic [6143:0]    FIT        // c0, c1, c2 of band k in words 3k to 3k+2
+  parameter integer           TERMS      = `CUEVA_FIT_TERMS,
+  parameter logic [32*TERMS*64-1:0] FIT  // coefficient j of band k in word TERMS * k + j
 ) (
   input  real                 vctrl,
   input  logic [4:0]          band,
@@ -19,16 +21,18 @@ module cueva_osc #(
   real        held;
   realtime    mark;
   logic [4:0] fit_band;
-  real        c0, c1, c2;
+  real        c [0:TERMS-1];
 
   function automatic real coefficient(input logic [4:0] code, input integer order);
-    return $bitstoreal(FIT[(3 * code + order) * 64 +: 64]);
+    return $bitstoreal(FIT[(TERMS * code + order) * 64 +: 64]);
   endfunction
 
   function automatic real frequency(input real v);
     real x, f;
     x = (v < 0.0 ? 0.0 : v > VDD ? VDD : v) / VDD - 0.5;
-    f = c0 + c1 * x + c2 * x * x;
+    f = 0.0;
+    for (int k = TERMS - 1; k >= 0; k--)
+      f = f * x + c[k];
     return f < FLOOR_HZ ? FLOOR_HZ : f;
   endfunction
 
@@ -67,9 +71,8 @@ module cueva_osc #(
     mark = $realtime;
     if (band !== fit_band) begin
       fit_band = band;
-      c0 = coefficient(band, 0);
-      c1 = coefficient(band, 1);
-      c2 = coefficient(band, 2);
+      for (int k = 0; k < TERMS; k++)
+        c[k] = coefficient(band, k);
     end
     f    = frequency(area / TICK_S);
     area = 0.0;

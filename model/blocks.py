@@ -1,0 +1,915 @@
+# ------------------------------------------------------------------------------
+# blocks.py  block measurements and fits for the loop model
+# ------------------------------------------------------------------------------
+"""Transistor runs of the leaf blocks at one corner, reduced to the model's parameters."""
+
+import cmath
+import json
+import math
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+# drive and solver
+SOURCE_OHMS     = 200
+EDGE            = 20e-12
+STEPS_PER_CYCLE = 50
+STEPS_ACCEPTED  = 45              # fewer steps a cycle repeat the run finer
+MAX_STEP        = 4e-12           # longer steps stall on converter and prescaler edges
+STEP_SHRINK     = 0.8             # step of a rerun after a stalled time point
+ATTEMPTS        = 3
+
+# ring
+LEVELS          = (0.25, 0.3, 0.5, 0.7, 0.75)
+FIT_DEGREE      = 4
+BLOCKS          = ((0, 4), (4, 8), (8, 16), (16, 32))
+TOP_GUESS       = 25e9            # step of the first run, before any frequency is known
+TOP_EXPECTED    = 7e9             # sets the top run's window only
+TOP_SETTLE      = 2e-9
+TOP_SHARE       = {0.25: 0.65, 0.3: 0.68, 0.5: 0.78, 0.7: 0.9, 0.75: 0.92}  # band 0 over its top, windows only
+START_SETTLE    = 3e-9
+BAND_SETTLE     = 0.8e-9
+OFF_SETTLE      = 3.5e-9
+BIG_OFF_SETTLE  = 9e-9
+BIG_BITS        = 0b11100         # b2 to b4
+LEVEL_SETTLE    = 3e-9
+QUIET_LEVEL     = 0.7             # switching a bit out settles fast from here
+RAMP            = 0.1e-9
+WINDOW_CYCLES   = 3.5             # of the expected frequency, which may run up to 15% high
+MIN_CYCLES      = 2
+SLOWER          = 0.6             # rerun factor of a window too short
+
+# pump, PFD and filter
+TRIM_CODES      = range(1, 32)
+PFD_CODE        = 16
+PFD_PERIODS     = 3
+PFD_FIRST       = 0.5e-9
+PFD_STEP        = 5e-12
+PFD_OPTIONS     = "method=trap reltol=1e-4 chgtol=1e-16"
+PFD_IDLE        = "v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0"
+AC_RANGE        = (1e3, 10e9)
+AC_POINTS       = 10              # points a decade
+FIT_RESIDUAL    = 0.02            # largest rms relative error of the filter fit
+PRESET_LEVELS   = {"0.3": (0, 1), "0.5": (0, 0), "0.7": (1, 0)}  # lvl1, lvl0
+TEST_CURRENT    = 10e-6
+
+# dividers
+# P = 5 with S = 1 runs both prescaler moduli in the shortest interval, N = 11.
+DIVIDER         = (5, 1)
+DELAY_CLOCK     = 20              # delay clock, times fref (top channel)
+COUNT_SKIP      = 1               # feedback intervals left to the start-up state
+COUNT_JUDGED    = 3
+F_MAX_LIST      = tuple(round(2.5e9 * 1.1 ** k, -6) for k in range(27))  # 2.5 to 29.9 GHz in 10% steps
+F_MAX_REACH     = 1.3             # highest tried, as a share of the ring's top
+
+
+class BlockError(Exception):
+    pass
+
+
+class StallError(BlockError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Frequency and edges
+# ------------------------------------------------------------------------------
+
+def _edges(name, edges):
+    try:
+        edges = [float(edge) for edge in edges]
+    except (TypeError, ValueError):
+        raise BlockError(f"{name} edges are not numbers") from None
+    if any(math.isnan(edge) or math.isinf(edge) for edge in edges):
+        raise BlockError(f"{name} edges hold nan or inf")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise BlockError(f"{name} edges are not in time order")
+    return edges
+
+
+def window_frequency(edges, start, stop, min_cycles=MIN_CYCLES):
+    """Frequency over the whole cycles between the first and last rising edge in [start, stop]."""
+    if not stop > start:
+        raise BlockError(f"window {start:.4e} to {stop:.4e} s is empty")
+    inside = [edge for edge in _edges("ring", edges) if start <= edge <= stop]
+    if len(inside) < min_cycles + 1:
+        raise BlockError(f"{max(len(inside) - 1, 0)} whole cycles from {start:.4e} to {stop:.4e} s, "
+                         f"{min_cycles} or more are needed")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def creep(edges, start, stop):
+    """Frequency of the last whole cycle in a window against the first, less one."""
+    inside = [edge for edge in _edges("ring", edges) if start <= edge <= stop]
+    if len(inside) < 3:
+        raise BlockError(f"{max(len(inside) - 1, 0)} whole cycles from {start:.4e} to {stop:.4e} s, "
+                         "two or more are needed")
+    return (inside[1] - inside[0]) / (inside[-1] - inside[-2]) - 1
+
+
+def pulse_widths(time, value, level):
+    """Width of every high pulse, from a rising crossing of level to the next falling one."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    widths = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise BlockError("no whole pulse in the waveform")
+    return widths
+
+
+def causing_edge(edges, moment):
+    """The last edge strictly before moment."""
+    before = [edge for edge in edges if edge < moment]
+    if not before:
+        raise BlockError(f"no edge before {moment:.4e} s")
+    return before[-1]
+
+
+def feedback_delays(clock, divided, feedback):
+    """Delay from the clock edge behind each feedback edge, through the divided clock that drives it."""
+    clock = _edges("clock", clock)
+    divided = _edges("divided clock", divided)
+    feedback = _edges("feedback", feedback)
+    if not feedback:
+        raise BlockError("no feedback edges")
+    return [edge - causing_edge(clock, causing_edge(divided, edge)) for edge in feedback]
+
+
+def interval_counts(clock, feedback, skip=COUNT_SKIP):
+    """Clock edges in each interval between feedback edges, the first `skip` intervals left out."""
+    clock = _edges("clock", clock)
+    feedback = _edges("feedback", feedback)[skip:]
+    if len(feedback) < 2:
+        return []
+    return measure.counts_between(feedback, clock)
+
+
+def counts_right(counts, n, judged=COUNT_JUDGED):
+    """True when at least `judged` intervals were counted and each holds exactly n."""
+    if not isinstance(n, int) or n < 1:
+        raise BlockError(f"ratio {n!r} is not a positive whole number")
+    return len(counts) >= judged and all(count == n for count in counts)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+
+def _solve(matrix, vector):
+    """Solution of a small dense linear system by Gaussian elimination with pivoting."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise BlockError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                share = rows[row][column] / rows[column][column]
+                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
+def tuning_fit(points, vdd, degree=FIT_DEGREE):
+    """[c0, ... c_degree] of f = sum c_k x^k, x = v / vdd - 0.5, least squares over (v, f) points.
+
+    The columns are scaled to the widest |x| before the normal equations are
+    formed, which keeps a quartic over 0.25 to 0.75 vdd well conditioned.
+    """
+    if not vdd > 0:
+        raise BlockError(f"vdd must be positive, not {vdd!r}")
+    if isinstance(degree, bool) or not isinstance(degree, int) or degree < 1:
+        raise BlockError(f"the fit degree must be a whole number of 1 or more, not {degree!r}")
+    try:
+        pairs = [(float(v), float(f)) for v, f in points]
+    except (TypeError, ValueError):
+        raise BlockError(f"the ring points are not (vctrl, f) pairs: {points!r}") from None
+    if any(math.isnan(value) or math.isinf(value) for pair in pairs for value in pair):
+        raise BlockError("the ring points hold nan or inf")
+    distinct = len({v for v, _ in pairs})
+    if distinct < degree + 1:
+        raise BlockError(f"a fit of degree {degree} needs {degree + 1} distinct vctrl values, not {distinct}")
+    if any(not f > 0 for _, f in pairs):
+        raise BlockError("a ring frequency is not positive")
+
+    scale = max(abs(v / vdd - 0.5) for v, _ in pairs)
+    columns = [[((v / vdd - 0.5) / scale) ** k for k in range(degree + 1)] for v, _ in pairs]
+    size = degree + 1
+    normal = [[sum(row[i] * row[j] for row in columns) for j in range(size)] for i in range(size)]
+    right = [sum(row[i] * f for row, (_, f) in zip(columns, pairs)) for i in range(size)]
+    return [value / scale ** k for k, value in enumerate(_solve(normal, right))]
+
+
+def rc_impedance(r, c1, c2, frequency):
+    """Impedance of R in series with C1, shunted by C2."""
+    s = 2j * math.pi * frequency
+    return 1 / (s * c2 + s * c1 / (1 + s * r * c1))
+
+
+def filter_fit(frequencies, impedances, tolerance=FIT_RESIDUAL):
+    """(R, C1, C2, rms relative error) fitted to the complex impedance by least squares.
+
+    The residual of each point is taken relative to its own magnitude, so
+    every decade weighs the same. Levenberg-Marquardt on the logarithms keeps
+    the three values positive.
+    """
+    if len(frequencies) != len(impedances) or len(frequencies) < 6:
+        raise BlockError("the impedance needs six or more points, one for each frequency")
+    try:
+        frequencies = [float(value) for value in frequencies]
+        impedances = [complex(value) for value in impedances]
+    except (TypeError, ValueError):
+        raise BlockError("the impedance holds a value that is not a number") from None
+    if any(not frequency > 0 or math.isinf(frequency) for frequency in frequencies):
+        raise BlockError("a frequency is not positive and finite")
+    if any(cmath.isnan(value) or cmath.isinf(value) or value == 0 for value in impedances):
+        raise BlockError("the impedance holds nan, inf or zero")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise BlockError("the frequencies do not rise")
+
+    # starting point from the asymptotes
+    low, high = impedances[0], impedances[-1]
+    total = -1 / (2 * math.pi * frequencies[0] * low.imag) if low.imag < 0 else 0
+    c2 = -1 / (2 * math.pi * frequencies[-1] * high.imag) if high.imag < 0 else 0
+    if not total > c2 > 0:
+        raise BlockError("the impedance is not capacitive at both ends, with more capacitance at the low end")
+    c1 = total - c2
+    r = max(value.real for value in impedances) * (total / c1) ** 2
+    if not r > 0:
+        raise BlockError("the impedance has no resistive part")
+
+    def residuals(parameters):
+        r, c1, c2 = (math.exp(value) for value in parameters)
+        result = []
+        for frequency, measured in zip(frequencies, impedances):
+            error = (rc_impedance(r, c1, c2, frequency) - measured) / abs(measured)
+            result += [error.real, error.imag]
+        return result
+
+    parameters = [math.log(r), math.log(c1), math.log(c2)]
+    errors = residuals(parameters)
+    cost = sum(value * value for value in errors)
+    damping = 1e-3
+    for _ in range(200):
+        jacobian = []
+        for index in range(3):
+            shifted = list(parameters)
+            shifted[index] += 1e-6
+            jacobian.append([(a - b) / 1e-6 for a, b in zip(residuals(shifted), errors)])
+        normal = [[sum(a * b for a, b in zip(jacobian[i], jacobian[j])) for j in range(3)] for i in range(3)]
+        gradient = [sum(a * b for a, b in zip(jacobian[i], errors)) for i in range(3)]
+        improved, done = False, False
+        while damping < 1e12:
+            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(3)] for i in range(3)]
+            change = _solve(damped, [-value for value in gradient])
+            trial = [a + b for a, b in zip(parameters, change)]
+            trial_errors = residuals(trial)
+            trial_cost = sum(value * value for value in trial_errors)
+            if trial_cost < cost:
+                parameters, errors, improved = trial, trial_errors, True
+                done = cost - trial_cost < 1e-14 * max(cost, 1e-30)
+                cost = trial_cost
+                damping = max(damping / 10, 1e-12)
+                break
+            damping *= 10
+        if not improved or done or max(abs(value) for value in change) < 1e-10:
+            break
+    rms = math.sqrt(cost / len(frequencies))
+    if rms > tolerance:
+        raise BlockError(f"the R-C1 with C2 fit leaves {rms * 100:.2f}% rms error, above {tolerance * 100:.2f}%")
+    r, c1, c2 = (math.exp(value) for value in parameters)
+    return r, c1, c2, rms
+
+
+def thevenin(first, second):
+    """(level, resistance) from two (current into the node, node voltage) points."""
+    try:
+        (i1, v1), (i2, v2) = ((float(i), float(v)) for i, v in (first, second))
+    except (TypeError, ValueError):
+        raise BlockError(f"the Thevenin points are not (current, voltage) pairs: {first!r}, {second!r}") from None
+    if any(math.isnan(value) or math.isinf(value) for value in (i1, v1, i2, v2)):
+        raise BlockError("a Thevenin point holds nan or inf")
+    if i1 == i2:
+        raise BlockError("the two test currents are equal")
+    resistance = (v2 - v1) / (i2 - i1)
+    if not resistance > 0:
+        raise BlockError(f"the node moves against the test current ({resistance:.4g} ohm): a swapped sign")
+    return v1 - resistance * i1, resistance
+
+
+def largest(results, size=lambda value: value):
+    """(label, value) of the largest size(value) among (label, value) pairs."""
+    if not results:
+        raise BlockError("no results to pick the largest from")
+    for label, value in results:
+        if not isinstance(value, (int, float)) or math.isnan(value):
+            raise BlockError(f"{label}: {value!r} is not a number")
+    return max(results, key=lambda item: size(item[1]))
+
+
+def gray_order(first, count):
+    """Codes first to first + count - 1 in Gray order, so that each step flips one bit."""
+    if count < 1 or count & (count - 1) or first % count:
+        raise BlockError(f"a Gray block needs a power of two aligned to it, not {first} + {count}")
+    return [first + (index ^ index >> 1) for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Simulator:
+    def __init__(self, folder, header, netlist):
+        self.folder = pathlib.Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.records = []
+
+    def run(self, name, body, outputs, length):
+        print(f"model bench: {name}, {length * 1e9:.1f} ns simulated, {children_cpu() / 60:.2f} CPU minutes so far"
+              if length else f"model bench: {name}, operating points, {children_cpu() / 60:.2f} CPU minutes so far",
+              file=sys.stderr, flush=True)
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* CUEVA model bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        before = children_cpu()
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
+                                  stderr=subprocess.STDOUT)
+        cpu = children_cpu() - before
+        self.records.append({"run": name, "length_s": length, "cpu_s": cpu})
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+               or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        if any("Timestep too small" in line for line in bad):
+            raise StallError(f"ngspice stalled in {name}: {bad[0].strip()}; see {log}")
+        if done.returncode != 0 or bad:
+            raise BlockError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+        if "threads=1" not in text.split():
+            raise BlockError(f"{name} ran without num_threads=1 in effect; see {log}")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise BlockError(f"{name} wrote no {output}; see {log}")
+
+
+def control(*lines):
+    return "\n".join([".control", "echo threads=$num_threads", *lines, ".endc"])
+
+
+def rails(value, bits):
+    return " ".join("vdd" if value >> bit & 1 else "0" for bit in reversed(range(bits)))
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{moment:.6e} {level}" for moment, level in points) + ")"
+
+
+def stepped_source(name, levels, times, edge=EDGE):
+    """Source through the driver impedance into node name: levels[k] from times[k]."""
+    points = [(0.0, levels[0])]
+    for moment, before, after in zip(times[1:], levels, levels[1:]):
+        if after != before:
+            points += [(moment, before), (moment + edge, after)]
+    return [f"V{name} {name}src 0 {pwl(points)}", f"R{name} {name}src {name} {SOURCE_OHMS}",
+            f"C{name} {name} 0 {{cwire}}"]
+
+
+def read_echo(path, labels, count):
+    """Lines of label words and then `count` numbers that a control block echoed, as {labels: [numbers]}."""
+    values = {}
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != labels + count:
+            raise BlockError(f"{path}:{number}: {len(words)} words where {labels + count} were expected")
+        try:
+            numbers = [float(word) for word in words[labels:]]
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if any(math.isnan(value) or math.isinf(value) for value in numbers):
+            raise BlockError(f"{path}:{number}: nan or inf")
+        key = tuple(words[:labels])
+        if key in values:
+            raise BlockError(f"{path}:{number}: {' '.join(key)} appears twice")
+        values[key] = numbers
+    return values
+
+
+def read_impedance(path):
+    """(frequencies, complex impedances) from a wrdata file of one complex vector."""
+    frequencies, impedances = [], []
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise BlockError(f"{path}:{number}: {len(words)} columns where 3 were expected")
+        try:
+            frequency, real, imaginary = (float(word) for word in words)
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        frequencies.append(frequency)
+        impedances.append(complex(real, imaginary))
+    if not frequencies:
+        raise BlockError(f"{path}: no impedance points")
+    return frequencies, impedances
+
+
+def with_retries(action, step):
+    """action(step, attempt) repeated at a shorter step after each stalled time point.
+
+    The kit's models can stall the trapezoidal integration at a single time
+    point, and the stall moves with the step.
+    """
+    attempt = 0
+    while True:
+        try:
+            return action(step, attempt)
+        except StallError:
+            attempt += 1
+            if attempt == ATTEMPTS:
+                raise
+            step *= STEP_SHRINK
+
+
+# ------------------------------------------------------------------------------
+# Ring
+# ------------------------------------------------------------------------------
+
+def ring_body(points, schedule, step, stop, vdd):
+    """Replica, ring and converter into the spine, stepped through (band, level) points."""
+    times = [change for change, _, _ in schedule]
+    lines = ["Vdd vdd 0 {vdd}"]
+    for bit in range(5):
+        lines += stepped_source(f"b{bit}", ["{vdd}" if band >> bit & 1 else "0" for band, _ in points], times)
+    vctrl = [(0.0, f"{points[0][1] * vdd:.6f}")]
+    for moment, (_, before), (_, after) in zip(times[1:], points, points[1:]):
+        if after != before:
+            vctrl += [(moment, f"{before * vdd:.6f}"), (moment + RAMP, f"{after * vdd:.6f}")]
+    lines += [
+        f"Vctl vctrl 0 {pwl(vctrl)}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        "xring vbn vbp b4 b3 b2 b1 b0 op on vdd 0 ring",
+        "xd2s op on clk vdd 0 d2s",
+        "Cspine clk 0 {cspine}",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}", "Cclk clk 0 {cwire}",
+        ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}",
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        control("run", "wrdata ring.txt v(op)-v(on)"),
+    ]
+    return "\n".join(lines)
+
+
+def ring_schedule(points, expected, start_settle=START_SETTLE):
+    """(change, window start, window stop) of each point, and the run's end.
+
+    A point settles from its change and is then measured over WINDOW_CYCLES
+    of its expected frequency. A band capacitor switched out leaves its plate
+    to charge through the holding resistor (1.75 ns), and below QUIET_LEVEL
+    the ring runs up to 1.7% slow until it has, so that change settles for
+    OFF_SETTLE. A larger one (b2 and up) left the ring still 0.85% slow after
+    OFF_SETTLE and settles for BIG_OFF_SETTLE. A capacitor switched in
+    settles within a nanosecond.
+    """
+    schedule, moment = [], 0.0
+    for index, (band, level) in enumerate(points):
+        if index == 0:
+            settle = start_settle
+        else:
+            previous_band, previous_level = points[index - 1]
+            settle = 0.0
+            if band != previous_band:
+                switched_out = previous_band & ~band
+                if switched_out and level < QUIET_LEVEL:
+                    settle = BIG_OFF_SETTLE if switched_out & BIG_BITS else OFF_SETTLE
+                else:
+                    settle = BAND_SETTLE
+            if level != previous_level:
+                settle = max(settle, LEVEL_SETTLE)
+        start = moment + settle
+        stop = start + WINDOW_CYCLES / expected[index]
+        schedule.append((moment, start, stop))
+        moment = stop
+    return schedule, moment
+
+
+def ring_run(sim, name, points, expected, fastest, vdd, start_settle=START_SETTLE):
+    """{(band, level): (frequency, creep)} of points run in order in one transient.
+
+    The step is set from the fastest frequency expected. A run that comes out
+    faster is repeated at a step from its own frequencies, and one whose window
+    holds too few cycles is repeated with longer windows.
+    """
+    step = min(1 / (STEPS_PER_CYCLE * fastest), MAX_STEP)
+    expected = list(expected)
+    for attempt in range(ATTEMPTS):
+        schedule, stop = ring_schedule(points, expected, start_settle)
+        stop += 2 * step
+        run = name if attempt == 0 else f"{name}_rerun{attempt}"
+
+        def simulate(step, stall):
+            label = run if stall == 0 else f"{run}_stall{stall}"
+            sim.run(label, ring_body(points, schedule, step, stop, vdd), ["ring.txt"], stop)
+            table = measure.read_wrdata(sim.folder / "ring.txt", ["diff"])
+            return step, measure.crossings(table["time"], table["diff"], 0.0, "rise")
+
+        step, edges = with_retries(simulate, step)
+        found, short = {}, False
+        for index, ((band, level), (_, start, end)) in enumerate(zip(points, schedule)):
+            try:
+                found[(band, level)] = (window_frequency(edges, start, end), creep(edges, start, end))
+            except BlockError:
+                short = True
+        if short:
+            expected = [found[point][0] if point in found else value * SLOWER
+                        for point, value in zip(points, expected)]
+            continue
+        top = max(frequency for frequency, _ in found.values())
+        if 1 / (top * step) >= STEPS_ACCEPTED:
+            return found
+        step = min(1 / (STEPS_PER_CYCLE * top * 1.02), MAX_STEP)
+        expected = [found[point][0] for point in points]
+    raise BlockError(f"{name} failed {ATTEMPTS} times")
+
+
+def ring_points(first, last):
+    """(band, level) in run order: the levels rising, the bands of each in Gray order.
+
+    Gray order turns the fewest capacitors out. Levels from QUIET_LEVEL up,
+    where that does not matter, run back. A level below it starts again from
+    the first band, which is one bit from the last in Gray order. Rising
+    levels keep each step of vctrl small, since a step of 0.5 vdd does not
+    settle in LEVEL_SETTLE.
+    """
+    codes = gray_order(first, last - first)
+    return [(band, level) for level in LEVELS for band in (reversed(codes) if level >= QUIET_LEVEL else codes)]
+
+
+def band_estimate(measured, previous, band, level):
+    """Frequency of band at level from the first and last band of the previous block.
+
+    The period is taken to grow as a + code, with a fitted to those two bands.
+    """
+    low, high = previous
+    ratio = measured[(low, level)][0] / measured[(high, level)][0]
+    offset = (high - ratio * low) / (ratio - 1) if ratio > 1 else 6.0
+    offset = min(max(offset, 0.0), 20.0)
+    return measured[(high, level)][0] * (offset + high) / (offset + band)
+
+
+def measure_ring(sim, vdd):
+    """Ring top (band 0 at vdd), then every band at each level, by aligned blocks of bands."""
+    top = ring_run(sim, "ring_top", [(0, 1.0)], [TOP_EXPECTED], TOP_GUESS, vdd, TOP_SETTLE)[(0, 1.0)][0]
+    measured = {}
+    for first, last in BLOCKS:
+        points = ring_points(first, last)
+        if first == 0:
+            expected = [top * TOP_SHARE[level] * 6 / (6 + band) for band, level in points]
+            fastest = top
+        else:
+            expected = [band_estimate(measured, previous, band, level) for band, level in points]
+            fastest = measured[(first - 1, LEVELS[-1])][0]
+        previous = (first, last - 1)
+        measured.update(ring_run(sim, f"ring_b{first:02d}_{last - 1:02d}", points, expected, fastest, vdd))
+    return top, measured
+
+
+# ------------------------------------------------------------------------------
+# Pump and PFD
+# ------------------------------------------------------------------------------
+
+def measure_pump(sim, vdd):
+    """Up and down current per code into vctrl held at vdd/2.
+
+    Every DC point here needs gmin stepping, which sets the cost. A nested
+    sweep of t0 and t1 takes four codes a sweep, with the rest of the code
+    and the steering altered between sweeps.
+    """
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+        "Vt4 t4 0 0", "Vt3 t3 0 0", "Vt2 t2 0 0", "Vt1 t1 0 0", "Vt0 t0 0 0",
+        "xpump up upb dn dnb t4 t3 t2 t1 t0 vctrl vdd 0 pump",
+        f"Vctl vctrl 0 {vdd / 2:.6f}",
+    ]
+    steps = []
+    for direction, on, off in (("up", ("up", "upb"), ("dn", "dnb")), ("dn", ("dn", "dnb"), ("up", "upb"))):
+        steps += [f"alter v{on[0]} dc={vdd}", f"alter v{on[1]} dc=0", f"alter v{off[0]} dc=0",
+                  f"alter v{off[1]} dc={vdd}"]
+        for high in range(8):
+            steps += [f"alter vt{bit + 2} dc={vdd if high >> bit & 1 else 0}" for bit in range(3)]
+            steps += [f"dc vt0 0 {vdd} {vdd} vt1 0 {vdd} {vdd}", f"echo {direction} {4 * high} $&i(vctl) >> pump.txt"]
+    lines.append(control(*steps))
+    sim.run("pump", "\n".join(lines), ["pump.txt"], 0)
+
+    # each line holds codes 4k to 4k + 3
+    values = read_echo(sim.folder / "pump.txt", 2, 4)
+    if set(values) != {(direction, str(4 * high)) for direction in ("up", "dn") for high in range(8)}:
+        raise BlockError(f"pump.txt holds {sorted(values)}, where up and dn from codes 0, 4, ... 28 were expected")
+    current = {(direction, 4 * high + low): values[(direction, str(4 * high))][low]
+               for direction in ("up", "dn") for high in range(8) for low in range(4)}
+    up = [current[("up", code)] for code in TRIM_CODES]
+    dn = [-current[("dn", code)] for code in TRIM_CODES]
+    if any(not value > 0 for value in up + dn):
+        raise BlockError("a pump current flows the wrong way")
+    if any(later <= earlier for earlier, later in zip(up, up[1:])) or \
+            any(later <= earlier for earlier, later in zip(dn, dn[1:])):
+        raise BlockError("the pump current does not rise with the code")
+    return {"codes": list(TRIM_CODES), "up_a": up, "dn_a": dn}, {"up": current[("up", 0)], "dn": current[("dn", 0)]}
+
+
+def pfd_body(ref_delay, vdd, fref, stop, start):
+    period = 1 / fref
+    clock = f"PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})"
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vref refsrc 0 {clock}", f"Rref refsrc ref {SOURCE_OHMS}",
+        f"Vfb fbsrc 0 {clock}", f"Rfb fbsrc fb {SOURCE_OHMS}",
+        "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
+        f"xpump up upb dn dnb {rails(PFD_CODE, 5)} vctrl vdd 0 pump",
+        f"Vctl vctrl 0 {vdd / 2:.6f}",
+        "Cref ref 0 {cwire}", "Cfb fb 0 {cwire}",
+        "Cup up 0 {cwire}", "Cupb upb 0 {cwire}", "Cdn dn 0 {cwire}", "Cdnb dnb 0 {cwire}",
+        start,
+        f".option {PFD_OPTIONS}",
+        f".tran 1p {stop:.6g} 0 {PFD_STEP:.4g}",
+        control("run", "wrdata pfd.txt v(up) v(dn)"),
+    ]
+    return "\n".join(lines)
+
+
+def measure_pfd(sim, vdd, fref):
+    """Mean width of the up and dn pulses for ref and fb driven alike.
+
+    The flip-flops start from their idle state by .ic, since the plain
+    operating point leaves them at a metastable midpoint. Where that state
+    has no operating point of its own, a nodeset lets the solver settle next
+    to it.
+    """
+    stop = PFD_FIRST + (PFD_PERIODS - 0.5) / fref
+    try:
+        sim.run("pfd", pfd_body(PFD_FIRST, vdd, fref, stop, f".ic {PFD_IDLE}"), ["pfd.txt"], stop)
+    except BlockError as error:
+        if isinstance(error, StallError) or "operating point" not in \
+                (sim.folder / "pfd.log").read_text(errors="replace").lower():
+            raise
+        sim.run("pfd_nodeset", pfd_body(PFD_FIRST, vdd, fref, stop, f".nodeset {PFD_IDLE}"), ["pfd.txt"], stop)
+    table = measure.read_wrdata(sim.folder / "pfd.txt", ["up", "dn"])
+    widths = {}
+    for name in ("up", "dn"):
+        widths[name] = pulse_widths(table["time"], table[name], vdd / 2)
+        if len(widths[name]) != PFD_PERIODS:
+            raise BlockError(f"{len(widths[name])} {name} pulses, where {PFD_PERIODS} were expected")
+        if max(widths[name]) > 0.25 / fref:
+            raise BlockError(f"a {name} pulse lasts {max(widths[name]) * 1e12:.0f} ps: the PFD did not reset")
+    every = widths["up"] + widths["dn"]
+    return {"reset_s": sum(every) / len(every)}, widths
+
+
+# ------------------------------------------------------------------------------
+# Dividers
+# ------------------------------------------------------------------------------
+
+def divider_body(frequency, cycles, step, vdd):
+    p, s = DIVIDER
+    period = 1 / frequency
+    edge = min(EDGE, period / 4)
+    stop = (cycles + 1) * period
+    clock = f"PULSE(0 {{vdd}} {period / 2:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})"
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vclk clksrc 0 {clock}", f"Rclk clksrc clk {SOURCE_OHMS}",
+        "Cspine clk 0 {cspine}", "Cclk clk 0 {cwire}",
+        "xpresc clk mc q vdd 0 presc",
+        f"xcount q {rails(p, 4)} {rails(s, 1)} mc fb vdd 0 counter",
+        "Cmc mc 0 {cwire}", "Cq q 0 {cwire}", "Cfb fb 0 {cwire}",
+        "Nfbp fbm fb vdd vdd pmos_lvt nfin=2 l=20n",
+        "Nfbn fbm fb 0 0 nmos_lvt nfin=2 l=20n",
+        "Cfbm fbm 0 {cwire}",
+        # count preset to 1, so the counter reloads on the first divided edge
+        ".ic v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
+        ".ic v(xcount.c3)=0 v(xcount.c2)=0 v(xcount.c1)=0 v(xcount.c0)={vdd}",
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        control("run", "wrdata div.txt v(clk) v(q) v(fb)"),
+    ]
+    return "\n".join(lines), stop
+
+
+def divider_run(sim, name, frequency, vdd):
+    """(interval counts, {node: rising edges} of clk, q and fb) of the divider clocked at frequency."""
+    p, s = DIVIDER
+    n = 2 * p + s
+    cycles = (COUNT_SKIP + COUNT_JUDGED + 1) * n + 4
+
+    def simulate(step, stall):
+        body, stop = divider_body(frequency, cycles, step, vdd)
+        sim.run(name if stall == 0 else f"{name}_stall{stall}", body, ["div.txt"], stop)
+        return measure.read_wrdata(sim.folder / "div.txt", ["clk", "q", "fb"])
+
+    table = with_retries(simulate, min(1 / (STEPS_PER_CYCLE * frequency), MAX_STEP))
+    edges = {node: measure.crossings(table["time"], table[node], vdd / 2, "rise") for node in ("clk", "q", "fb")}
+    if len(edges["clk"]) < cycles:
+        raise BlockError(f"{name}: the clock crossed vdd/2 {len(edges['clk'])} times in {cycles} cycles")
+    return interval_counts(edges["clk"], edges["fb"]), edges
+
+
+def measure_divider(sim, vdd, fref, top):
+    """Delay from clock to feedback edge, and the highest listed clock frequency that counts right.
+
+    The frequencies are tried from the highest down, and the first that
+    counts right is the answer. Its bound is "lower" when it is the highest
+    tried, since the divider may count right above it.
+    """
+    p, s = DIVIDER
+    n = 2 * p + s
+    counts, edges = divider_run(sim, "div_delay", DELAY_CLOCK * fref, vdd)
+    if not counts_right(counts, n):
+        raise BlockError(f"the divider counts {counts} at {DELAY_CLOCK * fref / 1e9:.2f} GHz, where {n} was expected")
+    delays = feedback_delays(edges["clk"], edges["q"], edges["fb"][COUNT_SKIP:])
+    delay = sum(delays) / len(delays)
+
+    tried = [frequency for frequency in F_MAX_LIST if frequency <= F_MAX_REACH * top]
+    if not tried:
+        raise BlockError(f"no listed frequency lies under {F_MAX_REACH} times the ring's top")
+    results = []
+    for frequency in reversed(tried):
+        counts, _ = divider_run(sim, f"div_{frequency / 1e9:.2f}".replace(".", "g"), frequency, vdd)
+        right = counts_right(counts, n)
+        results.append((frequency, counts, right))
+        if right:
+            bound = "lower" if frequency == tried[-1] else "measured"
+            return {"delay_s": delay, "f_max_hz": frequency, "f_max_bound": bound}, delays, results
+    raise BlockError(f"the divider does not count right at any listed frequency down to {tried[0] / 1e9:.2f} GHz")
+
+
+# ------------------------------------------------------------------------------
+# Filter and preset
+# ------------------------------------------------------------------------------
+
+def measure_filter(sim, vdd):
+    """R, C1 and C2 fitted to the impedance at vctrl, and the node's leakage.
+
+    The pump (middle code, up and dn off) and the replica sit on vctrl as on
+    the chip, with cal low. The leakage is the current the test source takes
+    at the operating point, positive when it would charge vctrl.
+    """
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vtest vctrl 0 DC {vdd / 2:.6f} AC 1",
+        "xfilt vctrl 0 0 0 vdd 0 filter",
+        f"xpump 0 vdd 0 vdd {rails(PFD_CODE, 5)} vctrl vdd 0 pump",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}",
+        f".ac dec {AC_POINTS} {AC_RANGE[0]:.4g} {AC_RANGE[1]:.4g}",
+        control("op", "echo leak $&i(vtest) > leak.txt", "run", "let z = -1/i(vtest)", "wrdata filter.txt z"),
+    ]
+    sim.run("filter", "\n".join(lines), ["leak.txt", "filter.txt"], 0)
+    (leak,), = read_echo(sim.folder / "leak.txt", 1, 1).values()
+    frequencies, impedances = read_impedance(sim.folder / "filter.txt")
+    r, c1, c2, rms = filter_fit(frequencies, impedances)
+    return {"r_ohm": r, "c1_f": c1, "c2_f": c2}, leak, rms
+
+
+def measure_preset(sim, vdd):
+    """Thevenin level and resistance at vctrl for each ladder level, with cal high."""
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "Vcal cal 0 {vdd}", "Vlvl1 lvl1 0 0", "Vlvl0 lvl0 0 0",
+        "xfilt vctrl cal lvl1 lvl0 vdd 0 filter",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        "Itest 0 vctrl DC 0",
+    ]
+    steps = []
+    for label, (lvl1, lvl0) in PRESET_LEVELS.items():
+        steps += [f"alter vlvl1 dc={vdd * lvl1}", f"alter vlvl0 dc={vdd * lvl0}"]
+        for sign, current in (("minus", -TEST_CURRENT), ("plus", TEST_CURRENT)):
+            steps += [f"alter itest dc={current:.6g}", "op", f"echo {label} {sign} $&v(vctrl) >> preset.txt"]
+    lines.append(control(*steps))
+    sim.run("preset", "\n".join(lines), ["preset.txt"], 0)
+    values = {key: numbers[0] for key, numbers in read_echo(sim.folder / "preset.txt", 2, 1).items()}
+    levels, resistances = {}, []
+    for label in PRESET_LEVELS:
+        if (label, "minus") not in values or (label, "plus") not in values:
+            raise BlockError(f"preset.txt lacks the points of level {label}")
+        level, resistance = thevenin((-TEST_CURRENT, values[(label, "minus")]), (TEST_CURRENT, values[(label, "plus")]))
+        levels[label] = level
+        resistances.append((label, resistance))
+    _, resistance = largest(resistances)
+    return {"r_ohm": resistance, "levels_v": levels}, dict(resistances)
+
+
+# ------------------------------------------------------------------------------
+# All blocks
+# ------------------------------------------------------------------------------
+
+def header_temperature(header):
+    found = re.search(r"^\s*\.temp\s+(\S+)", pathlib.Path(header).read_text(), re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise BlockError(f"{header} sets no .temp")
+    return float(found.group(1))
+
+
+def measure_all(folder, header, netlist, vdd, fref, corner):
+    """The loop model's parameter dict at one corner, every part from transistor runs.
+
+    What the parameters leave out (ring creep, pulse widths, divider trials,
+    fit error, every run's CPU time) is written to blocks.json in the folder.
+    """
+    folder = pathlib.Path(folder)
+    sim = Simulator(folder, header, netlist)
+    top, ring = measure_ring(sim, vdd)
+    points, fits = {}, {}
+    for band in range(32):
+        points[str(band)] = [[level * vdd, ring[(band, level)][0]] for level in LEVELS]
+        fits[str(band)] = tuning_fit(points[str(band)], vdd)
+    pump, idle = measure_pump(sim, vdd)
+    pfd, widths = measure_pfd(sim, vdd, fref)
+    div, delays, tried = measure_divider(sim, vdd, fref, top)
+    filter_values, leak, rms = measure_filter(sim, vdd)
+    pump["leak_a"] = leak
+    preset, preset_resistances = measure_preset(sim, vdd)
+
+    details = {
+        "ring_top_hz": top,
+        "ring_creep": {f"{band}/{level}": value[1] for (band, level), value in sorted(ring.items())},
+        "pump_code0_a": idle,
+        "pfd_widths_s": widths,
+        "div_delays_s": delays,
+        "div_tried": [{"f_hz": f, "counts": counts, "right": right} for f, counts, right in tried],
+        "filter_rms": rms,
+        "preset_r_ohm": preset_resistances,
+        "runs": sim.records,
+    }
+    (folder / "blocks.json").write_text(json.dumps(details, indent=1) + "\n")
+    return {
+        "corner": corner, "vdd": vdd, "fref": fref, "temp": header_temperature(header),
+        "ring": {"points": points, "fit": fits},
+        "pump": pump, "pfd": pfd, "div": div, "filter": filter_values, "preset": preset,
+    }
+
+
+def measure_loop(folder, header, netlist, vdd, fref, corner, band, frequency):
+    """The parameter dict for a loop that holds one band, near the given frequency.
+
+    Only that band's tuning points are run, so ring.fit holds one band, and the
+    divider's highest counting frequency is searched up from that band's top.
+    """
+    folder = pathlib.Path(folder)
+    sim = Simulator(folder, header, netlist)
+    targets = [(band, level) for level in LEVELS]
+    expected = [frequency * (1 + 1.5 * (level - 0.5)) for level in LEVELS]
+    ring = ring_run(sim, f"ring_b{band:02d}", targets, expected, max(expected) * 1.2, vdd)
+    points = {str(band): [[level * vdd, ring[(band, level)][0]] for level in LEVELS]}
+    fits = {str(band): tuning_fit(points[str(band)], vdd)}
+    top = max(value for value, _ in ring.values())
+    pump, idle = measure_pump(sim, vdd)
+    pfd, widths = measure_pfd(sim, vdd, fref)
+    div, delays, tried = measure_divider(sim, vdd, fref, top)
+    filter_values, leak, rms = measure_filter(sim, vdd)
+    pump["leak_a"] = leak
+    preset, preset_resistances = measure_preset(sim, vdd)
+
+    details = {
+        "band": band,
+        "ring_creep": {f"{band}/{level}": value[1] for (band, level), value in sorted(ring.items())},
+        "pump_code0_a": idle,
+        "pfd_widths_s": widths,
+        "div_delays_s": delays,
+        "div_tried": [{"f_hz": f, "counts": counts, "right": right} for f, counts, right in tried],
+        "filter_rms": rms,
+        "preset_r_ohm": preset_resistances,
+        "runs": sim.records,
+    }
+    (folder / "blocks.json").write_text(json.dumps(details, indent=1) + "\n")
+    return {
+        "corner": corner, "vdd": vdd, "fref": fref, "temp": header_temperature(header),
+        "ring": {"points": points, "fit": fits},
+        "pump": pump, "pfd": pfd, "div": div, "filter": filter_values, "preset": preset,
+    }

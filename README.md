@@ -32,6 +32,16 @@ spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow counter e
 The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires them. The codes
 (en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic, which is not built yet.
 
+The loop model is in `model/`. Its parameters come from block runs at the corner being judged
+(`model/blocks.py`): a quartic tuning curve for each band, the pump's current per code, the PFD's
+reset pulse, the dividers' delay, the filter's R, C1 and C2 from an .ac run, and the preset ladder.
+A linear model of the charge-pump loop (`model/linear.py`) gives bandwidth and peaking for every
+channel in every band that can serve it, at the trim code of the logic's rule. A real-number model
+in SystemVerilog (`model/sv/`, run in Icarus) integrates the ring's phase, so a spike on vctrl moves
+the phase only by its area. A short Python budget (`model/jitter.py`) estimates the random jitter
+from the ring's impulse sensitivity and .noise of its devices, and says that the figure is an
+estimate.
+
 ## 2. Results
 
 The results are given in the following table. Each figure names the run that made it, and every
@@ -39,13 +49,18 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | make loop-whole |
-| lock time of the whole transistor loop (us) | 0.170 | 0.270 | 0.294 | | make loop-whole |
-| phase error at 0.4 us (ps) | +3.9 | +7.4 | +5.9 | ±10 | make loop-whole |
-| power at 5 GHz (mW) | 1.25 | 0.96 | 1.69 | 12 at tt | make loop-whole |
-| starting frequency error (%) | +0.027 | -0.003 | +0.015 | 0.1 | make loop-whole, open-loop check run |
-| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 3, 13 (106, 158) | 14, 14 (115, 161) | | make loop-whole, open-loop search |
-| loop bench CPU time (min) | 20.8 | 20.5 | 21.7 | 30 | make loop-whole |
+| locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
+| lock time of the whole transistor loop (us) | 0.170 | 0.274 | 0.294 | | loop bench |
+| phase error at 0.4 us (ps) | +4.3 | +7.5 | +5.9 | ±10 | loop bench |
+| model against transistors, phase step (%) | 13.1 | 15.8 | 18.9 | 20 at most | loop bench |
+| model's settling within ±10 ps (us from the step) | 0.056 | 0.040 | 0.056 | | loop bench, model part |
+| power at 5 GHz (mW) | 2.28 | 1.74 | 3.10 | 12 at tt | loop bench |
+| starting frequency error (%) | +0.027 | -0.004 | +0.015 | 0.1 | loop bench, open-loop check run |
+| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 3, 13 (106, 158) | 14, 14 (115, 161) | | loop bench, open-loop search |
+| least bandwidth over channels and bands, model (MHz) | 5.29 | 7.39 | 5.18 | 5 at least | model bench |
+| greatest bandwidth, model (MHz) | 9.70 | 10.21 | 10.74 | 15 at most | model bench |
+| greatest peaking, model (dB) | 0.89 | 0.55 | 1.26 | 1.5 at most | model bench |
+| jitter at 5 GHz, 100 kHz to 100 MHz, estimate (ps rms) | 4.52 | 5.23 | 4.05 | 5 at most (stretch 4) | model bench |
 | lowest frequency, code 31 at 0.25 vdd (GHz) | 1.162 | 0.704 | 2.134 | 2.5 at most | tuning bench |
 | highest frequency, code 0 at 0.75 vdd (GHz) | 11.93 | 7.73 | 18.59 | 5.0 at least | tuning bench |
 | top frequency, code 0 at vdd (GHz) | 12.40 | 7.94 | 19.53 | | tuning bench |
@@ -57,34 +72,70 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | reference spur, worst channel (dBc) | -97.4 | -99.1 | -101.8 | -32 at most | pump bench |
 | reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -88.2 | -87.6 | -87.5 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.063 | 1.060 | 1.060 | 0.8 to 1.25 | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.068 | 1.060 | 1.077 | 0.8 to 1.25 | pump bench |
 | divider count errors over 132 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The loop figures come from `make loop-whole` at each corner, recorded in `runs/`. The tuning,
-converter and pump figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`. The
-whole closed loop on transistors now takes about 21 minutes of CPU time for 0.4 us, within the 30
-minutes a corner allowed, so the loop bench runs it whole under signoff at every corner. The
-two-run form (`--form two`) is kept for diagnosis. The first whole run at tt never settled, because
-the bottom plates of the band capacitors whose switches were off floated and drifted the ring by
-0.18% over 100 ns. Each plate is now held at its inverted bit through a resistor, and the tuning
-bench holds the drift within ±0.03% (the project row ring_drift).
+The loop and model figures come from `signoff sim signoff/cueva.toml loop` and `... model` at each
+corner, run on the committed sources with the replica as it now stands. The tuning, converter and
+pump figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`. The loop bench
+calibrates the 5 GHz channel on transistors, runs the model's phase step from the same presets, and
+then the whole closed loop on transistors for 0.4 us. The model settles within ±10 ps about 2.7 to
+6.8 times sooner than the transistors, whose error overshoots to about +12 ps and decays with R.C1,
+so the model decides only the form of the run and not its length. The first whole run at tt never
+settled, because the bottom plates of the band capacitors whose switches were off floated and
+drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
+resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
+
+The agreement of model and transistors (step_err_pct) is defined as follows. Both runs start from
+the same band, pump code and vctrl on both filter nodes, with the reference 100 ps after the first
+feedback edge. The phase error (feedback edge less reference edge) is taken at each reference
+cycle, counted from the step, over the whole transistor run. step_err_pct is the largest difference
+between the two runs at the same cycle, as a share of the 100 ps step.
+
+The jitter is an estimate from the ring's impulse sensitivity and .noise of the devices at the
+cycle's bias points, since ngspice has no periodic noise analysis and its devices are silent in
+transient. It misses 5 ps at ss, where the ring's own devices give most of it. The replica's bias
+noise, which gave 7.3 of 8.5 ps at tt, was cut by 11.5 dB by running its vctrl-to-current path at
+16 times the current and lowering the impedance of its reference divider, which costs about 1 mW.
+
+The CPU minutes that each bench printed a corner are given in the following table. The loop and
+model figures come from the runs above, the div figures from `signoff sim ... div` and the pump
+figures from `signoff sim ... pump` at each corner, on a machine loaded with six or seven other
+simulations, which raises the CPU time by about a third against an idle one. The tuning, d2s and
+preset benches were not rerun for this table. In the previous sign-off they printed about 5, 5.3
+and 0.3 minutes a corner.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 30.7 | 30.0 | 30.6 |
+| model | 6.1 | 7.3 | 8.3 |
+| div | 23.5 | 22.4 | 26.7 |
+| pump | 5.3 | 4.2 | 5.1 |
+
+The whole sign-off, with the two faults' reruns of the tuning and model benches, therefore sums to
+about 270 CPU minutes against a budget of 200. This is listed in `signoff/pending`.
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
 transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
 bench was also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the
 passives at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`.
-At the crossings the preset, converter and pump rows held, except that the pump bench found no
-operating point for one spur run at ss and -20 °C. The tuning bench missed its step rule at ss with
-passives -20% (-6.2% at code 3) and its drift row at ss cold (+0.037%) and at ff with passives +20%
-(+0.044%). The div bench has not been run at the crossings. Each of these stands in
+At the crossings the preset, converter and pump rows held. The pump bench first found no operating
+point at ss and -20 °C, because six nodes between two off devices in the PFD and in the filter's
+level decoder were held only by leakage. It now presets them. The tuning bench missed its step rule
+at ss with passives -20% (-6.2% at code 3) and its drift row at ss cold (+0.037%) and at ff with
+passives +20% (+0.044%). The div bench met its rows at three crossings, and at ff with passives
++20% one of its runs found no operating point. Each of these misses stands in
 `signoff/pending`.
 
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
 bench at every corner: the band bits b3 and b4 swapped at the ring's bank instances
 (`tests/faults/ring_band_bits_swapped.patch`). Under it the band overlap row must fail. A patched copy
 run with `signoff sim signoff/cueva.toml tuning` gave an overlap of -155% at tt and -177% at ff, at
-codes 15 and 16.
+codes 15 and 16. A second fault sizes the pump's bias resistor for one unit of reference current
+instead of two (`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's
+current while the trim code, set from the ring's gain counts, does not see it. The model bench must
+then fail the least-bandwidth row. A patched copy gave 2.96 MHz at tt against 5.29 MHz.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.
@@ -123,7 +174,8 @@ Other targets are given in the following table.
 | signoff | sign-off of every specification row |
 | ngspice 45 with OSDI | every simulation, one thread a run |
 | ASAP7 kit (`$PDK_ROOT/asap7`) | BSIM-CMG models |
-| Python 3.11, pytest | benches, measurement code and its tests |
+| Python 3.11, pytest | benches, the loop model, measurement code and its tests |
+| Icarus Verilog 13 | the SystemVerilog loop model (`iverilog -g2012`) |
 | matplotlib 3.9 | plots only |
 
 ## 5. Documents
@@ -136,3 +188,4 @@ Other targets are given in the following table.
 | `doc/logic.md` | the logic's rules: band choice, trim rule, lock detection |
 | `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt (make loop-whole) |
 | `doc/plots/tuning.png` | tuning curves of the 32 bands at tt, ss and ff (tuning bench) |
+| `doc/plots/phase_noise.png` | estimated phase noise by source at 5 GHz, tt (model bench) |

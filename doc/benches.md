@@ -10,7 +10,8 @@ The built benches are given in the following table.
 
 | Bench | Cells | Figures |
 |---|---|---|
-| loop | all eight leaves | locked, lock_us, power_mw, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
+| loop | all eight leaves | form, locked, lock_us, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
+| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -18,7 +19,7 @@ The built benches are given in the following table.
 
 ### 1.1 Loop
 
-The loop bench (`benches/loop.py`) first runs the replica, ring and converter open loop with vctrl
+The loop bench (`model/cueva_model.py loop`, which takes its transistor runs from `benches/loop.py`) first runs the replica, ring and converter open loop with vctrl
 held by a source, and calibrates the 5 GHz channel (N = 20) by the rules of the logic (CUEVA logic,
 sections 2 and 3), with whole counts taken from the ring's measured frequencies. A binary search on
 64-cycle counts at 0.5 vdd finds the slowest code that still reaches the target, and the nearer of
@@ -36,15 +37,32 @@ nodes held at a valid state. A run with the PFD held in reset finds the first fe
 edges through 200 ohm, and en rises at 6 ns. The phase error is the feedback edge less the nearest
 reference edge at the PFD's pins.
 
-Under signoff the bench runs the whole closed loop on transistors (`--form whole`) for 0.4 us,
-which takes about 21 minutes of CPU time a corner. The loop is locked when the last 20 or more
-reference cycles all lie within ±10 ps (locked), and lock_us is the start of that final run.
-power_mw is the supply current averaged over the last ten reference cycles, times vdd. The bench
-prints a line for each simulation that it starts, with its simulated length and the CPU minutes so
-far, and cpu_min at the end.
+The bench then measures what the model needs for that band at the same corner (section 1.7, for one
+band only) and runs the model's phase step in Icarus from the same presets: the same band, pump
+code and vctrl on both filter nodes, with the reference 100 ps after the first feedback edge. The
+band's fit is moved by a constant so that it runs at the frequency of the open-loop check run at
+the preset (model_fit_offset_pct), because a starting offset of 0.2% alone moves the phase by tens
+of picoseconds. model_settle_us is the model's time from the step to the start of its final run
+within ±10 ps, and model_held_us adds 20 held cycles to it.
 
-The two-run form of the specification (`--form two`) serves where the whole run would take over
-30 minutes, and is kept for diagnosis:
+Where model_held_us lies within 0.4 us (form 1), the bench runs the whole closed loop on
+transistors for 0.4 us, which takes about 20 minutes of CPU time a corner. The run keeps that fixed
+length because the model settles sooner than the transistors (note "Loop model settles sooner than
+the transistor loop").
+The loop is locked when the last 20 or more reference cycles all lie within ±10 ps (locked), and
+lock_us is the start of that final run. power_mw is the supply current averaged over the last ten
+reference cycles, times vdd.
+
+step_err_pct is the agreement of model and transistors. The phase errors of the two runs are taken
+at the same reference cycle, counted from the step, over every cycle of the transistor run, and the
+largest difference is given as a share of the 100 ps step (step_err_cycle is its cycle). Both runs
+must start within 10 ps of -100 ps. The bench prints a line for each simulation that it starts,
+with its simulated length and the CPU minutes so far, and cpu_min at the end, which counts every
+ngspice and Icarus run of the bench.
+
+The two-run form of the specification (form 2) serves where the model puts lock and the held cycles
+beyond 0.4 us, so that the whole run would not fit in 30 minutes. Its ring and dividers are
+stand-ins, so it gives no step_err_pct. `benches/loop.py --form two` runs it for diagnosis:
 
 1. The settling run has every block on transistors except the ring, the prescaler and the counter,
    which are the behavioural stand-ins. The ring stand-in is fitted at that corner to the bench's
@@ -171,11 +189,39 @@ that channel's code and gain. cal_failures counts the channels that the rule cou
 The div bench (`benches/div.py`) drives the prescaler and counter from the ring through the
 converter, which also carries the spine. Two short survey runs pick band and vctrl for each channel
 and measure the ring's top (code 0, vctrl at vdd). One transient per frequency then steps P and S
-through the 11 valid ratios from sources through 200 ohm with 20 ps edges. The interval in which a
-ratio changes is never judged, and the next one or two whole intervals must each hold exactly
-N = 2P + S ring cycles. div_errors counts the (frequency, P, S) cases with a wrong interval and
-cases counts the cases judged (132). A run that aborts on a too-small time step is run again at 0.8
-of its step, twice at most.
+through the 11 valid ratios. The codes come from a small XSPICE state machine that advances on each
+falling feedback edge, through bridges with 20 ps edges and 200 ohm, so a new code is loaded one
+counter cycle after it is applied. The interval in which a code changes is never judged, and the
+next whole interval with the code held must hold exactly N = 2P + S ring cycles. The counter starts
+at a count of 8 through `.ic`, and each run stops once the sequence is done. div_errors counts the
+(frequency, P, S) cases with a wrong interval, and a ratio that the sequence never reaches counts
+as an error, so cases is always 132. A run that aborts on a too-small time step keeps the ratios
+that it finished and reruns the rest at 0.8 of its step, twice at most.
+
+### 1.7 Model
+
+The model bench (`model/cueva_model.py model`) measures the blocks at its corner and runs the
+loop model. `model/blocks.py` runs the replica, ring and converter through every band at 0.25,
+0.3, 0.5, 0.7 and 0.75 vdd (blocks of bands in one transient each) and fits each band with a
+quartic in vctrl through the five points. It also measures the pump's up and down current per code
+at 0.5 vdd and its leakage, the PFD's reset pulse for aligned inputs, the dividers' delay and the
+highest listed input frequency at which they still count right, the filter's R, C1 and C2 from an
+.ac run of the filter block, and the preset ladder's Thevenin level and resistance.
+
+`model/linear.py` then calibrates every channel (N = 10 to 20) in every band that can serve it,
+which is every band that passes the 10% margin check of the logic (CUEVA logic, section 2), with
+the trim code of section 3 from whole counts of the fitted curve. For each such channel and band it
+computes the closed-loop response of the charge-pump loop with the PFD's reset and the dividers'
+delay as a loop delay. bw_min_mhz and bw_max_mhz are the least and greatest -3 dB bandwidths, and
+peaking_db the greatest peaking, each printed with its channel and band.
+
+`model/jitter.py` gives the jitter at the 5 GHz channel, in the band where calibration ends. It is
+an estimate. The ring's impulse sensitivity comes from 40 small charge kicks in one transient, and
+the device noise from .noise of one delay cell held at 16 points of the cycle. The pump, the replica
+bias and the filter resistor add their own noise, each shaped by the loop and integrated from
+100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
+out. The SystemVerilog model of `model/sv/` integrates phase from the fitted curves, so a spike on
+vctrl moves the phase only by its area, and the loop bench runs it.
 
 ## 2. Not built yet
 
@@ -183,7 +229,7 @@ The rules for the benches not built yet are given in the following table.
 
 | Bench | Rule |
 |---|---|
-| model | lock_us, bw_min_mhz, bw_max_mhz, peaking_db and jitter_ps from block benches at the same corner |
+| model, lock time | lock_us from cold start with the logic around the SystemVerilog model, every channel |
 
 The div bench comes with a project row that holds div.errors to 0 at every corner. No other row
 runs the divide-by-3 path on transistors, because the loop bench uses N = 20 (P = 10, S = 0). A slow

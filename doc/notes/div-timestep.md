@@ -25,3 +25,19 @@ solver_retries and lists each abort in `div_aborts.txt` in the run folder. A run
 fails the bench. In the next ff run, 5 of the 12 divider runs aborted once (3.0, 3.75, 4.25, 4.5 and
 5.0 GHz) and each passed on its first rerun, so the retries cost that corner about 5 CPU minutes.
 No circuit change was made, since the same prescaler runs clean at a smaller step at every corner.
+
+A copy of the kit's BSIM-CMG source was compiled with a print of every evaluation whose drain or
+gate bias exceeded 1.2 V, and the aborting tt 2.5 GHz deck was rerun with it by hand in plain
+ngspice at an 8 ps limit. After
+the initial transient solution the Newton iterates left the rails at the converter output, the
+prescaler and the counter flops, and before the abort at 1.94 ns they reached several kilovolts. No
+evaluation returned nan. The model has no voltage limiting, so the abort is a diverging Newton
+iteration that a smaller step keeps from starting. Setting trtol to 1, which adds time points at
+the counter edges, did not move the threshold (aborts at 6 and 8 ps within 6 ns, none at 4 ps). The copy was
+used for this test only and the bench runs the kit's own model.
+
+The divider runs now step the ratios on the feedback edges, so the ratios finished before an abort
+are known. An aborted run keeps those cases and reruns only the ratios after them, from a fresh
+operating point at 0.8 of the step. In `signoff sim signoff/cueva.toml div -j 1 --corner ff` 6 of
+the 12 divider runs aborted once (2.5, 2.75, 3.0, 3.5, 3.75 and 4.25 GHz), every rerun passed, and
+the corner took 26.7 CPU minutes against 33.4 for the same bench rerunning each aborted run whole.

@@ -45,3 +45,5 @@ No fix is made here, since the replica and the ring lie outside the budget's own
 replica's noise must fall by about 10 dB to meet 5 ps with the ring as it is. A larger capacitor on
 vref, a vbn mirror with source degeneration or a lower gm/Id, and a bandwidth toward the top of the
 5 to 15 MHz row each reduce it. Any change must keep the replica loop ten times faster than the PLL.
+
+The replica was then changed for noise (note "Replica bias noise"), which brought the estimate to 4.73 ps at tt.

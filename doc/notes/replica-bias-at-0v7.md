@@ -35,3 +35,5 @@ The replica loop has one dominant pole at vbp, set by 50 fF to vdd together with
 | ff | 0.25 / 0.5 / 0.75 vdd | 157 / 782 / 758 MHz | 105 / 89 / 94 deg |
 
 The loop gain at low frequency is only 5 to 22 dB. The amplifier is balanced, so the replica output still sits within 12 mV of vdd/2 at every corner, but a large disturbance on vbp is corrected only in part.
+
+The replica was later scaled for noise: the vctrl-to-current path at 16 times the current, the half cell and amplifier doubled, Cbp at 100 fF (note "Replica bias noise"). The sizes above describe the replica before that change.

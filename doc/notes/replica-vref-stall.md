@@ -13,3 +13,5 @@ is also a poor reference, since the same kickback moves the trip point that the 
 
 A 200 fF capacitor now decouples vref (4 ns with the divider). The same 4.5 GHz div run at ff then
 finished without a stall. The DC level of vref does not change.
+
+The reference divider is now 2 kOhm and 2 kOhm with 10 pF to each rail, for noise (note "Replica bias noise"), which also keeps vref steady against the ring's kickback.
