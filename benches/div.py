@@ -419,9 +419,11 @@ def divider_body(band, vctrl, stop, step, vdd):
 
     # XSPICE devices lower trtol to 1 for the whole deck, which adds about a
     # sixth more time points at the counter edges. xtrtol keeps the default.
+    # The node between flop b's two pull-ups is set with a low (N12 on): left
+    # to the solver, the 4 GHz operating point failed there at tt.
     saved = "v(op)-v(on) v(fb) v(clk) " + " ".join(f"v({node})" for node in nodes + ["done"])
     lines += transient(step, stop, saved, "div.txt",
-                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0" + count + " v(fb)=0 v(mc)=0",
+                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0 v(xpresc.x2a)={vdd}" + count + " v(fb)=0 v(mc)=0",
                        until=f"v(done) > {vdd / 2:.4f}", options="xtrtol=7")
     return "\n".join(lines)
 

@@ -99,22 +99,24 @@ transient. It misses 5 ps at ss, where the ring's own devices give most of it. T
 noise, which gave 7.3 of 8.5 ps at tt, was cut by 11.5 dB by running its vctrl-to-current path at
 16 times the current and lowering the impedance of its reference divider, which costs about 1 mW.
 
-The CPU minutes that each bench printed a corner are given in the following table. The loop and
-model figures come from the runs above, the div figures from `signoff sim ... div` and the pump
-figures from `signoff sim ... pump` at each corner, on a machine loaded with six or seven other
-simulations, which raises the CPU time by about a third against an idle one. The tuning, d2s and
-preset benches were not rerun for this table. In the previous sign-off they printed about 5, 5.3
-and 0.3 minutes a corner.
+The CPU minutes that each bench printed a corner are given in the following table, from a
+clean-clone run of `.ci/run`, with every bench of the sign-off running at once on eight cores. The
+div bench failed at tt in that run on an operating point that its deck now presets (note "Divider
+runs abort with 'Timestep too small'"), so its tt figure is missing.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 30.7 | 30.0 | 30.6 |
-| model | 6.1 | 7.3 | 8.3 |
-| div | 23.5 | 22.4 | 26.7 |
-| pump | 5.3 | 4.2 | 5.1 |
+| loop | 34.6 | 35.0 | 35.9 |
+| div | | 26.7 | 30.6 |
+| model | 7.4 | 7.8 | 8.7 |
+| tuning | 6.8 | 7.2 | 8.5 |
+| d2s | 8.0 | 7.6 | 8.4 |
+| pump | 6.1 | 5.5 | 6.4 |
 
-The whole sign-off, with the two faults' reruns of the tuning and model benches, therefore sums to
-about 270 CPU minutes against a budget of 200. This is listed in `signoff/pending`.
+The two faults' reruns of the tuning and model benches added 23.9 and 23.7 minutes. The whole
+sign-off therefore sums to about 330 CPU minutes against a budget of 200, and the loop bench takes
+more than the 30 minutes a corner that its whole form allows when the machine is fully loaded (about
+22 on an idle one). The run took 55 minutes against 45. These stand in `signoff/pending`.
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
 transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest

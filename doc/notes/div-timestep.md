@@ -27,7 +27,7 @@ fails the bench. In the next ff run, 5 of the 12 divider runs aborted once (3.0,
 No circuit change was made, since the same prescaler runs clean at a smaller step at every corner.
 
 A copy of the kit's BSIM-CMG source was compiled with a print of every evaluation whose drain or
-gate bias exceeded 1.2 V, and the aborting tt 2.5 GHz deck was rerun with it by hand in plain
+gate bias exceeded 1.2 V, and the aborting tt 2.5 GHz deck was rerun with it in plain
 ngspice at an 8 ps limit. After
 the initial transient solution the Newton iterates left the rails at the converter output, the
 prescaler and the counter flops, and before the abort at 1.94 ns they reached several kilovolts. No
@@ -41,3 +41,10 @@ are known. An aborted run keeps those cases and reruns only the ratios after the
 operating point at 0.8 of the step. In `signoff sim signoff/cueva.toml div -j 1 --corner ff` 6 of
 the 12 divider runs aborted once (2.5, 2.75, 3.0, 3.5, 3.75 and 4.25 GHz), every rerun passed, and
 the corner took 26.7 CPU minutes against 33.4 for the same bench rerunning each aborted run whole.
+
+In the clean-clone CI run with the replica scaled for noise, the 4 GHz run at tt failed three times
+at its operating point ("trouble with node xpresc.x2a"), before any time step, so the smaller step
+of each rerun could not help and the bench failed. x2a lies between the two pull-ups of the
+prescaler's flop b and was left to the solver, while the deck already set a high and b low. With a
+high, ab is low and N12 is on, so the deck now also sets x2a at vdd. The failing deck then found
+its operating point at once.
