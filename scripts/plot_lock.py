@@ -14,10 +14,8 @@ import json
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plot  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from plotting import plot, save  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
@@ -55,10 +53,7 @@ def main():
     lower.legend(loc="upper right")
     upper.set_title(f"CUEVA lock at {record['corner']}, band {record['preset']['band']}, trim {record['trim']} "
                     f"({'locked' if result['locked'] else 'not locked'})\n{label}", fontsize=9)
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    return 0
+    return save(figure, output)
 
 
 if __name__ == "__main__":

@@ -13,10 +13,8 @@ tuning.csv, and is named after the corner. The label names the run.
 import pathlib
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plot  # noqa: E402
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from plotting import plot, run, save  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import tuning  # noqa: E402
@@ -46,14 +44,8 @@ def main():
         axis.grid(True, which="both", alpha=0.3)
     axes[0][0].set_ylabel("ring frequency (GHz), code 0 at top")
     figure.suptitle(f"CUEVA band tuning, 32 codes\n{label}", fontsize=9)
-    figure.tight_layout()
-    output.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
-    return 0
+    return save(figure, output)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except tuning.TuningError as error:
-        sys.exit(f"plot_tuning: {error}")
+    run(main, tuning.TuningError, "plot_tuning")
