@@ -30,13 +30,15 @@ SEARCH_TOLERANCE = 0.5e-2      # open-loop frequency error the search stops at
 FREQUENCY_LIMIT = 1e-2         # error allowed at the duty runs
 SEARCH_RUN = (3e-9, 1.5e-9)    # run length and the start of its measurement
 NOMINAL_SETTLE = 16e-9         # from the operating point, at the frequency step
-SEED_SETTLE = 8e-9             # from the nominal state, at the frequency step
-DUTY_RUN = (2.5e-9, 0.5e-9)    # from a settled state, at the duty step
+SEED_SETTLE = 3.5              # self-bias time constants from the nominal state, at the frequency step
+SELF_BIAS_TAU = 1.6e-9         # converter self-bias at unit resistor and capacitor spreads
+DUTY_RUN = (2.1e-9, 0.1e-9)    # from a settled state, at the duty step
 COLD_RUN = (20e-9, 15e-9)      # from the operating point, at the duty step
 TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
+SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 4% of the target
 DUTY_STEPS = 200
 MIN_CYCLES = 8
 PERIOD_SPREAD = 0.25
@@ -471,11 +473,10 @@ def settled_state(sim, name, cells, preset, length, start):
 
     The converter's self-bias takes several nanoseconds to settle, so that
     part of each run is taken at the coarser step. A limit of 1 / (50 f)
-    stalled the solver on the replica's vref at ff in most seeds, and the
-    limit of the search runs did not.
+    stalled the solver at ff in most seeds, and 1 / (60 f) seldom does.
     """
     band, vctrl, target, _ = preset
-    step = 1 / (FREQUENCY_STEPS * FREQUENCY_SPAN * target)
+    step = 1 / (FREQUENCY_STEPS * SETTLE_SPAN * target)
     save = "set wr_vecnames\nset wr_singlescale\nwrdata state.txt all"
     build = lambda limit: oscillator_body(vctrl, band, length, limit, length - 5 * step, start, save)  # noqa: E731
     sim.transient(name, cells, build, step, ["state.txt"])
@@ -513,6 +514,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     sigma = float(os.environ["SIGNOFF_SIGMA_VTH"])
     target = RATIO * float(os.environ["SIGNOFF_FREF"])
+    spread = float(os.environ["SIGNOFF_RES_SPREAD"]) * float(os.environ["SIGNOFF_CAP_SPREAD"])
+    seed_settle = SEED_SETTLE * SELF_BIAS_TAU * spread
     sim = Simulator(folder, header)
 
     # model check
@@ -536,7 +539,7 @@ def main():
     duties, drifts, frequencies, distinct, held_all, files = {}, {}, {}, [], [], {}
     for seed in SEEDS:
         files[seed], offsets = seed_netlist(folder, text, converter, last_stage, sigma, seed)
-        settled = settled_state(sim, f"seed{seed:02d}_settle", files[seed], preset, SEED_SETTLE, start)
+        settled = settled_state(sim, f"seed{seed:02d}_settle", files[seed], preset, seed_settle, start)
         cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset, DUTY_RUN, settled,
                                                    offsets)
         duties[seed] = duty_percent(cycles)

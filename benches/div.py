@@ -8,6 +8,7 @@ import csv
 import math
 import os
 import pathlib
+import re
 import resource
 import statistics
 import subprocess
@@ -18,14 +19,14 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # ratio order
-# Every ratio but the last is counted twice, once judged and once while the
-# next code is applied, so the largest ratio goes last.
 RATIOS = [(6, 1), (7, 1), (6, 0), (7, 0), (5, 0), (5, 1), (8, 1), (9, 1), (9, 0), (8, 0), (10, 0)]
 
 # run settings
 STEPS_PER_CYCLE = 50
 MAX_STEP = 4e-12               # Newton diverges at counter edges above about 5 ps
-RETRIES = 2                    # reruns of an aborted divider run, each at 0.8 of the step
+RETRIES = 2                    # reruns of a divider run after a time step abort
+RETRY_STEP = 0.8               # step of each of those reruns
+RETRY_SHUNTS = (1e10, 1e9)     # rshunt of the reruns after a failed operating point
 MARGIN = 0.05                  # allowed error of the frequency estimate
 CHANNEL_TOLERANCE = 0.04       # largest error of a channel run's frequency
 SOURCE_OHMS = 200              # code driver impedance
@@ -53,6 +54,10 @@ class SolverAbort(BenchError):
     pass
 
 
+class OperatingPointFailure(SolverAbort):
+    pass
+
+
 # ------------------------------------------------------------------------------
 # Ratios and sequence
 # ------------------------------------------------------------------------------
@@ -69,10 +74,12 @@ def code_bits(p, s):
 def sequence_states(ratios):
     """d_state table that steps through the ratios on falling feedback edges.
 
-    Each ratio holds for two feedback intervals. The code changes just after
-    fb falls, which is one counter cycle after the load, so the interval in
-    which it changes still counts the old ratio and the next one is whole.
-    The last state raises done (the sixth output) and stays.
+    Each ratio holds for one feedback interval. The counter reads the code at
+    the end of the first counter cycle of an interval and the code changes
+    when fb falls, at the end of the second, so each interval counts the
+    ratio that was settled at its start. The last ratio is held for one more
+    interval, which ends its count, and the state after it raises done (the
+    sixth output) and stays.
     """
     for p, s in ratios:
         if not valid(p, s):
@@ -80,7 +87,7 @@ def sequence_states(ratios):
     if not ratios:
         raise BenchError("no ratios to sequence")
     lines = []
-    outputs = [code_bits(p, s) + [0] for p, s in ratios for _ in range(2)] + [code_bits(*ratios[-1]) + [1]]
+    outputs = [code_bits(p, s) + [0] for p, s in ratios + ratios[-1:]] + [code_bits(*ratios[-1]) + [1]]
     for state, bits in enumerate(outputs):
         following = min(state + 1, len(outputs) - 1)
         lines.append(f"{state} {' '.join(f'{bit}s' for bit in bits)} 0 -> {following}")
@@ -88,14 +95,14 @@ def sequence_states(ratios):
 
 
 def run_limit(ratios, period, margin=MARGIN):
-    """Longest divider run: start-up, two intervals of every ratio and the step to done.
+    """Longest divider run: start-up, one interval of every ratio and the step to done.
 
     Each counter cycle is taken as three ring cycles and the period as long as
     the margin allows. The run normally ends earlier, when done rises.
     """
     if period <= 0 or margin < 0:
         raise BenchError("the period must be positive and the margin not negative")
-    cycles = 3 * START_COUNT + sum(2 * (2 * p + s) for p, s in ratios) + 3 * 2
+    cycles = 3 * START_COUNT + sum(2 * p + s for p, s in ratios) + 3 * 2
     return START + cycles * period * (1 + margin)
 
 
@@ -163,15 +170,17 @@ def _edge_list(name, edges):
     return edges
 
 
-def judge_counts(ring, feedback, windows, most=MOST_JUDGED):
-    """Ring edges counted in whole feedback intervals, judged against each window's ratio.
+def judge_counts(ring, feedback, windows, most=MOST_JUDGED, whole=True):
+    """Ring edges counted in feedback intervals, judged against each window's ratio.
 
     windows holds (start, stop, n): the ratio n applies from start, once its
     code has settled, until stop. An interval [fb k, fb k+1) is whole when it
-    starts at or after start and ends by stop. The interval in which the code
-    changes is the settling interval and is never judged. The first `most`
-    whole intervals of each window are counted. A window is right when it has
-    one or more of them and each holds exactly n ring edges. Returns one
+    starts at or after start and ends by stop, and only whole intervals are
+    judged. With whole false an interval is judged when it starts in
+    [start, stop), for a divider that reads its code at the start of each
+    interval, and the next window's code may change during it. The first
+    `most` such intervals of each window are counted. A window is right when
+    it has one or more of them and each holds exactly n ring edges. Returns one
     {"n", "counts", "worst", "ok"} for each window, worst being the count
     furthest from n (the lower on a tie) or None.
     """
@@ -200,7 +209,7 @@ def judge_counts(ring, feedback, windows, most=MOST_JUDGED):
     results = []
     for start, stop, n in windows:
         intervals = [(first, second) for first, second in zip(feedback, feedback[1:])
-                     if first >= start and second <= stop][:most]
+                     if first >= start and (second <= stop if whole else first < stop)][:most]
         counts = []
         for first, second in intervals:
             if not ring[0] < first or ring[-1] < second - 1.5 * spacing:
@@ -225,17 +234,31 @@ def log_errors(text):
     A divider run ends on its own stop condition. With XSPICE devices in the
     deck, ngspice reports that stop as "Too many iterations without
     convergence" rather than as a pause, so the doAnalyses line right after
-    "condition met" is passed over. The caller must check that the condition
-    really holds at the end of the data.
+    "condition met" is passed over. The stop is numbered after the saved
+    vectors. The caller must check that the condition really holds at the end
+    of the data.
     """
     bad, lines = [], text.splitlines()
     for index, line in enumerate(lines):
-        if index > 0 and line.startswith("doAnalyses: ") and lines[index - 1].startswith("1 : condition met: stop"):
+        if index > 0 and line.startswith("doAnalyses: ") and re.match(r"\d+ ?: condition met: stop", lines[index - 1]):
             continue
         if (line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
                 or "simulation(s) aborted" in line or "doAnalyses: " in line):
             bad.append(line)
     return bad
+
+
+def failure_kind(bad):
+    """Exception for a failed run from its log_errors lines.
+
+    A run that never found its operating point or its first time point is an
+    OperatingPointFailure, one that later ran out of time step a SolverAbort.
+    """
+    if any("initial timepoint" in line or "Transient op failed" in line for line in bad):
+        return OperatingPointFailure
+    if any("Timestep too small" in line for line in bad):
+        return SolverAbort
+    return BenchError
 
 
 class Simulator:
@@ -259,8 +282,7 @@ class Simulator:
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         bad = log_errors(log.read_text(errors="replace"))
         if done.returncode != 0 or bad:
-            kind = SolverAbort if any("Timestep too small" in line for line in bad) else BenchError
-            raise kind(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+            raise failure_kind(bad)(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
         if not (self.folder / output).is_file():
             raise BenchError(f"{name} wrote no {output}; see {log}")
         return self.folder / output
@@ -291,8 +313,11 @@ def chain(band_nodes):
 
 
 def transient(step, stop, saved, output, start_nodes="", until="", options=""):
+    # only the vectors written or tested
+    kept = dict.fromkeys(re.findall(r"v\(([\w.]+)\)", f"{saved} {until}"))
     return [
         f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}} {start_nodes}",
+        f".save {' '.join(f'v({node})' for node in kept)}",
         f".option method=trap {options}".rstrip(),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".control", *([f"stop when {until}"] if until else []), "run", f"wrdata {output} {saved}", ".endc",
@@ -378,7 +403,7 @@ def choose(target, frequency, gain, vdd):
 # Divider runs
 # ------------------------------------------------------------------------------
 
-def divider_body(band, vctrl, stop, step, vdd):
+def divider_body(band, vctrl, stop, step, vdd, shunt=None):
     lines = chain(rails(band, 5)) + [f"Vctl vctrl 0 {vctrl:.6f}"]
     lines += [
         "xpresc clk mc q vdd 0 presc",
@@ -417,40 +442,48 @@ def divider_body(band, vctrl, stop, step, vdd):
     count = "".join(f" v(xcount.c{bit})={{vdd}}" if START_COUNT >> bit & 1 else f" v(xcount.c{bit})=0"
                     for bit in range(4))
 
+    # The node between flop b's two pull-ups is set with a low (N12 on).
+    held = "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0 v(xpresc.x2a)={vdd}" + count + " v(fb)=0 v(mc)=0"
+
     # XSPICE devices lower trtol to 1 for the whole deck, which adds about a
     # sixth more time points at the counter edges. xtrtol keeps the default.
-    # The node between flop b's two pull-ups is set with a low (N12 on): left
-    # to the solver, the 4 GHz operating point failed there at tt.
+    options = "xtrtol=7" + (f" rshunt={shunt:g}" if shunt else "")
     saved = "v(op)-v(on) v(fb) v(clk) " + " ".join(f"v({node})" for node in nodes + ["done"])
-    lines += transient(step, stop, saved, "div.txt",
-                       "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0 v(xpresc.x2a)={vdd}" + count + " v(fb)=0 v(mc)=0",
-                       until=f"v(done) > {vdd / 2:.4f}", options="xtrtol=7")
+    lines += transient(step, stop, saved, "div.txt", held, until=f"v(done) > {vdd / 2:.4f}", options=options)
     return "\n".join(lines)
 
 
-def closed_windows(windows, aborted):
-    """Windows that an aborted run finished, every one but the last reached.
+def closed_windows(windows, aborted, feedback):
+    """Windows that an aborted run finished: those closed by a code change before the last fb edge.
 
-    The run stopped inside the last window it reached, so that ratio and the
-    ones after it must run again.
+    A window's interval starts inside it and ends at the first fb edge after
+    the next code change, so a window is finished once an fb edge follows its
+    stop. The last window reached ends with the data, not at a change, and is
+    never finished. The ratios of the other windows must run again.
     """
-    return windows[:-1] if aborted else windows
+    if not aborted:
+        return windows
+    last = feedback[-1] if feedback else -math.inf
+    return [window for window in windows[:-1] if window[1] <= last]
 
 
-def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step):
-    """One run through ratios: (judged windows, frequency, clock swing, aborted)."""
+def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=None):
+    """One run through ratios: (judged windows, frequency, clock swing, abort).
+
+    abort is None, OperatingPointFailure or SolverAbort.
+    """
     period = 1 / estimate
     stop = run_limit(ratios, period)
     (sim.folder / STATE_FILE).write_text(sequence_states(ratios))
     output = sim.folder / "div.txt"
     try:
-        sim.run(name, divider_body(band, vctrl, stop, step, vdd), "div.txt")
-        aborted = False
+        sim.run(name, divider_body(band, vctrl, stop, step, vdd, shunt), "div.txt")
+        aborted = None
     except SolverAbort as error:
         sim.aborts.append(str(error))
-        if not output.is_file():
-            return [], None, None, True
-        aborted = True
+        if isinstance(error, OperatingPointFailure) or not output.is_file():
+            return [], None, None, type(error)
+        aborted = SolverAbort
 
     nodes = ["p3", "p2", "p1", "p0", "s"]
     table = measure.read_wrdata(output, ["diff", "fb", "clk"] + nodes + ["done"])
@@ -464,14 +497,14 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step):
     end = table["time"][-1] - (EDGE if aborted else 0.0)
     kept = sum(1 for moment in table["time"] if moment <= end)
     changes = code_changes(table["time"][:kept], [table[node][:kept] for node in nodes], vdd / 2)
-    windows = closed_windows(ratio_windows(changes, ratios, table["time"][kept - 1]), aborted)
+    windows = closed_windows(ratio_windows(changes, ratios, table["time"][kept - 1]), aborted, feedback)
     if not windows:
         return [], None, None, aborted
     frequency = measure.frequency(ring, start=START, stop=windows[-1][1])
     if not estimate / (1 + MARGIN) <= frequency <= estimate * (1 + MARGIN):
         raise BenchError(f"{name} ran at {frequency / 1e9:.4f} GHz against {estimate / 1e9:.4f} GHz expected, "
                          "outside the margin its step allows")
-    judged = judge_counts(ring, feedback, windows)
+    judged = judge_counts(ring, feedback, windows, whole=False)
     settled = [value for moment, value in zip(table["time"], table["clk"]) if START <= moment <= windows[-1][1]]
     return list(zip(judged, [change for change, _ in changes])), frequency, (min(settled), max(settled)), aborted
 
@@ -479,16 +512,21 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step):
 def divider_run(sim, name, band, vctrl, estimate, vdd):
     """Every ratio at one ring frequency: (frequency, rows, clock swing).
 
-    A solver abort moves with the step, so after an abort the ratios not yet
-    finished are run again from the start at 0.8 of the step. The ratios
+    A time step abort moves with the step, so after one the ratios not yet
+    finished are run again from the start at a smaller step. The ratios
     finished before the abort are kept, since every time point written up to
-    it had converged. Every attempt is kept and counted in the CPU time.
+    it had converged. A failed operating point is not helped by the step, so
+    its rerun adds a shunt conductance to every node instead. Every attempt is
+    kept and counted in the CPU time.
     """
     step = min(1 / (estimate * STEPS_PER_CYCLE * (1 + MARGIN)), MAX_STEP)
+    shunts = [None, *RETRY_SHUNTS]
     remaining, found, frequencies, swings = list(RATIOS), [], [], []
-    for attempt in range(RETRIES + 1):
+    step_aborts = attempt = 0
+    while True:
         label = name if attempt == 0 else f"{name}_retry{attempt}"
-        judged, frequency, swing, aborted = divider_attempt(sim, label, band, vctrl, estimate, vdd, remaining, step)
+        judged, frequency, swing, aborted = divider_attempt(sim, label, band, vctrl, estimate, vdd, remaining,
+                                                            step, shunts[0])
         found += [(label, result, change, frequency) for result, change in judged]
         if frequency is not None:
             frequencies.append(frequency)
@@ -496,9 +534,16 @@ def divider_run(sim, name, band, vctrl, estimate, vdd):
         remaining = remaining[len(judged):]
         if not aborted:
             break
-        if attempt == RETRIES:
-            raise BenchError(f"{name} aborted {RETRIES + 1} times with {len(remaining)} ratios left")
-        step *= 0.8
+        if aborted is OperatingPointFailure:
+            shunts.pop(0)
+            if not shunts:
+                raise BenchError(f"{name} found no operating point with rshunt {RETRY_SHUNTS[-1]:g}")
+        else:
+            step_aborts += 1
+            if step_aborts > RETRIES:
+                raise BenchError(f"{name} aborted {step_aborts} times with {len(remaining)} ratios left")
+            step *= RETRY_STEP
+        attempt += 1
 
     rows = []
     for index, (p, s) in enumerate(RATIOS):

@@ -44,6 +44,8 @@ EDGE = 20e-12                  # reference and enable edges
 RELEASE = 6e-9                 # enable rises here, once the ring and the converter's self-bias have settled
 SEARCH_RUN = (8e-9, 5e-9)      # open-loop run length and the start of its measurement
 FINAL_RUN = (16e-9, 6e-9)      # the same with the dividers
+STEPS_PER_CYCLE = 50           # of the output frequency, in every run
+LOOP_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) v(clk)"
 
 
 class BenchError(Exception):
@@ -92,8 +94,10 @@ def spiceinit(folder):
 class Simulator:
     total_cpu = 0.0            # every run of every simulator in this bench, seconds
 
-    def __init__(self, folder, header, netlist, environment, vdd, tspc=True):
+    def __init__(self, folder, header, netlist, environment, vdd, target, tspc=True):
         self.folder = folder
+        self.target = target
+        self.step = 1 / (STEPS_PER_CYCLE * target)
         self.tspc = tspc
         self.header = header
         self.netlist = netlist
@@ -101,39 +105,125 @@ class Simulator:
         self.vdd = vdd
         self.cpu = {}
 
-    def run(self, name, body, outputs):
+    def deck(self, name, body, paused=False):
         length = re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.MULTILINE)
-        print(f"loop bench: {name}, {float(length.group(1)) * 1e9 if length else 0:.1f} ns simulated, "
+        print(f"loop bench: {name}, {'at most ' if paused else ''}"
+              f"{float(length.group(1)) * 1e9 if length else 0:.1f} ns simulated, "
               f"{Simulator.total_cpu / 60:.1f} CPU minutes so far", file=sys.stderr, flush=True)
         deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
         deck.write_text(f"* CUEVA loop bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
                         f".include {ROOT / 'blocks/cueva.sp'}\n{body}\n.end\n")
+        return deck
+
+    def account(self, name, before):
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        Simulator.total_cpu += self.cpu[name]
+
+    def run(self, name, body, outputs):
+        deck = self.deck(name, body)
+        log = self.folder / f"{name}.log"
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                   stdout=handle, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        Simulator.total_cpu += self.cpu[name]
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.splitlines()
-               if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
-               or "simulation(s) aborted" in line or "doAnalyses: " in line]
-        if done.returncode != 0 or bad:
-            raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+        self.account(name, before)
+        failures(log.read_text(errors="replace"), done.returncode, name, log)
         for output in outputs:
             if not (self.folder / output).is_file():
                 raise BenchError(f"{name} wrote no {output}; see {log}")
+
+    def run_until(self, name, body, output, vectors, names, first, judge):
+        """Transient paused at checkpoints, from `first` on, until judge(table) gives no next one.
+
+        The run goes on to its .tran stop when judge keeps asking for a later
+        checkpoint. The deck must hold the run clock v(tick) of loop_body, so
+        that a pause moves no time point and each segment is the start of the
+        batch run. Returns the table at the end.
+        """
+        deck = self.deck(name, body, paused=True)
+        log = self.folder / f"{name}.log"
+        stop = float(re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.MULTILINE).group(1))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as handle:
+            ngspice = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, env=self.environment,
+                                       stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True, bufsize=1)
+
+            def send(command):
+                ngspice.stdin.write(f"{command}\necho {SEGMENT_MARK}\n")
+                ngspice.stdin.flush()
+                for line in ngspice.stdout:
+                    handle.write(line)
+                    if line.strip() == SEGMENT_MARK:
+                        return
+                raise BenchError(f"ngspice ended during '{command}' in {name}; see {log}")
+
+            try:
+                send("set noaskquit")
+                checkpoint, started = first, False
+                while True:
+                    last = checkpoint is None or checkpoint >= stop
+                    send("delete all")
+                    if not last:
+                        send(f"stop when v(tick) > {checkpoint:.6e}")
+                    send("resume" if started else "run")
+                    started = True
+                    (self.folder / output).unlink(missing_ok=True)
+                    send(f"wrdata {output} {vectors}")
+                    handle.flush()
+                    failures(log.read_text(errors="replace"), 0, name, log)
+                    if not (self.folder / output).is_file():
+                        raise BenchError(f"{name} wrote no {output}; see {log}")
+                    table = measure.read_wrdata(self.folder / output, names)
+                    reached = stop if last else checkpoint
+                    if table["time"][-1] < reached * (1 - 1e-9):
+                        raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s, short of {reached:.4e} s; "
+                                         f"see {log}")
+                    if last:
+                        break
+                    checkpoint = judge(table)
+                    if checkpoint is None:
+                        break
+                ngspice.stdin.write("quit\n")
+                ngspice.stdin.close()
+                handle.write(ngspice.stdout.read())
+            except BaseException:
+                ngspice.kill()
+                raise
+            finally:
+                code = ngspice.wait()
+        self.account(name, before)
+        failures(log.read_text(errors="replace"), code, name, log)
+        return table
+
+
+SEGMENT_MARK = "@@segment-done"
+
+
+def failures(text, code, name, log):
+    """Raise on a failed ngspice exit or any error line of its log.
+
+    At a checkpoint ngspice reports the pause on a doAnalyses line, and that
+    line can repeat an old message of a time step that was cut and retried, so
+    a doAnalyses line right after "condition met: stop" is the pause itself.
+    """
+    lines = text.splitlines()
+    bad = [line for number, line in enumerate(lines)
+           if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
+           or "simulation(s) aborted" in line
+           or "doAnalyses: " in line and not (number and "condition met: stop" in lines[number - 1])]
+    if code != 0 or bad:
+        raise BenchError(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
 
 
 def code_nodes(value, bits):
     return " ".join("vdd" if value >> bit & 1 else "0" for bit in reversed(range(bits)))
 
 
-def oscillator_body(vctrl, band, stop, divider, tspc=True):
+def oscillator_body(vctrl, band, stop, step, divider, tspc=True):
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vctl vctrl 0 {vctrl:.6f}",
@@ -157,7 +247,7 @@ def oscillator_body(vctrl, band, stop, divider, tspc=True):
     lines += [
         f".ic v(op)={{vdd/2+0.05}} v(on)={{vdd/2-0.05}} {start}",
         ".option method=trap",
-        f".tran 1p {stop:.4g} 0 1p",
+        f".tran 1p {stop:.4g} 0 {step:.4g}",
         ".control", "run", f"wrdata osc.txt {saved}", ".endc",
     ]
     return "\n".join(lines)
@@ -184,7 +274,7 @@ def presets(sim, target, log):
         key = (band, round(vctrl, 6))
         if key not in measured:
             name = f"open_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
-            sim.run(name, oscillator_body(vctrl, band, SEARCH_RUN[0], False), ["osc.txt"])
+            sim.run(name, oscillator_body(vctrl, band, SEARCH_RUN[0], sim.step, False), ["osc.txt"])
             frequency, vbn, _ = ring_frequency(sim.folder, SEARCH_RUN[1])
             measured[key] = frequency
             bias[key] = vbn
@@ -245,7 +335,7 @@ def presets(sim, target, log):
     n = 2 * CHANNEL["p"] + CHANNEL["s"]
     for attempt in range(3):
         name = f"open_final{attempt}"
-        sim.run(name, oscillator_body(vctrl, band, FINAL_RUN[0], True, sim.tspc), ["osc.txt"])
+        sim.run(name, oscillator_body(vctrl, band, FINAL_RUN[0], sim.step, True, sim.tspc), ["osc.txt"])
         frequency, final_vbn, table = ring_frequency(sim.folder, FINAL_RUN[1], divider=True)
         fb_edges = [edge for edge in measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
                     if edge >= FINAL_RUN[1]]
@@ -265,7 +355,7 @@ def presets(sim, target, log):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_body(preset, trim, ref_delay, enabled, stop, rc_node, tspc=True):
+def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True):
     p, s = CHANNEL["p"], CHANNEL["s"]
     period = 1 / 250e6
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
@@ -284,17 +374,23 @@ def loop_body(preset, trim, ref_delay, enabled, stop, rc_node, tspc=True):
         f".ic v(vctrl)={v:.6f} v(xtop.xfilt.{rc_node})={v:.6f} v(xtop.op)={{vdd/2+0.05}} v(xtop.on)={{vdd/2-0.05}}",
         f".ic v(clk)=0 v(xtop.xpresc.a)={{vdd}} v(xtop.xpresc.b)=0" if tspc else "",
         ".option method=trap minbreak=1e-13",
-        f".tran 1p {stop:.6g} 0 2.5p",
-        ".control", "run",
-        "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd) v(clk)",
-        ".endc",
+        f".tran 1p {stop:.6g} 0 {step:.4g}",
+        f".save {LOOP_VECTORS} v(tick)",
+        "",
+        "* run clock for checkpoints",
+        "* stop when time > t plants a breakpoint, which moves the later time points. A ramp read",
+        "* by its value stops the run on its own time points, so segments match the batch run.",
+        "Vtick tick 0 PWL(0 0 1 1)",
     ]
+    if batch:
+        lines += [".control", "run", f"wrdata loop.txt {LOOP_VECTORS}", ".endc"]
     return "\n".join(lines)
 
 
 def first_feedback(sim, preset, trim, rc_node):
     """First feedback edge and the reference pin's delay, with the PFD held off."""
-    sim.run("align", loop_body(preset, trim, 1e-9, False, RELEASE + 12e-9, rc_node, sim.tspc), ["loop.txt"])
+    # two feedback periods after the release
+    sim.run("align", loop_body(preset, trim, 1e-9, False, RELEASE + 9e-9, sim.step, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
     fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + 0.3e-9]
@@ -315,12 +411,45 @@ def aligned_reference(sim, preset, trim, rc_node):
     return start, start + STEP_PS * 1e-12 - ref_delay
 
 
+class LockWatch:
+    """Checkpoints of the closed-loop run: each one where lock could first be shown.
+
+    Lock needs the last LOCK_CYCLES errors inside the window, so after an error
+    outside it the run is not looked at again until LOCK_CYCLES more reference
+    edges have passed. A checkpoint lies half a period after a reference edge,
+    so that edge's feedback partner is in the data.
+    """
+
+    names = ["ref", "fb", "vctrl", "idd", "clk"]
+
+    def __init__(self, first_reference, period, half):
+        self.period = period
+        self.half = half
+        self.first = first_reference + (LOCK_CYCLES - 0.5) * period
+        self.checks = 0
+
+    def __call__(self, table):
+        """None once the data show lock, else the next checkpoint."""
+        self.checks += 1
+        ref = measure.crossings(table["time"], table["ref"], self.half, "rise")
+        fb = measure.crossings(table["time"], table["fb"], self.half, "rise")
+        errors = measure.phase_errors(ref, fb, self.period)
+        outside = [index for index, (_, error) in enumerate(errors) if abs(error) >= LOCK_TOLERANCE]
+        held = len(errors) - 1 - outside[-1] if outside else len(errors)
+        if held >= LOCK_CYCLES:
+            return None
+        anchor = ref[outside[-1]] + self.period if outside else ref[0]
+        return anchor + (LOCK_CYCLES - 0.5) * self.period
+
+
 def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
-    _, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
-    sim.run("loop", loop_body(preset, trim, delay, True, stop, rc_node, sim.tspc), ["loop.txt"])
-    table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
+    """Closed loop from the presets, ended once lock and LOCK_CYCLES held cycles show, or at stop."""
+    start, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
     half = sim.vdd / 2
     period = 1 / 250e6
+    watch = LockWatch(start + STEP_PS * 1e-12, period, half)
+    body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
+    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
@@ -335,7 +464,8 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
         for moment, error in errors:
             handle.write(f"{moment:.6e},{error:.6e}\n")
     return {"locked": int(locked), "lock_s": when, "power_w": -current * sim.vdd, "fout": fout,
-            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": stop, "errors": errors}
+            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
+            "errors": errors, "checks": watch.checks}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -343,7 +473,7 @@ def transistor_cycles(sim, preset, trim, rc_node):
     period = 1 / 250e6
     start, delay = aligned_reference(sim, preset, trim, rc_node)
     stop = start + STEP_PS * 1e-12 + CHECK_CYCLES * period + 0.5e-9
-    sim.run("cycles", loop_body(preset, trim, delay, True, stop, rc_node, sim.tspc), ["loop.txt"])
+    sim.run("cycles", loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
@@ -449,7 +579,7 @@ def two_run_form(sim, preset, length, rc_node, record):
     standin_text = [ring] + [(ROOT / f"benches/standins/{name}.sp").read_text() for name in SETTLE_STANDINS[1:]]
     (settle_folder / "cells.spice").write_text("\n".join([cells] + standin_text) + "\n")
     settle_sim = Simulator(settle_folder, sim.header, settle_folder / "cells.spice", sim.environment, sim.vdd,
-                           tspc=False)
+                           sim.target, tspc=False)
     settle = closed_loop(settle_sim, preset, trim, length, rc_node)
 
     # ten reference cycles on transistors alone
@@ -541,7 +671,7 @@ def main():
 
     standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
     folder, header, netlist, vdd, environment, target = setup(options.corner, standins, options.out)
-    sim = Simulator(folder, header, netlist, environment, vdd, tspc="presc" not in standins)
+    sim = Simulator(folder, header, netlist, environment, vdd, target, tspc="presc" not in standins)
     log = []
     preset = presets(sim, target, log)
     record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,

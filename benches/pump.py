@@ -67,13 +67,14 @@ IDLE_LEVEL = 0.1               # of vdd, up and dn at the first time point
 
 # pump sweeps
 FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1              # zero-offset cycles ahead of a zero-charge search
+SWEEP_SETTLE_CYCLES = 2        # the same ahead of the gain sweep, whose ratio one cycle moved by 0.15% at ss
 SWEEP_PS = [-50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50]
 SEARCH_PS = [-4, 0, 4]
 NEAR_PS = 5
 WIDE_PS = 50
 OFFSET_SLACK = 0.5e-12         # pin offsets scatter by a few fs about the nominal ones
-SPUR_SETTLE_CYCLES = 6
+SPUR_SETTLE_CYCLES = 3
 SPUR_CYCLES = 4
 SPUR_LEVELS = (0.25, 0.5, 0.75)
 
@@ -529,10 +530,10 @@ def idle_start(table, vdd, name):
             raise BenchError(f"{name}: {output} starts at {table[output][0]:.4g} V, not idle")
 
 
-def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
+def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref, settle=SETTLE_CYCLES):
     """(pin offset, net charge) per reference cycle with vctrl held, and the source-to-pin skew."""
     period = 1 / fref
-    delays = [0.0] * SETTLE_CYCLES + [offset * 1e-12 for offset in offsets_ps]
+    delays = [0.0] * settle + [offset * 1e-12 for offset in offsets_ps]
     stop = FIRST_EDGE + len(delays) * period
     lines = pfd_lines(code, clock_pwl([0.0] * len(delays), vdd, period), clock_pwl(delays, vdd, period))
     lines += [
@@ -549,11 +550,11 @@ def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref):
     fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
     if len(ref) != len(delays):
         raise BenchError(f"{name}: {len(ref)} reference edges, where {len(delays)} were expected")
-    errors = measure.phase_errors(ref, fb, period)[SETTLE_CYCLES:]
+    errors = measure.phase_errors(ref, fb, period)[settle:]
     edges = [min(edge, edge + offset) for edge, offset in errors]
     values = charges(table["time"], table["current"], edges, period)
     points = [(offset, charge) for (_, offset), charge in zip(errors, values)]
-    skew = sum(offset - delay for (_, offset), delay in zip(errors, delays[SETTLE_CYCLES:])) / len(errors)
+    skew = sum(offset - delay for (_, offset), delay in zip(errors, delays[settle:])) / len(errors)
     return points, skew
 
 
@@ -644,7 +645,8 @@ def main():
 
     # charge against offset on the top channel
     top = channels[max(CHANNELS)]
-    sweep, skew = charge_sweep(sim, "charge_sweep", top["code"], top["vctrl"], SWEEP_PS, vdd, fref)
+    sweep, skew = charge_sweep(sim, "charge_sweep", top["code"], top["vctrl"], SWEEP_PS, vdd, fref,
+                               SWEEP_SETTLE_CYCLES)
     ratio = gain_ratio(sweep, NEAR_PS * 1e-12, WIDE_PS * 1e-12)
     record["charge_sweep"] = {"points": sweep, "skew_s": skew}
 

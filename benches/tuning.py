@@ -27,8 +27,9 @@ STEPS_PER_CYCLE = 50
 FIRST_STEP_HZ = 25e9           # step of the first run, before any frequency is known
 RAMP = 0.2e-9                  # vctrl ramp between levels
 STEP_CAP = 4e-12               # converter edges stall the solver at longer steps
-FIRST_SETTLE = (5e-9, 6)       # (seconds, cycles) from the operating point, the longer counts
-SETTLE = (4e-9, 2)             # the same after each vctrl ramp
+FIRST_SETTLE = (5e-9, 4)       # (seconds, cycles) from the operating point, the longer counts
+SETTLE = (1.6, 2)              # (plate time constants, cycles) after each vctrl ramp
+PLATE_TAU = 1.75e-9            # band plate resistor into its capacitor, at unit spreads
 MEASURE = (0.5e-9, 5)          # measurement window at the end of each level
 MIN_CYCLES = 3                 # whole cycles a window must hold
 STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
@@ -54,6 +55,18 @@ class StallError(TuningError):
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
+
+def check_end(time, stop, name):
+    """StallError unless the waveform reaches stop.
+
+    At steps of 6 ps and more the kit's models can end a run early with no
+    error in the log, so the last time point is checked instead. The deck
+    holds stop to nine digits, hence the slack.
+    """
+    if not time or time[-1] < stop * (1 - 1e-6):
+        end = time[-1] if time else 0.0
+        raise StallError(f"{name} ended at {end:.4e} s, short of {stop:.4e} s")
+
 
 def window_frequencies(time, value, windows, min_cycles=MIN_CYCLES):
     """Frequency over the whole cycles of each (start, stop) window, from rising zero crossings."""
@@ -221,16 +234,17 @@ def read_table(path):
 # ------------------------------------------------------------------------------
 
 class Simulator:
-    def __init__(self, folder, header, netlist, vdd):
+    def __init__(self, folder, header, netlist, vdd, plate_tau=PLATE_TAU):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
+        self.plate_tau = plate_tau
         self.cpu = {}
         self.retries = 0
         self.records = []
 
-    def run(self, name, body, output):
+    def run(self, name, body, output, stop):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* CUEVA tuning bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
@@ -249,6 +263,7 @@ class Simulator:
         if done.returncode != 0 or bad:
             raise TuningError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
         table = measure.read_wrdata(self.folder / output, ["diff"])
+        check_end(table["time"], stop, name)
         return table["time"], table["diff"]
 
 
@@ -277,18 +292,19 @@ def oscillator_body(code, levels, step, stop, output):
     return "\n".join(lines)
 
 
-def schedule(shares, expected, vdd):
+def schedule(shares, expected, vdd, plate_tau=PLATE_TAU):
     """Levels (start, vctrl) and measurement windows for one run.
 
     Each level settles for the longer of a time and a count of cycles at the
     expected frequency, then is measured over the longer of a time and a count
-    of cycles.
+    of cycles. After a vctrl ramp the ring settles with the band plates, so
+    that time is counted in plate time constants.
     """
     levels, windows = [], []
     moment = 0.0
     for index, (share, frequency) in enumerate(zip(shares, expected)):
         period = 1 / frequency
-        seconds, cycles = FIRST_SETTLE if index == 0 else SETTLE
+        seconds, cycles = FIRST_SETTLE if index == 0 else (SETTLE[0] * plate_tau, SETTLE[1])
         start = moment + (RAMP if index else 0.0)
         begin = start + max(seconds, cycles * period)
         end = begin + max(MEASURE[0], MEASURE[1] * period)
@@ -309,23 +325,23 @@ def sweep_code(sim, name, code, shares, expected, fastest):
     """
     step = min(1 / (STEPS_PER_CYCLE * fastest), STEP_CAP)
     for attempt in range(ATTEMPTS):
-        levels, windows, stop = schedule(shares, expected, sim.vdd)
+        levels, windows, stop = schedule(shares, expected, sim.vdd, sim.plate_tau)
         stop += 2 * step
         run = name + (f"_retry{attempt}" if attempt else "")
         try:
-            time, diff = sim.run(run, oscillator_body(code, levels, step, stop, f"{run}.txt"), f"{run}.txt")
+            time, diff = sim.run(run, oscillator_body(code, levels, step, stop, f"{run}.txt"), f"{run}.txt", stop)
         except StallError:
             sim.retries += 1
             step *= STEP_SHRINK
             continue
         try:
             frequencies = window_frequencies(time, diff, windows)
+            creeps = [creep(time, diff, start, end) for start, end in windows]
         except TuningError:
             # slower than the previous code: a band out of order, so lengthen the windows
             sim.retries += 1
             expected = [frequency * SLOWER for frequency in expected]
             continue
-        creeps = [creep(time, diff, start, end) for start, end in windows]
         sim.records.append((run, code, step, stop, sim.cpu[run], shares, frequencies, creeps))
         if max(frequencies) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
             return frequencies, creeps
@@ -341,8 +357,8 @@ def drift_run(sim, code, vctrl, target):
     for attempt in range(ATTEMPTS):
         run = "drift" + (f"_retry{attempt}" if attempt else "")
         try:
-            time, diff = sim.run(run, oscillator_body(code, [(0.0, vctrl)], step, DRIFT_STOP + 2 * step, f"{run}.txt"),
-                                 f"{run}.txt")
+            stop = DRIFT_STOP + 2 * step
+            time, diff = sim.run(run, oscillator_body(code, [(0.0, vctrl)], step, stop, f"{run}.txt"), f"{run}.txt", stop)
         except StallError:
             sim.retries += 1
             step *= STEP_SHRINK
@@ -364,7 +380,9 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = 20 * float(os.environ["SIGNOFF_FREF"])
-    sim = Simulator(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), vdd)
+    plate_tau = PLATE_TAU * float(os.environ["SIGNOFF_RES_SPREAD"]) * float(os.environ["SIGNOFF_CAP_SPREAD"])
+    sim = Simulator(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), vdd,
+                    plate_tau)
 
     # code 0 at vctrl = vdd first, since it bounds every other frequency
     (top,), _ = sweep_code(sim, "top", 0, [TOP], [FIRST_STEP_HZ], FIRST_STEP_HZ)

@@ -15,6 +15,9 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import linear  # noqa: E402
+
 # drive and solver
 SOURCE_OHMS     = 200
 EDGE            = 20e-12
@@ -165,19 +168,7 @@ def counts_right(counts, n, judged=COUNT_JUDGED):
 # ------------------------------------------------------------------------------
 
 def _solve(matrix, vector):
-    """Solution of a small dense linear system by Gaussian elimination with pivoting."""
-    size = len(vector)
-    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise BlockError("the fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(size):
-            if row != column:
-                share = rows[row][column] / rows[column][column]
-                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
-    return [rows[index][size] / rows[index][index] for index in range(size)]
+    return linear.solve(matrix, vector, BlockError, "the fit")
 
 
 def tuning_fit(points, vdd, degree=FIT_DEGREE):
@@ -344,30 +335,41 @@ class Simulator:
         print(f"model bench: {name}, {length * 1e9:.1f} ns simulated, {children_cpu() / 60:.2f} CPU minutes so far"
               if length else f"model bench: {name}, operating points, {children_cpu() / 60:.2f} CPU minutes so far",
               file=sys.stderr, flush=True)
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(f"* CUEVA model bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        for output in outputs:
-            (self.folder / output).unlink(missing_ok=True)
-        before = children_cpu()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
-                                  stderr=subprocess.STDOUT)
-        cpu = children_cpu() - before
+        code, text, cpu, log = run_deck(self.folder, name, "CUEVA model bench", self.header, self.netlist, body,
+                                        outputs)
         self.records.append({"run": name, "length_s": length, "cpu_s": cpu})
-        text = log.read_text(errors="replace")
         bad = [line for line in text.splitlines()
                if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
                or "simulation(s) aborted" in line or "doAnalyses: " in line]
         if any("Timestep too small" in line for line in bad):
             raise StallError(f"ngspice stalled in {name}: {bad[0].strip()}; see {log}")
-        if done.returncode != 0 or bad:
-            raise BlockError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-        if "threads=1" not in text.split():
-            raise BlockError(f"{name} ran without num_threads=1 in effect; see {log}")
-        for output in outputs:
-            if not (self.folder / output).is_file():
-                raise BlockError(f"{name} wrote no {output}; see {log}")
+        check_run(self.folder, name, code, text, bad, outputs, BlockError)
+
+
+def run_deck(folder, name, title, header, netlist, body, outputs):
+    """(exit code, log text, CPU seconds, log path) of folder/name.sp run in ngspice, its outputs removed first."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(f"* {title}: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    before = children_cpu()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    cpu = children_cpu() - before
+    return done.returncode, log.read_text(errors="replace"), cpu, log
+
+
+def check_run(folder, name, code, text, bad, outputs, error):
+    """Raise error unless the run exited cleanly with one thread and wrote every output."""
+    log = folder / f"{name}.log"
+    if code != 0 or bad:
+        raise error(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
+    if "threads=1" not in text.split():
+        raise error(f"{name} ran without num_threads=1 in effect; see {log}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise error(f"{name} wrote no {output}; see {log}")
 
 
 def control(*lines):
@@ -583,21 +585,48 @@ def band_estimate(measured, previous, band, level):
     return measured[(high, level)][0] * (offset + high) / (offset + band)
 
 
-def measure_ring(sim, vdd):
-    """Ring top (band 0 at vdd), then every band at each level, by aligned blocks of bands."""
+def level_ratio(measured, level):
+    """Frequency at level over that at QUIET_LEVEL, of the slowest band measured at both."""
+    bands = [band for band, at in measured if at == level and (band, QUIET_LEVEL) in measured]
+    if not bands:
+        return TOP_SHARE[level] / TOP_SHARE[QUIET_LEVEL]
+    band = max(bands)
+    return measured[(band, level)][0] / measured[(band, QUIET_LEVEL)][0]
+
+
+def measure_ring(sim, vdd, fref):
+    """Ring top (band 0 at vdd), then every band by aligned blocks, and the bands that serve no channel.
+
+    Each block runs its quiet levels first. A band whose 0.7 vdd point already
+    proves that it keeps no margin at any channel (linear.out_of_reach) is not
+    run at the lower levels, since no row and no calibration step can use them.
+    """
     top = ring_run(sim, "ring_top", [(0, 1.0)], [TOP_EXPECTED], TOP_GUESS, vdd, TOP_SETTLE)[(0, 1.0)][0]
-    measured = {}
+    measured, unserved = {}, []
     for first, last in BLOCKS:
+        name = f"ring_b{first:02d}_{last - 1:02d}"
         points = ring_points(first, last)
+
+        # quiet levels of every band
+        quiet = [(band, level) for band, level in points if level >= QUIET_LEVEL]
         if first == 0:
-            expected = [top * TOP_SHARE[level] * 6 / (6 + band) for band, level in points]
+            expected = [top * TOP_SHARE[level] * 6 / (6 + band) for band, level in quiet]
             fastest = top
         else:
-            expected = [band_estimate(measured, previous, band, level) for band, level in points]
+            expected = [band_estimate(measured, (previous, first - 1), band, level) for band, level in quiet]
             fastest = measured[(first - 1, LEVELS[-1])][0]
-        previous = (first, last - 1)
-        measured.update(ring_run(sim, f"ring_b{first:02d}_{last - 1:02d}", points, expected, fastest, vdd))
-    return top, measured
+        measured.update(ring_run(sim, f"{name}_quiet", quiet, expected, fastest, vdd))
+
+        # lower levels of the bands that may serve
+        spared = [band for band in range(first, last) if linear.out_of_reach(measured[(band, QUIET_LEVEL)][0], fref)]
+        low = [(band, level) for band, level in points if level < QUIET_LEVEL and band not in spared]
+        if low:
+            expected = [measured[(band, QUIET_LEVEL)][0] * level_ratio(measured, level) for band, level in low]
+            fastest = max(measured[(band, QUIET_LEVEL)][0] for band, _ in low)
+            measured.update(ring_run(sim, f"{name}_low", low, expected, fastest, vdd))
+        unserved += spared
+        previous = first
+    return top, measured, unserved
 
 
 # ------------------------------------------------------------------------------
@@ -836,19 +865,8 @@ def header_temperature(header):
     return float(found.group(1))
 
 
-def measure_all(folder, header, netlist, vdd, fref, corner):
-    """The loop model's parameter dict at one corner, every part from transistor runs.
-
-    What the parameters leave out (ring creep, pulse widths, divider trials,
-    fit error, every run's CPU time) is written to blocks.json in the folder.
-    """
-    folder = pathlib.Path(folder)
-    sim = Simulator(folder, header, netlist)
-    top, ring = measure_ring(sim, vdd)
-    points, fits = {}, {}
-    for band in range(32):
-        points[str(band)] = [[level * vdd, ring[(band, level)][0]] for level in LEVELS]
-        fits[str(band)] = tuning_fit(points[str(band)], vdd)
+def _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserved, details):
+    """Pump, PFD, divider, filter and preset runs, then blocks.json and the parameter dict."""
     pump, idle = measure_pump(sim, vdd)
     pfd, widths = measure_pfd(sim, vdd, fref)
     div, delays, tried = measure_divider(sim, vdd, fref, top)
@@ -856,8 +874,13 @@ def measure_all(folder, header, netlist, vdd, fref, corner):
     pump["leak_a"] = leak
     preset, preset_resistances = measure_preset(sim, vdd)
 
-    details = {
-        "ring_top_hz": top,
+    points, fits = {}, {}
+    for band in sorted({band for band, _ in ring}):
+        points[str(band)] = [[level * vdd, ring[(band, level)][0]] for level in LEVELS if (band, level) in ring]
+        if band not in unserved:
+            fits[str(band)] = tuning_fit(points[str(band)], vdd)
+
+    details.update({
         "ring_creep": {f"{band}/{level}": value[1] for (band, level), value in sorted(ring.items())},
         "pump_code0_a": idle,
         "pfd_widths_s": widths,
@@ -866,13 +889,30 @@ def measure_all(folder, header, netlist, vdd, fref, corner):
         "filter_rms": rms,
         "preset_r_ohm": preset_resistances,
         "runs": sim.records,
-    }
+    })
     (folder / "blocks.json").write_text(json.dumps(details, indent=1) + "\n")
+    ring_params = {"points": points, "fit": fits}
+    if unserved:
+        ring_params["unserved"] = sorted(unserved)
     return {
         "corner": corner, "vdd": vdd, "fref": fref, "temp": header_temperature(header),
-        "ring": {"points": points, "fit": fits},
+        "ring": ring_params,
         "pump": pump, "pfd": pfd, "div": div, "filter": filter_values, "preset": preset,
     }
+
+
+def measure_all(folder, header, netlist, vdd, fref, corner):
+    """The loop model's parameter dict at one corner, every part from transistor runs.
+
+    What the parameters leave out (ring creep, pulse widths, divider trials,
+    fit error, every run's CPU time) is written to blocks.json in the folder.
+    A band listed in ring.unserved has its quiet points only and no fit.
+    """
+    folder = pathlib.Path(folder)
+    sim = Simulator(folder, header, netlist)
+    top, ring, unserved = measure_ring(sim, vdd, fref)
+    details = {"ring_top_hz": top, "ring_unserved_hz": {str(band): ring[(band, QUIET_LEVEL)][0] for band in unserved}}
+    return _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserved, details)
 
 
 def measure_loop(folder, header, netlist, vdd, fref, corner, band, frequency):
@@ -886,30 +926,5 @@ def measure_loop(folder, header, netlist, vdd, fref, corner, band, frequency):
     targets = [(band, level) for level in LEVELS]
     expected = [frequency * (1 + 1.5 * (level - 0.5)) for level in LEVELS]
     ring = ring_run(sim, f"ring_b{band:02d}", targets, expected, max(expected) * 1.2, vdd)
-    points = {str(band): [[level * vdd, ring[(band, level)][0]] for level in LEVELS]}
-    fits = {str(band): tuning_fit(points[str(band)], vdd)}
     top = max(value for value, _ in ring.values())
-    pump, idle = measure_pump(sim, vdd)
-    pfd, widths = measure_pfd(sim, vdd, fref)
-    div, delays, tried = measure_divider(sim, vdd, fref, top)
-    filter_values, leak, rms = measure_filter(sim, vdd)
-    pump["leak_a"] = leak
-    preset, preset_resistances = measure_preset(sim, vdd)
-
-    details = {
-        "band": band,
-        "ring_creep": {f"{band}/{level}": value[1] for (band, level), value in sorted(ring.items())},
-        "pump_code0_a": idle,
-        "pfd_widths_s": widths,
-        "div_delays_s": delays,
-        "div_tried": [{"f_hz": f, "counts": counts, "right": right} for f, counts, right in tried],
-        "filter_rms": rms,
-        "preset_r_ohm": preset_resistances,
-        "runs": sim.records,
-    }
-    (folder / "blocks.json").write_text(json.dumps(details, indent=1) + "\n")
-    return {
-        "corner": corner, "vdd": vdd, "fref": fref, "temp": header_temperature(header),
-        "ring": {"points": points, "fit": fits},
-        "pump": pump, "pfd": pfd, "div": div, "filter": filter_values, "preset": preset,
-    }
+    return _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, [], {"band": band})

@@ -33,9 +33,20 @@ class BenchError(Exception):
 # Calibration of one channel
 # ------------------------------------------------------------------------------
 
+def unserved(params, band):
+    return band in params["ring"].get("unserved", [])
+
+
 def search_count(params, band, n):
-    """Feedback edges in 64 reference cycles at 0.5 vdd, fractions dropped."""
-    frequency = linear.f_ring(params, band, 0.5 * params["vdd"])
+    """Feedback edges in 64 reference cycles at 0.5 vdd, fractions dropped.
+
+    A band that serves no channel has no fit, and its lowest point, at 0.7
+    vdd, gives a count that is at least as large on the rising curve.
+    """
+    if unserved(params, band):
+        frequency = min(params["ring"]["points"][str(band)])[1]
+    else:
+        frequency = linear.f_ring(params, band, 0.5 * params["vdd"])
     return math.floor(SEARCH_CYCLES * frequency / (n * params["fref"]))
 
 
@@ -45,15 +56,25 @@ def calibrated_band(params, n):
     A binary search from code 0 keeps each bit whose trial still counts 64 or
     more, the next slower code is kept when its count lies nearer 64, and the
     gain counts then move the band one code at a time, twice at most, until
-    it keeps 10% margin at both ends.
+    it keeps 10% margin at both ends. A band that serves no channel only
+    bounds its count from above, which must settle each comparison it enters.
     """
     band = 0
     for bit in reversed(range(5)):
-        if search_count(params, band | 1 << bit, n) >= SEARCH_CYCLES:
-            band |= 1 << bit
-    if band < 31 and (abs(search_count(params, band + 1, n) - SEARCH_CYCLES)
-                      < abs(search_count(params, band, n) - SEARCH_CYCLES)):
-        band += 1
+        trial = band | 1 << bit
+        if search_count(params, trial, n) >= SEARCH_CYCLES:
+            if unserved(params, trial):
+                raise linear.ModelError(f"band {trial} serves no channel but may count 64 at N = {n}")
+            band = trial
+    if band < 31:
+        above = search_count(params, band + 1, n)
+        here = abs(search_count(params, band, n) - SEARCH_CYCLES)
+        if unserved(params, band + 1):
+            if SEARCH_CYCLES - above < here:
+                raise linear.ModelError(f"calibration of channel N = {n} depends on band {band + 1}, "
+                                        "which was measured at the quiet levels only")
+        elif abs(above - SEARCH_CYCLES) < here:
+            band += 1
     for moves in range(3):
         c3, c7 = linear.counts(params, band, n)
         if linear.keeps_margin(c3, c7):
@@ -66,6 +87,9 @@ def calibrated_band(params, n):
             break
         band += -1 if short_high else 1
         if not 0 <= band <= 31:
+            break
+        # A band that serves no channel is short at the high end and sends the walk back, to fail there.
+        if unserved(params, band):
             break
     raise linear.ModelError(f"calibration of channel N = {n} fails (last band {band}, counts {c3} and {c7})")
 

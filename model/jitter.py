@@ -4,12 +4,11 @@
 import math
 import pathlib
 import re
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import blocks  # noqa: E402
 import linear  # noqa: E402
 import measure  # noqa: E402
 
@@ -169,21 +168,6 @@ def kick_source(kicks, width=KICK_WIDTH):
     return f"Ikick 0 op PWL({' '.join(points)})"
 
 
-def _solve(matrix, vector):
-    size = len(vector)
-    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
-        if abs(rows[pivot][column]) < 1e-300:
-            raise JitterError("the edge fit is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for row in range(size):
-            if row != column:
-                factor = rows[row][column] / rows[column][column]
-                rows[row] = [a - factor * b for a, b in zip(rows[row], rows[column])]
-    return [rows[k][size] / rows[k][k] for k in range(size)]
-
-
 def clean_edges(rising, falling, shortest):
     """Rising and falling crossings without the pairs closer than `shortest`.
 
@@ -254,7 +238,7 @@ def kick_shifts(rising, falling, kicks, period, settle=SETTLE_CYCLES, window=WIN
         size = len(rows[0][0])
         matrix = [[sum(row[i] * row[j] for row, _ in rows) for j in range(size)] for i in range(size)]
         vector = [sum(row[i] * time for row, time in rows) for i in range(size)]
-        solution = _solve(matrix, vector)
+        solution = linear.solve(matrix, vector, JitterError, "the edge fit")
         residuals = [time - sum(a * b for a, b in zip(row, solution)) for row, time in rows]
         spread = math.sqrt(sum(r * r for r in residuals) / max(1, len(rows) - size))
         results.append((phase % 1.0, solution[4], solution[1], spread))
@@ -506,11 +490,6 @@ LOG_ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simu
                         r"unknown subckt|Error during")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 class Simulator:
     def __init__(self, folder, header, netlist):
         self.folder = pathlib.Path(folder)
@@ -520,24 +499,10 @@ class Simulator:
         self.cpu = {}
 
     def run(self, name, body, outputs):
-        deck = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        deck.write_text(f"* CUEVA jitter budget: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        for output in outputs:
-            (self.folder / output).unlink(missing_ok=True)
-        before = children_cpu()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
-        self.cpu[name] = children_cpu() - before
-        text = log.read_text(errors="replace")
+        code, text, self.cpu[name], _ = blocks.run_deck(self.folder, name, "CUEVA jitter budget", self.header,
+                                                        self.netlist, body, outputs)
         bad = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]
-        if done.returncode != 0 or bad:
-            raise JitterError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-        if "threads=1" not in text.split():
-            raise JitterError(f"{name} ran without num_threads=1 in effect; see {log}")
-        for output in outputs:
-            if not (self.folder / output).is_file():
-                raise JitterError(f"{name} wrote no {output}; see {log}")
+        blocks.check_run(self.folder, name, code, text, bad, outputs, JitterError)
 
 
 def control(*lines):

@@ -29,36 +29,55 @@ class ModelError(Exception):
 # Parameter access
 # ------------------------------------------------------------------------------
 
-def _lookup(params, *path):
+def lookup(params, *path, error=ModelError):
     value = params
     for key in path:
         try:
             value = value[key]
         except (KeyError, IndexError, TypeError):
-            raise ModelError(f"parameter {'.'.join(map(str, path))} is missing") from None
+            raise error(f"parameter {'.'.join(map(str, path))} is missing") from None
     return value
 
 
-def _real(value, name):
+def real(value, name, error=ModelError):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise ModelError(f"{name} is not a number: {value!r}")
+        raise error(f"{name} is not a number: {value!r}")
     if math.isnan(value) or math.isinf(value):
-        raise ModelError(f"{name} is {value}")
+        raise error(f"{name} is {value}")
     return float(value)
 
 
-def _number(params, *path, low=None, positive=False):
-    name = ".".join(map(str, path))
-    value = _real(_lookup(params, *path), name)
+def checked(value, name, low=None, positive=False, error=ModelError):
+    value = real(value, name, error)
     if positive and value <= 0:
-        raise ModelError(f"{name} must be positive, not {value}")
+        raise error(f"{name} must be positive, not {value}")
     if low is not None and value < low:
-        raise ModelError(f"{name} must be {low} or more, not {value}")
+        raise error(f"{name} must be {low} or more, not {value}")
     return value
 
 
+def number(params, *path, low=None, positive=False, error=ModelError):
+    return checked(lookup(params, *path, error=error), ".".join(map(str, path)), low, positive, error)
+
+
+def solve(matrix, vector, error=ModelError, what="the system"):
+    """Solution of a small dense linear system by Gaussian elimination with pivoting."""
+    size = len(vector)
+    rows = [list(map(float, row)) + [float(value)] for row, value in zip(matrix, vector)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        if abs(rows[pivot][column]) < 1e-300:
+            raise error(f"{what} is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                share = rows[row][column] / rows[column][column]
+                rows[row] = [a - share * b for a, b in zip(rows[row], rows[column])]
+    return [rows[index][size] / rows[index][index] for index in range(size)]
+
+
 def _whole(value, name):
-    value = _real(value, name)
+    value = real(value, name)
     if not value.is_integer():
         raise ModelError(f"{name} is not a whole count: {value}")
     return int(value)
@@ -78,10 +97,10 @@ def _band_key(band):
 
 def _fit(params, band):
     key = _band_key(band)
-    coefficients = _lookup(params, "ring", "fit", key)
+    coefficients = lookup(params, "ring", "fit", key)
     if not isinstance(coefficients, (list, tuple)) or not 1 <= len(coefficients) <= FIT_TERMS:
         raise ModelError(f"fit of band {key} must hold 1 to {FIT_TERMS} coefficients, not {coefficients!r}")
-    return [_real(c, f"ring.fit.{key}") for c in coefficients]
+    return [real(c, f"ring.fit.{key}") for c in coefficients]
 
 
 def _polynomial(coefficients, x):
@@ -97,23 +116,23 @@ def _slope(coefficients, x):
 
 def _fitted_range(params, band):
     key = _band_key(band)
-    points = _lookup(params, "ring", "points", key)
+    points = lookup(params, "ring", "points", key)
     if not isinstance(points, (list, tuple)) or len(points) < 2:
         raise ModelError(f"band {key} has fewer than two measured points")
     voltages = []
     for point in points:
         if not isinstance(point, (list, tuple)) or len(point) != 2:
             raise ModelError(f"point {point!r} of band {key} is not a (vctrl, f) pair")
-        voltages.append(_real(point[0], f"ring.points.{key}"))
+        voltages.append(real(point[0], f"ring.points.{key}"))
     return min(voltages), max(voltages)
 
 
 def _vdd(params):
-    return _number(params, "vdd", positive=True)
+    return number(params, "vdd", positive=True)
 
 
 def _fref(params):
-    return _number(params, "fref", positive=True)
+    return number(params, "fref", positive=True)
 
 
 # ------------------------------------------------------------------------------
@@ -121,13 +140,13 @@ def _fref(params):
 # ------------------------------------------------------------------------------
 
 def f_ring(params, band, v):
-    x = _real(v, "vctrl") / _vdd(params) - 0.5
+    x = real(v, "vctrl") / _vdd(params) - 0.5
     return _polynomial(_fit(params, band), x)
 
 
 def kvco(params, band, v):
     vdd = _vdd(params)
-    x = _real(v, "vctrl") / vdd - 0.5
+    x = real(v, "vctrl") / vdd - 0.5
     return _slope(_fit(params, band), x) / vdd
 
 
@@ -198,8 +217,21 @@ def keeps_margin(c3, c7):
     return high_end >= (1 + MARGIN) * GAIN_CYCLES and low_end <= (1 - MARGIN) * GAIN_CYCLES
 
 
+def out_of_reach(f_high, fref):
+    """True when a band running at f_high at 0.7 vdd keeps no margin at any channel, whatever its C3.
+
+    With C3 of zero or more, the high end C7 + (C7 - C3) / 8 is at most 9/8 C7,
+    and C7 is largest at the lowest channel.
+    """
+    f_high, fref = real(f_high, "f at 0.7 vdd"), real(fref, "fref")
+    if f_high <= 0 or fref <= 0:
+        raise ModelError(f"ring frequency {f_high} and fref {fref} must be positive")
+    c7 = math.floor(GAIN_CYCLES * f_high / (min(CHANNELS) * fref))
+    return Fraction(9 * c7, 8) < (1 + MARGIN) * GAIN_CYCLES
+
+
 def served_bands(params, n):
-    fit = _lookup(params, "ring", "fit")
+    fit = lookup(params, "ring", "fit")
     if not isinstance(fit, dict) or not fit:
         raise ModelError("the ring fit holds no bands")
     bands = sorted(int(_band_key(key)) for key in fit)
@@ -212,17 +244,17 @@ def served_bands(params, n):
 
 def pump_current(params, code):
     code = _whole(code, "pump code")
-    codes = _lookup(params, "pump", "codes")
-    up = _lookup(params, "pump", "up_a")
-    down = _lookup(params, "pump", "dn_a")
+    codes = lookup(params, "pump", "codes")
+    up = lookup(params, "pump", "up_a")
+    down = lookup(params, "pump", "dn_a")
     if not all(isinstance(table, (list, tuple)) for table in (codes, up, down)):
         raise ModelError("pump codes, up_a and dn_a must be lists")
     if not len(codes) == len(up) == len(down):
         raise ModelError(f"pump tables differ in length: {len(codes)} codes, {len(up)} up, {len(down)} down")
     for index, entry in enumerate(codes):
         if _whole(entry, "pump.codes") == code:
-            up_a = _real(up[index], f"pump.up_a[{index}]")
-            down_a = _real(down[index], f"pump.dn_a[{index}]")
+            up_a = real(up[index], f"pump.up_a[{index}]")
+            down_a = real(down[index], f"pump.dn_a[{index}]")
             if up_a <= 0 or down_a <= 0:
                 raise ModelError(f"pump currents at code {code} must be positive: up {up_a}, dn {down_a}")
             return (up_a + down_a) / 2
@@ -230,21 +262,21 @@ def pump_current(params, code):
 
 
 def _filter_values(params):
-    r = _number(params, "filter", "r_ohm", positive=True)
-    c1 = _number(params, "filter", "c1_f", positive=True)
-    c2 = _number(params, "filter", "c2_f", low=0.0)
+    r = number(params, "filter", "r_ohm", positive=True)
+    c1 = number(params, "filter", "c1_f", positive=True)
+    c2 = number(params, "filter", "c2_f", low=0.0)
     return r, c1, c2
 
 
 def filter_impedance(params, f_hz):
     r, c1, c2 = _filter_values(params)
-    s = 2j * math.pi * _real(f_hz, "frequency")
+    s = 2j * math.pi * real(f_hz, "frequency")
     return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
 
 
 def loop_delay(params):
-    return (_number(params, "pfd", "reset_s", low=0.0)
-            + _number(params, "div", "delay_s", low=0.0))
+    return (number(params, "pfd", "reset_s", low=0.0)
+            + number(params, "div", "delay_s", low=0.0))
 
 
 # ------------------------------------------------------------------------------
@@ -270,11 +302,11 @@ def _closed_loop(params, f_hz, n, icp, gain, tau):
 
 
 def open_loop(params, f_hz, n, band, code):
-    return _open_loop(params, _real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
+    return _open_loop(params, real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
 
 
 def closed_loop(params, f_hz, n, band, code):
-    return _closed_loop(params, _real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
+    return _closed_loop(params, real(f_hz, "frequency"), *_loop_constants(params, n, band, code))
 
 
 # ------------------------------------------------------------------------------
@@ -377,7 +409,7 @@ def summary(rows):
         for key in ("n", "band", "bw_hz", "peaking_db"):
             if key not in row:
                 raise ModelError(f"row {row!r} has no {key}")
-            _real(row[key], key)
+            real(row[key], key)
 
     narrowest = min(rows, key=lambda row: row["bw_hz"])
     widest = max(rows, key=lambda row: row["bw_hz"])

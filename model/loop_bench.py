@@ -27,10 +27,8 @@ HELD = transistor.LOCK_CYCLES
 MODEL_STOP = 2e-6              # model run, long enough for the slowest corner to settle
 
 # transistor run length
-# The model settled about 2.7 times sooner than the transistors at tt (note "Loop model settles
-# sooner than the transistor loop"), so the run keeps the fixed length that showed lock at every
-# corner, and the model's settling decides only the form. make loop-whole took 17.8 CPU minutes
-# for 0.4 us at tt, which leaves room in the bench's 30 minutes for the block runs and presets.
+# The model's settling decides only the form (note "Loop model settles sooner than the transistor
+# loop"). The whole run ends once lock and its held cycles show, and at this length at the latest.
 WHOLE_LENGTH = 0.4e-6
 
 
@@ -55,7 +53,7 @@ def run(corner, out, rc_node):
     folder, header, netlist, vdd, environment, target = transistor.setup(corner, set(), out)
     n = 2 * transistor.CHANNEL["p"] + transistor.CHANNEL["s"]
     period = n / target
-    sim = transistor.Simulator(folder, header, netlist, environment, vdd)
+    sim = transistor.Simulator(folder, header, netlist, environment, vdd, target)
 
     # own channel's calibration and presets on transistors
     log = []

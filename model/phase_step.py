@@ -25,6 +25,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SOURCES = ROOT / "model" / "sv"
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import linear  # noqa: E402
 import measure  # noqa: E402
 
 BANDS = 32
@@ -45,29 +47,15 @@ class SimulationError(Exception):
 # ------------------------------------------------------------------------------
 
 def _lookup(params, *path):
-    value = params
-    for key in path:
-        try:
-            value = value[key]
-        except (KeyError, IndexError, TypeError):
-            raise SimulationError(f"parameter {'.'.join(map(str, path))} is missing") from None
-    return value
+    return linear.lookup(params, *path, error=SimulationError)
 
 
 def _real(value, name, positive=False, low=None):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise SimulationError(f"{name} is not a number: {value!r}")
-    if math.isnan(value) or math.isinf(value):
-        raise SimulationError(f"{name} is {value}")
-    if positive and value <= 0:
-        raise SimulationError(f"{name} must be positive, not {value}")
-    if low is not None and value < low:
-        raise SimulationError(f"{name} must be {low} or more, not {value}")
-    return float(value)
+    return linear.checked(value, name, low, positive, SimulationError)
 
 
 def _number(params, *path, positive=False, low=None):
-    return _real(_lookup(params, *path), ".".join(path), positive, low)
+    return linear.number(params, *path, low=low, positive=positive, error=SimulationError)
 
 
 def _series(params, *path, length, positive=False):
@@ -228,7 +216,7 @@ def simulate(params, top, sources, settings, folder, tick_s=TICK_S, bands=None):
             raise SimulationError(f"no source {source}")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", "model.vvp"] + files,
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-I", str(SOURCES), "-s", top, "-o", "model.vvp"] + files,
                                  cwd=folder, capture_output=True, text=True)
     (folder / "compile.log").write_text(compile_run.stdout + compile_run.stderr)
     if compile_run.returncode != 0 or compile_run.stderr.strip():

@@ -69,6 +69,15 @@ def test_cycles_before_the_start_are_left_out():
     assert d2s.duty_percent(early[:10]) == pytest.approx(30.0, abs=0.05)
 
 
+@pytest.mark.parametrize("frequency", [4.8e9, 5.2e9])
+def test_duty_run_holds_enough_cycles_near_the_target(frequency):
+    stop, start = d2s.DUTY_RUN
+    time, value = clock(1 / frequency, 0.48, stop, step=1e-12, delay=0.0)
+    cycles = d2s.cycle_duties(time, value, 0.35, start)
+    even = cycles[:len(cycles) // 2 * 2]
+    assert d2s.duty_percent(even) == pytest.approx(48.0, abs=0.05)
+
+
 def test_drift_has_the_sign_of_the_change():
     time, value = clock(200e-12, 0.48, 4e-9, change=(2e-9, 0.50))
     cycles = d2s.cycle_duties(time, value, 0.35, 0.0)

@@ -122,6 +122,69 @@ def test_stopped_divider_is_an_error_in_every_later_window():
     assert [result["ok"] for result in results] == [True, False, False]
 
 
+def stepped_train(ratios, lead=7, tail=30, extra=None, fall=4):
+    """Ring and feedback edges of an ideal divider that reads its code at each fb edge.
+
+    Each ratio runs for one interval. Its code arrives fall ring cycles after
+    the fb edge that starts the interval before, so the next code always
+    changes inside an interval. Windows run from that change plus EDGE to the
+    next change. extra is as in train.
+    """
+    extra = extra or {}
+    marks, ring_index = [], lead
+    for n in ratios:
+        marks.append(ring_index)
+        ring_index += n
+    marks.append(ring_index)
+    changes = [0.0] + [(mark + fall) * PERIOD + DELAY for mark in marks[:len(ratios) - 1]]
+    ends = changes[1:] + [(ring_index + fall) * PERIOD + DELAY]
+    windows = [(change + div.EDGE, end, n) for change, end, n in zip(changes, ends, ratios)]
+    feedback, shift = [], 0
+    for index, mark in enumerate(marks):
+        shift += extra.get(index, 0)
+        feedback.append((mark + shift) * PERIOD + DELAY)
+    ring = [k * PERIOD for k in range(ring_index + tail)]
+    return ring, feedback, windows
+
+
+def test_interval_starting_in_its_window_is_judged_through_the_next_change():
+    ring, feedback, windows = stepped_train([20, 11, 13])
+    results = div.judge_counts(ring, feedback, windows, whole=False)
+    assert [result["counts"] for result in results] == [[20], [11], [13]]
+    assert [result["ok"] for result in results] == [True] * 3
+    whole = div.judge_counts(ring, feedback, windows)
+    assert [result["counts"] for result in whole] == [[], [], [13]]
+
+
+def test_code_arriving_after_the_fb_edge_moves_every_count_one_window_on():
+    ring, feedback, windows = stepped_train([20, 11, 13], fall=-2)
+    results = div.judge_counts(ring, feedback, windows, whole=False)
+    assert [result["counts"] for result in results] == [[], [20], [11, 13]]
+    assert [result["ok"] for result in results] == [False] * 3
+
+
+def test_short_and_long_single_intervals_are_both_caught():
+    for extra, count in (({2: -1}, 10), ({2: 1}, 12)):
+        ring, feedback, windows = stepped_train([20, 11, 13], extra=extra)
+        results = div.judge_counts(ring, feedback, windows, whole=False)
+        assert [result["counts"] for result in results] == [[20], [count], [13]]
+        assert [result["ok"] for result in results] == [True, False, True]
+        assert results[1]["worst"] == count
+
+
+def test_stopped_divider_leaves_later_windows_without_an_interval():
+    ring, feedback, windows = stepped_train([20, 11, 13])
+    results = div.judge_counts(ring, feedback[:3], windows, whole=False)
+    assert [result["ok"] for result in results] == [True, True, False]
+    assert results[2]["counts"] == []
+
+
+def test_ring_stopping_inside_the_last_interval_fails():
+    ring, feedback, windows = stepped_train([20, 11], tail=0)
+    with pytest.raises(MeasureError):
+        div.judge_counts(ring[:30], feedback, windows, whole=False)
+
+
 # ------------------------------------------------------------------------------
 # Missing or garbled input
 # ------------------------------------------------------------------------------
@@ -193,23 +256,18 @@ def test_invalid_ratios_are_refused():
         div.sequence_states([])
 
 
-def test_sequence_holds_each_ratio_for_two_intervals():
+def test_sequence_holds_each_ratio_for_one_interval_and_the_last_for_two():
     assert div.sequence_states([(6, 1), (10, 0)]).splitlines() == [
         "0 0s 1s 1s 0s 1s 0s 0 -> 1",
-        "1 0s 1s 1s 0s 1s 0s 0 -> 2",
+        "1 1s 0s 1s 0s 0s 0s 0 -> 2",
         "2 1s 0s 1s 0s 0s 0s 0 -> 3",
-        "3 1s 0s 1s 0s 0s 0s 0 -> 4",
-        "4 1s 0s 1s 0s 0s 1s 0 -> 4",
+        "3 1s 0s 1s 0s 0s 1s 0 -> 3",
     ]
 
 
-def test_largest_ratio_is_last():
-    assert max(div.RATIOS, key=lambda ratio: 2 * ratio[0] + ratio[1]) == div.RATIOS[-1]
-
-
-def test_run_limit_holds_start_up_and_two_intervals_of_each_ratio():
+def test_run_limit_holds_start_up_and_one_interval_of_each_ratio():
     limit = div.run_limit([(10, 0), (5, 0)], PERIOD, margin=0.0)
-    assert limit == pytest.approx(div.START + (3 * div.START_COUNT + 2 * 30 + 6) * PERIOD)
+    assert limit == pytest.approx(div.START + (3 * div.START_COUNT + 30 + 6) * PERIOD)
     assert div.run_limit([(10, 0)], PERIOD, margin=0.1) - div.START == pytest.approx(
         1.1 * (div.run_limit([(10, 0)], PERIOD, margin=0.0) - div.START))
     with pytest.raises(div.BenchError):
@@ -294,11 +352,19 @@ def test_code_out_of_sequence_fails():
             div.ratio_windows(changes, ratios, 14e-9)
 
 
-def test_aborted_run_keeps_every_window_but_the_last_reached():
+def test_aborted_run_keeps_the_windows_an_fb_edge_closed():
     windows = [(0.5e-9, 4e-9, 13), (4.02e-9, 9e-9, 15), (9.02e-9, 10e-9, 12)]
-    assert div.closed_windows(windows, aborted=True) == windows[:2]
-    assert div.closed_windows(windows, aborted=False) == windows
-    assert div.closed_windows(windows[:1], aborted=True) == []
+    feedback = [1e-9, 3.5e-9, 7.5e-9, 9.5e-9]
+    assert div.closed_windows(windows, True, feedback) == windows[:2]
+    assert div.closed_windows(windows, True, feedback[:3]) == windows[:1]
+    assert div.closed_windows(windows, False, feedback[:3]) == windows
+    assert div.closed_windows(windows, True, []) == []
+
+
+def test_aborted_run_never_keeps_the_last_window_reached():
+    windows = [(0.5e-9, 4e-9, 13), (4.02e-9, 9e-9, 15)]
+    assert div.closed_windows(windows, True, [1e-9, 3.5e-9, 7.5e-9, 9e-9]) == windows[:1]
+    assert div.closed_windows(windows[:1], True, [1e-9, 3.5e-9, 4e-9]) == []
 
 
 # ------------------------------------------------------------------------------
@@ -318,9 +384,26 @@ def test_requested_stop_is_not_an_error():
     assert div.log_errors(STOPPED.replace("Too many iterations without convergence", "pause requested")) == []
 
 
+def test_stop_numbered_after_saved_vectors_is_not_an_error():
+    assert div.log_errors(STOPPED.replace("1 : condition met", "11: condition met")) == []
+    assert div.log_errors(STOPPED.replace("1 : condition met", "11: condition not met")) != []
+
+
 def test_same_message_without_the_stop_is_an_error():
     text = STOPPED.replace("1 : condition met: stop  when v(done) > 0.35\n", "")
     assert div.log_errors(text) == ["doAnalyses: Too many iterations without convergence"]
+
+
+def test_failed_operating_point_is_told_from_a_time_step_abort():
+    start = ['doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xpresc.ab"',
+             "run simulation(s) aborted"]
+    assert div.failure_kind(["Error: Transient op failed, timestep too small"] + start) is div.OperatingPointFailure
+    assert div.failure_kind(start) is div.OperatingPointFailure
+    later = ['doAnalyses: TRAN:  Timestep too small; time = 1.94e-09, timestep = 1e-23: trouble with node "xrep.vref"',
+             "run simulation(s) aborted"]
+    assert div.failure_kind(later) is div.SolverAbort
+    assert div.failure_kind(["Error: incomplete or empty netlist"]) is div.BenchError
+    assert div.failure_kind([]) is div.BenchError
 
 
 def test_solver_abort_is_an_error():

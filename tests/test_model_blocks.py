@@ -434,6 +434,14 @@ def test_band_estimate_follows_the_previous_block():
     assert blocks.band_estimate(measured, (8, 15), 31, 0.5) == pytest.approx(80e9 / 35, rel=1e-9)
 
 
+def test_level_ratio_comes_from_the_slowest_band_measured():
+    # band 15 gives 0.8 at 0.3 vdd, band 8 would give 0.6
+    measured = {(8, 0.3): (3e9, 0), (8, 0.7): (5e9, 0), (15, 0.3): (2e9, 0), (15, 0.7): (2.5e9, 0)}
+    assert blocks.level_ratio(measured, 0.3) == pytest.approx(0.8, rel=1e-12)
+    assert blocks.level_ratio(measured, 0.5) == pytest.approx(0.78 / 0.9, rel=1e-12)
+    assert blocks.level_ratio({}, 0.25) == pytest.approx(0.65 / 0.9, rel=1e-12)
+
+
 def test_header_temperature(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.include models\n.temp 125\n.param vdd=0.665\n")
@@ -514,6 +522,44 @@ def test_calibration_moves_a_band_short_of_margin():
     assert cueva_model.search_count(params, 6, 20) == 64
     assert linear.counts(params, 6, 20) == (104, 135)
     assert cueva_model.calibrated_band(params, 20) == 5
+
+
+def ladder_with_unserved(**shape):
+    """The ladder with every band out of reach measured at 0.7 and 0.75 vdd only, as the bench leaves it."""
+    params = ladder(**shape)
+    span = shape.get("span", 0.45)
+    unserved = []
+    for band in range(32):
+        middle = params["ring"]["fit"][str(band)][0]
+        quiet = [[share * VDD, middle * (1 + span * (share - 0.5) / 0.5)] for share in (0.7, 0.75)]
+        if linear.out_of_reach(quiet[0][1], FREF):
+            unserved.append(band)
+            params["ring"]["points"][str(band)] = quiet
+            del params["ring"]["fit"][str(band)]
+    params["ring"]["unserved"] = unserved
+    return params
+
+
+def test_bands_out_of_reach_leave_calibration_unchanged():
+    # f at 0.7 vdd is 70.8 / (6 + b) GHz, under 2.441 GHz from band 23 on
+    params = ladder_with_unserved()
+    assert params["ring"]["unserved"] == list(range(23, 32))
+    assert cueva_model.search_count(params, 24, 10) == 60
+    for n in linear.CHANNELS:
+        assert cueva_model.calibrated_band(params, n) == cueva_model.calibrated_band(ladder(), n)
+        assert linear.served_bands(params, n) == linear.served_bands(ladder(), n)
+
+
+def test_calibration_that_depends_on_a_band_out_of_reach_fails():
+    # bands 20 to 22 count 70 at N = 10, so the search ends on 22, and band 23 bounds its own count
+    # by 62 only: 64 - 62 = 2 is less than 70 - 64 = 6, so its count could lie nearer 64
+    params = ladder_with_unserved()
+    for band in range(20, 23):
+        params["ring"]["fit"][str(band)] = [2.75e9, 1e9, 0.0]
+    assert cueva_model.search_count(params, 22, 10) == 70
+    assert cueva_model.search_count(params, 23, 10) == 62
+    with pytest.raises(linear.ModelError):
+        cueva_model.calibrated_band(params, 10)
 
 
 def test_calibration_that_can_not_succeed_fails():

@@ -274,8 +274,59 @@ def test_points_listing_other_devices_fail():
 # ngspice output files
 # ------------------------------------------------------------------------------
 
-def test_noise_raw_gives_each_device_and_its_flicker():
-    frequencies, devices = jitter.device_noise(jitter.read_raw(CASES / "model_jitter_noise.raw"))
+# The .noise case holds two devices, each with its flicker part and a white part of 5e-24 V^2/Hz.
+NOISE_VARIABLES = [
+    ("frequency", "frequency grid=3"), ("inoise_spectrum", "voltage-density"),
+    ("onoise_n.x1.m1", "voltage-density"), ("onoise_n.x1.m1_1overf", "voltage-density"),
+    ("onoise_n.x1.m1_id", "voltage-density"), ("onoise_n.x1.m2", "voltage-density"),
+    ("onoise_n.x1.m2_1overf", "voltage-density"), ("onoise_n.x1.m2_id", "voltage-density"),
+    ("onoise_spectrum", "voltage-density"),
+]
+NOISE_POINTS = [
+    ["1.000000000000000e+05", "1.000000000000000e-08", "3.000000000000000e-12", "2.000000000000000e-12",
+     "2.236067977499790e-12", "4.000000000000000e-12", "0.000000000000000e+00", "4.000000000000000e-12",
+     "5.000000000000000e-12"],
+    ["1.000000000000000e+06", "1.000000000000000e-08", "2.323790007724450e-12", "6.324555320336758e-13",
+     "2.236067977499790e-12", "4.000000000000000e-12", "0.000000000000000e+00", "4.000000000000000e-12",
+     "4.626013402488151e-12"],
+]
+AC_VARIABLES = [("frequency", "frequency"), ("i(vop)", "current"), ("i(von)", "current")]
+AC_POINTS = [["1.000000000000000e+03,0.000000000000000e+00", "-1.700000000000000e-04,1.0e-12",
+              "-2.350000000000000e-03,2.0e-11"]]
+
+
+def raw_text(plot, flags, variables, points, announced=None):
+    """An ASCII raw file as ngspice writes it, announcing `announced` points (all by default)."""
+    lines = ["Title: * model_jitter case", "Date: Thu Jan  1 00:00:00  1970", f"Plotname: {plot}",
+             f"Flags: {flags}", f"No. Variables: {len(variables)}",
+             f"No. Points: {len(points) if announced is None else announced}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(variables)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]}")
+        lines += [f"\t{value}" for value in point[1:]]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def noise_raw(points=NOISE_POINTS, announced=None):
+    return raw_text("Noise Spectral Density Curves", "real", NOISE_VARIABLES, points, announced)
+
+
+def with_value(points, point, index, value):
+    changed = [list(values) for values in points]
+    changed[point][index] = value
+    return changed
+
+
+def written(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_noise_raw_gives_each_device_and_its_flicker(tmp_path):
+    frequencies, devices = jitter.device_noise(jitter.read_raw(written(tmp_path, "noise.raw", noise_raw())))
     assert frequencies == [1e5, 1e6]
     assert sorted(devices) == ["n.x1.m1", "n.x1.m2"]
     total, flicker = devices["n.x1.m1"]
@@ -283,27 +334,40 @@ def test_noise_raw_gives_each_device_and_its_flicker():
     assert flicker == pytest.approx([2e-12, 2e-12 / math.sqrt(10)], rel=1e-9, abs=0)
 
 
-def test_duty_scales_white_noise_and_its_square_flicker():
-    frequencies, devices = jitter.device_noise(jitter.read_raw(CASES / "model_jitter_noise.raw"))
+def test_duty_scales_white_noise_and_its_square_flicker(tmp_path):
+    frequencies, devices = jitter.device_noise(jitter.read_raw(written(tmp_path, "noise.raw", noise_raw())))
     spectrum = jitter.duty_spectrum(devices, len(frequencies), 0.01)
     assert spectrum == pytest.approx([0.01 * 21e-24 + 1e-4 * 4e-24, 0.01 * 21e-24 + 1e-4 * 4e-25], rel=1e-9, abs=0)
     with pytest.raises(JitterError):
         jitter.duty_spectrum(devices, len(frequencies), 1.5)
 
 
-def test_ac_raw_reads_complex_values():
-    vectors = jitter.read_raw(CASES / "model_jitter_ac.raw")
+def test_ac_raw_reads_complex_values(tmp_path):
+    text = raw_text("AC Analysis", "complex", AC_VARIABLES, AC_POINTS)
+    vectors = jitter.read_raw(written(tmp_path, "ac.raw", text))
     assert jitter.column(vectors, "i(vop)")[0] == pytest.approx(complex(-1.7e-4, 1e-12))
     with pytest.raises(JitterError):
         jitter.column(vectors, "i(vbn)")
 
 
-@pytest.mark.parametrize("name", ["model_jitter_noise_garbled.raw", "model_jitter_noise_short.raw",
-                                  "model_jitter_noise_units.raw", "model_jitter_noise_missing.raw",
-                                  "model_jitter_noise.csv"])
-def test_missing_or_garbled_noise_output_fails(name):
+BAD_NOISE = {
+    "garbled": noise_raw(with_value(NOISE_POINTS, 1, 5, "4.0e-1x")),
+    "short": noise_raw(NOISE_POINTS[:1], announced=2),
+    # output in V^2/Hz where the devices are in V/rtHz
+    "units": noise_raw(with_value(with_value(NOISE_POINTS, 0, 8, "2.500000000000000e-23"),
+                                  1, 8, "2.140000000000000e-23")),
+    "missing": None,
+    "table": (CASES / "model_jitter_noise.csv").read_text(),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_NOISE))
+def test_missing_or_garbled_noise_output_fails(tmp_path, case):
+    path = tmp_path / "noise.raw"
+    if BAD_NOISE[case] is not None:
+        path.write_text(BAD_NOISE[case])
     with pytest.raises(JitterError):
-        jitter.device_noise(jitter.read_raw(CASES / name))
+        jitter.device_noise(jitter.read_raw(path))
 
 
 def test_noise_output_without_devices_fails():
@@ -333,10 +397,15 @@ def test_noise_case_table_reads():
 
 
 @pytest.mark.parametrize("name", ["model_jitter_noise_garbled.csv", "model_jitter_noise_missing.csv",
-                                  "model_jitter_absent.csv", "model_jitter_noise.raw"])
+                                  "model_jitter_absent.csv"])
 def test_missing_or_garbled_table_fails(name):
     with pytest.raises(JitterError):
         jitter.read_noise_table(CASES / name)
+
+
+def test_raw_file_read_as_a_table_fails(tmp_path):
+    with pytest.raises(JitterError):
+        jitter.read_noise_table(written(tmp_path, "noise.raw", noise_raw()))
 
 
 def test_table_whose_total_is_not_the_sum_fails(tmp_path):

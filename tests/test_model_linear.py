@@ -146,6 +146,23 @@ def test_trim_code(c3, c7, code):
     assert linear.trim_code(c3, c7) == code
 
 
+def test_out_of_reach_agrees_with_the_margin_at_the_lowest_channel():
+    # C7 at N = 10 is floor(128 f / 2.5 GHz): 125 below 2.4609 GHz, and 9/8 * 125 = 140.6 < 140.8
+    assert linear.out_of_reach(2.45e9, 250e6)
+    assert not linear.out_of_reach(2.47e9, 250e6)
+    assert not linear.out_of_reach(2 * 2.45e9, 250e6)
+    assert linear.out_of_reach(2.47e9, 2 * 250e6)
+    for c7 in range(100, 150):
+        f_high = (c7 + 0.5) * 10 * 250e6 / linear.GAIN_CYCLES
+        assert linear.out_of_reach(f_high, 250e6) == (not linear.keeps_margin(0, c7))
+
+
+@pytest.mark.parametrize("f_high, fref", [(-2e9, 250e6), (2e9, 0.0), ("2e9", 250e6), (float("nan"), 250e6)])
+def test_out_of_reach_rejects_bad_input(f_high, fref):
+    with pytest.raises(ModelError):
+        linear.out_of_reach(f_high, fref)
+
+
 @pytest.mark.parametrize("c3, c7", [
     (120, 120),         # D = 0
     (164, 108),         # counts swapped, D = -56

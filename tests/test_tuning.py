@@ -190,6 +190,42 @@ def test_garbled_frequency_fails():
 
 
 # ------------------------------------------------------------------------------
+# Run schedule
+# ------------------------------------------------------------------------------
+
+def test_settle_after_a_ramp_follows_the_plate_time_constant():
+    levels, windows, stop = tuning.schedule([0.25, 0.5, 0.75], [2 * GHZ, 2.5 * GHZ, 3 * GHZ], 0.7, plate_tau=2e-9)
+    assert [start for start, _ in levels] == pytest.approx([0.0, 7.7e-9, 13.1e-9])
+    assert [vctrl for _, vctrl in levels] == pytest.approx([0.175, 0.35, 0.525])
+    assert windows == [pytest.approx((5e-9, 7.5e-9)), pytest.approx((10.9e-9, 12.9e-9)),
+                       pytest.approx((16.3e-9, 16.3e-9 + 5 / 3 * 1e-9))]
+    assert stop == pytest.approx(windows[-1][1])
+
+
+def test_plate_time_constant_leaves_the_first_level_alone():
+    short = tuning.schedule([0.25, 0.75], [5 * GHZ, 8 * GHZ], 0.7, plate_tau=1e-9)[1]
+    long = tuning.schedule([0.25, 0.75], [5 * GHZ, 8 * GHZ], 0.7, plate_tau=2e-9)[1]
+    assert long[0] == pytest.approx(short[0])
+    assert long[1][0] - short[1][0] == pytest.approx(1.6e-9)
+
+
+def test_slow_ring_settles_for_whole_cycles():
+    levels, windows, _ = tuning.schedule([0.25, 0.5], [0.5 * GHZ, 0.6 * GHZ], 0.7, plate_tau=1e-9)
+    assert windows[0][0] == pytest.approx(8e-9)
+    assert windows[1][0] - levels[1][0] == pytest.approx(2 / 0.6 * 1e-9)
+
+
+def test_run_cut_short_is_a_stall():
+    time, _ = chirp([(4e-9, 5 * GHZ)])
+    tuning.check_end(time, time[-1], "whole")
+    tuning.check_end(time, float(f"{time[-1]:.9g}") * (1 + 4e-9), "rounded in the deck")
+    with pytest.raises(tuning.StallError):
+        tuning.check_end(time[:len(time) // 2], time[-1], "cut")
+    with pytest.raises(tuning.StallError):
+        tuning.check_end([], 1e-9, "empty")
+
+
+# ------------------------------------------------------------------------------
 # Drift
 # ------------------------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 `timescale 1s/1fs
 `include "params.svh"
+`include "cueva_parts.svh"
 
 // ref is a keyword in SystemVerilog, so the reference pin is refclk here.
 module cueva_pll #(
@@ -24,57 +25,9 @@ module cueva_pll #(
   logic up;
   logic dn;
 
-  cueva_pfd #(
-    .RESET_S      (`CUEVA_RESET_S)
-  ) pfd (
-    .refclk       (refclk),
-    .fb           (fb),
-    .en           (en),
-    .up           (up),
-    .dn           (dn)
-  );
-
-  cueva_pump_filter #(
-    .TICK_S       (`CUEVA_TICK_S),
-    .UP_A         (`CUEVA_UP_A),
-    .DN_A         (`CUEVA_DN_A),
-    .LEAK_A       (`CUEVA_LEAK_A),
-    .R_OHM        (`CUEVA_R_OHM),
-    .C1_F         (`CUEVA_C1_F),
-    .C2_F         (`CUEVA_C2_F),
-    .PRESET_OHM   (`CUEVA_PRESET_OHM),
-    .LEVEL_LOW_V  (`CUEVA_LEVEL_LOW_V),
-    .LEVEL_MID_V  (`CUEVA_LEVEL_MID_V),
-    .LEVEL_HIGH_V (`CUEVA_LEVEL_HIGH_V),
-    .START_V      (START_V)
-  ) pump_filter (
-    .up           (up),
-    .dn           (dn),
-    .t            (t),
-    .cal          (cal),
-    .lvl          (lvl),
-    .vctrl        (vctrl)
-  );
-
-  cueva_osc #(
-    .VDD          (`CUEVA_VDD),
-    .TICK_S       (`CUEVA_TICK_S),
-    .FLOOR_HZ     (`CUEVA_FLOOR_HZ),
-    .FIT          (`CUEVA_FIT)
-  ) osc (
-    .vctrl        (vctrl),
-    .band         (b),
-    .clk          (clk)
-  );
-
-  cueva_div #(
-    .DELAY_S      (`CUEVA_DIV_DELAY_S),
-    .F_MAX_HZ     (`CUEVA_DIV_F_MAX_HZ)
-  ) div (
-    .clk          (clk),
-    .p            (p),
-    .s            (s),
-    .fb           (fb)
-  );
+  `CUEVA_PFD(pfd, refclk, fb, en, up, dn)
+  `CUEVA_PUMP_FILTER(pump_filter, START_V, up, dn, t, cal, lvl, vctrl)
+  `CUEVA_OSC(osc, vctrl, b, clk)
+  `CUEVA_DIV(div, clk, p, s, fb)
 
 endmodule

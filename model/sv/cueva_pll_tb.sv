@@ -4,6 +4,7 @@
 `timescale 1s/1fs
 `include "params.svh"
 `include "run.svh"
+`include "cueva_parts.svh"
 
 module cueva_pll_tb;
 
@@ -16,7 +17,6 @@ module cueva_pll_tb;
   logic [3:0] p      = `RUN_P;
   logic       s      = `RUN_S;
   logic       fb;
-  integer     file;
 
   /* verilator lint_off PINCONNECTEMPTY */
   cueva_pll #(
@@ -37,31 +37,18 @@ module cueva_pll_tb;
   /* verilator lint_on PINCONNECTEMPTY */
 
   // edge log
-  initial begin
-    file = $fopen("edges.txt", "w");
-    if (file == 0) $fatal(1, "can't open edges.txt");
-  end
+  `include "cueva_log.svh"
 
-  always @(posedge refclk) $fwrite(file, "ref %.15e\n", $realtime);
-  always @(posedge fb)     $fwrite(file, "fb %.15e\n", $realtime);
+  always @(posedge refclk) log_value("ref", $realtime);
+  always @(posedge fb)     log_value("fb", $realtime);
 
   // reference, step_s after the first feedback edge
   initial begin
     @(posedge fb);
     #(`RUN_STEP_S);
-    forever begin
-      refclk = 1'b1;
-      #(0.5 / `CUEVA_FREF_HZ);
-      refclk = 1'b0;
-      #(0.5 / `CUEVA_FREF_HZ);
-    end
+    `CUEVA_REFERENCE(refclk)
   end
 
-  initial begin
-    #(`RUN_STOP_S);
-    $fwrite(file, "end %.15e\n", $realtime);
-    $fclose(file);
-    $finish;
-  end
+  initial #(`RUN_STOP_S) log_end();
 
 endmodule

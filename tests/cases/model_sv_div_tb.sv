@@ -4,6 +4,7 @@
 `timescale 1s/1fs
 `include "params.svh"
 `include "run.svh"
+`include "cueva_parts.svh"
 
 module model_sv_div_tb;
 
@@ -13,39 +14,15 @@ module model_sv_div_tb;
   logic       s     = `RUN_S;
   logic       clk;
   logic       fb;
-  integer     file;
 
-  cueva_osc #(
-    .VDD      (`CUEVA_VDD),
-    .TICK_S   (`CUEVA_TICK_S),
-    .FLOOR_HZ (`CUEVA_FLOOR_HZ),
-    .FIT      (`CUEVA_FIT)
-  ) osc (
-    .vctrl    (vctrl),
-    .band     (band),
-    .clk      (clk)
-  );
+  `CUEVA_OSC(osc, vctrl, band, clk)
+  `CUEVA_DIV(div, clk, p, s, fb)
 
-  cueva_div #(
-    .DELAY_S  (`CUEVA_DIV_DELAY_S),
-    .F_MAX_HZ (`CUEVA_DIV_F_MAX_HZ)
-  ) div (
-    .clk      (clk),
-    .p        (p),
-    .s        (s),
-    .fb       (fb)
-  );
+  `include "cueva_log.svh"
 
-  initial begin
-    file = $fopen("edges.txt", "w");
-    if (file == 0) $fatal(1, "can't open edges.txt");
-    #(`RUN_STOP_S);
-    $fwrite(file, "end %.15e\n", $realtime);
-    $fclose(file);
-    $finish;
-  end
+  initial #(`RUN_STOP_S) log_end();
 
-  always @(posedge clk) $fwrite(file, "clk %.15e\n", $realtime);
-  always @(posedge fb)  $fwrite(file, "fb %.15e\n", $realtime);
+  always @(posedge clk) log_value("clk", $realtime);
+  always @(posedge fb)  log_value("fb", $realtime);
 
 endmodule

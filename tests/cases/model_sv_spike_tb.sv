@@ -4,37 +4,23 @@
 `timescale 1s/1fs
 `include "params.svh"
 `include "run.svh"
+`include "cueva_parts.svh"
 
 module model_sv_spike_tb;
 
   real        vctrl = `RUN_VCTRL_V;
   logic [4:0] band  = `RUN_BAND;
   logic       clk;
-  integer     file;
   integer     k;
   real        offset;
 
-  cueva_osc #(
-    .VDD      (`CUEVA_VDD),
-    .TICK_S   (`CUEVA_TICK_S),
-    .FLOOR_HZ (`CUEVA_FLOOR_HZ),
-    .FIT      (`CUEVA_FIT)
-  ) osc (
-    .vctrl    (vctrl),
-    .band     (band),
-    .clk      (clk)
-  );
+  `CUEVA_OSC(osc, vctrl, band, clk)
 
-  initial begin
-    file = $fopen("edges.txt", "w");
-    if (file == 0) $fatal(1, "can't open edges.txt");
-    #(`RUN_STOP_S);
-    $fwrite(file, "end %.15e\n", $realtime);
-    $fclose(file);
-    $finish;
-  end
+  `include "cueva_log.svh"
 
-  always @(posedge clk) $fwrite(file, "clk %.15e\n", $realtime);
+  initial #(`RUN_STOP_S) log_end();
+
+  always @(posedge clk) log_value("clk", $realtime);
 
   // Shape 0 is a rectangle of HEIGHT_V. Shape 1 is a triangle peaking at
   // twice that, held in 20 steps at its midpoint values, so both have the

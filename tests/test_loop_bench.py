@@ -1,0 +1,180 @@
+# ------------------------------------------------------------------------------
+# test_loop_bench.py  known answers for the closed-loop run's end and checks
+# ------------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD = 4e-9
+VDD = 0.7
+FIRST = 10e-9
+EDGE = 10e-12
+
+
+def square(edges, stop):
+    """Piecewise-linear clock crossing VDD/2 rising exactly at each edge."""
+    time, value = [0.0], [0.0]
+    for edge in edges:
+        time += [edge - EDGE, edge + EDGE, edge + PERIOD / 2 - EDGE, edge + PERIOD / 2 + EDGE]
+        value += [0.0, VDD, VDD, 0.0]
+    time.append(max(stop, time[-1]) + PERIOD)
+    value.append(0.0)
+    return time, value
+
+
+def table(errors, stop):
+    """Reference edges every period from FIRST, feedback edges displaced by errors (s)."""
+    ref = [FIRST + index * PERIOD for index in range(len(errors))]
+    fb = [edge + error for edge, error in zip(ref, errors)]
+    ref_time, ref_value = square(ref, stop)
+    fb_time, fb_value = square(fb, stop)
+    time = sorted({moment for moment in ref_time + fb_time if moment < stop} | {stop})
+    return {"time": time,
+            "ref": [measure.value_at(ref_time, ref_value, moment) for moment in time],
+            "fb": [measure.value_at(fb_time, fb_value, moment) for moment in time]}
+
+
+def watch():
+    return loop.LockWatch(FIRST, PERIOD, VDD / 2)
+
+
+def stop_after(count):
+    return FIRST + (count - 0.5) * PERIOD
+
+
+# ------------------------------------------------------------------------------
+# Lock watch
+# ------------------------------------------------------------------------------
+
+def test_first_checkpoint_takes_in_exactly_the_held_cycles():
+    assert watch().first == pytest.approx(FIRST + 19.5 * PERIOD)
+
+
+def test_twenty_cycles_inside_end_the_run():
+    errors = [-100e-12] * 5 + [5e-12, -5e-12] * 10
+    assert watch()(table(errors, stop_after(len(errors)))) is None
+
+
+def test_nineteen_cycles_inside_go_on_to_the_twentieth():
+    # last error outside at index 5, so edge 25 is the twentieth inside
+    errors = [-100e-12] * 6 + [3e-12] * 19
+    checkpoint = watch()(table(errors, stop_after(len(errors))))
+    assert checkpoint == pytest.approx(FIRST + (5 + 20 + 0.5) * PERIOD, abs=1e-13)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_error_just_past_the_tolerance_is_outside(sign):
+    errors = [3e-12] * 24 + [sign * (loop.LOCK_TOLERANCE + 0.01e-12)] + [3e-12] * 5
+    checkpoint = watch()(table(errors, stop_after(len(errors))))
+    assert checkpoint == pytest.approx(FIRST + (24 + 20 + 0.5) * PERIOD, abs=1e-13)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_error_just_inside_the_tolerance_is_held(sign):
+    errors = [3e-12] * 24 + [sign * (loop.LOCK_TOLERANCE - 0.01e-12)] + [3e-12] * 5
+    assert watch()(table(errors, stop_after(len(errors)))) is None
+
+
+@pytest.mark.parametrize("order", [(12e-12, -3e-12), (-3e-12, 12e-12)])
+def test_the_later_outside_error_sets_the_checkpoint(order):
+    # one error outside and one inside at edges 10 and 14, in both orders
+    errors = [2e-12] * 30
+    errors[10], errors[14] = order
+    late = 10 if abs(order[0]) >= loop.LOCK_TOLERANCE else 14
+    checkpoint = watch()(table(errors, stop_after(len(errors))))
+    assert checkpoint == pytest.approx(FIRST + (late + 20 + 0.5) * PERIOD, abs=1e-13)
+
+
+def test_a_missing_feedback_edge_fails():
+    errors = [3e-12] * 25
+    data = table(errors, stop_after(len(errors)))
+    data["fb"] = [0.0] * len(data["fb"])
+    with pytest.raises(measure.MeasureError):
+        watch()(data)
+
+
+# ------------------------------------------------------------------------------
+# Step and log checks
+# ------------------------------------------------------------------------------
+
+def test_step_is_fifty_a_cycle_of_the_output():
+    sim = loop.Simulator(pathlib.Path("."), None, None, {}, VDD, 5e9)
+    assert sim.step == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("report", ["pause requested", "Too many iterations without convergence"])
+def test_a_pause_is_no_failure(report):
+    loop.failures(f"6 : condition met: stop  when time > 1.2e-08\ndoAnalyses: {report}\n", 0, "loop", "log")
+
+
+@pytest.mark.parametrize("text, code", [
+    ("doAnalyses: TRAN:  Timestep too small\n", 0),
+    ("Error: no such vector v(clk)\n", 0),
+    ("doAnalyses: Too many iterations without convergence\n", 0),
+    ("6 : condition met: stop  when time > 1.2e-08\n\ndoAnalyses: Timestep too small\n", 0),
+    ("", 1),
+])
+def test_failed_runs_fail(text, code):
+    with pytest.raises(loop.BenchError):
+        loop.failures(text, code, "loop", "log")
+
+
+# ------------------------------------------------------------------------------
+# Paused run against the batch run
+# ------------------------------------------------------------------------------
+
+RC_BODY = """Vin a 0 PULSE(0 0.7 0.3n 20p 20p 1.3n 3n)
+R1 a b 1k
+C1 b 0 1p
+.option method=trap
+.tran 1p 2e-08 0 4e-12
+.save v(a) v(b) v(tick)
+Vtick tick 0 PWL(0 0 1 1)
+"""
+
+
+def rc_simulator(folder):
+    (folder / "header.spice").write_text("* no models\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    environment = {"PATH": "/usr/bin:/bin:/usr/local/bin", "SPICE_USERINIT_DIR": str(folder)}
+    return loop.Simulator(folder, folder / "header.spice", folder / "cells.spice", environment, VDD, 5e9)
+
+
+def test_paused_run_matches_the_batch_run(tmp_path):
+    sim = rc_simulator(tmp_path)
+    sim.run("batch", RC_BODY + ".control\nrun\nwrdata batch.txt v(a) v(b)\n.endc", ["batch.txt"])
+    seen = []
+
+    def judge(table):
+        seen.append(table["time"][-1])
+        return [11.3e-9, None][len(seen) - 1]
+
+    table = sim.run_until("paused", RC_BODY, "paused.txt", "v(a) v(b)", ["a", "b"], 5.1e-9, judge)
+    batch = measure.read_wrdata(tmp_path / "batch.txt", ["a", "b"])
+    assert len(seen) == 2 and 5.1e-9 < seen[0] < 5.2e-9 and 11.3e-9 < seen[1] < 11.4e-9
+    assert table["time"][-1] == seen[1]
+    count = len(table["time"])
+    assert table["time"] == batch["time"][:count]
+    assert table["b"] == pytest.approx(batch["b"][:count], abs=1e-12)
+
+
+def test_run_to_its_stop_when_the_judge_asks_for_more(tmp_path):
+    sim = rc_simulator(tmp_path)
+    table = sim.run_until("paused", RC_BODY, "paused.txt", "v(a) v(b)", ["a", "b"], 5.1e-9, lambda _: 30e-9)
+    assert table["time"][-1] == pytest.approx(20e-9)
+
+
+def test_a_failing_judge_ends_ngspice(tmp_path):
+    sim = rc_simulator(tmp_path)
+
+    def judge(table):
+        raise measure.MeasureError("no feedback edge")
+
+    with pytest.raises(measure.MeasureError):
+        sim.run_until("paused", RC_BODY, "paused.txt", "v(a) v(b)", ["a", "b"], 5.1e-9, judge)

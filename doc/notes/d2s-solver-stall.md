@@ -13,3 +13,11 @@ The settling runs now use the step limit of the search runs, 50 steps a cycle at
 target (2.7 ps at 5 GHz), which had run at every corner. A run that still stalls is repeated at 0.9
 and then 0.8 of its limit before the bench fails, and the bench prints the number of repeats as
 solver_retries.
+
+The replica's reference divider has since been decoupled (note "Time step stalls on the replica's
+reference node"). Seeds 1 to 6 of the ff deck set of the last clean-clone CI run, rerun with a limit
+of 1 / (55 f), stalled once (seed 3) and passed on the rerun at 0.9 of it. The settling runs now use
+1 / (60 f), 3.3 ps at 5 GHz, with which the 30 seeds of `signoff sim signoff/cueva.toml d2s -j 1
+--corner ff` ran without a stall (solver_retries 0). Their duties lay within 0.001% of those
+settled at 2.7 ps in seeds 1 and 3 to 6, and 0.002% in seed 2.
+

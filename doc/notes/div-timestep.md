@@ -47,4 +47,49 @@ at its operating point ("trouble with node xpresc.x2a"), before any time step, s
 of each rerun could not help and the bench failed. x2a lies between the two pull-ups of the
 prescaler's flop b and was left to the solver, while the deck already set a high and b low. With a
 high, ab is low and N12 is on, so the deck now also sets x2a at vdd. The failing deck then found
-its operating point at once.
+its operating point at once. The next ss run failed the same way in its 3.75 GHz run at node ab,
+and such failures turned out to move from deck to deck at random. A run whose operating point or
+first time point fails is now rerun with a shunt conductance instead of a smaller step
+(presc-dc-convergence.md).
+
+## CPU time of a corner
+
+Every ratio was first held for two feedback intervals, and only the whole interval between the two
+code changes was judged. The counter reads the code at the end of the first counter cycle of an
+interval, and the code changes when fb falls at the end of the second, so the interval in which the
+code changes also counts the ratio that was settled at its start. Each ratio is now held for one
+interval and judged on the interval that starts after its code has settled, while the next code
+arrives inside it. The last ratio is held for one more interval, which ends its count before done
+rises. A divider run then lasts about 182 ring cycles instead of 347, and the same 132 intervals
+are judged. The decks also keep only the ten vectors that are written or tested (`.save`). Run side
+by side on an otherwise quiet machine, the tt top deck of the last commit took 86.3 CPU seconds for
+17263 time points and the new one 47.3 s for 9641, so nearly all of the saving comes from the
+shorter run.
+
+The table lists `signoff sim signoff/cueva.toml div -j 1` at each corner with this bench, run two
+at a time while other benches loaded the machine (load average 6 to 7 on 8 cores). The tt run of
+the last commit took 22.3 CPU minutes. From the top deck ratio above, the new bench should take
+about 12.5 CPU minutes at tt on an idle machine.
+
+| Corner               | div_errors | cases | solver_retries | cpu_min |
+|----------------------|------------|-------|----------------|---------|
+| tt                   | 0          | 132   | 0              | 17.4    |
+| ss                   | 0          | 132   | 1              | 17.1    |
+| ff                   | 0          | 132   | 1              | 14.4    |
+| ff, passives +20%    | 0          | 132   | 3              | 14.6    |
+
+The first ff run of this bench and the first run of the ff crossing each scored an error for a
+ratio that a time step abort had cut short, since an fb edge had been written just before the
+abort and the unfinished window was kept. An aborted run now never keeps the last window it
+reached, and the reruns above counted every ratio right.
+
+The step limit stays at 4 ps. It is set by the prescaler, which aborted alone at 6 ps, and the ff
+runs above still aborted at 4 ps at times, so a larger limit would mostly buy reruns. The counter's
+start count stays at 8. A tt top run started at count 4 (`divider_run` alone on the tt decks,
+vctrl at vdd) counted 12 in its first interval, of P=6 and S=1, which began at 0.452 ns. At the tt
+top each rising fb edge falls within about 1 ps of a rising ring edge. That first fb edge came 1 ps
+after its ring edge and every later one 1 ps before, so the first count lost an edge. The count of
+an interval therefore depends on the order of two edges 1 ps apart at that frequency, and the
+count method should place the interval bounds between ring edges. START costs nothing, since a run
+ends when done rises.
+

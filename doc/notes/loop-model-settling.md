@@ -20,11 +20,32 @@ R.C1.
 
 ## Fix
 
-The transistor run keeps the fixed 0.4 us that showed lock at every corner. The model's settling,
-printed as model_settle_us beside the transistor's lock_us, decides only the form: the whole run
-where the model puts lock and 20 held cycles within 0.4 us, else the two-run form. The slow tail
-remains open in the agreement row's figure.
+The transistor run keeps 0.4 us as its longest length. The model's settling, printed as
+model_settle_us beside the transistor's lock_us, decides only the form: the whole run where the
+model puts lock and 20 held cycles within 0.4 us, else the two-run form.
 
 With the quartic band fit (note on the band fit's shape) the same bench at tt, ss and ff locked at
 0.170, 0.274 and 0.294 us in the whole form, with the model settled at 0.056, 0.040 and 0.056 us and
 a phase-step difference of 13.1, 15.8 and 18.9% (signoff sim loop at each corner).
+
+## Cause of the slow tail
+
+The open-loop presets were found at a 1 ps step and the closed loop ran at 2.5 ps. Trap at a
+coarser step runs the ring slower at the same vctrl. With every run at 4 ps (50 steps a cycle of
+5 GHz), the search put vctrl 1.07, 0.84 and 1.93 mV above its 1 ps value at tt, ss and ff, which is
+0.16 to 0.21% of frequency at the measured gain. The closed loop therefore started below the target
+by part of that shortfall, and pulling it in through R-C1 gave the slow positive tail.
+
+Open-loop, alignment and closed-loop runs now all use the same step, set from the output frequency.
+The transistor run also ends at the first point where lock and 20 held cycles show, so its length
+follows the loop. The following table gives the figures of `signoff sim signoff/cueva.toml loop`
+at each corner (run folders not kept).
+
+| Corner | lock_us | model_settle_us | step_err_pct (cycle) | sim_us | cpu_min |
+|---|---|---|---|---|---|
+| tt | 0.070 | 0.052 | 4.3 (33) | 0.148 | 12.9 |
+| ss | 0.050 | 0.040 | 2.4 (9) | 0.128 | 10.3 |
+| ff | 0.070 | 0.056 | 3.7 (10) | 0.148 | 13.0 |
+
+The transistor errors now follow the model's within 4.3 ps of the 100 ps step. The CPU figures
+were taken on a loaded machine (load average 6 to 8 on 8 cores).

@@ -19,7 +19,9 @@ quadratic through the five nearest levels.
 
 The model bench measures every band at 0.25, 0.3, 0.5, 0.7 and 0.75 vdd and fits a quartic
 (`blocks.tuning_fit`, degree `FIT_DEGREE`). With five points the quartic passes through every one,
-so the trim counts at 0.3 and 0.7 vdd are unchanged. `ring.fit` holds 1 to 6 coefficients per band
+so the trim counts at 0.3 and 0.7 vdd are unchanged. A band that serves no channel is
+run at 0.7 and 0.75 vdd only and gets no fit (note "Ring runs of the model bench spent most time
+on bands that serve no channel"). `ring.fit` holds 1 to 6 coefficients per band
 (f = sum c_k x^k). The linear model takes the operating vctrl as the lowest rising crossing of the
 fit. `phase_step.py` pads every band to 6 coefficients in params.svh, where coefficient j of band k
 is word 6k + j of `CUEVA_FIT` and `CUEVA_FIT_TERMS` gives the count.

@@ -20,3 +20,16 @@ of pulse width at code 16. At `reltol=1e-4` the charges at offsets of 0, 2, 5 an
 agreed within 1 aC between maximum steps of 1 ps and 20 ps, and the spur amplitude at the
 5 GHz channel agreed within 0.1% between 5 ps and 20 ps and with ten settling cycles
 instead of six.
+
+## Shorter settling
+
+The spur runs settled for six reference cycles and the charge runs for two. In the last spur run of
+`signoff sim signoff/cueva.toml pump -j 1 --corner tt` (N = 19 at 0.75 vdd), and in the same run of
+the last clean-clone CI run at ss and ff, Vm over four cycles taken after three cycles lay 0.03% to
+0.05% above Vm after six, which is under 0.005 dB of spur. Vm falls as the window moves later, so a
+shorter settling reads the spur a little high. In the last charge run of each, the net charge of the
+second zero-offset cycle was within 0.23 aC of the first, against 15 aC a picosecond of offset. The
+spur runs now settle for three cycles and the zero-charge searches for one. The gain sweep keeps two,
+since at ss one cycle moved gain_zero_ratio from 1.0589 to 1.0606, where the points at ±5 ps carry
+only 0.07 fC.
+
