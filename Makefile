@@ -40,7 +40,7 @@ preset: build
 # Recorded runs
 # ------------------------------------------------------------------------------
 
-# whole closed loop on transistors, 0.4 us, one corner (CORNER=tt)
+# whole closed loop on transistors until lock is held (0.4 us at most), one corner (CORNER=tt)
 CORNER ?= tt
 loop-whole: build
 	mkdir -p runs

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 """Divider bench of CUEVA at one corner, run by signoff."""
 
+import bisect
 import csv
 import math
 import os
@@ -34,6 +35,7 @@ EDGE = 20e-12                  # code edges
 LOGIC_DELAY = 1e-12            # sequencer bridges and state machine
 START = 0.5e-9                 # ring start-up before the first window
 START_COUNT = 8                # counter state at the operating point
+AMBIGUOUS = 0.4                # largest fraction of a ring cycle a count may round off
 MOST_JUDGED = 2                # whole intervals judged at each ratio
 STATE_FILE = "div_states.txt"
 
@@ -170,6 +172,18 @@ def _edge_list(name, edges):
     return edges
 
 
+def _ring_position(ring, moment):
+    """Ring edges before moment, with the part of the cycle it lies in as a fraction.
+
+    A feedback edge can land within a picosecond of a ring edge, where a plain
+    count of edges would turn on which of the two comes first.
+    """
+    index = bisect.bisect_right(ring, moment) - 1
+    if not 0 <= index < len(ring) - 1:
+        raise MeasureError(f"{moment:.4e} s lies outside the ring edges")
+    return index + (moment - ring[index]) / (ring[index + 1] - ring[index])
+
+
 def judge_counts(ring, feedback, windows, most=MOST_JUDGED, whole=True):
     """Ring edges counted in feedback intervals, judged against each window's ratio.
 
@@ -217,7 +231,11 @@ def judge_counts(ring, feedback, windows, most=MOST_JUDGED, whole=True):
             inside = [edge for edge in ring if first - spacing <= edge <= second + spacing]
             if any(later - earlier > 1.5 * spacing for earlier, later in zip(inside, inside[1:])):
                 raise MeasureError(f"the ring edges have a gap in the interval from {first:.4e} s")
-            counts.append(sum(1 for edge in ring if first <= edge < second))
+            cycles = _ring_position(ring, second) - _ring_position(ring, first)
+            if abs(cycles - round(cycles)) > AMBIGUOUS:
+                raise MeasureError(f"the interval from {first:.4e} s holds {cycles:.3f} ring cycles, "
+                                   "too far from a whole count to judge")
+            counts.append(round(cycles))
         worst = max(counts, key=lambda count: (abs(count - n), -count)) if counts else None
         results.append({"n": n, "counts": counts, "worst": worst,
                         "ok": bool(counts) and all(count == n for count in counts)})

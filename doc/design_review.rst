@@ -102,9 +102,10 @@ The findings and their cover are listed in the following table.
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner. With the band plates held (L1) the whole
-       transistor run takes 18 to 25 minutes of CPU for 0.4 us, and the whole
-       bench 30 to 31 minutes on a loaded machine (signoff sim loop at tt, ss
-       and ff), so the bench runs it whole under signoff. It prints each run's
+       transistor run ends once lock and 20 held cycles are shown (0.13 to
+       0.15 us, 7 to 10 minutes of CPU), and the whole bench takes 10 to 13
+       minutes on a loaded machine (signoff sim loop at tt, ss and ff), so
+       the bench runs it whole under signoff. It prints each run's
        simulated length and CPU time and the starting frequency error.
        ``make loop-whole`` records the transistor run alone in ``runs/``.
    * - DR10
@@ -194,8 +195,8 @@ listed in the following table with the fix made and the run that covers each.
        five small inverters in the ring.
      - Tuning bench, project row ring_drift (±0.03%): +0.015% at tt, -0.008%
        at ss, +0.004% at ff. ``make loop-whole`` at tt, ss and ff, recorded in
-       ``runs/``: locked at 0.17, 0.27 and 0.29 us, 3.9, 7.4 and 5.9 ps at
-       0.4 us.
+       ``runs/``: locked at 0.070, 0.050 and 0.070 us, -1.9, +4.2 and +7.4 ps
+       at the end of the run.
    * - L2
      - The two-run form can't see a slow effect in the ring or the dividers,
        since its ring is fitted to 8 ns runs and its transistor part lasts
@@ -205,10 +206,11 @@ listed in the following table with the fix made and the run that covers each.
        30 minutes of CPU, that corner's lock rows use it.
      - Loop bench at every corner: the model's phase step from the same
        presets gives the settling (model_settle_us), and the whole transistor
-       run is used where the model puts lock and 20 held cycles within its
+       run is used where the model puts lock and 20 held cycles within
        0.4 us. The bench prints the form, the simulated length and the CPU
-       time. The model settled about 2.7 times sooner than the transistors at
-       tt, so the run keeps its fixed length rather than the predicted one.
+       time. With one step for search and loop, model and transistors agree
+       within 2.4 to 4.3% of the step, and the transistor run ends once its
+       own lock is shown.
    * - L3
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
        (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.

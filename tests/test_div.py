@@ -56,6 +56,24 @@ def test_right_counts_have_no_error():
     assert [result["counts"] for result in results] == [[20, 20], [11, 11], [13, 13]]
 
 
+def test_feedback_edges_astride_a_ring_edge_count_whole_cycles():
+    # fb half a picosecond after a ring edge, then half a picosecond before one,
+    # in both orders: a plain count of edges would give 19 for the first and 21 for the second
+    ring = [k * PERIOD for k in range(80)]
+    for early, late in ((0.5e-12, -0.5e-12), (-0.5e-12, 0.5e-12)):
+        feedback = [5 * PERIOD + early, 25 * PERIOD + late, 45 * PERIOD + early]
+        results = div.judge_counts(ring, feedback, [(4 * PERIOD, 50 * PERIOD, 20)])
+        assert results[0]["counts"] == [20, 20]
+        assert results[0]["ok"]
+
+
+def test_feedback_moved_half_a_ring_cycle_is_refused():
+    ring = [k * PERIOD for k in range(80)]
+    feedback = [5 * PERIOD + DELAY, 25 * PERIOD + DELAY + PERIOD / 2, 45 * PERIOD + DELAY]
+    with pytest.raises(MeasureError, match="whole count"):
+        div.judge_counts(ring, feedback, [(4 * PERIOD, 50 * PERIOD, 20)])
+
+
 def test_a_window_judges_no_more_than_asked():
     ring, feedback, windows = train([20, 11])
     results = div.judge_counts(ring, feedback, windows, most=1)

@@ -50,39 +50,40 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.170 | 0.274 | 0.294 | | loop bench |
-| phase error at 0.4 us (ps) | +4.3 | +7.5 | +5.9 | ±10 | loop bench |
-| model against transistors, phase step (%) | 13.1 | 15.8 | 18.9 | 20 at most | loop bench |
-| model's settling within ±10 ps (us from the step) | 0.056 | 0.040 | 0.056 | | loop bench, model part |
-| power at 5 GHz (mW) | 2.28 | 1.74 | 3.10 | 12 at tt | loop bench |
-| starting frequency error (%) | +0.027 | -0.004 | +0.015 | 0.1 | loop bench, open-loop check run |
-| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 3, 13 (106, 158) | 14, 14 (115, 161) | | loop bench, open-loop search |
-| least bandwidth over channels and bands, model (MHz) | 5.29 | 7.39 | 5.18 | 5 at least | model bench |
-| greatest bandwidth, model (MHz) | 9.70 | 10.21 | 10.74 | 15 at most | model bench |
+| lock time of the whole transistor loop (us) | 0.070 | 0.050 | 0.070 | | loop bench |
+| phase error at the end of the run (ps) | -1.9 | +4.2 | +7.4 | ±10 | loop bench |
+| model against transistors, phase step (%) | 4.3 | 2.4 | 3.7 | 20 at most | loop bench |
+| model's settling within ±10 ps (us from the step) | 0.052 | 0.040 | 0.056 | | loop bench, model part |
+| power at 5 GHz (mW) | 2.28 | 1.74 | 3.11 | 12 at tt | loop bench |
+| starting frequency error (%) | +0.026 | -0.001 | +0.015 | 0.1 | loop bench, open-loop check run |
+| band, pump code (gain counts C3, C7) | 7, 12 (108, 163) | 3, 13 (106, 157) | 14, 14 (114, 161) | | loop bench, open-loop search |
+| least bandwidth over channels and bands, model (MHz) | 5.29 | 7.44 | 5.18 | 5 at least | model bench |
+| greatest bandwidth, model (MHz) | 9.69 | 10.21 | 10.75 | 15 at most | model bench |
 | greatest peaking, model (dB) | 0.89 | 0.55 | 1.26 | 1.5 at most | model bench |
-| jitter at 5 GHz, 100 kHz to 100 MHz, estimate (ps rms) | 4.52 | 5.23 | 4.05 | 5 at most (stretch 4) | model bench |
+| jitter at 5 GHz, 100 kHz to 100 MHz, estimate (ps rms) | 4.53 | 5.23 | 4.05 | 5 at most (stretch 4) | model bench |
 | lowest frequency, code 31 at 0.25 vdd (GHz) | 1.162 | 0.704 | 2.134 | 2.5 at most | tuning bench |
 | highest frequency, code 0 at 0.75 vdd (GHz) | 11.93 | 7.73 | 18.59 | 5.0 at least | tuning bench |
 | top frequency, code 0 at vdd (GHz) | 12.40 | 7.94 | 19.53 | | tuning bench |
 | band overlap, worst adjacent pair (%) | 78.6 | 77.9 | 77.5 | 10 at least | tuning bench |
-| step rule margin, worst code (%) | 6.43 | 3.85 | 4.32 | 0 at least | tuning bench |
-| ring drift from 10 ns to 150 ns (%) | +0.015 | -0.008 | +0.004 | ±0.03 | tuning bench |
-| converter duty, low (%) | 48.23 | 47.75 | 48.66 | 46 at least | d2s bench, 30 seeds |
-| converter duty, high (%) | 52.17 | 52.18 | 52.03 | 54 at most | d2s bench, 30 seeds |
-| reference spur, worst channel (dBc) | -97.4 | -99.1 | -101.8 | -32 at most | pump bench |
-| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -88.2 | -87.6 | -87.5 | | pump bench |
+| step rule margin, worst code (%) | 6.42 | 3.64 | 4.31 | 0 at least | tuning bench |
+| ring drift from 10 ns to 150 ns (%) | +0.015 | -0.009 | +0.002 | ±0.03 | tuning bench |
+| converter duty, low (%) | 48.20 | 47.75 | 48.63 | 46 at least | d2s bench, 30 seeds |
+| converter duty, high (%) | 52.19 | 52.18 | 52.05 | 54 at most | d2s bench, 30 seeds |
+| reference spur, worst channel (dBc) | -98.1 | -99.0 | -105.4 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.9 | -87.6 | -90.0 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.068 | 1.060 | 1.077 | 0.8 to 1.25 | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.068 | 1.059 | 1.077 | 0.8 to 1.25 | pump bench |
 | divider count errors over 132 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The loop and model figures come from `signoff sim signoff/cueva.toml loop` and `... model` at each
-corner, run on the committed sources with the replica as it now stands. The tuning, converter and
-pump figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`. The loop bench
+The figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`, one run a bench
+and corner on the committed sources, run while other benches shared the machine. The loop bench
 calibrates the 5 GHz channel on transistors, runs the model's phase step from the same presets, and
-then the whole closed loop on transistors for 0.4 us. The model settles within ±10 ps about 2.7 to
-6.8 times sooner than the transistors, whose error overshoots to about +12 ps and decays with R.C1,
-so the model decides only the form of the run and not its length. The first whole run at tt never
+then the whole closed loop on transistors, every run at 50 steps a cycle of the 5 GHz output. The
+closed-loop run pauses at checkpoints and ends once the last 20 reference cycles lie within ±10 ps,
+at 0.4 us at the latest. With one step throughout, the transistor errors follow the model's within
+4.3 ps of the 100 ps step (note "Loop model settles sooner than the transistor loop", whose slow
+tail came from a finer step in the closed loop than in the search). The first whole run at tt never
 settled, because the bottom plates of the band capacitors whose switches were off floated and
 drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
@@ -164,7 +165,7 @@ Other targets are given in the following table.
 | Target | Run |
 |---|---|
 | `make preset` | filter preset bench at tt |
-| `make loop-whole CORNER=tt` | whole closed loop on transistors for 0.4 us, recorded in `runs/` |
+| `make loop-whole CORNER=tt` | whole closed loop on transistors until lock is held, recorded in `runs/` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
 | `make -j8 crossings` | each block's shortest bench at the four crossings, recorded in `runs/crossings/` |
 | `make plots` | lock transient of the last `make loop-whole CORNER=tt`, and tuning curves from the tuning bench at tt, ss and ff |

@@ -46,9 +46,11 @@ of picoseconds. model_settle_us is the model's time from the step to the start o
 within ±10 ps, and model_held_us adds 20 held cycles to it.
 
 Where model_held_us lies within 0.4 us (form 1), the bench runs the whole closed loop on
-transistors for 0.4 us, which takes about 20 minutes of CPU time a corner. The run keeps that fixed
-length because the model settles sooner than the transistors (note "Loop model settles sooner than
-the transistor loop").
+transistors. Every run of the bench, open loop and closed loop, steps at most a fiftieth of the
+5 GHz period (4 ps), so that the search and the closed loop see the same ring. The closed-loop run
+pauses at checkpoints on a 1 V/s ramp source (v(tick)), which adds no time point, and ends once the
+lock below is shown, or at 0.4 us. The next checkpoint is 20 reference cycles after the last error
+outside ±10 ps. A paused run gives the same time points as an uninterrupted one.
 The loop is locked when the last 20 or more reference cycles all lie within ±10 ps (locked), and
 lock_us is the start of that final run. power_mw is the supply current averaged over the last ten
 reference cycles, times vdd.
@@ -92,15 +94,17 @@ the mid tap. The start-up budget allows 0.35 us, which is the project row preset
 The tuning bench (`benches/tuning.py`) runs the replica, ring and converter open loop, with the
 converter output loaded by the spine capacitance and vctrl driven by a source. Every band code has
 its own run from the operating point. vctrl starts at 0.25 vdd and is stepped to 0.5 vdd and 0.75 vdd
-by 0.2 ns ramps. A level settles for 5 ns from the operating point and 4 ns after a ramp, or for 6
-and 2 ring cycles where those are longer. The frequency is then taken from the rising zero crossings
+by 0.2 ns ramps. A level settles for 5 ns from the operating point, or 4 ring cycles where that is
+longer, and after a ramp for 1.6 time constants of the band plates' hold resistors (1.75 ns times
+res_spread and cap_spread), or 2 ring cycles where that is longer. The frequency is then taken from the rising zero crossings
 of op - on, over the whole cycles of the next 0.5 ns or 5 cycles. Code 0 first runs alone at vctrl =
 vdd (f_top_ghz), which bounds every other frequency. The codes then run from 0 to 31, each with a
 maximum step of a fiftieth of the period of the previous code's fastest level, and never above 4 ps,
 since the converter's edges stall the solver at longer steps. A run faster than its step allows is
 repeated at a step from its own frequencies, a run whose window holds fewer than three whole cycles
 (a code slower than the one before it) is repeated with longer windows, and a run that stalls is
-repeated at 0.8 times the step, three attempts in all. retries counts each repeat. The per-code table is written to `tuning.csv` in
+repeated at 0.8 times the step, four attempts in all. A run whose waveform ends short of its stop time
+with no error counts as a stall (note "Tuning runs that stop early without an error"). retries counts each repeat. The per-code table is written to `tuning.csv` in
 the run folder, and every run's step, CPU time and frequencies to `runs.csv`.
 
 The figures are defined in the following table. f(k, x) is the frequency of code k at vctrl = x vdd,
@@ -156,7 +160,8 @@ prescaler with mc held low. For each of the seeds 1 to 30 it writes its own copy
 which every device of the converter and of the ring's last stage carries a threshold offset
 (`delvtrand`) drawn from a normal distribution of sigma `sigma_vth`. The offsets are read back from
 ngspice and must match the draw, with no two devices of a seed sharing a value (mismatch_repeats).
-Each seed settles for 8 ns and its duty is then measured over ten cycles at a 1 ps step (200 steps
+Each seed settles for 3.5 time constants of the converter's self-bias (1.6 ns times res_spread
+and cap_spread) at a step of a sixtieth of the period, and its duty is then measured over ten cycles at a 1 ps step (200 steps
 a cycle). duty_low_pct is the lower of the worst seed and the mean less 3 sigma, and duty_high_pct
 the higher of the worst seed and the mean plus 3 sigma. The seed furthest from 50% is run again
 from a cold operating point for 20 ns, and start_diff_pct is the difference. A last run holds the
@@ -177,7 +182,7 @@ charge per reference cycle at offsets from -50 to +50 ps. gain_zero_ratio is the
 as a share of the slope over ±50 ps. A dead zone reads near 0. The spur run then places fb at the
 offset of zero net charge, which the pump's leakage and mismatch set, with the filter and replica
 free on vctrl at the channel's locked level. Vm is the amplitude of the reference-frequency part of
-vctrl over four whole cycles after six, with the slow drift of the R-C1 node removed as a line, and
+vctrl over four whole cycles after three, with the slow drift of the R-C1 node removed as a line, and
 
     spur_dbc = 20 log10(Kvco Vm / (2 fref))
 
@@ -192,18 +197,28 @@ and measure the ring's top (code 0, vctrl at vdd). One transient per frequency t
 through the 11 valid ratios. The codes come from a small XSPICE state machine that advances on each
 falling feedback edge, through bridges with 20 ps edges and 200 ohm, so a new code is loaded one
 counter cycle after it is applied. The interval in which a code changes is never judged, and the
-next whole interval with the code held must hold exactly N = 2P + S ring cycles. The counter starts
+interval that starts after the code has settled must hold exactly N = 2P + S ring cycles. The next
+code arrives inside that interval, since the counter reads it only at the end of the interval's
+first counter cycle, so one interval is judged a ratio and the last ratio is held one interval
+more. The counter starts
 at a count of 8 through `.ic`, and each run stops once the sequence is done. div_errors counts the
 (frequency, P, S) cases with a wrong interval, and a ratio that the sequence never reaches counts
 as an error, so cases is always 132. A run that aborts on a too-small time step keeps the ratios
-that it finished and reruns the rest at 0.8 of its step, twice at most.
+that it finished, less the interval it was cut off in, and reruns the rest at 0.8 of its step,
+twice at most. A run whose operating point or first time point fails is rerun at the same step with
+1e10 ohm, then 1e9 ohm, from every node to ground (`rshunt`), because the prescaler's dynamic nodes
+are held only by leakage when the clock is low (note "Divider bench operating point fails without a
+shunt conductance").
 
 ### 1.7 Model
 
 The model bench (`model/cueva_model.py model`) measures the blocks at its corner and runs the
 loop model. `model/blocks.py` runs the replica, ring and converter through every band at 0.25,
 0.3, 0.5, 0.7 and 0.75 vdd (blocks of bands in one transient each) and fits each band with a
-quartic in vctrl through the five points. It also measures the pump's up and down current per code
+quartic in vctrl through the five points. The upper two levels run first. A band whose count at
+0.7 vdd, extended by an eighth as the margin check does, stays below the 10% margin at N = 10 can
+serve no channel, so it is not run at the lower levels and gets no fit. Its point at 0.7 vdd is
+kept as the proof. It also measures the pump's up and down current per code
 at 0.5 vdd and its leakage, the PFD's reset pulse for aligned inputs, the dividers' delay and the
 highest listed input frequency at which they still count right, the filter's R, C1 and C2 from an
 .ac run of the filter block, and the preset ladder's Thevenin level and resistance.
