@@ -172,16 +172,18 @@ def _edge_list(name, edges):
     return edges
 
 
-def _ring_position(ring, moment):
+def _ring_position(ring, moment, spacing):
     """Ring edges before moment, with the part of the cycle it lies in as a fraction.
 
     A feedback edge can land within a picosecond of a ring edge, where a plain
-    count of edges would turn on which of the two comes first.
+    count of edges would turn on which of the two comes first. Past the last
+    edge, where an aborted run ends, the median spacing stands in for the cycle.
     """
     index = bisect.bisect_right(ring, moment) - 1
-    if not 0 <= index < len(ring) - 1:
-        raise MeasureError(f"{moment:.4e} s lies outside the ring edges")
-    return index + (moment - ring[index]) / (ring[index + 1] - ring[index])
+    if index < 0:
+        raise MeasureError(f"{moment:.4e} s lies before the first ring edge")
+    following = ring[index + 1] if index + 1 < len(ring) else ring[index] + spacing
+    return index + (moment - ring[index]) / (following - ring[index])
 
 
 def judge_counts(ring, feedback, windows, most=MOST_JUDGED, whole=True):
@@ -231,7 +233,7 @@ def judge_counts(ring, feedback, windows, most=MOST_JUDGED, whole=True):
             inside = [edge for edge in ring if first - spacing <= edge <= second + spacing]
             if any(later - earlier > 1.5 * spacing for earlier, later in zip(inside, inside[1:])):
                 raise MeasureError(f"the ring edges have a gap in the interval from {first:.4e} s")
-            cycles = _ring_position(ring, second) - _ring_position(ring, first)
+            cycles = _ring_position(ring, second, spacing) - _ring_position(ring, first, spacing)
             if abs(cycles - round(cycles)) > AMBIGUOUS:
                 raise MeasureError(f"the interval from {first:.4e} s holds {cycles:.3f} ring cycles, "
                                    "too far from a whole count to judge")
@@ -286,6 +288,7 @@ class Simulator:
         self.netlist = netlist
         self.cpu = {}
         self.aborts = []
+        self.steered = 0
 
     def run(self, name, body, output):
         deck = self.folder / f"{name}.sp"
@@ -612,10 +615,20 @@ def main():
     rows, channel_errors = [], []
     for n in range(10, 21):
         target = n * fref
+        name = f"div_{n * fref / 1e9:.2f}".replace(".", "g")
         band, vctrl, estimate = choose(target, frequency, gain, vdd)
-        measured, found_rows, _ = divider_run(sim, f"div_{n * fref / 1e9:.2f}".replace(".", "g"),
-                                              band, vctrl, estimate, vdd)
+        measured, found_rows, _ = divider_run(sim, name, band, vctrl, estimate, vdd)
         error = measured / target - 1
+
+        # The survey interpolates the period between surveyed codes, so a band
+        # between them can miss its channel. Its estimate is scaled by the run's
+        # own frequency and the channel runs once more.
+        if abs(error) > CHANNEL_TOLERANCE:
+            frequency[band] *= measured / estimate
+            band, vctrl, estimate = choose(target, frequency, gain, vdd)
+            measured, found_rows, _ = divider_run(sim, f"{name}_steered", band, vctrl, estimate, vdd)
+            error = measured / target - 1
+            sim.steered += 1
         if abs(error) > CHANNEL_TOLERANCE:
             raise BenchError(f"channel {target / 1e9:.2f} GHz ran at {measured / 1e9:.4f} GHz, "
                              f"outside ±{CHANNEL_TOLERANCE * 100:.0f}%")
@@ -637,6 +650,7 @@ def main():
         ("top_clk_high_v", swing[1]),
         ("channel_err_pct", max(channel_errors, key=abs) * 100),
         ("solver_retries", len(sim.aborts)),
+        ("steered_channels", sim.steered),
         ("cpu_min", sum(sim.cpu.values()) / 60),
     ]
     (folder / "div_aborts.txt").write_text("".join(f"{abort}\n" for abort in sim.aborts))

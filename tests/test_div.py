@@ -74,6 +74,21 @@ def test_feedback_moved_half_a_ring_cycle_is_refused():
         div.judge_counts(ring, feedback, [(4 * PERIOD, 50 * PERIOD, 20)])
 
 
+def test_interval_ending_just_past_the_last_ring_edge_is_counted():
+    # an aborted run can end a fraction of a cycle after the last ring edge
+    ring = [k * PERIOD for k in range(46)]
+    feedback = [5 * PERIOD + DELAY, 25 * PERIOD + DELAY, 45 * PERIOD + DELAY]
+    results = div.judge_counts(ring, feedback, [(4 * PERIOD, 50 * PERIOD, 20)])
+    assert results[0]["counts"] == [20, 20]
+
+
+def test_feedback_before_the_first_ring_edge_fails():
+    ring = [k * PERIOD for k in range(10, 80)]
+    feedback = [5 * PERIOD + DELAY, 25 * PERIOD + DELAY, 45 * PERIOD + DELAY]
+    with pytest.raises(MeasureError):
+        div.judge_counts(ring, feedback, [(4 * PERIOD, 50 * PERIOD, 20)])
+
+
 def test_a_window_judges_no_more_than_asked():
     ring, feedback, windows = train([20, 11])
     results = div.judge_counts(ring, feedback, windows, most=1)
