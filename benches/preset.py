@@ -10,6 +10,7 @@ preset_err_pct, the largest distance from the tap when the preset ends.
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 
@@ -66,6 +67,8 @@ def main():
     name, moment = measure.worst_settling(waveforms, TOLERANCE * vdd)
     print(f"preset_us = {moment * 1e6:.4g}")
     print(f"preset_err_pct = {max(errors) * 100:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.4g}")
     return 0
 
 

@@ -101,23 +101,26 @@ noise, which gave 7.3 of 8.5 ps at tt, was cut by 11.5 dB by running its vctrl-t
 16 times the current and lowering the impedance of its reference divider, which costs about 1 mW.
 
 The CPU minutes that each bench printed a corner are given in the following table, from a
-clean-clone run of `.ci/run`, with every bench of the sign-off running at once on eight cores. The
-div bench failed at tt in that run on an operating point that its deck now presets (note "Divider
-runs abort with 'Timestep too small'"), so its tt figure is missing.
+clean-clone run of `.ci/run` on commit f55b121, with every bench of the sign-off running at once on
+eight cores (two div runs of the crossings shared the machine for its first half hour). The preset
+bench printed no CPU time in that run. It now does, and printed 2.3 minutes at tt
+(`signoff sim signoff/cueva.toml preset --corner tt`).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 34.6 | 35.0 | 35.9 |
-| div | | 26.7 | 30.6 |
-| model | 7.4 | 7.8 | 8.7 |
-| tuning | 6.8 | 7.2 | 8.5 |
-| d2s | 8.0 | 7.6 | 8.4 |
-| pump | 6.1 | 5.5 | 6.4 |
+| loop | 9.9 | 8.3 | 10.3 |
+| div | 13.8 | 13.1 | 14.4 |
+| model | 5.6 | 4.6 | 7.7 |
+| tuning | 6.5 | 7.3 | 6.8 |
+| d2s | 6.2 | 6.8 | 5.6 |
+| pump | 4.9 | 4.4 | 5.0 |
 
-The two faults' reruns of the tuning and model benches added 23.9 and 23.7 minutes. The whole
-sign-off therefore sums to about 330 CPU minutes against a budget of 200, and the loop bench takes
-more than the 30 minutes a corner that its whole form allows when the machine is fully loaded (about
-22 on an idle one). The run took 55 minutes against 45. These stand in `signoff/pending`.
+The two faults' reruns of the tuning and model benches added 18.4 and 16.8 minutes. The whole
+sign-off therefore sums to about 176 CPU minutes, and about 183 with the preset bench, against a
+budget of 200. The run took 38 minutes (spec 30, faults 7) against 45. The loop bench ends its
+closed-loop run once lock is held, the div bench judges one interval a ratio, and every bench steps
+at the rule of its frequency (notes "Loop model settles sooner than the transistor loop" and
+"Divider runs abort with 'Timestep too small'").
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
 transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
@@ -126,10 +129,11 @@ passives at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `ma
 At the crossings the preset, converter and pump rows held. The pump bench first found no operating
 point at ss and -20 °C, because six nodes between two off devices in the PFD and in the filter's
 level decoder were held only by leakage. It now presets them. The tuning bench missed its step rule
-at ss with passives -20% (-6.2% at code 3) and its drift row at ss cold (+0.037%) and at ff with
-passives +20% (+0.044%). The div bench met its rows at three crossings, and at ff with passives
-+20% one of its runs found no operating point. Each of these misses stands in
-`signoff/pending`.
+at ss with passives -20% (-6.1% at code 3) and its drift row at ss cold (+0.036%) and at ff with
+passives +20% (+0.045%). The div bench met its rows at all four crossings. At ss and -20 °C its
+survey missed the 4.75 GHz channel by 4.2%, so the bench now steers such a channel once from its own
+measured frequency, and at ff with passives +20% three runs aborted and passed on their rerun. Each
+of the tuning misses stands in `signoff/pending`.
 
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
 bench at every corner: the band bits b3 and b4 swapped at the ring's bank instances
