@@ -4,7 +4,7 @@
 
 The model bench ran every band of the ring at all five levels (0.25, 0.3, 0.5, 0.7 and 0.75 vdd),
 in four transients by blocks of bands. At tt the ring runs took 4.65 of the bench's 6.33 CPU
-minutes (`signoff sim signoff/cueva.toml model --corner tt`, run folder /work/scratch/h3/base_tt).
+minutes (`signoff sim signoff/cueva.toml model --corner tt`, run folder not kept).
 The slow block (bands 16 to 31) alone simulated 308 ns at the 4 ps step cap and took 2.1 minutes.
 Yet only bands 6 to 19 enter a row at tt, 2 to 11 at ss and 14 to 31 at ff. The slow bands were
 also the ones with the longest windows and with the largest creep after a capacitor was switched
@@ -28,13 +28,13 @@ model error where the choice of the nearer band would depend on the unknown coun
 margin walk reaches an unserved band, which would have ended in failure anyway.
 
 Running each lower level as a transient of its own, with a step from the level's own estimate, was
-also tried at tt (/work/scratch/h3/final2_tt). It cut another 13% of time points, but the points at
+also tried at tt (signoff sim model, run folder not kept). It cut another 13% of time points, but the points at
 0.3 vdd of bands 0 to 15 read up to 0.25% low against the earlier runs, so it was withdrawn.
 
 ## 3. Results
 
-The following table compares the model bench before (/work/scratch/h3/base_tt, base_ss, base_ff)
-and after the fix (/work/scratch/h3/final3_tt, final3_ss, final3_ff), each run alone with `-j 1`.
+The following table compares the model bench before and after the fix, from `signoff sim
+signoff/cueva.toml model -j 1` at each corner (run folders not kept).
 The machine was shared with other benches, so CPU minutes vary with load by up to a factor of 1.7
 between runs of identical decks. Time points of the ring runs do not.
 
@@ -50,11 +50,11 @@ between runs of identical decks. Time points of the ring runs do not.
 | jitter_ps | 4.523 | 4.532 | 5.232 | 5.228 | 4.055 | 4.046 |
 | cpu_min | 6.33 | 5.43 | 6.75 | 4.51 | 7.02 | 8.40 |
 
-The cpu_min after the fix at tt and ss is that of the runs /work/scratch/h3/new1_tt and new1_ss,
-which ran the same decks at a lighter load than final3 (6.93 and 6.00). At ff every band serves a
+The cpu_min after the fix at tt and ss is that of a second pair of runs of the same decks at a
+lighter load (a first pair printed 6.93 and 6.00). At ff every band serves a
 channel, so only the step of the lower levels changed, and the higher cpu_min there comes from the
 load (the unchanged pump, PFD, divider, filter and preset runs took 1.17 times as long as before).
 Every point that both runs measured agrees within 0.07% at tt, 0.09% at ss and 0.04% at ff.
 
-With the pump bias resistor doubled (the planted fault, run at tt in /work/scratch/h3/fault3_tt)
+With the pump bias resistor doubled (the planted fault, signoff sim model at tt on a patched copy)
 the bench still gives bw_min_mhz = 2.96 and misses the bandwidth_low row.
