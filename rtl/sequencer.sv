@@ -1,0 +1,145 @@
+// ------------------------------------------------------------------------------
+// sequencer.sv  start-up, calibration, lock watch and relock
+// ------------------------------------------------------------------------------
+module sequencer #(
+  parameter int PRESET  = 88,
+  parameter int ACQUIRE = 1024,
+  parameter int TRIES   = 3
+) (
+  input  logic       refclk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       ref_loss,
+  input  logic       band_en,
+  input  logic [4:0] band_override,
+  input  logic       search_done,
+  input  logic [4:0] search_code,
+  input  logic [4:0] search_band,
+  input  logic       trim_done,
+  input  logic       trim_failed,
+  input  logic [4:0] trim_code,
+  input  logic [1:0] trim_lvl,
+  input  logic [4:0] trim_value,
+  input  logic       lock_locked,
+  input  logic       lock_lost,
+  output logic       search_run,
+  output logic       trim_run,
+  output logic [4:0] trim_start_band,
+  output logic       lock_run,
+  output logic       en,
+  output logic       cal,
+  output logic [1:0] lvl,
+  output logic [4:0] b,
+  output logic [4:0] t,
+  output logic [4:0] result_band,
+  output logic       locked,
+  output logic       fail,
+  output logic       busy,
+  output logic [1:0] tries,
+  output logic [3:0] state
+);
+
+  typedef enum logic [3:0] {
+    PRESET_MID  = 4'd0,
+    SEARCH      = 4'd1,
+    GAIN        = 4'd2,
+    RELEASE     = 4'd3,
+    ACQUISITION = 4'd4,
+    LOCKED      = 4'd5,
+    FAILED      = 4'd6
+  } state_t;
+
+  state_t     current;
+  logic [9:0] timer;
+  logic [4:0] band;
+  logic       try_failed;
+
+  // try outcome
+  always_comb begin
+    case (current)
+      GAIN:        try_failed = trim_failed;
+      ACQUISITION: try_failed = !lock_locked && timer == 10'(ACQUIRE - 1);
+      LOCKED:      try_failed = lock_lost;
+      default:     try_failed = 1'b0;
+    endcase
+    if (ref_loss && current != FAILED) try_failed = 1'b1;
+  end
+
+  always_ff @(posedge refclk or negedge rst_n) begin
+    if (!rst_n) begin
+      current <= PRESET_MID;
+      timer   <= '0;
+      band    <= '0;
+      t       <= 5'd16;
+      tries   <= '0;
+    end else if (restart) begin
+      current <= PRESET_MID;
+      timer   <= '0;
+      tries   <= '0;
+    end else if (try_failed) begin
+      timer <= '0;
+      if (current == GAIN) band <= trim_code;
+      if (tries == 2'(TRIES - 1)) begin
+        current <= FAILED;
+        tries   <= 2'(TRIES);
+      end else begin
+        current <= PRESET_MID;
+        tries   <= tries + 1'b1;
+      end
+    end else begin
+      timer <= timer + 1'b1;
+      case (current)
+        PRESET_MID: if (timer == 10'(PRESET - 1)) begin
+          current <= SEARCH;
+          timer   <= '0;
+          if (band_en) current <= GAIN;
+        end
+        SEARCH: if (search_done) begin
+          current <= GAIN;
+          timer   <= '0;
+        end
+        GAIN: if (trim_done) begin
+          current <= RELEASE;
+          timer   <= '0;
+          band    <= trim_code;
+          t       <= trim_value;
+        end
+        RELEASE: if (timer == 10'(PRESET - 1)) begin
+          current <= ACQUISITION;
+          timer   <= '0;
+        end
+        ACQUISITION: if (lock_locked) begin
+          current <= LOCKED;
+          tries   <= '0;
+        end
+        default: timer <= '0;
+      endcase
+    end
+  end
+
+  // block controls
+  assign search_run      = current == SEARCH;
+  assign trim_run        = current == GAIN;
+  assign trim_start_band = band_en ? band_override : search_band;
+  assign lock_run        = current == ACQUISITION || current == LOCKED;
+
+  // analog codes
+  always_comb begin
+    case (current)
+      PRESET_MID: b = band_en ? band_override : 5'd0;
+      SEARCH:     b = search_code;
+      GAIN:       b = trim_code;
+      default:    b = band;
+    endcase
+  end
+
+  assign en          = current == ACQUISITION || current == LOCKED;
+  assign cal         = !en;
+  assign lvl         = current == GAIN ? trim_lvl : 2'b00;
+  assign result_band = band;
+  assign locked      = current == LOCKED;
+  assign fail        = current == FAILED;
+  assign busy        = !locked && !fail;
+  assign state       = current;
+
+endmodule

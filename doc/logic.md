@@ -1,8 +1,11 @@
 # CUEVA logic
 
-The logic is not built yet. It is listed in `signoff/pending` with its bench, its reset test and its
-flow. This page holds the rules it must follow, including those that the second review of the plan
-added, so that they are in place when the RTL is written.
+The logic is written in `rtl/`, one module a file, with `cueva_ctrl` as its top and an APB3
+register block. After reset it presets the filter, searches the band, measures the band's gain,
+checks its margin, sets the pump trim, releases the loop and watches lock. It relocks up to three
+times before it parks in its fail state. Every output is defined by the asynchronous reset alone.
+`make lint` reads the RTL in Yosys and synthesises it without latches, and the reset test (bench
+`reset`) runs it in Icarus.
 
 ## 1. Modules
 
@@ -17,8 +20,10 @@ code and sampled on the falling reference edge. The modules are listed in the fo
 | band_search | 5-step binary search on 64-cycle counts at 0.5 vdd |
 | pump_trim | counts at 0.3 vdd and 0.7 vdd over 128 cycles; code = round(K / difference) |
 | lock_detect | cumulative count difference; lock within ±1 for 128 cycles, loss at ±2 |
-| ref_watch | no reference edge in 8 feedback cycles clears lock and holds the PFD in reset |
+| ref_watch | a stopped reference clears lock and holds the PFD in reset within 8 feedback cycles |
 | registers | APB3; P, S, overrides, status, results; a ratio outside 10 to 20 is refused |
+| fb_count | feedback edge counter in Gray code and its crossing into the reference domain |
+| reset_sync | asynchronous assertion and synchronous release of reset, one for each clock |
 
 ## 2. Band choice
 
@@ -68,3 +73,102 @@ fixed, so a later slip shows as loss of lock.
 
 The logic bench must sweep the release phase across a reference period at the largest frequency
 error that pump_trim accepts, and declare lock in every case.
+
+## 5. Ports
+
+The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on the
+reference (PCLK is refclk and PRESETn is rst_n).
+
+| Port | Direction | Width | Reset | Function |
+|---|---|---|---|---|
+| refclk | in | 1 | | 250 MHz reference, clocks the registers and the sequencer |
+| fb | in | 1 | | feedback from the counter, clocks the edge counter and the reference watch |
+| rst_n | in | 1 | | asynchronous reset, active low |
+| psel | in | 1 | | APB3 select |
+| penable | in | 1 | | APB3 enable |
+| pwrite | in | 1 | | APB3 write |
+| paddr | in | 8 | | APB3 byte address |
+| pwdata | in | 32 | | APB3 write data |
+| prdata | out | 32 | 0 | APB3 read data |
+| pready | out | 1 | 1 | always 1, no wait states |
+| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO write |
+| en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
+| cal | out | 1 | 1 | filter preset switches on |
+| lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
+| b | out | 5 | 0 | band code, 0 fastest |
+| t | out | 5 | 16 | pump trim code |
+| p | out | 4 | 10 | P of the counter |
+| s | out | 1 | 0 | S of the counter |
+| locked | out | 1 | 0 | lock declared |
+| fail | out | 1 | 0 | calibration failed three times in a row |
+
+## 6. Registers
+
+The registers are 32-bit words, listed in the following table. Reads of other addresses return 0.
+Writes to other addresses and to read-only registers are ignored without an error.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | RATIO | RW | [3:0] P (reset 10), [4] S (reset 0) |
+| 0x04 | OVERRIDE | RW | [4:0] band, [5] band_en, [12:8] trim, [13] trim_en (reset 0) |
+| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state |
+| 0x0C | RESULT | RO | [4:0] band, [12:8] trim, [17:16] band moves by the margin check |
+| 0x10 | COUNTS | RO | [10:0] C3, [26:16] C7 of the last gain counts |
+| 0x14 | SEARCH | RO | [10:0] last 64-cycle count, [20:16] the band it was taken in |
+
+A RATIO write with P outside 5 to 10, or with P = 10 and S = 1, is refused. pslverr is then
+asserted, RATIO keeps its value and ratio_error is set. An accepted RATIO write clears ratio_error
+and restarts calibration from its first preset, with tries at 0 and fail cleared. An OVERRIDE
+write restarts calibration in the same way. With band_en set the search is skipped and the
+override band is measured, and a short margin fails the try instead of moving the band. With
+trim_en set the override trim is used in place of the trim rule, while the gain counts and the
+margin check still run. RESULT holds the band of the last gain measurement and the trim in use.
+
+The state field of STATUS takes the values in the following table. busy is set in every state but
+LOCKED and FAIL.
+
+| State | Name | en | cal | lvl |
+|---|---|---|---|---|
+| 0 | PRESET | 0 | 1 | 00 |
+| 1 | SEARCH | 0 | 1 | 00 |
+| 2 | GAIN | 0 | 1 | 01, then 10 |
+| 3 | RELEASE | 0 | 1 | 00 |
+| 4 | ACQUISITION | 1 | 0 | 00 |
+| 5 | LOCKED | 1 | 0 | 00 |
+| 6 | FAIL | 0 | 1 | 00 |
+
+## 7. Sequence
+
+Calibration starts when reset is released and at every restart. Its steps are given in the
+following table in reference cycles. A few cycles of handover between steps are not listed.
+
+| Step | Cycles |
+|---|---|
+| preset to 0.5 vdd | 88 |
+| search, five trials from b4 down to b0 at 0.5 vdd, each 2 settle, 2 crossing and 64 counted | 340 |
+| count of code 0, only when the search keeps no bit | 68 |
+| count of the next slower code, skipped at code 31 | 68 |
+| gain counts at 0.3 vdd and at 0.7 vdd, each 88 preset, 2 crossing and 128 counted | 436 |
+| up to two band moves by the margin check, each repeating the gain counts | 0 to 872 |
+| trim division | 13 |
+| preset to 0.5 vdd, then release with cal 0 and en 1 | 88 |
+| lock detector, 128 cycles within ±1 | 128 and the acquisition |
+
+Every counted window starts 2 cycles after its settle or preset, because the feedback count reaches
+the reference domain through the Gray crossing 1.5 to 2.5 cycles late. Counts are whole edges in
+11 bits, and they saturate at 2047 rather than wrap, since the ring's top gives far more than 128
+edges in a window. A try fails when the margin check or the trim rule fails, when lock is not
+declared within 1024 cycles of release, when lock is lost, and when the reference has stopped. A
+failed try starts again from the first preset. Three failed tries in a row park the sequencer in
+FAIL, and declaring lock sets tries back to 0.
+
+## 8. Reference watch
+
+The reference domain has no clock when the reference stops, so the watch runs on the feedback.
+The reference's rising and falling edges each advance a 5-bit Gray counter, and both counters are
+synchronised into the feedback domain by two flops. When neither count changes for 5 feedback
+cycles after the synchronisers, ref_lost is asserted and forces en and locked low outside the
+reference domain. At lock this is 8 feedback cycles after the first missing reference edge. A
+single toggle would alias whenever the feedback runs at half the reference rate or slower, as it
+does in slow bands during the search, while these counters alias only below 1/32 of the reference
+rate. ref_lost clears at the next reference edge, and the sequencer then fails the try.
