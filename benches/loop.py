@@ -21,7 +21,12 @@ import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
+import linear  # noqa: E402
+import logic_run  # noqa: E402
 import measure  # noqa: E402
+import phase_step  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["pfd", "pump", "filter", "replica", "ring", "d2s", "presc", "counter"]
@@ -46,6 +51,13 @@ SEARCH_RUN = (8e-9, 5e-9)      # open-loop run length and the start of its measu
 FINAL_RUN = (16e-9, 6e-9)      # the same with the dividers
 STEPS_PER_CYCLE = 50           # of the output frequency, in every run
 LOOP_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) v(clk)"
+
+# calibration by the logic
+BANDS = 32
+PRESET_LEVELS = {0: 0.5, 1: 0.3, 2: 0.7}   # lvl output of the logic, share of vdd
+# A calibration counts at most 12 distinct (band, level) windows (5 trials, the next slower code, and
+# two levels in each of three bands), and each rerun measures at least one more of them.
+CAL_RERUNS = 12
 
 
 class BenchError(Exception):
@@ -263,36 +275,115 @@ def ring_frequency(folder, settle, divider=False):
 
 
 # ------------------------------------------------------------------------------
-# Open-loop presets
+# Calibration by the logic
 # ------------------------------------------------------------------------------
 
-def presets(sim, target, log):
-    vdd = sim.vdd
-    measured, bias = {}, {}
+def band_fit(points, vdd):
+    """[c0, ...] of f = sum c_k x^k, x = v / vdd - 0.5, through one to three (vctrl, f) points.
 
-    def oscillate(band, vctrl):
-        key = (band, round(vctrl, 6))
-        if key not in measured:
-            name = f"open_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
-            sim.run(name, oscillator_body(vctrl, band, SEARCH_RUN[0], sim.step, False), ["osc.txt"])
-            frequency, vbn, _ = ring_frequency(sim.folder, SEARCH_RUN[1])
-            measured[key] = frequency
-            bias[key] = vbn
-            log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": frequency, "vbn": vbn})
-        return measured[key]
+    One point gives a constant, two a line and three a quadratic.
+    """
+    if not 1 <= len(points) <= 3:
+        raise BenchError(f"a band fit takes one to three points, not {len(points)}")
+    offsets = [v / vdd - 0.5 for v, _ in points]
+    if len(set(offsets)) != len(offsets):
+        raise BenchError(f"two points of a band share a control voltage: {points}")
+    matrix = [[x ** k for k in range(len(points))] for x in offsets]
+    return linear.solve(matrix, [f for _, f in points], BenchError, "the band's points")
 
-    def count(band, level, cycles):
-        return int(cycles * oscillate(band, level * vdd) / target)
 
-    # band: successive approximation on 64-cycle counts, then the nearer of the bracketing codes
-    middle = vdd / 2
+def guessed_band(band, middles, target):
+    """Mid-window frequency of a band not measured yet, from those that are (band: frequency).
+
+    The period is taken to grow linearly with the code, through the nearest
+    measured band on either side, or the two nearest on the one side that
+    has any. One measured band gives its own frequency, none the target.
+    """
+    if not middles:
+        return target
+    faster = sorted((code for code in middles if code < band), reverse=True)
+    slower = sorted(code for code in middles if code > band)
+    pair = [faster[0], slower[0]] if faster and slower else (faster or slower)[:2]
+    if len(pair) == 1:
+        return middles[pair[0]]
+    first, second = pair
+    period = 1 / middles[first] + (band - first) * (1 / middles[second] - 1 / middles[first]) / (second - first)
+    return 1 / period if period > 0 else middles[first]
+
+
+def calibration_ring(measured, vdd, target):
+    """Ring parameters of the calibration run from the points measured so far.
+
+    measured maps (band, share of vdd) to a transistor frequency. A band with
+    points is fitted through them, and any other band runs at a constant
+    guess. A guess only steers which points the next run asks for, since the
+    run that ends the calibration counts measured points alone.
+    """
+    points = {}
+    for (band, level), frequency in sorted(measured.items()):
+        points.setdefault(band, []).append([level * vdd, frequency])
+    fits = {band: band_fit(band_points, vdd) for band, band_points in points.items()}
+    middles = {band: linear.f_ring({"vdd": vdd, "ring": {"fit": {str(band): fit}}}, band, vdd / 2)
+               for band, fit in fits.items()}
+    ring = {"points": {str(band): band_points for band, band_points in points.items()}, "fit": {}}
+    for band in range(BANDS):
+        ring["fit"][str(band)] = list(fits[band]) if band in fits else [guessed_band(band, middles, target)]
+    return ring
+
+
+def window_points(windows):
+    """(band, share of vdd) of each count window, in order, each once."""
+    used = []
+    for window in windows:
+        try:
+            band, level = window["band"], PRESET_LEVELS[window["lvl"]]
+        except (KeyError, TypeError):
+            raise BenchError(f"count window {window!r} has no band or a preset level outside 00, 01 and 10") from None
+        if isinstance(band, bool) or not isinstance(band, int) or not 0 <= band < BANDS:
+            raise BenchError(f"count window {window!r} has no band code")
+        if (band, level) not in used:
+            used.append((band, level))
+    return used
+
+
+def logic_calibration(point, support, n, folder, vdd, target, cold_start, reruns=CAL_RERUNS):
+    """The logic's calibration on a ring of transistor points, measured as its count windows ask for them.
+
+    point(band, level) measures one point. Each run goes to the release of
+    the loop, and the points of its windows that are not measured yet are
+    measured before the next. The run that asks for no new point is the
+    result. Returns (result of that run, points, runs, CPU seconds of the runs).
+    """
+    measured, runs, cpu = {}, 0, 0.0
+    for attempt in range(reruns + 1):
+        params = dict(support, ring=calibration_ring(measured, vdd, target))
+        result = cold_start(params, n, pathlib.Path(folder) / f"run{attempt:02d}", until="release")
+        runs += 1
+        cpu += result["cpu_s"]
+        used = window_points(result["windows"])
+        missing = [key for key in used if key not in measured]
+        if not missing:
+            if not used:
+                raise BenchError(f"the logic's calibration run {attempt} made no count window")
+            if result["fail"] or result.get("release_s") is None:
+                raise BenchError(f"the logic's calibration fails on the measured points "
+                                 f"(band {result['band']}, counts {result['c3']} and {result['c7']}, "
+                                 f"{len(used)} windows)")
+            return result, measured, runs, cpu
+        for band, level in missing:
+            measured[(band, level)] = point(band, level)
+    raise BenchError(f"the logic's calibration still asked for new points after {reruns} reruns")
+
+
+def expected_calibration(count):
+    """(band, trim, (c3, c7)) of the calibration rule, from count(band, level, cycles)."""
     band = 0
     for bit in reversed(range(5)):
         trial = band | 1 << bit
         if count(trial, 0.5, SEARCH_CYCLES) >= SEARCH_CYCLES:
             band = trial
     if count(band, 0.5, SEARCH_CYCLES) < SEARCH_CYCLES:
-        raise BenchError(f"band 0 runs at {oscillate(0, middle) / 1e9:.3f} GHz at mid window, below the target")
+        raise BenchError("band 0 runs below the target at mid window")
     if band < 31 and (abs(count(band + 1, 0.5, SEARCH_CYCLES) - SEARCH_CYCLES)
                       < abs(count(band, 0.5, SEARCH_CYCLES) - SEARCH_CYCLES)):
         band += 1
@@ -312,8 +403,80 @@ def presets(sim, target, log):
     trim = (2 * TRIM_K + c7 - c3) // (2 * (c7 - c3))     # round half up
     if not 1 <= trim <= 31:
         raise BenchError(f"trim code {trim} from counts {c3} and {c7} lies outside 1 to 31")
+    return band, trim, (c3, c7)
+
+
+def support_blocks(sim, corner):
+    """Block parameters of the calibration run, from this bench's own block runs.
+
+    The ring is left out, since the calibration fits its own. The runs are
+    those of blocks.measure_loop at band 0: that band's top sets the highest
+    frequency the divider is tried at, and every count window runs at or
+    below it.
+    """
+    n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    folder = sim.folder / "support"
+    folder.mkdir(exist_ok=True)
+    os.environ.update(sim.environment)
+    before = blocks.children_cpu()
+    try:
+        params = blocks.measure_loop(folder, sim.header, sim.netlist, sim.vdd, sim.target / n, corner, 0, sim.target)
+    except blocks.BlockError as error:
+        raise BenchError(f"block runs for the calibration: {error}") from None
+    Simulator.total_cpu += blocks.children_cpu() - before
+    params.pop("ring")
+    return params
+
+
+# ------------------------------------------------------------------------------
+# Open-loop presets
+# ------------------------------------------------------------------------------
+
+def presets(sim, target, log, support, cold_start=None):
+    vdd = sim.vdd
+    measured, bias = {}, {}
+
+    def oscillate(band, vctrl):
+        key = (band, round(vctrl, 6))
+        if key not in measured:
+            name = f"open_b{band:02d}_v{int(round(vctrl * 1e4)):04d}"
+            sim.run(name, oscillator_body(vctrl, band, SEARCH_RUN[0], sim.step, False), ["osc.txt"])
+            frequency, vbn, _ = ring_frequency(sim.folder, SEARCH_RUN[1])
+            measured[key] = frequency
+            bias[key] = vbn
+            log.append({"run": name, "band": band, "vctrl": vctrl, "f_hz": frequency, "vbn": vbn})
+        return measured[key]
+
+    def count(band, level, cycles):
+        return int(cycles * oscillate(band, level * vdd) / target)
+
+    # band and trim code from the logic
+    # The calibration run takes the ring from this bench's open-loop transistor points, vdd and fref
+    # from the corner, and the preset, filter, divider, pump and PFD from support_blocks(). The pump
+    # and the PFD are held off until release, where the run ends.
+    n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    calibration, cal_points, runs, cal_cpu = logic_calibration(
+        lambda band, level: oscillate(band, level * vdd), support, n, sim.folder / "calibration", vdd, target,
+        cold_start or logic_run.cold_start)
+    Simulator.total_cpu += cal_cpu
+    band, trim, c3, c7 = (calibration[key] for key in ("band", "trim", "c3", "c7"))
+    logic_log = {"runs": runs, "cpu_s": cal_cpu, "points": len(cal_points), "windows": calibration["windows"]}
+    log.append({"run": "calibration", **logic_log})
+
+    # expected result: the calibration rule on the same transistor counts
+    try:
+        expected = expected_calibration(count)
+    except BenchError as error:
+        print(f"loop bench: the calibration rule gives no result ({error}), so the logic's is not checked",
+              file=sys.stderr)
+        expected = None
+    agrees = int(expected is not None and expected[:2] == (band, trim))
+    print(f"loop bench: logic band {band}, trim {trim}, counts {c3} and {c7}; calibration rule "
+          f"{'fails' if expected is None else f'band {expected[0]}, trim {expected[1]}, counts {expected[2]}'}",
+          file=sys.stderr, flush=True)
 
     # control voltage: secant on the chosen band
+    middle = vdd / 2
     points = [(middle, oscillate(band, middle))]
     step = 0.05 * vdd if points[0][1] < target else -0.05 * vdd
     points.append((middle + step, oscillate(band, middle + step)))
@@ -332,7 +495,6 @@ def presets(sim, target, log):
     fit = sorted((bias[key], frequency) for key, frequency in measured.items() if key[0] == band)
 
     # divider count and starting error, with up to two corrections on the long run
-    n = 2 * CHANNEL["p"] + CHANNEL["s"]
     for attempt in range(3):
         name = f"open_final{attempt}"
         sim.run(name, oscillator_body(vctrl, band, FINAL_RUN[0], sim.step, True, sim.tspc), ["osc.txt"])
@@ -348,7 +510,8 @@ def presets(sim, target, log):
         fb_frequency = measure.frequency(fb_edges)
         count_ok = int(abs(frequency / fb_frequency / n - 1) < 0.01)
     return {"band": band, "vctrl": vctrl, "kvco": kvco, "counts": (c3, c7), "trim": trim, "frequency": frequency,
-            "error": frequency / target - 1, "count_ok": count_ok, "fit": fit, "vbn": final_vbn}
+            "error": frequency / target - 1, "count_ok": count_ok, "fit": fit, "vbn": final_vbn,
+            "expected": expected, "cal_agrees": agrees, "calibration": logic_log}
 
 
 # ------------------------------------------------------------------------------
@@ -613,7 +776,7 @@ def two_run_form(sim, preset, length, rc_node, record):
 def preset_figures(sim, preset):
     """Figures of the open-loop presets."""
     open_cpu = sum(seconds for name, seconds in sim.cpu.items() if name.startswith("open"))
-    return [
+    figures = [
         ("open_cpu_min", open_cpu / 60),
         ("start_err_pct", preset["error"] * 100),
         ("band", preset["band"]),
@@ -624,6 +787,15 @@ def preset_figures(sim, preset):
         ("kvco_ghz_v", preset["kvco"] / 1e9),
         ("count_ok", preset["count_ok"]),
     ]
+    if preset["expected"] is not None:
+        figures += [("expected_band", preset["expected"][0]), ("expected_trim", preset["expected"][1])]
+    figures += [
+        ("cal_agrees", preset["cal_agrees"]),
+        ("cal_runs", preset["calibration"]["runs"]),
+        ("cal_points", preset["calibration"]["points"]),
+        ("cal_cpu_min", preset["calibration"]["cpu_s"] / 60),
+    ]
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -673,7 +845,7 @@ def main():
     folder, header, netlist, vdd, environment, target = setup(options.corner, standins, options.out)
     sim = Simulator(folder, header, netlist, environment, vdd, target, tspc="presc" not in standins)
     log = []
-    preset = presets(sim, target, log)
+    preset = presets(sim, target, log, support_blocks(sim, options.corner))
     record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,
               "trim": preset["trim"], "open_runs": log}
     if options.form == "whole":
@@ -694,6 +866,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (BenchError, measure.MeasureError, blocks.BlockError, phase_step.SimulationError, KeyError) as error:
+        print(f"loop bench failed: {error!r}" if isinstance(error, KeyError) else f"loop bench failed: {error}",
+              file=sys.stderr)
         sys.exit(1)

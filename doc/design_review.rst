@@ -33,8 +33,10 @@ The findings and their cover are listed in the following table.
      - serious
      - Transistor switches drive both vctrl and the R-C1 node from ladder taps
        of 1 kOhm or less, and the ladder is powered only during calibration.
-     - Bench ``preset`` (row preset_settle, every corner). The model's lock
-       time at ss on the worst channel is not built yet.
+     - Bench ``preset`` (row preset_settle, every corner). Bench ``model``
+       runs the logic with the model from cold start on every channel at
+       each corner (row lock_time), and the logic bench's 33 cold starts on
+       the fits of tt, ss and ff all lock at 4.41 to 4.68 us.
    * - DR2
      - 16 binary bands gave an 11 to 19% step at code 0, so a count error of
        1/32 could keep a band that can't reach the target, a 4-step search
@@ -44,9 +46,14 @@ The findings and their cover are listed in the following table.
        asymmetry and drift, 64-cycle search counts, and up to two band moves.
      - Tuning bench: step over span of every code at each corner, held by the
        project row step_margin (least margin 6.4% at tt, 3.9% at ss, 4.3% at
-       ff, all at code 3). The bands chosen at one end of the temperature
-       range and run at the other, and the model's window check, wait for the
-       model.
+       ff, all at code 3). Logic bench: case band_span_edge puts the target
+       0.48 S below the centre of band 10 at tt, and the logic ends in band
+       14, whose counts keep 10% margin at both ends, and locks with vctrl
+       from 0.44 to 0.53 vdd. The four temperature cases calibrate on one
+       end's fits and run on the other's with vctrl from 0.38 to 0.64 vdd.
+       Every cold start keeps vctrl inside the window. Case band_centre (the
+       target 0.48 of a step below a centre) is a listed miss, because
+       64-cycle counts resolve about 0.15 of a step.
    * - DR3
      - The range budget was set at tt, which left code 0 near 4.5 to 4.8 GHz at
        ss and too little margin at ff for the low end.
@@ -65,27 +72,37 @@ The findings and their cover are listed in the following table.
        trim fails on a difference of 0 or less or a code outside 1 to 31.
      - Div bench at the ring's top (19.5 GHz at ff) and at every channel,
        with every valid (P, S), at every corner: 0 errors in 132 cases.
+       Logic bench case divider_drops: with the model's divider dropping
+       pulses above 2.79 GHz every gain pair gives C7 - C3 of 0 or less
+       (down to -28) and calibration ends in its fail state.
    * - DR5
      - The lock detector closed its windows on the reference edge that the
        feedback edges sit on, so counts read 31, 32 or 33.
      - serious
      - Cumulative count difference sampled on the falling reference edge, lock
        within ±1 for 128 cycles, loss at ±2.
-     - Logic bench cases with aligned edges and ±5 ps jitter, and with a 1%
-       frequency error: not built yet.
+     - Logic bench: feedback aligned to the reference with seeded ±5 ps
+       jitter locks 129 cycles after release, inside the first of five
+       windows, with no loss in 1002 cycles. A 1% frequency error after
+       lock is reported as loss 153 cycles later.
    * - DR6
      - A calibration that can't succeed went unseen and relocked forever, and
        P=10 with S=1 (N=21) was accepted.
      - serious
      - Fail state with the PFD in reset, three relock tries, and registers that
        refuse a ratio outside 10 to 20.
-     - Logic bench cases at 1% inside and beyond each end of the range, and
-       refused writes: not built yet.
+     - Logic bench: 1% beyond the top (11.01 GHz at tt) and the bottom
+       (2.27 GHz at ff) ends in the fail state after three tries with en
+       low, and 1% inside each end locks. Writes of P=4, P=11 and P=10 with
+       S=1 are refused with pslverr and ratio_error, and RATIO keeps 10.
    * - DR7
      - A stopped reference left DN asserted, railed vctrl and kept lock set.
      - serious
      - A feedback-domain reference watch clears lock and holds the PFD in reset.
-     - Model case with the reference stopped for 1 us: not built yet.
+     - Logic bench case reference_stop: with the reference stopped for 1 us
+       while locked, lock drops 7 feedback edges after the first missing
+       reference edge, vctrl stays from 0.34 to 0.47 vdd, and the loop
+       recalibrates and relocks.
    * - DR8
      - A DC-coupled converter with 14 to 20 mV offset against a 0.3 V ring
        swing gives a 3-sigma duty error of 4.5 to 6.4%.
@@ -115,8 +132,9 @@ The findings and their cover are listed in the following table.
      - Counts at 0.3 and 0.7 vdd give about 40 counts, and the bandwidth budget
        is 6.2 to 10.6 MHz.
      - Model bench at ff: bandwidth 5.18 to 10.73 MHz and peaking 1.26 dB at
-       the trim codes of the rule (14 to 17). The logic case with a ±2 count
-       error waits for the logic bench.
+       the trim codes of the rule (14 to 17). Logic bench cases with +2 and
+       -2 edges in C7: trim 12 and 13 against 12, a loop gain of 1.00 and
+       1.08 of the uninjected run, and both lock.
    * - DR11
      - Bandwidth and peaking were judged only in each channel's usual band.
      - minor
@@ -149,8 +167,10 @@ are listed in the following table with their state in this design.
      - serious
      - Keep the nearer of the two codes that bracket the target, and prefer a
        neighbouring band when less than 10% frequency margin remains.
-     - The loop bench's open-loop search keeps the nearer code. Model cases
-       that drift the ring ±10% after lock: not built yet.
+     - Logic bench: the ring drifted +10% and -10% after lock on the channel
+       nearest a window end (N=13 at tt) holds lock with vctrl from 0.42 to
+       0.62 vdd, and bands chosen at one temperature end hold lock at the
+       other (ss at -20 and 125 °C, ff at -20 and 125 °C).
    * - R2
      - No row gates the divider's count, and divide-by-3 never runs in a gated
        transistor test, so a slow mc path at ss (N=19 counted as 18) would
@@ -166,8 +186,10 @@ are listed in the following table with their state in this design.
      - serious
      - Until lock is declared, zero the difference and restart the 128-cycle
        count whenever it leaves ±1. Keep the baseline fixed after lock.
-     - Logic bench sweep of the release phase at the largest accepted
-       frequency error: not built yet.
+     - Logic bench: the feedback phase at release swept over eight points of
+       a reference period at a -14.2% starting error (the band at the limit
+       of its high-end margin) locks in every case, one cycle slip
+       included.
 
 3. Review of the first loop
 ===========================

@@ -915,6 +915,12 @@ def measure_all(folder, header, netlist, vdd, fref, corner):
     return _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserved, details)
 
 
+def _band_points(sim, vdd, band, frequency):
+    targets = [(band, level) for level in LEVELS]
+    expected = [frequency * (1 + 1.5 * (level - 0.5)) for level in LEVELS]
+    return ring_run(sim, f"ring_b{band:02d}", targets, expected, max(expected) * 1.2, vdd)
+
+
 def measure_loop(folder, header, netlist, vdd, fref, corner, band, frequency):
     """The parameter dict for a loop that holds one band, near the given frequency.
 
@@ -923,8 +929,14 @@ def measure_loop(folder, header, netlist, vdd, fref, corner, band, frequency):
     """
     folder = pathlib.Path(folder)
     sim = Simulator(folder, header, netlist)
-    targets = [(band, level) for level in LEVELS]
-    expected = [frequency * (1 + 1.5 * (level - 0.5)) for level in LEVELS]
-    ring = ring_run(sim, f"ring_b{band:02d}", targets, expected, max(expected) * 1.2, vdd)
+    ring = _band_points(sim, vdd, band, frequency)
     top = max(value for value, _ in ring.values())
     return _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, [], {"band": band})
+
+
+def measure_band(folder, header, netlist, vdd, band, frequency):
+    """ring.points and ring.fit of one band, near the given frequency, from one ring run."""
+    sim = Simulator(pathlib.Path(folder), header, netlist)
+    ring = _band_points(sim, vdd, band, frequency)
+    points = [[level * vdd, ring[(band, level)][0]] for level in LEVELS]
+    return {"points": {str(band): points}, "fit": {str(band): tuning_fit(points, vdd)}}

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # cueva_model.py  model and loop benches of CUEVA
 # ------------------------------------------------------------------------------
-"""Bench `model`: block runs at the corner, the linear loop model and the jitter budget.
+"""Bench `model`: block runs at the corner, the linear loop model, the jitter budget and the logic's cold starts.
 
 Bench `loop` goes on from the same block runs to the transistor loop and the comparison.
 """
@@ -18,7 +18,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import jitter  # noqa: E402
 import linear  # noqa: E402
+import logic_run  # noqa: E402
 import loop_bench  # noqa: E402
+import phase_step  # noqa: E402
 
 SEARCH_CYCLES = 64
 JITTER_CHANNEL = 20
@@ -161,6 +163,62 @@ def jitter_figures(params, folder, header, netlist, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Lock time
+# ------------------------------------------------------------------------------
+
+def lock_figures(params, folder, cold_start=None):
+    """(figures, reason) of a cold start of the logic on every channel; reason is None when all lock.
+
+    A channel that does not lock leaves lock_us and lock_n out, and the reason
+    names it, since there is no lock time to give.
+    """
+    cold_start = cold_start or logic_run.cold_start
+    folder = pathlib.Path(folder)
+    locked, failures, mismatches, cpu, rows = {}, [], [], 0.0, []
+    for n in linear.CHANNELS:
+        try:
+            result = cold_start(params, n, folder / f"n{n}")
+        except phase_step.SimulationError as error:
+            raise BenchError(f"cold start at N = {n}: {error}") from None
+        cpu += result["cpu_s"]
+        if not result["locked"] or result["fail"] or result["lock_us"] is None:
+            failures.append(n)
+        else:
+            locked[n] = result["lock_us"]
+        try:
+            expected = calibrated_band(params, n)
+        except linear.ModelError as error:
+            expected = None
+            print(f"model bench: N = {n}: calibrated_band() gives no band ({error})", file=sys.stderr)
+        if result["band"] != expected:
+            mismatches.append(n)
+            print(f"model bench: N = {n}: the logic ends in band {result['band']}, calibrated_band() in "
+                  f"{expected}", file=sys.stderr)
+        print(f"model bench: cold start N = {n}: {'locked' if n in locked else 'no lock'}"
+              f"{f' at {locked[n]:.3f} us' if n in locked else ''}, band {result['band']}, trim {result['trim']}, "
+              f"{result['cpu_s']:.1f} CPU seconds", file=sys.stderr, flush=True)
+        rows.append([n, int(n in locked), locked.get(n, ""), result["band"], "" if expected is None else expected,
+                     result["trim"], result["c3"], result["c7"], f"{result['cpu_s']:.2f}"])
+
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["n", "locked", "lock_us", "band", "expected_band", "trim", "c3", "c7", "cpu_s"])
+        writer.writerows(rows)
+
+    figures = []
+    if not failures:
+        worst = max(locked, key=lambda n: (locked[n], n))
+        figures += [("lock_us", locked[worst]), ("lock_n", worst)]
+    figures += [("lock_failures", len(failures)), ("lock_band_mismatch", len(mismatches)),
+                ("lock_cpu_min", cpu / 60)]
+    reason = None
+    if failures:
+        reason = f"the logic does not lock on channels N = {', '.join(map(str, failures))}, so lock_us is not given"
+    return figures, reason
+
+
+# ------------------------------------------------------------------------------
 # Modes
 # ------------------------------------------------------------------------------
 
@@ -184,9 +242,16 @@ def model_mode():
     # jitter budget, an estimate
     figures += jitter_figures(params, folder, header, netlist, vdd)
 
+    # cold start of the logic on every channel
+    lock, reason = lock_figures(params, folder / "lock")
+    figures += lock
+
     figures += [("blocks_cpu_min", blocks_cpu / 60), ("cpu_min", blocks.children_cpu() / 60)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    if reason:
+        print(f"model bench failed: {reason}", file=sys.stderr)
+        return 1
     return 0
 
 
@@ -203,7 +268,8 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (blocks.BlockError, blocks.measure.MeasureError, linear.ModelError, BenchError, KeyError, OSError) as error:
+    except (blocks.BlockError, blocks.measure.MeasureError, linear.ModelError, phase_step.SimulationError, BenchError,
+            KeyError, OSError) as error:
         print(f"model bench failed: {error!r}" if isinstance(error, KeyError) else f"model bench failed: {error}",
               file=sys.stderr)
         sys.exit(1)

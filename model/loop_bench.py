@@ -55,20 +55,24 @@ def run(corner, out, rc_node):
     period = n / target
     sim = transistor.Simulator(folder, header, netlist, environment, vdd, target)
 
-    # own channel's calibration and presets on transistors
+    # own channel's calibration by the logic, and presets on transistors
     log = []
-    preset = transistor.presets(sim, target, log)
+    before = blocks.children_cpu()
+    support = transistor.support_blocks(sim, corner)
+    support_cpu = blocks.children_cpu() - before
+    preset = transistor.presets(sim, target, log, support)
     record = {"corner": corner, "preset": preset, "open_runs": log}
 
-    # model part: block runs for the preset's band at this corner
+    # model part: the calibration's block runs, and the preset band's ring points
     measure_folder = folder / "blocks"
     measure_folder.mkdir(exist_ok=True)
     before = blocks.children_cpu()
-    params = blocks.measure_loop(measure_folder, header, netlist, vdd, 1 / period, corner, preset["band"],
-                                 preset["frequency"])
+    params = dict(support, ring=blocks.measure_band(measure_folder, header, netlist, vdd, preset["band"],
+                                                    preset["frequency"]))
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     measure_cpu = blocks.children_cpu() - before
     transistor.Simulator.total_cpu += measure_cpu
+    measure_cpu += support_cpu
 
     # model phase step from the same presets
     model_params, offset = matched(params, preset["band"], preset["vctrl"], preset["frequency"])
@@ -119,7 +123,7 @@ def main(argv):
     try:
         figures = run(corner, options.out, options.rc_node)
     except (LoopError, transistor.BenchError, measure.MeasureError, agreement.AgreementError,
-            linear.ModelError, phase_step.SimulationError, blocks.BlockError) as error:
+            linear.ModelError, phase_step.SimulationError, blocks.BlockError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

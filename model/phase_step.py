@@ -66,12 +66,31 @@ def _series(params, *path, length, positive=False):
     return [_real(value, f"{name}[{index}]", positive) for index, value in enumerate(values)]
 
 
+def _ceiling(params, band):
+    """Constant fit of a band that serves no channel: its least measured frequency.
+
+    Only the quiet levels of such a band are measured, and on its rising curve
+    the least of them bounds the frequency from above at every level up to
+    0.7 vdd, which is the bound that the calibration model takes too.
+    """
+    points = _lookup(params, "ring", "points", str(band))
+    if not isinstance(points, list) or not points:
+        raise SimulationError(f"band {band} serves no channel and has no measured point")
+    frequencies = []
+    for point in points:
+        if not isinstance(point, list) or len(point) != 2:
+            raise SimulationError(f"point {point!r} of band {band} is not a (vctrl, f) pair")
+        frequencies.append(_real(point[1], f"ring.points.{band}", positive=True))
+    return min(frequencies)
+
+
 def model_values(params, bands=None):
     """The values the SystemVerilog model takes, checked, as a flat dict.
 
     bands names the bands that must carry a fit, every band when None. A band
     left out is written as a zero fit, so the ring would run at the frequency
     floor there; a run that holds its band static needs only that band's fit.
+    A band in ring.unserved without a fit runs at its least measured frequency.
     """
     needed = set(range(BANDS)) if bands is None else set(bands)
     fits = _lookup(params, "ring", "fit")
@@ -80,8 +99,14 @@ def model_values(params, bands=None):
     strays = set(fits) - {str(band) for band in range(BANDS)}
     if strays:
         raise SimulationError(f"ring.fit has bands outside 0 to {BANDS - 1}: {sorted(strays)}")
+    unserved = _lookup(params, "ring").get("unserved", [])
+    if not isinstance(unserved, list) or any(isinstance(band, bool) or band not in range(BANDS) for band in unserved):
+        raise SimulationError(f"ring.unserved must list bands from 0 to {BANDS - 1}, not {unserved!r}")
     fit = []
     for band in range(BANDS):
+        if band in unserved and str(band) not in fits:
+            fit += [_ceiling(params, band)] + [0.0] * (FIT_TERMS - 1)
+            continue
         if band not in needed and str(band) not in fits:
             fit += [0.0] * FIT_TERMS
             continue

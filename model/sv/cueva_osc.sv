@@ -21,10 +21,28 @@ module cueva_osc #(
   real        held;
   realtime    mark;
   logic [4:0] fit_band;
+  real        fit_later;
   real        c [0:TERMS-1];
 
+  // testbench hooks
+  // A testbench may scale the frequency by drift, or load a second fit into
+  // later_fit and move later from 0 to 1 to blend the ring over to it (a ring
+  // at another temperature after calibration). The model leaves both alone.
+  real                        drift;
+  real                        later;
+  logic [32*TERMS*64-1:0]     later_fit;
+
+  initial begin
+    drift     = 1.0;
+    later     = 0.0;
+    later_fit = FIT;
+  end
+
   function automatic real coefficient(input logic [4:0] code, input integer order);
-    return $bitstoreal(FIT[(TERMS * code + order) * 64 +: 64]);
+    real own;
+    own = $bitstoreal(FIT[(TERMS * code + order) * 64 +: 64]);
+    if (later == 0.0) return own;
+    return (1.0 - later) * own + later * $bitstoreal(later_fit[(TERMS * code + order) * 64 +: 64]);
   endfunction
 
   function automatic real frequency(input real v);
@@ -33,6 +51,7 @@ module cueva_osc #(
     f = 0.0;
     for (int k = TERMS - 1; k >= 0; k--)
       f = f * x + c[k];
+    f = f * drift;
     return f < FLOOR_HZ ? FLOOR_HZ : f;
   endfunction
 
@@ -58,9 +77,10 @@ module cueva_osc #(
   // it. A step inside a tick then counts by its area, and the order of events
   // that share a time step can't change the result.
   initial begin
-    clk      = 1'b0;
-    phase    = 0.5;
-    fit_band = 5'bx;
+    clk       = 1'b0;
+    phase     = 0.5;
+    fit_band  = 5'bx;
+    fit_later = -1.0;
   end
 
   always begin : integrate
@@ -69,8 +89,9 @@ module cueva_osc #(
     #(TICK_S);
     area = area + held * ($realtime - mark);
     mark = $realtime;
-    if (band !== fit_band) begin
-      fit_band = band;
+    if (band !== fit_band || later != fit_later) begin
+      fit_band  = band;
+      fit_later = later;
       for (int k = 0; k < TERMS; k++)
         c[k] = coefficient(band, k);
     end

@@ -1,0 +1,665 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py  CUEVA logic cases on the loop model
+# ------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import cueva_model  # noqa: E402
+import fits  # noqa: E402
+import linear  # noqa: E402
+import logic_run  # noqa: E402
+
+CORNERS          = ("tt", "ss", "ff")
+TEMPERATURE_ENDS = (("ss-cold", "ss"), ("ff", "ff-hot-low"))
+CROSSINGS        = ("ss-cold", "ff-hot-low", "ss-passives-low", "ff-passives-high")
+FITS_NEEDED      = ("tt", "ss", "ff", "ss-cold", "ff-hot-low")
+
+LOCK_US_MAX      = 10.0
+WINDOW           = (0.25, 0.75)    # share of vdd
+RANGE_STEP       = 0.01            # beyond and inside each range end
+SEARCH_TARGET    = 64
+TRIES            = 3
+DIRECT_WINDOWS   = 5               # 128-cycle lock windows of the aligned feedback case
+DIRECT_HELD      = 1000
+JITTER_S         = 5e-12
+SEED             = 20231
+FB_ERROR         = 0.01
+COUNT_ERRORS     = (2, -2)
+GAIN_RATIO       = (0.8, 1.25)
+CENTRE_SHARE     = 0.48
+SPAN_BAND_FROM   = 16              # channel whose calibrated band the span case aims below
+STOP_S           = 1e-6
+LOST_FB_MAX      = 8
+DRIFTS           = (1.10, 0.90)
+PHASES           = 8
+DRIFT_RAMP       = 250             # reference cycles over which the ring drifts or changes fit
+DRIFT_HOLD       = 400             # reference cycles after the ring moves
+REFUSED          = (("p4", 4, 0), ("p11", 11, 0), ("p10_s1", 10, 1))
+FAIL_LIMIT       = 7000            # reference cycles, three tries of search and three gain counts each
+
+
+# Cases that miss for a known reason. Each still runs, and one that passes must be taken off the list.
+LISTED_MISSES = {
+    "band_centre": "64-cycle counts resolve about 0.15 of a band step, so the nearer of two codes 0.04 of a step "
+                   "apart is not resolved (The band search can keep the farther code when the target lies near "
+                   "the middle of a step, section 1)",
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+class Divergence(BenchError):
+    """The logic counted a band that the rule, on the logic's own earlier counts, would not count."""
+
+
+# ------------------------------------------------------------------------------
+# Judgement helpers
+# ------------------------------------------------------------------------------
+
+def in_window(low, high, vdd):
+    """True when vctrl from low to high stays inside the control window."""
+    if low is None or high is None:
+        return False
+    return WINDOW[0] * vdd <= low and high <= WINDOW[1] * vdd
+
+
+def trim_rule(c3, c7):
+    """Code of the trim rule from whole counts, None where the rule fails."""
+    difference = c7 - c3
+    if difference <= 0:
+        return None
+    code = (2 * linear.TRIM_K + difference) // (2 * difference)
+    return code if linear.CODE_MIN <= code <= linear.CODE_MAX else None
+
+
+def _margin_state(c3, c7):
+    return (9 * c7 - c3 < 1127, 9 * c3 - c7 > 921)
+
+
+def near_threshold(windows):
+    """Decisions of the logic that one edge more or less in one count would turn.
+
+    Returns a list of text lines, empty when every decision stands clear.
+    """
+    notes = []
+    search = [window for window in windows if window["cycles"] == 64]
+    for window in search:
+        if window["count"] in (SEARCH_TARGET - 1, SEARCH_TARGET):
+            notes.append(f"band {window['band']} counted {window['count']} against {SEARCH_TARGET}")
+    for earlier, later in zip(search, search[1:]):
+        if later["band"] != earlier["band"] + 1:
+            continue
+        here = abs(earlier["count"] - SEARCH_TARGET)
+        above = abs(later["count"] - SEARCH_TARGET)
+        if abs(here - above) <= 1:
+            notes.append(f"bands {earlier['band']} and {later['band']} counted {earlier['count']} and "
+                         f"{later['count']}, one edge from a tie")
+    gain = [window for window in windows if window["cycles"] == 128]
+    for low, high in zip(gain, gain[1:]):
+        if low["lvl"] != 1 or high["lvl"] != 2 or low["band"] != high["band"]:
+            continue
+        state = _margin_state(low["count"], high["count"])
+        for c3, c7 in ((low["count"] + 1, high["count"]), (low["count"] - 1, high["count"]),
+                       (low["count"], high["count"] + 1), (low["count"], high["count"] - 1)):
+            if _margin_state(c3, c7) != state:
+                notes.append(f"band {low['band']} counts {low['count']} and {high['count']} lie one edge "
+                             "from a margin threshold")
+                break
+    return list(dict.fromkeys(notes))
+
+
+def replay_band(windows):
+    """Band that the calibration rule gives from the logic's own counts, None where it fails.
+
+    The windows of the last try are replayed: five trials from b4 down, the
+    count of code 0 when no bit was kept, the next slower code, then up to two
+    margin moves on the gain counts. A window of the wrong length or level is
+    an error, since the log and the sequence then disagree, and a window in
+    another band than the rule's raises Divergence.
+    """
+    starts = [index for index, window in enumerate(windows)
+              if window["cycles"] == 64 and window["band"] == 16
+              and (index == 0 or windows[index - 1]["cycles"] != 64)]
+    if not starts:
+        raise BenchError("no search in the window log")
+    queue = list(windows[starts[-1]:])
+
+    def take(cycles, band, lvl=None):
+        if not queue:
+            return None
+        window = queue.pop(0)
+        if window["cycles"] != cycles or (lvl is not None and window["lvl"] != lvl):
+            raise BenchError(f"window {window} where the sequence has {cycles} cycles at level {lvl}")
+        if window["band"] != band:
+            raise Divergence(f"the logic counted band {window['band']} where the rule on its own counts "
+                             f"counts band {band}")
+        return window["count"]
+
+    band, here = 0, None
+    for bit in reversed(range(5)):
+        count = take(SEARCH_TARGET, band | 1 << bit)
+        if count is None:
+            return None
+        if count >= SEARCH_TARGET:
+            band, here = band | 1 << bit, count
+    if here is None:
+        here = take(SEARCH_TARGET, 0)
+    if band < 31:
+        above = take(SEARCH_TARGET, band + 1)
+        if above is None:
+            return None
+        if abs(above - SEARCH_TARGET) < abs(here - SEARCH_TARGET):
+            band += 1
+    for moves in range(3):
+        c3, c7 = take(linear.GAIN_CYCLES, band, 1), take(linear.GAIN_CYCLES, band, 2)
+        if c3 is None or c7 is None:
+            return None
+        short_high, short_low = _margin_state(c3, c7)
+        if not (short_high or short_low):
+            return band
+        if short_high and short_low or moves == 2:
+            return None
+        band += -1 if short_high else 1
+        if not 0 <= band <= 31:
+            return None
+    return None
+
+
+def margin_ends(c3, c7):
+    """Gain counts extrapolated to the window's ends, as shares of the target count."""
+    extension = (c7 - c3) / 8
+    return (c3 - extension) / linear.GAIN_CYCLES, (c7 + extension) / linear.GAIN_CYCLES
+
+
+def nearest_channel(target, fref):
+    """Channel whose nominal frequency lies nearest the target, so the reference moves least."""
+    n = round(target / fref)
+    if n not in linear.CHANNELS:
+        raise BenchError(f"no channel near {target / 1e9:.4g} GHz on a {fref / 1e6:.4g} MHz reference")
+    return n
+
+
+def status(name, passed, listed):
+    if name in listed and not passed:
+        return "MISS (listed)"
+    return "pass" if passed else "MISS"
+
+
+def tally(results, listed, complete=True):
+    """Names of the failures and of the listed misses among (name, passed, figures) results.
+
+    A listed case that passes is a failure, since its entry is out of date.
+    complete: every group ran, so a listed name that no case ran is an error.
+    """
+    names = [name for name, _, _ in results]
+    unknown = sorted(set(listed) - set(names))
+    if unknown and complete:
+        raise BenchError(f"listed misses {', '.join(unknown)} name no case that ran")
+    failures, misses = [], []
+    for name, passed, _ in results:
+        if name not in listed:
+            if not passed:
+                failures.append(name)
+        elif passed:
+            failures.append(name)
+        else:
+            misses.append(name)
+    return failures, misses
+
+
+def range_end(params, band, top):
+    """Target frequency at which the band's margin at one end is just met.
+
+    top: the highest target that still keeps the high-end margin; otherwise
+    the lowest that keeps the low-end margin. Counts are whole edges, as the
+    logic takes them.
+    """
+    vdd = params["vdd"]
+    f3 = linear.f_ring(params, band, 0.3 * vdd)
+    f7 = linear.f_ring(params, band, 0.7 * vdd)
+
+    def meets(target):
+        c3 = math.floor(linear.GAIN_CYCLES * f3 / target)
+        c7 = math.floor(linear.GAIN_CYCLES * f7 / target)
+        short_high, short_low = _margin_state(c3, c7)
+        return not short_high if top else not short_low
+
+    low, high = 0.2 * f3, 5.0 * f7
+    if meets(low) != top or meets(high) == top:
+        raise BenchError(f"band {band} keeps no {'high' if top else 'low'}-end margin between "
+                         f"{low / 1e9:.3g} and {high / 1e9:.3g} GHz")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if meets(middle) == top:
+            low = middle
+        else:
+            high = middle
+    return low if top else high
+
+
+def release_counts(n, phases=PHASES):
+    """Divider counts set at release for phases evenly spread over one reference period."""
+    return [round(index * n / phases) % n for index in range(phases)]
+
+
+def nearest_end(shares):
+    """Key of the vctrl share (of vdd) that lies nearest an end of the window."""
+    if not shares:
+        raise BenchError("no operating points to choose from")
+    return min(shares, key=lambda key: min(shares[key] - WINDOW[0], WINDOW[1] - shares[key]))
+
+
+def worst_channel(params):
+    """Channel whose locked vctrl lies nearest an end of the window, by the calibration model."""
+    bands, shares = {}, {}
+    for n in linear.CHANNELS:
+        bands[n] = cueva_model.calibrated_band(params, n)
+        shares[n] = linear.operating_vctrl(params, bands[n], n) / params["vdd"]
+    n = nearest_end(shares)
+    return n, bands[n], shares[n]
+
+
+def slowest(lock_times):
+    """(lock_us, case) of the slowest lock among (lock_us, case) pairs."""
+    if not lock_times:
+        raise BenchError("no lock times")
+    return max(lock_times, key=lambda pair: pair[0])
+
+
+def lost_edges(result):
+    values = result.get("log_lost_fb_edges")
+    if not values:
+        return None
+    return int(values[0])
+
+
+def span_between(result, first_kind, second_kind):
+    rows = result["marks"]
+    starts = [row[0] for row in rows if row[1] == first_kind]
+    stops = [row[0] for row in rows if row[1] == second_kind]
+    if not starts or not stops:
+        return None, None
+    return logic_run.vctrl_range(rows, starts[0], stops[0])
+
+
+def tries_seen(result):
+    """Calibration tries in the run: each opens with the first trial of a search (band 16)."""
+    tries = 0
+    previous = None
+    for window in result["windows"]:
+        if window["cycles"] == 64 and window["band"] == 16 and (previous is None or previous["cycles"] == 128):
+            tries += 1
+        previous = window
+    return tries
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, fit_sets, folder, rtl=None, listed=LISTED_MISSES):
+        self.fits = fit_sets
+        self.folder = pathlib.Path(folder)
+        self.rtl = rtl
+        self.listed = listed
+        self.results = []
+        self.lock_us = []
+        self.baseline = {}
+
+    def run(self, name, params, n, **options):
+        return logic_run.cold_start(params, n, self.folder / name, rtl=self.rtl, **options)
+
+    def record(self, name, passed, figures, notes=()):
+        self.results.append((name, passed, figures))
+        text = " ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
+                        for key, value in figures.items())
+        print(f"{name:<28} {status(name, passed, self.listed)}  {text}", file=sys.stderr, flush=True)
+        if name in self.listed:
+            reason = self.listed[name] if not passed else "passed, so its entry is out of date and counts as a failure"
+            print(f"{'':<28} listed: {reason}", file=sys.stderr)
+        for note in notes:
+            print(f"{'':<28} note: {note}", file=sys.stderr)
+
+    # cold start on every channel
+    def cold_starts(self, corner):
+        params = self.fits[corner]
+        vdd = params["vdd"]
+        for n in linear.CHANNELS:
+            name = f"cold_{corner}_n{n}"
+            result = self.run(name, params, n)
+            notes = []
+            try:
+                expected = cueva_model.calibrated_band(params, n)
+            except linear.ModelError as error:
+                expected = None
+                notes.append(f"no band from the calibration model: {error}")
+            # The rule replayed on the logic's own counts must give its band exactly. The model's band,
+            # from fractional counts, may differ only where a count lies one edge from a decision.
+            try:
+                replayed = replay_band(result["windows"])
+            except Divergence as error:
+                replayed = None
+                notes.append(str(error))
+            near = near_threshold(result["windows"])
+            band_ok = result["band"] == replayed and (result["band"] == expected
+                                                      or (expected is not None and bool(near)))
+            if replayed is not None and result["band"] != replayed:
+                notes.append(f"band {result['band']} against {replayed} of the rule on the logic's own counts")
+            if result["band"] != expected:
+                notes += [f"band {result['band']} against {expected} of the model"] + near
+            trim_ok = result["trim"] == trim_rule(result["c3"], result["c7"])
+            lock_ok = result["locked"] and result["lock_us"] is not None and result["lock_us"] < LOCK_US_MAX
+            window_ok = in_window(result["vctrl_min_v"], result["vctrl_max_v"], vdd)
+            passed = lock_ok and window_ok and band_ok and trim_ok and not result["fail"]
+            if result["locked"]:
+                self.lock_us.append((result["lock_us"], name))
+            self.baseline[(corner, n)] = result
+            self.record(name, passed, {
+                "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0,
+                "band": result["band"], "rule_band": replayed if replayed is not None else -1,
+                "model_band": expected if expected is not None else -1, "trim": result["trim"], "c3": result["c3"], "c7": result["c7"],
+                "vmin": result["vctrl_min_v"] / vdd if result["vctrl_min_v"] is not None else -1.0,
+                "vmax": result["vctrl_max_v"] / vdd if result["vctrl_max_v"] is not None else -1.0,
+            }, notes)
+
+    # calibration range ends
+    def range_ends(self):
+        params = self.fits["tt"]
+        top = range_end(params, 0, top=True)
+
+        # The bottom needs a fit of the slowest code. Where the slowest bands serve no channel at tt,
+        # their constant bound would count 64 at a target near the last fitted band and hide that
+        # band's own end, so the bottom runs on the first corner whose every band carries a fit.
+        bottom_corner = next((corner for corner in ("tt", "ff") if not self.fits[corner]["ring"].get("unserved")),
+                             None)
+        if bottom_corner is None:
+            raise BenchError("no corner has a fit for every band, so the bottom range end can't be set")
+        bottom_params = self.fits[bottom_corner]
+        slowest = max(int(band) for band in bottom_params["ring"]["fit"])
+        bottom = range_end(bottom_params, slowest, top=False)
+
+        cases = [("range_top_beyond", params, 20, top * (1 + RANGE_STEP), False),
+                 ("range_top_inside", params, 20, top * (1 - RANGE_STEP), True),
+                 ("range_bottom_beyond", bottom_params, 10, bottom * (1 - RANGE_STEP), False),
+                 ("range_bottom_inside", bottom_params, 10, bottom * (1 + RANGE_STEP), True)]
+        for name, base, n, target, succeeds in cases:
+            fref = target / n
+            result = self.run(name, base, n, changes={"fref": fref}, limit_cycles=FAIL_LIMIT)
+            try:
+                expected = cueva_model.calibrated_band(logic_run.changed(base, {"fref": fref}), n)
+            except linear.ModelError:
+                expected = -1
+            figures = {"target_ghz": target / 1e9, "fref_mhz": fref / 1e6, "fail": int(result["fail"]),
+                       "tries": tries_seen(result), "band": result["band"], "model_band": expected}
+            if succeeds:
+                passed = (result["locked"] and not result["fail"]
+                          and in_window(result["vctrl_min_v"], result["vctrl_max_v"], base["vdd"]))
+                figures["lock_us"] = result["lock_us"] if result["lock_us"] is not None else -1.0
+            else:
+                passed = (result["fail"] and not result["locked"] and not result["releases"]
+                          and result["end"]["en"] == 0 and tries_seen(result) == TRIES)
+            self.record(name, passed, figures, [f"corner {base['corner']}"])
+
+    # refused ratio writes
+    def refused_writes(self):
+        params = self.fits["tt"]
+        for label, p, s in REFUSED:
+            name = f"refused_{label}"
+            result = self.run(name, params, 20, refused_write=p | s << 4, action_at=200, hold_cycles=200)
+            error = result.get("log_write_error", [0])[0]
+            status = int(result.get("log_status_after_write", [0])[0])
+            ratio = int(result.get("log_ratio_after_write", [-1])[0])
+            writes = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
+            restarted = any(window["start_s"] > writes[0] and window["band"] == 16 and window["cycles"] == 64
+                            for window in result["windows"]) if writes else True
+            unchanged = (result["log_p_before"] == result["log_p_after"] == [10.0]
+                         and result["log_s_before"] == result["log_s_after"] == [0.0])
+            passed = (error == 1 and status >> 2 & 1 == 1 and ratio == 10 and unchanged and not restarted
+                      and result["ratio_error"] == 1)
+            self.record(name, passed, {"pslverr": int(error), "ratio_error": status >> 2 & 1,
+                                       "ratio_read": hex(ratio), "restarted": int(restarted)})
+
+    # feedback driven by the testbench
+    def direct_feedback(self):
+        params = self.fits["tt"]
+        result = self.run("aligned_jitter", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
+                          hold_cycles=DIRECT_HELD, action_delay=0)
+        period = 1 / params["fref"]
+        cycles = ((result["locks"][0] - result["releases"][0]) / period) if result["locks"] and result["releases"] \
+            else -1.0
+        held = result["end_cycles"] - (result["locks"][0] - result["reset_s"]) / period if result["locks"] else 0
+        passed = (0 <= cycles <= DIRECT_WINDOWS * linear.GAIN_CYCLES and not result["losses"]
+                  and held >= DIRECT_HELD)
+        self.record("aligned_jitter", passed, {"lock_cycles": cycles, "losses": len(result["losses"]),
+                                               "held_cycles": held})
+
+        result = self.run("frequency_error", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
+                          fb_error=FB_ERROR, hold_cycles=2000)
+        actions = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
+        after = [moment for moment in result["losses"] if actions and moment > actions[0]]
+        cycles = (after[0] - actions[0]) / period if after else -1.0
+        self.record("frequency_error", bool(after), {"loss_cycles": cycles})
+
+    # count error in the 0.7 vdd window
+    def count_errors(self):
+        params = self.fits["tt"]
+        reference = self.baseline.get(("tt", 20)) or self.run("count_reference", params, 20)
+        for error in COUNT_ERRORS:
+            name = f"count_error_{'plus' if error > 0 else 'minus'}{abs(error)}"
+            result = self.run(name, params, 20, count_error=error)
+            follows = result["trim"] == trim_rule(result["c3"], result["c7"])
+            shift = result["c7"] - reference["c7"]
+            ratio = result["trim"] / reference["trim"] if reference["trim"] else float("inf")
+            passed = (follows and GAIN_RATIO[0] <= ratio <= GAIN_RATIO[1] and result["locked"]
+                      and shift == error and result["band"] == reference["band"])
+            self.record(name, passed, {"c7": result["c7"], "c7_shift": shift, "trim": result["trim"],
+                                       "trim_ref": reference["trim"], "gain_ratio": ratio,
+                                       "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0})
+
+    # target 0.48 of a band step below a band's centre
+    def near_centre(self):
+        params = self.fits["tt"]
+        vdd = params["vdd"]
+        n = 20
+        band = cueva_model.calibrated_band(params, n)
+        centre = linear.f_ring(params, band, 0.5 * vdd)
+        step = centre - linear.f_ring(params, band + 1, 0.5 * vdd)
+        target = centre - CENTRE_SHARE * step
+        result = self.run("band_centre", params, n, changes={"fref": target / n})
+        passed = (result["band"] == band and result["locked"]
+                  and in_window(result["vctrl_min_v"], result["vctrl_max_v"], vdd))
+        self.record("band_centre", passed, {"band": result["band"], "expected": band, "target_ghz": target / 1e9,
+                                            "locked": int(result["locked"])},
+                    near_threshold(result["windows"]))
+
+    # target 0.48 of a band's span below its centre
+    def span_edge(self):
+        params = self.fits["tt"]
+        vdd = params["vdd"]
+        band = cueva_model.calibrated_band(params, SPAN_BAND_FROM)
+        centre = linear.f_ring(params, band, 0.5 * vdd)
+        span = linear.f_ring(params, band, WINDOW[1] * vdd) - linear.f_ring(params, band, WINDOW[0] * vdd)
+        target = centre - CENTRE_SHARE * span
+        n = nearest_channel(target, params["fref"])
+        result = self.run("band_span_edge", params, n, changes={"fref": target / n})
+        end_low, end_high = margin_ends(result["c3"], result["c7"])
+        passed = (result["band"] != band and linear.keeps_margin(result["c3"], result["c7"])
+                  and result["locked"] and not result["fail"]
+                  and in_window(result["vctrl_min_v"], result["vctrl_max_v"], vdd))
+        self.record("band_span_edge", passed, {
+            "n": n, "target_ghz": target / 1e9, "fref_mhz": target / n / 1e6, "aimed_band": band,
+            "band": result["band"], "c3": result["c3"], "c7": result["c7"], "end_low": end_low, "end_high": end_high,
+            "locked": int(result["locked"]),
+            "vmin": result["vctrl_min_v"] / vdd if result["vctrl_min_v"] is not None else -1.0,
+            "vmax": result["vctrl_max_v"] / vdd if result["vctrl_max_v"] is not None else -1.0,
+        }, near_threshold(result["windows"]))
+
+    # divider that drops pulses above its highest counting frequency
+    def slow_divider(self):
+        params = self.fits["tt"]
+        vdd = params["vdd"]
+        n = 10
+        band = cueva_model.calibrated_band(params, n)
+        f_max = (linear.f_ring(params, band, 0.5 * vdd) + linear.f_ring(params, band, 0.7 * vdd)) / 2
+        result = self.run("divider_drops", params, n, changes={"div.f_max_hz": f_max}, limit_cycles=FAIL_LIMIT)
+        gains = [window for window in result["windows"] if window["cycles"] == 128]
+        pairs = [(low["count"], high["count"]) for low, high in zip(gains, gains[1:])
+                 if low["lvl"] == 1 and high["lvl"] == 2]
+        dropped = bool(pairs) and all(c7 <= c3 for c3, c7 in pairs)
+        passed = dropped and result["fail"] and not result["releases"] and result["end"]["en"] == 0
+        self.record("divider_drops", passed, {"f_max_ghz": f_max / 1e9, "pairs": len(pairs),
+                                              "d_max": max((c7 - c3 for c3, c7 in pairs), default=0),
+                                              "fail": int(result["fail"])})
+
+    # bands chosen at one temperature end and run at the other
+    def temperature_ends(self):
+        for cold, hot in TEMPERATURE_ENDS:
+            for first, second in ((cold, hot), (hot, cold)):
+                params = self.fits[first]
+                n, band, share = worst_channel(params)
+                name = f"temp_{first}_to_{second}"
+                result = self.run(name, params, n, later=self.fits[second], drift_ramp=DRIFT_RAMP, relock=1,
+                                  hold_cycles=DRIFT_RAMP + DRIFT_HOLD)
+                passed = (bool(result["end"]["locked"]) and result["locked"]
+                          and in_window(result["vctrl_min_v"], result["vctrl_max_v"], params["vdd"]))
+                self.record(name, passed, {"n": n, "band": result["band"], "losses": len(result["losses"]),
+                                           "vmin": (result["vctrl_min_v"] or 0) / params["vdd"],
+                                           "vmax": (result["vctrl_max_v"] or 0) / params["vdd"]},
+                            ["pump, filter, PFD and divider stay at the calibration fits"])
+
+    # reference stopped while locked
+    def stopped_reference(self):
+        params = self.fits["tt"]
+        result = self.run("reference_stop", params, 20, stop_s=STOP_S, relock=1)
+        edges = lost_edges(result)
+        low, high = span_between(result, logic_run.REF_STOP, logic_run.REF_START)
+        relocked = len(result["locks"]) >= 2 and bool(result["end"]["locked"])
+        passed = edges is not None and edges <= LOST_FB_MAX and in_window(low, high, params["vdd"]) and relocked
+        self.record("reference_stop", passed, {"fb_edges_to_unlock": edges if edges is not None else -1,
+                                               "vmin": (low or 0) / params["vdd"], "vmax": (high or 0) / params["vdd"],
+                                               "relocked": int(relocked)})
+
+    # ring drift after lock on the worst channel
+    def drifts(self):
+        params = self.fits["tt"]
+        n, band, share = worst_channel(params)
+        for drift in DRIFTS:
+            name = f"drift_{'plus' if drift > 1 else 'minus'}{round(abs(drift - 1) * 100)}"
+            result = self.run(name, params, n, drift=drift, drift_ramp=DRIFT_RAMP, relock=1,
+                              hold_cycles=DRIFT_RAMP + DRIFT_HOLD)
+            passed = (bool(result["end"]["locked"]) and result["locked"]
+                      and in_window(result["vctrl_min_v"], result["vctrl_max_v"], params["vdd"]))
+            self.record(name, passed, {"n": n, "band": result["band"], "locked_share": share,
+                                       "losses": len(result["losses"]),
+                                       "vmin": (result["vctrl_min_v"] or 0) / params["vdd"],
+                                       "vmax": (result["vctrl_max_v"] or 0) / params["vdd"]})
+
+    # release phase at the largest accepted frequency error
+    def release_phases(self):
+        params = self.fits["tt"]
+        n = 20
+        band = cueva_model.calibrated_band(params, n)
+        target = range_end(params, band, top=True)
+        override = band | 1 << 5
+        for index, count in enumerate(release_counts(n)):
+            name = f"release_phase_{index}"
+            result = self.run(name, params, n, changes={"fref": target / n}, override=override,
+                              release_count=count, hold_cycles=10, action_delay=0)
+            start_error = linear.f_ring(params, band, 0.5 * params["vdd"]) / target - 1
+            self.record(name, result["locked"] and not result["fail"] and len(result["releases"]) == 1,
+                        {"band": result["band"], "count": count, "start_error_pct": start_error * 100,
+                         "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0,
+                         "tries": len(result["releases"])})
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def load_fits(params_dir=None, names=FITS_NEEDED):
+    sets = {}
+    for name in names:
+        if params_dir:
+            path = pathlib.Path(params_dir) / name / "params.json"
+            try:
+                sets[name] = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                raise BenchError(f"fit {name}: {error}") from None
+        else:
+            sets[name] = fits.load(name)
+    return sets
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="CUEVA logic cases on the loop model.")
+    parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--params", help="folder of NAME/params.json to use in place of the committed fits")
+    parser.add_argument("--rtl", help="RTL folder (default rtl/)")
+    parser.add_argument("--only", help="comma-separated groups to run")
+    parser.add_argument("--crossings", action="store_true",
+                        help="cold starts on the crossings' fits too (about 2.5 CPU minutes more)")
+    options = parser.parse_args(argv)
+    folder = pathlib.Path(options.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    corners = CORNERS + (CROSSINGS if options.crossings else ())
+    names = tuple(dict.fromkeys(FITS_NEEDED + corners))
+    bench = Bench(load_fits(options.params, names), folder, options.rtl)
+    groups = [("cold", lambda: [bench.cold_starts(corner) for corner in corners]),
+              ("range", bench.range_ends), ("refused", bench.refused_writes), ("direct", bench.direct_feedback),
+              ("count", bench.count_errors), ("centre", bench.near_centre), ("span", bench.span_edge),
+              ("divider", bench.slow_divider),
+              ("temperature", bench.temperature_ends), ("stop", bench.stopped_reference), ("drift", bench.drifts),
+              ("phase", bench.release_phases)]
+    chosen = options.only.split(",") if options.only else [name for name, _ in groups]
+    unknown = set(chosen) - {name for name, _ in groups}
+    if unknown:
+        raise BenchError(f"unknown groups {sorted(unknown)}")
+    for name, group in groups:
+        if name in chosen:
+            group()
+
+    complete = set(chosen) == {name for name, _ in groups}
+    failures, listed = tally(bench.results, bench.listed, complete)
+    if not complete:
+        for name in sorted(set(bench.listed) - {name for name, _, _ in bench.results}):
+            print(f"logic bench: listed case {name} is not in the chosen groups", file=sys.stderr)
+    if failures:
+        print(f"logic bench: missed {', '.join(failures)}", file=sys.stderr)
+    if listed:
+        print(f"logic bench: listed misses {', '.join(listed)}", file=sys.stderr)
+    figures = [("failures", len(failures)), ("listed_misses", len(listed)), ("cases", len(bench.results))]
+    if bench.lock_us:
+        worst, worst_name = slowest(bench.lock_us)
+        print(f"logic bench: slowest cold start {worst_name}", file=sys.stderr)
+        figures.append(("lock_us_max", worst))
+    figures.append(("cpu_min", children_cpu() / 60))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, fits.FitsError, logic_run.SimulationError, linear.ModelError, KeyError, OSError) as error:
+        print(f"logic bench failed: {error!r}" if isinstance(error, KeyError) else f"logic bench failed: {error}",
+              file=sys.stderr)
+        sys.exit(1)

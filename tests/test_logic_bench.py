@@ -1,0 +1,409 @@
+# ------------------------------------------------------------------------------
+# test_logic_bench.py  known answers for the logic bench's measurements
+# ------------------------------------------------------------------------------
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+import logic_run  # noqa: E402
+import phase_step  # noqa: E402
+from phase_step import SimulationError  # noqa: E402
+
+VDD = 0.7
+RESET_S = 20e-9
+RELEASE_S = 4.2e-6
+LOCK_S = 4.7e-6
+
+
+def marks_text(rows):
+    lines = []
+    for time, kind, low, high in rows:
+        lines += [f"mark_time {time:.15e}", f"mark_kind {kind}", f"span_min {low}", f"span_max {high}"]
+    return lines
+
+
+def window_text(windows):
+    lines = []
+    for start, band, level, cycles, count in windows:
+        lines += [f"window_start {start}", f"window_band {band}", f"window_lvl {level}",
+                  f"window_cycles {cycles}", f"window_count {count}"]
+    return lines
+
+
+def reads(counts=(109, 164), result=(7, 12, 0), status=5 << 8 | 1, ratio=10):
+    c3, c7 = counts
+    band, trim, moves = result
+    values = {
+        "read_ratio": ratio, "read_status": status, "read_result": band | trim << 8 | moves << 16,
+        "read_counts": c3 | c7 << 16, "read_search": 60 | 8 << 16,
+        "out_en": 1, "out_cal": 0, "out_p": 10, "out_s": 0, "out_b": band, "out_t": trim, "out_locked": 1,
+        "out_fail": 0, "end_cycles": 1242,
+    }
+    return [f"{name} {value}" for name, value in values.items()]
+
+
+# vctrl falls to 0.20 V before release and rises to 0.40 V after it, and the spans after release
+# hold 0.33 V (least, second span) and 0.38 V (most, first span), so the order of spans matters.
+ROWS = [
+    (RESET_S, logic_run.RESET, 0.0, 0.0),
+    (RELEASE_S, logic_run.RELEASE, 0.20, 0.49),
+    (LOCK_S, logic_run.LOCK, 0.34, 0.38),
+    (5.0e-6, logic_run.FINISH, 0.33, 0.36),
+]
+WINDOWS = [(4e-7, 16, 0, 64, 33), (6.76e-7, 8, 0, 64, 60), (2.388e-6, 7, 1, 128, 109), (3.26e-6, 7, 2, 128, 164)]
+
+
+def write_log(path, lines, end=True):
+    text = "\n".join(lines + (["end 5e-06"] if end else [])) + "\n"
+    path.write_text(text)
+    return path
+
+
+def summary_of(tmp_path, lines, end=True):
+    log = phase_step.read_log(write_log(tmp_path / "edges.txt", lines, end))
+    return logic_run.summary(log, 1.5)
+
+
+def test_summary_gives_lock_time_from_reset_release(tmp_path):
+    result = summary_of(tmp_path, marks_text(ROWS) + window_text(WINDOWS) + reads())
+    assert result["lock_us"] == pytest.approx(4.68, abs=1e-9)
+    assert result["locked"] and not result["fail"]
+    assert result["release_s"] == pytest.approx(RELEASE_S)
+    assert (result["band"], result["trim"], result["c3"], result["c7"]) == (7, 12, 109, 164)
+    assert result["state"] == 5 and result["status_locked"] == 1 and result["tries"] == 0
+
+
+def test_vctrl_range_starts_at_release(tmp_path):
+    result = summary_of(tmp_path, marks_text(ROWS) + window_text(WINDOWS) + reads())
+    assert result["vctrl_min_v"] == pytest.approx(0.33)
+    assert result["vctrl_max_v"] == pytest.approx(0.38)
+
+
+def test_vctrl_range_picks_extremes_in_either_order(tmp_path):
+    rows = [ROWS[0], ROWS[1], (LOCK_S, logic_run.LOCK, 0.33, 0.36), (5.0e-6, logic_run.FINISH, 0.34, 0.38)]
+    result = summary_of(tmp_path, marks_text(rows) + window_text(WINDOWS) + reads())
+    assert (result["vctrl_min_v"], result["vctrl_max_v"]) == (pytest.approx(0.33), pytest.approx(0.38))
+
+
+def test_windows_are_read_in_order(tmp_path):
+    result = summary_of(tmp_path, marks_text(ROWS) + window_text(WINDOWS) + reads())
+    assert [window["band"] for window in result["windows"]] == [16, 8, 7, 7]
+    assert [window["lvl"] for window in result["windows"]] == [0, 0, 1, 2]
+    assert result["windows"][3] == {"start_s": 3.26e-6, "band": 7, "lvl": 2, "cycles": 128, "count": 164}
+
+
+def test_register_fields_are_split(tmp_path):
+    windows = [(1e-6, 31, 1, 128, 1000), (2e-6, 31, 2, 128, 3)]
+    result = summary_of(tmp_path, marks_text(ROWS) + window_text(windows)
+                        + reads(counts=(1000, 3), result=(31, 1, 2), status=0x36, ratio=0x19))
+    assert (result["c3"], result["c7"]) == (1000, 3)
+    assert (result["band"], result["trim"], result["moves"]) == (31, 1, 2)
+    assert (result["ratio_p"], result["ratio_s"]) == (9, 1)
+    assert (result["status_fail"], result["ratio_error"], result["tries"]) == (1, 1, 3)
+
+
+@pytest.mark.parametrize("lines, end", [
+    (marks_text(ROWS) + reads(), False),                                 # no end line
+    (marks_text(ROWS) + reads() + ["mark_time"], True),                  # garbled line
+    (marks_text(ROWS) + reads()[1:], True),                              # no RATIO read
+    (marks_text(ROWS[:-1]) + reads(), True),                             # no finish mark
+    (marks_text(ROWS) + window_text(WINDOWS)[:-1] + reads(), True),      # window cut short
+    (marks_text(ROWS) + window_text([(0.0, 7, 3, 128, 1)]) + reads(), True),
+    (marks_text(ROWS) + window_text([(0.0, 7, 0, 32, 1)]) + reads(), True),
+    (marks_text([ROWS[0], (1e-9, logic_run.LOCK, 0.3, 0.3), ROWS[3]]) + reads(), True),
+    (marks_text([ROWS[0], ROWS[2], ROWS[1], ROWS[3]]) + reads(), True),  # marks out of order
+    (marks_text(ROWS) + reads() + ["read_ratio 10"], True),              # read twice
+    (marks_text(ROWS) + reads(), True),                                  # released without a window
+    (marks_text(ROWS) + window_text(WINDOWS) + reads(counts=(109, 165)), True),   # probe against COUNTS
+    (marks_text(ROWS) + window_text(WINDOWS[:3]) + reads(counts=(108, 164)), True),
+])
+def test_bad_logs_fail(tmp_path, lines, end):
+    with pytest.raises(SimulationError):
+        summary_of(tmp_path, lines, end)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        phase_step.read_log(tmp_path / "edges.txt")
+
+
+# ------------------------------------------------------------------------------
+# Options
+# ------------------------------------------------------------------------------
+
+def test_channel_sets_the_ratio_word():
+    assert logic_run.settings_for(20, {})["ratio"] == 10
+    assert logic_run.settings_for(13, {})["ratio"] == 6 | 1 << 4
+    assert logic_run.settings_for(13, {"ratio": 4})["ratio"] == 4
+
+
+@pytest.mark.parametrize("n, options", [(9, {}), (21, {}), (True, {}), (15, {"colour": 1})])
+def test_bad_options_fail(n, options):
+    with pytest.raises(SimulationError):
+        logic_run.settings_for(n, options)
+
+
+def test_changes_touch_a_copy_only():
+    params = {"fref": 250e6, "div": {"f_max_hz": 15e9}}
+    moved = logic_run.changed(params, {"fref": 200e6, "div.f_max_hz": 4e9})
+    assert (moved["fref"], moved["div"]["f_max_hz"]) == (200e6, 4e9)
+    assert (params["fref"], params["div"]["f_max_hz"]) == (250e6, 15e9)
+    with pytest.raises(SimulationError):
+        logic_run.changed(params, {"div.f_min_hz": 1.0})
+
+
+def test_unserved_band_runs_at_its_least_point():
+    params = {"ring": {"fit": {str(band): [5e9] for band in range(22)},
+                       "points": {"22": [[0.49, 2.6e9], [0.525, 2.5e9]]}, "unserved": [22]}}
+    assert phase_step._ceiling(params, 22) == 2.5e9
+    params["ring"]["points"]["22"] = []
+    with pytest.raises(SimulationError):
+        phase_step._ceiling(params, 22)
+
+
+# ------------------------------------------------------------------------------
+# Judgements
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high, inside", [
+    (0.18, 0.52, True), (0.17, 0.52, False), (0.18, 0.53, False), (0.09, 0.26, False), (0.36, 1.04, False),
+    (None, 0.3, False),
+])
+def test_window(low, high, inside):
+    assert logic.in_window(low, high, VDD) is inside
+
+
+# 665 / 41 = 16.2, 665 / 38 = 17.5 (half up to 18), 665 / 266 = 2.5 (half up to 3, where round() gives 2),
+# 665 / 14 = 47.5 (outside 1 to 31), and no difference at all.
+@pytest.mark.parametrize("c3, c7, code", [
+    (100, 141, 16), (100, 138, 18), (0, 266, 3), (100, 114, None), (120, 120, None), (141, 100, None),
+])
+def test_trim_rule(c3, c7, code):
+    assert logic.trim_rule(c3, c7) == code
+
+
+def test_near_threshold_flags_edges_one_count_away():
+    clear = [{"band": 16, "cycles": 64, "lvl": 0, "count": 33}, {"band": 7, "cycles": 64, "lvl": 0, "count": 66},
+             {"band": 8, "cycles": 64, "lvl": 0, "count": 60},
+             {"band": 7, "cycles": 128, "lvl": 1, "count": 109}, {"band": 7, "cycles": 128, "lvl": 2, "count": 164}]
+    assert logic.near_threshold(clear) == []
+    trial = [dict(clear[0], count=63)] + clear[1:]
+    assert len(logic.near_threshold(trial)) == 1
+    tie = clear[:1] + [dict(clear[1], count=67), dict(clear[2], count=62)] + clear[3:]
+    assert len(logic.near_threshold(tie)) == 1
+    # 9 x 141 - 143 = 1126 is one short of 1127 and one C3 edge turns it
+    margin = clear[:3] + [dict(clear[3], count=142), dict(clear[4], count=141)]
+    assert len(logic.near_threshold(margin)) == 1
+
+
+def ramp_params():
+    """One band running at 5 GHz + 4 GHz x (vctrl / vdd - 0.5): 4.2 GHz at 0.3 vdd, 5.8 GHz at 0.7 vdd."""
+    return {"vdd": VDD, "fref": 250e6, "ring": {"fit": {"0": [5e9, 4e9]}, "points": {}}}
+
+
+def test_range_end_high():
+    # 128 (9 x 5.8 - 4.2) / f = 1127 at f = 5.45 GHz
+    top = logic.range_end(ramp_params(), 0, top=True)
+    assert top == pytest.approx(128 * 48.0e9 / 1127, rel=0.01)
+
+
+def test_range_end_low():
+    # 128 (9 x 4.2 - 5.8) / f = 921 at f = 4.45 GHz
+    bottom = logic.range_end(ramp_params(), 0, top=False)
+    assert bottom == pytest.approx(128 * 32.0e9 / 921, rel=0.01)
+
+
+def test_range_end_needs_a_rising_band():
+    params = ramp_params()
+    params["ring"]["fit"]["0"] = [5e9, -40e9]
+    with pytest.raises(logic.BenchError):
+        logic.range_end(params, 0, top=True)
+
+
+def test_release_counts_spread_over_one_period():
+    counts = logic.release_counts(20)
+    assert len(set(counts)) == 8 and counts[0] == 0 and counts[4] == 10
+    assert all(0 <= count < 20 for count in counts)
+    assert counts == sorted(counts)
+    assert logic.release_counts(10)[4] == 5
+
+
+def test_tries_count_first_trials():
+    first = {"band": 16, "cycles": 64, "lvl": 0, "count": 10}
+    other = {"band": 0, "cycles": 128, "lvl": 1, "count": 90}
+    assert logic.tries_seen({"windows": [first, other, first, other, first, other]}) == 3
+    assert logic.tries_seen({"windows": [other]}) == 0
+    # a search that keeps band 15 counts band 16 again as the next slower code
+    search = [first, dict(first, band=8, count=70), dict(first, band=12, count=70), dict(first, band=14, count=70),
+              dict(first, band=15, count=66), dict(first, band=16, count=60), other]
+    assert logic.tries_seen({"windows": search + search}) == 2
+
+
+@pytest.mark.parametrize("shares, worst", [
+    ({10: 0.30, 11: 0.72}, 11), ({10: 0.72, 11: 0.30}, 10), ({10: 0.60, 11: 0.30}, 11), ({10: 0.30, 11: 0.60}, 10),
+])
+def test_nearest_end(shares, worst):
+    assert logic.nearest_end(shares) == worst
+
+
+def test_slowest_lock():
+    assert logic.slowest([(4.7, "a"), (9.4, "b")]) == (9.4, "b")
+    assert logic.slowest([(9.4, "b"), (4.7, "a")]) == (9.4, "b")
+    with pytest.raises(logic.BenchError):
+        logic.slowest([])
+
+
+def test_span_while_the_reference_is_stopped(tmp_path):
+    rows = ROWS[:3] + [(5.0e-6, logic_run.REF_STOP, 0.33, 0.36), (6.0e-6, logic_run.REF_START, 0.30, 0.34),
+                       (7.0e-6, logic_run.FINISH, 0.20, 0.50)]
+    result = summary_of(tmp_path, marks_text(rows) + window_text(WINDOWS) + reads())
+    assert logic.span_between(result, logic_run.REF_STOP, logic_run.REF_START) == (0.30, 0.34)
+    assert (result["vctrl_min_v"], result["vctrl_max_v"]) == (0.20, 0.50)
+    plain = summary_of(tmp_path, marks_text(ROWS) + window_text(WINDOWS) + reads())
+    assert logic.span_between(plain, logic_run.REF_STOP, logic_run.REF_START) == (None, None)
+
+
+# ------------------------------------------------------------------------------
+# Span case and listed misses
+# ------------------------------------------------------------------------------
+
+def test_margin_ends():
+    # D = 64, so each end reaches 8 counts beyond its own count
+    assert logic.margin_ends(100, 164) == (pytest.approx(92 / 128), pytest.approx(172 / 128))
+    assert logic.margin_ends(164, 100) == (pytest.approx(172 / 128), pytest.approx(92 / 128))
+
+
+@pytest.mark.parametrize("target, fref, n", [(3.067e9, 250e6, 12), (3.2e9, 250e6, 13), (3.067e9, 153e6, 20)])
+def test_nearest_channel(target, fref, n):
+    assert logic.nearest_channel(target, fref) == n
+
+
+@pytest.mark.parametrize("target, fref", [(3.067e9, 125e6), (2.3e9, 250e6)])
+def test_nearest_channel_outside_the_channels_fails(target, fref):
+    with pytest.raises(logic.BenchError):
+        logic.nearest_channel(target, fref)
+
+
+LISTED = {"band_centre": "counts too short"}
+
+
+def test_listed_miss_is_not_a_failure():
+    results = [("band_centre", False, {}), ("band_span_edge", True, {})]
+    assert logic.tally(results, LISTED) == ([], ["band_centre"])
+    assert logic.tally(results[::-1], LISTED) == ([], ["band_centre"])
+    assert logic.status("band_centre", False, LISTED) == "MISS (listed)"
+
+
+def test_listed_pass_is_a_failure():
+    results = [("band_span_edge", True, {}), ("band_centre", True, {})]
+    assert logic.tally(results, LISTED) == (["band_centre"], [])
+    assert logic.status("band_centre", True, LISTED) == "pass"
+
+
+def test_unlisted_miss_is_a_failure():
+    results = [("band_centre", False, {}), ("band_span_edge", False, {})]
+    assert logic.tally(results, LISTED) == (["band_span_edge"], ["band_centre"])
+    assert logic.tally(results[::-1], LISTED) == (["band_span_edge"], ["band_centre"])
+    assert logic.status("band_span_edge", False, LISTED) == "MISS"
+
+
+def test_unknown_listed_name_fails():
+    results = [("band_span_edge", True, {})]
+    with pytest.raises(logic.BenchError):
+        logic.tally(results, LISTED)
+    assert logic.tally(results, LISTED, complete=False) == ([], [])
+
+
+def test_committed_list_names_a_reason():
+    assert set(logic.LISTED_MISSES) == {"band_centre"}
+    assert "\n" not in logic.LISTED_MISSES["band_centre"]
+
+
+def test_listed_miss_prints_its_reason(tmp_path, capsys):
+    bench = logic.Bench({}, tmp_path, listed=LISTED)
+    bench.record("band_centre", False, {"band": 8})
+    bench.record("band_span_edge", False, {"band": 14})
+    lines = capsys.readouterr().err.splitlines()
+    assert "MISS (listed)" in lines[0] and "band=8" in lines[0]
+    assert lines[1].split() == ["listed:", "counts", "too", "short"]
+    assert "MISS (listed)" not in lines[2] and " MISS " in lines[2]
+
+
+# ------------------------------------------------------------------------------
+# Rule replay on the logic's own counts
+# ------------------------------------------------------------------------------
+
+def search_windows(trials, here=None, above=None, gains=()):
+    """Windows of one try: trials as (band, count), then the extra counts and gain pairs."""
+    windows = [{"cycles": 64, "band": band, "lvl": 0, "count": count} for band, count in trials]
+    if here is not None:
+        windows.append({"cycles": 64, "band": here[0], "lvl": 0, "count": here[1]})
+    if above is not None:
+        windows.append({"cycles": 64, "band": above[0], "lvl": 0, "count": above[1]})
+    for band, (c3, c7) in gains:
+        windows += [{"cycles": 128, "band": band, "lvl": 1, "count": c3},
+                    {"cycles": 128, "band": band, "lvl": 2, "count": c7}]
+    return windows
+
+
+# trials of b4..b0: 16 kept (70), 24 no (50), 20 no (58), 18 kept (66), 19 no (62)
+TRIALS = [(16, 70), (24, 50), (20, 58), (18, 66), (19, 62)]
+
+
+def test_replay_keeps_the_nearer_code_either_way():
+    # here 66 (2 off), above 62 (2 off): a tie keeps the faster code
+    assert logic.replay_band(search_windows(TRIALS, above=(19, 62), gains=((18, (110, 160)),))) == 18
+    # above 63 is nearer than here 66
+    windows = search_windows(TRIALS[:4] + [(19, 63)], above=(19, 63), gains=((19, (110, 160)),))
+    assert logic.replay_band(windows) == 19
+    # here 66 is nearer than above 61
+    windows = search_windows(TRIALS[:4] + [(19, 61)], above=(19, 61), gains=((18, (110, 160)),))
+    assert logic.replay_band(windows) == 18
+
+
+def test_replay_follows_margin_moves_and_their_sign():
+    # C7 short at the high end (9 x 125 - 100 = 1025 < 1127): one code faster
+    windows = search_windows(TRIALS, above=(19, 62), gains=((18, (100, 125)), (17, (110, 160))))
+    assert logic.replay_band(windows) == 17
+    # C3 long at the low end (9 x 120 - 170 = 910 keeps, 9 x 125 - 170 = 955 does not): one code slower
+    windows = search_windows(TRIALS, above=(19, 62), gains=((18, (125, 170)), (19, (110, 160))))
+    assert logic.replay_band(windows) == 19
+
+
+def test_replay_fails_where_the_rule_fails():
+    windows = search_windows(TRIALS, above=(19, 62), gains=((18, (100, 125)), (17, (100, 125)), (16, (100, 125))))
+    assert logic.replay_band(windows) is None
+
+
+def test_replay_takes_the_last_try():
+    first = search_windows(TRIALS, above=(19, 62), gains=((18, (100, 125)), (17, (100, 125)), (16, (100, 125))))
+    second = search_windows(TRIALS[:4] + [(19, 63)], above=(19, 63), gains=((19, (110, 160)),))
+    assert logic.replay_band(first + second) == 19
+
+
+def test_replay_rejects_a_log_out_of_order():
+    windows = search_windows(TRIALS, above=(20, 62))
+    with pytest.raises(logic.Divergence):
+        logic.replay_band(windows)
+    windows = search_windows(TRIALS, above=(19, 62), gains=((17, (110, 160)),))
+    with pytest.raises(logic.Divergence):
+        logic.replay_band(windows)
+    windows = search_windows(TRIALS, above=(19, 62), gains=((18, (110, 160)),))
+    windows[-1]["lvl"] = 1
+    with pytest.raises(logic.BenchError):
+        logic.replay_band(windows)
+    with pytest.raises(logic.BenchError):
+        logic.replay_band([])
+
+
+def test_replay_counts_code_zero_when_no_bit_is_kept():
+    trials = [(16, 40), (8, 50), (4, 55), (2, 60), (1, 62)]
+    windows = search_windows(trials, here=(0, 67), above=(1, 62), gains=((1, (110, 160)),))
+    assert logic.replay_band(windows) == 1
+    windows = search_windows(trials, here=(0, 65), above=(1, 62), gains=((0, (110, 160)),))
+    assert logic.replay_band(windows) == 0

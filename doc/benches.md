@@ -10,6 +10,8 @@ The built benches are given in the following table.
 
 | Bench | Cells | Figures |
 |---|---|---|
+| logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
+| reset | none, runs the RTL | unknowns, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
@@ -239,6 +241,45 @@ bias and the filter resistor add their own noise, each shaped by the loop and in
 100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
 out. The SystemVerilog model of `model/sv/` integrates phase from the fitted curves, so a spike on
 vctrl moves the phase only by its area, and the loop bench runs it.
+
+### 1.8 Logic
+
+The logic bench (`benches/logic.py`) runs the RTL of `rtl/` with the SystemVerilog loop model in
+Icarus (`model/logic_run.py`, testbench `model/sv/cueva_logic_tb.sv`) at a 50 ps tick. It takes
+the model's parameters from the committed fits in `model/fits/`, which `make fits` writes from the
+model bench at tt, ss, ff and the four crossings with the checksum of every block file. The bench
+fails when a fits file is missing or a block has changed since its fits were made. Each case
+judges itself, prints one line with its figures, and counts in failures when it misses. The cases
+are given in the following table.
+
+| Cases | What passes |
+|---|---|
+| cold_CORNER_nN, 33 | lock within 10 us from 0 V, vctrl inside 0.25 to 0.75 vdd after release, the band of the rule replayed on the logic's own counts, the model's band unless a count lies one edge from a decision, and the trim of the rule |
+| range_top/bottom_beyond/inside, 4 | 1% beyond the calibratable range fails after three tries with en low, 1% inside locks |
+| refused_p4, p11, p10_s1 | pslverr, ratio_error, RATIO and the p and s outputs unchanged, no restart |
+| aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks within five windows and holds 1000 cycles |
+| frequency_error | a 1% feedback error after lock is reported as loss |
+| count_error_plus2, minus2 | trim follows the counts read, loop gain within 0.8 to 1.25 of the uninjected run, lock |
+| band_span_edge | a target 0.48 S below a band's centre ends in another band that keeps 10% margin, and locks |
+| band_centre | a target 0.48 of a step below a band's centre keeps that band (listed miss) |
+| divider_drops | a divider that drops pulses gives C7 - C3 of 0 or less and calibration fails |
+| temp_A_to_B, 4 | bands chosen on one temperature end's fits hold lock on the other's |
+| reference_stop | a reference stopped for 1 us drops lock within 8 feedback edges, vctrl stays inside the window, relock |
+| drift_plus10, minus10 | a ±10% ring drift after lock on the channel nearest a window end keeps vctrl inside the window |
+| release_phase_0 to 7 | lock at the largest accepted frequency error from eight release phases |
+
+A case listed in `LISTED_MISSES` with its reason is printed as a listed miss and counted in
+listed_misses instead of failures. It stays listed only while it misses, and a listed case that
+passes counts as a failure. band_centre is listed, because one edge of a 64-cycle count is about
+0.15 of a band step, so two codes 0.04 of a step apart can't be told apart (note "The band search
+can keep the farther code when the target lies near the middle of a step").
+
+### 1.9 Reset
+
+The reset test (`benches/reset.py`, testbench `benches/sv/reset_tb.sv`) runs `cueva_ctrl` in Icarus
+with every input driven, once with the feedback running and once with it held still. It checks
+every output bit for X or Z during reset and over the sequence that follows, and prints the
+unknown bits as unknowns.
 
 ## 2. Not built yet
 
