@@ -35,8 +35,9 @@ The findings and their cover are listed in the following table.
        of 1 kOhm or less, and the ladder is powered only during calibration.
      - Bench ``preset`` (row preset_settle, every corner). Bench ``model``
        runs the logic with the model from cold start on every channel at
-       each corner (row lock_time), and the logic bench's 33 cold starts on
-       the fits of tt, ss and ff all lock at 4.41 to 4.68 us.
+       each corner (row lock_time): 4.68 us on the worst channel at tt, ss
+       and ff, against 10 us. The logic bench's 33 cold starts on the fits
+       of tt, ss and ff all lock at 4.41 to 4.68 us.
    * - DR2
      - 16 binary bands gave an 11 to 19% step at code 0, so a count error of
        1/32 could keep a band that can't reach the target, a 4-step search

@@ -30,7 +30,7 @@ spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow counter e
 ```
 
 The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires them. The codes
-(en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic, which is not built yet.
+(en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic in `rtl/` (section 2).
 
 The loop model is in `model/`. Its parameters come from block runs at the corner being judged
 (`model/blocks.py`): a quartic tuning curve for each band, the pump's current per code, the PFD's
@@ -42,7 +42,61 @@ the phase only by its area. A short Python budget (`model/jitter.py`) estimates 
 from the ring's impulse sensitivity and .noise of its devices, and says that the figure is an
 estimate.
 
-## 2. Results
+## 2. Logic
+
+The logic (`rtl/`, top `cueva_ctrl`) is synthesisable SystemVerilog on the reference clock, with
+an APB3 register block. After reset it presets the filter to 0.5 vdd, searches the band on 64-cycle
+counts and keeps the nearer of the two codes that bracket the target, takes the gain counts C3 and
+C7 at 0.3 and 0.7 vdd, moves the band up to twice where less than 10% margin remains, sets the pump
+trim to round(665 / (C7 - C3)), and releases the loop. Its lock detector and the reference watch
+that runs on the feedback are described, with the sequence and its cycle counts, in `doc/logic.md`.
+A calibration that can't succeed ends after three tries in a fail state with the PFD held in reset.
+`make lint` reads and synthesises it in Yosys with no latch (2070 cells).
+
+The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on refclk
+(PCLK is refclk and PRESETn is rst_n).
+
+| Port | Direction | Width | Reset | Function |
+|---|---|---|---|---|
+| refclk | in | 1 | | 250 MHz reference |
+| fb | in | 1 | | feedback from the counter |
+| rst_n | in | 1 | | asynchronous reset, active low, released synchronously in each clock domain |
+| psel, penable, pwrite | in | 1 each | | APB3 |
+| paddr | in | 8 | | APB3 byte address |
+| pwdata | in | 32 | | APB3 write data |
+| prdata | out | 32 | 0 | APB3 read data |
+| pready | out | 1 | 1 | no wait states |
+| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO write |
+| en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
+| cal | out | 1 | 1 | filter preset switches on |
+| lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
+| b | out | 5 | 0 | band code, 0 fastest |
+| t | out | 5 | 16 | pump trim code |
+| p, s | out | 4, 1 | 10, 0 | P and S of the counter |
+| locked | out | 1 | 0 | lock declared, cleared within 8 feedback cycles of a lost reference |
+| fail | out | 1 | 0 | calibration failed three times in a row |
+
+The registers are 32-bit words, given in the following table. A RATIO write with P outside 5 to
+10, or with P = 10 and S = 1, is refused with pslverr and ratio_error, and RATIO keeps its value.
+An accepted RATIO write or an OVERRIDE write restarts calibration.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | RATIO | RW | [3:0] P (reset 10), [4] S (reset 0) |
+| 0x04 | OVERRIDE | RW | [4:0] band, [5] band_en, [12:8] trim, [13] trim_en (reset 0) |
+| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state |
+| 0x0C | RESULT | RO | [4:0] band, [12:8] trim, [17:16] band moves by the margin check |
+| 0x10 | COUNTS | RO | [10:0] C3, [26:16] C7 of the last gain counts |
+| 0x14 | SEARCH | RO | [10:0] last 64-cycle count, [20:16] the band it was taken in |
+
+The logic bench runs the RTL around the SystemVerilog loop model on tuning fits committed from the
+model bench at tt, ss, ff and the four crossings (`make fits`, `model/fits/`), and fails when a
+block has changed since its fits were made. Its cases, among them a cold start on every channel at
+each corner, calibrations that can't succeed, refused writes, a stopped reference, ring drifts and a
+release-phase sweep, are listed in `doc/benches.md`. The reset test runs the RTL in Icarus and
+counts output bits that are X or Z.
+
+## 3. Results
 
 The results are given in the following table. Each figure names the run that made it, and every
 figure is from the schematic at the corner named, with 0.15 fF on every local net.
@@ -50,13 +104,16 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.070 | 0.050 | 0.070 | | loop bench |
-| phase error at the end of the run (ps) | -1.9 | +4.2 | +7.4 | ±10 | loop bench |
-| model against transistors, phase step (%) | 4.3 | 2.4 | 3.7 | 20 at most | loop bench |
-| model's settling within ±10 ps (us from the step) | 0.052 | 0.040 | 0.056 | | loop bench, model part |
-| power at 5 GHz (mW) | 2.28 | 1.74 | 3.11 | 12 at tt | loop bench |
-| starting frequency error (%) | +0.026 | -0.001 | +0.015 | 0.1 | loop bench, open-loop check run |
-| band, pump code (gain counts C3, C7) | 7, 12 (108, 163) | 3, 13 (106, 157) | 14, 14 (114, 161) | | loop bench, open-loop search |
+| lock time of the whole transistor loop (us) | 0.070 | 0.250 | 0.070 | | loop bench |
+| phase error at the end of the run (ps) | -1.9 | +8.0 | +7.4 | ±10 | loop bench |
+| model against transistors, phase step (%) | 4.3 | 6.1 | 3.7 | 20 at most | loop bench |
+| model's settling within ±10 ps (us from the step) | 0.052 | 0.124 | 0.056 | | loop bench, model part |
+| power at 5 GHz (mW) | 2.28 | 2.01 | 3.11 | 12 at tt | loop bench |
+| starting frequency error (%) | +0.026 | -0.020 | +0.015 | 0.1 | loop bench, open-loop check run |
+| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 4, 15 (95, 140) | 14, 14 (115, 162) | | loop bench, calibration by the logic |
+| lock time from cold start, worst channel, model with the logic (us) | 4.682 | 4.682 | 4.682 | 10 at most | model bench |
+| logic bench cases missed, of 62 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
+| output bits unknown after reset | 0 | | | 0 | reset test, tt |
 | least bandwidth over channels and bands, model (MHz) | 5.29 | 7.44 | 5.18 | 5 at least | model bench |
 | greatest bandwidth, model (MHz) | 9.69 | 10.21 | 10.75 | 15 at most | model bench |
 | greatest peaking, model (dB) | 0.89 | 0.55 | 1.26 | 1.5 at most | model bench |
@@ -76,9 +133,9 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | divider count errors over 132 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from `signoff sim signoff/cueva.toml BENCH --corner CORNER`, one run a bench
-and corner on the committed sources, run while other benches shared the machine. The loop bench
-calibrates the 5 GHz channel on transistors, runs the model's phase step from the same presets, and
+The figures come from a clean-clone run of `.ci/run` on commit 41f959f, in which every bench ran
+at once on eight cores (`signoff run signoff/cueva.toml`). The loop bench calibrates the 5 GHz
+channel with the logic on its own transistor points, runs the model's phase step from the same presets, and
 then the whole closed loop on transistors, every run at 50 steps a cycle of the 5 GHz output. The
 closed-loop run pauses at checkpoints and ends once the last 20 reference cycles lie within ±10 ps,
 at 0.4 us at the latest. With one step throughout, the transistor errors follow the model's within
@@ -100,27 +157,36 @@ transient. It misses 5 ps at ss, where the ring's own devices give most of it. T
 noise, which gave 7.3 of 8.5 ps at tt, was cut by 11.5 dB by running its vctrl-to-current path at
 16 times the current and lowering the impedance of its reference divider, which costs about 1 mW.
 
-The CPU minutes that each bench printed a corner are given in the following table, from a
-clean-clone run of `.ci/run` on commit f55b121, with every bench of the sign-off running at once on
-eight cores (two div runs of the crossings shared the machine for its first half hour). The preset
-bench printed no CPU time in that run. It now does, and printed 2.3 minutes at tt
-(`signoff sim signoff/cueva.toml preset --corner tt`).
+At ss the logic keeps band 4 where the calibration rule on truncated counts of the same points ties
+bands 3 and 4 and keeps the faster one (cal_agrees 0). The logic's whole-edge counts were 68 and 61,
+and the measured frequencies give 68.1 and 60.6, so band 4 is the nearer code. The loop in band 4
+settles more slowly (0.25 us to lock, 0.33 us simulated).
+
+The lock time from cold start is set by the sequence, since the loop locks on every channel at
+every corner within the first 128-cycle window after release (model bench, 11 channels a corner,
+on the parameters measured in the same run). The logic bench's 62 cases, their figures and its one
+listed miss are described in `doc/benches.md`.
+
+The CPU minutes that each bench printed a corner in the same run are given in the following table.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 9.9 | 8.3 | 10.3 |
-| div | 13.8 | 13.1 | 14.4 |
-| model | 5.6 | 4.6 | 7.7 |
-| tuning | 6.5 | 7.3 | 6.8 |
-| d2s | 6.2 | 6.8 | 5.6 |
-| pump | 4.9 | 4.4 | 5.0 |
+| loop | 11.2 | 17.1 | 11.9 |
+| div | 13.4 | 12.6 | 13.9 |
+| model | 6.1 | 5.2 | 8.2 |
+| tuning | 5.9 | 6.4 | 6.0 |
+| d2s | 5.3 | 6.2 | 4.8 |
+| pump | 4.3 | 3.6 | 5.1 |
+| preset | 2.6 | 2.6 | 2.5 |
+| logic | 2.0 | | |
+| reset | 0.06 | | |
 
-The two faults' reruns of the tuning and model benches added 18.4 and 16.8 minutes. The whole
-sign-off therefore sums to about 176 CPU minutes, and about 183 with the preset bench, against a
-budget of 200. The run took 38 minutes (spec 30, faults 7) against 45. The loop bench ends its
-closed-loop run once lock is held, the div bench judges one interval a ratio, and every bench steps
-at the rule of its frequency (notes "Loop model settles sooner than the transistor loop" and
-"Divider runs abort with 'Timestep too small'").
+The three faults' reruns of the tuning, model and logic benches added 17.9, 16.9 and 1.7 minutes.
+The whole sign-off therefore sums to 193.5 CPU minutes against a budget of 200. The run took
+38 minutes (spec 26, faults 12) against 45. The loop bench ends its closed-loop run once lock is
+held, the div bench judges one interval a ratio, and every bench steps at the rule of its
+frequency (notes "Loop model settles sooner than the transistor loop" and "Divider runs abort with
+'Timestep too small'").
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
 transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
@@ -142,12 +208,17 @@ run with `signoff sim signoff/cueva.toml tuning` gave an overlap of -155% at tt 
 codes 15 and 16. A second fault sizes the pump's bias resistor for one unit of reference current
 instead of two (`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's
 current while the trim code, set from the ring's gain counts, does not see it. The model bench must
-then fail the least-bandwidth row. A patched copy gave 2.96 MHz at tt against 5.29 MHz.
+then fail the least-bandwidth row. A patched copy gave 2.96 MHz at tt against 5.29 MHz. A third
+fault, in the logic, compares the two bracketing codes' distances with the wrong sign, so the band
+search keeps the farther code (`tests/faults/logic_band_search_farther.patch`). Under it the logic
+bench must fail. In the clean-clone run above it missed 29 of 62 cases (28 cold starts whose band
+differs from the rule replayed on the logic's own counts, and the listed case band_centre, which then
+passes and so counts as a failure).
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
 prints after every sign-off run.
 
-## 3. Running
+## 4. Running
 
 The project needs the `signoff` command, installed on the design machines and in CI. It judges every
 row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is
@@ -159,8 +230,8 @@ the loop's figures and a line on what is not measured yet.
 
     make loop
 
-The tests (measurement code, then the whole sign-off, with the packages installed first) are run by
-the following command, which is the test command of CI:
+The tests (the logic's Yosys read, the measurement code's tests, then the whole sign-off, with the
+packages installed first) are run by the following command, which is the test command of CI:
 
     make test
 
@@ -172,9 +243,11 @@ Other targets are given in the following table.
 | `make loop-whole CORNER=tt` | whole closed loop on transistors until lock is held, recorded in `runs/` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
 | `make -j8 crossings` | each block's shortest bench at the four crossings, recorded in `runs/crossings/` |
+| `make lint` | Yosys read and synthesis of `rtl/`, failing on a latch, a loop or an error |
+| `make -j4 fits` | model bench at tt, ss, ff and the four crossings, written to `model/fits/` with the blocks' checksums, recorded in `runs/fits/` |
 | `make plots` | lock transient of the last `make loop-whole CORNER=tt`, and tuning curves from the tuning bench at tt, ss and ff |
 
-## 4. Tools and packages
+## 5. Tools and packages
 
 | Tool | Use |
 |---|---|
@@ -182,17 +255,18 @@ Other targets are given in the following table.
 | ngspice 45 with OSDI | every simulation, one thread a run |
 | ASAP7 kit (`$PDK_ROOT/asap7`) | BSIM-CMG models |
 | Python 3.11, pytest | benches, the loop model, measurement code and its tests |
-| Icarus Verilog 13 | the SystemVerilog loop model (`iverilog -g2012`) |
+| Icarus Verilog 13 | the SystemVerilog loop model and the logic (`iverilog -g2012`) |
+| Yosys 0.69 with read_slang | the logic's read and synthesis (`make lint`) |
 | matplotlib 3.9 | plots only |
 
-## 5. Documents
+## 6. Documents
 
 | Document | Contents |
 |---|---|
 | `doc/design_review.rst` | plan review findings and the run that covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
 | `doc/benches.md` | what each bench runs and how its figures are defined |
-| `doc/logic.md` | the logic's rules: band choice, trim rule, lock detection |
+| `doc/logic.md` | the logic: band choice, trim rule, lock detection, ports, registers, sequence |
 | `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt (make loop-whole) |
 | `doc/plots/tuning.png` | tuning curves of the 32 bands at tt, ss and ff (tuning bench) |
 | `doc/plots/phase_noise.png` | estimated phase noise by source at 5 GHz, tt (model bench) |

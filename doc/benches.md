@@ -13,7 +13,7 @@ The built benches are given in the following table.
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
-| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, blocks_cpu_min, cpu_min |
+| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -22,11 +22,15 @@ The built benches are given in the following table.
 ### 1.1 Loop
 
 The loop bench (`model/cueva_model.py loop`, which takes its transistor runs from `benches/loop.py`) first runs the replica, ring and converter open loop with vctrl
-held by a source, and calibrates the 5 GHz channel (N = 20) by the rules of the logic (CUEVA logic,
-sections 2 and 3), with whole counts taken from the ring's measured frequencies. A binary search on
-64-cycle counts at 0.5 vdd finds the slowest code that still reaches the target, and the nearer of
-that code and the next one is kept. The counts at 0.3 and 0.7 vdd over 128 cycles then give the
-margin check and the pump code, round(665 / (C7 - C3)). A secant search on vctrl brings the
+held by a source, and calibrates the 5 GHz channel (N = 20) with the logic itself. The RTL runs
+with the SystemVerilog loop model in Icarus up to its release, on a ring fitted through the
+transistor points measured so far (one point a constant, two a line, three a quadratic in vctrl)
+and on the pump, PFD, divider, filter and preset of the bench's own block runs. Each count window
+whose band and level were not measured yet is measured on transistors, and the run is repeated
+until a run counts measured points alone (12 reruns at most). Its band and trim code are the loop's.
+The rules of the logic (CUEVA logic, sections 2 and 3), applied to whole counts of the same
+transistor points, give the expected band and code, printed beside them with cal_agrees. A
+secant search on vctrl brings the
 frequency within 0.05% of 5.0 GHz. Each search run lasts 8 ns and is measured from 5 ns, after the
 replica and the converter's self-bias have settled. A 16 ns run with the prescaler and counter
 checks the count of 20 (count_ok), corrects vctrl from its own frequency up to twice, and gives the
@@ -242,6 +246,15 @@ bias and the filter resistor add their own noise, each shaped by the loop and in
 out. The SystemVerilog model of `model/sv/` integrates phase from the fitted curves, so a spike on
 vctrl moves the phase only by its area, and the loop bench runs it.
 
+The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters
+just measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
+channel) on every channel N = 10 to 20 (`model/logic_run.py`, at a 50 ps tick). A band that serves
+no channel runs at its least measured frequency, which bounds it from above. lock_us is the time
+from reset release to the locked output on the worst channel, printed with that channel (lock_n).
+lock_band_mismatch counts the channels whose band differs from the calibration model's, which
+takes fractional counts, and each is named in the log. A channel that never locks fails the bench
+after the other figures are printed.
+
 ### 1.8 Logic
 
 The logic bench (`benches/logic.py`) runs the RTL of `rtl/` with the SystemVerilog loop model in
@@ -283,11 +296,8 @@ unknown bits as unknowns.
 
 ## 2. Not built yet
 
-The rules for the benches not built yet are given in the following table.
-
-| Bench | Rule |
-|---|---|
-| model, lock time | lock_us from cold start with the logic around the SystemVerilog model, every channel |
+The flow bench, which takes the logic through the stock OpenROAD flow for asap7 and prints its
+routing violations and its setup and hold slack at the slow and fast corners, is not built yet.
 
 The div bench comes with a project row that holds div.errors to 0 at every corner. No other row
 runs the divide-by-3 path on transistors, because the loop bench uses N = 20 (P = 10, S = 0). A slow
