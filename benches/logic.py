@@ -3,14 +3,17 @@
 # logic.py  CUEVA logic cases on the loop model
 # ------------------------------------------------------------------------------
 import argparse
+import itertools
 import json
 import math
 import os
 import pathlib
 import resource
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "cueva.limits.toml"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cueva_model  # noqa: E402
@@ -45,6 +48,10 @@ DRIFT_RAMP       = 250             # reference cycles over which the ring drifts
 DRIFT_HOLD       = 400             # reference cycles after the ring moves
 REFUSED          = (("p4", 4, 0), ("p11", 11, 0), ("p10_s1", 10, 1))
 FAIL_LIMIT       = 7000            # reference cycles, three tries of search and three gain counts each
+COUNT_TOLERANCE  = 1               # edges between a window count and the fit's fractional count
+LEVEL_KEYS       = {0: "0.5", 1: "0.3", 2: "0.7"}
+LEVEL_CYCLES     = {0: 64, 1: 128, 2: 128}
+LOOP_SPECS       = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": "max"}
 
 
 # Cases that miss for a known reason. Each still runs, and one that passes must be taken off the list.
@@ -52,6 +59,10 @@ LISTED_MISSES = {
     "band_centre": "64-cycle counts resolve about 0.15 of a band step, so the nearer of two codes 0.04 of a step "
                    "apart is not resolved (The band search can keep the farther code when the target lies near "
                    "the middle of a step, section 1)",
+    "bandwidth_ff-hot-low_to_ff": "band 19 of N = 14, chosen at ff-hot-low, runs at 0.33 vdd at ff, where Kvco is "
+                                  "2.4 GHz/V against 5.9 at calibration, which gives 3.81 MHz and 1.61 dB at "
+                                  "K = 665, and 4.32 MHz and 1.46 dB at K = 760 (Bandwidth falls below 5 MHz after "
+                                  "a change from ff-hot-low to ff, section 1)",
 }
 
 
@@ -305,6 +316,139 @@ def tries_seen(result):
 
 
 # ------------------------------------------------------------------------------
+# Counts against the fit
+# ------------------------------------------------------------------------------
+
+def window_frequency(params, band, lvl):
+    """Ring frequency of a count window: the band's fit at the level that the preset ladder sets.
+
+    The ladder's level is not exactly the nominal share of vdd (0.516 V in place of 0.7 x 0.735 V at ff),
+    and that alone moves a gain count by up to an edge. A band that serves no channel runs at its least
+    measured frequency, as it does in the model.
+    """
+    try:
+        if str(band) in linear.lookup(params, "ring", "fit"):
+            level = linear.number(params, "preset", "levels_v", LEVEL_KEYS[lvl], positive=True)
+            return linear.f_ring(params, band, level)
+        if band in linear.lookup(params, "ring").get("unserved", []):
+            points = linear.lookup(params, "ring", "points", str(band))
+            frequencies = [linear.real(point[1], f"ring.points.{band}") for point in points]
+            if frequencies and min(frequencies) > 0:
+                return min(frequencies)
+    except (linear.ModelError, TypeError, IndexError, AttributeError) as error:
+        raise BenchError(f"band {band}: {error}") from None
+    raise BenchError(f"band {band} has neither a fit nor a measured point")
+
+
+def _window_field(window, key):
+    value = window.get(key) if isinstance(window, dict) else None
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise BenchError(f"window record {window!r} has no whole {key}")
+    return value
+
+
+def fit_count(params, n, window):
+    """Fractional count that the fit gives for one window of channel n."""
+    band, lvl = _window_field(window, "band"), _window_field(window, "lvl")
+    cycles = _window_field(window, "cycles")
+    _window_field(window, "count")
+    if band > 31 or lvl not in LEVEL_KEYS or cycles != LEVEL_CYCLES[lvl]:
+        raise BenchError(f"window record {window!r} is not a window of the sequence")
+    fref = linear.number(params, "fref", positive=True, error=BenchError)
+    return cycles * window_frequency(params, band, lvl) / (n * fref)
+
+
+def count_slips(params, n, windows):
+    """Largest signed difference of the logic's counts from the fit's, and a line for each count
+    more than an edge off.
+
+    Every window of the log is compared, the search counts of each band tried and
+    the gain counts of each band measured, over every try.
+    """
+    if not isinstance(windows, list):
+        raise BenchError("no window log")
+    worst, slips = 0.0, []
+    for window in windows:
+        expected = fit_count(params, n, window)
+        difference = window["count"] - expected
+        if abs(difference) > abs(worst):
+            worst = difference
+        if abs(difference) > COUNT_TOLERANCE:
+            slips.append(f"band {window['band']} counted {window['count']} at {LEVEL_KEYS[window['lvl']]} vdd "
+                         f"against {expected:.2f} of the fit")
+    missing = sorted(set(LEVEL_KEYS) - {window["lvl"] for window in windows})
+    if missing:
+        raise BenchError("the window log holds no count at " + ", ".join(f"{LEVEL_KEYS[lvl]} vdd" for lvl in missing))
+    return worst, slips
+
+
+# ------------------------------------------------------------------------------
+# Loop after a temperature change
+# ------------------------------------------------------------------------------
+
+def loop_limits(path=LIMITS):
+    """Least and greatest bandwidth (Hz) and greatest peaking (dB) of the specification."""
+    units = {"bandwidth_low": "MHz", "bandwidth_high": "MHz", "peaking": "dB"}
+    try:
+        specs = tomllib.loads(pathlib.Path(path).read_text())["spec"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise BenchError(f"limits {path}: {error!r}") from None
+    values = {}
+    for name, side in LOOP_SPECS.items():
+        rows = [spec for spec in specs if isinstance(spec, dict) and spec.get("name") == name]
+        value = rows[0].get(side) if len(rows) == 1 else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or rows[0].get("unit") != units[name]:
+            raise BenchError(f"limits {path} give no single {side} in {units[name]} for {name}")
+        values[name] = float(value)
+    return values["bandwidth_low"] * 1e6, values["bandwidth_high"] * 1e6, values["peaking"]
+
+
+def reachable_codes(params, band, n):
+    """Trim codes that the logic can set in a band of channel n.
+
+    Each gain count is taken one edge either way, both from the fit at the
+    nominal levels and at the levels that the preset ladder sets. A pair that
+    fails the trim rule fails calibration and leaves no loop to judge.
+    """
+    fref = linear.number(params, "fref", positive=True)
+    ladder = tuple(math.floor(linear.GAIN_CYCLES * window_frequency(params, band, lvl) / (n * fref))
+                   for lvl in (1, 2))
+    codes = set()
+    for c3, c7 in {linear.counts(params, band, n), ladder}:
+        for low, high in itertools.product((-1, 0, 1), repeat=2):
+            try:
+                codes.add(linear.trim_code(c3 + low, c7 + high))
+            except linear.ModelError:
+                continue
+    return sorted(codes)
+
+
+def after_change(first, second, n):
+    """Loop of channel n calibrated on the first fit and run on the second, at every reachable code.
+
+    Band and trim come from the first fit, and the ring, pump, filter, PFD and
+    divider from the second.
+    """
+    band = cueva_model.calibrated_band(first, n)
+    codes = reachable_codes(first, band, n)
+    if not codes:
+        raise linear.ModelError(f"no trim code is reachable in band {band}")
+    rows = []
+    for code in codes:
+        bandwidth, peaking = linear.bandwidth_peaking(second, n, band, code)
+        rows.append({"n": n, "band": band, "code": code, "bw_hz": bandwidth, "peaking_db": peaking})
+    return rows
+
+
+def loop_worst(rows):
+    """Rows of the least bandwidth, the greatest bandwidth and the greatest peaking."""
+    if not rows:
+        raise BenchError("no loop to judge")
+    return (min(rows, key=lambda row: row["bw_hz"]), max(rows, key=lambda row: row["bw_hz"]),
+            max(rows, key=lambda row: row["peaking_db"]))
+
+
+# ------------------------------------------------------------------------------
 # Cases
 # ------------------------------------------------------------------------------
 
@@ -362,7 +506,16 @@ class Bench:
             trim_ok = result["trim"] == trim_rule(result["c3"], result["c7"])
             lock_ok = result["locked"] and result["lock_us"] is not None and result["lock_us"] < LOCK_US_MAX
             window_ok = in_window(result["vctrl_min_v"], result["vctrl_max_v"], vdd)
-            passed = lock_ok and window_ok and band_ok and trim_ok and not result["fail"]
+
+            # every count against the fit
+            try:
+                deviation, slips = count_slips(params, n, result["windows"])
+            except BenchError as error:
+                deviation, slips = float("nan"), [f"counts not compared with the fit: {error}"]
+            notes += slips
+            counts_ok = not slips
+
+            passed = lock_ok and window_ok and band_ok and trim_ok and counts_ok and not result["fail"]
             if result["locked"]:
                 self.lock_us.append((result["lock_us"], name))
             self.baseline[(corner, n)] = result
@@ -370,6 +523,7 @@ class Bench:
                 "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0,
                 "band": result["band"], "rule_band": replayed if replayed is not None else -1,
                 "model_band": expected if expected is not None else -1, "trim": result["trim"], "c3": result["c3"], "c7": result["c7"],
+                "count_dev": deviation,
                 "vmin": result["vctrl_min_v"] / vdd if result["vctrl_min_v"] is not None else -1.0,
                 "vmax": result["vctrl_max_v"] / vdd if result["vctrl_max_v"] is not None else -1.0,
             }, notes)
@@ -539,6 +693,39 @@ class Bench:
                                            "vmax": (result["vctrl_max_v"] or 0) / params["vdd"]},
                             ["pump, filter, PFD and divider stay at the calibration fits"])
 
+    # bandwidth and peaking after a temperature change
+    def temperature_loops(self):
+        low, high, peaking_max = loop_limits()
+        for cold, hot in TEMPERATURE_ENDS:
+            for first, second in ((cold, hot), (hot, cold)):
+                name = f"bandwidth_{first}_to_{second}"
+                notes = [f"band and trim from the {first} fit, ring, pump, filter, PFD and divider "
+                         f"from the {second} fit"]
+                rows, missing = [], []
+                for n in linear.CHANNELS:
+                    try:
+                        channel = after_change(self.fits[first], self.fits[second], n)
+                    except linear.ModelError as error:
+                        missing.append(n)
+                        notes.append(f"N = {n}: {error}")
+                        continue
+                    rows += channel
+                    notes.append(f"N = {n} band {channel[0]['band']}: " + ", ".join(
+                        f"code {row['code']} {row['bw_hz'] / 1e6:.2f} MHz {row['peaking_db']:.2f} dB"
+                        for row in channel))
+                figures = {"channels": len(linear.CHANNELS) - len(missing)}
+                passed = bool(rows) and not missing
+                if rows:
+                    narrowest, widest, highest = loop_worst(rows)
+                    passed = (passed and narrowest["bw_hz"] >= low and widest["bw_hz"] <= high
+                              and highest["peaking_db"] <= peaking_max)
+                    for label, row, key, scale in (("bw_min_mhz", narrowest, "bw_hz", 1e-6),
+                                                   ("bw_max_mhz", widest, "bw_hz", 1e-6),
+                                                   ("peaking_db", highest, "peaking_db", 1.0)):
+                        figures.update({label: row[key] * scale, f"{label}_n": row["n"], f"{label}_band": row["band"],
+                                        f"{label}_code": row["code"]})
+                self.record(name, passed, figures, notes)
+
     # reference stopped while locked
     def stopped_reference(self):
         params = self.fits["tt"]
@@ -626,7 +813,8 @@ def main(argv):
               ("range", bench.range_ends), ("refused", bench.refused_writes), ("direct", bench.direct_feedback),
               ("count", bench.count_errors), ("centre", bench.near_centre), ("span", bench.span_edge),
               ("divider", bench.slow_divider),
-              ("temperature", bench.temperature_ends), ("stop", bench.stopped_reference), ("drift", bench.drifts),
+              ("temperature", bench.temperature_ends), ("bandwidth", bench.temperature_loops),
+              ("stop", bench.stopped_reference), ("drift", bench.drifts),
               ("phase", bench.release_phases)]
     chosen = options.only.split(",") if options.only else [name for name, _ in groups]
     unknown = set(chosen) - {name for name, _ in groups}

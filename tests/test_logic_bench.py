@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_logic_bench.py  known answers for the logic bench's measurements
 # ------------------------------------------------------------------------------
+import json
 import pathlib
 import sys
 
@@ -9,6 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
+import linear  # noqa: E402
 import logic  # noqa: E402
 import logic_run  # noqa: E402
 import phase_step  # noqa: E402
@@ -320,8 +322,8 @@ def test_unknown_listed_name_fails():
 
 
 def test_committed_list_names_a_reason():
-    assert set(logic.LISTED_MISSES) == {"band_centre"}
-    assert "\n" not in logic.LISTED_MISSES["band_centre"]
+    assert set(logic.LISTED_MISSES) == {"band_centre", "bandwidth_ff-hot-low_to_ff"}
+    assert all(reason and "\n" not in reason for reason in logic.LISTED_MISSES.values())
 
 
 def test_listed_miss_prints_its_reason(tmp_path, capsys):
@@ -407,3 +409,138 @@ def test_replay_counts_code_zero_when_no_bit_is_kept():
     assert logic.replay_band(windows) == 1
     windows = search_windows(trials, here=(0, 65), above=(1, 62), gains=((0, (110, 160)),))
     assert logic.replay_band(windows) == 0
+
+
+# ------------------------------------------------------------------------------
+# Counts against the fit
+# ------------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def count_case():
+    case = json.loads((CASES / "logic_count_windows.json").read_text())
+    return case["params"], case["n"], case["windows"]
+
+
+def test_counts_known_answer():
+    # 64 x 2.5 / 5 = 32 (unserved band 22 at its least point), 64 x 5.0 / 5 = 64 at 0.35 V,
+    # 128 x 4.2 / 5 = 107.52 at 0.21 V and 128 x 5.83 / 5 = 149.248 at the ladder's 0.49525 V
+    params, n, windows = count_case()
+    assert [logic.fit_count(params, n, window) for window in windows] == pytest.approx([32, 64, 107.52, 149.248])
+    worst, slips = logic.count_slips(params, n, windows)
+    assert worst == pytest.approx(150 - 149.248)
+    assert slips == []
+
+
+@pytest.mark.parametrize("count, slipped", [(64, False), (63, False), (65, False), (62, True), (66, True)])
+def test_search_count_one_edge_either_way(count, slipped):
+    params, n, windows = count_case()
+    windows[1]["count"] = count
+    worst, slips = logic.count_slips(params, n, windows)
+    assert bool(slips) is slipped
+    assert worst == pytest.approx(count - 64 if abs(count - 64) >= 1 else 150 - 149.248)
+
+
+@pytest.mark.parametrize("index, count", [(0, 34), (0, 30), (2, 109), (2, 105), (3, 148), (3, 152)])
+def test_count_two_edges_off_fails(index, count):
+    # 148 lies within one edge of the 148.48 of the nominal 0.7 vdd, but 1.25 from the ladder's level
+    params, n, windows = count_case()
+    windows[index]["count"] = count
+    assert len(logic.count_slips(params, n, windows)[1]) == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda windows: windows[1].pop("count"),
+    lambda windows: windows[1].update(count="64"),
+    lambda windows: windows[1].update(count=64.5),
+    lambda windows: windows[1].update(count=-1),
+    lambda windows: windows[1].update(lvl=3),
+    lambda windows: windows[1].update(cycles=128),
+    lambda windows: windows[2].update(cycles=64),
+    lambda windows: windows[1].update(band=32),
+    lambda windows: windows[1].update(band=8),
+    lambda windows: windows.__setitem__(1, None),
+    lambda windows: windows.pop(3),
+    lambda windows: windows.clear(),
+])
+def test_garbled_window_record_fails(change):
+    params, n, windows = count_case()
+    change(windows)
+    with pytest.raises(logic.BenchError):
+        logic.count_slips(params, n, windows)
+
+
+def test_counts_need_the_ladder_level():
+    params, n, windows = count_case()
+    del params["preset"]["levels_v"]["0.7"]
+    with pytest.raises(logic.BenchError):
+        logic.count_slips(params, n, windows)
+    with pytest.raises(logic.BenchError):
+        logic.count_slips(params, n, None)
+
+
+# ------------------------------------------------------------------------------
+# Loop after a temperature change
+# ------------------------------------------------------------------------------
+
+def test_loop_limits_from_the_specification():
+    assert logic.loop_limits() == (5e6, 15e6, 1.5)
+
+
+@pytest.mark.parametrize("name", ["logic_limits_missing.toml", "logic_limits_unit.toml", "no_such_limits.toml"])
+def test_loop_limits_missing_or_garbled_fail(name):
+    with pytest.raises(logic.BenchError):
+        logic.loop_limits(CASES / name)
+
+
+def test_reachable_codes(monkeypatch):
+    # K is fixed here so that the answer does not move with the rule's constant. The nominal counts
+    # 107 and 148 give D = 39 to 43 one edge either way, and 600 / D gives codes 15 and 14. A ladder
+    # level of 0.518 V at 0.7 vdd gives 128 x 5.96 / 5 = 152.58, so D = 43 to 47 and codes 14 and 13.
+    monkeypatch.setattr(linear, "TRIM_K", 600)
+    params, n, _ = count_case()
+    params["preset"]["levels_v"]["0.7"] = 0.518
+    assert logic.reachable_codes(params, 7, n) == [13, 14, 15]
+    params["preset"]["levels_v"]["0.7"] = 0.49
+    assert logic.reachable_codes(params, 7, n) == [14, 15]
+
+
+def test_flat_band_reaches_no_code(monkeypatch):
+    # D of -1 to 3 gives no code within 1 to 31
+    monkeypatch.setattr(linear, "TRIM_K", 600)
+    params, n, _ = count_case()
+    params["ring"]["fit"]["7"] = [5e9, 0.05e9]
+    assert logic.reachable_codes(params, 7, n) == []
+
+
+def test_after_change_takes_band_and_code_from_the_first_fit(monkeypatch):
+    monkeypatch.setattr(linear, "TRIM_K", 600)
+    first, n, _ = count_case()
+    second = {"corner": "second"}
+    calls = []
+    monkeypatch.setattr(logic.cueva_model, "calibrated_band", lambda params, channel: 7 if params is first else 9)
+
+    def judged(params, channel, band, code):
+        calls.append((params["corner"], channel, band, code))
+        return 1e6 * code, 0.1 * code
+
+    monkeypatch.setattr(linear, "bandwidth_peaking", judged)
+    rows = logic.after_change(first, second, n)
+    assert calls == [("second", 20, 7, 14), ("second", 20, 7, 15)]
+    assert [(row["code"], row["bw_hz"], row["peaking_db"]) for row in rows] == [(14, 14e6, pytest.approx(1.4)),
+                                                                                 (15, 15e6, pytest.approx(1.5))]
+    first["ring"]["fit"]["7"] = [5e9, 0.05e9]
+    with pytest.raises(linear.ModelError):
+        logic.after_change(first, second, n)
+
+
+def test_loop_worst_either_order():
+    rows = [{"n": 14, "band": 19, "code": 13, "bw_hz": 3.8e6, "peaking_db": 1.6},
+            {"n": 17, "band": 16, "code": 15, "bw_hz": 5.9e6, "peaking_db": 1.1},
+            {"n": 11, "band": 25, "code": 13, "bw_hz": 3.9e6, "peaking_db": 1.7}]
+    for order in (rows, rows[::-1]):
+        narrowest, widest, highest = logic.loop_worst(order)
+        assert (narrowest["n"], widest["n"], highest["n"]) == (14, 17, 11)
+    with pytest.raises(logic.BenchError):
+        logic.loop_worst([])

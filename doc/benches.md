@@ -267,7 +267,7 @@ are given in the following table.
 
 | Cases | What passes |
 |---|---|
-| cold_CORNER_nN, 33 | lock within 10 us from 0 V, vctrl inside 0.25 to 0.75 vdd after release, the band of the rule replayed on the logic's own counts, the model's band unless a count lies one edge from a decision, and the trim of the rule |
+| cold_CORNER_nN, 33 | lock within 10 us from 0 V, vctrl inside 0.25 to 0.75 vdd after release, the band of the rule replayed on the logic's own counts, the model's band unless a count lies one edge from a decision, the trim of the rule, and every count within one edge of the fit's |
 | range_top/bottom_beyond/inside, 4 | 1% beyond the calibratable range fails after three tries with en low, 1% inside locks |
 | refused_p4, p11, p10_s1 | pslverr, ratio_error, RATIO and the p and s outputs unchanged, no restart |
 | aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks within five windows and holds 1000 cycles |
@@ -277,15 +277,43 @@ are given in the following table.
 | band_centre | a target 0.48 of a step below a band's centre keeps that band (listed miss) |
 | divider_drops | a divider that drops pulses gives C7 - C3 of 0 or less and calibration fails |
 | temp_A_to_B, 4 | bands chosen on one temperature end's fits hold lock on the other's |
+| bandwidth_A_to_B, 4 | on every channel, band and every reachable trim code of one temperature end's fits give 5 to 15 MHz and at most 1.5 dB on the other's |
 | reference_stop | a reference stopped for 1 us drops lock within 8 feedback edges, vctrl stays inside the window, relock |
 | drift_plus10, minus10 | a ±10% ring drift after lock on the channel nearest a window end keeps vctrl inside the window |
 | release_phase_0 to 7 | lock at the largest accepted frequency error from eight release phases |
+
+Every count that the logic takes in a cold start is compared with the fractional count that the fit
+gives for its band and channel, 64 or 128 times the ring frequency over N fref. This covers the
+search count of each band tried and C3 and C7 of each band measured, over every try. The ring
+frequency is the fit's at the level that the preset ladder sets (`preset.levels_v`), because that
+level differs from the nominal share of vdd by enough to move a gain count (0.516 V in place of
+0.5145 V at ff and 0.7 vdd). A band that serves no channel runs at its least measured frequency, as
+in the model. A window holds either of the two whole counts around the fractional one, depending on
+the ring's phase at its start, so a count more than one edge from it fails the case, and count_dev
+is the largest difference. A window record that is missing a field, has the wrong length for its
+level or names a band without a fit fails the case, and so does a log without a search or gain
+count. A
+count that slipped by one edge can still lie within one edge of the fit's, so a single cold start
+may not show a slip, but the 33 together do. With the window of `band_search` one cycle long
+(65 cycles), 32 of the 33 cold starts failed, 14 of them on the counts alone. With the first counted
+cycle of `pump_trim` dropped, 29 failed, 24 of them on the counts alone.
+
+The bandwidth cases follow the temperature pairs of temp_A_to_B, in both directions. Each channel
+N = 10 to 20 is calibrated on the first fit in the band of the calibration model. Its gain counts,
+from the fit at the nominal levels and at the ladder's levels, are each taken one edge either way,
+and every code that the trim rule gives from them is kept. Bandwidth and peaking then come from the
+linear model of the model bench (section 1.7) with that band and code and with the ring, pump,
+filter, PFD and divider of the second fit. Every channel and code is printed with both figures, and
+the limits are read from the rows bandwidth_low, bandwidth_high and peaking of the specification.
 
 A case listed in `LISTED_MISSES` with its reason is printed as a listed miss and counted in
 listed_misses instead of failures. It stays listed only while it misses, and a listed case that
 passes counts as a failure. band_centre is listed, because one edge of a 64-cycle count is about
 0.15 of a band step, so two codes 0.04 of a step apart can't be told apart (note "The band search
 can keep the farther code when the target lies near the middle of a step").
+bandwidth_ff-hot-low_to_ff is listed, because band 19 of N = 14 runs low on its curve at ff and the
+least bandwidth is 3.81 MHz with 1.61 dB at K = 665 and 4.32 MHz at K = 760 (note "Bandwidth falls
+below 5 MHz after a change from ff-hot-low to ff").
 
 ### 1.9 Reset
 
