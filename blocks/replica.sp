@@ -25,33 +25,33 @@ Rdeg   svi   vss   {268.75*res_spread}                 $ 4.3 kOhm over 16, sets 
 
 * mirror into vbn
 Npd    pvi   pvi   vdd   vdd pmos_slvt nfin=512 l=40n  $ slvt and wide so Npm stays saturated with vbn near 0.55 V
-Npm    vbn   pvi   vdd   vdd pmos_slvt nfin=512 l=40n  $ 1:1 with Npd
+Npm    vbn   pvi   vdd   vdd pmos_slvt nfin=1536 l=40n  $ 1:1 with Npd
 
 * fixed part, sets the low end of the window
 Rfix   pvi   vss   {1.5k*res_spread}                   $ 24 kOhm over 16
 
 * tail replica, two ring stages
-Nbi    vbn   vref  bsrc  vss nmos_slvt nfin=256 l=20n  $ copies the input pairs so the tails see their own vds
-Nbd    bsrc  vbn   vss   vss nmos_lvt  nfin=96  l=40n  $ two ring tails
-Cbn    vbn   vss   {100f*cap_spread}
+Nbi    vbn   vref  bsrc  vss nmos_slvt nfin=768 l=20n  $ copies the input pairs so the tails see their own vds
+Nbd    bsrc  vbn   vss   vss nmos_lvt  nfin=288 l=40n  $ two ring tails
+Cbn    vbn   vss   {300f*cap_spread}
 
 * ------------------------------------------------------------------------------
 * Replica half cell
 * ------------------------------------------------------------------------------
-Nrt    rtail vbn   vss   vss nmos_lvt  nfin=24 l=40n  $ ring tail over 2, 3 dB less noise than a quarter cell
-Nri    rep   vref  rtail vss nmos_slvt nfin=64 l=20n  $ both inputs of a stage over 2
-Nrc    rep   vbp   vdd   vdd pmos_slvt nfin=8  l=20n  $ both control loads over 2
-Nrd    rep   rep   vdd   vdd pmos_slvt nfin=10 l=20n  $ both diode loads over 2
+Nrt    rtail vbn   vss   vss nmos_lvt  nfin=72  l=40n  $ ring tail over 2, 3 dB less noise than a quarter cell
+Nri    rep   vref  rtail vss nmos_slvt nfin=192 l=20n  $ both inputs of a stage over 2
+Nrc    rep   vbp   vdd   vdd pmos_slvt nfin=24  l=20n  $ both control loads over 2
+Nrd    rep   rep   vdd   vdd pmos_slvt nfin=30  l=20n  $ both diode loads over 2
 
 * ------------------------------------------------------------------------------
 * Common-mode amplifier
 * ------------------------------------------------------------------------------
-Nat    atail vbn   vss   vss nmos_lvt  nfin=8  l=40n  $ about 50 uA at 5 GHz, tracks the ring current
-Na1    amir  rep   atail vss nmos_slvt nfin=8  l=20n  $ non-inverting input, rep high pulls vbp up
-Na2    vbp   vref  atail vss nmos_slvt nfin=8  l=20n  $ matched to Na1
-Na3    amir  amir  vdd   vdd pmos_lvt  nfin=4  l=40n  $ mirror load
-Na4    vbp   amir  vdd   vdd pmos_lvt  nfin=4  l=40n  $ matched to Na3
-Cbp    vbp   vdd   {100f*cap_spread}                  $ doubled with the amplifier's gm
+Nat    atail vbn   vss   vss nmos_lvt  nfin=24  l=40n  $ about 50 uA at 5 GHz, tracks the ring current
+Na1    amir  rep   atail vss nmos_slvt nfin=24  l=20n  $ non-inverting input, rep high pulls vbp up
+Na2    vbp   vref  atail vss nmos_slvt nfin=24  l=20n  $ matched to Na1
+Na3    amir  amir  vdd   vdd pmos_lvt  nfin=12  l=40n  $ mirror load
+Na4    vbp   amir  vdd   vdd pmos_lvt  nfin=12  l=40n  $ matched to Na3
+Cbp    vbp   vdd   {300f*cap_spread}                  $ doubled with the amplifier's gm
 
 * ------------------------------------------------------------------------------
 * Wire load

@@ -8,17 +8,17 @@
 .subckt ring_cell inp inn outp outn vbn vbp vdd vss
 
 * input pair
-Nin1  outn inp  tail vss nmos_slvt nfin=64 l=20n  $ slvt and wide: low vgs leaves the tail 0.1 V at vdd/2 input
-Nin2  outp inn  tail vss nmos_slvt nfin=64 l=20n  $ matched to Nin1
+Nin1  outn inp  tail vss nmos_slvt nfin=192 l=20n  $ slvt and wide: low vgs leaves the tail 0.1 V at vdd/2 input
+Nin2  outp inn  tail vss nmos_slvt nfin=192 l=20n  $ matched to Nin1
 
 * tail
-Ntail tail vbn  vss  vss nmos_lvt  nfin=48 l=40n  $ twice minimum length for flicker noise, 0.2 to 0.55 mA
+Ntail tail vbn  vss  vss nmos_lvt  nfin=144 l=40n  $ twice minimum length for flicker noise, 0.2 to 0.55 mA
 
 * symmetric loads
-Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=8  l=20n  $ replica-controlled part, wide enough to keep vbp above 0.19 V
-Ndio1 outn outn vdd  vdd pmos_slvt nfin=10 l=20n  $ diode part, bounds the swing near 0.4 V peak
-Nctl2 outp vbp  vdd  vdd pmos_slvt nfin=8  l=20n  $ matched to Nctl1
-Ndio2 outp outp vdd  vdd pmos_slvt nfin=10 l=20n  $ matched to Ndio1
+Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=24  l=20n  $ replica-controlled part, wide enough to keep vbp above 0.19 V
+Ndio1 outn outn vdd  vdd pmos_slvt nfin=30  l=20n  $ diode part, bounds the swing near 0.4 V peak
+Nctl2 outp vbp  vdd  vdd pmos_slvt nfin=24  l=20n  $ matched to Nctl1
+Ndio2 outp outp vdd  vdd pmos_slvt nfin=30  l=20n  $ matched to Ndio1
 
 Ctail tail vss {cwire}
 .ends ring_cell
@@ -34,24 +34,24 @@ Ctail tail vss {cwire}
 .subckt ring_band net b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss
 
 * fixed load
-Cfix  net vss {12f*cap_spread}
+Cfix  net vss {36f*cap_spread}
 
 * binary bank, bit high puts the capacitor in
-C0    net x0  {3.5f*cap_spread}
-N0    x0  b0  vss vss nmos_lvt nfin=2  l=20n  $ unit sized for the step rule at codes 0 to 3, see ring-band-step.md
-R0    x0  b0b {500k*res_spread}
-C1    net x1  {7f*cap_spread}
-N1    x1  b1  vss vss nmos_lvt nfin=4  l=20n  $ scaled with the capacitor
-R1    x1  b1b {250k*res_spread}
-C2    net x2  {14f*cap_spread}
-N2    x2  b2  vss vss nmos_lvt nfin=8  l=20n  $ scaled with the capacitor
-R2    x2  b2b {125k*res_spread}
-C3    net x3  {28f*cap_spread}
-N3    x3  b3  vss vss nmos_lvt nfin=16 l=20n  $ scaled with the capacitor
-R3    x3  b3b {62.5k*res_spread}
-C4    net x4  {56f*cap_spread}
-N4    x4  b4  vss vss nmos_lvt nfin=32 l=20n  $ scaled with the capacitor
-R4    x4  b4b {31.25k*res_spread}
+C0    net x0  {10.5f*cap_spread}
+N0    x0  b0  vss vss nmos_lvt nfin=6  l=20n
+R0    x0  b0b {166.7k*res_spread}
+C1    net x1  {21f*cap_spread}
+N1    x1  b1  vss vss nmos_lvt nfin=12 l=20n
+R1    x1  b1b {83.33k*res_spread}
+C2    net x2  {42f*cap_spread}
+N2    x2  b2  vss vss nmos_lvt nfin=24 l=20n
+R2    x2  b2b {41.67k*res_spread}
+C3    net x3  {84f*cap_spread}
+N3    x3  b3  vss vss nmos_lvt nfin=48 l=20n
+R3    x3  b3b {20.83k*res_spread}
+C4    net x4  {168f*cap_spread}
+N4    x4  b4  vss vss nmos_lvt nfin=96 l=20n
+R4    x4  b4b {10.42k*res_spread}
 
 Cx0   x0  vss {cwire}
 Cx1   x1  vss {cwire}
@@ -72,16 +72,16 @@ X3    s2p s2n s3p s3n vbn vbp vdd vss ring_cell
 X4    s3p s3n op  on  vbn vbp vdd vss ring_cell
 
 * inverted bits for the plate holders, no static current
-Nb4p  b4b b4  vdd vdd pmos_lvt nfin=2  l=20n  $ drives only resistors, minimum size
-Nb4n  b4b b4  vss vss nmos_lvt nfin=2  l=20n
-Nb3p  b3b b3  vdd vdd pmos_lvt nfin=2  l=20n
-Nb3n  b3b b3  vss vss nmos_lvt nfin=2  l=20n
-Nb2p  b2b b2  vdd vdd pmos_lvt nfin=2  l=20n
-Nb2n  b2b b2  vss vss nmos_lvt nfin=2  l=20n
-Nb1p  b1b b1  vdd vdd pmos_lvt nfin=2  l=20n
-Nb1n  b1b b1  vss vss nmos_lvt nfin=2  l=20n
-Nb0p  b0b b0  vdd vdd pmos_lvt nfin=2  l=20n
-Nb0n  b0b b0  vss vss nmos_lvt nfin=2  l=20n
+Nb4p  b4b b4  vdd vdd pmos_lvt nfin=6  l=20n
+Nb4n  b4b b4  vss vss nmos_lvt nfin=6  l=20n
+Nb3p  b3b b3  vdd vdd pmos_lvt nfin=6  l=20n
+Nb3n  b3b b3  vss vss nmos_lvt nfin=6  l=20n
+Nb2p  b2b b2  vdd vdd pmos_lvt nfin=6  l=20n
+Nb2n  b2b b2  vss vss nmos_lvt nfin=6  l=20n
+Nb1p  b1b b1  vdd vdd pmos_lvt nfin=6  l=20n
+Nb1n  b1b b1  vss vss nmos_lvt nfin=6  l=20n
+Nb0p  b0b b0  vdd vdd pmos_lvt nfin=6  l=20n
+Nb0n  b0b b0  vss vss nmos_lvt nfin=6  l=20n
 
 * bands
 Xb1   s1p b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss ring_band
