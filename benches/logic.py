@@ -3,7 +3,6 @@
 # logic.py  CUEVA logic cases on the loop model
 # ------------------------------------------------------------------------------
 import argparse
-import itertools
 import json
 import math
 import os
@@ -404,22 +403,11 @@ def loop_limits(path=LIMITS):
 
 
 def reachable_codes(params, band, n):
-    """Trim codes that the logic can set in a band of channel n.
+    """Trim codes that the logic can set in a band of channel n, from every pair of linear.gain_reads().
 
-    Each gain count is taken one edge either way, both from the fit at the
-    nominal levels and at the levels that the preset ladder sets. A pair that
-    fails the trim rule fails calibration and leaves no loop to judge.
+    A pair that fails the trim rule fails calibration and leaves no loop to judge.
     """
-    fref = linear.number(params, "fref", positive=True)
-    ladder = tuple(math.floor(linear.GAIN_CYCLES * window_frequency(params, band, lvl) / (n * fref))
-                   for lvl in (1, 2))
-    codes = set()
-    for c3, c7 in {linear.counts(params, band, n), ladder}:
-        for low, high in itertools.product((-1, 0, 1), repeat=2):
-            try:
-                codes.add(linear.trim_code(c3 + low, c7 + high))
-            except linear.ModelError:
-                continue
+    codes, _ = linear.read_codes(linear.gain_reads(params, band, n))
     return sorted(codes)
 
 

@@ -35,7 +35,7 @@ MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # loop settings
 CHANNEL = {"p": 10, "s": 0}
 TARGET_ERROR = 0.1e-2          # open-loop frequency error allowed at the preset
-TRIM_K = 665                   # trim rule: code = round(K / (C7 - C3))
+TRIM_K = linear.TRIM_K         # trim rule: code = round(K / (C7 - C3))
 GAIN_CYCLES = 128              # reference cycles of each gain count
 SEARCH_CYCLES = 64             # reference cycles of each band search count
 STEP_PS = 100.0                # reference lags the first feedback edge by this

@@ -36,7 +36,7 @@ GAIN_LEVELS = (0.3, 0.7)
 WINDOW = (0.25, 0.75)
 MARGIN = fractions.Fraction(1, 10)
 MAX_MOVES = 2
-TRIM_K = 665
+TRIM_K = 760
 TRIM_RANGE = (1, 31)
 
 # ring runs

@@ -12,6 +12,7 @@ import json
 import math
 import os
 import pathlib
+import shutil
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -24,7 +25,8 @@ import phase_step  # noqa: E402
 
 SEARCH_CYCLES = 64
 JITTER_CHANNEL = 20
-ROW_FIELDS = ["n", "band", "code", "c3", "c7", "vctrl", "kvco", "icp", "bw_hz", "peaking_db"]
+ROW_FIELDS = ["n", "band", "code", "c3", "c7", "ladder_c3", "ladder_c7", "reads", "vctrl", "kvco", "icp", "bw_hz",
+              "peaking_db"]
 
 
 class BenchError(Exception):
@@ -97,6 +99,112 @@ def calibrated_band(params, n):
 
 
 # ------------------------------------------------------------------------------
+# Calibration ends with counts one edge either way
+# ------------------------------------------------------------------------------
+
+def search_reads(params, band, n, slack=1):
+    """Every 64-cycle count that the logic can read in a served band, at 0.5 vdd and at the ladder's level."""
+    level = linear.number(params, "preset", "levels_v", "0.5", positive=True)
+    fitted = {search_count(params, band, n),
+              math.floor(SEARCH_CYCLES * linear.f_ring(params, band, level) / (n * params["fref"]))}
+    return sorted({count + step for count in fitted for step in range(-slack, slack + 1) if count + step >= 0})
+
+
+def search_ends(params, n, slack=1):
+    """Bands in which the search can end when each 64-cycle count reads up to `slack` edges off.
+
+    A kept trial's count is the one that the nearer-code comparison uses, as in
+    the logic. The count of a band that serves no channel is only bounded from
+    above, so a comparison that the bound can't settle raises ModelError.
+    """
+    ends = set()
+
+    def bound(band):
+        return search_count(params, band, n) + slack
+
+    def compare(band, here):
+        if band == 31:
+            ends.add(band)
+            return
+        above = band + 1
+        if unserved(params, above):
+            if max(SEARCH_CYCLES - bound(above), 0) < abs(here - SEARCH_CYCLES):
+                raise linear.ModelError(f"calibration of channel N = {n} depends on band {above}, "
+                                        "which was measured at the quiet levels only")
+            ends.add(band)
+            return
+        for count in search_reads(params, above, n, slack):
+            # a tie keeps the faster code
+            ends.add(above if abs(count - SEARCH_CYCLES) < abs(here - SEARCH_CYCLES) else band)
+
+    def trial(band, bit, here):
+        if bit < 0:
+            if here is not None:
+                compare(band, here)
+            else:
+                for count in search_reads(params, band, n, slack):
+                    compare(band, count)
+            return
+        code = band | 1 << bit
+        if unserved(params, code):
+            if bound(code) >= SEARCH_CYCLES:
+                raise linear.ModelError(f"band {code} serves no channel but may count 64 at N = {n}")
+            trial(band, bit - 1, here)
+            return
+        counts = search_reads(params, code, n, slack)
+        if any(count < SEARCH_CYCLES for count in counts):
+            trial(band, bit - 1, here)
+        for count in counts:
+            if count >= SEARCH_CYCLES:
+                trial(code, bit - 1, count)
+
+    trial(0, 4, None)
+    return ends
+
+
+def calibration_ends(params, n, slack=1):
+    """(end states, failures) of calibration when every count reads up to `slack` edges off.
+
+    An end state is (band, C3, C7) as the logic read them, and every failure is
+    a text naming the branch. The gain counts of each band the margin check
+    visits are read anew, so each visit may read them differently.
+    """
+    ends, failures = set(), set()
+
+    def gain(band, moves):
+        if unserved(params, band):
+            failures.add(f"band {band} serves no channel")
+            return
+        for low, high in linear.gain_reads(params, band, n, slack):
+            extension = linear.Fraction(high - low, 8)
+            short_high = high + extension < (1 + linear.MARGIN) * linear.GAIN_CYCLES
+            short_low = low - extension > (1 - linear.MARGIN) * linear.GAIN_CYCLES
+            if not short_high and not short_low:
+                try:
+                    linear.trim_code(low, high)
+                except linear.ModelError as error:
+                    failures.add(f"band {band}: {error}")
+                else:
+                    ends.add((band, low, high))
+                continue
+            moved = band - 1 if short_high else band + 1
+            if short_high and short_low or moves == 2 or not 0 <= moved <= 31:
+                failures.add(f"band {band} short of margin with counts {low} and {high}")
+                continue
+            gain(moved, moves + 1)
+
+    for band in search_ends(params, n, slack):
+        gain(band, 0)
+    return ends, failures
+
+
+def reachable_bands(params, n, slack=1):
+    """Bands in which calibration can end for channel n, counts up to `slack` edges off."""
+    ends, _ = calibration_ends(params, n, slack)
+    return sorted({band for band, _, _ in ends})
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -127,35 +235,83 @@ def block_figures(params, details):
     ]
 
 
-def row_figures(rows):
+def judged_bands(params, n):
+    """Bands that keep the margin on the fit's counts, and every band in which calibration can end."""
+    return sorted(set(linear.served_bands(params, n)) | set(reachable_bands(params, n)))
+
+
+def row_figures(rows, failures=()):
     totals = linear.summary(rows)
-    return [
-        ("bw_min_mhz", totals["bw_min_mhz"]), ("bw_min_n", totals["bw_min_n"]), ("bw_min_band", totals["bw_min_band"]),
-        ("bw_max_mhz", totals["bw_max_mhz"]), ("bw_max_n", totals["bw_max_n"]), ("bw_max_band", totals["bw_max_band"]),
-        ("peaking_db", totals["peaking_db"]), ("peaking_n", totals["peaking_n"]),
-        ("peaking_band", totals["peaking_band"]),
+    figures = []
+    for name, value in (("bw_min", "bw_min_mhz"), ("bw_max", "bw_max_mhz"), ("peaking", "peaking_db")):
+        figures += [(value, totals[value]), (f"{name}_n", totals[f"{name}_n"]),
+                    (f"{name}_band", totals[f"{name}_band"]), (f"{name}_code", totals[f"{name}_code"])]
+    return figures + [
         ("trim_min", min(row["code"] for row in rows)), ("trim_max", max(row["code"] for row in rows)),
         ("band_min", min(row["band"] for row in rows)), ("band_max", max(row["band"] for row in rows)),
-        ("rows", len(rows)),
+        ("rows", len(rows)), ("trim_failures", len(failures)),
     ]
+
+
+def print_worst(rows):
+    totals = linear.summary(rows)
+    for name, value, unit in (("bw_min", "bw_min_mhz", "MHz"), ("bw_max", "bw_max_mhz", "MHz"),
+                              ("peaking", "peaking_db", "dB")):
+        print(f"model bench: {value} {totals[value]:.4g} {unit} at N = {totals[f'{name}_n']}, "
+              f"band {totals[f'{name}_band']}, code {totals[f'{name}_code']}", file=sys.stderr)
 
 
 # ------------------------------------------------------------------------------
 # Jitter budget
 # ------------------------------------------------------------------------------
 
-def jitter_figures(params, folder, header, netlist, vdd):
-    """Figures of the jitter budget at the 5 GHz channel."""
-    band = calibrated_band(params, JITTER_CHANNEL)
-    vctrl = linear.operating_vctrl(params, band, JITTER_CHANNEL)
-    print(f"model bench: jitter budget at N = {JITTER_CHANNEL}, band {band}, vctrl {vctrl:.4f} V, "
-          f"{blocks.children_cpu() / 60:.2f} CPU minutes so far", file=sys.stderr, flush=True)
-    try:
-        result = jitter.budget(params, band, vctrl, folder, header, netlist, vdd, JITTER_CHANNEL)
-    except jitter.JitterError as error:
-        raise BenchError(f"jitter budget: {error}") from None
+def jitter_bands(params, n=JITTER_CHANNEL):
+    """Every band in which calibration of channel n can end, which must hold the band of the fit's own counts."""
+    bands = reachable_bands(params, n)
+    band = calibrated_band(params, n)
+    if band not in bands:
+        raise BenchError(f"calibration of N = {n} ends in band {band}, outside the reachable bands {bands}")
+    return bands
+
+
+def jitter_figures(params, folder, header, netlist, vdd, budget=None):
+    """Figures of the jitter budget at the 5 GHz channel, worst over the bands that calibration can end in.
+
+    Each band runs in its own folder. Every run of the budget depends on the
+    band's vctrl, so none is shared between bands. The worst band's tables are
+    copied to the bench folder, where the phase noise plot reads them.
+    """
+    budget = budget or jitter.budget
+    folder = pathlib.Path(folder)
+    results = {}
+    for band in jitter_bands(params):
+        vctrl = linear.operating_vctrl(params, band, JITTER_CHANNEL)
+        print(f"model bench: jitter budget at N = {JITTER_CHANNEL}, band {band}, vctrl {vctrl:.4f} V, "
+              f"{blocks.children_cpu() / 60:.2f} CPU minutes so far", file=sys.stderr, flush=True)
+        try:
+            result = budget(params, band, vctrl, folder / f"jitter_b{band:02d}", header, netlist, vdd, JITTER_CHANNEL)
+        except jitter.JitterError as error:
+            raise BenchError(f"jitter budget in band {band}: {error}") from None
+        print(f"model bench: band {band}: {result['jitter_ps']:.3f} ps", file=sys.stderr)
+        results[band] = (vctrl, result)
+
+    # worst band, the slower one on a tie
+    worst = max(results, key=lambda band: (results[band][1]["jitter_ps"], band))
+    vctrl, result = results[worst]
+    for name in ("jitter_noise.csv", "jitter_isf.csv"):
+        source = folder / f"jitter_b{worst:02d}" / name
+        if not source.is_file():
+            raise BenchError(f"jitter budget in band {worst} left no {name}")
+        shutil.copyfile(source, folder / name)
+    print(f"model bench: jitter_ps {result['jitter_ps']:.3f} ps in band {worst}, the worst of bands "
+          f"{', '.join(map(str, sorted(results)))}", file=sys.stderr)
     print(f"model bench: {result['note']}", file=sys.stderr)
-    figures = [("jitter_ps", result["jitter_ps"]), ("jitter_band", band), ("jitter_vctrl_v", vctrl)]
+
+    figures = [("jitter_ps", result["jitter_ps"]), ("jitter_band", worst), ("jitter_vctrl_v", vctrl),
+               ("jitter_bands", len(results))]
+    for band, (_, each) in sorted(results.items()):
+        figures += [(f"jitter_b{band}_ps", each["jitter_ps"]),
+                    (f"jitter_b{band}_cpu_min", (each["cpu_ring_s"] + each["cpu_noise_s"]) / 60)]
     for name, value in result.items():
         if name != "jitter_ps" and isinstance(value, (int, float)) and not isinstance(value, bool):
             figures.append((name if name.startswith("jitter_") else f"jitter_{name}", value))
@@ -166,15 +322,17 @@ def jitter_figures(params, folder, header, netlist, vdd):
 # Lock time
 # ------------------------------------------------------------------------------
 
-def lock_figures(params, folder, cold_start=None):
-    """(figures, reason) of a cold start of the logic on every channel; reason is None when all lock.
+def lock_figures(params, folder, judged, cold_start=None):
+    """(figures, reason) of a cold start of the logic on every channel; reason is None when all is well.
 
     A channel that does not lock leaves lock_us and lock_n out, and the reason
-    names it, since there is no lock time to give.
+    names it, since there is no lock time to give. judged holds the (N, band,
+    code) of every row of the sweep, and a cold start that ends outside them
+    fails too, because its loop was never judged.
     """
     cold_start = cold_start or logic_run.cold_start
     folder = pathlib.Path(folder)
-    locked, failures, mismatches, cpu, rows = {}, [], [], 0.0, []
+    locked, failures, mismatches, unjudged, cpu, rows = {}, [], [], [], 0.0, []
     for n in linear.CHANNELS:
         try:
             result = cold_start(params, n, folder / f"n{n}")
@@ -194,6 +352,8 @@ def lock_figures(params, folder, cold_start=None):
             mismatches.append(n)
             print(f"model bench: N = {n}: the logic ends in band {result['band']}, calibrated_band() in "
                   f"{expected}", file=sys.stderr)
+        if not result["fail"] and (n, result["band"], result["trim"]) not in judged:
+            unjudged.append(f"N = {n} band {result['band']} code {result['trim']}")
         print(f"model bench: cold start N = {n}: {'locked' if n in locked else 'no lock'}"
               f"{f' at {locked[n]:.3f} us' if n in locked else ''}, band {result['band']}, trim {result['trim']}, "
               f"{result['cpu_s']:.1f} CPU seconds", file=sys.stderr, flush=True)
@@ -211,11 +371,14 @@ def lock_figures(params, folder, cold_start=None):
         worst = max(locked, key=lambda n: (locked[n], n))
         figures += [("lock_us", locked[worst]), ("lock_n", worst)]
     figures += [("lock_failures", len(failures)), ("lock_band_mismatch", len(mismatches)),
-                ("lock_cpu_min", cpu / 60)]
-    reason = None
+                ("lock_unjudged", len(unjudged)), ("lock_cpu_min", cpu / 60)]
+    reasons = []
     if failures:
-        reason = f"the logic does not lock on channels N = {', '.join(map(str, failures))}, so lock_us is not given"
-    return figures, reason
+        reasons.append(f"the logic does not lock on channels N = {', '.join(map(str, failures))}, "
+                       "so lock_us is not given")
+    if unjudged:
+        reasons.append(f"the logic ends where no row judges the loop ({', '.join(unjudged)})")
+    return figures, "; ".join(reasons) or None
 
 
 # ------------------------------------------------------------------------------
@@ -235,15 +398,19 @@ def model_mode():
     details = json.loads((folder / "blocks.json").read_text())
     blocks_cpu = blocks.children_cpu()
 
-    rows = linear.sweep(params)
+    failures = []
+    rows = linear.sweep(params, lambda n: judged_bands(params, n), failures)
     write_rows(folder / "model_rows.csv", rows)
-    figures = row_figures(rows) + block_figures(params, details)
+    print_worst(rows)
+    for n, band, c3, c7 in failures:
+        print(f"model bench: N = {n}, band {band}: counts {c3} and {c7} fail the trim rule", file=sys.stderr)
+    figures = row_figures(rows, failures) + block_figures(params, details)
 
     # jitter budget, an estimate
     figures += jitter_figures(params, folder, header, netlist, vdd)
 
     # cold start of the logic on every channel
-    lock, reason = lock_figures(params, folder / "lock")
+    lock, reason = lock_figures(params, folder / "lock", {(row["n"], row["band"], row["code"]) for row in rows})
     figures += lock
 
     figures += [("blocks_cpu_min", blocks_cpu / 60), ("cpu_min", blocks.children_cpu() / 60)]

@@ -7,7 +7,7 @@ from fractions import Fraction
 
 CHANNELS         = range(10, 21)
 GAIN_CYCLES      = 128
-TRIM_K           = 665
+TRIM_K           = 760
 CODE_MIN         = 1
 CODE_MAX         = 31
 MARGIN           = Fraction(1, 10)
@@ -209,6 +209,47 @@ def trim_code(c3, c7):
     return code
 
 
+def ladder_counts(params, band, n):
+    """Gain counts at the levels that the preset ladder sets, which the logic counts at."""
+    divided = _whole(n, "N") * _fref(params)
+    levels = [number(params, "preset", "levels_v", key, positive=True) for key in ("0.3", "0.7")]
+    return tuple(math.floor(GAIN_CYCLES * f_ring(params, band, level) / divided) for level in levels)
+
+
+def gain_reads(params, band, n, slack=1):
+    """Every pair (C3, C7) that the logic can read in a band of channel n.
+
+    Each count may read up to `slack` edges either way of the fit's, at the
+    nominal levels and at the levels of the preset ladder. A count below zero
+    can't be read.
+    """
+    reads = set()
+    for c3, c7 in {counts(params, band, n), ladder_counts(params, band, n)}:
+        for d3 in range(-slack, slack + 1):
+            for d7 in range(-slack, slack + 1):
+                if min(c3 + d3, c7 + d7) >= 0:
+                    reads.add((c3 + d3, c7 + d7))
+    return sorted(reads)
+
+
+def read_codes(reads):
+    """({code: [(C3, C7), ...]}, [failing (C3, C7)]) of the trim rule over pairs of counts.
+
+    A pair that fails the rule fails calibration in the logic, which then starts
+    again, so it sets no code and is returned apart.
+    """
+    codes, failures = {}, []
+    for c3, c7 in reads:
+        c3, c7 = _whole(c3, "C3"), _whole(c7, "C7")
+        try:
+            code = trim_code(c3, c7)
+        except ModelError:
+            failures.append((c3, c7))
+            continue
+        codes.setdefault(code, []).append((c3, c7))
+    return dict(sorted(codes.items())), failures
+
+
 def keeps_margin(c3, c7):
     c3, c7 = _whole(c3, "C3"), _whole(c7, "C7")
     extension = Fraction(c7 - c3, 8)
@@ -380,25 +421,42 @@ def bandwidth_peaking(params, n, band, code):
 # Every channel in every band that can serve it
 # ------------------------------------------------------------------------------
 
-def sweep(params):
+def sweep(params, bands_of=None, failures=None):
+    """A row for every channel, every band that can serve it and every code its counts can give.
+
+    bands_of(n) gives the bands of channel n, by default those that keep the
+    margin on the fit's counts. The codes are those of every pair of gain_reads().
+    A pair that fails the trim rule is a failed calibration rather than a loop,
+    so it is left out of the rows and appended to `failures` as (n, band, C3, C7).
+    The fit's own counts must give a code.
+    """
+    bands_of = bands_of or (lambda n: served_bands(params, n))
     rows = []
     for n in CHANNELS:
-        bands = served_bands(params, n)
+        bands = bands_of(n)
         if not bands:
             raise ModelError(f"no band can serve channel N = {n}")
         for band in bands:
             try:
                 c3, c7 = counts(params, band, n)
-                code = trim_code(c3, c7)
+                ladder = ladder_counts(params, band, n)
+                trim_code(c3, c7)
+                codes, failed = read_codes(gain_reads(params, band, n))
                 vctrl = operating_vctrl(params, band, n)
-                bandwidth, peaking = bandwidth_peaking(params, n, band, code)
+                gain = kvco(params, band, vctrl)
+                for code, reads in codes.items():
+                    bandwidth, peaking = bandwidth_peaking(params, n, band, code)
+                    rows.append({
+                        "n": n, "band": band, "code": code, "c3": c3, "c7": c7,
+                        "ladder_c3": ladder[0], "ladder_c7": ladder[1],
+                        "reads": " ".join(f"{low}/{high}" for low, high in reads),
+                        "vctrl": vctrl, "kvco": gain, "icp": pump_current(params, code),
+                        "bw_hz": bandwidth, "peaking_db": peaking,
+                    })
             except ModelError as error:
                 raise ModelError(f"channel N = {n}, band {band}: {error}") from None
-            rows.append({
-                "n": n, "band": band, "code": code, "c3": c3, "c7": c7,
-                "vctrl": vctrl, "kvco": kvco(params, band, vctrl), "icp": pump_current(params, code),
-                "bw_hz": bandwidth, "peaking_db": peaking,
-            })
+            if failures is not None:
+                failures += [(n, band, low, high) for low, high in failed]
     return rows
 
 
@@ -406,7 +464,7 @@ def summary(rows):
     if not rows:
         raise ModelError("no rows to summarise")
     for row in rows:
-        for key in ("n", "band", "bw_hz", "peaking_db"):
+        for key in ("n", "band", "code", "bw_hz", "peaking_db"):
             if key not in row:
                 raise ModelError(f"row {row!r} has no {key}")
             real(row[key], key)
@@ -414,8 +472,8 @@ def summary(rows):
     narrowest = min(rows, key=lambda row: row["bw_hz"])
     widest = max(rows, key=lambda row: row["bw_hz"])
     highest = max(rows, key=lambda row: row["peaking_db"])
-    return {
-        "bw_min_mhz": narrowest["bw_hz"] / 1e6, "bw_min_n": narrowest["n"], "bw_min_band": narrowest["band"],
-        "bw_max_mhz": widest["bw_hz"] / 1e6, "bw_max_n": widest["n"], "bw_max_band": widest["band"],
-        "peaking_db": highest["peaking_db"], "peaking_n": highest["n"], "peaking_band": highest["band"],
-    }
+    result = {"bw_min_mhz": narrowest["bw_hz"] / 1e6, "bw_max_mhz": widest["bw_hz"] / 1e6,
+              "peaking_db": highest["peaking_db"]}
+    for name, row in (("bw_min", narrowest), ("bw_max", widest), ("peaking", highest)):
+        result.update({f"{name}_n": row["n"], f"{name}_band": row["band"], f"{name}_code": row["code"]})
+    return result

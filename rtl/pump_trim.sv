@@ -6,7 +6,7 @@ module pump_trim #(
   parameter int PRESET   = 88,
   parameter int CROSSING = 2,
   parameter int WINDOW   = 128,
-  parameter int TRIM_K   = 665
+  parameter int TRIM_K   = 760
 ) (
   input  logic             refclk,
   input  logic             rst_n,

@@ -180,10 +180,12 @@ def test_window(low, high, inside):
     assert logic.in_window(low, high, VDD) is inside
 
 
-# 665 / 41 = 16.2, 665 / 38 = 17.5 (half up to 18), 665 / 266 = 2.5 (half up to 3, where round() gives 2),
-# 665 / 14 = 47.5 (outside 1 to 31), and no difference at all.
+# 760 / 41 = 18.54, 760 / 80 = 9.5 (half up to 10), 760 / 304 = 2.5 (half up to 3, where round() gives 2),
+# 760 / 25 = 30.4 and 760 / 24 = 31.67 (32, outside 1 to 31), 760 / 1520 = 0.5 (half up to 1) and
+# 760 / 1521 = 0.4997 (0), 760 / 14 = 54.3, and no difference at all.
 @pytest.mark.parametrize("c3, c7, code", [
-    (100, 141, 16), (100, 138, 18), (0, 266, 3), (100, 114, None), (120, 120, None), (141, 100, None),
+    (100, 141, 19), (100, 180, 10), (0, 304, 3), (100, 125, 30), (100, 124, None), (0, 1520, 1), (0, 1521, None),
+    (100, 114, None), (120, 120, None), (141, 100, None),
 ])
 def test_trim_rule(c3, c7, code):
     assert logic.trim_rule(c3, c7) == code

@@ -240,8 +240,8 @@ def test_the_rule_takes_the_next_slower_code_when_it_counts_nearer():
     ring = mid_counts({10: 67, 11: 63})
     band, trim, (c3, c7) = loop.expected_calibration(counter(ring))
     assert band == 11
-    assert (c3, c7) == (int(128 * ring(11, 0.3) / TARGET), int(128 * ring(11, 0.7) / TARGET))
-    assert trim == (2 * 665 + c7 - c3) // (2 * (c7 - c3))
+    assert (c3, c7) == (int(128 * ring(11, 0.3) / TARGET), int(128 * ring(11, 0.7) / TARGET)) == (104, 149)
+    assert trim == 17       # 760 / 45 = 16.89
 
 
 def test_the_rule_keeps_the_search_result_when_the_next_code_counts_farther():

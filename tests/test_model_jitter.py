@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_jitter.py  known answers for the jitter budget estimate
 # ------------------------------------------------------------------------------
+import json
 import math
 import os
 import pathlib
@@ -10,7 +11,9 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import cueva_model  # noqa: E402
 import jitter  # noqa: E402
+import linear  # noqa: E402
 from jitter import JitterError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -498,3 +501,163 @@ def test_a_clean_run_passes(tmp_path, monkeypatch):
     sim = jitter.Simulator(tmp_path / "run", "header.spice", "netlist.spice")
     sim.run("deck", "", ["out.txt"])
     assert "deck" in sim.cpu
+
+
+# ------------------------------------------------------------------------------
+# Bands of the budget
+# ------------------------------------------------------------------------------
+
+# At N = 20 one 64-cycle count is 5 GHz / 64 = 78.125 MHz, and every band of the case sits half a
+# count above its whole count at mid window: band 2 counts 77, band 3 68 and band 4 60. The search
+# keeps b1 and b0 (code 3), and codes 3 and 4 lie 4 counts either side of 64, so the tie keeps band
+# 3. Band 3 reading 69 or band 4 reading 61 makes band 4 the nearer. Gain counts at 0.3 and 0.7 vdd
+# are floor(2 x 68.5 x 0.84) = 115 and floor(2 x 68.5 x 1.16) = 158 in band 3, 101 and 140 in band 4.
+
+def bands_case():
+    with open(CASES / "model_jitter_bands.json") as handle:
+        return json.load(handle)
+
+
+def set_band(params, band, low, high):
+    """Band whose 0.3 and 0.7 vdd frequencies are low and high."""
+    middle, slope = (low + high) / 2, (high - low) / 0.4
+    params["ring"]["fit"][str(band)] = [middle, slope, 0.0]
+    params["ring"]["points"][str(band)] = [[v, middle + slope * (v / 0.7 - 0.5)] for v in (0.21, 0.35, 0.49)]
+
+
+def test_a_tie_keeps_the_faster_band_and_one_edge_reaches_both():
+    params = bands_case()
+    assert [cueva_model.search_count(params, band, 20) for band in (2, 3, 4)] == [77, 68, 60]
+    assert cueva_model.calibrated_band(params, 20) == 3
+    assert cueva_model.calibration_ends(params, 20, slack=0) == ({(3, 115, 158)}, set())
+    assert cueva_model.reachable_bands(params, 20) == [3, 4]
+    assert cueva_model.jitter_bands(params) == [3, 4]
+
+
+def test_a_band_far_from_the_tie_is_never_reached():
+    # band 4 at 57.5 counts: 6 to 8 from 64 against band 3's 3 to 5
+    params = bands_case()
+    set_band(params, 4, 57.5 * 78.125e6 * 0.84, 57.5 * 78.125e6 * 1.16)
+    assert cueva_model.reachable_bands(params, 20) == [3]
+
+
+def test_search_reads_at_mid_window_and_at_the_ladder_level():
+    # band 3 counts 68.5 at 0.35 V, and 68.5 x (1 + 0.8 x 0.05) = 71.24 at 0.385 V
+    params = bands_case()
+    assert cueva_model.search_reads(params, 3, 20) == [67, 68, 69]
+    params["preset"]["levels_v"]["0.5"] = 0.385
+    assert cueva_model.search_reads(params, 3, 20) == [67, 68, 69, 70, 71, 72]
+    assert cueva_model.search_reads(params, 3, 20, slack=0) == [68, 71]
+
+
+def test_a_ladder_level_above_mid_window_reaches_the_slower_band():
+    # Band 4 at 57.5 counts reads 56 to 58 at 0.35 V and 59.8, so 58 to 60, at the ladder's 0.385 V,
+    # where band 3 reads 70 to 72. Read 60 lies 4 from 64 against 5 or more, so the search can end in
+    # band 4, whose gain counts 96 and 133 (E_high 137.6) are short and send it back to band 3.
+    params = bands_case()
+    set_band(params, 4, 57.5 * 78.125e6 * 0.84, 57.5 * 78.125e6 * 1.16)
+    assert cueva_model.search_ends(params, 20) == {3}
+    params["preset"]["levels_v"]["0.5"] = 0.385
+    assert cueva_model.search_ends(params, 20) == {3, 4}
+    assert cueva_model.reachable_bands(params, 20) == [3]
+
+
+@pytest.mark.parametrize("level", [None, "0.35", 0.0])
+def test_search_without_the_ladder_level_fails(level):
+    params = bands_case()
+    if level is None:
+        del params["preset"]["levels_v"]["0.5"]
+    else:
+        params["preset"]["levels_v"]["0.5"] = level
+    with pytest.raises(linear.ModelError):
+        cueva_model.search_ends(params, 20)
+
+
+def test_a_margin_one_edge_short_moves_the_band():
+    # Band 3 counts 73 and band 4 58 at mid window, so the search ends in band 4 whatever the edge.
+    # Band 4 reads 97 and 136: E_high = 136 + 39 / 8 = 140.875 holds, but 135 + 38 / 8 = 139.75 is
+    # short and moves to band 3, which reads floor(2 x 73.5 x 0.76) = 111 and 182 and keeps margin.
+    params = bands_case()
+    set_band(params, 3, 73.5 * 78.125e6 * 0.76, 73.5 * 78.125e6 * 1.24)
+    set_band(params, 4, 97.5 * 39.0625e6, 136.5 * 39.0625e6)
+    assert [cueva_model.search_count(params, band, 20) for band in (3, 4)] == [73, 58]
+    assert linear.counts(params, 4, 20) == (97, 136)
+    assert linear.counts(params, 3, 20) == (111, 182)
+    assert cueva_model.calibrated_band(params, 20) == 4
+    ends, failures = cueva_model.calibration_ends(params, 20)
+    assert {band for band, _, _ in ends} == {3, 4}
+    assert (4, 97, 135) not in ends and (4, 97, 137) in ends and (3, 111, 182) in ends
+    assert failures == set()
+
+
+def test_an_unserved_band_bounded_far_from_64_is_never_reached():
+    # band 4's lowest point, 0.84 x 4.727 GHz, counts 50, so 51 at most
+    params = bands_case()
+    del params["ring"]["fit"]["4"]
+    params["ring"]["unserved"] = [4]
+    assert cueva_model.reachable_bands(params, 20) == [3]
+
+
+def test_an_unserved_band_that_may_count_64_fails():
+    params = bands_case()
+    del params["ring"]["fit"]["4"]
+    params["ring"]["unserved"] = [4]
+    params["ring"]["points"]["4"] = [[0.21, 63.5 * 78.125e6], [0.49, 80 * 78.125e6]]
+    with pytest.raises(linear.ModelError, match="band 4"):
+        cueva_model.reachable_bands(params, 20)
+
+
+def test_a_missing_band_fit_fails():
+    params = bands_case()
+    del params["ring"]["fit"]["4"]
+    with pytest.raises(linear.ModelError):
+        cueva_model.reachable_bands(params, 20)
+
+
+def fake_budget(figures, calls):
+    def budget(params, band, vctrl, folder, header, netlist, vdd, n):
+        calls.append((band, n))
+        folder.mkdir(parents=True)
+        (folder / "jitter_noise.csv").write_text(f"band {band}\n")
+        (folder / "jitter_isf.csv").write_text(f"band {band}\n")
+        return {"jitter_ps": figures[band], "ring_ps": figures[band] / 2, "cpu_ring_s": 60.0, "cpu_noise_s": 30.0,
+                "dominant": "ring", "note": "fake"}
+    return budget
+
+
+@pytest.mark.parametrize("figures, worst", [({3: 4.2, 4: 5.1}, 4), ({3: 5.1, 4: 4.2}, 3)])
+def test_the_worst_band_sets_the_jitter(tmp_path, figures, worst):
+    calls = []
+    found = dict(cueva_model.jitter_figures(bands_case(), tmp_path, "header", "netlist", 0.7,
+                                            fake_budget(figures, calls)))
+    assert calls == [(3, 20), (4, 20)]
+    assert found["jitter_ps"] == figures[worst] and found["jitter_band"] == worst
+    assert found["jitter_ring_ps"] == figures[worst] / 2
+    assert (found["jitter_b3_ps"], found["jitter_b4_ps"], found["jitter_bands"]) == (figures[3], figures[4], 2)
+    assert found["jitter_b3_cpu_min"] == 1.5
+    assert (tmp_path / "jitter_noise.csv").read_text() == f"band {worst}\n"
+
+
+def test_a_budget_without_its_tables_fails(tmp_path):
+    def budget(params, band, vctrl, folder, *rest):
+        result = fake_budget({3: 4.0, 4: 4.5}, [])(params, band, vctrl, folder, *rest)
+        (folder / "jitter_isf.csv").unlink()
+        return result
+
+    with pytest.raises(cueva_model.BenchError, match="band 4 left no jitter_isf.csv"):
+        cueva_model.jitter_figures(bands_case(), tmp_path, "header", "netlist", 0.7, budget)
+
+
+def test_the_worst_band_is_printed(tmp_path, capsys):
+    cueva_model.jitter_figures(bands_case(), tmp_path, "header", "netlist", 0.7, fake_budget({3: 4.2, 4: 5.1}, []))
+    assert "jitter_ps 5.100 ps in band 4, the worst of bands 3, 4" in capsys.readouterr().err
+
+
+def test_a_failed_budget_names_its_band(tmp_path):
+    def budget(params, band, *rest):
+        if band == 4:
+            raise JitterError("the kicks left 0.3 of a cycle unsampled")
+        return fake_budget({3: 4.0}, [])(params, band, *rest)
+
+    with pytest.raises(cueva_model.BenchError, match="band 4"):
+        cueva_model.jitter_figures(bands_case(), tmp_path, "header", "netlist", 0.7, budget)

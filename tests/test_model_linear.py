@@ -5,6 +5,7 @@ import copy
 import json
 import math
 import pathlib
+import re
 import sys
 
 import pytest
@@ -136,11 +137,12 @@ def test_counts_drop_the_fraction():
 
 
 @pytest.mark.parametrize("c3, c7, code", [
-    (108, 164, 12),     # 665 / 56 = 11.875
-    (115, 161, 14),     # 665 / 46 = 14.457
-    (0, 266, 3),        # 665 / 266 = 2.5, half up where round() gives 2
-    (100, 122, 30),     # 665 / 22 = 30.23
-    (0, 1330, 1),       # 665 / 1330 = 0.5
+    (108, 164, 14),     # 760 / 56 = 13.571
+    (115, 161, 17),     # 760 / 46 = 16.522
+    (100, 180, 10),     # 760 / 80 = 9.5
+    (0, 304, 3),        # 760 / 304 = 2.5, half up where round() gives 2
+    (100, 125, 30),     # 760 / 25 = 30.4, the largest code the rule gives
+    (0, 1520, 1),       # 760 / 1520 = 0.5
 ])
 def test_trim_code(c3, c7, code):
     assert linear.trim_code(c3, c7) == code
@@ -163,11 +165,64 @@ def test_out_of_reach_rejects_bad_input(f_high, fref):
         linear.out_of_reach(f_high, fref)
 
 
+# Pairs one edge either way of (100, 141), D 39 to 43: 760 / 39 = 19.49, / 40 = 19, / 41 = 18.54 (19),
+# / 42 = 18.10 and / 43 = 17.67 (18). Of (100, 125), D 23 to 27: D 25 gives 30.4 (30), 26 and 27 give
+# 29.2 and 28.1, and D 24 and 23 give 32 and 33, outside the range.
+@pytest.mark.parametrize("c3, c7, codes, failures", [
+    (100, 141, {18: [(99, 141), (99, 142), (100, 142)],
+                19: [(99, 140), (100, 140), (100, 141), (101, 140), (101, 141), (101, 142)]}, []),
+    (100, 125, {28: [(99, 126)], 29: [(99, 125), (100, 126)], 30: [(99, 124), (100, 125), (101, 126)]},
+     [(100, 124), (101, 124), (101, 125)]),
+])
+def test_codes_of_counts_one_edge_either_way(c3, c7, codes, failures):
+    reads = [(c3 + d3, c7 + d7) for d3 in (-1, 0, 1) for d7 in (-1, 0, 1)]
+    assert linear.read_codes(reads) == (codes, failures)
+    assert linear.read_codes(reads[::-1]) == ({code: pairs[::-1] for code, pairs in codes.items()}, failures[::-1])
+
+
+def test_codes_of_garbled_counts_fail():
+    for reads in ([(100.5, 141)], [(100, "141")], [(100, None)]):
+        with pytest.raises(ModelError):
+            linear.read_codes(reads)
+
+
+# Known fit at N = 20: 128 x 3.15 / 5 = 80.64 at 0.21 V and 128 x 4.35 / 5 = 111.36 at 0.49 V. A ladder
+# level of 0.5 V in place of 0.49 V gives 128 x 4.3929 / 5 = 112.46, so C7 reads 110 to 113.
+def test_gain_reads_at_the_nominal_and_the_ladder_levels():
+    params = one_band([3.75e9, 3.0e9])
+    assert linear.counts(params, 0, 20) == linear.ladder_counts(params, 0, 20) == (80, 111)
+    assert linear.gain_reads(params, 0, 20) == [(c3, c7) for c3 in (79, 80, 81) for c7 in (110, 111, 112)]
+    params["preset"]["levels_v"]["0.7"] = 0.5
+    assert linear.ladder_counts(params, 0, 20) == (80, 112)
+    assert linear.gain_reads(params, 0, 20) == [(c3, c7) for c3 in (79, 80, 81) for c7 in (110, 111, 112, 113)]
+    params["preset"]["levels_v"]["0.3"] = 0.18
+    assert linear.ladder_counts(params, 0, 20) == (77, 112)         # 3.0214 GHz, 77.35
+
+
+def test_gain_reads_never_go_below_zero():
+    # 128 x 0.02 / 5 = 0.512 at 0.21 V and 128 x 1.98 / 5 = 50.69 at 0.49 V
+    params = one_band([1e9, 4.9e9])
+    assert linear.gain_reads(params, 0, 20) == [(c3, c7) for c3 in (0, 1) for c7 in (49, 50, 51)]
+
+
+@pytest.mark.parametrize("change", [
+    lambda params: params["preset"]["levels_v"].pop("0.7"),
+    lambda params: params["preset"]["levels_v"].update({"0.3": "0.21"}),
+    lambda params: params["preset"]["levels_v"].update({"0.3": -0.21}),
+    lambda params: params.pop("preset"),
+])
+def test_gain_reads_without_the_ladder_fail(change):
+    params = one_band([3.75e9, 3.0e9])
+    change(params)
+    with pytest.raises(ModelError):
+        linear.gain_reads(params, 0, 20)
+
+
 @pytest.mark.parametrize("c3, c7", [
     (120, 120),         # D = 0
     (164, 108),         # counts swapped, D = -56
-    (100, 121),         # 665 / 21 = 31.67 -> 32
-    (0, 1331),          # 665 / 1331 = 0.4996 -> 0
+    (100, 124),         # 760 / 24 = 31.67 -> 32
+    (0, 1521),          # 760 / 1521 = 0.4997 -> 0
     (108.5, 164),       # not a whole count
     ("108", 164),
 ])
@@ -315,16 +370,16 @@ def test_unstable_loop_fails():
 def test_plan_case():
     # Kvco = 4.06e9 / 0.7 = 5.8 GHz/V at N = 20 (Kvco/N = 290 MHz/V), R = 6 kohm, C1 = 48 pF,
     # C2 = 1.2 pF, no loop delay. Counts floor(128 * 4.188 / 5) = 107 and floor(128 * 5.812 / 5) = 148,
-    # D = 41, code round(16.22) = 16 at 20 uA. The model gives 7.477 MHz and 0.693 dB, where the
-    # plan gives near 8 MHz and near 1 dB. The same loop with C2 = 0 gives 6.087 MHz in closed form.
+    # D = 41, and the rule gives round(760 / 41 = 18.54) = 19. The plan's loop runs code 16 at 20 uA,
+    # for which the model gives 7.477 MHz and 0.693 dB, where the plan gives near 8 MHz and near
+    # 1 dB. The same loop with C2 = 0 gives 6.087 MHz in closed form.
     params = case("plan")
     c3, c7 = linear.counts(params, 12, 20)
     assert (c3, c7) == (107, 148)
-    code = linear.trim_code(c3, c7)
-    assert code == 16
+    assert linear.trim_code(c3, c7) == 19
     assert linear.kvco(params, 12, linear.operating_vctrl(params, 12, 20)) / 20 == pytest.approx(290e6, rel=1e-9)
 
-    bandwidth, peaking = linear.bandwidth_peaking(params, 20, 12, code)
+    bandwidth, peaking = linear.bandwidth_peaking(params, 20, 12, 16)
     assert bandwidth == pytest.approx(7.477e6, rel=1e-3)
     assert peaking == pytest.approx(0.693, abs=0.002)
 
@@ -349,16 +404,21 @@ def family(bands=range(32)):
     return params
 
 
-def test_sweep_covers_every_channel_in_every_serving_band():
+def test_sweep_covers_every_channel_in_every_serving_band_at_every_code():
     params = family()
     rows = linear.sweep(params)
-    expected = [(n, band) for n in range(10, 21) for band in linear.served_bands(params, n)]
-    assert [(row["n"], row["band"]) for row in rows] == expected
+    expected = [(n, band, code) for n in range(10, 21) for band in linear.served_bands(params, n)
+                for code in linear.read_codes(linear.gain_reads(params, band, n))[0]]
+    assert [(row["n"], row["band"], row["code"]) for row in rows] == expected
     assert all(len(linear.served_bands(params, n)) >= 2 for n in range(10, 21))
+    assert len(rows) > len({(row["n"], row["band"]) for row in rows})
 
     for row in rows:
-        assert row["code"] == linear.trim_code(row["c3"], row["c7"])
         assert (row["c3"], row["c7"]) == linear.counts(params, row["band"], row["n"])
+        assert (row["ladder_c3"], row["ladder_c7"]) == (row["c3"], row["c7"])
+        reads = [tuple(int(count) for count in pair.split("/")) for pair in row["reads"].split()]
+        assert reads and all(abs(c3 - row["c3"]) <= 1 and abs(c7 - row["c7"]) <= 1 for c3, c7 in reads)
+        assert all(linear.trim_code(c3, c7) == row["code"] for c3, c7 in reads)
         assert linear.f_ring(params, row["band"], row["vctrl"]) == pytest.approx(row["n"] * FREF, rel=1e-9)
         assert row["icp"] == pytest.approx(1.25e-6 * row["code"], rel=1e-12)
         assert (row["bw_hz"], row["peaking_db"]) == linear.bandwidth_peaking(params, row["n"], row["band"], row["code"])
@@ -372,7 +432,7 @@ def test_sweep_fails_on_a_channel_without_a_band():
 
 def test_sweep_fails_where_the_trim_fails():
     # At N = 10 band 12 counts floor(128 * 2 / 2.5) = 102 and floor(128 * 58 / 2.5) = 2969, so it
-    # serves, and 665 / 2867 rounds to code 0.
+    # serves, and 760 / 2867 rounds to code 0.
     params = family()
     params["ring"]["fit"]["12"] = [30e9, 140e9, 0.0]
     assert 12 in linear.served_bands(params, 10)
@@ -380,15 +440,70 @@ def test_sweep_fails_where_the_trim_fails():
         linear.sweep(params)
 
 
+def test_sweep_keeps_apart_the_counts_that_fail_the_trim_rule(monkeypatch):
+    # At N = 20 the band reads floor(115.5) = 115 and floor(140.5) = 140: E_low = 111.875 and
+    # E_high = 143.125 keep the margin, and D = 25 gives code 30. D = 24 (C7 - 1, and C3 + 1) and
+    # D = 23 give 32 and 33 and fail, D = 26 and 27 give 29 and 28.
+    monkeypatch.setattr(linear, "CHANNELS", range(20, 21))
+    params = family([])
+    params["ring"]["fit"]["0"] = [5e9, 25 * 39.0625e6 / 0.4, 0.0]
+    params["ring"]["points"]["0"] = [[v, 0.0] for v in (0.21, 0.35, 0.49)]
+    failures = []
+    rows = linear.sweep(params, failures=failures)
+    assert [(row["band"], row["c3"], row["c7"], row["code"]) for row in rows] == [
+        (0, 115, 140, 28), (0, 115, 140, 29), (0, 115, 140, 30)]
+    assert [row["reads"] for row in rows] == ["114/141", "114/140 115/141", "114/139 115/140 116/141"]
+    assert failures == [(20, 0, 115, 139), (20, 0, 116, 139), (20, 0, 116, 140)]
+
+
+def test_sweep_takes_the_codes_of_the_ladder_levels(monkeypatch):
+    # The band of the case above, with the ladder's 0.7 vdd level at 0.51016 V: 5 + 0.2288 x 2.4414 GHz
+    # = 5.5586 GHz counts 142.30, so C7 also reads 141 to 143. D = 28 and 29 give 27.1 and 26.2.
+    monkeypatch.setattr(linear, "CHANNELS", range(20, 21))
+    params = family([])
+    params["ring"]["fit"]["0"] = [5e9, 25 * 39.0625e6 / 0.4, 0.0]
+    params["ring"]["points"]["0"] = [[v, 0.0] for v in (0.21, 0.35, 0.49)]
+    params["preset"]["levels_v"]["0.7"] = 0.51016
+    rows = linear.sweep(params)
+    assert [row["code"] for row in rows] == [26, 27, 28, 29, 30]
+    assert {(row["c3"], row["c7"], row["ladder_c3"], row["ladder_c7"]) for row in rows} == {(115, 140, 115, 142)}
+    assert [row["reads"] for row in rows[:2]] == ["114/143", "114/142 115/143"]
+
+
+def test_sweep_takes_the_bands_it_is_given():
+    params = family()
+    rows = linear.sweep(params, lambda n: linear.served_bands(params, n)[:1])
+    assert sorted({(row["n"], row["band"]) for row in rows}) == [
+        (n, linear.served_bands(params, n)[0]) for n in range(10, 21)]
+
+
+def test_every_copy_of_the_trim_constant_agrees():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root / "benches"))
+    import loop
+    import pump
+
+    rtl = re.findall(r"parameter\s+int\s+TRIM_K\s*=\s*(\d+)", (root / "rtl" / "pump_trim.sv").read_text())
+    overrides = [path.name for path in (root / "rtl").glob("*.sv")
+                 if path.name != "pump_trim.sv" and "TRIM_K" in path.read_text()]
+    rule = (root / "doc" / "logic.md").read_text().split("## 3. Trim rule")[1].split("\n## ")[0]
+    documented = re.findall(r"code = round\(K / D\),\s+K = (\d+)", rule)
+    assert len(rtl) == 1 and len(documented) == 1 and overrides == []
+    assert linear.TRIM_K == pump.TRIM_K == loop.TRIM_K == int(rtl[0]) == int(documented[0]) == 760
+
+
 # ------------------------------------------------------------------------------
 # Summary of the worst
 # ------------------------------------------------------------------------------
 
+# The same channel and band at three codes, so the worst is told apart by its code alone.
 ROWS = [
-    {"n": 10, "band": 21, "bw_hz": 7.2e6, "peaking_db": 0.71},
-    {"n": 14, "band": 18, "bw_hz": 9.8e6, "peaking_db": 0.64},
-    {"n": 18, "band": 13, "bw_hz": 6.1e6, "peaking_db": 0.93},
-    {"n": 20, "band": 11, "bw_hz": 8.4e6, "peaking_db": 0.52},
+    {"n": 10, "band": 21, "code": 15, "bw_hz": 7.2e6, "peaking_db": 0.71},
+    {"n": 14, "band": 18, "code": 17, "bw_hz": 9.8e6, "peaking_db": 0.64},
+    {"n": 18, "band": 13, "code": 16, "bw_hz": 6.3e6, "peaking_db": 0.88},
+    {"n": 18, "band": 13, "code": 15, "bw_hz": 6.1e6, "peaking_db": 0.93},
+    {"n": 18, "band": 13, "code": 17, "bw_hz": 6.6e6, "peaking_db": 0.81},
+    {"n": 20, "band": 11, "code": 18, "bw_hz": 8.4e6, "peaking_db": 0.52},
 ]
 
 
@@ -396,17 +511,18 @@ ROWS = [
 def test_summary_picks_the_worst_in_either_order(rows):
     worst = linear.summary(rows)
     assert worst["bw_min_mhz"] == pytest.approx(6.1)
-    assert (worst["bw_min_n"], worst["bw_min_band"]) == (18, 13)
+    assert (worst["bw_min_n"], worst["bw_min_band"], worst["bw_min_code"]) == (18, 13, 15)
     assert worst["bw_max_mhz"] == pytest.approx(9.8)
-    assert (worst["bw_max_n"], worst["bw_max_band"]) == (14, 18)
+    assert (worst["bw_max_n"], worst["bw_max_band"], worst["bw_max_code"]) == (14, 18, 17)
     assert worst["peaking_db"] == pytest.approx(0.93)
-    assert (worst["peaking_n"], worst["peaking_band"]) == (18, 13)
+    assert (worst["peaking_n"], worst["peaking_band"], worst["peaking_code"]) == (18, 13, 15)
 
 
 @pytest.mark.parametrize("rows", [
     [],
-    [{"n": 10, "band": 3, "bw_hz": 7e6}],
-    [{"n": 10, "band": 3, "bw_hz": "7 MHz", "peaking_db": 0.5}],
+    [{"n": 10, "band": 3, "code": 16, "bw_hz": 7e6}],
+    [{"n": 10, "band": 3, "bw_hz": 7e6, "peaking_db": 0.5}],
+    [{"n": 10, "band": 3, "code": 16, "bw_hz": "7 MHz", "peaking_db": 0.5}],
 ])
 def test_summary_of_bad_rows_fails(rows):
     with pytest.raises(ModelError):

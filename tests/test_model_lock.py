@@ -19,7 +19,7 @@ def band_of(n):
     return 30 - n
 
 
-def standin(lock_us, locked=None, failed=(), bands=None):
+def standin(lock_us, locked=None, failed=(), bands=None, trims=None):
     """Cold start stand-in: channel n locks at lock_us(n) in band_of(n) unless listed otherwise."""
     calls = []
 
@@ -27,7 +27,8 @@ def standin(lock_us, locked=None, failed=(), bands=None):
         assert params is PARAMS
         calls.append((n, folder))
         return {"locked": locked is None or n in locked, "lock_us": lock_us(n), "fail": n in failed,
-                "band": (bands or {}).get(n, band_of(n)), "trim": 16, "c3": 110, "c7": 150, "cpu_s": 2.0}
+                "band": (bands or {}).get(n, band_of(n)), "trim": (trims or {}).get(n, 16), "c3": 110, "c7": 150,
+                "cpu_s": 2.0}
 
     cold_start.calls = calls
     return cold_start
@@ -38,8 +39,11 @@ def reference_bands(monkeypatch):
     monkeypatch.setattr(cueva_model, "calibrated_band", lambda params, n: band_of(n))
 
 
-def figures(cold_start, tmp_path):
-    values, reason = cueva_model.lock_figures(PARAMS, tmp_path, cold_start)
+JUDGED = {(n, band_of(n), code) for n in range(10, 21) for code in (15, 16, 17)}
+
+
+def figures(cold_start, tmp_path, judged=JUDGED):
+    values, reason = cueva_model.lock_figures(PARAMS, tmp_path, judged, cold_start)
     return dict(values), reason
 
 
@@ -52,6 +56,7 @@ def test_the_slowest_channel_gives_lock_us_in_either_order(tmp_path, lock_us, wo
     assert values["lock_n"] == worst
     assert values["lock_failures"] == 0
     assert values["lock_band_mismatch"] == 0
+    assert values["lock_unjudged"] == 0
     assert values["lock_cpu_min"] == pytest.approx(11 * 2.0 / 60)
     assert [n for n, _ in cold_start.calls] == list(range(10, 21))
     assert [folder for _, folder in cold_start.calls] == [tmp_path / f"n{n}" for n in range(10, 21)]
@@ -80,10 +85,33 @@ def test_a_failed_calibration_counts_although_lock_was_seen(tmp_path):
 
 
 def test_a_band_other_than_the_reference_is_counted(tmp_path, capsys):
-    values, reason = figures(standin(lambda n: 4.5, bands={13: band_of(13) + 1}), tmp_path)
+    values, reason = figures(standin(lambda n: 4.5, bands={13: band_of(13) + 1}), tmp_path, JUDGED | {(13, 18, 16)})
     assert reason is None
     assert values["lock_band_mismatch"] == 1
     assert "N = 13: the logic ends in band 18, calibrated_band() in 17" in capsys.readouterr().err
+
+
+def test_a_code_that_no_row_judged_fails(tmp_path):
+    values, reason = figures(standin(lambda n: 4.5, trims={14: 18}), tmp_path)
+    assert values["lock_unjudged"] == 1 and values["lock_us"] == 4.5
+    assert reason == "the logic ends where no row judges the loop (N = 14 band 16 code 18)"
+
+
+def test_a_band_that_no_row_judged_fails(tmp_path):
+    values, reason = figures(standin(lambda n: 4.5, bands={11: band_of(11) + 1, 19: band_of(19) - 1}), tmp_path)
+    assert values["lock_unjudged"] == 2
+    assert "(N = 11 band 20 code 16, N = 19 band 10 code 16)" in reason
+
+
+def test_a_failed_calibration_is_not_judged_again(tmp_path):
+    values, reason = figures(standin(lambda n: 4.5, failed={12}, trims={12: 0}), tmp_path)
+    assert values["lock_unjudged"] == 0
+    assert "N = 12" in reason and "no row" not in reason
+
+
+def test_without_rows_every_channel_is_unjudged(tmp_path):
+    values, reason = figures(standin(lambda n: 4.5), tmp_path, judged=set())
+    assert values["lock_unjudged"] == 11 and "no row judges" in reason
 
 
 def test_a_channel_the_reference_cannot_calibrate_is_a_mismatch(tmp_path, monkeypatch):

@@ -283,9 +283,12 @@ def test_band_search_missing_or_garbled_count_fails():
 
 
 def test_trim_rounds_half_up():
-    assert pump.trim_code(110, 150) == 17      # 665 / 40 = 16.6
-    assert pump.trim_code(100, 138) == 18      # 665 / 38 = 17.5
-    assert pump.trim_code(100, 366) == 3       # 665 / 266 = 2.5
+    assert pump.trim_code(110, 150) == 19      # 760 / 40 = 19
+    assert pump.trim_code(100, 141) == 19      # 760 / 41 = 18.54
+    assert pump.trim_code(100, 180) == 10      # 760 / 80 = 9.5
+    assert pump.trim_code(100, 404) == 3       # 760 / 304 = 2.5, where round() gives 2
+    assert pump.trim_code(100, 125) == 30      # 760 / 25 = 30.4, the largest code the rule gives
+    assert pump.trim_code(0, 1520) == 1        # 760 / 1520 = 0.5
 
 
 def test_trim_fails_on_no_difference():
@@ -297,29 +300,32 @@ def test_trim_fails_on_no_difference():
 
 def test_trim_fails_outside_the_code_range():
     with pytest.raises(CalibrationError):
-        pump.trim_code(120, 140)               # 33
+        pump.trim_code(120, 140)               # 760 / 20 = 38
     with pytest.raises(CalibrationError):
-        pump.trim_code(0, 1400)                # 0
+        pump.trim_code(100, 124)               # 760 / 24 = 31.67, so 32
+    with pytest.raises(CalibrationError):
+        pump.trim_code(0, 1521)                # 760 / 1521 = 0.4997, so 0
 
 
 def test_calibration_without_a_move():
-    assert pump.calibrate(12, lookup({12: (110, 150)})) == (12, 17, 0)
+    # 760 / 40 = 19
+    assert pump.calibrate(12, lookup({12: (110, 150)})) == (12, 19, 0)
 
 
 def test_calibration_moves_faster_when_the_top_is_short():
     # band 12: E_high = 136 + 36 / 8 = 140.5 < 140.8
-    assert pump.calibrate(12, lookup({12: (100, 136), 11: (110, 150)})) == (11, 17, 1)
+    assert pump.calibrate(12, lookup({12: (100, 136), 11: (110, 150)})) == (11, 19, 1)
 
 
 def test_calibration_moves_slower_when_the_bottom_is_short():
     # band 12: E_low = 122 - 40 / 8 = 117 > 115.2
-    assert pump.calibrate(12, lookup({12: (122, 162), 13: (110, 150)})) == (13, 17, 1)
+    assert pump.calibrate(12, lookup({12: (122, 162), 13: (110, 150)})) == (13, 19, 1)
 
 
 def test_calibration_margin_just_held_and_just_missed():
-    # E_high = 136 + 39 / 8 = 140.875 holds; 136 + 38 / 8 = 140.75 is short
-    assert pump.calibrate(12, lookup({12: (97, 136)})) == (12, 17, 0)
-    assert pump.calibrate(12, lookup({12: (98, 136), 11: (110, 150)})) == (11, 17, 1)
+    # E_high = 136 + 39 / 8 = 140.875 holds (760 / 39 = 19.49); 136 + 38 / 8 = 140.75 is short
+    assert pump.calibrate(12, lookup({12: (97, 136)})) == (12, 19, 0)
+    assert pump.calibrate(12, lookup({12: (98, 136), 11: (110, 150)})) == (11, 19, 1)
 
 
 def test_calibration_fails_when_both_ends_are_short():

@@ -48,10 +48,10 @@ The logic (`rtl/`, top `cueva_ctrl`) is synthesisable SystemVerilog on the refer
 an APB3 register block. After reset it presets the filter to 0.5 vdd, searches the band on 64-cycle
 counts and keeps the nearer of the two codes that bracket the target, takes the gain counts C3 and
 C7 at 0.3 and 0.7 vdd, moves the band up to twice where less than 10% margin remains, sets the pump
-trim to round(665 / (C7 - C3)), and releases the loop. Its lock detector and the reference watch
+trim to round(760 / (C7 - C3)), and releases the loop. Its lock detector and the reference watch
 that runs on the feedback are described, with the sequence and its cycle counts, in `doc/logic.md`.
 A calibration that can't succeed ends after three tries in a fail state with the PFD held in reset.
-`make lint` reads and synthesises it in Yosys with no latch (2070 cells).
+`make lint` reads and synthesises it in Yosys with no latch (2066 cells).
 
 The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on refclk
 (PCLK is refclk and PRESETn is rst_n).

@@ -13,7 +13,7 @@ The built benches are given in the following table.
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
-| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, blocks_cpu_min, cpu_min |
+| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -231,15 +231,28 @@ at 0.5 vdd and its leakage, the PFD's reset pulse for aligned inputs, the divide
 highest listed input frequency at which they still count right, the filter's R, C1 and C2 from an
 .ac run of the filter block, and the preset ladder's Thevenin level and resistance.
 
-`model/linear.py` then calibrates every channel (N = 10 to 20) in every band that can serve it,
-which is every band that passes the 10% margin check of the logic (CUEVA logic, section 2), with
-the trim code of section 3 from whole counts of the fitted curve. For each such channel and band it
-computes the closed-loop response of the charge-pump loop with the PFD's reset and the dividers'
-delay as a loop delay. bw_min_mhz and bw_max_mhz are the least and greatest -3 dB bandwidths, and
-peaking_db the greatest peaking, each printed with its channel and band.
+`model/linear.py` then judges every channel (N = 10 to 20) in every band that can serve it and at
+every trim code that the logic can set there. The logic counts at the levels of the preset ladder,
+which differ from the nominal shares of vdd by up to a few mV, and a window can hold either whole
+count around the fractional one, by the ring's phase when it opens. Each count is therefore taken
+from the fitted curve at the nominal level and at the ladder's level, fractions dropped, and one
+edge either way of both. The band search, the margin check and its moves (CUEVA logic, section 2)
+are followed through every combination of these counts, and the bands in which calibration can
+end are judged together with the bands that pass the margin check on the fit's own counts. In each
+band every pair of gain counts gives a code by the trim rule of section 3. A pair whose code falls
+outside 1 to 31 fails calibration, which the logic starts again, so it is counted in trim_failures
+and named in the log, and no loop is judged for it.
 
-`model/jitter.py` gives the jitter at the 5 GHz channel, in the band where calibration ends. It is
-an estimate. The ring's impulse sensitivity comes from 40 small charge kicks in one transient, and
+For each channel, band and code the model computes the closed-loop response of the charge-pump
+loop with the PFD's reset and the dividers' delay as a loop delay. bw_min_mhz and bw_max_mhz are
+the least and greatest -3 dB bandwidths, and peaking_db the greatest peaking, each printed with its
+channel, band and code. `model_rows.csv` holds every row with the pairs of counts that give its
+code.
+
+`model/jitter.py` gives the jitter at the 5 GHz channel in every band in which its calibration can
+end, found as above, each at the code of the fit's own counts. jitter_ps is the worst band's
+figure, printed with its band (jitter_band), and jitter_bN_ps gives band N's. The worst band's
+tables are copied to the bench folder for the phase noise plot. The jitter is an estimate. The ring's impulse sensitivity comes from 40 small charge kicks in one transient, and
 the device noise from .noise of one delay cell held at 16 points of the cycle. The pump, the replica
 bias and the filter resistor add their own noise, each shaped by the loop and integrated from
 100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
@@ -252,8 +265,9 @@ channel) on every channel N = 10 to 20 (`model/logic_run.py`, at a 50 ps tick). 
 no channel runs at its least measured frequency, which bounds it from above. lock_us is the time
 from reset release to the locked output on the worst channel, printed with that channel (lock_n).
 lock_band_mismatch counts the channels whose band differs from the calibration model's, which
-takes fractional counts, and each is named in the log. A channel that never locks fails the bench
-after the other figures are printed.
+takes fractional counts, and each is named in the log. lock_unjudged counts the cold starts that end
+in a band and code without a row of the sweep. A channel that never locks, or one whose loop no row
+judged, fails the bench after the other figures are printed.
 
 ### 1.8 Logic
 

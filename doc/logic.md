@@ -52,17 +52,32 @@ channel, and show that vctrl stays inside the window.
 
 ## 3. Trim rule
 
-The pump code comes from the difference of the two gain counts of the chosen band:
+The pump code comes from the difference of the two gain counts of the chosen band, rounded half up:
 
     D    = C7 - C3
-    code = round(K / D),   K = 665
+    code = round(K / D),   K = 760
 
 The difference scales with Kvco/N, since D = 128 x Kvco x 0.4 vdd / (N x fref), and the loop gain
 scales with the pump current times Kvco/N. A code proportional to 1/D therefore holds the loop
-gain across bands and channels. K puts code 16 at the design point of the loop (Kvco = 5.8 GHz/V
-at N = 20 and 0.7 V, where D = 41.6). Calibration fails when D is 0 or less, or when the code falls
-outside 1 to 31. The benches that need a trim code (pump, loop), the model and the RTL all follow this
-rule, with counts that are whole numbers (edges counted, fractions dropped).
+gain across bands and channels. At the design point of the loop (Kvco = 5.8 GHz/V at N = 20 and
+0.7 V, where D = 41.6) K gives code 18. Calibration fails when D is 0 or less, or when the code falls
+outside 1 to 31. The largest code the rule gives is 30 (D = 25), and the smallest is 1 (D = 507 to
+1520). The benches that need a trim code (pump, loop), the model and the RTL all follow this rule,
+with counts that are whole numbers (edges counted, fractions dropped).
+
+K is chosen to centre the loop bandwidth in its window of 5 to 15 MHz. The logic can read each gain
+count one edge above or below the fit's, at the nominal level or at the level that the preset ladder
+sets, and the model bench judges bandwidth and peaking at every code that this gives. Its figures
+over every channel, band and such code are given in the following table, from the model bench
+(`signoff sim signoff/cueva.toml model -j 1 --corner tt`, and likewise at ss and ff). The figures
+for K = 665, the earlier constant, come from the same runs' parameters through the linear model
+alone, and fall below 5 MHz at tt and ff.
+
+| Corner | Bandwidth, K = 760 | Peaking, K = 760 | Bandwidth, K = 665 | Peaking, K = 665 |
+|---|---|---|---|---|
+| tt     | 5.86 to 11.65 MHz  | 0.83 dB          | 4.95 to 10.02 MHz  | 0.93 dB          |
+| ss     | 8.50 to 12.23 MHz  | 0.50 dB          | 7.37 to 10.69 MHz  | 0.55 dB          |
+| ff     | 5.54 to 13.27 MHz  | 1.20 dB          | 4.84 to 11.20 MHz  | 1.33 dB          |
 
 ## 4. Lock detection
 
