@@ -22,6 +22,11 @@ from measure import MeasureError  # noqa: E402
 # ratio order
 RATIOS = [(6, 1), (7, 1), (6, 0), (7, 0), (5, 0), (5, 1), (8, 1), (9, 1), (9, 0), (8, 0), (10, 0)]
 
+# channels as N, and those that count every ratio
+CHANNELS = range(10, 21)
+EVERY_RATIO = (10, 20)         # lowest and 5 GHz channels
+TOP = "top"
+
 # run settings
 STEPS_PER_CYCLE = 50
 MAX_STEP = 4e-12               # Newton diverges at counter edges above about 5 ps
@@ -66,6 +71,41 @@ class OperatingPointFailure(SolverAbort):
 
 def valid(p, s):
     return 5 <= p <= 10 and s in (0, 1) and not (p == 10 and s == 1)
+
+
+def case_plan(channels=CHANNELS, every=EVERY_RATIO):
+    """(channel, ratios) for each divider run, in order, the ring's top last.
+
+    The lowest channel holds the prescaler's dynamic nodes longest, and the
+    5 GHz channel and the top leave the modulus control least time, so every
+    ratio is counted there. Every other channel counts its own ratio only.
+    """
+    plan = []
+    for n in channels:
+        if n in every:
+            plan.append((n, list(RATIOS)))
+        elif valid(n // 2, n % 2):
+            plan.append((n, [(n // 2, n % 2)]))
+        else:
+            raise BenchError(f"channel N = {n} has no valid ratio")
+    return plan + [(TOP, list(RATIOS))]
+
+
+def check_cases(rows, plan):
+    """Refuse case rows that are not exactly the plan's (channel, P, S) in order, or are garbled."""
+    expected = [(channel, p, s) for channel, ratios in plan for p, s in ratios]
+    found = [(row.get("channel"), row.get("p"), row.get("s")) for row in rows]
+    if found != expected:
+        missing = [case for case in expected if case not in found]
+        raise BenchError(f"{len(found)} case rows against {len(expected)} planned; missing {missing[:3]}")
+    for row in rows:
+        try:
+            counts = [int(count) for count in str(row["counts"]).split()]
+        except (KeyError, ValueError):
+            raise BenchError(f"case {row.get('channel')} P={row['p']} S={row['s']} has garbled counts") from None
+        n = 2 * row["p"] + row["s"]
+        if row.get("n") != n or row.get("ok") != int(bool(counts) and set(counts) == {n}):
+            raise BenchError(f"case {row.get('channel')} P={row['p']} S={row['s']} is garbled: {row}")
 
 
 def code_bits(p, s):
@@ -530,8 +570,8 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=N
     return list(zip(judged, [change for change, _ in changes])), frequency, (min(settled), max(settled)), aborted
 
 
-def divider_run(sim, name, band, vctrl, estimate, vdd):
-    """Every ratio at one ring frequency: (frequency, rows, clock swing).
+def divider_run(sim, name, band, vctrl, estimate, vdd, ratios, channel):
+    """The ratios in turn at one ring frequency: (frequency, rows, clock swing).
 
     A time step abort moves with the step, so after one the ratios not yet
     finished are run again from the start at a smaller step. The ratios
@@ -542,7 +582,7 @@ def divider_run(sim, name, band, vctrl, estimate, vdd):
     """
     step = min(1 / (estimate * STEPS_PER_CYCLE * (1 + MARGIN)), MAX_STEP)
     shunts = [None, *RETRY_SHUNTS]
-    remaining, found, frequencies, swings = list(RATIOS), [], [], []
+    remaining, found, frequencies, swings = list(ratios), [], [], []
     step_aborts = attempt = 0
     while True:
         label = name if attempt == 0 else f"{name}_retry{attempt}"
@@ -567,13 +607,13 @@ def divider_run(sim, name, band, vctrl, estimate, vdd):
         attempt += 1
 
     rows = []
-    for index, (p, s) in enumerate(RATIOS):
+    for index, (p, s) in enumerate(ratios):
         if index < len(found):
             label, result, change, frequency = found[index]
             change, frequency = round(change * 1e9, 4), round(frequency / 1e9, 5)
         else:
             label, result, change, frequency = name, {"n": 2 * p + s, "counts": [], "worst": None, "ok": False}, "", ""
-        rows.append({"run": label, "band": band, "vctrl_v": round(vctrl, 5), "f_ghz": frequency,
+        rows.append({"run": label, "channel": channel, "band": band, "vctrl_v": round(vctrl, 5), "f_ghz": frequency,
                      "p": p, "s": s, "n": result["n"], "counts": " ".join(str(count) for count in result["counts"]),
                      "worst": "" if result["worst"] is None else result["worst"], "ok": int(result["ok"]),
                      "change_ns": change})
@@ -612,12 +652,17 @@ def main():
             writer.writerow([code, round(vctrl, 5), "" if value is None else round(value / 1e9, 5)])
 
     # one run per channel, then the top
+    plan = case_plan()
     rows, channel_errors = [], []
-    for n in range(10, 21):
-        target = n * fref
-        name = f"div_{n * fref / 1e9:.2f}".replace(".", "g")
+    for channel, ratios in plan:
+        if channel == TOP:
+            f_top, found_rows, swing = divider_run(sim, "div_top", 0, vdd, top, vdd, ratios, channel)
+            rows += found_rows
+            continue
+        target = channel * fref
+        name = f"div_{target / 1e9:.2f}".replace(".", "g")
         band, vctrl, estimate = choose(target, frequency, gain, vdd)
-        measured, found_rows, _ = divider_run(sim, name, band, vctrl, estimate, vdd)
+        measured, found_rows, _ = divider_run(sim, name, band, vctrl, estimate, vdd, ratios, channel)
         error = measured / target - 1
 
         # The survey interpolates the period between surveyed codes, so a band
@@ -626,7 +671,8 @@ def main():
         if abs(error) > CHANNEL_TOLERANCE:
             frequency[band] *= measured / estimate
             band, vctrl, estimate = choose(target, frequency, gain, vdd)
-            measured, found_rows, _ = divider_run(sim, f"{name}_steered", band, vctrl, estimate, vdd)
+            measured, found_rows, _ = divider_run(sim, f"{name}_steered", band, vctrl, estimate, vdd, ratios,
+                                                  channel)
             error = measured / target - 1
             sim.steered += 1
         if abs(error) > CHANNEL_TOLERANCE:
@@ -634,8 +680,7 @@ def main():
                              f"outside ±{CHANNEL_TOLERANCE * 100:.0f}%")
         channel_errors.append(error)
         rows += found_rows
-    f_top, found_rows, swing = divider_run(sim, "div_top", 0, vdd, top, vdd)
-    rows += found_rows
+    check_cases(rows, plan)
 
     with open(folder / "div_cases.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))

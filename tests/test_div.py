@@ -281,6 +281,84 @@ def test_every_valid_ratio_is_run_once():
     assert sorted(2 * p + s for p, s in div.RATIOS) == list(range(10, 21))
 
 
+def test_case_plan_is_the_42_cases():
+    plan = div.case_plan()
+    cases = [(channel, p, s) for channel, ratios in plan for p, s in ratios]
+    every = [(channel, p, s) for channel in (10, 20, div.TOP) for p, s in div.RATIOS]
+    own = [(n, n // 2, n % 2) for n in range(11, 20)]
+    assert len(cases) == 42
+    assert sorted(cases, key=str) == sorted(every + own, key=str)
+    assert [channel for channel, _ in plan] == list(range(10, 21)) + [div.TOP]
+
+
+def test_every_ratio_at_the_lowest_and_5_ghz_channels_and_the_top():
+    plan = dict(div.case_plan())
+    for channel in (10, 20, div.TOP):
+        assert plan[channel] == div.RATIOS
+    for n in range(11, 20):
+        assert plan[n] == [(n // 2, n % 2)]
+        assert 2 * plan[n][0][0] + plan[n][0][1] == n
+
+
+def test_channel_without_a_valid_ratio_is_refused():
+    with pytest.raises(div.BenchError):
+        div.case_plan(channels=range(20, 22))
+
+
+def case_rows(plan, counts=None):
+    """Rows of a bench whose every case counted right, counts[k] replacing row k's."""
+    counts = counts or {}
+    rows = []
+    for channel, ratios in plan:
+        for p, s in ratios:
+            found = counts.get(len(rows), [2 * p + s])
+            rows.append({"channel": channel, "p": p, "s": s, "n": 2 * p + s,
+                         "counts": " ".join(str(count) for count in found),
+                         "ok": int(bool(found) and all(count == 2 * p + s for count in found))})
+    return rows
+
+
+def test_right_case_rows_are_accepted_with_and_without_a_miss():
+    plan = div.case_plan()
+    div.check_cases(case_rows(plan), plan)
+    rows = case_rows(plan, {3: [13], 12: []})
+    div.check_cases(rows, plan)
+    assert [row["ok"] for row in rows].count(0) == 2
+
+
+def test_missing_or_extra_case_row_fails():
+    plan = div.case_plan()
+    rows = case_rows(plan)
+    for bad in (rows[:-1], rows[1:], rows + rows[-1:], rows[:12] + rows[13:] + rows[12:13]):
+        with pytest.raises(div.BenchError):
+            div.check_cases(bad, plan)
+
+
+def test_case_row_on_the_wrong_channel_fails():
+    plan = div.case_plan()
+    rows = case_rows(plan)
+    rows[11]["channel"], rows[12]["channel"] = rows[12]["channel"], rows[11]["channel"]
+    with pytest.raises(div.BenchError):
+        div.check_cases(rows, plan)
+
+
+def test_garbled_case_row_fails():
+    plan = div.case_plan()
+    for change in ({"counts": "13 x"}, {"n": 14}, {"ok": 0}, {"ok": 2}):
+        rows = case_rows(plan)
+        rows[5].update(change)
+        with pytest.raises(div.BenchError):
+            div.check_cases(rows, plan)
+    rows = case_rows(plan, {5: [12]})
+    rows[5]["ok"] = 1
+    with pytest.raises(div.BenchError):
+        div.check_cases(rows, plan)
+    rows = case_rows(plan)
+    del rows[5]["counts"]
+    with pytest.raises(div.BenchError):
+        div.check_cases(rows, plan)
+
+
 def test_invalid_ratios_are_refused():
     assert not div.valid(10, 1) and not div.valid(4, 1) and not div.valid(11, 0)
     with pytest.raises(div.BenchError):
@@ -295,6 +373,14 @@ def test_sequence_holds_each_ratio_for_one_interval_and_the_last_for_two():
         "1 1s 0s 1s 0s 0s 0s 0 -> 2",
         "2 1s 0s 1s 0s 0s 0s 0 -> 3",
         "3 1s 0s 1s 0s 0s 1s 0 -> 3",
+    ]
+
+
+def test_sequence_of_one_ratio_holds_it_for_two_intervals():
+    assert div.sequence_states([(9, 1)]).splitlines() == [
+        "0 1s 0s 0s 1s 1s 0s 0 -> 1",
+        "1 1s 0s 0s 1s 1s 0s 0 -> 2",
+        "2 1s 0s 0s 1s 1s 1s 0 -> 2",
     ]
 
 

@@ -200,8 +200,11 @@ that channel's code and gain. cal_failures counts the channels that the rule cou
 The div bench (`benches/div.py`) drives the prescaler and counter from the ring through the
 converter, which also carries the spine. Two short survey runs pick band and vctrl for each channel
 and measure the ring's top (code 0, vctrl at vdd). One transient per frequency then steps P and S
-through the 11 valid ratios. A channel run more than 4% off its channel is run once more with
-that band's estimate scaled by the run's own frequency (steered_channels). The codes come from a small XSPICE state machine that advances on each
+through its ratios in turn. The lowest channel (N = 10) runs all 11 valid ratios, because it holds
+the prescaler's dynamic nodes longest, and so do the 5 GHz channel and the ring's top, which leave
+the modulus control the least time. Each other channel runs its own ratio only. Every ratio is thus
+counted at both ends of the counter's speed, in 42 cases. A channel run more than 4% off its
+channel is run once more with that band's estimate scaled by the run's own frequency (steered_channels). The codes come from a small XSPICE state machine that advances on each
 falling feedback edge, through bridges with 20 ps edges and 200 ohm, so a new code is loaded one
 counter cycle after it is applied. The interval in which a code changes is never judged, and the
 interval that starts after the code has settled must hold exactly N = 2P + S ring cycles. The next
@@ -211,7 +214,7 @@ more. An interval's count is the difference of the interpolated ring-edge positi
 feedback edges, rounded, because a feedback edge can land within a picosecond of a ring edge. A
 count more than 0.4 cycle from a whole number fails the bench. The counter starts at a count of 8 through `.ic`, and each run stops once the sequence is done. div_errors counts the
 (frequency, P, S) cases with a wrong interval, and a ratio that the sequence never reaches counts
-as an error, so cases is always 132. A run that aborts on a too-small time step keeps the ratios
+as an error, so cases is always 42. A case list that differs from those 42 fails the bench. A run that aborts on a too-small time step keeps the ratios
 that it finished, less the interval it was cut off in, and reruns the rest at 0.8 of its step,
 twice at most. A run whose operating point or first time point fails is rerun at the same step with
 1e10 ohm, then 1e9 ohm, from every node to ground (`rshunt`), because the prescaler's dynamic nodes
