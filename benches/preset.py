@@ -20,6 +20,17 @@ import measure  # noqa: E402
 STOP = 0.6e-6                  # preset window; the start-up budget allows 0.35 us
 TOLERANCE = 0.005              # share of vdd
 RC_NODE = "zero"               # the filter's R-C1 node
+CELLS = ["filter", "pump", "replica"]
+
+
+def missing_cells(text, cells):
+    """Cells of the list that no .subckt line of the netlist text defines."""
+    defined = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1].lower())
+    return [cell for cell in cells if cell.lower() not in defined]
 
 
 def deck(header, netlist, start):
@@ -31,7 +42,12 @@ Vcal calsrc 0 PWL(0 0 10p 0 60p {{vdd}})
 Rcal calsrc cal 200
 Ccal cal 0 {{cwire}}
 xfilt vctrl cal 0 0 vdd 0 filter
-Cload vctrl 0 0.2f
+* next stages, the pump idle at its reset trim (16) with both switches off
+xpump 0 vdd 0 vdd vdd 0 0 0 0 vctrl vdd 0 pump
+xrep vctrl vbn vbp vdd 0 replica
+Cvctrl vctrl 0 {{cwire}}
+Cvbn vbn 0 {{cwire}}
+Cvbp vbp 0 {{cwire}}
 .ic v(vctrl)={start} v(xfilt.{RC_NODE})={start}
 * Gear with a 5 ps step limit: longer steps stall the Newton iteration on
 * the cal edge at some corners.
@@ -50,6 +66,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = vdd / 2
+    missing = missing_cells(pathlib.Path(netlist).read_text(), CELLS)
+    if missing:
+        raise measure.MeasureError(f"{netlist} defines no {', '.join(missing)}: the bench's cell list must name them")
+
     waveforms, errors = [], []
     for label, start in (("low", "0"), ("high", "{vdd}")):
         name = f"preset_{label}"

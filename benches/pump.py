@@ -24,7 +24,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["pfd", "pump", "filter", "replica", "ring"]
+CELLS = ["pfd", "pump", "filter", "replica", "ring", "d2s", "presc"]
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # calibration rule
@@ -45,12 +45,15 @@ RING_WINDOW = 2.0e-9
 RING_RAMP = 0.1e-9
 STEPS_PER_CYCLE = 50
 STEPS_ACCEPTED = 40            # below this the run is repeated with the measured frequency
-CONVERTER_LOAD = "0.8f"        # 4 fF coupling in series with about 1 fF of gate
+RING_STEP_CAP = 4e-12          # the converter's edges stall the solver at longer steps
+RING_ATTEMPTS = 4
+STALL_SHRINK = 0.8             # step change after a stalled time point
 
 # pump runs
 SOURCE_OHMS = 200
 EDGE = 20e-12
 PUMP_STEP = 20e-12             # 200 steps a reference cycle
+SPUR_STEP = 40e-12             # n19 spur at tt within 0.01% of a 20 ps run
 PUMP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 
 # The DC solution leaves both PFD flip-flops at a metastable midpoint, and a
@@ -81,6 +84,10 @@ SPUR_LEVELS = (0.25, 0.5, 0.75)
 
 class BenchError(Exception):
     pass
+
+
+class StallError(BenchError):
+    """ngspice stopped on a time step too small."""
 
 
 class CalibrationError(Exception):
@@ -285,6 +292,16 @@ def worst(results):
 # Corner and simulation
 # ------------------------------------------------------------------------------
 
+def missing_cells(text, cells):
+    """Cells of the list that no .subckt line of the netlist text defines."""
+    defined = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            defined.add(words[1].lower())
+    return [cell for cell in cells if cell.lower() not in defined]
+
+
 def local_corner(name):
     limits = tomllib.loads((ROOT / "signoff/cueva.limits.toml").read_text())
     for corner in limits["corner"]:
@@ -325,6 +342,8 @@ class Simulator:
         bad = [line for line in text.splitlines()
                if line.lstrip().startswith(("Error", "ERROR", "error:")) or "Timestep too small" in line
                or "simulation(s) aborted" in line or "doAnalyses: " in line]
+        if any("Timestep too small" in line for line in bad):
+            raise StallError(f"ngspice stalled in {name}: {bad[0]}; see {log}")
         if done.returncode != 0 or bad:
             raise BenchError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
         for output in outputs:
@@ -353,6 +372,7 @@ class Ring:
         self.vdd = vdd
         self.log = log
         self.measured = {}
+        self.retries = 0
 
     def planned(self, band, level):
         """Upper estimate of the frequency at (band, level) from the points run so far.
@@ -384,10 +404,13 @@ class Ring:
             f"Vctl vctrl 0 {pwl(points)}",
             "xrep vctrl vbn vbp vdd 0 replica",
             f"xring vbn vbp {code_nodes(band, 5)} op on vdd 0 ring",
-            f"Cconvp op 0 {{{CONVERTER_LOAD}*cap_spread}}",
-            f"Cconvn on 0 {{{CONVERTER_LOAD}*cap_spread}}",
+            "xd2s op on clk vdd 0 d2s",
+            "xpresc clk 0 q vdd 0 presc",
+            "Cspine clk 0 {cspine}",
             "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}",
-            ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}",
+            "Cclk clk 0 {cwire}", "Cq q 0 {cwire}",
+            # the prescaler's dynamic nodes are held by leakage alone at DC, so they start in a valid state
+            ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05} v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
             ".option method=trap",
             f".tran 1p {len(levels) * segment:.6g} 0 {step:.4g}",
             ".control", "run", "wrdata ring.txt v(op)-v(on)", ".endc",
@@ -401,9 +424,17 @@ class Ring:
             return
         planned = max(self.planned(band, level) for level in levels)
         name = f"ring_b{band:02d}_" + "_".join(f"{round(level * 100):02d}" for level in levels)
-        for _ in range(2):
-            step = 1 / (STEPS_PER_CYCLE * planned)
-            self.sim.run(name, self.body(band, levels, step), ["ring.txt"])
+        step = min(1 / (STEPS_PER_CYCLE * planned), RING_STEP_CAP)
+        rerun = 0
+        for attempt in range(RING_ATTEMPTS):
+            run = name + (f"_retry{attempt}" if attempt else "")
+            try:
+                self.sim.run(run, self.body(band, levels, step), ["ring.txt"])
+            except StallError as error:
+                self.log.append({"run": run, "rerun": "stalled", "step_s": step, "error": str(error)})
+                self.retries += 1
+                step *= STALL_SHRINK
+                continue
             table = measure.read_wrdata(self.sim.folder / "ring.txt", ["diff"])
             edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
             segment = RING_SETTLE + RING_WINDOW
@@ -412,13 +443,18 @@ class Ring:
             fastest = max(found.values())
             if 1 / (fastest * step) >= STEPS_ACCEPTED:
                 break
-            self.log.append({"run": name, "rerun": "too few steps a cycle", "planned_hz": planned, "found_hz": fastest})
+            self.log.append({"run": run, "rerun": "too few steps a cycle", "planned_hz": planned, "found_hz": fastest})
+            self.retries += 1
+            rerun += 1
+            if rerun == 2:
+                raise BenchError(f"{name} ran at {fastest / 1e9:.3f} GHz, beyond its own step of {step:.3g} s")
             planned = fastest * 1.05
+            step = min(1 / (STEPS_PER_CYCLE * planned), RING_STEP_CAP)
         else:
-            raise BenchError(f"{name} ran at {fastest / 1e9:.3f} GHz, beyond its own step of {step:.3g} s")
+            raise BenchError(f"{name} gave no accepted run in {RING_ATTEMPTS} attempts")
         for level, frequency in found.items():
             self.measured[(band, level)] = frequency
-            self.log.append({"run": name, "band": band, "level": level, "f_hz": frequency,
+            self.log.append({"run": run, "band": band, "level": level, "f_hz": frequency,
                              "steps_per_cycle": 1 / (frequency * step)})
 
     def frequency(self, band, level):
@@ -558,8 +594,14 @@ def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref, settle=SETTLE_CY
     return points, skew
 
 
-def spur_run(sim, name, code, vctrl, offset, vdd, fref):
-    """Amplitude of the fref component of vctrl over whole cycles in steady state."""
+def spur_body(code, band, vctrl, offset, vdd, fref):
+    """PFD, pump, filter and oscillator bias with the clocks offset by `offset`.
+
+    The ring's outputs are tied together, which holds every stage at the
+    replica's own trip point. Its tail and load gates then sit on vbn and vbp
+    at their mean bias, and the run keeps the reference-cycle step, where an
+    oscillating ring would need a fiftieth of its own period.
+    """
     period = 1 / fref
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
     high = period / 2 - EDGE
@@ -570,13 +612,20 @@ def spur_run(sim, name, code, vctrl, offset, vdd, fref):
     lines += [
         "xfilt vctrl 0 0 0 vdd 0 filter",
         "xrep vctrl vbn vbp vdd 0 replica",
-        "Cvctrl vctrl 0 {cwire}", "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}",
+        f"xring vbn vbp {code_nodes(band, 5)} held held vdd 0 ring",
+        "Cvctrl vctrl 0 {cwire}", "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cheld held 0 {cwire}",
         preset({"vctrl": vctrl, "xfilt.zero": vctrl} | PFD_IDLE | PFD_STACKS | FILTER_STACKS),
         f".option {PUMP_OPTIONS}",
-        f".tran 1p {stop:.6g} 0 {PUMP_STEP:.4g}",
+        f".tran 1p {stop:.6g} 0 {SPUR_STEP:.4g}",
         ".control", "run", "wrdata spur.txt v(vctrl) v(xfilt.zero) v(up) v(dn)", ".endc",
     ]
-    sim.run(name, "\n".join(lines), ["spur.txt"])
+    return "\n".join(lines)
+
+
+def spur_run(sim, name, code, band, vctrl, offset, vdd, fref):
+    """Amplitude of the fref component of vctrl over whole cycles in steady state."""
+    period = 1 / fref
+    sim.run(name, spur_body(code, band, vctrl, offset, vdd, fref), ["spur.txt"])
     table = measure.read_wrdata(sim.folder / "spur.txt", ["vctrl", "zero", "up", "dn"])
     idle_start(table, vdd, name)
     start = FIRST_EDGE + (SPUR_SETTLE_CYCLES - 0.25) * period
@@ -586,13 +635,13 @@ def spur_run(sim, name, code, vctrl, offset, vdd, fref):
     return amplitude, drift
 
 
-def spur_at(sim, tag, code, vctrl, kvco, vdd, fref, log):
+def spur_at(sim, tag, code, band, vctrl, kvco, vdd, fref, log):
     """Zero-charge offset by a short sweep, then the spur there."""
     points, skew = charge_sweep(sim, f"charge_{tag}", code, vctrl, SEARCH_PS, vdd, fref)
     offset = zero_offset(points)
-    amplitude, drift = spur_run(sim, f"spur_{tag}", code, vctrl, offset - skew, vdd, fref)
-    result = {"tag": tag, "code": code, "vctrl": vctrl, "kvco": kvco, "zero_offset_s": offset, "skew_s": skew,
-              "charges": points, "vm": amplitude, "drift_per_cycle": drift,
+    amplitude, drift = spur_run(sim, f"spur_{tag}", code, band, vctrl, offset - skew, vdd, fref)
+    result = {"tag": tag, "code": code, "band": band, "vctrl": vctrl, "kvco": kvco, "zero_offset_s": offset,
+              "skew_s": skew, "charges": points, "vm": amplitude, "drift_per_cycle": drift,
               "spur_dbc": spur_dbc(kvco, amplitude, fref)}
     log.append(result)
     return result
@@ -629,6 +678,10 @@ def main():
         fref = corner["params"]["fref"]
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
 
+    missing = missing_cells(netlist.read_text(), CELLS)
+    if missing:
+        raise BenchError(f"{netlist} defines no {', '.join(missing)}: the bench's cell list must name them")
+
     sim = Simulator(folder, header, netlist, environment)
     record = {"ring_runs": [], "spur_runs": []}
 
@@ -654,15 +707,16 @@ def main():
     spurs = {}
     for n in calibrated:
         channel = channels[n]
-        spurs[n] = spur_at(sim, f"n{n}", channel["code"], channel["vctrl"], channel["kvco"], vdd, fref,
-                           record["spur_runs"])
+        spurs[n] = spur_at(sim, f"n{n}", channel["code"], channel["band"], channel["vctrl"], channel["kvco"], vdd,
+                           fref, record["spur_runs"])
     worst_n, worst_spur = worst([(n, spurs[n]["spur_dbc"]) for n in calibrated])
 
     # window ends on the worst channel
     window = []
     for level in SPUR_LEVELS:
-        result = spur_at(sim, f"n{worst_n}_w{round(level * 100):02d}", channels[worst_n]["code"], level * vdd,
-                         channels[worst_n]["kvco"], vdd, fref, record["spur_runs"])
+        result = spur_at(sim, f"n{worst_n}_w{round(level * 100):02d}", channels[worst_n]["code"],
+                         channels[worst_n]["band"], level * vdd, channels[worst_n]["kvco"], vdd, fref,
+                         record["spur_runs"])
         window.append((level, result["spur_dbc"]))
     _, window_spur = worst(window)
 
@@ -689,6 +743,7 @@ def main():
         figures.append((f"band_N{n}", channels[n].get("band", -1)))
     for n in CHANNELS:
         figures.append((f"trim_N{n}", channels[n].get("code", -1)))
+    figures.append(("ring_retries", ring.retries))
     figures.append(("cpu_min", sum(sim.cpu.values()) / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -7,18 +7,18 @@
 * ------------------------------------------------------------------------------
 * loop filter
 * ------------------------------------------------------------------------------
-Rzero   vctrl  zero   {6k*res_spread}
-C1      zero   vss    {48p*cap_spread}
-C2      vctrl  vss    {1.2p*cap_spread}
+Rzero   vctrl  zero   {6k*res_spread}    $ sets the bandwidth with the trimmed pump current
+C1      zero   vss    {48p*cap_spread}   $ zero at 0.55 MHz, 0.38 to 0.86 over the corners
+C2      vctrl  vss    {1.2p*cap_spread}  $ C1/40, pole at 23 MHz (16 to 35) against the 250 MHz ripple
 
 * ------------------------------------------------------------------------------
 * level decode
 * ------------------------------------------------------------------------------
 * input inverters
 Ncalbp   calb   cal    vdd  vdd  pmos_lvt nfin=4 l=20n   $ drives the 320-fin power switch gate
-Ncalbn   calb   cal    vss  vss  nmos_lvt nfin=4 l=20n   $ inverter, minimum, static
+Ncalbn   calb   cal    vss  vss  nmos_lvt nfin=4 l=20n   $ pulls the 320-fin gate low, switch on
 Ncalonp  calon  calb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ drives the 224-fin power switch gate
-Ncalonn  calon  calb   vss  vss  nmos_lvt nfin=4 l=20n   $ inverter, minimum, static
+Ncalonn  calon  calb   vss  vss  nmos_lvt nfin=4 l=20n   $ pulls the 224-fin gate low, switch off
 Nlvl1bp  lvl1b  lvl1   vdd  vdd  pmos_lvt nfin=1 l=20n   $ minimum, static
 Nlvl1bn  lvl1b  lvl1   vss  vss  nmos_lvt nfin=1 l=20n   $ inverter, minimum, static
 Nlvl0bp  lvl0b  lvl0   vdd  vdd  pmos_lvt nfin=1 l=20n   $ inverter, minimum, static
@@ -26,31 +26,31 @@ Nlvl0bn  lvl0b  lvl0   vss  vss  nmos_lvt nfin=1 l=20n   $ inverter, minimum, st
 
 * 0.3 vdd select (lvl=01)
 Nlow1p   lowb   cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ same gate as the other two selects
-Nlow2p   lowb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nlow3p   lowb   lvl0   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nlow1n   lowb   cal    low1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nlow2n   low1   lvl1b  low2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nlow3n   low2   lvl0   vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nlow2p   lowb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nlow3p   lowb   lvl0   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nlow1n   lowb   cal    low1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nlow2n   low1   lvl1b  low2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nlow3n   low2   lvl0   vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
 Nlowp    low    lowb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ 112 fins of switch gate
-Nlown    low    lowb   vss  vss  nmos_lvt nfin=4 l=20n   $ select driver, minimum, static
+Nlown    low    lowb   vss  vss  nmos_lvt nfin=4 l=20n   $ turns the 112 switch fins off
 
 * 0.5 vdd select (lvl=00)
 Nmid1p   midb   cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ drives the 36-fin pmos half
-Nmid2p   midb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nmid3p   midb   lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nmid1n   midb   cal    mid1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nmid2n   mid1   lvl1b  mid2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nmid3n   mid2   lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nmid2p   midb   lvl1b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nmid3p   midb   lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nmid1n   midb   cal    mid1 vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nmid2n   mid1   lvl1b  mid2 vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nmid3n   mid2   lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
 Nmidp    mid    midb   vdd  vdd  pmos_lvt nfin=4 l=20n   $ 144 fins of switch gate
-Nmidn    mid    midb   vss  vss  nmos_lvt nfin=4 l=20n   $ select driver, minimum, static
+Nmidn    mid    midb   vss  vss  nmos_lvt nfin=4 l=20n   $ turns the 144 switch fins off
 
 * 0.7 vdd select (lvl=10), active low only
 Nhigh1p  highb  cal    vdd  vdd  pmos_lvt nfin=2 l=20n   $ drives 52 fins of pmos switch gate
-Nhigh2p  highb  lvl1   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nhigh3p  highb  lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nhigh1n  highb  cal    high1 vss nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nhigh2n  high1  lvl1   high2 vss nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
-Nhigh3n  high2  lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, minimum, static
+Nhigh2p  highb  lvl1   vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nhigh3p  highb  lvl0b  vdd  vdd  pmos_lvt nfin=2 l=20n   $ decode gate, static
+Nhigh1n  highb  cal    high1 vss nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nhigh2n  high1  lvl1   high2 vss nmos_lvt nfin=2 l=20n   $ decode gate, static
+Nhigh3n  high2  lvl0b  vss  vss  nmos_lvt nfin=2 l=20n   $ decode gate, static
 
 * ------------------------------------------------------------------------------
 * preset ladder

@@ -16,7 +16,7 @@ N4  x1  a   vss vss nmos_lvt nfin=1 l=20n    $ minimum
 N5  x1  b   vss vss nmos_lvt nfin=1 l=20n    $ minimum
 
 * precharge stage
-N6  y1  ck  vdd vdd pmos_lvt nfin=2 l=20n    $ precharge within half a 7 GHz period
+N6  y1  ck  vdd vdd pmos_lvt nfin=2 l=20n    $ precharge within half a cycle at the 20.3 GHz top (ff)
 N7  y1  x1  y1s vss nmos_lvt nfin=2 l=20n    $ evaluate before x1 moves
 N8  y1s ck  vss vss nmos_lvt nfin=2 l=20n    $ evaluate before x1 moves
 

@@ -98,7 +98,7 @@ Ngn0off   gn0    t0b    vss    vss  nmos_lvt nfin=1 l=20n   $ static code gating
 * A unit is two fins at l=150n (1.25 uA). No instance exceeds 16 fins.
 
 * source cells
-Nsrc4a   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n  $ 16 units
+Nsrc4a   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n  $ first half of the 16-unit weight
 Nsrc4b   srcp   gp4    vdd    vdd  pmos_lvt nfin=16 l=150n   $ second half of the 16-unit weight
 Nsrc3    srcp   gp3    vdd    vdd  pmos_lvt nfin=16 l=150n   $ binary weight, units of two fins
 Nsrc2    srcp   gp2    vdd    vdd  pmos_lvt nfin=8 l=150n   $ binary weight, units of two fins
@@ -106,7 +106,7 @@ Nsrc1    srcp   gp1    vdd    vdd  pmos_lvt nfin=4 l=150n   $ binary weight, uni
 Nsrc0    srcp   gp0    vdd    vdd  pmos_lvt nfin=2 l=150n  $ one unit
 
 * sink cells
-Nsnk4a   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n  $ 16 units
+Nsnk4a   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n  $ first half of the 16-unit weight
 Nsnk4b   snkn   gn4    vss    vss  nmos_lvt nfin=16 l=150n   $ second half of the 16-unit weight
 Nsnk3    snkn   gn3    vss    vss  nmos_lvt nfin=16 l=150n   $ binary weight, units of two fins
 Nsnk2    snkn   gn2    vss    vss  nmos_lvt nfin=8 l=150n   $ binary weight, units of two fins
@@ -125,7 +125,7 @@ Ndnoff   idle   dnb    snkn   vss  nmos_lvt nfin=12 l=20n   $ as the steering sw
 * idle node buffer
 * ------------------------------------------------------------------------------
 xbuffer  vctrl  idle   idle   vbp  vbt  vdd  vss  pump_amp
-Chold    idle   vss    {0.5p*cap_spread}
+Chold    idle   vss    {0.5p*cap_spread}  $ holds idle near vctrl, 2 mV a fC of steered charge
 
 * ------------------------------------------------------------------------------
 * sink current regulation
@@ -136,9 +136,9 @@ Chold    idle   vss    {0.5p*cap_spread}
 Nrepsrc  repp   vbp    vdd    vdd  pmos_lvt nfin=4 l=150n  $ two units
 Nrepup   rep    vss    repp   vdd  pmos_lvt nfin=2 l=20n   $ on-switch copy at the code 16 density
 Nrepdn   rep    vdd    repn   vss  nmos_lvt nfin=2 l=20n  $ nearest fin count to the code 16 density
-Nrepsnk  repn   vbn    vss    vss  nmos_lvt nfin=4 l=150n   $ replica of one sink unit
+Nrepsnk  repn   vbn    vss    vss  nmos_lvt nfin=4 l=150n   $ two sink units
 xregul   rep    vctrl  vbn    vbp  vbt  vdd  vss  pump_amp
-Ccomp    vbn    vss    {4p*cap_spread}
+Ccomp    vbn    vss    {4p*cap_spread}    $ dominant pole of the sink regulation loop
 
 * ------------------------------------------------------------------------------
 * wire load

@@ -418,3 +418,102 @@ def test_preset_names_every_node():
     for node in ("xpfd.qu", "xpfd.qd", "xpfd.rst", "xpfd.umy", "xpfd.dmy", "xpfd.bothx",
                  "xfilt.high1", "xfilt.low1", "xfilt.low2"):
         assert f" v({node})=0 " in line + " "
+
+
+# ------------------------------------------------------------------------------
+# Next-stage loads
+# ------------------------------------------------------------------------------
+
+def instance(deck, name):
+    """Words of the instance line that starts with name."""
+    for text in deck.splitlines():
+        words = text.split()
+        if words and words[0] == name:
+            return words
+    raise AssertionError(f"no {name} in the deck")
+
+
+def test_ring_runs_drive_the_converter_spine_and_prescaler():
+    deck = pump.Ring(None, VDD_SS, []).body(5, [0.3, 0.7], 4e-12)
+    assert instance(deck, "xring")[-5:] == ["op", "on", "vdd", "0", "ring"]
+    assert instance(deck, "xd2s") == ["xd2s", "op", "on", "clk", "vdd", "0", "d2s"]
+    assert instance(deck, "xpresc")[1] == "clk" and instance(deck, "xpresc")[-1] == "presc"
+    assert instance(deck, "Cspine") == ["Cspine", "clk", "0", "{cspine}"]
+    assert "Cconv" not in deck
+
+
+def test_spur_run_loads_vbn_and_vbp_with_the_ring():
+    deck = pump.spur_body(14, 9, 0.35, 1e-12, VDD_SS, FREF)
+    replica = instance(deck, "xrep")
+    ring = instance(deck, "xring")
+    assert replica[1:4] == ["vctrl", "vbn", "vbp"]
+    assert ring[1:3] == ["vbn", "vbp"] and ring[-1] == "ring"
+    # band 9 on b4..b0, and both outputs on one node
+    assert ring[3:8] == ["0", "vdd", "0", "0", "vdd"]
+    assert ring[8] == ring[9] and ring[8] not in ("op", "on", "0", "vdd")
+
+
+def test_spur_run_has_no_source_on_the_bias_nets():
+    deck = pump.spur_body(14, 9, 0.35, 1e-12, VDD_SS, FREF)
+    sources = [text.split() for text in deck.splitlines() if text[:1] in "VvIiEeGgBb"]
+    assert sources and all(not {"vbn", "vbp"} & set(words[1:3]) for words in sources)
+    assert [words[0] for words in sources if "vctrl" in words[1:3]] == []
+
+
+# ------------------------------------------------------------------------------
+# Ring runs after a stalled time point
+# ------------------------------------------------------------------------------
+
+class StallingSimulator:
+    """Stalls the first `stalls` runs, then writes a ring at `frequency`."""
+
+    def __init__(self, folder, stalls, frequency):
+        self.folder = folder
+        self.stalls = stalls
+        self.frequency = frequency
+        self.steps = []
+
+    def run(self, name, body, outputs):
+        self.steps.append(float(body.split(".tran 1p ")[1].split()[2]))
+        if len(self.steps) <= self.stalls:
+            raise pump.StallError(f"ngspice stalled in {name}")
+        stop = float(body.split(".tran 1p ")[1].split()[0])
+        moments = [k * 1e-12 for k in range(int(stop / 1e-12))]
+        rows = [f"{t:.6e} {math.sin(2 * math.pi * self.frequency * t):.6e}" for t in moments]
+        (self.folder / "ring.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_stalled_ring_run_reruns_at_a_shorter_step(tmp_path):
+    sim = StallingSimulator(tmp_path, 2, 3.1e9)
+    ring = pump.Ring(sim, VDD_SS, [])
+    ring.measured[(16, 0.5)] = 3.0e9
+    assert ring.frequency(20, 0.5) == pytest.approx(3.1e9, rel=1e-3)
+    # 6.3 ps planned, held to the cap, then shrunk twice
+    assert sim.steps == pytest.approx([4e-12, 3.2e-12, 2.56e-12], rel=1e-3, abs=0)
+    assert ring.retries == 2
+
+
+def test_ring_run_that_always_stalls_fails(tmp_path):
+    ring = pump.Ring(StallingSimulator(tmp_path, 99, 3.1e9), VDD_SS, [])
+    with pytest.raises(BenchError, match="no accepted run"):
+        ring.frequency(20, 0.5)
+
+
+def test_missing_cells_are_named():
+    text = ".subckt ring vbn vbp b4 b3 b2 b1 b0 op on vdd vss\n.ends\n.SUBCKT D2S ip in out vdd vss\n.ends\n"
+    assert pump.missing_cells(text, ["ring", "d2s"]) == []
+    assert pump.missing_cells(text, ["ring", "d2s", "presc"]) == ["presc"]
+    assert pump.missing_cells("* ring d2s presc\n", ["ring", "presc"]) == ["ring", "presc"]
+    assert pump.missing_cells("", ["pump"]) == ["pump"]
+
+
+def test_netlist_without_the_converter_fails_before_any_run(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in pump.CELLS if cell != "d2s"))
+    for name, value in (("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"),
+                        ("SIGNOFF_VDD", VDD_SS), ("SIGNOFF_FREF", FREF)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(sys, "argv", ["pump.py"])
+    with pytest.raises(BenchError, match="no d2s"):
+        pump.main()
+    assert list(tmp_path.glob("*.sp")) == []

@@ -92,8 +92,10 @@ exits non-zero when any ngspice run fails or a waveform can't be measured.
 ### 1.2 Preset
 
 The preset bench (`benches/preset.py`) raises cal with lvl = 00 and both filter nodes at 0 V, then
-again with both at vdd. preset_us is the slowest of the four times to settle within 0.5% of vdd of
-the mid tap. The start-up budget allows 0.35 us, which is the project row preset_settle.
+again with both at vdd. vctrl carries its next stages as in the top level: the pump, idle at its
+reset trim of 16 with both switches off, and the replica's input. preset_us is the slowest of the
+four times to settle within 0.5% of vdd of the mid tap. The start-up budget allows 0.35 us, which is
+the project row preset_settle.
 
 ### 1.3 Tuning
 
@@ -179,15 +181,20 @@ two converter cycles.
 The pump bench (`benches/pump.py`) first calibrates every channel from N = 10 to 20 on the ring, by
 the band choice and trim rule of the logic (CUEVA logic, sections 2 and 3), with whole counts
 taken from the ring's measured frequencies. The ring runs open loop through the replica with vctrl
-from a source, and its differential output carries 0.8 fF a side in place of the converter. The
-ring's gain at each channel's locked vctrl comes from a parabola through the band's three points.
+from a source, and its output drives the converter, which carries the spine and the prescaler with mc
+low. Each ring run is stepped at a fiftieth of the expected period and never above 4 ps, because the
+converter's edges stall the solver at longer steps. A run that still stalls, as many do at ff, is
+repeated at 0.8 of its step (ring_retries). The ring's gain at each channel's locked vctrl comes from a parabola through the
+band's three points.
 
 unit_ua is the pump's current for one code step, into vctrl held at 0.5 vdd. The charge sweep drives
 the PFD from ref and fb sources through 200 ohm with 20 ps edges, and integrates the pump's net
 charge per reference cycle at offsets from -50 to +50 ps. gain_zero_ratio is the slope over ±5 ps
 as a share of the slope over ±50 ps. A dead zone reads near 0. The spur run then places fb at the
 offset of zero net charge, which the pump's leakage and mismatch set, with the filter and replica
-free on vctrl at the channel's locked level. Vm is the amplitude of the reference-frequency part of
+free on vctrl at the channel's locked level. The replica's vbn and vbp drive the ring's gates in the
+channel's band. The ring's outputs are tied together, so every stage rests at the replica's operating
+point and the run keeps its 40 ps step. Vm is the amplitude of the reference-frequency part of
 vctrl over four whole cycles after three, with the slow drift of the R-C1 node removed as a line, and
 
     spur_dbc = 20 log10(Kvco Vm / (2 fref))
