@@ -5,7 +5,7 @@
 """Converter duty bench of CUEVA at one corner, run by signoff.
 
 The ring drives the converter at 5 GHz into the spine and the prescaler. The
-converter and the ring's last stage carry a delvtrand offset on every device,
+converter and every stage of the ring carry a delvtrand offset on every device,
 drawn for each of 30 fixed seeds, and the duty of the clock is measured for
 each seed. The converter is also run at the ring's top frequency.
 """
@@ -38,15 +38,14 @@ TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
-SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 4% of the target
+SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 6% of the target
 DUTY_STEPS = 200
 MIN_CYCLES = 8
 PERIOD_SPREAD = 0.25
 STEP_FACTORS = (1.0, 0.9, 0.8)  # step limits tried when the solver stalls
 RATIO_TOLERANCE = 0.05         # delvtrand must move |vth| by its own value within this share
 CHECK_MODELS = ["nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"]
-MISMATCH_CELL = "ring_cell_mismatch"
-LAST_STAGE = "x4"
+STAGE_CELL = "ring_cell"
 
 
 class BenchError(Exception):
@@ -148,17 +147,29 @@ def cards(lines):
 
 
 def subcircuit(text, name):
-    """(first line index, last line index) of .subckt name ... .ends."""
+    """(first line index, last line index) of .subckt name ... .ends.
+
+    A definition cut short, with another .subckt or another name's .ends
+    before its own, is refused, since its copies would carry the next cell.
+    """
     lines = text.split("\n")
     start = None
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
             continue
-        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            start = index
-        elif start is not None and words[0].lower() == ".ends":
+        keyword = words[0].lower()
+        if start is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                start = index
+        elif keyword == ".subckt":
+            raise BenchError(f"subcircuit {name} has no .ends before {words[1] if len(words) > 1 else 'the next'}")
+        elif keyword == ".ends":
+            if len(words) > 1 and words[1].lower() != name:
+                raise BenchError(f"subcircuit {name} ends as {words[1]}")
             return start, index
+    if start is not None:
+        raise BenchError(f"subcircuit {name} has no .ends")
     raise BenchError(f"no subcircuit {name} in the netlist")
 
 
@@ -204,40 +215,100 @@ def with_offsets(lines, offsets):
     return result
 
 
-def mismatched_netlist(text, converter, last_stage):
-    """The netlist with offsets on the converter and on a private copy of the ring's last stage.
+def stage_cell(instance):
+    """Name of the private copy of the delay cell for one stage of the ring."""
+    return f"{STAGE_CELL}_{instance.lower()}"
 
-    converter and last_stage map device names of d2s and of ring_cell to
-    their offsets in volts.
+
+def call_body(card):
+    """Words of an instance card without its continuation marks and comments."""
+    words = []
+    for line in card:
+        body = line.split("$", 1)[0].split(";", 1)[0]
+        words += body.lstrip("+").split()
+    return words
+
+
+def ring_stages(text):
+    """Instance names of the delay cells the ring calls, in netlist order."""
+    first, last = subcircuit(text, "ring")
+    stages = []
+    for card in cards(text.split("\n")[first + 1:last]):
+        words = call_body(card)
+        if not words or words[0][0] not in "xX":
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        if not names:
+            raise BenchError(f"the ring's call {words[0]} names no subcircuit")
+        if names[-1].lower() == STAGE_CELL:
+            stages.append(words[0])
+    if not stages:
+        raise BenchError(f"the ring calls no {STAGE_CELL}")
+    if len({stage.lower() for stage in stages}) != len(stages):
+        raise BenchError(f"the ring repeats a stage name among {stages}")
+    return stages
+
+
+def point_call(card, cell):
+    """An instance card of the delay cell with its subcircuit name, the last name outside comments, replaced."""
+    for index in reversed(range(len(card))):
+        line = card[index]
+        body = re.split(r"[$;]", line, maxsplit=1)[0]
+        matches = list(re.finditer(rf"(?i)(?<=\s){STAGE_CELL}(?=\s|$)", body))
+        if matches:
+            where = matches[-1]
+            card = list(card)
+            card[index] = line[:where.start()] + cell + line[where.end():]
+            return card
+    raise BenchError(f"no {STAGE_CELL} in the call {card[0].split()[0]}")
+
+
+def mismatched_netlist(text, converter, stages):
+    """The netlist with offsets on the converter and on a private copy of the delay cell for every stage.
+
+    converter maps device names of d2s to their offsets in volts, and stages
+    maps each stage instance of the ring to the offsets of its devices. Every
+    stage the ring calls must be given.
     """
     lines = text.split("\n")
     first, last = subcircuit(text, "d2s")
     lines[first:last + 1] = with_offsets(lines[first:last + 1], converter)
-
     text = "\n".join(lines)
-    first, last = subcircuit(text, "ring_cell")
-    lines = text.split("\n")
-    copy = with_offsets(lines[first:last + 1], last_stage)
-    copy[0] = re.sub(r"(?i)^(\s*\.subckt\s+)ring_cell\b", rf"\g<1>{MISMATCH_CELL}", copy[0])
-    copy[-1] = f".ends {MISMATCH_CELL}"
 
-    text = "\n".join(lines)
+    # private cells, one a stage
+    called = ring_stages(text)
+    given = {stage.lower(): offsets for stage, offsets in stages.items()}
+    if sorted(given) != sorted(stage.lower() for stage in called):
+        raise BenchError(f"offsets given for stages {sorted(stages)}, but the ring calls {called}")
+    for cell in {stage_cell(stage) for stage in called}:
+        if re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\b", text):
+            raise BenchError(f"the netlist already holds a subcircuit {cell}")
+    first, last = subcircuit(text, STAGE_CELL)
+    copies = []
+    for stage in called:
+        copy = with_offsets(lines[first:last + 1], given[stage.lower()])
+        copy[0] = re.sub(rf"(?i)^(\s*\.subckt\s+){STAGE_CELL}\b", rf"\g<1>{stage_cell(stage)}", copy[0])
+        copy[-1] = f".ends {stage_cell(stage)}"
+        copies += copy
+
+    # each stage calls its own copy
     first, last = subcircuit(text, "ring")
-    found = 0
-    for index in range(first + 1, last):
-        words = lines[index].split()
-        if words and words[0].lower() == LAST_STAGE and words[-1].lower() == "ring_cell":
-            lines[index] = re.sub(r"ring_cell\s*$", MISMATCH_CELL, lines[index].rstrip())
-            found += 1
-    if found != 1:
-        raise BenchError(f"{found} instances {LAST_STAGE} of ring_cell in the ring, where one was expected")
-    return "\n".join(lines + copy) + "\n"
+    result, remaining = lines[:first + 1], set(given)
+    for card in cards(lines[first + 1:last]):
+        words = call_body(card)
+        if words and words[0].lower() in remaining:
+            remaining.discard(words[0].lower())
+            card = point_call(card, stage_cell(words[0]))
+        result += card
+    result += lines[last:]
+    return "\n".join(result + copies) + "\n"
 
 
-def flat_names(converter, last_stage):
-    """ngspice's names of the mismatched devices, keyed as (cell, device)."""
+def flat_names(converter, stages):
+    """ngspice's names of the mismatched devices, keyed as (d2s or stage instance, device)."""
     names = {("d2s", device): f"n.xd2s.{device.lower()}" for device in converter}
-    names.update({("ring_cell", device): f"n.xring.{LAST_STAGE}.{device.lower()}" for device in last_stage})
+    for stage, cell_devices in stages.items():
+        names.update({(stage, device): f"n.xring.{stage.lower()}.{device.lower()}" for device in cell_devices})
     return names
 
 
@@ -456,16 +527,26 @@ def search(sim, netlist, target, vdd, log):
 # Seeds
 # ------------------------------------------------------------------------------
 
-def seed_netlist(folder, text, converter, last_stage, sigma, seed):
-    """The seed's netlist file and its offsets, keyed by ngspice's device names."""
-    keys = [("d2s", device) for device in converter] + [("ring_cell", device) for device in last_stage]
-    drawn = draw_offsets([f"{cell}.{device}" for cell, device in keys], sigma, seed)
-    names = flat_names(converter, last_stage)
+def seed_offsets(converter, stages, cell_devices, sigma, seed):
+    """Offsets of one seed as (converter, {stage: offsets}), drawn in netlist order, the converter first."""
+    keys = [("d2s", device) for device in converter]
+    keys += [(stage, device) for stage in stages for device in cell_devices]
+    drawn = draw_offsets([f"{owner}.{device}" for owner, device in keys], sigma, seed)
     converter_offsets = {device: drawn[f"d2s.{device}"] for device in converter}
-    stage_offsets = {device: drawn[f"ring_cell.{device}"] for device in last_stage}
+    stage_offsets = {stage: {device: drawn[f"{stage}.{device}"] for device in cell_devices} for stage in stages}
+    return converter_offsets, stage_offsets
+
+
+def seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed):
+    """The seed's netlist file and its offsets, keyed by ngspice's device names."""
+    converter_offsets, stage_offsets = seed_offsets(converter, stages, cell_devices, sigma, seed)
     cells = folder / f"cells_seed{seed:02d}.spice"
     cells.write_text(mismatched_netlist(text, converter_offsets, stage_offsets))
-    return cells, {names[key]: drawn[f"{key[0]}.{key[1]}"] for key in keys}
+    names = flat_names(converter_offsets, stage_offsets)
+    offsets = {names[("d2s", device)]: value for device, value in converter_offsets.items()}
+    for stage, values in stage_offsets.items():
+        offsets.update({names[(stage, device)]: value for device, value in values.items()})
+    return cells, offsets
 
 
 def settled_state(sim, name, cells, preset, length, start):
@@ -535,13 +616,18 @@ def main():
 
     # seeds
     text = netlist.read_text()
-    converter, last_stage = devices(text, "d2s"), devices(text, "ring_cell")
+    converter, cell_devices, stages = devices(text, "d2s"), devices(text, STAGE_CELL), ring_stages(text)
+    mismatched = len(converter) + len(stages) * len(cell_devices)
     duties, drifts, frequencies, distinct, held_all, files = {}, {}, {}, [], [], {}
     for seed in SEEDS:
-        files[seed], offsets = seed_netlist(folder, text, converter, last_stage, sigma, seed)
+        files[seed], offsets = seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed)
+        if len(offsets) != mismatched:
+            raise BenchError(f"seed {seed} names {len(offsets)} devices, where {mismatched} carry offsets")
         settled = settled_state(sim, f"seed{seed:02d}_settle", files[seed], preset, seed_settle, start)
         cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset, DUTY_RUN, settled,
                                                    offsets)
+        if frequencies[seed] > SETTLE_SPAN * target:
+            raise BenchError(f"seed {seed} runs at {frequencies[seed] / 1e9:.3f} GHz, beyond the settling step")
         duties[seed] = duty_percent(cycles)
         drifts[seed] = duty_drift(cycles)
         distinct.append(len(set(held.values())))
@@ -588,9 +674,10 @@ def main():
         ("vctrl_v", vctrl),
         ("search_runs", len(log)),
         ("seeds", len(duties)),
-        ("mismatch_devices", len(converter) + len(last_stage)),
+        ("mismatch_devices", mismatched),
+        ("mismatch_stages", len(stages)),
         ("mismatch_distinct", min(distinct)),
-        ("mismatch_repeats", len(converter) + len(last_stage) - min(distinct)),
+        ("mismatch_repeats", mismatched - min(distinct)),
         ("mismatch_sigma_mv", math.sqrt(sum(value ** 2 for value in held_all) / len(held_all)) * 1e3),
         ("delvtrand_ratio_min", min(ratios.values())),
         ("delvtrand_ratio_max", max(ratios.values())),

@@ -12,15 +12,15 @@
 * offset drops out. The 1 MOhm bias gives a large-signal time constant near
 * 2 ns, long against the 0.5 ns period at 2 GHz and short enough for a 5 ns
 * start.
-Ccoupp     ip     biasp  {4f*cap_spread}      $ 4x the gate load, 85% of the swing kept
-Ccoupn     in     biasn  {4f*cap_spread}      $ 4x the gate load, 85% of the swing kept
+Ccoupp     ip     biasp  {4f*cap_spread}      $ keeps 86% (ff) to 92% (ss) of the swing at 5 GHz
+Ccoupn     in     biasn  {4f*cap_spread}      $ keeps 86% (ff) to 92% (ss) of the swing at 5 GHz
 Rbiasp     biasp  gainp  {1meg*res_spread}
 Rbiasn     biasn  gainn  {1meg*res_spread}
 
 * ------------------------------------------------------------------------------
 * Self-biased gain stage
 * ------------------------------------------------------------------------------
-Ngainp_up  gainp  biasp  vdd  vdd  pmos_lvt  nfin=2   l=20n   $ gain near 16 at 5 GHz, under 1 fF seen by the ring
+Ngainp_up  gainp  biasp  vdd  vdd  pmos_lvt  nfin=2   l=20n   $ gain 13 (ss) to 19 (ff) at 5 GHz, under 0.8 fF seen by the ring
 Ngainp_dn  gainp  biasp  vss  vss  nmos_lvt  nfin=2   l=20n   $ equal fins put the trip point near vdd/2
 Ngainn_up  gainn  biasn  vdd  vdd  pmos_lvt  nfin=2   l=20n   $ matches the ip side
 Ngainn_dn  gainn  biasn  vss  vss  nmos_lvt  nfin=2   l=20n   $ matches the ip side
@@ -43,8 +43,8 @@ Nmidxn_up  midn   midp   vdd  vdd  pmos_lvt  nfin=2   l=20n   $ half the driver,
 Nmidxn_dn  midn   midp   vss  vss  nmos_lvt  nfin=2   l=20n   $ half the driver, averages without latching
 
 * predriver
-Nprep_up   prep   midp   vdd  vdd  pmos_lvt  nfin=10  l=20n   $ fanout 3 toward the output stage
-Nprep_dn   prep   midp   vss  vss  nmos_lvt  nfin=10  l=20n   $ fanout 3 toward the output stage
+Nprep_up   prep   midp   vdd  vdd  pmos_lvt  nfin=10  l=20n   $ fanout 3.5 into the output stage
+Nprep_dn   prep   midp   vss  vss  nmos_lvt  nfin=10  l=20n   $ fanout 3.5 into the output stage
 Npren_up   pren   midn   vdd  vdd  pmos_lvt  nfin=10  l=20n   $ matches the ip side
 Npren_dn   pren   midn   vss  vss  nmos_lvt  nfin=10  l=20n   $ matches the ip side
 

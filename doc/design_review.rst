@@ -258,3 +258,32 @@ listed in the following table with the fix made and the run that covers each.
      - Each note now names the bench or make target that shows the failure,
        or says that its deck was not kept.
      - The notes in ``doc/notes/``, read one by one.
+
+4. Review of the third landing
+==============================
+
+The corners, model and logic landings were read again as a designer would
+read them. The findings are listed in the following table with the fix made
+and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T4
+     - The converter's duty under mismatch drew offsets for the converter and
+       the ring's last stage only, though every stage's delay sets the high
+       time at the ring's output.
+     - serious
+     - Every ring stage calls its own copy of the delay cell with its own
+       offsets in each of the 30 seeds, beside the converter's devices, at
+       the same sigma of 10 mV. The converter was not changed.
+     - D2s bench with 50 devices mismatched a seed (signoff sim
+       signoff/cueva.toml d2s -j 1 at tt, ss and ff): duty_low 48.02%
+       (tt), 47.48% (ss) and 48.42% (ff), duty_high 52.41%, 52.51% and
+       52.30%, against 46 to 54%, sigma 0.65 to 0.84%.

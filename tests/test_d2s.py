@@ -196,40 +196,133 @@ def cases_netlist():
     return (CASES / "d2s_cells.spice").read_text()
 
 
-def test_offsets_land_on_the_converter_and_the_last_stage_alone():
+def copy_offsets(text, cell):
+    """{device: delvtrand} of the cards in one subcircuit of text."""
+    first, last = d2s.subcircuit(text, cell)
+    held = {}
+    for card in d2s.cards(text.split("\n")[first + 1:last]):
+        body = " ".join(line.split("$")[0] for line in card)
+        if "delvtrand=" in body:
+            held[card[0].split()[0]] = float(body.split("delvtrand=")[1].split()[0])
+    return held
+
+
+def ring_calls(text):
+    first, last = d2s.subcircuit(text, "ring")
+    return {words[0]: [word for word in words if "=" not in word][-1]
+            for words in (d2s.call_body(card) for card in d2s.cards(text.split("\n")[first + 1:last]))
+            if words and words[0][0] in "xX"}
+
+
+def test_every_stage_gets_its_own_copy():
     text = cases_netlist()
     converter = {"Nup": 0.011, "Ndn": -0.007}
-    stage = {"Nin1": 0.003, "Nin2": -0.004, "Ntail": 0.005}
-    result = d2s.mismatched_netlist(text, converter, stage)
+    stages = {"X1": {"Nin1": 0.003, "Nin2": -0.004, "Ntail": 0.005},
+              "X4": {"Nin1": -0.006, "Nin2": 0.008, "Ntail": -0.002}}
+    result = d2s.mismatched_netlist(text, converter, stages)
     lines = result.split("\n")
     assert any(line.startswith("Nup ") and "delvtrand=1.100000e-02" in line and "$ pull-up" in line for line in lines)
     assert any(line.startswith("Ndn ") and "delvtrand=-7.000000e-03" in line for line in lines)
     assert any(line.startswith("+ l=20n delvtrand=-4.000000e-03") for line in lines)
+    assert any(line.startswith("+ l=20n delvtrand=8.000000e-03") for line in lines)
 
-    # the shared cell keeps no offset, the private copy holds them all
-    first, last = d2s.subcircuit(result, "ring_cell")
-    assert not any("delvtrand" in line for line in lines[first:last + 1])
-    first, last = d2s.subcircuit(result, d2s.MISMATCH_CELL)
-    assert sum("delvtrand" in line for line in lines[first:last + 1]) == 3
-
-    # only the last stage takes the copy
-    first, last = d2s.subcircuit(result, "ring")
-    calls = [line.split() for line in lines[first + 1:last] if line.startswith("X")]
-    assert [call[-1] for call in calls] == ["ring_cell", d2s.MISMATCH_CELL]
+    # the shared cell keeps no offset, each copy holds its own stage's
+    assert copy_offsets(result, "ring_cell") == {}
+    assert copy_offsets(result, "ring_cell_x1") == pytest.approx(stages["X1"])
+    assert copy_offsets(result, "ring_cell_x4") == pytest.approx(stages["X4"])
+    assert ring_calls(result) == {"X1": "ring_cell_x1", "X4": "ring_cell_x4"}
 
 
-def test_last_stage_is_x4_of_the_project_ring():
+def project_netlist():
     text = "\n".join((ROOT / "blocks" / f"{cell}.sp").read_text() for cell in ["ring", "d2s"])
-    converter = d2s.devices(text, "d2s")
-    stage = d2s.devices(text, "ring_cell")
-    assert len(stage) == 7
-    result = d2s.mismatched_netlist(text, {name: 0.001 for name in converter}, {name: 0.002 for name in stage})
-    stages = ("X1", "X2", "X3", "X4")
-    calls = [line.split() for line in result.split("\n") if line.split()[:1] and line.split()[0] in stages]
-    assert {call[0]: call[-1] for call in calls} == {"X1": "ring_cell", "X2": "ring_cell", "X3": "ring_cell",
-                                                     "X4": d2s.MISMATCH_CELL}
-    first, last = d2s.subcircuit(result, "d2s")
-    assert sum("delvtrand" in line for line in result.split("\n")[first:last + 1]) == len(converter)
+    return text, d2s.devices(text, "d2s"), d2s.ring_stages(text), d2s.devices(text, "ring_cell")
+
+
+def test_every_stage_of_the_project_ring_is_mismatched():
+    text, converter, stages, cell_devices = project_netlist()
+    assert stages == ["X1", "X2", "X3", "X4"]
+    converter_offsets, stage_offsets = d2s.seed_offsets(converter, stages, cell_devices, 0.01, 1)
+    result = d2s.mismatched_netlist(text, converter_offsets, stage_offsets)
+
+    calls = {stage: cell for stage, cell in ring_calls(result).items() if cell.startswith("ring_cell")}
+    assert calls == {stage: f"ring_cell_{stage.lower()}" for stage in stages}
+    assert copy_offsets(result, "ring_cell") == {}
+    for stage in stages:
+        assert copy_offsets(result, f"ring_cell_{stage.lower()}") == pytest.approx(stage_offsets[stage], rel=1e-6)
+    assert copy_offsets(result, "d2s") == pytest.approx(converter_offsets, rel=1e-6)
+
+    # every device of the seed its own value
+    values = list(converter_offsets.values()) + [value for offsets in stage_offsets.values()
+                                                 for value in offsets.values()]
+    assert len(values) == len(converter) + 4 * len(cell_devices)
+    assert len(set(values)) == len(values)
+
+
+def test_seed_offsets_are_drawn_in_netlist_order():
+    converter, stages = d2s.seed_offsets(["Nup", "Ndn"], ["X1", "X4"], ["Nin1", "Nin2", "Ntail"], 0.01, 1)
+    assert converter == pytest.approx({"Nup": 1.2881848e-02, "Ndn": 1.4494456e-02})
+    assert stages["X1"] == pytest.approx({"Nin1": 6.633581e-04, "Nin2": -7.645437e-03, "Ntail": -1.0921732e-02})
+    assert stages["X4"] == pytest.approx({"Nin1": 3.133452e-04, "Nin2": -1.0221032e-02, "Ntail": -1.4368294e-02})
+
+
+def test_stage_names_follow_ngspice():
+    names = d2s.flat_names({"Nup": 0.001}, {"X1": {"Nin1": 0.001}, "X4": {"Nin1": 0.002, "Ntail": 0.003}})
+    assert names == {("d2s", "Nup"): "n.xd2s.nup", ("X1", "Nin1"): "n.xring.x1.nin1",
+                     ("X4", "Nin1"): "n.xring.x4.nin1", ("X4", "Ntail"): "n.xring.x4.ntail"}
+
+
+def test_every_seed_writes_a_copy_for_every_stage(tmp_path):
+    text, converter, stages, cell_devices = project_netlist()
+    assert (len(converter), len(cell_devices)) == (22, 7)
+    for seed in d2s.SEEDS:
+        cells, offsets = d2s.seed_netlist(tmp_path, text, converter, stages, cell_devices, 0.01, seed)
+        result = cells.read_text()
+        assert cells.name == f"cells_seed{seed:02d}.spice"
+        assert len(offsets) == 50 and len(set(offsets.values())) == 50
+        assert {name: cell for name, cell in ring_calls(result).items() if name in stages} == {
+            "X1": "ring_cell_x1", "X2": "ring_cell_x2", "X3": "ring_cell_x3", "X4": "ring_cell_x4"}
+        assert copy_offsets(result, "ring_cell") == {}
+        for stage in stages:
+            held = copy_offsets(result, f"ring_cell_{stage.lower()}")
+            assert held == pytest.approx({device: offsets[f"n.xring.{stage.lower()}.{device.lower()}"]
+                                          for device in cell_devices}, rel=1e-6)
+        assert copy_offsets(result, "d2s") == pytest.approx(
+            {device: offsets[f"n.xd2s.{device.lower()}"] for device in converter}, rel=1e-6)
+
+
+def test_first_seed_draws_the_converter_then_the_stages():
+    _, converter, stages, cell_devices = project_netlist()
+    converter_offsets, stage_offsets = d2s.seed_offsets(converter, stages, cell_devices, 0.01, 1)
+    drawn = d2s.draw_offsets([f"n{index}" for index in range(50)], 0.01, 1)
+    values = list(drawn.values())
+    assert list(converter_offsets.values()) == values[:22]
+    assert list(stage_offsets["X1"].values()) == values[22:29]
+    assert list(stage_offsets["X4"].values()) == values[43:50]
+    assert stage_offsets["X1"]["Nin1"] == pytest.approx(values[22])
+
+
+def test_two_seeds_differ_on_every_device(tmp_path):
+    text, converter, stages, cell_devices = project_netlist()
+    first_cells, first = d2s.seed_netlist(tmp_path, text, converter, stages, cell_devices, 0.01, 1)
+    second_cells, second = d2s.seed_netlist(tmp_path, text, converter, stages, cell_devices, 0.01, 2)
+    assert first_cells != second_cells and first_cells.read_text() != second_cells.read_text()
+    assert set(first) == set(second)
+    assert all(first[name] != second[name] for name in first)
+
+
+def test_continued_call_is_pointed_at_its_copy():
+    text = (CASES / "d2s_ring_calls.spice").read_text()
+    assert d2s.ring_stages(text) == ["Xa", "Xb", "xc"]
+    offsets = {stage: {"Nin1": 0.001 * index, "Nin2": -0.001 * index}
+               for index, stage in enumerate(["Xa", "Xb", "xc"], 1)}
+    result = d2s.mismatched_netlist(text, {"Nup": 0.002}, offsets)
+    assert ring_calls(result) == {"Xa": "ring_cell_xa", "Xb": "ring_cell_xb", "xc": "ring_cell_xc",
+                                  "Xload": "load_cell"}
+    assert "+ vbn vdd vss ring_cell_xb  $ stage b, not a ring_cell copy" in result
+    assert "xc    sbp sbn op  on  vbn vdd vss ring_cell_xc ; ring_cell of stage c" in result
+    for index, stage in enumerate(["xa", "xb", "xc"], 1):
+        assert copy_offsets(result, f"ring_cell_{stage}") == pytest.approx({"Nin1": 0.001 * index,
+                                                                            "Nin2": -0.001 * index})
 
 
 def test_missing_converter_fails():
@@ -246,15 +339,72 @@ def test_subcircuit_call_in_the_converter_fails():
         d2s.devices(text, "d2s")
 
 
-def test_ring_without_its_last_stage_fails():
-    text = cases_netlist().replace("X4    s1p", "X9    s1p")
+def stage_offsets(stages):
+    return {stage: {"Nin1": 0.001, "Nin2": 0.002, "Ntail": 0.003} for stage in stages}
+
+
+def test_stage_left_without_offsets_fails():
     with pytest.raises(BenchError):
-        d2s.mismatched_netlist(text, {"Nup": 0.001, "Ndn": 0.001}, {"Nin1": 0.001, "Nin2": 0.001, "Ntail": 0.001})
+        d2s.mismatched_netlist(cases_netlist(), {"Nup": 0.001, "Ndn": 0.002}, stage_offsets(["X1"]))
+
+
+def test_offsets_for_a_stage_the_ring_lacks_fail():
+    with pytest.raises(BenchError):
+        d2s.mismatched_netlist(cases_netlist(), {"Nup": 0.001, "Ndn": 0.002}, stage_offsets(["X1", "X4", "X9"]))
+
+
+def test_ring_without_delay_cells_fails():
+    text = cases_netlist().replace("vdd vss ring_cell\n", "vdd vss other_cell\n")
+    with pytest.raises(BenchError):
+        d2s.ring_stages(text)
+
+
+def test_missing_ring_fails():
+    text = cases_netlist().replace(".subckt ring ", ".subckt notring ")
+    with pytest.raises(BenchError):
+        d2s.ring_stages(text)
+
+
+def test_call_without_a_subcircuit_fails():
+    text = cases_netlist().replace("X4    s1p s1n op  on  vbn vbp vdd vss ring_cell", "X4")
+    with pytest.raises(BenchError):
+        d2s.ring_stages(text)
+
+
+def test_repeated_stage_name_fails():
+    text = cases_netlist().replace("X4    s1p", "X1    s1p")
+    with pytest.raises(BenchError):
+        d2s.ring_stages(text)
+
+
+def test_copy_name_already_taken_fails():
+    text = cases_netlist() + "\n.subckt ring_cell_x4 a b\n.ends ring_cell_x4\n"
+    with pytest.raises(BenchError):
+        d2s.mismatched_netlist(text, {"Nup": 0.001, "Ndn": 0.002}, stage_offsets(["X1", "X4"]))
+
+
+@pytest.mark.parametrize("garble", ["empty", "no ends", "wrong ends", "nested"])
+def test_garbled_delay_cell_fails(garble):
+    text = cases_netlist()
+    if garble == "empty":
+        text = ""
+    elif garble == "no ends":
+        text = text.replace(".ends ring_cell\n", "")
+    elif garble == "wrong ends":
+        text = text.replace(".ends ring_cell\n", ".ends ring_band\n")
+    else:
+        text = text.replace("Ctail tail vss {cwire}\n", ".subckt inner a b\n")
+    with pytest.raises(BenchError):
+        d2s.mismatched_netlist(text, {"Nup": 0.001, "Ndn": 0.002}, stage_offsets(["X1", "X4"]))
 
 
 def test_offset_for_an_absent_device_fails():
     with pytest.raises(BenchError):
-        d2s.mismatched_netlist(cases_netlist(), {"Nup": 0.001, "Nmissing": 0.001}, {"Nin1": 0.001})
+        d2s.mismatched_netlist(cases_netlist(), {"Nup": 0.001, "Nmissing": 0.001}, stage_offsets(["X1", "X4"]))
+    stages = stage_offsets(["X1", "X4"])
+    stages["X4"]["Nmissing"] = 0.004
+    with pytest.raises(BenchError):
+        d2s.mismatched_netlist(cases_netlist(), {"Nup": 0.001, "Ndn": 0.002}, stages)
 
 
 # ------------------------------------------------------------------------------
@@ -265,6 +415,18 @@ def test_offsets_read_back_from_the_log():
     text = (CASES / "d2s_delvtrand.log").read_text()
     held = d2s.read_parameters(text, ["n.xd2s.nup", "n.xd2s.ndn"], "delvtrand")
     assert held == {"n.xd2s.nup": pytest.approx(1.288185e-02), "n.xd2s.ndn": pytest.approx(-7.64544e-03)}
+
+
+def test_stage_offsets_read_back_from_the_log():
+    text = (CASES / "d2s_delvtrand_stages.log").read_text()
+    names = ["n.xring.x1.nin1", "n.xring.x4.nin1", "n.xring.x4.ntail"]
+    held = d2s.read_parameters(text, names, "delvtrand")
+    assert held == {"n.xring.x1.nin1": pytest.approx(6.633581e-04), "n.xring.x4.nin1": pytest.approx(3.133452e-04),
+                    "n.xring.x4.ntail": pytest.approx(-1.436829e-02)}
+    with pytest.raises(MeasureError):
+        d2s.read_parameters(text, names + ["n.xring.x2.nin1"], "delvtrand")
+    with pytest.raises(MeasureError):
+        d2s.read_parameters(text.replace("3.133452e-04", "3.13345?e-04"), names, "delvtrand")
 
 
 def test_offset_missing_from_the_log_fails():

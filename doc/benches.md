@@ -161,18 +161,21 @@ following table, beside those at the nominal wire load. Doubled wire loads were 
 ### 1.4 Converter
 
 The converter bench (`benches/d2s.py`) drives the converter from the ring itself, at the band and
-vctrl that a short open-loop search finds for 5.0 GHz, into the spine capacitance and the
-prescaler with mc held low. For each of the seeds 1 to 30 it writes its own copy of the netlist in
-which every device of the converter and of the ring's last stage carries a threshold offset
-(`delvtrand`) drawn from a normal distribution of sigma `sigma_vth`. The offsets are read back from
-ngspice and must match the draw, with no two devices of a seed sharing a value (mismatch_repeats).
-Each seed settles for 3.5 time constants of the converter's self-bias (1.6 ns times res_spread
-and cap_spread) at a step of a sixtieth of the period, and its duty is then measured over ten cycles at a 1 ps step (200 steps
-a cycle). duty_low_pct is the lower of the worst seed and the mean less 3 sigma, and duty_high_pct
-the higher of the worst seed and the mean plus 3 sigma. The seed furthest from 50% is run again
-from a cold operating point for 20 ns, and start_diff_pct is the difference. A last run holds the
-ring at code 0 with vctrl at vdd, where top_count_ok is 1 when every prescaler cycle holds exactly
-two converter cycles.
+vctrl that a short open-loop search finds for 5.0 GHz, into the spine capacitance and the prescaler
+with mc held low. For each of the seeds 1 to 30 it writes its own copy of the netlist in which every
+device of the converter and of all four ring stages carries a threshold offset (`delvtrand`) drawn
+from a normal distribution of sigma `sigma_vth`. Each stage calls its own copy of the delay cell, so
+the four stages carry different offsets. The replica, the band bank and the prescaler carry none.
+The same sigma is given to every device whatever its fins and length, which overstates the mismatch
+of the ring's wide devices. The offsets are read back from ngspice and must match the draw, with no
+two of the 50 devices of a seed sharing a value (mismatch_repeats). Each seed settles for 3.5 time
+constants of the converter's self-bias (1.6 ns times res_spread and cap_spread) at a step of a
+sixtieth of the period, and its duty is then measured over ten cycles at a 1 ps step (200 steps a
+cycle). duty_low_pct is the lower of the worst seed and the mean less 3 sigma, and duty_high_pct the
+higher of the worst seed and the mean plus 3 sigma. The seed furthest from 50% is run again from a
+cold operating point for 20 ns, and start_diff_pct is the difference. A last run holds the ring at
+code 0 with vctrl at vdd, where top_count_ok is 1 when every prescaler cycle holds exactly two
+converter cycles.
 
 ### 1.5 Pump
 
