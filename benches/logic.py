@@ -31,7 +31,11 @@ WINDOW           = (0.25, 0.75)    # share of vdd
 RANGE_STEP       = 0.01            # beyond and inside each range end
 SEARCH_TARGET    = 64
 TRIES            = 3
-DIRECT_WINDOWS   = 5               # 128-cycle lock windows of the aligned feedback case
+LOCK_HOLD        = 1024            # cycles of exactly one feedback edge that declare lock
+LOCK_CYCLES      = (LOCK_HOLD + 1, LOCK_HOLD + 4)   # release to lock, feedback aligned from the second cycle
+LOSS_CYCLES_MAX  = 4               # slipped feedback edge to loss of lock
+OPEN_ERRORS      = (0.01, -0.01, 0.002, -0.002, 0.001, -0.001)
+OPEN_LIMIT       = 12000           # reference cycles, three tries each with its whole acquisition time
 DIRECT_HELD      = 1000
 JITTER_S         = 5e-12
 SEED             = 20231
@@ -293,6 +297,19 @@ def lost_edges(result):
     if not values:
         return None
     return int(values[0])
+
+
+def cycles_to_loss(losses, start, period):
+    """Reference cycles from start to the first loss of lock at or after it, None when there is none."""
+    if period <= 0:
+        raise BenchError(f"reference period {period} is not positive")
+    after = [moment for moment in losses if moment >= start]
+    return (min(after) - start) / period if after else None
+
+
+def error_label(error):
+    """Case label of a fractional frequency error, in percent with its sign (0.002 gives plus0.2)."""
+    return f"{'plus' if error > 0 else 'minus'}{abs(error) * 100:g}"
 
 
 def span_between(result, first_kind, second_kind):
@@ -585,6 +602,21 @@ class Bench:
             self.record(name, passed, {"pslverr": int(error), "ratio_error": status >> 2 & 1,
                                        "ratio_read": hex(ratio), "restarted": int(restarted)})
 
+        # trim 0 would leave the pump off, so it is refused while locked
+        result = self.run("refused_trim0", params, 20, refused_write=1 << 13, refused_address=0x04, hold_cycles=200)
+        error = int(result.get("log_write_error", [0])[0])
+        override = int(result.get("log_override_after_write", [-1])[0])
+        result_word = int(result.get("log_result_after_write", [-1])[0])
+        writes = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
+        restarted = any(window["start_s"] > writes[0] for window in result["windows"]) if writes else True
+        trim = result_word >> 8 & 0x1F if result_word >= 0 else -1
+        passed = (error == 1 and override == 0 and not restarted and result["locked"] and not result["losses"]
+                  and bool(result["end"]["locked"])
+                  and trim == result["trim"] == trim_rule(result["c3"], result["c7"]))
+        self.record("refused_trim0", passed, {"pslverr": error, "override_read": hex(override),
+                                              "restarted": int(restarted), "losses": len(result["losses"]),
+                                              "trim": trim})
+
     # feedback driven by the testbench
     def direct_feedback(self):
         params = self.fits["tt"]
@@ -594,17 +626,45 @@ class Bench:
         cycles = ((result["locks"][0] - result["releases"][0]) / period) if result["locks"] and result["releases"] \
             else -1.0
         held = result["end_cycles"] - (result["locks"][0] - result["reset_s"]) / period if result["locks"] else 0
-        passed = (0 <= cycles <= DIRECT_WINDOWS * linear.GAIN_CYCLES and not result["losses"]
+        passed = (LOCK_CYCLES[0] <= cycles <= LOCK_CYCLES[1] and not result["losses"]
                   and held >= DIRECT_HELD)
         self.record("aligned_jitter", passed, {"lock_cycles": cycles, "losses": len(result["losses"]),
                                                "held_cycles": held})
 
+        # An error e slips the feedback half a period against the sampling edge within 1/(2e) cycles.
         result = self.run("frequency_error", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
                           fb_error=FB_ERROR, hold_cycles=2000)
         actions = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
-        after = [moment for moment in result["losses"] if actions and moment > actions[0]]
-        cycles = (after[0] - actions[0]) / period if after else -1.0
-        self.record("frequency_error", bool(after), {"loss_cycles": cycles})
+        cycles = cycles_to_loss(result["losses"], actions[0], period) if actions else None
+        passed = cycles is not None and cycles <= 1 / FB_ERROR + LOSS_CYCLES_MAX
+        self.record("frequency_error", passed, {"loss_cycles": cycles if cycles is not None else -1.0})
+
+    # open loop: feedback off by a fixed error whenever the loop is released
+    def open_loops(self):
+        params = self.fits["tt"]
+        for error in OPEN_ERRORS:
+            name = f"open_{error_label(error)}"
+            result = self.run(name, params, 20, open_error=error, limit_cycles=OPEN_LIMIT)
+            passed = (not result["locked"] and result["fail"] and len(result["releases"]) == TRIES
+                      and tries_seen(result) == TRIES)
+            self.record(name, passed, {"error_pct": error * 100, "locks": len(result["locks"]),
+                                       "releases": len(result["releases"]), "tries": tries_seen(result),
+                                       "fail": int(result["fail"]),
+                                       "end_us": (result["marks"][-1][0] - result["reset_s"]) * 1e6})
+
+    # one feedback edge added or removed after lock
+    def slips(self):
+        params = self.fits["tt"]
+        period = 1 / params["fref"]
+        for slip, label in ((1, "added"), (-1, "removed")):
+            name = f"slip_{label}"
+            result = self.run(name, params, 20, slip=slip)
+            moments = result.get("log_slip_time", [])
+            cycles = cycles_to_loss(result["losses"], moments[0], period) if len(moments) == 1 else None
+            early = [moment for moment in result["losses"] if moments and moment < moments[0]]
+            passed = result["locked"] and cycles is not None and cycles <= LOSS_CYCLES_MAX and not early
+            self.record(name, passed, {"loss_cycles": cycles if cycles is not None else -1.0,
+                                       "losses_before": len(early)})
 
     # count error in the 0.7 vdd window
     def count_errors(self):
@@ -811,6 +871,7 @@ def main(argv):
     bench = Bench(load_fits(options.params, names), folder, options.rtl)
     groups = [("cold", lambda: [bench.cold_starts(corner) for corner in corners]),
               ("range", bench.range_ends), ("refused", bench.refused_writes), ("direct", bench.direct_feedback),
+              ("open", bench.open_loops), ("slip", bench.slips),
               ("count", bench.count_errors), ("centre", bench.near_centre), ("span", bench.span_edge),
               ("divider", bench.slow_divider),
               ("temperature", bench.temperature_ends), ("bandwidth", bench.temperature_loops),

@@ -2,10 +2,11 @@
 # ------------------------------------------------------------------------------
 # reset.py  Icarus reset test of the CUEVA logic
 # ------------------------------------------------------------------------------
-"""Bench `reset`: every output bit of cueva_ctrl defined in and after reset.
+"""Bench `reset`: every output bit of cueva_ctrl defined from reset through every sequencer state.
 
-Prints unknowns, the output bits that were X or Z at any check of either copy
-(feedback running, feedback held still), and cpu_min.
+Prints unknowns, the output bits that were X or Z at any check of any copy,
+state_errors, the states whose reaching differs from what each copy's feedback
+must give, and cpu_min.
 """
 
 import argparse
@@ -33,7 +34,16 @@ OUTPUTS = {
     "locked":  1,
     "fail":    1,
 }
-COPIES = ("running", "still")
+COPIES = ("offset", "aligned", "still")
+STATES = ("PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED", "FAIL")
+
+# states each copy must reach, and no other: feedback 1% off after release,
+# feedback on the reference after release, feedback held at 0
+EXPECTED = {
+    "offset":  {"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "FAIL"},
+    "aligned": {"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED"},
+    "still":   {"PRESET", "SEARCH", "GAIN", "FAIL"},
+}
 
 
 class ResetError(Exception):
@@ -51,17 +61,20 @@ def whole(word, what, where):
 
 
 def read_log(path):
-    """Unknown bit count of every output, as {copy.name: count}.
+    """Unknown bit count of every output, as {copy.name: count}, and the states
+    reached, as {copy: set of state names}.
 
     The log must hold one line for each output of each copy, with the width of
-    the port table, and end with the number of checks made.
+    the port table, one line for each state of each copy, and end with the
+    number of checks made.
     """
     try:
         lines = pathlib.Path(path).read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise ResetError(f"can't read {path}: {error}") from None
     expected = {f"{copy}.{name}": width for copy in COPIES for name, width in OUTPUTS.items()}
-    counts = {}
+    states = {f"{copy}.{state}" for copy in COPIES for state in STATES}
+    counts, flags = {}, {}
     samples = None
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
@@ -72,6 +85,16 @@ def read_log(path):
             samples = whole(words[1], "check count", where)
             if samples == 0:
                 raise ResetError(f"{where}: no checks were made")
+            continue
+        if len(words) == 3 and words[0] == "state":
+            name = words[1]
+            if name not in states:
+                raise ResetError(f"{where}: {name} is not a state of a copy")
+            if name in flags:
+                raise ResetError(f"{where}: {name} appears twice")
+            if words[2] not in ("0", "1"):
+                raise ResetError(f"{where}: {name} has flag {words[2]!r}, not 0 or 1")
+            flags[name] = words[2] == "1"
             continue
         if len(words) != 4 or words[0] != "output":
             raise ResetError(f"{where}: unexpected line {line.strip()[:60]!r}")
@@ -90,9 +113,23 @@ def read_log(path):
     if samples is None:
         raise ResetError(f"{path}: no end line")
     missing = [name for name in expected if name not in counts]
+    missing += sorted(states - set(flags))
     if missing:
         raise ResetError(f"{path}: no line for {', '.join(missing)}")
-    return counts
+    reached = {copy: {state for state in STATES if flags[f"{copy}.{state}"]} for copy in COPIES}
+    return counts, reached
+
+
+def state_errors(reached, expected=EXPECTED):
+    """Lines for each state that a copy missed or reached against its expectation."""
+    errors = []
+    for copy in COPIES:
+        for state in STATES:
+            if state in expected[copy] and state not in reached[copy]:
+                errors.append(f"{copy} never reached {state}")
+            elif state not in expected[copy] and state in reached[copy]:
+                errors.append(f"{copy} reached {state}")
+    return errors
 
 
 # ------------------------------------------------------------------------------
@@ -123,11 +160,17 @@ def main():
         folder, "compile")
     run(["vvp", "-n", "reset.vvp"], folder, "simulate")
 
-    counts = read_log(folder / "reset.log")
+    counts, reached = read_log(folder / "reset.log")
     for name, unknown in counts.items():
         if unknown:
             print(f"{name}: {unknown} unknown bits", file=sys.stderr)
+    for copy in COPIES:
+        print(f"{copy}: reached {' '.join(state for state in STATES if state in reached[copy])}", file=sys.stderr)
+    errors = state_errors(reached)
+    for line in errors:
+        print(line, file=sys.stderr)
     print(f"unknowns = {sum(counts.values())}")
+    print(f"state_errors = {len(errors)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.4g}")
     return 0

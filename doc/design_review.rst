@@ -80,12 +80,12 @@ The findings and their cover are listed in the following table.
      - The lock detector closed its windows on the reference edge that the
        feedback edges sit on, so counts read 31, 32 or 33.
      - serious
-     - Cumulative count difference sampled on the falling reference edge, lock
-       within ±1 for 128 cycles, loss at ±2.
+     - Feedback count sampled on the falling reference edge, half a period
+       from the feedback edges at lock (the detector itself is now that of
+       T1).
      - Logic bench: feedback aligned to the reference with seeded ±5 ps
-       jitter locks 129 cycles after release, inside the first of five
-       windows, with no loss in 1002 cycles. A 1% frequency error after
-       lock is reported as loss 153 cycles later.
+       jitter locks 1028 cycles after release with no loss in 1002 cycles.
+       A 1% frequency error after lock is reported as loss 53 cycles later.
    * - DR6
      - A calibration that can't succeed went unseen and relocked forever, and
        P=10 with S=1 (N=21) was accepted.
@@ -185,8 +185,9 @@ are listed in the following table with their state in this design.
        -2 although the loop has locked, so lock is never declared and the
        sequencer ends in its fail state.
      - serious
-     - Until lock is declared, zero the difference and restart the 128-cycle
-       count whenever it leaves ±1. Keep the baseline fixed after lock.
+     - Until lock is declared, any cycle without exactly one feedback edge
+       starts the 1024-cycle run again, so a slip during acquisition only
+       delays lock (T1).
      - Logic bench: the feedback phase at release swept over eight points of
        a reference period at a -14.2% starting error (the band at the limit
        of its high-end margin) locks in every case, one cycle slip
@@ -258,3 +259,49 @@ listed in the following table with the fix made and the run that covers each.
      - Each note now names the bench or make target that shows the failure,
        or says that its deck was not kept.
      - The notes in ``doc/notes/``, read one by one.
+
+4. Review of the third landing
+==============================
+
+The corners, model and logic landings were read as a designer would read
+them. The findings on the logic are listed in the following table with the
+fix made and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The lock detector declared lock while the count difference stayed
+       within ±1 for 128 cycles, so any frequency error below 1.56% was
+       declared locked, and one slipped cycle after lock went unreported.
+       With OVERRIDE trim 0 the loop is open, and since lock cleared the
+       tries, fail never rose.
+     - serious
+     - Lock after 1024 consecutive cycles of exactly one feedback edge, which
+       no error of 1/1024 (0.098%) or more can give, and loss at the first
+       cycle after lock without exactly one edge. Tries are cleared once lock
+       has held 2048 cycles, and a trim override of 0 is refused with
+       pslverr (note "Lock detector accepted an open loop").
+     - Logic bench: feedback 1%, 0.2% and 0.1% off in either direction
+       whenever the loop is released never locks and ends in FAIL after
+       three tries (open cases), an added and a removed feedback edge after
+       lock are reported as loss 3.4 and 3.0 cycles later (slip cases), and
+       OVERRIDE trim 0 is refused while locked with no restart
+       (refused_trim0). Cold starts lock at 8.21 to 8.28 us at tt, ss and ff.
+   * - T9
+     - The reset test ran 400 reference cycles, so no state after SEARCH was
+       reached under the unknown-output check.
+     - minor
+     - Two copies take their feedback from a behavioural oscillator that
+       follows lvl and b, 1% off after release in one and on the reference
+       in the other. The test runs until both have settled.
+     - Reset test: the first copy reaches PRESET, SEARCH, GAIN, RELEASE,
+       ACQUISITION and FAIL, the second the same states to LOCKED, the copy
+       with the feedback held at 0 reaches FAIL, with no unknown output bit
+       (rows reset and reset_states).

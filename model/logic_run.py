@@ -32,29 +32,32 @@ WINDOW_LEVELS    = {0: 0.5, 1: 0.3, 2: 0.7}
 RESET, RELEASE, LOCK, UNLOCK, FAIL, ACTION, REF_STOP, REF_START, FINISH = range(1, 10)
 
 DEFAULTS = {
-    "start_v":        0.0,
-    "reset_cycles":   4,
-    "override":       -1,
-    "limit_cycles":   REF_CYCLES_LIMIT,
-    "until_release":  0,
-    "fail_hold":      20,
-    "action_delay":   20,
-    "action_at":      -1,
-    "hold_cycles":    HOLD_CYCLES,
-    "after_limit":    REF_CYCLES_LIMIT,
-    "relock":         0,
-    "relock_hold":    100,
-    "drift":          1.0,
-    "drift_ramp":     1,
-    "stop_s":         0.0,
-    "fb_error":       0.0,
-    "fb_direct":      0,
-    "jitter_s":       0.0,
-    "seed":           1,
-    "count_error":    0,
-    "inject_after":   118,
-    "release_count":  -1,
-    "refused_write":  -1,
+    "start_v":         0.0,
+    "reset_cycles":    4,
+    "override":        -1,
+    "limit_cycles":    REF_CYCLES_LIMIT,
+    "until_release":   0,
+    "fail_hold":       20,
+    "action_delay":    20,
+    "action_at":       -1,
+    "hold_cycles":     HOLD_CYCLES,
+    "after_limit":     REF_CYCLES_LIMIT,
+    "relock":          0,
+    "relock_hold":     100,
+    "drift":           1.0,
+    "drift_ramp":      1,
+    "stop_s":          0.0,
+    "fb_error":        0.0,
+    "fb_direct":       0,
+    "jitter_s":        0.0,
+    "seed":            1,
+    "count_error":     0,
+    "inject_after":    118,
+    "release_count":   -1,
+    "refused_write":   -1,
+    "refused_address": 0,
+    "open_error":      0.0,
+    "slip":            0,
 }
 
 WINDOW_KEYS = ("window_start", "window_band", "window_lvl", "window_cycles", "window_count")
@@ -266,8 +269,8 @@ def summary(log, cpu_s=0.0):
     else:
         result["vctrl_min_v"], result["vctrl_max_v"] = vctrl_range(rows, first_release)
     for key in ("write_error", "p_before", "p_after", "s_before", "s_after", "status_after_write",
-                "ratio_after_write", "lost_fb_edges", "inject_time", "release_count", "ratio_error",
-                "override_error"):
+                "ratio_after_write", "override_after_write", "result_after_write", "slip_time", "lost_fb_edges",
+                "inject_time", "release_count", "ratio_error", "override_error"):
         if key in log:
             result["log_" + key] = log[key]
     return result

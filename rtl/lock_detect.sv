@@ -1,9 +1,9 @@
 // ------------------------------------------------------------------------------
-// lock_detect.sv  cumulative count difference lock detector
+// lock_detect.sv  one feedback edge in every reference cycle
 // ------------------------------------------------------------------------------
 module lock_detect #(
   parameter int WIDTH = 8,
-  parameter int HOLD  = 128
+  parameter int HOLD  = 1024
 ) (
   input  logic             refclk,
   input  logic             rst_n,
@@ -13,40 +13,34 @@ module lock_detect #(
   output logic             lost
 );
 
-  logic signed [WIDTH+1:0] difference;
-  logic signed [WIDTH+1:0] difference_next;
-  logic                    near;
-  logic [7:0]              held;
+  localparam int HELD_WIDTH = $clog2(HOLD);
 
-  assign difference_next = difference + $signed({2'b00, edges}) - 1;
-  assign near            = difference_next >= -1 && difference_next <= 1;
+  logic                  single;
+  logic [HELD_WIDTH-1:0] held;
 
-  // Before lock a step outside ±1 zeroes the difference and restarts the hold,
-  // because a cycle slip during acquisition would otherwise leave it at -2 for
-  // good. After lock the baseline is kept and a step outside ±1 is a loss.
+  // At lock the feedback edges sit by the rising reference edge, half a
+  // period from the falling edge on which fb_count samples, so every cycle
+  // holds exactly one. A frequency error of 1/HOLD or more slips a whole
+  // feedback period within the hold and gives a cycle with none or two.
+  assign single = edges == WIDTH'(1);
+
   always_ff @(posedge refclk or negedge rst_n) begin
     if (!rst_n) begin
-      difference <= '0;
-      held       <= '0;
-      locked     <= 1'b0;
-      lost       <= 1'b0;
+      held   <= '0;
+      locked <= 1'b0;
+      lost   <= 1'b0;
     end else if (!run) begin
-      difference <= '0;
-      held       <= '0;
-      locked     <= 1'b0;
-      lost       <= 1'b0;
+      held   <= '0;
+      locked <= 1'b0;
+      lost   <= 1'b0;
     end else if (!locked) begin
-      if (near) begin
-        difference <= difference_next;
-        held       <= held + 1'b1;
-        if (held == 8'(HOLD - 1)) locked <= 1'b1;
+      if (!single) begin
+        held <= '0;
       end else begin
-        difference <= '0;
-        held       <= '0;
+        held <= held + 1'b1;
+        if (held == HELD_WIDTH'(HOLD - 1)) locked <= 1'b1;
       end
-    end else if (near) begin
-      difference <= difference_next;
-    end else begin
+    end else if (!single) begin
       lost <= 1'b1;
     end
   end

@@ -44,6 +44,7 @@ module registers (
   logic        setup;
   logic        access;
   logic        ratio_refused;
+  logic        override_refused;
   logic [31:0] read_value;
 
   // transfer phases
@@ -53,6 +54,9 @@ module registers (
 
   // N = 2P + S must lie in 10..20
   assign ratio_refused = pwdata[3:0] < 4'd5 || pwdata[3:0] > 4'd10 || (pwdata[3:0] == 4'd10 && pwdata[4]);
+
+  // trim 0 leaves the pump off and the loop open
+  assign override_refused = pwdata[13] && pwdata[12:8] == 5'd0;
 
   // read data
   always_comb begin
@@ -74,7 +78,7 @@ module registers (
       prdata  <= '0;
       pslverr <= 1'b0;
     end else begin
-      pslverr <= setup && pwrite && paddr == RATIO && ratio_refused;
+      pslverr <= setup && pwrite && ((paddr == RATIO && ratio_refused) || (paddr == OVERRIDE && override_refused));
       if (setup) prdata <= pwrite ? '0 : read_value;
     end
   end
@@ -102,7 +106,7 @@ module registers (
           restart     <= 1'b1;
         end
       end
-      if (access && pwrite && paddr == OVERRIDE) begin
+      if (access && pwrite && paddr == OVERRIDE && !override_refused) begin
         band_override <= pwdata[4:0];
         band_en       <= pwdata[5];
         trim_override <= pwdata[12:8];

@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------------------
 module sequencer #(
   parameter int PRESET  = 88,
-  parameter int ACQUIRE = 1024,
+  parameter int ACQUIRE = 2048,
+  parameter int SETTLED = 2048,
   parameter int TRIES   = 3
 ) (
   input  logic       refclk,
@@ -49,16 +50,18 @@ module sequencer #(
     FAILED      = 4'd6
   } state_t;
 
-  state_t     current;
-  logic [9:0] timer;
-  logic [4:0] band;
-  logic       try_failed;
+  localparam int TIMER_WIDTH = 12;
+
+  state_t                 current;
+  logic [TIMER_WIDTH-1:0] timer;
+  logic [4:0]             band;
+  logic                   try_failed;
 
   // try outcome
   always_comb begin
     case (current)
       GAIN:        try_failed = trim_failed;
-      ACQUISITION: try_failed = !lock_locked && timer == 10'(ACQUIRE - 1);
+      ACQUISITION: try_failed = !lock_locked && timer == TIMER_WIDTH'(ACQUIRE - 1);
       LOCKED:      try_failed = lock_lost;
       default:     try_failed = 1'b0;
     endcase
@@ -89,7 +92,7 @@ module sequencer #(
     end else begin
       timer <= timer + 1'b1;
       case (current)
-        PRESET_MID: if (timer == 10'(PRESET - 1)) begin
+        PRESET_MID: if (timer == TIMER_WIDTH'(PRESET - 1)) begin
           current <= SEARCH;
           timer   <= '0;
           if (band_en) current <= GAIN;
@@ -98,19 +101,30 @@ module sequencer #(
           current <= GAIN;
           timer   <= '0;
         end
+        // The release preset is timed from the end of the last gain count,
+        // since lvl is already back at 0.5 vdd through the margin check and
+        // the trim division.
         GAIN: if (trim_done) begin
           current <= RELEASE;
-          timer   <= '0;
           band    <= trim_code;
           t       <= trim_value;
+        end else if (trim_lvl != 2'b00) begin
+          timer <= '0;
         end
-        RELEASE: if (timer == 10'(PRESET - 1)) begin
+        RELEASE: if (timer >= TIMER_WIDTH'(PRESET - 1)) begin
           current <= ACQUISITION;
           timer   <= '0;
         end
         ACQUISITION: if (lock_locked) begin
           current <= LOCKED;
-          tries   <= '0;
+          timer   <= '0;
+        end
+        // An open loop can hold one edge a cycle for a while when its error
+        // is small, so tries are cleared only once lock has held SETTLED
+        // cycles, and such a loop still ends in FAILED.
+        LOCKED: if (timer == TIMER_WIDTH'(SETTLED - 1)) begin
+          timer <= timer;
+          tries <= '0;
         end
         default: timer <= '0;
       endcase

@@ -246,6 +246,32 @@ def test_tries_count_first_trials():
     assert logic.tries_seen({"windows": search + search}) == 2
 
 
+def test_cycles_to_loss_takes_the_first_loss_after_the_start():
+    period = 4e-9
+    assert logic.cycles_to_loss([8.0e-6, 8.5e-6], 8.0e-6 - 3 * period, period) == pytest.approx(3.0)
+    assert logic.cycles_to_loss([8.5e-6, 8.0e-6], 8.0e-6 - 3 * period, period) == pytest.approx(3.0)
+    assert logic.cycles_to_loss([7.0e-6, 8.0e-6], 7.5e-6, period) == pytest.approx(125.0)
+    assert logic.cycles_to_loss([7.0e-6], 7.5e-6, period) is None
+    assert logic.cycles_to_loss([], 7.5e-6, period) is None
+
+
+def test_cycles_to_loss_needs_a_period():
+    with pytest.raises(logic.BenchError):
+        logic.cycles_to_loss([8.0e-6], 7.0e-6, 0.0)
+
+
+def test_error_labels():
+    assert logic.error_label(0.01) == "plus1"
+    assert logic.error_label(-0.002) == "minus0.2"
+    assert logic.error_label(0.001) == "plus0.1"
+    assert len({logic.error_label(error) for error in logic.OPEN_ERRORS}) == len(logic.OPEN_ERRORS)
+
+
+def test_open_errors_reach_the_rejected_bound():
+    assert min(abs(error) for error in logic.OPEN_ERRORS) * logic.LOCK_HOLD >= 1
+    assert {error > 0 for error in logic.OPEN_ERRORS} == {True, False}
+
+
 @pytest.mark.parametrize("shares, worst", [
     ({10: 0.30, 11: 0.72}, 11), ({10: 0.72, 11: 0.30}, 10), ({10: 0.60, 11: 0.30}, 11), ({10: 0.30, 11: 0.60}, 10),
 ])

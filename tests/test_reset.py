@@ -11,10 +11,13 @@ import reset  # noqa: E402
 from reset import ResetError  # noqa: E402
 
 
-def log_lines(unknown=None, end="end 3641"):
+def log_lines(unknown=None, end="end 3641", reached=None):
     unknown = unknown or {}
+    reached = reset.EXPECTED if reached is None else reached
     lines = [f"output {copy}.{name} {width} {unknown.get(f'{copy}.{name}', 0)}"
              for copy in reset.COPIES for name, width in reset.OUTPUTS.items()]
+    lines += [f"state {copy}.{state} {int(state in reached[copy])}"
+              for copy in reset.COPIES for state in reset.STATES]
     return lines + ([end] if end else [])
 
 
@@ -29,23 +32,78 @@ def write(tmp_path, lines):
 # ------------------------------------------------------------------------------
 
 def test_clean_log_counts_nothing(tmp_path):
-    counts = reset.read_log(write(tmp_path, log_lines()))
-    assert len(counts) == 24
+    counts, reached = reset.read_log(write(tmp_path, log_lines()))
+    assert len(counts) == 36
     assert sum(counts.values()) == 0
+    assert reached == reset.EXPECTED
 
 
 def test_unknown_bits_add_up_by_output(tmp_path):
-    counts = reset.read_log(write(tmp_path, log_lines({"running.prdata": 3, "still.lvl": 2})))
-    assert counts["running.prdata"] == 3
+    counts, _ = reset.read_log(write(tmp_path, log_lines({"offset.prdata": 3, "still.lvl": 2})))
+    assert counts["offset.prdata"] == 3
     assert counts["still.lvl"] == 2
     assert counts["still.prdata"] == 0
     assert sum(counts.values()) == 5
 
 
 def test_one_unknown_output_bit_counts(tmp_path):
-    counts = reset.read_log(write(tmp_path, log_lines({"still.en": 1})))
+    counts, _ = reset.read_log(write(tmp_path, log_lines({"still.en": 1})))
     assert sum(counts.values()) == 1
     assert [name for name, value in counts.items() if value] == ["still.en"]
+
+
+# ------------------------------------------------------------------------------
+# States
+# ------------------------------------------------------------------------------
+
+def test_states_are_read_by_copy(tmp_path):
+    reached = {"offset": {"PRESET", "SEARCH"}, "aligned": {"LOCKED"}, "still": set()}
+    _, read = reset.read_log(write(tmp_path, log_lines(reached=reached)))
+    assert read == reached
+
+
+def test_expected_states_give_no_error():
+    assert reset.state_errors(reset.EXPECTED) == []
+
+
+def test_a_state_not_reached_is_an_error():
+    reached = {copy: set(states) for copy, states in reset.EXPECTED.items()}
+    reached["aligned"].discard("LOCKED")
+    reached["offset"].discard("RELEASE")
+    assert reset.state_errors(reached) == ["offset never reached RELEASE", "aligned never reached LOCKED"]
+
+
+def test_a_state_reached_against_the_feedback_is_an_error():
+    reached = {copy: set(states) for copy, states in reset.EXPECTED.items()}
+    reached["offset"].add("LOCKED")
+    reached["aligned"].add("FAIL")
+    assert reset.state_errors(reached) == ["offset reached LOCKED", "aligned reached FAIL"]
+
+
+def test_missing_state_line_fails(tmp_path):
+    lines = [line for line in log_lines() if not line.startswith("state aligned.LOCKED ")]
+    with pytest.raises(ResetError, match="no line for aligned.LOCKED"):
+        reset.read_log(write(tmp_path, lines))
+
+
+def test_garbled_state_flag_fails(tmp_path):
+    lines = [line.replace("state still.GAIN 1", "state still.GAIN x") for line in log_lines()]
+    with pytest.raises(ResetError, match="not 0 or 1"):
+        reset.read_log(write(tmp_path, lines))
+
+
+def test_unknown_state_fails(tmp_path):
+    lines = log_lines()
+    lines.insert(40, "state offset.IDLE 1")
+    with pytest.raises(ResetError, match="offset.IDLE is not a state"):
+        reset.read_log(write(tmp_path, lines))
+
+
+def test_repeated_state_fails(tmp_path):
+    lines = log_lines()
+    lines.insert(40, "state still.FAIL 1")
+    with pytest.raises(ResetError, match="still.FAIL appears twice"):
+        reset.read_log(write(tmp_path, lines))
 
 
 # ------------------------------------------------------------------------------
@@ -54,7 +112,7 @@ def test_one_unknown_output_bit_counts(tmp_path):
 
 def test_garbled_count_fails(tmp_path):
     lines = log_lines()
-    lines[7] = "output running.b 5 x"
+    lines[7] = "output offset.b 5 x"
     with pytest.raises(ResetError, match="not a whole number"):
         reset.read_log(write(tmp_path, lines))
 
@@ -78,14 +136,14 @@ def test_missing_output_fails(tmp_path):
 
 
 def test_wrong_width_fails(tmp_path):
-    lines = [line.replace("output running.t 5 0", "output running.t 4 0") for line in log_lines()]
+    lines = [line.replace("output aligned.t 5 0", "output aligned.t 4 0") for line in log_lines()]
     with pytest.raises(ResetError, match="4 bits wide, not 5"):
         reset.read_log(write(tmp_path, lines))
 
 
 def test_more_unknown_bits_than_width_fail(tmp_path):
     with pytest.raises(ResetError, match="2 unknown bits of 1"):
-        reset.read_log(write(tmp_path, log_lines({"running.cal": 2})))
+        reset.read_log(write(tmp_path, log_lines({"aligned.cal": 2})))
 
 
 def test_repeated_output_fails(tmp_path):
@@ -102,7 +160,7 @@ def test_no_checks_fail(tmp_path):
 
 def test_line_after_end_fails(tmp_path):
     with pytest.raises(ResetError, match="after the end"):
-        reset.read_log(write(tmp_path, log_lines() + ["output running.en 1 0"]))
+        reset.read_log(write(tmp_path, log_lines() + ["output offset.en 1 0"]))
 
 
 def test_missing_log_fails(tmp_path):

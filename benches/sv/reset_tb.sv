@@ -1,18 +1,66 @@
 // ------------------------------------------------------------------------------
-// reset_tb.sv  unknown output bits of cueva_ctrl through reset
+// reset_tb.sv  unknown outputs and states of cueva_ctrl from reset
 // ------------------------------------------------------------------------------
 `timescale 1ns/1ps
 
+// ------------------------------------------------------------------------------
+// Behavioural feedback
+// ------------------------------------------------------------------------------
+// Feedback at (1.31 - 0.02 b) of the reference at 0.5 vdd, 0.75 of that at
+// 0.3 vdd and 1.25 at 0.7 vdd, so the search ends on band 15 or 16 and the
+// gain counts (about 96 and 160) pass the margin check. After release it runs OFFSET off
+// the reference, or with FOLLOW it rises SKEW_NS after every reference edge.
+module reset_ring #(
+  parameter real REF_NS  = 4.0,
+  parameter real OFFSET  = 0.0,
+  parameter bit  FOLLOW  = 1'b0,
+  parameter real SKEW_NS = 0.1
+) (
+  input  logic       refclk,
+  input  logic       en,
+  input  logic [1:0] lvl,
+  input  logic [4:0] b,
+  output logic       fb
+);
+
+  function automatic real rate(input logic released, input logic [1:0] level, input logic [4:0] band);
+    real gain;
+    if (^{released, level, band} === 1'bx) return 1.0;
+    if (released) return 1.0 + OFFSET;
+    case (level)
+      2'b01:   gain = 0.75;
+      2'b10:   gain = 1.25;
+      default: gain = 1.0;
+    endcase
+    return (1.31 - 0.02 * band) * gain;
+  endfunction
+
+  initial fb = 1'b0;
+
+  always begin
+    if (FOLLOW && en === 1'b1) begin
+      @(posedge refclk);
+      #(SKEW_NS) fb = 1'b1;
+      #(REF_NS / 2.0) fb = 1'b0;
+    end else begin
+      #(REF_NS / rate(en, lvl, b) / 2.0) fb = ~fb;
+    end
+  end
+
+endmodule
+
+// ------------------------------------------------------------------------------
+// Testbench
+// ------------------------------------------------------------------------------
 module reset_tb;
 
   localparam real REF_NS   = 4.0;
-  localparam real FB_NS    = 3.7;         // unrelated to the reference
+  localparam real OFFSET   = 0.01;
   localparam int  HELD     = 50;          // reference cycles in reset
-  localparam int  RUN      = 400;         // reference cycles after release
-  localparam real CHECK_NS = 0.5;
+  localparam int  LIMIT    = 12000;       // reference cycles after release
+  localparam int  AFTER    = 100;         // reference cycles after the last copy settles
 
   logic        refclk   = 1'b0;
-  logic        fb       = 1'b0;
   logic        rst_n    = 1'b1;
   logic        psel     = 1'b0;
   logic        penable  = 1'b0;
@@ -20,8 +68,11 @@ module reset_tb;
   logic [7:0]  paddr    = 8'h00;
   logic [31:0] pwdata   = 32'h0;
   logic        checking = 1'b0;
+  logic        offset_fb;
+  logic        aligned_fb;
 
-  // Two copies: one with the feedback clock running, one with it held at 0,
+  // Three copies: feedback 1% off after release (ends in FAIL), feedback on
+  // the reference after release (ends in LOCKED), and feedback held at 0,
   // whose feedback domain is defined by the asynchronous reset alone.
   `define CUEVA_OUTPUTS(prefix) \
     logic [31:0] prefix``_prdata; \
@@ -37,7 +88,8 @@ module reset_tb;
     logic        prefix``_locked; \
     logic        prefix``_fail;
 
-  `CUEVA_OUTPUTS(running)
+  `CUEVA_OUTPUTS(offset)
+  `CUEVA_OUTPUTS(aligned)
   `CUEVA_OUTPUTS(still)
 
   `define CUEVA_DUT(prefix, feedback) \
@@ -53,12 +105,18 @@ module reset_tb;
       .p       (prefix``_p),       .s       (prefix``_s), \
       .locked  (prefix``_locked),  .fail    (prefix``_fail));
 
-  `CUEVA_DUT(running, fb)
+  `CUEVA_DUT(offset, offset_fb)
+  `CUEVA_DUT(aligned, aligned_fb)
   `CUEVA_DUT(still, 1'b0)
 
-  // clocks
+  reset_ring #(.REF_NS(REF_NS), .OFFSET(OFFSET)) offset_ring (
+    .refclk (refclk), .en (offset_en), .lvl (offset_lvl), .b (offset_b), .fb (offset_fb));
+
+  reset_ring #(.REF_NS(REF_NS), .FOLLOW(1'b1)) aligned_ring (
+    .refclk (refclk), .en (aligned_en), .lvl (aligned_lvl), .b (aligned_b), .fb (aligned_fb));
+
+  // reference
   always #(REF_NS / 2) refclk = ~refclk;
-  always #(FB_NS / 2)  fb     = ~fb;
 
   // unknown bits, sticky over every check
   function automatic logic [31:0] unknown_bits(input logic [31:0] value);
@@ -68,21 +126,36 @@ module reset_tb;
     return found;
   endfunction
 
+  // Each output is checked at every change and when checking starts, so no
+  // value it takes goes unchecked, whatever its length.
   `define WATCH(signal) \
     logic [31:0] signal``_unknown = '0; \
-    always #(CHECK_NS) if (checking) signal``_unknown |= unknown_bits(32'(signal));
+    always @(signal or posedge checking) \
+      if (checking) begin \
+        signal``_unknown |= unknown_bits(32'(signal)); \
+        samples++; \
+      end
 
   `define WATCH_ALL(prefix) \
     `WATCH(prefix``_prdata) `WATCH(prefix``_pready) `WATCH(prefix``_pslverr) `WATCH(prefix``_en) \
     `WATCH(prefix``_cal) `WATCH(prefix``_lvl) `WATCH(prefix``_b) `WATCH(prefix``_t) \
     `WATCH(prefix``_p) `WATCH(prefix``_s) `WATCH(prefix``_locked) `WATCH(prefix``_fail)
 
-  `WATCH_ALL(running)
-  `WATCH_ALL(still)
-
   int samples = 0;
 
-  always #(CHECK_NS) if (checking) samples++;
+  `WATCH_ALL(offset)
+  `WATCH_ALL(aligned)
+  `WATCH_ALL(still)
+
+  // sequencer states reached, from the state field of STATUS
+  `define STATES(prefix) \
+    logic [6:0] prefix``_states = '0; \
+    always @(posedge refclk) \
+      if (checking && ^prefix.state !== 1'bx && prefix.state <= 4'd6) prefix``_states[prefix.state] = 1'b1;
+
+  `STATES(offset)
+  `STATES(aligned)
+  `STATES(still)
 
   // APB transfers
   task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data);
@@ -100,20 +173,30 @@ module reset_tb;
   endtask
 
   // sequence
-  int log_file;
+  string names [7] = '{"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED", "FAIL"};
+  int    log_file;
+  int    cycles;
 
   initial begin
     // reset asserted after time 0, so that every flop sees the falling edge
     #1.3 rst_n = 1'b0;
-    #(CHECK_NS) checking = 1'b1;
+    #0.5 checking = 1'b1;
     repeat (HELD) @(posedge refclk);
 
-    // release between clock edges, then the sequence runs
+    // release between clock edges, then refused RATIO and OVERRIDE writes
     #1.1 rst_n = 1'b1;
-    repeat (RUN / 2) @(posedge refclk);
+    repeat (200) @(posedge refclk);
     apb(1'b0, 8'h08, 32'h0);
     apb(1'b1, 8'h00, 32'h0000_0004);
-    repeat (RUN / 2) @(posedge refclk);
+    apb(1'b1, 8'h04, 32'h0000_2000);
+
+    // on until every copy has settled
+    cycles = 0;
+    while (cycles < LIMIT && !(offset_fail === 1'b1 && still_fail === 1'b1 && aligned_locked === 1'b1)) begin
+      @(posedge refclk);
+      cycles++;
+    end
+    repeat (AFTER) @(posedge refclk);
 
     checking = 1'b0;
     log_file = $fopen("reset.log", "w");
@@ -124,8 +207,15 @@ module reset_tb;
       `REPORT(copy, prdata) `REPORT(copy, pready) `REPORT(copy, pslverr) `REPORT(copy, en) \
       `REPORT(copy, cal) `REPORT(copy, lvl) `REPORT(copy, b) `REPORT(copy, t) \
       `REPORT(copy, p) `REPORT(copy, s) `REPORT(copy, locked) `REPORT(copy, fail)
-    `REPORT_ALL(running)
+    `define STATE_REPORT(copy) \
+      foreach (names[index]) \
+        $fdisplay(log_file, "state %0s.%0s %0d", `"copy`", names[index], copy``_states[index]);
+    `REPORT_ALL(offset)
+    `REPORT_ALL(aligned)
     `REPORT_ALL(still)
+    `STATE_REPORT(offset)
+    `STATE_REPORT(aligned)
+    `STATE_REPORT(still)
     $fdisplay(log_file, "end %0d", samples);
     $fclose(log_file);
     $finish;

@@ -100,10 +100,13 @@ module cueva_logic_tb;
   // ------------------------------------------------------------------------------
   logic direct    = 1'b0;
   logic direct_fb = 1'b0;
+  logic open_fb   = 1'b0;
   logic extra     = 1'b0;
   logic mask      = 1'b0;
+  logic open_loop;
 
-  assign logic_fb = direct ? direct_fb : (model_fb & ~mask) | extra;
+  assign open_loop = `RUN_OPEN_ERROR != 0.0 && en === 1'b1;
+  assign logic_fb  = direct ? direct_fb : open_loop ? open_fb : (model_fb & ~mask) | extra;
 
   // ------------------------------------------------------------------------------
   // Reference
@@ -281,6 +284,15 @@ module cueva_logic_tb;
   end
 
   // ------------------------------------------------------------------------------
+  // Open loop
+  // ------------------------------------------------------------------------------
+  // While en is high the logic sees a free-running clock RUN_OPEN_ERROR off
+  // the reference in place of the model's feedback, as a loop with a dead pump
+  // would give, and the calibration counts still come from the model's ring.
+  initial if (`RUN_OPEN_ERROR != 0.0)
+    forever #(PERIOD / (1.0 + `RUN_OPEN_ERROR) / 2.0) open_fb = ~open_fb;
+
+  // ------------------------------------------------------------------------------
   // Release phase
   // ------------------------------------------------------------------------------
   // The divider's count is set at release, so the next feedback edge comes
@@ -314,6 +326,24 @@ module cueva_logic_tb;
     end
     if (`RUN_FB_ERROR != 0.0)
       fb_period = PERIOD / (1.0 + `RUN_FB_ERROR);
+
+    // one feedback edge added or removed as the logic sees it
+    if (`RUN_SLIP > 0) begin
+      @(negedge model_fb);
+      #(PERIOD / 8.0);
+      log_value("slip_time", $realtime);
+      extra = 1'b1;
+      #(PERIOD / 16.0);
+      extra = 1'b0;
+    end
+    if (`RUN_SLIP < 0) begin
+      @(negedge model_fb);
+      mask = 1'b1;
+      @(posedge model_fb);
+      log_value("slip_time", $realtime);
+      @(negedge model_fb);
+      mask = 1'b0;
+    end
 `ifdef RUN_LATER
     model.osc.later_fit = `LATER_FIT;
     fork
@@ -326,7 +356,7 @@ module cueva_logic_tb;
     if (`RUN_REFUSED_WRITE >= 0) begin
       p_before = p;
       s_before = s;
-      write_word(8'h00, `RUN_REFUSED_WRITE, error);
+      write_word(`RUN_REFUSED_ADDRESS, `RUN_REFUSED_WRITE, error);
       log_value("write_error", error);
       log_value("p_before", p_before);
       log_value("s_before", s_before);
@@ -335,6 +365,8 @@ module cueva_logic_tb;
       log_value("s_after", s);
       read_word("status_after_write", 8'h08);
       read_word("ratio_after_write", 8'h00);
+      read_word("override_after_write", 8'h04);
+      read_word("result_after_write", 8'h0C);
     end
   endtask
 

@@ -51,7 +51,7 @@ C7 at 0.3 and 0.7 vdd, moves the band up to twice where less than 10% margin rem
 trim to round(665 / (C7 - C3)), and releases the loop. Its lock detector and the reference watch
 that runs on the feedback are described, with the sequence and its cycle counts, in `doc/logic.md`.
 A calibration that can't succeed ends after three tries in a fail state with the PFD held in reset.
-`make lint` reads and synthesises it in Yosys with no latch (2070 cells).
+`make lint` reads and synthesises it in Yosys with no latch (2011 cells).
 
 The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on refclk
 (PCLK is refclk and PRESETn is rst_n).
@@ -66,7 +66,7 @@ The ports of `cueva_ctrl` are given in the following table. The APB3 interface r
 | pwdata | in | 32 | | APB3 write data |
 | prdata | out | 32 | 0 | APB3 read data |
 | pready | out | 1 | 1 | no wait states |
-| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO write |
+| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO or OVERRIDE write |
 | en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
 | cal | out | 1 | 1 | filter preset switches on |
 | lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
@@ -78,7 +78,8 @@ The ports of `cueva_ctrl` are given in the following table. The APB3 interface r
 
 The registers are 32-bit words, given in the following table. A RATIO write with P outside 5 to
 10, or with P = 10 and S = 1, is refused with pslverr and ratio_error, and RATIO keeps its value.
-An accepted RATIO write or an OVERRIDE write restarts calibration.
+An OVERRIDE write of trim 0 with trim_en set is refused with pslverr, since it would leave the pump
+off. An accepted RATIO or OVERRIDE write restarts calibration.
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
@@ -92,8 +93,9 @@ An accepted RATIO write or an OVERRIDE write restarts calibration.
 The logic bench runs the RTL around the SystemVerilog loop model on tuning fits committed from the
 model bench at tt, ss, ff and the four crossings (`make fits`, `model/fits/`), and fails when a
 block has changed since its fits were made. Its cases, among them a cold start on every channel at
-each corner, calibrations that can't succeed, refused writes, a stopped reference, ring drifts and a
-release-phase sweep, are listed in `doc/benches.md`. The reset test runs the RTL in Icarus and
+each corner, calibrations that can't succeed, refused writes, open loops 0.1% to 1% off, slipped
+feedback edges, a stopped reference, ring drifts and a release-phase sweep, are listed in
+`doc/benches.md`. The reset test runs the RTL in Icarus through every state of the sequencer and
 counts output bits that are X or Z.
 
 ## 3. Results
@@ -162,10 +164,10 @@ bands 3 and 4 and keeps the faster one (cal_agrees 0). The logic's whole-edge co
 and the measured frequencies give 68.1 and 60.6, so band 4 is the nearer code. The loop in band 4
 settles more slowly (0.25 us to lock, 0.33 us simulated).
 
-The lock time from cold start is set by the sequence, since the loop locks on every channel at
-every corner within the first 128-cycle window after release (model bench, 11 channels a corner,
-on the parameters measured in the same run). The logic bench's 62 cases, their figures and its one
-listed miss are described in `doc/benches.md`.
+The lock time from cold start is set by the sequence, since the loop holds one feedback edge in
+every reference cycle within 20 cycles of release on every channel, and lock is declared after
+1024 such cycles (`doc/logic.md`). The logic bench's 75 cases, their figures and its listed misses
+are described in `doc/benches.md`.
 
 The CPU minutes that each bench printed a corner in the same run are given in the following table.
 

@@ -11,7 +11,7 @@ The built benches are given in the following table.
 | Bench | Cells | Figures |
 |---|---|---|
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
-| reset | none, runs the RTL | unknowns, cpu_min |
+| reset | none, runs the RTL | unknowns, state_errors, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel and band), jitter_ps and its sources, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
@@ -270,8 +270,11 @@ are given in the following table.
 | cold_CORNER_nN, 33 | lock within 10 us from 0 V, vctrl inside 0.25 to 0.75 vdd after release, the band of the rule replayed on the logic's own counts, the model's band unless a count lies one edge from a decision, the trim of the rule, and every count within one edge of the fit's |
 | range_top/bottom_beyond/inside, 4 | 1% beyond the calibratable range fails after three tries with en low, 1% inside locks |
 | refused_p4, p11, p10_s1 | pslverr, ratio_error, RATIO and the p and s outputs unchanged, no restart |
-| aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks within five windows and holds 1000 cycles |
-| frequency_error | a 1% feedback error after lock is reported as loss |
+| refused_trim0 | an OVERRIDE write of trim 0 with trim_en while locked gives pslverr, OVERRIDE reads 0, no restart, lock and the rule's trim kept |
+| aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks 1025 to 1028 cycles after release and holds 1000 cycles |
+| frequency_error | a 1% feedback error after lock is reported as loss within 104 cycles (1/0.01 and the 4 of a slip) |
+| open_plus1, minus1, plus0.2, minus0.2, plus0.1, minus0.1 | feedback that runs 1%, 0.2% or 0.1% off whenever the loop is released never locks and ends in FAIL after three tries |
+| slip_added, slip_removed | one feedback edge added or removed after lock is reported as loss within 4 cycles |
 | count_error_plus2, minus2 | trim follows the counts read, loop gain within 0.8 to 1.25 of the uninjected run, lock |
 | band_span_edge | a target 0.48 S below a band's centre ends in another band that keeps 10% margin, and locks |
 | band_centre | a target 0.48 of a step below a band's centre keeps that band (listed miss) |
@@ -317,10 +320,18 @@ below 5 MHz after a change from ff-hot-low to ff").
 
 ### 1.9 Reset
 
-The reset test (`benches/reset.py`, testbench `benches/sv/reset_tb.sv`) runs `cueva_ctrl` in Icarus
-with every input driven, once with the feedback running and once with it held still. It checks
-every output bit for X or Z during reset and over the sequence that follows, and prints the
-unknown bits as unknowns.
+The reset test (`benches/reset.py`, testbench `benches/sv/reset_tb.sv`) runs three copies of
+`cueva_ctrl` in Icarus with every input driven, and refused RATIO and OVERRIDE writes after reset.
+Two copies take their feedback from a behavioural oscillator whose frequency follows lvl and b, so
+that the search ends on band 15 or 16 and the gain counts pass the margin check. After release it runs 1%
+off the reference in the first copy, which must pass through PRESET, SEARCH, GAIN, RELEASE and
+ACQUISITION to FAIL and never lock. In the second it rises 0.1 ns after every reference edge, and
+that copy must reach LOCKED and never FAIL. The third copy's feedback is held at 0, so its feedback
+domain is defined by the asynchronous reset alone, and it must fail its gain counts into FAIL. The
+test runs until every copy has settled and 100 cycles more. Every output bit is checked for X or Z
+at each change from reset on, and the unknown bits are printed as unknowns. The states that each
+copy reached are printed, and state_errors counts those missed or reached against the copy's
+feedback.
 
 ## 2. Not built yet
 

@@ -19,9 +19,9 @@ code and sampled on the falling reference edge. The modules are listed in the fo
 | sequencer | reset, preset, band search, gain measurement, band check, trim, release, lock watch, relock (3 tries, then fail) |
 | band_search | 5-step binary search on 64-cycle counts at 0.5 vdd |
 | pump_trim | counts at 0.3 vdd and 0.7 vdd over 128 cycles; code = round(K / difference) |
-| lock_detect | cumulative count difference; lock within ±1 for 128 cycles, loss at ±2 |
+| lock_detect | lock after 1024 cycles of exactly one feedback edge each, loss at the first cycle without |
 | ref_watch | a stopped reference clears lock and holds the PFD in reset within 8 feedback cycles |
-| registers | APB3; P, S, overrides, status, results; a ratio outside 10 to 20 is refused |
+| registers | APB3; P, S, overrides, status, results; a ratio outside 10 to 20 and a trim override of 0 are refused |
 | fb_count | feedback edge counter in Gray code and its crossing into the reference domain |
 | reset_sync | asynchronous assertion and synchronous release of reset, one for each clock |
 
@@ -66,13 +66,44 @@ rule, with counts that are whole numbers (edges counted, fractions dropped).
 
 ## 4. Lock detection
 
-Until lock is declared, the count difference is zeroed and the 128-cycle count restarts whenever the
-difference leaves ±1. Cycle slips during acquisition can otherwise leave the difference at -2 after
-the loop has locked, and lock would never be declared. Once lock is declared the baseline is held
-fixed, so a later slip shows as loss of lock.
+At lock the feedback edges sit by the rising reference edge, half a period from the falling edge on
+which the feedback count is sampled, so every reference cycle holds exactly one feedback edge.
+lock_detect declares lock after 1024 consecutive cycles of exactly one edge each, and a cycle with
+none or with two or more starts the run again. Over 1024 cycles a feedback clock that is off by a
+fraction e gives 1024 (1 + e) edges, rounded up or down by its phase. The run can therefore not be
+completed when the error is 1/1024 (0.098%) or more in either direction, whatever the phase, and a
+loop 0.1% off or more is never declared locked.
 
-The logic bench must sweep the release phase across a reference period at the largest frequency
-error that pump_trim accepts, and declare lock in every case.
+Once lock is declared, the first cycle that does not hold exactly one edge is a loss of lock. One
+feedback edge added or one missing gives such a cycle, and locked falls within 4 reference cycles
+of the slipped edge. That is up to one cycle to the next sample, one and a half through the Gray
+crossing to the detector's register and one for the sequencer's, 3.5 in all. A frequency error e
+after lock brings a feedback edge onto the sampling edge within 1/(2e) cycles.
+
+The tries are set back to 0 only once lock has held 2048 cycles. An open loop less than 0.098% off
+can hold one edge a cycle long enough to be declared locked, but when it is more than about 1/3072
+(0.033%) off it slips before the tries are cleared, so it still ends in FAIL after three tries.
+
+Each count reaches the detector 2 cycles after a feedback edge by the rising reference edge, so the
+locked output rises 1026 cycles after the first edge of the run, and never sooner than 1025 cycles
+after release. Feedback aligned with the reference from the second cycle after release is therefore
+declared locked 1025 to 1028 cycles after release. The figures of the rule are given in the
+following table.
+
+| Figure | Value |
+|---|---|
+| window, cycles of exactly one edge that declare lock | 1024 cycles |
+| least frequency error never declared locked | 1/1024 (0.098%) |
+| release to lock, feedback aligned from the second cycle after release | 1025 to 1028 cycles |
+| slipped feedback edge to loss of lock | 4 cycles at most |
+| release to a failed try when lock is not declared | 2048 cycles |
+| lock held before the tries are cleared | 2048 cycles |
+
+The logic bench must show that feedback 1%, 0.2% and 0.1% off in either direction whenever the loop
+is released never locks and ends in FAIL, that one edge added and one removed after lock are each
+reported as loss within the figure above, and that feedback aligned with the reference from release
+locks within its figure. It must also sweep the release phase across a reference period at the
+largest frequency error that pump_trim accepts, and declare lock in every case.
 
 ## 5. Ports
 
@@ -91,7 +122,7 @@ reference (PCLK is refclk and PRESETn is rst_n).
 | pwdata | in | 32 | | APB3 write data |
 | prdata | out | 32 | 0 | APB3 read data |
 | pready | out | 1 | 1 | always 1, no wait states |
-| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO write |
+| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO or OVERRIDE write |
 | en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
 | cal | out | 1 | 1 | filter preset switches on |
 | lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
@@ -119,7 +150,9 @@ Writes to other addresses and to read-only registers are ignored without an erro
 A RATIO write with P outside 5 to 10, or with P = 10 and S = 1, is refused. pslverr is then
 asserted, RATIO keeps its value and ratio_error is set. An accepted RATIO write clears ratio_error
 and restarts calibration from its first preset, with tries at 0 and fail cleared. An OVERRIDE
-write restarts calibration in the same way. With band_en set the search is skipped and the
+write restarts calibration in the same way. An OVERRIDE write with trim_en set and a trim of 0 is
+refused, because code 0 turns the pump off and leaves the loop open. pslverr is then asserted,
+OVERRIDE keeps its value and calibration is not restarted. With band_en set the search is skipped and the
 override band is measured, and a short margin fails the try instead of moving the band. With
 trim_en set the override trim is used in place of the trim rule, while the gain counts and the
 margin check still run. RESULT holds the band of the last gain measurement and the trim in use.
@@ -150,17 +183,22 @@ following table in reference cycles. A few cycles of handover between steps are 
 | count of the next slower code, skipped at code 31 | 68 |
 | gain counts at 0.3 vdd and at 0.7 vdd, each 88 preset, 2 crossing and 128 counted | 436 |
 | up to two band moves by the margin check, each repeating the gain counts | 0 to 872 |
-| trim division | 13 |
-| preset to 0.5 vdd, then release with cal 0 and en 1 | 88 |
-| lock detector, 128 cycles within ±1 | 128 and the acquisition |
+| preset to 0.5 vdd from the end of the last gain count, margin check and trim division included, then release with cal 0 and en 1 | 88 |
+| lock detector, 1024 cycles of exactly one feedback edge | 1025 and the acquisition |
 
 Every counted window starts 2 cycles after its settle or preset, because the feedback count reaches
 the reference domain through the Gray crossing 1.5 to 2.5 cycles late. Counts are whole edges in
 11 bits, and they saturate at 2047 rather than wrap, since the ring's top gives far more than 128
 edges in a window. A try fails when the margin check or the trim rule fails, when lock is not
-declared within 1024 cycles of release, when lock is lost, and when the reference has stopped. A
+declared within 2048 cycles of release, when lock is lost, and when the reference has stopped. A
 failed try starts again from the first preset. Three failed tries in a row park the sequencer in
-FAIL, and declaring lock sets tries back to 0.
+FAIL, and tries is set back to 0 once lock has held 2048 cycles.
+
+A cold start without a band move declares lock 8.21 to 8.28 us after reset release, and one with a
+move 9.95 to 9.99 us, against the 10 us of the lock time. The loop's own acquisition takes 0 to 19
+cycles of it. These figures come from the logic bench run with `--crossings` on fits made by
+`make fits` after the ring was scaled by 3, where only ss with passives -20% moved the band, on six
+of the eleven channels. A second move adds another 436 cycles and can't fit.
 
 ## 8. Reference watch
 
