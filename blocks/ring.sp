@@ -8,11 +8,11 @@
 .subckt ring_cell inp inn outp outn vbn vbp vdd vss
 
 * input pair
-Nin1  outn inp  tail vss nmos_slvt nfin=192 l=20n  $ slvt and wide: low vgs leaves the tail 0.1 V at vdd/2 input
+Nin1  outn inp  tail vss nmos_slvt nfin=192 l=20n  $ slvt and wide, low vgs leaves the tail near 0.1 V
 Nin2  outp inn  tail vss nmos_slvt nfin=192 l=20n  $ matched to Nin1
 
 * tail
-Ntail tail vbn  vss  vss nmos_lvt  nfin=144 l=40n  $ twice minimum length for flicker noise, 0.2 to 0.55 mA
+Ntail tail vbn  vss  vss nmos_lvt  nfin=144 l=40n  $ 0.54 to 2.2 mA over the window
 
 * symmetric loads
 Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=24  l=20n  $ replica-controlled part, wide enough to keep vbp above 0.19 V
@@ -26,11 +26,12 @@ Ctail tail vss {cwire}
 * ------------------------------------------------------------------------------
 * Band capacitors on one output
 * ------------------------------------------------------------------------------
-* An off switch leaves its bottom plate on the inverted bit through a large
-* resistor, so the plate sits at vdd and the switch is reverse-biased. A
-* floating plate pumped itself up over 100 ns and slowed the ring by 0.18%.
-* Each resistor is scaled against its capacitor for a time constant of
-* 1.75 ns, and stays 4 times above the off switch's reactance at 5 GHz.
+* An off switch leaves its bottom plate on the inverted bit through a resistor,
+* so the plate sits at vdd and the switch is reverse-biased. A floating plate
+* pumped itself up over 100 ns and slowed the ring by 0.18%. Each resistor
+* sets 1.2 ns with its capacitor, because the plates are knocked by up to
+* 0.25 V when the ring starts, and a 1.75 ns recovery read as 0.05% of drift
+* at ss cold. Lower resistors load the node and slow the ring.
 .subckt ring_band net b4 b3 b2 b1 b0 b4b b3b b2b b1b b0b vss
 
 * fixed load
@@ -39,19 +40,19 @@ Cfix  net vss {36f*cap_spread}
 * binary bank, bit high puts the capacitor in
 C0    net x0  {10.5f*cap_spread}
 N0    x0  b0  vss vss nmos_lvt nfin=6  l=20n
-R0    x0  b0b {166.7k*res_spread}
+R0    x0  b0b {116.7k*res_spread}
 C1    net x1  {21f*cap_spread}
 N1    x1  b1  vss vss nmos_lvt nfin=12 l=20n
-R1    x1  b1b {83.33k*res_spread}
+R1    x1  b1b {58.33k*res_spread}
 C2    net x2  {42f*cap_spread}
 N2    x2  b2  vss vss nmos_lvt nfin=24 l=20n
-R2    x2  b2b {41.67k*res_spread}
+R2    x2  b2b {29.17k*res_spread}
 C3    net x3  {84f*cap_spread}
 N3    x3  b3  vss vss nmos_lvt nfin=48 l=20n
-R3    x3  b3b {20.83k*res_spread}
+R3    x3  b3b {14.58k*res_spread}
 C4    net x4  {168f*cap_spread}
 N4    x4  b4  vss vss nmos_lvt nfin=96 l=20n
-R4    x4  b4b {10.42k*res_spread}
+R4    x4  b4b {7.29k*res_spread}
 
 Cx0   x0  vss {cwire}
 Cx1   x1  vss {cwire}
@@ -72,13 +73,15 @@ X3    s2p s2n s3p s3n vbn vbp vdd vss ring_cell
 X4    s3p s3n op  on  vbn vbp vdd vss ring_cell
 
 * inverted bits for the plate holders, no static current
-Nb4p  b4b b4  vdd vdd pmos_lvt nfin=6  l=20n
+* Each pull-up grows with its bit, since it returns the charge of eight plates
+* after the ring starts. With 6 fins on bit 4 that took about 5 ns at ss cold.
+Nb4p  b4b b4  vdd vdd pmos_lvt nfin=96 l=20n
 Nb4n  b4b b4  vss vss nmos_lvt nfin=6  l=20n
-Nb3p  b3b b3  vdd vdd pmos_lvt nfin=6  l=20n
+Nb3p  b3b b3  vdd vdd pmos_lvt nfin=48 l=20n
 Nb3n  b3b b3  vss vss nmos_lvt nfin=6  l=20n
-Nb2p  b2b b2  vdd vdd pmos_lvt nfin=6  l=20n
+Nb2p  b2b b2  vdd vdd pmos_lvt nfin=24 l=20n
 Nb2n  b2b b2  vss vss nmos_lvt nfin=6  l=20n
-Nb1p  b1b b1  vdd vdd pmos_lvt nfin=6  l=20n
+Nb1p  b1b b1  vdd vdd pmos_lvt nfin=12 l=20n
 Nb1n  b1b b1  vss vss nmos_lvt nfin=6  l=20n
 Nb0p  b0b b0  vdd vdd pmos_lvt nfin=6  l=20n
 Nb0n  b0b b0  vss vss nmos_lvt nfin=6  l=20n
