@@ -59,13 +59,10 @@ LOOP_SPECS       = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": 
 
 # Cases that miss for a known reason. Each still runs, and one that passes must be taken off the list.
 LISTED_MISSES = {
-    "band_centre": "64-cycle counts resolve about 0.15 of a band step, so the nearer of two codes 0.04 of a step "
-                   "apart is not resolved (The band search can keep the farther code when the target lies near "
-                   "the middle of a step, section 1)",
-    "bandwidth_ff-hot-low_to_ff": "band 19 of N = 14, chosen at ff-hot-low, runs at 0.33 vdd at ff, where Kvco is "
-                                  "2.4 GHz/V against 5.9 at calibration, which gives 3.81 MHz and 1.61 dB at "
-                                  "K = 665, and 4.32 MHz and 1.46 dB at K = 760 (Bandwidth falls below 5 MHz after "
-                                  "a change from ff-hot-low to ff, section 1)",
+    "bandwidth_ff-hot-low_to_ff": "a band chosen at ff-hot-low runs low on its curve at ff, where Kvco is a "
+                                  "fraction of that at calibration: 4.16 MHz and 1.50 dB at N = 11, band 25, "
+                                  "code 15 on the committed fits (Bandwidth falls below 5 MHz after a change from "
+                                  "ff-hot-low to ff, section 1)",
 }
 
 

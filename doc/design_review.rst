@@ -53,8 +53,8 @@ The findings and their cover are listed in the following table.
        from 0.44 to 0.53 vdd. The four temperature cases calibrate on one
        end's fits and run on the other's with vctrl from 0.38 to 0.64 vdd.
        Every cold start keeps vctrl inside the window. Case band_centre (the
-       target 0.48 of a step below a centre) is a listed miss, because
-       64-cycle counts resolve about 0.15 of a step.
+       target 0.48 of a step below a centre) passes on the fits of the
+       scaled ring; 64-cycle counts resolve only about 0.15 of a step.
    * - DR3
      - The range budget was set at tt, which left code 0 near 4.5 to 4.8 GHz at
        ss and too little margin at ff for the low end.

@@ -350,7 +350,7 @@ def test_unknown_listed_name_fails():
 
 
 def test_committed_list_names_a_reason():
-    assert set(logic.LISTED_MISSES) == {"band_centre", "bandwidth_ff-hot-low_to_ff"}
+    assert set(logic.LISTED_MISSES) == {"bandwidth_ff-hot-low_to_ff"}
     assert all(reason and "\n" not in reason for reason in logic.LISTED_MISSES.values())
 
 

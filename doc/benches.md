@@ -304,7 +304,7 @@ are given in the following table.
 | slip_added, slip_removed | one feedback edge added or removed after lock is reported as loss within 4 cycles |
 | count_error_plus2, minus2 | trim follows the counts read, loop gain within 0.8 to 1.25 of the uninjected run, lock |
 | band_span_edge | a target 0.48 S below a band's centre ends in another band that keeps 10% margin, and locks |
-| band_centre | a target 0.48 of a step below a band's centre keeps that band (listed miss) |
+| band_centre | a target 0.48 of a step below a band's centre keeps that band |
 | divider_drops | a divider that drops pulses gives C7 - C3 of 0 or less and calibration fails |
 | temp_A_to_B, 4 | bands chosen on one temperature end's fits hold lock on the other's |
 | bandwidth_A_to_B, 4 | on every channel, band and every reachable trim code of one temperature end's fits give 5 to 15 MHz and at most 1.5 dB on the other's |
@@ -338,12 +338,12 @@ the limits are read from the rows bandwidth_low, bandwidth_high and peaking of t
 
 A case listed in `LISTED_MISSES` with its reason is printed as a listed miss and counted in
 listed_misses instead of failures. It stays listed only while it misses, and a listed case that
-passes counts as a failure. band_centre is listed, because one edge of a 64-cycle count is about
-0.15 of a band step, so two codes 0.04 of a step apart can't be told apart (note "The band search
-can keep the farther code when the target lies near the middle of a step").
-bandwidth_ff-hot-low_to_ff is listed, because band 19 of N = 14 runs low on its curve at ff and the
-least bandwidth is 3.81 MHz with 1.61 dB at K = 665 and 4.32 MHz at K = 760 (note "Bandwidth falls
-below 5 MHz after a change from ff-hot-low to ff").
+passes counts as a failure. bandwidth_ff-hot-low_to_ff is listed, because a band chosen at
+ff-hot-low runs low on its curve at ff: on the committed fits of the scaled ring the least bandwidth
+is 4.16 MHz with 1.50 dB at N = 11, band 25, code 15 (note "Bandwidth falls below 5 MHz after a
+change from ff-hot-low to ff"). band_centre was listed until the fits of the scaled ring, on which it
+passes (note "The band search can keep the farther code when the target lies near the middle of a
+step", section 3).
 
 ### 1.9 Reset
 

@@ -25,3 +25,12 @@ two edges of rounding, which takes counts of about 512 reference cycles for the 
 trials (about 1.8 us more per calibration). The other way is to keep 64-cycle counts and restate the
 case as the largest distance from the middle that the counts resolve. Either one changes the
 calibration rule, so the choice is left to the owners of the rule.
+
+## 3. On the fits of the scaled ring
+
+On the fits written by `make fits` for the ring scaled by 3 and the trim constant 760, the logic
+bench (`signoff sim signoff/cueva.toml logic -j 1`, run folder not kept) puts the target at
+4.645 GHz, 0.48 of a step below the centre of band 8 at tt, and the logic keeps band 8 and locks.
+The case was taken off the listed misses, since a listed case that passes counts as a failure. The
+resolution of one edge is unchanged, so the case passes because of where this target's counts fall
+against the whole edges, not because the rule now resolves 0.04 of a step.

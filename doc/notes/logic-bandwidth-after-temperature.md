@@ -26,3 +26,10 @@ Not made. Either the ring's Kvco must vary less over the lower half of the windo
 or the logic must trim again after lock, for example from a fresh pair of gain counts when vctrl
 has moved by more than a set share of vdd since calibration. The case stays listed in
 `LISTED_MISSES` until one of them is in place.
+
+## 3. On the fits of the scaled ring
+
+With the ring scaled by 3 and the trim constant at 760, the logic bench
+(`signoff sim signoff/cueva.toml logic -j 1`, run folder not kept) gives 4.16 MHz and 1.50 dB at
+N = 11, band 25, code 15 for this case, and 12.55 to 14.82 MHz for `bandwidth_ss-cold_to_ss`. The
+case stays listed.
