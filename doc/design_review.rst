@@ -294,6 +294,41 @@ and the run that covers each.
        lock are reported as loss 3.4 and 3.0 cycles later (slip cases), and
        OVERRIDE trim 0 is refused while locked with no restart
        (refused_trim0). Cold starts lock at 8.21 to 8.28 us at tt, ss and ff.
+   * - T2
+     - Bandwidth was judged only at the code that the trim rule gives from
+       floor counts, though the logic reads each count one edge either way.
+       At ff, N = 19 in band 14, one edge more gave 4.99 MHz, under the 5 MHz
+       of bandwidth_low.
+     - serious
+     - The model bench judges bandwidth and peaking at every trim code that a
+       count one edge above or below the fit's can give, for every channel in
+       every band that can serve it, and the trim constant is 760 in place of
+       665 in the RTL, the linear model, the pump and loop benches and the
+       logic document. The logic bench compares the logic's counts with the
+       fit's, within one edge, on every cold start.
+     - Model bench (clean-clone CI run on e0c79fe): bandwidth 5.96 to 11.54
+       MHz at tt, 8.05 to 12.14 at ss and 5.30 to 13.23 at ff, peaking at
+       most 0.82, 0.52 and 1.24 dB, no trim failure. Model bench at the four
+       crossings (make fits, records in runs/fits/): 6.60 to 14.74 MHz, at
+       most 0.95 dB. Logic bench: the temperature cases print both figures
+       for every channel, and bandwidth_ff-hot-low_to_ff stays a listed miss
+       at 4.16 MHz and 1.50 dB (note "Bandwidth falls below 5 MHz after a
+       change from ff-hot-low to ff").
+   * - T3
+     - The jitter estimate missed 5 ps at ss (5.23 ps), mostly from the ring's
+       own devices, while the power row used 2.3 of its 12 mW, and the budget
+       ran in one band though the ss channel lies on a band boundary.
+     - serious
+     - The ring is scaled by 3 (every fin of the delay cells and band switches
+       and every band capacitor times 3, plate resistors over 3), with the
+       replica's vbn copy, half cell and amplifier, and the budget runs in
+       every band that the logic can choose for the 5 GHz channel (note
+       "Jitter above 5 ps at ss, set by the ring's own devices").
+     - Model bench (clean-clone CI run on e0c79fe): jitter 3.12 ps at tt
+       (band 7 of 7 and 8), 3.48 ps at ss (band 4) and 2.65 ps at ff (band
+       14 of 14 and 15), so the 4 ps stretch row is also met. Loop bench:
+       power 6.13 mW at tt. make fits at the crossings: 2.44 to 3.72 ps, the
+       largest at ff with passives +20% in band 8.
    * - T4
      - The converter's duty under mismatch drew offsets for the converter and
        the ring's last stage only, though every stage's delay sets the high
@@ -302,10 +337,23 @@ and the run that covers each.
      - Every ring stage calls its own copy of the delay cell with its own
        offsets in each of the 30 seeds, beside the converter's devices, at
        the same sigma of 10 mV. The converter was not changed.
-     - D2s bench with 50 devices mismatched a seed (signoff sim
-       signoff/cueva.toml d2s -j 1 at tt, ss and ff): duty_low 48.02%
-       (tt), 47.48% (ss) and 48.42% (ff), duty_high 52.41%, 52.51% and
-       52.30%, against 46 to 54%, sigma 0.65 to 0.84%.
+     - D2s bench with 50 devices mismatched a seed (clean-clone CI run on
+       e0c79fe): duty_low 48.07% (tt), 47.46% (ss) and 48.41% (ff),
+       duty_high 52.38%, 52.54% and 52.31%, against 46 to 54%, sigma 0.65 to
+       0.85%. At the four crossings (make crossings): 47.49 to 52.67%.
+   * - T5
+     - Benches loaded a block with a capacitor where the next stage belongs:
+       the pump bench's ring with 0.8 fF a side, its spur run without the
+       ring's gates on vbn and vbp, and the preset bench's vctrl with 0.2 fF.
+     - minor
+     - The pump bench's ring drives the converter, the spine and the
+       prescaler, and its spur run keeps the ring's gates on vbn and vbp. The
+       preset bench loads vctrl with the idle pump (trim 16) and the
+       replica's input.
+     - Pump and preset benches (clean-clone CI run on e0c79fe): spur -98.4,
+       -101.7 and -104.3 dBc, pump_gain_zero 1.067, 1.064 and 1.080,
+       pump_calibration 0 channels, preset_settle 0.150, 0.226 and 0.092 us
+       at tt, ss and ff.
    * - T9
      - The reset test ran 400 reference cycles, so no state after SEARCH was
        reached under the unknown-output check.
@@ -317,3 +365,18 @@ and the run that covers each.
        ACQUISITION and FAIL, the second the same states to LOCKED, the copy
        with the feedback held at 0 reaches FAIL, with no unknown output bit
        (rows reset and reset_states).
+   * - T10
+     - Some reasons beside devices were false for the numbers in the file, and
+       the filter's R, C1 and C2, the pump's hold and compensation capacitors
+       and the replica's bias capacitor had none.
+     - minor
+     - Each reason was mended to its measured figure: the converter's share
+       of the gate load, the PFD's reset pulse (34 ps at ff, 43 at tt, 58 at
+       ss), the filter's switch drivers, the prescaler's precharge at the
+       20.3 GHz top at ff, the filter's zero and pole, the pump's hold and
+       compensation capacitors, and the replica's vbn and vbp capacitors and
+       the ring's devices after the scaling.
+     - The netlists blocks/ring.sp, replica.sp, d2s.sp, pfd.sp, filter.sp,
+       pump.sp and presc.sp, whose reasons quote the bench runs made when
+       each block last changed. They were not read again against the
+       figures of the clean-clone CI run.

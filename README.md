@@ -106,45 +106,50 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.070 | 0.250 | 0.070 | | loop bench |
-| phase error at the end of the run (ps) | -1.9 | +8.0 | +7.4 | ±10 | loop bench |
-| model against transistors, phase step (%) | 4.3 | 6.1 | 3.7 | 20 at most | loop bench |
-| model's settling within ±10 ps (us from the step) | 0.052 | 0.124 | 0.056 | | loop bench, model part |
-| power at 5 GHz (mW) | 2.28 | 2.01 | 3.11 | 12 at tt | loop bench |
-| starting frequency error (%) | +0.026 | -0.020 | +0.015 | 0.1 | loop bench, open-loop check run |
-| band, pump code (gain counts C3, C7) | 7, 12 (108, 164) | 4, 15 (95, 140) | 14, 14 (115, 162) | | loop bench, calibration by the logic |
-| lock time from cold start, worst channel, model with the logic (us) | 4.682 | 4.682 | 4.682 | 10 at most | model bench |
-| logic bench cases missed, of 62 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
+| lock time of the whole transistor loop (us) | 0.158 | 0.046 | 0.198 | | loop bench |
+| phase error at the end of the run (ps) | +9.1 | +1.8 | +6.3 | ±10 | loop bench |
+| model against transistors, phase step (%) | 1.6 | 6.7 | 0.9 | 20 at most | loop bench |
+| model's settling within ±10 ps (us from the step) | 0.176 | 0.040 | 0.188 | | loop bench, model part |
+| power at 5 GHz (mW) | 6.13 | 4.50 | 8.25 | 12 at tt | loop bench |
+| starting frequency error (%) | -0.039 | +0.027 | -0.037 | 0.1 | loop bench, open-loop check run |
+| band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 148) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
+| lock time from cold start, worst channel, model with the logic (us) | 8.238 | 8.238 | 8.234 | 10 at most | model bench |
+| logic bench cases missed, of 75 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
 | output bits unknown after reset | 0 | | | 0 | reset test, tt |
-| least bandwidth over channels and bands, model (MHz) | 5.29 | 7.44 | 5.18 | 5 at least | model bench |
-| greatest bandwidth, model (MHz) | 9.69 | 10.21 | 10.75 | 15 at most | model bench |
-| greatest peaking, model (dB) | 0.89 | 0.55 | 1.26 | 1.5 at most | model bench |
-| jitter at 5 GHz, 100 kHz to 100 MHz, estimate (ps rms) | 4.53 | 5.23 | 4.05 | 5 at most (stretch 4) | model bench |
-| lowest frequency, code 31 at 0.25 vdd (GHz) | 1.162 | 0.704 | 2.134 | 2.5 at most | tuning bench |
-| highest frequency, code 0 at 0.75 vdd (GHz) | 11.93 | 7.73 | 18.59 | 5.0 at least | tuning bench |
-| top frequency, code 0 at vdd (GHz) | 12.40 | 7.94 | 19.53 | | tuning bench |
-| band overlap, worst adjacent pair (%) | 78.6 | 77.9 | 77.5 | 10 at least | tuning bench |
-| step rule margin, worst code (%) | 6.42 | 3.64 | 4.31 | 0 at least | tuning bench |
-| ring drift from 10 ns to 150 ns (%) | +0.015 | -0.009 | +0.002 | ±0.03 | tuning bench |
-| converter duty, low (%) | 48.20 | 47.75 | 48.63 | 46 at least | d2s bench, 30 seeds |
-| converter duty, high (%) | 52.19 | 52.18 | 52.05 | 54 at most | d2s bench, 30 seeds |
-| reference spur, worst channel (dBc) | -98.1 | -99.0 | -105.4 | -32 at most | pump bench |
-| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.9 | -87.6 | -90.0 | | pump bench |
+| least bandwidth over channels, bands and reachable codes, model (MHz) | 5.96 | 8.05 | 5.30 | 5 at least | model bench |
+| greatest bandwidth, model (MHz) | 11.54 | 12.14 | 13.23 | 15 at most | model bench |
+| greatest peaking, model (dB) | 0.82 | 0.52 | 1.24 | 1.5 at most | model bench |
+| jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 3.12 (band 7) | 3.48 (band 4) | 2.65 (band 14) | 5 at most (stretch 4) | model bench |
+| lowest frequency, code 31 at 0.25 vdd (GHz) | 1.163 | 0.705 | 2.136 | 2.5 at most | tuning bench |
+| highest frequency, code 0 at 0.75 vdd (GHz) | 12.57 | 8.12 | 19.65 | 5.0 at least | tuning bench |
+| top frequency, code 0 at vdd (GHz) | 13.05 | 8.33 | 20.60 | | tuning bench |
+| band overlap, worst adjacent pair (%) | 78.8 | 77.8 | 78.2 | 10 at least | tuning bench |
+| step rule margin, worst code (%) | 6.65 | 3.75 | 4.27 | 0 at least | tuning bench |
+| ring drift from 10 ns to 150 ns (%) | +0.0005 | -0.0020 | -0.0013 | ±0.03 | tuning bench |
+| converter duty, low (%) | 48.07 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
+| converter duty, high (%) | 52.38 | 52.54 | 52.31 | 54 at most | d2s bench, 30 seeds |
+| reference spur, worst channel (dBc) | -98.4 | -101.7 | -104.3 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.5 | -89.0 | -88.0 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.068 | 1.059 | 1.077 | 0.8 to 1.25 | pump bench |
-| divider count errors over 132 cases | 0 | 0 | 0 | 0 | div bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.064 | 1.080 | 0.8 to 1.25 | pump bench |
+| divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit 41f959f, in which every bench ran
-at once on eight cores (`signoff run signoff/cueva.toml`). The loop bench calibrates the 5 GHz
-channel with the logic on its own transistor points, runs the model's phase step from the same presets, and
-then the whole closed loop on transistors, every run at 50 steps a cycle of the 5 GHz output. The
-closed-loop run pauses at checkpoints and ends once the last 20 reference cycles lie within ±10 ps,
-at 0.4 us at the latest. With one step throughout, the transistor errors follow the model's within
-4.3 ps of the 100 ps step (note "Loop model settles sooner than the transistor loop", whose slow
-tail came from a finer step in the closed loop than in the search). The first whole run at tt never
-settled, because the bottom plates of the band capacitors whose switches were off floated and
-drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
+The figures come from a clean-clone run of `.ci/run` on commit e0c79fe, in which every bench ran
+at once on eight cores (`signoff run signoff/cueva.toml`). The ring is scaled by 3 from its first
+sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
+devices"), and the pump trim rule's constant is 760 (`doc/logic.md`). The model bench judges
+bandwidth and peaking at every trim code that a count one edge either way can give, and the jitter
+budget in every band that the logic can choose for the 5 GHz channel (bands 7 and 8 at tt, band 4
+at ss, bands 14 and 15 at ff).
+
+The loop bench calibrates the 5 GHz channel with the logic on its own transistor points, runs the
+model's phase step from the same presets, and then the whole closed loop on transistors, every run
+at 50 steps a cycle of the 5 GHz output. The closed-loop run pauses at checkpoints and ends once the
+last 20 reference cycles lie within ±10 ps, at 0.4 us at the latest. The phase error at tt settles
+near +9 ps (`doc/plots/lock_tt_whole.png`), which uses most of that window. The first whole run at
+tt never settled, because the bottom plates of the band capacitors whose switches were off floated
+and drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
 
 The agreement of model and transistors (step_err_pct) is defined as follows. Both runs start from
@@ -155,14 +160,9 @@ between the two runs at the same cycle, as a share of the 100 ps step.
 
 The jitter is an estimate from the ring's impulse sensitivity and .noise of the devices at the
 cycle's bias points, since ngspice has no periodic noise analysis and its devices are silent in
-transient. It misses 5 ps at ss, where the ring's own devices give most of it. The replica's bias
-noise, which gave 7.3 of 8.5 ps at tt, was cut by 11.5 dB by running its vctrl-to-current path at
-16 times the current and lowering the impedance of its reference divider, which costs about 1 mW.
-
-At ss the logic keeps band 4 where the calibration rule on truncated counts of the same points ties
-bands 3 and 4 and keeps the faster one (cal_agrees 0). The logic's whole-edge counts were 68 and 61,
-and the measured frequencies give 68.1 and 60.6, so band 4 is the nearer code. The loop in band 4
-settles more slowly (0.25 us to lock, 0.33 us simulated).
+transient. At tt the ring gives 2.44 ps of the 3.12 ps, the replica bias 1.35 ps, the filter
+resistor 1.26 ps and the pump 0.60 ps. The phase noise by source at tt is drawn in
+`doc/plots/phase_noise.png` (from `make fits`, which runs the model bench at tt).
 
 The lock time from cold start is set by the sequence, since the loop holds one feedback edge in
 every reference cycle within 20 cycles of release on every channel, and lock is declared after
@@ -171,51 +171,50 @@ are described in `doc/benches.md`.
 
 The CPU minutes that each bench printed a corner in the same run are given in the following table.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| loop | 11.2 | 17.1 | 11.9 |
-| div | 13.4 | 12.6 | 13.9 |
-| model | 6.1 | 5.2 | 8.2 |
-| tuning | 5.9 | 6.4 | 6.0 |
-| d2s | 5.3 | 6.2 | 4.8 |
-| pump | 4.3 | 3.6 | 5.1 |
-| preset | 2.6 | 2.6 | 2.5 |
-| logic | 2.0 | | |
-| reset | 0.06 | | |
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| loop | 14.7 | 9.3 | 17.0 | 41.0 |
+| model | 7.6 | 5.0 | 9.6 | 22.2 |
+| preset | 6.0 | 5.9 | 6.1 | 18.0 |
+| div | 5.9 | 5.5 | 6.3 | 17.7 |
+| tuning | 5.4 | 5.8 | 5.7 | 16.9 |
+| pump | 5.0 | 4.4 | 7.4 | 16.9 |
+| d2s | 5.0 | 5.5 | 4.3 | 14.9 |
+| logic | 4.2 | | | 4.2 |
+| reset | 0.01 | | | 0.01 |
 
-The three faults' reruns of the tuning, model and logic benches added 17.9, 16.9 and 1.7 minutes.
-The whole sign-off therefore sums to 193.5 CPU minutes against a budget of 200. The run took
-38 minutes (spec 26, faults 12) against 45. The loop bench ends its closed-loop run once lock is
-held, the div bench judges one interval a ratio, and every bench steps at the rule of its
-frequency (notes "Loop model settles sooner than the transistor loop" and "Divider runs abort with
-'Timestep too small'").
+The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
+6.0, 6.9 and 4.1 minutes. The whole sign-off therefore sums to 168.9 CPU minutes against a budget of
+170. The run took 30 minutes of wall time on eight cores, against an aim of 30 and a bound of 120.
+The pump bench at ff retried 17 ring runs at a finer step, which accounts for its larger figure.
 
-The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png`, and the lock
-transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`. Each block's shortest
-bench was also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the
-passives at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`.
-At the crossings the preset, converter and pump rows held. The pump bench first found no operating
-point at ss and -20 °C, because six nodes between two off devices in the PFD and in the filter's
-level decoder were held only by leakage. It now presets them. The tuning bench missed its step rule
-at ss with passives -20% (-6.1% at code 3) and its drift row at ss cold (+0.036%) and at ff with
-passives +20% (+0.045%). The div bench met its rows at all four crossings. At ss and -20 °C its
-survey missed the 4.75 GHz channel by 4.2%, so the bench now steers such a channel once from its own
-measured frequency, and at ff with passives +20% three runs aborted and passed on their rerun. Each
-of the tuning misses stands in `signoff/pending`.
+The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
+at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
+of that commit), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
+(`make loop-whole CORNER=tt`, record `runs/loop-whole-tt.txt`). Each block's shortest bench was
+also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the passives
+at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`, and the
+model bench at the same crossings by `make fits` (records in `runs/fits/`). At the crossings the
+preset, converter, pump and div rows held, and the model bench met every row, with jitter from 2.44
+ps (ff hot, 0.665 V) to 3.72 ps (ff, passives +20%, band 8) and bandwidth from 6.60 to 14.74 MHz.
+The tuning bench met its drift row at every crossing (+0.0114% at ss cold, +0.0060% at ff with
+passives +20%), after the ring's plate holders were made stiffer and its plate resistors lowered
+(note "Drift at ss cold and at ff with passives +20%"). It misses its step rule at ss with passives
+-20% (-5.79% at code 3), which stands in `signoff/pending` with the attempts recorded in note "Band
+step rule missed at ss with passives -20%".
 
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
-bench at every corner: the band bits b3 and b4 swapped at the ring's bank instances
-(`tests/faults/ring_band_bits_swapped.patch`). Under it the band overlap row must fail. A patched copy
-run with `signoff sim signoff/cueva.toml tuning` gave an overlap of -155% at tt and -177% at ff, at
-codes 15 and 16. A second fault sizes the pump's bias resistor for one unit of reference current
-instead of two (`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's
-current while the trim code, set from the ring's gain counts, does not see it. The model bench must
-then fail the least-bandwidth row. A patched copy gave 2.96 MHz at tt against 5.29 MHz. A third
-fault, in the logic, compares the two bracketing codes' distances with the wrong sign, so the band
-search keeps the farther code (`tests/faults/logic_band_search_farther.patch`). Under it the logic
-bench must fail. In the clean-clone run above it missed 29 of 62 cases (28 cold starts whose band
-differs from the rule replayed on the logic's own counts, and the listed case band_centre, which then
-passes and so counts as a failure).
+bench at tt: the band bits b3 and b4 swapped at the ring's bank instances
+(`tests/faults/ring_band_bits_swapped.patch`). Under it the row band_overlap_tt must fail, and in
+the clean-clone run above it gave an overlap of -170.6% at code 15. A second fault sizes the pump's
+bias resistor for one unit of reference current instead of two
+(`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's current while the
+trim code, set from the ring's gain counts, does not see it. The model bench must then fail the
+row bandwidth_low_tt, and it gave 3.29 MHz against 5.96 MHz. A third fault, in the logic, compares
+the two bracketing codes' distances with the wrong sign, so the band search keeps the farther code
+(`tests/faults/logic_band_search_farther.patch`). Under it the logic bench must fail, and it missed
+32 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
+own counts.
 
 The layout step of CUEVA doubles the wire load of every local net, from 0.15 fF to 0.3 fF, since
 nothing analog is drawn on ASAP7. The worst figure of each schematic row and its margin to the
@@ -223,39 +222,41 @@ limit, at 0.15 fF and at 0.3 fF, are given in the following table, with the corn
 The 0.15 fF figures come from the clean-clone sign-off run named above (its `values.csv`), and the
 0.3 fF figures from `make -j8 wires`, which runs every bench of the schematic at tt, ss and ff with
 `--at cwire=0.3e-15` and records each run in `runs/wires/`. A row is not measured where a corner
-gave no figure. Every row that holds at 0.15 fF also holds at 0.3 fF at tt, ss and ff. The least
-margin at 0.3 fF is the bandwidth at ff (5.09 MHz against 5), and the jitter estimate at ss comes to
-4.996 ps, under the 5 ps that it misses at 0.15 fF. The rows at 0.3 fF are recorded runs and are not
-judged in CI, because they would add about 70 CPU minutes to a sign-off that prints 195 of its 200.
+gave no figure. The 0.3 fF records were made before the ring was scaled by 3, the trim constant
+raised to 760 and the div bench cut to 42 cases, so their column describes the earlier design (the
+div_cases margin of -90 is the 132 cases of that bench against today's 42). They are to be rerun in the
+work on the doubled wire loads, and the rows at 0.3 fF are not judged in CI yet.
 
 <!-- margins table: generated by scripts/margins.py, do not edit -->
 | Row | Limit | 0.15 fF worst | margin | 0.3 fF worst | margin | 0.3 fF record |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 2.134 (ff) | +0.3659 | 2.13 (ff) | +0.3703 | `runs/wires/tuning-ff.txt` |
-| range_high | at least 5 GHz | 7.73 (ss) | +2.73 | 7.387 (ss) | +2.387 | `runs/wires/tuning-ss.txt` |
-| band_overlap | at least 10 % | 77.54 (ff) | +67.54 | 76.16 (ff) | +66.16 | `runs/wires/tuning-ff.txt` |
-| duty_low | at least 46 % | 47.75 (ss) | +1.749 | 47.55 (ss) | +1.555 | `runs/wires/d2s-ss.txt` |
-| duty_high | at most 54 % | 52.19 (tt) | +1.808 | 52.34 (ss) | +1.66 | `runs/wires/d2s-ss.txt` |
-| spur | at most -32 dBc | -98.1 (tt) | +66.1 | -96.53 (ss) | +64.53 | `runs/wires/pump-ss.txt` |
-| power | at most 12 mW | 2.284 (tt) | +9.716 | 2.369 (tt) | +9.631 | `runs/wires/loop-tt.txt` |
+| range_low | at most 2.5 GHz | 2.136 (ff) | +0.3636 | 2.13 (ff) | +0.3703 | `runs/wires/tuning-ff.txt` |
+| range_high | at least 5 GHz | 8.117 (ss) | +3.117 | 7.387 (ss) | +2.387 | `runs/wires/tuning-ss.txt` |
+| band_overlap | at least 10 % | 77.84 (ss) | +67.84 | 76.16 (ff) | +66.16 | `runs/wires/tuning-ff.txt` |
+| duty_low | at least 46 % | 47.46 (ss) | +1.457 | 47.55 (ss) | +1.555 | `runs/wires/d2s-ss.txt` |
+| duty_high | at most 54 % | 52.54 (ss) | +1.461 | 52.34 (ss) | +1.66 | `runs/wires/d2s-ss.txt` |
+| spur | at most -32 dBc | -98.42 (tt) | +66.42 | -96.53 (ss) | +64.53 | `runs/wires/pump-ss.txt` |
+| power | at most 12 mW | 6.129 (tt) | +5.871 | 2.369 (tt) | +9.631 | `runs/wires/loop-tt.txt` |
 | lock_typical | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
 | lock_corners | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
-| agreement | at most 20 % | 6.056 (ss) | +13.94 | 6.17 (ss) | +13.83 | `runs/wires/loop-ss.txt` |
-| lock_time | at most 10 us | 4.682 (tt) | +5.318 | 4.682 (tt) | +5.318 | `runs/wires/model-tt.txt` |
-| bandwidth_low | at least 5 MHz | 5.179 (ff) | +0.1786 | 5.088 (ff) | +0.08761 | `runs/wires/model-ff.txt` |
-| bandwidth_high | at most 15 MHz | 10.75 (ff) | +4.253 | 10.74 (ff) | +4.255 | `runs/wires/model-ff.txt` |
-| peaking | at most 1.5 dB | 1.261 (ff) | +0.2386 | 1.28 (ff) | +0.2201 | `runs/wires/model-ff.txt` |
-| jitter | at most 5 ps | 5.228 (ss) | -0.2284 | 4.996 (ss) | +0.0036 | `runs/wires/model-ss.txt` |
-| step_margin | at least 0 % | 3.645 (ss) | +3.645 | 2.982 (ss) | +2.982 | `runs/wires/tuning-ss.txt` |
-| ring_drift | -0.03 to 0.03 % | 0.01508 (tt) | +0.01492 | 0.01241 (tt) | +0.01759 | `runs/wires/tuning-tt.txt` |
+| agreement | at most 20 % | 6.657 (ss) | +13.34 | 6.17 (ss) | +13.83 | `runs/wires/loop-ss.txt` |
+| lock_time | at most 10 us | 8.238 (tt) | +1.762 | 4.682 (tt) | +5.318 | `runs/wires/model-tt.txt` |
+| bandwidth_low | at least 5 MHz | 5.303 (ff) | +0.3025 | 5.088 (ff) | +0.08761 | `runs/wires/model-ff.txt` |
+| bandwidth_high | at most 15 MHz | 13.23 (ff) | +1.769 | 10.74 (ff) | +4.255 | `runs/wires/model-ff.txt` |
+| peaking | at most 1.5 dB | 1.238 (ff) | +0.2616 | 1.28 (ff) | +0.2201 | `runs/wires/model-ff.txt` |
+| jitter | at most 5 ps | 3.478 (ss) | +1.522 | 4.996 (ss) | +0.0036 | `runs/wires/model-ss.txt` |
+| step_margin | at least 0 % | 3.745 (ss) | +3.745 | 2.982 (ss) | +2.982 | `runs/wires/tuning-ss.txt` |
+| ring_drift | -0.03 to 0.03 % | -0.001971 (ss) | +0.02803 | 0.01241 (tt) | +0.01759 | `runs/wires/tuning-tt.txt` |
 | d2s_top | at least 1 flag | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/d2s-tt.txt` |
-| d2s_start | at most 0.1 % | 0.03152 (ss) | +0.06848 | 0.03745 (ss) | +0.06255 | `runs/wires/d2s-ss.txt` |
+| d2s_start | at most 0.1 % | 0.08547 (tt) | +0.01453 | 0.03745 (ss) | +0.06255 | `runs/wires/d2s-ss.txt` |
 | d2s_offsets | at most 0 devices | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/d2s-tt.txt` |
 | preset_settle | at most 0.35 us | 0.2258 (ss) | +0.1242 | 0.2258 (ss) | +0.1242 | `runs/wires/preset-ss.txt` |
 | div_errors | at most 0 cases | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/div-tt.txt` |
-| div_cases | 132 to 132 cases | 132 (tt) | +0 | 132 (tt) | +0 | `runs/wires/div-tt.txt` |
-| pump_gain_zero | 0.8 to 1.25 ratio | 1.077 (ff) | +0.1734 | 1.06 (ff) | +0.1901 | `runs/wires/pump-ff.txt` |
+| div_cases | 42 to 42 cases | 42 (tt) | +0 | 132 (tt) | -90 | `runs/wires/div-tt.txt` |
+| pump_gain_zero | 0.8 to 1.25 ratio | 1.08 (ff) | +0.1702 | 1.06 (ff) | +0.1901 | `runs/wires/pump-ff.txt` |
 | pump_calibration | at most 0 channels | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/pump-tt.txt` |
+| band_overlap_tt | at least 10 % | 78.75 (tt) | +68.75 | not measured |  |  |
+| bandwidth_low_tt | at least 5 MHz | 5.962 (tt) | +0.9624 | not measured |  |  |
 <!-- end of margins table -->
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
@@ -290,7 +291,7 @@ Other targets are given in the following table.
 | `make -j8 wires` | every schematic bench at tt, ss and ff with 0.3 fF on every local net, recorded in `runs/wires/` |
 | `python3 scripts/margins.py --values VALUES.csv` | the margins table of this README from a sign-off run's values.csv and `runs/wires/` |
 | `make -j4 fits` | model bench at tt, ss, ff and the four crossings, written to `model/fits/` with the blocks' checksums, recorded in `runs/fits/` |
-| `make plots` | lock transient of the last `make loop-whole CORNER=tt`, and tuning curves from the tuning bench at tt, ss and ff |
+| `make plots` | lock transient of the last `make loop-whole CORNER=tt`, tuning curves from the tuning bench at tt, ss and ff, and phase noise by source from the model bench at tt |
 
 ## 5. Tools and packages
 

@@ -26,4 +26,8 @@ nodes is smaller in band 8, and the same device noise moves the edges further.
 
 ## 2. Fix
 
-None yet. The swing of the lower band codes and the bias noise at this crossing are not mended.
+The ring was scaled by 3 and the trim constant raised to 760 (note "Jitter above 5 ps at ss, set by
+the ring's own devices"). The model bench at this crossing (`make fits`, record
+`runs/fits/ff-passives-high.txt`) now estimates 3.72 ps in band 8, the worse of bands 8 and 9, with
+3.05 ps from the ring and 1.82 ps from the bias. The smaller swing of the lower band codes is not
+changed.
