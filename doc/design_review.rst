@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was worked as a concrete case,
 the plan was fixed, and no limit was eased. The last column names the test or
 run that covers the finding. A bench that is not built yet is marked so, and
-its part stands in the pending list (``signoff/pending``).
+its part stands in the pending list (``signoff/pending``). The figures in the
+covers come from the clean-clone CI run named in the README, unless a record
+in ``runs/`` is named.
 
 The findings and their cover are listed in the following table.
 
@@ -35,9 +37,9 @@ The findings and their cover are listed in the following table.
        of 1 kOhm or less, and the ladder is powered only during calibration.
      - Bench ``preset`` (row preset_settle, every corner). Bench ``model``
        runs the logic with the model from cold start on every channel at
-       each corner (row lock_time): 4.68 us on the worst channel at tt, ss
+       each corner (row lock_time): 8.24 us on the worst channel at tt, ss
        and ff, against 10 us. The logic bench's 33 cold starts on the fits
-       of tt, ss and ff all lock at 4.41 to 4.68 us.
+       of tt, ss and ff all lock at 8.21 to 8.24 us.
    * - DR2
      - 16 binary bands gave an 11 to 19% step at code 0, so a count error of
        1/32 could keep a band that can't reach the target, a 4-step search
@@ -46,12 +48,13 @@ The findings and their cover are listed in the following table.
      - 32 bands of about 40% span, a step rule that includes the count error,
        asymmetry and drift, 64-cycle search counts, and up to two band moves.
      - Tuning bench: step over span of every code at each corner, held by the
-       project row step_margin (least margin 6.4% at tt, 3.9% at ss, 4.3% at
-       ff, all at code 3). Logic bench: case band_span_edge puts the target
-       0.48 S below the centre of band 10 at tt, and the logic ends in band
-       14, whose counts keep 10% margin at both ends, and locks with vctrl
-       from 0.44 to 0.53 vdd. The four temperature cases calibrate on one
-       end's fits and run on the other's with vctrl from 0.38 to 0.64 vdd.
+       project row step_margin (least margin 6.65% at tt and 3.75% at ss at
+       code 3, 4.27% at ff at code 0). Logic bench: case band_span_edge puts
+       the target 0.48 S below the centre of band 10 at tt, and the logic
+       ends in band 13, whose counts keep 10% margin at both ends, and locks
+       with vctrl from 0.47 to 0.50 vdd. The four temperature cases
+       calibrate on one end's fits and run on the other's with vctrl from
+       0.34 to 0.64 vdd.
        Every cold start keeps vctrl inside the window. Case band_centre (the
        target 0.48 of a step below a centre) passes on the fits of the
        scaled ring; 64-cycle counts resolve only about 0.15 of a step.
@@ -62,8 +65,9 @@ The findings and their cover are listed in the following table.
      - Range budget set at the corners: code 0 above 5.5 GHz at ss, code 31
        below 2.25 GHz at ff.
      - Tuning bench (rows range_low and range_high): code 0 at 0.75 vdd runs
-       at 7.73 GHz at ss, and code 31 at 0.25 vdd at 2.13 GHz at ff. The
-       same with doubled wire loads waits for the layout step.
+       at 8.12 GHz at ss, and code 31 at 0.25 vdd at 2.14 GHz at ff. The
+       same with doubled wire loads is recorded in ``runs/wires/`` for the
+       ring before its scaling and waits for its rerun.
    * - DR4
      - The ring reaches 5.3 to 6.1 GHz at tt during search and acquisition, so
        the counter sees about 3 GHz. Dropped counts raise the trim code and
@@ -71,11 +75,12 @@ The findings and their cover are listed in the following table.
      - serious
      - Converter, prescaler and counter rated to the ring's top frequency, and
        trim fails on a difference of 0 or less or a code outside 1 to 31.
-     - Div bench at the ring's top (19.5 GHz at ff) and at every channel,
-       with every valid (P, S), at every corner: 0 errors in 132 cases.
-       Logic bench case divider_drops: with the model's divider dropping
-       pulses above 2.79 GHz every gain pair gives C7 - C3 of 0 or less
-       (down to -28) and calibration ends in its fail state.
+     - Div bench at every corner: every valid (P, S) at the lowest channel,
+       at the 5 GHz channel and at the ring's top (20.6 GHz at ff), and
+       every other channel at its own ratio, 0 errors in 42 cases. Logic
+       bench case divider_drops: with the model's divider dropping pulses
+       above 2.84 GHz every gain pair gives C7 - C3 of 0 or less (down to
+       -29) and calibration ends in its fail state.
    * - DR5
      - The lock detector closed its windows on the reference edge that the
        feedback edges sit on, so counts read 31, 32 or 33.
@@ -92,9 +97,9 @@ The findings and their cover are listed in the following table.
      - serious
      - Fail state with the PFD in reset, three relock tries, and registers that
        refuse a ratio outside 10 to 20.
-     - Logic bench: 1% beyond the top (11.01 GHz at tt) and the bottom
-       (2.27 GHz at ff) ends in the fail state after three tries with en
-       low, and 1% inside each end locks. Writes of P=4, P=11 and P=10 with
+     - Logic bench: 1% beyond the top (11.6 GHz) and the bottom (2.27 GHz)
+       of the range ends in the fail state after three tries with en low,
+       and 1% inside each end locks. Writes of P=4, P=11 and P=10 with
        S=1 are refused with pslverr and ratio_error, and RATIO keeps 10.
    * - DR7
      - A stopped reference left DN asserted, railed vctrl and kept lock set.
@@ -102,7 +107,7 @@ The findings and their cover are listed in the following table.
      - A feedback-domain reference watch clears lock and holds the PFD in reset.
      - Logic bench case reference_stop: with the reference stopped for 1 us
        while locked, lock drops 7 feedback edges after the first missing
-       reference edge, vctrl stays from 0.34 to 0.47 vdd, and the loop
+       reference edge, vctrl stays from 0.36 to 0.53 vdd, and the loop
        recalibrates and relocks.
    * - DR8
      - A DC-coupled converter with 14 to 20 mV offset against a 0.3 V ring
@@ -111,8 +116,8 @@ The findings and their cover are listed in the following table.
      - The converter cancels its own offsets with AC coupling into self-biased
        inverters.
      - D2S bench at 5 GHz, 30 seeds of threshold mismatch on the converter
-       and the ring's last stage, at every corner: duty from 47.75% (ss) to
-       52.18% (ss) against 46 to 54%, sigma 0.56 to 0.74%.
+       and every ring stage (T4), at every corner: duty from 47.46% (ss) to
+       52.54% (ss) against 46 to 54%, sigma 0.65 to 0.85%.
    * - DR9
      - The transistor loop at 32 min/us could not show lock in its budget.
      - serious
@@ -120,10 +125,9 @@ The findings and their cover are listed in the following table.
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner. With the band plates held (L1) the whole
-       transistor run ends once lock and 20 held cycles are shown (0.13 to
-       0.15 us, 7 to 10 minutes of CPU), and the whole bench takes 10 to 13
-       minutes on a loaded machine (signoff sim loop at tt, ss and ff), so
-       the bench runs it whole under signoff. It prints each run's
+       transistor run ends once lock and 20 held cycles are shown (0.12 to
+       0.28 us simulated), and the whole bench prints 9.3 to 17.0 CPU
+       minutes a corner, so the bench runs it whole under signoff. It prints each run's
        simulated length and CPU time and the starting frequency error.
        ``make loop-whole`` records the transistor run alone in ``runs/``.
    * - DR10
@@ -132,18 +136,19 @@ The findings and their cover are listed in the following table.
      - minor
      - Counts at 0.3 and 0.7 vdd give about 40 counts, and the bandwidth budget
        is 6.2 to 10.6 MHz.
-     - Model bench at ff: bandwidth 5.18 to 10.73 MHz and peaking 1.26 dB at
-       the trim codes of the rule (14 to 17). Logic bench cases with +2 and
-       -2 edges in C7: trim 12 and 13 against 12, a loop gain of 1.00 and
-       1.08 of the uninjected run, and both lock.
+     - Model bench at ff: bandwidth 5.30 to 13.23 MHz and peaking 1.24 dB at
+       every trim code that a count one edge either way can give (15 to
+       21). Logic bench cases with +2 and -2 edges in C7: trim 14 and 16
+       against 15, a loop gain of 0.93 and 1.07 of the uninjected run, and
+       both lock.
    * - DR11
      - Bandwidth and peaking were judged only in each channel's usual band.
      - minor
      - Rows judge every channel in each band that can serve it.
      - Model bench: every channel in every band that passes the margin check,
-       45 channel and band pairs at tt, 31 at ss and 53 at ff, with the
-       bandwidth from 5.18 MHz (ff) to 10.73 MHz (ff) and peaking at most
-       1.26 dB (ff).
+       at every reachable trim code, 98 channel, band and code rows at tt,
+       67 at ss and 137 at ff, with the bandwidth from 5.30 MHz (ff) to
+       13.23 MHz (ff) and peaking at most 1.24 dB (ff).
 
 2. Second review of the plan
 ============================
@@ -169,7 +174,7 @@ are listed in the following table with their state in this design.
      - Keep the nearer of the two codes that bracket the target, and prefer a
        neighbouring band when less than 10% frequency margin remains.
      - Logic bench: the ring drifted +10% and -10% after lock on the channel
-       nearest a window end (N=13 at tt) holds lock with vctrl from 0.42 to
+       nearest a window end (N=11 at tt) holds lock with vctrl from 0.42 to
        0.62 vdd, and bands chosen at one temperature end hold lock at the
        other (ss at -20 and 125 °C, ff at -20 and 125 °C).
    * - R2
@@ -217,10 +222,10 @@ listed in the following table with the fix made and the run that covers each.
      - Every off plate is held at the inverted bit through a resistor scaled
        to its capacitor (500 kOhm for the smallest, about 9 ns for each), from
        five small inverters in the ring.
-     - Tuning bench, project row ring_drift (±0.03%): +0.015% at tt, -0.008%
-       at ss, +0.004% at ff. ``make loop-whole`` at tt, ss and ff, recorded in
-       ``runs/``: locked at 0.070, 0.050 and 0.070 us, -1.9, +4.2 and +7.4 ps
-       at the end of the run.
+     - Tuning bench, project row ring_drift (±0.03%): +0.0005% at tt,
+       -0.0020% at ss, -0.0013% at ff. ``make loop-whole`` at tt, ss and ff,
+       recorded in ``runs/``: locked at 0.158, 0.046 and 0.198 us, +9.1, +1.8
+       and +6.3 ps at the end of the run.
    * - L2
      - The two-run form can't see a slow effect in the ring or the dividers,
        since its ring is fitted to 8 ns runs and its transistor part lasts
@@ -233,16 +238,17 @@ listed in the following table with the fix made and the run that covers each.
        run is used where the model puts lock and 20 held cycles within
        0.4 us. The bench prints the form, the simulated length and the CPU
        time. With one step for search and loop, model and transistors agree
-       within 2.4 to 4.3% of the step, and the transistor run ends once its
+       within 0.9 to 6.7% of the step, and the transistor run ends once its
        own lock is shown.
    * - L3
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
        (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.
      - serious
      - The converter, prescaler and counter count at the ring's top as they
-       are (19.5 GHz at ff), so neither was changed.
-     - Div bench, project rows div_errors (0) and div_cases (132) at every
-       corner, with every valid (P, S) at each channel and at the top. The
+       are (20.6 GHz at ff), so neither was changed.
+     - Div bench, project rows div_errors (0) and div_cases (42) at every
+       corner, with every valid (P, S) at the lowest channel, the 5 GHz
+       channel and the top, and every other channel at its own ratio. The
        d2s bench's row d2s_top checks the converter there.
    * - L4
      - No run showed the pump's net charge against the phase offset near
@@ -251,8 +257,8 @@ listed in the following table with the fix made and the run that covers each.
      - The pump bench sweeps the offset of ref against fb from -50 to +50 ps
        at the locked vctrl and trimmed code.
      - Pump bench, project row pump_gain_zero (0.8 to 1.25): the gain over
-       ±5 ps is 1.06 times that over ±50 ps at tt, ss and ff, with no dead
-       zone.
+       ±5 ps is 1.064 to 1.080 times that over ±50 ps at tt, ss and ff, with
+       no dead zone.
    * - L5
      - Several notes cited scratch decks outside the repository.
      - minor
