@@ -28,7 +28,7 @@ EVERY_RATIO = (10, 20)         # lowest and 5 GHz channels
 TOP = "top"
 
 # run settings
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 25           # of the ring, where MAX_STEP does not bound the step first
 MAX_STEP = 4e-12               # Newton diverges at counter edges above about 5 ps
 RETRIES = 2                    # reruns of a divider run after a time step abort
 RETRY_STEP = 0.8               # step of each of those reruns
@@ -38,14 +38,14 @@ CHANNEL_TOLERANCE = 0.04       # largest error of a channel run's frequency
 SOURCE_OHMS = 200              # code driver impedance
 EDGE = 20e-12                  # code edges
 LOGIC_DELAY = 1e-12            # sequencer bridges and state machine
-START = 0.5e-9                 # ring start-up before the first window
-START_COUNT = 8                # counter state at the operating point
+START_CYCLES = 2               # ring start-up before the first window, in ring periods
+START_COUNT = 4                # counter state at the operating point
 AMBIGUOUS = 0.4                # largest fraction of a ring cycle a count may round off
 MOST_JUDGED = 2                # whole intervals judged at each ratio
 STATE_FILE = "div_states.txt"
 
 # survey settings
-TOP_STEP = 0.8e-12             # top survey step, good to 25 GHz
+TOP_STEP = 1.6e-12             # top survey step, STEPS_PER_CYCLE up to 25 GHz
 SURVEY_SEGMENT = 3e-9
 SURVEY_SETTLE = 1e-9
 SURVEY_CODES = [4, 8, 12, 16, 20, 24, 28, 31]
@@ -119,9 +119,9 @@ def sequence_states(ratios):
     Each ratio holds for one feedback interval. The counter reads the code at
     the end of the first counter cycle of an interval and the code changes
     when fb falls, at the end of the second, so each interval counts the
-    ratio that was settled at its start. The last ratio is held for one more
-    interval, which ends its count, and the state after it raises done (the
-    sixth output) and stays.
+    ratio that was settled at its start. The last ratio is held in a final
+    state that raises last (the sixth output) and stays. The next rising fb
+    edge ends the last interval and sets done.
     """
     for p, s in ratios:
         if not valid(p, s):
@@ -129,7 +129,7 @@ def sequence_states(ratios):
     if not ratios:
         raise BenchError("no ratios to sequence")
     lines = []
-    outputs = [code_bits(p, s) + [0] for p, s in ratios + ratios[-1:]] + [code_bits(*ratios[-1]) + [1]]
+    outputs = [code_bits(p, s) + [0] for p, s in ratios] + [code_bits(*ratios[-1]) + [1]]
     for state, bits in enumerate(outputs):
         following = min(state + 1, len(outputs) - 1)
         lines.append(f"{state} {' '.join(f'{bit}s' for bit in bits)} 0 -> {following}")
@@ -144,8 +144,8 @@ def run_limit(ratios, period, margin=MARGIN):
     """
     if period <= 0 or margin < 0:
         raise BenchError("the period must be positive and the margin not negative")
-    cycles = 3 * START_COUNT + sum(2 * p + s for p, s in ratios) + 3 * 2
-    return START + cycles * period * (1 + margin)
+    cycles = START_CYCLES + 3 * START_COUNT + sum(2 * p + s for p, s in ratios) + 3 * 2
+    return cycles * period * (1 + margin)
 
 
 def code_changes(time, bits, level, settle=EDGE):
@@ -175,7 +175,7 @@ def code_changes(time, bits, level, settle=EDGE):
     return changes
 
 
-def ratio_windows(changes, ratios, end, start=START, settle=EDGE):
+def ratio_windows(changes, ratios, start, end, settle=EDGE):
     """(start, stop, n) for each ratio that the code reached, in order.
 
     The first ratio applies from start and every later one from settle after
@@ -327,6 +327,7 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.cpu = {}
+        self.points = {}
         self.aborts = []
         self.steered = 0
 
@@ -341,6 +342,8 @@ class Simulator:
                                   stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        written = self.folder / output
+        self.points[name] = sum(1 for line in open(written) if line.strip()) if written.is_file() else 0
         bad = log_errors(log.read_text(errors="replace"))
         if done.returncode != 0 or bad:
             raise failure_kind(bad)(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
@@ -479,7 +482,7 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
         "Cfbm fbm 0 {cwire}",
     ]
 
-    # ratio sequencer on falling feedback edges
+    # ratio sequencer on falling feedback edges, done on the rising edge after it
     nodes = ["p3", "p2", "p1", "p0", "s"]
     lines += [
         "Vlow low 0 0",
@@ -488,9 +491,11 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
         f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
         "afbfall fb_d fb_fall fall_sense",
         f".model fall_sense d_inverter(rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
-        f"asequence [low_d] fb_fall low_d [{' '.join(f'{node}_d' for node in nodes)} done_d] sequencer",
+        f"asequence [low_d] fb_fall low_d [{' '.join(f'{node}_d' for node in nodes)} last_d] sequencer",
         f'.model sequencer d_state(clk_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g} '
         f'state_file="{STATE_FILE}" reset_state=0)',
+        "adone last_d fb_d NULL NULL done_d NULL done_flop",
+        f".model done_flop d_dff(clk_delay={LOGIC_DELAY:g} set_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g})",
         f"acode [{' '.join(f'{node}_d' for node in nodes)} done_d] "
         f"[{' '.join(f'{node}src' for node in nodes)} done] code_driver",
         f".model code_driver dac_bridge(out_low=0 out_high={{vdd}} t_rise={EDGE:g} t_fall={EDGE:g})",
@@ -498,7 +503,8 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
     for node in nodes:
         lines += [f"R{node} {node}src {node} {SOURCE_OHMS}", f"C{node} {node} 0 {{cwire}}"]
 
-    # The counter is started at START_COUNT. Left to the operating point it can
+    # The counter is started at START_COUNT, so the first fb edge comes two
+    # counter cycles after the ring is up. Left to the operating point it can
     # start in a state above 10 and take up to 31 ring cycles to its first load.
     count = "".join(f" v(xcount.c{bit})={{vdd}}" if START_COUNT >> bit & 1 else f" v(xcount.c{bit})=0"
                     for bit in range(4))
@@ -535,6 +541,7 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=N
     """
     period = 1 / estimate
     stop = run_limit(ratios, period)
+    start = START_CYCLES * period
     (sim.folder / STATE_FILE).write_text(sequence_states(ratios))
     output = sim.folder / "div.txt"
     try:
@@ -548,7 +555,8 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=N
 
     nodes = ["p3", "p2", "p1", "p0", "s"]
     table = measure.read_wrdata(output, ["diff", "fb", "clk"] + nodes + ["done"])
-    if not aborted and table["time"][-1] < stop * (1 - 1e-6) and not table["done"][-1] > vdd / 2:
+    # ngspice can stop on the point where done equals the level
+    if not aborted and table["time"][-1] < stop * (1 - 1e-6) and not table["done"][-1] > vdd / 2 * (1 - 1e-3):
         raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s before done rose")
     ring = measure.crossings(table["time"], table["diff"], 0.0, "rise")
     feedback = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
@@ -558,15 +566,15 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=N
     end = table["time"][-1] - (EDGE if aborted else 0.0)
     kept = sum(1 for moment in table["time"] if moment <= end)
     changes = code_changes(table["time"][:kept], [table[node][:kept] for node in nodes], vdd / 2)
-    windows = closed_windows(ratio_windows(changes, ratios, table["time"][kept - 1]), aborted, feedback)
+    windows = closed_windows(ratio_windows(changes, ratios, start, table["time"][kept - 1]), aborted, feedback)
     if not windows:
         return [], None, None, aborted
-    frequency = measure.frequency(ring, start=START, stop=windows[-1][1])
+    frequency = measure.frequency(ring, start=start, stop=windows[-1][1])
     if not estimate / (1 + MARGIN) <= frequency <= estimate * (1 + MARGIN):
         raise BenchError(f"{name} ran at {frequency / 1e9:.4f} GHz against {estimate / 1e9:.4f} GHz expected, "
                          "outside the margin its step allows")
     judged = judge_counts(ring, feedback, windows, whole=False)
-    settled = [value for moment, value in zip(table["time"], table["clk"]) if START <= moment <= windows[-1][1]]
+    settled = [value for moment, value in zip(table["time"], table["clk"]) if start <= moment <= windows[-1][1]]
     return list(zip(judged, [change for change, _ in changes])), frequency, (min(settled), max(settled)), aborted
 
 
@@ -698,6 +706,11 @@ def main():
         ("steered_channels", sim.steered),
         ("cpu_min", sum(sim.cpu.values()) / 60),
     ]
+    with open(folder / "div_runs.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["run", "cpu_s", "points"])
+        for name, seconds in sim.cpu.items():
+            writer.writerow([name, round(seconds, 2), sim.points[name]])
     (folder / "div_aborts.txt").write_text("".join(f"{abort}\n" for abort in sim.aborts))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

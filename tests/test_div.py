@@ -367,28 +367,26 @@ def test_invalid_ratios_are_refused():
         div.sequence_states([])
 
 
-def test_sequence_holds_each_ratio_for_one_interval_and_the_last_for_two():
+def test_sequence_holds_each_ratio_for_one_interval_and_ends_in_the_last():
     assert div.sequence_states([(6, 1), (10, 0)]).splitlines() == [
         "0 0s 1s 1s 0s 1s 0s 0 -> 1",
         "1 1s 0s 1s 0s 0s 0s 0 -> 2",
-        "2 1s 0s 1s 0s 0s 0s 0 -> 3",
-        "3 1s 0s 1s 0s 0s 1s 0 -> 3",
+        "2 1s 0s 1s 0s 0s 1s 0 -> 2",
     ]
 
 
-def test_sequence_of_one_ratio_holds_it_for_two_intervals():
+def test_sequence_of_one_ratio_holds_it_in_the_last_state():
     assert div.sequence_states([(9, 1)]).splitlines() == [
         "0 1s 0s 0s 1s 1s 0s 0 -> 1",
-        "1 1s 0s 0s 1s 1s 0s 0 -> 2",
-        "2 1s 0s 0s 1s 1s 1s 0 -> 2",
+        "1 1s 0s 0s 1s 1s 1s 0 -> 1",
     ]
 
 
 def test_run_limit_holds_start_up_and_one_interval_of_each_ratio():
     limit = div.run_limit([(10, 0), (5, 0)], PERIOD, margin=0.0)
-    assert limit == pytest.approx(div.START + (3 * div.START_COUNT + 30 + 6) * PERIOD)
-    assert div.run_limit([(10, 0)], PERIOD, margin=0.1) - div.START == pytest.approx(
-        1.1 * (div.run_limit([(10, 0)], PERIOD, margin=0.0) - div.START))
+    assert limit == pytest.approx((div.START_CYCLES + 3 * div.START_COUNT + 30 + 6) * PERIOD)
+    assert div.run_limit([(10, 0)], PERIOD, margin=0.1) == pytest.approx(
+        1.1 * div.run_limit([(10, 0)], PERIOD, margin=0.0))
     with pytest.raises(div.BenchError):
         div.run_limit([(10, 0)], 0.0)
 
@@ -451,13 +449,13 @@ def test_garbled_code_waveform_fails():
 def test_windows_follow_the_changes():
     ratios = [(6, 1), (7, 1), (6, 0)]
     changes = [(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1)), (9e-9, (0, 1, 1, 0, 0))]
-    windows = div.ratio_windows(changes, ratios, 14e-9)
-    assert windows == [(div.START, 4e-9, 13), (4e-9 + div.EDGE, 9e-9, 15), (9e-9 + div.EDGE, 14e-9, 12)]
+    windows = div.ratio_windows(changes, ratios, 0.5e-9, 14e-9)
+    assert windows == [(0.5e-9, 4e-9, 13), (4e-9 + div.EDGE, 9e-9, 15), (9e-9 + div.EDGE, 14e-9, 12)]
 
 
 def test_stalled_sequence_leaves_the_later_ratios_unjudged():
     ratios = [(6, 1), (7, 1), (6, 0)]
-    windows = div.ratio_windows([(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1))], ratios, 14e-9)
+    windows = div.ratio_windows([(0.0, (0, 1, 1, 0, 1)), (4e-9, (0, 1, 1, 1, 1))], ratios, 0.5e-9, 14e-9)
     assert [window[2] for window in windows] == [13, 15]
 
 
@@ -468,7 +466,7 @@ def test_code_out_of_sequence_fails():
                     [(0.0, (0, 1, 1, 1, 1))],
                     full + [(12e-9, (0, 1, 1, 0, 1))]):
         with pytest.raises(MeasureError):
-            div.ratio_windows(changes, ratios, 14e-9)
+            div.ratio_windows(changes, ratios, 0.5e-9, 14e-9)
 
 
 def test_aborted_run_keeps_the_windows_an_fb_edge_closed():
