@@ -39,7 +39,7 @@ SOURCE_OHMS = 200              # code driver impedance
 EDGE = 20e-12                  # code edges
 LOGIC_DELAY = 1e-12            # sequencer bridges and state machine
 START_CYCLES = 2               # ring start-up before the first window, in ring periods
-START_COUNT = 4                # counter state at the operating point
+START_COUNT = 3                # counter state at the operating point
 AMBIGUOUS = 0.4                # largest fraction of a ring cycle a count may round off
 MOST_JUDGED = 2                # whole intervals judged at each ratio
 STATE_FILE = "div_states.txt"
@@ -503,9 +503,9 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
     for node in nodes:
         lines += [f"R{node} {node}src {node} {SOURCE_OHMS}", f"C{node} {node} 0 {{cwire}}"]
 
-    # The counter is started at START_COUNT, so the first fb edge comes two
-    # counter cycles after the ring is up. Left to the operating point it can
-    # start in a state above 10 and take up to 31 ring cycles to its first load.
+    # The counter is started at START_COUNT, so the first fb edge comes a few
+    # ring cycles after the start. Left to the operating point it can start in
+    # a state above 10 and take up to 31 ring cycles to its first load.
     count = "".join(f" v(xcount.c{bit})={{vdd}}" if START_COUNT >> bit & 1 else f" v(xcount.c{bit})=0"
                     for bit in range(4))
 

@@ -214,22 +214,36 @@ through its ratios in turn. The lowest channel (N = 10) runs all 11 valid ratios
 the prescaler's dynamic nodes longest, and so do the 5 GHz channel and the ring's top, which leave
 the modulus control the least time. Each other channel runs its own ratio only. Every ratio is thus
 counted at both ends of the counter's speed, in 42 cases. A channel run more than 4% off its
-channel is run once more with that band's estimate scaled by the run's own frequency (steered_channels). The codes come from a small XSPICE state machine that advances on each
-falling feedback edge, through bridges with 20 ps edges and 200 ohm, so a new code is loaded one
-counter cycle after it is applied. The interval in which a code changes is never judged, and the
-interval that starts after the code has settled must hold exactly N = 2P + S ring cycles. The next
-code arrives inside that interval, since the counter reads it only at the end of the interval's
-first counter cycle, so one interval is judged a ratio and the last ratio is held one interval
-more. An interval's count is the difference of the interpolated ring-edge positions of its two
-feedback edges, rounded, because a feedback edge can land within a picosecond of a ring edge. A
-count more than 0.4 cycle from a whole number fails the bench. The counter starts at a count of 8 through `.ic`, and each run stops once the sequence is done. div_errors counts the
-(frequency, P, S) cases with a wrong interval, and a ratio that the sequence never reaches counts
-as an error, so cases is always 42. A case list that differs from those 42 fails the bench. A run that aborts on a too-small time step keeps the ratios
-that it finished, less the interval it was cut off in, and reruns the rest at 0.8 of its step,
-twice at most. A run whose operating point or first time point fails is rerun at the same step with
-1e10 ohm, then 1e9 ohm, from every node to ground (`rshunt`), because the prescaler's dynamic nodes
-are held only by leakage when the clock is low (note "Divider bench operating point fails without a
-shunt conductance").
+channel is run once more with that band's estimate scaled by the run's own frequency
+(steered_channels).
+
+The codes come from a small XSPICE state machine that advances on each falling feedback edge,
+through bridges with 20 ps edges and 200 ohm, so a new code is loaded one counter cycle after it is
+applied. The interval in which a code changes is never judged, and the interval that starts after
+the code has settled must hold exactly N = 2P + S ring cycles. The next code arrives inside that
+interval, since the counter reads it only at the end of the interval's first counter cycle, so one
+interval is judged a ratio. The last ratio is held in a final state, and a flop sets done on the
+rising feedback edge that ends its interval, which stops the run. An interval's count is the
+difference of the interpolated ring-edge positions of its two feedback edges, rounded, because a
+feedback edge can land within a picosecond of a ring edge. A count more than 0.4 cycle from a whole
+number fails the bench.
+
+The counter starts at a count of 3 through `.ic`, so the first feedback edge comes about three ring
+cycles after the start. The ring runs at full swing from its first cycle, and the first window
+opens two ring periods in. Each run takes 25 time points a ring cycle, and no step above 4 ps,
+because Newton diverges at the prescaler's edges above about 5 ps (note "Divider runs abort with
+Timestep too small"). The bound sets the step of every channel run, and the 25 points set it at the
+ring's top. The surveys take 1.6 ps at the top and 25 points a cycle of the fastest band after it.
+
+div_errors counts the (frequency, P, S) cases with a wrong interval, and a ratio that the sequence
+never reaches counts as an error, so cases is always 42. A case list that differs from those 42
+fails the bench. A run that aborts on a too-small time step keeps the ratios that it finished, less
+the interval it was cut off in, and reruns the rest at 0.8 of its step, twice at most. A run whose
+operating point or first time point fails is rerun at the same step with 1e10 ohm, then 1e9 ohm,
+from every node to ground (`rshunt`), because the prescaler's dynamic nodes are held only by
+leakage when the clock is low (note "Divider bench operating point fails without a shunt
+conductance"). The CPU time and time points of every run, reruns included, are written to
+`div_runs.csv` in the run folder.
 
 ### 1.7 Model
 
