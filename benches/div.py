@@ -495,7 +495,8 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
         f'.model sequencer d_state(clk_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g} '
         f'state_file="{STATE_FILE}" reset_state=0)',
         "adone last_d fb_d NULL NULL done_d NULL done_flop",
-        f".model done_flop d_dff(clk_delay={LOGIC_DELAY:g} set_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g})",
+        f".model done_flop d_dff(clk_delay={LOGIC_DELAY:g} set_delay={LOGIC_DELAY:g} reset_delay={LOGIC_DELAY:g} "
+        f"rise_delay={LOGIC_DELAY:g} fall_delay={LOGIC_DELAY:g})",
         f"acode [{' '.join(f'{node}_d' for node in nodes)} done_d] "
         f"[{' '.join(f'{node}src' for node in nodes)} done] code_driver",
         f".model code_driver dac_bridge(out_low=0 out_high={{vdd}} t_rise={EDGE:g} t_fall={EDGE:g})",
