@@ -205,6 +205,20 @@ def test_short_and_long_single_intervals_are_both_caught():
         assert results[1]["worst"] == count
 
 
+def test_first_fb_edge_three_cycles_in_is_judged_from_the_start_window():
+    ring, feedback, windows = stepped_train([13, 20], lead=3, tail=1)
+    windows[0] = (div.START_CYCLES * PERIOD, *windows[0][1:])
+    results = div.judge_counts(ring, feedback, windows, whole=False)
+    assert [result["counts"] for result in results] == [[13], [20]]
+
+
+def test_first_fb_edge_before_the_start_window_leaves_the_first_ratio_unjudged():
+    ring, feedback, windows = stepped_train([13, 20], lead=1)
+    windows[0] = (div.START_CYCLES * PERIOD, *windows[0][1:])
+    results = div.judge_counts(ring, feedback, windows, whole=False)
+    assert results[0] == {"n": 13, "counts": [], "worst": None, "ok": False}
+
+
 def test_stopped_divider_leaves_later_windows_without_an_interval():
     ring, feedback, windows = stepped_train([20, 11, 13])
     results = div.judge_counts(ring, feedback[:3], windows, whole=False)

@@ -1,0 +1,81 @@
+# Divider bench CPU time at the 4 ps step bound
+
+The div bench printed 5.91, 5.48 and 6.29 CPU minutes at tt, ss and ff in the clean-clone CI run
+of the last commit before this change. Nearly every time point of a divider run lay on the step
+bound. The tt top run of that bench wrote 9643 points over 21.5 ns at a 1.46 ps bound, and only 63
+of its steps were shorter than 2 ps. The cost of a run is therefore its simulated time over its
+step, at about 4.6 ms a time point for the ring, converter, prescaler and counter at tt. The
+survey runs hold only the ring, replica and converter and cost about a third of that.
+
+## Where the time went
+
+The tt deck times of the CI run are given in the following table, taken from the dates of each
+deck and its log (wall seconds on a loaded machine, about equal to the 5.91 CPU minutes in sum).
+
+| Runs                        | Seconds | Share |
+|-----------------------------|---------|-------|
+| survey_top, survey_bands    | 39      | 11%   |
+| 2.5 GHz, 11 ratios          | 93      | 26%   |
+| nine channels, own ratio    | 120     | 34%   |
+| 5 GHz, 11 ratios            | 55      | 15%   |
+| top, 11 ratios              | 54      | 15%   |
+
+A channel run spent about 13 ring cycles counting down from 8 before its first feedback edge, and
+about 5 more after its last interval, since done rose only at the falling feedback edge one
+interval later. With one interval of N ring cycles to judge, that was more than half of each
+channel run.
+
+## Changes
+
+1. Each divider run takes 25 time points a ring cycle under the 4 ps bound, instead of 50. The
+   bound sets the step of every channel run, so only the top run changes. Its step at tt went from
+   1.46 ps to 2.92 ps, it counted the same 11 ratios right, and the top frequency it measured fell
+   from 13.03 GHz to 12.955 GHz. The top survey takes 1.6 ps instead of 0.8 ps, and the band survey
+   25 points a cycle of the fastest band.
+2. The counter starts at 3 instead of 8, so the first feedback edge comes about three ring cycles
+   in. The ring runs at full swing from the first cycle (tt 2.5 GHz deck, clock 0 to 0.71 V in each
+   of its first six cycles) and its period settles by the second (409.0, 396.5 and 395.9 ps), so
+   the first window now opens two ring periods in instead of at 0.5 ns.
+3. The sequencer holds the last ratio in a final state, and a flop sets done on the rising feedback
+   edge that ends its interval. The XSPICE flop has a 1 ns output delay unless it is set, which at
+   the ff top judged the last ratio on a second interval in a first run (intervals 43), so the flop
+   is given the 1 ps of the other logic.
+4. `div_runs.csv` in the run folder lists the CPU time and time points of every ngspice run.
+
+## Step bound
+
+The 2.5 GHz deck of the CI run at tt, with all 11 ratios, was rerun by hand with only its step
+changed. At 4 ps it took 83.0 CPU seconds for 18041 points and at 5 ps 64.4 s for 14446, both
+counting every ratio right. At 6 ps it aborted at 0.49 ns and at 8 ps at 0.76 ns. The 8 ps
+abort came at the same time with Gear, with KLU, with `itl4=100` and with `chgtol=1e-16`. With
+`reltol=1e-4 chgtol=1e-16` the 8 ps run did not abort, but it took about 180 points a ring cycle,
+more than the 4 ps bound. A whole ff bench run with a 5 ps bound aborted in its 2.5 GHz run at
+1.30 ns and was stopped there (`build/div-ff5`, not kept). The bound therefore stays at 4 ps.
+
+A `.nodeset` of every node from the tt 3 GHz run's operating point was tried on the tt 4.5 GHz
+deck, which has another band, vctrl and code. Its operating point still needed gmin stepping (552
+Newton iterations against 878 without it), which would save about 0.3 s a run, so every run still
+finds its own operating point.
+
+At 4 ps the 2 CPU minutes a corner can't be reached. Each channel interval is one reference
+period, so the 2.5 GHz run counts 66 ns, the 5 GHz run 33 ns and the nine channel runs 36 ns.
+Those 135 ns are about 34000 points at the bound, or 2.6 CPU minutes at tt before any start-up,
+top run or survey.
+
+## Results
+
+The bench after these changes (`signoff sim signoff/cueva.toml div -j 1 --corner C`, run two at a
+time, folders `build/div-tt4`, `build/div-ss4` and `build/div-ff4`, not kept) is given in the
+following table against the CI run before them.
+
+| Corner | cpu_min before | cpu_min after | div_errors | cases | solver_retries |
+|--------|----------------|---------------|------------|-------|----------------|
+| tt     | 5.91           | 3.46          | 0          | 42    | 0              |
+| ss     | 5.48           | 3.40          | 0          | 42    | 0              |
+| ff     | 6.29           | 3.61          | 0          | 42    | 0              |
+
+The three corners sum to 10.5 CPU minutes against 17.7. The tt run splits into 18 s of survey,
+72 s for the 2.5 GHz run, 54 s for the nine channel runs, 40 s for the 5 GHz run and 23 s for the
+top. The ff figure moves with the time step aborts. An earlier ff run of the same step rules, with
+the counter started at 4, aborted once in its 2.5 GHz run (38.8 ns) and once in its 5 GHz run
+(2.7 ns), counted every ratio right on the reruns and took 4.52 CPU minutes.
