@@ -2,8 +2,8 @@
 
 The div bench printed 5.91, 5.48 and 6.29 CPU minutes at tt, ss and ff in the clean-clone CI run
 of the last commit before this change. Nearly every time point of a divider run lay on the step
-bound. The tt top run of that bench wrote 9643 points over 21.5 ns at a 1.46 ps bound, and only 63
-of its steps were shorter than 2 ps. The cost of a run is therefore its simulated time over its
+bound. The tt top run of that bench wrote 9654 points over 14.0 ns at a 1.46 ps bound, and only 63
+of its steps were shorter than 1.4 ps. The cost of a run is therefore its simulated time over its
 step, at about 4.6 ms a time point for the ring, converter, prescaler and counter at tt. The
 survey runs hold only the ring, replica and converter and cost about a third of that.
 
