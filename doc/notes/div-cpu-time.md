@@ -16,13 +16,12 @@ deck and its log (wall seconds on a loaded machine, about equal to the 5.91 CPU 
 |-----------------------------|---------|-------|
 | survey_top, survey_bands    | 39      | 11%   |
 | 2.5 GHz, 11 ratios          | 93      | 26%   |
-| nine channels, own ratio    | 120     | 34%   |
+| nine channels, own ratio    | 120     | 33%   |
 | 5 GHz, 11 ratios            | 55      | 15%   |
 | top, 11 ratios              | 54      | 15%   |
 
 A channel run spent about 13 ring cycles counting down from 8 before its first feedback edge, and
-about 5 more after its last interval, since done rose only at the falling feedback edge one
-interval later. With one interval of N ring cycles to judge, that was more than half of each
+about 5 more after its last interval, until the falling feedback edge that raised done. With one interval of N ring cycles to judge, that was more than half of each
 channel run.
 
 ## Changes
@@ -46,21 +45,22 @@ channel run.
 
 The 2.5 GHz deck of the CI run at tt, with all 11 ratios, was rerun by hand with only its step
 changed. At 4 ps it took 83.0 CPU seconds for 18041 points and at 5 ps 64.4 s for 14446, both
-counting every ratio right. At 6 ps it aborted at 0.49 ns and at 8 ps at 0.76 ns. The 8 ps
-abort came at the same time with Gear, with KLU, with `itl4=100` and with `chgtol=1e-16`. With
-`reltol=1e-4 chgtol=1e-16` the 8 ps run did not abort, but it took about 180 points a ring cycle,
-more than the 4 ps bound. A whole ff bench run with a 5 ps bound aborted in its 2.5 GHz run at
-1.30 ns and was stopped there (`build/div-ff5`, not kept). The bound therefore stays at 4 ps.
+counting every ratio right. At 6 ps it aborted at 0.49 ns and at 8 ps at 0.76 ns. At 8 ps it
+aborted at the same point with KLU and with `itl4=100`, and earlier with Gear (0.35 ns) and with
+`chgtol=1e-16` (0.49 ns). With `reltol=1e-4 chgtol=1e-16` the 8 ps run did not abort, but it wrote
+about 155 points a ring cycle, against 100 at the 4 ps bound. A whole ff bench run with a 5 ps
+bound aborted in its 2.5 GHz run at 1.30 ns and was stopped there (`build/div-ff5`, not kept). The
+bound therefore stays at 4 ps.
 
 A `.nodeset` of every node from the tt 3 GHz run's operating point was tried on the tt 4.5 GHz
 deck, which has another band, vctrl and code. Its operating point still needed gmin stepping (552
 Newton iterations against 878 without it), which would save about 0.3 s a run, so every run still
 finds its own operating point.
 
-At 4 ps the 2 CPU minutes a corner can't be reached. Each channel interval is one reference
-period, so the 2.5 GHz run counts 66 ns, the 5 GHz run 33 ns and the nine channel runs 36 ns.
-Those 135 ns are about 34000 points at the bound, or 2.6 CPU minutes at tt before any start-up,
-top run or survey.
+At 4 ps the 2 CPU minutes a corner can't be reached. The 2.5 GHz and 5 GHz runs each count 165
+ring cycles (66 ns and 33 ns), and each of the nine channel runs counts one reference period (36 ns
+in all). Those 135 ns are about 34000 points at the bound, or 2.6 CPU minutes at tt before any
+start-up, top run or survey.
 
 ## Results
 
