@@ -19,6 +19,11 @@ import measure  # noqa: E402
 
 STOP = 0.6e-6                  # preset window; the start-up budget allows 0.35 us
 TOLERANCE = 0.005              # share of vdd
+
+# time steps
+EDGE_STEP = 5e-12              # through the cal edge and the decode behind it
+EDGE_SPAN = 1e-9               # the solver stalled 70 to 110 ps into runs with coarser steps
+SETTLE_STEP = 0.5e-9           # 9 steps a time constant of Rzero and C2 at the low spreads
 RC_NODE = "zero"               # the filter's R-C1 node
 CELLS = ["filter", "pump", "replica"]
 
@@ -33,12 +38,25 @@ def missing_cells(text, cells):
     return [cell for cell in cells if cell.lower() not in defined]
 
 
+def cal_source():
+    """PWL of the cal edge, held with a corner every EDGE_STEP to the end of EDGE_SPAN.
+
+    ngspice never steps past a breakpoint, so the corners bound the step near
+    the edge, while SETTLE_STEP bounds it for the rest of the run.
+    """
+    points = ["0 0", "10p 0", "60p {vdd}"]
+    count = round((EDGE_SPAN - 60e-12) / EDGE_STEP)
+    points += [f"{(60e-12 + index * EDGE_STEP) * 1e12:.0f}p {{vdd}}" for index in range(1, count + 1)]
+    rows = [" ".join(points[index:index + 12]) for index in range(0, len(points), 12)]
+    return "PWL(" + "\n+ ".join(rows) + ")"
+
+
 def deck(header, netlist, start):
     return f"""* CUEVA filter preset from {start}
 .include {header}
 .include {netlist}
 Vdd vdd 0 {{vdd}}
-Vcal calsrc 0 PWL(0 0 10p 0 60p {{vdd}})
+Vcal calsrc 0 {cal_source()}
 Rcal calsrc cal 200
 Ccal cal 0 {{cwire}}
 xfilt vctrl cal 0 0 vdd 0 filter
@@ -49,10 +67,8 @@ Cvctrl vctrl 0 {{cwire}}
 Cvbn vbn 0 {{cwire}}
 Cvbp vbp 0 {{cwire}}
 .ic v(vctrl)={start} v(xfilt.{RC_NODE})={start}
-* Gear with a 5 ps step limit: longer steps stall the Newton iteration on
-* the cal edge at some corners.
 .option method=gear
-.tran 0.5n {STOP:.4g} 0 5p
+.tran 0.5n {STOP:.4g} 0 {SETTLE_STEP:.4g}
 .control
 run
 wrdata preset.txt v(vctrl) v(xfilt.{RC_NODE})

@@ -56,3 +56,14 @@ def test_netlist_without_the_replica_fails_before_any_run(tmp_path, monkeypatch)
     with pytest.raises(MeasureError, match="no replica"):
         preset.main()
     assert list(tmp_path.glob("*.sp")) == []
+
+
+def test_cal_edge_is_stepped_finely_and_the_settling_coarsely():
+    deck = preset.deck("h.spice", "c.spice", "0")
+    text = deck.split("Vcal calsrc 0 PWL(")[1].split(")")[0].replace("\n+", " ")
+    words = text.split()
+    moments = [float(word.rstrip("p")) * 1e-12 for word in words[::2]]
+    assert words[1::2][:3] == ["0", "0", "{vdd}"] and set(words[5::2]) == {"{vdd}"}
+    gaps = [later - earlier for earlier, later in zip(moments[2:], moments[3:])]
+    assert max(gaps) == pytest.approx(preset.EDGE_STEP) and moments[-1] == pytest.approx(preset.EDGE_SPAN)
+    assert instance(deck, ".tran")[1:] == ["0.5n", f"{preset.STOP:.4g}", "0", f"{preset.SETTLE_STEP:.4g}"]
