@@ -41,7 +41,7 @@ TRIM_RANGE = (1, 31)
 
 # ring runs
 RING_SETTLE = 3.5e-9           # replica and band plates after a start or a vctrl step
-RING_WINDOW = 2.0e-9
+RING_WINDOW = 1.2e-9           # 3 to 6 cycles, within 0.01% of a 2 ns window at ss
 RING_RAMP = 0.1e-9
 STEPS_PER_CYCLE = 50
 STEPS_ACCEPTED = 40            # below this the run is repeated with the measured frequency
@@ -52,8 +52,8 @@ STALL_SHRINK = 0.8             # step change after a stalled time point
 # pump runs
 SOURCE_OHMS = 200
 EDGE = 20e-12
-PUMP_STEP = 20e-12             # 200 steps a reference cycle
-SPUR_STEP = 40e-12             # n19 spur at tt within 0.01% of a 20 ps run
+PUMP_STEP = 20e-12             # 200 steps a cycle; at 100 ps the zero-charge cycle moved by 1.5 aC
+SPUR_STEP = 200e-12            # 20 steps a cycle and 36 a time constant of Rzero and C2
 PUMP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 
 # The DC solution leaves both PFD flip-flops at a metastable midpoint, and a
@@ -69,16 +69,16 @@ FILTER_STACKS = {"xfilt.high1": 0.0, "xfilt.low1": 0.0, "xfilt.low2": 0.0}
 IDLE_LEVEL = 0.1               # of vdd, up and dn at the first time point
 
 # pump sweeps
-FIRST_EDGE = 1e-9
-SETTLE_CYCLES = 1              # zero-offset cycles ahead of a zero-charge search
+FIRST_EDGE = 1.1e-9            # a quarter cycle of charge window and the search offsets ahead of it
+SETTLE_CYCLES = 0              # zero-offset cycles ahead of a zero-charge search
 SWEEP_SETTLE_CYCLES = 2        # the same ahead of the gain sweep, whose ratio one cycle moved by 0.15% at ss
 SWEEP_PS = [-50, -20, -10, -5, -2, 0, 2, 5, 10, 20, 50]
 SEARCH_PS = [-4, 0, 4]
 NEAR_PS = 5
 WIDE_PS = 50
 OFFSET_SLACK = 0.5e-12         # pin offsets scatter by a few fs about the nominal ones
-SPUR_SETTLE_CYCLES = 3
-SPUR_CYCLES = 4
+SPUR_SETTLE_CYCLES = 1         # Vm within 0.15% of its value after 3 cycles over 4
+SPUR_CYCLES = 2
 SPUR_LEVELS = (0.25, 0.5, 0.75)
 
 
@@ -364,6 +364,17 @@ def pwl(points):
 # Ring, open loop through the replica
 # ------------------------------------------------------------------------------
 
+def ring_windows(count):
+    """(start, stop) of the measurement window of each of count levels in one ring run."""
+    windows = []
+    stop = 0.0
+    for index in range(count):
+        start = stop + (RING_RAMP if index else 0.0) + RING_SETTLE
+        stop = start + RING_WINDOW
+        windows.append((start, stop))
+    return windows
+
+
 class Ring:
     """Ring frequencies at (band, level), each point run once."""
 
@@ -373,6 +384,7 @@ class Ring:
         self.log = log
         self.measured = {}
         self.retries = 0
+        self.cap = RING_STEP_CAP
 
     def planned(self, band, level):
         """Upper estimate of the frequency at (band, level) from the points run so far.
@@ -394,11 +406,11 @@ class Ring:
         return 12e9
 
     def body(self, band, levels, step):
-        segment = RING_SETTLE + RING_WINDOW
+        windows = ring_windows(len(levels))
         points = [(0.0, levels[0] * self.vdd)]
         for index, level in enumerate(levels[1:], 1):
-            points += [(index * segment, levels[index - 1] * self.vdd),
-                       (index * segment + RING_RAMP, level * self.vdd)]
+            points += [(windows[index - 1][1], levels[index - 1] * self.vdd),
+                       (windows[index - 1][1] + RING_RAMP, level * self.vdd)]
         lines = [
             "Vdd vdd 0 {vdd}",
             f"Vctl vctrl 0 {pwl(points)}",
@@ -412,7 +424,7 @@ class Ring:
             # the prescaler's dynamic nodes are held by leakage alone at DC, so they start in a valid state
             ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05} v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
             ".option method=trap",
-            f".tran 1p {len(levels) * segment:.6g} 0 {step:.4g}",
+            f".tran 1p {windows[-1][1]:.6g} 0 {step:.4g}",
             ".control", "run", "wrdata ring.txt v(op)-v(on)", ".endc",
         ]
         return "\n".join(lines)
@@ -424,8 +436,9 @@ class Ring:
             return
         planned = max(self.planned(band, level) for level in levels)
         name = f"ring_b{band:02d}_" + "_".join(f"{round(level * 100):02d}" for level in levels)
-        step = min(1 / (STEPS_PER_CYCLE * planned), RING_STEP_CAP)
+        step = min(1 / (STEPS_PER_CYCLE * planned), self.cap)
         rerun = 0
+        stalled = False
         for attempt in range(RING_ATTEMPTS):
             run = name + (f"_retry{attempt}" if attempt else "")
             try:
@@ -433,13 +446,13 @@ class Ring:
             except StallError as error:
                 self.log.append({"run": run, "rerun": "stalled", "step_s": step, "error": str(error)})
                 self.retries += 1
+                stalled = True
                 step *= STALL_SHRINK
                 continue
             table = measure.read_wrdata(self.sim.folder / "ring.txt", ["diff"])
             edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
-            segment = RING_SETTLE + RING_WINDOW
-            found = {level: measure.frequency(edges, index * segment + RING_SETTLE, (index + 1) * segment)
-                     for index, level in enumerate(levels)}
+            windows = ring_windows(len(levels))
+            found = {level: measure.frequency(edges, *windows[index]) for index, level in enumerate(levels)}
             fastest = max(found.values())
             if 1 / (fastest * step) >= STEPS_ACCEPTED:
                 break
@@ -449,9 +462,14 @@ class Ring:
             if rerun == 2:
                 raise BenchError(f"{name} ran at {fastest / 1e9:.3f} GHz, beyond its own step of {step:.3g} s")
             planned = fastest * 1.05
-            step = min(1 / (STEPS_PER_CYCLE * planned), RING_STEP_CAP)
+            step = min(1 / (STEPS_PER_CYCLE * planned), self.cap)
         else:
             raise BenchError(f"{name} gave no accepted run in {RING_ATTEMPTS} attempts")
+
+        # A stall at one band comes back at most others of the corner (17 of 30 runs at ff), so
+        # every later run starts from the step that has just run clean.
+        if stalled:
+            self.cap = min(self.cap, step)
         for level, frequency in found.items():
             self.measured[(band, level)] = frequency
             self.log.append({"run": run, "band": band, "level": level, "f_hz": frequency,

@@ -467,6 +467,43 @@ def test_spur_run_has_no_source_on_the_bias_nets():
 
 
 # ------------------------------------------------------------------------------
+# Run lengths and step bounds
+# ------------------------------------------------------------------------------
+
+def tran(deck):
+    """(stop, maximum step) of the deck's .tran line."""
+    words = next(text for text in deck.splitlines() if text.startswith(".tran")).split()
+    return float(words[2]), float(words[4])
+
+
+def test_ring_levels_settle_from_the_start_and_after_their_ramp():
+    windows = pump.ring_windows(2)
+    assert windows[0] == pytest.approx((pump.RING_SETTLE, pump.RING_SETTLE + pump.RING_WINDOW))
+    start = windows[0][1] + pump.RING_RAMP + pump.RING_SETTLE
+    assert windows[1] == pytest.approx((start, start + pump.RING_WINDOW))
+
+
+def test_ring_run_ends_with_its_last_window_and_ramps_after_each():
+    deck = pump.Ring(None, VDD_SS, []).body(5, [0.3, 0.7], 4e-12)
+    windows = pump.ring_windows(2)
+    assert tran(deck) == pytest.approx((windows[1][1], 4e-12))
+    source = next(text for text in deck.splitlines() if text.startswith("Vctl"))
+    moments = [float(word) for word in source.split("PWL(")[1].rstrip(")").split()[::2]]
+    assert moments == pytest.approx([0.0, windows[0][1], windows[0][1] + pump.RING_RAMP])
+
+
+def test_zero_charge_search_window_fits_ahead_of_the_first_edge():
+    earliest = pump.FIRST_EDGE + min(pump.SEARCH_PS) * 1e-12 - PERIOD / 4
+    assert pump.SETTLE_CYCLES == 0 and earliest > 0
+
+
+def test_spur_run_lasts_its_settling_and_measured_cycles():
+    deck = pump.spur_body(14, 9, 0.35, 1e-12, VDD_SS, FREF)
+    cycles = pump.SPUR_SETTLE_CYCLES + pump.SPUR_CYCLES
+    assert tran(deck) == pytest.approx((pump.FIRST_EDGE + cycles * PERIOD, pump.SPUR_STEP))
+
+
+# ------------------------------------------------------------------------------
 # Ring runs after a stalled time point
 # ------------------------------------------------------------------------------
 
@@ -497,6 +534,16 @@ def test_stalled_ring_run_reruns_at_a_shorter_step(tmp_path):
     # 6.3 ps planned, held to the cap, then shrunk twice
     assert sim.steps == pytest.approx([4e-12, 3.2e-12, 2.56e-12], rel=1e-3, abs=0)
     assert ring.retries == 2
+
+
+def test_later_ring_runs_start_from_the_step_that_ran_clean(tmp_path):
+    sim = StallingSimulator(tmp_path, 1, 3.1e9)
+    ring = pump.Ring(sim, VDD_SS, [])
+    ring.measured[(16, 0.5)] = 3.0e9
+    ring.frequency(20, 0.5)
+    ring.frequency(21, 0.5)
+    assert sim.steps == pytest.approx([4e-12, 3.2e-12, 3.2e-12], rel=1e-3, abs=0)
+    assert ring.retries == 1
 
 
 def test_ring_run_that_always_stalls_fails(tmp_path):

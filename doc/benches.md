@@ -97,6 +97,11 @@ reset trim of 16 with both switches off, and the replica's input. preset_us is t
 four times to settle within 0.5% of vdd of the mid tap. The start-up budget allows 0.35 us, which is
 the project row preset_settle.
 
+Each run lasts 0.6 us with gear. The step is held to 5 ps for the first nanosecond by a corner of the
+cal source every 5 ps, because coarser steps stalled the solver 70 to 110 ps into the run at every
+corner (note "Preset and pump benches within their CPU time"). After that the step is bounded at
+0.5 ns, which gives nine steps for the time constant of Rzero and C2 at the low spreads.
+
 ### 1.3 Tuning
 
 The tuning bench (`benches/tuning.py`) runs the replica, ring and converter open loop, with the
@@ -187,23 +192,31 @@ taken from the ring's measured frequencies. The ring runs open loop through the 
 from a source, and its output drives the converter, which carries the spine and the prescaler with mc
 low. Each ring run is stepped at a fiftieth of the expected period and never above 4 ps, because the
 converter's edges stall the solver at longer steps. A run that still stalls, as many do at ff, is
-repeated at 0.8 of its step (ring_retries). The ring's gain at each channel's locked vctrl comes from a parabola through the
-band's three points.
+repeated at 0.8 of its step (ring_retries), and every later run of the corner starts from the step
+that ran clean. Each level settles for 3.5 ns from the operating point or after a 0.1 ns ramp of
+vctrl, and the frequency is taken over the next 1.2 ns. The ring's gain at each channel's locked
+vctrl comes from a parabola through the band's three points.
 
 unit_ua is the pump's current for one code step, into vctrl held at 0.5 vdd. The charge sweep drives
 the PFD from ref and fb sources through 200 ohm with 20 ps edges, and integrates the pump's net
-charge per reference cycle at offsets from -50 to +50 ps. gain_zero_ratio is the slope over ±5 ps
-as a share of the slope over ±50 ps. A dead zone reads near 0. The spur run then places fb at the
-offset of zero net charge, which the pump's leakage and mismatch set, with the filter and replica
-free on vctrl at the channel's locked level. The replica's vbn and vbp drive the ring's gates in the
+charge per reference cycle at offsets from -50 to +50 ps, after two cycles at zero offset.
+gain_zero_ratio is the slope over ±5 ps as a share of the slope over ±50 ps. A dead zone reads near
+0. For each channel a search at -4, 0 and +4 ps from the first cycle finds the offset of zero net
+charge, which the pump's leakage and mismatch set. The spur run then places fb there, with the filter
+and replica free on vctrl at the channel's locked level. The replica's vbn and vbp drive the ring's gates in the
 channel's band. The ring's outputs are tied together, so every stage rests at the replica's operating
-point and the run keeps its 40 ps step. Vm is the amplitude of the reference-frequency part of
-vctrl over four whole cycles after three, with the slow drift of the R-C1 node removed as a line, and
+point and the run needs no step of the ring's own. Vm is the amplitude of the reference-frequency
+part of vctrl over two whole cycles after one, with the slow drift of the R-C1 node removed as a
+line, and
 
     spur_dbc = 20 log10(Kvco Vm / (2 fref))
 
 spur_dbc is the worst channel, and spur_window_dbc the worst of vctrl at 0.25, 0.5 and 0.75 vdd at
 that channel's code and gain. cal_failures counts the channels that the rule could not calibrate.
+
+Every clock corner of the PFD runs is a breakpoint, and `chgtol=1e-16` steps each pulse finely, so
+the step bound only sets the sampling between the pulses. It is 50 ps in the gain sweep, 100 ps in
+the zero-charge searches and 200 ps in the spur runs.
 
 ### 1.6 Divider
 
