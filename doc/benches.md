@@ -215,8 +215,8 @@ spur_dbc is the worst channel, and spur_window_dbc the worst of vctrl at 0.25, 0
 that channel's code and gain. cal_failures counts the channels that the rule could not calibrate.
 
 Every clock corner of the PFD runs is a breakpoint, and `chgtol=1e-16` steps each pulse finely, so
-the step bound only sets the sampling between the pulses. It is 50 ps in the gain sweep, 100 ps in
-the zero-charge searches and 200 ps in the spur runs.
+the step bound mostly sets the sampling between the pulses. It is 20 ps in the charge runs, where a
+coarser bound moves the net charge of a cycle by up to 1.5 aC, and 200 ps in the spur runs.
 
 ### 1.6 Divider
 
