@@ -41,7 +41,7 @@ TRIM_RANGE = (1, 31)
 
 # ring runs
 RING_SETTLE = 3.5e-9           # replica and band plates after a start or a vctrl step
-RING_WINDOW = 1.2e-9           # 3 to 6 cycles, within 0.01% of a 2 ns window at ss
+RING_WINDOW = 1.2e-9           # 2.7 to 7 cycles, within 0.01% of a 2 ns window at ss
 RING_RAMP = 0.1e-9
 STEPS_PER_CYCLE = 50
 STEPS_ACCEPTED = 40            # below this the run is repeated with the measured frequency
