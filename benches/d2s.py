@@ -33,13 +33,13 @@ NOMINAL_SETTLE = 16e-9         # from the operating point, at the frequency step
 SEED_SETTLE = 3.5              # self-bias time constants from the nominal state, at the frequency step
 SELF_BIAS_TAU = 1.6e-9         # converter self-bias at unit resistor and capacitor spreads
 DUTY_RUN = (2.1e-9, 0.1e-9)    # from a settled state, at the duty step
-COLD_RUN = (20e-9, 15e-9)      # from the operating point, at the duty step
+COLD_RUN = 20e-9               # from the operating point to the end of the duty run
 TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
 SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 6% of the target
-DUTY_STEPS = 200
+DUTY_STEPS = 100               # 2 ps read seed 1 at tt 0.01% of duty below 1 ps
 MIN_CYCLES = 8
 PERIOD_SPREAD = 0.25
 STEP_FACTORS = (1.0, 0.9, 0.8)  # step limits tried when the solver stalls
@@ -634,9 +634,10 @@ def main():
         held_all += held.values()
     statistics = duty_statistics(duties)
 
-    # worst seed again from a cold start, long enough for the self-bias to settle
+    # worst seed again from a cold start, settled at the frequency step and measured at the duty step
     worst = max(duties, key=lambda seed: abs(duties[seed] - 50))
-    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, COLD_RUN, None, {})
+    cold = settled_state(sim, "cold_settle", files[worst], preset, COLD_RUN - DUTY_RUN[0], None)
+    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, DUTY_RUN, cold, {})
     start_difference = duty_percent(cycles) - duties[worst]
 
     # ring's top frequency: code 0, vctrl at vdd

@@ -10,6 +10,7 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every file is written in $SIGNOFF_DIR.
 
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -27,14 +28,17 @@ STEPS_PER_CYCLE = 50
 FIRST_STEP_HZ = 25e9           # step of the first run, before any frequency is known
 RAMP = 0.2e-9                  # vctrl ramp between levels
 STEP_CAP = 4e-12               # converter edges stall the solver at longer steps
-FIRST_SETTLE = (5e-9, 4)       # (seconds, cycles) from the operating point, the longer counts
-SETTLE = (1.6, 2)              # (plate time constants, cycles) after each vctrl ramp
+SETTLE = (1.6, 2)              # (plate time constants, cycles) at the start and after each vctrl ramp
 PLATE_TAU = 1.75e-9            # band plate resistor into its capacitor, at unit spreads
-MEASURE = (0.5e-9, 5)          # measurement window at the end of each level
+KICK = 0.05                    # op and on apart at the start, the other stages balanced
+BALANCE_TOLERANCE = 1e-3       # op and on at the operating point
+MEASURE = (0.2e-9, 4)          # (seconds, cycles) measurement window at the end of each level
 MIN_CYCLES = 3                 # whole cycles a window must hold
 STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
 SLOWER = 0.4                   # expected frequency change on a retry after a short window
 RETRY_MARGIN = 1.02            # a finer step runs a little faster, so a rerun's step allows for it
+CODE0_SHARE = 0.6              # lower bound of code 0 against the top, for its windows
+SLOWER_FIRST = 0.97            # the next code's expected frequency, below the last step's ratio
 ATTEMPTS = 4
 
 # drift run
@@ -245,10 +249,16 @@ class Simulator:
         self.records = []
 
     def run(self, name, body, output, stop):
+        (self.folder / output).unlink(missing_ok=True)
+        self.ngspice(name, body)
+        table = measure.read_wrdata(self.folder / output, ["diff"])
+        check_end(table["time"], stop, name)
+        return table["time"], table["diff"]
+
+    def ngspice(self, name, body):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* CUEVA tuning bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
-        (self.folder / output).unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -262,17 +272,22 @@ class Simulator:
             raise StallError(f"ngspice stalled in {name}: {bad[0]}; see {log}")
         if done.returncode != 0 or bad:
             raise TuningError(f"ngspice failed in {name} (exit {done.returncode}): {bad[:2]}; see {log}")
-        table = measure.read_wrdata(self.folder / output, ["diff"])
-        check_end(table["time"], stop, name)
-        return table["time"], table["diff"]
+        return text
+
+    def balance(self, name, vctrl):
+        return read_balance(self.ngspice(name, operating_body(vctrl)), name)
 
 
 def code_nodes(code):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
 
 
-def oscillator_body(code, levels, step, stop, output):
-    """Replica, ring and converter with vctrl stepped through (start, value) levels."""
+def oscillator_body(code, levels, step, stop, output, balance=None):
+    """Replica, ring and converter with vctrl stepped through (start, value) levels.
+
+    With balance, every stage starts at that common voltage and only op and on
+    are pulled apart, so the band plates are not knocked when the ring starts.
+    """
     points = [f"0 {levels[0][1]:.6f}"]
     for (_, before), (start, after) in zip(levels, levels[1:]):
         points += [f"{start - RAMP:.9g} {before:.6f}", f"{start:.9g} {after:.6f}"]
@@ -284,7 +299,7 @@ def oscillator_body(code, levels, step, stop, output):
         "xd2s op on clk vdd 0 d2s",
         "Cspine clk 0 {cspine}",
         "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}", "Cclk clk 0 {cwire}",
-        ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}",
+        start_conditions(balance),
         ".option method=trap",
         f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
         ".control", "run", f"wrdata {output} v(op)-v(on)", ".endc",
@@ -292,19 +307,55 @@ def oscillator_body(code, levels, step, stop, output):
     return "\n".join(lines)
 
 
+def start_conditions(balance):
+    if balance is None:
+        return ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}"
+    inner = " ".join(f"v(xring.s{stage}{side})={balance:.6f}" for stage in (1, 2, 3) for side in "pn")
+    return f".ic v(op)={balance + KICK:.6f} v(on)={balance - KICK:.6f} {inner}"
+
+
+def operating_body(vctrl):
+    """Replica, ring and converter at a fixed vctrl for an operating point alone."""
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vctl vctrl 0 {vctrl:.6f}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        f"xring vbn vbp {code_nodes(0)} op on vdd 0 ring",
+        "xd2s op on clk vdd 0 d2s",
+        "Cspine clk 0 {cspine}",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}", "Cclk clk 0 {cwire}",
+        ".control", "op", "print v(op) v(on)", ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_balance(text, name):
+    """Common voltage of op and on from a printed operating point, which must be balanced."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*v\((op|on)\)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if set(found) != {"op", "on"}:
+        raise TuningError(f"{name}: no operating point of op and on in the log")
+    if abs(found["op"] - found["on"]) > BALANCE_TOLERANCE:
+        raise TuningError(f"{name}: op and on rest {found['op'] - found['on']:+.4g} V apart, not balanced")
+    return (found["op"] + found["on"]) / 2
+
+
 def schedule(shares, expected, vdd, plate_tau=PLATE_TAU):
     """Levels (start, vctrl) and measurement windows for one run.
 
     Each level settles for the longer of a time and a count of cycles at the
     expected frequency, then is measured over the longer of a time and a count
-    of cycles. After a vctrl ramp the ring settles with the band plates, so
-    that time is counted in plate time constants.
+    of cycles. From the balanced start and after a vctrl ramp the ring settles
+    with the band plates, so that time is counted in plate time constants.
     """
     levels, windows = [], []
     moment = 0.0
     for index, (share, frequency) in enumerate(zip(shares, expected)):
         period = 1 / frequency
-        seconds, cycles = FIRST_SETTLE if index == 0 else (SETTLE[0] * plate_tau, SETTLE[1])
+        seconds, cycles = SETTLE[0] * plate_tau, SETTLE[1]
         start = moment + (RAMP if index else 0.0)
         begin = start + max(seconds, cycles * period)
         end = begin + max(MEASURE[0], MEASURE[1] * period)
@@ -314,7 +365,7 @@ def schedule(shares, expected, vdd, plate_tau=PLATE_TAU):
     return levels, windows, moment
 
 
-def sweep_code(sim, name, code, shares, expected, fastest):
+def sweep_code(sim, name, code, shares, expected, fastest, balance):
     """Frequencies and window creeps of one code at the given vctrl shares.
 
     The step is set from the fastest frequency expected. A run that comes out
@@ -329,7 +380,8 @@ def sweep_code(sim, name, code, shares, expected, fastest):
         stop += 2 * step
         run = name + (f"_retry{attempt}" if attempt else "")
         try:
-            time, diff = sim.run(run, oscillator_body(code, levels, step, stop, f"{run}.txt"), f"{run}.txt", stop)
+            time, diff = sim.run(run, oscillator_body(code, levels, step, stop, f"{run}.txt", balance), f"{run}.txt",
+                                 stop)
         except StallError:
             sim.retries += 1
             step *= STEP_SHRINK
@@ -349,6 +401,17 @@ def sweep_code(sim, name, code, shares, expected, fastest):
         step = min(1 / (STEPS_PER_CYCLE * max(frequencies) * RETRY_MARGIN), STEP_CAP)
         expected = frequencies
     raise TuningError(f"{name} failed {ATTEMPTS} times")
+
+
+def slower(table):
+    """Expected frequencies of the next code, from the ratio between the last two.
+
+    The windows are counted in cycles at these frequencies, so an estimate a
+    little low only lengthens them.
+    """
+    if len(table) < 2:
+        return [frequency * SLOWER_FIRST for frequency in table[-1]]
+    return [last * last / before * SLOWER_FIRST for before, last in zip(table[-2], table[-1])]
 
 
 def drift_run(sim, code, vctrl, target):
@@ -384,19 +447,24 @@ def main():
     sim = Simulator(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), vdd,
                     plate_tau)
 
+    # balanced starts, one for each starting level
+    top_balance = sim.balance("balance_top", TOP * vdd)
+    window_balance = sim.balance("balance_window", WINDOW[0] * vdd)
+
     # code 0 at vctrl = vdd first, since it bounds every other frequency
-    (top,), _ = sweep_code(sim, "top", 0, [TOP], [FIRST_STEP_HZ], FIRST_STEP_HZ)
+    (top,), _ = sweep_code(sim, "top", 0, [TOP], [FIRST_STEP_HZ], FIRST_STEP_HZ, top_balance)
 
     # every code across the window, fastest first
     table, creeps = [], []
-    # top times the share underestimates code 0, which keeps its windows long enough
-    expected = [top * share / TOP for share in WINDOW]
+    # code 0 runs at 0.68 to 0.96 of the top over the window at every corner
+    expected = [top * CODE0_SHARE] * len(WINDOW)
     for code in range(CODES):
-        fastest = top if code == 0 else max(expected)
-        frequencies, code_creeps = sweep_code(sim, f"code{code:02d}", code, list(WINDOW), expected, fastest)
+        fastest = top if code == 0 else max(table[-1])
+        frequencies, code_creeps = sweep_code(sim, f"code{code:02d}", code, list(WINDOW), expected, fastest,
+                                              window_balance)
         table.append(frequencies)
         creeps += code_creeps
-        expected = frequencies
+        expected = slower(table)
     write_table(folder / "tuning.csv", table)
 
     # drift at the 5 GHz point
