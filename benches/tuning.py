@@ -26,11 +26,12 @@ COUNT_ERROR = 1 / 64           # band search count error
 # run timing
 STEPS_PER_CYCLE = 50
 FIRST_STEP_HZ = 25e9           # step of the first run, before any frequency is known
+TOP_LOW_HZ = 6e9               # least top frequency expected, for the first run's window
 RAMP = 0.2e-9                  # vctrl ramp between levels
 STEP_CAP = 4e-12               # converter edges stall the solver at longer steps
 SETTLE = (1.6, 2)              # (plate time constants, cycles) at the start and after each vctrl ramp
 PLATE_TAU = 1.75e-9            # band plate resistor into its capacitor, at unit spreads
-KICK = 0.05                    # op and on apart at the start, the other stages balanced
+KICK = 0.05                    # second stage apart at the start, the other stages balanced
 BALANCE_TOLERANCE = 1e-3       # op and on at the operating point
 MEASURE = (0.2e-9, 4)          # (seconds, cycles) measurement window at the end of each level
 MIN_CYCLES = 3                 # whole cycles a window must hold
@@ -285,8 +286,8 @@ def code_nodes(code):
 def oscillator_body(code, levels, step, stop, output, balance=None):
     """Replica, ring and converter with vctrl stepped through (start, value) levels.
 
-    With balance, every stage starts at that common voltage and only op and on
-    are pulled apart, so the band plates are not knocked when the ring starts.
+    With balance, every stage starts at that common voltage and only the second
+    is pulled apart, so the band plates are not knocked when the ring starts.
     """
     points = [f"0 {levels[0][1]:.6f}"]
     for (_, before), (start, after) in zip(levels, levels[1:]):
@@ -310,8 +311,11 @@ def oscillator_body(code, levels, step, stop, output, balance=None):
 def start_conditions(balance):
     if balance is None:
         return ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}"
-    inner = " ".join(f"v(xring.s{stage}{side})={balance:.6f}" for stage in (1, 2, 3) for side in "pn")
-    return f".ic v(op)={balance + KICK:.6f} v(on)={balance - KICK:.6f} {inner}"
+
+    # a kick on op and on would also knock the converter's self-bias by 30 mV
+    nodes = ["op", "on"] + [f"xring.s{stage}{side}" for stage in (1, 2, 3) for side in "pn"]
+    kicks = {"xring.s2p": KICK, "xring.s2n": -KICK}
+    return ".ic " + " ".join(f"v({node})={balance + kicks.get(node, 0.0):.6f}" for node in nodes)
 
 
 def operating_body(vctrl):
@@ -452,7 +456,7 @@ def main():
     window_balance = sim.balance("balance_window", WINDOW[0] * vdd)
 
     # code 0 at vctrl = vdd first, since it bounds every other frequency
-    (top,), _ = sweep_code(sim, "top", 0, [TOP], [FIRST_STEP_HZ], FIRST_STEP_HZ, top_balance)
+    (top,), _ = sweep_code(sim, "top", 0, [TOP], [TOP_LOW_HZ], FIRST_STEP_HZ, top_balance)
 
     # every code across the window, fastest first
     table, creeps = [], []

@@ -195,24 +195,55 @@ def test_garbled_frequency_fails():
 
 def test_settle_after_a_ramp_follows_the_plate_time_constant():
     levels, windows, stop = tuning.schedule([0.25, 0.5, 0.75], [2 * GHZ, 2.5 * GHZ, 3 * GHZ], 0.7, plate_tau=2e-9)
-    assert [start for start, _ in levels] == pytest.approx([0.0, 7.7e-9, 13.1e-9])
+    assert [start for start, _ in levels] == pytest.approx([0.0, 5.4e-9, 10.4e-9])
     assert [vctrl for _, vctrl in levels] == pytest.approx([0.175, 0.35, 0.525])
-    assert windows == [pytest.approx((5e-9, 7.5e-9)), pytest.approx((10.9e-9, 12.9e-9)),
-                       pytest.approx((16.3e-9, 16.3e-9 + 5 / 3 * 1e-9))]
+    assert windows == [pytest.approx((3.2e-9, 5.2e-9)), pytest.approx((8.6e-9, 10.2e-9)),
+                       pytest.approx((13.6e-9, 13.6e-9 + 4 / 3 * 1e-9))]
     assert stop == pytest.approx(windows[-1][1])
 
 
-def test_plate_time_constant_leaves_the_first_level_alone():
+def test_plate_time_constant_sets_every_level():
     short = tuning.schedule([0.25, 0.75], [5 * GHZ, 8 * GHZ], 0.7, plate_tau=1e-9)[1]
     long = tuning.schedule([0.25, 0.75], [5 * GHZ, 8 * GHZ], 0.7, plate_tau=2e-9)[1]
-    assert long[0] == pytest.approx(short[0])
-    assert long[1][0] - short[1][0] == pytest.approx(1.6e-9)
+    assert long[0][0] - short[0][0] == pytest.approx(1.6e-9)
+    assert long[1][0] - short[1][0] == pytest.approx(3.2e-9)
+
+
+def test_fast_ring_keeps_the_shortest_window():
+    _, windows, _ = tuning.schedule([0.25], [40 * GHZ], 0.7, plate_tau=1e-9)
+    assert windows[0][1] - windows[0][0] == pytest.approx(0.2e-9)
 
 
 def test_slow_ring_settles_for_whole_cycles():
     levels, windows, _ = tuning.schedule([0.25, 0.5], [0.5 * GHZ, 0.6 * GHZ], 0.7, plate_tau=1e-9)
-    assert windows[0][0] == pytest.approx(8e-9)
+    assert windows[0][0] == pytest.approx(4e-9)
     assert windows[1][0] - levels[1][0] == pytest.approx(2 / 0.6 * 1e-9)
+
+
+def test_next_code_is_expected_slower_by_the_last_ratio():
+    table = [[10 * GHZ, 12 * GHZ, 14 * GHZ], [9 * GHZ, 11 * GHZ, 13 * GHZ]]
+    expected = tuning.slower(table)
+    assert expected == pytest.approx([9 * 0.9 * 0.97 * GHZ, 11 * 11 / 12 * 0.97 * GHZ, 13 * 13 / 14 * 0.97 * GHZ])
+    assert tuning.slower(table[:1]) == pytest.approx([0.97 * value for value in table[0]])
+
+
+def test_balanced_start_pulls_only_the_second_stage_apart():
+    line = tuning.start_conditions(0.356)
+    assert "v(xring.s2p)=0.406000" in line and "v(xring.s2n)=0.306000" in line
+    for node in ("op", "on", "xring.s1p", "xring.s1n", "xring.s3p", "xring.s3n"):
+        assert f"v({node})=0.356000" in line
+    assert tuning.start_conditions(None) == ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}"
+
+
+def test_balance_is_read_from_the_log():
+    text = "Doing analysis\nv(op) = 3.5604202063e-01\nv(on) = 3.5604202062e-01\n"
+    assert tuning.read_balance(text, "balance") == pytest.approx(0.356042)
+
+
+@pytest.mark.parametrize("text", ["v(op) = 0.356\n", "v(op) = 0.40\nv(on) = 0.30\n", "no operating point\n"])
+def test_missing_or_unbalanced_operating_point_fails(text):
+    with pytest.raises(tuning.TuningError):
+        tuning.read_balance(text, "balance")
 
 
 def test_run_cut_short_is_a_stall():
