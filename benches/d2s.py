@@ -29,17 +29,17 @@ SEEDS = range(1, 31)
 SEARCH_TOLERANCE = 0.5e-2      # open-loop frequency error the search stops at
 FREQUENCY_LIMIT = 1e-2         # error allowed at the duty runs
 SEARCH_RUN = (3e-9, 1.5e-9)    # run length and the start of its measurement
-NOMINAL_SETTLE = 16e-9         # from the operating point, at the frequency step
-SEED_SETTLE = 3.5              # self-bias time constants from the nominal state, at the frequency step
+NOMINAL_SETTLE = 7             # self-bias time constants from the operating point
+SEED_SETTLE = 3.5              # self-bias time constants from the nominal state
 SELF_BIAS_TAU = 1.6e-9         # converter self-bias at unit resistor and capacitor spreads
-DUTY_RUN = (2.1e-9, 0.1e-9)    # from a settled state, at the duty step
-COLD_RUN = 20e-9               # from the operating point to the end of the duty run
+DUTY_RUN = (2.1e-9, 0.1e-9)    # nominal, from its settled state
+DUTY_WINDOW = 2e-9             # ten cycles at the end of each seed's run and of the cold run
+COLD_RUN = 20e-9               # from the operating point
 TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
 SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 6% of the target
-DUTY_STEPS = 100               # 2 ps read seed 1 at tt 0.01% of duty below 1 ps
 MIN_CYCLES = 8
 PERIOD_SPREAD = 0.25
 STEP_FACTORS = (1.0, 0.9, 0.8)  # step limits tried when the solver stalls
@@ -549,15 +549,20 @@ def seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed):
     return cells, offsets
 
 
-def settled_state(sim, name, cells, preset, length, start):
-    """Node voltages at the end of a run at the frequency step.
+def settling_step(target):
+    """Step limit of the settling and duty runs.
 
-    The converter's self-bias takes several nanoseconds to settle, so that
-    part of each run is taken at the coarser step. A limit of 1 / (50 f)
-    stalled the solver at ff in most seeds, and 1 / (60 f) seldom does.
+    A limit of 1 / (50 f) stalled the solver at ff in most seeds, and 1 / (60 f)
+    seldom does. Seed 1 at tt read its duty 0.019% lower at this step than at
+    1 ps, and the seeds and the cold run share it.
     """
+    return 1 / (FREQUENCY_STEPS * SETTLE_SPAN * target)
+
+
+def settled_state(sim, name, cells, preset, length, start):
+    """Node voltages at the end of a run at the settling step."""
     band, vctrl, target, _ = preset
-    step = 1 / (FREQUENCY_STEPS * SETTLE_SPAN * target)
+    step = settling_step(target)
     save = "set wr_vecnames\nset wr_singlescale\nwrdata state.txt all"
     build = lambda limit: oscillator_body(vctrl, band, length, limit, length - 5 * step, start, save)  # noqa: E731
     sim.transient(name, cells, build, step, ["state.txt"])
@@ -569,7 +574,7 @@ def duty_run(sim, name, cells, preset, run, start, offsets):
     band, vctrl, target, vdd = preset
     show = "print " + " ".join(f"@{device}[delvtrand]" for device in offsets) if offsets else ""
     build = lambda limit: oscillator_body(vctrl, band, run[0], limit, run[1], start, show)  # noqa: E731
-    log_text = sim.transient(name, cells, build, 1 / (DUTY_STEPS * target), ["osc.txt"])
+    log_text = sim.transient(name, cells, build, settling_step(target), ["osc.txt"])
     held = {}
     if offsets:
         held = read_parameters(log_text, list(offsets), "delvtrand")
@@ -597,6 +602,7 @@ def main():
     target = RATIO * float(os.environ["SIGNOFF_FREF"])
     spread = float(os.environ["SIGNOFF_RES_SPREAD"]) * float(os.environ["SIGNOFF_CAP_SPREAD"])
     seed_settle = SEED_SETTLE * SELF_BIAS_TAU * spread
+    nominal_settle = NOMINAL_SETTLE * SELF_BIAS_TAU * spread
     sim = Simulator(folder, header)
 
     # model check
@@ -608,7 +614,7 @@ def main():
     log = []
     band, vctrl = search(sim, netlist, target, vdd, log)
     preset = (band, vctrl, target, vdd)
-    start = settled_state(sim, "nominal_settle", netlist, preset, NOMINAL_SETTLE, None)
+    start = settled_state(sim, "nominal_settle", netlist, preset, nominal_settle, None)
     cycles, frequency, _ = duty_run(sim, "nominal", netlist, preset, DUTY_RUN, start, {})
     if abs(frequency / target - 1) >= FREQUENCY_LIMIT:
         raise BenchError(f"the nominal run is {100 * (frequency / target - 1):+.2f}% from the target")
@@ -623,9 +629,8 @@ def main():
         files[seed], offsets = seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed)
         if len(offsets) != mismatched:
             raise BenchError(f"seed {seed} names {len(offsets)} devices, where {mismatched} carry offsets")
-        settled = settled_state(sim, f"seed{seed:02d}_settle", files[seed], preset, seed_settle, start)
-        cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset, DUTY_RUN, settled,
-                                                   offsets)
+        cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset,
+                                                   (seed_settle + DUTY_WINDOW, seed_settle), start, offsets)
         if frequencies[seed] > SETTLE_SPAN * target:
             raise BenchError(f"seed {seed} runs at {frequencies[seed] / 1e9:.3f} GHz, beyond the settling step")
         duties[seed] = duty_percent(cycles)
@@ -634,10 +639,9 @@ def main():
         held_all += held.values()
     statistics = duty_statistics(duties)
 
-    # worst seed again from a cold start, settled at the frequency step and measured at the duty step
+    # worst seed again from a cold start
     worst = max(duties, key=lambda seed: abs(duties[seed] - 50))
-    cold = settled_state(sim, "cold_settle", files[worst], preset, COLD_RUN - DUTY_RUN[0], None)
-    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, DUTY_RUN, cold, {})
+    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, (COLD_RUN, COLD_RUN - DUTY_WINDOW), None, {})
     start_difference = duty_percent(cycles) - duties[worst]
 
     # ring's top frequency: code 0, vctrl at vdd
