@@ -33,13 +33,15 @@ SETTLE = (1.6, 2)              # (plate time constants, cycles) at the start and
 PLATE_TAU = 1.75e-9            # band plate resistor into its capacitor, at unit spreads
 KICK = 0.05                    # second stage apart at the start, the other stages balanced
 BALANCE_TOLERANCE = 1e-3       # op and on at the operating point
-MEASURE = (0.2e-9, 4)          # (seconds, cycles) measurement window at the end of each level
-MIN_CYCLES = 3                 # whole cycles a window must hold
+MEASURE = (0.2e-9, 3)          # (seconds, cycles) measurement window at the end of each level
+MIN_CYCLES = 2                 # whole cycles a window must hold
 STEP_SHRINK = 0.8              # step change on a retry after a stalled time point
 SLOWER = 0.4                   # expected frequency change on a retry after a short window
 RETRY_MARGIN = 1.02            # a finer step runs a little faster, so a rerun's step allows for it
 CODE0_SHARE = 0.6              # lower bound of code 0 against the top, for its windows
-SLOWER_FIRST = 0.97            # the next code's expected frequency, below the last step's ratio
+NEXT_LOW = 0.97                # the next code's window frequency, below the last ratio
+NEXT_HIGH = 1.02               # the next code's step frequency, above the last ratio
+FIRST_RATIO = 0.85             # code 1 against code 0, lower than at any corner
 ATTEMPTS = 4
 
 # drift run
@@ -407,15 +409,18 @@ def sweep_code(sim, name, code, shares, expected, fastest, balance):
     raise TuningError(f"{name} failed {ATTEMPTS} times")
 
 
-def slower(table):
-    """Expected frequencies of the next code, from the ratio between the last two.
+def next_code(table):
+    """(window frequencies, step frequency) of the next code, from the ratio between the last two.
 
-    The windows are counted in cycles at these frequencies, so an estimate a
-    little low only lengthens them.
+    The windows are counted in cycles at frequencies a little below the
+    estimate, which only lengthens them, and the step serves one a little above
+    it. With one code known, the next is taken as slow as FIRST_RATIO for its
+    windows and as fast as the last for its step.
     """
     if len(table) < 2:
-        return [frequency * SLOWER_FIRST for frequency in table[-1]]
-    return [last * last / before * SLOWER_FIRST for before, last in zip(table[-2], table[-1])]
+        return [frequency * FIRST_RATIO for frequency in table[-1]], max(table[-1])
+    estimate = [last * last / before for before, last in zip(table[-2], table[-1])]
+    return [value * NEXT_LOW for value in estimate], max(estimate) * NEXT_HIGH
 
 
 def drift_run(sim, code, vctrl, target):
@@ -462,13 +467,13 @@ def main():
     table, creeps = [], []
     # code 0 runs at 0.68 to 0.96 of the top over the window at every corner
     expected = [top * CODE0_SHARE] * len(WINDOW)
+    fastest = top
     for code in range(CODES):
-        fastest = top if code == 0 else max(table[-1])
         frequencies, code_creeps = sweep_code(sim, f"code{code:02d}", code, list(WINDOW), expected, fastest,
                                               window_balance)
         table.append(frequencies)
         creeps += code_creeps
-        expected = slower(table)
+        expected, fastest = next_code(table)
     write_table(folder / "tuning.csv", table)
 
     # drift at the 5 GHz point

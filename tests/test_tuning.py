@@ -195,10 +195,10 @@ def test_garbled_frequency_fails():
 
 def test_settle_after_a_ramp_follows_the_plate_time_constant():
     levels, windows, stop = tuning.schedule([0.25, 0.5, 0.75], [2 * GHZ, 2.5 * GHZ, 3 * GHZ], 0.7, plate_tau=2e-9)
-    assert [start for start, _ in levels] == pytest.approx([0.0, 5.4e-9, 10.4e-9])
+    assert [start for start, _ in levels] == pytest.approx([0.0, 4.9e-9, 9.5e-9])
     assert [vctrl for _, vctrl in levels] == pytest.approx([0.175, 0.35, 0.525])
-    assert windows == [pytest.approx((3.2e-9, 5.2e-9)), pytest.approx((8.6e-9, 10.2e-9)),
-                       pytest.approx((13.6e-9, 13.6e-9 + 4 / 3 * 1e-9))]
+    assert windows == [pytest.approx((3.2e-9, 4.7e-9)), pytest.approx((8.1e-9, 9.3e-9)),
+                       pytest.approx((12.7e-9, 13.7e-9))]
     assert stop == pytest.approx(windows[-1][1])
 
 
@@ -220,11 +220,17 @@ def test_slow_ring_settles_for_whole_cycles():
     assert windows[1][0] - levels[1][0] == pytest.approx(2 / 0.6 * 1e-9)
 
 
-def test_next_code_is_expected_slower_by_the_last_ratio():
+def test_next_code_follows_the_last_ratio():
     table = [[10 * GHZ, 12 * GHZ, 14 * GHZ], [9 * GHZ, 11 * GHZ, 13 * GHZ]]
-    expected = tuning.slower(table)
-    assert expected == pytest.approx([9 * 0.9 * 0.97 * GHZ, 11 * 11 / 12 * 0.97 * GHZ, 13 * 13 / 14 * 0.97 * GHZ])
-    assert tuning.slower(table[:1]) == pytest.approx([0.97 * value for value in table[0]])
+    expected, fastest = tuning.next_code(table)
+    assert expected == pytest.approx([8.1 * 0.97 * GHZ, 11 * 11 / 12 * 0.97 * GHZ, 13 * 13 / 14 * 0.97 * GHZ])
+    assert fastest == pytest.approx(13 * 13 / 14 * 1.02 * GHZ)
+
+
+def test_code_after_the_first_is_taken_slow_for_windows_and_fast_for_the_step():
+    expected, fastest = tuning.next_code([[10 * GHZ, 12 * GHZ, 14 * GHZ]])
+    assert expected == pytest.approx([8.5 * GHZ, 10.2 * GHZ, 11.9 * GHZ])
+    assert fastest == pytest.approx(14 * GHZ)
 
 
 def test_balanced_start_pulls_only_the_second_stage_apart():
