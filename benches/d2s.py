@@ -32,12 +32,12 @@ SEARCH_RUN = (3e-9, 1.5e-9)    # run length and the start of its measurement
 NOMINAL_SETTLE = 7             # self-bias time constants from the operating point
 SEED_SETTLE = 3.5              # self-bias time constants from the nominal state
 SELF_BIAS_TAU = 1.6e-9         # converter self-bias at unit resistor and capacitor spreads
-DUTY_RUN = (2.1e-9, 0.1e-9)    # nominal, from its settled state
-DUTY_WINDOW = 2e-9             # ten cycles at the end of each seed's run and of the cold run
-COLD_RUN = 20e-9               # from the operating point
+DUTY_RUN = (2.1e-9, 0.1e-9)    # from a settled state, at the duty step
+COLD_RUN = (20e-9, 15e-9)      # from the operating point, the window at the duty step
 TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
+DUTY_STEPS = 80                # seed 1 at tt read 0.012% of duty lower than at 200 steps
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
 SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 6% of the target
 MIN_CYCLES = 8
@@ -549,20 +549,15 @@ def seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed):
     return cells, offsets
 
 
-def settling_step(target):
-    """Step limit of the settling and duty runs.
-
-    A limit of 1 / (50 f) stalled the solver at ff in most seeds, and 1 / (60 f)
-    seldom does. Seed 1 at tt read its duty 0.019% lower at this step than at
-    1 ps, and the seeds and the cold run share it.
-    """
-    return 1 / (FREQUENCY_STEPS * SETTLE_SPAN * target)
-
-
 def settled_state(sim, name, cells, preset, length, start):
-    """Node voltages at the end of a run at the settling step."""
+    """Node voltages at the end of a run at the frequency step.
+
+    The converter's self-bias takes several nanoseconds to settle, so that
+    part of each run is taken at the coarser step. A limit of 1 / (50 f)
+    stalled the solver at ff in most seeds, and 1 / (60 f) seldom does.
+    """
     band, vctrl, target, _ = preset
-    step = settling_step(target)
+    step = 1 / (FREQUENCY_STEPS * SETTLE_SPAN * target)
     save = "set wr_vecnames\nset wr_singlescale\nwrdata state.txt all"
     build = lambda limit: oscillator_body(vctrl, band, length, limit, length - 5 * step, start, save)  # noqa: E731
     sim.transient(name, cells, build, step, ["state.txt"])
@@ -574,7 +569,7 @@ def duty_run(sim, name, cells, preset, run, start, offsets):
     band, vctrl, target, vdd = preset
     show = "print " + " ".join(f"@{device}[delvtrand]" for device in offsets) if offsets else ""
     build = lambda limit: oscillator_body(vctrl, band, run[0], limit, run[1], start, show)  # noqa: E731
-    log_text = sim.transient(name, cells, build, settling_step(target), ["osc.txt"])
+    log_text = sim.transient(name, cells, build, 1 / (DUTY_STEPS * target), ["osc.txt"])
     held = {}
     if offsets:
         held = read_parameters(log_text, list(offsets), "delvtrand")
@@ -629,8 +624,9 @@ def main():
         files[seed], offsets = seed_netlist(folder, text, converter, stages, cell_devices, sigma, seed)
         if len(offsets) != mismatched:
             raise BenchError(f"seed {seed} names {len(offsets)} devices, where {mismatched} carry offsets")
-        cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset,
-                                                   (seed_settle + DUTY_WINDOW, seed_settle), start, offsets)
+        settled = settled_state(sim, f"seed{seed:02d}_settle", files[seed], preset, seed_settle, start)
+        cycles, frequencies[seed], held = duty_run(sim, f"seed{seed:02d}", files[seed], preset, DUTY_RUN, settled,
+                                                   offsets)
         if frequencies[seed] > SETTLE_SPAN * target:
             raise BenchError(f"seed {seed} runs at {frequencies[seed] / 1e9:.3f} GHz, beyond the settling step")
         duties[seed] = duty_percent(cycles)
@@ -639,9 +635,12 @@ def main():
         held_all += held.values()
     statistics = duty_statistics(duties)
 
-    # worst seed again from a cold start
+    # worst seed again from a cold start, settled at the frequency step up to its window
     worst = max(duties, key=lambda seed: abs(duties[seed] - 50))
-    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, (COLD_RUN, COLD_RUN - DUTY_WINDOW), None, {})
+    stop, begin = COLD_RUN
+    lead = DUTY_RUN[1]
+    cold = settled_state(sim, "cold_settle", files[worst], preset, begin - lead, None)
+    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, (stop - begin + lead, lead), cold, {})
     start_difference = duty_percent(cycles) - duties[worst]
 
     # ring's top frequency: code 0, vctrl at vdd

@@ -101,19 +101,28 @@ the project row preset_settle.
 
 The tuning bench (`benches/tuning.py`) runs the replica, ring and converter open loop, with the
 converter output loaded by the spine capacitance and vctrl driven by a source. Every band code has
-its own run from the operating point. vctrl starts at 0.25 vdd and is stepped to 0.5 vdd and 0.75 vdd
-by 0.2 ns ramps. A level settles for 5 ns from the operating point, or 4 ring cycles where that is
-longer, and after a ramp for 1.6 time constants of the band plates' hold resistors (1.75 ns times
-res_spread and cap_spread), or 2 ring cycles where that is longer. The frequency is then taken from the rising zero crossings
-of op - on, over the whole cycles of the next 0.5 ns or 5 cycles. Code 0 first runs alone at vctrl =
-vdd (f_top_ghz), which bounds every other frequency. The codes then run from 0 to 31, each with a
-maximum step of a fiftieth of the period of the previous code's fastest level, and never above 4 ps,
-since the converter's edges stall the solver at longer steps. A run faster than its step allows is
-repeated at a step from its own frequencies, a run whose window holds fewer than three whole cycles
-(a code slower than the one before it) is repeated with longer windows, and a run that stalls is
-repeated at 0.8 times the step, four attempts in all. A run whose waveform ends short of its stop time
-with no error counts as a stall (note "Tuning runs that stop early without an error"). retries counts each repeat. The per-code table is written to `tuning.csv` in
-the run folder, and every run's step, CPU time and frequencies to `runs.csv`.
+its own run. vctrl starts at 0.25 vdd and is stepped to 0.5 vdd and 0.75 vdd by 0.2 ns ramps. Each
+run starts balanced: every stage of the ring is set by `.ic` to the common voltage of op and on in an
+operating point at the starting vctrl, and the second stage alone is pulled ±50 mV apart. The band
+plates and the converter's self-bias then start near their running values, where a kick on op and
+on would knock the self-bias by 30 mV and the plates by up to 0.25 V. The two operating points (the
+starting vctrl of the codes and vdd) are runs of their own, and op and on must agree in them within
+1 mV. A level settles for 1.6 time constants of the band plates' hold resistors (1.75 ns times
+res_spread and cap_spread), or 2 ring cycles where that is longer, from the start and after each
+ramp. The frequency is then taken from the rising zero crossings of op - on, over the whole cycles
+of the next 3 cycles or 0.2 ns, whichever is longer, and a window must hold 2 whole cycles.
+
+Code 0 first runs alone at vctrl = vdd (f_top_ghz), with a step for 25 GHz, and bounds every other
+frequency. The codes then run from 0 to 31. Code 0 has a maximum step of a fiftieth of the top
+period. Each later code is expected at the ratio of the last two codes, level by level, and has a
+maximum step of a fiftieth of the period 2% above that estimate at 0.75 vdd, and windows counted at
+3% below it (code 1 is taken as 0.85 of code 0 for its windows). No step is above 4 ps, since the
+converter's edges stall the solver at longer steps. A run faster than its step allows is repeated
+at a step from its own frequencies, a run whose window holds too few whole cycles is repeated with
+longer windows, and a run that stalls is repeated at 0.8 times the step, four attempts in all. A run
+whose waveform ends short of its stop time with no error counts as a stall (note "Tuning runs that
+stop early without an error"). retries counts each repeat. The per-code table is written to
+`tuning.csv` in the run folder, and every run's step, CPU time and frequencies to `runs.csv`.
 
 The figures are defined in the following table. f(k, x) is the frequency of code k at vctrl = x vdd,
 and a band's range is [f(k, 0.25), f(k, 0.75)].
@@ -141,8 +150,9 @@ the smaller half of the band over f(k, 0.5).
 
 The drift run takes the code that the band search would choose for 5.0 GHz at 0.5 vdd (the slowest
 code still reaching it, or the next slower one when that lies nearer) and the vctrl where the
-parabola through that code's three points reaches 5.0 GHz. It then runs for 150 ns from the
-operating point with 50 steps a cycle.
+parabola through that code's three points reaches 5.0 GHz. It then runs for 150 ns with 50 steps a
+cycle from the operating point with op and on held 0.1 V apart, not from the balanced start, since
+it measures the recovery from that start.
 
 The ring settles after a step with time constants of 1 to 3 ns, from the band plates' resistors and
 from the replica's vbp loop, which is slowest at ss. A level can therefore read up to about 0.3% low
