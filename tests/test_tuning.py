@@ -195,10 +195,10 @@ def test_garbled_frequency_fails():
 
 def test_settle_after_a_ramp_follows_the_plate_time_constant():
     levels, windows, stop = tuning.schedule([0.25, 0.5, 0.75], [2 * GHZ, 2.5 * GHZ, 3 * GHZ], 0.7, plate_tau=2e-9)
-    assert [start for start, _ in levels] == pytest.approx([0.0, 4.9e-9, 9.5e-9])
+    assert [start for start, _ in levels] == pytest.approx([0.0, 5.4e-9, 10.4e-9])
     assert [vctrl for _, vctrl in levels] == pytest.approx([0.175, 0.35, 0.525])
-    assert windows == [pytest.approx((3.2e-9, 4.7e-9)), pytest.approx((8.1e-9, 9.3e-9)),
-                       pytest.approx((12.7e-9, 13.7e-9))]
+    assert windows == [pytest.approx((3.2e-9, 5.2e-9)), pytest.approx((8.6e-9, 10.2e-9)),
+                       pytest.approx((13.6e-9, 13.6e-9 + 4 / 3 * 1e-9))]
     assert stop == pytest.approx(windows[-1][1])
 
 
@@ -231,6 +231,15 @@ def test_code_after_the_first_is_taken_slow_for_windows_and_fast_for_the_step():
     expected, fastest = tuning.next_code([[10 * GHZ, 12 * GHZ, 14 * GHZ]])
     assert expected == pytest.approx([8.5 * GHZ, 10.2 * GHZ, 11.9 * GHZ])
     assert fastest == pytest.approx(14 * GHZ)
+
+
+def test_window_of_the_schedule_holds_a_cycle_in_each_half():
+    # the bench expects each code a little slower than it runs
+    for frequency in (0.7 * GHZ, 2.3 * GHZ, 9.1 * GHZ):
+        time, value = chirp([(12e-9, frequency)])
+        _, windows, _ = tuning.schedule([0.25], [0.99 * frequency], 0.7, plate_tau=1e-9)
+        tuning.window_frequencies(time, value, windows)
+        tuning.creep(time, value, *windows[0])
 
 
 def test_balanced_start_pulls_only_the_second_stage_apart():

@@ -180,14 +180,16 @@ from a normal distribution of sigma `sigma_vth`. Each stage calls its own copy o
 the four stages carry different offsets. The replica, the band bank and the prescaler carry none.
 The same sigma is given to every device whatever its fins and length, which overstates the mismatch
 of the ring's wide devices. The offsets are read back from ngspice and must match the draw, with no
-two of the 50 devices of a seed sharing a value (mismatch_repeats). Each seed settles for 3.5 time
-constants of the converter's self-bias (1.6 ns times res_spread and cap_spread) at a step of a
-sixtieth of the period, and its duty is then measured over ten cycles at a 1 ps step (200 steps a
-cycle). duty_low_pct is the lower of the worst seed and the mean less 3 sigma, and duty_high_pct the
-higher of the worst seed and the mean plus 3 sigma. The seed furthest from 50% is run again from a
-cold operating point for 20 ns, and start_diff_pct is the difference. A last run holds the ring at
-code 0 with vctrl at vdd, where top_count_ok is 1 when every prescaler cycle holds exactly two
-converter cycles.
+two of the 50 devices of a seed sharing a value (mismatch_repeats). The nominal netlist settles
+from the operating point for 7 time constants of the converter's self-bias (1.6 ns times res_spread
+and cap_spread), and its last state starts every seed. Each seed settles for 3.5 of these time
+constants at a step of a sixtieth of the period, and its duty is then measured over ten cycles at
+a step of an eightieth of the period (2.5 ps at 5 GHz). duty_low_pct is the lower of the worst seed
+and the mean less 3 sigma, and duty_high_pct the higher of the worst seed and the mean plus 3 sigma.
+The seed furthest from 50% is run again from a cold operating point for 20 ns, and start_diff_pct
+is the difference. That run settles at the coarser step up to 14.9 ns, and its duty is taken from
+15 to 20 ns at the duty step. A last run holds the ring at code 0 with vctrl at vdd, where
+top_count_ok is 1 when every prescaler cycle holds exactly two converter cycles.
 
 ### 1.5 Pump
 
