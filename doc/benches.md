@@ -184,7 +184,7 @@ two of the 50 devices of a seed sharing a value (mismatch_repeats). The nominal 
 from the operating point for 7 time constants of the converter's self-bias (1.6 ns times res_spread
 and cap_spread), and its last state starts every seed. Each seed settles for 3.5 of these time
 constants at a step of a sixtieth of the period, and its duty is then measured over ten cycles at
-a step of an eightieth of the period (2.5 ps at 5 GHz). duty_low_pct is the lower of the worst seed
+a step of a hundredth of the period (2 ps at 5 GHz). duty_low_pct is the lower of the worst seed
 and the mean less 3 sigma, and duty_high_pct the higher of the worst seed and the mean plus 3 sigma.
 The seed furthest from 50% is run again from a cold operating point for 20 ns, and start_diff_pct
 is the difference. That run settles at the coarser step up to 14.9 ns, and its duty is taken from
