@@ -187,8 +187,8 @@ constants at a step of a sixtieth of the period, and its duty is then measured o
 a step of a hundredth of the period (2 ps at 5 GHz). duty_low_pct is the lower of the worst seed
 and the mean less 3 sigma, and duty_high_pct the higher of the worst seed and the mean plus 3 sigma.
 The seed furthest from 50% is run again from a cold operating point for 20 ns, and start_diff_pct
-is the difference. That run settles at the coarser step up to 14.9 ns, and its duty is taken from
-15 to 20 ns at the duty step. A last run holds the ring at code 0 with vctrl at vdd, where
+is the difference. That run settles at the coarser step up to 17.9 ns, and its duty is taken from
+18 to 20 ns at the duty step. A last run holds the ring at code 0 with vctrl at vdd, where
 top_count_ok is 1 when every prescaler cycle holds exactly two converter cycles.
 
 ### 1.5 Pump
