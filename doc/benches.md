@@ -110,7 +110,8 @@ starting vctrl of the codes and vdd) are runs of their own, and op and on must a
 1 mV. A level settles for 1.6 time constants of the band plates' hold resistors (1.75 ns times
 res_spread and cap_spread), or 2 ring cycles where that is longer, from the start and after each
 ramp. The frequency is then taken from the rising zero crossings of op - on, over the whole cycles
-of the next 3 cycles or 0.2 ns, whichever is longer, and a window must hold 2 whole cycles.
+of the next 4 cycles or 0.2 ns, whichever is longer, and a window must hold 3 whole cycles, so that
+each half holds one for settle_pct.
 
 Code 0 first runs alone at vctrl = vdd (f_top_ghz), with a step for 25 GHz, and bounds every other
 frequency. The codes then run from 0 to 31. Code 0 has a maximum step of a fiftieth of the top
