@@ -119,9 +119,10 @@ mismatch checks and the top run) are the same as before at every corner.
 No seed's duty moved by more than 0.018% at tt, 0.008% at ss and 0.057% at ff (seed 1), and the
 worst seeds are the same. The rows move by 0.013% of duty at most, and start_diff_pct by 0.003%.
 
-The CPU minutes were printed on a machine shared with other runs, with a load near 10 on 8 cores
+The CPU minutes were printed on a machine shared with other runs, with a load of 5 to 10 on 8 cores
 (the CI run's own figures were also taken under load), so they vary by a few percent from run to
-run. The tuning bench reaches 4 CPU minutes at ff only. At tt and ss its slow codes run at the 4 ps
+run. Repeats of both benches at tt (run folders `build/final-tuning-tt` and `build/final-d2s-tt`,
+not kept) printed the same figures, with 4.35 and 3.50 CPU minutes. The tuning bench reaches 4 CPU minutes at ff only. At tt and ss its slow codes run at the 4 ps
 limit (note "Tuning runs that stop early without an error"), 100 to 350 steps a cycle, and the
 150 ns drift run alone takes about a minute. The converter bench at ss spends 2.4 CPU minutes in
 the seeds' 8.1 ns of settling.
