@@ -29,17 +29,17 @@ SEEDS = range(1, 31)
 SEARCH_TOLERANCE = 0.5e-2      # open-loop frequency error the search stops at
 FREQUENCY_LIMIT = 1e-2         # error allowed at the duty runs
 SEARCH_RUN = (3e-9, 1.5e-9)    # run length and the start of its measurement
-NOMINAL_SETTLE = 16e-9         # from the operating point, at the frequency step
-SEED_SETTLE = 3.5              # self-bias time constants from the nominal state, at the frequency step
+NOMINAL_SETTLE = 7             # self-bias time constants from the operating point
+SEED_SETTLE = 3.5              # self-bias time constants from the nominal state
 SELF_BIAS_TAU = 1.6e-9         # converter self-bias at unit resistor and capacitor spreads
 DUTY_RUN = (2.1e-9, 0.1e-9)    # from a settled state, at the duty step
-COLD_RUN = (20e-9, 15e-9)      # from the operating point, at the duty step
+COLD_RUN = (20e-9, 18e-9)      # from the operating point, the window at the duty step
 TOP_RUN = (3e-9, 1.5e-9)
 TOP_LIMIT = 25e9               # highest ring frequency the top run's step serves
 FREQUENCY_STEPS = 50           # time steps a cycle
+DUTY_STEPS = 100               # seed 1 at tt read 0.009% of duty lower than at 200 steps
 FREQUENCY_SPAN = 1.5           # the frequency step serves up to this share above the target
 SETTLE_SPAN = 1.2              # the same for the settling runs, whose seeds lie within 6% of the target
-DUTY_STEPS = 200
 MIN_CYCLES = 8
 PERIOD_SPREAD = 0.25
 STEP_FACTORS = (1.0, 0.9, 0.8)  # step limits tried when the solver stalls
@@ -597,6 +597,7 @@ def main():
     target = RATIO * float(os.environ["SIGNOFF_FREF"])
     spread = float(os.environ["SIGNOFF_RES_SPREAD"]) * float(os.environ["SIGNOFF_CAP_SPREAD"])
     seed_settle = SEED_SETTLE * SELF_BIAS_TAU * spread
+    nominal_settle = NOMINAL_SETTLE * SELF_BIAS_TAU * spread
     sim = Simulator(folder, header)
 
     # model check
@@ -608,7 +609,7 @@ def main():
     log = []
     band, vctrl = search(sim, netlist, target, vdd, log)
     preset = (band, vctrl, target, vdd)
-    start = settled_state(sim, "nominal_settle", netlist, preset, NOMINAL_SETTLE, None)
+    start = settled_state(sim, "nominal_settle", netlist, preset, nominal_settle, None)
     cycles, frequency, _ = duty_run(sim, "nominal", netlist, preset, DUTY_RUN, start, {})
     if abs(frequency / target - 1) >= FREQUENCY_LIMIT:
         raise BenchError(f"the nominal run is {100 * (frequency / target - 1):+.2f}% from the target")
@@ -634,9 +635,12 @@ def main():
         held_all += held.values()
     statistics = duty_statistics(duties)
 
-    # worst seed again from a cold start, long enough for the self-bias to settle
+    # worst seed again from a cold start, settled at the frequency step up to its window
     worst = max(duties, key=lambda seed: abs(duties[seed] - 50))
-    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, COLD_RUN, None, {})
+    stop, begin = COLD_RUN
+    lead = DUTY_RUN[1]
+    cold = settled_state(sim, "cold_settle", files[worst], preset, begin - lead, None)
+    cycles, _, _ = duty_run(sim, "cold", files[worst], preset, (stop - begin + lead, lead), cold, {})
     start_difference = duty_percent(cycles) - duties[worst]
 
     # ring's top frequency: code 0, vctrl at vdd
