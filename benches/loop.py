@@ -22,6 +22,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+import agreement  # noqa: E402
 import blocks  # noqa: E402
 import linear  # noqa: E402
 import logic_run  # noqa: E402
@@ -39,17 +40,22 @@ TRIM_K = linear.TRIM_K         # trim rule: code = round(K / (C7 - C3))
 GAIN_CYCLES = 128              # reference cycles of each gain count
 SEARCH_CYCLES = 64             # reference cycles of each band search count
 STEP_PS = 100.0                # reference lags the first feedback edge by this
-LOCK_TOLERANCE = 10e-12
-LOCK_CYCLES = 20
+LOCK_BAND = 2.5e-12            # about the static offset
+LOCK_CYCLES = 16
 POWER_CYCLES = 10
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
 EDGE = 20e-12                  # reference and enable edges
 RELEASE = 6e-9                 # enable rises here, once the ring and the converter's self-bias have settled
+FIRST_AFTER = 0.3e-9           # the step follows the first feedback edge this long after the release
 SEARCH_RUN = (8e-9, 5e-9)      # open-loop run length and the start of its measurement
+TOP_LEVEL = 0.75               # share of vdd at the ring's top, the highest level of the block runs
 FINAL_RUN = (16e-9, 6e-9)      # the same with the dividers
 STEPS_PER_CYCLE = 50           # of the output frequency, in every run
+# The step is also held to 4 ps, the 5 GHz value. At 2.5 GHz, 50 steps a cycle (8 ps) aborted with
+# "Timestep too small" at the replica's vref at tt, ss and ff, and 4 ps locked at every corner.
+MAX_STEP = 4e-12
 LOOP_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) v(clk)"
 
 # calibration by the logic
@@ -109,7 +115,7 @@ class Simulator:
     def __init__(self, folder, header, netlist, environment, vdd, target, tspc=True):
         self.folder = folder
         self.target = target
-        self.step = 1 / (STEPS_PER_CYCLE * target)
+        self.step = min(1 / (STEPS_PER_CYCLE * target), MAX_STEP)
         self.tspc = tspc
         self.header = header
         self.netlist = netlist
@@ -147,13 +153,17 @@ class Simulator:
             if not (self.folder / output).is_file():
                 raise BenchError(f"{name} wrote no {output}; see {log}")
 
-    def run_until(self, name, body, output, vectors, names, first, judge):
+    def run_until(self, name, body, output, vectors, names, first, judge, align=None):
         """Transient paused at checkpoints, from `first` on, until judge(table) gives no next one.
 
         The run goes on to its .tran stop when judge keeps asking for a later
         checkpoint. The deck must hold the run clock v(tick) of loop_body, so
         that a pause moves no time point and each segment is the start of the
         batch run. Returns the table at the end.
+
+        With align = (level, place), the run first pauses at `first`, then just
+        after the next rise of v(fb) through level, and place(table) gives the
+        commands to send there and the first checkpoint.
         """
         deck = self.deck(name, body, paused=True)
         log = self.folder / f"{name}.log"
@@ -163,6 +173,7 @@ class Simulator:
             ngspice = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, env=self.environment,
                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                        text=True, bufsize=1)
+            started = False
 
             def send(command):
                 ngspice.stdin.write(f"{command}\necho {SEGMENT_MARK}\n")
@@ -173,27 +184,39 @@ class Simulator:
                         return
                 raise BenchError(f"ngspice ended during '{command}' in {name}; see {log}")
 
+            def segment(condition, reached):
+                nonlocal started
+                send("delete all")
+                if condition:
+                    send(f"stop when {condition}")
+                send("resume" if started else "run")
+                started = True
+                (self.folder / output).unlink(missing_ok=True)
+                send(f"wrdata {output} {vectors}")
+                handle.flush()
+                failures(log.read_text(errors="replace"), 0, name, log)
+                if not (self.folder / output).is_file():
+                    raise BenchError(f"{name} wrote no {output}; see {log}")
+                table = measure.read_wrdata(self.folder / output, names)
+                if reached is not None and table["time"][-1] < reached * (1 - 1e-9):
+                    raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s, short of {reached:.4e} s; "
+                                     f"see {log}")
+                return table
+
             try:
                 send("set noaskquit")
-                checkpoint, started = first, False
+                checkpoint = first
+                if align:
+                    level, place = align
+                    table = segment(f"v(tick) > {first:.6e}", first)
+                    if table["fb"][-1] >= level:
+                        segment(f"v(fb) < {level:.6e}", None)
+                    commands, checkpoint = place(segment(f"v(fb) > {level:.6e}", None))
+                    for command in commands:
+                        send(command)
                 while True:
                     last = checkpoint is None or checkpoint >= stop
-                    send("delete all")
-                    if not last:
-                        send(f"stop when v(tick) > {checkpoint:.6e}")
-                    send("resume" if started else "run")
-                    started = True
-                    (self.folder / output).unlink(missing_ok=True)
-                    send(f"wrdata {output} {vectors}")
-                    handle.flush()
-                    failures(log.read_text(errors="replace"), 0, name, log)
-                    if not (self.folder / output).is_file():
-                        raise BenchError(f"{name} wrote no {output}; see {log}")
-                    table = measure.read_wrdata(self.folder / output, names)
-                    reached = stop if last else checkpoint
-                    if table["time"][-1] < reached * (1 - 1e-9):
-                        raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s, short of {reached:.4e} s; "
-                                         f"see {log}")
+                    table = segment(None if last else f"v(tick) > {checkpoint:.6e}", stop if last else checkpoint)
                     if last:
                         break
                     checkpoint = judge(table)
@@ -409,23 +432,36 @@ def expected_calibration(count):
 def support_blocks(sim, corner):
     """Block parameters of the calibration run, from this bench's own block runs.
 
-    The ring is left out, since the calibration fits its own. The runs are
-    those of blocks.measure_loop at band 0: that band's top sets the highest
-    frequency the divider is tried at, and every count window runs at or
-    below it.
+    The ring is left out, since the calibration fits its own. The divider is
+    tried from F_MAX_REACH times the ring's top down, and that top is one
+    open-loop run of band 0 at the highest level of the block runs, at half
+    this bench's step, instead of a run of every level of the band.
     """
     n = 2 * CHANNEL["p"] + CHANNEL["s"]
+    fref = sim.target / n
+    vdd = sim.vdd
+    sim.run("open_top", oscillator_body(TOP_LEVEL * vdd, 0, SEARCH_RUN[0], sim.step / 2, False), ["osc.txt"])
+    top, _, _ = ring_frequency(sim.folder, SEARCH_RUN[1])
     folder = sim.folder / "support"
     folder.mkdir(exist_ok=True)
     os.environ.update(sim.environment)
     before = blocks.children_cpu()
     try:
-        params = blocks.measure_loop(folder, sim.header, sim.netlist, sim.vdd, sim.target / n, corner, 0, sim.target)
+        block_sim = blocks.Simulator(folder, sim.header, sim.netlist)
+        pump, _ = blocks.measure_pump(block_sim, vdd)
+        pfd, _ = blocks.measure_pfd(block_sim, vdd, fref)
+        div, _, tried = blocks.measure_divider(block_sim, vdd, fref, top)
+        filter_values, leak, _ = blocks.measure_filter(block_sim, vdd)
+        preset, _ = blocks.measure_preset(block_sim, vdd)
+        temperature = blocks.header_temperature(sim.header)
     except blocks.BlockError as error:
         raise BenchError(f"block runs for the calibration: {error}") from None
     Simulator.total_cpu += blocks.children_cpu() - before
-    params.pop("ring")
-    return params
+    pump["leak_a"] = leak
+    (folder / "support.json").write_text(json.dumps({"top_hz": top, "div_tried": [
+        {"f_hz": frequency, "counts": counts, "right": right} for frequency, counts, right in tried]}, indent=1) + "\n")
+    return {"corner": corner, "vdd": vdd, "fref": fref, "temp": temperature,
+            "pump": pump, "pfd": pfd, "div": div, "filter": filter_values, "preset": preset}
 
 
 # ------------------------------------------------------------------------------
@@ -556,7 +592,7 @@ def first_feedback(sim, preset, trim, rc_node):
     sim.run("align", loop_body(preset, trim, 1e-9, False, RELEASE + 9e-9, sim.step, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
-    fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + 0.3e-9]
+    fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + FIRST_AFTER]
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     if not fb or not ref:
         raise BenchError("no feedback or reference edge in the alignment run")
@@ -577,10 +613,8 @@ def aligned_reference(sim, preset, trim, rc_node):
 class LockWatch:
     """Checkpoints of the closed-loop run: each one where lock could first be shown.
 
-    Lock needs the last LOCK_CYCLES errors inside the window, so after an error
-    outside it the run is not looked at again until LOCK_CYCLES more reference
-    edges have passed. A checkpoint lies half a period after a reference edge,
-    so that edge's feedback partner is in the data.
+    A checkpoint lies half a period after a reference edge, so that edge's
+    feedback partner is in the data.
     """
 
     names = ["ref", "fb", "vctrl", "idd", "clk"]
@@ -597,26 +631,46 @@ class LockWatch:
         ref = measure.crossings(table["time"], table["ref"], self.half, "rise")
         fb = measure.crossings(table["time"], table["fb"], self.half, "rise")
         errors = measure.phase_errors(ref, fb, self.period)
-        outside = [index for index, (_, error) in enumerate(errors) if abs(error) >= LOCK_TOLERANCE]
-        held = len(errors) - 1 - outside[-1] if outside else len(errors)
-        if held >= LOCK_CYCLES:
+        if len(errors) >= LOCK_CYCLES and agreement.lock(errors, LOCK_BAND, LOCK_CYCLES)[0]:
             return None
-        anchor = ref[outside[-1]] + self.period if outside else ref[0]
-        return anchor + (LOCK_CYCLES - 0.5) * self.period
+        later = agreement.next_lock_cycle(errors, LOCK_BAND, LOCK_CYCLES) - (len(errors) - 1)
+        return ref[-1] + (later + 0.5) * self.period
 
 
-def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
-    """Closed loop from the presets, ended once lock and LOCK_CYCLES held cycles show, or at stop."""
-    start, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
+def closed_loop(sim, preset, trim, stop, rc_node):
+    """Closed loop from the presets, ended once LOCK_CYCLES cycles are held about their mean, or at stop.
+
+    The run places its own reference. The source stays low while the PFD is
+    enabled at RELEASE, and the run pauses just after the first feedback edge
+    past RELEASE + FIRST_AFTER. The source's first edge is then set STEP_PS
+    after that edge, less half the source's edge time, where its ramp crosses
+    vdd/2.
+    """
     half = sim.vdd / 2
     period = 1 / 250e6
-    watch = LockWatch(start + STEP_PS * 1e-12, period, half)
-    body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
-    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
+    placed = {}
+
+    def place(table):
+        fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise")
+              if edge > RELEASE + FIRST_AFTER]
+        if not fb:
+            raise BenchError(f"no feedback edge after {(RELEASE + FIRST_AFTER) * 1e9:.1f} ns in the closed loop")
+        delay = fb[0] + STEP_PS * 1e-12 - EDGE / 2
+        if table["time"][-1] > delay - 2 * sim.step:
+            raise BenchError(f"the closed loop paused at {table['time'][-1]:.4e} s, too late for a reference "
+                             f"edge at {delay:.4e} s")
+        placed.update(feedback=fb[0], delay=delay, watch=LockWatch(fb[0] + STEP_PS * 1e-12, period, half))
+        pulse = " ".join(f"{value:.9g}" for value in (0, sim.vdd, delay, EDGE, EDGE, period / 2 - EDGE, period))
+        return [f"alter @vref[pulse] = [ {pulse} ]"], placed["watch"].first
+
+    body = loop_body(preset, trim, 2 * stop, True, stop, sim.step, rc_node, sim.tspc, batch=False)
+    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, RELEASE + FIRST_AFTER,
+                          lambda data: placed["watch"](data), align=(half, place))
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
-    locked, when = measure.lock(errors, LOCK_TOLERANCE, LOCK_CYCLES)
+    locked, held, offset = agreement.lock(errors, LOCK_BAND, LOCK_CYCLES)
+    when = errors[held][0] if locked else None
     window_stop = ref[-1]
     window_start = window_stop - POWER_CYCLES * period
     current = measure.average(table["time"], table["idd"], window_start, window_stop)
@@ -626,9 +680,10 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
         handle.write("time_s,error_s\n")
         for moment, error in errors:
             handle.write(f"{moment:.6e},{error:.6e}\n")
-    return {"locked": int(locked), "lock_s": when, "power_w": -current * sim.vdd, "fout": fout,
+    return {"locked": int(locked), "lock_s": when, "offset": offset, "power_w": -current * sim.vdd, "fout": fout,
             "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
-            "errors": errors, "checks": watch.checks}
+            "errors": errors, "checks": placed["watch"].checks, "first_feedback": placed["feedback"],
+            "reference_delay": placed["delay"]}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -713,14 +768,15 @@ def fitted_ring(preset, vdd):
 # Forms of the closed-loop run
 # ------------------------------------------------------------------------------
 
-def whole_form(sim, preset, length, rc_node, record, aligned=None):
+def whole_form(sim, preset, length, rc_node, record):
     """Figures of the whole closed loop on transistors."""
-    result = closed_loop(sim, preset, preset["trim"], length, rc_node, aligned)
+    result = closed_loop(sim, preset, preset["trim"], length, rc_node)
     record["result"] = result
     return [
         ("form", 1),
         ("locked", result["locked"]),
         ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
+        ("static_offset_ps", result["offset"] * 1e12),
         ("power_mw", result["power_w"] * 1e3),
         ("fout_ghz", result["fout"] / 1e9),
         ("first_error_ps", result["first_error"] * 1e12),
@@ -755,6 +811,7 @@ def two_run_form(sim, preset, length, rc_node, record):
         ("power_mw", cycles["power_w"] * 1e3),
         ("settle_locked", settle["locked"]),
         ("settle_lock_us", (settle["lock_s"] or 0) * 1e6 if settle["locked"] else -1),
+        ("settle_static_offset_ps", settle["offset"] * 1e12),
         ("settle_first_error_ps", settle["first_error"] * 1e12),
         ("settle_last_error_ps", settle["last_error"] * 1e12),
         ("settle_fout_ghz", settle["fout"] / 1e9),
@@ -802,6 +859,13 @@ def preset_figures(sim, preset):
 # Bench set-up
 # ------------------------------------------------------------------------------
 
+def set_channel(n):
+    """Divider codes of the channel N = 2P + S."""
+    if isinstance(n, bool) or not isinstance(n, int) or n not in linear.CHANNELS:
+        raise BenchError(f"the channel ratio must be a whole number from 10 to 20, not {n!r}")
+    CHANNEL.update(p=n // 2, s=n % 2)
+
+
 def setup(corner_name, standins, out):
     """(folder, header, netlist, vdd, environment, target) under signoff, or built from the limits file."""
     if standins - set(LEAVES):
@@ -833,6 +897,7 @@ def setup(corner_name, standins, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--n", type=int, default=20, help="channel ratio N = 2P + S, 20 for 5 GHz")
     parser.add_argument("--standin", default="", help="comma-separated leaves to replace by stand-ins, or all")
     parser.add_argument("--out", help="run folder (default: $SIGNOFF_DIR, else build/loop/CORNER)")
     parser.add_argument("--length-us", type=float, default=0.4, help="closed-loop run length")
@@ -841,13 +906,14 @@ def main():
                         help="whole transistor loop, or the two-run form (fitted ring and dividers, then ten cycles)")
     options = parser.parse_args()
 
+    set_channel(options.n)
     standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
     folder, header, netlist, vdd, environment, target = setup(options.corner, standins, options.out)
     sim = Simulator(folder, header, netlist, environment, vdd, target, tspc="presc" not in standins)
     log = []
     preset = presets(sim, target, log, support_blocks(sim, options.corner))
-    record = {"corner": options.corner, "form": options.form, "standins": sorted(standins), "preset": preset,
-              "trim": preset["trim"], "open_runs": log}
+    record = {"corner": options.corner, "n": options.n, "form": options.form, "standins": sorted(standins),
+              "preset": preset, "trim": preset["trim"], "open_runs": log}
     if options.form == "whole":
         figures = whole_form(sim, preset, options.length_us * 1e-6, options.rc_node, record)
     else:
@@ -855,7 +921,7 @@ def main():
     figures += preset_figures(sim, preset)
     record["cpu_s"] = sim.cpu
     (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
-    figures.append(("cpu_min", Simulator.total_cpu / 60))
+    figures = [("n", options.n)] + figures + [("cpu_min", Simulator.total_cpu / 60)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     print("not measured here: step_err_pct (the agreement of model and transistors), which bench loop "
@@ -866,7 +932,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, blocks.BlockError, phase_step.SimulationError, KeyError) as error:
+    except (BenchError, measure.MeasureError, agreement.AgreementError, blocks.BlockError, phase_step.SimulationError,
+            KeyError) as error:
         print(f"loop bench failed: {error!r}" if isinstance(error, KeyError) else f"loop bench failed: {error}",
               file=sys.stderr)
         sys.exit(1)

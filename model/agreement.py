@@ -59,6 +59,60 @@ def step_error(model, transistors, step, period):
 
 
 # ------------------------------------------------------------------------------
+# Lock about the static offset
+# ------------------------------------------------------------------------------
+
+def _lock_settings(band, cycles):
+    if not band > 0 or isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 2:
+        raise AgreementError("the band must be positive and the held cycles two or more")
+
+
+def lock(errors, band, cycles, name="transistor"):
+    """(locked, first held cycle or None, static offset) of a phase-error record.
+
+    The static offset is the mean error over the last `cycles` reference
+    cycles. The loop is locked when each of them lies within ±band of that
+    mean. The held run then reaches back from the end over every cycle that
+    stays within ±band of the offset, and its first cycle is the lock. A
+    record of fewer than `cycles` errors can't be judged.
+    """
+    _lock_settings(band, cycles)
+    values = [error for _, error in _checked(name, errors)]
+    if len(values) < cycles:
+        raise AgreementError(f"the {name} run holds {len(values)} reference cycles, "
+                             f"fewer than the {cycles} that lock is judged over")
+    offset = sum(values[-cycles:]) / cycles
+    start = len(values)
+    while start > 0 and abs(values[start - 1] - offset) < band:
+        start -= 1
+    if len(values) - start < cycles:
+        return False, None, offset
+    return True, start, offset
+
+
+def next_lock_cycle(errors, band, cycles, name="transistor"):
+    """Earliest reference cycle after the record at which lock could first be shown.
+
+    The errors still to come in a window can move its mean by at most band
+    times their count over the count of known errors, from the known errors'
+    mean. A window is passed over when no mean in that reach lies within
+    ±band of every known error.
+    """
+    _lock_settings(band, cycles)
+    values = [error for _, error in _checked(name, errors)]
+    end = max(len(values), cycles - 1)
+    while True:
+        known = values[max(0, end - cycles + 1):]
+        if not known:
+            return end
+        mean = sum(known) / len(known)
+        reach = (cycles - len(known)) * band / len(known)
+        if max(max(known) - band, mean - reach) < min(min(known) + band, mean + reach):
+            return end
+        end += 1
+
+
+# ------------------------------------------------------------------------------
 # Run length
 # ------------------------------------------------------------------------------
 

@@ -22,7 +22,7 @@ import phase_step  # noqa: E402
 
 # phase step and lock
 STEP = transistor.STEP_PS * 1e-12
-LOCK_TOLERANCE = transistor.LOCK_TOLERANCE
+LOCK_BAND = transistor.LOCK_BAND
 HELD = transistor.LOCK_CYCLES
 MODEL_STOP = 2e-6              # model run, long enough for the slowest corner to settle
 
@@ -78,20 +78,21 @@ def run(corner, out, rc_node):
     model_params, offset = matched(params, preset["band"], preset["vctrl"], preset["frequency"])
     model_errors = phase_step.phase_step(model_params, n, preset["band"], preset["trim"], preset["vctrl"],
                                          STEP, MODEL_STOP, folder / "model_step", only_band=True)
-    settling = agreement.settled(model_errors, LOCK_TOLERANCE, HELD)
-    if settling is None:
-        raise LoopError(f"the model did not settle within ±{LOCK_TOLERANCE * 1e12:.0f} ps in "
+    locked, settling, model_offset = agreement.lock(model_errors, LOCK_BAND, HELD, "model")
+    if not locked:
+        raise LoopError(f"the model did not settle within ±{LOCK_BAND * 1e12:.1f} ps of its mean in "
                         f"{MODEL_STOP * 1e6:.1f} us, so it can't set the transistor run")
-    aligned = transistor.aligned_reference(sim, preset, preset["trim"], rc_node)
-    first_edge = aligned[0] + STEP
+    # The transistor run places its step itself, within a feedback period of this.
+    first_edge = transistor.RELEASE + transistor.FIRST_AFTER + period + STEP
     predicted = agreement.run_length(first_edge, settling, HELD, 0, period)
-    record.update(model_settling_cycles=settling, model_offset=offset, predicted=predicted)
+    record.update(model_settling_cycles=settling, model_offset=offset, model_static_offset=model_offset,
+                  predicted=predicted)
 
     # transistor run in the form that fits
     figures = [("model_settle_us", settling * period * 1e6), ("model_held_us", predicted * 1e6),
-               ("model_fit_offset_pct", offset * 100)]
+               ("model_static_offset_ps", model_offset * 1e12), ("model_fit_offset_pct", offset * 100)]
     if predicted <= WHOLE_LENGTH:
-        figures += transistor.whole_form(sim, preset, WHOLE_LENGTH, rc_node, record, aligned)
+        figures += transistor.whole_form(sim, preset, WHOLE_LENGTH, rc_node, record)
         errors = record["result"]["errors"]
         share, cycle = agreement.step_error(model_errors, errors, STEP, period)
         figures += [("step_err_pct", share * 100), ("step_err_cycle", cycle)]

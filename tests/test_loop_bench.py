@@ -51,43 +51,37 @@ def stop_after(count):
 # Lock watch
 # ------------------------------------------------------------------------------
 
+HELD = loop.LOCK_CYCLES
+
+
 def test_first_checkpoint_takes_in_exactly_the_held_cycles():
-    assert watch().first == pytest.approx(FIRST + 19.5 * PERIOD)
+    assert watch().first == pytest.approx(FIRST + (HELD - 0.5) * PERIOD)
+    checkpoint = watch()(table([-100e-12] * 3, stop_after(3)))
+    assert checkpoint == pytest.approx(FIRST + (HELD - 0.5) * PERIOD, abs=1e-13)
 
 
-def test_twenty_cycles_inside_end_the_run():
-    errors = [-100e-12] * 5 + [5e-12, -5e-12] * 10
+def test_the_held_cycles_about_an_offset_end_the_run():
+    errors = [-100e-12] * 5 + [9.5e-12, 8.5e-12] * (HELD // 2)
     assert watch()(table(errors, stop_after(len(errors)))) is None
 
 
-def test_nineteen_cycles_inside_go_on_to_the_twentieth():
-    # last error outside at index 5, so edge 25 is the twentieth inside
-    errors = [-100e-12] * 6 + [3e-12] * 19
+def test_one_held_cycle_short_goes_on_to_the_last():
+    # last error off the offset at index 5, so edge 5 + HELD is the last one held
+    errors = [-100e-12] * 6 + [9e-12] * (HELD - 1)
     checkpoint = watch()(table(errors, stop_after(len(errors))))
-    assert checkpoint == pytest.approx(FIRST + (5 + 20 + 0.5) * PERIOD, abs=1e-13)
+    assert checkpoint == pytest.approx(FIRST + (5 + HELD + 0.5) * PERIOD, abs=1e-13)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_an_error_just_past_the_tolerance_is_outside(sign):
-    errors = [3e-12] * 24 + [sign * (loop.LOCK_TOLERANCE + 0.01e-12)] + [3e-12] * 5
+def test_an_outlier_keeps_the_run_going():
+    errors = [9e-12] * 24 + [9e-12 + 3 * loop.LOCK_BAND] + [9e-12] * 5
     checkpoint = watch()(table(errors, stop_after(len(errors))))
-    assert checkpoint == pytest.approx(FIRST + (24 + 20 + 0.5) * PERIOD, abs=1e-13)
+    assert checkpoint == pytest.approx(FIRST + (24 + HELD + 0.5) * PERIOD, abs=1e-13)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_an_error_just_inside_the_tolerance_is_held(sign):
-    errors = [3e-12] * 24 + [sign * (loop.LOCK_TOLERANCE - 0.01e-12)] + [3e-12] * 5
-    assert watch()(table(errors, stop_after(len(errors)))) is None
-
-
-@pytest.mark.parametrize("order", [(12e-12, -3e-12), (-3e-12, 12e-12)])
-def test_the_later_outside_error_sets_the_checkpoint(order):
-    # one error outside and one inside at edges 10 and 14, in both orders
-    errors = [2e-12] * 30
-    errors[10], errors[14] = order
-    late = 10 if abs(order[0]) >= loop.LOCK_TOLERANCE else 14
+def test_a_drift_keeps_the_run_going():
+    errors = [9e-12 - 0.5e-12 * index for index in range(30)]
     checkpoint = watch()(table(errors, stop_after(len(errors))))
-    assert checkpoint == pytest.approx(FIRST + (late + 20 + 0.5) * PERIOD, abs=1e-13)
+    assert checkpoint > FIRST + 29.5 * PERIOD
 
 
 def test_a_missing_feedback_edge_fails():
@@ -105,6 +99,31 @@ def test_a_missing_feedback_edge_fails():
 def test_step_is_fifty_a_cycle_of_the_output():
     sim = loop.Simulator(pathlib.Path("."), None, None, {}, VDD, 5e9)
     assert sim.step == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("target", [2.5e9, 3.75e9, 4.75e9])
+def test_step_is_held_to_its_bound_below_5_ghz(target):
+    sim = loop.Simulator(pathlib.Path("."), None, None, {}, VDD, target)
+    assert sim.step == pytest.approx(loop.MAX_STEP)
+
+
+def test_step_is_fifty_a_cycle_above_5_ghz():
+    sim = loop.Simulator(pathlib.Path("."), None, None, {}, VDD, 10e9)
+    assert sim.step == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("n, codes", [(10, {"p": 5, "s": 0}), (15, {"p": 7, "s": 1}), (20, {"p": 10, "s": 0})])
+def test_channel_codes(monkeypatch, n, codes):
+    monkeypatch.setattr(loop, "CHANNEL", dict(loop.CHANNEL))
+    loop.set_channel(n)
+    assert loop.CHANNEL == codes
+
+
+@pytest.mark.parametrize("n", [9, 21, 10.0, True, "20"])
+def test_a_channel_outside_the_range_fails(monkeypatch, n):
+    monkeypatch.setattr(loop, "CHANNEL", dict(loop.CHANNEL))
+    with pytest.raises(loop.BenchError):
+        loop.set_channel(n)
 
 
 @pytest.mark.parametrize("report", ["pause requested", "Too many iterations without convergence"])
