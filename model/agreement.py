@@ -90,6 +90,22 @@ def lock(errors, band, cycles, name="transistor"):
     return True, start, offset
 
 
+def first_lock(errors, band, cycles, name="model"):
+    """(last cycle, first held cycle, static offset) where a run ended at lock would end, or None.
+
+    A run that ends once lock shows is judged on the shortest start of the
+    record that shows it, so a longer record (the model's) is judged the same
+    way and not on its end.
+    """
+    _lock_settings(band, cycles)
+    pairs = _checked(name, errors)
+    for end in range(cycles - 1, len(pairs)):
+        locked, start, offset = lock(pairs[:end + 1], band, cycles, name)
+        if locked:
+            return end, start, offset
+    return None
+
+
 def next_lock_cycle(errors, band, cycles, name="transistor"):
     """Earliest reference cycle after the record at which lock could first be shown.
 

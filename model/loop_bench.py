@@ -78,13 +78,15 @@ def run(corner, out, rc_node):
     model_params, offset = matched(params, preset["band"], preset["vctrl"], preset["frequency"])
     model_errors = phase_step.phase_step(model_params, n, preset["band"], preset["trim"], preset["vctrl"],
                                          STEP, MODEL_STOP, folder / "model_step", only_band=True)
-    locked, settling, model_offset = agreement.lock(model_errors, LOCK_BAND, HELD, "model")
-    if not locked:
+    found = agreement.first_lock(model_errors, LOCK_BAND, HELD)
+    if found is None:
         raise LoopError(f"the model did not settle within ±{LOCK_BAND * 1e12:.1f} ps of its mean in "
                         f"{MODEL_STOP * 1e6:.1f} us, so it can't set the transistor run")
+    end, settling, model_offset = found
+
     # The transistor run places its step itself, within a feedback period of this.
     first_edge = transistor.RELEASE + transistor.FIRST_AFTER + period + STEP
-    predicted = agreement.run_length(first_edge, settling, HELD, 0, period)
+    predicted = agreement.run_length(first_edge, end + 1 - HELD, HELD, 0, period)
     record.update(model_settling_cycles=settling, model_offset=offset, model_static_offset=model_offset,
                   predicted=predicted)
 

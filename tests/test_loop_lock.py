@@ -179,3 +179,34 @@ def test_the_next_cycle_never_skips_a_lock():
         ahead = agreement.next_lock_cycle(record(values[:last]), BAND, HELD)
         first = next(end for end in range(HELD - 1, len(values)) if judge(values[:end + 1])[0])
         assert ahead <= max(first, last)
+
+
+# ------------------------------------------------------------------------------
+# First lock of a longer record
+# ------------------------------------------------------------------------------
+
+def test_a_long_record_is_judged_where_a_stopped_run_would_end():
+    # a tail falling 0.2 ps a cycle from 14 ps is held within the band from index 3 to 22
+    tail = [max(14 - 0.2 * index, 0.0) for index in range(200)]
+    end, start, offset = agreement.first_lock(record([-100, -60, -20] + tail), BAND, HELD)
+    assert (end, start) == (22, 3)
+    assert offset == pytest.approx(sum(tail[:HELD]) / HELD * PS)
+
+
+def test_first_lock_matches_a_record_cut_there():
+    values = pull_in() + [9.5, 8.5] * 30
+    end, start, offset = agreement.first_lock(record(values), BAND, HELD)
+    assert agreement.lock(record(values[:end + 1]), BAND, HELD) == (True, start, offset)
+    assert not agreement.lock(record(values[:end]), BAND, HELD)[0]
+
+
+def test_a_record_that_never_locks_has_no_first_lock():
+    ringing = [9 + 4 * math.cos(2 * math.pi * index / 24) for index in range(100)]
+    assert agreement.first_lock(record(pull_in() + ringing), BAND, HELD) is None
+
+
+def test_first_lock_of_garbled_input_fails():
+    errors = record([9.0] * 30)
+    errors[3] = (errors[3][0], math.nan)
+    with pytest.raises(AgreementError):
+        agreement.first_lock(errors, BAND, HELD)
