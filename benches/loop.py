@@ -40,8 +40,8 @@ TRIM_K = linear.TRIM_K         # trim rule: code = round(K / (C7 - C3))
 GAIN_CYCLES = 128              # reference cycles of each gain count
 SEARCH_CYCLES = 64             # reference cycles of each band search count
 STEP_PS = 100.0                # reference lags the first feedback edge by this
-LOCK_BAND = 2.5e-12            # about the static offset
-LOCK_CYCLES = 16
+LOCK_BAND = 2e-12              # about the static offset
+LOCK_CYCLES = 12
 POWER_CYCLES = 10
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
