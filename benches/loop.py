@@ -43,6 +43,7 @@ STEP_PS = 100.0                # reference lags the first feedback edge by this
 LOCK_BAND = 2e-12              # about the static offset
 LOCK_CYCLES = 12
 POWER_CYCLES = 10
+LOOP_ATTEMPTS = 3
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
@@ -67,6 +68,10 @@ CAL_RERUNS = 12
 
 
 class BenchError(Exception):
+    pass
+
+
+class StallError(BenchError):
     pass
 
 
@@ -230,7 +235,7 @@ class Simulator:
                 raise
             finally:
                 code = ngspice.wait()
-        self.account(name, before)
+                self.account(name, before)
         failures(log.read_text(errors="replace"), code, name, log)
         return table
 
@@ -251,7 +256,8 @@ def failures(text, code, name, log):
            or "simulation(s) aborted" in line
            or "doAnalyses: " in line and not (number and "condition met: stop" in lines[number - 1])]
     if code != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
+        kind = StallError if any("Timestep too small" in line for line in bad) else BenchError
+        raise kind(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
 
 
 def code_nodes(value, bits):
@@ -554,15 +560,24 @@ def presets(sim, target, log, support, cold_start=None):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True):
+def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True, shift=0.0):
+    """Deck body of the closed loop; a ref_delay of None leaves the reference for the run to place."""
     p, s = CHANNEL["p"], CHANNEL["s"]
     period = 1 / 250e6
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
           else "Ven ensrc 0 0")
     v = preset["vctrl"]
+
+    # A source arms its next breakpoint only when it reaches the last one, so a reference held
+    # low for later placement pulses flat with a corner every edge time, and the placed edges
+    # get their breakpoints from the first corner after the placement.
+    if ref_delay is None:
+        reference = f"PULSE(0 0 {RELEASE + FIRST_AFTER + shift:.6g} {EDGE:.3g} {EDGE:.3g} {EDGE:.3g} {4 * EDGE:.3g})"
+    else:
+        reference = f"PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})"
     lines = [
         "Vdd vdd 0 {vdd}",
-        f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
+        f"Vref refsrc 0 {reference}",
         f"Rref refsrc ref {SOURCE_OHMS}",
         en,
         f"Ren ensrc en {SOURCE_OHMS}",
@@ -663,9 +678,21 @@ def closed_loop(sim, preset, trim, stop, rc_node):
         pulse = " ".join(f"{value:.9g}" for value in (0, sim.vdd, delay, EDGE, EDGE, period / 2 - EDGE, period))
         return [f"alter @vref[pulse] = [ {pulse} ]"], placed["watch"].first
 
-    body = loop_body(preset, trim, 2 * stop, True, stop, sim.step, rc_node, sim.tspc, batch=False)
-    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, RELEASE + FIRST_AFTER,
-                          lambda data: placed["watch"](data), align=(half, place))
+    # A run that stalls with "Timestep too small" is run again with the holding pulse's corners
+    # moved by half an edge time, which moves every time point before the step.
+    for attempt in range(LOOP_ATTEMPTS):
+        placed.clear()
+        body = loop_body(preset, trim, None, True, stop, sim.step, rc_node, sim.tspc, batch=False,
+                         shift=attempt * EDGE / 2)
+        try:
+            table = sim.run_until("loop" if attempt == 0 else f"loop_retry{attempt}", body, "loop.txt", LOOP_VECTORS,
+                                  LockWatch.names, RELEASE + FIRST_AFTER, lambda data: placed["watch"](data),
+                                  align=(half, place))
+            break
+        except StallError as error:
+            if attempt == LOOP_ATTEMPTS - 1:
+                raise
+            print(f"loop bench: the closed loop stalled, run again ({error})", file=sys.stderr, flush=True)
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
@@ -683,7 +710,7 @@ def closed_loop(sim, preset, trim, stop, rc_node):
     return {"locked": int(locked), "lock_s": when, "offset": offset, "power_w": -current * sim.vdd, "fout": fout,
             "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
             "errors": errors, "checks": placed["watch"].checks, "first_feedback": placed["feedback"],
-            "reference_delay": placed["delay"]}
+            "reference_delay": placed["delay"], "retries": attempt}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -782,7 +809,8 @@ def whole_form(sim, preset, length, rc_node, record):
         ("first_error_ps", result["first_error"] * 1e12),
         ("last_error_ps", result["last_error"] * 1e12),
         ("sim_us", result["stop"] * 1e6),
-        ("loop_cpu_min", sim.cpu["loop"] / 60),
+        ("loop_retries", result["retries"]),
+        ("loop_cpu_min", sum(seconds for name, seconds in sim.cpu.items() if name.startswith("loop")) / 60),
     ]
 
 
@@ -816,7 +844,7 @@ def two_run_form(sim, preset, length, rc_node, record):
         ("settle_last_error_ps", settle["last_error"] * 1e12),
         ("settle_fout_ghz", settle["fout"] / 1e9),
         ("settle_sim_us", settle["stop"] * 1e6),
-        ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
+        ("settle_cpu_min", sum(seconds for name, seconds in settle_sim.cpu.items() if name.startswith("loop")) / 60),
         ("fit_top_ghz", fit["top_hz"] / 1e9),
         ("fit_gain", fit["gain"]),
         ("cycles_count_ok", cycles["count_ok"]),

@@ -25,10 +25,11 @@ The loop bench (`model/cueva_model.py loop`, which takes its transistor runs fro
 held by a source, and calibrates the 5 GHz channel (N = 20) with the logic itself. The RTL runs
 with the SystemVerilog loop model in Icarus up to its release, on a ring fitted through the
 transistor points measured so far (one point a constant, two a line, three a quadratic in vctrl)
-and on the pump, PFD, divider, filter and preset of the bench's own block runs. The divider is tried
-from 1.3 times the ring's top frequency down, and that top comes from one 8 ns open-loop run of band 0
-at 0.75 vdd with a 2 ps step, since a run of every level of band 0 would serve that range alone. Each count window
-whose band and level were not measured yet is measured on transistors, and the run is repeated
+and on the pump, PFD, divider, filter and preset of the bench's own block runs. The divider is
+tried from 1.3 times the ring's top frequency down. That top comes from one 8 ns open-loop run of
+band 0 at 0.75 vdd with a 2 ps step, because a run of every level of band 0 would only set that
+range. Each count window whose band and level were not measured yet is measured on transistors,
+and the run is repeated
 until a run counts measured points alone (12 reruns at most). Its band and trim code are the loop's.
 The rules of the logic (CUEVA logic, sections 2 and 3), applied to whole counts of the same
 transistor points, give the expected band and code, printed beside them with cal_agrees. A
@@ -59,18 +60,19 @@ its step itself.
 
 Where model_held_us lies within 0.4 us (form 1), the bench runs the whole closed loop on
 transistors. Every run of the bench, open loop and closed loop, steps at most a fiftieth of the
-output period and at most 4 ps, so that the search and the closed loop see the same ring. The
-5 GHz channel steps 4 ps either way. At 2.5 GHz the fiftieth (8 ps) aborted with "Timestep too
-small" at the replica's vref, so that channel also steps 4 ps. The closed-loop run pauses at
+output period and at most 4 ps, so that the search and the closed loop see the same ring. Both
+limits give 4 ps at 5 GHz. At 2.5 GHz a fiftieth of the period (8 ps) aborted with "Timestep too
+small" at the replica's vref (note "Loop bench at 2.5 GHz aborts with Timestep too small"), so every slower channel steps
+4 ps. The closed-loop run pauses at
 checkpoints on a 1 V/s ramp source (v(tick)), which adds no time point, and ends once the lock
 below is shown, or at 0.4 us. Each checkpoint is the first reference cycle at which the errors so
 far still allow lock to be shown.
 
-The loop is locked (locked) when each of the last 16 reference cycles lies within ±2.5 ps of their
+The loop is locked (locked) when each of the last 12 reference cycles lies within ±2 ps of their
 mean. That mean is the static phase offset (static_offset_ps), which the pump's mismatch and the
 ring's slow drift set, so lock is judged about it and not about zero. lock_us is the first cycle of
-the final run within ±2.5 ps of the offset. A slip or ringing larger than the band within 16 cycles
-is not called lock, and a steady drift passes only below 0.33 ps a cycle (2 × 2.5 ps over 15
+the final run within ±2 ps of the offset. A slip or ringing larger than the band within 12 cycles
+is not called lock, and a steady drift passes only below 0.36 ps a cycle (2 × 2 ps over 11
 cycles). power_mw is the supply current averaged over the last ten reference cycles, times vdd.
 
 step_err_pct is the agreement of model and transistors. The phase errors of the two runs are taken
@@ -90,8 +92,9 @@ stand-ins, so it gives no step_err_pct. `benches/loop.py --form two` runs it for
    through the frequency of the 16 ns check run. It runs for 0.4 us at most and is judged by the
    lock rule above (settle_locked, settle_lock_us and settle_static_offset_ps).
 2. The transistor run has every block on transistors and starts from the same presets and the same
-   100 ps step, placed by a run with the PFD held in reset that finds the first feedback edge. It runs for ten reference cycles, which must each hold 20 ring cycles between
-   feedback edges (cycles_count_ok). vctrl, read just before the first and the last reference edge
+   100 ps step, placed by a run with the PFD held in reset that finds the first feedback edge. It
+   runs for ten reference cycles, which must each hold 20 ring cycles between feedback edges
+   (cycles_count_ok). vctrl, read just before the first and the last reference edge
    with the pump idle, must move with the sign that cancels the starting error, and the error must
    be smaller at the end than at the start (cycles_correction_ok). power_mw is the supply current
    averaged over these ten cycles, times vdd.

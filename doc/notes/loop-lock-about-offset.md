@@ -13,11 +13,11 @@ error entered ±10 ps, while it was still falling from +7.7 ps by up to 0.8 ps a
 
 ## Fix
 
-Lock is now judged about the static phase offset, the mean error over the last 16 reference
-cycles. The loop is locked when each of those cycles lies within ±2.5 ps of that mean, and lock_us
-is the first cycle of the final run within ±2.5 ps of it. The bench prints the offset as
-static_offset_ps. A slip or ringing larger than the band within 16 cycles fails, and a steady drift
-passes only below 0.33 ps a cycle (2 × 2.5 ps over 15 cycles). Known-answer tests cover a settled
+Lock is now judged about the static phase offset, the mean error over the last 12 reference
+cycles. The loop is locked when each of those cycles lies within ±2 ps of that mean, and lock_us
+is the first cycle of the final run within ±2 ps of it. The bench prints the offset as
+static_offset_ps. A slip or ringing larger than the band within 12 cycles fails, and a steady drift
+passes only below 0.36 ps a cycle (2 × 2 ps over 11 cycles). Known-answer tests cover a settled
 loop with an offset, ringing, slipping, drifting, and missing or garbled input
 (tests/test_loop_lock.py).
 
