@@ -43,13 +43,13 @@ STEP_PS = 100.0                # reference lags the first feedback edge by this
 LOCK_BAND = 2e-12              # about the static offset
 LOCK_CYCLES = 12
 POWER_CYCLES = 10
-LOOP_ATTEMPTS = 3
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
 EDGE = 20e-12                  # reference and enable edges
 RELEASE = 6e-9                 # enable rises here, once the ring and the converter's self-bias have settled
 FIRST_AFTER = 0.3e-9           # the step follows the first feedback edge this long after the release
+ALIGN_MARGIN = 1e-9            # of the alignment run past one feedback period
 SEARCH_RUN = (8e-9, 5e-9)      # open-loop run length and the start of its measurement
 TOP_LEVEL = 0.75               # share of vdd at the ring's top, the highest level of the block runs
 FINAL_RUN = (16e-9, 6e-9)      # the same with the dividers
@@ -68,10 +68,6 @@ CAL_RERUNS = 12
 
 
 class BenchError(Exception):
-    pass
-
-
-class StallError(BenchError):
     pass
 
 
@@ -158,17 +154,13 @@ class Simulator:
             if not (self.folder / output).is_file():
                 raise BenchError(f"{name} wrote no {output}; see {log}")
 
-    def run_until(self, name, body, output, vectors, names, first, judge, align=None):
+    def run_until(self, name, body, output, vectors, names, first, judge):
         """Transient paused at checkpoints, from `first` on, until judge(table) gives no next one.
 
         The run goes on to its .tran stop when judge keeps asking for a later
         checkpoint. The deck must hold the run clock v(tick) of loop_body, so
         that a pause moves no time point and each segment is the start of the
         batch run. Returns the table at the end.
-
-        With align = (level, place), the run first pauses at `first`, then just
-        after the next rise of v(fb) through level, and place(table) gives the
-        commands to send there and the first checkpoint.
         """
         deck = self.deck(name, body, paused=True)
         log = self.folder / f"{name}.log"
@@ -178,7 +170,6 @@ class Simulator:
             ngspice = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, env=self.environment,
                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                        text=True, bufsize=1)
-            started = False
 
             def send(command):
                 ngspice.stdin.write(f"{command}\necho {SEGMENT_MARK}\n")
@@ -189,39 +180,27 @@ class Simulator:
                         return
                 raise BenchError(f"ngspice ended during '{command}' in {name}; see {log}")
 
-            def segment(condition, reached):
-                nonlocal started
-                send("delete all")
-                if condition:
-                    send(f"stop when {condition}")
-                send("resume" if started else "run")
-                started = True
-                (self.folder / output).unlink(missing_ok=True)
-                send(f"wrdata {output} {vectors}")
-                handle.flush()
-                failures(log.read_text(errors="replace"), 0, name, log)
-                if not (self.folder / output).is_file():
-                    raise BenchError(f"{name} wrote no {output}; see {log}")
-                table = measure.read_wrdata(self.folder / output, names)
-                if reached is not None and table["time"][-1] < reached * (1 - 1e-9):
-                    raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s, short of {reached:.4e} s; "
-                                     f"see {log}")
-                return table
-
             try:
                 send("set noaskquit")
-                checkpoint = first
-                if align:
-                    level, place = align
-                    table = segment(f"v(tick) > {first:.6e}", first)
-                    if table["fb"][-1] >= level:
-                        segment(f"v(fb) < {level:.6e}", None)
-                    commands, checkpoint = place(segment(f"v(fb) > {level:.6e}", None))
-                    for command in commands:
-                        send(command)
+                checkpoint, started = first, False
                 while True:
                     last = checkpoint is None or checkpoint >= stop
-                    table = segment(None if last else f"v(tick) > {checkpoint:.6e}", stop if last else checkpoint)
+                    send("delete all")
+                    if not last:
+                        send(f"stop when v(tick) > {checkpoint:.6e}")
+                    send("resume" if started else "run")
+                    started = True
+                    (self.folder / output).unlink(missing_ok=True)
+                    send(f"wrdata {output} {vectors}")
+                    handle.flush()
+                    failures(log.read_text(errors="replace"), 0, name, log)
+                    if not (self.folder / output).is_file():
+                        raise BenchError(f"{name} wrote no {output}; see {log}")
+                    table = measure.read_wrdata(self.folder / output, names)
+                    reached = stop if last else checkpoint
+                    if table["time"][-1] < reached * (1 - 1e-9):
+                        raise BenchError(f"{name} ended at {table['time'][-1]:.4e} s, short of {reached:.4e} s; "
+                                         f"see {log}")
                     if last:
                         break
                     checkpoint = judge(table)
@@ -256,8 +235,7 @@ def failures(text, code, name, log):
            or "simulation(s) aborted" in line
            or "doAnalyses: " in line and not (number and "condition met: stop" in lines[number - 1])]
     if code != 0 or bad:
-        kind = StallError if any("Timestep too small" in line for line in bad) else BenchError
-        raise kind(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
+        raise BenchError(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
 
 
 def code_nodes(value, bits):
@@ -560,24 +538,15 @@ def presets(sim, target, log, support, cold_start=None):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True, shift=0.0):
-    """Deck body of the closed loop; a ref_delay of None leaves the reference for the run to place."""
+def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True):
     p, s = CHANNEL["p"], CHANNEL["s"]
     period = 1 / 250e6
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
           else "Ven ensrc 0 0")
     v = preset["vctrl"]
-
-    # A source arms its next breakpoint only when it reaches the last one, so a reference held
-    # low for later placement pulses flat with a corner every edge time, and the placed edges
-    # get their breakpoints from the first corner after the placement.
-    if ref_delay is None:
-        reference = f"PULSE(0 0 {RELEASE + FIRST_AFTER + shift:.6g} {EDGE:.3g} {EDGE:.3g} {EDGE:.3g} {4 * EDGE:.3g})"
-    else:
-        reference = f"PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})"
     lines = [
         "Vdd vdd 0 {vdd}",
-        f"Vref refsrc 0 {reference}",
+        f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
         f"Rref refsrc ref {SOURCE_OHMS}",
         en,
         f"Ren ensrc en {SOURCE_OHMS}",
@@ -603,8 +572,9 @@ def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, 
 
 def first_feedback(sim, preset, trim, rc_node):
     """First feedback edge and the reference pin's delay, with the PFD held off."""
-    # two feedback periods after the release
-    sim.run("align", loop_body(preset, trim, 1e-9, False, RELEASE + 9e-9, sim.step, rc_node, sim.tspc), ["loop.txt"])
+    # one feedback period after the first edge that may serve, so that edge is always in the run
+    stop = RELEASE + FIRST_AFTER + 1 / (sim.target / (2 * CHANNEL["p"] + CHANNEL["s"])) + ALIGN_MARGIN
+    sim.run("align", loop_body(preset, trim, 1e-9, False, stop, sim.step, rc_node, sim.tspc), ["loop.txt"])
     table = measure.read_wrdata(sim.folder / "loop.txt", ["ref", "fb", "vctrl", "idd", "clk"])
     half = sim.vdd / 2
     fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise") if edge > RELEASE + FIRST_AFTER]
@@ -652,47 +622,14 @@ class LockWatch:
         return ref[-1] + (later + 0.5) * self.period
 
 
-def closed_loop(sim, preset, trim, stop, rc_node):
-    """Closed loop from the presets, ended once LOCK_CYCLES cycles are held about their mean, or at stop.
-
-    The run places its own reference. The source stays low while the PFD is
-    enabled at RELEASE, and the run pauses just after the first feedback edge
-    past RELEASE + FIRST_AFTER. The source's first edge is then set STEP_PS
-    after that edge, less half the source's edge time, where its ramp crosses
-    vdd/2.
-    """
+def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
+    """Closed loop from the presets, ended once LOCK_CYCLES cycles are held about their mean, or at stop."""
+    start, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
     half = sim.vdd / 2
     period = 1 / 250e6
-    placed = {}
-
-    def place(table):
-        fb = [edge for edge in measure.crossings(table["time"], table["fb"], half, "rise")
-              if edge > RELEASE + FIRST_AFTER]
-        if not fb:
-            raise BenchError(f"no feedback edge after {(RELEASE + FIRST_AFTER) * 1e9:.1f} ns in the closed loop")
-        delay = fb[0] + STEP_PS * 1e-12 - EDGE / 2
-        if table["time"][-1] > delay - 2 * sim.step:
-            raise BenchError(f"the closed loop paused at {table['time'][-1]:.4e} s, too late for a reference "
-                             f"edge at {delay:.4e} s")
-        placed.update(feedback=fb[0], delay=delay, watch=LockWatch(fb[0] + STEP_PS * 1e-12, period, half))
-        pulse = " ".join(f"{value:.9g}" for value in (0, sim.vdd, delay, EDGE, EDGE, period / 2 - EDGE, period))
-        return [f"alter @vref[pulse] = [ {pulse} ]"], placed["watch"].first
-
-    # A run that stalls with "Timestep too small" is run again with the holding pulse's corners
-    # moved by half an edge time, which moves every time point before the step.
-    for attempt in range(LOOP_ATTEMPTS):
-        placed.clear()
-        body = loop_body(preset, trim, None, True, stop, sim.step, rc_node, sim.tspc, batch=False,
-                         shift=attempt * EDGE / 2)
-        try:
-            table = sim.run_until("loop" if attempt == 0 else f"loop_retry{attempt}", body, "loop.txt", LOOP_VECTORS,
-                                  LockWatch.names, RELEASE + FIRST_AFTER, lambda data: placed["watch"](data),
-                                  align=(half, place))
-            break
-        except StallError as error:
-            if attempt == LOOP_ATTEMPTS - 1:
-                raise
-            print(f"loop bench: the closed loop stalled, run again ({error})", file=sys.stderr, flush=True)
+    watch = LockWatch(start + STEP_PS * 1e-12, period, half)
+    body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
+    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
@@ -709,8 +646,7 @@ def closed_loop(sim, preset, trim, stop, rc_node):
             handle.write(f"{moment:.6e},{error:.6e}\n")
     return {"locked": int(locked), "lock_s": when, "offset": offset, "power_w": -current * sim.vdd, "fout": fout,
             "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
-            "errors": errors, "checks": placed["watch"].checks, "first_feedback": placed["feedback"],
-            "reference_delay": placed["delay"], "retries": attempt}
+            "errors": errors, "checks": watch.checks}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -795,9 +731,9 @@ def fitted_ring(preset, vdd):
 # Forms of the closed-loop run
 # ------------------------------------------------------------------------------
 
-def whole_form(sim, preset, length, rc_node, record):
+def whole_form(sim, preset, length, rc_node, record, aligned=None):
     """Figures of the whole closed loop on transistors."""
-    result = closed_loop(sim, preset, preset["trim"], length, rc_node)
+    result = closed_loop(sim, preset, preset["trim"], length, rc_node, aligned)
     record["result"] = result
     return [
         ("form", 1),
@@ -809,8 +745,7 @@ def whole_form(sim, preset, length, rc_node, record):
         ("first_error_ps", result["first_error"] * 1e12),
         ("last_error_ps", result["last_error"] * 1e12),
         ("sim_us", result["stop"] * 1e6),
-        ("loop_retries", result["retries"]),
-        ("loop_cpu_min", sum(seconds for name, seconds in sim.cpu.items() if name.startswith("loop")) / 60),
+        ("loop_cpu_min", sim.cpu["loop"] / 60),
     ]
 
 
@@ -844,7 +779,7 @@ def two_run_form(sim, preset, length, rc_node, record):
         ("settle_last_error_ps", settle["last_error"] * 1e12),
         ("settle_fout_ghz", settle["fout"] / 1e9),
         ("settle_sim_us", settle["stop"] * 1e6),
-        ("settle_cpu_min", sum(seconds for name, seconds in settle_sim.cpu.items() if name.startswith("loop")) / 60),
+        ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
         ("fit_top_ghz", fit["top_hz"] / 1e9),
         ("fit_gain", fit["gain"]),
         ("cycles_count_ok", cycles["count_ok"]),

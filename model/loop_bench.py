@@ -84,8 +84,8 @@ def run(corner, out, rc_node):
                         f"{MODEL_STOP * 1e6:.1f} us, so it can't set the transistor run")
     end, settling, model_offset = found
 
-    # The transistor run places its step itself, within a feedback period of this.
-    first_edge = transistor.RELEASE + transistor.FIRST_AFTER + period + STEP
+    aligned = transistor.aligned_reference(sim, preset, preset["trim"], rc_node)
+    first_edge = aligned[0] + STEP
     predicted = agreement.run_length(first_edge, end + 1 - HELD, HELD, 0, period)
     record.update(model_settling_cycles=settling, model_offset=offset, model_static_offset=model_offset,
                   predicted=predicted)
@@ -94,7 +94,7 @@ def run(corner, out, rc_node):
     figures = [("model_settle_us", settling * period * 1e6), ("model_held_us", predicted * 1e6),
                ("model_static_offset_ps", model_offset * 1e12), ("model_fit_offset_pct", offset * 100)]
     if predicted <= WHOLE_LENGTH:
-        figures += transistor.whole_form(sim, preset, WHOLE_LENGTH, rc_node, record)
+        figures += transistor.whole_form(sim, preset, WHOLE_LENGTH, rc_node, record, aligned)
         errors = record["result"]["errors"]
         share, cycle = agreement.step_error(model_errors, errors, STEP, period)
         figures += [("step_err_pct", share * 100), ("step_err_cycle", cycle)]

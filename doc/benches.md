@@ -12,7 +12,7 @@ The built benches are given in the following table.
 |---|---|---|
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
-| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
+| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
@@ -42,11 +42,14 @@ starting frequency error (start_err_pct).
 Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
 `.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
 nodes held at a valid state. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm,
-and en rises at 6 ns. The closed-loop run places its own reference. The source is held low, and
-the run pauses just after the first feedback edge later than 6.3 ns. The source's first edge is
-then moved (ngspice `alter`) to 100 ps after that edge less 10 ps, the time its ramp takes to reach
-vdd/2, and the run resumes. The phase error is the feedback edge less the nearest reference edge at
-the PFD's pins.
+and en rises at 6 ns. The closed-loop run places its own reference. The source is held low by a
+flat pulse with a corner every 20 ps from 6.3 ns, so that the source keeps scheduling breakpoints,
+and the run pauses just after the first feedback edge later than 6.3 ns. The source's first edge
+is then moved (ngspice `alter`) to 100 ps after that edge less 10 ps, the time its ramp takes to
+reach vdd/2, and the run resumes. A closed loop that stalls with "Timestep too small" is run again
+from the start with the flat pulse's corners 10 ps later, which moves every time point, up to twice
+(loop_retries), and the CPU time of every attempt is counted. The phase error is the feedback edge
+less the nearest reference edge at the PFD's pins.
 
 The bench then measures what the model needs for that band at the same corner (section 1.7, for one
 band only) and runs the model's phase step in Icarus from the same presets: the same band, pump
