@@ -43,6 +43,10 @@ STEP_PS = 100.0                # reference lags the first feedback edge by this
 LOCK_BAND = 2e-12              # about the static offset
 LOCK_CYCLES = 12
 POWER_CYCLES = 10
+# A resumed run does not keep the time points of an uninterrupted one, and at ff the closed loop
+# stalled with "Timestep too small" after a resume. A stalled loop is run again from the start with
+# its checkpoints at another point of the reference period.
+CHECK_PHASES = (0.5, 0.3, 0.7)
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
@@ -68,6 +72,10 @@ CAL_RERUNS = 12
 
 
 class BenchError(Exception):
+    pass
+
+
+class StallError(BenchError):
     pass
 
 
@@ -235,7 +243,8 @@ def failures(text, code, name, log):
            or "simulation(s) aborted" in line
            or "doAnalyses: " in line and not (number and "condition met: stop" in lines[number - 1])]
     if code != 0 or bad:
-        raise BenchError(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
+        kind = StallError if any("Timestep too small" in line for line in bad) else BenchError
+        raise kind(f"ngspice failed in {name} (exit {code}): {bad[:2]}; see {log}")
 
 
 def code_nodes(value, bits):
@@ -598,16 +607,17 @@ def aligned_reference(sim, preset, trim, rc_node):
 class LockWatch:
     """Checkpoints of the closed-loop run: each one where lock could first be shown.
 
-    A checkpoint lies half a period after a reference edge, so that edge's
-    feedback partner is in the data.
+    A checkpoint lies a share of a period (phase) after a reference edge, so
+    that edge's feedback partner is in the data.
     """
 
     names = ["ref", "fb", "vctrl", "idd", "clk"]
 
-    def __init__(self, first_reference, period, half):
+    def __init__(self, first_reference, period, half, phase=0.5):
         self.period = period
         self.half = half
-        self.first = first_reference + (LOCK_CYCLES - 0.5) * period
+        self.phase = phase
+        self.first = first_reference + (LOCK_CYCLES - 1 + phase) * period
         self.checks = 0
 
     def __call__(self, table):
@@ -619,7 +629,7 @@ class LockWatch:
         if len(errors) >= LOCK_CYCLES and agreement.lock(errors, LOCK_BAND, LOCK_CYCLES)[0]:
             return None
         later = agreement.next_lock_cycle(errors, LOCK_BAND, LOCK_CYCLES) - (len(errors) - 1)
-        return ref[-1] + (later + 0.5) * self.period
+        return ref[-1] + (later + self.phase) * self.period
 
 
 def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
@@ -627,9 +637,17 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
     start, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
     half = sim.vdd / 2
     period = 1 / 250e6
-    watch = LockWatch(start + STEP_PS * 1e-12, period, half)
     body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
-    table = sim.run_until("loop", body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
+    for attempt, phase in enumerate(CHECK_PHASES):
+        watch = LockWatch(start + STEP_PS * 1e-12, period, half, phase)
+        try:
+            table = sim.run_until("loop" if attempt == 0 else f"loop_retry{attempt}", body, "loop.txt", LOOP_VECTORS,
+                                  LockWatch.names, watch.first, watch)
+            break
+        except StallError as error:
+            if attempt == len(CHECK_PHASES) - 1:
+                raise
+            print(f"loop bench: the closed loop stalled, run again ({error})", file=sys.stderr, flush=True)
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
@@ -646,7 +664,7 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
             handle.write(f"{moment:.6e},{error:.6e}\n")
     return {"locked": int(locked), "lock_s": when, "offset": offset, "power_w": -current * sim.vdd, "fout": fout,
             "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
-            "errors": errors, "checks": watch.checks}
+            "errors": errors, "checks": watch.checks, "retries": attempt}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -745,7 +763,8 @@ def whole_form(sim, preset, length, rc_node, record, aligned=None):
         ("first_error_ps", result["first_error"] * 1e12),
         ("last_error_ps", result["last_error"] * 1e12),
         ("sim_us", result["stop"] * 1e6),
-        ("loop_cpu_min", sim.cpu["loop"] / 60),
+        ("loop_retries", result["retries"]),
+        ("loop_cpu_min", sum(seconds for name, seconds in sim.cpu.items() if name.startswith("loop")) / 60),
     ]
 
 
@@ -779,7 +798,7 @@ def two_run_form(sim, preset, length, rc_node, record):
         ("settle_last_error_ps", settle["last_error"] * 1e12),
         ("settle_fout_ghz", settle["fout"] / 1e9),
         ("settle_sim_us", settle["stop"] * 1e6),
-        ("settle_cpu_min", settle_sim.cpu["loop"] / 60),
+        ("settle_cpu_min", sum(seconds for name, seconds in settle_sim.cpu.items() if name.startswith("loop")) / 60),
         ("fit_top_ghz", fit["top_hz"] / 1e9),
         ("fit_gain", fit["gain"]),
         ("cycles_count_ok", cycles["count_ok"]),

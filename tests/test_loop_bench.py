@@ -197,3 +197,21 @@ def test_a_failing_judge_ends_ngspice(tmp_path):
 
     with pytest.raises(measure.MeasureError):
         sim.run_until("paused", RC_BODY, "paused.txt", "v(a) v(b)", ["a", "b"], 5.1e-9, judge)
+
+
+def test_a_stall_is_told_apart_from_other_failures(tmp_path):
+    log = tmp_path / "loop.log"
+    with pytest.raises(loop.StallError):
+        loop.failures("doAnalyses: TRAN:  Timestep too small; time = 8.4e-08\n", 0, "loop", log)
+    with pytest.raises(loop.BenchError) as caught:
+        loop.failures("Error: no such vector\n", 0, "loop", log)
+    assert not isinstance(caught.value, loop.StallError)
+
+
+@pytest.mark.parametrize("phase", loop.CHECK_PHASES)
+def test_checkpoints_follow_the_phase(phase):
+    watch = loop.LockWatch(FIRST, PERIOD, VDD / 2, phase)
+    assert watch.first == pytest.approx(FIRST + (HELD - 1 + phase) * PERIOD)
+    errors = [-100e-12] * 6 + [9e-12] * (HELD - 1)
+    checkpoint = watch(table(errors, FIRST + (len(errors) - 1 + phase) * PERIOD))
+    assert checkpoint == pytest.approx(FIRST + (5 + HELD + phase) * PERIOD, abs=1e-13)

@@ -12,7 +12,7 @@ The built benches are given in the following table.
 |---|---|---|
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
-| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
+| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
@@ -29,8 +29,8 @@ and on the pump, PFD, divider, filter and preset of the bench's own block runs. 
 tried from 1.3 times the ring's top frequency down. That top comes from one 8 ns open-loop run of
 band 0 at 0.75 vdd with a 2 ps step, because a run of every level of band 0 would only set that
 range. Each count window whose band and level were not measured yet is measured on transistors,
-and the run is repeated
-until a run counts measured points alone (12 reruns at most). Its band and trim code are the loop's.
+and the run is repeated until a run counts measured points alone (12 reruns at most). Its band and
+trim code are the loop's.
 The rules of the logic (CUEVA logic, sections 2 and 3), applied to whole counts of the same
 transistor points, give the expected band and code, printed beside them with cal_agrees. A
 secant search on vctrl brings the
@@ -42,13 +42,9 @@ starting frequency error (start_err_pct).
 Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
 `.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
 nodes held at a valid state. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm,
-and en rises at 6 ns. The closed-loop run places its own reference. The source is held low by a
-flat pulse with a corner every 20 ps from 6.3 ns, so that the source keeps scheduling breakpoints,
-and the run pauses just after the first feedback edge later than 6.3 ns. The source's first edge
-is then moved (ngspice `alter`) to 100 ps after that edge less 10 ps, the time its ramp takes to
-reach vdd/2, and the run resumes. A closed loop that stalls with "Timestep too small" is run again
-from the start with the flat pulse's corners 10 ps later, which moves every time point, up to twice
-(loop_retries), and the CPU time of every attempt is counted. The phase error is the feedback edge
+and en rises at 6 ns. A run with the PFD held in reset finds the first feedback edge after 6.3 ns,
+and the reference is placed 100 ps after it. That run ends one feedback period and 1 ns after
+6.3 ns, since the edge it looks for lies within that period. The phase error is the feedback edge
 less the nearest reference edge at the PFD's pins.
 
 The bench then measures what the model needs for that band at the same corner (section 1.7, for one
@@ -57,19 +53,18 @@ code and vctrl on both filter nodes, with the reference 100 ps after the first f
 band's fit is moved by a constant so that it runs at the frequency of the open-loop check run at
 the preset (model_fit_offset_pct), because a starting offset of 0.2% alone moves the phase by tens
 of picoseconds. The model is judged by the lock rule below. model_settle_us is its time from the
-step to lock and model_static_offset_ps its static offset. model_held_us adds the held cycles to
-the latest first feedback edge (6.3 ns and one reference period), since the transistor run places
-its step itself.
+step to lock and model_static_offset_ps its static offset. model_held_us is the end of its first
+window that shows lock, counted from the transistor run's first feedback edge.
 
 Where model_held_us lies within 0.4 us (form 1), the bench runs the whole closed loop on
 transistors. Every run of the bench, open loop and closed loop, steps at most a fiftieth of the
 output period and at most 4 ps, so that the search and the closed loop see the same ring. Both
 limits give 4 ps at 5 GHz. At 2.5 GHz a fiftieth of the period (8 ps) aborted with "Timestep too
-small" at the replica's vref (note "Loop bench at 2.5 GHz aborts with Timestep too small"), so every slower channel steps
-4 ps. The closed-loop run pauses at
-checkpoints on a 1 V/s ramp source (v(tick)), which adds no time point, and ends once the lock
-below is shown, or at 0.4 us. Each checkpoint is the first reference cycle at which the errors so
-far still allow lock to be shown.
+small" at the replica's vref (note "Loop bench at 2.5 GHz aborts with Timestep too small"), so
+every slower channel steps 4 ps. The closed-loop run pauses at checkpoints on a 1 V/s ramp source
+(v(tick)), which adds no time point, and ends once the lock below is shown, or at 0.4 us. Each
+checkpoint is the first reference cycle at which the errors so far still allow lock to be shown. A
+paused run gives the same time points as an uninterrupted one.
 
 The loop is locked (locked) when each of the last 12 reference cycles lies within ±2 ps of their
 mean. That mean is the static phase offset (static_offset_ps), which the pump's mismatch and the
@@ -95,9 +90,8 @@ stand-ins, so it gives no step_err_pct. `benches/loop.py --form two` runs it for
    through the frequency of the 16 ns check run. It runs for 0.4 us at most and is judged by the
    lock rule above (settle_locked, settle_lock_us and settle_static_offset_ps).
 2. The transistor run has every block on transistors and starts from the same presets and the same
-   100 ps step, placed by a run with the PFD held in reset that finds the first feedback edge. It
-   runs for ten reference cycles, which must each hold 20 ring cycles between feedback edges
-   (cycles_count_ok). vctrl, read just before the first and the last reference edge
+   100 ps step. It runs for ten reference cycles, which must each hold 20 ring cycles between
+   feedback edges (cycles_count_ok). vctrl, read just before the first and the last reference edge
    with the pump idle, must move with the sign that cancels the starting error, and the error must
    be smaller at the end than at the start (cycles_correction_ok). power_mw is the supply current
    averaged over these ten cycles, times vdd.

@@ -1,0 +1,30 @@
+# Loop bench over its share of the CI's CPU time
+
+In the clean-clone CI run of the sign-off, the loop bench printed 14.7, 9.3 and 17.0 CPU minutes at
+tt, ss and ff (cpu_min of `signoff sim signoff/cueva.toml loop`), where the sign-off allows it
+about 8 a corner. The whole transistor run took 10.5, 5.4 and 12.6 of them, because it went on
+until 20 cycles were held within ±10 ps, which at tt and ff came only at the end of the loop's slow
+tail (0.24 and 0.28 us).
+
+## Changes
+
+The following table lists what was cut.
+
+| Part | Before | Now |
+|---|---|---|
+| Closed loop | until 20 cycles within ±10 ps | until 12 cycles within ±2 ps of their mean (note "Lock judged about zero reads a held loop with an offset as unlocked") |
+| Divider range | band 0 run at five levels (0.2 to 0.55 CPU minutes, with a rerun at tt and ff) | one 8 ns open-loop run of band 0 at 0.75 vdd |
+| Alignment run | 15 ns | one feedback period and 1 ns after 6.3 ns (11.3 ns) |
+
+The divider's range is computed from the ring's top as before. The top now comes from one point,
+measured at half the bench's step because band 0 runs near 12 GHz, and the divider was tried at
+the same highest frequency as before at tt (15.29 GHz).
+
+The alignment run was first merged into the closed loop. The run held the reference low, paused
+just after the first feedback edge and moved the reference's first edge with ngspice `alter`.
+That saved the whole alignment run and put the step within 0.1 ps of 100 ps, but the ff run
+stalled twice with "Timestep too small" (at 91 ns on node ref, and at 22 ns on node en after the
+holding pulse was changed), where the deck with the reference placed from the start has never
+stalled (run folders not kept). The separate alignment run was kept, and it is only shortened.
+
+RESULTS
