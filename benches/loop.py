@@ -639,15 +639,17 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
     period = 1 / 250e6
     body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
     for attempt, phase in enumerate(CHECK_PHASES):
+        name = "loop" if attempt == 0 else f"loop_retry{attempt}"
         watch = LockWatch(start + STEP_PS * 1e-12, period, half, phase)
         try:
-            table = sim.run_until("loop" if attempt == 0 else f"loop_retry{attempt}", body, "loop.txt", LOOP_VECTORS,
-                                  LockWatch.names, watch.first, watch)
+            table = sim.run_until(name, body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
             break
-        except StallError as error:
+        except StallError:
             if attempt == len(CHECK_PHASES) - 1:
                 raise
-            print(f"loop bench: the closed loop stalled, run again ({error})", file=sys.stderr, flush=True)
+            # Quoting the log here would read as a failure of the whole bench.
+            print(f"loop bench: the closed loop stalled (see {sim.folder / name}.log), run again with checkpoints "
+                  f"{CHECK_PHASES[attempt + 1]} of a period after the reference edges", file=sys.stderr, flush=True)
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)

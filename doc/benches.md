@@ -12,7 +12,7 @@ The built benches are given in the following table.
 |---|---|---|
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
-| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
+| loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
@@ -63,8 +63,11 @@ limits give 4 ps at 5 GHz. At 2.5 GHz a fiftieth of the period (8 ps) aborted wi
 small" at the replica's vref (note "Loop bench at 2.5 GHz aborts with Timestep too small"), so
 every slower channel steps 4 ps. The closed-loop run pauses at checkpoints on a 1 V/s ramp source
 (v(tick)), which adds no time point, and ends once the lock below is shown, or at 0.4 us. Each
-checkpoint is the first reference cycle at which the errors so far still allow lock to be shown. A
-paused run gives the same time points as an uninterrupted one.
+checkpoint lies half a period after the first reference edge at which the errors so far still
+allow lock to be shown. A paused run keeps the time points of an uninterrupted one up to the
+pause, but not after it, and at ff the closed loop stalled with "Timestep too small" within 30 ns
+of a resume. A loop that stalls is run again from the start with its checkpoints 0.3, then 0.7
+periods after the reference edges (loop_retries), and the CPU time of every attempt is counted.
 
 The loop is locked (locked) when each of the last 12 reference cycles lies within ±2 ps of their
 mean. That mean is the static phase offset (static_offset_ps), which the pump's mismatch and the
