@@ -27,4 +27,16 @@ stalled twice with "Timestep too small" (at 91 ns on node ref, and at 22 ns on n
 holding pulse was changed), where the deck with the reference placed from the start has never
 stalled (run folders not kept). The separate alignment run was kept, and it is only shortened.
 
-RESULTS
+The table gives cpu_min of `signoff sim signoff/cueva.toml loop -j 1` before (the clean-clone CI run)
+and after (runs on a machine shared with other runs, load average 8 to 10 on 8 cores).
+
+| Corner | Before | After | Closed loop after | loop_retries |
+|---|---|---|---|---|
+| tt | 14.68 | 7.09 | 3.89 | 0 |
+| ss | 9.33 | 7.86 | 4.74 | 0 |
+| ff | 17.02 | 10.58 | 7.53 | 1 |
+
+The ff corner stays over 8 minutes. Its first closed-loop run stalled with "Timestep too small" at
+84 ns, 28 ns after its first resume, and the rerun with its checkpoints 0.3 of a period after the
+reference edges locked, so about 3.3 CPU minutes went to the stalled run. The cause of the stall
+inside the solver was not found.

@@ -28,4 +28,9 @@ all lie within the band of any such mean is passed over. The model's phase step,
 2 us, is judged at its own first lock in the same way, so that model and transistors are judged
 alike.
 
-RESULTS
+With the new rule `signoff sim signoff/cueva.toml loop -j 1` locked at every corner. At tt the
+loop showed lock at 0.062 us with a static offset of +13.5 ps, at ss at 0.094 us with
++2.4 ps and at ff at 0.078 us with +16.1 ps. The tt and ff offsets are read over the loop's
+slow tail, which still falls by about 0.1 to 0.2 ps a cycle toward the +9 ps and +6 ps that the
+longer runs above ended at. The run now ends 0.108, 0.140 and 0.123 us after its start,
+where it ended at 0.236, 0.124 and 0.276 us before.

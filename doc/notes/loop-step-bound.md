@@ -14,4 +14,15 @@ calibration's points and the closed loop all take the same step, which keeps the
 and of the loop alike (note "Loop model settles sooner than the transistor loop"). The channel is
 chosen with `--n` and with `make loop-whole N=10`, which records runs/loop-whole-n10-CORNER.txt.
 
-RESULTS
+`make loop-whole CORNER=C N=10` then ran at tt, ss and ff with the 4 ps step, and no run aborted.
+Each locked, as the following table gives (runs/loop-whole-n10-CORNER.txt).
+
+| Corner | locked | lock_us | static_offset_ps | band | trim | power_mw |
+|---|---|---|---|---|---|---|
+| tt | 1 | 0.067 | 6.0 | 17 | 15 | 5.53 |
+| ss | 1 | 0.095 | 1.3 | 11 | 17 | 4.48 |
+| ff | 1 | 0.071 | 9.5 | 31 | 17 | 8.29 |
+
+At ss and ff the logic's code differs from the calibration rule applied to the same transistor
+counts (cal_agrees 0). At ss the rule gives trim 16 against the logic's 17, and at ff band 30
+against the logic's 31, the slowest band.
