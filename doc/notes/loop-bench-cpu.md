@@ -24,8 +24,11 @@ The alignment run was first merged into the closed loop. The run held the refere
 just after the first feedback edge and moved the reference's first edge with ngspice `alter`.
 That saved the whole alignment run and put the step within 0.1 ps of 100 ps, but the ff run
 stalled twice with "Timestep too small" (at 91 ns on node ref, and at 22 ns on node en after the
-holding pulse was changed), where the deck with the reference placed from the start has never
-stalled (run folders not kept). The separate alignment run was kept, and it is only shortened.
+holding pulse was changed), and the merge was taken out again (run folders not kept). The next ff
+run, with the separate alignment run, stalled as well, 28 ns after its first resume, so the stalls
+follow a resume of the closed loop and not the merge. Its earlier checkpoints are what is new: the
+old rule first paused the ff run at 88 ns. The merge, with the rerun below, could save about
+0.4 CPU minutes a corner more, and it was not tried again.
 
 The table gives cpu_min of `signoff sim signoff/cueva.toml loop -j 1` before (the clean-clone CI run)
 and after (runs on a machine shared with other runs, load average 8 to 10 on 8 cores).
