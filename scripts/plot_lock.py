@@ -18,6 +18,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from plotting import plot, save  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -46,11 +47,15 @@ def main():
     upper.set_ylabel("vctrl (V)")
     upper.grid(True, alpha=0.3)
     lower.plot([float(row[0]) * 1e6 for row in rows], [float(row[1]) * 1e12 for row in rows], "o-", markersize=2)
-    lower.axhspan(-10, 10, color="green", alpha=0.15, label="±10 ps")
+    if result.get("offset") is None:
+        sys.exit(f"{folder}/loop.json holds no static offset")
+    offset_ps, band_ps = result["offset"] * 1e12, loop.LOCK_BAND * 1e12
+    lower.axhspan(offset_ps - band_ps, offset_ps + band_ps, color="green", alpha=0.15,
+                  label=f"{offset_ps:+.1f} ± {band_ps:.0f} ps, {loop.LOCK_CYCLES} cycles")
     lower.set_ylabel("phase error (ps)")
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
-    lower.legend(loc="upper right")
+    lower.legend(loc="lower right")
     upper.set_title(f"CUEVA lock at {record['corner']}, band {record['preset']['band']}, trim {record['trim']} "
                     f"({'locked' if result['locked'] else 'not locked'})\n{label}", fontsize=9)
     return save(figure, output)
