@@ -37,8 +37,9 @@ TOP_SETTLE      = 2e-9
 TOP_SHARE       = {0.25: 0.65, 0.3: 0.68, 0.5: 0.78, 0.7: 0.9, 0.75: 0.92}  # band 0 over its top, windows only
 START_SETTLE    = 3e-9
 BAND_SETTLE     = 0.8e-9
-OFF_SETTLE      = 3.5e-9
-BIG_OFF_SETTLE  = 9e-9
+PLATE_TAU       = 1.225e-9        # plate resistor into its capacitor at unit spreads, alike for every bit
+OFF_TAUS        = 2.85            # b0 or b1 switched out below QUIET_LEVEL
+BIG_OFF_TAUS    = 4.6             # b2 to b4 switched out below QUIET_LEVEL
 BIG_BITS        = 0b11100         # b2 to b4
 LEVEL_SETTLE    = 3e-9
 QUIET_LEVEL     = 0.7             # switching a bit out settles fast from here
@@ -46,6 +47,7 @@ RAMP            = 0.1e-9
 WINDOW_CYCLES   = 3.5             # of the expected frequency, which may run up to 15% high
 MIN_CYCLES      = 2
 SLOWER          = 0.6             # rerun factor of a window too short
+LOW_MARGIN      = 1.05            # fastest lower-level point over its estimate, step only
 
 # pump, PFD and filter
 TRIM_CODES      = range(1, 32)
@@ -488,16 +490,16 @@ def ring_body(points, schedule, step, stop, vdd):
     return "\n".join(lines)
 
 
-def ring_schedule(points, expected, start_settle=START_SETTLE):
+def ring_schedule(points, expected, start_settle=START_SETTLE, tau=PLATE_TAU):
     """(change, window start, window stop) of each point, and the run's end.
 
     A point settles from its change and is then measured over WINDOW_CYCLES
     of its expected frequency. A band capacitor switched out leaves its plate
-    to charge through the holding resistor (1.75 ns), and below QUIET_LEVEL
-    the ring runs up to 1.7% slow until it has, so that change settles for
-    OFF_SETTLE. A larger one (b2 and up) left the ring still 0.85% slow after
-    OFF_SETTLE and settles for BIG_OFF_SETTLE. A capacitor switched in
-    settles within a nanosecond.
+    to charge through its holding resistor with the time constant tau, and
+    below QUIET_LEVEL the ring runs slow until it has. At 0.25 vdd the ring
+    starts about 0.6% slow per 10.5 fF switched out, so b0 and b1 settle for
+    OFF_TAUS and the larger bits for BIG_OFF_TAUS, which leaves each near 0.05%.
+    A capacitor switched in settles within a nanosecond.
     """
     schedule, moment = [], 0.0
     for index, (band, level) in enumerate(points):
@@ -509,7 +511,7 @@ def ring_schedule(points, expected, start_settle=START_SETTLE):
             if band != previous_band:
                 switched_out = previous_band & ~band
                 if switched_out and level < QUIET_LEVEL:
-                    settle = BIG_OFF_SETTLE if switched_out & BIG_BITS else OFF_SETTLE
+                    settle = (BIG_OFF_TAUS if switched_out & BIG_BITS else OFF_TAUS) * tau
                 else:
                     settle = BAND_SETTLE
             if level != previous_level:
@@ -521,7 +523,7 @@ def ring_schedule(points, expected, start_settle=START_SETTLE):
     return schedule, moment
 
 
-def ring_run(sim, name, points, expected, fastest, vdd, start_settle=START_SETTLE):
+def ring_run(sim, name, points, expected, fastest, vdd, start_settle=START_SETTLE, tau=PLATE_TAU):
     """{(band, level): (frequency, creep)} of points run in order in one transient.
 
     The step is set from the fastest frequency expected. A run that comes out
@@ -531,7 +533,7 @@ def ring_run(sim, name, points, expected, fastest, vdd, start_settle=START_SETTL
     step = min(1 / (STEPS_PER_CYCLE * fastest), MAX_STEP)
     expected = list(expected)
     for attempt in range(ATTEMPTS):
-        schedule, stop = ring_schedule(points, expected, start_settle)
+        schedule, stop = ring_schedule(points, expected, start_settle, tau)
         stop += 2 * step
         run = name if attempt == 0 else f"{name}_rerun{attempt}"
 
@@ -574,9 +576,11 @@ def ring_points(first, last):
 
 
 def band_estimate(measured, previous, band, level):
-    """Frequency of band at level from the first and last band of the previous block.
+    """Frequency of band at level from two bands measured before it.
 
     The period is taken to grow as a + code, with a fitted to those two bands.
+    It runs high, by up to 16% from the last two bands of the block before and
+    by up to 19% from its first and last.
     """
     low, high = previous
     ratio = measured[(low, level)][0] / measured[(high, level)][0]
@@ -600,7 +604,9 @@ def measure_ring(sim, vdd, fref):
     Each block runs its quiet levels first. A band whose 0.7 vdd point already
     proves that it keeps no margin at any channel (linear.out_of_reach) is not
     run at the lower levels, since no row and no calibration step can use them.
+    The lower levels take their step from their own fastest estimate.
     """
+    tau = plate_tau(sim.header)
     top = ring_run(sim, "ring_top", [(0, 1.0)], [TOP_EXPECTED], TOP_GUESS, vdd, TOP_SETTLE)[(0, 1.0)][0]
     measured, unserved = {}, []
     for first, last in BLOCKS:
@@ -613,19 +619,18 @@ def measure_ring(sim, vdd, fref):
             expected = [top * TOP_SHARE[level] * 6 / (6 + band) for band, level in quiet]
             fastest = top
         else:
-            expected = [band_estimate(measured, (previous, first - 1), band, level) for band, level in quiet]
+            expected = [band_estimate(measured, (first - 2, first - 1), band, level) for band, level in quiet]
             fastest = measured[(first - 1, LEVELS[-1])][0]
-        measured.update(ring_run(sim, f"{name}_quiet", quiet, expected, fastest, vdd))
+        measured.update(ring_run(sim, f"{name}_quiet", quiet, expected, fastest, vdd, tau=tau))
 
         # lower levels of the bands that may serve
         spared = [band for band in range(first, last) if linear.out_of_reach(measured[(band, QUIET_LEVEL)][0], fref)]
         low = [(band, level) for band, level in points if level < QUIET_LEVEL and band not in spared]
         if low:
             expected = [measured[(band, QUIET_LEVEL)][0] * level_ratio(measured, level) for band, level in low]
-            fastest = max(measured[(band, QUIET_LEVEL)][0] for band, _ in low)
-            measured.update(ring_run(sim, f"{name}_low", low, expected, fastest, vdd))
+            fastest = max(expected) * LOW_MARGIN
+            measured.update(ring_run(sim, f"{name}_low", low, expected, fastest, vdd, tau=tau))
         unserved += spared
-        previous = first
     return top, measured, unserved
 
 
@@ -863,6 +868,26 @@ def header_temperature(header):
     if not found:
         raise BlockError(f"{header} sets no .temp")
     return float(found.group(1))
+
+
+def header_parameter(header, name):
+    """Value of `.param name=value` in the corner header."""
+    text = pathlib.Path(header).read_text()
+    found = re.search(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise BlockError(f"{header} sets no {name}")
+    try:
+        value = float(found.group(1))
+    except ValueError:
+        raise BlockError(f"{header} sets {name} to {found.group(1)!r}, not a number") from None
+    if not value > 0 or math.isinf(value):
+        raise BlockError(f"{header} sets {name} to {value}")
+    return value
+
+
+def plate_tau(header):
+    """Time constant of a band plate through its holding resistor at the header's spreads."""
+    return PLATE_TAU * header_parameter(header, "res_spread") * header_parameter(header, "cap_spread")
 
 
 def _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserved, details):

@@ -27,7 +27,8 @@ SHORTEST         = 3.75        # cycles from kick to kick, at least
 SETTLE_CYCLES    = 1.5         # edges this soon after a kick are not read
 WINDOW_CYCLES    = 2.5         # edges read on each side of a kick
 GLITCH_CYCLES    = 0.1         # crossing pairs closer than this come from a kick
-STEPS_PER_CYCLE  = 200
+STEPS_PER_CYCLE  = 150
+MAX_STEP         = KICK_WIDTH / 3
 PERIOD_RUN       = 5e-9        # kick-free run that times the kicks
 PERIOD_WINDOW    = 1e-9        # three windows at its end
 SETTLE_RATIO     = 0.8         # largest decay from window to window that is extrapolated
@@ -566,9 +567,13 @@ def settled_period(periods):
     return third + (third - second) * ratio / (1 - ratio)
 
 
+def kick_step(period):
+    return min(period / STEPS_PER_CYCLE, MAX_STEP)
+
+
 def ring_period(sim, band, vctrl, frequency):
     """Settled period of a kick-free start-up, at the kicked run's time step."""
-    step = 1 / (frequency * STEPS_PER_CYCLE)
+    step = kick_step(1 / frequency)
     sim.run("jitter_period", kick_body(band, vctrl, [], step, PERIOD_RUN, "period.txt"), ["period.txt"])
     _, rising, _ = ring_edges(sim, "jitter_period", "period.txt")
     try:
@@ -621,7 +626,7 @@ def ring_isf(sim, band, vctrl, frequency):
     period = ring_period(sim, band, vctrl, frequency)
     kicks = kick_plan(LEAD, period)
     stop = kicks[-1][0] + (SETTLE_CYCLES + WINDOW_CYCLES + 1.5) * period
-    sim.run("jitter_kicks", kick_body(band, vctrl, kicks, period / STEPS_PER_CYCLE, stop, "kicks.txt"), ["kicks.txt"])
+    sim.run("jitter_kicks", kick_body(band, vctrl, kicks, kick_step(period), stop, "kicks.txt"), ["kicks.txt"])
     table, rising, falling = ring_edges(sim, "jitter_kicks", "kicks.txt")
 
     shifts = kick_shifts(rising, falling, kicks, period)

@@ -410,10 +410,10 @@ def test_large_capacitor_out_settles_longest():
     points = [(4, 0.3), (0, 0.3), (8, 0.25), (0, 0.3), (4, 0.7), (0, 0.7), (1, 0.3), (0, 0.3)]
     schedule, _ = blocks.ring_schedule(points, [1e9] * len(points), start_settle=2e-9)
     settles = [start - change for change, start, _ in schedule]
-    assert settles == pytest.approx([2e-9, blocks.BIG_OFF_SETTLE, blocks.LEVEL_SETTLE, blocks.BIG_OFF_SETTLE,
-                                     blocks.LEVEL_SETTLE, blocks.BAND_SETTLE, blocks.LEVEL_SETTLE,
-                                     blocks.OFF_SETTLE], rel=1e-12)
-    assert blocks.BIG_OFF_SETTLE > blocks.OFF_SETTLE > blocks.BAND_SETTLE
+    small, big = blocks.OFF_TAUS * blocks.PLATE_TAU, blocks.BIG_OFF_TAUS * blocks.PLATE_TAU
+    assert settles == pytest.approx([2e-9, big, blocks.LEVEL_SETTLE, big, blocks.LEVEL_SETTLE, blocks.BAND_SETTLE,
+                                     blocks.LEVEL_SETTLE, small], rel=1e-12)
+    assert big > small > blocks.LEVEL_SETTLE > blocks.BAND_SETTLE
 
 
 def test_schedule_settles_by_the_kind_of_change():
@@ -422,10 +422,32 @@ def test_schedule_settles_by_the_kind_of_change():
     schedule, stop = blocks.ring_schedule(points, [1e9] * len(points), start_settle=2e-9)
     window = blocks.WINDOW_CYCLES / 1e9
     settles = [start - change for change, start, _ in schedule]
-    assert settles == pytest.approx([2e-9, blocks.BAND_SETTLE, blocks.OFF_SETTLE, blocks.LEVEL_SETTLE,
-                                     blocks.BAND_SETTLE, blocks.BAND_SETTLE], rel=1e-12)
+    assert settles == pytest.approx([2e-9, blocks.BAND_SETTLE, blocks.OFF_TAUS * blocks.PLATE_TAU,
+                                     blocks.LEVEL_SETTLE, blocks.BAND_SETTLE, blocks.BAND_SETTLE], rel=1e-12)
     assert all(end - start == pytest.approx(window) for _, start, end in schedule)
     assert stop == pytest.approx(sum(settles) + len(points) * window)
+
+
+def test_switching_out_settles_by_the_plate_time_constant():
+    points = [(1, 0.25), (0, 0.25), (4, 0.25), (0, 0.25)]
+    for tau in (0.8e-9, 1.225e-9, 1.8e-9):
+        schedule, _ = blocks.ring_schedule(points, [1e9] * len(points), start_settle=2e-9, tau=tau)
+        settles = [start - change for change, start, _ in schedule]
+        assert settles[1] == pytest.approx(blocks.OFF_TAUS * tau, rel=1e-12)
+        assert settles[2] == pytest.approx(blocks.BAND_SETTLE, rel=1e-12)
+        assert settles[3] == pytest.approx(blocks.BIG_OFF_TAUS * tau, rel=1e-12)
+
+
+def test_plate_time_constant_follows_the_spreads(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.temp 25\n.param res_spread=1.2\n.param cap_spread=1.2\n")
+    assert blocks.plate_tau(header) == pytest.approx(blocks.PLATE_TAU * 1.44, rel=1e-12)
+    header.write_text("* ff\n.temp 25\n.param res_spread=1.2\n")
+    with pytest.raises(BlockError):
+        blocks.plate_tau(header)
+    header.write_text("* ff\n.param res_spread=fast\n.param cap_spread=1\n")
+    with pytest.raises(BlockError):
+        blocks.plate_tau(header)
 
 
 def test_band_estimate_follows_the_previous_block():
