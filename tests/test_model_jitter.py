@@ -661,3 +661,9 @@ def test_a_failed_budget_names_its_band(tmp_path):
 
     with pytest.raises(cueva_model.BenchError, match="band 4"):
         cueva_model.jitter_figures(bands_case(), tmp_path, "header", "netlist", 0.7, budget)
+
+
+def test_kick_step_follows_the_period_up_to_its_bound():
+    assert jitter.kick_step(150 * PS) == pytest.approx(150 * PS / jitter.STEPS_PER_CYCLE, rel=1e-12)
+    assert jitter.kick_step(400 * PS) == jitter.MAX_STEP
+    assert jitter.MAX_STEP < jitter.KICK_WIDTH / 2

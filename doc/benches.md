@@ -239,10 +239,21 @@ loop model. `model/blocks.py` runs the replica, ring and converter through every
 quartic in vctrl through the five points. The upper two levels run first. A band whose count at
 0.7 vdd, extended by an eighth as the margin check does, stays below the 10% margin at N = 10 can
 serve no channel, so it is not run at the lower levels and gets no fit. Its point at 0.7 vdd is
-kept as the proof. It also measures the pump's up and down current per code
-at 0.5 vdd and its leakage, the PFD's reset pulse for aligned inputs, the dividers' delay and the
-highest listed input frequency at which they still count right, the filter's R, C1 and C2 from an
-.ac run of the filter block, and the preset ladder's Thevenin level and resistance.
+kept as the proof.
+
+Each point of a ring run settles from its change and is then read over 3.5 cycles of its expected
+frequency. A capacitor switched out below 0.7 vdd leaves its plate to charge through its holding
+resistor, and the ring runs slow until it has (about 0.6% at 0.25 vdd per 10.5 fF switched out).
+That step settles for 2.5 plate time constants when b0 or b1 is switched out and for 4.6 when a
+larger bit is, where the time constant is 1.225 ns times res_spread and cap_spread of the corner.
+Other band steps settle for 0.8 ns, level changes for 3 ns. Each run takes 50 steps a cycle of its
+fastest expected point, at most 4 ps, and the lower levels take theirs from their own estimate
+with 5% to spare.
+
+The bench also measures the pump's up and down current per code at 0.5 vdd and its leakage, the
+PFD's reset pulse for aligned inputs, the dividers' delay and the highest listed input frequency at
+which they still count right, the filter's R, C1 and C2 from an .ac run of the filter block, and
+the preset ladder's Thevenin level and resistance.
 
 `model/linear.py` then judges every channel (N = 10 to 20) in every band that can serve it and at
 every trim code that the logic can set there. The logic counts at the levels of the preset ladder,
@@ -265,7 +276,9 @@ code.
 `model/jitter.py` gives the jitter at the 5 GHz channel in every band in which its calibration can
 end, found as above, each at the code of the fit's own counts. jitter_ps is the worst band's
 figure, printed with its band (jitter_band), and jitter_bN_ps gives band N's. The worst band's
-tables are copied to the bench folder for the phase noise plot. The jitter is an estimate. The ring's impulse sensitivity comes from 40 small charge kicks in one transient, and
+tables are copied to the bench folder for the phase noise plot. The jitter is an estimate. The
+ring's impulse sensitivity comes from 40 small charge kicks in one transient, timed by a kick-free
+run of the same step (120 steps a cycle, at most 1.7 ps), and
 the device noise from .noise of one delay cell held at 16 points of the cycle. The pump, the replica
 bias and the filter resistor add their own noise, each shaped by the loop and integrated from
 100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
