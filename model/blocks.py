@@ -48,6 +48,7 @@ WINDOW_CYCLES   = 3.5             # of the expected frequency, which may run up 
 MIN_CYCLES      = 2
 SLOWER          = 0.6             # rerun factor of a window too short
 LOW_MARGIN      = 1.05            # fastest lower-level point over its estimate, step only
+QUIET_SPARE     = 1.1             # estimate margin of a band that skips 0.75 vdd
 
 # pump, PFD and filter
 TRIM_CODES      = range(1, 32)
@@ -498,8 +499,9 @@ def ring_schedule(points, expected, start_settle=START_SETTLE, tau=PLATE_TAU):
     to charge through its holding resistor with the time constant tau, and
     below QUIET_LEVEL the ring runs slow until it has. At 0.25 vdd the ring
     starts about 0.6% slow per 10.5 fF switched out, so b0 and b1 settle for
-    OFF_TAUS and the larger bits for BIG_OFF_TAUS, which leaves each near 0.05%.
-    A capacitor switched in settles within a nanosecond.
+    OFF_TAUS and the larger bits for BIG_OFF_TAUS. That leaves the window
+    opening within 0.25% after b1 and within 0.05% after a larger bit. A
+    capacitor switched in settles within a nanosecond.
     """
     schedule, moment = [], 0.0
     for index, (band, level) in enumerate(points):
@@ -604,6 +606,8 @@ def measure_ring(sim, vdd, fref):
     Each block runs its quiet levels first. A band whose 0.7 vdd point already
     proves that it keeps no margin at any channel (linear.out_of_reach) is not
     run at the lower levels, since no row and no calibration step can use them.
+    Where the estimate, which runs high, is out of reach by QUIET_SPARE, the band
+    skips 0.75 vdd as well, and its 0.7 vdd point must then bear that out.
     The lower levels take their step from their own fastest estimate.
     """
     tau = plate_tau(sim.header)
@@ -613,18 +617,26 @@ def measure_ring(sim, vdd, fref):
         name = f"ring_b{first:02d}_{last - 1:02d}"
         points = ring_points(first, last)
 
-        # quiet levels of every band
-        quiet = [(band, level) for band, level in points if level >= QUIET_LEVEL]
+        # quiet levels
         if first == 0:
-            expected = [top * TOP_SHARE[level] * 6 / (6 + band) for band, level in quiet]
+            def estimate(band, level):
+                return top * TOP_SHARE[level] * 6 / (6 + band)
             fastest = top
         else:
-            expected = [band_estimate(measured, (first - 2, first - 1), band, level) for band, level in quiet]
-            fastest = measured[(first - 1, LEVELS[-1])][0]
+            def estimate(band, level, first=first):
+                return band_estimate(measured, (first - 2, first - 1), band, level)
+            fastest = max(value for (band, _), (value, _) in measured.items() if band == first - 1)
+        doomed = {band for band in range(first, last)
+                  if linear.out_of_reach(estimate(band, QUIET_LEVEL) * QUIET_SPARE, fref)}
+        quiet = [(band, level) for band, level in points
+                 if level == QUIET_LEVEL or level > QUIET_LEVEL and band not in doomed]
+        expected = [estimate(band, level) for band, level in quiet]
         measured.update(ring_run(sim, f"{name}_quiet", quiet, expected, fastest, vdd, tau=tau))
 
         # lower levels of the bands that may serve
         spared = [band for band in range(first, last) if linear.out_of_reach(measured[(band, QUIET_LEVEL)][0], fref)]
+        if doomed - set(spared):
+            raise BlockError(f"{name}: bands {sorted(doomed - set(spared))} skipped 0.75 vdd, but may serve")
         low = [(band, level) for band, level in points if level < QUIET_LEVEL and band not in spared]
         if low:
             expected = [measured[(band, QUIET_LEVEL)][0] * level_ratio(measured, level) for band, level in low]

@@ -239,7 +239,9 @@ loop model. `model/blocks.py` runs the replica, ring and converter through every
 quartic in vctrl through the five points. The upper two levels run first. A band whose count at
 0.7 vdd, extended by an eighth as the margin check does, stays below the 10% margin at N = 10 can
 serve no channel, so it is not run at the lower levels and gets no fit. Its point at 0.7 vdd is
-kept as the proof.
+kept as the proof. Where the band's estimate from the block before, which runs high, is already out
+of reach with 10% to spare, the band skips 0.75 vdd too, and the bench fails if its 0.7 vdd point
+does not bear that out.
 
 Each point of a ring run settles from its change and is then read over 3.5 cycles of its expected
 frequency. A capacitor switched out below 0.7 vdd leaves its plate to charge through its holding

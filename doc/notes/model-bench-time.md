@@ -52,13 +52,18 @@ stays.
   4.6 for b2 to b4, the time constant being 1.225 ns times res_spread and cap_spread of the header.
 - The lower levels are stepped at 50 steps a cycle of their own fastest estimate, with 5% to spare.
 - The windows of a block's quiet run are set from the last two bands of the block before.
+- A band whose estimate is out of reach with 10% to spare skips 0.75 vdd, since only its 0.7 vdd
+  point enters the parameters of a band that serves no channel. The estimate runs high, and the
+  bench fails if the band's 0.7 vdd point does not bear it out.
 - The kick-free and the kicked runs of the jitter budget step at 120 steps a cycle, at most 1.7 ps.
 
 ## 3. Results
 
-The figures before are those of the CI run, and after those of `signoff sim signoff/cueva.toml
-model -j 1 --corner C --out build/model-C2` for C = tt, ss and ff, on a machine shared with other
-runs (run folders not kept). The load was similar in both, and CPU minutes vary with it.
+The figures before are those of the CI run. Those after come from `signoff sim signoff/cueva.toml
+model -j 1 --corner tt --out build/model-tt3`, the same with `--corner ss --out build/model-ss3`,
+and `--corner ff --out build/model-ff2`, on a machine shared with other runs (run folders not
+kept). The ff run came before the skip at 0.75 vdd, which spares no band at ff, so its decks are
+those of the final code. The load was similar before and after, and CPU minutes vary with it.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
