@@ -67,24 +67,24 @@ those of the final code. The load was similar before and after, and CPU minutes 
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| cpu_min | 7.57 | 5.13 | 5.03 | SS_CPU | 9.60 | 6.19 |
-| blocks_cpu_min | 4.56 | 3.40 | 3.27 | SS_BLOCKS | 6.74 | 4.44 |
-| bw_min_mhz | 5.962 | 5.959 | 8.045 | SS_BWMIN | 5.303 | 5.325 |
-| bw_max_mhz | 11.541 | 11.559 | 12.139 | SS_BWMAX | 13.231 | 13.250 |
-| peaking_db | 0.8155 | 0.8158 | 0.5211 | SS_PK | 1.2384 | 1.2344 |
-| rows | 98 | 98 | 67 | SS_ROWS | 137 | 136 |
-| jitter_ps | 3.116 | 3.090 | 3.478 | SS_JIT | 2.648 | 2.615 |
-| jitter_ring_ps | 2.437 | 2.443 | 2.494 | SS_RING | 2.003 | 1.996 |
-| jitter_bias_ps | 1.347 | 1.274 | 1.648 | SS_BIAS | 1.482 | 1.432 |
-| jitter_pump_ps | 0.6019 | 0.6020 | 0.9579 | SS_PUMP | 0.4886 | 0.4888 |
-| jitter_resistor_ps | 1.2619 | 1.2622 | 1.4994 | SS_RES | 0.7522 | 0.7526 |
-| lock_us | 8.238 | 8.238 | 8.238 | SS_LOCK | 8.234 | 8.238 |
-| ring_creep_pct | 0.120 | 0.120 | 0.153 | SS_CREEP | 0.115 | 0.102 |
+| cpu_min | 7.57 | 5.17 | 5.03 | 3.72 | 9.60 | 6.19 |
+| blocks_cpu_min | 4.56 | 3.41 | 3.27 | 2.60 | 6.74 | 4.44 |
+| bw_min_mhz | 5.962 | 5.959 | 8.045 | 8.026 | 5.303 | 5.325 |
+| bw_max_mhz | 11.541 | 11.559 | 12.139 | 12.126 | 13.231 | 13.250 |
+| peaking_db | 0.8155 | 0.8158 | 0.5211 | 0.5219 | 1.2384 | 1.2344 |
+| rows | 98 | 98 | 67 | 67 | 137 | 136 |
+| jitter_ps | 3.116 | 3.090 | 3.478 | 3.491 | 2.648 | 2.615 |
+| jitter_ring_ps | 2.437 | 2.443 | 2.494 | 2.500 | 2.003 | 1.996 |
+| jitter_bias_ps | 1.347 | 1.274 | 1.648 | 1.665 | 1.482 | 1.432 |
+| jitter_pump_ps | 0.6019 | 0.6020 | 0.9579 | 0.9574 | 0.4886 | 0.4888 |
+| jitter_resistor_ps | 1.2619 | 1.2622 | 1.4994 | 1.4985 | 0.7522 | 0.7526 |
+| lock_us | 8.238 | 8.238 | 8.238 | 8.234 | 8.234 | 8.238 |
+| ring_creep_pct | 0.120 | 0.120 | 0.153 | 0.154 | 0.115 | 0.102 |
 
 The block figures other than ring_creep_pct (ring top, pump, PFD, dividers, filter and preset)
 are unchanged, since their runs are. The worst rows keep their channel, band and code, except
 bw_max_mhz at tt, which moves from N = 11 in band 18 to N = 19 in band 9 at 0.15% more. The bands
 of the jitter budget are the same at every corner.
 
-The bench stays above 4.7 CPU minutes at tt and ff. At tt the ring runs take 2.83, the other
-blocks 0.57, the jitter budget 1.30 and the cold starts 0.43.
+The bench stays above 4.7 CPU minutes at tt and ff. At tt the ring runs take 2.80, the other
+blocks 0.60, the jitter budget 1.32 and the cold starts 0.44.
