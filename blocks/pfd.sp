@@ -91,11 +91,13 @@ Nrst2n   rstx   en     vss    vss  nmos_lvt nfin=4 l=20n   $ clears both flip-fl
 * output drivers
 * ------------------------------------------------------------------------------
 * The true output takes two inverters and the complement an always-on
-* transmission gate and one inverter, so both cross at the same instant.
+* transmission gate and one inverter. The complement still crosses 4 to 5 ps
+* ahead of the true output at every corner (note "Static phase offset of the PFD
+* and pump").
 Nuinvp   uinv   qu     vdd    vdd  pmos_lvt nfin=2 l=20n   $ matched to the pass gate path
 Nuinvn   uinv   qu     vss    vss  nmos_lvt nfin=2 l=20n   $ matched to the pass gate path
-Nupassn  upass  vdd    qu     vss  nmos_lvt nfin=2 l=20n   $ always on, matches one inverter delay
-Nupassp  upass  vss    qu     vdd  pmos_lvt nfin=2 l=20n   $ always on, matches one inverter delay
+Nupassn  upass  vdd    qu     vss  nmos_lvt nfin=2 l=20n   $ always on, near one inverter delay
+Nupassp  upass  vss    qu     vdd  pmos_lvt nfin=2 l=20n   $ always on, near one inverter delay
 Nupp     up     uinv   vdd    vdd  pmos_lvt nfin=6 l=20n   $ 16-fin pump switch gate
 Nupn     up     uinv   vss    vss  nmos_lvt nfin=6 l=20n   $ drives the pump switch gates
 Nupbp    upb    upass  vdd    vdd  pmos_lvt nfin=6 l=20n   $ drives the pump switch gates
@@ -103,8 +105,8 @@ Nupbn    upb    upass  vss    vss  nmos_lvt nfin=6 l=20n   $ drives the pump swi
 
 Ndinvp   dinv   qd     vdd    vdd  pmos_lvt nfin=2 l=20n   $ matched to the pass gate path
 Ndinvn   dinv   qd     vss    vss  nmos_lvt nfin=2 l=20n   $ matched to the pass gate path
-Ndpassn  dpass  vdd    qd     vss  nmos_lvt nfin=2 l=20n   $ always on, matches one inverter delay
-Ndpassp  dpass  vss    qd     vdd  pmos_lvt nfin=2 l=20n   $ always on, matches one inverter delay
+Ndpassn  dpass  vdd    qd     vss  nmos_lvt nfin=2 l=20n   $ always on, near one inverter delay
+Ndpassp  dpass  vss    qd     vdd  pmos_lvt nfin=2 l=20n   $ always on, near one inverter delay
 Ndnp     dn     dinv   vdd    vdd  pmos_lvt nfin=6 l=20n   $ 12-fin pump switch gate
 Ndnn     dn     dinv   vss    vss  nmos_lvt nfin=6 l=20n   $ drives the pump switch gates
 Ndnbp    dnb    dpass  vdd    vdd  pmos_lvt nfin=6 l=20n   $ drives the pump switch gates

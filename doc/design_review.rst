@@ -125,9 +125,10 @@ The findings and their cover are listed in the following table.
        the first feedback edge plus 100 ps, lock judged on the phase error,
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner. With the band plates held (L1) the whole
-       transistor run ends once lock and 20 held cycles are shown (0.12 to
-       0.28 us simulated), and the whole bench prints 9.3 to 17.0 CPU
-       minutes a corner, so the bench runs it whole under signoff. It prints each run's
+       transistor run ends at lock, 12 reference cycles within ±2 ps of
+       their mean (T12), at {LOOPSIM} us simulated, and the whole bench
+       prints {LOOPCPU} CPU minutes a corner, so the bench runs it whole
+       under signoff. It prints each run's
        simulated length and CPU time and the starting frequency error.
        ``make loop-whole`` records the transistor run alone in ``runs/``.
    * - DR10
@@ -235,10 +236,10 @@ listed in the following table with the fix made and the run that covers each.
        30 minutes of CPU, that corner's lock rows use it.
      - Loop bench at every corner: the model's phase step from the same
        presets gives the settling (model_settle_us), and the whole transistor
-       run is used where the model puts lock and 20 held cycles within
-       0.4 us. The bench prints the form, the simulated length and the CPU
+       run is used where the model puts lock (12 cycles within ±2 ps of their
+       mean) within 0.4 us. The bench prints the form, the simulated length and the CPU
        time. With one step for search and loop, model and transistors agree
-       within 0.9 to 6.7% of the step, and the transistor run ends once its
+       within {AGREE}% of the step, and the transistor run ends once its
        own lock is shown.
    * - L3
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
@@ -360,6 +361,49 @@ and the run that covers each.
        -101.7 and -104.3 dBc, pump_gain_zero 1.067, 1.064 and 1.080,
        pump_calibration 0 channels, preset_settle 0.150, 0.226 and 0.092 us
        at tt, ss and ff.
+   * - T6
+     - The whole sign-off printed 168 to 230 CPU minutes, and a clean-clone
+       CI run pinned to 2 cores took 91 of CI's 120 minutes before the flow,
+       its fault and the 0.3 fF rows.
+     - serious
+     - Each bench is stepped by its own time constants and frequencies with a
+       bound in ps, ends a run once its figure is settled by a count of
+       cycles, and drops runs that only set a trial range. The div bench
+       counts every ratio at the lowest channel, the 5 GHz channel and the
+       ring's top and each other channel at its own ratio (42 cases), and
+       the two circuit faults rerun one bench at tt on a row that repeats a
+       specification row there (notes "Divider bench CPU time at the 4 ps step bound", "Preset and
+       pump benches within their CPU time", "Tuning and converter benches
+       over their CPU budget", "Model bench over its share of the sign-off
+       time" and "Loop bench over its share of the CI's CPU time").
+     - Clean-clone CI run on {CICOMMIT}: {CPUSUM} CPU minutes for every bench
+       at tt, ss and ff and the three faults' reruns, of which tuning, pump
+       and div {CPU3}, and {WALL} minutes of wall time on eight cores (the
+       README's CPU table).
+   * - T7
+     - Recorded runs and review covers quoted figures that the benches no
+       longer made: the loop-whole records predated calibration by the logic,
+       and several covers quoted older figures.
+     - minor
+     - The loop-whole records are rerun on the current deck, and every cover
+       quotes the clean-clone CI run named in the README or a current
+       record.
+     - ``make loop-whole`` at tt, ss and ff (``runs/loop-whole-*.txt``),
+       band 8, 4 and 15 as the loop bench calibrates them; the covers of
+       this table.
+   * - T8
+     - The committed fits were tied to the block netlists only, and ``make
+       fits`` wrote them after a run that ended with a non-zero status.
+     - minor
+     - Each fit records the checksums of the block netlists, of the
+       measurement code that made it and of the kit's model files it used,
+       and the logic bench refuses a fit on any difference. ``make fits``
+       writes nothing when the model bench fails or leaves a figure out, and
+       keeps a run whose rows are only missed.
+     - Unit tests of ``model/fits.py``: a copy of the project with one
+       measurement file changed refuses its fits and names the file, and
+       writes after a failed bench, a missing figure or a garbled one are
+       refused.
    * - T9
      - The reset test ran 400 reference cycles, so no state after SEARCH was
        reached under the unknown-output check.
@@ -371,6 +415,37 @@ and the run that covers each.
        ACQUISITION and FAIL, the second the same states to LOCKED, the copy
        with the feedback held at 0 reaches FAIL, with no unknown output bit
        (rows reset and reset_states).
+   * - T11
+     - The loop bench stepped 50 steps a cycle of the output, 8 ps at the
+       2.5 GHz channel, where a copy with N = 10 aborted at every corner with
+       "Timestep too small".
+     - minor
+     - The step is the smaller of 50 steps a cycle and 4 ps, and ``make
+       loop-whole`` takes the channel (``N=10``) (note "Loop bench at 2.5 GHz
+       aborts with 'Timestep too small'").
+     - ``make loop-whole N=10`` at tt, ss and ff (``runs/loop-whole-n10-*.txt``):
+       locked at 0.067, 0.095 and 0.071 us in bands 17, 11 and 31, static
+       offset +6.0, +1.3 and +9.5 ps. At ss the logic keeps trim 17 where the
+       rule gives 16, and at ff band 31 where the rule gives 30
+       (cal_agrees 0). The 5 GHz records beside them lock at 0.062, 0.094 and
+       0.078 us.
+   * - T12
+     - The phase error of the locked loop ended at +8 to +9 ps against the
+       ±10 ps in which the bench judged lock, so a little more offset would
+       read as not locked while the loop holds.
+     - minor
+     - The loop bench prints the static phase offset (the mean error over
+       the held cycles) and judges lock as 12 reference cycles within ±2 ps
+       of that mean, for the transistors and the model alike (note "Lock
+       judged about zero reads a held loop with an offset as unlocked"). The pump was measured at the
+       locked vctrl and codes: its own zero-charge offset is +0.67, +2.45
+       and +0.20 ps at tt, ss and ff, so the loop's larger offset does not
+       come from unequal pump currents, and the pump was not changed (note
+       "Static phase offset of the PFD and pump").
+     - Loop bench (clean-clone CI run): static offset {OFFSETS} ps at tt, ss
+       and ff. Pump offset bench (``python3 benches/pump_offset.py --corner
+       C``). Unit tests of the lock rule with settled, ringing, slipping,
+       drifting, missing and garbled error sequences.
    * - T10
      - Some reasons beside devices were false for the numbers in the file, and
        the filter's R, C1 and C2, the pump's hold and compensation capacitors

@@ -205,17 +205,8 @@ The ring settles after a step with time constants of 1 to 3 ns, from the band pl
 from the replica's vbp loop, which is slowest at ss. A level can therefore read up to about 0.3% low
 at ss, where settle_pct is largest.
 
-With cwire doubled to 0.3 fF (`signoff sim signoff/cueva.toml tuning --corner ss --at
-cwire=0.3e-15`, and the same at ff) every tuning row still held. The results are given in the
-following table, beside those at the nominal wire load. Doubled wire loads were not run at tt.
-
-| Figure | ss | ss, cwire doubled | ff | ff, cwire doubled |
-|---|---|---|---|---|
-| f_low_ghz | 0.70 | 0.70 | 2.13 | 2.13 |
-| f_high_ghz | 7.73 | 7.39 | 18.59 | 17.61 |
-| overlap_pct | 77.9 | 76.9 | 77.5 | 76.2 |
-| step_margin_pct | 3.85 | 3.19 | 4.32 | 3.41 |
-| drift_pct | -0.008 | +0.002 | +0.004 | +0.004 |
+The rows with every local wire load doubled to 0.3 fF are given in the README's margins table,
+which is generated from the sign-off's values and the records of `make wires`.
 
 ### 1.4 Converter
 

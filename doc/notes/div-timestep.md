@@ -93,3 +93,9 @@ an interval therefore depends on the order of two edges 1 ps apart at that frequ
 count method should place the interval bounds between ring edges. START costs nothing, since a run
 ends when done rises.
 
+
+## Later changes
+
+The figures above are those of the 132-case bench. The bench now counts 42 cases and starts the
+counter at 3, with the first counted interval allowed to start two ring periods in, and its CPU
+time is given in note "Divider bench CPU time at the 4 ps step bound".

@@ -28,5 +28,6 @@ from 2.45 to 1.96 ps only, and 100 fF on every current cell gate moved it to 2.7
 
 With the four pass gate devices of the PFD at one fin instead of two, the complement crosses within
 0.7 ps of the true output, and the zero offset reads +0.06 ps at tt, +0.78 ps at ss and -0.12 ps
-at ff. This change is not applied yet, because the committed ring fits are tied to the block files
-and must be remade with it, and the pump bench rows have not been rerun with it.
+at ff. This change is not applied. The pump's own offset is at most 2.45 ps at the loop's locked points,
+so the loop's larger offset does not come from it, and the pump bench rows have not been run with
+the one-fin pass gates. The comment beside the PFD's output drivers now gives the measured skew.
