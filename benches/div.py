@@ -45,7 +45,7 @@ MOST_JUDGED = 2                # whole intervals judged at each ratio
 STATE_FILE = "div_states.txt"
 
 # survey settings
-TOP_STEP = 1.6e-12             # top survey step, STEPS_PER_CYCLE up to 25 GHz
+TOP_STEP = 0.8e-12             # top survey step; 1.6 ps stalled at the vctrl edge at ff hot, 0.665 V
 SURVEY_SEGMENT = 3e-9
 SURVEY_SETTLE = 1e-9
 SURVEY_CODES = [4, 8, 12, 16, 20, 24, 28, 31]

@@ -70,8 +70,11 @@ of a resume. A loop that stalls is run again from the start with its checkpoints
 periods after the reference edges (loop_retries), and the CPU time of every attempt is counted.
 
 The loop is locked (locked) when each of the last 12 reference cycles lies within ±2 ps of their
-mean. That mean is the static phase offset (static_offset_ps), which the pump's mismatch and the
-ring's slow drift set, so lock is judged about it and not about zero. lock_us is the first cycle of
+mean. That mean is the static phase offset (static_offset_ps), and lock is judged about it and
+not about zero. The pump's own zero-charge offset at the locked vctrl is at most 2.45 ps (note
+"Static phase offset of the PFD and pump"), and the rest of the loop's offset is not explained
+yet. At tt and ff the mean is read while the loop's slow tail still moves by 0.1 to 0.2 ps a
+cycle. lock_us is the first cycle of
 the final run within ±2 ps of the offset. A slip or ringing larger than the band within 12 cycles
 is not called lock, and a steady drift passes only below 0.36 ps a cycle (2 × 2 ps over 11
 cycles). power_mw is the supply current averaged over the last ten reference cycles, times vdd.
@@ -291,7 +294,7 @@ cycles after the start. The ring runs at full swing from its first cycle, and th
 opens two ring periods in. Each run takes 25 time points a ring cycle, and no step above 4 ps,
 because Newton diverges at the prescaler's edges above about 5 ps (note "Divider runs abort with
 Timestep too small"). The bound sets the step of every channel run, and the 25 points set it at the
-ring's top. The surveys take 1.6 ps at the top and 25 points a cycle of the fastest band after it.
+ring's top. The surveys take 0.8 ps at the top, since 1.6 ps stalled at the vctrl edge at ff at 125 °C and 0.665 V, and 25 points a cycle of the fastest band after it.
 
 div_errors counts the (frequency, P, S) cases with a wrong interval, and a ratio that the sequence
 never reaches counts as an error, so cases is always 42. A case list that differs from those 42

@@ -79,3 +79,10 @@ The three corners sum to 10.5 CPU minutes against 17.7. The tt run splits into 1
 top. The ff figure moves with the time step aborts. An earlier ff run of the same step rules, with
 the counter started at 4, aborted once in its 2.5 GHz run (38.8 ns) and once in its 5 GHz run
 (2.7 ns), counted every ratio right on the reruns and took 4.52 CPU minutes.
+
+## Top survey at ff hot, 0.665 V
+
+With the top survey at 1.6 ps, the div bench at ff, 125 °C and 0.665 V (`make crossings`, run
+folder not kept) aborted its top survey with "Timestep too small" at 6 ns, at the vctrl edge
+between its two points. The top survey is back at 0.8 ps, and the same crossing
+(`runs/crossings/div-ff-hot-low.txt`) then counted every case right in 3.63 CPU minutes.
