@@ -608,8 +608,9 @@ class Bench:
         result = self.run("aligned_jitter", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
                           hold_cycles=DIRECT_HELD, action_delay=0)
         period = 1 / params["fref"]
-        cycles = ((result["locks"][0] - result["releases"][0]) / period) if result["locks"] and result["releases"] \
-            else -1.0
+        # Release and lock fall on reference edges, so the count is whole up to rounding of the times.
+        cycles = round((result["locks"][0] - result["releases"][0]) / period, 6) \
+            if result["locks"] and result["releases"] else -1.0
         held = result["end_cycles"] - (result["locks"][0] - result["reset_s"]) / period if result["locks"] else 0
         passed = (LOCK_CYCLES[0] <= cycles <= LOCK_CYCLES[1] and not result["losses"]
                   and held >= DIRECT_HELD)

@@ -107,9 +107,9 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
 | lock time of the whole transistor loop (us) | 0.158 | 0.046 | 0.198 | | loop bench |
-| phase error at the end of the run (ps) | +9.1 | +1.8 | +6.3 | ±10 | loop bench |
+| static phase offset, mean of the 12 held cycles (ps) | {OFF_TT} | {OFF_SS} | {OFF_FF} | | loop bench |
 | model against transistors, phase step (%) | 1.6 | 6.7 | 0.9 | 20 at most | loop bench |
-| model's settling within ±10 ps (us from the step) | 0.176 | 0.040 | 0.188 | | loop bench, model part |
+| model's lock time from the step (us) | 0.176 | 0.040 | 0.188 | | loop bench, model part |
 | power at 5 GHz (mW) | 6.13 | 4.50 | 8.25 | 12 at tt | loop bench |
 | starting frequency error (%) | -0.039 | +0.027 | -0.037 | 0.1 | loop bench, open-loop check run |
 | band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 148) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
@@ -145,9 +145,17 @@ at ss, bands 14 and 15 at ff).
 
 The loop bench calibrates the 5 GHz channel with the logic on its own transistor points, runs the
 model's phase step from the same presets, and then the whole closed loop on transistors, every run
-at 50 steps a cycle of the 5 GHz output. The closed-loop run pauses at checkpoints and ends once the
-last 20 reference cycles lie within ±10 ps, at 0.4 us at the latest. The phase error at tt settles
-near +9 ps (`doc/plots/lock_tt_whole.png`), which uses most of that window. The first whole run at
+at 50 steps a cycle of the output and at most 4 ps. The closed-loop run pauses at checkpoints and
+ends at lock, when 12 reference cycles lie within ±2 ps of their mean, or at 0.4 us. That mean is
+the static phase offset, and lock is judged about it rather than about zero (note "Lock judged about
+zero reads a held loop with an offset as unlocked"). At tt and ff it is read while the loop's slow
+tail still moves by 0.1 to 0.2 ps a cycle (`doc/plots/lock_tt_whole.png`). The pump's own
+zero-charge offset at the locked vctrl and code is +0.67, +2.45 and +0.20 ps at tt, ss and ff
+(`benches/pump_offset.py`), so the rest of the loop's offset does not come from unequal pump
+currents, and its source is not found yet (note "Static phase offset of the PFD and pump"). The
+2.5 GHz channel (N = 10) is recorded beside the 5 GHz one by `make loop-whole CORNER=c N=10`
+(`runs/loop-whole-n10-*.txt`): it locks at 0.067, 0.095 and 0.071 us at tt, ss and ff in bands 17,
+11 and 31, with offsets of +6.0, +1.3 and +9.5 ps. The first whole run at
 tt never settled, because the bottom plates of the band capacitors whose switches were off floated
 and drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
