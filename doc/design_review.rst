@@ -48,7 +48,7 @@ The findings and their cover are listed in the following table.
      - 32 bands of about 40% span, a step rule that includes the count error,
        asymmetry and drift, 64-cycle search counts, and up to two band moves.
      - Tuning bench: step over span of every code at each corner, held by the
-       project row step_margin (least margin 6.65% at tt and 3.75% at ss at
+       project row step_margin (least margin 6.61% at tt and 3.74% at ss at
        code 3, 4.27% at ff at code 0). Logic bench: case band_span_edge puts
        the target 0.48 S below the centre of band 10 at tt, and the logic
        ends in band 13, whose counts keep 10% margin at both ends, and locks
@@ -126,8 +126,8 @@ The findings and their cover are listed in the following table.
        and the two-run form for a corner over 30 minutes.
      - Loop bench at every corner. With the band plates held (L1) the whole
        transistor run ends at lock, 12 reference cycles within ±2 ps of
-       their mean (T12), at {LOOPSIM} us simulated, and the whole bench
-       prints {LOOPCPU} CPU minutes a corner, so the bench runs it whole
+       their mean (T12), at 0.11 to 0.14 us simulated, and the whole bench
+       prints 11.5 to 15.4 CPU minutes a corner, so the bench runs it whole
        under signoff. It prints each run's
        simulated length and CPU time and the starting frequency error.
        ``make loop-whole`` records the transistor run alone in ``runs/``.
@@ -137,7 +137,7 @@ The findings and their cover are listed in the following table.
      - minor
      - Counts at 0.3 and 0.7 vdd give about 40 counts, and the bandwidth budget
        is 6.2 to 10.6 MHz.
-     - Model bench at ff: bandwidth 5.30 to 13.23 MHz and peaking 1.24 dB at
+     - Model bench at ff: bandwidth 5.32 to 13.25 MHz and peaking 1.23 dB at
        every trim code that a count one edge either way can give (15 to
        21). Logic bench cases with +2 and -2 edges in C7: trim 14 and 16
        against 15, a loop gain of 0.93 and 1.07 of the uninjected run, and
@@ -148,8 +148,8 @@ The findings and their cover are listed in the following table.
      - Rows judge every channel in each band that can serve it.
      - Model bench: every channel in every band that passes the margin check,
        at every reachable trim code, 98 channel, band and code rows at tt,
-       67 at ss and 137 at ff, with the bandwidth from 5.30 MHz (ff) to
-       13.23 MHz (ff) and peaking at most 1.24 dB (ff).
+       67 at ss and 136 at ff, with the bandwidth from 5.32 MHz (ff) to
+       13.25 MHz (ff) and peaking at most 1.23 dB (ff).
 
 2. Second review of the plan
 ============================
@@ -223,10 +223,10 @@ listed in the following table with the fix made and the run that covers each.
      - Every off plate is held at the inverted bit through a resistor scaled
        to its capacitor (500 kOhm for the smallest, about 9 ns for each), from
        five small inverters in the ring.
-     - Tuning bench, project row ring_drift (±0.03%): +0.0005% at tt,
-       -0.0020% at ss, -0.0013% at ff. ``make loop-whole`` at tt, ss and ff,
-       recorded in ``runs/``: locked at 0.158, 0.046 and 0.198 us, +9.1, +1.8
-       and +6.3 ps at the end of the run.
+     - Tuning bench, project row ring_drift (±0.03%): -0.0002% at tt,
+       +0.0003% at ss, +0.0013% at ff. ``make loop-whole`` at tt, ss and ff,
+       recorded in ``runs/``: locked at 0.062, 0.094 and 0.078 us about static
+       offsets of +13.5, +2.4 and +16.1 ps (T12).
    * - L2
      - The two-run form can't see a slow effect in the ring or the dividers,
        since its ring is fitted to 8 ns runs and its transistor part lasts
@@ -239,7 +239,7 @@ listed in the following table with the fix made and the run that covers each.
        run is used where the model puts lock (12 cycles within ±2 ps of their
        mean) within 0.4 us. The bench prints the form, the simulated length and the CPU
        time. With one step for search and loop, model and transistors agree
-       within {AGREE}% of the step, and the transistor run ends once its
+       within 0.7 to 6.7% of the step, and the transistor run ends once its
        own lock is shown.
    * - L3
      - The dividers must count at the ring's top frequency, 17.7 GHz at ff
@@ -258,7 +258,7 @@ listed in the following table with the fix made and the run that covers each.
      - The pump bench sweeps the offset of ref against fb from -50 to +50 ps
        at the locked vctrl and trimmed code.
      - Pump bench, project row pump_gain_zero (0.8 to 1.25): the gain over
-       ±5 ps is 1.064 to 1.080 times that over ±50 ps at tt, ss and ff, with
+       ±5 ps is 1.064 to 1.079 times that over ±50 ps at tt, ss and ff, with
        no dead zone.
    * - L5
      - Several notes cited scratch decks outside the repository.
@@ -313,10 +313,10 @@ and the run that covers each.
        665 in the RTL, the linear model, the pump and loop benches and the
        logic document. The logic bench compares the logic's counts with the
        fit's, within one edge, on every cold start.
-     - Model bench (clean-clone CI run on e0c79fe): bandwidth 5.96 to 11.54
-       MHz at tt, 8.05 to 12.14 at ss and 5.30 to 13.23 at ff, peaking at
-       most 0.82, 0.52 and 1.24 dB, no trim failure. Model bench at the four
-       crossings (make fits, records in runs/fits/): 6.60 to 14.74 MHz, at
+     - Model bench (clean-clone CI run on 5585a58): bandwidth 5.96 to 11.56
+       MHz at tt, 8.03 to 12.13 at ss and 5.32 to 13.25 at ff, peaking at
+       most 0.82, 0.52 and 1.23 dB, no trim failure. Model bench at the four
+       crossings (make fits, records in runs/fits/): 6.63 to 14.75 MHz, at
        most 0.95 dB. Logic bench: the temperature cases print both figures
        for every channel, and bandwidth_ff-hot-low_to_ff stays a listed miss
        at 4.16 MHz and 1.50 dB (note "Bandwidth falls below 5 MHz after a
@@ -331,10 +331,10 @@ and the run that covers each.
        replica's vbn copy, half cell and amplifier, and the budget runs in
        every band that the logic can choose for the 5 GHz channel (note
        "Jitter above 5 ps at ss, set by the ring's own devices").
-     - Model bench (clean-clone CI run on e0c79fe): jitter 3.12 ps at tt
-       (band 7 of 7 and 8), 3.48 ps at ss (band 4) and 2.65 ps at ff (band
+     - Model bench (clean-clone CI run on 5585a58): jitter 3.09 ps at tt
+       (band 7 of 7 and 8), 3.49 ps at ss (band 4) and 2.61 ps at ff (band
        14 of 14 and 15), so the 4 ps stretch row is also met. Loop bench:
-       power 6.13 mW at tt. make fits at the crossings: 2.44 to 3.72 ps, the
+       power 6.13 mW at tt. make fits at the crossings: 2.46 to 3.68 ps, the
        largest at ff with passives +20% in band 8.
    * - T4
      - The converter's duty under mismatch drew offsets for the converter and
@@ -345,8 +345,8 @@ and the run that covers each.
        offsets in each of the 30 seeds, beside the converter's devices, at
        the same sigma of 10 mV. The converter was not changed.
      - D2s bench with 50 devices mismatched a seed (clean-clone CI run on
-       e0c79fe): duty_low 48.07% (tt), 47.46% (ss) and 48.41% (ff),
-       duty_high 52.38%, 52.54% and 52.31%, against 46 to 54%, sigma 0.65 to
+       5585a58): duty_low 48.06% (tt), 47.46% (ss) and 48.41% (ff),
+       duty_high 52.38%, 52.54% and 52.30%, against 46 to 54%, sigma 0.65 to
        0.85%. At the four crossings (make crossings): 47.49 to 52.67%.
    * - T5
      - Benches loaded a block with a capacitor where the next stage belongs:
@@ -357,8 +357,8 @@ and the run that covers each.
        prescaler, and its spur run keeps the ring's gates on vbn and vbp. The
        preset bench loads vctrl with the idle pump (trim 16) and the
        replica's input.
-     - Pump and preset benches (clean-clone CI run on e0c79fe): spur -98.4,
-       -101.7 and -104.3 dBc, pump_gain_zero 1.067, 1.064 and 1.080,
+     - Pump and preset benches (clean-clone CI run on 5585a58): spur -98.4,
+       -101.7 and -104.3 dBc, pump_gain_zero 1.067, 1.064 and 1.079,
        pump_calibration 0 channels, preset_settle 0.150, 0.226 and 0.092 us
        at tt, ss and ff.
    * - T6
@@ -376,10 +376,11 @@ and the run that covers each.
        pump benches within their CPU time", "Tuning and converter benches
        over their CPU budget", "Model bench over its share of the sign-off
        time" and "Loop bench over its share of the CI's CPU time").
-     - Clean-clone CI run on {CICOMMIT}: {CPUSUM} CPU minutes for every bench
+     - Clean-clone CI run on 5585a58: 150.1 CPU minutes for every bench
        at tt, ss and ff and the three faults' reruns, of which tuning, pump
-       and div {CPU3}, and {WALL} minutes of wall time on eight cores (the
-       README's CPU table).
+       and div 50.8, and 28 minutes of wall time on eight cores (the
+       README's CPU table). The 110 minutes are not met yet and stand in
+       the pending list (row sign-off-cpu).
    * - T7
      - Recorded runs and review covers quoted figures that the benches no
        longer made: the loop-whole records predated calibration by the logic,
@@ -442,7 +443,7 @@ and the run that covers each.
        and +0.20 ps at tt, ss and ff, so the loop's larger offset does not
        come from unequal pump currents, and the pump was not changed (note
        "Static phase offset of the PFD and pump").
-     - Loop bench (clean-clone CI run): static offset {OFFSETS} ps at tt, ss
+     - Loop bench (clean-clone CI run): static offset +13.5, +2.4, +16.1 ps at tt, ss
        and ff. Pump offset bench (``python3 benches/pump_offset.py --corner
        C``). Unit tests of the lock rule with settled, ringing, slipping,
        drifting, missing and garbled error sequences.

@@ -106,36 +106,36 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.158 | 0.046 | 0.198 | | loop bench |
-| static phase offset, mean of the 12 held cycles (ps) | {OFF_TT} | {OFF_SS} | {OFF_FF} | | loop bench |
-| model against transistors, phase step (%) | 1.6 | 6.7 | 0.9 | 20 at most | loop bench |
-| model's lock time from the step (us) | 0.176 | 0.040 | 0.188 | | loop bench, model part |
-| power at 5 GHz (mW) | 6.13 | 4.50 | 8.25 | 12 at tt | loop bench |
+| lock time of the whole transistor loop (us) | 0.062 | 0.094 | 0.078 | | loop bench |
+| static phase offset, mean of the 12 held cycles (ps) | +13.5 | +2.4 | +16.1 | | loop bench |
+| model against transistors, phase step (%) | 1.6 | 6.7 | 0.7 | 20 at most | loop bench |
+| model's lock time from the step (us) | 0.056 | 0.052 | 0.064 | | loop bench, model part |
+| power at 5 GHz (mW) | 6.13 | 4.50 | 8.24 | 12 at tt | loop bench |
 | starting frequency error (%) | -0.039 | +0.027 | -0.037 | 0.1 | loop bench, open-loop check run |
 | band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 148) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
-| lock time from cold start, worst channel, model with the logic (us) | 8.238 | 8.238 | 8.234 | 10 at most | model bench |
+| lock time from cold start, worst channel, model with the logic (us) | 8.238 | 8.234 | 8.238 | 10 at most | model bench |
 | logic bench cases missed, of 75 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
 | output bits unknown after reset | 0 | | | 0 | reset test, tt |
-| least bandwidth over channels, bands and reachable codes, model (MHz) | 5.96 | 8.05 | 5.30 | 5 at least | model bench |
-| greatest bandwidth, model (MHz) | 11.54 | 12.14 | 13.23 | 15 at most | model bench |
-| greatest peaking, model (dB) | 0.82 | 0.52 | 1.24 | 1.5 at most | model bench |
-| jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 3.12 (band 7) | 3.48 (band 4) | 2.65 (band 14) | 5 at most (stretch 4) | model bench |
+| least bandwidth over channels, bands and reachable codes, model (MHz) | 5.96 | 8.03 | 5.32 | 5 at least | model bench |
+| greatest bandwidth, model (MHz) | 11.56 | 12.13 | 13.25 | 15 at most | model bench |
+| greatest peaking, model (dB) | 0.82 | 0.52 | 1.23 | 1.5 at most | model bench |
+| jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 3.09 (band 7) | 3.49 (band 4) | 2.61 (band 14) | 5 at most (stretch 4) | model bench |
 | lowest frequency, code 31 at 0.25 vdd (GHz) | 1.163 | 0.705 | 2.136 | 2.5 at most | tuning bench |
 | highest frequency, code 0 at 0.75 vdd (GHz) | 12.57 | 8.12 | 19.65 | 5.0 at least | tuning bench |
 | top frequency, code 0 at vdd (GHz) | 13.05 | 8.33 | 20.60 | | tuning bench |
-| band overlap, worst adjacent pair (%) | 78.8 | 77.8 | 78.2 | 10 at least | tuning bench |
-| step rule margin, worst code (%) | 6.65 | 3.75 | 4.27 | 0 at least | tuning bench |
-| ring drift from 10 ns to 150 ns (%) | +0.0005 | -0.0020 | -0.0013 | ±0.03 | tuning bench |
-| converter duty, low (%) | 48.07 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
-| converter duty, high (%) | 52.38 | 52.54 | 52.31 | 54 at most | d2s bench, 30 seeds |
+| band overlap, worst adjacent pair (%) | 78.7 | 77.8 | 78.2 | 10 at least | tuning bench |
+| step rule margin, worst code (%) | 6.61 | 3.74 | 4.27 | 0 at least | tuning bench |
+| ring drift from 10 ns to 150 ns (%) | -0.0002 | +0.0003 | +0.0013 | ±0.03 | tuning bench |
+| converter duty, low (%) | 48.06 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
+| converter duty, high (%) | 52.38 | 52.54 | 52.30 | 54 at most | d2s bench, 30 seeds |
 | reference spur, worst channel (dBc) | -98.4 | -101.7 | -104.3 | -32 at most | pump bench |
 | reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.5 | -89.0 | -88.0 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.064 | 1.080 | 0.8 to 1.25 | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.063 | 1.079 | 0.8 to 1.25 | pump bench |
 | divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit e0c79fe, in which every bench ran
+The figures come from a clean-clone run of `.ci/run` on commit 5585a58, in which every bench ran
 at once on eight cores (`signoff run signoff/cueva.toml`). The ring is scaled by 3 from its first
 sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
 devices"), and the pump trim rule's constant is 760 (`doc/logic.md`). The model bench judges
@@ -168,7 +168,7 @@ between the two runs at the same cycle, as a share of the 100 ps step.
 
 The jitter is an estimate from the ring's impulse sensitivity and .noise of the devices at the
 cycle's bias points, since ngspice has no periodic noise analysis and its devices are silent in
-transient. At tt the ring gives 2.44 ps of the 3.12 ps, the replica bias 1.35 ps, the filter
+transient. At tt the ring gives 2.44 ps of the 3.09 ps, the replica bias 1.27 ps, the filter
 resistor 1.26 ps and the pump 0.60 ps. The phase noise by source at tt is drawn in
 `doc/plots/phase_noise.png` (from `make fits`, which runs the model bench at tt).
 
@@ -181,20 +181,23 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| loop | 14.7 | 9.3 | 17.0 | 41.0 |
-| model | 7.6 | 5.0 | 9.6 | 22.2 |
-| preset | 6.0 | 5.9 | 6.1 | 18.0 |
-| div | 5.9 | 5.5 | 6.3 | 17.7 |
-| tuning | 5.4 | 5.8 | 5.7 | 16.9 |
-| pump | 5.0 | 4.4 | 7.4 | 16.9 |
-| d2s | 5.0 | 5.5 | 4.3 | 14.9 |
-| logic | 4.2 | | | 4.2 |
-| reset | 0.01 | | | 0.01 |
+| loop | 11.5 | 12.0 | 15.4 | 38.9 |
+| model | 7.8 | 5.8 | 9.2 | 22.8 |
+| tuning | 6.7 | 7.8 | 6.2 | 20.6 |
+| d2s | 5.5 | 6.3 | 4.4 | 16.2 |
+| pump | 5.1 | 4.5 | 6.4 | 16.1 |
+| div | 4.9 | 4.5 | 4.8 | 14.2 |
+| preset | 0.2 | 0.1 | 0.1 | 0.4 |
+| logic | 5.5 | | | 5.5 |
+| reset | 0.02 | | | 0.02 |
 
 The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
-6.0, 6.9 and 4.1 minutes. The whole sign-off therefore sums to 168.9 CPU minutes against a budget of
-170. The run took 30 minutes of wall time on eight cores, against an aim of 30 and a bound of 120.
-The pump bench at ff retried 17 ring runs at a finer step, which accounts for its larger figure.
+5.6, 5.7 and 4.1 minutes. The whole sign-off therefore sums to 150.1 CPU minutes, against
+110 for today's benches and faults before the flow and the 0.3 fF rows arrive, and the tuning, pump
+and div benches to 50.8 against 35. The run took 28 minutes of wall time on eight cores, against an
+aim of 30 and a bound of 120. With every bench running at once, each bench printed more CPU minutes
+than when it ran beside a few others (for example the tuning bench 4.3 at tt, note "Tuning and
+converter benches over their CPU budget").
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
@@ -203,8 +206,8 @@ of that commit), and the lock transient of the whole transistor loop at tt in `d
 also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the passives
 at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`, and the
 model bench at the same crossings by `make fits` (records in `runs/fits/`). At the crossings the
-preset, converter, pump and div rows held, and the model bench met every row, with jitter from 2.44
-ps (ff hot, 0.665 V) to 3.72 ps (ff, passives +20%, band 8) and bandwidth from 6.60 to 14.74 MHz.
+preset, converter, pump and div rows held, and the model bench met every row, with jitter from 2.46
+ps (ff hot, 0.665 V) to 3.68 ps (ff, passives +20%, band 8) and bandwidth from 6.63 to 14.75 MHz.
 The tuning bench met its drift row at every crossing (+0.0114% at ss cold, +0.0060% at ff with
 passives +20%), after the ring's plate holders were made stiffer and its plate resistors lowered
 (note "Drift at ss cold and at ff with passives +20%"). It misses its step rule at ss with passives
@@ -214,14 +217,14 @@ step rule missed at ss with passives -20%".
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
 bench at tt: the band bits b3 and b4 swapped at the ring's bank instances
 (`tests/faults/ring_band_bits_swapped.patch`). Under it the row band_overlap_tt must fail, and in
-the clean-clone run above it gave an overlap of -170.6% at code 15. A second fault sizes the pump's
+the clean-clone run above it gave an overlap of -170.8% at code 15. A second fault sizes the pump's
 bias resistor for one unit of reference current instead of two
 (`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's current while the
 trim code, set from the ring's gain counts, does not see it. The model bench must then fail the
 row bandwidth_low_tt, and it gave 3.29 MHz against 5.96 MHz. A third fault, in the logic, compares
 the two bracketing codes' distances with the wrong sign, so the band search keeps the farther code
 (`tests/faults/logic_band_search_farther.patch`). Under it the logic bench must fail, and it missed
-32 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
+29 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
 own counts.
 
 The layout step of CUEVA doubles the wire load of every local net, from 0.15 fF to 0.3 fF, since
@@ -240,31 +243,31 @@ work on the doubled wire loads, and the rows at 0.3 fF are not judged in CI yet.
 |---|---|---|---|---|---|---|
 | range_low | at most 2.5 GHz | 2.136 (ff) | +0.3636 | 2.13 (ff) | +0.3703 | `runs/wires/tuning-ff.txt` |
 | range_high | at least 5 GHz | 8.117 (ss) | +3.117 | 7.387 (ss) | +2.387 | `runs/wires/tuning-ss.txt` |
-| band_overlap | at least 10 % | 77.84 (ss) | +67.84 | 76.16 (ff) | +66.16 | `runs/wires/tuning-ff.txt` |
-| duty_low | at least 46 % | 47.46 (ss) | +1.457 | 47.55 (ss) | +1.555 | `runs/wires/d2s-ss.txt` |
-| duty_high | at most 54 % | 52.54 (ss) | +1.461 | 52.34 (ss) | +1.66 | `runs/wires/d2s-ss.txt` |
-| spur | at most -32 dBc | -98.42 (tt) | +66.42 | -96.53 (ss) | +64.53 | `runs/wires/pump-ss.txt` |
+| band_overlap | at least 10 % | 77.79 (ss) | +67.79 | 76.16 (ff) | +66.16 | `runs/wires/tuning-ff.txt` |
+| duty_low | at least 46 % | 47.46 (ss) | +1.456 | 47.55 (ss) | +1.555 | `runs/wires/d2s-ss.txt` |
+| duty_high | at most 54 % | 52.54 (ss) | +1.462 | 52.34 (ss) | +1.66 | `runs/wires/d2s-ss.txt` |
+| spur | at most -32 dBc | -98.4 (tt) | +66.4 | -96.53 (ss) | +64.53 | `runs/wires/pump-ss.txt` |
 | power | at most 12 mW | 6.129 (tt) | +5.871 | 2.369 (tt) | +9.631 | `runs/wires/loop-tt.txt` |
 | lock_typical | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
 | lock_corners | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
 | agreement | at most 20 % | 6.657 (ss) | +13.34 | 6.17 (ss) | +13.83 | `runs/wires/loop-ss.txt` |
 | lock_time | at most 10 us | 8.238 (tt) | +1.762 | 4.682 (tt) | +5.318 | `runs/wires/model-tt.txt` |
-| bandwidth_low | at least 5 MHz | 5.303 (ff) | +0.3025 | 5.088 (ff) | +0.08761 | `runs/wires/model-ff.txt` |
-| bandwidth_high | at most 15 MHz | 13.23 (ff) | +1.769 | 10.74 (ff) | +4.255 | `runs/wires/model-ff.txt` |
-| peaking | at most 1.5 dB | 1.238 (ff) | +0.2616 | 1.28 (ff) | +0.2201 | `runs/wires/model-ff.txt` |
-| jitter | at most 5 ps | 3.478 (ss) | +1.522 | 4.996 (ss) | +0.0036 | `runs/wires/model-ss.txt` |
-| step_margin | at least 0 % | 3.745 (ss) | +3.745 | 2.982 (ss) | +2.982 | `runs/wires/tuning-ss.txt` |
-| ring_drift | -0.03 to 0.03 % | -0.001971 (ss) | +0.02803 | 0.01241 (tt) | +0.01759 | `runs/wires/tuning-tt.txt` |
+| bandwidth_low | at least 5 MHz | 5.325 (ff) | +0.3245 | 5.088 (ff) | +0.08761 | `runs/wires/model-ff.txt` |
+| bandwidth_high | at most 15 MHz | 13.25 (ff) | +1.75 | 10.74 (ff) | +4.255 | `runs/wires/model-ff.txt` |
+| peaking | at most 1.5 dB | 1.234 (ff) | +0.2656 | 1.28 (ff) | +0.2201 | `runs/wires/model-ff.txt` |
+| jitter | at most 5 ps | 3.491 (ss) | +1.509 | 4.996 (ss) | +0.0036 | `runs/wires/model-ss.txt` |
+| step_margin | at least 0 % | 3.743 (ss) | +3.743 | 2.982 (ss) | +2.982 | `runs/wires/tuning-ss.txt` |
+| ring_drift | -0.03 to 0.03 % | 0.001257 (ff) | +0.02874 | 0.01241 (tt) | +0.01759 | `runs/wires/tuning-tt.txt` |
 | d2s_top | at least 1 flag | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/d2s-tt.txt` |
-| d2s_start | at most 0.1 % | 0.08547 (tt) | +0.01453 | 0.03745 (ss) | +0.06255 | `runs/wires/d2s-ss.txt` |
+| d2s_start | at most 0.1 % | 0.08548 (tt) | +0.01452 | 0.03745 (ss) | +0.06255 | `runs/wires/d2s-ss.txt` |
 | d2s_offsets | at most 0 devices | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/d2s-tt.txt` |
 | preset_settle | at most 0.35 us | 0.2258 (ss) | +0.1242 | 0.2258 (ss) | +0.1242 | `runs/wires/preset-ss.txt` |
 | div_errors | at most 0 cases | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/div-tt.txt` |
 | div_cases | 42 to 42 cases | 42 (tt) | +0 | 132 (tt) | -90 | `runs/wires/div-tt.txt` |
-| pump_gain_zero | 0.8 to 1.25 ratio | 1.08 (ff) | +0.1702 | 1.06 (ff) | +0.1901 | `runs/wires/pump-ff.txt` |
+| pump_gain_zero | 0.8 to 1.25 ratio | 1.079 (ff) | +0.171 | 1.06 (ff) | +0.1901 | `runs/wires/pump-ff.txt` |
 | pump_calibration | at most 0 channels | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/pump-tt.txt` |
-| band_overlap_tt | at least 10 % | 78.75 (tt) | +68.75 | not measured |  |  |
-| bandwidth_low_tt | at least 5 MHz | 5.962 (tt) | +0.9624 | not measured |  |  |
+| band_overlap_tt | at least 10 % | 78.7 (tt) | +68.7 | not measured |  |  |
+| bandwidth_low_tt | at least 5 MHz | 5.959 (tt) | +0.9586 | not measured |  |  |
 <!-- end of margins table -->
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI

@@ -28,6 +28,6 @@ nodes is smaller in band 8, and the same device noise moves the edges further.
 
 The ring was scaled by 3 and the trim constant raised to 760 (note "Jitter above 5 ps at ss, set by
 the ring's own devices"). The model bench at this crossing (`make fits`, record
-`runs/fits/ff-passives-high.txt`) now estimates 3.72 ps in band 8, the worse of bands 8 and 9, with
-3.05 ps from the ring and 1.82 ps from the bias. The smaller swing of the lower band codes is not
+`runs/fits/ff-passives-high.txt`) now estimates 3.68 ps in band 8, the worse of bands 8 and 9, with
+3.05 ps from the ring and 1.75 ps from the bias. The smaller swing of the lower band codes is not
 changed.

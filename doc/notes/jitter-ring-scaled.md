@@ -31,15 +31,15 @@ The estimates before and after are given in the following table. The figures aft
 
 | Run | Before (ps) | After (ps) | Worst band after |
 |---|---|---|---|
-| tt | 4.53 | 3.12 | 7 (of 7 and 8) |
-| ss | 5.23 | 3.48 | not in the record |
-| ff | 4.05 | 2.65 | 14 (of 14 and 15) |
-| ss cold | 4.68 | 3.48 | not in the record |
-| ff hot, 0.665 V | 3.68 | 2.44 | 13 |
-| ss, passives -20% | 4.04 | 2.53 | not in the record |
-| ff, passives +20% | 6.29 | 3.72 | 8 (of 8 and 9) |
+| tt | 4.53 | 3.09 | 7 (of 7 and 8) |
+| ss | 5.23 | 3.49 | 4 |
+| ff | 4.05 | 2.61 | 14 (of 14 and 15) |
+| ss cold | 4.68 | 3.46 | 3 |
+| ff hot, 0.665 V | 3.68 | 2.46 | 13 |
+| ss, passives -20% | 4.04 | 2.54 | 8 |
+| ff, passives +20% | 6.29 | 3.68 | 8 (of 8 and 9) |
 
-At tt the ring gives 2.44 ps of the 3.12 ps (61% of the variance), the bias 1.35 ps, the resistor
-1.26 ps and the pump 0.60 ps. The whole transistor loop at tt draws 6.13 mW at 5 GHz
+At tt the ring gives 2.44 ps of the 3.09 ps, the bias 1.27 ps, the resistor 1.26 ps and the pump
+0.60 ps. The whole transistor loop at tt draws 6.13 mW at 5 GHz
 (`make loop-whole CORNER=tt`, `runs/loop-whole-tt.txt`), against 2.28 mW before and the 12 mW of
 the power row. Every run meets the 4 ps stretch row.
