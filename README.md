@@ -206,7 +206,8 @@ of that commit), and the lock transient of the whole transistor loop at tt in `d
 also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the passives
 at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`, and the
 model bench at the same crossings by `make fits` (records in `runs/fits/`). At the crossings the
-preset, converter, pump and div rows held, and the model bench met every row, with jitter from 2.46
+preset, converter, pump and div rows held (the div records at ss cold and with the passives at
+±20% were made with the top survey at 1.6 ps, before it went back to 0.8 ps), and the model bench met every row, with jitter from 2.46
 ps (ff hot, 0.665 V) to 3.68 ps (ff, passives +20%, band 8) and bandwidth from 6.63 to 14.75 MHz.
 The tuning bench met its drift row at every crossing (+0.0114% at ss cold, +0.0060% at ff with
 passives +20%), after the ring's plate holders were made stiffer and its plate resistors lowered
