@@ -584,6 +584,17 @@ def idle_start(table, vdd, name):
             raise BenchError(f"{name}: {output} starts at {table[output][0]:.4g} V, not idle")
 
 
+def charge_windows(table, vdd, period, count, settle, name):
+    """(reference edge, pin offset) of each measured cycle and the start of its charge window."""
+    idle_start(table, vdd, name)
+    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
+    if len(ref) != count:
+        raise BenchError(f"{name}: {len(ref)} reference edges, where {count} were expected")
+    errors = measure.phase_errors(ref, fb, period)[settle:]
+    return errors, [min(edge, edge + offset) for edge, offset in errors]
+
+
 def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref, settle=SETTLE_CYCLES):
     """(pin offset, net charge) per reference cycle with vctrl held, and the source-to-pin skew."""
     period = 1 / fref
@@ -599,13 +610,7 @@ def charge_sweep(sim, name, code, vctrl, offsets_ps, vdd, fref, settle=SETTLE_CY
     ]
     sim.run(name, "\n".join(lines), ["charge.txt"])
     table = measure.read_wrdata(sim.folder / "charge.txt", ["ref", "fb", "current", "up", "dn"])
-    idle_start(table, vdd, name)
-    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
-    if len(ref) != len(delays):
-        raise BenchError(f"{name}: {len(ref)} reference edges, where {len(delays)} were expected")
-    errors = measure.phase_errors(ref, fb, period)[settle:]
-    edges = [min(edge, edge + offset) for edge, offset in errors]
+    errors, edges = charge_windows(table, vdd, period, len(delays), settle, name)
     values = charges(table["time"], table["current"], edges, period)
     points = [(offset, charge) for (_, offset), charge in zip(errors, values)]
     skew = sum(offset - delay for (_, offset), delay in zip(errors, delays[settle:])) / len(errors)

@@ -131,13 +131,7 @@ def charge_run(sim, name, code, level, offsets_ps, vdd, fref):
     ]
     sim.run(name, "\n".join(lines), ["charge.txt"])
     table = measure.read_wrdata(sim.folder / "charge.txt", ["ref", "fb", "current", "load", "up", "dn"])
-    pump.idle_start(table, vdd, name)
-    ref = measure.crossings(table["time"], table["ref"], vdd / 2, "rise")
-    fb = measure.crossings(table["time"], table["fb"], vdd / 2, "rise")
-    if len(ref) != len(delays):
-        raise BenchError(f"{name}: {len(ref)} reference edges, where {len(delays)} were expected")
-    errors = measure.phase_errors(ref, fb, period)[SETTLE_CYCLES:]
-    edges = [min(edge, edge + offset) for edge, offset in errors]
+    errors, edges = pump.charge_windows(table, vdd, period, len(delays), SETTLE_CYCLES, name)
     charges = pump.charges(table["time"], table["current"], edges, period)
     loads = pump.charges(table["time"], table["load"], edges, period)
     return [(offset, charge, load) for (_, offset), charge, load in zip(errors, charges, loads)]
