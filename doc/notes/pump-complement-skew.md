@@ -15,7 +15,9 @@ their current moves the zero by less than 0.02 ps. The results are given in the 
 Over 0.25 to 0.75 vdd the zero lies between -1.6 and +1.2 ps at tt (codes 15, 16 and 17), -2.5 and
 +3.2 ps at ss (code 16) and -1.3 and +1.5 ps at ff (code 17). The pump therefore accounts for at
 most 2.5 ps of the loop's offset, and the rest of it at tt and ff does not come from the pump's
-currents. The run folders were not kept.
+currents. The run folders were not kept. The rest is the slow tail of the phase step and of the
+preset's start frequency error, which decays (note "Loop's static offset is the slow tail of the
+phase step").
 
 The up and dn currents match within 0.4% at DC, so the ss offset is dynamic. Runs with one switch
 pair held off showed that the up path delivers 56.6 ps of its DC current per cycle at zero offset
