@@ -148,11 +148,14 @@ model's phase step from the same presets, and then the whole closed loop on tran
 at 50 steps a cycle of the output and at most 4 ps. The closed-loop run pauses at checkpoints and
 ends at lock, when 12 reference cycles lie within ±2 ps of their mean, or at 0.4 us. That mean is
 the static phase offset, and lock is judged about it rather than about zero (note "Lock judged about
-zero reads a held loop with an offset as unlocked"). At tt and ff it is read while the loop's slow
-tail still moves by 0.1 to 0.2 ps a cycle (`doc/plots/lock_tt_whole.png`). The pump's own
-zero-charge offset at the locked vctrl and code is +0.67, +2.45 and +0.20 ps at tt, ss and ff
-(`benches/pump_offset.py`), so the rest of the loop's offset does not come from unequal pump
-currents, and its source is not found yet (note "Static phase offset of the PFD and pump"). The
+zero reads a held loop with an offset as unlocked"). That offset is read on the loop's slow tail, which decays with the closed loop's pole
+just above the filter zero (264, 383 and 158 ns at tt, ss and ff in the loop model). The tail is
+made by the 100 ps step and by the preset's start frequency error, which add at tt and ff and
+nearly cancel at ss, and the model's phase step from the same presets reproduces it within 2.2 ps
+(note "Loop's static offset is the slow tail of the phase step"). The circuit's own offset is the
+pump's zero-charge offset at the locked vctrl and code, +0.67, +2.45 and +0.20 ps at tt, ss and ff
+(`benches/pump_offset.py`, note "Static phase offset of the PFD and pump"), which is also where
+the longer transistor records end against the model. The
 2.5 GHz channel (N = 10) is recorded beside the 5 GHz one by `make loop-whole CORNER=c N=10`
 (`runs/loop-whole-n10-*.txt`): it locks at 0.067, 0.095 and 0.071 us at tt, ss and ff in bands 17,
 11 and 31, with offsets of +6.0, +1.3 and +9.5 ps. The first whole run at

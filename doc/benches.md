@@ -71,11 +71,13 @@ periods after the reference edges (loop_retries), and the CPU time of every atte
 
 The loop is locked (locked) when each of the last 12 reference cycles lies within ±2 ps of their
 mean. That mean is the static phase offset (static_offset_ps), and lock is judged about it and
-not about zero. The pump's own zero-charge offset at the locked vctrl is at most 2.45 ps (note
-"Static phase offset of the PFD and pump"), and the rest of the loop's offset is not explained
-yet. At tt and ff the mean is read while the loop's slow tail still moves by 0.1 to 0.2 ps a
-cycle. lock_us is the first cycle of
-the final run within ±2 ps of the offset. A slip or ringing larger than the band within 12 cycles
+not about zero. At the first lock the mean still lies on the loop's slow tail, made by the 100 ps
+step and the preset's start frequency error and decaying with the pole just above the filter zero,
+so at tt and ff it still moves by 0.1 to 0.2 ps a cycle (note "Loop's static offset is the slow
+tail of the phase step"). The model's phase step (model_static_offset_ps) carries the same tail.
+The circuit's own offset is the pump's zero-charge offset at the locked vctrl, at most 2.45 ps
+(note "Static phase offset of the PFD and pump"). lock_us is the first cycle of the final run
+within ±2 ps of the offset. A slip or ringing larger than the band within 12 cycles
 is not called lock, and a steady drift passes only below 0.36 ps a cycle (2 × 2 ps over 11
 cycles). power_mw is the supply current averaged over the last ten reference cycles, times vdd.
 
