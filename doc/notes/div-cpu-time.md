@@ -86,3 +86,53 @@ With the top survey at 1.6 ps, the div bench at ff, 125 °C and 0.665 V (`make c
 folder not kept) aborted its top survey with "Timestep too small" at 6 ns, at the vctrl edge
 between its two points. The top survey is back at 0.8 ps, and the same crossing
 (`runs/crossings/div-ff-hot-low.txt`) then counted every case right in 3.63 CPU minutes.
+
+## Larger steps after start-up
+
+The clean-clone CI run of commit 369ffb3 printed 5.89, 5.73 and 5.60 CPU minutes at tt, ss and
+ff on the machine that now runs the sign-off, which takes about 7.5 ms a time point for a divider
+deck. At the 4 ps bound the tt divider runs write about 40,600 points (16,653 at 2.5 GHz, 8,467 at
+5 GHz, 4,519 at the top and about 1,200 for each channel run), which is about 5 CPU minutes before
+the 34 s of survey. Ten CPU minutes over the three corners would need about 22,000 divider points
+a corner, so a mean step near 8 ps at 2.5 to 4.75 GHz. Nearly all of a point's time is spent
+loading the device models (17.4 s of 19.1 s over the first 10 ns of the tt 2.5 GHz deck, at 3.5
+Newton iterations a point), so only the number of points can bring the bench down that far.
+
+The following trials were run on the tt 2.5 GHz deck of that CI run (all 11 ratios), cut to
+10 ns where a time is given, with only the step settings changed. The ff trials used the ff deck.
+
+| Settings after start-up                                   | Result                                    |
+|-----------------------------------------------------------|-------------------------------------------|
+| 15 ps bound, a source corner every 4 ps up to 2 ns         | aborted at 2.29 ns (ff 2.11 ns)           |
+| 15 ps bound, a corner every 4 ps up to 6 ns                | aborted at 6.25 ns                        |
+| 8 ps bound, a corner every 4 ps up to 2 ns                 | aborted at 2.72 ns, on a rising clk edge  |
+| 8 ps bound, Gear                                           | aborted at 0.76 ns                        |
+| 8 ps bound, trtol 1                                        | aborted at 0.49 ns                        |
+| 15 ps bound, chgtol 1e-16                                  | aborted at 0.31 ns                        |
+| 15 ps bound, chgtol 1e-17                                  | aborted at 5.45 ns                        |
+| 15 ps bound, chgtol 1e-16, reltol 3e-4                     | clean, 2,466 points in 28.7 s             |
+| 15 ps bound, chgtol 1e-16, trtol 1                         | clean, 3,359 points in 33.2 s             |
+| 8 ps bound, a clamp diode to each rail at every cell node  | aborted at 1.66 ns                        |
+| 4 ps bound (the bench), for comparison                     | clean, 2,514 points in 20.6 s             |
+
+The aborts do not come from start-up. With corners over the start, every run aborted within
+0.7 ns of the last corner, whatever the span. A corner also costs about four time points, because
+ngspice cuts the step after a breakpoint to a tenth of the spacing, so the 6 ns span wrote 6,658
+points against 1,560 at the 4 ps bound. Tighter truncation settings keep a 15 ps bound from
+aborting, but they place as many points as the 4 ps bound or more and add Newton iterations. The
+whole bench with a 5 ps bound (`build/div5-tt` and `build/div5-ff`, stopped after the first
+abort and not kept) aborted its 2.5 GHz run at 1.16 ns at tt and at 30.6 ns at ff. The CI run at
+the 4 ps bound itself aborted twice at ff (59.2 ns at 2.5 GHz and 2.76 ns at 3 GHz).
+
+Every abort ran the step down to about 1e-23 s, so once an iteration diverges no shorter step
+recovers it. ngspice's OSDI load takes its node voltages from the last Newton iterate and has no
+prediction step for a rejected time point, so each retry is likely to start from the diverged
+voltages rather than from the last accepted point. This was not confirmed inside the solver. The
+bench keeps its 4 ps bound.
+
+Two smaller cuts were tried and dropped. The top survey split into two 3 ns runs at 1.6 ps, with
+no vctrl edge between its points, took 12.7 CPU seconds at ff against 17.4 s and ran at ff, 125 °C
+and 0.665 V without an abort, but it read the top and band 0 at vdd/2 0.45% low (20.506 and 16.368
+GHz against 20.600 and 16.440 GHz at 0.8 ps). Looser Newton tolerances (vntol 1e-4, abstol 1e-9)
+saved 8% of the iterations. KLU took 21.8 s against 20.6 s for the same 10 ns. These trial decks
+were run from `build/` and were not kept.
