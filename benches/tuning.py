@@ -8,6 +8,7 @@ Runs under signoff only: the models, corner and cells come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and every file is written in $SIGNOFF_DIR.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -28,7 +29,8 @@ STEPS_PER_CYCLE = 50
 FIRST_STEP_HZ = 25e9           # step of the first run, before any frequency is known
 TOP_LOW_HZ = 6e9               # least top frequency expected, for the first run's window
 RAMP = 0.2e-9                  # vctrl ramp between levels
-STEP_CAP = 4e-12               # converter edges stall the solver at longer steps
+STEP_CAP = 4e-12               # least step bound, since converter edges stall the solver at longer steps
+TOP_STEPS = 20                 # steps in a cycle of the top frequency, for the bound at slow corners
 SETTLE = (1.6, 2)              # (plate time constants, cycles) at the start and after each vctrl ramp
 PLATE_TAU = 1.75e-9            # band plate resistor into its capacitor, at unit spreads
 KICK = 0.05                    # second stage apart at the start, the other stages balanced
@@ -153,6 +155,23 @@ def step_over_span(table):
         asymmetry = abs((high - middle) - (middle - low)) / (2 * middle)
         result.append((step, span, asymmetry, span / 2 - COUNT_ERROR - asymmetry - step))
     return result
+
+
+def step_bound(top):
+    """Step bound of the code runs: 4 ps, or 1 / (20 f_top) where that is longer.
+
+    The converter edges that stall the solver are slower where the ring is
+    slower. Copies of code 31 and drift decks stalled at 10 to 13 steps a top
+    cycle and ran to the end at 15, so 20 leaves a margin. At tt and ff the
+    bound stays at 4 ps.
+    """
+    try:
+        top = float(top)
+    except (TypeError, ValueError):
+        raise TuningError(f"top frequency {top!r} is not a number") from None
+    if not top > 0 or math.isinf(top):
+        raise TuningError(f"top frequency {top!r} is not a positive frequency")
+    return max(STEP_CAP, 1 / (TOP_STEPS * top))
 
 
 def worst(values):
@@ -371,7 +390,7 @@ def schedule(shares, expected, vdd, plate_tau=PLATE_TAU):
     return levels, windows, moment
 
 
-def sweep_code(sim, name, code, shares, expected, fastest, balance):
+def sweep_code(sim, name, code, shares, expected, fastest, balance, bound=STEP_CAP):
     """Frequencies and window creeps of one code at the given vctrl shares.
 
     The step is set from the fastest frequency expected. A run that comes out
@@ -380,7 +399,7 @@ def sweep_code(sim, name, code, shares, expected, fastest, balance):
     on a time point is repeated at a shorter step, since the kit's models
     can stall the trap integration at a single point.
     """
-    step = min(1 / (STEPS_PER_CYCLE * fastest), STEP_CAP)
+    step = min(1 / (STEPS_PER_CYCLE * fastest), bound)
     for attempt in range(ATTEMPTS):
         levels, windows, stop = schedule(shares, expected, sim.vdd, sim.plate_tau)
         stop += 2 * step
@@ -404,7 +423,7 @@ def sweep_code(sim, name, code, shares, expected, fastest, balance):
         if max(frequencies) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
             return frequencies, creeps
         sim.retries += 1
-        step = min(1 / (STEPS_PER_CYCLE * max(frequencies) * RETRY_MARGIN), STEP_CAP)
+        step = min(1 / (STEPS_PER_CYCLE * max(frequencies) * RETRY_MARGIN), bound)
         expected = frequencies
     raise TuningError(f"{name} failed {ATTEMPTS} times")
 
@@ -468,9 +487,10 @@ def main():
     # code 0 runs at 0.68 to 0.96 of the top over the window at every corner
     expected = [top * CODE0_SHARE] * len(WINDOW)
     fastest = top
+    bound = step_bound(top)
     for code in range(CODES):
         frequencies, code_creeps = sweep_code(sim, f"code{code:02d}", code, list(WINDOW), expected, fastest,
-                                              window_balance)
+                                              window_balance, bound)
         table.append(frequencies)
         creeps += code_creeps
         expected, fastest = next_code(table)

@@ -220,6 +220,29 @@ def test_slow_ring_settles_for_whole_cycles():
     assert windows[1][0] - levels[1][0] == pytest.approx(2 / 0.6 * 1e-9)
 
 
+def test_slow_corner_bound_follows_the_top_frequency():
+    # 8 GHz at the top gives 6.25 ps, not 3.1 or 12.5
+    assert tuning.step_bound(8 * GHZ) == pytest.approx(6.25e-12)
+    assert tuning.step_bound(5 * GHZ) == pytest.approx(10e-12)
+
+
+def test_fast_corners_keep_the_4ps_bound():
+    assert tuning.step_bound(13.05 * GHZ) == 4e-12
+    assert tuning.step_bound(20.6 * GHZ) == 4e-12
+
+
+def test_slower_ring_never_gets_a_shorter_bound():
+    tops = [6 * GHZ, 8 * GHZ, 12.5 * GHZ, 13 * GHZ, 21 * GHZ]
+    bounds = [tuning.step_bound(top) for top in tops]
+    assert bounds == sorted(bounds, reverse=True)
+
+
+@pytest.mark.parametrize("top", [None, "fast", 0.0, -8e9, float("nan"), float("inf")])
+def test_missing_or_garbled_top_frequency_fails(top):
+    with pytest.raises(TuningError):
+        tuning.step_bound(top)
+
+
 def test_next_code_follows_the_last_ratio():
     table = [[10 * GHZ, 12 * GHZ, 14 * GHZ], [9 * GHZ, 11 * GHZ, 13 * GHZ]]
     expected, fastest = tuning.next_code(table)
