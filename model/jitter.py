@@ -29,10 +29,10 @@ WINDOW_CYCLES    = 2.5         # edges read on each side of a kick
 GLITCH_CYCLES    = 0.1         # crossing pairs closer than this come from a kick
 STEPS_PER_CYCLE  = 120
 MAX_STEP         = 1.7e-12     # below a kick's 2 ps flank
-PERIOD_RUN       = 5e-9        # kick-free run that times the kicks
+PERIOD_RUN       = 5e-9        # kick-free run that times the kicks and starts the kicked run
 PERIOD_WINDOW    = 1e-9        # three windows at its end
 SETTLE_RATIO     = 0.8         # largest decay from window to window that is extrapolated
-LEAD             = 8e-9        # start-up before the first kick
+LEAD             = 3e-9        # from that end state to the first kick
 LINEARITY_LIMIT  = 0.1         # large kicks against small ones, share of the ISF rms
 WIDEST_GAP       = 0.2         # cycles between neighbouring kick phases
 KVCO_RATIO       = (0.5, 2.0)  # ISF-predicted gain against the fitted tuning curve
@@ -521,7 +521,15 @@ def code_nodes(code):
 RING_VECTORS = ["diff", "op", "on", "inp", "inn", "vbn", "vbp"]
 
 
-def kick_body(band, vctrl, kicks, step, stop, output):
+def kick_body(band, vctrl, kicks, step, stop, output, state=None, state_output=None):
+    """Ring deck with kicks on op, started from .ic of every node in state, or from a nudge of op and on."""
+    if state:
+        start = "\n".join(f".ic v({node})={value:.12g}" for node, value in state.items())
+    else:
+        start = ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}"
+    writes = [f"wrdata {output} v(op)-v(on) v(op) v(on) v(xring.s3p) v(xring.s3n) v(vbn) v(vbp)"]
+    if state_output:
+        writes += ["set wr_vecnames", "set wr_singlescale", f"wrdata {state_output} all"]
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vctl vctrl 0 {vctrl:.6f}",
@@ -531,10 +539,10 @@ def kick_body(band, vctrl, kicks, step, stop, output):
         "Cspine clk 0 {cspine}",
         "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}", "Cclk clk 0 {cwire}",
         kick_source(kicks) if kicks else "",
-        ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}",
+        start,
         ".option method=trap",
         f".tran {step:.4g} {stop:.9g} 0 {step:.4g}",
-        control("run", f"wrdata {output} v(op)-v(on) v(op) v(on) v(xring.s3p) v(xring.s3n) v(vbn) v(vbp)"),
+        control("run", *writes),
     ]
     return "\n".join(lines)
 
@@ -571,17 +579,60 @@ def kick_step(period):
     return min(period / STEPS_PER_CYCLE, MAX_STEP)
 
 
+def read_state(path, stop, step):
+    """{node: voltage} at the last time point of a wrdata file of every vector, under a line of names.
+
+    Nodes inside the devices and branch currents carry a # in their names and
+    are left out, since .ic can't set them and the operating point under the
+    .ic values settles them. The last point must lie within two steps of stop.
+    """
+    try:
+        lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise JitterError(f"can't read {path}: {error}") from None
+    if len(lines) < 2:
+        raise JitterError(f"{path}: a line of names and a line of values are needed")
+    names, words = lines[0].split(), lines[-1].split()
+    if not names or names[0] != "time" or len(words) != len(names):
+        raise JitterError(f"{path}: {len(words)} values under {len(names)} names, the first of them not time")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise JitterError(f"{path}: not a number in its last line") from None
+    if not all(math.isfinite(value) for value in values):
+        raise JitterError(f"{path}: nan or inf in its last line")
+    if abs(values[0] - stop) > 2 * step:
+        raise JitterError(f"{path} ends at {values[0]:.6e} s, not at {stop:.6e} s")
+    state = {}
+    for name, value in zip(names[1:], values[1:]):
+        if "#" in name:
+            continue
+        if name in state:
+            raise JitterError(f"{path}: node {name} appears twice")
+        state[name] = value
+    missing = {"op", "on", "vbn", "vbp"} - set(state)
+    if missing:
+        raise JitterError(f"{path} lacks the nodes {sorted(missing)}")
+    return state
+
+
 def ring_period(sim, band, vctrl, frequency):
-    """Settled period of a kick-free start-up, at the kicked run's time step."""
+    """(settled period, state of every node at the end) of a kick-free start-up, at the kicked run's step.
+
+    The state file holds every vector at every point, so it is removed once read.
+    """
     step = kick_step(1 / frequency)
-    sim.run("jitter_period", kick_body(band, vctrl, [], step, PERIOD_RUN, "period.txt"), ["period.txt"])
+    body = kick_body(band, vctrl, [], step, PERIOD_RUN, "period.txt", state_output="state.txt")
+    sim.run("jitter_period", body, ["period.txt", "state.txt"])
     _, rising, _ = ring_edges(sim, "jitter_period", "period.txt")
     try:
         periods = [1 / measure.frequency(rising, PERIOD_RUN - (k + 1) * PERIOD_WINDOW, PERIOD_RUN - k * PERIOD_WINDOW)
                    for k in (2, 1, 0)]
     except measure.MeasureError as error:
         raise JitterError(f"jitter_period: {error}") from None
-    return settled_period(periods)
+    state = read_state(sim.folder / "state.txt", PERIOD_RUN, step)
+    (sim.folder / "state.txt").unlink()
+    return settled_period(periods), state
 
 
 def bias_points(table, rising, after, count=POINTS):
@@ -622,11 +673,15 @@ def node_capacitance(table, kicks, period, width=KICK_WIDTH):
 
 
 def ring_isf(sim, band, vctrl, frequency):
-    """(ISF samples in rad/C, bias points, figures, kick rows, q_max) of one kicked run."""
-    period = ring_period(sim, band, vctrl, frequency)
+    """(ISF samples in rad/C, bias points, figures, kick rows, q_max) of one kicked run.
+
+    The kicked run goes on from the kick-free run's end state, so the ring's
+    start-up is simulated once.
+    """
+    period, state = ring_period(sim, band, vctrl, frequency)
     kicks = kick_plan(LEAD, period)
     stop = kicks[-1][0] + (SETTLE_CYCLES + WINDOW_CYCLES + 1.5) * period
-    sim.run("jitter_kicks", kick_body(band, vctrl, kicks, kick_step(period), stop, "kicks.txt"), ["kicks.txt"])
+    sim.run("jitter_kicks", kick_body(band, vctrl, kicks, kick_step(period), stop, "kicks.txt", state), ["kicks.txt"])
     table, rising, falling = ring_edges(sim, "jitter_kicks", "kicks.txt")
 
     shifts = kick_shifts(rising, falling, kicks, period)

@@ -667,3 +667,53 @@ def test_kick_step_follows_the_period_up_to_its_bound():
     assert jitter.kick_step(150 * PS) == pytest.approx(150 * PS / jitter.STEPS_PER_CYCLE, rel=1e-12)
     assert jitter.kick_step(400 * PS) == jitter.MAX_STEP
     assert jitter.MAX_STEP < jitter.KICK_WIDTH / 2
+
+
+# ------------------------------------------------------------------------------
+# End state of the kick-free run
+# ------------------------------------------------------------------------------
+
+STATE_NAMES = " time  op  on  vbn  vbp  xring.s3p  n.xring.x1.nin1#di  vdd#branch"
+
+
+def state_file(tmp_path, lines):
+    path = tmp_path / "state.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_state_is_the_last_point_without_device_nodes_or_branches(tmp_path):
+    path = state_file(tmp_path, [STATE_NAMES,
+                                 " 4.9e-09 0.1 0.2 0.3 0.4 0.5 0.6 -0.01",
+                                 " 5.0e-09 0.41 0.29 0.31 0.38 0.52 0.61 -0.011"])
+    state = jitter.read_state(path, 5e-9, 1.6e-12)
+    assert state == {"op": 0.41, "on": 0.29, "vbn": 0.31, "vbp": 0.38, "xring.s3p": 0.52}
+
+
+@pytest.mark.parametrize("lines, stop", [
+    ([STATE_NAMES], 5e-9),                                                    # names only
+    ([STATE_NAMES, " 5.0e-09 0.41 0.29 0.31 0.38 0.52 0.61"], 5e-9),          # a value short
+    ([STATE_NAMES, " 5.0e-09 0.41 0.29 nan 0.38 0.52 0.61 -0.01"], 5e-9),     # nan
+    ([STATE_NAMES, " 5.0e-09 0.41 0.29 0,31 0.38 0.52 0.61 -0.01"], 5e-9),    # not a number
+    ([STATE_NAMES, " 4.0e-09 0.41 0.29 0.31 0.38 0.52 0.61 -0.01"], 5e-9),    # ends early
+    ([" clk op on vbn vbp", " 5.0e-09 0.4 0.41 0.29 0.31"], 5e-9),            # no time column
+    ([" time op on vbn", " 5.0e-09 0.41 0.29 0.31"], 5e-9),                   # vbp missing
+    ([" time op op on vbn vbp", " 5.0e-09 0.41 0.4 0.29 0.31 0.38"], 5e-9),   # op twice
+])
+def test_missing_or_garbled_state_fails(tmp_path, lines, stop):
+    with pytest.raises(JitterError):
+        jitter.read_state(state_file(tmp_path, lines), stop, 1.6e-12)
+    with pytest.raises(JitterError):
+        jitter.read_state(tmp_path / "absent.txt", stop, 1.6e-12)
+
+
+def test_kicked_deck_starts_from_the_state_and_a_fresh_one_from_a_nudge():
+    kicks = jitter.kick_plan(jitter.LEAD, 200 * PS)
+    warm = jitter.kick_body(7, 0.3, kicks, 1.6e-12, 40e-9, "kicks.txt", {"op": 0.41, "xring.s3p": 0.52})
+    assert ".ic v(op)=0.41\n.ic v(xring.s3p)=0.52" in warm
+    assert "vdd/2+0.05" not in warm and "wrdata state" not in warm
+    fresh = jitter.kick_body(7, 0.3, [], 1.6e-12, jitter.PERIOD_RUN, "period.txt", state_output="state.txt")
+    assert ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05}" in fresh
+    assert fresh.index("wrdata period.txt") < fresh.index("set wr_vecnames") < fresh.index("wrdata state.txt all")
+    # kicks start at the same ring time as after a start-up of their own
+    assert jitter.PERIOD_RUN + jitter.LEAD == pytest.approx(8e-9, rel=1e-12)
