@@ -15,6 +15,7 @@ import json
 import math
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -40,9 +41,10 @@ TRIM_K = 760
 TRIM_RANGE = (1, 31)
 
 # ring runs
-RING_SETTLE = 3.5e-9           # replica and band plates after a start or a vctrl step
+RING_SETTLE = 1.5e-9           # from a balanced start, within 0.01% of the settled frequency
 RING_WINDOW = 1.2e-9           # 2.7 to 7 cycles, within 0.01% of a 2 ns window at ss
-RING_RAMP = 0.1e-9
+RING_KICK = 0.05               # second stage apart at the start, the other stages balanced
+BALANCE_TOLERANCE = 1e-3       # op and on at the operating point
 STEPS_PER_CYCLE = 50
 STEPS_ACCEPTED = 40            # below this the run is repeated with the measured frequency
 RING_STEP_CAP = 4e-12          # the converter's edges stall the solver at longer steps
@@ -364,25 +366,37 @@ def pwl(points):
 # Ring, open loop through the replica
 # ------------------------------------------------------------------------------
 
-def ring_windows(count):
-    """(start, stop) of the measurement window of each of count levels in one ring run."""
-    windows = []
-    stop = 0.0
-    for index in range(count):
-        start = stop + (RING_RAMP if index else 0.0) + RING_SETTLE
-        stop = start + RING_WINDOW
-        windows.append((start, stop))
-    return windows
+def ring_window():
+    """(start, stop) of the measurement window of a ring run."""
+    return RING_SETTLE, RING_SETTLE + RING_WINDOW
+
+
+def read_balance(text, name):
+    """Common voltage of op and on from a printed operating point, which must be balanced."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*v\((op|on)\)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name}: can't read {line.strip()!r}") from None
+    if set(found) != {"op", "on"}:
+        raise BenchError(f"{name}: no operating point of op and on in the log")
+    if abs(found["op"] - found["on"]) > BALANCE_TOLERANCE:
+        raise BenchError(f"{name}: op and on rest {found['op'] - found['on']:+.4g} V apart, not balanced")
+    return (found["op"] + found["on"]) / 2
 
 
 class Ring:
-    """Ring frequencies at (band, level), each point run once."""
+    """Ring frequencies at (band, level), each point run once from a balanced start."""
 
     def __init__(self, sim, vdd, log):
         self.sim = sim
         self.vdd = vdd
         self.log = log
         self.measured = {}
+        self.balances = {}
         self.retries = 0
         self.cap = RING_STEP_CAP
 
@@ -390,7 +404,8 @@ class Ring:
         """Upper estimate of the frequency at (band, level) from the points run so far.
 
         A code adds about 4.5 fF a step to some 27 fF on each node, so the period
-        is scaled by 6 + code. The first run of all has nothing to go on.
+        is scaled by 6 + code. The first run of all has nothing to go on and starts
+        at the step cap, since a ring too fast for it is rerun by the steps-accepted rule.
         """
         same = {code: frequency for (code, other), frequency in self.measured.items() if other == level}
         faster = [code for code in same if code <= band]
@@ -403,17 +418,12 @@ class Ring:
         if middle:
             nearest = min(middle, key=lambda code: abs(code - band))
             return middle[nearest] * (6 + nearest) / (6 + band) * (1.75 if level > SEARCH_LEVEL else 1.0)
-        return 12e9
+        return 1 / (STEPS_PER_CYCLE * self.cap)
 
-    def body(self, band, levels, step):
-        windows = ring_windows(len(levels))
-        points = [(0.0, levels[0] * self.vdd)]
-        for index, level in enumerate(levels[1:], 1):
-            points += [(windows[index - 1][1], levels[index - 1] * self.vdd),
-                       (windows[index - 1][1] + RING_RAMP, level * self.vdd)]
-        lines = [
+    def circuit(self, band, vctrl):
+        return [
             "Vdd vdd 0 {vdd}",
-            f"Vctl vctrl 0 {pwl(points)}",
+            f"Vctl vctrl 0 {vctrl:.6f}",
             "xrep vctrl vbn vbp vdd 0 replica",
             f"xring vbn vbp {code_nodes(band, 5)} op on vdd 0 ring",
             "xd2s op on clk vdd 0 d2s",
@@ -421,28 +431,56 @@ class Ring:
             "Cspine clk 0 {cspine}",
             "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", "Cop op 0 {cwire}", "Con on 0 {cwire}",
             "Cclk clk 0 {cwire}", "Cq q 0 {cwire}",
+        ]
+
+    def balance(self, level):
+        """Common voltage of op and on at the operating point of the level, run once a level.
+
+        The band plates hang on the ring nodes through capacitors alone, so code 0
+        serves every band.
+        """
+        if level not in self.balances:
+            name = f"ring_op_{round(level * 100):02d}"
+            lines = self.circuit(0, level * self.vdd) + [
+                ".nodeset v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
+                ".control", "op", "print v(op) v(on)", ".endc",
+            ]
+            self.sim.run(name, "\n".join(lines), [])
+            self.balances[level] = read_balance((self.sim.folder / f"{name}.log").read_text(errors="replace"), name)
+        return self.balances[level]
+
+    def body(self, band, level, step, balance):
+        # Every stage starts at the common voltage and the second alone is pulled apart, so the
+        # band plates are not knocked as the ring starts. Held apart at op and on, the other
+        # stages latched and the first level read 0.04% low after 3.5 ns at tt.
+        nodes = ["op", "on"] + [f"xring.s{stage}{side}" for stage in (1, 2, 3) for side in "pn"]
+        kicks = {"xring.s2p": RING_KICK, "xring.s2n": -RING_KICK}
+        start = " ".join(f"v({node})={balance + kicks.get(node, 0.0):.6f}" for node in nodes)
+        lines = self.circuit(band, level * self.vdd) + [
             # the prescaler's dynamic nodes are held by leakage alone at DC, so they start in a valid state
-            ".ic v(op)={vdd/2+0.05} v(on)={vdd/2-0.05} v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
+            f".ic {start} v(clk)=0 v(xpresc.a)={{vdd}} v(xpresc.b)=0",
             ".option method=trap",
-            f".tran 1p {windows[-1][1]:.6g} 0 {step:.4g}",
+            f".tran 1p {ring_window()[1]:.6g} 0 {step:.4g}",
             ".control", "run", "wrdata ring.txt v(op)-v(on)", ".endc",
         ]
         return "\n".join(lines)
 
     def sweep(self, band, levels):
-        """Run the levels of one band not yet measured, rising, in one transient."""
-        levels = sorted(level for level in set(levels) if (band, level) not in self.measured)
-        if not levels:
-            return
-        planned = max(self.planned(band, level) for level in levels)
-        name = f"ring_b{band:02d}_" + "_".join(f"{round(level * 100):02d}" for level in levels)
+        """Run the levels of one band not yet measured, rising, each in a run of its own."""
+        for level in sorted(level for level in set(levels) if (band, level) not in self.measured):
+            self.run_level(band, level)
+
+    def run_level(self, band, level):
+        planned = self.planned(band, level)
+        name = f"ring_b{band:02d}_{round(level * 100):02d}"
+        balance = self.balance(level)
         step = min(1 / (STEPS_PER_CYCLE * planned), self.cap)
         rerun = 0
         stalled = False
         for attempt in range(RING_ATTEMPTS):
             run = name + (f"_retry{attempt}" if attempt else "")
             try:
-                self.sim.run(run, self.body(band, levels, step), ["ring.txt"])
+                self.sim.run(run, self.body(band, level, step, balance), ["ring.txt"])
             except StallError as error:
                 self.log.append({"run": run, "rerun": "stalled", "step_s": step, "error": str(error)})
                 self.retries += 1
@@ -451,17 +489,16 @@ class Ring:
                 continue
             table = measure.read_wrdata(self.sim.folder / "ring.txt", ["diff"])
             edges = measure.crossings(table["time"], table["diff"], 0.0, "rise")
-            windows = ring_windows(len(levels))
-            found = {level: measure.frequency(edges, *windows[index]) for index, level in enumerate(levels)}
-            fastest = max(found.values())
-            if 1 / (fastest * step) >= STEPS_ACCEPTED:
+            frequency = measure.frequency(edges, *ring_window())
+            if 1 / (frequency * step) >= STEPS_ACCEPTED:
                 break
-            self.log.append({"run": run, "rerun": "too few steps a cycle", "planned_hz": planned, "found_hz": fastest})
+            self.log.append({"run": run, "rerun": "too few steps a cycle", "planned_hz": planned,
+                             "found_hz": frequency})
             self.retries += 1
             rerun += 1
             if rerun == 2:
-                raise BenchError(f"{name} ran at {fastest / 1e9:.3f} GHz, beyond its own step of {step:.3g} s")
-            planned = fastest * 1.05
+                raise BenchError(f"{name} ran at {frequency / 1e9:.3f} GHz, beyond its own step of {step:.3g} s")
+            planned = frequency * 1.05
             step = min(1 / (STEPS_PER_CYCLE * planned), self.cap)
         else:
             raise BenchError(f"{name} gave no accepted run in {RING_ATTEMPTS} attempts")
@@ -470,10 +507,9 @@ class Ring:
         # every later run starts from the step that has just run clean.
         if stalled:
             self.cap = min(self.cap, step)
-        for level, frequency in found.items():
-            self.measured[(band, level)] = frequency
-            self.log.append({"run": run, "band": band, "level": level, "f_hz": frequency,
-                             "steps_per_cycle": 1 / (frequency * step)})
+        self.measured[(band, level)] = frequency
+        self.log.append({"run": run, "band": band, "level": level, "f_hz": frequency,
+                         "steps_per_cycle": 1 / (frequency * step)})
 
     def frequency(self, band, level):
         if (band, level) not in self.measured:

@@ -440,7 +440,7 @@ def instance(deck, name):
 
 
 def test_ring_runs_drive_the_converter_spine_and_prescaler():
-    deck = pump.Ring(None, VDD_SS, []).body(5, [0.3, 0.7], 4e-12)
+    deck = pump.Ring(None, VDD_SS, []).body(5, 0.3, 4e-12, 0.33)
     assert instance(deck, "xring")[-5:] == ["op", "on", "vdd", "0", "ring"]
     assert instance(deck, "xd2s") == ["xd2s", "op", "on", "clk", "vdd", "0", "d2s"]
     assert instance(deck, "xpresc")[1] == "clk" and instance(deck, "xpresc")[-1] == "presc"
@@ -476,20 +476,49 @@ def tran(deck):
     return float(words[2]), float(words[4])
 
 
-def test_ring_levels_settle_from_the_start_and_after_their_ramp():
-    windows = pump.ring_windows(2)
-    assert windows[0] == pytest.approx((pump.RING_SETTLE, pump.RING_SETTLE + pump.RING_WINDOW))
-    start = windows[0][1] + pump.RING_RAMP + pump.RING_SETTLE
-    assert windows[1] == pytest.approx((start, start + pump.RING_WINDOW))
+def test_ring_level_settles_from_the_start_then_is_measured():
+    assert pump.ring_window() == pytest.approx((pump.RING_SETTLE, pump.RING_SETTLE + pump.RING_WINDOW))
 
 
-def test_ring_run_ends_with_its_last_window_and_ramps_after_each():
-    deck = pump.Ring(None, VDD_SS, []).body(5, [0.3, 0.7], 4e-12)
-    windows = pump.ring_windows(2)
-    assert tran(deck) == pytest.approx((windows[1][1], 4e-12))
-    source = next(text for text in deck.splitlines() if text.startswith("Vctl"))
-    moments = [float(word) for word in source.split("PWL(")[1].rstrip(")").split()[::2]]
-    assert moments == pytest.approx([0.0, windows[0][1], windows[0][1] + pump.RING_RAMP])
+def test_ring_run_ends_with_its_window_at_a_held_level():
+    deck = pump.Ring(None, VDD_SS, []).body(5, 0.7, 4e-12, 0.33)
+    assert tran(deck) == pytest.approx((pump.ring_window()[1], 4e-12))
+    assert instance(deck, "Vctl") == ["Vctl", "vctrl", "0", f"{0.7 * VDD_SS:.6f}"]
+
+
+def start_voltages(deck):
+    line = next(text for text in deck.splitlines() if text.startswith(".ic"))
+    return dict(word[2:].split(")=") for word in line.split()[1:])
+
+
+def test_ring_starts_balanced_with_the_second_stage_pulled_apart():
+    voltages = start_voltages(pump.Ring(None, VDD_SS, []).body(5, 0.3, 4e-12, 0.33))
+    balanced = ["op", "on", "xring.s1p", "xring.s1n", "xring.s3p", "xring.s3n"]
+    assert {node: float(voltages[node]) for node in balanced} == pytest.approx(dict.fromkeys(balanced, 0.33))
+    assert float(voltages["xring.s2p"]) == pytest.approx(0.38)
+    assert float(voltages["xring.s2n"]) == pytest.approx(0.28)
+    assert voltages["xpresc.a"] == "{vdd}" and voltages["xpresc.b"] == "0" and voltages["clk"] == "0"
+
+
+def test_balance_of_a_printed_operating_point():
+    text = "Circuit: x\nv(op) = 3.550714e-01\nv(on) = 3.550720e-01\n"
+    assert pump.read_balance(text, "ring_op_30") == pytest.approx(0.3550717, abs=1e-9)
+    assert pump.read_balance("v(on) = 0.3\nv(op) = 0.3006\n", "ring_op_30") == pytest.approx(0.3003)
+
+
+def test_unbalanced_operating_point_fails_either_way():
+    for text in ("v(op) = 0.40\nv(on) = 0.30\n", "v(op) = 0.30\nv(on) = 0.40\n"):
+        with pytest.raises(BenchError, match="not balanced"):
+            pump.read_balance(text, "ring_op_30")
+
+
+def test_missing_or_garbled_operating_point_fails():
+    with pytest.raises(BenchError, match="no operating point"):
+        pump.read_balance("v(op) = 0.35\n", "ring_op_30")
+    with pytest.raises(BenchError, match="no operating point"):
+        pump.read_balance("", "ring_op_30")
+    with pytest.raises(BenchError, match="can't read"):
+        pump.read_balance("v(op) = 0.35\nv(on) = 0.3.5\n", "ring_op_30")
 
 
 def test_zero_charge_search_window_fits_ahead_of_the_first_edge():
@@ -515,8 +544,13 @@ class StallingSimulator:
         self.stalls = stalls
         self.frequency = frequency
         self.steps = []
+        self.operating_points = []
 
     def run(self, name, body, outputs):
+        if ".tran" not in body:
+            self.operating_points.append(name)
+            (self.folder / f"{name}.log").write_text("v(op) = 3.3e-01\nv(on) = 3.3e-01\n")
+            return
         self.steps.append(float(body.split(".tran 1p ")[1].split()[2]))
         if len(self.steps) <= self.stalls:
             raise pump.StallError(f"ngspice stalled in {name}")
@@ -544,6 +578,33 @@ def test_later_ring_runs_start_from_the_step_that_ran_clean(tmp_path):
     ring.frequency(21, 0.5)
     assert sim.steps == pytest.approx([4e-12, 3.2e-12, 3.2e-12], rel=1e-3, abs=0)
     assert ring.retries == 1
+
+
+def test_first_ring_run_starts_at_the_step_cap(tmp_path):
+    sim = StallingSimulator(tmp_path, 0, 3.1e9)
+    ring = pump.Ring(sim, VDD_SS, [])
+    assert ring.frequency(16, 0.5) == pytest.approx(3.1e9, rel=1e-3)
+    assert sim.steps == pytest.approx([4e-12], rel=1e-3, abs=0)
+    assert ring.retries == 0
+
+
+def test_first_ring_run_too_fast_for_the_cap_reruns_finer(tmp_path):
+    # 7 GHz gets 36 steps a cycle at 4 ps, under the 40 accepted
+    sim = StallingSimulator(tmp_path, 0, 7.0e9)
+    ring = pump.Ring(sim, VDD_SS, [])
+    assert ring.frequency(16, 0.5) == pytest.approx(7.0e9, rel=1e-3)
+    assert sim.steps[0] == pytest.approx(4e-12, rel=1e-3)
+    assert sim.steps[1] == pytest.approx(1 / (50 * 7.0e9 * 1.05), rel=2e-3)
+    assert ring.retries == 1
+
+
+def test_operating_point_runs_once_a_level(tmp_path):
+    sim = StallingSimulator(tmp_path, 0, 3.1e9)
+    ring = pump.Ring(sim, VDD_SS, [])
+    ring.sweep(16, [0.3, 0.7, 0.5])
+    ring.sweep(17, [0.3, 0.7, 0.5])
+    assert sim.operating_points == ["ring_op_30", "ring_op_50", "ring_op_70"]
+    assert len(sim.steps) == 6 and ring.balances == pytest.approx({0.3: 0.33, 0.5: 0.33, 0.7: 0.33})
 
 
 def test_ring_run_that_always_stalls_fails(tmp_path):
