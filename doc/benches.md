@@ -168,8 +168,10 @@ Code 0 first runs alone at vctrl = vdd (f_top_ghz), with a step for 25 GHz, and 
 frequency. The codes then run from 0 to 31. Code 0 has a maximum step of a fiftieth of the top
 period. Each later code is expected at the ratio of the last two codes, level by level, and has a
 maximum step of a fiftieth of the period 2% above that estimate at 0.75 vdd, and windows counted at
-3% below it (code 1 is taken as 0.85 of code 0 for its windows). No step is above 4 ps, since the
-converter's edges stall the solver at longer steps. A run faster than its step allows is repeated
+3% below it (code 1 is taken as 0.85 of code 0 for its windows). No step is above the
+longer of 4 ps and a twentieth of the top period (4 ps at tt and ff, 6.0 ps at ss), since the
+converter's edges stall the solver at longer steps (note "Tuning bench CPU time at the 4 ps step
+bound"). A run faster than its step allows is repeated
 at a step from its own frequencies, a run whose window holds too few whole cycles is repeated with
 longer windows, and a run that stalls is repeated at 0.8 times the step, four attempts in all. A run
 whose waveform ends short of its stop time with no error counts as a stall (note "Tuning runs that
@@ -243,8 +245,10 @@ from a source, and its output drives the converter, which carries the spine and 
 low. Each ring run is stepped at a fiftieth of the expected period and never above 4 ps, because the
 converter's edges stall the solver at longer steps. A run that still stalls, as many do at ff, is
 repeated at 0.8 of its step (ring_retries), and every later run of the corner starts from the step
-that ran clean. Each level settles for 3.5 ns from the operating point or after a 0.1 ns ramp of
-vctrl, and the frequency is taken over the next 1.2 ns. The ring's gain at each channel's locked
+that ran clean. Each level has its own run, which starts balanced: an operating point at that
+vctrl gives the common voltage of op and on, every stage starts there by `.ic`, and only the second
+stage is pulled ±50 mV apart, so that the band plates are not knocked. The level settles for 1.5 ns
+and the frequency is taken over the next 1.2 ns (note "Pump bench ring runs from a balanced start"). The ring's gain at each channel's locked
 vctrl comes from a parabola through the band's three points.
 
 unit_ua is the pump's current for one code step, into vctrl held at 0.5 vdd. The charge sweep drives
