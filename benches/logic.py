@@ -55,6 +55,7 @@ COUNT_TOLERANCE  = 1               # edges between a window count and the fit's 
 LEVEL_KEYS       = {0: "0.5", 1: "0.3", 2: "0.7"}
 LEVEL_CYCLES     = {0: 64, 1: 128, 2: 128}
 LOOP_SPECS       = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": "max"}
+COUNT_TICK_S     = 200e-12         # model tick of the cases whose figures are whole counts and cycles
 
 
 # Cases that miss for a known reason. Each still runs, and one that passes must be taken off the list.
@@ -467,6 +468,12 @@ class Bench:
     def run(self, name, params, n, **options):
         return logic_run.cold_start(params, n, self.folder / name, rtl=self.rtl, **options)
 
+    # The open-loop, direct-feedback and refused-ratio cases print only what the logic counts, the
+    # cycles it takes and its register reads, so they run on a coarser model tick. Every other case
+    # prints a band, a trim, a lock time or a vctrl span and keeps the 50 ps tick.
+    def run_counted(self, name, params, n, **options):
+        return self.run(name, params, n, tick_s=COUNT_TICK_S, **options)
+
     def record(self, name, passed, figures, notes=()):
         self.results.append((name, passed, figures))
         text = " ".join(f"{key}={value:.4g}" if isinstance(value, float) else f"{key}={value}"
@@ -573,7 +580,7 @@ class Bench:
         params = self.fits["tt"]
         for label, p, s in REFUSED:
             name = f"refused_{label}"
-            result = self.run(name, params, 20, refused_write=p | s << 4, action_at=200, hold_cycles=200)
+            result = self.run_counted(name, params, 20, refused_write=p | s << 4, action_at=200, hold_cycles=200)
             error = result.get("log_write_error", [0])[0]
             status = int(result.get("log_status_after_write", [0])[0])
             ratio = int(result.get("log_ratio_after_write", [-1])[0])
@@ -605,8 +612,8 @@ class Bench:
     # feedback driven by the testbench
     def direct_feedback(self):
         params = self.fits["tt"]
-        result = self.run("aligned_jitter", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
-                          hold_cycles=DIRECT_HELD, action_delay=0)
+        result = self.run_counted("aligned_jitter", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
+                                  hold_cycles=DIRECT_HELD, action_delay=0)
         period = 1 / params["fref"]
         # Release and lock fall on reference edges, so the count is whole up to rounding of the times.
         cycles = round((result["locks"][0] - result["releases"][0]) / period, 6) \
@@ -618,8 +625,8 @@ class Bench:
                                                "held_cycles": held})
 
         # An error e slips the feedback half a period against the sampling edge within 1/(2e) cycles.
-        result = self.run("frequency_error", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
-                          fb_error=FB_ERROR, hold_cycles=2000)
+        result = self.run_counted("frequency_error", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
+                                  fb_error=FB_ERROR, hold_cycles=2000)
         actions = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
         cycles = cycles_to_loss(result["losses"], actions[0], period) if actions else None
         passed = cycles is not None and cycles <= 1 / FB_ERROR + LOSS_CYCLES_MAX
@@ -630,7 +637,7 @@ class Bench:
         params = self.fits["tt"]
         for error in OPEN_ERRORS:
             name = f"open_{error_label(error)}"
-            result = self.run(name, params, 20, open_error=error, limit_cycles=OPEN_LIMIT)
+            result = self.run_counted(name, params, 20, open_error=error, limit_cycles=OPEN_LIMIT)
             passed = (not result["locked"] and result["fail"] and len(result["releases"]) == TRIES
                       and tries_seen(result) == TRIES)
             self.record(name, passed, {"error_pct": error * 100, "locks": len(result["locks"]),

@@ -280,13 +280,13 @@ def summary(log, cpu_s=0.0):
 # Runs
 # ------------------------------------------------------------------------------
 
-def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=None, **options):
+def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=None, tick_s=TICK_S, **options):
     """One cold start of channel n: vctrl and the R-C1 node at 0 V, reset, RATIO write, run.
 
     until="release" ends the run at the first release. changes sets dotted
     parameters on a copy of params, and later is a second parameter set whose
-    ring fit the ring runs on from the action after lock. Other options are
-    the testbench settings of DEFAULTS.
+    ring fit the ring runs on from the action after lock, and tick_s is the
+    model tick. Other options are the testbench settings of DEFAULTS.
     """
     if until not in ("lock", "release"):
         raise LogicRunError(f"until must be lock or release, not {until!r}")
@@ -301,7 +301,7 @@ def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=No
         (folder / "later.svh").write_text(later_header(later))
         settings["later"] = 1
     sources = rtl_sources(rtl) + [TESTBENCH]
-    log, cpu = phase_step.simulate(params, "cueva_logic_tb", sources, settings, folder, tick_s=TICK_S)
+    log, cpu = phase_step.simulate(params, "cueva_logic_tb", sources, settings, folder, tick_s=tick_s)
     result = summary(log, cpu)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result

@@ -572,3 +572,47 @@ def test_loop_worst_either_order():
         assert (narrowest["n"], widest["n"], highest["n"]) == (14, 17, 11)
     with pytest.raises(logic.BenchError):
         logic.loop_worst([])
+
+
+# ------------------------------------------------------------------------------
+# Model tick
+# ------------------------------------------------------------------------------
+
+def test_counted_cases_take_the_coarse_tick(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(logic_run, "cold_start", lambda params, n, folder, **options: calls.append(options))
+    bench = logic.Bench({}, tmp_path)
+    bench.run_counted("open_plus1", {}, 20, open_error=0.01)
+    bench.run("cold_tt_n20", {}, 20)
+    assert calls[0]["tick_s"] == pytest.approx(200e-12, rel=1e-12) and calls[0]["open_error"] == 0.01
+    assert "tick_s" not in calls[1]
+    assert logic_run.TICK_S == pytest.approx(50e-12, rel=1e-12)
+
+
+def test_cold_start_passes_its_tick_to_the_model(tmp_path, monkeypatch):
+    ticks = []
+
+    def simulate(params, top, sources, settings, folder, tick_s, bands=None):
+        ticks.append(tick_s)
+        return phase_step.read_log(write_log(tmp_path / "edges.txt", marks_text(ROWS) + window_text(WINDOWS) + reads())), 1.0
+
+    monkeypatch.setattr(phase_step, "simulate", simulate)
+    params = {"corner": "tt"}
+    logic_run.cold_start(params, 20, tmp_path / "default")
+    logic_run.cold_start(params, 20, tmp_path / "coarse", tick_s=200e-12)
+    assert ticks == [logic_run.TICK_S, 200e-12]
+
+
+def fit_params():
+    return json.loads((ROOT / "model" / "fits" / "tt.json").read_text())["params"]
+
+
+def test_header_carries_the_tick():
+    assert "`define CUEVA_TICK_S         2.0000000000000001e-10" in phase_step.params_header(fit_params(), 200e-12)
+    assert "`define CUEVA_TICK_S         5.0000000000000002e-11" in phase_step.params_header(fit_params(), 50e-12)
+
+
+@pytest.mark.parametrize("tick", [0.0, -50e-12, float("nan"), "50ps"])
+def test_garbled_tick_fails(tick):
+    with pytest.raises(SimulationError, match="tick_s"):
+        phase_step.params_header(fit_params(), tick)

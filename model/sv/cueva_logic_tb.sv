@@ -134,21 +134,26 @@ module cueva_logic_tb;
   // ------------------------------------------------------------------------------
   // vctrl extremes between marks
   // ------------------------------------------------------------------------------
-  real low  = 1e9;
-  real high = -1e9;
+  // The extremes sit in a real array, which Icarus reads faster than a real
+  // variable, since vctrl moves at every model tick.
+  localparam int NOW  = 0;
+  localparam int LOW  = 1;
+  localparam int HIGH = 2;
+  real span [0:2] = '{0.0, 1e9, -1e9};
 
   always @(vctrl) begin
-    if (vctrl < low)  low  = vctrl;
-    if (vctrl > high) high = vctrl;
+    span[NOW] = vctrl;
+    if (span[NOW] < span[LOW])  span[LOW]  = span[NOW];
+    if (span[NOW] > span[HIGH]) span[HIGH] = span[NOW];
   end
 
   task automatic mark(input integer kind);
     log_value("mark_time", $realtime);
     log_value("mark_kind", kind);
-    log_value("span_min", low > high ? vctrl : low);
-    log_value("span_max", low > high ? vctrl : high);
-    low  = vctrl;
-    high = vctrl;
+    log_value("span_min", span[LOW] > span[HIGH] ? vctrl : span[LOW]);
+    log_value("span_max", span[LOW] > span[HIGH] ? vctrl : span[HIGH]);
+    span[LOW]  = vctrl;
+    span[HIGH] = vctrl;
   endtask
 
   // ------------------------------------------------------------------------------
@@ -315,7 +320,7 @@ module cueva_logic_tb;
     if (`RUN_DRIFT != 1.0)
       fork
         for (int step = 1; step <= `RUN_DRIFT_RAMP; step++) begin
-          model.osc.drift = 1.0 + (`RUN_DRIFT - 1.0) * step / `RUN_DRIFT_RAMP;
+          model.osc.hook[model.osc.DRIFT] = 1.0 + (`RUN_DRIFT - 1.0) * step / `RUN_DRIFT_RAMP;
           @(posedge refclk);
         end
       join_none
@@ -348,7 +353,7 @@ module cueva_logic_tb;
     model.osc.later_fit = `LATER_FIT;
     fork
       for (int step = 1; step <= `RUN_DRIFT_RAMP; step++) begin
-        model.osc.later = 1.0 * step / `RUN_DRIFT_RAMP;
+        model.osc.hook[model.osc.LATER_SHARE] = 1.0 * step / `RUN_DRIFT_RAMP;
         @(posedge refclk);
       end
     join_none

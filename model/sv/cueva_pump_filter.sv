@@ -25,19 +25,43 @@ module cueva_pump_filter #(
   output real               vctrl
 );
 
-  real        v;              // vctrl, on C2
-  real        z;              // R-C1 node
-  realtime    last;
-
   // x' = A x + u for x = (v, z), held between input changes
   real        a, b, c, d;
   real        u1, u2;
   real        l1, l2;         // eigenvalues of A, l1 the smaller in size
-  real        p11, p12, p21, p22, q1, q2;   // one tick
 
-  function automatic real per_code(input logic [1983:0] words, input logic [4:0] code);
-    return code == 5'd0 ? 0.0 : $bitstoreal(words[(int'(code) - 1) * 64 +: 64]);
-  endfunction
+  // Values read at every tick sit in one real array, because Icarus reads a
+  // real variable through VPI but an array word directly, at about a quarter
+  // of the cost.
+  localparam int V           = 0;   // vctrl, on C2
+  localparam int Z           = 1;   // R-C1 node
+  localparam int LAST        = 2;
+  localparam int P11         = 3;   // one-tick propagator
+  localparam int P12         = 4;
+  localparam int P21         = 5;
+  localparam int P22         = 6;
+  localparam int Q1          = 7;
+  localparam int Q2          = 8;
+  localparam int NOW         = 9;
+  localparam int SPAN        = 10;
+  localparam int NEXT        = 11;
+  localparam int CLOCK       = 12;  // femtoseconds at the last tick
+  real        r [0:12];
+
+  // pump currents by code, code 0 off
+  real        up_a [0:31];
+  real        dn_a [0:31];
+
+  // The tick takes its time from its own count in place of $realtime, which
+  // is a system call. Both give exactly the femtoseconds over 1e15, as long
+  // as the precision stays 1 fs.
+  localparam real TICK_FS = longint'(TICK_S * 1.0e15);
+
+  initial begin
+    #(TICK_S);
+    if ($realtime != TICK_FS / 1.0e15)
+      $fatal(1, "a tick of %g s is not %0.0f fs", TICK_S, TICK_FS);
+  end
 
   function automatic real growth(input real rate, input real span);
     real x;
@@ -69,17 +93,15 @@ module cueva_pump_filter #(
   endtask
 
   task automatic advance;
-    real span, next;
-
-    span = $realtime - last;
-    last = $realtime;
-    if (span <= 0.0) return;
-    if (span > 0.999999 * TICK_S && span < 1.000001 * TICK_S) begin
-      next = p11 * v + p12 * z + q1;
-      z    = p21 * v + p22 * z + q2;
-      v    = next;
-    end else
-      propagate(span, v, z, v, z);
+    r[NOW]  = $realtime;
+    r[SPAN] = r[NOW] - r[LAST];
+    r[LAST] = r[NOW];
+    if (r[SPAN] > 0.999999 * TICK_S && r[SPAN] < 1.000001 * TICK_S) begin
+      r[NEXT] = r[P11] * r[V] + r[P12] * r[Z] + r[Q1];
+      r[Z]    = r[P21] * r[V] + r[P22] * r[Z] + r[Q2];
+      r[V]    = r[NEXT];
+    end else if (r[SPAN] > 0.0)
+      propagate(r[SPAN], r[V], r[Z], r[V], r[Z]);
   endtask
 
   // ------------------------------------------------------------------------------
@@ -89,7 +111,7 @@ module cueva_pump_filter #(
     real  current, conductance, level, half, spread;
     logic tap;
 
-    current = LEAK_A + (up === 1'b1 ? per_code(UP_A, t) : 0.0) - (dn === 1'b1 ? per_code(DN_A, t) : 0.0);
+    current = LEAK_A + (up === 1'b1 ? up_a[t] : 0.0) - (dn === 1'b1 ? dn_a[t] : 0.0);
 
     // lvl 11 selects no tap
     tap = 1'b1;
@@ -118,22 +140,36 @@ module cueva_pump_filter #(
     l1     = conductance * (2.0 / R_OHM + conductance) / (C1_F * C2_F) / l2;
 
     // one-tick propagator
-    propagate(TICK_S, 0.0, 0.0, q1, q2);
-    propagate(TICK_S, 1.0, 0.0, p11, p21);
-    propagate(TICK_S, 0.0, 1.0, p12, p22);
-    p11 = p11 - q1;
-    p21 = p21 - q2;
-    p12 = p12 - q1;
-    p22 = p22 - q2;
+    propagate(TICK_S, 0.0, 0.0, r[Q1], r[Q2]);
+    propagate(TICK_S, 1.0, 0.0, r[P11], r[P21]);
+    propagate(TICK_S, 0.0, 1.0, r[P12], r[P22]);
+    r[P11] = r[P11] - r[Q1];
+    r[P21] = r[P21] - r[Q2];
+    r[P12] = r[P12] - r[Q1];
+    r[P22] = r[P22] - r[Q2];
   endtask
 
   // ------------------------------------------------------------------------------
   // Output
   // ------------------------------------------------------------------------------
-  initial begin
-    v     = START_V;
-    z     = START_V;
-    last  = 0.0;
+  // The currents are unpacked once, because Icarus builds a wide parameter
+  // afresh at every use.
+  initial begin : start
+    logic [1983:0] words;
+
+    up_a[0] = 0.0;
+    dn_a[0] = 0.0;
+    words   = UP_A;
+    for (int code = 1; code < 32; code++)
+      up_a[code] = $bitstoreal(words[(code - 1) * 64 +: 64]);
+    words = DN_A;
+    for (int code = 1; code < 32; code++)
+      dn_a[code] = $bitstoreal(words[(code - 1) * 64 +: 64]);
+
+    r[V]     = START_V;
+    r[Z]     = START_V;
+    r[LAST]  = 0.0;
+    r[CLOCK] = 0.0;
     update;
     vctrl = START_V;
 
@@ -144,12 +180,23 @@ module cueva_pump_filter #(
   always @(up or dn or t or cal or lvl) begin
     advance;
     update;
-    vctrl = v;
+    vctrl = r[V];
   end
 
+  // The tick repeats advance inline, since a task call costs Icarus more than
+  // the step itself.
   always #(TICK_S) begin
-    advance;
-    vctrl = v;
+    r[CLOCK] = r[CLOCK] + TICK_FS;
+    r[NOW]   = r[CLOCK] / 1.0e15;
+    r[SPAN]  = r[NOW] - r[LAST];
+    r[LAST]  = r[NOW];
+    if (r[SPAN] > 0.999999 * TICK_S && r[SPAN] < 1.000001 * TICK_S) begin
+      r[NEXT] = r[P11] * r[V] + r[P12] * r[Z] + r[Q1];
+      r[Z]    = r[P21] * r[V] + r[P22] * r[Z] + r[Q2];
+      r[V]    = r[NEXT];
+    end else if (r[SPAN] > 0.0)
+      propagate(r[SPAN], r[V], r[Z], r[V], r[Z]);
+    vctrl = r[V];
   end
 
 endmodule

@@ -27,7 +27,7 @@ module model_sv_filter_tb;
     for (k = 0; k < `RUN_SAMPLES; k = k + 1) begin
       #(`RUN_SAMPLE_S);
       log_value("vctrl", vctrl);
-      log_value("node", filter.z);
+      log_value("node", filter.r[filter.Z]);
     end
     log_end();
   end
