@@ -381,7 +381,10 @@ judged, fails the bench after the other figures are printed.
 ### 1.8 Logic
 
 The logic bench (`benches/logic.py`) runs the RTL of `rtl/` with the SystemVerilog loop model in
-Icarus (`model/logic_run.py`, testbench `model/sv/cueva_logic_tb.sv`) at a 50 ps tick. It takes
+Icarus (`model/logic_run.py`, testbench `model/sv/cueva_logic_tb.sv`) at a 50 ps tick, and the
+eleven cases whose lines print only counts, cycles and register reads (the open loops,
+aligned_jitter, frequency_error and the refused RATIO writes) at 200 ps (note "Logic bench CPU
+time in Icarus"). It takes
 the model's parameters from the committed fits in `model/fits/`, which `make fits` writes from the
 model bench at tt, ss, ff and the four crossings with the checksum of every block file. The bench
 fails when a fits file is missing or a block has changed since its fits were made. Each case
