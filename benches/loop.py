@@ -50,6 +50,11 @@ CHECK_PHASES = (0.5, 0.3, 0.7)
 CHECK_CYCLES = 10              # transistor cycles of the two-run form
 SETTLE_STANDINS = ["ring", "presc", "counter"]
 SOURCE_OHMS = 200              # reference driver impedance
+# The reference and enable pins are driven through SOURCE_OHMS into a capacitance that gives the
+# driver a time constant of DRIVER_STEPS steps of the run. Into the bare pin (about 0.07 ps) the
+# trapezoidal rule rang on the node after every edge, and the ff loop stalled there with "Timestep
+# too small" on node ref.
+DRIVER_STEPS = 1
 EDGE = 20e-12                  # reference and enable edges
 RELEASE = 6e-9                 # enable rises here, once the ring and the converter's self-bias have settled
 FIRST_AFTER = 0.3e-9           # the step follows the first feedback edge this long after the release
@@ -366,9 +371,13 @@ def logic_calibration(point, support, n, folder, vdd, target, cold_start, reruns
     """The logic's calibration on a ring of transistor points, measured as its count windows ask for them.
 
     point(band, level) measures one point. Each run goes to the release of
-    the loop, and the points of its windows that are not measured yet are
-    measured before the next. The run that asks for no new point is the
-    result. Returns (result of that run, points, runs, CPU seconds of the runs).
+    the loop. Its windows up to the first one on a point not measured yet
+    all lie on measured points, so they are those of the final run, and that
+    point and the run's other new points of the same band (the gain pair) are
+    measured before the next run. The windows after it may follow a guess,
+    and their points are left alone. The run that asks for no new point is
+    the result. Returns (result of that run, points, runs, CPU seconds of the
+    runs).
     """
     measured, runs, cpu = {}, 0, 0.0
     for attempt in range(reruns + 1):
@@ -387,7 +396,8 @@ def logic_calibration(point, support, n, folder, vdd, target, cold_start, reruns
                                  f"{len(used)} windows)")
             return result, measured, runs, cpu
         for band, level in missing:
-            measured[(band, level)] = point(band, level)
+            if band == missing[0][0]:
+                measured[(band, level)] = point(band, level)
     raise BenchError(f"the logic's calibration still asked for new points after {reruns} reruns")
 
 
@@ -553,12 +563,15 @@ def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, 
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
           else "Ven ensrc 0 0")
     v = preset["vctrl"]
+    driver = DRIVER_STEPS * step / SOURCE_OHMS
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
         f"Rref refsrc ref {SOURCE_OHMS}",
+        f"Cdrvref ref 0 {driver:.4g}",
         en,
         f"Ren ensrc en {SOURCE_OHMS}",
+        f"Cdrven en 0 {driver:.4g}",
         f"xtop ref en {code_nodes(trim, 5)} 0 0 0 {code_nodes(preset['band'], 5)} {code_nodes(p, 4)} "
         f"{code_nodes(s, 1)} clk fb vctrl vdd 0 cueva",
         "Cspine clk 0 {cspine}",

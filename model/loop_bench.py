@@ -31,6 +31,10 @@ MODEL_STOP = 2e-6              # model run, long enough for the slowest corner t
 # loop"). The whole run ends once lock and its held cycles show, and at this length at the latest.
 WHOLE_LENGTH = 0.4e-6
 
+# The model first runs a little past the longest whole transistor run, which holds every lock that
+# the whole form can use, and only a model without lock there runs on to MODEL_STOP.
+MODEL_FIRST_STOP = WHOLE_LENGTH + 12 / 250e6
+
 
 class LoopError(Exception):
     pass
@@ -47,6 +51,18 @@ def matched(params, band, vctrl, frequency):
     moved = copy.deepcopy(params)
     moved["ring"]["fit"][str(band)][0] += offset
     return moved, offset / frequency
+
+
+def model_step(params, n, preset, folder):
+    """(phase errors, first lock) of the model's phase step from the presets."""
+    for stop in (MODEL_FIRST_STOP, MODEL_STOP):
+        errors = phase_step.phase_step(params, n, preset["band"], preset["trim"], preset["vctrl"], STEP, stop,
+                                       folder, only_band=True)
+        found = agreement.first_lock(errors, LOCK_BAND, HELD)
+        if found is not None:
+            return errors, found
+    raise LoopError(f"the model did not settle within ±{LOCK_BAND * 1e12:.1f} ps of its mean in "
+                    f"{MODEL_STOP * 1e6:.1f} us, so it can't set the transistor run")
 
 
 def run(corner, out, rc_node):
@@ -76,13 +92,7 @@ def run(corner, out, rc_node):
 
     # model phase step from the same presets
     model_params, offset = matched(params, preset["band"], preset["vctrl"], preset["frequency"])
-    model_errors = phase_step.phase_step(model_params, n, preset["band"], preset["trim"], preset["vctrl"],
-                                         STEP, MODEL_STOP, folder / "model_step", only_band=True)
-    found = agreement.first_lock(model_errors, LOCK_BAND, HELD)
-    if found is None:
-        raise LoopError(f"the model did not settle within ±{LOCK_BAND * 1e12:.1f} ps of its mean in "
-                        f"{MODEL_STOP * 1e6:.1f} us, so it can't set the transistor run")
-    end, settling, model_offset = found
+    model_errors, (end, settling, model_offset) = model_step(model_params, n, preset, folder / "model_step")
 
     aligned = transistor.aligned_reference(sim, preset, preset["trim"], rc_node)
     first_edge = aligned[0] + STEP

@@ -180,6 +180,46 @@ def test_the_first_run_finds_nothing_measured_and_asks_for_its_windows(tmp_path)
     assert asked[0] == (16, 0.5)
 
 
+def test_only_the_points_of_the_final_windows_are_measured(tmp_path):
+    logic = RuleLogic()
+    (result, measured, runs, _), asked = calibrate(logic, tmp_path)
+    assert asked == loop.window_points(result["windows"])
+    assert set(measured) == set(asked)
+    # band 13's gain pair is new in the run that first opens band 13, so the three share a rerun
+    assert runs == len(asked) - 1
+
+
+class ScriptedLogic:
+    """Stand-in for the logic that opens the given (band, level) windows, one list a run."""
+
+    def __init__(self, script):
+        self.script = list(script)
+
+    def __call__(self, params, n, folder, until):
+        points = self.script.pop(0)
+        windows = [{"start_s": index * 1e-7, "band": band, "lvl": LEVEL_CODES[level], "cycles": 64, "count": 64}
+                   for index, (band, level) in enumerate(points)]
+        return {"band": points[-1][0], "trim": 16, "c3": 100, "c7": 140, "fail": False, "release_s": 2e-6,
+                "cpu_s": 1.0, "windows": windows}
+
+
+def test_a_run_measures_its_first_new_point_and_the_new_points_of_that_band(tmp_path):
+    logic = ScriptedLogic([
+        [(16, 0.5), (24, 0.5), (16, 0.3), (24, 0.3), (16, 0.7)],
+        [(16, 0.5), (8, 0.5), (4, 0.5), (16, 0.3)],
+        [(16, 0.5), (8, 0.5), (16, 0.3), (16, 0.7)],
+    ])
+    (result, measured, runs, _), asked = calibrate(logic, tmp_path)
+    assert asked == [(16, 0.5), (16, 0.3), (16, 0.7), (8, 0.5)]
+    assert runs == 3 and not logic.script
+
+
+def test_a_run_whose_first_window_is_new_measures_that_band_only(tmp_path):
+    logic = ScriptedLogic([[(4, 0.5), (5, 0.5)], [(4, 0.5)]])
+    _, asked = calibrate(logic, tmp_path)
+    assert asked == [(4, 0.5)]
+
+
 def test_a_logic_that_keeps_asking_for_new_points_fails_at_the_cap(tmp_path):
     calls = []
 
