@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_loop_model_step.py  model run length and reference drive of the loop bench
+# test_loop_model_step.py  model run length and pin drive of the loop bench
 # ------------------------------------------------------------------------------
 import pathlib
 import re
@@ -19,7 +19,7 @@ PRESET = {"band": 8, "trim": 15, "vctrl": 0.37}
 
 
 def errors_until(stop, settle_at):
-    """Model phase errors a period apart up to stop: from -100 ps rising 3 ps a cycle, then +10 ps from edge settle_at on."""
+    """Phase errors a period apart up to stop, rising 3 ps a cycle from -100 ps, then +10 ps from settle_at on."""
     count = int(stop / PERIOD)
     return [(index * PERIOD, (-100 + 3 * index) * 1e-12 if index < settle_at else 10e-12) for index in range(count)]
 

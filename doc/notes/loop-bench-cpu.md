@@ -41,5 +41,5 @@ and after (runs on a machine shared with other runs, load average 8 to 10 on 8 c
 
 The ff corner stays over 8 minutes. Its first closed-loop run stalled with "Timestep too small" at
 84 ns, 28 ns after its first resume, and the rerun with its checkpoints 0.3 of a period after the
-reference edges locked, so about 3.3 CPU minutes went to the stalled run. The cause of the stall
-inside the solver was not found.
+reference edges locked, so about 3.3 CPU minutes went to the stalled run. Its cause and its fix
+are given in note "Loop bench stall on node ref, and its CPU share".
