@@ -28,8 +28,9 @@ transistor points measured so far (one point a constant, two a line, three a qua
 and on the pump, PFD, divider, filter and preset of the bench's own block runs. The divider is
 tried from 1.3 times the ring's top frequency down. That top comes from one 8 ns open-loop run of
 band 0 at 0.75 vdd with a 2 ps step, because a run of every level of band 0 would only set that
-range. Each count window whose band and level were not measured yet is measured on transistors,
-and the run is repeated until a run counts measured points alone (12 reruns at most). Its band and
+range. Each logic run measures on transistors only its first count window on a point not measured yet,
+with the other new points of that band (the gain pair), and the run is repeated until a run counts
+measured points alone (12 reruns at most). Its band and
 trim code are the loop's.
 The rules of the logic (CUEVA logic, sections 2 and 3), applied to whole counts of the same
 transistor points, give the expected band and code, printed beside them with cal_agrees. A
@@ -41,8 +42,10 @@ starting frequency error (start_err_pct).
 
 Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
 `.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
-nodes held at a valid state. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm,
-and en rises at 6 ns. A run with the PFD held in reset finds the first feedback edge after 6.3 ns,
+nodes held at a valid state. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm
+into 20 fF at the pin, and en rises at 6 ns through the same driver. The 20 fF give the pin a time
+constant of one 4 ps step, because a pin of about 0.07 ps rang under the trapezoidal rule and
+stalled the closed loop at ff after a resume (note "Loop bench stall on node ref, and its CPU share"). A run with the PFD held in reset finds the first feedback edge after 6.3 ns,
 and the reference is placed 100 ps after it. That run ends one feedback period and 1 ns after
 6.3 ns, since the edge it looks for lies within that period. The phase error is the feedback edge
 less the nearest reference edge at the PFD's pins.
