@@ -313,7 +313,7 @@ and the run that covers each.
        665 in the RTL, the linear model, the pump and loop benches and the
        logic document. The logic bench compares the logic's counts with the
        fit's, within one edge, on every cold start.
-     - Model bench (clean-clone CI run on 5585a58): bandwidth 5.96 to 11.56
+     - Model bench (clean-clone CI run on 2cb990b): bandwidth 5.96 to 11.56
        MHz at tt, 8.03 to 12.13 at ss and 5.32 to 13.25 at ff, peaking at
        most 0.82, 0.52 and 1.23 dB, no trim failure. Model bench at the four
        crossings (make fits, records in runs/fits/): 6.63 to 14.75 MHz, at
@@ -331,7 +331,7 @@ and the run that covers each.
        replica's vbn copy, half cell and amplifier, and the budget runs in
        every band that the logic can choose for the 5 GHz channel (note
        "Jitter above 5 ps at ss, set by the ring's own devices").
-     - Model bench (clean-clone CI run on 5585a58): jitter 3.09 ps at tt
+     - Model bench (clean-clone CI run on 2cb990b): jitter 3.09 ps at tt
        (band 7 of 7 and 8), 3.49 ps at ss (band 4) and 2.61 ps at ff (band
        14 of 14 and 15), so the 4 ps stretch row is also met. Loop bench:
        power 6.13 mW at tt. make fits at the crossings: 2.46 to 3.68 ps, the
@@ -345,7 +345,7 @@ and the run that covers each.
        offsets in each of the 30 seeds, beside the converter's devices, at
        the same sigma of 10 mV. The converter was not changed.
      - D2s bench with 50 devices mismatched a seed (clean-clone CI run on
-       5585a58): duty_low 48.06% (tt), 47.46% (ss) and 48.41% (ff),
+       2cb990b): duty_low 48.06% (tt), 47.46% (ss) and 48.41% (ff),
        duty_high 52.38%, 52.54% and 52.30%, against 46 to 54%, sigma 0.65 to
        0.85%. At the four crossings (make crossings): 47.49 to 52.67%.
    * - T5
@@ -357,8 +357,8 @@ and the run that covers each.
        prescaler, and its spur run keeps the ring's gates on vbn and vbp. The
        preset bench loads vctrl with the idle pump (trim 16) and the
        replica's input.
-     - Pump and preset benches (clean-clone CI run on 5585a58): spur -98.4,
-       -101.7 and -104.3 dBc, pump_gain_zero 1.067, 1.064 and 1.079,
+     - Pump and preset benches (clean-clone CI run on 2cb990b): spur -98.4,
+       -101.6 and -103.7 dBc, pump_gain_zero 1.067, 1.064 and 1.079,
        pump_calibration 0 channels, preset_settle 0.150, 0.226 and 0.092 us
        at tt, ss and ff.
    * - T6
@@ -376,11 +376,14 @@ and the run that covers each.
        pump benches within their CPU time", "Tuning and converter benches
        over their CPU budget", "Model bench over its share of the sign-off
        time" and "Loop bench over its share of the CI's CPU time").
-     - Clean-clone CI run on 5585a58: 150.1 CPU minutes for every bench
+     - Clean-clone CI run on 2cb990b: 118.5 CPU minutes for every bench
        at tt, ss and ff and the three faults' reruns, of which tuning, pump
-       and div 50.8, and 28 minutes of wall time on eight cores (the
-       README's CPU table). The 110 minutes are not met yet and stand in
-       the pending list (row sign-off-cpu).
+       and div 41.0, and 22.5 minutes of wall time on eight cores (the
+       README's CPU table). The ff closed loop no longer stalls (note "Loop
+       bench stall on node ref, and its CPU share"). The 110 and 35 minutes
+       are not met and stand in the pending list (row sign-off-cpu), with
+       the attempts in note "Sign-off CPU minutes against the 2-core
+       budget".
    * - T7
      - Recorded runs and review covers quoted figures that the benches no
        longer made: the loop-whole records predated calibration by the logic,
@@ -442,9 +445,14 @@ and the run that covers each.
        locked vctrl and codes: its own zero-charge offset is +0.67, +2.45
        and +0.20 ps at tt, ss and ff, so the loop's larger offset does not
        come from unequal pump currents, and the pump was not changed (note
-       "Static phase offset of the PFD and pump").
-     - Loop bench (clean-clone CI run): static offset +13.5, +2.4, +16.1 ps at tt, ss
-       and ff. Pump offset bench (``python3 benches/pump_offset.py --corner
+       "Static phase offset of the PFD and pump"). The larger offset is the
+       loop's slow tail after the 100 ps step and the preset's start error,
+       which decays with the pole just above the filter zero.
+     - Loop bench (clean-clone CI run on 2cb990b): static offset +14.0,
+       +2.6 and +16.3 ps at tt, ss and ff, against +14.1, +2.1 and +15.6 ps
+       in the model's phase step from the same presets, which carries the
+       same slow tail (note "Loop's static offset is the slow tail of the
+       phase step"). Pump offset bench (``python3 benches/pump_offset.py --corner
        C``). Unit tests of the lock rule with settled, ringing, slipping,
        drifting, missing and garbled error sequences.
    * - T10

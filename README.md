@@ -106,13 +106,13 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.062 | 0.094 | 0.078 | | loop bench |
-| static phase offset, mean of the 12 held cycles (ps) | +13.5 | +2.4 | +16.1 | | loop bench |
-| model against transistors, phase step (%) | 1.6 | 6.7 | 0.7 | 20 at most | loop bench |
+| lock time of the whole transistor loop (us) | 0.062 | 0.094 | 0.074 | | loop bench |
+| static phase offset, mean of the 12 held cycles (ps) | +14.0 | +2.6 | +16.3 | | loop bench |
+| model against transistors, phase step (%) | 1.8 | 7.0 | 1.1 | 20 at most | loop bench |
 | model's lock time from the step (us) | 0.056 | 0.052 | 0.064 | | loop bench, model part |
 | power at 5 GHz (mW) | 6.13 | 4.50 | 8.24 | 12 at tt | loop bench |
 | starting frequency error (%) | -0.039 | +0.027 | -0.037 | 0.1 | loop bench, open-loop check run |
-| band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 148) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
+| band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 147) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
 | lock time from cold start, worst channel, model with the logic (us) | 8.238 | 8.234 | 8.238 | 10 at most | model bench |
 | logic bench cases missed, of 75 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
 | output bits unknown after reset | 0 | | | 0 | reset test, tt |
@@ -128,14 +128,14 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | ring drift from 10 ns to 150 ns (%) | -0.0002 | +0.0003 | +0.0013 | ±0.03 | tuning bench |
 | converter duty, low (%) | 48.06 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
 | converter duty, high (%) | 52.38 | 52.54 | 52.30 | 54 at most | d2s bench, 30 seeds |
-| reference spur, worst channel (dBc) | -98.4 | -101.7 | -104.3 | -32 at most | pump bench |
-| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.5 | -89.0 | -88.0 | | pump bench |
+| reference spur, worst channel (dBc) | -98.4 | -101.6 | -103.7 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.5 | -89.0 | -87.9 | | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
 | pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.063 | 1.079 | 0.8 to 1.25 | pump bench |
 | divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit 5585a58, in which every bench ran
+The figures come from a clean-clone run of `.ci/run` on commit 2cb990b, in which every bench ran
 at once on eight cores (`signoff run signoff/cueva.toml`). The ring is scaled by 3 from its first
 sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
 devices"), and the pump trim rule's constant is 760 (`doc/logic.md`). The model bench judges
@@ -184,23 +184,25 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| loop | 11.5 | 12.0 | 15.4 | 38.9 |
-| model | 7.8 | 5.8 | 9.2 | 22.8 |
-| tuning | 6.7 | 7.8 | 6.2 | 20.6 |
-| d2s | 5.5 | 6.3 | 4.4 | 16.2 |
-| pump | 5.1 | 4.5 | 6.4 | 16.1 |
-| div | 4.9 | 4.5 | 4.8 | 14.2 |
-| preset | 0.2 | 0.1 | 0.1 | 0.4 |
-| logic | 5.5 | | | 5.5 |
-| reset | 0.02 | | | 0.02 |
+| loop | 8.9 | 9.7 | 9.6 | 28.3 |
+| model | 6.4 | 4.6 | 7.9 | 18.9 |
+| tuning | 5.3 | 5.2 | 4.9 | 15.4 |
+| d2s | 4.2 | 5.1 | 3.6 | 12.9 |
+| pump | 3.3 | 2.8 | 4.3 | 10.4 |
+| div | 5.1 | 4.8 | 5.3 | 15.2 |
+| preset | 0.1 | 0.1 | 0.1 | 0.4 |
+| logic | 1.6 |  |  | 1.6 |
+| reset | 0.01 |  |  | 0.01 |
 
 The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
-5.6, 5.7 and 4.1 minutes. The whole sign-off therefore sums to 150.1 CPU minutes, against
+6.97, 6.60 and 1.90 minutes. The whole sign-off therefore sums to 118.5 CPU minutes, against
 110 for today's benches and faults before the flow and the 0.3 fF rows arrive, and the tuning, pump
-and div benches to 50.8 against 35. The run took 28 minutes of wall time on eight cores, against an
-aim of 30 and a bound of 120. With every bench running at once, each bench printed more CPU minutes
-than when it ran beside a few others (for example the tuning bench 4.3 at tt, note "Tuning and
-converter benches over their CPU budget").
+and div benches to 41.0 against 35. Both stand in `signoff/pending` (row sign-off-cpu), with the
+attempts of each bench in note "Sign-off CPU minutes against the 2-core budget". The run took 22.5
+minutes of wall time on eight cores, against an aim of 30 and a bound of 120, while `make wires`
+ran beside it at the lowest priority. The CPU minutes of the same decks move with the machine and
+not with its load: the tuning bench at tt, whose decks this run shares with the run on 369ffb3
+earlier the same day, printed 6.80 there, 6.88 alone on a quiet machine and 5.3 here.
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
