@@ -49,7 +49,8 @@ def load_rows(paths=CONFIGS):
             raise MarginError(f"can't read {path}: {error}") from None
         for spec in config.get("spec", []):
             bench = spec.get("figure", "").split(".")[0]
-            if spec.get("stretch") or bench not in BENCHES:
+            # a row judged at other parameters (the doubled wire loads) is the 0.3 fF column itself
+            if spec.get("stretch") or spec.get("at") or bench not in BENCHES:
                 continue
             if "min" not in spec and "max" not in spec:
                 raise MarginError(f"row {spec.get('name')} has no limit")

@@ -102,3 +102,21 @@ def test_table_and_block(tmp_path):
     assert margins.replace_block(readme, "new") == f"head\n{margins.BEGIN}\nnew\n{margins.END}\ntail\n"
     with pytest.raises(margins.MarginError):
         margins.replace_block("no markers", "new")
+
+
+def test_rows_judged_at_doubled_wires_are_left_out(tmp_path):
+    config = write(tmp_path / "rows.toml", """
+[[spec]]
+name   = "spur"
+figure = "pump.spur_dbc"
+max    = -32
+
+[[spec]]
+name   = "spur_wires"
+figure = "pump.spur_dbc"
+max    = -32
+at     = {cwire = [0.3e-15]}
+""")
+    rows = margins.load_rows([config])
+    assert list(rows) == ["spur"]
+    assert rows["spur"] == (None, -32, "", ("tt", "ss", "ff"), "pump")
