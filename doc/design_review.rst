@@ -225,8 +225,8 @@ listed in the following table with the fix made and the run that covers each.
        five small inverters in the ring.
      - Tuning bench, project row ring_drift (±0.03%): -0.0002% at tt,
        +0.0003% at ss, +0.0013% at ff. ``make loop-whole`` at tt, ss and ff,
-       recorded in ``runs/``: locked at 0.062, 0.094 and 0.078 us about static
-       offsets of +13.5, +2.4 and +16.1 ps (T12).
+       recorded in ``runs/``: locked at 0.062, 0.094 and 0.074 us about static
+       offsets of +14.0, +2.6 and +16.3 ps (T12).
    * - L2
      - The two-run form can't see a slow effect in the ring or the dividers,
        since its ring is fitted to 8 ns runs and its transistor part lasts
@@ -428,11 +428,11 @@ and the run that covers each.
        loop-whole`` takes the channel (``N=10``) (note "Loop bench at 2.5 GHz
        aborts with 'Timestep too small'").
      - ``make loop-whole N=10`` at tt, ss and ff (``runs/loop-whole-n10-*.txt``):
-       locked at 0.067, 0.095 and 0.071 us in bands 17, 11 and 31, static
-       offset +6.0, +1.3 and +9.5 ps. At ss the logic keeps trim 17 where the
-       rule gives 16, and at ff band 31 where the rule gives 30
-       (cal_agrees 0). The 5 GHz records beside them lock at 0.062, 0.094 and
-       0.078 us.
+       locked at 0.063, 0.095 and 0.071 us in bands 17, 11 and 31, static
+       offset +5.8, +1.6 and +9.8 ps, recorded on 2cb990b. At ss the logic
+       keeps trim 17 where the rule gives 16, and at ff band 31 where the
+       rule gives 30 (cal_agrees 0). The 5 GHz records beside them lock at
+       0.062, 0.094 and 0.074 us.
    * - T12
      - The phase error of the locked loop ended at +8 to +9 ps against the
        ±10 ps in which the bench judged lock, so a little more offset would

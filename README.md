@@ -157,8 +157,9 @@ pump's zero-charge offset at the locked vctrl and code, +0.67, +2.45 and +0.20 p
 (`benches/pump_offset.py`, note "Static phase offset of the PFD and pump"), which is also where
 the longer transistor records end against the model. The
 2.5 GHz channel (N = 10) is recorded beside the 5 GHz one by `make loop-whole CORNER=c N=10`
-(`runs/loop-whole-n10-*.txt`): it locks at 0.067, 0.095 and 0.071 us at tt, ss and ff in bands 17,
-11 and 31, with offsets of +6.0, +1.3 and +9.5 ps. The first whole run at
+(`runs/loop-whole-n10-*.txt`): it locks at 0.063, 0.095 and 0.071 us at tt, ss and ff in bands 17,
+11 and 31, with offsets of +5.8, +1.6 and +9.8 ps, and the 5 GHz records lock at 0.062, 0.094
+and 0.074 us with +14.0, +2.6 and +16.3 ps (records made on 2cb990b). The first whole run at
 tt never settled, because the bottom plates of the band capacitors whose switches were off floated
 and drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).

@@ -113,30 +113,30 @@ channel by default and another with N (`make loop-whole CORNER=tt N=10` records 
 in `runs/loop-whole-n10-tt.txt`). Those records feed no sign-off row. The bench exits non-zero when
 any ngspice run fails or a waveform can't be measured.
 
-The figures of `signoff sim signoff/cueva.toml loop -j 1 --corner C` are given in the following
-table. The runs shared the machine with other runs (load average 8 to 10 on 8 cores).
+The figures of the loop bench in the clean-clone CI run on 2cb990b are given in the following
+table.
 
 | Corner | locked | lock_us | static_offset_ps | band | trim | power_mw | step_err_pct | sim_us | loop_retries | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 0.062 | 13.5 | 8 | 15 | 6.13 | 1.59 | 0.108 | 0 | 7.09 |
-| ss | 1 | 0.094 | 2.4 | 4 | 16 | 4.50 | 6.66 | 0.140 | 0 | 7.86 |
-| ff | 1 | 0.078 | 16.1 | 15 | 17 | 8.24 | 0.75 | 0.123 | 1 | 10.58 |
+| tt | 1 | 0.062 | 14.0 | 8 | 15 | 6.13 | 1.79 | 0.108 | 0 | 8.95 |
+| ss | 1 | 0.094 | 2.6 | 4 | 16 | 4.50 | 6.99 | 0.140 | 0 | 9.70 |
+| ff | 1 | 0.074 | 16.3 | 15 | 17 | 8.24 | 1.07 | 0.120 | 0 | 9.62 |
 
-The records of `make loop-whole` are given in the following table (runs/loop-whole-CORNER.txt and
-runs/loop-whole-n10-CORNER.txt).
+The records of `make loop-whole` on 2cb990b are given in the following table
+(runs/loop-whole-CORNER.txt and runs/loop-whole-n10-CORNER.txt).
 
 | Channel | Corner | locked | lock_us | static_offset_ps | band | trim | power_mw | sim_us | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|
-| 5 GHz (N = 20) | tt | 1 | 0.062 | 13.5 | 8 | 15 | 6.13 | 0.108 | 6.41 |
-| 5 GHz (N = 20) | ss | 1 | 0.094 | 2.4 | 4 | 16 | 4.50 | 0.140 | 6.98 |
-| 5 GHz (N = 20) | ff | 1 | 0.078 | 16.1 | 15 | 17 | 8.24 | 0.123 | 9.92 |
-| 2.5 GHz (N = 10) | tt | 1 | 0.067 | 6.0 | 17 | 15 | 5.53 | 0.113 | 6.00 |
-| 2.5 GHz (N = 10) | ss | 1 | 0.095 | 1.3 | 11 | 17 | 4.48 | 0.141 | 6.56 |
-| 2.5 GHz (N = 10) | ff | 1 | 0.071 | 9.5 | 31 | 17 | 8.29 | 0.117 | 5.90 |
+| 5 GHz (N = 20) | tt | 1 | 0.062 | 14.0 | 8 | 15 | 6.13 | 0.108 | 10.66 |
+| 5 GHz (N = 20) | ss | 1 | 0.094 | 2.6 | 4 | 16 | 4.50 | 0.140 | 12.05 |
+| 5 GHz (N = 20) | ff | 1 | 0.074 | 16.3 | 15 | 17 | 8.24 | 0.120 | 11.78 |
+| 2.5 GHz (N = 10) | tt | 1 | 0.063 | 5.8 | 17 | 15 | 5.53 | 0.109 | 9.67 |
+| 2.5 GHz (N = 10) | ss | 1 | 0.095 | 1.6 | 11 | 17 | 4.48 | 0.141 | 11.31 |
+| 2.5 GHz (N = 10) | ff | 1 | 0.071 | 9.8 | 31 | 17 | 8.30 | 0.117 | 10.83 |
 
-At ff the 5 GHz closed loop stalled once in both the sign-off run and the record, and its rerun
-locked (loop_retries 1). At 2.5 GHz the logic's code differs from the calibration rule at ss and ff
-(note "Loop bench at 2.5 GHz aborts with Timestep too small").
+No closed loop stalled in these runs (loop_retries 0). At 2.5 GHz the logic's code differs from
+the calibration rule at ss and ff (cal_agrees 0, note "Loop bench at 2.5 GHz aborts with Timestep
+too small").
 
 ### 1.2 Preset
 
