@@ -205,6 +205,13 @@ ran beside it at the lowest priority. The CPU minutes of the same decks move wit
 not with its load: the tuning bench at tt, whose decks this run shares with the run on 369ffb3
 earlier the same day, printed 6.80 there, 6.88 alone on a quiet machine and 5.3 here.
 
+A second clean-clone run of `.ci/run` on 7dfa792, which adds the rows at 0.3 fF (section on the
+doubled wire loads below) to the same benches, ended SIGNOFF OPEN with 41 of 44 spec items passed,
+the three open ones being the flow's rows. Its benches and faults printed 124.1 CPU minutes at
+0.15 fF and 44.4 more for the tuning, pump and div benches at 0.3 fF (tuning 17.1, pump 11.5, div
+15.8), 168.5 in all before the flow arrives, and it took 29.7 minutes of wall time on eight cores
+while six crossing runs went on beside it at the lowest priority.
+
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
 of that commit), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
@@ -213,9 +220,11 @@ also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 
 at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`, and the
 model bench at the same crossings by `make fits` (records in `runs/fits/`). At the crossings the
 preset, converter, pump and div rows held (the div records at ss cold and with the passives at
-±20% were made with the top survey at 1.6 ps, before it went back to 0.8 ps), and the model bench met every row, with jitter from 2.46
+±20% were made with the top survey at 1.6 ps, before it went back to 0.8 ps, and the pump records at
+all four crossings and the tuning records at ss cold and at ss with passives -20% were made again on
+2cb990b, whose bench changes leave the decks of the other records alone), and the model bench met every row, with jitter from 2.46
 ps (ff hot, 0.665 V) to 3.68 ps (ff, passives +20%, band 8) and bandwidth from 6.63 to 14.75 MHz.
-The tuning bench met its drift row at every crossing (+0.0114% at ss cold, +0.0060% at ff with
+The tuning bench met its drift row at every crossing (+0.0116% at ss cold, +0.0060% at ff with
 passives +20%), after the ring's plate holders were made stiffer and its plate resistors lowered
 (note "Drift at ss cold and at ff with passives +20%"). It misses its step rule at ss with passives
 -20% (-5.79% at code 3), which stands in `signoff/pending` with the attempts recorded in note "Band
