@@ -11,7 +11,12 @@ module fb_count #(
   output logic [WIDTH-1:0] edges          // feedback edges in the last reference cycle
 );
 
-  logic [WIDTH-1:0] binary;
+  localparam int LOW  = WIDTH / 2;
+  localparam int HIGH = WIDTH - LOW;
+
+  logic [LOW-1:0]   low;
+  logic [HIGH-1:0]  high;
+  logic             carry;
   logic [WIDTH-1:0] binary_next;
   logic [WIDTH-1:0] gray;
   logic [WIDTH-1:0] gray_meta;
@@ -20,29 +25,36 @@ module fb_count #(
   logic [WIDTH-1:0] previous;
 
   // feedback-domain counter
-  assign binary_next = binary + 1'b1;
+  // The feedback runs near 2 GHz in band search at the fast corner. The upper
+  // half steps on a carry registered one edge ahead, so no path here is longer
+  // than a 4-bit increment.
+  assign binary_next = {carry ? high + 1'b1 : high, low + 1'b1};
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
     if (!fb_rst_n) begin
-      binary <= '0;
-      gray   <= '0;
+      low   <= '0;
+      high  <= '0;
+      carry <= 1'b0;
+      gray  <= '0;
     end else begin
-      binary <= binary_next;
-      gray   <= binary_next ^ (binary_next >> 1);
+      {high, low} <= binary_next;
+      carry       <= low == LOW'((1 << LOW) - 2);
+      gray        <= binary_next ^ (binary_next >> 1);
     end
   end
 
   // crossing
   // Sampled on the falling reference edge, so that at lock the sample sits half
-  // a period away from the feedback edges being counted.
+  // a period away from the feedback edges being counted. The second stage takes
+  // it on the rising edge, which leaves the count logic a whole reference cycle.
   always_ff @(negedge refclk or negedge ref_rst_n) begin
-    if (!ref_rst_n) begin
-      gray_meta <= '0;
-      gray_sync <= '0;
-    end else begin
-      gray_meta <= gray;
-      gray_sync <= gray_meta;
-    end
+    if (!ref_rst_n) gray_meta <= '0;
+    else            gray_meta <= gray;
+  end
+
+  always_ff @(posedge refclk or negedge ref_rst_n) begin
+    if (!ref_rst_n) gray_sync <= '0;
+    else            gray_sync <= gray_meta;
   end
 
   // Gray to binary

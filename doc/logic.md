@@ -11,7 +11,10 @@ times before it parks in its fail state. Every output is defined by the asynchro
 
 The logic is synthesisable SystemVerilog on the 250 MHz reference clock, with an asynchronous reset
 that is released synchronously. Feedback edges are counted in their own domain, passed over in Gray
-code and sampled on the falling reference edge. The modules are listed in the following table.
+code and sampled on the falling reference edge, and a second flop takes the sample on the rising
+edge, so the count logic behind it has a whole reference cycle. The feedback counter's upper half
+steps on a carry registered one edge ahead, so it keeps up with the feedback at the ring's top. The
+modules are listed in the following table.
 
 | Module | Duty |
 |---|---|
