@@ -1,0 +1,682 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst  CUEVA clock generator datasheet
+.. ------------------------------------------------------------------------------
+
+===============
+CUEVA datasheet
+===============
+
+CUEVA is the fabric clock generator of a network-on-chip switch die. It is an integer-N
+charge-pump PLL that multiplies a 250 MHz reference by N = 2P + S (P from 5 to 10, S 0 or 1) to
+2.5 to 5.0 GHz in 250 MHz steps. It runs from 0.7 V ±5% over -20 to 125 °C and is designed at
+transistor level on the ASAP7 predictive FinFET models, as hand-written SPICE schematics with
+estimated wire loads. Nothing of it is drawn, so every analog figure below is from the schematic
+or from the loop model.
+
+The oscillator is a four-stage source-coupled differential ring with 32 switched-capacitor bands,
+held at its trip point (vdd/2) by a replica bias. An AC-coupled converter that cancels its own
+offsets drives the clock spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow
+counter extends to N. A SystemVerilog controller on the reference clock presets the loop filter,
+searches the band, trims the pump current from the band's measured gain, releases the loop and
+watches lock, with an APB3 register block.
+
+1. Features
+===========
+
+- 2.5 to 5.0 GHz in 250 MHz steps from a 250 MHz reference, N = 10 to 20.
+- Cold start to lock within 10 us, band search and trim included.
+- Loop bandwidth 5 to 15 MHz with at most 1.5 dB of peaking in every band that can serve a
+  channel, held by a pump trim of round(760 / (C7 - C3)).
+- Estimated integrated jitter at 5 GHz at most 5 ps rms (100 kHz to 100 MHz).
+- Clock duty 50 ±4% into a 20 fF spine under mismatch, untrimmed.
+- At most 12 mW at 5 GHz at the typical corner.
+- Lock and loss-of-lock detection, a reference watch, and a fail state after three tries.
+
+2. Block diagram
+================
+
+The analog top (``blocks/cueva.sp``) wires eight leaf cells, one subcircuit each in ``blocks/``,
+as drawn below. The codes en, t4..t0, cal, lvl1 lvl0, b4..b0, P and S come from the controller.
+
+::
+
+                +-----+ up/upb +------+       +--------+ vbn  +------+ op/on +-----+ clk
+    ref ------->|     |------->|      | vctrl |        |----->|      |------>|     |-----+---> spine
+                | PFD |        | pump |---+-->|replica | vbp  | ring |       | d2s |     |   (20 fF)
+          +---->|     |------->|      |   |   |  bias  |----->|      |       |     |     |
+          |     +-----+ dn/dnb +------+   |   +--------+      +------+       +-----+     |
+          |        ^en            ^t4..t0 |                     ^b4..b0                  |
+          |                               v                                              |
+          |                          +--------+                                          |
+          |                          | filter |<-- cal, lvl1 lvl0 (preset ladder)       |
+          |                          +--------+                                          |
+          |  fb   +---------+   q    +-----------+                                       |
+          +-------| counter |<-------| prescaler |<--------------------------------------+
+                  |  P, S   |------->|    2/3    |
+                  +---------+   mc   +-----------+
+
+3. Pins
+=======
+
+3.1 Analog top
+--------------
+
+The pins of the subcircuit ``cueva`` are given in the following table, in netlist order.
+
+============  =========  ==================================================================
+Pin           Direction  Function
+============  =========  ==================================================================
+ref           in         250 MHz reference
+en            in         PFD enable, low holds the PFD in reset
+t4..t0        in         pump trim code, 1 to 31
+cal           in         filter preset switches on
+lvl1 lvl0     in         preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd
+b4..b0        in         band code, 0 fastest
+p3..p0        in         P of the counter, 5 to 10
+s             in         S of the counter, 0 or 1
+clk           out        full-swing clock into the spine and the prescaler
+fb            out        feedback from the counter, to the PFD and the controller
+vctrl         analog     control voltage at the loop filter
+vdd           supply     0.7 V ±5%
+vss           supply     ground
+============  =========  ==================================================================
+
+3.2 Controller
+--------------
+
+The ports of the controller ``cueva_ctrl`` are given in the following table. The APB3 interface
+runs on refclk, so PCLK is refclk and PRESETn is rst_n.
+
+=======================  =========  =====  ======  ================================================
+Port                     Direction  Width  Reset   Function
+=======================  =========  =====  ======  ================================================
+refclk                   in         1              250 MHz reference
+fb                       in         1              feedback from the counter
+rst_n                    in         1              asynchronous reset, active low, released
+                                                   synchronously in each clock domain
+psel, penable, pwrite    in         1              APB3 control, one bit each
+paddr                    in         8              APB3 byte address
+pwdata                   in         32             APB3 write data
+prdata                   out        32     0       APB3 read data
+pready                   out        1      1       no wait states
+pslverr                  out        1      0       asserted in the access phase of a refused
+                                                   RATIO or OVERRIDE write
+en                       out        1      0       PFD enable
+cal                      out        1      1       filter preset switches on
+lvl                      out        2      00      preset level, as lvl1 lvl0 of the analog top
+b                        out        5      0       band code
+t                        out        5      16      pump trim code
+p                        out        4      10      P of the counter
+s                        out        1      0       S of the counter
+locked                   out        1      0       lock declared, cleared within 8 feedback cycles
+                                                   of a lost reference
+fail                     out        1      0       calibration failed three times in a row
+=======================  =========  =====  ======  ================================================
+
+4. Registers
+============
+
+The registers are 32-bit words at the byte addresses given in the following table. Reads of other
+addresses return 0.
+
+=======  ========  ======  ==========================================================================
+Address  Register  Access  Fields
+=======  ========  ======  ==========================================================================
+0x00     RATIO     RW      [3:0] P, reset 10. [4] S, reset 0
+0x04     OVERRIDE  RW      [4:0] band, [5] band_en, [12:8] trim, [13] trim_en, all reset 0
+0x08     STATUS    RO      [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state
+0x0C     RESULT    RO      [4:0] band, [12:8] trim, [17:16] band moves made by the margin check
+0x10     COUNTS    RO      [10:0] C3 and [26:16] C7 of the last gain counts
+0x14     SEARCH    RO      [10:0] last 64-cycle count, [20:16] band in which it was taken
+=======  ========  ======  ==========================================================================
+
+A RATIO write with P outside 5 to 10, or with P = 10 and S = 1, is refused. pslverr is then
+asserted and ratio_error set, and RATIO keeps its value. An OVERRIDE write with trim_en set and a
+trim of 0 is refused in the same way, because it would leave the pump off. Every accepted RATIO or
+OVERRIDE write restarts calibration.
+
+5. Operating conditions
+=======================
+
+The operating range is given in the following table (CUEVA specification, section Requirements).
+
+==========================  =====  ====  =====  ====
+Parameter                   Min    Typ   Max    Unit
+==========================  =====  ====  =====  ====
+supply vdd                  0.665  0.7   0.735  V
+temperature                 -20          125    °C
+reference frequency                250          MHz
+divide ratio N = 2P + S     10           20
+output frequency            2.5          5.0    GHz
+spine load                         20           fF
+control window, vctrl       0.25         0.75   vdd
+==========================  =====  ====  =====  ====
+
+Every figure is judged at the three corners of the following table, taken from the specification
+limits file. Hot is the slow end and cold the fast end at the low supply on this kit. The passives
+are ideal and scaled by res_spread and cap_spread, cwire is the estimated load on every local net,
+and sigma_vth is the threshold mismatch of each device, drawn with fixed seeds.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: conditions
+
+======  =======  =======  ================  ==========  ==========  ==========  ==============
+Corner  Process  vdd (V)  Temperature (°C)  res_spread  cap_spread  cwire (fF)  sigma_vth (mV)
+======  =======  =======  ================  ==========  ==========  ==========  ==============
+tt      tt       0.7      25                1           1           0.15        10
+ss      ss       0.665    125               1.2         1.2         0.15        10
+ff      ff       0.735    -20               0.8         0.8         0.15        10
+======  =======  =======  ================  ==========  ==========  ==========  ==============
+
+.. end of generated table
+
+6. Electrical characteristics
+=============================
+
+Each row of the specification and each project row is judged by the sign-off at the corners
+above. The worst figure of a row is the one nearest its limit, and for a row with both a lower and
+an upper limit the one nearest either bound. The best figure is the one farthest from it. A row
+that is judged at one corner only, or by a bench that runs once (logic, reset and the flow), shows
+that one figure as its worst.
+
+The source column of the table says where each figure comes from, as given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Source
+     - Figure taken from
+   * - schematic
+     - the hand-written netlists at transistor level with 0.15 fF on every local net, and no layout
+       extracted
+   * - schematic, whole loop
+     - the closed loop with every analog block on transistors, run from preset codes and voltages
+       with a 100 ps phase error until lock is held, in the band and at the trim that the
+       controller's RTL chose on the same transistors
+   * - model
+     - the linear loop model, with parameters from block runs at the same corner
+   * - model with the logic
+     - the controller's RTL run around the real-number loop model from cold start
+   * - model against schematic
+     - the largest difference of the phase-step responses of the model and the whole transistor
+       loop, as a share of the step
+   * - model estimate
+     - the jitter budget from .noise of the devices and the ring's impulse sensitivity, which is an
+       estimate because ngspice has no periodic noise analysis and its devices are silent in
+       transient
+   * - RTL with the model
+     - the logic bench, the controller's RTL around the loop model on the committed fits
+   * - RTL in Icarus
+     - the reset test
+   * - routed logic
+     - the controller after the flow
+
+The flow rows read not run until the flow is part of the sign-off run.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: electrical
+
+The figures in the following table come from ``signoff run signoff/cueva.toml (clean-clone .ci/run on bbf40ee)``. A row that the run does not hold yet reads not run.
+
+================  ===================  ========  =============  ============  ===============  =======================  =======
+Row               Limit                Unit      Worst          Typical (tt)  Best             Source                   Run
+================  ===================  ========  =============  ============  ===============  =======================  =======
+range_low         at most 2.5          GHz       2.136 (ff)     1.163         0.7045 (ss)      schematic                bbf40ee
+range_high        at least 5           GHz       8.117 (ss)     12.57         19.65 (ff)       schematic                bbf40ee
+band_overlap      at least 10          %         77.79 (ss)     78.7          78.7 (tt)        schematic                bbf40ee
+duty_low          at least 46          %         47.46 (ss)     48.06         48.41 (ff)       schematic                bbf40ee
+duty_high         at most 54           %         52.54 (ss)     52.38         52.3 (ff)        schematic                bbf40ee
+spur              at most -32          dBc       -98.41 (tt)    -98.41        -103.7 (ff)      schematic                bbf40ee
+power             at most 12           mW        6.129 (tt)                                    schematic, whole loop    bbf40ee
+lock_typical      at least 1                     1 (tt)                                        schematic, whole loop    bbf40ee
+lock_corners      at least 1                     1 (tt)         1             1 (ff)           schematic, whole loop    bbf40ee
+agreement         at most 20           %         6.985 (ss)     1.786         1.068 (ff)       model against schematic  bbf40ee
+lock_time         at most 10           us        8.238 (tt)     8.238         8.234 (ss)       model with the logic     bbf40ee
+bandwidth_low     at least 5           MHz       5.325 (ff)     5.959         8.026 (ss)       model                    bbf40ee
+bandwidth_high    at most 15           MHz       13.25 (ff)     11.56         11.56 (tt)       model                    bbf40ee
+peaking           at most 1.5          dB        1.234 (ff)     0.8158        0.5219 (ss)      model                    bbf40ee
+jitter            at most 5            ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           bbf40ee
+jitter_stretch    at most 4 (stretch)  ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           bbf40ee
+logic_bench       at most 0                      0                                             RTL with the model       bbf40ee
+logic_cases       at least 12                    75                                            RTL with the model       bbf40ee
+reset             at most 0                      0                                             RTL in Icarus            bbf40ee
+route             at most 0                      not run                                       routed logic             not run
+setup_slack       at least 0           ns        not run                                       routed logic             not run
+hold_slack        at least 0           ns        not run                                       routed logic             not run
+step_margin       at least 0           %         3.743 (ss)     6.608         6.608 (tt)       schematic                bbf40ee
+ring_drift        -0.03 to 0.03        %         0.001257 (ff)  -0.0001711    -0.0001711 (tt)  schematic                bbf40ee
+d2s_top           at least 1           flag      1 (tt)         1             1 (ff)           schematic                bbf40ee
+d2s_start         at most 0.1          %         0.08548 (tt)   0.08548       0.007896 (ss)    schematic                bbf40ee
+d2s_offsets       at most 0            devices   0 (tt)         0             0 (ff)           schematic                bbf40ee
+preset_settle     at most 0.35         us        0.2258 (ss)    0.1499        0.0924 (ff)      schematic                bbf40ee
+div_errors        at most 0            cases     0 (tt)         0             0 (ff)           schematic                bbf40ee
+div_cases         42 to 42             cases     42 (tt)        42            42 (ff)          schematic                bbf40ee
+reset_states      at most 0                      0                                             RTL in Icarus            bbf40ee
+pump_gain_zero    0.8 to 1.25          ratio     1.079 (ff)     1.067         1.064 (ss)       schematic                bbf40ee
+pump_calibration  at most 0            channels  0 (tt)         0             0 (ff)           schematic                bbf40ee
+band_overlap_tt   at least 10          %         78.7 (tt)                                     schematic                bbf40ee
+bandwidth_low_tt  at least 5           MHz       5.959 (tt)                                    model                    bbf40ee
+================  ===================  ========  =============  ============  ===============  =======================  =======
+
+.. end of generated table
+
+7. Margins at doubled wire load
+===============================
+
+Nothing analog is drawn on ASAP7, so the layout step doubles the wire load of every local net,
+from 0.15 fF to 0.3 fF, in place of an extraction. The worst figure of each schematic and model
+row at both loads is given below, made with the functions of ``scripts/margins.py`` as in the
+README. Its 0.3 fF column comes from ``make -j8 wires``
+on commit 2cb990b, which runs every schematic bench at tt, ss and ff with
+``--at cwire=0.3e-15`` and records each run in ``runs/wires/``. The margin is the distance to the
+nearer limit, positive inside.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: margins
+
+The 0.15 fF figures in the following table come from ``signoff run signoff/cueva.toml (clean-clone .ci/run on bbf40ee)``, and the 0.3 fF figures from the records in ``runs/wires/``.
+
+================  ==================  =============  ========  ==============  ========  ============================
+Row               Limit               0.15 fF worst  Margin    0.3 fF worst    Margin    0.3 fF record
+================  ==================  =============  ========  ==============  ========  ============================
+range_low         at most 2.5 GHz     2.136 (ff)     +0.3636   2.135 (ff)      +0.365    ``runs/wires/tuning-ff.txt``
+range_high        at least 5 GHz      8.117 (ss)     +3.117    7.986 (ss)      +2.986    ``runs/wires/tuning-ss.txt``
+band_overlap      at least 10 %       77.79 (ss)     +67.79    77.38 (ss)      +67.38    ``runs/wires/tuning-ss.txt``
+duty_low          at least 46 %       47.46 (ss)     +1.456    47.33 (ss)      +1.333    ``runs/wires/d2s-ss.txt``
+duty_high         at most 54 %        52.54 (ss)     +1.462    52.61 (ss)      +1.386    ``runs/wires/d2s-ss.txt``
+spur              at most -32 dBc     -98.41 (tt)    +66.41    -100.4 (tt)     +68.36    ``runs/wires/pump-tt.txt``
+power             at most 12 mW       6.129 (tt)     +5.871    6.237 (tt)      +5.763    ``runs/wires/loop-tt.txt``
+lock_typical      at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
+lock_corners      at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
+agreement         at most 20 %        6.985 (ss)     +13.01    7.738 (ss)      +12.26    ``runs/wires/loop-ss.txt``
+lock_time         at most 10 us       8.238 (tt)     +1.762    8.234 (tt)      +1.766    ``runs/wires/model-tt.txt``
+bandwidth_low     at least 5 MHz      5.325 (ff)     +0.3245   5.44 (ff)       +0.4397   ``runs/wires/model-ff.txt``
+bandwidth_high    at most 15 MHz      13.25 (ff)     +1.75     13.24 (ff)      +1.759    ``runs/wires/model-ff.txt``
+peaking           at most 1.5 dB      1.234 (ff)     +0.2656   1.215 (ff)      +0.2852   ``runs/wires/model-ff.txt``
+jitter            at most 5 ps        3.491 (ss)     +1.509    3.501 (ss)      +1.499    ``runs/wires/model-ss.txt``
+step_margin       at least 0 %        3.743 (ss)     +3.743    3.455 (ss)      +3.455    ``runs/wires/tuning-ss.txt``
+ring_drift        -0.03 to 0.03 %     0.001257 (ff)  +0.02874  0.0008366 (ff)  +0.02916  ``runs/wires/tuning-ff.txt``
+d2s_top           at least 1 flag     1 (tt)         +0        1 (tt)          +0        ``runs/wires/d2s-tt.txt``
+d2s_start         at most 0.1 %       0.08548 (tt)   +0.01452  0.05107 (ff)    +0.04893  ``runs/wires/d2s-ff.txt``
+d2s_offsets       at most 0 devices   0 (tt)         +0        0 (tt)          +0        ``runs/wires/d2s-tt.txt``
+preset_settle     at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)     +0.1242   ``runs/wires/preset-ss.txt``
+div_errors        at most 0 cases     0 (tt)         +0        0 (tt)          +0        ``runs/wires/div-tt.txt``
+div_cases         42 to 42 cases      42 (tt)        +0        42 (tt)         +0        ``runs/wires/div-tt.txt``
+pump_gain_zero    0.8 to 1.25 ratio   1.079 (ff)     +0.171    1.055 (ff)      +0.1947   ``runs/wires/pump-ff.txt``
+pump_calibration  at most 0 channels  0 (tt)         +0        0 (tt)          +0        ``runs/wires/pump-tt.txt``
+band_overlap_tt   at least 10 %       78.7 (tt)      +68.7     78.25 (tt)      +68.25    ``runs/wires/tuning-tt.txt``
+bandwidth_low_tt  at least 5 MHz      5.959 (tt)     +0.9586   5.599 (tt)      +0.5986   ``runs/wires/model-tt.txt``
+================  ==================  =============  ========  ==============  ========  ============================
+
+.. end of generated table
+
+The tuning, pump and divider rows are also judged at 0.3 fF by the sign-off itself, as project rows
+that repeat them with the doubled load.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: doubled
+
+The rows judged at the doubled load in the same run (``signoff run signoff/cueva.toml (clean-clone .ci/run on bbf40ee)``) are given in the following table.
+
+======================  =============  ========  ==============  ==============  ========  ===============  =======
+Row                     Limit          Unit      At              Worst           Margin    Best             Run
+======================  =============  ========  ==============  ==============  ========  ===============  =======
+range_low_wires         at most 2.5    GHz       cwire = 0.3 fF  2.135 (ff)      +0.365    0.7042 (ss)      bbf40ee
+range_high_wires        at least 5     GHz       cwire = 0.3 fF  7.986 (ss)      +2.986    19.26 (ff)       bbf40ee
+band_overlap_wires      at least 10    %         cwire = 0.3 fF  77.38 (ss)      +67.38    78.25 (tt)       bbf40ee
+step_margin_wires       at least 0     %         cwire = 0.3 fF  3.455 (ss)      +3.455    6.296 (tt)       bbf40ee
+ring_drift_wires        -0.03 to 0.03  %         cwire = 0.3 fF  0.0008366 (ff)  +0.02916  -0.0003562 (ss)  bbf40ee
+spur_wires              at most -32    dBc       cwire = 0.3 fF  -100.4 (tt)     +68.36    -105.4 (ss)      bbf40ee
+pump_gain_zero_wires    0.8 to 1.25    ratio     cwire = 0.3 fF  1.055 (ff)      +0.1947   1.037 (ss)       bbf40ee
+pump_calibration_wires  at most 0      channels  cwire = 0.3 fF  0 (tt)          +0        0 (ff)           bbf40ee
+div_errors_wires        at most 0      cases     cwire = 0.3 fF  0 (tt)          +0        0 (ff)           bbf40ee
+div_cases_wires         42 to 42       cases     cwire = 0.3 fF  42 (tt)         +0        42 (ff)          bbf40ee
+======================  =============  ========  ==============  ==============  ========  ===============  =======
+
+.. end of generated table
+
+8. Tuning, lock and phase noise
+===============================
+
+The tuning curves of the 32 bands at tt, ss and ff are drawn in Figure 1, over the control window
+of 0.25 to 0.75 vdd, with the 2.5 and 5.0 GHz ends of the range dashed. They come from the tuning
+bench (``signoff sim signoff/cueva.toml tuning --corner tt,ss,ff``, drawn by ``make plots``) on
+commit e0c79fe. The ring, replica and converter netlists have not changed since.
+
+.. figure:: plots/tuning.png
+
+   Figure 1. Band tuning curves at tt, ss and ff (tuning bench, commit e0c79fe).
+
+The lock transient of the whole transistor loop at tt on the 5 GHz channel is drawn in Figure 2.
+The controller's rules gave band 8 and trim code 15, the loop started 100 ps from the reference,
+and it held 12 reference cycles within ±2 ps of +14.0 ps from 0.062 us. The run is
+``make loop-whole CORNER=tt`` on commit 2cb990b, recorded in ``runs/loop-whole-tt.txt``.
+
+.. figure:: plots/lock_tt_whole.png
+
+   Figure 2. vctrl and phase error of the whole transistor loop at tt (``make loop-whole``,
+   commit 2cb990b).
+
+The phase noise at 5 GHz by source at tt is drawn in Figure 3. It is an estimate, like the jitter,
+made from .noise of the devices at the cycle's bias points and the ring's impulse sensitivity,
+because ngspice has no periodic noise analysis and its devices are silent in transient. It comes
+from the model bench at tt (``make fits``) on commit e0c79fe. The jitter budget code
+(``model/jitter.py``) has changed since, so the sign-off figure of section 6 is the one that holds.
+In the clean-clone sign-off run on 2cb990b the ring gave 2.44 ps of the 3.09 ps at tt, the replica
+bias 1.27 ps, the filter resistor 1.26 ps and the pump 0.60 ps.
+
+.. figure:: plots/phase_noise.png
+
+   Figure 3. Estimated phase noise by source at 5 GHz, tt (model bench, commit e0c79fe).
+
+9. Oscillator
+=============
+
+The ring carries over the published 130 nm differential ring and its converter (An example of
+differential Voltage Controlled Oscillator (VCO) and Differential to Single Ended Converter (D2S),
+sections "Delay cell biasing" and "D2S converter"). What the ring keeps is the bias point. The
+delay cell is held at its trip point, with input and output common mode at vdd/2, where its gain
+peaks and where the centroid of every variation sits. What changed for 0.7 V FinFETs is given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 46
+
+   * - Item
+     - Published 130 nm ring
+     - CUEVA ring
+   * - Supply and trip point
+     - 1.2 V (1.08 to 1.32 V over its corners), trip point 600 mV
+     - 0.7 V ±5%, trip point 350 mV
+   * - How the trip point is set
+     - by sizing the cell's devices
+     - by a replica half cell and a five-transistor amplifier that drives vbp, the gate of the
+       controlled half of every load, until the replica output equals vref (vdd/2 from a
+       resistor divider)
+   * - Device sizes
+     - widths with fingers and multipliers (12u/120n with 3 fingers and m = 6, 34u/120n with
+       17 fingers, a 64u/1u tail)
+     - whole fins and no multiplier: input pairs of 192 slvt fins, tails of 144 lvt fins at
+       40 nm, loads of 24 controlled and 30 diode slvt fins
+   * - Tail length
+     - 1 um, about eight times the minimum
+     - 40 nm, twice the minimum
+   * - Tuning
+     - vctrl alone, with no band capacitors described
+     - vctrl over 0.25 to 0.75 vdd in each of 32 binary bands of switched capacitors
+   * - Converter
+     - the first of several trial architectures, kept after the others and sized for the trip
+       point like the delay cell
+     - AC coupled into self-biased inverters, so its own threshold offsets drop out
+   * - Behavioural model
+     - frequency from a ninth-order fit of vctrl, updated at each change of vctrl, so a narrow
+       spike jumps the phase (section "Problem, Vctrl spikes")
+     - phase integrated from a quartic fit of each band at each corner, so a spike moves the
+       phase only by its area
+   * - Random jitter
+     - a ±5 ps jitter set arbitrarily in the model, not taken from a simulation
+     - an estimate from .noise and the ring's impulse sensitivity
+
+The reasons for each change follow.
+
+- Supply headroom. Three devices share 0.7 V. With the outputs at 350 mV the input pair takes 0.17
+  to 0.25 V of gate-source voltage, which leaves the tail node between 0.10 and 0.18 V, so the
+  tail works in triode and its current depends on its drain voltage. vbn is therefore made by a
+  copy of two ring stages (Nbi on vref above Nbd), whose tail sees the ring's own drain voltage. A
+  long tail would need a higher vbn than the mirror can give, so the tail is 40 nm. The slvt input
+  pairs leave the most room for the tail, and the slvt loads keep vbp at 0.19 V or more at the top
+  of the window, where the amplifier's output device would otherwise leave saturation (note
+  "Replica amplifier out of range at the top of the window").
+- Fin quantisation. Every ratio is a ratio of fin counts, and no subcircuit of the project carries
+  a multiplier, since ngspice can drop it silently. The replica half cell is half of a stage and
+  the vbn copy two stages, scales at which every device keeps a whole fin count. The ring was then
+  scaled by 3 in fins and band capacitance, with the replica following, because the ring's own
+  devices set most of the estimated jitter (note "Jitter above 5 ps at ss, set by the ring's own
+  devices").
+- Band capacitors. A band spans about 40% of its frequency over the control window, far less than
+  2.5 to 5.0 GHz over the corners, so each output carries a 36 fF fixed load and a binary bank of 10.5 to 168 fF on lvt switches of 6
+  to 96 fins. The unit was sized for the band step rule at ss and ff (note "Band step too large for
+  the step rule at ss and ff"), and 32 bands keep the step at code 0 small enough.
+- Replica bias at vdd/2. At 130 nm the trip point was reached by sizing alone, but at 0.7 V it is
+  held by a loop. vctrl sets only the tail current, and the replica loop keeps the cell at vdd/2,
+  so the ring always runs at its trip point (note "Replica bias at 0.7 V"). The vctrl-to-current converter, the mirror and the tail copy run at 16 times
+  their first current, with vref from a 2 kOhm divider decoupled to both rails, because their noise
+  dominated the jitter (note "Replica bias noise").
+- Plate hold resistors. An off band capacitor's bottom plate floated and pumped itself up over
+  100 ns, which slowed the ring by 0.18% and left the whole transistor loop 17 ps off after 0.4 us.
+  Each off plate is now held at its inverted bit through a resistor of 116.7 kOhm (bit 0) down to
+  7.29 kOhm (bit 4), 1.2 ns with its capacitor, from pull-ups of 6 to 96 fins (note "Drift at ss
+  cold and at ff with passives +20%"). The row ring_drift holds the drift within ±0.03%.
+
+The step rule is still missed at the crossing of ss with the passives 20% low, which stands in the
+pending list (note "Band step rule missed at ss with passives -20%").
+
+10. Layout of the logic
+=======================
+
+The controller is to be placed and routed by one short script through the kit's stock OpenROAD
+flow, timed at the flow's slow and fast corners with a 5% derate. Its layout is drawn in Figure 4.
+
+.. figure:: plots/logic_layout.png
+
+   Figure 4. Placed and routed controller (flow record ``runs/flow.txt``).
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: flow
+
+The flow has not been run yet, so every figure in the following table reads not run.
+
+=================================  =======  ==========
+Figure                             Value    Limit
+=================================  =======  ==========
+violations after detailed routing  not run  at most 0
+worst setup slack (ns)             not run  at least 0
+worst hold slack (ns)              not run  at least 0
+=================================  =======  ==========
+
+.. end of generated table
+
+11. Plan review
+===============
+
+The plan and each later change of the architecture were reviewed by working concrete failing cases
+through them (CUEVA design review table). The findings are given in the following table, each
+with its severity, its failing case cut at the first sentence and the bench or run that covers it,
+as that table states them.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: review
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 8 42 30
+
+   * - No.
+     - Review
+     - Severity
+     - Failing case
+     - Covered by
+   * - DR1
+     - Plan review
+     - serious
+     - The ladder preset vctrl through R, so C1 charged in 1.6 us (2.3 us at ss) and lock took 12.3 to 12.8 us at ss.
+     - Bench ``preset`` (row preset_settle, every corner)
+   * - DR2
+     - Plan review
+     - serious
+     - 16 binary bands gave an 11 to 19% step at code 0, so a count error of 1/32 could keep a band that can't reach the target, a 4-step search never measured code 0, and a 10% temperature drift could rail vctrl.
+     - Tuning bench
+   * - DR3
+     - Plan review
+     - serious
+     - The range budget was set at tt, which left code 0 near 4.5 to 4.8 GHz at ss and too little margin at ff for the low end.
+     - Tuning bench (rows range_low and range_high)
+   * - DR4
+     - Plan review
+     - serious
+     - The ring reaches 5.3 to 6.1 GHz at tt during search and acquisition, so the counter sees about 3 GHz.
+     - Div bench at every corner
+   * - DR5
+     - Plan review
+     - serious
+     - The lock detector closed its windows on the reference edge that the feedback edges sit on, so counts read 31, 32 or 33.
+     - Logic bench
+   * - DR6
+     - Plan review
+     - serious
+     - A calibration that can't succeed went unseen and relocked forever, and P=10 with S=1 (N=21) was accepted.
+     - Logic bench
+   * - DR7
+     - Plan review
+     - serious
+     - A stopped reference left DN asserted, railed vctrl and kept lock set.
+     - Logic bench case reference_stop
+   * - DR8
+     - Plan review
+     - serious
+     - A DC-coupled converter with 14 to 20 mV offset against a 0.3 V ring swing gives a 3-sigma duty error of 4.5 to 6.4%.
+     - D2S bench at 5 GHz, 30 seeds of threshold mismatch on the converter and every ring stage (T4), at every corner
+   * - DR9
+     - Plan review
+     - serious
+     - The transistor loop at 32 min/us could not show lock in its budget.
+     - Loop bench at every corner
+   * - DR10
+     - Plan review
+     - minor
+     - 256-cycle counts at ±0.125 vdd gave about 21 counts, so one count moved the loop gain by 10%.
+     - Model bench at ff
+   * - DR11
+     - Plan review
+     - minor
+     - Bandwidth and peaking were judged only in each channel's usual band.
+     - Model bench
+   * - R1
+     - Second review of the plan
+     - serious
+     - A five-step binary search can stop a whole step from the target, and pump_trim accepts any target inside the window's ends.
+     - Logic bench
+   * - R2
+     - Second review of the plan
+     - serious
+     - No row gates the divider's count, and divide-by-3 never runs in a gated transistor test, so a slow mc path at ss (N=19 counted as 18) would lock at the wrong frequency with every row passing.
+     - Div bench, project row div_errors at 0 at every corner
+   * - R3
+     - Second review of the plan
+     - serious
+     - Cycle slips during acquisition leave the cumulative count difference at -2 although the loop has locked, so lock is never declared and the sequencer ends in its fail state.
+     - Logic bench
+   * - L1
+     - Review of the first loop
+     - serious
+     - The band capacitors' bottom plates floated while their switch was off and charged over about 100 ns, which slowed the ring by 0.18%.
+     - Tuning bench, project row ring_drift (±0.03%)
+   * - L2
+     - Review of the first loop
+     - serious
+     - The two-run form can't see a slow effect in the ring or the dividers, since its ring is fitted to 8 ns runs and its transistor part lasts 40 ns.
+     - Loop bench at every corner
+   * - L3
+     - Review of the first loop
+     - serious
+     - The dividers must count at the ring's top frequency, 17.7 GHz at ff (code 0, vctrl at vdd), or the loop sees a slow ring and rails vctrl.
+     - Div bench, project rows div_errors (0) and div_cases (42) at every corner, with every valid (P, S) at the lowest channel, the 5 GHz channel and the top, and every other channel at its own ratio
+   * - L4
+     - Review of the first loop
+     - minor
+     - No run showed the pump's net charge against the phase offset near zero, so a dead zone or a gain step there would go unseen.
+     - Pump bench, project row pump_gain_zero (0.8 to 1.25)
+   * - L5
+     - Review of the first loop
+     - minor
+     - Several notes cited scratch decks outside the repository.
+     - The notes in ``doc/notes/``, read one by one
+   * - T1
+     - Review of the third landing
+     - serious
+     - The lock detector declared lock while the count difference stayed within ±1 for 128 cycles, so any frequency error below 1.56% was declared locked, and one slipped cycle after lock went unreported.
+     - Logic bench
+   * - T2
+     - Review of the third landing
+     - serious
+     - Bandwidth was judged only at the code that the trim rule gives from floor counts, though the logic reads each count one edge either way.
+     - Model bench (clean-clone CI run on 2cb990b)
+   * - T3
+     - Review of the third landing
+     - serious
+     - The jitter estimate missed 5 ps at ss (5.23 ps), mostly from the ring's own devices, while the power row used 2.3 of its 12 mW, and the budget ran in one band though the ss channel lies on a band boundary.
+     - Model bench (clean-clone CI run on 2cb990b)
+   * - T4
+     - Review of the third landing
+     - serious
+     - The converter's duty under mismatch drew offsets for the converter and the ring's last stage only, though every stage's delay sets the high time at the ring's output.
+     - D2s bench with 50 devices mismatched a seed (clean-clone CI run on 2cb990b)
+   * - T5
+     - Review of the third landing
+     - minor
+     - Benches loaded a block with a capacitor where the next stage belongs: the pump bench's ring with 0.8 fF a side, its spur run without the ring's gates on vbn and vbp, and the preset bench's vctrl with 0.2 fF.
+     - Pump and preset benches (clean-clone CI run on 2cb990b)
+   * - T6
+     - Review of the third landing
+     - serious
+     - The whole sign-off printed 168 to 230 CPU minutes, and a clean-clone CI run pinned to 2 cores took 91 of CI's 120 minutes before the flow, its fault and the 0.3 fF rows.
+     - Clean-clone CI run on 2cb990b
+   * - T7
+     - Review of the third landing
+     - minor
+     - Recorded runs and review covers quoted figures that the benches no longer made: the loop-whole records predated calibration by the logic, and several covers quoted older figures.
+     - ``make loop-whole`` at tt, ss and ff (``runs/loop-whole-*.txt``), band 8, 4 and 15 as the loop bench calibrates them; the covers of this table
+   * - T8
+     - Review of the third landing
+     - minor
+     - The committed fits were tied to the block netlists only, and ``make fits`` wrote them after a run that ended with a non-zero status.
+     - Unit tests of ``model/fits.py``
+   * - T9
+     - Review of the third landing
+     - minor
+     - The reset test ran 400 reference cycles, so no state after SEARCH was reached under the unknown-output check.
+     - Reset test
+   * - T11
+     - Review of the third landing
+     - minor
+     - The loop bench stepped 50 steps a cycle of the output, 8 ps at the 2.5 GHz channel, where a copy with N = 10 aborted at every corner with "Timestep too small".
+     - ``make loop-whole N=10`` at tt, ss and ff (``runs/loop-whole-n10-*.txt``)
+   * - T12
+     - Review of the third landing
+     - minor
+     - The phase error of the locked loop ended at +8 to +9 ps against the ±10 ps in which the bench judged lock, so a little more offset would read as not locked while the loop holds.
+     - Loop bench (clean-clone CI run on 2cb990b)
+   * - T10
+     - Review of the third landing
+     - minor
+     - Some reasons beside devices were false for the numbers in the file, and the filter's R, C1 and C2, the pump's hold and compensation capacitors and the replica's bias capacitor had none.
+     - The netlists blocks/ring.sp, replica.sp, d2s.sp, pfd.sp, filter.sp, pump.sp and presc.sp, whose reasons quote the bench runs made when each block last changed
+
+.. end of generated table
+
+12. Not signed off
+==================
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. The rows, parts and faults of
+the specification that are not met or not built yet stand in ``signoff/pending``, which CI prints
+after every sign-off run.
+
+.. generated by scripts/datasheet.py, do not edit
+.. table: pending
+
+The pending list holds 9 items, each with its reason cut at its first note or clause:
+
+- ``logic-bandwidth-after-temperature``: logic bench case bandwidth_ff-hot-low_to_ff is a listed miss: bands chosen at ff-hot-low give 4.16 MHz and 1.50 dB at ff.
+- ``cueva:spec:route``: the logic's stock OpenROAD flow script is not built yet.
+- ``cueva:spec:setup_slack``: the logic's stock OpenROAD flow script is not built yet.
+- ``cueva:spec:hold_slack``: the logic's stock OpenROAD flow script is not built yet.
+- ``flow``: the logic's stock OpenROAD flow script for asap7 is not built yet.
+- ``datasheet``: the datasheet closes the work and is not written yet.
+- ``crossing-ss-passives-low``: tuning bench at ss with passives -20% misses the step rule, step_margin -5.79% at code 3.
+- ``sign-off-cpu``: the benches and faults of the clean-clone CI run on 2cb990b printed 118.5 CPU minutes against the 110 that leave room for the flow and the 0.3 fF rows within 170, and the tuning, pump and div benches 41.0 against 35.
+- ``fault-layout``: a layout fault in the logic's flow waits for the flow.
+
+.. end of generated table
