@@ -18,6 +18,7 @@ import math
 import pathlib
 import re
 import sys
+import textwrap
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -39,6 +40,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 NOT_RUN = "not run"
 NOT_MEASURED = "not measured"
+WIDTH = 100
 
 # figure source of each bench
 SOURCES = {
@@ -255,6 +257,11 @@ def limit(row):
 # Tables
 # ------------------------------------------------------------------------------
 
+def wrap(paragraph, first="", rest=""):
+    return textwrap.fill(paragraph, WIDTH, initial_indent=first, subsequent_indent=rest,
+                         break_long_words=False, break_on_hyphens=False)
+
+
 def simple_table(header, lines):
     """RST simple table with aligned columns."""
     if any(not cells[0] for cells in lines):
@@ -272,7 +279,7 @@ def list_table(header, lines, widths):
     out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for cells in [header] + lines:
         for index, cell in enumerate(cells):
-            out.append(f"   {'* -' if index == 0 else '  -'} {cell}".rstrip())
+            out.append(wrap(str(cell), f"   {'* -' if index == 0 else '  -'} ", " " * 7))
     return "\n".join(out)
 
 
@@ -288,7 +295,7 @@ def electrical_table(rows, values, corners, ran, run, commit):
     header = ["Row", "Limit", "Unit", "Worst", "Typical (tt)", "Best", "Source", "Run"]
     intro = (f"The figures in the following table come from ``{run}``. A row that the run does not "
              f"hold yet reads {NOT_RUN}.")
-    return f"{intro}\n\n{simple_table(header, lines)}"
+    return f"{wrap(intro)}\n\n{simple_table(header, lines)}"
 
 
 def plain_values(values):
@@ -311,7 +318,7 @@ def margins_table(values, run, records=RECORDS, paths=CONFIGS):
     header = ["Row", "Limit", "0.15 fF worst", "Margin", "0.3 fF worst", "Margin", "0.3 fF record"]
     intro = (f"The 0.15 fF figures in the following table come from ``{run}``, and the 0.3 fF figures "
              "from the records in ``runs/wires/``.")
-    return f"{intro}\n\n{simple_table(header, lines)}"
+    return f"{wrap(intro)}\n\n{simple_table(header, lines)}"
 
 
 def doubled_table(rows, values, corners, ran, run, commit):
@@ -331,7 +338,7 @@ def doubled_table(rows, values, corners, ran, run, commit):
                       commit if found is not None else NOT_RUN])
     header = ["Row", "Limit", "Unit", "At", "Worst", "Margin", "Best", "Run"]
     intro = f"The rows judged at the doubled load in the same run (``{run}``) are given in the following table."
-    return f"{intro}\n\n{simple_table(header, lines)}"
+    return f"{wrap(intro)}\n\n{simple_table(header, lines)}"
 
 
 def conditions_table(corners):
@@ -391,7 +398,7 @@ def flow_table(flow, rows):
         names = [name for name in FLOW_FIGURES if name in record] + [name for name in record if name not in FLOW_FIGURES]
     lines = [[FLOW_FIGURES.get(name, name), text(record[name]) if name in record else NOT_RUN,
               limits.get(name, "")] for name in names]
-    return f"{intro}\n\n{simple_table(['Figure', 'Value', 'Limit'], lines)}"
+    return f"{wrap(intro)}\n\n{simple_table(['Figure', 'Value', 'Limit'], lines)}"
 
 
 # ------------------------------------------------------------------------------
@@ -476,12 +483,12 @@ def read_pending(path=PENDING):
 def pending_list(items):
     if not items:
         return "No row, part or fault of the specification stands in the pending list."
-    out = [f"The pending list holds {len(items)} items, each with its reason cut at its first note or "
-           "clause:", ""]
+    out = [wrap(f"The pending list holds {len(items)} items, each with its reason cut at its first note "
+                "or clause:"), ""]
     for key, reason in items:
         short = re.split(r" \(|; ", reason, maxsplit=1)[0].rstrip(".")
         short = re.sub(r"([*`|\\])", r"\\\1", short)
-        out.append(f"- ``{key}``: {short}.")
+        out.append(wrap(f"- ``{key}``: {short}.", rest="  "))
     return "\n".join(out)
 
 

@@ -318,6 +318,7 @@ Other targets are given in the following table.
 | `make lint` | Yosys read and synthesis of `rtl/`, failing on a latch, a loop or an error |
 | `make -j8 wires` | every schematic bench at tt, ss and ff with 0.3 fF on every local net, recorded in `runs/wires/` |
 | `python3 scripts/margins.py --values VALUES.csv` | the margins table of this README from a sign-off run's values.csv and `runs/wires/` |
+| `python3 scripts/datasheet.py` | the generated tables of `doc/datasheet.rst` from `runs/signoff/values.csv`, `runs/wires/`, `runs/flow.txt`, the review and the pending list, and with `--check` a failure when the document differs |
 | `make -j4 fits` | model bench at tt, ss, ff and the four crossings, written to `model/fits/` with the blocks' checksums, recorded in `runs/fits/` |
 | `make plots` | lock transient of the last `make loop-whole CORNER=tt`, tuning curves from the tuning bench at tt, ss and ff, and phase noise by source from the model bench at tt |
 
@@ -337,6 +338,7 @@ Other targets are given in the following table.
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | datasheet: pins, registers, operating conditions, figures of the committed sign-off run, margins at doubled wire load, the oscillator's changes from the 130 nm ring, open items |
 | `doc/design_review.rst` | plan review findings and the run that covers each |
 | `doc/notes/` | design failures met on the way, with cause and fix |
 | `doc/benches.md` | what each bench runs and how its figures are defined |
