@@ -51,7 +51,15 @@ C7 at 0.3 and 0.7 vdd, moves the band up to twice where less than 10% margin rem
 trim to round(760 / (C7 - C3)), and releases the loop. Its lock detector and the reference watch
 that runs on the feedback are described, with the sequence and its cycle counts, in `doc/logic.md`.
 A calibration that can't succeed ends after three tries in a fail state with the PFD held in reset.
-`make lint` reads and synthesises it in Yosys with no latch (1998 cells).
+`make lint` reads and synthesises it in Yosys with no latch (2005 cells).
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow scripts for asap7, from
+synthesis to the routed layout, with the clocks and crossings of `flow/cueva_ctrl.sdc`: refclk at
+4 ns, and fb at 480 ps, the ring's top at ff (20.6 GHz) over N = 10. The flow bench times the
+routed design with OpenSTA at the kit's slow Liberty (SS, 0.63 V, 100 °C) and fast Liberty (FF,
+0.77 V, 0 °C), one corner at a time, with a 5% derate (`doc/benches.md`, section 1.10). The kit
+ships no Liberty at 125 °C or -20 °C, so the ends of the temperature range are not timed beyond
+that derate. The routed layout is drawn in `doc/plots/logic_layout.png`.
 
 The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on refclk
 (PCLK is refclk and PRESETn is rst_n).
@@ -195,6 +203,13 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 | logic | 1.6 |  |  | 1.6 |
 | reset | 0.01 |  |  | 0.01 |
 
+The flow bench was added after that run. At 04ab0df it routed the logic (2342 cells) with no
+violation, and left a worst setup slack of +55.8 ps at the slow corner and a worst hold slack of
++15.7 ps at the fast corner, with the 5% derate. It printed 11.6 CPU minutes, nearly all of them in
+detailed routing on one thread (`make flow`, record `runs/flow.txt`, and `signoff sim
+signoff/cueva.toml flow` on the same commit). With the flow and its fault the sign-off comes to
+about 181 CPU minutes against 170, which stands in `signoff/pending` (row sign-off-cpu).
+
 The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
 6.97, 6.60 and 1.90 minutes. The whole sign-off therefore sums to 118.5 CPU minutes, against
 110 for today's benches and faults before the flow and the 0.3 fF rows arrive, and the tuning, pump
@@ -241,7 +256,9 @@ row bandwidth_low_tt, and it gave 3.29 MHz against 5.96 MHz. A third fault, in t
 the two bracketing codes' distances with the wrong sign, so the band search keeps the farther code
 (`tests/faults/logic_band_search_farther.patch`). Under it the logic bench must fail, and it missed
 29 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
-own counts.
+own counts. A fourth fault, in the layout, sets the flow's core by hand to a 14 um square, smaller
+than the logic's cells (`tests/faults/flow_core_area_too_small.patch`). Global placement then stops
+at 196% utilisation, no routed layout exists, and the flow bench's row route must fail.
 
 The layout step of CUEVA doubles the wire load of every local net, from 0.15 fF to 0.3 fF, since
 nothing analog is drawn on ASAP7. The worst figure of each schematic row and its margin to the
@@ -320,6 +337,7 @@ Other targets are given in the following table.
 | `python3 scripts/margins.py --values VALUES.csv` | the margins table of this README from a sign-off run's values.csv and `runs/wires/` |
 | `python3 scripts/datasheet.py` | the generated tables of `doc/datasheet.rst` from `runs/signoff/values.csv`, `runs/wires/`, `runs/flow.txt`, the review and the pending list, and with `--check` a failure when the document differs |
 | `make -j4 fits` | model bench at tt, ss, ff and the four crossings, written to `model/fits/` with the blocks' checksums, recorded in `runs/fits/` |
+| `make flow` | the logic through the stock OpenROAD flow (`flow/run.sh`), its figures recorded in `runs/flow.txt` and its layout drawn in `doc/plots/logic_layout.png` |
 | `make plots` | lock transient of the last `make loop-whole CORNER=tt`, tuning curves from the tuning bench at tt, ss and ff, and phase noise by source from the model bench at tt |
 
 ## 5. Tools and packages
@@ -332,6 +350,8 @@ Other targets are given in the following table.
 | Python 3.11, pytest | benches, the loop model, measurement code and its tests |
 | Icarus Verilog 13 | the SystemVerilog loop model and the logic (`iverilog -g2012`) |
 | Yosys 0.69 with read_slang | the logic's read and synthesis (`make lint`) |
+| OpenROAD flow scripts (`$FLOW_HOME`), OpenROAD and OpenSTA | the logic's synthesis, placement, clock tree and routing for asap7, and its timing (`flow/`) |
+| KLayout, and its Python module in `$PYTHON_EXE` | the flow's GDS merge, and the picture of the routed logic |
 | matplotlib 3.9 | plots only |
 
 ## 6. Documents
@@ -346,3 +366,4 @@ Other targets are given in the following table.
 | `doc/plots/lock_tt_whole.png` | lock transient of the whole transistor run at tt (make loop-whole) |
 | `doc/plots/tuning.png` | tuning curves of the 32 bands at tt, ss and ff (tuning bench) |
 | `doc/plots/phase_noise.png` | estimated phase noise by source at 5 GHz, tt (model bench) |
+| `doc/plots/logic_layout.png` | routed logic, metal layers (make flow) |

@@ -12,6 +12,7 @@ The built benches are given in the following table.
 |---|---|---|
 | logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
+| flow | none, runs the logic through the stock OpenROAD flow | violations, antenna_violations, setup_slack_ns, hold_slack_ns, setup and hold slack of each corner, slew_violations, capacitance_violations, constraint_warnings, cells, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
@@ -462,10 +463,32 @@ at each change from reset on, and the unknown bits are printed as unknowns. The 
 copy reached are printed, and state_errors counts those missed or reached against the copy's
 feedback.
 
-## 2. Not built yet
+### 1.10 Flow
 
-The flow bench, which takes the logic through the stock OpenROAD flow for asap7 and prints its
-routing violations and its setup and hold slack at the slow and fast corners, is not built yet.
+The flow bench (`benches/flow.py`) runs `flow/run.sh`, which takes `cueva_ctrl` through the stock
+OpenROAD flow scripts for asap7 (`make -f $FLOW_HOME/Makefile` with `flow/config.mk`) from
+synthesis to the routed, filled layout on one thread. Synthesis maps on the slow Liberty, and
+placement, clock tree and routing repair against the slow and fast Liberty together, with a hold
+margin of 20 ps. The routed design is then timed by OpenSTA (`flow/slack.tcl`) once a corner, with
+that corner's Liberty alone, the extracted parasitics of the flow, propagated clocks and a 5%
+derate (0.95 early, 1.05 late) on every cell and net delay. The constraints are in
+`flow/cueva_ctrl.sdc`, in ps.
+
+| Figure | Definition |
+|---|---|
+| violations | markers left by detailed routing, from its last iteration, which must equal the markers of its DRC report |
+| antenna_violations | net and pin antenna violations of the check after routing |
+| setup_slack_ns, hold_slack_ns | worst slack of every path group, recovery and removal included, the less of the slow and fast corner |
+| slew_violations, capacitance_violations | Liberty limits broken, both corners added |
+| constraint_warnings | warnings of check_setup (unclocked registers, unconstrained ports and the like), both corners added |
+
+The feedback clock is constrained at 480 ps, since band search can leave the ring at its top
+(20.6 GHz at ff with code 0 at vdd) with N = 10. The Gray counts cross between the two clocks
+through two flops, so each crossing path is held within 480 ps without clock latency, and has no
+hold check. A missing report, a corner without its figures or a slack that no constrained path can
+give fails the bench.
+
+## 2. Not built yet
 
 The div bench comes with a project row that holds div.errors to 0 at every corner. No other row
 runs the divide-by-3 path on transistors, because the loop bench uses N = 20 (P = 10, S = 0). A slow

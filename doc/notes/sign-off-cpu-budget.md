@@ -54,3 +54,14 @@ The common limit is the solver: every bench whose runs hold the ring and convert
 "Timestep too small" above about 4 ps, so those runs cost their simulated time over 4 ps at about
 3 to 7.5 ms a point. Without a larger step, the remaining 8.5 minutes over 110 and 6 minutes over
 35 can only come from checks that the rows define (seeds, ratios, settling), which are not cut.
+
+## 4. The flow
+
+The flow bench printed 11.6 CPU minutes on 04ab0df (`signoff sim signoff/cueva.toml flow`, and
+`make flow` beside it). Detailed routing takes about 8 of them on one thread, pin access 1 and
+global routing with its repairs 1. Three floorplans were routed beside each other
+(CORE_UTILIZATION 40, 30 and 25 with PLACE_DENSITY 0.45, 0.40 and 0.35, run folders not kept), and
+printed 11.2, 11.4 and 11.5 CPU minutes with no violation, so the router's time follows the cells'
+pins and not the core area. More threads shorten the wall time only. The layout fault stops the
+flow at global placement, so its rerun costs under a minute. The sign-off therefore comes to about
+181 CPU minutes with the flow, against 170.
