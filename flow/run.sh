@@ -26,8 +26,10 @@ if ! "${flow[@]}" > "$work/flow.log" 2>&1; then
 fi
 
 # slack at each corner, one corner loaded at a time
+# The kit's own lists are read, so the timing does not follow the flow's settings.
+declare -A liberty=([slow]=WC_NLDM_LIB_FILES [fast]=BC_NLDM_LIB_FILES)
 for corner in slow fast; do
-    variable=${corner^^}_LIB_FILES
+    variable=${liberty[$corner]}
     libs=$("${flow[@]}" "print-$variable" | sed -n "s/^$variable: //p")
     [ -n "$libs" ] || { echo "flow/run.sh: no $variable from the flow" >&2; exit 1; }
     CUEVA_CORNER=$corner CUEVA_LIBS=$libs CUEVA_SDC=$root/flow/cueva_ctrl.sdc \

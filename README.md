@@ -207,8 +207,17 @@ The flow bench was added after that run. At 04ab0df it routed the logic (2342 ce
 violation, and left a worst setup slack of +55.8 ps at the slow corner and a worst hold slack of
 +15.7 ps at the fast corner, with the 5% derate. It printed 11.6 CPU minutes, nearly all of them in
 detailed routing on one thread (`make flow`, record `runs/flow.txt`, and `signoff sim
-signoff/cueva.toml flow` on the same commit). With the flow and its fault the sign-off comes to
-about 181 CPU minutes against 170, which stands in `signoff/pending` (row sign-off-cpu).
+signoff/cueva.toml flow` on the same commit).
+
+A clean-clone run of `.ci/run` on 9d5ef61, with the flow, passed all 44 spec items and took 29.7
+minutes of wall time on eight cores. The flow bench gave 0 violations, +56.0 ps of setup and
++15.8 ps of hold slack, in 11.1 CPU minutes. Its layout fault of that commit, a core smaller than
+the logic's cells, stopped the flow before placement, which the fault check does not count as a
+failed row, so the run ended SIGNOFF FAIL on faults (3 of 4 passed). The fault was replaced by the
+one described below. The spec benches of that run printed 162.9 CPU minutes (the 0.3 fF reruns and
+the flow included), and the three faults that passed 13.6, so with a whole flow run for the new
+fault (about 11) the sign-off comes to about 187 CPU minutes against 170, which stands in
+`signoff/pending` (row sign-off-cpu).
 
 The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
 6.97, 6.60 and 1.90 minutes. The whole sign-off therefore sums to 118.5 CPU minutes, against
@@ -256,9 +265,11 @@ row bandwidth_low_tt, and it gave 3.29 MHz against 5.96 MHz. A third fault, in t
 the two bracketing codes' distances with the wrong sign, so the band search keeps the farther code
 (`tests/faults/logic_band_search_farther.patch`). Under it the logic bench must fail, and it missed
 29 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
-own counts. A fourth fault, in the layout, sets the flow's core by hand to a 14 um square, smaller
-than the logic's cells (`tests/faults/flow_core_area_too_small.patch`). Global placement then stops
-at 196% utilisation, no routed layout exists, and the flow bench's row route must fail.
+own counts. A fourth fault, in the layout, points the flow at a copy of the logic's constraints
+that names the reference by the analog top's pin, ref (`tests/faults/flow_reference_pin_name.patch`).
+The flow then builds no clock tree for the 306 registers on the reference, and the flow bench, which
+times the routed design against the logic's own constraints, must fail the row hold_slack. In a
+trial run it gave -185 ps at the slow corner (note "Layout fault that stops the flow fails no row").
 
 The layout step of CUEVA doubles the wire load of every local net, from 0.15 fF to 0.3 fF, since
 nothing analog is drawn on ASAP7. The worst figure of each schematic row and its margin to the

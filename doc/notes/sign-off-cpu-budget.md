@@ -62,6 +62,8 @@ The flow bench printed 11.6 CPU minutes on 04ab0df (`signoff sim signoff/cueva.t
 global routing with its repairs 1. Three floorplans were routed beside each other
 (CORE_UTILIZATION 40, 30 and 25 with PLACE_DENSITY 0.45, 0.40 and 0.35, run folders not kept), and
 printed 11.2, 11.4 and 11.5 CPU minutes with no violation, so the router's time follows the cells'
-pins and not the core area. More threads shorten the wall time only. The layout fault stops the
-flow at global placement, so its rerun costs under a minute. The sign-off therefore comes to about
-181 CPU minutes with the flow, against 170.
+pins and not the core area. More threads shorten the wall time only. The layout fault must let
+the flow finish (note "Layout fault that stops the flow fails no row"), so it reruns the whole flow
+for about 11 minutes. In the clean-clone CI run on 9d5ef61 the spec benches printed 162.9 CPU
+minutes, the 0.3 fF reruns and the flow (11.1) included, and the three other faults 13.6, so the
+sign-off comes to about 187 CPU minutes, against 170.
