@@ -210,8 +210,8 @@ detailed routing on one thread (`make flow`, record `runs/flow.txt`, and `signof
 signoff/cueva.toml flow` on the same commit).
 
 A clean-clone run of `.ci/run` on 9d5ef61, with the flow, passed all 44 spec items and took 29.7
-minutes of wall time on eight cores. The flow bench gave 0 violations, +56.0 ps of setup and
-+15.8 ps of hold slack, in 11.1 CPU minutes. Its layout fault of that commit, a core smaller than
+minutes of wall time on eight cores. The flow bench gave the same figures as on 04ab0df (0 violations,
++55.8 ps of setup and +15.7 ps of hold slack), in 11.1 CPU minutes. Its layout fault of that commit, a core smaller than
 the logic's cells, stopped the flow before placement, which the fault check does not count as a
 failed row, so the run ended SIGNOFF FAIL on faults (3 of 4 passed). The fault was replaced by the
 one described below. The spec benches of that run printed 162.9 CPU minutes (the 0.3 fF reruns and
