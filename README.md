@@ -236,6 +236,16 @@ the three open ones being the flow's rows. Its benches and faults printed 124.1 
 15.8), 168.5 in all before the flow arrives, and it took 29.7 minutes of wall time on eight cores
 while six crossing runs went on beside it at the lowest priority.
 
+The release sign-off, `signoff run signoff/cueva.toml --release` on a clean clone of 072a74b,
+ended SIGNOFF PASS: 44 of 44 spec items and 4 of 4 faults passed, the layout fault with a hold
+slack of -184.5 ps. Its spec benches took 25.3 minutes of wall time on eight cores and its faults
+11.2, the layout fault's whole flow run setting the second. They printed 175.3 and 27.5 CPU
+minutes, 203 in all, on a machine that ran the same flow deck in 11.66 minutes against 11.14 in the
+run on 9d5ef61. The release verdict judges the specification's rows and faults only. The project's
+own rows in `signoff/pending` (the bandwidth after a temperature change, the step rule at ss with
+passives -20% and the sign-off's CPU minutes) stay open. The datasheet's tables come from this run
+(`runs/signoff/values.csv`).
+
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
 of that commit), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
