@@ -14,8 +14,9 @@ work=$(cd "$work" && pwd)
 # Yosys's abc hangs with a long TMPDIR when TERM is unset, as it can be under CI.
 export TMPDIR=/tmp
 
+# Four threads keep the routing, and with it the layout fault's rerun, near 6 minutes of wall time.
 flow=(make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile"
-      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1)
+      DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=4)
 
 # synthesis to routed layout
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"

@@ -207,7 +207,9 @@ The flow bench was added after that run. At 04ab0df it routed the logic (2342 ce
 violation, and left a worst setup slack of +55.8 ps at the slow corner and a worst hold slack of
 +15.7 ps at the fast corner, with the 5% derate. It printed 11.6 CPU minutes, nearly all of them in
 detailed routing on one thread (`make flow`, record `runs/flow.txt`, and `signoff sim
-signoff/cueva.toml flow` on the same commit).
+signoff/cueva.toml flow` on the same commit). The flow now routes on four threads, which gave the
+same figures in 5.6 minutes of wall time and 12.2 CPU minutes (note "Sign-off CPU minutes against
+the 2-core budget", section 4).
 
 A clean-clone run of `.ci/run` on 9d5ef61, with the flow, passed all 44 spec items and took 29.7
 minutes of wall time on eight cores. The flow bench gave the same figures as on 04ab0df (0 violations,

@@ -467,7 +467,7 @@ feedback.
 
 The flow bench (`benches/flow.py`) runs `flow/run.sh`, which takes `cueva_ctrl` through the stock
 OpenROAD flow scripts for asap7 (`make -f $FLOW_HOME/Makefile` with `flow/config.mk`) from
-synthesis to the routed, filled layout on one thread. Synthesis maps on the slow Liberty, and
+synthesis to the routed, filled layout on four threads. Synthesis maps on the slow Liberty, and
 placement, clock tree and routing repair against the slow and fast Liberty together, with a hold
 margin of 20 ps. The routed design is then timed by OpenSTA (`flow/slack.tcl`) once a corner, with
 that corner's Liberty alone, the extracted parasitics of the flow, propagated clocks and a 5%

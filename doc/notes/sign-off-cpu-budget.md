@@ -62,8 +62,9 @@ The flow bench printed 11.6 CPU minutes on 04ab0df (`signoff sim signoff/cueva.t
 global routing with its repairs 1. Three floorplans were routed beside each other
 (CORE_UTILIZATION 40, 30 and 25 with PLACE_DENSITY 0.45, 0.40 and 0.35, run folders not kept), and
 printed 11.2, 11.4 and 11.5 CPU minutes with no violation, so the router's time follows the cells'
-pins and not the core area. More threads shorten the wall time only. The layout fault must let
+pins and not the core area. More threads shorten the wall time only: on four threads the same flow gave the same figures in 5.6 minutes of wall time and 12.21 CPU minutes, against 11.2 on one, and `flow/run.sh` uses four so that the layout fault's rerun does not set the length of the faults' phase. The layout fault must let
 the flow finish (note "Layout fault that stops the flow fails no row"), so it reruns the whole flow
 for about 11 minutes. In the clean-clone CI run on 9d5ef61 the spec benches printed 162.9 CPU
 minutes, the 0.3 fF reruns and the flow (11.1) included, and the three other faults 13.6, so the
-sign-off comes to about 187 CPU minutes, against 170.
+sign-off comes to about 187 CPU minutes, against 170. The release run on a clean clone of 072a74b,
+later the same night on a slower machine, printed 175.3 and 27.5, 203 in all.
