@@ -248,6 +248,11 @@ own rows in `signoff/pending` (the bandwidth after a temperature change, the ste
 passives -20% and the sign-off's CPU minutes) stay open. The datasheet's tables come from this run
 (`runs/signoff/values.csv`).
 
+The last clean-clone run of `.ci/run`, on 013803f with the flow on four threads, ended exit 0 and
+SIGNOFF PASS (44 of 44 spec items, 4 of 4 faults, the layout fault's hold slack -184.5 ps) in 27.7
+minutes of wall time on eight cores. Its spec benches printed 152.3 CPU minutes (the flow 11.8,
+the 0.3 fF reruns 38.4) and its faults 22.2 (the layout fault 9.5), 174.5 in all against 170.
+
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
 of that commit), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
