@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# tuning.py  band tuning curves, overlap, step over span and drift
+# tuning.py  band tuning curves, overlap, step rule, drift and supply
 # ------------------------------------------------------------------------------
 """Tuning bench of the replica, ring and converter at one corner.
 
@@ -51,6 +51,20 @@ DRIFT_STOP = 150e-9
 DRIFT_EARLY = (9e-9, 11e-9)
 DRIFT_LATE = (130e-9, 150e-9)
 DRIFT_STEP_MARGIN = 1.05       # step set for this much above the target
+
+# supply program, appended to the drift run
+SUPPLY_RANGE = (0.665, 0.735)  # V, 0.7 V ±5%
+SUPPLY_STEP = 0.05             # step of vdd, share of the corner's vdd
+SUPPLY_RAMP = 1e-9
+SUPPLY_SETTLE = 6e-9           # after the ripple and after each ramp
+SUPPLY_WINDOW = 2e-9           # frequency window before and after each step
+SUPPLY_GAP = 1e-9              # after the drift's late window, so its waveform stays exactly as before
+RIPPLE_PEAKS = (0.010, 0.001)  # V, in this order
+RIPPLE_LEAD = 1                # ripple cycles before each fit
+RIPPLE_CYCLES = 2              # ripple cycles in each fit
+RIPPLE_SPARE = 0.25            # fit window opens this many ripple cycles before the lead ends, so it holds whole ones
+RIPPLE_POINTS = 40             # PWL points a ripple cycle
+RIPPLE_MIN_EDGES = 4           # edges a ripple cycle, so the modulation is not aliased
 
 
 class TuningError(Exception):
@@ -256,6 +270,170 @@ def read_table(path):
 
 
 # ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def supply_steps(vdd, low=SUPPLY_RANGE[0], high=SUPPLY_RANGE[1], share=SUPPLY_STEP):
+    """End values of the steps from vdd, up by share and then down, each where it stays inside [low, high]."""
+    try:
+        vdd = float(vdd)
+    except (TypeError, ValueError):
+        raise TuningError(f"vdd {vdd!r} is not a number") from None
+    slack = 1e-9
+    if not low - slack <= vdd <= high + slack:
+        raise TuningError(f"vdd {vdd!r} V lies outside the supply range {low} to {high} V")
+    ends = [vdd * (1 + share), vdd * (1 - share)]
+    inside = [end for end in ends if low - slack <= end <= high + slack]
+    if not inside:
+        raise TuningError(f"no step of {share:.0%} from {vdd} V stays inside {low} to {high} V")
+    return inside
+
+
+def supply_plan(vdd, ripple, start):
+    """Supply program from start: the ripples, then each step from vdd and back.
+
+    Returns the vdd source's PWL points as (time, offset from vdd), the fit
+    window of each ripple peak, each step as (end, window before, window after),
+    and the stop time. The ripple is drawn as a PWL of RIPPLE_POINTS a cycle, so
+    the deck ahead of start is the drift run's own, and each peak starts and
+    ends at a zero of the sine.
+    """
+    period = 1 / ripple
+    points = [(0.0, 0.0), (start, 0.0)]
+    ripples = []
+    moment = start
+    for peak in RIPPLE_PEAKS:
+        count = (RIPPLE_LEAD + RIPPLE_CYCLES) * RIPPLE_POINTS
+        for index in range(1, count + 1):
+            points.append((moment + index * period / RIPPLE_POINTS, peak * math.sin(2 * math.pi * index / RIPPLE_POINTS)))
+        end = moment + (RIPPLE_LEAD + RIPPLE_CYCLES) * period
+        ripples.append((peak, end - (RIPPLE_CYCLES + RIPPLE_SPARE) * period, end))
+        moment = end
+
+    steps = []
+    for value in supply_steps(vdd):
+        before = (moment + SUPPLY_SETTLE, moment + SUPPLY_SETTLE + SUPPLY_WINDOW)
+        after_start = before[1] + SUPPLY_RAMP + SUPPLY_SETTLE
+        after = (after_start, after_start + SUPPLY_WINDOW)
+        offset = value - vdd
+        points += [(before[1], 0.0), (before[1] + SUPPLY_RAMP, offset), (after[1], offset), (after[1] + SUPPLY_RAMP, 0.0)]
+        steps.append((value, before, after))
+        moment = after[1] + SUPPLY_RAMP
+    points = points[:-1]
+    return {"points": points, "ripples": ripples, "steps": steps, "stop": steps[-1][2][1]}
+
+
+def supply_sensitivity(before, after, vdd, end):
+    """(df/f)/(dvdd/vdd) of a step from vdd to end that moved the frequency from before to after."""
+    try:
+        before, after, vdd, end = (float(value) for value in (before, after, vdd, end))
+    except (TypeError, ValueError):
+        raise TuningError(f"a frequency or supply of the step is not a number: {before!r}, {after!r}, {vdd!r}, {end!r}") from None
+    if not (before > 0 and after > 0 and vdd > 0 and end > 0) or any(map(math.isinf, (before, after, vdd, end))):
+        raise TuningError("the frequencies and supplies of a step must be positive and finite")
+    if end == vdd:
+        raise TuningError(f"a step from {vdd} V to itself has no sensitivity")
+    return (after / before - 1) / (end / vdd - 1)
+
+
+def largest(values):
+    """(index, value) of the value of largest size, its sign kept."""
+    if not values:
+        raise TuningError("no values to judge")
+    index = max(range(len(values)), key=lambda k: abs(values[k]))
+    return index, values[index]
+
+
+def ripple_sideband(edges, ripple, min_cycles=RIPPLE_CYCLES):
+    """(sideband in dBc, beta in rad) of a ripple at `ripple` Hz, from the phase modulation of an edge train.
+
+    The fit takes the whole ripple cycles that the edges sample from the first
+    one. Edge k is fitted as a + T k + c sin(w t_k) + d cos(w t_k), so a and T
+    take the phase and frequency, and the peak phase deviation is
+    beta = 2 pi sqrt(c^2 + d^2) / T. Each sideband is then 20 log10(beta / 2).
+    """
+    try:
+        ripple = float(ripple)
+        edges = [float(edge) for edge in edges]
+    except (TypeError, ValueError):
+        raise TuningError("the edges and the ripple frequency must be numbers") from None
+    if not ripple > 0 or math.isinf(ripple):
+        raise TuningError(f"ripple frequency {ripple!r} is not a positive frequency")
+    if len(edges) < 3 or not all(math.isfinite(edge) for edge in edges):
+        raise TuningError(f"{len(edges)} edges, or an edge that is not finite")
+    if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+        raise TuningError("the edges are not in time order")
+
+    # whole ripple cycles, sampled evenly by the edges
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if period * ripple > 1 / RIPPLE_MIN_EDGES:
+        raise TuningError(f"{1 / (period * ripple):.2f} edges a ripple cycle, {RIPPLE_MIN_EDGES} or more are needed")
+    cycles = math.floor(len(edges) * period * ripple + 1e-6)
+    if cycles < min_cycles:
+        raise TuningError(f"the edges hold {len(edges) * period * ripple:.2f} ripple cycles, "
+                          f"{min_cycles} whole ones are needed")
+    if any(not 0.5 * period < later - earlier < 1.5 * period for earlier, later in zip(edges, edges[1:])):
+        raise TuningError("an edge interval is off the mean period by half or more, so an edge is missing or extra")
+    chosen = [edge for edge in edges if edge - edges[0] < cycles / ripple - period / 2]
+
+    # least squares in periods from the first edge
+    omega = 2 * math.pi * ripple
+    rows = [(1.0, index / len(chosen), math.sin(omega * (edge - chosen[0])), math.cos(omega * (edge - chosen[0])))
+            for index, edge in enumerate(chosen)]
+    targets = [(edge - chosen[0]) / period for edge in chosen]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(4)] for i in range(4)]
+    right = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(4)]
+    _, _, sine, cosine = solve(normal, right)
+    beta = 2 * math.pi * math.hypot(sine, cosine)
+    return (20 * math.log10(beta / 2) if beta > 0 else -math.inf), beta
+
+
+def solve(matrix, vector):
+    """Solution of a small linear system by elimination with partial pivoting."""
+    size = len(vector)
+    rows = [list(map(float, matrix[i])) + [float(vector[i])] for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda i: abs(rows[i][column]))
+        if not abs(rows[pivot][column]) > 1e-12 * max(abs(value) for row in rows for value in row[:size]):
+            raise TuningError("the fit is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for i in range(column + 1, size):
+            factor = rows[i][column] / rows[column][column]
+            rows[i] = [value - factor * other for value, other in zip(rows[i], rows[column])]
+    result = [0.0] * size
+    for i in reversed(range(size)):
+        result[i] = (rows[i][size] - sum(rows[i][j] * result[j] for j in range(i + 1, size))) / rows[i][i]
+    return result
+
+
+def supply_figures(time, value, plan, vdd, ripple):
+    """Each step as (end, f before, f after, sensitivity, creeps) and each ripple as (peak, dBc, beta)."""
+    steps = []
+    for end, before, after in plan["steps"]:
+        first, second = window_frequencies(time, value, [before, after])
+        creeps = (creep(time, value, *before), creep(time, value, *after))
+        steps.append((end, first, second, supply_sensitivity(first, second, vdd, end), creeps))
+    edges = measure.crossings(time, value, 0.0, "rise")
+    ripples = []
+    for peak, start, stop in plan["ripples"]:
+        dbc, beta = ripple_sideband([edge for edge in edges if start <= edge <= stop], ripple)
+        ripples.append((peak, dbc, beta))
+    return steps, ripples
+
+
+def write_supply(path, steps, ripples):
+    """Steps and ripples of the supply plan as CSV."""
+    with open(path, "w") as handle:
+        handle.write("step_v,f_before_ghz,f_after_ghz,sensitivity,creep_before_pct,creep_after_pct\n")
+        for end, first, second, sensitivity, creeps in steps:
+            handle.write(f"{end:.6f},{first / 1e9:.6f},{second / 1e9:.6f},{sensitivity:.6f},"
+                         f"{creeps[0] * 100:.5f},{creeps[1] * 100:.5f}\n")
+        handle.write("ripple_mv,sideband_dbc,beta_rad\n")
+        for peak, dbc, beta in ripples:
+            handle.write(f"{peak * 1e3:.3f},{dbc:.3f},{beta:.6g}\n")
+
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 
@@ -304,17 +482,23 @@ def code_nodes(code):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
 
 
-def oscillator_body(code, levels, step, stop, output, balance=None):
+def oscillator_body(code, levels, step, stop, output, balance=None, supply=None):
     """Replica, ring and converter with vctrl stepped through (start, value) levels.
 
     With balance, every stage starts at that common voltage and only the second
     is pulled apart, so the band plates are not knocked when the ring starts.
+    With supply, vdd follows those (time, offset) points. Each is written as an
+    offset from the vdd parameter, so a point at vdd takes exactly its value.
     """
     points = [f"0 {levels[0][1]:.6f}"]
     for (_, before), (start, after) in zip(levels, levels[1:]):
         points += [f"{start - RAMP:.9g} {before:.6f}", f"{start:.9g} {after:.6f}"]
+    source = "{vdd}"
+    if supply is not None:
+        source = "PWL(" + " ".join(f"{moment:.12g} {{vdd{offset:+.9g}}}" if offset else f"{moment:.12g} {{vdd}}"
+                                   for moment, offset in supply) + ")"
     lines = [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {source}",
         f"Vctl vctrl 0 PWL({' '.join(points)})",
         "xrep vctrl vbn vbp vdd 0 replica",
         f"xring vbn vbp {code_nodes(code)} op on vdd 0 ring",
@@ -442,22 +626,28 @@ def next_code(table):
     return [value * NEXT_LOW for value in estimate], max(estimate) * NEXT_HIGH
 
 
-def drift_run(sim, code, vctrl, target):
-    """Frequency of the early window and the drift, at a fixed code and vctrl."""
+def drift_run(sim, code, vctrl, target, plan):
+    """(frequency of the early window, drift, time, op - on) at a fixed code and vctrl.
+
+    The supply plan follows the drift's late window in the same run. Up to the
+    late window the deck and its time points are those of a drift run alone,
+    so the drift is the same figure. A stall anywhere repeats the whole run.
+    """
     step = min(1 / (STEPS_PER_CYCLE * target * DRIFT_STEP_MARGIN), STEP_CAP)
     for attempt in range(ATTEMPTS):
         run = "drift" + (f"_retry{attempt}" if attempt else "")
         try:
-            stop = DRIFT_STOP + 2 * step
-            time, diff = sim.run(run, oscillator_body(code, [(0.0, vctrl)], step, stop, f"{run}.txt"), f"{run}.txt", stop)
+            stop = plan["stop"] + 2 * step
+            body = oscillator_body(code, [(0.0, vctrl)], step, stop, f"{run}.txt", supply=plan["points"])
+            time, diff = sim.run(run, body, f"{run}.txt", stop)
         except StallError:
             sim.retries += 1
             step *= STEP_SHRINK
             continue
         early, late = window_frequencies(time, diff, [DRIFT_EARLY, DRIFT_LATE])
-        sim.records.append((run, code, step, DRIFT_STOP, sim.cpu[run], [vctrl / sim.vdd] * 2, [early, late], []))
+        sim.records.append((run, code, step, plan["stop"], sim.cpu[run], [vctrl / sim.vdd] * 2, [early, late], []))
         if max(early, late) * step * STEPS_PER_CYCLE <= 1 + 1e-6:
-            return early, late / early - 1
+            return early, late / early - 1, time, diff
         sim.retries += 1
         step = min(1 / (STEPS_PER_CYCLE * max(early, late) * RETRY_MARGIN), STEP_CAP)
     raise TuningError(f"the drift run failed {ATTEMPTS} times")
@@ -470,7 +660,8 @@ def drift_run(sim, code, vctrl, target):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    target = 20 * float(os.environ["SIGNOFF_FREF"])
+    ripple = float(os.environ["SIGNOFF_FREF"])
+    target = 20 * ripple
     plate_tau = PLATE_TAU * float(os.environ["SIGNOFF_RES_SPREAD"]) * float(os.environ["SIGNOFF_CAP_SPREAD"])
     sim = Simulator(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]), pathlib.Path(os.environ["SIGNOFF_NETLIST"]), vdd,
                     plate_tau)
@@ -496,9 +687,15 @@ def main():
         expected, fastest = next_code(table)
     write_table(folder / "tuning.csv", table)
 
-    # drift at the 5 GHz point
+    # drift, then supply steps and ripple, at the 5 GHz point
     code, share = drift_point(table, target)
-    drift_start, drift_share = drift_run(sim, code, share * vdd, target)
+    plan = supply_plan(vdd, ripple, DRIFT_STOP + SUPPLY_GAP)
+    drift_start, drift_share, time, diff = drift_run(sim, code, share * vdd, target, plan)
+    steps, ripples = supply_figures(time, diff, plan, vdd, ripple)
+    write_supply(folder / "supply.csv", steps, ripples)
+    supply_index, sensitivity = largest([step[3] for step in steps])
+    supply_creep = max(abs(value) for step in steps for value in step[4])
+    sideband = {peak: dbc for peak, dbc, _ in ripples}
 
     overlap_code, overlap = worst(overlaps(table))
     rules = step_over_span(table)
@@ -519,6 +716,13 @@ def main():
         ("drift_band", code),
         ("drift_vctrl_v", share * vdd),
         ("drift_ghz", drift_start / 1e9),
+        ("supply_sensitivity", abs(sensitivity)),
+        ("supply_sensitivity_signed", sensitivity),
+        ("supply_step_worst_v", steps[supply_index][0]),
+        ("supply_settle_ns", SUPPLY_SETTLE * 1e9),
+        ("supply_creep_pct", supply_creep * 100),
+        ("spur_supply_dbc", sideband[0.010]),
+        ("spur_supply_1mv_dbc", sideband[0.001]),
         ("retries", sim.retries),
         ("cpu_min", sum(sim.cpu.values()) / 60),
     ]

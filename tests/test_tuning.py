@@ -368,3 +368,171 @@ def test_table_with_a_missing_code_fails():
 def test_missing_table_fails():
     with pytest.raises(TuningError):
         tuning.read_table(CASES / "no_such_table.csv")
+
+
+# ------------------------------------------------------------------------------
+# Supply steps
+# ------------------------------------------------------------------------------
+
+def test_steps_stay_inside_the_supply_range():
+    assert tuning.supply_steps(0.7) == pytest.approx([0.735, 0.665])
+    assert tuning.supply_steps(0.665) == pytest.approx([0.69825])
+    assert tuning.supply_steps(0.735) == pytest.approx([0.69825])
+
+
+@pytest.mark.parametrize("vdd", [0.75, 0.6, None, "0.7 V", float("nan")])
+def test_supply_outside_the_range_or_garbled_fails(vdd):
+    with pytest.raises(TuningError):
+        tuning.supply_steps(vdd)
+
+
+def test_sensitivity_of_hand_worked_steps():
+    # 5.002 to 5.225 GHz for 0.700 to 0.735 V
+    assert tuning.supply_sensitivity(5.002 * GHZ, 5.225 * GHZ, 0.7, 0.735) == pytest.approx(0.8916, abs=1e-4)
+    # a ring that slows when vdd falls reads positive, one that speeds up negative
+    assert tuning.supply_sensitivity(5 * GHZ, 4.9 * GHZ, 0.7, 0.665) == pytest.approx(0.4)
+    assert tuning.supply_sensitivity(5 * GHZ, 5.1 * GHZ, 0.7, 0.665) == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("before, after, vdd, end", [
+    (None, 5 * GHZ, 0.7, 0.735), (5 * GHZ, "fast", 0.7, 0.735), (0.0, 5 * GHZ, 0.7, 0.735),
+    (5 * GHZ, 5 * GHZ, 0.7, 0.7), (5 * GHZ, float("inf"), 0.7, 0.735)])
+def test_missing_or_garbled_step_fails(before, after, vdd, end):
+    with pytest.raises(TuningError):
+        tuning.supply_sensitivity(before, after, vdd, end)
+
+
+def test_largest_keeps_the_sign_in_both_orders():
+    assert tuning.largest([0.3, -0.5]) == (1, -0.5)
+    assert tuning.largest([-0.5, 0.3]) == (0, -0.5)
+    assert tuning.largest([0.5, -0.3]) == (0, 0.5)
+    assert tuning.largest([-0.3, 0.5]) == (1, 0.5)
+    with pytest.raises(TuningError):
+        tuning.largest([])
+
+
+def test_plan_holds_vdd_through_the_drift_windows():
+    plan = tuning.supply_plan(0.7, 250e6, 151e-9)
+    assert all(offset == 0.0 for moment, offset in plan["points"] if moment <= 151e-9)
+    assert [end for end, _, _ in plan["steps"]] == pytest.approx([0.735, 0.665])
+    assert [peak for peak, _, _ in plan["ripples"]] == [0.010, 0.001]
+    assert plan["stop"] == plan["steps"][-1][2][1]
+    assert [moment for moment, _ in plan["points"]] == sorted(moment for moment, _ in plan["points"])
+    assert max(offset for _, offset in plan["points"]) == pytest.approx(0.035)
+    assert min(offset for _, offset in plan["points"]) == pytest.approx(-0.035)
+
+
+def test_deck_writes_supply_points_as_offsets_from_vdd():
+    plan = tuning.supply_plan(0.735, 250e6, 151e-9)
+    body = tuning.oscillator_body(15, [(0.0, 0.37)], 3.8e-12, plan["stop"], "drift.txt", supply=plan["points"])
+    source = next(line for line in body.splitlines() if line.startswith("Vdd "))
+    assert source.startswith("Vdd vdd 0 PWL(0 {vdd} 1.51e-07 {vdd} ")
+    assert "{vdd-0.03675}" in source and "{vdd+0.01}" in source and "{vdd+0.001}" in source
+    assert "Vdd vdd 0 {vdd}" in tuning.oscillator_body(15, [(0.0, 0.37)], 3.8e-12, 1e-9, "drift.txt")
+
+
+# ------------------------------------------------------------------------------
+# Supply ripple sideband
+# ------------------------------------------------------------------------------
+
+def modulated_edges(frequency, ripple, beta, count, start=0.0, phase=0.7):
+    """Rising edges of a ring whose phase carries beta sin(2 pi ripple t + phase)."""
+    edges = []
+    for index in range(count):
+        moment = index / frequency
+        for _ in range(40):
+            moment = (index - beta / (2 * math.pi) * math.sin(2 * math.pi * ripple * moment + phase)) / frequency
+        edges.append(start + moment)
+    return edges
+
+
+@pytest.mark.parametrize("beta, dbc", [(0.1, -26.02), (0.0125, -44.08)])
+def test_sideband_of_a_known_modulation(beta, dbc):
+    # two and a half ripple cycles, fitted over the first two
+    result, fitted = tuning.ripple_sideband(modulated_edges(5.02 * GHZ, 250e6, beta, 50, start=151e-9), 250e6)
+    assert fitted == pytest.approx(beta, rel=2e-3)
+    assert result == pytest.approx(dbc, abs=0.02)
+
+
+def test_sideband_does_not_depend_on_the_ripple_phase():
+    for phase in (0.0, 1.6, 3.0):
+        edges = modulated_edges(4.7 * GHZ, 250e6, 0.05, 60, phase=phase)
+        assert tuning.ripple_sideband(edges, 250e6)[0] == pytest.approx(-32.04, abs=0.02)
+
+
+def test_unmodulated_ring_has_no_sideband():
+    assert tuning.ripple_sideband(modulated_edges(5.02 * GHZ, 250e6, 0.0, 50), 250e6)[0] < -150
+
+
+def test_train_short_of_whole_ripple_cycles_fails():
+    with pytest.raises(TuningError):
+        tuning.ripple_sideband(modulated_edges(5 * GHZ, 250e6, 0.1, 35), 250e6)
+
+
+def test_train_with_a_missing_edge_fails():
+    edges = modulated_edges(5 * GHZ, 250e6, 0.1, 50)
+    with pytest.raises(TuningError):
+        tuning.ripple_sideband(edges[:20] + edges[21:], 250e6)
+
+
+@pytest.mark.parametrize("edges, ripple", [
+    (None, 250e6), ([], 250e6), ([1e-9, "x", 3e-9], 250e6), ([3e-9, 2e-9, 1e-9], 250e6),
+    ([k * 0.2e-9 for k in range(60)], None), ([k * 0.2e-9 for k in range(60)], -250e6),
+    ([k * 0.2e-9 for k in range(60)] + [float("nan")], 250e6), ([k * 1e-9 for k in range(60)], 500e6)])
+def test_missing_or_garbled_train_fails(edges, ripple):
+    with pytest.raises(TuningError):
+        tuning.ripple_sideband(edges, ripple)
+
+
+# ------------------------------------------------------------------------------
+# Supply figures from a waveform
+# ------------------------------------------------------------------------------
+
+def supply_waveform(plan, vdd, frequency, linear, square, start=140e-9, step=2e-12):
+    """op - on of a ring at f (1 + linear x + square x^2), x = vdd(t) / vdd - 1, along the plan's PWL."""
+    points = [(moment, vdd + offset) for moment, offset in plan["points"]]
+    points.append((plan["stop"] + 1e-9, points[-1][1]))
+    time, value = [], []
+    moment, phase, index = start, 0.0, 0
+    while moment <= plan["stop"] + step:
+        while points[index + 1][0] < moment:
+            index += 1
+        (t0, v0), (t1, v1) = points[index], points[index + 1]
+        x = (v0 + (v1 - v0) * (moment - t0) / (t1 - t0)) / vdd - 1
+        time.append(moment)
+        value.append(0.3 * math.sin(2 * math.pi * phase))
+        phase += frequency * (1 + linear * x + square * x * x) * step
+        moment += step
+    return time, value
+
+
+def test_figures_of_a_ring_that_follows_its_supply():
+    plan = tuning.supply_plan(0.7, 250e6, 151e-9)
+    time, value = supply_waveform(plan, 0.7, 5 * GHZ, 0.5, 2.0)
+    steps, ripples = tuning.supply_figures(time, value, plan, 0.7, 250e6)
+
+    # 0.5 + 2 x for the step up, 0.5 - 2 x for the step down
+    assert [step[0] for step in steps] == pytest.approx([0.735, 0.665])
+    assert [step[3] for step in steps] == pytest.approx([0.6, 0.4], abs=2e-3)
+    assert tuning.largest([step[3] for step in steps]) == (0, pytest.approx(0.6, abs=2e-3))
+    assert max(abs(creep) for step in steps for creep in step[4]) < 1e-4
+
+    # beta = 0.5 f peak / (vdd fm), about 0.143 rad at 10 mV and 0.0143 at 1 mV
+    assert [peak for peak, _, _ in ripples] == [0.010, 0.001]
+    assert [dbc for _, dbc, _ in ripples] == pytest.approx([-22.92, -42.92], abs=0.1)
+
+
+def test_worst_step_of_a_ring_bent_the_other_way():
+    plan = tuning.supply_plan(0.7, 250e6, 151e-9)
+    time, value = supply_waveform(plan, 0.7, 5 * GHZ, -0.5, 2.0)
+    steps, _ = tuning.supply_figures(time, value, plan, 0.7, 250e6)
+    assert [step[3] for step in steps] == pytest.approx([-0.4, -0.6], abs=2e-3)
+    assert tuning.largest([step[3] for step in steps]) == (1, pytest.approx(-0.6, abs=2e-3))
+
+
+def test_figures_need_the_whole_plan():
+    plan = tuning.supply_plan(0.665, 250e6, 151e-9)
+    time, value = supply_waveform(plan, 0.665, 5 * GHZ, 0.5, 0.0)
+    cut = next(index for index, moment in enumerate(time) if moment > plan["steps"][0][2][0])
+    with pytest.raises(TuningError):
+        tuning.supply_figures(time[:cut], value[:cut], plan, 0.665, 250e6)

@@ -16,7 +16,7 @@ The built benches are given in the following table.
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
-| tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
+| tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, supply_sensitivity (signed, with its step), supply_settle_ns, supply_creep_pct, spur_supply_dbc, spur_supply_1mv_dbc, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
 | pump | pfd, pump, filter, replica, ring | spur_dbc, spur_channel, spur_window_dbc, unit_ua, gain_zero_ratio, charge_fc_*, cal_failures, band_N*, trim_N*, cpu_min |
 
@@ -195,6 +195,13 @@ and a band's range is [f(k, 0.25), f(k, 0.75)].
 | step_margin_pct | least S(k)/2 - 1/64 - A(k) - step(k) over codes 0 to 30, held above 0 by the band step rule (CUEVA Architecture, section 2) and the project row step_margin |
 | drift_pct | ring frequency from 130 to 150 ns against 9 to 11 ns, less one, at fixed code and vctrl near 5 GHz, held within ±0.03% by the project row ring_drift |
 | settle_pct | largest change of frequency between the two halves of any measurement window |
+| supply_sensitivity | largest \|(df/f)/(dvdd/vdd)\| over the supply steps, with f and vdd taken before the step, held at 0.07 at most by the static budget (CUEVA Architecture, section 8) and the project row supply_sensitivity |
+| supply_sensitivity_signed | the same step's figure with its sign, positive where the ring speeds up with vdd |
+| supply_step_worst_v | vdd at the end of that step |
+| supply_settle_ns | settling allowed after the ripple and after each supply ramp (printed only) |
+| supply_creep_pct | largest change of frequency between the two halves of any supply window |
+| spur_supply_dbc | sideband from 10 mV peak of ripple, 20 log10(β/2), held at -30 dBc at most by the project row spur_supply |
+| spur_supply_1mv_dbc | the same from 1 mV peak, held at -50 dBc at most by the project row spur_supply_1mv |
 
 The overlap of a pair is the length of the intersection of the two ranges divided by the narrower of
 the two ranges. A pair is in order when code k+1 lies below code k at both ends of the window. A
@@ -211,6 +218,33 @@ code still reaching it, or the next slower one when that lies nearer) and the vc
 parabola through that code's three points reaches 5.0 GHz. It then runs for 150 ns with 50 steps a
 cycle from the operating point with op and on held 0.1 V apart, not from the balanced start, since
 it measures the recovery from that start.
+
+The drift run goes on past its late window with the supply program, at the same code, vctrl and
+step (50 steps a cycle at 5.25 GHz). From 151 ns vdd carries ripple at the reference frequency,
+10 mV peak for three ripple cycles and then 1 mV peak for three more. The ripple is drawn as a PWL of
+40 points a cycle, and each level starts and ends at a zero of the sine. vdd is then stepped from the
+corner's value by +5% and by -5%, each where it stays inside 0.665 to 0.735 V (tt takes both steps,
+ss the step up and ff the step down), by a ramp of 1 ns, and is brought back by another ramp before
+the next step. The frequency is taken over 2 ns before and after each step, each window opening
+6 ns after the ripple or the last ramp ends. Every PWL point at the corner's vdd is written as the
+vdd parameter itself, so up to 150 ns the deck, its time points and its waveform are exactly those
+of the drift run alone, and drift_pct is unchanged. A run that stalls anywhere is repeated whole at
+0.8 times the step.
+
+The sensitivity of a step is (f_after / f_before - 1) / (vdd_after / vdd_before - 1), and the
+worst step is the one of largest size. The sideband is taken from the rising zero crossings of
+op - on over the last 2.25 ripple cycles of each level. The fit keeps the edges that sample whole
+ripple cycles from the first edge (two), and fits edge k as a + T k + c sin(ωt_k) + d cos(ωt_k), with
+ω = 2π f_ref. The line a + T k takes the phase and frequency. The peak phase deviation of the output
+is β = 2π √(c² + d²) / T, and each sideband lies 20 log10(β/2) from the carrier. Fewer than two whole
+ripple cycles, fewer than four edges a ripple cycle, or an edge interval off the mean period by half
+or more fails the bench. On the drift run's own waveform at tt, with no ripple, the fit reads -86 to
+-88 dBc.
+
+The settling was measured on copies of the drift deck near each corner's locked point, with 20 ns
+after each ramp. The sensitivity over a 2 ns window opening 6 ns after the ramp was within 0.0005
+of that at 18 ns at tt, ss and ff, so 6 ns is allowed. supply_creep_pct shows whether another
+replica settles within that allowance.
 
 The ring settles after a step with time constants of 1 to 3 ns, from the band plates' resistors and
 from the replica's vbp loop, which is slowest at ss. A level can therefore read up to about 0.3% low
