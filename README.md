@@ -134,6 +134,9 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | band overlap, worst adjacent pair (%) | 78.7 | 77.8 | 78.2 | 10 at least | tuning bench |
 | step rule margin, worst code (%) | 6.61 | 3.74 | 4.27 | 0 at least | tuning bench |
 | ring drift from 10 ns to 150 ns (%) | -0.0002 | +0.0003 | +0.0013 | ±0.03 | tuning bench |
+| supply sensitivity at the 5 GHz point, worst 5% step of vdd (its end, V) | 0.949 (0.665) | 0.644 (0.698) | 1.158 (0.698) | 0.07 at most | tuning bench on dea77e7 |
+| sideband from 10 mV peak of 250 MHz ripple on vdd (dBc) | -17.8 | -19.2 | -16.5 | -30 at most | tuning bench on dea77e7 |
+| sideband from 1 mV peak of 250 MHz ripple on vdd (dBc) | -37.7 | -39.3 | -36.5 | -50 at most | tuning bench on dea77e7 |
 | converter duty, low (%) | 48.06 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
 | converter duty, high (%) | 52.38 | 52.54 | 52.30 | 54 at most | d2s bench, 30 seeds |
 | reference spur, worst channel (dBc) | -98.4 | -101.6 | -103.7 | -32 at most | pump bench |
@@ -144,7 +147,9 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
 The figures come from a clean-clone run of `.ci/run` on commit 2cb990b, in which every bench ran
-at once on eight cores (`signoff run signoff/cueva.toml`). The ring is scaled by 3 from its first
+at once on eight cores (`signoff run signoff/cueva.toml`). The three supply rows come from
+`signoff sim signoff/cueva.toml tuning --corner tt` (then ss and ff) on dea77e7, and miss their
+limits at every corner with the replica of that commit. The ring is scaled by 3 from its first
 sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
 devices"), and the pump trim rule's constant is 760 (`doc/logic.md`). The model bench judges
 bandwidth and peaking at every trim code that a count one edge either way can give, and the jitter
