@@ -219,45 +219,48 @@ table.
 The figures in the following table come from ``signoff run signoff/cueva.toml --release (a clean
 clone, on 072a74b)``. A row that the run does not hold yet reads not run.
 
-================  ===================  ========  =============  ============  ===============  =======================  =======
-Row               Limit                Unit      Worst          Typical (tt)  Best             Source                   Run
-================  ===================  ========  =============  ============  ===============  =======================  =======
-range_low         at most 2.5          GHz       2.136 (ff)     1.163         0.7045 (ss)      schematic                072a74b
-range_high        at least 5           GHz       8.117 (ss)     12.57         19.65 (ff)       schematic                072a74b
-band_overlap      at least 10          %         77.79 (ss)     78.7          78.7 (tt)        schematic                072a74b
-duty_low          at least 46          %         47.46 (ss)     48.06         48.41 (ff)       schematic                072a74b
-duty_high         at most 54           %         52.54 (ss)     52.38         52.3 (ff)        schematic                072a74b
-spur              at most -32          dBc       -98.41 (tt)    -98.41        -103.7 (ff)      schematic                072a74b
-power             at most 12           mW        6.129 (tt)                                    schematic, whole loop    072a74b
-lock_typical      at least 1                     1 (tt)                                        schematic, whole loop    072a74b
-lock_corners      at least 1                     1 (tt)         1             1 (ff)           schematic, whole loop    072a74b
-agreement         at most 20           %         6.985 (ss)     1.786         1.068 (ff)       model against schematic  072a74b
-lock_time         at most 10           us        8.238 (tt)     8.238         8.234 (ss)       model with the logic     072a74b
-bandwidth_low     at least 5           MHz       5.325 (ff)     5.959         8.026 (ss)       model                    072a74b
-bandwidth_high    at most 15           MHz       13.25 (ff)     11.56         11.56 (tt)       model                    072a74b
-peaking           at most 1.5          dB        1.234 (ff)     0.8158        0.5219 (ss)      model                    072a74b
-jitter            at most 5            ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           072a74b
-jitter_stretch    at most 4 (stretch)  ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           072a74b
-logic_bench       at most 0                      0                                             RTL with the model       072a74b
-logic_cases       at least 12                    75                                            RTL with the model       072a74b
-reset             at most 0                      0                                             RTL in Icarus            072a74b
-route             at most 0                      0                                             routed logic             072a74b
-setup_slack       at least 0           ns        0.05577                                       routed logic             072a74b
-hold_slack        at least 0           ns        0.01573                                       routed logic             072a74b
-step_margin       at least 0           %         3.743 (ss)     6.608         6.608 (tt)       schematic                072a74b
-ring_drift        -0.03 to 0.03        %         0.001257 (ff)  -0.0001711    -0.0001711 (tt)  schematic                072a74b
-d2s_top           at least 1           flag      1 (tt)         1             1 (ff)           schematic                072a74b
-d2s_start         at most 0.1          %         0.08548 (tt)   0.08548       0.007896 (ss)    schematic                072a74b
-d2s_offsets       at most 0            devices   0 (tt)         0             0 (ff)           schematic                072a74b
-preset_settle     at most 0.35         us        0.2258 (ss)    0.1499        0.0924 (ff)      schematic                072a74b
-div_errors        at most 0            cases     0 (tt)         0             0 (ff)           schematic                072a74b
-div_cases         42 to 42             cases     42 (tt)        42            42 (ff)          schematic                072a74b
-reset_states      at most 0                      0                                             RTL in Icarus            072a74b
-pump_gain_zero    0.8 to 1.25          ratio     1.079 (ff)     1.067         1.064 (ss)       schematic                072a74b
-pump_calibration  at most 0            channels  0 (tt)         0             0 (ff)           schematic                072a74b
-band_overlap_tt   at least 10          %         78.7 (tt)                                     schematic                072a74b
-bandwidth_low_tt  at least 5           MHz       5.959 (tt)                                    model                    072a74b
-================  ===================  ========  =============  ============  ===============  =======================  =======
+==================  ===================  ========  =============  ============  ===============  =======================  =======
+Row                 Limit                Unit      Worst          Typical (tt)  Best             Source                   Run
+==================  ===================  ========  =============  ============  ===============  =======================  =======
+range_low           at most 2.5          GHz       2.136 (ff)     1.163         0.7045 (ss)      schematic                072a74b
+range_high          at least 5           GHz       8.117 (ss)     12.57         19.65 (ff)       schematic                072a74b
+band_overlap        at least 10          %         77.79 (ss)     78.7          78.7 (tt)        schematic                072a74b
+duty_low            at least 46          %         47.46 (ss)     48.06         48.41 (ff)       schematic                072a74b
+duty_high           at most 54           %         52.54 (ss)     52.38         52.3 (ff)        schematic                072a74b
+spur                at most -32          dBc       -98.41 (tt)    -98.41        -103.7 (ff)      schematic                072a74b
+power               at most 12           mW        6.129 (tt)                                    schematic, whole loop    072a74b
+lock_typical        at least 1                     1 (tt)                                        schematic, whole loop    072a74b
+lock_corners        at least 1                     1 (tt)         1             1 (ff)           schematic, whole loop    072a74b
+agreement           at most 20           %         6.985 (ss)     1.786         1.068 (ff)       model against schematic  072a74b
+lock_time           at most 10           us        8.238 (tt)     8.238         8.234 (ss)       model with the logic     072a74b
+bandwidth_low       at least 5           MHz       5.325 (ff)     5.959         8.026 (ss)       model                    072a74b
+bandwidth_high      at most 15           MHz       13.25 (ff)     11.56         11.56 (tt)       model                    072a74b
+peaking             at most 1.5          dB        1.234 (ff)     0.8158        0.5219 (ss)      model                    072a74b
+jitter              at most 5            ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           072a74b
+jitter_stretch      at most 4 (stretch)  ps        3.491 (ss)     3.09          2.614 (ff)       model estimate           072a74b
+logic_bench         at most 0                      0                                             RTL with the model       072a74b
+logic_cases         at least 12                    75                                            RTL with the model       072a74b
+reset               at most 0                      0                                             RTL in Icarus            072a74b
+route               at most 0                      0                                             routed logic             072a74b
+setup_slack         at least 0           ns        0.05577                                       routed logic             072a74b
+hold_slack          at least 0           ns        0.01573                                       routed logic             072a74b
+step_margin         at least 0           %         3.743 (ss)     6.608         6.608 (tt)       schematic                072a74b
+ring_drift          -0.03 to 0.03        %         0.001257 (ff)  -0.0001711    -0.0001711 (tt)  schematic                072a74b
+supply_sensitivity  at most 0.07         ratio     not run                                       schematic                not run
+spur_supply         at most -30          dBc       not run                                       schematic                not run
+spur_supply_1mv     at most -50          dBc       not run                                       schematic                not run
+d2s_top             at least 1           flag      1 (tt)         1             1 (ff)           schematic                072a74b
+d2s_start           at most 0.1          %         0.08548 (tt)   0.08548       0.007896 (ss)    schematic                072a74b
+d2s_offsets         at most 0            devices   0 (tt)         0             0 (ff)           schematic                072a74b
+preset_settle       at most 0.35         us        0.2258 (ss)    0.1499        0.0924 (ff)      schematic                072a74b
+div_errors          at most 0            cases     0 (tt)         0             0 (ff)           schematic                072a74b
+div_cases           42 to 42             cases     42 (tt)        42            42 (ff)          schematic                072a74b
+reset_states        at most 0                      0                                             RTL in Icarus            072a74b
+pump_gain_zero      0.8 to 1.25          ratio     1.079 (ff)     1.067         1.064 (ss)       schematic                072a74b
+pump_calibration    at most 0            channels  0 (tt)         0             0 (ff)           schematic                072a74b
+band_overlap_tt     at least 10          %         78.7 (tt)                                     schematic                072a74b
+bandwidth_low_tt    at least 5           MHz       5.959 (tt)                                    model                    072a74b
+==================  ===================  ========  =============  ============  ===============  =======================  =======
 
 .. end of generated table
 
@@ -278,37 +281,40 @@ nearer limit, positive inside.
 The 0.15 fF figures in the following table come from ``signoff run signoff/cueva.toml --release (a
 clean clone, on 072a74b)``, and the 0.3 fF figures from the records in ``runs/wires/``.
 
-================  ==================  =============  ========  ==============  ========  ============================
-Row               Limit               0.15 fF worst  Margin    0.3 fF worst    Margin    0.3 fF record
-================  ==================  =============  ========  ==============  ========  ============================
-range_low         at most 2.5 GHz     2.136 (ff)     +0.3636   2.135 (ff)      +0.365    ``runs/wires/tuning-ff.txt``
-range_high        at least 5 GHz      8.117 (ss)     +3.117    7.986 (ss)      +2.986    ``runs/wires/tuning-ss.txt``
-band_overlap      at least 10 %       77.79 (ss)     +67.79    77.38 (ss)      +67.38    ``runs/wires/tuning-ss.txt``
-duty_low          at least 46 %       47.46 (ss)     +1.456    47.33 (ss)      +1.333    ``runs/wires/d2s-ss.txt``
-duty_high         at most 54 %        52.54 (ss)     +1.462    52.61 (ss)      +1.386    ``runs/wires/d2s-ss.txt``
-spur              at most -32 dBc     -98.41 (tt)    +66.41    -100.4 (tt)     +68.36    ``runs/wires/pump-tt.txt``
-power             at most 12 mW       6.129 (tt)     +5.871    6.237 (tt)      +5.763    ``runs/wires/loop-tt.txt``
-lock_typical      at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
-lock_corners      at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
-agreement         at most 20 %        6.985 (ss)     +13.01    7.738 (ss)      +12.26    ``runs/wires/loop-ss.txt``
-lock_time         at most 10 us       8.238 (tt)     +1.762    8.234 (tt)      +1.766    ``runs/wires/model-tt.txt``
-bandwidth_low     at least 5 MHz      5.325 (ff)     +0.3245   5.44 (ff)       +0.4397   ``runs/wires/model-ff.txt``
-bandwidth_high    at most 15 MHz      13.25 (ff)     +1.75     13.24 (ff)      +1.759    ``runs/wires/model-ff.txt``
-peaking           at most 1.5 dB      1.234 (ff)     +0.2656   1.215 (ff)      +0.2852   ``runs/wires/model-ff.txt``
-jitter            at most 5 ps        3.491 (ss)     +1.509    3.501 (ss)      +1.499    ``runs/wires/model-ss.txt``
-step_margin       at least 0 %        3.743 (ss)     +3.743    3.455 (ss)      +3.455    ``runs/wires/tuning-ss.txt``
-ring_drift        -0.03 to 0.03 %     0.001257 (ff)  +0.02874  0.0008366 (ff)  +0.02916  ``runs/wires/tuning-ff.txt``
-d2s_top           at least 1 flag     1 (tt)         +0        1 (tt)          +0        ``runs/wires/d2s-tt.txt``
-d2s_start         at most 0.1 %       0.08548 (tt)   +0.01452  0.05107 (ff)    +0.04893  ``runs/wires/d2s-ff.txt``
-d2s_offsets       at most 0 devices   0 (tt)         +0        0 (tt)          +0        ``runs/wires/d2s-tt.txt``
-preset_settle     at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)     +0.1242   ``runs/wires/preset-ss.txt``
-div_errors        at most 0 cases     0 (tt)         +0        0 (tt)          +0        ``runs/wires/div-tt.txt``
-div_cases         42 to 42 cases      42 (tt)        +0        42 (tt)         +0        ``runs/wires/div-tt.txt``
-pump_gain_zero    0.8 to 1.25 ratio   1.079 (ff)     +0.171    1.055 (ff)      +0.1947   ``runs/wires/pump-ff.txt``
-pump_calibration  at most 0 channels  0 (tt)         +0        0 (tt)          +0        ``runs/wires/pump-tt.txt``
-band_overlap_tt   at least 10 %       78.7 (tt)      +68.7     78.25 (tt)      +68.25    ``runs/wires/tuning-tt.txt``
-bandwidth_low_tt  at least 5 MHz      5.959 (tt)     +0.9586   5.599 (tt)      +0.5986   ``runs/wires/model-tt.txt``
-================  ==================  =============  ========  ==============  ========  ============================
+==================  ==================  =============  ========  ==============  ========  ============================
+Row                 Limit               0.15 fF worst  Margin    0.3 fF worst    Margin    0.3 fF record
+==================  ==================  =============  ========  ==============  ========  ============================
+range_low           at most 2.5 GHz     2.136 (ff)     +0.3636   2.135 (ff)      +0.365    ``runs/wires/tuning-ff.txt``
+range_high          at least 5 GHz      8.117 (ss)     +3.117    7.986 (ss)      +2.986    ``runs/wires/tuning-ss.txt``
+band_overlap        at least 10 %       77.79 (ss)     +67.79    77.38 (ss)      +67.38    ``runs/wires/tuning-ss.txt``
+duty_low            at least 46 %       47.46 (ss)     +1.456    47.33 (ss)      +1.333    ``runs/wires/d2s-ss.txt``
+duty_high           at most 54 %        52.54 (ss)     +1.462    52.61 (ss)      +1.386    ``runs/wires/d2s-ss.txt``
+spur                at most -32 dBc     -98.41 (tt)    +66.41    -100.4 (tt)     +68.36    ``runs/wires/pump-tt.txt``
+power               at most 12 mW       6.129 (tt)     +5.871    6.237 (tt)      +5.763    ``runs/wires/loop-tt.txt``
+lock_typical        at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
+lock_corners        at least 1          1 (tt)         +0        1 (tt)          +0        ``runs/wires/loop-tt.txt``
+agreement           at most 20 %        6.985 (ss)     +13.01    7.738 (ss)      +12.26    ``runs/wires/loop-ss.txt``
+lock_time           at most 10 us       8.238 (tt)     +1.762    8.234 (tt)      +1.766    ``runs/wires/model-tt.txt``
+bandwidth_low       at least 5 MHz      5.325 (ff)     +0.3245   5.44 (ff)       +0.4397   ``runs/wires/model-ff.txt``
+bandwidth_high      at most 15 MHz      13.25 (ff)     +1.75     13.24 (ff)      +1.759    ``runs/wires/model-ff.txt``
+peaking             at most 1.5 dB      1.234 (ff)     +0.2656   1.215 (ff)      +0.2852   ``runs/wires/model-ff.txt``
+jitter              at most 5 ps        3.491 (ss)     +1.509    3.501 (ss)      +1.499    ``runs/wires/model-ss.txt``
+step_margin         at least 0 %        3.743 (ss)     +3.743    3.455 (ss)      +3.455    ``runs/wires/tuning-ss.txt``
+ring_drift          -0.03 to 0.03 %     0.001257 (ff)  +0.02874  0.0008366 (ff)  +0.02916  ``runs/wires/tuning-ff.txt``
+supply_sensitivity  at most 0.07 ratio  not measured             not measured
+spur_supply         at most -30 dBc     not measured             not measured
+spur_supply_1mv     at most -50 dBc     not measured             not measured
+d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)          +0        ``runs/wires/d2s-tt.txt``
+d2s_start           at most 0.1 %       0.08548 (tt)   +0.01452  0.05107 (ff)    +0.04893  ``runs/wires/d2s-ff.txt``
+d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)          +0        ``runs/wires/d2s-tt.txt``
+preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)     +0.1242   ``runs/wires/preset-ss.txt``
+div_errors          at most 0 cases     0 (tt)         +0        0 (tt)          +0        ``runs/wires/div-tt.txt``
+div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)         +0        ``runs/wires/div-tt.txt``
+pump_gain_zero      0.8 to 1.25 ratio   1.079 (ff)     +0.171    1.055 (ff)      +0.1947   ``runs/wires/pump-ff.txt``
+pump_calibration    at most 0 channels  0 (tt)         +0        0 (tt)          +0        ``runs/wires/pump-tt.txt``
+band_overlap_tt     at least 10 %       78.7 (tt)      +68.7     78.25 (tt)      +68.25    ``runs/wires/tuning-tt.txt``
+bandwidth_low_tt    at least 5 MHz      5.959 (tt)     +0.9586   5.599 (tt)      +0.5986   ``runs/wires/model-tt.txt``
+==================  ==================  =============  ========  ==============  ========  ============================
 
 .. end of generated table
 

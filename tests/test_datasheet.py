@@ -128,6 +128,37 @@ def test_row_missing_from_a_bench_that_ran(tmp_path):
         spread("gain_low", path)
 
 
+def added_case(tmp_path, names, keep_lines):
+    lines = VALUES.read_text().splitlines(keepends=True)
+    kept = [line for line in lines[1:] if keep_lines or not line.startswith("gain_low,")]
+    return write(tmp_path / "values.csv", lines[0] + f"# rows added after the run: {names}\n" + "".join(kept))
+
+
+def test_row_added_after_the_run_reads_not_run(tmp_path):
+    path = added_case(tmp_path, "gain_low", keep_lines=False)
+    corners, rows, found, ran = load(path)
+    added = datasheet.read_added(rows.values(), path)
+    assert added == {"gain_low"}
+    assert datasheet.figures(rows["gain_low"], found, corners, ran, added) is None
+    assert datasheet.figures(rows["gain_high"], found, corners, ran, added) is not None
+    table = datasheet.electrical_table(list(rows.values()), found, corners, ran, "the run", "0123abc", added)
+    assert re.search(r"^gain_low .* not run$", table, re.MULTILINE)
+
+
+def test_row_named_as_added_that_the_run_gave_fails(tmp_path):
+    path = added_case(tmp_path, "gain_low", keep_lines=True)
+    corners, rows, found, ran = load(path)
+    with pytest.raises(DatasheetError, match="named as added"):
+        datasheet.figures(rows["gain_low"], found, corners, ran, datasheet.read_added(rows.values(), path))
+
+
+def test_unknown_row_named_as_added_fails(tmp_path):
+    path = added_case(tmp_path, "gain_low lost", keep_lines=False)
+    corners, rows, found, ran = load(path)
+    with pytest.raises(DatasheetError, match="lost"):
+        datasheet.read_added(rows.values(), path)
+
+
 # ------------------------------------------------------------------------------
 # Flow record
 # ------------------------------------------------------------------------------
