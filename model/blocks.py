@@ -52,6 +52,8 @@ QUIET_SPARE     = 1.1             # estimate margin of a band that skips 0.75 vd
 
 # pump, PFD and filter
 TRIM_CODES      = range(1, 32)
+PUMP_LEVELS     = (0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75)  # vctrl, shares of vdd, evenly spaced
+PUMP_TOLERANCE  = 1e-6            # largest distance of a swept vctrl from its level, V
 PFD_CODE        = 16
 PFD_PERIODS     = 3
 PFD_FIRST       = 0.5e-9
@@ -651,12 +653,15 @@ def measure_ring(sim, vdd, fref):
 # ------------------------------------------------------------------------------
 
 def measure_pump(sim, vdd):
-    """Up and down current per code into vctrl held at vdd/2.
+    """Up and down current per code into vctrl held at each of PUMP_LEVELS.
 
-    Every DC point here needs gmin stepping, which sets the cost. A nested
-    sweep of t0 and t1 takes four codes a sweep, with the rest of the code
-    and the steering altered between sweeps.
+    The first point of every DC sweep here needs gmin stepping, which sets the
+    cost, while a later point starts from the one before and converges
+    directly. Each code and direction therefore sweeps vctrl over all levels
+    in one run, so the levels past the first cost little.
     """
+    low, high = PUMP_LEVELS[0] * vdd, PUMP_LEVELS[-1] * vdd
+    step = (PUMP_LEVELS[1] - PUMP_LEVELS[0]) * vdd
     lines = [
         "Vdd vdd 0 {vdd}",
         "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
@@ -668,26 +673,44 @@ def measure_pump(sim, vdd):
     for direction, on, off in (("up", ("up", "upb"), ("dn", "dnb")), ("dn", ("dn", "dnb"), ("up", "upb"))):
         steps += [f"alter v{on[0]} dc={vdd}", f"alter v{on[1]} dc=0", f"alter v{off[0]} dc=0",
                   f"alter v{off[1]} dc={vdd}"]
-        for high in range(8):
-            steps += [f"alter vt{bit + 2} dc={vdd if high >> bit & 1 else 0}" for bit in range(3)]
-            steps += [f"dc vt0 0 {vdd} {vdd} vt1 0 {vdd} {vdd}", f"echo {direction} {4 * high} $&i(vctl) >> pump.txt"]
+        for code in range(32):
+            steps += [f"alter vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+            # the stop lies half a step past the last level, so rounding neither drops nor adds one
+            steps += [f"dc vctl {low:.6f} {high + step / 2:.6f} {step:.6f}",
+                      f"echo {direction} {code} $&v(vctrl) $&i(vctl) >> pump.txt"]
     lines.append(control(*steps))
     sim.run("pump", "\n".join(lines), ["pump.txt"], 0)
+    return read_pump(sim.folder / "pump.txt", vdd)
 
-    # each line holds codes 4k to 4k + 3
-    values = read_echo(sim.folder / "pump.txt", 2, 4)
-    if set(values) != {(direction, str(4 * high)) for direction in ("up", "dn") for high in range(8)}:
-        raise BlockError(f"pump.txt holds {sorted(values)}, where up and dn from codes 0, 4, ... 28 were expected")
-    current = {(direction, 4 * high + low): values[(direction, str(4 * high))][low]
-               for direction in ("up", "dn") for high in range(8) for low in range(4)}
-    up = [current[("up", code)] for code in TRIM_CODES]
-    dn = [-current[("dn", code)] for code in TRIM_CODES]
-    if any(not value > 0 for value in up + dn):
-        raise BlockError("a pump current flows the wrong way")
-    if any(later <= earlier for earlier, later in zip(up, up[1:])) or \
-            any(later <= earlier for earlier, later in zip(dn, dn[1:])):
-        raise BlockError("the pump current does not rise with the code")
-    return {"codes": list(TRIM_CODES), "up_a": up, "dn_a": dn}, {"up": current[("up", 0)], "dn": current[("dn", 0)]}
+
+def read_pump(path, vdd):
+    """(pump table, code 0 currents) from the echoed sweeps, one line per direction and code.
+
+    A line holds the swept vctrl at every level and then the current into
+    the vctrl source at each, which is positive for up.
+    """
+    count = len(PUMP_LEVELS)
+    values = read_echo(path, 2, 2 * count)
+    expected = {(direction, str(code)) for direction in ("up", "dn") for code in range(32)}
+    if set(values) != expected:
+        raise BlockError(f"{path} holds the sweeps {sorted(values)}, where up and dn of codes 0 to 31 were expected")
+    levels = [share * vdd for share in PUMP_LEVELS]
+    for key, numbers in values.items():
+        if any(abs(swept - level) > PUMP_TOLERANCE for swept, level in zip(numbers[:count], levels)):
+            raise BlockError(f"{path}: the {' '.join(key)} sweep ran at {numbers[:count]} V, "
+                             f"where {[round(level, 6) for level in levels]} V were expected")
+
+    # up into vctrl, dn out of it
+    up = [[values[("up", str(code))][count + level] for code in TRIM_CODES] for level in range(count)]
+    dn = [[-values[("dn", str(code))][count + level] for code in TRIM_CODES] for level in range(count)]
+    for level, up_row, dn_row in zip(levels, up, dn):
+        if any(not value > 0 for value in up_row + dn_row):
+            raise BlockError(f"a pump current flows the wrong way at vctrl {level:.4f} V")
+        if any(later <= earlier for earlier, later in zip(up_row, up_row[1:])) or \
+                any(later <= earlier for earlier, later in zip(dn_row, dn_row[1:])):
+            raise BlockError(f"the pump current does not rise with the code at vctrl {level:.4f} V")
+    idle = {direction: values[(direction, "0")][count:] for direction in ("up", "dn")}
+    return {"codes": list(TRIM_CODES), "levels_v": levels, "up_a": up, "dn_a": dn}, idle
 
 
 def pfd_body(ref_delay, vdd, fref, stop, start):

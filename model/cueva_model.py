@@ -221,7 +221,7 @@ def block_figures(params, details):
     return [
         ("ring_top_ghz", details["ring_top_hz"] / 1e9),
         ("ring_creep_pct", creep * 100),
-        ("pump_unit_ua", (params["pump"]["up_a"][0] + params["pump"]["dn_a"][0]) / 2 * 1e6),
+        ("pump_unit_ua", linear.pump_current(params, 1, 0.5 * params["vdd"]) * 1e6),
         ("pump_leak_pa", params["pump"]["leak_a"] * 1e12),
         ("pfd_reset_ps", params["pfd"]["reset_s"] * 1e12),
         ("div_delay_ps", params["div"]["delay_s"] * 1e12),
@@ -251,6 +251,25 @@ def row_figures(rows, failures=()):
         ("band_min", min(row["band"] for row in rows)), ("band_max", max(row["band"] for row in rows)),
         ("rows", len(rows)), ("trim_failures", len(failures)),
     ]
+
+
+def pump_shift(params, rows):
+    """(share, row) of the largest change of a row's pump current from 0.5 vdd to its locked vctrl."""
+    if not rows:
+        raise linear.ModelError("no rows to take the pump current of")
+    middle = 0.5 * linear.number(params, "vdd", positive=True)
+    shifts = []
+    for row in rows:
+        locked = linear.pump_current(params, row["code"], row["vctrl"])
+        shifts.append((locked / linear.pump_current(params, row["code"], middle) - 1, row))
+    return max(shifts, key=lambda item: abs(item[0]))
+
+
+def pump_shift_figures(params, rows):
+    shift, row = pump_shift(params, rows)
+    print(f"model bench: pump_shift_pct {shift * 100:+.3f}% at N = {row['n']}, band {row['band']}, "
+          f"code {row['code']}, vctrl {row['vctrl']:.4f} V", file=sys.stderr)
+    return [("pump_shift_pct", shift * 100), ("pump_shift_n", row["n"]), ("pump_shift_vctrl_v", row["vctrl"])]
 
 
 def print_worst(rows):
@@ -405,6 +424,7 @@ def model_mode():
     for n, band, c3, c7 in failures:
         print(f"model bench: N = {n}, band {band}: counts {c3} and {c7} fail the trim rule", file=sys.stderr)
     figures = row_figures(rows, failures) + block_figures(params, details)
+    figures += pump_shift_figures(params, rows)
 
     # jitter budget, an estimate
     figures += jitter_figures(params, folder, header, netlist, vdd)

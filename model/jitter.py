@@ -844,7 +844,7 @@ def shaped_spectra(params, band, vctrl, n, code, offsets, ring, bias, pump):
 
     ring and bias are free-running L(f), pump the mean current noise into vctrl.
     """
-    icp = linear.pump_current(params, code)
+    icp = linear.pump_current(params, code, vctrl)
     gain = linear.kvco(params, band, vctrl)
     r = params["filter"]["r_ohm"]
     c1 = params["filter"]["c1_f"]

@@ -283,23 +283,57 @@ def served_bands(params, n):
 # Loop elements
 # ------------------------------------------------------------------------------
 
-def pump_current(params, code):
+def pump_table(params, error=ModelError):
+    """(codes, levels, up, dn) of the pump, levels rising, and up[k][i] the current of codes[i] at levels[k]."""
+    codes = lookup(params, "pump", "codes", error=error)
+    levels = lookup(params, "pump", "levels_v", error=error)
+    up = lookup(params, "pump", "up_a", error=error)
+    down = lookup(params, "pump", "dn_a", error=error)
+    if not all(isinstance(table, (list, tuple)) for table in (codes, levels, up, down)):
+        raise error("pump codes, levels_v, up_a and dn_a must be lists")
+    if len(levels) < 2 or not len(levels) == len(up) == len(down):
+        raise error(f"the pump needs two or more levels with a row of up_a and dn_a each, not {len(levels)} levels, "
+                    f"{len(up)} up rows and {len(down)} dn rows")
+    try:
+        codes = [_whole(code, "pump.codes") for code in codes]
+    except ModelError as reason:
+        raise error(str(reason)) from None
+    if not codes or len(set(codes)) != len(codes):
+        raise error(f"pump codes must be listed once each, not {codes!r}")
+    levels = [real(level, "pump.levels_v", error) for level in levels]
+    if len(set(levels)) != len(levels):
+        raise error(f"pump levels must differ, not {levels!r}")
+
+    rows = {}
+    for name, table in (("up_a", up), ("dn_a", down)):
+        rows[name] = []
+        for level, row in zip(levels, table):
+            if not isinstance(row, (list, tuple)) or len(row) != len(codes):
+                raise error(f"pump.{name} at {level:.4f} V must hold one current for each of {len(codes)} codes")
+            row = [real(value, f"pump.{name} at {level:.4f} V", error) for value in row]
+            if any(value <= 0 for value in row):
+                raise error(f"pump.{name} at {level:.4f} V holds a current that is not positive")
+            rows[name].append(row)
+    order = sorted(range(len(levels)), key=levels.__getitem__)
+    return (codes, [levels[k] for k in order], [rows["up_a"][k] for k in order], [rows["dn_a"][k] for k in order])
+
+
+def pump_current(params, code, vctrl):
+    """Mean of the up and down current of a code at vctrl, linear between the two nearest levels."""
+    codes, levels, up, down = pump_table(params)
     code = _whole(code, "pump code")
-    codes = lookup(params, "pump", "codes")
-    up = lookup(params, "pump", "up_a")
-    down = lookup(params, "pump", "dn_a")
-    if not all(isinstance(table, (list, tuple)) for table in (codes, up, down)):
-        raise ModelError("pump codes, up_a and dn_a must be lists")
-    if not len(codes) == len(up) == len(down):
-        raise ModelError(f"pump tables differ in length: {len(codes)} codes, {len(up)} up, {len(down)} down")
-    for index, entry in enumerate(codes):
-        if _whole(entry, "pump.codes") == code:
-            up_a = real(up[index], f"pump.up_a[{index}]")
-            down_a = real(down[index], f"pump.dn_a[{index}]")
-            if up_a <= 0 or down_a <= 0:
-                raise ModelError(f"pump currents at code {code} must be positive: up {up_a}, dn {down_a}")
-            return (up_a + down_a) / 2
-    raise ModelError(f"pump code {code} was not measured")
+    if code not in codes:
+        raise ModelError(f"pump code {code} was not measured")
+    index = codes.index(code)
+    vctrl = real(vctrl, "vctrl")
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise ModelError(f"vctrl {vctrl:.4f} V lies outside the pump's measured span, "
+                         f"{levels[0]:.4f} to {levels[-1]:.4f} V")
+    k = min(max(j for j in range(len(levels)) if levels[j] <= vctrl), len(levels) - 2)
+    share = (vctrl - levels[k]) / (levels[k + 1] - levels[k])
+    up_a = up[k][index] + share * (up[k + 1][index] - up[k][index])
+    down_a = down[k][index] + share * (down[k + 1][index] - down[k][index])
+    return (up_a + down_a) / 2
 
 
 def _filter_values(params):
@@ -328,8 +362,8 @@ def _loop_constants(params, n, band, code):
     n = _whole(n, "N")
     if n <= 0:
         raise ModelError(f"N must be positive, not {n}")
-    gain = kvco(params, band, operating_vctrl(params, band, n))
-    return n, pump_current(params, code), gain, loop_delay(params)
+    vctrl = operating_vctrl(params, band, n)
+    return n, pump_current(params, code, vctrl), kvco(params, band, vctrl), loop_delay(params)
 
 
 def _open_loop(params, f_hz, n, icp, gain, tau):
@@ -450,7 +484,7 @@ def sweep(params, bands_of=None, failures=None):
                         "n": n, "band": band, "code": code, "c3": c3, "c7": c7,
                         "ladder_c3": ladder[0], "ladder_c7": ladder[1],
                         "reads": " ".join(f"{low}/{high}" for low, high in reads),
-                        "vctrl": vctrl, "kvco": gain, "icp": pump_current(params, code),
+                        "vctrl": vctrl, "kvco": gain, "icp": pump_current(params, code, vctrl),
                         "bw_hz": bandwidth, "peaking_db": peaking,
                     })
             except ModelError as error:

@@ -116,7 +116,8 @@ def model_values(params, bands=None):
         fit += _series(params, "ring", "fit", str(band), length=len(coefficients))
         fit += [0.0] * (FIT_TERMS - len(coefficients))
 
-    if _lookup(params, "pump", "codes") != CODES:
+    codes, pump_levels, up, down = linear.pump_table(params, SimulationError)
+    if codes != CODES:
         raise SimulationError("pump.codes must be the codes 1 to 31 in order")
     if _lookup(params, "div", "f_max_bound") not in ("measured", "lower"):
         raise SimulationError("div.f_max_bound must be measured or lower")
@@ -129,8 +130,10 @@ def model_values(params, bands=None):
         "FREF_HZ": _number(params, "fref", positive=True),
         "FIT_TERMS": FIT_TERMS,
         "FIT": fit,
-        "UP_A": _series(params, "pump", "up_a", length=len(CODES), positive=True),
-        "DN_A": _series(params, "pump", "dn_a", length=len(CODES), positive=True),
+        "PUMP_LEVELS": len(pump_levels),
+        "PUMP_LEVEL_V": pump_levels,
+        "UP_A": [value for row in up for value in row],
+        "DN_A": [value for row in down for value in row],
         "LEAK_A": _number(params, "pump", "leak_a"),
         "RESET_S": _number(params, "pfd", "reset_s", positive=True),
         "DIV_DELAY_S": _number(params, "div", "delay_s", low=0.0),

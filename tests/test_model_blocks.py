@@ -363,6 +363,128 @@ def test_garbled_short_or_missing_pump_file_fails(name):
         blocks.read_echo(CASES / name, 2, 4)
 
 
+def pump_sweeps(path, vdd=VDD, levels=None, current=None, drop=None):
+    """Echoed pump sweeps: up at code k and level s is 1.25 uA k (1.5 - s), dn 1.2 uA k (0.5 + s).
+
+    current(direction, code, share) replaces the value of the sweeps, and drop leaves one line out.
+    """
+    levels = blocks.PUMP_LEVELS if levels is None else levels
+    lines = []
+    for direction in ("up", "dn"):
+        for code in range(32):
+            if (direction, code) == drop:
+                continue
+            values = []
+            for share in levels:
+                if current:
+                    value = current(direction, code, share)
+                elif direction == "up":
+                    value = 1.25e-6 * code * (1.5 - share) + 1e-9
+                else:
+                    value = -1.2e-6 * code * (0.5 + share) - 1e-9
+                values.append(value)
+            lines.append(" ".join([direction, str(code)] + [f"{share * vdd:.9g}" for share in levels]
+                                  + [f"{value:.6E}" for value in values]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pump_table_reads_every_code_at_every_level(tmp_path):
+    table, idle = blocks.read_pump(pump_sweeps(tmp_path / "pump.txt"), VDD)
+    assert table["codes"] == list(range(1, 32))
+    assert table["levels_v"] == pytest.approx([share * VDD for share in blocks.PUMP_LEVELS], abs=1e-12)
+    assert blocks.PUMP_LEVELS[0] == 0.25 and blocks.PUMP_LEVELS[-1] == 0.75
+    assert len(table["up_a"]) == len(table["dn_a"]) == len(blocks.PUMP_LEVELS)
+
+    # 0.25 vdd is the first row, code 1 the first column, dn turned positive
+    assert table["up_a"][0][0] == pytest.approx(1.25e-6 * 1.25 + 1e-9, rel=1e-6)
+    assert table["dn_a"][0][0] == pytest.approx(1.2e-6 * 0.75 + 1e-9, rel=1e-6)
+    assert table["up_a"][-1][30] == pytest.approx(1.25e-6 * 31 * 0.75 + 1e-9, rel=1e-6)
+    assert table["dn_a"][-1][30] == pytest.approx(1.2e-6 * 31 * 1.25 + 1e-9, rel=1e-6)
+    assert idle["up"][0] == pytest.approx(1e-9, rel=1e-6)
+    assert idle["dn"][0] == pytest.approx(-1e-9, rel=1e-6)
+
+    # the table is the linear model's, and 0.5 vdd lies on a level
+    params = {"vdd": VDD, "pump": table}
+    assert linear.pump_current(params, 16, 0.5 * VDD) == pytest.approx(16 * (1.25e-6 + 1.2e-6) / 2 + 1e-9, rel=1e-6)
+    assert linear.pump_current(params, 16, 0.525 * VDD) == pytest.approx(
+        16 * (1.25e-6 * 0.975 + 1.2e-6 * 1.025) / 2 + 1e-9, rel=1e-6)
+
+
+def test_pump_table_at_a_lower_supply(tmp_path):
+    table, _ = blocks.read_pump(pump_sweeps(tmp_path / "pump.txt", vdd=0.665), 0.665)
+    assert table["levels_v"][0] == pytest.approx(0.16625, abs=1e-12)
+    with pytest.raises(BlockError):
+        blocks.read_pump(pump_sweeps(tmp_path / "pump.txt", vdd=0.665), VDD)
+
+
+def wrong_way(direction, code, share):
+    value = 1.25e-6 * code + 1e-9
+    return -value if direction == "up" and code == 9 and share == 0.6 else value if direction == "up" else -value
+
+
+def falling(direction, code, share):
+    value = 1.25e-6 * (30 if code == 31 and share == 0.3 else code) + 1e-9
+    return value if direction == "up" else -value
+
+
+@pytest.mark.parametrize("change", [
+    {"drop": ("dn", 17)},
+    {"levels": blocks.PUMP_LEVELS[:-1]},
+    {"levels": blocks.PUMP_LEVELS[:5] + (0.51,) + blocks.PUMP_LEVELS[6:]},
+    {"current": wrong_way},
+    {"current": falling},
+])
+def test_pump_table_with_a_sweep_missing_or_wrong_fails(tmp_path, change):
+    with pytest.raises(BlockError):
+        blocks.read_pump(pump_sweeps(tmp_path / "pump.txt", **change), VDD)
+
+
+def test_garbled_or_missing_pump_sweeps_fail(tmp_path):
+    path = pump_sweeps(tmp_path / "pump.txt")
+    path.write_text(path.read_text().replace("E-06", "x-06", 1))
+    with pytest.raises(BlockError):
+        blocks.read_pump(path, VDD)
+    path = pump_sweeps(tmp_path / "pump.txt")
+    blocks.read_pump(path, VDD)
+    path.write_text(path.read_text() + "up 40 " + " ".join(["0.35"] * 22) + "\n")
+    with pytest.raises(BlockError):
+        blocks.read_pump(path, VDD)
+    with pytest.raises(BlockError):
+        blocks.read_pump(tmp_path / "absent.txt", VDD)
+
+
+def shift_rows():
+    """Code 16 at 0.21 V gains 8% over 0.5 vdd and at 0.4725 V loses 17.5%, code 8 is flat."""
+    params = {"vdd": VDD, "pump": {"codes": [8, 16], "levels_v": [0.175, 0.35, 0.525],
+                                   "up_a": [[8e-6, 23e-6], [8e-6, 20e-6], [8e-6, 16e-6]],
+                                   "dn_a": [[8e-6, 21e-6], [8e-6, 20e-6], [8e-6, 14e-6]]}}
+    rows = [{"n": 12, "band": 9, "code": 16, "vctrl": 0.21},
+            {"n": 18, "band": 4, "code": 16, "vctrl": 0.4725},
+            {"n": 20, "band": 3, "code": 8, "vctrl": 0.5}]
+    return params, rows
+
+
+def test_pump_shift_is_the_largest_change_in_either_order():
+    # 0.21 V is 1/5 up from 0.175 V: (22.4 + 20.8) / 2 = 21.6 uA against 20 uA, +8%.
+    # 0.4725 V is 7/10 up from 0.35 V: (17.2 + 15.8) / 2 = 16.5 uA, -17.5%.
+    params, rows = shift_rows()
+    for order in (rows, rows[::-1]):
+        shift, row = cueva_model.pump_shift(params, order)
+        assert shift == pytest.approx(-0.175, rel=1e-9)
+        assert row["n"] == 18
+    shift, row = cueva_model.pump_shift(params, [rows[0], rows[2]])
+    assert (shift, row["n"]) == (pytest.approx(0.08, rel=1e-9), 12)
+
+
+def test_pump_shift_without_rows_or_beyond_the_span_fails():
+    params, rows = shift_rows()
+    with pytest.raises(linear.ModelError):
+        cueva_model.pump_shift(params, [])
+    with pytest.raises(linear.ModelError, match="outside"):
+        cueva_model.pump_shift(params, rows + [{"n": 10, "band": 20, "code": 16, "vctrl": 0.53}])
+
+
 def test_repeated_label_fails(tmp_path):
     path = tmp_path / "twice.txt"
     path.write_text("leak 1e-12\nleak 2e-12\n")

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # test_model_jitter.py  known answers for the jitter budget estimate
 # ------------------------------------------------------------------------------
+import copy
 import json
 import math
 import os
@@ -426,8 +427,8 @@ def test_table_whose_total_is_not_the_sum_fails(tmp_path):
 PARAMS = {
     "corner": "tt", "vdd": 0.7, "fref": 250e6, "temp": 25,
     "ring": {"points": {"7": [[0.21, 4.0e9], [0.35, 5.05e9], [0.49, 6.1e9]]}, "fit": {"7": [5.05e9, 5.25e9, 0.0]}},
-    "pump": {"codes": list(range(1, 32)), "up_a": [1e-6 * c for c in range(1, 32)],
-             "dn_a": [1e-6 * c for c in range(1, 32)], "leak_a": 0.0},
+    "pump": {"codes": list(range(1, 32)), "levels_v": [0.21, 0.49], "up_a": [[1e-6 * c for c in range(1, 32)]] * 2,
+             "dn_a": [[1e-6 * c for c in range(1, 32)]] * 2, "leak_a": 0.0},
     "pfd": {"reset_s": 40e-12},
     "div": {"delay_s": 45e-12, "f_max_hz": 20e9, "f_max_bound": "measured"},
     "filter": {"r_ohm": 6e3, "c1_f": 48e-12, "c2_f": 1.2e-12},
@@ -444,6 +445,19 @@ def test_pump_passes_in_band_and_ring_passes_out_of_band():
     assert spectra["ring"][1] == pytest.approx(1e-13, rel=0.05, abs=0)
     assert spectra["ring"][0] < 1e-6 / 1000
     assert spectra["bias"] == spectra["ring"]
+
+
+def test_pump_noise_is_divided_by_the_current_at_vctrl():
+    # Code 12 falls from 20 uA at 0.21 V to 4 uA at 0.49 V, so 0.34 V gives 20 - 16 x 13/28 = 12.571 uA,
+    # where 0.35 V would give 12 uA and 10% more pump noise.
+    params = copy.deepcopy(PARAMS)
+    rows = [[20e-6 * c / 12 for c in range(1, 32)], [4e-6 * c / 12 for c in range(1, 32)]]
+    params["pump"].update(up_a=rows, dn_a=rows)
+    spectra = jitter.shaped_spectra(params, 7, 0.34, 20, 12, [1e5], [1e-6], [1e-6], [1e-24])
+    icp = 20e-6 - 16e-6 * 13 / 28
+    assert spectra["pump"][0] == pytest.approx(20 ** 2 * 1e-24 * (2 * math.pi / icp) ** 2 / 2, rel=0.01, abs=0)
+    with pytest.raises(linear.ModelError, match="outside"):
+        jitter.shaped_spectra(params, 7, 0.5, 20, 12, [1e5], [1e-6], [1e-6], [1e-24])
 
 
 @pytest.mark.parametrize("change", [{"pfd": {}}, {"fref": "250e6"}, {"ring": {"fit": {}, "points": {}}}])

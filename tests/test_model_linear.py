@@ -272,12 +272,88 @@ def test_no_band_serves_n20():
 # Loop elements
 # ------------------------------------------------------------------------------
 
-def test_pump_current_is_the_mean_of_up_and_down():
+def sloped(levels=(0.21, 0.35, 0.49), up=(24e-6, 20e-6, 14e-6), down=(22e-6, 20e-6, 16e-6)):
+    """Known case with code 16 measured at three levels, code 8 at half its current."""
     params = case("known")
-    assert linear.pump_current(params, 16) == pytest.approx(20e-6, rel=1e-12)
-    assert linear.pump_current(params, 8) == pytest.approx(10e-6, rel=1e-12)
+    params["pump"].update(codes=[8, 16], levels_v=list(levels), up_a=[[a / 2, a] for a in up],
+                          dn_a=[[a / 2, a] for a in down])
+    return params
+
+
+# Means of up and down at code 16: 23 uA at 0.21 V, 20 uA at 0.35 V and 15 uA at 0.49 V. Halfway up
+# the first interval (0.28 V) gives (22 + 21) / 2 = 21.5 uA, three quarters up the second (0.455 V)
+# gives (15.5 + 17) / 2 = 16.25 uA.
+SLOPED = [(0.21, 23e-6), (0.28, 21.5e-6), (0.35, 20e-6), (0.455, 16.25e-6), (0.49, 15e-6)]
+
+
+@pytest.mark.parametrize("vctrl, current", SLOPED)
+def test_pump_current_is_the_mean_of_up_and_down_between_levels(vctrl, current):
+    assert linear.pump_current(sloped(), 16, vctrl) == pytest.approx(current, rel=1e-12)
+    assert linear.pump_current(sloped(), 8, vctrl) == pytest.approx(current / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("vctrl, current", SLOPED)
+def test_pump_levels_in_falling_order_give_the_same_current(vctrl, current):
+    params = sloped((0.49, 0.35, 0.21), (14e-6, 20e-6, 24e-6), (16e-6, 20e-6, 22e-6))
+    assert linear.pump_current(params, 16, vctrl) == pytest.approx(current, rel=1e-12)
+
+
+@pytest.mark.parametrize("vctrl", [0.2099, 0.4901, 0.0, 0.7])
+def test_pump_current_outside_the_measured_span_fails(vctrl):
+    with pytest.raises(ModelError, match="outside"):
+        linear.pump_current(sloped(), 16, vctrl)
+
+
+def test_loop_locked_outside_the_pump_span_fails():
+    # N = 20 locks at 0.6417 V, above the last level at 0.49 V
+    with pytest.raises(ModelError, match="outside"):
+        linear.bandwidth_peaking(sloped(), 20, 0, 16)
+
+
+def test_pump_current_needs_a_vctrl_and_a_measured_code():
+    with pytest.raises(TypeError):
+        linear.pump_current(sloped(), 16)
     with pytest.raises(ModelError):
-        linear.pump_current(params, 12)
+        linear.pump_current(sloped(), 16, None)
+    with pytest.raises(ModelError):
+        linear.pump_current(sloped(), 12, 0.35)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("levels_v", None), ("up_a", None),
+    ("levels_v", [0.35]),
+    ("levels_v", [0.21, 0.35, 0.35]),
+    ("levels_v", [0.21, "0.35", 0.49]),
+    ("levels_v", [0.21, 0.49]),
+    ("up_a", [12e-6, 24e-6]),
+    ("up_a", [[12e-6, 24e-6], [10e-6, 20e-6], [7e-6]]),
+    ("dn_a", [[11e-6, 22e-6], [10e-6, -20e-6], [8e-6, 16e-6]]),
+    ("dn_a", [[11e-6, 22e-6], [10e-6, float("nan")], [8e-6, 16e-6]]),
+    ("codes", [8, 8]),
+    ("codes", [8, 16.5]),
+])
+def test_missing_or_garbled_pump_table_fails(key, value):
+    params = sloped()
+    if value is None:
+        del params["pump"][key]
+    else:
+        params["pump"][key] = value
+    with pytest.raises(ModelError):
+        linear.pump_current(params, 16, 0.35)
+
+
+def test_loop_takes_the_pump_current_at_the_locked_vctrl():
+    # f = 3.75 GHz + 3.0 GHz x locks N = 20 at x = 5/12 (0.6417 V) and N = 10 at x = -5/12 (0.0583 V).
+    # Code 16 falls from 30 uA at 0 V to 10 uA at 0.7 V, so it gives 11.667 uA and 28.333 uA there,
+    # where 0.5 vdd would give 20 uA.
+    params = sloped((0.0, 0.7), (31e-6, 11e-6), (29e-6, 9e-6))
+    for n, vctrl, icp in ((20, 0.7 * 11 / 12, 35e-6 / 3), (10, 0.7 / 12, 85e-6 / 3)):
+        assert linear.operating_vctrl(params, 0, n) == pytest.approx(vctrl, rel=1e-9)
+        assert linear.pump_current(params, 16, vctrl) == pytest.approx(icp, rel=1e-9)
+        expected = second_order(icp, KVCO_KNOWN, n, 6e3, 48e-12)
+        assert linear.bandwidth_peaking(params, n, 0, 16) == pytest.approx(expected, rel=0.005, abs=0.005)
+        g = linear.open_loop(params, 1e6, n, 0, 16)
+        assert abs(g) == pytest.approx(abs(linear.open_loop(case("known"), 1e6, n, 0, 16)) * icp / 20e-6, rel=1e-9)
 
 
 def test_filter_zero_has_a_positive_sign():
@@ -333,7 +409,7 @@ def test_closed_loop_is_g_over_one_plus_g():
 
 @pytest.mark.parametrize("n, code", sorted(KNOWN))
 def test_bandwidth_and_peaking_in_closed_form(n, code):
-    icp = linear.pump_current(case("known"), code)
+    icp = linear.pump_current(case("known"), code, 0.35)
     bandwidth, peaking = second_order(icp, KVCO_KNOWN, n, 6e3, 48e-12)
     assert (bandwidth, peaking) == pytest.approx(KNOWN[(n, code)], rel=1e-3)
 
@@ -397,7 +473,8 @@ def family(bands=range(32)):
         params["ring"]["fit"][str(band)] = [middle, 0.8 * middle, 0.0]
         params["ring"]["points"][str(band)] = [[v, 0.0] for v in (0.21, 0.35, 0.49)]
     codes = list(range(1, 32))
-    params["pump"].update(codes=codes, up_a=[1.3e-6 * c for c in codes], dn_a=[1.2e-6 * c for c in codes])
+    params["pump"].update(codes=codes, levels_v=[0.21, 0.49], up_a=[[1.3e-6 * c for c in codes]] * 2,
+                          dn_a=[[1.2e-6 * c for c in codes]] * 2)
     params["pfd"]["reset_s"] = 40e-12
     params["div"]["delay_s"] = 60e-12
     params["filter"]["c2_f"] = 1.2e-12
@@ -553,7 +630,7 @@ def replaced(params, value, *path):
 
 @pytest.mark.parametrize("path", [
     ("vdd",), ("fref",), ("pfd",), ("div", "delay_s"), ("filter", "r_ohm"), ("filter", "c2_f"),
-    ("pump", "dn_a"), ("ring", "fit", "0"), ("ring", "points", "0"),
+    ("pump", "dn_a"), ("pump", "levels_v"), ("ring", "fit", "0"), ("ring", "points", "0"),
 ])
 def test_missing_parameter_fails(path):
     with pytest.raises(ModelError):

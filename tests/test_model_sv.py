@@ -31,8 +31,9 @@ def loop_params():
     return {
         "corner": "tt", "vdd": VDD, "fref": FREF, "temp": 25,
         "ring": {"points": {}, "fit": fit},
-        "pump": {"codes": list(range(1, 32)), "up_a": [1e-6 * code for code in range(1, 32)],
-                 "dn_a": [1e-6 * code for code in range(1, 32)], "leak_a": 0.0},
+        "pump": {"codes": list(range(1, 32)), "levels_v": [0.175, 0.35, 0.525],
+                 "up_a": [[1e-6 * code for code in range(1, 32)]] * 3,
+                 "dn_a": [[1e-6 * code for code in range(1, 32)]] * 3, "leak_a": 0.0},
         "pfd": {"reset_s": 40e-12},
         "div": {"delay_s": 45e-12, "f_max_hz": 20e9, "f_max_bound": "measured"},
         "filter": {"r_ohm": 6e3, "c1_f": 48e-12, "c2_f": 1.2e-12},
@@ -240,7 +241,7 @@ FILTER_CASES = [
 @pytest.mark.parametrize("up, dn, code, cal, lvl, start, current, level", FILTER_CASES)
 def test_pump_filter_and_preset(tmp_path, up, dn, code, cal, lvl, start, current, level):
     params = loop_params()
-    params["pump"]["dn_a"] = [0.8e-6 * code for code in range(1, 32)]
+    params["pump"]["dn_a"] = [[0.8e-6 * code for code in range(1, 32)]] * 3
     settings = {"up": up, "dn": dn, "code": code, "cal": cal, "lvl": lvl, "start_v": start,
                 "sample_s": 2e-9, "samples": 20}
     log = run_case(params, "filter", settings, tmp_path)
@@ -248,6 +249,35 @@ def test_pump_filter_and_preset(tmp_path, up, dn, code, cal, lvl, start, current
     reference = filter_reference(params, current, level or 0.0, level is not None, start, times)
     assert log["vctrl"] == pytest.approx([v for v, _ in reference], abs=10e-6)
     assert log["node"] == pytest.approx([z for _, z in reference], abs=10e-6)
+
+
+def sloped_pump(params, falling=False):
+    """Code 15 up at 18, 15 and 10 uA and dn at 12, 15 and 16 uA at 0.21, 0.35 and 0.49 V, other codes alike."""
+    levels, up, dn = [0.21, 0.35, 0.49], [18e-6, 15e-6, 10e-6], [12e-6, 15e-6, 16e-6]
+    rows = [([a * code / 15 for code in range(1, 32)], [b * code / 15 for code in range(1, 32)]) for a, b in zip(up, dn)]
+    order = slice(None, None, -1) if falling else slice(None)
+    params["pump"].update(levels_v=levels[order], up_a=[row[0] for row in rows][order],
+                          dn_a=[row[1] for row in rows][order])
+    return params
+
+
+# Halfway up the first interval (0.28 V) up gives 16.5 uA and dn 13.5 uA, three quarters up the
+# second (0.455 V) up gives 11.25 uA and dn 15.75 uA. Beyond the span the end level's current holds.
+SLOPED_CASES = [
+    (1, 0, 0.28, 16.5e-6), (0, 1, 0.28, -13.5e-6), (1, 0, 0.455, 11.25e-6), (0, 1, 0.455, -15.75e-6),
+    (1, 0, 0.35, 15e-6), (1, 0, 0.60, 10e-6), (0, 1, 0.10, -12e-6),
+]
+
+
+@pytest.mark.parametrize("falling", [False, True])
+@pytest.mark.parametrize("up, dn, start, current", SLOPED_CASES)
+def test_pump_current_follows_vctrl(tmp_path, up, dn, start, current, falling):
+    params = sloped_pump(loop_params(), falling)
+    settings = {"up": up, "dn": dn, "code": 15, "cal": 0, "lvl": 0, "start_v": start, "sample_s": 2e-9,
+                "samples": 20}
+    log = run_case(params, "filter", settings, tmp_path)
+    reference = filter_reference(params, current, 0.0, False, start, [2e-9 * (k + 1) for k in range(20)])
+    assert log["vctrl"] == pytest.approx([v for v, _ in reference], abs=10e-6)
 
 
 def test_leakage_charges_vctrl(tmp_path):
@@ -266,7 +296,7 @@ def test_leakage_charges_vctrl(tmp_path):
 
 def linear_errors(params, band, code, vctrl0, errors, n=20):
     """Phase error of the continuous-time loop at each reference edge, from the first error."""
-    up, dn = params["pump"]["up_a"][code - 1], params["pump"]["dn_a"][code - 1]
+    up, dn = params["pump"]["up_a"][0][code - 1], params["pump"]["dn_a"][0][code - 1]
     leak = params["pump"]["leak_a"]
     r, c_1, c_2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
 
@@ -323,6 +353,14 @@ def short_pump_table(params):
     params["pump"]["up_a"] = params["pump"]["up_a"][:-1]
 
 
+def short_pump_row(params):
+    params["pump"]["dn_a"] = [row[:-1] for row in params["pump"]["dn_a"]]
+
+
+def pump_without_levels(params):
+    del params["pump"]["levels_v"]
+
+
 def text_in_a_value(params):
     params["pfd"]["reset_s"] = "40p"
 
@@ -351,7 +389,8 @@ def coefficients_as_a_dict(params):
     params["ring"]["fit"]["7"] = {"c0": 5e9, "c1": 6.3e9}
 
 
-@pytest.mark.parametrize("garble", [without_band, negative_capacitance, short_pump_table, text_in_a_value,
+@pytest.mark.parametrize("garble", [without_band, negative_capacitance, short_pump_table, short_pump_row,
+                                    pump_without_levels, text_in_a_value,
                                     missing_level, stray_band, seven_coefficients, no_coefficients,
                                     text_coefficient, coefficients_as_a_dict])
 def test_garbled_parameters_fail(tmp_path, garble):

@@ -18,6 +18,8 @@
 `define CUEVA_PUMP_FILTER(NAME, START, UP, DN, T, CAL, LVL, VCTRL) \
   cueva_pump_filter #( \
     .TICK_S       (`CUEVA_TICK_S), \
+    .PUMP_LEVELS  (`CUEVA_PUMP_LEVELS), \
+    .PUMP_LEVEL_V (`CUEVA_PUMP_LEVEL_V), \
     .UP_A         (`CUEVA_UP_A), \
     .DN_A         (`CUEVA_DN_A), \
     .LEAK_A       (`CUEVA_LEAK_A), \

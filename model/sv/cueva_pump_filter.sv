@@ -5,8 +5,10 @@
 
 module cueva_pump_filter #(
   parameter real            TICK_S,
-  parameter logic [1983:0]  UP_A,        // code k in word k-1
-  parameter logic [1983:0]  DN_A,
+  parameter int             PUMP_LEVELS,
+  parameter logic [64*PUMP_LEVELS-1:0]    PUMP_LEVEL_V,  // level j in word j, rising
+  parameter logic [1984*PUMP_LEVELS-1:0]  UP_A,          // code k at level j in word 31 j + k - 1
+  parameter logic [1984*PUMP_LEVELS-1:0]  DN_A,
   parameter real            LEAK_A,
   parameter real            R_OHM,
   parameter real            C1_F,
@@ -48,9 +50,10 @@ module cueva_pump_filter #(
   localparam int CLOCK       = 12;  // femtoseconds at the last tick
   real        r [0:12];
 
-  // pump currents by code, code 0 off
-  real        up_a [0:31];
-  real        dn_a [0:31];
+  // pump currents by level and code, 32 j + k, code 0 off
+  real        level_v [0:PUMP_LEVELS-1];
+  real        up_a [0:32*PUMP_LEVELS-1];
+  real        dn_a [0:32*PUMP_LEVELS-1];
 
   `include "tick_clock.svh"
 
@@ -98,11 +101,34 @@ module cueva_pump_filter #(
   // ------------------------------------------------------------------------------
   // Drive
   // ------------------------------------------------------------------------------
+  // Each current is taken at vctrl when the inputs change and held until they
+  // change again, linear between the two nearest levels. Beyond the measured
+  // span the end level's current is held, since a cold start from 0 V or an
+  // open loop can take vctrl there.
+  function automatic real pump_at(input logic sink, input logic [4:0] code, input real v);
+    int  j;
+    real share, low, high;
+
+    j = 0;
+    while (j < PUMP_LEVELS - 2 && v > level_v[j + 1])
+      j++;
+    // an input event at time 0 may come before the levels are unpacked
+    if (level_v[j + 1] > level_v[j])
+      share = (v - level_v[j]) / (level_v[j + 1] - level_v[j]);
+    else
+      share = 0.0;
+    if (share < 0.0) share = 0.0;
+    if (share > 1.0) share = 1.0;
+    low  = sink ? dn_a[32 * j + code] : up_a[32 * j + code];
+    high = sink ? dn_a[32 * (j + 1) + code] : up_a[32 * (j + 1) + code];
+    return low + share * (high - low);
+  endfunction
+
   task automatic update;
     real  current, conductance, level, half, spread;
     logic tap;
 
-    current = LEAK_A + (up === 1'b1 ? up_a[t] : 0.0) - (dn === 1'b1 ? dn_a[t] : 0.0);
+    current = LEAK_A + (up === 1'b1 ? pump_at(1'b0, t, r[V]) : 0.0) - (dn === 1'b1 ? pump_at(1'b1, t, r[V]) : 0.0);
 
     // lvl 11 selects no tap
     tap = 1'b1;
@@ -146,16 +172,24 @@ module cueva_pump_filter #(
   // The currents are unpacked once, because Icarus builds a wide parameter
   // afresh at every use.
   initial begin : start
-    logic [1983:0] words;
+    logic [64*PUMP_LEVELS-1:0]   levels;
+    logic [1984*PUMP_LEVELS-1:0] words;
 
-    up_a[0] = 0.0;
-    dn_a[0] = 0.0;
-    words   = UP_A;
-    for (int code = 1; code < 32; code++)
-      up_a[code] = $bitstoreal(words[(code - 1) * 64 +: 64]);
+    levels = PUMP_LEVEL_V;
+    for (int j = 0; j < PUMP_LEVELS; j++)
+      level_v[j] = $bitstoreal(levels[j * 64 +: 64]);
+    words = UP_A;
+    for (int j = 0; j < PUMP_LEVELS; j++) begin
+      up_a[32 * j] = 0.0;
+      for (int code = 1; code < 32; code++)
+        up_a[32 * j + code] = $bitstoreal(words[(31 * j + code - 1) * 64 +: 64]);
+    end
     words = DN_A;
-    for (int code = 1; code < 32; code++)
-      dn_a[code] = $bitstoreal(words[(code - 1) * 64 +: 64]);
+    for (int j = 0; j < PUMP_LEVELS; j++) begin
+      dn_a[32 * j] = 0.0;
+      for (int code = 1; code < 32; code++)
+        dn_a[32 * j + code] = $bitstoreal(words[(31 * j + code - 1) * 64 +: 64]);
+    end
 
     r[V]     = START_V;
     r[Z]     = START_V;
