@@ -14,7 +14,7 @@ The built benches are given in the following table.
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
 | flow | none, runs the logic through the stock OpenROAD flow | violations, antenna_violations, setup_slack_ns, hold_slack_ns, setup and hold slack of each corner, slew_violations, capacitance_violations, constraint_warnings, cells, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
-| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
+| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), pump_shift_pct, rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -337,10 +337,13 @@ Other band steps settle for 0.8 ns, level changes for 3 ns. Each run takes 50 st
 fastest expected point, at most 4 ps, and the lower levels take theirs from their own estimate
 with 5% to spare.
 
-The bench also measures the pump's up and down current per code at 0.5 vdd and its leakage, the
-PFD's reset pulse for aligned inputs, the dividers' delay and the highest listed input frequency at
-which they still count right, the filter's R, C1 and C2 from an .ac run of the filter block, and
-the preset ladder's Thevenin level and resistance.
+The bench also measures the pump's up and down current per code with vctrl held at eleven levels
+from 0.25 to 0.75 vdd, 0.05 vdd apart, and its leakage, the PFD's reset pulse for aligned inputs,
+the dividers' delay and the highest listed input frequency at which they still count right, the
+filter's R, C1 and C2 from an .ac run of the filter block, and the preset ladder's Thevenin level
+and resistance. Each code and direction of the pump sweeps vctrl over all levels in one DC run.
+Only the first point of a sweep needs gmin stepping, and the later ones start from the point
+before, so the levels cost little more than one did (note "Pump current at the locked vctrl").
 
 `model/linear.py` then judges every channel (N = 10 to 20) in every band that can serve it and at
 every trim code that the logic can set there. The logic counts at the levels of the preset ladder,
@@ -355,10 +358,14 @@ outside 1 to 31 fails calibration, which the logic starts again, so it is counte
 and named in the log, and no loop is judged for it.
 
 For each channel, band and code the model computes the closed-loop response of the charge-pump
-loop with the PFD's reset and the dividers' delay as a loop delay. bw_min_mhz and bw_max_mhz are
-the least and greatest -3 dB bandwidths, and peaking_db the greatest peaking, each printed with its
-channel, band and code. `model_rows.csv` holds every row with the pairs of counts that give its
-code.
+loop with the PFD's reset and the dividers' delay as a loop delay. The pump current of a row is the
+mean of the up and down currents of its code at the vctrl where the channel locks in that band,
+linear between the two nearest levels. A locked vctrl outside the measured levels fails the bench.
+bw_min_mhz and bw_max_mhz are the least and greatest -3 dB bandwidths, and peaking_db the greatest
+peaking, each printed with its channel, band and code. pump_shift_pct is the largest change of a
+row's pump current against the same code at 0.5 vdd, printed with its channel (pump_shift_n) and
+vctrl (pump_shift_vctrl_v). `model_rows.csv` holds every row with its vctrl, its pump current and
+the pairs of counts that give its code.
 
 `model/jitter.py` gives the jitter at the 5 GHz channel in every band in which its calibration can
 end, found as above, each at the code of the fit's own counts. jitter_ps is the worst band's
@@ -368,9 +375,13 @@ ring's impulse sensitivity comes from 40 small charge kicks in one transient, ti
 run of the same step (120 steps a cycle, at most 1.7 ps), and
 the device noise from .noise of one delay cell held at 16 points of the cycle. The pump, the replica
 bias and the filter resistor add their own noise, each shaped by the loop and integrated from
-100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
+100 kHz to 100 MHz. The pump's noise current is referred to phase through the pump current at the
+band's locked vctrl. The PFD's and dividers' edge noise, the reference and the converter are left
 out. The SystemVerilog model of `model/sv/` integrates phase from the fitted curves, so a spike on
-vctrl moves the phase only by its area, and the loop bench runs it.
+vctrl moves the phase only by its area, and the loop bench runs it. Its pump takes each current at
+the model's vctrl when up or dn changes, linear between the levels as above, so a phase step about
+lock runs at the locked vctrl's current. Beyond the measured levels it holds the end level's
+current, which a cold start from 0 V or an open loop can reach.
 
 The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters
 just measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
