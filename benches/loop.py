@@ -12,6 +12,7 @@ stand-ins in benches/standins/.
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -67,6 +68,15 @@ STEPS_PER_CYCLE = 50           # of the output frequency, in every run
 # "Timestep too small" at the replica's vref at tt, ss and ff, and 4 ps locked at every corner.
 MAX_STEP = 4e-12
 LOOP_VECTORS = "v(ref) v(fb) v(vctrl) i(vdd) v(clk)"
+
+# supply step after lock
+SUPPLY_RAMP = 1e-9
+# The ramp begins this long after the first reference edge past the checkpoint that shows lock, so
+# it lies between the PFD's pulses and after the pause at every checkpoint phase.
+SUPPLY_DELAY = 1e-9
+# The run after a supply step is not ended at the first lock, because the lock rule can show lock on
+# the broad extremum of the response, where the error moves less than 0.36 ps a cycle.
+STEP_CYCLES = 40               # reference cycles after the step
 
 # calibration by the logic
 BANDS = 32
@@ -173,7 +183,8 @@ class Simulator:
         The run goes on to its .tran stop when judge keeps asking for a later
         checkpoint. The deck must hold the run clock v(tick) of loop_body, so
         that a pause moves no time point and each segment is the start of the
-        batch run. Returns the table at the end.
+        batch run. Commands that the judge leaves in its list `commands` (an
+        alter) are sent before the run resumes. Returns the table at the end.
         """
         deck = self.deck(name, body, paused=True)
         log = self.folder / f"{name}.log"
@@ -219,6 +230,10 @@ class Simulator:
                     checkpoint = judge(table)
                     if checkpoint is None:
                         break
+                    for command in getattr(judge, "commands", []):
+                        send(command)
+                    if hasattr(judge, "commands"):
+                        judge.commands.clear()
                 ngspice.stdin.write("quit\n")
                 ngspice.stdin.close()
                 handle.write(ngspice.stdout.read())
@@ -557,7 +572,8 @@ def presets(sim, target, log, support, cold_start=None):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True):
+def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, batch=True, supply=False):
+    """Closed-loop deck. With supply, vdd is a flat PWL for a supply step to alter, and is saved."""
     p, s = CHANNEL["p"], CHANNEL["s"]
     period = 1 / 250e6
     en = (f"Ven ensrc 0 PWL(0 0 {RELEASE:.4g} 0 {RELEASE + EDGE:.4g} {{vdd}})" if enabled
@@ -565,7 +581,7 @@ def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, 
     v = preset["vctrl"]
     driver = DRIVER_STEPS * step / SOURCE_OHMS
     lines = [
-        "Vdd vdd 0 {vdd}",
+        "Vdd vdd 0 PWL(0 {vdd} 1 {vdd})" if supply else "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 PULSE(0 {{vdd}} {ref_delay:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})",
         f"Rref refsrc ref {SOURCE_OHMS}",
         f"Cdrvref ref 0 {driver:.4g}",
@@ -580,7 +596,7 @@ def loop_body(preset, trim, ref_delay, enabled, stop, step, rc_node, tspc=True, 
         f".ic v(clk)=0 v(xtop.xpresc.a)={{vdd}} v(xtop.xpresc.b)=0" if tspc else "",
         ".option method=trap minbreak=1e-13",
         f".tran 1p {stop:.6g} 0 {step:.4g}",
-        f".save {LOOP_VECTORS} v(tick)",
+        f".save {LOOP_VECTORS} v(tick){' v(vdd)' if supply else ''}",
         "",
         "* run clock for checkpoints",
         "* stop when time > t plants a breakpoint, which moves the later time points. A ramp read",
@@ -645,17 +661,65 @@ class LockWatch:
         return ref[-1] + (later + self.phase) * self.period
 
 
-def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
-    """Closed loop from the presets, ended once LOCK_CYCLES cycles are held about their mean, or at stop."""
+class SupplyStepWatch(LockWatch):
+    """Checkpoints of a supply-step run: lock as LockWatch, the step, then STEP_CYCLES reference cycles.
+
+    At the checkpoint that shows lock, the vdd source's PWL is altered to a
+    ramp of `step` over SUPPLY_RAMP, beginning SUPPLY_DELAY after the next
+    reference edge. The run then ends `phase` of a period after the
+    STEP_CYCLES-th reference edge past the ramp's start. No lock shown by
+    `limit` ends the run with no step (start stays None). lock_edge is the
+    last reference edge of the record that showed lock.
+    """
+
+    names = LockWatch.names + ["vdd"]
+
+    def __init__(self, first_reference, period, half, phase, vdd, step, limit):
+        super().__init__(first_reference, period, half, phase)
+        self.vdd = vdd
+        self.step = step
+        self.limit = limit
+        self.start = None
+        self.lock_edge = None
+        self.commands = []
+
+    def __call__(self, table):
+        if self.start is not None:
+            return None
+        checkpoint = super().__call__(table)
+        if checkpoint is not None:
+            return checkpoint if checkpoint < self.limit else None
+
+        # step after the next reference edge
+        self.lock_edge = measure.crossings(table["time"], table["ref"], self.half, "rise")[-1]
+        self.start = self.lock_edge + self.period + SUPPLY_DELAY
+        ramp = [0, self.vdd, self.start, self.vdd, self.start + SUPPLY_RAMP, self.vdd + self.step,
+                1, self.vdd + self.step]
+        self.commands.append("alter @vdd[pwl] = [ " + " ".join(f"{value:.9e}" for value in ramp) + " ]")
+        return self.lock_edge + (STEP_CYCLES + 1 + self.phase) * self.period
+
+
+def closed_loop(sim, preset, trim, stop, rc_node, aligned=None, supply_step=0.0):
+    """Closed loop from the presets, ended once LOCK_CYCLES cycles are held about their mean, or at stop.
+
+    With a supply step, lock must show by stop. The step then follows, and
+    the run goes on for STEP_CYCLES reference cycles more.
+    """
     start, delay = aligned or aligned_reference(sim, preset, trim, rc_node)
     half = sim.vdd / 2
     period = 1 / 250e6
-    body = loop_body(preset, trim, delay, True, stop, sim.step, rc_node, sim.tspc, batch=False)
+    run_stop = stop + (STEP_CYCLES + 3) * period if supply_step else stop
+    body = loop_body(preset, trim, delay, True, run_stop, sim.step, rc_node, sim.tspc, batch=False,
+                     supply=bool(supply_step))
+    vectors = LOOP_VECTORS + " v(vdd)" if supply_step else LOOP_VECTORS
     for attempt, phase in enumerate(CHECK_PHASES):
         name = "loop" if attempt == 0 else f"loop_retry{attempt}"
-        watch = LockWatch(start + STEP_PS * 1e-12, period, half, phase)
+        if supply_step:
+            watch = SupplyStepWatch(start + STEP_PS * 1e-12, period, half, phase, sim.vdd, supply_step, stop)
+        else:
+            watch = LockWatch(start + STEP_PS * 1e-12, period, half, phase)
         try:
-            table = sim.run_until(name, body, "loop.txt", LOOP_VECTORS, LockWatch.names, watch.first, watch)
+            table = sim.run_until(name, body, "loop.txt", vectors, watch.names, watch.first, watch)
             break
         except StallError:
             if attempt == len(CHECK_PHASES) - 1:
@@ -666,9 +730,22 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
     ref = measure.crossings(table["time"], table["ref"], half, "rise")
     fb = measure.crossings(table["time"], table["fb"], half, "rise")
     errors = measure.phase_errors(ref, fb, period)
-    locked, held, offset = agreement.lock(errors, LOCK_BAND, LOCK_CYCLES)
+    step = None
+    if supply_step:
+        if watch.start is None:
+            raise BenchError(f"the loop showed no lock by {stop * 1e6:.3f} us, so the supply step was not applied")
+        before = [pair for pair in errors if pair[0] <= watch.lock_edge]
+        locked, held, offset = agreement.lock(before, LOCK_BAND, LOCK_CYCLES)
+        step = agreement.supply_step(errors, watch.start, offset, LOCK_BAND, LOCK_CYCLES)
+        if step["cycles"] != STEP_CYCLES:
+            raise BenchError(f"{step['cycles']} reference cycles after the supply step, "
+                             f"where {STEP_CYCLES} were expected")
+        step.update(start=watch.start, size=supply_step, **applied_step(table, watch.start, sim.vdd, supply_step))
+        window_stop = before[-1][0]
+    else:
+        locked, held, offset = agreement.lock(errors, LOCK_BAND, LOCK_CYCLES)
+        window_stop = ref[-1]
     when = errors[held][0] if locked else None
-    window_stop = ref[-1]
     window_start = window_stop - POWER_CYCLES * period
     current = measure.average(table["time"], table["idd"], window_start, window_stop)
     clk = measure.crossings(table["time"], table["clk"], half, "rise")
@@ -677,9 +754,22 @@ def closed_loop(sim, preset, trim, stop, rc_node, aligned=None):
         handle.write("time_s,error_s\n")
         for moment, error in errors:
             handle.write(f"{moment:.6e},{error:.6e}\n")
+    last_error = before[-1][1] if supply_step else errors[-1][1]
     return {"locked": int(locked), "lock_s": when, "offset": offset, "power_w": -current * sim.vdd, "fout": fout,
-            "first_error": errors[0][1], "last_error": errors[-1][1], "stop": table["time"][-1],
-            "errors": errors, "checks": watch.checks, "retries": attempt}
+            "first_error": errors[0][1], "last_error": last_error, "stop": table["time"][-1],
+            "errors": errors, "checks": watch.checks, "retries": attempt, "supply_step": step}
+
+
+def applied_step(table, start, vdd, size):
+    """vdd read before the ramp and at the run's end, which must show the altered source."""
+    if start - 0.5e-9 < table["time"][0] or table["time"][-1] < start + SUPPLY_RAMP:
+        raise BenchError("the run does not span the supply ramp")
+    low = measure.value_at(table["time"], table["vdd"], start - 0.5e-9)
+    high = table["vdd"][-1]
+    if abs(low - vdd) > 1e-4 or abs(high - vdd - size) > 1e-4:
+        raise BenchError(f"vdd reads {low:.4f} V before the step and {high:.4f} V at the end, "
+                         f"where {vdd:.4f} V and {vdd + size:.4f} V were set")
+    return {"vdd_before": low, "vdd_after": high}
 
 
 def transistor_cycles(sim, preset, trim, rc_node):
@@ -764,11 +854,11 @@ def fitted_ring(preset, vdd):
 # Forms of the closed-loop run
 # ------------------------------------------------------------------------------
 
-def whole_form(sim, preset, length, rc_node, record, aligned=None):
-    """Figures of the whole closed loop on transistors."""
-    result = closed_loop(sim, preset, preset["trim"], length, rc_node, aligned)
+def whole_form(sim, preset, length, rc_node, record, aligned=None, supply_step=0.0):
+    """Figures of the whole closed loop on transistors, and of a supply step after lock when one is given."""
+    result = closed_loop(sim, preset, preset["trim"], length, rc_node, aligned, supply_step)
     record["result"] = result
-    return [
+    figures = [
         ("form", 1),
         ("locked", result["locked"]),
         ("lock_us", (result["lock_s"] or 0) * 1e6 if result["locked"] else -1),
@@ -781,6 +871,20 @@ def whole_form(sim, preset, length, rc_node, record, aligned=None):
         ("loop_retries", result["retries"]),
         ("loop_cpu_min", sum(seconds for name, seconds in sim.cpu.items() if name.startswith("loop")) / 60),
     ]
+    step = result["supply_step"]
+    if step:
+        figures += [
+            ("supply_step_mv", step["size"] * 1e3),
+            ("step_start_us", step["start"] * 1e6),
+            ("step_peak_ps", step["peak"] * 1e12),
+            ("step_peak_ns", step["peak_after"] * 1e9),
+            ("step_locked", int(step["locked"])),
+            ("step_lock_ns", (step["held_edge"] - step["start"]) * 1e9 if step["locked"] else -1),
+            ("step_offset_ps", step["settled_offset"] * 1e12),
+            ("step_cycles", step["cycles"]),
+            ("step_vdd_v", step["vdd_after"]),
+        ]
+    return figures
 
 
 def two_run_form(sim, preset, length, rc_node, record):
@@ -901,7 +1005,13 @@ def main():
     parser.add_argument("--rc-node", default="zero", help="the filter's R-C1 node, for its preset")
     parser.add_argument("--form", choices=["whole", "two"], default="whole",
                         help="whole transistor loop, or the two-run form (fitted ring and dividers, then ten cycles)")
+    parser.add_argument("--supply-step", type=float, default=0.0,
+                        help="vdd step (V) over 1 ns once lock is held, whole form only")
     options = parser.parse_args()
+    if not math.isfinite(options.supply_step):
+        raise BenchError(f"the supply step must be a number of volts, not {options.supply_step}")
+    if options.supply_step and options.form != "whole":
+        raise BenchError("a supply step is run in the whole form only")
 
     set_channel(options.n)
     standins = set(LEAVES) if options.standin == "all" else {name for name in options.standin.split(",") if name}
@@ -912,7 +1022,8 @@ def main():
     record = {"corner": options.corner, "n": options.n, "form": options.form, "standins": sorted(standins),
               "preset": preset, "trim": preset["trim"], "open_runs": log}
     if options.form == "whole":
-        figures = whole_form(sim, preset, options.length_us * 1e-6, options.rc_node, record)
+        figures = whole_form(sim, preset, options.length_us * 1e-6, options.rc_node, record,
+                             supply_step=options.supply_step)
     else:
         figures = two_run_form(sim, preset, options.length_us * 1e-6, options.rc_node, record)
     figures += preset_figures(sim, preset)

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # agreement.py  model against transistors on a phase step
 # ------------------------------------------------------------------------------
-"""Phase-step agreement and the settling that sets the transistor run's length."""
+"""Phase-step agreement, lock, a supply step's response and the settling that sets the transistor run's length."""
 
 import math
 
@@ -126,6 +126,43 @@ def next_lock_cycle(errors, band, cycles, name="transistor"):
         if max(max(known) - band, mean - reach) < min(min(known) + band, mean + reach):
             return end
         end += 1
+
+
+# ------------------------------------------------------------------------------
+# Supply step
+# ------------------------------------------------------------------------------
+
+def supply_step(errors, start, offset, band, cycles):
+    """Response of a locked loop's phase error to a supply step that begins at `start`.
+
+    The peak is the error furthest from `offset`, the static offset shown at
+    lock before the step, over the reference edges after the start. It is
+    given as that error less the offset, with its sign, and equal peaks go to
+    the earlier edge. Lock after the step is the rule of lock() on those edges
+    alone, so the settled offset is the mean of their last `cycles` errors.
+    Returns peak, peak_edge, peak_after (peak_edge less start), locked,
+    held_edge (the first held cycle, or None), settled_offset and cycles.
+    """
+    _lock_settings(band, cycles)
+    try:
+        start, offset = float(start), float(offset)
+    except (TypeError, ValueError):
+        raise AgreementError(f"the step start {start!r} and the offset {offset!r} must be numbers") from None
+    if not (math.isfinite(start) and math.isfinite(offset)):
+        raise AgreementError("the step start and the offset must be finite")
+    pairs = _checked("supply step", errors)
+    if pairs[0][0] >= start:
+        raise AgreementError("the record holds no reference edge before the step, so it can't have started at lock")
+    after = [(edge, error) for edge, error in pairs if edge > start]
+    if len(after) < cycles:
+        raise AgreementError(f"the record holds {len(after)} reference cycles after the step, "
+                             f"fewer than the {cycles} that lock is judged over")
+    worst = max(range(len(after)), key=lambda index: (abs(after[index][1] - offset), -index))
+    peak_edge, peak_error = after[worst]
+    locked, held, settled_offset = lock(after, band, cycles, "supply step")
+    return {"peak": peak_error - offset, "peak_edge": peak_edge, "peak_after": peak_edge - start,
+            "locked": locked, "held_edge": after[held][0] if locked else None,
+            "settled_offset": settled_offset, "cycles": len(after)}
 
 
 # ------------------------------------------------------------------------------
