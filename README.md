@@ -358,6 +358,7 @@ Other targets are given in the following table.
 |---|---|
 | `make preset` | filter preset bench at tt |
 | `make loop-whole CORNER=tt` | whole closed loop on transistors until lock is held, recorded in `runs/` |
+| `make loop-whole CORNER=tt SUPPLY_STEP=0.02` | the same, then a 20 mV step of vdd in 1 ns and 40 reference cycles more, recorded in `runs/loop-whole-step-tt.txt` |
 | `make loop-standin STANDIN=ring,presc` | closed loop with the named leaves replaced by behavioural stand-ins |
 | `make -j8 crossings` | each block's shortest bench at the four crossings, recorded in `runs/crossings/` |
 | `make lint` | Yosys read and synthesis of `rtl/`, failing on a latch, a loop or an error |

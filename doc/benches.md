@@ -139,6 +139,43 @@ No closed loop stalled in these runs (loop_retries 0). At 2.5 GHz the logic's co
 the calibration rule at ss and ff (cal_agrees 0, note "Loop bench at 2.5 GHz aborts with Timestep
 too small").
 
+The whole form can also step the supply once lock is held (`--supply-step`, in volts).
+`make loop-whole CORNER=tt SUPPLY_STEP=0.02` runs it and records it in `runs/loop-whole-step-tt.txt`.
+The deck's vdd source, which feeds every block, is then a flat PWL. At the checkpoint that shows
+lock, an `alter` of that PWL in the paused ngspice sets a ramp of the given size over 1 ns, which
+begins 1 ns after the next reference edge and so lies between the PFD's pulses. The step is set
+there because the lock time is known only at that checkpoint, and a deck written with the step in
+place would need a second run from the start. The altered PWL adds no breakpoint, so the ramp's
+corners fall within one 4 ps step of their times. The bench reads v(vdd) before the ramp and at the
+end, and fails if either lies more than 0.1 mV from its set value. The run goes on for 40 reference
+cycles after the ramp's start. It is not ended at the first lock after the step, because the lock
+rule also passes the broad extremum of the response, where the error moves by less than 0.36 ps a
+cycle. locked, lock_us, static_offset_ps, last_error_ps and power_mw are those of the record up to
+lock, as in the plain run, and the figures of the step are defined in the following table over the
+reference edges after the ramp's start.
+
+| Figure | Definition |
+|---|---|
+| step_peak_ps | phase error furthest from static_offset_ps, less static_offset_ps, with its sign (negative when the feedback edge is early); equal peaks go to the earlier edge |
+| step_peak_ns | that reference edge, after the ramp's start |
+| step_locked | the lock rule above on these edges alone, judged at the end of the run |
+| step_lock_ns | first held cycle after the ramp's start, -1 without lock |
+| step_offset_ps | mean error of the last 12 cycles, the settled offset where step_locked is 1 |
+| step_cycles, step_vdd_v | count of these edges (40), and v(vdd) at the end |
+
+The record at tt on 25fd085 is given in the following table.
+
+| Corner | supply_step_mv | locked | static_offset_ps | step_peak_ps | step_peak_ns | step_locked | step_offset_ps | sim_us | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 1 | 14.0 | -519.2 | 47 | 0 | -370.8 | 0.272 | 15.39 |
+
+Up to the step this run gives the plain record's figures. The ring follows vdd (sensitivity 0.89 at
+this point, CUEVA Architecture, section 8), so the loop pulls vctrl down by 18 mV and the feedback
+edge runs early. After the peak the error returns with a time constant of about 270 ns, the loop's
+slow pole above the filter zero, and at the end of the run it still moves by 5.7 ps a cycle, so lock
+is not shown. Settling within the lock rule would take about 0.7 us more, some 22 CPU minutes at tt,
+and was not run.
+
 ### 1.2 Preset
 
 The preset bench (`benches/preset.py`) raises cal with lvl = 00 and both filter nodes at 0 V, then
