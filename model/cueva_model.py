@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------------------
 # cueva_model.py  model and loop benches of CUEVA
 # ------------------------------------------------------------------------------
-"""Bench `model`: block runs at the corner, the linear loop model, the jitter budget and the logic's cold starts.
+"""Bench `model`: block runs at the corner, the linear loop model, the jitter budget with its supply part and the
+logic's cold starts.
 
 Bench `loop` goes on from the same block runs to the transistor loop and the comparison.
 """
@@ -22,6 +23,7 @@ import linear  # noqa: E402
 import logic_run  # noqa: E402
 import loop_bench  # noqa: E402
 import phase_step  # noqa: E402
+import supply  # noqa: E402
 
 SEARCH_CYCLES = 64
 JITTER_CHANNEL = 20
@@ -319,6 +321,75 @@ def jitter_figures(params, folder, header, netlist, vdd, budget=None):
 
 
 # ------------------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------------------
+
+def with_supply(parts, budget=None, part=None):
+    """Jitter budget of a band with the supply's part, which each band also leaves in parts.
+
+    The supply runs at the band's own vctrl and trim, so the jitter row's band
+    carries its own supply jitter and the worst band is chosen on the sum.
+    """
+    budget = budget or jitter.budget
+    part = part or supply.supply_part
+
+    def combined(params, band, vctrl, folder, header, netlist, vdd, n):
+        result = budget(params, band, vctrl, folder, header, netlist, vdd, n)
+        try:
+            parts[band] = part(params, band, vctrl, result["trim"], pathlib.Path(folder) / "supply_runs", header,
+                               netlist, vdd, n)
+            merged = supply.combined(result, parts[band])
+        except (supply.SupplyError, KeyError) as error:
+            raise BenchError(f"supply part in band {band}: {error}") from None
+        each = parts[band]
+        print(f"model bench: band {band}: supply sensitivity {each['sensitivity']:.3f} "
+              f"(K(0) {each['static_ghz_v']:.3f} GHz/V), jitter {each['jitter_ps']:.3f} ps, "
+              f"step {each['step_signed_ps']:.1f} ps at {each['step_at_ns']:.1f} ns", file=sys.stderr)
+        return merged
+    return combined
+
+
+def supply_figures(parts, budget):
+    """Supply figures from each band's part and the budget's figures.
+
+    The step and the sensitivity are judged at their worst band, the supply
+    jitter at the jitter row's band, which also gives the transfer's details.
+    """
+    if not parts:
+        raise BenchError("no band has a supply part")
+    try:
+        band = budget["jitter_band"]
+        total, devices = budget["jitter_ps"], budget["jitter_devices_ps"]
+    except KeyError as error:
+        raise BenchError(f"the jitter budget gives no {error}") from None
+    if band not in parts:
+        raise BenchError(f"the jitter row's band {band} has no supply part")
+
+    # worst band, the slower one on a tie
+    step = max(parts, key=lambda each: (parts[each]["step_ps"], each))
+    sensitive = max(parts, key=lambda each: (abs(parts[each]["sensitivity"]), each))
+    own = parts[band]
+    print(f"model bench: jitter_ps {total:.3f} ps in band {band}, devices {devices:.3f} ps and jitter_supply_ps "
+          f"{own['jitter_ps']:.3f} ps in quadrature, the supply part from {supply.NOISE_RMS_V * 1e3:g} mV rms "
+          "of white noise on vdd", file=sys.stderr)
+    print(f"model bench: supply_step_ps {parts[step]['step_ps']:.1f} ps in band {step}, supply_sensitivity "
+          f"{parts[sensitive]['sensitivity']:.3f} in band {sensitive}", file=sys.stderr)
+
+    figures = [("supply_step_ps", parts[step]["step_ps"]), ("supply_step_band", step),
+               ("supply_step_at_ns", parts[step]["step_at_ns"]),
+               ("supply_sensitivity", parts[sensitive]["sensitivity"]), ("supply_sensitivity_band", sensitive),
+               ("supply_band", band)]
+    for name in ("static_ghz_v", "k_max_ghz_v", "dfdvdd_ghz_v", "dfdvbn_ghz_v", "dfdvbp_ghz_v", "h_vbn", "h_vbp",
+                 "held_ghz"):
+        figures.append((f"supply_{name}", own[name]))
+    for each, values in sorted(parts.items()):
+        figures += [(f"supply_b{each}_sensitivity", values["sensitivity"]),
+                    (f"supply_b{each}_step_ps", values["step_ps"]), (f"supply_b{each}_jitter_ps", values["jitter_ps"])]
+    figures.append(("supply_cpu_min", sum(values["cpu_s"] for values in parts.values()) / 60))
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Lock time
 # ------------------------------------------------------------------------------
 
@@ -406,8 +477,10 @@ def model_mode():
         print(f"model bench: N = {n}, band {band}: counts {c3} and {c7} fail the trim rule", file=sys.stderr)
     figures = row_figures(rows, failures) + block_figures(params, details)
 
-    # jitter budget, an estimate
-    figures += jitter_figures(params, folder, header, netlist, vdd)
+    # jitter budget with the supply's part, an estimate
+    parts = {}
+    figures += jitter_figures(params, folder, header, netlist, vdd, with_supply(parts))
+    figures += supply_figures(parts, dict(figures))
 
     # cold start of the logic on every channel
     lock, reason = lock_figures(params, folder / "lock", {(row["n"], row["band"], row["code"]) for row in rows})
