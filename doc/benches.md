@@ -14,7 +14,7 @@ The built benches are given in the following table.
 | reset | none, runs the RTL | unknowns, state_errors, cpu_min |
 | flow | none, runs the logic through the stock OpenROAD flow | violations, antenna_violations, setup_slack_ns, hold_slack_ns, setup and hold slack of each corner, slew_violations, capacitance_violations, constraint_warnings, cells, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
-| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_bN_ps of each band, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
+| model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), rows, trim_failures, jitter_ps with its band and sources, jitter_devices_ps, jitter_supply_ps, jitter_bN_ps of each band, supply_step_ps and supply_sensitivity with their bands, supply_bN_* of each band, supply_cpu_min, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
@@ -371,6 +371,61 @@ bias and the filter resistor add their own noise, each shaped by the loop and in
 100 kHz to 100 MHz. The PFD's and dividers' edge noise, the reference and the converter are left
 out. The SystemVerilog model of `model/sv/` integrates phase from the fitted curves, so a spike on
 vctrl moves the phase only by its area, and the loop bench runs it.
+
+The supply is one more source of the budget, measured in each of those bands by `model/supply.py`
+at the band's locked vctrl and trim. An .ac run of the replica with AC 1 on vdd, and the ring and
+converter at their operating point, gives the transfers H_vbn(f) and H_vbp(f) from vdd to vbn and
+vbp from 1 kHz to 10 GHz. At that point every ring stage rests at its trip point with no signal
+around the loop, so the ring loads the bias lines as it does running and a supply change reaches
+only its common mode. A nodeset of op and on at vdd/2 lets the operating point converge without
+source stepping. Four transient runs of the ring and converter, with vbn and vbp held by sources,
+then give the ring's frequency from a least-squares line through its rising edges from 1.5 to
+3.5 ns (4 ps step). The runs are the nominal point, vdd 20 mV higher with vbn and vbp at the
+replica's own operating point for it, and vbn or vbp alone 5 mV higher. The second run gives the
+static transfer K(0) from one difference, since in a replica that rejects its supply the three
+partial derivatives largely cancel and their errors would add. The transfer from vdd to the ring's
+frequency is then
+
+    K(f) = K(0) + df/dvbn (H_vbn(f) - H_vbn(0)) + df/dvbp (H_vbp(f) - H_vbp(0))
+
+with H(0) taken at 1 kHz. The ring's own response is taken as instantaneous, which leaves out the
+1.2 ns recovery of the band plates through their holding resistors. supply_sensitivity is
+K(0) vdd / f0, where f0 is the held ring's nominal frequency, at the band where it is largest. The
+bench fails when the held ring runs more than 3% from the channel's frequency or the ring is not
+balanced at its operating point.
+
+jitter_supply_ps is the jitter that white noise of 1 mV rms over 100 kHz to 100 MHz on vdd adds
+in the jitter row's band. The phase noise |K(f)|^2 Sv / (2 f^2) is shaped by the loop's high-pass
+1 / (1 + G) at that band's trim and integrated over the same band. It is an estimate like the rest
+of the budget. It is added to the devices' part (jitter_devices_ps) in quadrature, so jitter_ps
+and the choice of the worst band include it, and the phase noise tables hold the devices alone.
+supply_step_ps is the peak time error at the PFD after a 20 mV step of vdd in 1 ns, at the band
+where it is largest. The error's spectrum, -K(f) V(f) / (s f0 (1 + G(s))) with the loop delay in
+G, is taken back to time by an inverse FFT over 8.2 us at 0.25 ns. The bench fails when the error
+has not fallen below 1% of its peak in the last 5% of that window. The supply rows are given in
+the following table.
+
+| Row | Figure | Limit |
+|---|---|---|
+| jitter_supply | model.jitter_supply_ps | 1 ps at most |
+| supply_step | model.supply_step_ps | 40 ps at most |
+
+The runs of `signoff sim signoff/cueva.toml model --corner CORNER` on ed7ad15, whose blocks are
+those of 19800a1, gave the figures in the following table. The replica follows vdd there, so both
+rows fail, and the jitter row with them, since jitter_ps carries the supply's part. The supply runs
+took 7 to 7.5 CPU seconds for each band, 0.23 CPU minutes at tt (two bands), 0.12 at ss (one) and
+0.25 at ff (two).
+
+| Corner | supply_sensitivity | jitter_supply_ps | jitter_devices_ps | jitter_ps | supply_step_ps |
+|---|---|---|---|---|---|
+| tt | 1.093 (band 7) | 14.37 (band 7) | 3.09 | 14.70 | 761 (band 7) |
+| ss | 0.662 (band 4) | 8.79 (band 4) | 3.49 | 9.46 | 431 (band 4) |
+| ff | 1.356 (band 14) | 17.31 (band 14) | 2.61 | 17.50 | 930 (band 14) |
+
+K(f) of today's replica stays within 4% of K(0) up to 100 MHz and 25% up to 1 GHz. For a transfer
+that flat these loops give 560 to 700 ps of step error and 11 to 13 ps of supply jitter for each
+unit of static sensitivity, so supply_step needs a sensitivity of about 0.057 or less and
+jitter_supply about 0.075 or less.
 
 The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters
 just measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
