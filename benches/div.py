@@ -330,6 +330,7 @@ class Simulator:
         self.points = {}
         self.aborts = []
         self.steered = 0
+        self.reference = ""
 
     def run(self, name, body, output):
         deck = self.folder / f"{name}.sp"
@@ -467,7 +468,7 @@ def choose(target, frequency, gain, vdd):
 # Divider runs
 # ------------------------------------------------------------------------------
 
-def divider_body(band, vctrl, stop, step, vdd, shunt=None):
+def divider_body(band, vctrl, stop, step, vdd, shunt=None, reference=""):
     lines = chain(rails(band, 5)) + [f"Vctl vctrl 0 {vctrl:.6f}"]
     lines += [
         "xpresc clk mc q vdd 0 presc",
@@ -512,6 +513,8 @@ def divider_body(band, vctrl, stop, step, vdd, shunt=None):
 
     # The node between flop b's two pull-ups is set with a low (N12 on).
     held = "v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0 v(xpresc.x2a)={vdd}" + count + " v(fb)=0 v(mc)=0"
+    if reference:
+        held += " " + reference
 
     # XSPICE devices lower trtol to 1 for the whole deck, which adds about a
     # sixth more time points at the counter edges. xtrtol keeps the default.
@@ -546,7 +549,7 @@ def divider_attempt(sim, name, band, vctrl, estimate, vdd, ratios, step, shunt=N
     (sim.folder / STATE_FILE).write_text(sequence_states(ratios))
     output = sim.folder / "div.txt"
     try:
-        sim.run(name, divider_body(band, vctrl, stop, step, vdd, shunt), "div.txt")
+        sim.run(name, divider_body(band, vctrl, stop, step, vdd, shunt, sim.reference), "div.txt")
         aborted = None
     except SolverAbort as error:
         sim.aborts.append(str(error))
@@ -643,6 +646,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     fref = float(os.environ["SIGNOFF_FREF"])
     sim = Simulator(folder, header, netlist)
+    sim.reference = measure.reference_start(folder, header, netlist, vdd)
 
     # ring top and band survey
     top, fastest = survey(sim, "survey_top", [(0, vdd), (0, vdd / 2)], vdd, TOP_STEP)

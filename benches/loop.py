@@ -146,6 +146,17 @@ class Simulator:
         self.environment = environment
         self.vdd = vdd
         self.cpu = {}
+        self.reference = None
+
+    def reference_start(self, prefix):
+        """.ic term of the replica's reference, or nothing for a stand-in replica without one."""
+        if self.reference is None:
+            text = pathlib.Path(self.netlist).read_text()
+            replica = re.search(r"^\.subckt replica\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            has_reference = replica and re.search(rf"\b{measure.REFERENCE_NODE}\b", replica.group(1))
+            self.reference = measure.reference_start(self.folder, self.header, self.netlist, self.vdd,
+                                                     environment=self.environment) if has_reference else ""
+        return self.reference.replace("v(xrep.", f"v({prefix}xrep.") if self.reference else ""
 
     def deck(self, name, body, paused=False):
         length = re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.MULTILINE)
@@ -153,6 +164,9 @@ class Simulator:
               f"{float(length.group(1)) * 1e9 if length else 0:.1f} ns simulated, "
               f"{Simulator.total_cpu / 60:.1f} CPU minutes so far", file=sys.stderr, flush=True)
         deck = self.folder / f"{name}.sp"
+        prefix = "xtop." if re.search(r"^xtop ", body, re.MULTILINE) else ""
+        start = self.reference_start(prefix) if re.search(r"^x(top|rep) ", body, re.MULTILINE) else ""
+        body = f"{body}\n.ic {start}" if start else body
         deck.write_text(f"* CUEVA loop bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
                         f".include {ROOT / 'blocks/cueva.sp'}\n{body}\n.end\n")
         return deck

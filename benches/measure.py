@@ -8,6 +8,9 @@ bench never prints a figure from a missing, short or garbled waveform.
 """
 
 import math
+import pathlib
+import re
+import subprocess
 
 
 class MeasureError(Exception):
@@ -202,3 +205,57 @@ def corrects(first_error, last_error, control_change):
     if first_error == 0:
         raise MeasureError("a zero starting error has no sign to correct")
     return control_change * first_error > 0 and abs(last_error) < abs(first_error)
+
+
+# ------------------------------------------------------------------------------
+# Replica reference start
+# ------------------------------------------------------------------------------
+
+REFERENCE_NODE = "vgn"
+REFERENCE_RANGE = (0.05, 0.65)   # volts, inside the rails with room for the amplifier
+
+
+def reference_deck(header, netlist, vdd):
+    """Replica alone at a DC point, printing the reference amplifier's output."""
+    return "\n".join([
+        "* CUEVA replica reference operating point",
+        f".include {header}", f".include {netlist}",
+        f"Vdd vdd 0 {vdd:.6g}", f"Vctl vctrl 0 {vdd / 2:.6g}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        "Cbn vbn 0 1f", "Cbp vbp 0 1f",
+        ".control", "op", f"print v(xrep.{REFERENCE_NODE})", ".endc", ".end", ""])
+
+
+def read_reference(text):
+    """The reference amplifier's output from the log of reference_deck."""
+    found = re.findall(rf"^\s*v\(xrep\.{REFERENCE_NODE}\)\s*=\s*(\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} values of v(xrep.{REFERENCE_NODE}) in the log, where one was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"v(xrep.{REFERENCE_NODE}) reads {found[0]!r}, not a number") from None
+    if not REFERENCE_RANGE[0] < value < REFERENCE_RANGE[1]:
+        raise MeasureError(f"v(xrep.{REFERENCE_NODE}) = {value:.4g} V lies outside {REFERENCE_RANGE} V, "
+                           "so the reference did not start")
+    return value
+
+
+def reference_start(folder, header, netlist, vdd, prefix="", environment=None):
+    """An .ic term that starts the replica's reference at its own operating point.
+
+    Decks that hold the ring and dividers with .ic miss their operating point
+    unless the reference loop is given its state, and a guessed level would
+    leave the loop settling for microseconds during the run. A short operating
+    point of the replica alone gives the level, since the reference does not
+    depend on vctrl or the ring.
+    """
+    folder = pathlib.Path(folder)
+    deck = folder / "reference_op.sp"
+    deck.write_text(reference_deck(header, netlist, vdd))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    (folder / "reference_op.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"the replica's operating point failed (exit {done.returncode}); see {folder}/reference_op.log")
+    value = read_reference(done.stdout)
+    return f"v({prefix}xrep.{REFERENCE_NODE})={value:.6f}"

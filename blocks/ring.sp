@@ -15,9 +15,9 @@ Nin2  outp inn  tail vss nmos_slvt nfin=192 l=20n  $ matched to Nin1
 Ntail tail vbn  vss  vss nmos_lvt  nfin=144 l=40n  $ 0.54 to 2.2 mA over the window
 
 * symmetric loads
-Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=24  l=20n  $ replica-controlled part, wide enough to keep vbp above 0.19 V
+Nctl1 outn vbp  vdd  vdd pmos_slvt nfin=48  l=20n  $ replica-controlled part, wide so vbp stays above the replica amplifier's floor
 Ndio1 outn outn vdd  vdd pmos_slvt nfin=30  l=20n  $ diode part, bounds the swing near 0.4 V peak
-Nctl2 outp vbp  vdd  vdd pmos_slvt nfin=24  l=20n  $ matched to Nctl1
+Nctl2 outp vbp  vdd  vdd pmos_slvt nfin=48  l=20n  $ matched to Nctl1
 Ndio2 outp outp vdd  vdd pmos_slvt nfin=30  l=20n  $ matched to Ndio1
 
 Ctail tail vss {cwire}

@@ -14,7 +14,7 @@ estimated wire loads. Nothing of it is drawn, so every analog figure below is fr
 or from the loop model.
 
 The oscillator is a four-stage source-coupled differential ring with 32 switched-capacitor bands,
-held at its trip point (vdd/2) by a replica bias. An AC-coupled converter that cancels its own
+held at its trip point by a replica bias with a supply-independent reference. An AC-coupled converter that cancels its own
 offsets drives the clock spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow
 counter extends to N. A SystemVerilog controller on the reference clock presets the loop filter,
 searches the band, trims the pump current from the band's measured gain, releases the loop and
@@ -151,6 +151,13 @@ output frequency            2.5          5.0    GHz
 spine load                         20           fF
 control window, vctrl       0.25         0.75   vdd
 ==========================  =====  ====  =====  ====
+
+The supply figures of section 6 hold for supply noise at the analog top's vdd of up to 1 mV rms,
+white from 100 kHz to 100 MHz (jitter_supply), 10 mV peak of ripple at the reference frequency
+(spur_supply), and steps of 20 mV in 1 ns (supply_step) or of 5% inside the supply range
+(supply_sensitivity). Noise beyond these adds to the jitter in proportion, through the transfer
+from vdd to the ring's frequency, which is about 0.03 times the supply's share below 10 MHz at
+the 5 GHz channel.
 
 Every figure is judged at the three corners of the following table, taken from the specification
 limits file. Hot is the slow end and cold the fast end at the low supply on this kit. The passives
@@ -385,8 +392,8 @@ devices").
 The ring carries over the published 130 nm differential ring and its converter (An example of
 differential Voltage Controlled Oscillator (VCO) and Differential to Single Ended Converter (D2S),
 sections "Delay cell biasing" and "D2S converter"). What the ring keeps is the bias point. The
-delay cell is held at its trip point, with input and output common mode at vdd/2, where its gain
-peaks and where the centroid of every variation sits. What changed for 0.7 V FinFETs is given in
+delay cell is held at its trip point, where its gain peaks and where the centroid of every
+variation sits. What changed for 0.7 V FinFETs is given in
 the following table.
 
 .. list-table::
@@ -398,17 +405,17 @@ the following table.
      - CUEVA ring
    * - Supply and trip point
      - 1.2 V (1.08 to 1.32 V over its corners), trip point 600 mV
-     - 0.7 V ±5%, trip point 350 mV
+     - 0.7 V ±5%, trip point a fixed 0.18 V below vdd
    * - How the trip point is set
      - by sizing the cell's devices
      - by a replica half cell and a five-transistor amplifier that drives vbp, the gate of the
-       controlled half of every load, until the replica output equals vref (vdd/2 from a
-       resistor divider)
+       controlled half of every load, until the replica output equals vref, which a
+       supply-independent reference holds 0.18 V below vdd
    * - Device sizes
      - widths with fingers and multipliers (12u/120n with 3 fingers and m = 6, 34u/120n with
        17 fingers, a 64u/1u tail)
      - whole fins and no multiplier: input pairs of 192 slvt fins, tails of 144 lvt fins at
-       40 nm, loads of 24 controlled and 30 diode slvt fins
+       40 nm, loads of 48 controlled and 30 diode slvt fins
    * - Tail length
      - 1 um, about eight times the minimum
      - 40 nm, twice the minimum
@@ -430,14 +437,13 @@ the following table.
 
 The reasons for each change follow.
 
-- Supply headroom. Three devices share 0.7 V. With the outputs at 350 mV the input pair takes 0.17
-  to 0.25 V of gate-source voltage, which leaves the tail node between 0.10 and 0.18 V, so the
-  tail works in triode and its current depends on its drain voltage. vbn is therefore made by a
-  copy of two ring stages (Nbi on vref above Nbd), whose tail sees the ring's own drain voltage. A
-  long tail would need a higher vbn than the mirror can give, so the tail is 40 nm. The slvt input
-  pairs leave the most room for the tail, and the slvt loads keep vbp at 0.19 V or more at the top
-  of the window, where the amplifier's output device would otherwise leave saturation (note
-  "Replica amplifier out of range at the top of the window").
+- Supply headroom. Three devices share 0.7 V. With the outputs 0.17 V under vdd and the input pair
+  taking 0.2 to 0.25 V of gate-source voltage, the tail node sits at 0.28 to 0.32 V at 0.5 vdd
+  (operating points at tt, ss and ff). vbn is made by a copy of two ring stages (Nbi on vref above
+  Nbd), whose tail sees the ring's own drain voltage. A long tail would need a higher vbn than the
+  mirror can give, so the tail is 40 nm. The slvt input pairs leave the most room for the tail, and
+  the slvt loads, doubled in their controlled half, keep vbp above the replica amplifier's floor at
+  the top of the window (note "Ring frequency following the supply").
 - Fin quantisation. Every ratio is a ratio of fin counts, and no subcircuit of the project carries
   a multiplier, since ngspice can drop it silently. The replica half cell is half of a stage and
   the vbn copy two stages, scales at which every device keeps a whole fin count. The ring was then
@@ -448,12 +454,19 @@ The reasons for each change follow.
   2.5 to 5.0 GHz over the corners, so each output carries a 36 fF fixed load and a binary bank of
   10.5 to 168 fF on lvt switches of 6 to 96 fins. The unit was sized for the band step rule at ss and ff (note "Band step too large for
   the step rule at ss and ff"), and 32 bands keep the step at code 0 small enough.
-- Replica bias at vdd/2. At 130 nm the trip point was reached by sizing alone, but at 0.7 V it is
-  held by a loop. vctrl sets only the tail current, and the replica loop keeps the cell at vdd/2,
-  so the ring always runs at its trip point (note "Replica bias at 0.7 V"). The vctrl-to-current
-  converter, the mirror and the tail copy run at 16 times their first current, with vref from a
-  2 kOhm divider decoupled to both rails, because their noise dominated the jitter (note "Replica
-  bias noise").
+- Replica bias. At 130 nm the trip point was reached by sizing alone, but at 0.7 V it is held by
+  a loop. vctrl sets only the tail current, and the replica loop keeps the cell at its trip point
+  (note "Replica bias at 0.7 V"). The vctrl-to-current converter, the mirror and the tail copy are
+  wide because their noise dominated the jitter (note "Replica bias noise").
+- Supply rejection. The switch die's rail carries the fabric's switching noise, so the ring must
+  not follow it. With vref at vdd/2 and the converter's fixed current from a resistor, a 5% supply
+  step moved the ring by 0.64 to 1.15 times the supply's share. The replica now carries a reference
+  whose current does not depend on vdd (an amplifier holds I R at the Vgs of a diode). The fixed
+  part of the converter's current is a copy of it, and vref is vdd less a copy of it in a resistor,
+  so the swing follows a supply step one for one and the ring's remaining terms cancel near a
+  swing of 0.18 V. Cascodes hold every PMOS source's drain at a fixed depth under vdd, the
+  reference's outputs are filtered for 2 us, and vbp's pole capacitor is split 11 to 1 between the
+  rails to match its DC slope at 250 MHz (note "Ring frequency following the supply").
 - Plate hold resistors. An off band capacitor's bottom plate floated and pumped itself up over
   100 ns, which slowed the ring by 0.18% and left the whole transistor loop 17 ps off after 0.4 us.
   Each off plate is now held at its inverted bit through a resistor of 116.7 kOhm (bit 0) down to

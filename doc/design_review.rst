@@ -470,3 +470,119 @@ and the run that covers each.
        pump.sp and presc.sp, whose reasons quote the bench runs made when
        each block last changed. They were not read again against the
        figures of the clean-clone CI run.
+
+5. Review of the design as built
+================================
+
+The landing with every row met was read again as a designer and as an
+integrator would read it, with short open-loop runs of replica, ring,
+converter and prescaler beside it (vdd stepped by 5% at the locked point, band
+0 at the preset level). Each finding is listed in the following table with the
+fix made, or with the pending row that holds it where the fix is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The ring followed its supply. With vctrl held at the 5 GHz channel's
+       locked point, a 5% step of vdd moved the ring by 0.89 times the
+       supply's share at tt, 0.64 at ss and 1.15 at ff, because the
+       converter's fixed current came from a resistor to vss and the trip
+       point from a divider of vdd. No row varied vdd.
+     - serious
+     - The replica carries a supply-independent reference (an amplifier
+       holds I Rr at the Vgs of a diode), from which the fixed current and a
+       swing reference that sits a fixed 0.18 V below vdd are copied, with
+       cascodes under every PMOS source and a vbp pole capacitor split
+       between the rails (note "Ring frequency following the supply"). The
+       datasheet states the supply noise for which the figures hold.
+     - Tuning bench, project rows supply_sensitivity (0.07 at most),
+       spur_supply (-30 dBc) and spur_supply_1mv (-50 dBc), every corner.
+       Model bench, rows jitter_supply (1 ps) and supply_step (40 ps).
+       ``make loop-whole CORNER=tt SUPPLY_STEP=0.02``
+       (``runs/loop-whole-step-tt.txt``). Figures in the README.
+   * - V2
+     - The spine is overclocked and ungated at every start and relock (band
+       0 at 0.5 vdd gives 10.5 GHz at tt and 16.4 GHz at ff), and no
+       clock-valid output exists.
+     - serious
+     - Not built yet.
+     - Pending row review-V2.
+   * - V3
+     - With the 1024-cycle lock count a cold start that moves the band once
+       locks 9.95 to 9.99 us after reset, so a second move can't fit.
+     - serious
+     - Not built yet.
+     - Pending row review-V3.
+   * - V4
+     - The IP can't be integrated from its documents (power-up sequence,
+       hookup, reference requirements, pin capacitance, asynchronous
+       outputs), and ``make plots`` fails on a fresh clone.
+     - serious
+     - Not built yet.
+     - Pending row review-V4.
+   * - V5
+     - A fractional-N mode can't run through the loop as it stands, since a
+       modulator's quantization alone adds 2.2 to 7.8 ps.
+     - serious
+     - Not built yet.
+     - Pending row review-V5.
+   * - V6
+     - The loop model took the pump current at 0.5 vdd, while the channels
+       lock between 0.30 and 0.63 vdd.
+     - minor
+     - The model bench sweeps the pump per code from 0.25 to 0.75 vdd, and
+       the linear model, the jitter budget and the SystemVerilog pump take it
+       at each row's locked vctrl (note "Pump current at the locked
+       vctrl"). The converter's second band and the retuning of each seed to
+       5.0 GHz are left out for their CPU.
+     - Model bench, rows bandwidth_low, bandwidth_high and peaking
+       unchanged, with pump_shift_pct printed.
+   * - V7
+     - The sign-off printed 166 CPU minutes in a clean-clone run, which took
+       95.5 of CI's 120 minutes pinned to 2 cores, and every new row adds to
+       it.
+     - serious
+     - The whole sign-off stays within 180 CPU minutes in a clean-clone run
+       on 8 cores. The supply runs ride on the tuning bench's drift run and
+       the model bench's jitter band.
+     - The clean-clone CI run's CPU minutes per bench, in the README.
+   * - W1
+     - A sensitivity of 0.1 gives about 52 ps of peak time error for a
+       20 mV step, and steps of ±5% at ss and ff leave the supply range.
+     - serious
+     - Static sensitivity 0.07 at most, the step judged by its peak time
+       error from the measured transfer, steps tt ±5%, ss +5% and ff -5%.
+       The window detector is not built yet (pending row review-V3).
+     - Tuning bench, row supply_sensitivity. Model bench, row supply_step.
+   * - W2
+     - One slipped edge drives the pump for 4 ns and moves the ring by 6.5
+       to 10.9% before the logic reacts.
+     - serious
+     - Not built yet.
+     - Pending row review-V2.
+   * - W3
+     - A sign-LMS calibration decided at zero time difference stalls below
+       the pump's charge-null offset.
+     - serious
+     - Not built yet.
+     - Pending row review-V5.
+   * - W4
+     - A third-order modulator needs P from 3 to 12, which would undo the
+       refused-write checks.
+     - serious
+     - Not built yet.
+     - Pending row review-V5.
+   * - W5
+     - The sign-off had about 4 CPU minutes of room, and the planned additions
+       were estimated at 35 to 100.
+     - serious
+     - Each change names its CPU allowance, and the supply rows added runs
+       to existing decks rather than new starts.
+     - The clean-clone CI run's CPU minutes per bench, in the README.
