@@ -153,7 +153,7 @@ class Simulator:
         if self.reference is None:
             text = pathlib.Path(self.netlist).read_text()
             replica = re.search(r"^\.subckt replica\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-            has_reference = replica and re.search(rf"\b{measure.REFERENCE_NODE}\b", replica.group(1))
+            has_reference = replica and re.search(rf"\b{measure.REFERENCE_NODES[0]}\b", replica.group(1))
             self.reference = measure.reference_start(self.folder, self.header, self.netlist, self.vdd,
                                                      environment=self.environment) if has_reference else ""
         return self.reference.replace("v(xrep.", f"v({prefix}xrep.") if self.reference else ""

@@ -211,43 +211,46 @@ def corrects(first_error, last_error, control_change):
 # Replica reference start
 # ------------------------------------------------------------------------------
 
-REFERENCE_NODE = "vgn"
-REFERENCE_RANGE = (0.05, 0.65)   # volts, inside the rails with room for the amplifier
+REFERENCE_NODES = ("x", "y", "vgn", "vgp", "vgf", "vcas", "vcg", "vs", "vref")
+REFERENCE_RANGE = (0.05, 0.75)   # volts, inside the rails: a node at a rail means the loop did not start
 
 
 def reference_deck(header, netlist, vdd):
-    """Replica alone at a DC point, printing the reference amplifier's output."""
+    """Replica alone at a DC point, printing its reference loop's nodes."""
     return "\n".join([
         "* CUEVA replica reference operating point",
         f".include {header}", f".include {netlist}",
         f"Vdd vdd 0 {vdd:.6g}", f"Vctl vctrl 0 {vdd / 2:.6g}",
         "xrep vctrl vbn vbp vdd 0 replica",
         "Cbn vbn 0 1f", "Cbp vbp 0 1f",
-        ".control", "op", f"print v(xrep.{REFERENCE_NODE})", ".endc", ".end", ""])
+        ".control", "op", "print " + " ".join(f"v(xrep.{node})" for node in REFERENCE_NODES), ".endc", ".end", ""])
 
 
 def read_reference(text):
-    """The reference amplifier's output from the log of reference_deck."""
-    found = re.findall(rf"^\s*v\(xrep\.{REFERENCE_NODE}\)\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} values of v(xrep.{REFERENCE_NODE}) in the log, where one was expected")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasureError(f"v(xrep.{REFERENCE_NODE}) reads {found[0]!r}, not a number") from None
-    if not REFERENCE_RANGE[0] < value < REFERENCE_RANGE[1]:
-        raise MeasureError(f"v(xrep.{REFERENCE_NODE}) = {value:.4g} V lies outside {REFERENCE_RANGE} V, "
-                           "so the reference did not start")
-    return value
+    """{node: volts} of the reference loop from the log of reference_deck."""
+    levels = {}
+    for node in REFERENCE_NODES:
+        found = re.findall(rf"^\s*v\(xrep\.{node}\)\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} values of v(xrep.{node}) in the log, where one was expected")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"v(xrep.{node}) reads {found[0]!r}, not a number") from None
+        if not REFERENCE_RANGE[0] < value < REFERENCE_RANGE[1]:
+            raise MeasureError(f"v(xrep.{node}) = {value:.4g} V lies outside {REFERENCE_RANGE} V, "
+                               "so the reference did not start")
+        levels[node] = value
+    return levels
 
 
 def reference_start(folder, header, netlist, vdd, prefix="", environment=None):
-    """An .ic term that starts the replica's reference at its own operating point.
+    """.ic terms that start the replica's reference loop at its own operating point.
 
     Decks that hold the ring and dividers with .ic miss their operating point
     unless the reference loop is given its state, and a guessed level would
     leave the loop settling for microseconds during the run. A short operating
-    point of the replica alone gives the level, since the reference does not
+    point of the replica alone gives the levels, since the reference does not
     depend on vctrl or the ring.
     """
     folder = pathlib.Path(folder)
@@ -257,5 +260,5 @@ def reference_start(folder, header, netlist, vdd, prefix="", environment=None):
     (folder / "reference_op.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise MeasureError(f"the replica's operating point failed (exit {done.returncode}); see {folder}/reference_op.log")
-    value = read_reference(done.stdout)
-    return f"v({prefix}xrep.{REFERENCE_NODE})={value:.6f}"
+    levels = read_reference(done.stdout)
+    return " ".join(f"v({prefix}xrep.{node})={value:.6f}" for node, value in levels.items())

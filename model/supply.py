@@ -38,6 +38,7 @@ STEP_DT          = 0.25e-9
 STEP_POINTS      = 1 << 16      # 16.4 us, several times the loop's slowest time constant
 TAIL_SHARE       = 0.05         # movement over the last 5% of the window against the peak, near the
                                # precision of the static transfer from one 20 mV difference
+TAIL_FLOOR       = 0.5e-12      # seconds of movement that no row can tell apart from settled
 
 NOTE = ("The supply part is an estimate from the small-signal transfer of replica and ring and the linear loop, "
         "not a supply noise simulation")
@@ -237,7 +238,7 @@ def step_error(transfer, highpass, f0, amplitude=STEP_V, rise=STEP_RISE_S, dt=ST
     tail = max(end) - min(end)
     if not peak > 0:
         raise SupplyError("the supply step moves no edge")
-    if tail > TAIL_SHARE * peak:
+    if tail > max(TAIL_SHARE * peak, TAIL_FLOOR):
         raise SupplyError(f"the loop has not settled within {points * dt * 1e6:.2f} us: "
                           f"{tail * 1e12:.3g} ps of movement at the end against a peak of {peak * 1e12:.3g} ps")
     return times, errors

@@ -6,8 +6,10 @@ in 250 MHz steps. It runs from 0.7 V ±5% over -20 to 125 °C and is designed at
 the ASAP7 predictive FinFET models, as hand-written SPICE schematics with estimated wire loads.
 
 The oscillator is a four-stage source-coupled differential ring with 32 switched-capacitor bands.
-Its delay cells are held at their trip point (vdd/2) by a replica bias, the technique carried over
-from a published 130 nm ring. An AC-coupled converter that cancels its own offsets drives the clock
+Its delay cells are held at their trip point by a replica bias, the technique carried over from a
+published 130 nm ring. The replica's reference does not depend on vdd, and the trip point sits a
+fixed 0.18 V under vdd, so the ring's frequency moves by less than 0.03 times the supply's share
+(note "Ring frequency following the supply"). An AC-coupled converter that cancels its own offsets drives the clock
 spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow counter extends to N.
 
 ## 1. Block diagram
