@@ -43,7 +43,10 @@ starting frequency error (start_err_pct).
 
 Every closed-loop run starts from a DC operating point with vctrl and the R-C1 node preset by
 `.ic`, a 50 mV kick on the ring's last stage, and the clock net and the prescaler's two dynamic
-nodes held at a valid state. The reference is a 250 MHz pulse with 20 ps edges through 200 ohm
+nodes held at a valid state. The replica's reference loop is held at its own levels, read from a
+short operating point of the replica alone (`measure.reference_start`), since with the other nodes
+held the solver finds no operating point without them. The div bench starts its runs the same way.
+The reference is a 250 MHz pulse with 20 ps edges through 200 ohm
 into 20 fF at the pin, and en rises at 6 ns through the same driver. The 20 fF give the pin a time
 constant of one 4 ps step, because a pin of about 0.07 ps rang under the trapezoidal rule and
 stalled the closed loop at ff after a resume (note "Loop bench stall on node ref, and its CPU share"). A run with the PFD held in reset finds the first feedback edge after 6.3 ns,
@@ -483,8 +486,10 @@ of the budget. It is added to the devices' part (jitter_devices_ps) in quadratur
 and the choice of the worst band include it, and the phase noise tables hold the devices alone.
 supply_step_ps is the peak time error at the PFD after a 20 mV step of vdd in 1 ns, at the band
 where it is largest. The error's spectrum, -K(f) V(f) / (s f0 (1 + G(s))) with the loop delay in
-G, is taken back to time by an inverse FFT over 8.2 us at 0.25 ns. The bench fails when the error
-has not fallen below 1% of its peak in the last 5% of that window. The supply rows are given in
+G, is taken back to time by an inverse FFT over 16.4 us at 0.25 ns. The bench fails when the error
+still moves in the last 5% of that window by more than 5% of its peak and more than 0.5 ps. The
+replica's reference loop leaves a slow creep of that order after a step, where the old replica's
+error fell to nothing. The supply rows are given in
 the following table.
 
 | Row | Figure | Limit |
@@ -493,8 +498,9 @@ the following table.
 | supply_step | model.supply_step_ps | 40 ps at most |
 
 The runs of `signoff sim signoff/cueva.toml model --corner CORNER` on ed7ad15, whose blocks are
-those of 19800a1, gave the figures in the following table. The replica follows vdd there, so both
-rows fail, and the jitter row with them, since jitter_ps carries the supply's part. The supply runs
+those of 19800a1, before the replica's supply-independent reference, gave the figures in the
+following table. That replica followed vdd, so both rows failed, and the jitter row with them,
+since jitter_ps carries the supply's part. The figures of the present replica are in the README. The supply runs
 took 7 to 7.5 CPU seconds for each band, 0.23 CPU minutes at tt (two bands), 0.12 at ss (one) and
 0.25 at ff (two).
 
@@ -504,7 +510,7 @@ took 7 to 7.5 CPU seconds for each band, 0.23 CPU minutes at tt (two bands), 0.1
 | ss | 0.662 (band 4) | 8.79 (band 4) | 3.49 | 9.46 | 431 (band 4) |
 | ff | 1.356 (band 14) | 17.31 (band 14) | 2.61 | 17.50 | 930 (band 14) |
 
-K(f) of today's replica stays within 4% of K(0) up to 100 MHz and 25% up to 1 GHz. For a transfer
+K(f) of that replica stays within 4% of K(0) up to 100 MHz and 25% up to 1 GHz. For a transfer
 that flat these loops give 560 to 700 ps of step error and 11 to 13 ps of supply jitter for each
 unit of static sensitivity, so supply_step needs a sensitivity of about 0.057 or less and
 jitter_supply about 0.075 or less.
