@@ -61,9 +61,9 @@ Npd    pvi   pvi   vdd   vdd pmos_slvt nfin=512 l=40n  $ slvt and wide, a low vs
 Npm    vbc   pvi   vdd   vdd pmos_slvt nfin=1536 l=40n  $ three times Npd
 
 * fixed part, sets the low end of the window
-Npfx   vbc   vgf   vdd   vdd pmos_lvt  nfin=1340 l=80n $ 1.3 mA from the reference, in place of a resistor from pvi
+Npfx   vbc   vgf   vdd   vdd pmos_lvt  nfin=1200 l=80n $ 1.2 mA from the reference, in place of a resistor from pvi
 Rgf    vgp   vgf   {40k*res_spread}                    $ with Cgf, 2 us, keeps the reference's noise out of the
-Cgf    vgf   vdd   {50p*cap_spread}                    $ 42-fold copy, and the gate rides on vdd
+Cgf    vgf   vdd   {50p*cap_spread}                    $ 38-fold copy, and the gate rides on vdd
 
 * cascode under both sources
 * vbc rides 0.1 to 0.12 V under vdd, so neither source's vsd moves with a supply step.

@@ -260,6 +260,8 @@ d2s_top             at least 1           flag      1 (tt)         1             
 d2s_start           at most 0.1          %         0.08548 (tt)   0.08548       0.007896 (ss)    schematic                072a74b
 d2s_offsets         at most 0            devices   0 (tt)         0             0 (ff)           schematic                072a74b
 preset_settle       at most 0.35         us        0.2258 (ss)    0.1499        0.0924 (ff)      schematic                072a74b
+jitter_supply       at most 1            ps        not run                                       model estimate           not run
+supply_step         at most 40           ps        not run                                       model                    not run
 div_errors          at most 0            cases     0 (tt)         0             0 (ff)           schematic                072a74b
 div_cases           42 to 42             cases     42 (tt)        42            42 (ff)          schematic                072a74b
 reset_states        at most 0                      0                                             RTL in Icarus            072a74b
@@ -315,6 +317,8 @@ d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)         
 d2s_start           at most 0.1 %       0.08548 (tt)   +0.01452  0.05107 (ff)    +0.04893  ``runs/wires/d2s-ff.txt``
 d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)          +0        ``runs/wires/d2s-tt.txt``
 preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)     +0.1242   ``runs/wires/preset-ss.txt``
+jitter_supply       at most 1 ps        not measured             not measured
+supply_step         at most 40 ps       not measured             not measured
 div_errors          at most 0 cases     0 (tt)         +0        0 (tt)          +0        ``runs/wires/div-tt.txt``
 div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)         +0        ``runs/wires/div-tt.txt``
 pump_gain_zero      0.8 to 1.25 ratio   1.079 (ff)     +0.171    1.055 (ff)      +0.1947   ``runs/wires/pump-ff.txt``
@@ -751,6 +755,79 @@ as that table states them.
        none.
      - The netlists blocks/ring.sp, replica.sp, d2s.sp, pfd.sp, filter.sp, pump.sp and presc.sp,
        whose reasons quote the bench runs made when each block last changed
+   * - V1
+     - Review of the design as built
+     - serious
+     - The ring followed its supply.
+     - Tuning bench, project rows supply_sensitivity (0.07 at most), spur_supply (-30 dBc) and
+       spur_supply_1mv (-50 dBc), every corner
+   * - V2
+     - Review of the design as built
+     - serious
+     - The spine is overclocked and ungated at every start and relock (band 0 at 0.5 vdd gives 10.5
+       GHz at tt and 16.4 GHz at ff), and no clock-valid output exists.
+     - Pending row review-V2
+   * - V3
+     - Review of the design as built
+     - serious
+     - With the 1024-cycle lock count a cold start that moves the band once locks 9.95 to 9.99 us
+       after reset, so a second move can't fit.
+     - Pending row review-V3
+   * - V4
+     - Review of the design as built
+     - serious
+     - The IP can't be integrated from its documents (power-up sequence, hookup, reference
+       requirements, pin capacitance, asynchronous outputs), and ``make plots`` fails on a fresh
+       clone.
+     - Pending row review-V4
+   * - V5
+     - Review of the design as built
+     - serious
+     - A fractional-N mode can't run through the loop as it stands, since a modulator's quantization
+       alone adds 2.2 to 7.8 ps.
+     - Pending row review-V5
+   * - V6
+     - Review of the design as built
+     - minor
+     - The loop model took the pump current at 0.5 vdd, while the channels lock between 0.30 and
+       0.63 vdd.
+     - Model bench, rows bandwidth_low, bandwidth_high and peaking unchanged, with pump_shift_pct
+       printed
+   * - V7
+     - Review of the design as built
+     - serious
+     - The sign-off printed 166 CPU minutes in a clean-clone run, which took 95.5 of CI's 120
+       minutes pinned to 2 cores, and every new row adds to it.
+     - The clean-clone CI run's CPU minutes per bench, in the README
+   * - W1
+     - Review of the design as built
+     - serious
+     - A sensitivity of 0.1 gives about 52 ps of peak time error for a 20 mV step, and steps of ±5%
+       at ss and ff leave the supply range.
+     - Tuning bench, row supply_sensitivity
+   * - W2
+     - Review of the design as built
+     - serious
+     - One slipped edge drives the pump for 4 ns and moves the ring by 6.5 to 10.9% before the logic
+       reacts.
+     - Pending row review-V2
+   * - W3
+     - Review of the design as built
+     - serious
+     - A sign-LMS calibration decided at zero time difference stalls below the pump's charge-null
+       offset.
+     - Pending row review-V5
+   * - W4
+     - Review of the design as built
+     - serious
+     - A third-order modulator needs P from 3 to 12, which would undo the refused-write checks.
+     - Pending row review-V5
+   * - W5
+     - Review of the design as built
+     - serious
+     - The sign-off had about 4 CPU minutes of room, and the planned additions were estimated at 35
+       to 100.
+     - The clean-clone CI run's CPU minutes per bench, in the README
 
 .. end of generated table
 
@@ -764,7 +841,7 @@ after every sign-off run.
 .. generated by scripts/datasheet.py, do not edit
 .. table: pending
 
-The pending list holds 3 items, each with its reason cut at its first note or clause:
+The pending list holds 8 items, each with its reason cut at its first note or clause:
 
 - ``logic-bandwidth-after-temperature``: logic bench case bandwidth_ff-hot-low_to_ff is a listed
   miss: bands chosen at ff-hot-low give 4.16 MHz and 1.50 dB at ff.
@@ -773,5 +850,11 @@ The pending list holds 3 items, each with its reason cut at its first note or cl
 - ``sign-off-cpu``: the benches and faults of the clean-clone CI run on 2cb990b printed 118.5 CPU
   minutes against the 110 that leave room for the flow and the 0.3 fF rows within 170, and the
   tuning, pump and div benches 41.0 against 35.
+- ``review-V2``: the spine is driven ungated and sees band 0.
+- ``review-V3``: lock is still declared after 1024 cycles of one feedback edge, so a cold start with
+  a band move locks 9.95 to 9.99 us after reset at ss with passives -20%.
+- ``review-V4``: the datasheet has no integration section.
+- ``review-V5``: the fractional-N mode.
+- ``records-supply-replica``: the wire-load records.
 
 .. end of generated table

@@ -335,8 +335,22 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.records = []
+        self.reference = None
+
+    def held(self, body):
+        """body with the replica's reference loop started at its own levels where .ic holds the deck."""
+        if not (re.search(r"^\.ic ", body, re.MULTILINE) and re.search(r"^xrep ", body, re.MULTILINE)):
+            return body
+        if self.reference is None:
+            vdd = float(header_parameter(self.header, "vdd"))
+            try:
+                self.reference = measure.reference_start(self.folder, self.header, self.netlist, vdd)
+            except measure.MeasureError as error:
+                raise BlockError(str(error)) from None
+        return f"{body}\n.ic {self.reference}"
 
     def run(self, name, body, outputs, length):
+        body = self.held(body)
         print(f"model bench: {name}, {length * 1e9:.1f} ns simulated, {children_cpu() / 60:.2f} CPU minutes so far"
               if length else f"model bench: {name}, operating points, {children_cpu() / 60:.2f} CPU minutes so far",
               file=sys.stderr, flush=True)

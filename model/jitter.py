@@ -498,8 +498,13 @@ class Simulator:
         self.header = header
         self.netlist = netlist
         self.cpu = {}
+        self.reference = None
 
     def run(self, name, body, outputs):
+        try:
+            body = blocks.Simulator.held(self, body)
+        except blocks.BlockError as error:
+            raise JitterError(str(error)) from None
         code, text, self.cpu[name], _ = blocks.run_deck(self.folder, name, "CUEVA jitter budget", self.header,
                                                         self.netlist, body, outputs)
         bad = [line.strip() for line in text.splitlines() if LOG_ERRORS.search(line)]

@@ -4,6 +4,7 @@
 import cmath
 import math
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -275,7 +276,7 @@ def code_nodes(code):
     return " ".join("vdd" if code >> bit & 1 else "0" for bit in reversed(range(5)))
 
 
-def transfer_body(band, vctrl, vdd):
+def transfer_body(band, vctrl, vdd, reference=""):
     """Replica at the locked vctrl with the ring and converter at their operating point, vdd at AC 1.
 
     Every stage of the ring sits at its trip point there, with no signal
@@ -284,10 +285,13 @@ def transfer_body(band, vctrl, vdd):
     """
     low, high = AC_SWEEP_HZ
 
-    # The nodeset near the balance spares the operating point its gmin and source stepping, half the run.
+    # A nodeset at the balance and at the replica's reference levels spares the operating point its
+    # gmin and source stepping, half the run, and at ss cold the point is found at all only so.
+    trip = re.search(r"v\(xrep\.vref\)=(\S+)", reference)
+    balance = f"v(op)={trip.group(1)} v(on)={trip.group(1)}" if trip else "v(op)={vdd/2} v(on)={vdd/2}"
     lines = [
         ".option sparse",
-        ".nodeset v(op)={vdd/2} v(on)={vdd/2}",
+        f".nodeset {balance} {reference}".rstrip(),
         "Vdd vdd 0 dc {vdd} ac 1",
         f"Vctl vctrl 0 dc {vctrl:.6f}",
         "xrep vctrl vbn vbp vdd 0 replica",
@@ -370,7 +374,11 @@ def measure_transfer(params, band, vctrl, folder, header, netlist, vdd, n):
     sim = blocks.Simulator(folder, header, netlist)
     expected = n * linear.number(params, "fref", positive=True)
 
-    sim.run("supply_ac", transfer_body(band, vctrl, vdd), ["supply_op.txt", "supply_ac.raw"], 0)
+    try:
+        reference = measure.reference_start(folder, header, netlist, vdd)
+    except measure.MeasureError as error:
+        raise SupplyError(str(error)) from None
+    sim.run("supply_ac", transfer_body(band, vctrl, vdd, reference), ["supply_op.txt", "supply_ac.raw"], 0)
     points = operating_points(folder / "supply_op.txt")
     frequencies, h_vbn, h_vbp = read_transfer(folder / "supply_ac.raw")
 

@@ -89,5 +89,10 @@ The swing was then set again, to 0.18 V. In the same 6 ns reading, open-loop run
 point gave -0.009 and -0.001 at tt, 0.024 at ss and 0.021 at ff. The sign-off's figures come from
 the tuning bench (supply_sensitivity, spur_supply) and the model bench (jitter_supply, supply_step).
 
+The fixed source was then set against two limits that pull apart. With 1340 fins the model bench
+at ss with the passives 20% low failed, since the gain counts of N = 10 and 13 differed by 24 and
+the trim rule needs 25 or more. With 1100 fins the estimated jitter at ss rose to 5.01 ps, through
+the larger gain of the ring, against 4.80 ps with 1340 fins. It has 1200 fins (`make fits`).
+
 The replica technique of the published 130 nm ring stays: the half cell and its amplifier still
 hold the ring's output at the trip point, and only the trip point's reference changed.
