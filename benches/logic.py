@@ -19,20 +19,23 @@ import cueva_model  # noqa: E402
 import fits  # noqa: E402
 import linear  # noqa: E402
 import logic_run  # noqa: E402
+import phase_step  # noqa: E402
+import supply  # noqa: E402
 
 CORNERS          = ("tt", "ss", "ff")
 TEMPERATURE_ENDS = (("ss-cold", "ss"), ("ff", "ff-hot-low"))
 CROSSINGS        = ("ss-cold", "ff-hot-low", "ss-passives-low", "ff-passives-high")
-FITS_NEEDED      = ("tt", "ss", "ff", "ss-cold", "ff-hot-low")
+FITS_NEEDED      = ("tt", "ss", "ff") + CROSSINGS
 
 LOCK_US_MAX      = 10.0
 WINDOW           = (0.25, 0.75)    # share of vdd
 RANGE_STEP       = 0.01            # beyond and inside each range end
 SEARCH_TARGET    = 64
 TRIES            = 3
-LOCK_HOLD        = 1024            # cycles of exactly one feedback edge that declare lock
-LOCK_CYCLES      = (LOCK_HOLD + 1, LOCK_HOLD + 4)   # release to lock, feedback aligned from the second cycle
-LOSS_CYCLES_MAX  = 4               # slipped feedback edge to loss of lock
+WINDOW_NARROW, WINDOW_WIDE = phase_step.WINDOW_S
+LOCK_HOLD        = 64              # cycles inside the window that declare lock
+LOCK_CYCLES      = (LOCK_HOLD + 5, LOCK_HOLD + 6)   # release to lock, feedback aligned from the second cycle
+LOSS_CYCLES      = 4.5             # cycles from the fall of win to loss of lock, at most
 OPEN_ERRORS      = (0.01, -0.01, 0.002, -0.002, 0.001, -0.001)
 OPEN_LIMIT       = 12000           # reference cycles, three tries each with its whole acquisition time
 DIRECT_HELD      = 1000
@@ -45,6 +48,14 @@ CENTRE_SHARE     = 0.48
 SPAN_BAND_FROM   = 16              # channel whose calibrated band the span case aims below
 STOP_S           = 1e-6
 LOST_FB_MAX      = 8
+REACQUIRE        = 512             # cycles in which a lost lock is reacquired in its band
+SLIPS            = (("slip_added", {"slip": 1}), ("slip_removed", {"slip": -1}),
+                    ("ref_added", {"ref_slip": 1}), ("ref_removed", {"ref_slip": -1}))
+RELOCK_DRIFT     = 0.75            # ring drift that the calibrated band can't follow
+SUPPLY_STEPS     = (("tt", 0.02), ("ss", 0.02), ("ff", -0.02))   # volts, inside each corner's supply range
+SUPPLY_SETTLE    = 250             # reference cycles from lock to the supply step, for acquisition to settle
+SUPPLY_HOLD      = 500             # reference cycles after the supply step
+MOVE_MARGIN      = 3               # edges by which each injected count clears its margin threshold
 DRIFTS           = (1.10, 0.90)
 PHASES           = 8
 DRIFT_RAMP       = 250             # reference cycles over which the ring drifts or changes fit
@@ -54,6 +65,7 @@ FAIL_LIMIT       = 7000            # reference cycles, three tries of search and
 COUNT_TOLERANCE  = 1               # edges between a window count and the fit's fractional count
 LEVEL_KEYS       = {0: "0.5", 1: "0.3", 2: "0.7"}
 LEVEL_CYCLES     = {0: 64, 1: 128, 2: 128}
+GAIN_SKIP        = 90              # cycles from the ladder's move to a gain window, 88 of preset and 2 of crossing
 LOOP_SPECS       = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": "max"}
 COUNT_TICK_S     = 200e-12         # model tick of the cases whose figures are whole counts and cycles
 
@@ -329,6 +341,149 @@ def tries_seen(result):
     return tries
 
 
+def loss_bound(window_s, period):
+    """Reference cycles from a slipped edge to loss of lock, at most.
+
+    win falls one window after the later of the slipped edge and its partner,
+    which lies within a window of it while locked. The next falling reference
+    edge takes it, and LOSS_CYCLES count from the fall through that edge, the
+    second synchroniser flop, the detector, the sequencer and the locked flop.
+    """
+    if not period > 0 or not window_s > 0:
+        raise BenchError(f"window {window_s} and period {period} must be positive")
+    return 2 * window_s / period + LOSS_CYCLES
+
+
+def gate_bound_ps(window_s, channel_hz):
+    """Picoseconds from a slipped edge to the gate's close, at most: win falls within two windows of it,
+    and the gate takes that at the ring's next low phase."""
+    return (2 * window_s + 1 / channel_hz) * 1e12
+
+
+def after(moments, start):
+    """The first of moments at or after start, None when there is none."""
+    later = [moment for moment in moments if moment >= start]
+    return min(later) if later else None
+
+
+def restarted_after(result, start):
+    """True when a calibration count window opened after start."""
+    return any(window["start_s"] > start for window in result["windows"])
+
+
+# ------------------------------------------------------------------------------
+# Spine
+# ------------------------------------------------------------------------------
+
+def spine_share(result, n, fref):
+    """Fastest spine cycle of a run over the channel's frequency, less 1; None when the gate never opened."""
+    if n not in linear.CHANNELS or not fref > 0:
+        raise BenchError(f"channel {n} at {fref} Hz is not a channel of the reference")
+    try:
+        fastest, cycles = result["spine_hz"], result["spine_cycles"]
+    except (KeyError, TypeError) as error:
+        raise BenchError(f"run result without its spine figures: {error!r}") from None
+    if isinstance(fastest, bool) or not isinstance(fastest, (int, float)) or not math.isfinite(fastest) \
+            or fastest < 0 or isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 0:
+        raise BenchError(f"spine figures {fastest!r} Hz over {cycles!r} cycles are not a frequency and a count")
+    if cycles < 2:
+        return None
+    if fastest <= 0:
+        raise BenchError(f"the gate passed {cycles} cycles but no frequency")
+    return fastest / (n * fref) - 1
+
+
+def fastest_spine(shares):
+    """(share, case) of the highest spine frequency over the channel among (share, case) pairs."""
+    opened = [pair for pair in shares if pair[0] is not None]
+    if not opened:
+        raise BenchError("the output gate opened in no case, so the spine can't be judged")
+    return max(opened, key=lambda pair: pair[0])
+
+
+# ------------------------------------------------------------------------------
+# Supply step and two band moves
+# ------------------------------------------------------------------------------
+
+def supply_samples(params, band, n, amplitude, rise=supply.STEP_RISE_S):
+    """(seconds, frequency share) samples of the ring after a supply step, from the fit's transfer in band.
+
+    The fit keeps the transfer of every band in which the model bench's jitter
+    budget measured the supply, the bands in which the 5 GHz channel's
+    calibration can end.
+    """
+    try:
+        table = params["supply"]["bands"][str(band)]
+        transfer = supply.Table(table["f_hz"], [complex(real, imaginary)
+                                                for real, imaginary in zip(table["k_re_hz_v"], table["k_im_hz_v"],
+                                                                           strict=True)])
+    except KeyError as error:
+        raise BenchError(f"fit {params.get('corner')} carries no supply transfer for band {band} ({error!r}); "
+                         "make fits writes it") from None
+    except (TypeError, ValueError, supply.SupplyError) as error:
+        raise BenchError(f"fit {params.get('corner')}: supply transfer of band {band}: {error}") from None
+    try:
+        times, shares = supply.frequency_step(transfer, n * linear.number(params, "fref", positive=True),
+                                              amplitude, rise)
+    except (supply.SupplyError, linear.ModelError) as error:
+        raise BenchError(f"supply step in band {band}: {error}") from None
+    spans = [later - earlier for earlier, later in zip([0.0] + times, times)]
+    return list(zip(spans, shares))
+
+
+def move_edges(params, band, n, slack=MOVE_MARGIN):
+    """Edges added to C3 in band, then masked from C7 in band + 1, that move the band there and back.
+
+    Each count, taken from the fit one edge either way, must clear its margin
+    threshold by slack edges, and the other end of the same band must keep its
+    margin. None when no number of edges does both.
+    """
+    if not 0 <= band < 31 or cueva_model.unserved(params, band + 1):
+        return None
+    here, there = linear.counts(params, band, n), linear.counts(params, band + 1, n)
+    low, high = 0, 10 ** 6
+    for c3, c7 in ((here[0] + d3, here[1] + d7) for d3 in (-1, 0, 1) for d7 in (-1, 0, 1)):
+        # short at the low end: 9 (C3 + e) - C7 > 921, and 9 C7 - (C3 + e) >= 1127 keeps the high end
+        low = max(low, math.floor((921 + c7) / 9 - c3) + 1 + slack)
+        high = min(high, 9 * c7 - c3 - 1127 - slack)
+    for c3, c7 in ((there[0] + d3, there[1] + d7) for d3 in (-1, 0, 1) for d7 in (-1, 0, 1)):
+        # short at the high end: 9 (C7 - e) - C3 < 1127, and 9 C3 - (C7 - e) <= 921 keeps the low end
+        low = max(low, math.floor((9 * c7 - c3 - 1127) / 9) + 1 + slack)
+        high = min(high, 921 - 9 * c3 + c7 - slack)
+    return low if low <= high else None
+
+
+def release_error(params, n):
+    """(frequency error at release in the calibrated band, band) of channel n, from the fit."""
+    band = cueva_model.calibrated_band(params, n)
+    return linear.f_ring(params, band, 0.5 * params["vdd"]) / (n * params["fref"]) - 1, band
+
+
+def two_move_channel(params):
+    """(N, band, edges) of the channel whose ring starts farthest from it at release and whose band can be
+    moved away and back by injected edges.
+
+    Only a channel whose search and calibration end in one band, whichever way
+    each count reads by an edge, is taken, so that the edges are injected into
+    the band the logic chose.
+    """
+    choices = []
+    for n in linear.CHANNELS:
+        try:
+            error, band = release_error(params, n)
+            if cueva_model.search_ends(params, n) != {band} or cueva_model.reachable_bands(params, n) != [band]:
+                continue
+        except linear.ModelError:
+            continue
+        edges = move_edges(params, band, n)
+        if edges is not None:
+            choices.append((abs(error), n, band, edges))
+    if not choices:
+        raise BenchError(f"fit {params.get('corner')}: no channel's band can be moved away and back")
+    _, n, band, edges = max(choices)
+    return n, band, edges
+
+
 # ------------------------------------------------------------------------------
 # Counts against the fit
 # ------------------------------------------------------------------------------
@@ -354,6 +509,36 @@ def window_frequency(params, band, lvl):
     raise BenchError(f"band {band} has neither a fit nor a measured point")
 
 
+def settling(params, start_v, level_v, first_s, last_s):
+    """Mean of vctrl less level_v from first_s to last_s after the preset ladder moved from start_v to level_v.
+
+    Both filter nodes start at start_v and each is tied to the level through
+    the ladder's resistance, as in the model, so the residue is a sum of the
+    two eigenmodes of the filter with the ladder on.
+    """
+    try:
+        r = linear.number(params, "filter", "r_ohm", positive=True)
+        c1 = linear.number(params, "filter", "c1_f", positive=True)
+        c2 = linear.number(params, "filter", "c2_f", positive=True)
+        g = 1 / linear.number(params, "preset", "r_ohm", positive=True)
+    except linear.ModelError as error:
+        raise BenchError(f"preset settling: {error}") from None
+    if not 0 <= first_s < last_s:
+        raise BenchError(f"window from {first_s} s to {last_s} s is empty")
+    a, b, c, d = -(1 / r + g) / c2, 1 / (r * c2), 1 / (r * c1), -(1 / r + g) / c1
+    half = (a + d) / 2
+    spread = math.sqrt(half * half - (a * d - b * c))
+    fast, slow = half - spread, half + spread
+    step = start_v - level_v
+
+    # vctrl's row of exp(A t) applied to (step, step), integrated from 0
+    def area(t):
+        return step * ((a - fast + b) * math.expm1(slow * t) / slow
+                       - (a - slow + b) * math.expm1(fast * t) / fast) / (slow - fast)
+
+    return (area(last_s) - area(first_s)) / (last_s - first_s)
+
+
 def _window_field(window, key):
     value = window.get(key) if isinstance(window, dict) else None
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
@@ -361,15 +546,29 @@ def _window_field(window, key):
     return value
 
 
-def fit_count(params, n, window):
-    """Fractional count that the fit gives for one window of channel n."""
+def fit_count(params, n, window, start_lvl=None):
+    """Fractional count that the fit gives for one window of channel n.
+
+    start_lvl is the level that the ladder held before a gain window, whose
+    count then takes the ring at the mean of vctrl over the window, as it
+    settles from there.
+    """
     band, lvl = _window_field(window, "band"), _window_field(window, "lvl")
     cycles = _window_field(window, "cycles")
     _window_field(window, "count")
-    if band > 31 or lvl not in LEVEL_KEYS or cycles != LEVEL_CYCLES[lvl]:
-        raise BenchError(f"window record {window!r} is not a window of the sequence")
+    if band > 31 or lvl not in LEVEL_KEYS or cycles != LEVEL_CYCLES[lvl] or start_lvl not in (None, *LEVEL_KEYS):
+        raise BenchError(f"window record {window!r} after level {start_lvl!r} is not a window of the sequence")
     fref = linear.number(params, "fref", positive=True, error=BenchError)
-    return cycles * window_frequency(params, band, lvl) / (n * fref)
+    frequency = window_frequency(params, band, lvl)
+    if start_lvl is not None and lvl != 0 and str(band) in params["ring"]["fit"]:
+        try:
+            level, start = (linear.number(params, "preset", "levels_v", LEVEL_KEYS[key], positive=True)
+                            for key in (lvl, start_lvl))
+            frequency = linear.f_ring(params, band, level + settling(params, start, level, GAIN_SKIP / fref,
+                                                                     (GAIN_SKIP + cycles) / fref))
+        except linear.ModelError as error:
+            raise BenchError(f"band {band}: {error}") from None
+    return cycles * frequency / (n * fref)
 
 
 def count_slips(params, n, windows):
@@ -382,8 +581,8 @@ def count_slips(params, n, windows):
     if not isinstance(windows, list):
         raise BenchError("no window log")
     worst, slips = 0.0, []
-    for window in windows:
-        expected = fit_count(params, n, window)
+    for index, window in enumerate(windows):
+        expected = fit_count(params, n, window, _window_field(windows[index - 1], "lvl") if index else None)
         difference = window["count"] - expected
         if abs(difference) > abs(worst):
             worst = difference
@@ -463,10 +662,17 @@ class Bench:
         self.listed = listed
         self.results = []
         self.lock_us = []
+        self.spine = []
         self.baseline = {}
 
+    # The spine is judged in every case whose feedback comes from the model's ring, since only those
+    # close the loop around the ring that the gate passes.
     def run(self, name, params, n, **options):
-        return logic_run.cold_start(params, n, self.folder / name, rtl=self.rtl, **options)
+        result = logic_run.cold_start(params, n, self.folder / name, rtl=self.rtl, **options)
+        if not options.get("fb_direct") and not options.get("open_error"):
+            fref = (options.get("changes") or {}).get("fref", params["fref"])
+            self.spine.append((spine_share(result, n, fref), name))
+        return result
 
     # The open-loop, direct-feedback and refused-ratio cases print only what the logic counts, the
     # cycles it takes and its register reads, so they run on a coarser model tick. Every other case
@@ -542,11 +748,11 @@ class Bench:
         params = self.fits["tt"]
         top = range_end(params, 0, top=True)
 
-        # The bottom needs a fit of the slowest code. Where the slowest bands serve no channel at tt,
-        # their constant bound would count 64 at a target near the last fitted band and hide that
-        # band's own end, so the bottom runs on the first corner whose every band carries a fit.
-        bottom_corner = next((corner for corner in ("tt", "ff") if not self.fits[corner]["ring"].get("unserved")),
-                             None)
+        # The bottom needs a fit of the slowest code. Where the slowest bands serve no channel, their
+        # constant bound would count 64 at a target near the last fitted band and hide that band's own
+        # end, so the bottom runs on the first fit, of tt, ff and the crossings, whose every band has one.
+        bottom_corner = next((corner for corner in ("tt", "ff") + CROSSINGS
+                              if not self.fits[corner]["ring"].get("unserved")), None)
         if bottom_corner is None:
             raise BenchError("no corner has a fit for every band, so the bottom range end can't be set")
         bottom_params = self.fits[bottom_corner]
@@ -613,7 +819,7 @@ class Bench:
     def direct_feedback(self):
         params = self.fits["tt"]
         result = self.run_counted("aligned_jitter", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
-                                  hold_cycles=DIRECT_HELD, action_delay=0)
+                                  hold_cycles=DIRECT_HELD, action_delay=0, window_s=WINDOW_NARROW)
         period = 1 / params["fref"]
         # Release and lock fall on reference edges, so the count is whole up to rounding of the times.
         cycles = round((result["locks"][0] - result["releases"][0]) / period, 6) \
@@ -624,20 +830,24 @@ class Bench:
         self.record("aligned_jitter", passed, {"lock_cycles": cycles, "losses": len(result["losses"]),
                                                "held_cycles": held})
 
-        # An error e slips the feedback half a period against the sampling edge within 1/(2e) cycles.
+        # An error e moves the edges apart by e T a cycle, so they leave the window within W / (e T) cycles
+        # and the next pair is the first outside it.
         result = self.run_counted("frequency_error", params, 20, fb_direct=1, jitter_s=JITTER_S, seed=SEED,
-                                  fb_error=FB_ERROR, hold_cycles=2000)
+                                  fb_error=FB_ERROR, hold_cycles=2000, window_s=WINDOW_WIDE)
         actions = [row[0] for row in result["marks"] if row[1] == logic_run.ACTION]
         cycles = cycles_to_loss(result["losses"], actions[0], period) if actions else None
-        passed = cycles is not None and cycles <= 1 / FB_ERROR + LOSS_CYCLES_MAX
-        self.record("frequency_error", passed, {"loss_cycles": cycles if cycles is not None else -1.0})
+        bound = (WINDOW_WIDE + JITTER_S) / (FB_ERROR * period) + 1 + loss_bound(WINDOW_WIDE, period)
+        passed = cycles is not None and cycles <= bound
+        self.record("frequency_error", passed, {"loss_cycles": cycles if cycles is not None else -1.0,
+                                                "bound": bound})
 
     # open loop: feedback off by a fixed error whenever the loop is released
     def open_loops(self):
         params = self.fits["tt"]
         for error in OPEN_ERRORS:
             name = f"open_{error_label(error)}"
-            result = self.run_counted(name, params, 20, open_error=error, limit_cycles=OPEN_LIMIT)
+            result = self.run_counted(name, params, 20, open_error=error, limit_cycles=OPEN_LIMIT,
+                                      window_s=WINDOW_WIDE)
             passed = (not result["locked"] and result["fail"] and len(result["releases"]) == TRIES
                       and tries_seen(result) == TRIES)
             self.record(name, passed, {"error_pct": error * 100, "locks": len(result["locks"]),
@@ -645,19 +855,31 @@ class Bench:
                                        "fail": int(result["fail"]),
                                        "end_us": (result["marks"][-1][0] - result["reset_s"]) * 1e6})
 
-    # one feedback edge added or removed after lock
+    # one edge added or removed at the PFD's inputs after lock, on the feedback line or the reference
     def slips(self):
         params = self.fits["tt"]
         period = 1 / params["fref"]
-        for slip, label in ((1, "added"), (-1, "removed")):
-            name = f"slip_{label}"
-            result = self.run(name, params, 20, slip=slip)
+        bound = loss_bound(WINDOW_WIDE, period)
+        for name, slip in SLIPS:
+            result = self.run(name, params, 20, relock=1, window_s=WINDOW_WIDE, **slip)
             moments = result.get("log_slip_time", [])
-            cycles = cycles_to_loss(result["losses"], moments[0], period) if len(moments) == 1 else None
-            early = [moment for moment in result["losses"] if moments and moment < moments[0]]
-            passed = result["locked"] and cycles is not None and cycles <= LOSS_CYCLES_MAX and not early
-            self.record(name, passed, {"loss_cycles": cycles if cycles is not None else -1.0,
-                                       "losses_before": len(early)})
+            if len(moments) != 1:
+                self.record(name, False, {"slips": len(moments)}, ["the slip was not injected exactly once"])
+                continue
+            moment = moments[0]
+            cycles = cycles_to_loss(result["losses"], moment, period)
+            early = [loss for loss in result["losses"] if loss < moment]
+            closed = after(result["gate_closes"], moment)
+            relock = after(result["locks"], moment)
+            gate_ps = (closed - moment) * 1e12 if closed is not None else -1.0
+            relock_cycles = (relock - moment) / period if relock is not None else -1.0
+            held = not restarted_after(result, moment)
+            passed = (result["locked"] and cycles is not None and cycles <= bound and not early
+                      and 0 <= gate_ps <= gate_bound_ps(WINDOW_WIDE, 20 * params["fref"])
+                      and 0 < relock_cycles <= REACQUIRE and held and bool(result["end"]["locked"]))
+            self.record(name, passed, {"loss_cycles": cycles if cycles is not None else -1.0, "bound": bound,
+                                       "gate_ps": gate_ps, "relock_cycles": relock_cycles,
+                                       "recalibrated": int(not held), "losses_before": len(early)})
 
     # count error in the 0.7 vdd window
     def count_errors(self):
@@ -738,7 +960,7 @@ class Bench:
                 n, band, share = worst_channel(params)
                 name = f"temp_{first}_to_{second}"
                 result = self.run(name, params, n, later=self.fits[second], drift_ramp=DRIFT_RAMP, relock=1,
-                                  hold_cycles=DRIFT_RAMP + DRIFT_HOLD)
+                                  hold_cycles=DRIFT_RAMP + DRIFT_HOLD, window_s=WINDOW_WIDE)
                 passed = (bool(result["end"]["locked"]) and result["locked"]
                           and in_window(result["vctrl_min_v"], result["vctrl_max_v"], params["vdd"]))
                 self.record(name, passed, {"n": n, "band": result["band"], "losses": len(result["losses"]),
@@ -782,14 +1004,86 @@ class Bench:
     # reference stopped while locked
     def stopped_reference(self):
         params = self.fits["tt"]
-        result = self.run("reference_stop", params, 20, stop_s=STOP_S, relock=1)
+        period = 1 / params["fref"]
+        result = self.run("reference_stop", params, 20, stop_s=STOP_S, relock=1, window_s=WINDOW_WIDE)
         edges = lost_edges(result)
         low, high = span_between(result, logic_run.REF_STOP, logic_run.REF_START)
-        relocked = len(result["locks"]) >= 2 and bool(result["end"]["locked"])
-        passed = edges is not None and edges <= LOST_FB_MAX and in_window(low, high, params["vdd"]) and relocked
+        stops = [row[0] for row in result["marks"] if row[1] == logic_run.REF_STOP]
+        starts = [row[0] for row in result["marks"] if row[1] == logic_run.REF_START]
+        # the stop begins where the next rising edge would have come
+        stopped = stops[0] if stops else None
+        closed = after(result["gate_closes"], stopped) if stopped is not None else None
+        gate_ps = (closed - stopped) * 1e12 if closed is not None else -1.0
+        relock = after(result["locks"], starts[0]) if starts else None
+        relock_cycles = (relock - starts[0]) / period if relock is not None else -1.0
+        held = stopped is not None and not restarted_after(result, stopped)
+        passed = (edges is not None and edges <= LOST_FB_MAX and in_window(low, high, params["vdd"])
+                  and 0 <= gate_ps <= gate_bound_ps(WINDOW_WIDE, 20 * params["fref"])
+                  and 0 < relock_cycles <= REACQUIRE and held and bool(result["end"]["locked"]))
         self.record("reference_stop", passed, {"fb_edges_to_unlock": edges if edges is not None else -1,
                                                "vmin": (low or 0) / params["vdd"], "vmax": (high or 0) / params["vdd"],
-                                               "relocked": int(relocked)})
+                                               "gate_ps": gate_ps, "relock_cycles": relock_cycles,
+                                               "recalibrated": int(not held)})
+
+    # a ring that its band can no longer hold: reacquisition fails, calibration runs again and locks
+    def relock(self):
+        params = self.fits["tt"]
+        n, band, share = worst_channel(params)
+        result = self.run("relock_recalibrated", params, n, drift=RELOCK_DRIFT, drift_ramp=DRIFT_RAMP, relock=1,
+                          hold_cycles=DRIFT_RAMP + DRIFT_HOLD, window_s=WINDOW_WIDE)
+        loss = result["losses"][0] if result["losses"] else None
+        relock = after(result["locks"], loss) if loss is not None else None
+        recalibrated = loss is not None and restarted_after(result, loss)
+        low, high = (logic_run.vctrl_range(result["marks"], relock) if relock is not None else (None, None))
+        passed = (recalibrated and relock is not None and bool(result["end"]["locked"]) and not result["fail"]
+                  and in_window(low, high, params["vdd"]))
+        self.record("relock_recalibrated", passed, {
+            "n": n, "band_before": band, "band": result["band"], "drift": RELOCK_DRIFT,
+            "relock_us": (relock - loss) * 1e6 if relock is not None else -1.0, "recalibrated": int(recalibrated),
+            "vmin": (low or 0) / params["vdd"], "vmax": (high or 0) / params["vdd"]})
+
+    # a 20 mV step of vdd in 1 ns after lock on the 5 GHz channel, through the fit's supply transfer
+    def supply_steps(self):
+        n = 20
+        for corner, amplitude in SUPPLY_STEPS:
+            params = self.fits[corner]
+            name = f"supply_step_{corner}"
+            try:
+                band = cueva_model.calibrated_band(params, n)
+                samples = supply_samples(params, band, n, amplitude)
+            except (BenchError, linear.ModelError) as error:
+                self.record(name, False, {"amplitude_mv": amplitude * 1e3}, [str(error)])
+                continue
+            result = self.run(name, params, n, supply=samples, action_delay=SUPPLY_SETTLE, hold_cycles=SUPPLY_HOLD,
+                              window_s=WINDOW_NARROW)
+            moments = result.get("log_supply_time", [])
+            peak = logic_run.pair_peak(result["spans"], moments[0]) if len(moments) == 1 else None
+            passed = (result["locked"] and len(moments) == 1 and not result["losses"]
+                      and bool(result["end"]["locked"]) and result["band"] == band)
+            self.record(name, passed, {"amplitude_mv": amplitude * 1e3, "band": result["band"], "model_band": band,
+                                       "peak_ps": peak * 1e12 if peak is not None else -1.0,
+                                       "shift_pct": samples[-1][1] * 100, "losses": len(result["losses"])},
+                        [f"window {WINDOW_NARROW * 1e12:.0f} ps"])
+
+    # cold start with two band moves at every fit
+    def two_moves(self):
+        for corner in FITS_NEEDED:
+            params = self.fits[corner]
+            name = f"moves_{corner}"
+            try:
+                n, band, edges = two_move_channel(params)
+            except BenchError as error:
+                self.record(name, False, {}, [str(error)])
+                continue
+            result = self.run(name, params, n, move_edges=edges, window_s=WINDOW_NARROW)
+            lock_ok = result["locked"] and result["lock_us"] is not None and result["lock_us"] < LOCK_US_MAX
+            passed = (lock_ok and result["moves"] == 2 and result["band"] == band and not result["fail"]
+                      and in_window(result["vctrl_min_v"], result["vctrl_max_v"], params["vdd"]))
+            if result["locked"]:
+                self.lock_us.append((result["lock_us"], name))
+            self.record(name, passed, {"n": n, "band": result["band"], "model_band": band, "edges": edges,
+                                       "moves": result["moves"],
+                                       "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0})
 
     # ring drift after lock on the worst channel
     def drifts(self):
@@ -798,7 +1092,7 @@ class Bench:
         for drift in DRIFTS:
             name = f"drift_{'plus' if drift > 1 else 'minus'}{round(abs(drift - 1) * 100)}"
             result = self.run(name, params, n, drift=drift, drift_ramp=DRIFT_RAMP, relock=1,
-                              hold_cycles=DRIFT_RAMP + DRIFT_HOLD)
+                              hold_cycles=DRIFT_RAMP + DRIFT_HOLD, window_s=WINDOW_WIDE)
             passed = (bool(result["end"]["locked"]) and result["locked"]
                       and in_window(result["vctrl_min_v"], result["vctrl_max_v"], params["vdd"]))
             self.record(name, passed, {"n": n, "band": result["band"], "locked_share": share,
@@ -869,8 +1163,22 @@ def main(argv):
               ("divider", bench.slow_divider),
               ("temperature", bench.temperature_ends), ("bandwidth", bench.temperature_loops),
               ("stop", bench.stopped_reference), ("drift", bench.drifts),
-              ("phase", bench.release_phases)]
+              ("phase", bench.release_phases), ("relock", bench.relock), ("supply", bench.supply_steps),
+              ("moves", bench.two_moves)]
     chosen = options.only.split(",") if options.only else [name for name, _ in groups]
+
+    # The sign-off reruns the bench with slips_only = 1 for the row that the gate fault aims at, since
+    # the slip cases are the cheapest run that shows a gate opened before lock.
+    slips_only = os.environ.get("SIGNOFF_SLIPS_ONLY")
+    if slips_only is not None:
+        try:
+            only = float(slips_only)
+        except ValueError:
+            only = None
+        if only not in (0.0, 1.0):
+            raise BenchError(f"slips_only must be 0 or 1, not {slips_only!r}")
+        if only:
+            chosen = ["slip"]
     unknown = set(chosen) - {name for name, _ in groups}
     if unknown:
         raise BenchError(f"unknown groups {sorted(unknown)}")
@@ -892,6 +1200,11 @@ def main(argv):
         worst, worst_name = slowest(bench.lock_us)
         print(f"logic bench: slowest cold start {worst_name}", file=sys.stderr)
         figures.append(("lock_us_max", worst))
+    if bench.spine:
+        share, name = fastest_spine(bench.spine)
+        print(f"logic bench: fastest spine cycle in {name}, over {sum(1 for pair in bench.spine if pair[0] is not None)} "
+              "cases whose gate opened", file=sys.stderr)
+        figures.append(("spine_overclock_pct", share * 100))
     figures.append(("cpu_min", children_cpu() / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -6,7 +6,9 @@
 
 Prints unknowns, the output bits that were X or Z at any check of any copy,
 state_errors, the states whose reaching differs from what each copy's feedback
-must give, and cpu_min.
+must give, gate_errors, the reference edges at which a copy's band was not the
+slowest in reset or preset, its gate was open outside LOCKED, or en, cal or open
+was high with pd set, and cpu_min.
 """
 
 import argparse
@@ -33,15 +35,18 @@ OUTPUTS = {
     "s":       1,
     "locked":  1,
     "fail":    1,
+    "open":    1,
+    "pd":      1,
 }
 COPIES = ("offset", "aligned", "still")
-STATES = ("PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED", "FAIL")
+STATES = ("PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED", "FAIL", "REACQUISITION")
 
 # states each copy must reach, and no other: feedback 1% off after release,
-# feedback on the reference after release, feedback held at 0
+# feedback on the reference after release with one edge missing after lock,
+# feedback held at 0
 EXPECTED = {
     "offset":  {"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "FAIL"},
-    "aligned": {"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED"},
+    "aligned": {"PRESET", "SEARCH", "GAIN", "RELEASE", "ACQUISITION", "LOCKED", "REACQUISITION"},
     "still":   {"PRESET", "SEARCH", "GAIN", "FAIL"},
 }
 
@@ -61,12 +66,12 @@ def whole(word, what, where):
 
 
 def read_log(path):
-    """Unknown bit count of every output, as {copy.name: count}, and the states
-    reached, as {copy: set of state names}.
+    """Unknown bit count of every output, as {copy.name: count}, the states
+    reached, as {copy: set of state names}, and the gate errors, as {copy: count}.
 
     The log must hold one line for each output of each copy, with the width of
-    the port table, one line for each state of each copy, and end with the
-    number of checks made.
+    the port table, one line for each state and one gate line for each copy,
+    and end with the number of checks made.
     """
     try:
         lines = pathlib.Path(path).read_text().splitlines()
@@ -74,7 +79,7 @@ def read_log(path):
         raise ResetError(f"can't read {path}: {error}") from None
     expected = {f"{copy}.{name}": width for copy in COPIES for name, width in OUTPUTS.items()}
     states = {f"{copy}.{state}" for copy in COPIES for state in STATES}
-    counts, flags = {}, {}
+    counts, flags, gates = {}, {}, {}
     samples = None
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
@@ -85,6 +90,13 @@ def read_log(path):
             samples = whole(words[1], "check count", where)
             if samples == 0:
                 raise ResetError(f"{where}: no checks were made")
+            continue
+        if len(words) == 3 and words[0] == "gate":
+            if words[1] not in COPIES:
+                raise ResetError(f"{where}: {words[1]} is not a copy")
+            if words[1] in gates:
+                raise ResetError(f"{where}: gate line of {words[1]} appears twice")
+            gates[words[1]] = whole(words[2], "gate error count", where)
             continue
         if len(words) == 3 and words[0] == "state":
             name = words[1]
@@ -114,10 +126,11 @@ def read_log(path):
         raise ResetError(f"{path}: no end line")
     missing = [name for name in expected if name not in counts]
     missing += sorted(states - set(flags))
+    missing += [f"gate {copy}" for copy in COPIES if copy not in gates]
     if missing:
         raise ResetError(f"{path}: no line for {', '.join(missing)}")
     reached = {copy: {state for state in STATES if flags[f"{copy}.{state}"]} for copy in COPIES}
-    return counts, reached
+    return counts, reached, gates
 
 
 def state_errors(reached, expected=EXPECTED):
@@ -160,10 +173,14 @@ def main():
         folder, "compile")
     run(["vvp", "-n", "reset.vvp"], folder, "simulate")
 
-    counts, reached = read_log(folder / "reset.log")
+    counts, reached, gates = read_log(folder / "reset.log")
     for name, unknown in counts.items():
         if unknown:
             print(f"{name}: {unknown} unknown bits", file=sys.stderr)
+    for copy, errors in gates.items():
+        if errors:
+            print(f"{copy}: {errors} reference edges that break the band, gate or power-down rule",
+                  file=sys.stderr)
     for copy in COPIES:
         print(f"{copy}: reached {' '.join(state for state in STATES if state in reached[copy])}", file=sys.stderr)
     errors = state_errors(reached)
@@ -171,6 +188,7 @@ def main():
         print(line, file=sys.stderr)
     print(f"unknowns = {sum(counts.values())}")
     print(f"state_errors = {len(errors)}")
+    print(f"gate_errors = {sum(gates.values())}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.4g}")
     return 0

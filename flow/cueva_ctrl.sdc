@@ -21,6 +21,13 @@ set_clock_transition  20 [all_clocks]
 set_input_delay 0 -clock refclk [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
+# PFD window and gate state
+# win, late and clk_valid come from the analog top without a clock and are
+# taken by two-flop synchronisers. win also clears the gate enable at once,
+# and that clear is released only while the enable's next value is 0.
+set_input_delay 0 -clock refclk [get_ports {win late clk_valid}]
+set_false_path -from [get_ports {win late clk_valid}]
+
 # APB on refclk
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set_input_delay  [expr 0.2 * $ref_period] -clock refclk $apb_inputs
@@ -28,7 +35,7 @@ set_output_delay [expr 0.2 * $ref_period] -clock refclk [get_ports {prdata[*] pr
 
 # codes and status
 set_output_delay [expr 0.2 * $ref_period] -clock refclk \
-    [get_ports {en cal lvl[*] b[*] t[*] p[*] s locked fail}]
+    [get_ports {en cal lvl[*] b[*] t[*] p[*] s locked fail open pd}]
 set_load 2 [all_outputs]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 
@@ -40,6 +47,6 @@ set_max_delay -ignore_clock_latency $fb_period -from [get_clocks refclk] -to [ge
 set_false_path -hold -from [get_clocks fb]     -to [get_clocks refclk]
 set_false_path -hold -from [get_clocks refclk] -to [get_clocks fb]
 
-# A stopped reference drops en and locked from the feedback domain at once, with
-# no reference edge to time it against.
-set_false_path -from [get_clocks fb] -to [get_ports {en locked}]
+# A stopped reference drops en, locked and open from the feedback domain at
+# once, with no reference edge to time it against.
+set_false_path -from [get_clocks fb] -to [get_ports {en locked open}]

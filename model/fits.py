@@ -140,6 +140,42 @@ def check_run(run_folder, figures):
         raise FitsError(f"the model bench in {run_folder} printed no {', '.join(missing)}")
 
 
+def supply_transfers(run_folder):
+    """{"bands": {band: {"f_hz", "k_re_hz_v", "k_im_hz_v"}}} from each band's supply runs of the model bench.
+
+    The logic bench drives its supply step through these, so a run without one,
+    or with one that is not a rising table of numbers, writes no fit.
+    """
+    bands = {}
+    for path in sorted(pathlib.Path(run_folder).glob("jitter_b*/supply_runs/supply_transfer.csv")):
+        found = re.fullmatch(r"jitter_b(\d+)", path.parent.parent.name)
+        if not found:
+            raise FitsError(f"{path} is in no band's folder")
+        try:
+            lines = path.read_text().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise FitsError(f"can't read {path}: {error}") from None
+        if not lines or not lines[0].startswith("f_hz,k_re_hz_v,k_im_hz_v,"):
+            raise FitsError(f"{path} has no transfer header")
+        columns = {"f_hz": [], "k_re_hz_v": [], "k_im_hz_v": []}
+        for number, line in enumerate(lines[1:], 2):
+            try:
+                values = [float(word) for word in line.split(",")[:3]]
+            except ValueError:
+                values = []
+            if len(values) != 3 or not all(math.isfinite(value) for value in values):
+                raise FitsError(f"{path}:{number}: not three numbers in {line[:60]!r}")
+            for key, value in zip(columns, values):
+                columns[key].append(value)
+        frequencies = columns["f_hz"]
+        if len(frequencies) < 2 or frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+            raise FitsError(f"{path}: the frequencies of the transfer do not rise from above 0")
+        bands[str(int(found.group(1)))] = columns
+    if not bands:
+        raise FitsError(f"no supply transfer in {run_folder}")
+    return {"bands": bands}
+
+
 # ------------------------------------------------------------------------------
 # Writing
 # ------------------------------------------------------------------------------
@@ -161,6 +197,7 @@ def write(run_folder, name, folder=FITS, blocks=BLOCKS, command=None, root=ROOT,
     if not isinstance(params, dict) or "ring" not in params:
         raise FitsError(f"{source} holds no block parameters")
     check_run(run_folder, bench_figures(root))
+    params["supply"] = supply_transfers(run_folder)
 
     # A file edited after the run started would be recorded with the wrong checksum.
     started = min(path.stat().st_mtime for path in run_folder.iterdir())

@@ -58,12 +58,19 @@ DEFAULTS = {
     "refused_address": 0,
     "open_error":      0.0,
     "slip":            0,
+    "ref_slip":        0,
+    "slip_at":         0.625,
+    "move_edges":      0,
+    "window_s":        phase_step.WINDOW_S[0],
+    "supply":          0,
 }
 
 WINDOW_KEYS = ("window_start", "window_band", "window_lvl", "window_cycles", "window_count")
 MARK_KEYS = ("mark_time", "mark_kind", "span_min", "span_max")
+SPINE_KEYS = ("mark_time", "spine_max_hz", "spine_at", "spine_cycles", "pair_peak")
 READ_KEYS = ("read_ratio", "read_status", "read_result", "read_counts", "read_search",
-             "out_en", "out_cal", "out_p", "out_s", "out_b", "out_t", "out_locked", "out_fail", "end_cycles")
+             "out_en", "out_cal", "out_p", "out_s", "out_b", "out_t", "out_locked", "out_fail", "out_open",
+             "out_pd", "out_valid", "end_cycles")
 
 
 class LogicRunError(SimulationError):
@@ -167,6 +174,35 @@ def marks(log):
     return rows
 
 
+def spine_spans(log):
+    """(time, fastest spine cycle in Hz, its time, spine cycles, largest pair difference) of each mark.
+
+    Each mark closes a span that starts at the mark before it. A span without
+    two spine edges has no cycle, and its fastest is 0.
+    """
+    rows = []
+    for time, fastest, moment, cycles, peak in _aligned(log, SPINE_KEYS, "spine"):
+        cycles = _whole(cycles, "spine cycles")
+        if fastest < 0 or peak < 0:
+            raise LogicRunError(f"spine span at {time} s has a negative figure")
+        if cycles < 2 and fastest != 0:
+            raise LogicRunError(f"spine span at {time} s gives {fastest} Hz from {cycles} edges")
+        if fastest > 0 and not (rows[-1][0] if rows else 0.0) <= moment <= time:
+            raise LogicRunError(f"spine span at {time} s has its fastest cycle outside it, at {moment} s")
+        rows.append((time, fastest, moment, cycles, peak))
+    if not rows:
+        raise LogicRunError("the log has no spine span")
+    return rows
+
+
+def pair_peak(spans, start, stop=None):
+    """Largest PFD pair difference (s) in the spans that close after start and no later than stop."""
+    chosen = [row[4] for row in spans if row[0] > start and (stop is None or row[0] <= stop)]
+    if not chosen:
+        raise LogicRunError(f"no span closes after {start} s")
+    return max(chosen)
+
+
 def vctrl_range(rows, start, stop=None):
     """Least and most vctrl from start to stop (seconds), both on marks."""
     times = [row[0] for row in rows]
@@ -229,6 +265,11 @@ def summary(log, cpu_s=0.0):
     search = fields(_single(log, "read_search"), "SEARCH")
     ratio = fields(_single(log, "read_ratio"), "RATIO")
 
+    spans = spine_spans(log)
+    if [row[0] for row in spans] != [row[0] for row in rows]:
+        raise LogicRunError("the spine spans and the marks do not close at the same times")
+    fastest = max(spans, key=lambda row: row[1])
+
     first_release = releases[0] if releases else None
     before_lock = [moment for moment in releases if not locks or moment < locks[0]]
     result = {
@@ -259,9 +300,14 @@ def summary(log, cpu_s=0.0):
         "losses": losses,
         "fails": fails,
         "marks": rows,
+        "spans": spans,
+        "spine_hz": fastest[1],
+        "spine_at": fastest[2],
+        "spine_cycles": sum(row[3] for row in spans),
         "end": {key[4:]: _single(log, key) for key in READ_KEYS if key.startswith("out_")},
         "end_cycles": _whole(_single(log, "end_cycles"), "end_cycles"),
         "cal_rises": log.get("cal_rise", []),
+        "gate_closes": log.get("gate_close", []),
     }
     _check_probe(result)
     if first_release is None:
@@ -270,7 +316,7 @@ def summary(log, cpu_s=0.0):
         result["vctrl_min_v"], result["vctrl_max_v"] = vctrl_range(rows, first_release)
     for key in ("write_error", "p_before", "p_after", "s_before", "s_after", "status_after_write",
                 "ratio_after_write", "override_after_write", "result_after_write", "slip_time", "lost_fb_edges",
-                "inject_time", "release_count", "ratio_error", "override_error"):
+                "inject_time", "release_count", "ratio_error", "override_error", "supply_time"):
         if key in log:
             result["log_" + key] = log[key]
     return result
@@ -280,13 +326,31 @@ def summary(log, cpu_s=0.0):
 # Runs
 # ------------------------------------------------------------------------------
 
-def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=None, tick_s=TICK_S, **options):
+def supply_text(samples):
+    """Text of supply.txt from (seconds to the next sample, frequency share) pairs."""
+    if not isinstance(samples, (list, tuple)) or not samples:
+        raise LogicRunError("the supply step has no samples")
+    lines = []
+    for sample in samples:
+        if not isinstance(sample, (list, tuple)) or len(sample) != 2:
+            raise LogicRunError(f"supply sample {sample!r} is not a (span, share) pair")
+        span, share = (phase_step._real(value, "supply sample") for value in sample)
+        if not span > 0 or not -0.5 < share < 0.5:
+            raise LogicRunError(f"supply sample ({span}, {share}) needs a positive span and a share under 0.5")
+        lines.append(f"{span:.9e} {share:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=None, tick_s=TICK_S, supply=None,
+               **options):
     """One cold start of channel n: vctrl and the R-C1 node at 0 V, reset, RATIO write, run.
 
     until="release" ends the run at the first release. changes sets dotted
     parameters on a copy of params, and later is a second parameter set whose
     ring fit the ring runs on from the action after lock, and tick_s is the
-    model tick. Other options are the testbench settings of DEFAULTS.
+    model tick. supply is a list of (seconds, share) samples of the ring's
+    frequency change that the action after lock applies. Other options are
+    the testbench settings of DEFAULTS.
     """
     if until not in ("lock", "release"):
         raise LogicRunError(f"until must be lock or release, not {until!r}")
@@ -297,9 +361,13 @@ def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=No
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "later.svh").unlink(missing_ok=True)
+    (folder / "supply.txt").unlink(missing_ok=True)
     if later is not None:
         (folder / "later.svh").write_text(later_header(later))
         settings["later"] = 1
+    if supply is not None:
+        (folder / "supply.txt").write_text(supply_text(supply))
+        settings["supply"] = 1
     sources = rtl_sources(rtl) + [TESTBENCH]
     log, cpu = phase_step.simulate(params, "cueva_logic_tb", sources, settings, folder, tick_s=tick_s)
     result = summary(log, cpu)

@@ -35,7 +35,9 @@ TICK_S = 1e-12                 # oscillator and filter time step
 FLOOR_HZ = 1e6                 # lowest ring frequency of the fit
 FIT_TERMS = 6                  # coefficients a band takes in params.svh, zero padded
 LEVELS = {"0.3": "LOW", "0.5": "MID", "0.7": "HIGH"}
-MODEL = ["cueva_osc.sv", "cueva_div.sv", "cueva_pfd.sv", "cueva_pump_filter.sv", "cueva_pll.sv"]
+WINDOW_S = (70e-12, 110e-12)   # narrowest and widest lock window that the PFD may have
+MODEL = ["cueva_osc.sv", "cueva_div.sv", "cueva_pfd.sv", "cueva_pump_filter.sv", "cueva_gate.sv", "cueva_spine.sv",
+         "cueva_pll.sv"]
 
 
 class SimulationError(Exception):
@@ -285,6 +287,7 @@ def phase_step(params, n, band, code, vctrl0, step_s, stop_s, folder, only_band=
         "start_v": _real(vctrl0, "vctrl0", low=0.0),
         "step_s": _real(step_s, "step_s", low=0.0),
         "stop_s": _real(stop_s, "stop_s", positive=True),
+        "window_s": WINDOW_S[1],
     }
     edges, _ = simulate(params, "cueva_pll_tb", [SOURCES / "cueva_pll_tb.sv"], settings, folder,
                         bands=[band] if only_band else None)

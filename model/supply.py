@@ -40,6 +40,7 @@ STEP_POINTS      = 1 << 16      # 16.4 us, several times the loop's slowest time
 TAIL_SHARE       = 0.05         # movement over the last 5% of the window against the peak, near the
                                # precision of the static transfer from one 20 mV difference
 TAIL_FLOOR       = 0.5e-12      # seconds of movement that no row can tell apart from settled
+FREQUENCY_POINTS = 1 << 13      # 2.05 us of the ring's own frequency after a step
 
 NOTE = ("The supply part is an estimate from the small-signal transfer of replica and ring and the linear loop, "
         "not a supply noise simulation")
@@ -243,6 +244,42 @@ def step_error(transfer, highpass, f0, amplitude=STEP_V, rise=STEP_RISE_S, dt=ST
         raise SupplyError(f"the loop has not settled within {points * dt * 1e6:.2f} us: "
                           f"{tail * 1e12:.3g} ps of movement at the end against a peak of {peak * 1e12:.3g} ps")
     return times, errors
+
+
+def frequency_step(transfer, f0, amplitude=STEP_V, rise=STEP_RISE_S, dt=STEP_DT, points=FREQUENCY_POINTS):
+    """(times, f / f0 - 1) of the ring alone after a supply step of `amplitude` volts in `rise` seconds at t = 0.
+
+    The slope of the frequency, K(f) times the spectrum of the step's slope,
+    is taken back to time and summed, so a transfer that keeps a static part
+    needs no window in which it dies away.
+    """
+    if not f0 > 0:
+        raise SupplyError(f"carrier {f0} Hz is not positive")
+    if not dt > 0 or rise < 0:
+        raise SupplyError(f"step {dt} s and rise {rise} s must be positive")
+    spacing = 1 / (points * dt)
+
+    def slope(f):
+        s = 2j * math.pi * f
+        return transfer(f) * (amplitude if rise == 0 else amplitude * (1 - cmath.exp(-s * rise)) / (s * rise))
+
+    values = [slope(spacing * 1e-3)]
+    values += [slope(k * spacing) for k in range(1, points // 2)]
+    values.append(complex(slope(points // 2 * spacing).real, 0))
+    values += [value.conjugate() for value in reversed(values[1:-1])]
+    if any(not cmath.isfinite(value) for value in values):
+        raise SupplyError("the step's spectrum holds nan or inf")
+    rates = [value.real * spacing for value in fft(values, inverse=True)]
+
+    # The last eighth of the window stands for the time before the step, where
+    # the band-limited slope rings a little, so the sum starts there.
+    change = sum(rates[-points // 8:]) * dt
+    times, shares = [], []
+    for k in range(points - points // 8):
+        change += rates[k] * dt
+        times.append((k + 1) * dt)
+        shares.append(change / f0)
+    return times, shares
 
 
 def peak_error(times, errors):

@@ -5,6 +5,9 @@ module cueva_ctrl (
   input  logic        refclk,
   input  logic        fb,
   input  logic        rst_n,
+  input  logic        win,
+  input  logic        late,
+  input  logic        clk_valid,
   input  logic        psel,
   input  logic        penable,
   input  logic        pwrite,
@@ -21,12 +24,15 @@ module cueva_ctrl (
   output logic [3:0]  p,
   output logic        s,
   output logic        locked,
-  output logic        fail
+  output logic        fail,
+  output logic        open,
+  output logic        pd
 );
 
-  localparam int WIDTH    = 8;          // feedback edges a reference cycle, at most 255
-  localparam int PRESET   = 88;
-  localparam int CROSSING = 2;
+  localparam int         WIDTH    = 8;          // feedback edges a reference cycle, at most 255
+  localparam int         PRESET   = 88;
+  localparam int         CROSSING = 2;
+  localparam logic [3:0] LOCKED   = 4'd5;       // sequencer state
 
   logic             ref_rst_n;
   logic             fb_rst_n;
@@ -56,17 +62,32 @@ module cueva_ctrl (
   logic [1:0]       moves;
   logic             lock_run;
   logic             lock_locked;
-  logic             lock_lost;
   logic             sequence_en;
+  logic             sequence_cal;
   logic             sequence_locked;
   logic             busy;
   logic [1:0]       tries;
   logic [4:0]       result_band;
   logic [3:0]       state;
+  logic             win_sync;
+  logic             late_sync;
+  logic             valid_sync;
+  logic             open_clear_n;
+  logic             gate;
+  logic             gate_sync;
 
   // resets
   reset_sync ref_reset (.clk(refclk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
   reset_sync fb_reset  (.clk(fb),     .rst_n(rst_n), .rst_n_sync(fb_rst_n));
+
+  // PFD window and output gate
+  // win and late come from the PFD without a clock. Each is settled well
+  // before the falling reference edge while the loop is near lock, and is
+  // taken there by two flops, so a change near that edge only moves its
+  // effect by one cycle. Both are read on their own, never as a pair.
+  synchroniser #(.FALLING(1'b1)) win_in  (.clk(refclk), .rst_n(ref_rst_n), .d(win),  .q(win_sync));
+  synchroniser #(.FALLING(1'b1)) late_in (.clk(refclk), .rst_n(ref_rst_n), .d(late), .q(late_sync));
+  synchroniser valid_in (.clk(refclk), .rst_n(ref_rst_n), .d(clk_valid), .q(valid_sync));
 
   // feedback domain
   fb_count #(
@@ -107,10 +128,14 @@ module cueva_ctrl (
     .trim_en       (trim_en),
     .trim_override (trim_override),
     .restart       (restart),
+    .pd            (pd),
     .locked        (sequence_locked),
     .fail          (fail),
     .busy          (busy),
     .tries         (tries),
+    .clk_valid     (valid_sync),
+    .win           (win_sync),
+    .late          (late_sync),
     .state         (state),
     .band          (result_band),
     .trim          (t),
@@ -166,9 +191,9 @@ module cueva_ctrl (
     .refclk     (refclk),
     .rst_n      (ref_rst_n),
     .run        (lock_run),
+    .win        (win_sync),
     .edges      (edges),
-    .locked     (lock_locked),
-    .lost       (lock_lost)
+    .locked     (lock_locked)
   );
 
   sequencer #(
@@ -177,6 +202,7 @@ module cueva_ctrl (
     .refclk          (refclk),
     .rst_n           (ref_rst_n),
     .restart         (restart),
+    .power_down      (pd),
     .ref_loss        (ref_loss),
     .band_en         (band_en),
     .band_override   (band_override),
@@ -189,13 +215,13 @@ module cueva_ctrl (
     .trim_lvl        (trim_lvl),
     .trim_value      (trim_value),
     .lock_locked     (lock_locked),
-    .lock_lost       (lock_lost),
+    .gate_open       (gate_sync),
     .search_run      (search_run),
     .trim_run        (trim_run),
     .trim_start_band (trim_start_band),
     .lock_run        (lock_run),
     .en              (sequence_en),
-    .cal             (cal),
+    .cal             (sequence_cal),
     .lvl             (lvl),
     .b               (b),
     .t               (t),
@@ -207,9 +233,30 @@ module cueva_ctrl (
     .state           (state)
   );
 
-  // A stopped reference gates en and locked from the feedback domain, because
-  // the reference domain has no clock to clear them.
+  // output gate
+  // gate is set as lock is declared and cleared as lock is lost. win falling
+  // clears it at once, without a reference edge, and it then stays low until
+  // lock is declared again, because the PFD raises win on the next pair inside
+  // the window, before the detector has seen the loss, and the ring can still
+  // be off its channel then. The clear is released as win rises, which may be
+  // near a reference edge, but gate's next value is then 0 as well, since a
+  // new lock needs 64 cycles of win high. The sequencer sees gate through a
+  // synchroniser, so a clear that the detector missed still counts as a loss.
+  assign open_clear_n = ref_rst_n && win;
+
+  always_ff @(posedge refclk or negedge open_clear_n) begin
+    if (!open_clear_n) gate <= 1'b0;
+    else               gate <= state == LOCKED && (!sequence_locked || gate);
+  end
+
+  synchroniser gate_in (.clk(refclk), .rst_n(ref_rst_n), .d(gate), .q(gate_sync));
+
+  // A stopped reference gates en, locked and open from the feedback domain,
+  // because the reference domain has no clock to clear them. Power-down also
+  // turns the preset ladder off.
   assign en     = sequence_en && !ref_lost;
   assign locked = sequence_locked && !ref_lost;
+  assign open   = gate && !ref_lost;
+  assign cal    = sequence_cal && !pd;
 
 endmodule

@@ -30,6 +30,7 @@ module ref_watch #(
   logic [3:0]       quiet;
   logic             loss_toggle;
   logic [2:0]       loss_sync;
+  logic             taken;
 
   // reference edge counters
   // Gray counts of the rising and of the falling edges. A plain toggle would
@@ -64,7 +65,9 @@ module ref_watch #(
   // QUIET counts after the two synchroniser flops, so lock is cleared within
   // 8 feedback cycles of the first missing reference edge at lock. Watching
   // only starts after the first reference edge, since a reference absent at
-  // reset leaves en low anyway.
+  // reset leaves en low anyway. ref_lost is held until the reference domain
+  // has taken the loss back, so that locked and open can't rise again for the
+  // few cycles that the sequencer still needs to leave LOCKED.
   assign seen = rise_sync != rise_last || fall_sync != fall_last;
 
   always_ff @(posedge fb or negedge fb_rst_n) begin
@@ -87,9 +90,8 @@ module ref_watch #(
       fall_sync <= fall_meta;
       fall_last <= fall_sync;
       if (seen) begin
-        armed    <= 1'b1;
-        quiet    <= '0;
-        ref_lost <= 1'b0;
+        armed <= 1'b1;
+        quiet <= '0;
       end else if (armed && !ref_lost) begin
         if (quiet == 4'(QUIET - 1)) begin
           ref_lost    <= 1'b1;
@@ -97,8 +99,12 @@ module ref_watch #(
         end
         quiet <= quiet + 1'b1;
       end
+      if (ref_lost && quiet == '0 && taken == loss_toggle) ref_lost <= 1'b0;
     end
   end
+
+  // loss taken by the reference domain, back in the feedback domain
+  synchroniser taken_sync (.clk(fb), .rst_n(fb_rst_n), .d(loss_sync[2]), .q(taken));
 
   // loss event back in the reference domain
   always_ff @(posedge refclk or negedge ref_rst_n) begin

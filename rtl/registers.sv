@@ -19,10 +19,14 @@ module registers (
   output logic        trim_en,
   output logic [4:0]  trim_override,
   output logic        restart,
+  output logic        pd,
   input  logic        locked,
   input  logic        fail,
   input  logic        busy,
   input  logic [1:0]  tries,
+  input  logic        clk_valid,
+  input  logic        win,
+  input  logic        late,
   input  logic [3:0]  state,
   input  logic [4:0]  band,
   input  logic [4:0]  trim,
@@ -39,6 +43,7 @@ module registers (
   localparam logic [7:0] RESULT   = 8'h0c;
   localparam logic [7:0] COUNTS   = 8'h10;
   localparam logic [7:0] SEARCH   = 8'h14;
+  localparam logic [7:0] CONTROL  = 8'h18;
 
   logic        ratio_error;
   logic        setup;
@@ -63,10 +68,11 @@ module registers (
     case (paddr)
       RATIO:    read_value = {27'b0, s, p};
       OVERRIDE: read_value = {18'b0, trim_en, trim_override, 2'b0, band_en, band_override};
-      STATUS:   read_value = {20'b0, state, 2'b0, tries, busy, ratio_error, fail, locked};
+      STATUS:   read_value = {18'b0, late, win, state, 1'b0, clk_valid, tries, busy, ratio_error, fail, locked};
       RESULT:   read_value = {14'b0, moves, 3'b0, trim, 3'b0, band};
       COUNTS:   read_value = {5'b0, c7, 5'b0, c3};
       SEARCH:   read_value = {11'b0, search_band, 5'b0, search_count};
+      CONTROL:  read_value = {31'b0, pd};
       default:  read_value = '0;
     endcase
   end
@@ -94,6 +100,7 @@ module registers (
       trim_override <= '0;
       ratio_error   <= 1'b0;
       restart       <= 1'b0;
+      pd            <= 1'b0;
     end else begin
       restart <= 1'b0;
       if (access && pwrite && paddr == RATIO) begin
@@ -113,6 +120,7 @@ module registers (
         trim_en       <= pwdata[13];
         restart       <= 1'b1;
       end
+      if (access && pwrite && paddr == CONTROL) pd <= pwdata[0];
     end
   end
 

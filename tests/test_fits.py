@@ -22,6 +22,10 @@ LIMITS = '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 5\n'
 PROJECT = '[[spec]]\nname = "bandwidth_low"\nfigure = "model.bw_min_mhz"\nmin = 5\n' \
           '[[spec]]\nname = "spur"\nfigure = "pump.spur_dbc"\nmax = -32\n'
 LOG = "model bench: block runs\nbw_min_mhz = 5.29\njitter_ps = 4.53\ncpu_min = 6.1\n"
+TRANSFER = "f_hz,k_re_hz_v,k_im_hz_v,vbn_re,vbn_im,vbp_re,vbp_im\n" \
+           "1.0e+03,2.5e+08,0.0e+00,0.1,0,0.2,0\n1.0e+06,2.4e+08,-1.0e+07,0.1,0,0.2,0\n"
+WRITTEN = dict(PARAMS, supply={"bands": {"6": {"f_hz": [1e3, 1e6], "k_re_hz_v": [2.5e8, 2.4e8],
+                                               "k_im_hz_v": [0.0, -1e7]}}})
 
 
 def setup_tree(tmp_path):
@@ -48,6 +52,8 @@ def setup_tree(tmp_path):
     (run / "params.json").write_text(json.dumps(PARAMS))
     (run / "header.spice").write_text(f"* tt\n.include {kit}/nokit/models/corner_tt.pm\n.temp 25\n")
     (run / "command.log").write_text(LOG)
+    (run / "jitter_b06/supply_runs").mkdir(parents=True)
+    (run / "jitter_b06/supply_runs/supply_transfer.csv").write_text(TRANSFER)
 
     # the run started after the sources were last written
     for path in list(blocks.iterdir()) + [root / name for name in fits.MEASUREMENT]:
@@ -82,7 +88,7 @@ def written(tree):
 def test_written_file_holds_name_checksums_params_and_origin(written):
     record = json.loads((written["folder"] / "tt.json").read_text())
     assert record["name"] == "tt"
-    assert record["params"] == PARAMS
+    assert record["params"] == WRITTEN
     assert record["blocks_sha256"] == {"pump.sp": hashlib.sha256(PUMP.encode()).hexdigest(),
                                        "ring.sp": hashlib.sha256(RING.encode()).hexdigest()}
     assert sorted(record["code_sha256"]) == sorted(fits.MEASUREMENT)
@@ -95,6 +101,32 @@ def test_written_file_holds_name_checksums_params_and_origin(written):
 def test_write_refuses_a_run_without_params(tree):
     (tree["run"] / "params.json").unlink()
     with pytest.raises(fits.FitsError, match="no model bench parameters"):
+        write(tree)
+    assert not (tree["folder"] / "tt.json").exists()
+
+
+def test_write_keeps_the_transfer_of_every_band(tree):
+    (tree["run"] / "jitter_b11/supply_runs").mkdir(parents=True)
+    (tree["run"] / "jitter_b11/supply_runs/supply_transfer.csv").write_text(TRANSFER.replace("2.5e+08", "3.5e+08"))
+    bands = json.loads(write(tree).read_text())["params"]["supply"]["bands"]
+    assert sorted(bands) == ["11", "6"]
+    assert bands["11"]["k_re_hz_v"] == [3.5e8, 2.4e8] and bands["6"]["k_re_hz_v"] == [2.5e8, 2.4e8]
+
+
+@pytest.mark.parametrize("text", [
+    None,                                                          # no transfer at all
+    TRANSFER.replace("f_hz,", "freq,"),                            # header
+    TRANSFER.replace("-1.0e+07", "abc"),                           # a word in place of a number
+    TRANSFER.replace("1.0e+06", "1.0e+02"),                        # frequencies that fall
+    TRANSFER.splitlines()[0] + "\n",                               # a header alone
+])
+def test_write_refuses_a_missing_or_garbled_transfer(tree, text):
+    path = tree["run"] / "jitter_b06/supply_runs/supply_transfer.csv"
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(fits.FitsError):
         write(tree)
     assert not (tree["folder"] / "tt.json").exists()
 
@@ -142,7 +174,7 @@ def test_write_takes_a_run_whose_rows_are_only_missed(tree):
     # a jitter of 9 ps misses its row, which the run record keeps
     (tree["run"] / "command.log").write_text(LOG.replace("4.53", "9.0"))
     write(tree)
-    assert load(tree) == PARAMS
+    assert load(tree) == WRITTEN
 
 
 def test_write_refuses_a_run_without_its_log_or_header(tree):
@@ -166,7 +198,7 @@ def test_write_refuses_a_header_outside_the_kit(tree, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_load_gives_the_params_when_every_checksum_matches(written):
-    assert load(written) == PARAMS
+    assert load(written) == WRITTEN
 
 
 def test_load_refuses_a_changed_block_and_names_it(written):

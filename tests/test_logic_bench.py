@@ -22,10 +22,13 @@ RELEASE_S = 4.2e-6
 LOCK_S = 4.7e-6
 
 
-def marks_text(rows):
+def marks_text(rows, spine=None):
+    """Mark lines; spine maps a mark's index to its (fastest Hz, time, cycles, pair peak), none elsewhere."""
     lines = []
-    for time, kind, low, high in rows:
-        lines += [f"mark_time {time:.15e}", f"mark_kind {kind}", f"span_min {low}", f"span_max {high}"]
+    for index, (time, kind, low, high) in enumerate(rows):
+        fastest, moment, cycles, peak = (spine or {}).get(index, (0.0, 0.0, 0, 0.0))
+        lines += [f"mark_time {time:.15e}", f"mark_kind {kind}", f"span_min {low}", f"span_max {high}",
+                  f"spine_max_hz {fastest}", f"spine_at {moment}", f"spine_cycles {cycles}", f"pair_peak {peak}"]
     return lines
 
 
@@ -44,7 +47,7 @@ def reads(counts=(109, 164), result=(7, 12, 0), status=5 << 8 | 1, ratio=10):
         "read_ratio": ratio, "read_status": status, "read_result": band | trim << 8 | moves << 16,
         "read_counts": c3 | c7 << 16, "read_search": 60 | 8 << 16,
         "out_en": 1, "out_cal": 0, "out_p": 10, "out_s": 0, "out_b": band, "out_t": trim, "out_locked": 1,
-        "out_fail": 0, "end_cycles": 1242,
+        "out_fail": 0, "out_open": 1, "out_pd": 0, "out_valid": 1, "end_cycles": 1242,
     }
     return [f"{name} {value}" for name, value in values.items()]
 
@@ -269,8 +272,9 @@ def test_error_labels():
     assert len({logic.error_label(error) for error in logic.OPEN_ERRORS}) == len(logic.OPEN_ERRORS)
 
 
-def test_open_errors_reach_the_rejected_bound():
-    assert min(abs(error) for error in logic.OPEN_ERRORS) * logic.LOCK_HOLD >= 1
+def test_open_errors_cross_the_widest_window_within_the_lock_hold():
+    # 0.1% of 4 ns is 4 ps a cycle, 256 ps over 64 cycles against 220 ps across a window of 110 ps
+    assert min(abs(error) for error in logic.OPEN_ERRORS) * 4e-9 * logic.LOCK_HOLD > 2 * logic.WINDOW_WIDE
     assert {error > 0 for error in logic.OPEN_ERRORS} == {True, False}
 
 
@@ -446,8 +450,11 @@ def test_replay_counts_code_zero_when_no_bit_is_kept():
 CASES = ROOT / "tests" / "cases"
 
 
-def count_case():
+def count_case(settled=True):
+    """Count windows of a made-up channel; settled makes the preset ladder settle at once."""
     case = json.loads((CASES / "logic_count_windows.json").read_text())
+    if settled:
+        case["params"]["preset"]["r_ohm"] = 1e-3
     return case["params"], case["n"], case["windows"]
 
 
@@ -495,6 +502,69 @@ def test_count_two_edges_off_fails(index, count):
 def test_garbled_window_record_fails(change):
     params, n, windows = count_case()
     change(windows)
+    with pytest.raises(logic.BenchError):
+        logic.count_slips(params, n, windows)
+
+
+def preset_residue(params, start, level, first, last, step=1e-10):
+    """Mean of vctrl less level over [first, last], by RK4 on the two filter nodes tied to the ladder."""
+    r, c1, c2 = (params["filter"][key] for key in ("r_ohm", "c1_f", "c2_f"))
+    g = 1 / params["preset"]["r_ohm"]
+
+    def derivative(state):
+        v, z = state
+        return [((z - v) / r - g * (v - level)) / c2, ((v - z) / r - g * (z - level)) / c1]
+
+    times = [first + (last - first) * (k + 0.5) / 400 for k in range(400)]
+    return sum(v for v, _ in rk4(derivative, [start, start], 0.0, times, step)) / 400 - level
+
+
+def rk4(derivative, state, start, times, step):
+    moment, out = start, []
+    for target in times:
+        while moment < target - 1e-18:
+            h = min(step, target - moment)
+            k1 = derivative(state)
+            k2 = derivative([s + h / 2 * k for s, k in zip(state, k1)])
+            k3 = derivative([s + h / 2 * k for s, k in zip(state, k2)])
+            k4 = derivative([s + h * k for s, k in zip(state, k3)])
+            state = [s + h / 6 * (a + 2 * b + 2 * c + d) for s, a, b, c, d in zip(state, k1, k2, k3, k4)]
+            moment += h
+        out.append(state)
+    return out
+
+
+@pytest.mark.parametrize("start, level", [(0.35, 0.21), (0.21, 0.49525), (0.49525, 0.21)])
+def test_preset_settling_against_the_filter_equations(start, level):
+    params, _, _ = count_case(settled=False)
+    first, last = 90 / 250e6, 218 / 250e6
+    residue = logic.settling(params, start, level, first, last)
+    assert residue == pytest.approx(preset_residue(params, start, level, first, last), rel=2e-3)
+    # the ladder pulls towards its level, so the residue keeps the sign of the step, and is small
+    assert 0 < residue / (start - level) < 0.05
+
+
+def test_gain_counts_take_the_preset_settling():
+    # band 7 gains 4 GHz over 0.7 V, so 128 x (4e9 / 0.7) x residue / 5e9 edges above the settled count
+    params, n, windows = count_case(settled=False)
+    first, last = 90 / 250e6, 218 / 250e6
+    low = 107.52 + 128 * 4e9 / 0.7 * logic.settling(params, 0.35, 0.21, first, last) / 5e9
+    high = 149.248 + 128 * 4e9 / 0.7 * logic.settling(params, 0.21, 0.49525, first, last) / 5e9
+    counts = [logic.fit_count(params, n, window, start) for window, start in zip(windows, [None, 0, 0, 1])]
+    assert counts == pytest.approx([32, 64, low, high])
+    assert low > 107.52 and high < 149.248
+    # a count read without the settling in mind is the settled one
+    assert logic.fit_count(params, n, windows[2]) == pytest.approx(107.52)
+
+
+@pytest.mark.parametrize("change", [
+    lambda params: params["filter"].pop("c2_f"),
+    lambda params: params["filter"].update(r_ohm=0.0),
+    lambda params: params["preset"].update(r_ohm="2k2"),
+])
+def test_settling_needs_the_filter(change):
+    params, n, windows = count_case(settled=False)
+    change(params)
     with pytest.raises(logic.BenchError):
         logic.count_slips(params, n, windows)
 
@@ -580,13 +650,30 @@ def test_loop_worst_either_order():
 
 def test_counted_cases_take_the_coarse_tick(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(logic_run, "cold_start", lambda params, n, folder, **options: calls.append(options))
+
+    def cold_start(params, n, folder, **options):
+        calls.append(options)
+        return {"spine_hz": 5.05e9, "spine_cycles": 40}
+
+    monkeypatch.setattr(logic_run, "cold_start", cold_start)
     bench = logic.Bench({}, tmp_path)
-    bench.run_counted("open_plus1", {}, 20, open_error=0.01)
-    bench.run("cold_tt_n20", {}, 20)
+    bench.run_counted("open_plus1", {"fref": 250e6}, 20, open_error=0.01)
+    bench.run("cold_tt_n20", {"fref": 250e6}, 20)
     assert calls[0]["tick_s"] == pytest.approx(200e-12, rel=1e-12) and calls[0]["open_error"] == 0.01
     assert "tick_s" not in calls[1]
     assert logic_run.TICK_S == pytest.approx(50e-12, rel=1e-12)
+
+
+def test_spine_is_judged_only_where_the_ring_closes_the_loop(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_run, "cold_start", lambda params, n, folder, **options: {"spine_hz": 5.05e9,
+                                                                                      "spine_cycles": 40})
+    bench = logic.Bench({}, tmp_path)
+    bench.run("open_plus1", {"fref": 250e6}, 20, open_error=0.01)
+    bench.run("aligned_jitter", {"fref": 250e6}, 20, fb_direct=1)
+    bench.run("cold_tt_n20", {"fref": 250e6}, 20)
+    bench.run("band_centre", {"fref": 250e6}, 20, changes={"fref": 252.5e6})
+    assert [name for _, name in bench.spine] == ["cold_tt_n20", "band_centre"]
+    assert bench.spine[0][0] == pytest.approx(0.01) and bench.spine[1][0] == pytest.approx(0.0)
 
 
 def test_cold_start_passes_its_tick_to_the_model(tmp_path, monkeypatch):
@@ -616,3 +703,165 @@ def test_header_carries_the_tick():
 def test_garbled_tick_fails(tick):
     with pytest.raises(SimulationError, match="tick_s"):
         phase_step.params_header(fit_params(), tick)
+
+
+# ------------------------------------------------------------------------------
+# Spine, gate and pair figures
+# ------------------------------------------------------------------------------
+
+# the gate passed 400 cycles up to lock and 1300 after it, the fastest at 5.05 GHz after the action
+SPINE = {2: (5.02e9, 4.6e-6, 400, 30e-12), 3: (5.05e9, 4.9e-6, 1300, 2e-9)}
+
+
+def test_spine_spans_follow_the_marks(tmp_path):
+    result = summary_of(tmp_path, marks_text(ROWS, SPINE) + window_text(WINDOWS) + reads())
+    assert result["spine_hz"] == 5.05e9 and result["spine_at"] == 4.9e-6
+    assert result["spine_cycles"] == 1700
+    assert logic_run.pair_peak(result["spans"], LOCK_S) == 2e-9
+    assert logic_run.pair_peak(result["spans"], RELEASE_S, LOCK_S) == 30e-12
+
+
+def test_spine_takes_the_fastest_span_in_either_order(tmp_path):
+    swapped = {2: (5.05e9, 4.6e-6, 400, 0.0), 3: (5.02e9, 4.9e-6, 1300, 0.0)}
+    result = summary_of(tmp_path, marks_text(ROWS, swapped) + window_text(WINDOWS) + reads())
+    assert (result["spine_hz"], result["spine_at"]) == (5.05e9, 4.6e-6)
+
+
+@pytest.mark.parametrize("spine", [
+    {3: (-1.0, 4.9e-6, 10, 0.0)},            # negative frequency
+    {3: (5e9, 4.9e-6, 1, 0.0)},              # a frequency from a single edge
+    {3: (5e9, 4.0e-6, 10, 0.0)},             # fastest cycle before its span
+    {3: (5e9, 4.9e-6, 2.5, 0.0)},            # part of a cycle
+    {3: (5e9, 4.9e-6, 10, -1e-12)},          # negative pair difference
+])
+def test_garbled_spine_spans_fail(tmp_path, spine):
+    with pytest.raises(SimulationError):
+        summary_of(tmp_path, marks_text(ROWS, spine) + window_text(WINDOWS) + reads())
+
+
+def test_spine_lines_must_match_the_marks(tmp_path):
+    lines = [line for line in marks_text(ROWS) if not line.startswith("spine_at")] + ["spine_at 0"] * 3
+    with pytest.raises(SimulationError):
+        summary_of(tmp_path, lines + window_text(WINDOWS) + reads())
+
+
+def test_pair_peak_needs_a_span_after_its_start(tmp_path):
+    result = summary_of(tmp_path, marks_text(ROWS, SPINE) + window_text(WINDOWS) + reads())
+    with pytest.raises(SimulationError):
+        logic_run.pair_peak(result["spans"], 5.0e-6)
+
+
+def test_spine_share_over_the_channel():
+    assert logic.spine_share({"spine_hz": 5.1e9, "spine_cycles": 900}, 20, 250e6) == pytest.approx(0.02)
+    assert logic.spine_share({"spine_hz": 5.1e9, "spine_cycles": 900}, 10, 500e6) == pytest.approx(0.02)
+    assert logic.spine_share({"spine_hz": 2.45e9, "spine_cycles": 900}, 10, 250e6) == pytest.approx(-0.02)
+    assert logic.spine_share({"spine_hz": 0.0, "spine_cycles": 1}, 20, 250e6) is None
+
+
+@pytest.mark.parametrize("result, n, fref", [
+    ({"spine_hz": 5e9}, 20, 250e6),
+    ({"spine_hz": "5e9", "spine_cycles": 10}, 20, 250e6),
+    ({"spine_hz": float("nan"), "spine_cycles": 10}, 20, 250e6),
+    ({"spine_hz": 0.0, "spine_cycles": 10}, 20, 250e6),
+    ({"spine_hz": 5e9, "spine_cycles": 10}, 21, 250e6),
+    ({"spine_hz": 5e9, "spine_cycles": 10}, 20, 0.0),
+])
+def test_garbled_spine_figures_fail(result, n, fref):
+    with pytest.raises(logic.BenchError):
+        logic.spine_share(result, n, fref)
+
+
+def test_fastest_spine_in_either_order():
+    assert logic.fastest_spine([(0.004, "slip_added"), (None, "range_top_beyond"), (0.011, "ref_added")]) \
+        == (0.011, "ref_added")
+    assert logic.fastest_spine([(0.011, "ref_added"), (0.004, "slip_added")]) == (0.011, "ref_added")
+    assert logic.fastest_spine([(-0.001, "a"), (-0.003, "b")]) == (-0.001, "a")
+    with pytest.raises(logic.BenchError):
+        logic.fastest_spine([(None, "range_top_beyond")])
+
+
+def test_loss_bound():
+    # two windows of 110 ps on a 4 ns period, then 4.5 cycles
+    assert logic.loss_bound(110e-12, 4e-9) == pytest.approx(4.555)
+    assert logic.loss_bound(70e-12, 4e-9) == pytest.approx(4.535)
+    for window, period in ((0.0, 4e-9), (110e-12, 0.0), (110e-12, -4e-9)):
+        with pytest.raises(logic.BenchError):
+            logic.loss_bound(window, period)
+
+
+def test_gate_bound():
+    assert logic.gate_bound_ps(110e-12, 5e9) == pytest.approx(420.0)
+    assert logic.gate_bound_ps(70e-12, 2.5e9) == pytest.approx(540.0)
+
+
+def test_after_and_restart():
+    assert logic.after([1.0, 3.0, 2.0], 1.5) == 2.0
+    assert logic.after([1.0], 1.5) is None
+    result = {"windows": [{"start_s": 1e-6}, {"start_s": 9e-6}]}
+    assert logic.restarted_after(result, 5e-6) and not logic.restarted_after(result, 9e-6)
+
+
+# ------------------------------------------------------------------------------
+# Two band moves and the supply step
+# ------------------------------------------------------------------------------
+
+def counts_of(table):
+    return lambda params, band, n: table[band]
+
+
+@pytest.mark.parametrize("here, there", [((100, 150), (96, 144)), ((94, 162), (90, 155)), ((109, 164), (105, 158))])
+def test_move_edges_move_the_band_away_and_back(monkeypatch, here, there):
+    monkeypatch.setattr(linear, "counts", counts_of({7: here, 8: there}))
+    edges = logic.move_edges({"ring": {}}, 7, 20)
+    assert edges is not None
+    for d3 in (-1, 0, 1):
+        for d7 in (-1, 0, 1):
+            # slower at the low end alone, then faster at the high end alone
+            assert logic._margin_state(here[0] + d3 + edges, here[1] + d7) == (False, True)
+            assert logic._margin_state(there[0] + d3, there[1] + d7 - edges) == (True, False)
+    shy = edges - logic.MOVE_MARGIN - 1
+    assert any(logic._margin_state(here[0] + d3 + shy, here[1] + d7) != (False, True)
+               or logic._margin_state(there[0] + d3, there[1] + d7 - shy) != (True, False)
+               for d3 in (-1, 0, 1) for d7 in (-1, 0, 1))
+
+
+def test_move_edges_refuse_a_band_that_cant_move_and_return(monkeypatch):
+    # a difference this small leaves no room between the two thresholds
+    monkeypatch.setattr(linear, "counts", counts_of({7: (126, 130), 8: (122, 126), 30: (100, 150)}))
+    assert logic.move_edges({"ring": {}}, 7, 20) is None
+    assert logic.move_edges({"ring": {}}, 31, 20) is None
+    assert logic.move_edges({"ring": {"unserved": [31]}}, 30, 20) is None
+
+
+def flat_supply(band=8, k=5e8):
+    return {"corner": "tt", "fref": 250e6,
+            "supply": {"bands": {str(band): {"f_hz": [1e3, 1e10], "k_re_hz_v": [k, k], "k_im_hz_v": [0.0, 0.0]}}}}
+
+
+def test_supply_samples_reach_the_static_share():
+    samples = logic.supply_samples(flat_supply(), 8, 20, 0.02)
+    assert all(span == pytest.approx(0.25e-9) for span, _ in samples)
+    assert samples[-1][1] == pytest.approx(0.002, rel=1e-4)
+    assert logic.supply_samples(flat_supply(), 8, 10, -0.02)[-1][1] == pytest.approx(-0.004, rel=1e-4)
+
+
+@pytest.mark.parametrize("params", [
+    flat_supply(band=7),
+    {"corner": "tt", "fref": 250e6},
+    {"corner": "tt", "fref": 250e6, "supply": {"bands": {"8": {"f_hz": [1e3, 1e10], "k_re_hz_v": [5e8],
+                                                                "k_im_hz_v": [0.0, 0.0]}}}},
+    {"corner": "tt", "fref": 250e6, "supply": {"bands": {"8": {"f_hz": [1e10, 1e3], "k_re_hz_v": [5e8, 5e8],
+                                                                "k_im_hz_v": [0.0, 0.0]}}}},
+    dict(flat_supply(), fref=0.0),
+])
+def test_a_missing_or_garbled_supply_transfer_fails(params):
+    with pytest.raises(logic.BenchError):
+        logic.supply_samples(params, 8, 20, 0.02)
+
+
+def test_supply_text_and_its_checks():
+    assert logic_run.supply_text([(0.25e-9, 0.001), (0.25e-9, 0.002)]) == \
+        "2.500000000e-10 1.000000000e-03\n2.500000000e-10 2.000000000e-03\n"
+    for samples in ([], [(0.25e-9,)], [(0.0, 0.001)], [(0.25e-9, 0.7)], [("0.25n", 0.001)], None):
+        with pytest.raises(SimulationError):
+            logic_run.supply_text(samples)

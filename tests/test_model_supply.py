@@ -209,6 +209,31 @@ def test_a_loop_that_does_not_settle_in_the_window_fails():
         supply.step_error(flat(1e9), second_order(0.7, 2 * math.pi * 30e3), 5e9)
 
 
+def test_a_flat_transfer_moves_the_ring_by_its_static_share():
+    times, shares = supply.frequency_step(supply.Table([1e3, 1e10], [5e8, 5e8]), 5e9, 0.02, 1e-9)
+    assert times[0] == pytest.approx(0.25e-9) and times[1] - times[0] == pytest.approx(0.25e-9)
+    # 0.5 GHz/V times 20 mV over 5 GHz, reached once the 1 ns ramp has passed
+    assert shares[-1] == pytest.approx(0.002, rel=1e-4)
+    assert all(share == pytest.approx(0.002, rel=0.02) for time, share in zip(times, shares) if time > 3e-9)
+    assert shares[times.index(next(time for time in times if time >= 0.5e-9))] == pytest.approx(0.001, rel=0.3)
+
+
+def test_a_falling_step_through_a_one_pole_transfer_gives_the_hand_figure():
+    # K0 / (1 + j f / 20 MHz): the share settles as 1 - exp(-t / tau) from a step with no rise
+    frequencies = [1e3 * 10 ** (k / 20) for k in range(141)]
+    table = supply.Table(frequencies, [5e8 / (1 + 1j * f / 20e6) for f in frequencies])
+    times, shares = supply.frequency_step(table, 5e9, -0.02, 0.0)
+    tau = 1 / (2 * math.pi * 20e6)
+    for k in (39, 399, 3999):
+        assert shares[k] == pytest.approx(-0.002 * (1 - math.exp(-times[k] / tau)), rel=0.01)
+
+
+@pytest.mark.parametrize("f0, dt, rise", [(0.0, 0.25e-9, 1e-9), (5e9, 0.0, 1e-9), (5e9, 0.25e-9, -1e-9)])
+def test_a_frequency_step_with_bad_arguments_fails(f0, dt, rise):
+    with pytest.raises(SupplyError):
+        supply.frequency_step(supply.Table([1e3, 1e10], [5e8, 5e8]), f0, 0.02, rise, dt)
+
+
 def test_a_step_with_no_carrier_fails():
     with pytest.raises(SupplyError):
         supply.step_error(flat(1e9), second_order(0.7, 2 * math.pi * 5e6), 0.0)

@@ -184,8 +184,9 @@ def test_divider_drops_edges_above_its_highest_frequency(tmp_path):
     assert measure.counts_between(log["fb"], log["clk"]) == [40] * (len(log["fb"]) - 1)
 
 
-def pfd_widths(params, tmp_path, offset, en=1):
-    settings = {"en": en, "first_s": 1e-9, "offset_s": offset, "stop_s": 1e-9 + 3 / FREF + 1e-9}
+def pfd_widths(params, tmp_path, offset, en=1, window=110e-12, skip=0, cycles=3):
+    settings = {"en": en, "first_s": 1e-9, "offset_s": offset, "stop_s": 1e-9 + cycles / FREF + 1e-9,
+                "window_s": window, "skip": skip}
     log = run_case(params, "pfd", settings, tmp_path)
     widths = {}
     for name in ("up", "dn"):
@@ -208,6 +209,74 @@ def test_pfd_held_in_reset_when_disabled(tmp_path):
     widths, log = pfd_widths(loop_params(), tmp_path, 30e-12, en=0)
     assert len(log["ref"]) == 4
     assert widths == {"up": [], "dn": []}
+    assert "win_rise" not in log and log["win_at"] == [0.0] * 3
+
+
+# The window is on the difference of the two edges: 40 ps lies inside 50 ps, though each pulse
+# is 40 ps longer than the difference with the 40 ps reset, and 60 ps lies outside.
+@pytest.mark.parametrize("offset, window, inside, late", [
+    (40e-12, 50e-12, True, 1.0), (-40e-12, 50e-12, True, 0.0),
+    (60e-12, 50e-12, False, 1.0), (-60e-12, 50e-12, False, 0.0),
+    (60e-12, 110e-12, True, 1.0), (-100e-12, 110e-12, True, 0.0),
+])
+def test_pfd_window_on_the_edge_difference(tmp_path, offset, window, inside, late):
+    _, log = pfd_widths(loop_params(), tmp_path, offset, window=window)
+    assert log["win_at"] == [1.0 if inside else 0.0] * 3
+    assert log["late_at"] == [late] * 3
+    if inside:
+        # win rises at the second edge of the first pair
+        first = 1e-9 + max(offset, 0.0)
+        assert log["win_rise"] == pytest.approx([first], abs=2e-15)
+    else:
+        assert "win_rise" not in log
+
+
+def test_pfd_window_falls_without_a_clock_when_an_edge_is_missing(tmp_path):
+    # feedback pulse 2 is missing: win falls 50 ps after that cycle's reference edge, stays low for
+    # the pair that closes a whole period late, and rises again at the next pair's feedback edge
+    _, log = pfd_widths(loop_params(), tmp_path, 20e-12, window=50e-12, skip=2, cycles=6)
+    references = log["ref"]
+    assert log["win_fall"] == pytest.approx([references[2] + 50e-12], abs=2e-15)
+    assert log["win_rise"] == pytest.approx([references[0] + 20e-12, references[4] + 20e-12], abs=2e-15)
+    assert log["win_at"] == [1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+    assert log["late_at"] == [1.0] * 6
+
+
+# ------------------------------------------------------------------------------
+# Output gate and spine monitor
+# ------------------------------------------------------------------------------
+
+GATE = {"period_s": 200e-12, "open_s": 1.03e-9, "win_s": 0.52e-9, "win_low_s": 0.71e-9, "win_again_s": 0.29e-9,
+        "stop_s": 3.1e-9}
+
+
+def gate_log(tmp_path, short_at=-1, short_s=190e-12):
+    return run_case(loop_params(), "gate", dict(GATE, short_at=short_at, short_s=short_s), tmp_path)
+
+
+def test_gate_passes_whole_high_phases_only(tmp_path):
+    # open rises inside a high phase and win inside a low one, so the first edge out is at 1.6 ns; win
+    # falls inside the high phase from 2.2 ns, which still passes whole, and rises again at 2.55 ns
+    log = gate_log(tmp_path)
+    assert log["rise"] == pytest.approx([1.6e-9, 1.8e-9, 2.0e-9, 2.2e-9, 2.6e-9, 2.8e-9, 3.0e-9], abs=2e-15)
+    assert log["fall"] == pytest.approx([1.7e-9, 1.9e-9, 2.1e-9, 2.3e-9, 2.7e-9, 2.9e-9], abs=2e-15)
+
+
+# A short cycle shifts every later edge by 10 ps. The gate is open from the rise at 1.6 ns (1.59 ns
+# after an earlier short cycle) to 2.3 ns, and again from 2.6 ns.
+@pytest.mark.parametrize("short_at, fastest, at", [
+    (-1, 1 / 200e-12, None),        # every cycle equal
+    (8, 1 / 190e-12, 1.79e-9),      # a short cycle while open, from 1.6 to 1.79 ns
+    (13, 1 / 190e-12, 2.79e-9),     # the same after the gate has closed and opened again
+    (12, 1 / 200e-12, None),        # a short cycle while the gate is closed is not seen
+    (2, 1 / 200e-12, None),         # nor one before it opens
+])
+def test_spine_monitor_takes_the_fastest_passed_cycle(tmp_path, short_at, fastest, at):
+    log = gate_log(tmp_path, short_at)
+    assert log["fastest"] == [pytest.approx(fastest, rel=1e-6)]
+    if at is not None:
+        assert log["fastest_at"] == [pytest.approx(at, abs=2e-15)]
+    assert log["cycles"] == [float(len(log["rise"]))]
 
 
 # ------------------------------------------------------------------------------

@@ -11,11 +11,13 @@ import reset  # noqa: E402
 from reset import ResetError  # noqa: E402
 
 
-def log_lines(unknown=None, end="end 3641", reached=None):
+def log_lines(unknown=None, end="end 3641", reached=None, gates=None):
     unknown = unknown or {}
+    gates = gates or {}
     reached = reset.EXPECTED if reached is None else reached
     lines = [f"output {copy}.{name} {width} {unknown.get(f'{copy}.{name}', 0)}"
              for copy in reset.COPIES for name, width in reset.OUTPUTS.items()]
+    lines += [f"gate {copy} {gates.get(copy, 0)}" for copy in reset.COPIES]
     lines += [f"state {copy}.{state} {int(state in reached[copy])}"
               for copy in reset.COPIES for state in reset.STATES]
     return lines + ([end] if end else [])
@@ -32,14 +34,31 @@ def write(tmp_path, lines):
 # ------------------------------------------------------------------------------
 
 def test_clean_log_counts_nothing(tmp_path):
-    counts, reached = reset.read_log(write(tmp_path, log_lines()))
-    assert len(counts) == 36
+    counts, reached, gates = reset.read_log(write(tmp_path, log_lines()))
+    assert len(counts) == 42
     assert sum(counts.values()) == 0
     assert reached == reset.EXPECTED
+    assert gates == {"offset": 0, "aligned": 0, "still": 0}
+
+
+def test_gate_errors_are_read_by_copy(tmp_path):
+    _, _, gates = reset.read_log(write(tmp_path, log_lines(gates={"aligned": 7, "still": 1})))
+    assert gates == {"offset": 0, "aligned": 7, "still": 1}
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: [line for line in lines if line != "gate still 0"],             # missing
+    lambda lines: lines[:1] + ["gate aligned 0"] + lines[1:],                      # twice
+    lambda lines: [line.replace("gate offset 0", "gate offset x") for line in lines],
+    lambda lines: [line.replace("gate offset 0", "gate other 0") for line in lines],
+])
+def test_garbled_gate_lines_fail(tmp_path, change):
+    with pytest.raises(ResetError):
+        reset.read_log(write(tmp_path, change(log_lines())))
 
 
 def test_unknown_bits_add_up_by_output(tmp_path):
-    counts, _ = reset.read_log(write(tmp_path, log_lines({"offset.prdata": 3, "still.lvl": 2})))
+    counts, _, _ = reset.read_log(write(tmp_path, log_lines({"offset.prdata": 3, "still.lvl": 2})))
     assert counts["offset.prdata"] == 3
     assert counts["still.lvl"] == 2
     assert counts["still.prdata"] == 0
@@ -47,7 +66,7 @@ def test_unknown_bits_add_up_by_output(tmp_path):
 
 
 def test_one_unknown_output_bit_counts(tmp_path):
-    counts, _ = reset.read_log(write(tmp_path, log_lines({"still.en": 1})))
+    counts, _, _ = reset.read_log(write(tmp_path, log_lines({"still.en": 1})))
     assert sum(counts.values()) == 1
     assert [name for name, value in counts.items() if value] == ["still.en"]
 
@@ -58,7 +77,7 @@ def test_one_unknown_output_bit_counts(tmp_path):
 
 def test_states_are_read_by_copy(tmp_path):
     reached = {"offset": {"PRESET", "SEARCH"}, "aligned": {"LOCKED"}, "still": set()}
-    _, read = reset.read_log(write(tmp_path, log_lines(reached=reached)))
+    _, read, _ = reset.read_log(write(tmp_path, log_lines(reached=reached)))
     assert read == reached
 
 

@@ -48,32 +48,45 @@ module cueva_logic_tb;
   logic        s;
   logic        locked;
   logic        fail;
+  logic        open;
+  logic        pd;
+  logic        win;
+  logic        late;
+  logic        clk_valid;
   logic        model_fb;
   logic        logic_fb;
   real         vctrl;
 
   /* verilator lint_off PINCONNECTEMPTY */
   cueva_pll #(
-    .START_V (`RUN_START_V)
+    .START_V   (`RUN_START_V),
+    .WINDOW_S  (`RUN_WINDOW_S)
   ) model (
-    .refclk  (refclk),
-    .en      (en),
-    .t       (t),
-    .cal     (cal),
-    .lvl     (lvl),
-    .b       (b),
-    .p       (p),
-    .s       (s),
-    .clk     (),
-    .fb      (model_fb),
-    .vctrl   (vctrl)
+    .refclk    (refclk),
+    .en        (en),
+    .t         (t),
+    .cal       (cal),
+    .lvl       (lvl),
+    .b         (b),
+    .p         (p),
+    .s         (s),
+    .open      (open),
+    .clk       (),
+    .clk_valid (clk_valid),
+    .win       (win),
+    .late      (late),
+    .fb        (model_fb),
+    .vctrl     (vctrl)
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
   cueva_ctrl dut (
-    .refclk  (refclk),
-    .fb      (logic_fb),
-    .rst_n   (rst_n),
+    .refclk    (refclk),
+    .fb        (logic_fb),
+    .rst_n     (rst_n),
+    .win       (win),
+    .late      (late),
+    .clk_valid (clk_valid),
     .psel    (psel),
     .penable (penable),
     .pwrite  (pwrite),
@@ -90,23 +103,49 @@ module cueva_logic_tb;
     .p       (p),
     .s       (s),
     .locked  (locked),
-    .fail    (fail)
+    .fail    (fail),
+    .open    (open),
+    .pd      (pd)
   );
 
   `include "cueva_log.svh"
 
   // ------------------------------------------------------------------------------
-  // Feedback as the logic sees it
+  // Feedback
   // ------------------------------------------------------------------------------
+  // The PFD and the logic share the model's feedback line, so an edge added,
+  // masked or driven by the testbench reaches both, as it would on the chip.
   logic direct    = 1'b0;
   logic direct_fb = 1'b0;
   logic open_fb   = 1'b0;
-  logic extra     = 1'b0;
-  logic mask      = 1'b0;
   logic open_loop;
 
   assign open_loop = `RUN_OPEN_ERROR != 0.0 && en === 1'b1;
-  assign logic_fb  = direct ? direct_fb : open_loop ? open_fb : (model_fb & ~mask) | extra;
+  assign logic_fb  = model_fb;
+
+  always @(direct or direct_fb or open_loop or open_fb) begin
+    model.fb_free   = direct || open_loop;
+    model.fb_source = direct ? direct_fb : open_fb;
+  end
+
+  // edges added after, or masked from, the divider's own output
+  task automatic add_fb_edges(input integer count);
+    repeat (count) begin
+      @(negedge model.fb_div);
+      #(PERIOD / 8.0);
+      model.fb_extra = 1'b1;
+      #(PERIOD / 16.0);
+      model.fb_extra = 1'b0;
+    end
+  endtask
+
+  task automatic mask_fb_edges(input integer count);
+    @(negedge model.fb_div);
+    model.fb_mask = 1'b1;
+    repeat (count) @(posedge model.fb_div);
+    @(negedge model.fb_div);
+    model.fb_mask = 1'b0;
+  endtask
 
   // ------------------------------------------------------------------------------
   // Reference
@@ -147,13 +186,28 @@ module cueva_logic_tb;
     if (span[NOW] > span[HIGH]) span[HIGH] = span[NOW];
   end
 
+  // largest PFD pair difference, either sign
+  real pair_peak = 0.0;
+
+  always @(model.pfd.difference)
+    if (model.pfd.difference > pair_peak || -model.pfd.difference > pair_peak)
+      pair_peak = model.pfd.difference > 0.0 ? model.pfd.difference : -model.pfd.difference;
+
+  // Each mark closes a span: vctrl's extremes, the spine's fastest cycle and
+  // the largest pair difference since the mark before.
   task automatic mark(input integer kind);
     log_value("mark_time", $realtime);
     log_value("mark_kind", kind);
     log_value("span_min", span[LOW] > span[HIGH] ? vctrl : span[LOW]);
     log_value("span_max", span[LOW] > span[HIGH] ? vctrl : span[HIGH]);
+    log_value("spine_max_hz", model.spine.r[model.spine.FASTEST]);
+    log_value("spine_at", model.spine.r[model.spine.AT]);
+    log_value("spine_cycles", model.spine.r[model.spine.CYCLES]);
+    log_value("pair_peak", pair_peak);
     span[LOW]  = vctrl;
     span[HIGH] = vctrl;
+    pair_peak  = 0.0;
+    model.spine.restart();
   endtask
 
   // ------------------------------------------------------------------------------
@@ -169,6 +223,7 @@ module cueva_logic_tb;
   always @(negedge locked)  if (rst_n) begin losses = losses + 1; mark(UNLOCK); end
   always @(posedge fail)    mark(FAIL);
   always @(posedge cal)     if (rst_n) log_value("cal_rise", $realtime);
+  always @(negedge clk_valid) log_value("gate_close", $realtime);
 
   // feedback edges after the first missing reference edge, while the reference is stopped
   always @(posedge model_fb)
@@ -240,20 +295,27 @@ module cueva_logic_tb;
     wait (rst_n === 1'b1 && cal === 1'b1 && lvl === 2'b10);
     repeat (`RUN_INJECT_AFTER) @(posedge refclk);
     log_value("inject_time", $realtime);
-    repeat (`RUN_COUNT_ERROR > 0 ? `RUN_COUNT_ERROR : 0 - (`RUN_COUNT_ERROR)) begin
-      @(negedge model_fb);
-      if (`RUN_COUNT_ERROR > 0) begin
-        #(PERIOD / 8.0);
-        extra = 1'b1;
-        #(PERIOD / 16.0);
-        extra = 1'b0;
-      end else begin
-        mask = 1'b1;
-        @(negedge model_fb);
-        mask = 1'b0;
-      end
-      @(posedge model_fb);
-    end
+    if (`RUN_COUNT_ERROR > 0) add_fb_edges(`RUN_COUNT_ERROR);
+    else                      mask_fb_edges(0 - (`RUN_COUNT_ERROR));
+  end
+
+  // ------------------------------------------------------------------------------
+  // Two band moves
+  // ------------------------------------------------------------------------------
+  // Edges added to the first 0.3 vdd count make the margin check move the band
+  // one code slower, and edges masked from the next 0.7 vdd count move it back,
+  // so calibration ends in its own band after two moves.
+  initial if (`RUN_MOVE_EDGES > 0) begin
+    wait (rst_n === 1'b1 && cal === 1'b1 && lvl === 2'b01);
+    repeat (`RUN_INJECT_AFTER) @(posedge refclk);
+    log_value("inject_time", $realtime);
+    add_fb_edges(`RUN_MOVE_EDGES);
+    wait (lvl === 2'b10);
+    wait (lvl === 2'b01);
+    wait (lvl === 2'b10);
+    repeat (`RUN_INJECT_AFTER) @(posedge refclk);
+    log_value("inject_time", $realtime);
+    mask_fb_edges(`RUN_MOVE_EDGES);
   end
 
   // ------------------------------------------------------------------------------
@@ -309,6 +371,28 @@ module cueva_logic_tb;
   end
 
   // ------------------------------------------------------------------------------
+  // Supply step
+  // ------------------------------------------------------------------------------
+  // supply.txt holds one line a sample, the time to the next sample and the
+  // ring's frequency change as a share, from the measured transfer of vdd.
+  task automatic supply_step;
+    integer handle;
+    integer read;
+    real    span_s;
+    real    share;
+
+    handle = $fopen("supply.txt", "r");
+    if (handle == 0) $fatal(1, "can't open supply.txt");
+    read = $fscanf(handle, "%f %f\n", span_s, share);
+    while (read == 2) begin
+      model.osc.hook[model.osc.DRIFT] = 1.0 + share;
+      #(span_s);
+      read = $fscanf(handle, "%f %f\n", span_s, share);
+    end
+    $fclose(handle);
+  endtask
+
+  // ------------------------------------------------------------------------------
   // Action after lock
   // ------------------------------------------------------------------------------
   task automatic act;
@@ -332,22 +416,50 @@ module cueva_logic_tb;
     if (`RUN_FB_ERROR != 0.0)
       fb_period = PERIOD / (1.0 + `RUN_FB_ERROR);
 
-    // one feedback edge added or removed as the logic sees it
+    // one feedback edge added or removed on the shared feedback line
+    // An added edge comes SLIP_AT of a reference period after the line's
+    // rising edge, which must fall in its low half.
     if (`RUN_SLIP > 0) begin
-      @(negedge model_fb);
-      #(PERIOD / 8.0);
+      @(posedge model.fb_div);
+      #(`RUN_SLIP_AT * PERIOD);
       log_value("slip_time", $realtime);
-      extra = 1'b1;
+      model.fb_extra = 1'b1;
       #(PERIOD / 16.0);
-      extra = 1'b0;
+      model.fb_extra = 1'b0;
     end
     if (`RUN_SLIP < 0) begin
-      @(negedge model_fb);
-      mask = 1'b1;
-      @(posedge model_fb);
+      @(negedge model.fb_div);
+      model.fb_mask = 1'b1;
+      @(posedge model.fb_div);
       log_value("slip_time", $realtime);
-      @(negedge model_fb);
-      mask = 1'b0;
+      @(negedge model.fb_div);
+      model.fb_mask = 1'b0;
+    end
+
+    // one reference edge added or removed at the PFD alone, the logic's clock untouched
+    if (`RUN_REF_SLIP > 0) begin
+      @(posedge refclk);
+      #(`RUN_SLIP_AT * PERIOD);
+      log_value("slip_time", $realtime);
+      model.ref_extra = 1'b1;
+      #(PERIOD / 16.0);
+      model.ref_extra = 1'b0;
+    end
+    if (`RUN_REF_SLIP < 0) begin
+      @(negedge refclk);
+      model.ref_mask = 1'b1;
+      @(posedge refclk);
+      log_value("slip_time", $realtime);
+      @(negedge refclk);
+      model.ref_mask = 1'b0;
+    end
+
+    // supply step, as the ring's frequency share that it gives over time
+    if (`RUN_SUPPLY) begin
+      log_value("supply_time", $realtime);
+      fork
+        supply_step();
+      join_none
     end
 `ifdef RUN_LATER
     model.osc.later_fit = `LATER_FIT;
@@ -439,6 +551,9 @@ module cueva_logic_tb;
     log_value("out_t", t);
     log_value("out_locked", locked);
     log_value("out_fail", fail);
+    log_value("out_open", open);
+    log_value("out_pd", pd);
+    log_value("out_valid", clk_valid);
     log_value("end_cycles", cycles);
     read_word("read_ratio", 8'h00);
     read_word("read_status", 8'h08);

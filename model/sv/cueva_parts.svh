@@ -4,15 +4,18 @@
 `ifndef CUEVA_PARTS_SVH
 `define CUEVA_PARTS_SVH
 
-`define CUEVA_PFD(NAME, REFCLK, FB, EN, UP, DN) \
+`define CUEVA_PFD(NAME, REFCLK, FB, EN, UP, DN, WIN, LATE, WINDOW) \
   cueva_pfd #( \
-    .RESET_S      (`CUEVA_RESET_S) \
+    .RESET_S      (`CUEVA_RESET_S), \
+    .WINDOW_S     (WINDOW) \
   ) NAME ( \
     .refclk       (REFCLK), \
     .fb           (FB), \
     .en           (EN), \
     .up           (UP), \
-    .dn           (DN) \
+    .dn           (DN), \
+    .win          (WIN), \
+    .late         (LATE) \
   );
 
 `define CUEVA_PUMP_FILTER(NAME, START, UP, DN, T, CAL, LVL, VCTRL) \

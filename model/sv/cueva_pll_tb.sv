@@ -20,19 +20,24 @@ module cueva_pll_tb;
 
   /* verilator lint_off PINCONNECTEMPTY */
   cueva_pll #(
-    .START_V (`RUN_START_V)
+    .START_V   (`RUN_START_V),
+    .WINDOW_S  (`RUN_WINDOW_S)
   ) dut (
-    .refclk  (refclk),
-    .en      (en),
-    .t       (t),
-    .cal     (cal),
-    .lvl     (lvl),
-    .b       (b),
-    .p       (p),
-    .s       (s),
-    .clk     (),
-    .fb      (fb),
-    .vctrl   ()
+    .refclk    (refclk),
+    .en        (en),
+    .t         (t),
+    .cal       (cal),
+    .lvl       (lvl),
+    .b         (b),
+    .p         (p),
+    .s         (s),
+    .open      (1'b0),
+    .clk       (),
+    .clk_valid (),
+    .win       (),
+    .late      (),
+    .fb        (fb),
+    .vctrl     ()
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
