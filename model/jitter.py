@@ -44,6 +44,8 @@ CELL_SWEEP       = "dec 1 1e5 1e8"
 NOISE_SWEEP      = "dec 10 1e5 1e8"
 STATIC_HZ        = 1e3         # .ac frequency of the bias gains
 SUM_TOLERANCE    = 0.01        # devices against the output of a .noise run
+TAIL_START       = 0.1         # V, nodeset of the held cell's tail
+HELD_CURRENT_MAX = 10e-3       # A, held output's current beyond any tail current of the ring
 
 NOTE = ("Estimate from the ring's impulse sensitivity and .noise at frozen bias points, not a noise simulation. "
         "It leaves out PFD and divider edge noise, reference noise, converter noise, band switch noise "
@@ -737,10 +739,17 @@ def cell_body(points):
         "Hs ss sp Von 1",
     ]
 
-    # per point: .noise into outp, outn and their sum, then the static gains of vbn and vbp
+    # With both outputs held the tail is the cell's only free node, and at some held points
+    # Newton settles on a nonphysical solution (amperes through the held outputs, and a
+    # noise 300 times the ring's own) unless it starts near the tail's level.
+    lines += [f".nodeset v(xcell.tail)={TAIL_START}"]
+
+    # per point: the operating point, .noise into outp, outn and their sum, then the static
+    # gains of vbn and vbp
     steps = []
     for j, point in enumerate(points):
         steps += [f"alter V{source} dc = {point[key]:.6f}" for source, key in HELD]
+        steps += ["op", f"write cell{j:02d}op.raw i(vop) i(von)", "destroy all"]
         for output in "pns":
             steps += [f"noise v(s{output}) Vip {CELL_SWEEP} 1", "setplot noise1",
                       f"write cell{j:02d}{output}.raw all", "destroy all"]
@@ -752,6 +761,15 @@ def cell_body(points):
     return "\n".join(lines + [control(*steps)])
 
 
+def held_currents(vectors, point):
+    """The held cell's output currents at one bias point, refused where the solution is not physical."""
+    currents = [column(vectors, name)[0].real for name in ("i(vop)", "i(von)")]
+    if any(not math.isfinite(value) or abs(value) > HELD_CURRENT_MAX for value in currents):
+        raise JitterError(f"cell point {point}: the operating point puts {max(currents, key=abs):.3g} A "
+                          f"through a held output, more than {HELD_CURRENT_MAX:g} A")
+    return currents
+
+
 def ring_noise(sim, samples, points):
     """(white, flicker per frequency, frequencies, (vbn gain, vbp gain)) of the whole ring.
 
@@ -759,8 +777,10 @@ def ring_noise(sim, samples, points):
     cell is the last stage, and the three before it see the same waveforms later
     in the cycle. The ISF of on is that of op half a cycle on, by symmetry.
     """
-    files = [f"cell{j:02d}{name}.raw" for j in range(len(points)) for name in ("p", "n", "s", "bn", "bp")]
+    files = [f"cell{j:02d}{name}.raw" for j in range(len(points)) for name in ("op", "p", "n", "s", "bn", "bp")]
     sim.run("jitter_cell", cell_body(points), files)
+    for j in range(len(points)):
+        held_currents(read_raw(sim.folder / f"cell{j:02d}op.raw"), j)
     weights = [(periodic_value(samples, j / len(points)), periodic_value(samples, j / len(points) + 0.5))
                for j in range(len(points))]
 

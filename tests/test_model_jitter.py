@@ -354,6 +354,24 @@ def test_ac_raw_reads_complex_values(tmp_path):
         jitter.column(vectors, "i(vbn)")
 
 
+def test_held_currents_of_a_physical_point_pass():
+    vectors = [("i(vop)", [complex(-7.49e-5, 0)]), ("i(von)", [complex(7.38e-5, 0)])]
+    assert jitter.held_currents(vectors, 0) == pytest.approx([-7.49e-5, 7.38e-5])
+
+
+# a nonphysical solution seen at ff with passives +20%, 3.2e8 A, on either output
+@pytest.mark.parametrize("currents", [(3.18e8, 7.4e-5), (-7.4e-5, -3.18e8), (2e-2, 1e-4), (float("nan"), 1e-4)])
+def test_held_currents_beyond_any_tail_fail(currents):
+    vectors = [("i(vop)", [complex(currents[0], 0)]), ("i(von)", [complex(currents[1], 0)])]
+    with pytest.raises(JitterError, match="cell point 13"):
+        jitter.held_currents(vectors, 13)
+
+
+def test_held_currents_missing_a_vector_fail():
+    with pytest.raises(JitterError):
+        jitter.held_currents([("i(vop)", [complex(1e-5, 0)])], 0)
+
+
 BAD_NOISE = {
     "garbled": noise_raw(with_value(NOISE_POINTS, 1, 5, "4.0e-1x")),
     "short": noise_raw(NOISE_POINTS[:1], announced=2),
