@@ -70,13 +70,9 @@ LOOP_SPECS       = {"bandwidth_low": "min", "bandwidth_high": "max", "peaking": 
 COUNT_TICK_S     = 200e-12         # model tick of the cases whose figures are whole counts and cycles
 
 
-# Cases that miss for a known reason. Each still runs, and one that passes must be taken off the list.
-LISTED_MISSES = {
-    "bandwidth_ff-hot-low_to_ff": "a band chosen at ff-hot-low runs low on its curve at ff, where Kvco is a "
-                                  "fraction of that at calibration: 4.16 MHz and 1.50 dB at N = 11, band 25, "
-                                  "code 15 on the committed fits (Bandwidth falls below 5 MHz after a change from "
-                                  "ff-hot-low to ff, section 1)",
-}
+# Cases that miss for a known reason, with the reason. Each still runs, and one that passes must be taken
+# off the list.
+LISTED_MISSES = {}
 
 
 class BenchError(Exception):
@@ -328,6 +324,21 @@ def span_between(result, first_kind, second_kind):
     if not starts or not stops:
         return None, None
     return logic_run.vctrl_range(rows, starts[0], stops[0])
+
+
+def final_pairs(windows):
+    """(C3, C7) of the last pair of gain counts in each try, a try starting at each run of search counts."""
+    finals, pair, low = [], None, None
+    for window in windows + [{"cycles": 64, "lvl": 0, "count": 0}]:
+        if window["cycles"] == 64:
+            if pair is not None:
+                finals.append(pair)
+            pair, low = None, None
+        elif window["lvl"] == 1:
+            low = window["count"]
+        elif window["lvl"] == 2 and low is not None:
+            pair, low = (low, window["count"]), None
+    return finals
 
 
 def tries_seen(result):
@@ -943,13 +954,13 @@ class Bench:
         band = cueva_model.calibrated_band(params, n)
         f_max = (linear.f_ring(params, band, 0.5 * vdd) + linear.f_ring(params, band, 0.7 * vdd)) / 2
         result = self.run("divider_drops", params, n, changes={"div.f_max_hz": f_max}, limit_cycles=FAIL_LIMIT)
-        gains = [window for window in result["windows"] if window["cycles"] == 128]
-        pairs = [(low["count"], high["count"]) for low, high in zip(gains, gains[1:])
-                 if low["lvl"] == 1 and high["lvl"] == 2]
-        dropped = bool(pairs) and all(c7 <= c3 for c3, c7 in pairs)
+        # The margin check may move the band before the trim rule sees the difference, so each try
+        # is judged on its last pair of gain counts.
+        finals = final_pairs(result["windows"])
+        dropped = len(finals) == TRIES and all(c7 <= c3 for c3, c7 in finals)
         passed = dropped and result["fail"] and not result["releases"] and result["end"]["en"] == 0
-        self.record("divider_drops", passed, {"f_max_ghz": f_max / 1e9, "pairs": len(pairs),
-                                              "d_max": max((c7 - c3 for c3, c7 in pairs), default=0),
+        self.record("divider_drops", passed, {"f_max_ghz": f_max / 1e9, "tries": len(finals),
+                                              "d_max": max((c7 - c3 for c3, c7 in finals), default=0),
                                               "fail": int(result["fail"])})
 
     # bands chosen at one temperature end and run at the other

@@ -240,6 +240,17 @@ def test_release_counts_spread_over_one_period():
     assert logic.release_counts(10)[4] == 5
 
 
+def test_final_pairs_take_the_last_pair_of_each_try():
+    def gain(lvl, count):
+        return {"cycles": 128, "lvl": lvl, "count": count}
+
+    search = {"cycles": 64, "lvl": 0, "count": 60}
+    windows = [search, search, gain(1, 100), gain(2, 123), gain(1, 113), gain(2, 135), gain(1, 127), gain(2, 115),
+               search, gain(1, 101), gain(2, 99), search, gain(1, 90)]
+    assert logic.final_pairs(windows) == [(127, 115), (101, 99)]
+    assert logic.final_pairs([search, gain(2, 99), gain(1, 90)]) == []
+
+
 def test_tries_count_first_trials():
     first = {"band": 16, "cycles": 64, "lvl": 0, "count": 10}
     other = {"band": 0, "cycles": 128, "lvl": 1, "count": 90}
@@ -354,7 +365,7 @@ def test_unknown_listed_name_fails():
 
 
 def test_committed_list_names_a_reason():
-    assert set(logic.LISTED_MISSES) == {"bandwidth_ff-hot-low_to_ff"}
+    assert set(logic.LISTED_MISSES) == set()
     assert all(reason and "\n" not in reason for reason in logic.LISTED_MISSES.values())
 
 

@@ -33,3 +33,11 @@ With the ring scaled by 3 and the trim constant at 760, the logic bench
 (`signoff sim signoff/cueva.toml logic -j 1`, run folder not kept) gives 4.16 MHz and 1.50 dB at
 N = 11, band 25, code 15 for this case, and 12.55 to 14.82 MHz for `bandwidth_ss-cold_to_ss`. The
 case stays listed.
+
+## 4. On the fits of the replica with the supply-independent reference
+
+On the fits committed with that replica (the ff and ff-hot-low fits of 4b02e4b), the logic bench
+(`python3 benches/logic.py --only bandwidth`, run folder not kept) gives 11.70 to 13.74 MHz with at
+most 0.70 dB for this case (least at N = 18, band 14, code 16), so it passes and is no longer listed.
+The fits changed, not the logic, which still does not trim again after lock, so a later fit can
+bring the miss back.
