@@ -171,7 +171,7 @@ module cueva_logic_tb;
   always @(posedge refclk) if (rst_n) cycles = cycles + 1;
 
   // ------------------------------------------------------------------------------
-  // vctrl extremes between marks
+  // Figures between marks
   // ------------------------------------------------------------------------------
   // The extremes sit in a real array, which Icarus reads faster than a real
   // variable, since vctrl moves at every model tick.

@@ -10,8 +10,8 @@ The built benches are given in the following table.
 
 | Bench | Cells | Figures |
 |---|---|---|
-| logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, cpu_min |
-| reset | none, runs the RTL | unknowns, state_errors, cpu_min |
+| logic | none, runs the RTL with the model on committed fits | failures, listed_misses, cases, lock_us_max, spine_overclock_pct, cpu_min |
+| reset | none, runs the RTL | unknowns, state_errors, gate_errors, cpu_min |
 | flow | none, runs the logic through the stock OpenROAD flow | violations, antenna_violations, setup_slack_ns, hold_slack_ns, setup and hold slack of each corner, slew_violations, capacitance_violations, constraint_warnings, cells, cpu_min |
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), pump_shift_pct, rows, trim_failures, jitter_ps with its band and sources, jitter_devices_ps, jitter_supply_ps, jitter_bN_ps of each band, supply_step_ps and supply_sensitivity with their bands, supply_bN_* of each band, supply_cpu_min, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
@@ -531,48 +531,92 @@ The logic bench (`benches/logic.py`) runs the RTL of `rtl/` with the SystemVeril
 Icarus (`model/logic_run.py`, testbench `model/sv/cueva_logic_tb.sv`) at a 50 ps tick, and the
 eleven cases whose lines print only counts, cycles and register reads (the open loops,
 aligned_jitter, frequency_error and the refused RATIO writes) at 200 ps (note "Logic bench CPU
-time in Icarus"). It takes
-the model's parameters from the committed fits in `model/fits/`, which `make fits` writes from the
-model bench at tt, ss, ff and the four crossings with the checksum of every block file. The bench
-fails when a fits file is missing or a block has changed since its fits were made. Each case
-judges itself, prints one line with its figures, and counts in failures when it misses. The cases
-are given in the following table.
+time in Icarus"). It takes the model's parameters from the committed fits in `model/fits/`, which
+`make fits` writes from the model bench at tt, ss, ff and the four crossings with the checksum of
+every block file. The bench fails when a fits file is missing or a block has changed since its fits
+were made.
+
+The model mirrors the analog top. Its PFD gives win and late (CUEVA logic, section 4) for a window
+that each case sets, and a gate passes the ring's clock to the spine while open AND win, taken while
+the clock is low. The divider counts the ungated clock. The PFD and the logic share one feedback
+line, on which the testbench can add or mask edges, and the testbench can add or mask edges at the
+PFD's reference input alone. A monitor keeps the highest frequency of a whole cycle that the gate
+passed, between each two marks of the run. Each case runs with the window at 70 ps, its narrowest,
+which is the hard case for reaching and holding lock, except the open loops, the slips, the
+reference stop, the relock, drift and temperature cases and frequency_error, which run at 110 ps,
+its widest, the hard case for a false lock and for the gate.
+
+Each case judges itself, prints one line with its figures, and counts in failures when it misses.
+The cases are given in the following table.
 
 | Cases | What passes |
 |---|---|
 | cold_CORNER_nN, 33 | lock within 10 us from 0 V, vctrl inside 0.25 to 0.75 vdd after release, the band of the rule replayed on the logic's own counts, the model's band unless a count lies one edge from a decision, the trim of the rule, and every count within one edge of the fit's |
+| moves_FIT, 7 | on every committed fit, a cold start whose first two margin checks are made to move the band one code slower and back ends in the model's band with two moves and locks within 10 us, vctrl inside the window |
 | range_top/bottom_beyond/inside, 4 | 1% beyond the calibratable range fails after three tries with en low, 1% inside locks |
 | refused_p4, p11, p10_s1 | pslverr, ratio_error, RATIO and the p and s outputs unchanged, no restart |
 | refused_trim0 | an OVERRIDE write of trim 0 with trim_en while locked gives pslverr, OVERRIDE reads 0, no restart, lock and the rule's trim kept |
-| aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks 1025 to 1028 cycles after release and holds 1000 cycles |
-| frequency_error | a 1% feedback error after lock is reported as loss within 104 cycles (1/0.01 and the 4 of a slip) |
+| aligned_jitter | feedback driven at the reference with seeded ±5 ps jitter locks 69 to 70 cycles after release and holds 1000 cycles |
+| frequency_error | a 1% feedback error after lock is reported as loss within (W + 5 ps) / (e T) + 1 cycles and the slip bound below |
 | open_plus1, minus1, plus0.2, minus0.2, plus0.1, minus0.1 | feedback that runs 1%, 0.2% or 0.1% off whenever the loop is released never locks and ends in FAIL after three tries |
-| slip_added, slip_removed | one feedback edge added or removed after lock is reported as loss within 4 cycles |
+| slip_added, slip_removed, ref_added, ref_removed | one edge added to or removed from the shared feedback line, or at the PFD's reference input, after lock at the 5 GHz channel: loss within 2W / T + 4.5 cycles, the gate closed within 2W and one ring period, and lock again in the same band within 512 cycles |
 | count_error_plus2, minus2 | trim follows the counts read, loop gain within 0.8 to 1.25 of the uninjected run, lock |
 | band_span_edge | a target 0.48 S below a band's centre ends in another band that keeps 10% margin, and locks |
 | band_centre | a target 0.48 of a step below a band's centre keeps that band |
-| divider_drops | a divider that drops pulses gives C7 - C3 of 0 or less and calibration fails |
-| temp_A_to_B, 4 | bands chosen on one temperature end's fits hold lock on the other's |
+| divider_drops | a divider that drops pulses leaves C7 - C3 of 0 or less in the last gain pair of each of three tries, and calibration fails |
+| temp_A_to_B, 4 | bands chosen on one temperature end's fits hold or regain lock on the other's |
 | bandwidth_A_to_B, 4 | on every channel, band and every reachable trim code of one temperature end's fits give 5 to 15 MHz and at most 1.5 dB on the other's |
-| reference_stop | a reference stopped for 1 us drops lock within 8 feedback edges, vctrl stays inside the window, relock |
-| drift_plus10, minus10 | a ±10% ring drift after lock on the channel nearest a window end keeps vctrl inside the window |
+| reference_stop | a reference stopped for 1 us drops lock within 8 feedback edges and closes the gate within 2W and one ring period of the first missing edge, vctrl stays inside the window, and lock comes back in the same band within 512 cycles of the reference |
+| relock_recalibrated | a ring that drifts 25% slow after lock on the channel nearest a window end loses lock, is not reacquired in its band, is calibrated again and locks, vctrl inside the window after the new lock |
+| drift_plus10, minus10 | a ±10% ring drift after lock on the channel nearest a window end keeps vctrl inside the window and ends locked |
 | release_phase_0 to 7 | lock at the largest accepted frequency error from eight release phases |
+| supply_step_tt, ss, ff | a 20 mV step of vdd in 1 ns (+20 mV at tt and ss, -20 mV at ff), 250 cycles after lock at the 5 GHz channel, keeps lock |
+
+The two-move cases take, on each fit, the channel whose ring starts farthest from it at release
+among those whose search and calibration end in one band whichever way each count reads by an
+edge. Edges are added to the first 0.3 vdd count, so that the margin check finds the band short at
+its low end and moves it one code slower, and as many are masked from the next 0.7 vdd count, so
+that it moves back. The number is chosen from the fit's counts, one edge either way, to clear each
+threshold by 3 edges while the other end of the same band keeps its margin.
+
+The supply cases drive the ring's frequency through the transfer from vdd to the ring that the
+model bench measures in each band where the 5 GHz channel's calibration can end (section 1.7).
+`make fits` keeps each band's transfer in the fit, and the case fails when the fit of its corner
+has none for the band that the logic chose. The ring's own frequency after the step, K(f) times
+the step's spectrum taken back to time over 1.75 us at 0.25 ns, scales the model ring from the
+action on, and the loop and the logic answer it. Each case prints the largest pair difference at
+the PFD after the step (peak_ps), beside the linear model's supply_step of the model bench.
+
+spine_overclock_pct is the highest spine frequency of all the cases whose feedback comes from the
+model's ring, as a share above the case's channel (N times its reference), and the case that gave
+it is printed. The open loops and the cases with feedback driven by the testbench are left out,
+since their loop does not close around the ring. The row spine_overclock holds it to 2%. The row
+spine_overclock_slips holds the same figure of a rerun of the bench with `at = {slips_only = [1]}`,
+which runs the four slip cases alone (0.06 CPU minutes). The logic fault aims at that row.
 
 Every count that the logic takes in a cold start is compared with the fractional count that the fit
 gives for its band and channel, 64 or 128 times the ring frequency over N fref. This covers the
 search count of each band tried and C3 and C7 of each band measured, over every try. The ring
 frequency is the fit's at the level that the preset ladder sets (`preset.levels_v`), because that
 level differs from the nominal share of vdd by enough to move a gain count (0.516 V in place of
-0.5145 V at ff and 0.7 vdd). A band that serves no channel runs at its least measured frequency, as
-in the model. A window holds either of the two whole counts around the fractional one, depending on
-the ring's phase at its start, so a count more than one edge from it fails the case, and count_dev
-is the largest difference. A window record that is missing a field, has the wrong length for its
-level or names a band without a fit fails the case, and so does a log without a search or gain
-count. A
-count that slipped by one edge can still lie within one edge of the fit's, so a single cold start
-may not show a slip, but the 33 together do. With the window of `band_search` one cycle long
-(65 cycles), 32 of the 33 cold starts failed, 14 of them on the counts alone. With the first counted
-cycle of `pump_trim` dropped, 29 failed, 24 of them on the counts alone.
+0.5145 V at ff and 0.7 vdd). A gain window opens 90 cycles after the ladder moves to its level, and
+vctrl is still settling then, so the ring is taken at the mean of vctrl over the window from the
+model's own filter and ladder, which starts at the level of the window before (0.8 mV above the
+0.3 vdd level at ss, 0.16 edge of C3 at N = 19). A band that serves no channel runs at its least
+measured frequency, as in the model. A window holds either of the two whole counts around the
+fractional one, depending on the ring's phase at its start, so a count more than one edge from it
+fails the case, and count_dev is the largest difference. A window record that is missing a field,
+has the wrong length for its level or names a band without a fit fails the case, and so does a log
+without a search or gain count. A count that slipped by one edge can still lie within one edge of
+the fit's, so a single cold start may not show a slip, but the 33 together do. With the window of
+`band_search` one cycle long (65 cycles), 32 of the 33 cold starts failed, 14 of them on the counts
+alone. With the first counted cycle of `pump_trim` dropped, 29 failed, 24 of them on the counts
+alone.
+
+The range cases need a fit of the slowest code at their bottom end, since a band that serves no
+channel runs at a constant bound that would count 64 near the last fitted band. They run on the
+first fit of tt, ff and the crossings whose every band carries a fit, which is ff-hot-low on the
+present fits.
 
 The bandwidth cases follow the temperature pairs of temp_A_to_B, in both directions. Each channel
 N = 10 to 20 is calibrated on the first fit in the band of the calibration model. Its gain counts,
@@ -584,27 +628,49 @@ the limits are read from the rows bandwidth_low, bandwidth_high and peaking of t
 
 A case listed in `LISTED_MISSES` with its reason is printed as a listed miss and counted in
 listed_misses instead of failures. It stays listed only while it misses, and a listed case that
-passes counts as a failure. bandwidth_ff-hot-low_to_ff is listed, because a band chosen at
-ff-hot-low runs low on its curve at ff: on the committed fits of the scaled ring the least bandwidth
-is 4.16 MHz with 1.50 dB at N = 11, band 25, code 15 (note "Bandwidth falls below 5 MHz after a
-change from ff-hot-low to ff"). band_centre was listed until the fits of the scaled ring, on which it
-passes (note "The band search can keep the farther code when the target lies near the middle of a
-step", section 3).
+passes counts as a failure. None is listed. bandwidth_ff-hot-low_to_ff was listed until the fits
+of the replica with the supply-independent reference, on which it gives 11.70 MHz and 0.70 dB at
+worst (note "Bandwidth falls below 5 MHz after a change from ff-hot-low to ff"). band_centre was
+listed until the fits of the scaled ring, on which it passes (note "The band search can keep the
+farther code when the target lies near the middle of a step", section 3).
+
+The bench on this commit (`python3 benches/logic.py --params DIR`, with the committed fits and the
+supply transfer of `signoff sim signoff/cueva.toml model --corner tt,ss,ff` on the same blocks added
+to the tt, ss and ff fits) passed all 88 cases in 1.31 CPU minutes. Its figures are given in the
+following table. On the committed fits alone, which carry no supply transfer yet, the three supply
+cases fail.
+
+| Figure | Value | Case |
+|---|---|---|
+| lock_us_max | 9.18 us | moves_ss-cold (N = 17, band 3) |
+| slowest cold start without a band move | 5.57 us | cold_ss_n17 |
+| spine_overclock_pct | 0.53% | temp_ss-cold_to_ss |
+| supply step peak at the PFD, tt, ss, ff | 9.9, 5.9, 16.7 ps | supply_step_CORNER (model bench: 8.6, 8.0, 17.3 ps) |
+| slipped edge to loss of lock | 3.37 to 4.00 cycles | slip and ref cases |
+| slipped edge to gate closed | 82 to 181 ps | slip and ref cases |
+| slipped edge to lock again | 74 to 164 cycles | slip and ref cases |
 
 ### 1.9 Reset
 
 The reset test (`benches/reset.py`, testbench `benches/sv/reset_tb.sv`) runs three copies of
-`cueva_ctrl` in Icarus with every input driven, and refused RATIO and OVERRIDE writes after reset.
-Two copies take their feedback from a behavioural oscillator whose frequency follows lvl and b, so
-that the search ends on band 15 or 16 and the gain counts pass the margin check. After release it runs 1%
-off the reference in the first copy, which must pass through PRESET, SEARCH, GAIN, RELEASE and
-ACQUISITION to FAIL and never lock. In the second it rises 0.1 ns after every reference edge, and
-that copy must reach LOCKED and never FAIL. The third copy's feedback is held at 0, so its feedback
-domain is defined by the asynchronous reset alone, and it must fail its gain counts into FAIL. The
-test runs until every copy has settled and 100 cycles more. Every output bit is checked for X or Z
-at each change from reset on, and the unknown bits are printed as unknowns. The states that each
-copy reached are printed, and state_errors counts those missed or reached against the copy's
-feedback.
+`cueva_ctrl` in Icarus with every input driven, refused RATIO and OVERRIDE writes after reset, and
+pd set for 50 cycles after them, which starts calibration again. Two copies take their feedback from
+a behavioural oscillator whose frequency follows lvl and b, so that the search ends on band 15 or
+16 and the gain counts pass the margin check. After release it runs 1% off the reference in the
+first copy, which must pass through PRESET, SEARCH, GAIN, RELEASE and ACQUISITION to FAIL and never
+lock. In the second it rises 0.1 ns after every reference edge, and that copy must reach LOCKED,
+lose one feedback edge 100 cycles later, pass through REACQUISITION to LOCKED again and never FAIL.
+The third copy's feedback is held at 0, so its feedback domain is defined by the asynchronous reset
+alone, and it must fail its gain counts into FAIL. Each copy's win and late come from a behavioural
+window of 0.11 ns a third of a period after each reference edge, and its clk_valid from open and
+win. The test runs until every copy has settled and 100 cycles more.
+
+Every output bit is checked for X or Z at each change from reset on, and the unknown bits are
+printed as unknowns. The states that each copy reached are printed, and state_errors counts those
+missed or reached against the copy's feedback. gate_errors counts the reference edges at which a
+copy's band is not 31 in reset or in a first preset, its open is high when the state is not LOCKED
+and was not at the edge before, or en, cal or open is high while pd is set. The gate fault and a
+copy of the RTL with band 0 in the first preset each gave over a thousand such edges.
 
 ### 1.10 Flow
 

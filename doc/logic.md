@@ -1,11 +1,13 @@
 # CUEVA logic
 
 The logic is written in `rtl/`, one module a file, with `cueva_ctrl` as its top and an APB3
-register block. After reset it presets the filter, searches the band, measures the band's gain,
-checks its margin, sets the pump trim, releases the loop and watches lock. It relocks up to three
-times before it parks in its fail state. Every output is defined by the asynchronous reset alone.
-`make lint` reads the RTL in Yosys and synthesises it without latches, and the reset test (bench
-`reset`) runs it in Icarus.
+register block. After reset it presets the filter in the slowest band, searches the band, measures
+the band's gain, checks its margin, sets the pump trim, releases the loop and watches lock on the
+PFD's phase window. It opens the output clock gate only while lock is declared. A lost lock is first
+reacquired in the same band and trim, and calibration runs again only when that fails. It
+calibrates up to three times before it parks in its fail state. Every output is defined by the
+asynchronous reset alone. `make lint` reads the RTL in Yosys and synthesises it without latches,
+and the reset test (bench `reset`) runs it in Icarus.
 
 ## 1. Modules
 
@@ -18,23 +20,25 @@ modules are listed in the following table.
 
 | Module | Duty |
 |---|---|
-| cueva_ctrl | top: registers to sequencer to analog codes |
-| sequencer | reset, preset, band search, gain measurement, band check, trim, release, lock watch, relock (3 tries, then fail) |
+| cueva_ctrl | top: registers to sequencer to analog codes, the synchronisers of win, late and clk_valid, the output gate enable |
+| sequencer | reset, preset, band search, gain measurement, band check, trim, release, lock watch, reacquisition, relock (3 tries, then fail), power-down |
 | band_search | 5-step binary search on 64-cycle counts at 0.5 vdd |
 | pump_trim | counts at 0.3 vdd and 0.7 vdd over 128 cycles; code = round(K / difference) |
-| lock_detect | lock after 1024 cycles of exactly one feedback edge each, loss at the first cycle without |
+| lock_detect | lock after 64 consecutive cycles with win high and exactly one feedback edge, loss at the first cycle without |
 | ref_watch | a stopped reference clears lock and holds the PFD in reset within 8 feedback cycles |
-| registers | APB3; P, S, overrides, status, results; a ratio outside 10 to 20 and a trim override of 0 are refused |
+| registers | APB3; P, S, overrides, power-down, status, results; a ratio outside 10 to 20 and a trim override of 0 are refused |
 | fb_count | feedback edge counter in Gray code and its crossing into the reference domain |
+| synchroniser | two flops on the rising or the falling clock edge |
 | reset_sync | asynchronous assertion and synchronous release of reset, one for each clock |
 
 ## 2. Band choice
 
 The search counts feedback edges over 64 reference cycles with vctrl preset to 0.5 vdd. A ring
 exactly on the channel gives 64 counts, so the target count is 64 for every channel. Code 0 is the
-fastest band. The search starts from code 0 and tries the bits from b4 down to b0, keeping each bit
-whose trial code still counts 64 or more. It therefore ends on the slowest code that still reaches
-the target. The next slower code (one higher) is then counted too, and the code whose count lies
+fastest band. In reset and in every first preset the band is code 31, the slowest, so the ring
+starts below every channel, and the search then runs with the output gate closed. The search starts
+from code 0 and tries the bits from b4 down to b0, keeping each bit whose trial code still counts 64
+or more. It therefore ends on the slowest code that still reaches the target. The next slower code (one higher) is then counted too, and the code whose count lies
 nearer to 64 is kept, the faster one on a tie. A plain search can otherwise stop a whole band step
 from the target, which leaves too little of the window for a 10% drift of ring frequency with
 temperature after calibration.
@@ -84,46 +88,73 @@ alone, and fall below 5 MHz at tt and ff.
 
 ## 4. Lock detection
 
-At lock the feedback edges sit by the rising reference edge, half a period from the falling edge on
-which the feedback count is sampled, so every reference cycle holds exactly one feedback edge.
-lock_detect declares lock after 1024 consecutive cycles of exactly one edge each, and a cycle with
-none or with two or more starts the run again. Over 1024 cycles a feedback clock that is off by a
-fraction e gives 1024 (1 + e) edges, rounded up or down by its phase. The run can therefore not be
-completed when the error is 1/1024 (0.098%) or more in either direction, whatever the phase, and a
-loop 0.1% off or more is never declared locked.
+The PFD reports on its win output whether the last pair of reference and feedback edges lay closer
+than its window W (70 to 110 ps at every corner), and on late whether the feedback edge came after
+the reference edge. The window is on the difference of the two edges, not on the width of the up
+and down pulses, which carry the reset pulse. win falls W after the first edge of a pair whose
+second edge has not come, without a clock, and it rises again only when a later pair lands inside
+the window. Both signals are settled well before the falling reference edge while the loop is near
+lock. late takes part in no decision of the logic and is read in STATUS.
 
-Once lock is declared, the first cycle that does not hold exactly one edge is a loss of lock. One
-feedback edge added or one missing gives such a cycle, and locked falls within 4 reference cycles
-of the slipped edge. That is up to one cycle to the next sample, one and a half through the Gray
-crossing to the detector's register and one for the sequencer's, 3.5 in all. A frequency error e
-after lock brings a feedback edge onto the sampling edge within 1/(2e) cycles.
+win and late are each taken by two flops on the falling reference edge, so the detector reads the
+pair of the rising edge one and a half cycles before. A change of either near the falling edge can
+leave the first flop metastable, and it then has a whole reference period to resolve before the
+second flop takes it. Such a change only moves its effect by one cycle. Lock needs 64 samples of
+win high in a row, so no lock is declared on one doubtful sample, and loss is reported one cycle
+later at worst. The two signals are never read as a pair.
 
-The tries are set back to 0 only once lock has held 2048 cycles. An open loop less than 0.098% off
-can hold one edge a cycle long enough to be declared locked, but when it is more than about 1/3072
-(0.033%) off it slips before the tries are cleared, so it still ends in FAIL after three tries.
+lock_detect counts a cycle as good when win was high and the cycle held exactly one feedback edge.
+The count of edges costs nothing, since the feedback counter is there for calibration, and it
+catches a PFD whose window reads high in error. Lock is declared after 64 good cycles in a row, and
+the first cycle that is not good is a loss of lock. A loop with a frequency error e moves its edges
+apart by e T in each reference period T, so it can stay inside a window of ±W for at most 2W / (e T)
+cycles. At W = 110 ps a loop 0.1% off drifts 4 ps a cycle and leaves the window within 55 cycles,
+and no error above 2W / (64 T) = 0.086% is ever declared locked. A slipped or added edge on either
+input opens a pair that can't close within the window, so win falls at once.
 
-Each count reaches the detector 2 cycles after a feedback edge by the rising reference edge, so the
-locked output rises 1026 cycles after the first edge of the run, and never sooner than 1025 cycles
-after release. Feedback aligned with the reference from the second cycle after release is therefore
-declared locked 1025 to 1028 cycles after release. The figures of the rule are given in the
-following table.
+The figures of the detector are given in the following table. The release-to-lock count holds two
+cycles for the first pair inside the window (the first reference edge after release pairs with no
+feedback edge), one and a half through the synchroniser, 64 in the detector, and one each for the
+sequencer and its locked flop.
 
 | Figure | Value |
 |---|---|
-| window, cycles of exactly one edge that declare lock | 1024 cycles |
-| least frequency error never declared locked | 1/1024 (0.098%) |
-| release to lock, feedback aligned from the second cycle after release | 1025 to 1028 cycles |
-| slipped feedback edge to loss of lock | 4 cycles at most |
+| good cycles in a row that declare lock | 64 |
+| least frequency error never declared locked, W = 110 ps | 0.086% |
+| release to lock, feedback aligned from the second cycle after release | 69 to 70 cycles |
+| slipped edge to loss of lock | 2W / T + 4.5 cycles at most (4.56 at W = 110 ps) |
 | release to a failed try when lock is not declared | 2048 cycles |
+| lost lock to a failed try when it is not reacquired | 512 cycles |
 | lock held before the tries are cleared | 2048 cycles |
 
-The logic bench must show that feedback 1%, 0.2% and 0.1% off in either direction whenever the loop
-is released never locks and ends in FAIL, that one edge added and one removed after lock are each
-reported as loss within the figure above, and that feedback aligned with the reference from release
-locks within its figure. It must also sweep the release phase across a reference period at the
-largest frequency error that pump_trim accepts, and declare lock in every case.
+## 5. Output gate and power-down
 
-## 5. Ports
+The analog top drives the clock spine through a glitch-free gate, while the prescaler keeps an
+ungated copy. The gate's enable is open AND win, taken into effect only while the clock is low, and
+its state is returned on clk_valid. The logic asserts open while lock is declared. win falling
+closes the gate at once, without the reference clock, since a missing or extra edge drives the pump
+for a whole reference period and moves the ring by 6.5 to 11% before the logic could react.
+
+The PFD raises win again on the next pair inside its window, which comes before the detector has
+seen the loss, while the ring can still be off its channel. open is therefore held in a flop that
+is set as lock is declared and that win clears asynchronously. It stays low until lock is declared
+anew after the loss. The clear is released as win rises, which may fall near a reference edge, but
+the flop's next value is then 0 as well, since a new lock needs 64 cycles of win high, so no
+recovery race can set it. The sequencer reads the flop through a synchroniser and treats a gate
+that win closed without the detector seeing it as a lost lock. While locked, the spine therefore
+sees no cycle faster than the channel plus 2% in any case of the logic bench.
+
+A lost lock is reacquired with band and trim held and the loop released (state REACQUISITION).
+When lock is declared again within 512 cycles the gate opens again, and otherwise the try fails
+and calibration starts from its first preset. After a slipped edge the loop model locks again
+within 74 to 164 cycles at tt, and 172 cycles after a reference that stopped for 1 us came back.
+A stopped reference is taken as a lost lock too, once it is back.
+
+pd powers down the ring, replica and pump. While it is set the sequencer is held in its first
+preset, en and cal are low, so the PFD is held in reset and the preset ladder is off, and the gate
+is closed. Clearing pd starts calibration from its first preset.
+
+## 6. Ports
 
 The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on the
 reference (PCLK is refclk and PRESETn is rst_n).
@@ -133,6 +164,9 @@ reference (PCLK is refclk and PRESETn is rst_n).
 | refclk | in | 1 | | 250 MHz reference, clocks the registers and the sequencer |
 | fb | in | 1 | | feedback from the counter, clocks the edge counter and the reference watch |
 | rst_n | in | 1 | | asynchronous reset, active low |
+| win | in | 1 | | PFD's last pair inside its window, asynchronous; taken on the falling reference edge through two flops, and clears open at once as it falls |
+| late | in | 1 | | PFD's last feedback edge after the reference edge, asynchronous; taken like win |
+| clk_valid | in | 1 | | state of the output gate, asynchronous; taken on the rising reference edge through two flops |
 | psel | in | 1 | | APB3 select |
 | penable | in | 1 | | APB3 enable |
 | pwrite | in | 1 | | APB3 write |
@@ -150,8 +184,10 @@ reference (PCLK is refclk and PRESETn is rst_n).
 | s | out | 1 | 0 | S of the counter |
 | locked | out | 1 | 0 | lock declared |
 | fail | out | 1 | 0 | calibration failed three times in a row |
+| open | out | 1 | 0 | output gate enable: set as lock is declared, cleared as lock is lost or at once when win falls |
+| pd | out | 1 | 0 | power-down of ring, replica and pump, from CONTROL |
 
-## 6. Registers
+## 7. Registers
 
 The registers are 32-bit words, listed in the following table. Reads of other addresses return 0.
 Writes to other addresses and to read-only registers are ignored without an error.
@@ -160,10 +196,11 @@ Writes to other addresses and to read-only registers are ignored without an erro
 |---|---|---|---|
 | 0x00 | RATIO | RW | [3:0] P (reset 10), [4] S (reset 0) |
 | 0x04 | OVERRIDE | RW | [4:0] band, [5] band_en, [12:8] trim, [13] trim_en (reset 0) |
-| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state |
-| 0x0C | RESULT | RO | [4:0] band, [12:8] trim, [17:16] band moves by the margin check |
+| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [6] clk_valid, [11:8] state, [12] win, [13] late |
+| 0x0C | RESULT | RO | [4:0] band (reset 31), [12:8] trim, [17:16] band moves by the margin check |
 | 0x10 | COUNTS | RO | [10:0] C3, [26:16] C7 of the last gain counts |
 | 0x14 | SEARCH | RO | [10:0] last 64-cycle count, [20:16] the band it was taken in |
+| 0x18 | CONTROL | RW | [0] pd (reset 0) |
 
 A RATIO write with P outside 5 to 10, or with P = 10 and S = 1, is refused. pslverr is then
 asserted, RATIO keeps its value and ratio_error is set. An accepted RATIO write clears ratio_error
@@ -173,22 +210,27 @@ refused, because code 0 turns the pump off and leaves the loop open. pslverr is 
 OVERRIDE keeps its value and calibration is not restarted. With band_en set the search is skipped and the
 override band is measured, and a short margin fails the try instead of moving the band. With
 trim_en set the override trim is used in place of the trim rule, while the gain counts and the
-margin check still run. RESULT holds the band of the last gain measurement and the trim in use.
+margin check still run. RESULT holds the band of the last gain measurement and the trim in use. A
+CONTROL write sets or clears pd and restarts nothing by itself. clk_valid, win and late in STATUS
+are the values of their synchronisers.
 
 The state field of STATUS takes the values in the following table. busy is set in every state but
-LOCKED and FAIL.
+LOCKED and FAIL. en and locked come from flops a cycle after the state, since a decode of the state
+can glitch as several of its bits change, and a glitch on en would reset the PFD and its window.
+cal is low while pd is set.
 
-| State | Name | en | cal | lvl |
-|---|---|---|---|---|
-| 0 | PRESET | 0 | 1 | 00 |
-| 1 | SEARCH | 0 | 1 | 00 |
-| 2 | GAIN | 0 | 1 | 01, then 10 |
-| 3 | RELEASE | 0 | 1 | 00 |
-| 4 | ACQUISITION | 1 | 0 | 00 |
-| 5 | LOCKED | 1 | 0 | 00 |
-| 6 | FAIL | 0 | 1 | 00 |
+| State | Name | en | cal | lvl | b |
+|---|---|---|---|---|---|
+| 0 | PRESET | 0 | 1 | 00 | 31, or the override band |
+| 1 | SEARCH | 0 | 1 | 00 | trial code |
+| 2 | GAIN | 0 | 1 | 01, then 10 | code under count |
+| 3 | RELEASE | 0 | 1 | 00 | calibrated band |
+| 4 | ACQUISITION | 1 | 0 | 00 | calibrated band |
+| 5 | LOCKED | 1 | 0 | 00 | calibrated band |
+| 6 | FAIL | 0 | 1 | 00 | last band |
+| 7 | REACQUISITION | 1 | 0 | 00 | calibrated band |
 
-## 7. Sequence
+## 8. Sequence
 
 Calibration starts when reset is released and at every restart. Its steps are given in the
 following table in reference cycles. A few cycles of handover between steps are not listed.
@@ -201,24 +243,26 @@ following table in reference cycles. A few cycles of handover between steps are 
 | count of the next slower code, skipped at code 31 | 68 |
 | gain counts at 0.3 vdd and at 0.7 vdd, each 88 preset, 2 crossing and 128 counted | 436 |
 | up to two band moves by the margin check, each repeating the gain counts | 0 to 872 |
-| preset to 0.5 vdd from the end of the last gain count, margin check and trim division included, then release with cal 0 and en 1 | 88 |
-| lock detector, 1024 cycles of exactly one feedback edge | 1025 and the acquisition |
+| preset to 0.5 vdd from the end of the last gain count, margin check and trim division included, then release with cal 0 and en 1 | 89 |
+| lock detector, 64 good cycles | 69 and the acquisition |
 
 Every counted window starts 2 cycles after its settle or preset, because the feedback count reaches
 the reference domain through the Gray crossing 1.5 to 2.5 cycles late. Counts are whole edges in
 11 bits, and they saturate at 2047 rather than wrap, since the ring's top gives far more than 128
 edges in a window. A try fails when the margin check or the trim rule fails, when lock is not
-declared within 2048 cycles of release, when lock is lost, and when the reference has stopped. A
-failed try starts again from the first preset. Three failed tries in a row park the sequencer in
-FAIL, and tries is set back to 0 once lock has held 2048 cycles.
+declared within 2048 cycles of release, when a lost lock is not declared again within 512 cycles,
+and when the reference stops during calibration or acquisition. A failed try starts again from the
+first preset. Three failed tries in a row park the sequencer in FAIL, and tries is set back to 0
+once lock has held 2048 cycles.
 
-A cold start without a band move declares lock 8.21 to 8.28 us after reset release, and one with a
-move 9.95 to 9.99 us, against the 10 us of the lock time. The loop's own acquisition takes 0 to 19
-cycles of it. These figures come from the logic bench run with `--crossings` on fits made by
-`make fits` after the ring was scaled by 3, where only ss with passives -20% moved the band, on six
-of the eleven channels. A second move adds another 436 cycles and can't fit.
+With the window at 70 ps, its narrowest, a cold start without a band move declares lock 4.43 to
+5.15 us after reset release at tt, 4.44 to 5.57 us at ss and 4.43 to 4.86 us at ff. A cold start
+with two band moves declares lock 7.96 to 9.18 us after reset release, the slowest at ss-cold on
+N = 17, against the 10 us of the lock time. These figures come from the logic bench (`python3
+benches/logic.py`) on the committed fits, with the fits of tt, ss and ff carrying the supply
+transfer of a model bench run of this commit.
 
-## 8. Reference watch
+## 9. Reference watch
 
 The reference domain has no clock when the reference stops, so the watch runs on the feedback.
 The reference's rising and falling edges each advance a 5-bit Gray counter, and both counters are
@@ -227,4 +271,8 @@ cycles after the synchronisers, ref_lost is asserted and forces en and locked lo
 reference domain. At lock this is 8 feedback cycles after the first missing reference edge. A
 single toggle would alias whenever the feedback runs at half the reference rate or slower, as it
 does in slow bands during the search, while these counters alias only below 1/32 of the reference
-rate. ref_lost clears at the next reference edge, and the sequencer then fails the try.
+rate. The loss toggles a flag that crosses into the reference domain, where the sequencer takes it as
+a lost lock once the reference is back (or fails the try during calibration). ref_lost is cleared
+only when the reference runs again and that flag has come back into the feedback domain through a
+synchroniser. locked and open can then not rise for the few cycles that the sequencer still needs
+to leave LOCKED.
