@@ -23,10 +23,12 @@ set_false_path -from [get_ports rst_n]
 
 # PFD window and gate state
 # win, late and clk_valid come from the analog top without a clock and are
-# taken by two-flop synchronisers. win also clears the gate enable at once,
-# and that clear is released only while the enable's next value is 0.
+# taken by two-flop synchronisers, so only their wire to the first flop is
+# bounded, with no hold check. win also clears the gate enable at once, and
+# that clear is released only while the enable's next value is 0.
 set_input_delay 0 -clock refclk [get_ports {win late clk_valid}]
-set_false_path -from [get_ports {win late clk_valid}]
+set_max_delay [expr 0.5 * $ref_period] -from [get_ports {win late clk_valid}]
+set_false_path -hold -from [get_ports {win late clk_valid}]
 
 # APB on refclk
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]

@@ -28,6 +28,7 @@ module ref_watch #(
   logic             seen;
   logic             armed;
   logic [3:0]       quiet;
+  logic             lost_before;
   logic             loss_toggle;
   logic [2:0]       loss_sync;
   logic             taken;
@@ -81,6 +82,7 @@ module ref_watch #(
       armed       <= 1'b0;
       quiet       <= '0;
       ref_lost    <= 1'b0;
+      lost_before <= 1'b0;
       loss_toggle <= 1'b0;
     end else begin
       rise_meta <= rise_gray;
@@ -93,13 +95,15 @@ module ref_watch #(
         armed <= 1'b1;
         quiet <= '0;
       end else if (armed && !ref_lost) begin
-        if (quiet == 4'(QUIET - 1)) begin
-          ref_lost    <= 1'b1;
-          loss_toggle <= ~loss_toggle;
-        end
+        if (quiet == 4'(QUIET - 1)) ref_lost <= 1'b1;
         quiet <= quiet + 1'b1;
       end
       if (ref_lost && quiet == '0 && taken == loss_toggle) ref_lost <= 1'b0;
+
+      // The toggle follows ref_lost a cycle later, off the path through seen.
+      // ref_lost can't clear in that cycle, since quiet is not 0 as it is set.
+      lost_before <= ref_lost;
+      if (ref_lost && !lost_before) loss_toggle <= ~loss_toggle;
     end
   end
 

@@ -876,3 +876,27 @@ def test_supply_text_and_its_checks():
     for samples in ([], [(0.25e-9,)], [(0.0, 0.001)], [(0.25e-9, 0.7)], [("0.25n", 0.001)], None):
         with pytest.raises(SimulationError):
             logic_run.supply_text(samples)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({12: 0.01, 15: -0.045, 19: 0.03}, 15),
+    ({12: -0.01, 15: 0.03, 19: 0.045}, 19),
+])
+def test_two_move_channel_takes_the_largest_release_error_either_way(monkeypatch, errors, expected):
+    bands = {n: 30 - n for n in linear.CHANNELS}
+    monkeypatch.setattr(logic, "release_error", lambda params, n: (errors.get(n, 0.0), bands[n]))
+    monkeypatch.setattr(logic.cueva_model, "search_ends", lambda params, n: {bands[n]})
+    monkeypatch.setattr(logic.cueva_model, "reachable_bands", lambda params, n: [bands[n]])
+    monkeypatch.setattr(logic, "move_edges", lambda params, band, n: 20 + n if n in errors else None)
+    assert logic.two_move_channel({}) == (expected, bands[expected], 20 + expected)
+
+
+def test_two_move_channel_skips_a_channel_that_may_end_in_two_bands(monkeypatch):
+    monkeypatch.setattr(logic, "release_error", lambda params, n: (0.05 if n == 15 else 0.01, 10))
+    monkeypatch.setattr(logic.cueva_model, "search_ends", lambda params, n: {10, 11} if n == 15 else {10})
+    monkeypatch.setattr(logic.cueva_model, "reachable_bands", lambda params, n: [10])
+    monkeypatch.setattr(logic, "move_edges", lambda params, band, n: 25)
+    assert logic.two_move_channel({})[0] != 15
+    monkeypatch.setattr(logic, "move_edges", lambda params, band, n: None)
+    with pytest.raises(logic.BenchError):
+        logic.two_move_channel({})

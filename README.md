@@ -103,10 +103,12 @@ off. An accepted RATIO or OVERRIDE write restarts calibration.
 The logic bench runs the RTL around the SystemVerilog loop model on tuning fits committed from the
 model bench at tt, ss, ff and the four crossings (`make fits`, `model/fits/`), and fails when a
 block has changed since its fits were made. Its cases, among them a cold start on every channel at
-each corner, calibrations that can't succeed, refused writes, open loops 0.1% to 1% off, slipped
-feedback edges, a stopped reference, ring drifts and a release-phase sweep, are listed in
-`doc/benches.md`. The reset test runs the RTL in Icarus through every state of the sequencer and
-counts output bits that are X or Z.
+each corner, a cold start with two band moves on every fit, calibrations that can't succeed,
+refused writes, open loops 0.1% to 1% off, edges added and removed at the PFD's inputs, a stopped
+reference, ring drifts, a relock, a supply step and a release-phase sweep, are listed in
+`doc/benches.md`, with the highest frequency that the output gate passes to the spine. The reset
+test runs the RTL in Icarus through every state of the sequencer, counts output bits that are X or
+Z, and checks the slowest band and the closed gate out of reset.
 
 ## 3. Results
 
@@ -191,10 +193,9 @@ transient. At tt the ring gives 2.44 ps of the 3.09 ps, the replica bias 1.27 ps
 resistor 1.26 ps and the pump 0.60 ps. The phase noise by source at tt is drawn in
 `doc/plots/phase_noise.png` (from `make fits`, which runs the model bench at tt).
 
-The lock time from cold start is set by the sequence, since the loop holds one feedback edge in
-every reference cycle within 20 cycles of release on every channel, and lock is declared after
-1024 such cycles (`doc/logic.md`). The logic bench's 75 cases, their figures and its listed misses
-are described in `doc/benches.md`.
+The lock time from cold start is set mostly by the sequence, since lock is declared after 64
+reference cycles with the PFD's edges inside its window (`doc/logic.md`). The logic bench's cases,
+their figures and its listed misses are described in `doc/benches.md`.
 
 The CPU minutes that each bench printed a corner in the same run are given in the following table.
 
@@ -291,7 +292,7 @@ the two bracketing codes' distances with the wrong sign, so the band search keep
 29 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
 own counts. A fourth fault, in the layout, points the flow at a copy of the logic's constraints
 that names the reference by the analog top's pin, ref (`tests/faults/flow_reference_pin_name.patch`).
-The flow then builds no clock tree for the 306 registers on the reference, and the flow bench, which
+The flow then builds no clock tree for the 313 registers on the reference, and the flow bench, which
 times the routed design against the logic's own constraints, must fail the row hold_slack. In a
 trial run it gave -185 ps at the slow corner (note "Layout fault that stops the flow fails no row").
 

@@ -636,8 +636,8 @@ farther code when the target lies near the middle of a step", section 3).
 
 The bench on this commit (`python3 benches/logic.py --params DIR`, with the committed fits and the
 supply transfer of `signoff sim signoff/cueva.toml model --corner tt,ss,ff` on the same blocks added
-to the tt, ss and ff fits) passed all 88 cases in 1.31 CPU minutes. Its figures are given in the
-following table. On the committed fits alone, which carry no supply transfer yet, the three supply
+to the tt, ss and ff fits) passed all 88 cases in 1.31 to 1.42 CPU minutes over two runs. Its
+figures are given in the following table. On the committed fits alone, which carry no supply transfer yet, the three supply
 cases fail.
 
 | Figure | Value | Case |
@@ -694,6 +694,8 @@ derate (0.95 early, 1.05 late) on every cell and net delay. The constraints are 
 The feedback clock is constrained at 480 ps, since band search can leave the ring at its top
 (20.6 GHz at ff with code 0 at vdd) with N = 10. The Gray counts cross between the two clocks
 through two flops, so each crossing path is held within 480 ps without clock latency, and has no
+hold check. win, late and clk_valid come from the analog top without a clock into two-flop
+synchronisers, so only their path to the first flop is bounded, to half a reference period, with no
 hold check. A missing report, a corner without its figures or a slack that no constrained path can
 give fails the bench.
 
