@@ -515,11 +515,12 @@ that flat these loops give 560 to 700 ps of step error and 11 to 13 ps of supply
 unit of static sensitivity, so supply_step needs a sensitivity of about 0.057 or less and
 jitter_supply about 0.075 or less.
 
-The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters
-just measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
-channel) on every channel N = 10 to 20 (`model/logic_run.py`, at a 50 ps tick). A band that serves
-no channel runs at its least measured frequency, which bounds it from above. lock_us is the time
-from reset release to the locked output on the worst channel, printed with that channel (lock_n).
+The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters just
+measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
+channel) on every channel N = 10 to 20 (`model/logic_run.py`, at a 50 ps tick, with the PFD's window
+at 70 ps, the narrowest it may have and the slowest to lock). A band that serves no channel runs at
+its least measured frequency, which bounds it from above. lock_us is the time from reset release to
+the locked output on the worst channel, printed with that channel (lock_n).
 lock_band_mismatch counts the channels whose band differs from the calibration model's, which
 takes fractional counts, and each is named in the log. lock_unjudged counts the cold starts that end
 in a band and code without a row of the sweep. A channel that never locks, or one whose loop no row
