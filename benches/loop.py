@@ -135,6 +135,7 @@ def spiceinit(folder):
 
 class Simulator:
     total_cpu = 0.0            # every run of every simulator in this bench, seconds
+    start_retries = 0          # decks run again with the reference as a nodeset
 
     def __init__(self, folder, header, netlist, environment, vdd, target, tspc=True):
         self.folder = folder
@@ -158,7 +159,7 @@ class Simulator:
                                                      environment=self.environment) if has_reference else ""
         return self.reference.replace("v(xrep.", f"v({prefix}xrep.") if self.reference else ""
 
-    def deck(self, name, body, paused=False):
+    def deck(self, name, body, paused=False, held=True):
         length = re.search(r"^\.tran\s+\S+\s+(\S+)", body, re.MULTILINE)
         print(f"loop bench: {name}, {'at most ' if paused else ''}"
               f"{float(length.group(1)) * 1e9 if length else 0:.1f} ns simulated, "
@@ -166,7 +167,7 @@ class Simulator:
         deck = self.folder / f"{name}.sp"
         prefix = "xtop." if re.search(r"^xtop ", body, re.MULTILINE) else ""
         start = self.reference_start(prefix) if re.search(r"^x(top|rep) ", body, re.MULTILINE) else ""
-        body = f"{body}\n.ic {start}" if start else body
+        body = f"{body}\n{'.ic' if held else '.nodeset'} {start}" if start else body
         deck.write_text(f"* CUEVA loop bench: {name}\n.include {self.header}\n.include {self.netlist}\n"
                         f".include {ROOT / 'blocks/cueva.sp'}\n{body}\n.end\n")
         return deck
@@ -177,19 +178,32 @@ class Simulator:
         Simulator.total_cpu += self.cpu[name]
 
     def run(self, name, body, outputs):
-        deck = self.deck(name, body)
-        log = self.folder / f"{name}.log"
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
+        try:
+            self.run_once(name, body, held=True)
+        except StallError as error:
+            if "initial timepoint" not in str(error):
+                raise
+
+            # Held at the reference's levels, Newton can settle on a nonphysical point (hundreds of
+            # amperes from vdd, seen at ss, band 11, vctrl 0.4655 V), so the deck is run once more
+            # with those levels as a nodeset, which only starts the iteration there.
+            Simulator.start_retries += 1
+            self.run_once(f"{name}_nodeset", body, held=False)
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise BenchError(f"{name} wrote no {output}; see {self.folder / name}.log")
+
+    def run_once(self, name, body, held):
+        deck = self.deck(name, body, held=held)
+        log = self.folder / f"{name}.log"
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                   stdout=handle, stderr=subprocess.STDOUT)
         self.account(name, before)
         failures(log.read_text(errors="replace"), done.returncode, name, log)
-        for output in outputs:
-            if not (self.folder / output).is_file():
-                raise BenchError(f"{name} wrote no {output}; see {log}")
 
     def run_until(self, name, body, output, vectors, names, first, judge):
         """Transient paused at checkpoints, from `first` on, until judge(table) gives no next one.
@@ -1043,7 +1057,7 @@ def main():
     figures += preset_figures(sim, preset)
     record["cpu_s"] = sim.cpu
     (folder / "loop.json").write_text(json.dumps(record, indent=1) + "\n")
-    figures = [("n", options.n)] + figures + [("cpu_min", Simulator.total_cpu / 60)]
+    figures = [("n", options.n)] + figures + [("start_retries", Simulator.start_retries), ("cpu_min", Simulator.total_cpu / 60)]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     print("not measured here: step_err_pct (the agreement of model and transistors), which bench loop "

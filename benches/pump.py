@@ -321,14 +321,36 @@ def local_header(corner):
 
 
 class Simulator:
-    def __init__(self, folder, header, netlist, environment):
+    def __init__(self, folder, header, netlist, environment, vdd=None):
         self.folder = folder
         self.header = header
         self.netlist = netlist
         self.environment = environment
+        self.vdd = vdd
         self.cpu = {}
+        self.reference = None
+        self.held_starts = 0
 
     def run(self, name, body, outputs):
+        try:
+            self.run_once(name, body, outputs)
+        except StallError as error:
+            held = re.search(r"^\.ic ", body, re.MULTILINE) and re.search(r"^xrep ", body, re.MULTILINE)
+            if not (held and re.search(r"op failed|initial timepoint", str(error))) or self.vdd is None:
+                raise
+
+            # At ff and -20 C the replica with the ring found no starting point from the deck's
+            # .ic alone, and did with the replica's reference loop held at its own levels too.
+            if self.reference is None:
+                try:
+                    self.reference = measure.reference_start(self.folder, self.header, self.netlist, self.vdd,
+                                                             environment=self.environment)
+                except measure.MeasureError as failure:
+                    raise BenchError(str(failure)) from None
+            self.held_starts += 1
+            self.run_once(f"{name}_held", f"{body}\n.ic {self.reference}", outputs)
+
+    def run_once(self, name, body, outputs):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(f"* CUEVA pump bench: {name}\n.include {self.header}\n.include {self.netlist}\n{body}\n.end\n")
@@ -371,6 +393,23 @@ def ring_window():
     return RING_SETTLE, RING_SETTLE + RING_WINDOW
 
 
+def read_bias(text, name, vdd):
+    """(vbn, vbp) from a printed operating point, each inside the rails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*v\((vbn|vbp)\)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{name}: can't read {line.strip()!r}") from None
+    if set(found) != {"vbn", "vbp"}:
+        raise BenchError(f"{name}: no operating point of vbn and vbp in the log")
+    if not all(0.0 < value < vdd for value in found.values()):
+        raise BenchError(f"{name}: vbn {found['vbn']:.4g} V and vbp {found['vbp']:.4g} V, not both inside the rails")
+    return found["vbn"], found["vbp"]
+
+
 def read_balance(text, name):
     """Common voltage of op and on from a printed operating point, which must be balanced."""
     found = {}
@@ -397,6 +436,7 @@ class Ring:
         self.log = log
         self.measured = {}
         self.balances = {}
+        self.held_balances = 0
         self.retries = 0
         self.cap = RING_STEP_CAP
 
@@ -441,13 +481,30 @@ class Ring:
         """
         if level not in self.balances:
             name = f"ring_op_{round(level * 100):02d}"
-            lines = self.circuit(0, level * self.vdd) + [
-                ".nodeset v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0",
-                ".control", "op", "print v(op) v(on)", ".endc",
-            ]
-            self.sim.run(name, "\n".join(lines), [])
+            tail = [".nodeset v(clk)=0 v(xpresc.a)={vdd} v(xpresc.b)=0", ".control", "op", "print v(op) v(on)", ".endc"]
+            try:
+                self.sim.run(name, "\n".join(self.circuit(0, level * self.vdd) + tail), [])
+            except StallError:
+                # At ff and -20 C the replica and ring together found no operating point at any
+                # level, though each alone does. The ring's gates draw no DC current worth
+                # counting (0.04 mV on the balance at tt), so the ring is solved again on the
+                # replica's own vbn and vbp.
+                vbn, vbp = self.replica_bias(level)
+                name = f"{name}_held"
+                circuit = [line for line in self.circuit(0, level * self.vdd) if not line.startswith("xrep ")]
+                circuit += [f"Vbn vbn 0 {vbn:.7f}", f"Vbp vbp 0 {vbp:.7f}"]
+                self.sim.run(name, "\n".join(circuit + tail), [])
+                self.held_balances += 1
             self.balances[level] = read_balance((self.sim.folder / f"{name}.log").read_text(errors="replace"), name)
         return self.balances[level]
+
+    def replica_bias(self, level):
+        """vbn and vbp of the replica alone at the level."""
+        name = f"replica_op_{round(level * 100):02d}"
+        lines = ["Vdd vdd 0 {vdd}", f"Vctl vctrl 0 {level * self.vdd:.6f}", "xrep vctrl vbn vbp vdd 0 replica",
+                 "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}", ".control", "op", "print v(vbn) v(vbp)", ".endc"]
+        self.sim.run(name, "\n".join(lines), [])
+        return read_bias((self.sim.folder / f"{name}.log").read_text(errors="replace"), name, self.vdd)
 
     def body(self, band, level, step, balance):
         # Every stage starts at the common voltage and the second alone is pulled apart, so the
@@ -741,7 +798,7 @@ def main():
     if missing:
         raise BenchError(f"{netlist} defines no {', '.join(missing)}: the bench's cell list must name them")
 
-    sim = Simulator(folder, header, netlist, environment)
+    sim = Simulator(folder, header, netlist, environment, vdd)
     record = {"ring_runs": [], "spur_runs": []}
 
     # unit current
@@ -803,6 +860,8 @@ def main():
     for n in CHANNELS:
         figures.append((f"trim_N{n}", channels[n].get("code", -1)))
     figures.append(("ring_retries", ring.retries))
+    figures.append(("ring_held_balances", ring.held_balances))
+    figures.append(("held_starts", sim.held_starts))
     figures.append(("cpu_min", sum(sim.cpu.values()) / 60))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -446,6 +446,7 @@ class Simulator:
         self.plate_tau = plate_tau
         self.cpu = {}
         self.retries = 0
+        self.held_balances = 0
         self.records = []
 
     def run(self, name, body, output, stop):
@@ -475,7 +476,16 @@ class Simulator:
         return text
 
     def balance(self, name, vctrl):
-        return read_balance(self.ngspice(name, operating_body(vctrl)), name)
+        try:
+            return read_balance(self.ngspice(name, operating_body(vctrl)), name)
+        except StallError:
+            # At ss and -20 C the replica and ring together found no operating point, though
+            # each alone does. The ring's gates draw no DC current worth counting (0.04 mV on
+            # the balance at tt), so the ring is solved again on the replica's own vbn and vbp.
+            replica = self.ngspice(f"{name}_replica", replica_body(vctrl))
+            vbn, vbp = read_bias(replica, f"{name}_replica", self.vdd)
+            self.held_balances += 1
+            return read_balance(self.ngspice(f"{name}_held", operating_body(vctrl, (vbn, vbp))), name)
 
 
 def code_nodes(code):
@@ -523,12 +533,12 @@ def start_conditions(balance):
     return ".ic " + " ".join(f"v({node})={balance + kicks.get(node, 0.0):.6f}" for node in nodes)
 
 
-def operating_body(vctrl):
-    """Replica, ring and converter at a fixed vctrl for an operating point alone."""
+def operating_body(vctrl, bias=None):
+    """Replica, ring and converter at a fixed vctrl for an operating point alone, or the ring on a held bias."""
     lines = [
         "Vdd vdd 0 {vdd}",
         f"Vctl vctrl 0 {vctrl:.6f}",
-        "xrep vctrl vbn vbp vdd 0 replica",
+        "xrep vctrl vbn vbp vdd 0 replica" if bias is None else f"Vbn vbn 0 {bias[0]:.7f}\nVbp vbp 0 {bias[1]:.7f}",
         f"xring vbn vbp {code_nodes(0)} op on vdd 0 ring",
         "xd2s op on clk vdd 0 d2s",
         "Cspine clk 0 {cspine}",
@@ -536,6 +546,34 @@ def operating_body(vctrl):
         ".control", "op", "print v(op) v(on)", ".endc",
     ]
     return "\n".join(lines)
+
+
+def replica_body(vctrl):
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vctl vctrl 0 {vctrl:.6f}",
+        "xrep vctrl vbn vbp vdd 0 replica",
+        "Cvbn vbn 0 {cwire}", "Cvbp vbp 0 {cwire}",
+        ".control", "op", "print v(vbn) v(vbp)", ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_bias(text, name, vdd):
+    """(vbn, vbp) from a printed operating point, each inside the rails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*v\((vbn|vbp)\)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TuningError(f"{name}: can't read {line.strip()!r}") from None
+    if set(found) != {"vbn", "vbp"}:
+        raise TuningError(f"{name}: no operating point of vbn and vbp in the log")
+    if not all(0.0 < value < vdd for value in found.values()):
+        raise TuningError(f"{name}: vbn {found['vbn']:.4g} V and vbp {found['vbp']:.4g} V, not both inside the rails")
+    return found["vbn"], found["vbp"]
 
 
 def read_balance(text, name):
@@ -724,6 +762,7 @@ def main():
         ("spur_supply_dbc", sideband[0.010]),
         ("spur_supply_1mv_dbc", sideband[0.001]),
         ("retries", sim.retries),
+        ("held_balances", sim.held_balances),
         ("cpu_min", sum(sim.cpu.values()) / 60),
     ]
     with open(folder / "runs.csv", "w") as handle:

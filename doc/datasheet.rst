@@ -860,6 +860,6 @@ The pending list holds 11 items, each with its reason cut at its first note or c
 - ``crossing-supply-ss-passives-low``: model bench at ss with passives -20% misses jitter.
 - ``crossing-supply-ff-passives-high``: model bench at ff with passives +20% misses jitter_supply.
 - ``crossing-supply-ss-cold``: model bench at ss, -20 C misses supply_step by 0.4 ps.
-- ``records-supply-replica``: the wire-load records.
+- ``records-supply-replica``: the fits.
 
 .. end of generated table

@@ -2,6 +2,7 @@
 # test_loop_bench.py  known answers for the closed-loop run's end and checks
 # ------------------------------------------------------------------------------
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -206,6 +207,47 @@ def test_a_stall_is_told_apart_from_other_failures(tmp_path):
     with pytest.raises(loop.BenchError) as caught:
         loop.failures("Error: no such vector\n", 0, "loop", log)
     assert not isinstance(caught.value, loop.StallError)
+
+
+START_TROUBLE = 'doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "xrep.x"\n'
+LATER_STALL = "doAnalyses: TRAN:  Timestep too small; time = 8.4e-08\n"
+
+
+def scripted_ngspice(monkeypatch, sim, logs):
+    """ngspice replaced by a script of logs, one a run; each run writes out.txt unless its log is an error."""
+    decks = []
+
+    def run(command, cwd, env, stdout, stderr):
+        deck = pathlib.Path(cwd) / command[-1]
+        decks.append(deck.read_text())
+        text = logs[len(decks) - 1]
+        stdout.write(text)
+        if not text:
+            (pathlib.Path(cwd) / "out.txt").write_text("0 0\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(loop.subprocess, "run", run)
+    monkeypatch.setattr(loop.Simulator, "start_retries", 0)
+    monkeypatch.setattr(sim, "reference", "v(xrep.x)=0.284310 v(xrep.vref)=0.500592")
+    return decks
+
+
+def test_a_deck_that_fails_at_its_start_runs_again_from_a_nodeset(tmp_path, monkeypatch):
+    sim = rc_simulator(tmp_path)
+    decks = scripted_ngspice(monkeypatch, sim, [START_TROUBLE, ""])
+    sim.run("open", "xrep vctrl vbn vbp vdd 0 replica\n.tran 1p 8e-09 0 4e-12", ["out.txt"])
+    assert len(decks) == 2 and loop.Simulator.start_retries == 1
+    assert ".ic v(xrep.x)=0.284310" in decks[0] and ".nodeset" not in decks[0]
+    assert ".nodeset v(xrep.x)=0.284310" in decks[1] and "\n.ic " not in decks[1]
+
+
+@pytest.mark.parametrize("logs", [[LATER_STALL, ""], [START_TROUBLE, START_TROUBLE], [START_TROUBLE, LATER_STALL]])
+def test_a_later_stall_or_a_second_failure_is_not_retried(tmp_path, monkeypatch, logs):
+    sim = rc_simulator(tmp_path)
+    decks = scripted_ngspice(monkeypatch, sim, logs)
+    with pytest.raises(loop.StallError):
+        sim.run("open", "xrep vctrl vbn vbp vdd 0 replica\n.tran 1p 8e-09 0 4e-12", ["out.txt"])
+    assert len(decks) == (1 if logs[0] == LATER_STALL else 2)
 
 
 @pytest.mark.parametrize("phase", loop.CHECK_PHASES)

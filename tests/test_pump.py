@@ -506,6 +506,62 @@ def test_balance_of_a_printed_operating_point():
     assert pump.read_balance("v(on) = 0.3\nv(op) = 0.3006\n", "ring_op_30") == pytest.approx(0.3003)
 
 
+def test_replica_bias_of_a_printed_operating_point_in_either_order():
+    assert pump.read_bias("v(vbn) = 3.916229e-01\nv(vbp) = 3.308772e-01\n", "replica_op_50", 0.735) == \
+        pytest.approx((0.3916229, 0.3308772))
+    assert pump.read_bias("v(vbp) = 0.2949315\nv(vbn) = 0.3934330\n", "replica_op_50", 0.7) == \
+        pytest.approx((0.3934330, 0.2949315))
+
+
+@pytest.mark.parametrize("text", ["v(vbn) = 0.39\n", "v(vbn) = 0.39\nv(vbp) = 0.3x\n", "",
+                                  "v(vbn) = 0.39\nv(vbp) = 0.80\n", "v(vbn) = -0.01\nv(vbp) = 0.33\n"])
+def test_missing_garbled_or_railed_replica_bias_fails(text):
+    with pytest.raises(BenchError):
+        pump.read_bias(text, "replica_op_50", 0.735)
+
+
+class ScriptedSimulator:
+    """Simulator whose runs print from a script; a name in `stalls` stalls."""
+
+    def __init__(self, folder, stalls, prints):
+        self.folder = folder
+        self.stalls = stalls
+        self.prints = prints
+        self.decks = {}
+
+    def run(self, name, body, outputs):
+        self.decks[name] = body
+        if name in self.stalls:
+            raise pump.StallError(f"ngspice stalled in {name}")
+        (self.folder / f"{name}.log").write_text(self.prints[name])
+
+
+def test_balance_falls_back_to_the_replica_bias_when_the_whole_point_stalls(tmp_path):
+    sim = ScriptedSimulator(tmp_path, {"ring_op_50"}, {
+        "replica_op_50": "v(vbn) = 0.3916229\nv(vbp) = 0.3308772\n",
+        "ring_op_50_held": "v(op) = 0.565253\nv(on) = 0.565253\n",
+    })
+    ring = pump.Ring(sim, 0.735, [])
+    assert ring.balance(0.5) == pytest.approx(0.565253)
+    assert ring.held_balances == 1
+    held = sim.decks["ring_op_50_held"]
+    assert "xrep " not in held and "Vbn vbn 0 0.3916229" in held and "Vbp vbp 0 0.3308772" in held
+
+
+def test_balance_of_the_whole_point_needs_no_replica_run(tmp_path):
+    sim = ScriptedSimulator(tmp_path, set(), {"ring_op_50": "v(op) = 0.5343\nv(on) = 0.5343\n"})
+    ring = pump.Ring(sim, 0.7, [])
+    assert ring.balance(0.5) == pytest.approx(0.5343)
+    assert ring.held_balances == 0 and set(sim.decks) == {"ring_op_50"}
+
+
+def test_a_stall_of_the_held_point_too_fails(tmp_path):
+    sim = ScriptedSimulator(tmp_path, {"ring_op_50", "ring_op_50_held"},
+                            {"replica_op_50": "v(vbn) = 0.39\nv(vbp) = 0.33\n"})
+    with pytest.raises(pump.StallError):
+        pump.Ring(sim, 0.735, []).balance(0.5)
+
+
 def test_unbalanced_operating_point_fails_either_way():
     for text in ("v(op) = 0.40\nv(on) = 0.30\n", "v(op) = 0.30\nv(on) = 0.40\n"):
         with pytest.raises(BenchError, match="not balanced"):
@@ -631,3 +687,45 @@ def test_netlist_without_the_converter_fails_before_any_run(tmp_path, monkeypatc
     with pytest.raises(BenchError, match="no d2s"):
         pump.main()
     assert list(tmp_path.glob("*.sp")) == []
+
+
+# ------------------------------------------------------------------------------
+# Reference held on a second start
+# ------------------------------------------------------------------------------
+
+HELD_BODY = "xrep vctrl vbn vbp vdd 0 replica\n.ic v(vctrl)=0.35\n.tran 1p 1e-9"
+
+
+def scripted_runs(monkeypatch, failures):
+    """Simulator whose runs fail with the listed messages in turn, then pass."""
+    sim = pump.Simulator(pathlib.Path("."), "header.spice", "cells.spice", {}, 0.735)
+    bodies = []
+
+    def run_once(name, body, outputs):
+        bodies.append((name, body))
+        if len(bodies) <= len(failures):
+            raise pump.StallError(failures[len(bodies) - 1])
+
+    monkeypatch.setattr(sim, "run_once", run_once)
+    monkeypatch.setattr(pump.measure, "reference_start", lambda *args, **kwargs: "v(xrep.x)=0.30989")
+    return sim, bodies
+
+
+def test_a_deck_without_a_starting_point_runs_again_with_the_reference_held(monkeypatch):
+    sim, bodies = scripted_runs(monkeypatch, ["ngspice stalled in spur_n10: Error: Transient op failed"])
+    sim.run("spur_n10", HELD_BODY, ["spur.txt"])
+    assert [name for name, _ in bodies] == ["spur_n10", "spur_n10_held"]
+    assert bodies[1][1].endswith("\n.ic v(xrep.x)=0.30989") and sim.held_starts == 1
+
+
+@pytest.mark.parametrize("failures, body", [
+    (["ngspice stalled in spur_n10: Timestep too small; time = 3e-9"], HELD_BODY),
+    (["ngspice stalled in x: Error: Transient op failed"], "xrep vctrl vbn vbp vdd 0 replica\n.tran 1p 1e-9"),
+    (["ngspice stalled in x: Error: Transient op failed"], "Vdd vdd 0 0.7\n.ic v(a)=0\n.tran 1p 1e-9"),
+    (["ngspice stalled in x: Error: Transient op failed", "ngspice stalled in x_held: Error: Transient op failed"],
+     HELD_BODY),
+])
+def test_a_later_stall_a_deck_without_the_replica_or_a_second_stall_fails(monkeypatch, failures, body):
+    sim, bodies = scripted_runs(monkeypatch, failures)
+    with pytest.raises(pump.StallError):
+        sim.run("x", body, [])

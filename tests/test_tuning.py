@@ -536,3 +536,57 @@ def test_figures_need_the_whole_plan():
     cut = next(index for index, moment in enumerate(time) if moment > plan["steps"][0][2][0])
     with pytest.raises(TuningError):
         tuning.supply_figures(time[:cut], value[:cut], plan, 0.665, 250e6)
+
+
+# ------------------------------------------------------------------------------
+# Balance on the replica's own bias
+# ------------------------------------------------------------------------------
+
+def test_replica_bias_is_read_in_either_order():
+    assert tuning.read_bias("v(vbn) = 3.916229e-01\nv(vbp) = 3.308772e-01\n", "b", 0.735) == \
+        pytest.approx((0.3916229, 0.3308772))
+    assert tuning.read_bias("v(vbp) = 0.2949315\nv(vbn) = 0.3934330\n", "b", 0.7) == pytest.approx((0.393433, 0.2949315))
+
+
+@pytest.mark.parametrize("text", ["v(vbn) = 0.39\n", "v(vbn) = 0.39\nv(vbp) = 0.3x\n", "",
+                                  "v(vbn) = 0.39\nv(vbp) = 0.80\n", "v(vbn) = -0.01\nv(vbp) = 0.33\n"])
+def test_missing_garbled_or_railed_replica_bias_fails(text):
+    with pytest.raises(tuning.TuningError):
+        tuning.read_bias(text, "b", 0.735)
+
+
+def scripted(monkeypatch, stalls, prints):
+    sim = tuning.Simulator(pathlib.Path("."), "header.spice", "cells.spice", 0.735)
+    bodies = {}
+
+    def ngspice(name, body):
+        bodies[name] = body
+        if name in stalls:
+            raise tuning.StallError(f"ngspice stalled in {name}")
+        return prints[name]
+
+    monkeypatch.setattr(sim, "ngspice", ngspice)
+    return sim, bodies
+
+
+def test_balance_falls_back_to_the_replica_bias(monkeypatch):
+    sim, bodies = scripted(monkeypatch, {"balance_top"}, {
+        "balance_top_replica": "v(vbn) = 0.3916229\nv(vbp) = 0.3308772\n",
+        "balance_top_held": "v(op) = 0.565253\nv(on) = 0.565253\n"})
+    assert sim.balance("balance_top", 0.735) == pytest.approx(0.565253)
+    assert sim.held_balances == 1
+    held = bodies["balance_top_held"]
+    assert "xrep " not in held and "Vbn vbn 0 0.3916229" in held and "Vbp vbp 0 0.3308772" in held
+
+
+def test_balance_without_a_stall_runs_once(monkeypatch):
+    sim, bodies = scripted(monkeypatch, set(), {"balance_top": "v(op) = 0.5343\nv(on) = 0.5343\n"})
+    assert sim.balance("balance_top", 0.7) == pytest.approx(0.5343)
+    assert sim.held_balances == 0 and set(bodies) == {"balance_top"}
+
+
+def test_a_stall_of_the_held_point_too_fails(monkeypatch):
+    sim, _ = scripted(monkeypatch, {"balance_top", "balance_top_held"},
+                      {"balance_top_replica": "v(vbn) = 0.39\nv(vbp) = 0.33\n"})
+    with pytest.raises(tuning.StallError):
+        sim.balance("balance_top", 0.735)

@@ -166,18 +166,19 @@ reference edges after the ramp's start.
 | step_offset_ps | mean error of the last 12 cycles, the settled offset where step_locked is 1 |
 | step_cycles, step_vdd_v | count of these edges (40), and v(vdd) at the end |
 
-The record at tt on 25fd085 is given in the following table.
+The record at tt (`make loop-whole CORNER=tt SUPPLY_STEP=0.02`, `runs/loop-whole-step-tt.txt`,
+on 7a0d081, the replica with the supply-independent reference) is given in the following table,
+beside the model bench's supply_step_ps at tt from the fit of the same commit (`make fits`,
+`runs/fits/tt.txt`).
 
-| Corner | supply_step_mv | locked | static_offset_ps | step_peak_ps | step_peak_ns | step_locked | step_offset_ps | sim_us | cpu_min |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 1 | 14.0 | -519.2 | 47 | 0 | -370.8 | 0.272 | 15.39 |
+| Corner | supply_step_mv | locked | static_offset_ps | step_peak_ps | step_peak_ns | step_locked | step_offset_ps | sim_us | cpu_min | model supply_step_ps |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 1 | 3.8 | +6.1 | 55 | 1 | 6.9 | 0.280 | 19.94 | 8.57 (band 6) |
 
-Up to the step this run gives the plain record's figures. The ring follows vdd (sensitivity 0.89 at
-this point, CUEVA Architecture, section 8), so the loop pulls vctrl down by 18 mV and the feedback
-edge runs early. After the peak the error returns with a time constant of about 270 ns, the loop's
-slow pole above the filter zero, and at the end of the run it still moves by 5.7 ps a cycle, so lock
-is not shown. Settling within the lock rule would take about 0.7 us more, some 22 CPU minutes at tt,
-and was not run.
+Up to the step this run gives the plain record's figures. The transistor loop holds lock through
+the step (held again 87 ns after the ramp's start), with a peak of 6.1 ps against the model's
+8.6 ps from the measured supply transfer. The record of the replica before it
+(25fd085, sensitivity 0.89) peaked at -519 ps and had not settled 40 cycles after the step.
 
 ### 1.2 Preset
 
