@@ -118,47 +118,49 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
-| lock time of the whole transistor loop (us) | 0.062 | 0.094 | 0.074 | | loop bench |
-| static phase offset, mean of the 12 held cycles (ps) | +14.0 | +2.6 | +16.3 | | loop bench |
-| model against transistors, phase step (%) | 1.8 | 7.0 | 1.1 | 20 at most | loop bench |
-| model's lock time from the step (us) | 0.056 | 0.052 | 0.064 | | loop bench, model part |
-| power at 5 GHz (mW) | 6.13 | 4.50 | 8.24 | 12 at tt | loop bench |
-| starting frequency error (%) | -0.039 | +0.027 | -0.037 | 0.1 | loop bench, open-loop check run |
-| band, pump code (gain counts C3, C7) | 8, 15 (102, 152) | 4, 16 (99, 147) | 15, 17 (111, 155) | | loop bench, calibration by the logic |
-| lock time from cold start, worst channel, model with the logic (us) | 8.238 | 8.234 | 8.238 | 10 at most | model bench |
-| logic bench cases missed, of 75 run | 0 (1 listed miss) | | | 0, at least 12 cases | logic bench, tt |
-| output bits unknown after reset | 0 | | | 0 | reset test, tt |
-| least bandwidth over channels, bands and reachable codes, model (MHz) | 5.96 | 8.03 | 5.32 | 5 at least | model bench |
-| greatest bandwidth, model (MHz) | 11.56 | 12.13 | 13.25 | 15 at most | model bench |
-| greatest peaking, model (dB) | 0.82 | 0.52 | 1.23 | 1.5 at most | model bench |
-| jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 3.09 (band 7) | 3.49 (band 4) | 2.61 (band 14) | 5 at most (stretch 4) | model bench |
-| lowest frequency, code 31 at 0.25 vdd (GHz) | 1.163 | 0.705 | 2.136 | 2.5 at most | tuning bench |
-| highest frequency, code 0 at 0.75 vdd (GHz) | 12.57 | 8.12 | 19.65 | 5.0 at least | tuning bench |
-| top frequency, code 0 at vdd (GHz) | 13.05 | 8.33 | 20.60 | | tuning bench |
-| band overlap, worst adjacent pair (%) | 78.7 | 77.8 | 78.2 | 10 at least | tuning bench |
-| step rule margin, worst code (%) | 6.61 | 3.74 | 4.27 | 0 at least | tuning bench |
-| ring drift from 10 ns to 150 ns (%) | -0.0002 | +0.0003 | +0.0013 | ±0.03 | tuning bench |
-| supply sensitivity at the 5 GHz point, worst 5% step of vdd (its end, V) | 0.949 (0.665) | 0.644 (0.698) | 1.158 (0.698) | 0.07 at most | tuning bench on dea77e7 |
-| sideband from 10 mV peak of 250 MHz ripple on vdd (dBc) | -17.8 | -19.2 | -16.5 | -30 at most | tuning bench on dea77e7 |
-| sideband from 1 mV peak of 250 MHz ripple on vdd (dBc) | -37.7 | -39.3 | -36.5 | -50 at most | tuning bench on dea77e7 |
-| converter duty, low (%) | 48.06 | 47.46 | 48.41 | 46 at least | d2s bench, 30 seeds |
-| converter duty, high (%) | 52.38 | 52.54 | 52.30 | 54 at most | d2s bench, 30 seeds |
-| reference spur, worst channel (dBc) | -98.4 | -101.6 | -103.7 | -32 at most | pump bench |
-| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -87.5 | -89.0 | -87.9 | | pump bench |
-| pump unit current (uA) | 1.24 | 1.01 | 1.63 | | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.063 | 1.079 | 0.8 to 1.25 | pump bench |
+| lock time of the whole transistor loop (us) | 0.070 | 0.074 | 0.078 |  | loop bench |
+| static phase offset, mean of the 12 held cycles (ps) | +3.8 | +0.5 | +10.7 |  | loop bench |
+| model against transistors, phase step (%) | 2.8 | 2.4 | 4.1 | 20 at most | loop bench |
+| model's lock time from the step (us) | 0.064 | 0.064 | 0.068 |  | loop bench, model part |
+| power at 5 GHz (mW) | 5.13 | 3.93 | 6.81 | 12 at tt | loop bench |
+| starting frequency error (%) | +0.005 | +0.039 | -0.026 | 0.1 | loop bench, open-loop check run |
+| band, pump code (gain counts C3, C7) | 6, 11 (94, 162) | 4, 15 (99, 149) | 10, 10 (96, 169) |  | loop bench, calibration by the logic |
+| lock time from cold start, worst channel, model with the logic (us) | 5.146 | 5.570 | 4.862 | 10 at most | model bench |
+| logic bench cases missed, of 88 run (spine_overclock, worst case, %) | 0 (0.53) | | | 0, at least 12 cases (2) | logic bench, tt |
+| output bits unknown, and band or gate wrong, after reset | 0, 0 | | | 0 | reset test, tt |
+| least bandwidth over channels, bands and reachable codes, model (MHz) | 6.45 | 7.36 | 5.45 | 5 at least | model bench |
+| greatest bandwidth, model (MHz) | 10.33 | 11.30 | 9.92 | 15 at most | model bench |
+| greatest peaking, model (dB) | 0.77 | 0.55 | 1.21 | 1.5 at most | model bench |
+| jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 4.00 (band 6) | 4.85 (band 4) | 3.17 (band 10) | 5 at most (stretch 4) | model bench |
+| jitter from 1 mV rms of white noise on vdd, in quadrature in the above (ps rms) | 0.20 | 0.16 | 0.36 | 1 at most | model bench |
+| peak time error at the PFD, 20 mV step of vdd in 1 ns, model with the measured transfer (ps) | 8.6 | 8.0 | 17.3 | 40 at most | model bench |
+| lowest frequency, code 31 at 0.25 vdd (GHz) | 0.908 | 0.721 | 1.348 | 2.5 at most | tuning bench |
+| highest frequency, code 0 at 0.75 vdd (GHz) | 11.56 | 8.17 | 16.81 | 5.0 at least | tuning bench |
+| top frequency, code 0 at vdd (GHz) | 12.72 | 8.72 | 18.76 |  | tuning bench |
+| band overlap, worst adjacent pair (%) | 82.9 | 79.1 | 85.1 | 10 at least | tuning bench |
+| step rule margin, worst code (%) | 12.04 | 4.96 | 15.27 | 0 at least | tuning bench |
+| ring drift from 10 ns to 150 ns (%) | +0.0007 | +0.0040 | +0.0000 | ±0.03 | tuning bench |
+| supply sensitivity at the 5 GHz point, worst 5% step of vdd (its end, V) | 0.010 (0.665) | 0.013 (0.698) | 0.010 (0.698) | 0.07 at most | tuning bench |
+| sideband from 10 mV peak of 250 MHz ripple on vdd (dBc) | -43.7 | -38.4 | -44.0 | -30 at most | tuning bench |
+| sideband from 1 mV peak of 250 MHz ripple on vdd (dBc) | -63.3 | -57.9 | -64.2 | -50 at most | tuning bench |
+| converter duty, low (%) | 48.14 | 47.34 | 48.42 | 46 at least | d2s bench, 30 seeds |
+| converter duty, high (%) | 52.48 | 52.77 | 52.46 | 54 at most | d2s bench, 30 seeds |
+| reference spur, worst channel (dBc) | -96.0 | -99.6 | -96.1 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -85.2 | -87.0 | -84.5 |  | pump bench |
+| pump unit current (uA) | 1.24 | 1.01 | 1.63 |  | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.065 | 1.078 | 0.8 to 1.25 | pump bench |
 | divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit 2cb990b, in which every bench ran
-at once on eight cores (`signoff run signoff/cueva.toml`). The three supply rows come from
-`signoff sim signoff/cueva.toml tuning --corner tt` (then ss and ff) on dea77e7, and miss their
-limits at every corner with the replica of that commit. The ring is scaled by 3 from its first
+The figures come from a clean-clone run of `.ci/run` on commit 35f4fd1, with the replica's
+supply-independent reference, in which every bench ran at once on eight cores (`signoff run
+signoff/cueva.toml`). The supply rows hold at tt, ss and ff. At the crossings of the ranges some of
+them do not (`signoff/pending`, rows crossing-supply-*). The ring is scaled by 3 from its first
 sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
 devices"), and the pump trim rule's constant is 760 (`doc/logic.md`). The model bench judges
 bandwidth and peaking at every trim code that a count one edge either way can give, and the jitter
-budget in every band that the logic can choose for the 5 GHz channel (bands 7 and 8 at tt, band 4
-at ss, bands 14 and 15 at ff).
+budget in every band that the logic can choose for the 5 GHz channel (band 6 at tt, band 4 at ss,
+band 10 at ff in this run).
 
 The loop bench calibrates the 5 GHz channel with the logic on its own transistor points, runs the
 model's phase step from the same presets, and then the whole closed loop on transistors, every run
@@ -174,9 +176,10 @@ pump's zero-charge offset at the locked vctrl and code, +0.67, +2.45 and +0.20 p
 (`benches/pump_offset.py`, note "Static phase offset of the PFD and pump"), which is also where
 the longer transistor records end against the model. The
 2.5 GHz channel (N = 10) is recorded beside the 5 GHz one by `make loop-whole CORNER=c N=10`
-(`runs/loop-whole-n10-*.txt`): it locks at 0.063, 0.095 and 0.071 us at tt, ss and ff in bands 17,
-11 and 31, with offsets of +5.8, +1.6 and +9.8 ps, and the 5 GHz records lock at 0.062, 0.094
-and 0.074 us with +14.0, +2.6 and +16.3 ps (records made on 2cb990b). The first whole run at
+(`runs/loop-whole-n10-*.txt`): it locks at 0.071, 0.071 and 0.075 us at tt, ss and ff in bands 15,
+11 and 23, with offsets of +4.2, +3.5 and +9.5 ps, and the 5 GHz records lock at 0.070, 0.070
+and 0.078 us with +3.8, +1.5 and +10.7 ps (records made on 7a0d081, the record at ss and N = 10 on
+35f4fd1's loop bench). The first whole run at
 tt never settled, because the bottom plates of the band capacitors whose switches were off floated
 and drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
@@ -189,9 +192,10 @@ between the two runs at the same cycle, as a share of the 100 ps step.
 
 The jitter is an estimate from the ring's impulse sensitivity and .noise of the devices at the
 cycle's bias points, since ngspice has no periodic noise analysis and its devices are silent in
-transient. At tt the ring gives 2.44 ps of the 3.09 ps, the replica bias 1.27 ps, the filter
-resistor 1.26 ps and the pump 0.60 ps. The phase noise by source at tt is drawn in
-`doc/plots/phase_noise.png` (from `make fits`, which runs the model bench at tt).
+transient. At tt the replica bias gives 2.88 ps of the 3.99 ps, the ring 2.18 ps, the filter
+resistor 1.57 ps and the pump 0.65 ps, and 1 mV rms of white noise on vdd adds 0.20 ps in
+quadrature. The phase noise by source at tt is drawn in `doc/plots/phase_noise.png` (model bench
+at tt in the clean-clone run on 35f4fd1).
 
 The lock time from cold start is set mostly by the sequence, since lock is declared after 64
 reference cycles with the PFD's edges inside its window (`doc/logic.md`). The logic bench's cases,
@@ -201,15 +205,30 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| loop | 8.9 | 9.7 | 9.6 | 28.3 |
-| model | 6.4 | 4.6 | 7.9 | 18.9 |
-| tuning | 5.3 | 5.2 | 4.9 | 15.4 |
-| d2s | 4.2 | 5.1 | 3.6 | 12.9 |
-| pump | 3.3 | 2.8 | 4.3 | 10.4 |
-| div | 5.1 | 4.8 | 5.3 | 15.2 |
-| preset | 0.1 | 0.1 | 0.1 | 0.4 |
-| logic | 1.6 |  |  | 1.6 |
-| reset | 0.01 |  |  | 0.01 |
+| loop | 10.4 | 10.0 | 11.5 | 31.9 |
+| model | 7.0 | 5.8 | 9.4 | 22.3 |
+| tuning | 9.0 | 8.3 | 7.6 | 24.8 |
+| d2s | 5.6 | 6.5 | 4.9 | 17.0 |
+| pump | 6.2 | 5.5 | 9.8 | 21.5 |
+| div | 6.0 | 5.8 | 6.4 | 18.1 |
+| preset | 0.2 | 0.2 | 0.2 | 0.7 |
+| logic | 1.3 |  |  | 1.3 |
+| reset | 0.0 |  |  | 0.0 |
+| flow | 11.8 |  |  | 11.8 |
+| tuning at 0.3 fF | 9.1 | 8.9 | 8.7 | 26.7 |
+| pump at 0.3 fF | 6.9 | 5.9 | 9.6 | 22.4 |
+| div at 0.3 fF | 5.7 | 5.2 | 5.3 | 16.2 |
+| logic, slip cases | 0.05 | | | 0.05 |
+
+The five faults' reruns printed 25.7 CPU minutes in the same run (the layout fault's flow 9.47, the
+band bits fault's tuning bench 8.96, the pump bias fault's model bench 5.72, the band search fault's
+logic bench 1.51 and the gate fault's slip cases 0.05), so the whole sign-off printed 240.5 CPU
+minutes against the 180 of the 2-core bound, and took 50.4 minutes of wall time on eight cores
+while other simulations ran beside it. The last clean-clone run before it, on 013803f, printed
+174.5. Against the table of 2cb990b that this one replaces, the replica with the supply-independent
+reference made every deck that holds it slower: the tuning bench by 2.7 to 3.7 minutes a corner,
+the pump bench by 2.7 to 5.5, the converter by 1.3 to 1.4 and the loop bench by 0.3 to 1.9. No cut
+pays for it yet, and the row sign-off-cpu of `signoff/pending` holds it.
 
 The flow bench was added after that run. At 04ab0df it routed the logic (2342 cells) with no
 violation, and left a worst setup slack of +55.8 ps at the slow corner and a worst hold slack of
@@ -302,7 +321,7 @@ limit, at 0.15 fF and at 0.3 fF, are given in the following table, with the corn
 The 0.15 fF figures come from the clean-clone sign-off run named above (its `values.csv`), and the
 0.3 fF figures from `make -j8 wires`, which runs every bench of the schematic at tt, ss and ff with
 `--at cwire=0.3e-15` and records each run in `runs/wires/`, failures too. The records were made on
-2cb990b, the commit of that run. The tuning, pump and div rows are also judged at 0.3 fF in CI, as
+35f4fd1, the commit of that run. The tuning, pump and div rows are also judged at 0.3 fF in CI, as
 project rows that repeat them with `at = {cwire = [0.3e-15]}` (range_low_wires and the rest in
 `signoff/cueva.toml`), so signoff reruns those three benches at every corner with the doubled loads.
 The longer benches (converter, model and loop) stay in the recorded runs. The table is written into
@@ -311,33 +330,38 @@ this file by `scripts/margins.py`, which reads both sources and fails on a missi
 <!-- margins table: generated by scripts/margins.py, do not edit -->
 | Row | Limit | 0.15 fF worst | margin | 0.3 fF worst | margin | 0.3 fF record |
 |---|---|---|---|---|---|---|
-| range_low | at most 2.5 GHz | 2.136 (ff) | +0.3636 | 2.135 (ff) | +0.365 | `runs/wires/tuning-ff.txt` |
-| range_high | at least 5 GHz | 8.117 (ss) | +3.117 | 7.986 (ss) | +2.986 | `runs/wires/tuning-ss.txt` |
-| band_overlap | at least 10 % | 77.79 (ss) | +67.79 | 77.38 (ss) | +67.38 | `runs/wires/tuning-ss.txt` |
-| duty_low | at least 46 % | 47.46 (ss) | +1.456 | 47.33 (ss) | +1.333 | `runs/wires/d2s-ss.txt` |
-| duty_high | at most 54 % | 52.54 (ss) | +1.462 | 52.61 (ss) | +1.386 | `runs/wires/d2s-ss.txt` |
-| spur | at most -32 dBc | -98.41 (tt) | +66.41 | -100.4 (tt) | +68.36 | `runs/wires/pump-tt.txt` |
-| power | at most 12 mW | 6.129 (tt) | +5.871 | 6.237 (tt) | +5.763 | `runs/wires/loop-tt.txt` |
+| range_low | at most 2.5 GHz | 1.348 (ff) | +1.152 | 1.347 (ff) | +1.153 | `runs/wires/tuning-ff.txt` |
+| range_high | at least 5 GHz | 8.165 (ss) | +3.165 | 8.035 (ss) | +3.035 | `runs/wires/tuning-ss.txt` |
+| band_overlap | at least 10 % | 79.1 (ss) | +69.1 | 78.96 (ss) | +68.96 | `runs/wires/tuning-ss.txt` |
+| duty_low | at least 46 % | 47.34 (ss) | +1.342 | 47.16 (ss) | +1.162 | `runs/wires/d2s-ss.txt` |
+| duty_high | at most 54 % | 52.77 (ss) | +1.233 | 52.89 (ss) | +1.111 | `runs/wires/d2s-ss.txt` |
+| spur | at most -32 dBc | -96 (tt) | +64 | -95.22 (ff) | +63.22 | `runs/wires/pump-ff.txt` |
+| power | at most 12 mW | 5.134 (tt) | +6.866 | 5.181 (tt) | +6.819 | `runs/wires/loop-tt.txt` |
 | lock_typical | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
 | lock_corners | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
-| agreement | at most 20 % | 6.985 (ss) | +13.01 | 7.738 (ss) | +12.26 | `runs/wires/loop-ss.txt` |
-| lock_time | at most 10 us | 8.238 (tt) | +1.762 | 8.234 (tt) | +1.766 | `runs/wires/model-tt.txt` |
-| bandwidth_low | at least 5 MHz | 5.325 (ff) | +0.3245 | 5.44 (ff) | +0.4397 | `runs/wires/model-ff.txt` |
-| bandwidth_high | at most 15 MHz | 13.25 (ff) | +1.75 | 13.24 (ff) | +1.759 | `runs/wires/model-ff.txt` |
-| peaking | at most 1.5 dB | 1.234 (ff) | +0.2656 | 1.215 (ff) | +0.2852 | `runs/wires/model-ff.txt` |
-| jitter | at most 5 ps | 3.491 (ss) | +1.509 | 3.501 (ss) | +1.499 | `runs/wires/model-ss.txt` |
-| step_margin | at least 0 % | 3.743 (ss) | +3.743 | 3.455 (ss) | +3.455 | `runs/wires/tuning-ss.txt` |
-| ring_drift | -0.03 to 0.03 % | 0.001257 (ff) | +0.02874 | 0.0008366 (ff) | +0.02916 | `runs/wires/tuning-ff.txt` |
+| agreement | at most 20 % | 4.139 (ff) | +15.86 | 3.969 (ss) | +16.03 | `runs/wires/loop-ss.txt` |
+| lock_time | at most 10 us | 5.57 (ss) | +4.43 | 5.55 (ss) | +4.45 | `runs/wires/model-ss.txt` |
+| bandwidth_low | at least 5 MHz | 5.45 (ff) | +0.45 | 5.519 (ff) | +0.5191 | `runs/wires/model-ff.txt` |
+| bandwidth_high | at most 15 MHz | 11.3 (ss) | +3.7 | 11.65 (ss) | +3.354 | `runs/wires/model-ss.txt` |
+| peaking | at most 1.5 dB | 1.212 (ff) | +0.288 | 1.201 (ff) | +0.2989 | `runs/wires/model-ff.txt` |
+| jitter | at most 5 ps | 4.85 (ss) | +0.1503 | 4.753 (ss) | +0.2473 | `runs/wires/model-ss.txt` |
+| step_margin | at least 0 % | 4.961 (ss) | +4.961 | 4.917 (ss) | +4.917 | `runs/wires/tuning-ss.txt` |
+| ring_drift | -0.03 to 0.03 % | 0.00395 (ss) | +0.02605 | 0.004426 (ss) | +0.02557 | `runs/wires/tuning-ss.txt` |
+| supply_sensitivity | at most 0.07 ratio | 0.01299 (ss) | +0.05701 | 0.02207 (ss) | +0.04793 | `runs/wires/tuning-ss.txt` |
+| spur_supply | at most -30 dBc | -38.41 (ss) | +8.415 | -38.15 (ss) | +8.146 | `runs/wires/tuning-ss.txt` |
+| spur_supply_1mv | at most -50 dBc | -57.91 (ss) | +7.907 | -57.8 (ss) | +7.799 | `runs/wires/tuning-ss.txt` |
 | d2s_top | at least 1 flag | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/d2s-tt.txt` |
-| d2s_start | at most 0.1 % | 0.08548 (tt) | +0.01452 | 0.05107 (ff) | +0.04893 | `runs/wires/d2s-ff.txt` |
+| d2s_start | at most 0.1 % | 0.06248 (tt) | +0.03752 | 0.06548 (ff) | +0.03452 | `runs/wires/d2s-ff.txt` |
 | d2s_offsets | at most 0 devices | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/d2s-tt.txt` |
 | preset_settle | at most 0.35 us | 0.2258 (ss) | +0.1242 | 0.2258 (ss) | +0.1242 | `runs/wires/preset-ss.txt` |
+| jitter_supply | at most 1 ps | 0.3595 (ff) | +0.6405 | 0.3634 (ff) | +0.6366 | `runs/wires/model-ff.txt` |
+| supply_step | at most 40 ps | 17.32 (ff) | +22.68 | 17.56 (ff) | +22.44 | `runs/wires/model-ff.txt` |
 | div_errors | at most 0 cases | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/div-tt.txt` |
 | div_cases | 42 to 42 cases | 42 (tt) | +0 | 42 (tt) | +0 | `runs/wires/div-tt.txt` |
-| pump_gain_zero | 0.8 to 1.25 ratio | 1.079 (ff) | +0.171 | 1.055 (ff) | +0.1947 | `runs/wires/pump-ff.txt` |
+| pump_gain_zero | 0.8 to 1.25 ratio | 1.078 (ff) | +0.1719 | 1.058 (ff) | +0.1919 | `runs/wires/pump-ff.txt` |
 | pump_calibration | at most 0 channels | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/pump-tt.txt` |
-| band_overlap_tt | at least 10 % | 78.7 (tt) | +68.7 | 78.25 (tt) | +68.25 | `runs/wires/tuning-tt.txt` |
-| bandwidth_low_tt | at least 5 MHz | 5.959 (tt) | +0.9586 | 5.599 (tt) | +0.5986 | `runs/wires/model-tt.txt` |
+| band_overlap_tt | at least 10 % | 82.91 (tt) | +72.91 | 82.98 (tt) | +72.98 | `runs/wires/tuning-tt.txt` |
+| bandwidth_low_tt | at least 5 MHz | 6.454 (tt) | +1.454 | 6.539 (tt) | +1.539 | `runs/wires/model-tt.txt` |
 <!-- end of margins table -->
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI
