@@ -18,6 +18,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import pump  # noqa: E402
 
 CODES = 32
 WINDOW = (0.25, 0.5, 0.75)     # control window, share of vdd
@@ -560,20 +561,11 @@ def replica_body(vctrl):
 
 
 def read_bias(text, name, vdd):
-    """(vbn, vbp) from a printed operating point, each inside the rails."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*v\((vbn|vbp)\)\s*=\s*(\S+)", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise TuningError(f"{name}: can't read {line.strip()!r}") from None
-    if set(found) != {"vbn", "vbp"}:
-        raise TuningError(f"{name}: no operating point of vbn and vbp in the log")
-    if not all(0.0 < value < vdd for value in found.values()):
-        raise TuningError(f"{name}: vbn {found['vbn']:.4g} V and vbp {found['vbp']:.4g} V, not both inside the rails")
-    return found["vbn"], found["vbp"]
+    """(vbn, vbp) from a printed operating point, read as the pump bench reads it."""
+    try:
+        return pump.read_bias(text, name, vdd)
+    except pump.BenchError as error:
+        raise TuningError(str(error)) from None
 
 
 def read_balance(text, name):

@@ -41,7 +41,7 @@ def underdamped_step(gain, amplitude, f0, zeta, natural, t):
 # ------------------------------------------------------------------------------
 
 def test_the_transfer_file_reads_back():
-    frequencies, vbn, vbp = supply.read_transfer(CASES / "model_supply_ac.raw")
+    frequencies, vbn, vbp = supply.read_transfer(CASES / "model_supply_ac.txt")
     assert frequencies == pytest.approx([1e3, 1e5, 1e7, 1e9], rel=1e-9)
     assert vbn[0] == pytest.approx(complex(-0.1569713631503551, 1.238178358512361e-07), rel=1e-12)
     assert vbp[-1] == pytest.approx(complex(0.9938802899877283, -0.09081689360330915), rel=1e-12)
@@ -49,10 +49,10 @@ def test_the_transfer_file_reads_back():
 
 def test_a_garbled_or_missing_transfer_file_fails(tmp_path):
     with pytest.raises(SupplyError):
-        supply.read_transfer(CASES / "model_supply_ac_garbled.raw")
+        supply.read_transfer(CASES / "model_supply_ac_garbled.txt")
     with pytest.raises(SupplyError):
         supply.read_transfer(tmp_path / "supply_ac.raw")
-    text = (CASES / "model_supply_ac.raw").read_text()
+    text = (CASES / "model_supply_ac.txt").read_text()
     (tmp_path / "short.raw").write_text(text[:text.index(" 3\t")])
     with pytest.raises(SupplyError):
         supply.read_transfer(tmp_path / "short.raw")
@@ -63,7 +63,7 @@ def test_a_garbled_or_missing_transfer_file_fails(tmp_path):
 
 @pytest.mark.parametrize("first", ["0.000000000000000e+00", "-1.000000000000000e+03", "2.000000000000000e+07"])
 def test_a_transfer_whose_frequencies_are_not_positive_and_rising_fails(tmp_path, first):
-    text = (CASES / "model_supply_ac.raw").read_text().replace(" 0\t1.000000000000000e+03", f" 0\t{first}")
+    text = (CASES / "model_supply_ac.txt").read_text().replace(" 0\t1.000000000000000e+03", f" 0\t{first}")
     (tmp_path / "supply_ac.raw").write_text(text)
     with pytest.raises(SupplyError):
         supply.read_transfer(tmp_path / "supply_ac.raw")
