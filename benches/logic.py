@@ -13,6 +13,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "cueva.limits.toml"
+TOP = ROOT / "blocks" / "cueva.sp"
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import cueva_model  # noqa: E402
@@ -52,6 +53,9 @@ REACQUIRE        = 512             # cycles in which a lost lock is reacquired i
 SLIPS            = (("slip_added", {"slip": 1}), ("slip_removed", {"slip": -1}),
                     ("ref_added", {"ref_slip": 1}), ("ref_removed", {"ref_slip": -1}))
 RELOCK_DRIFT     = 0.75            # ring drift that the calibrated band can't follow
+HOOKUP_CHANNELS  = (20, 10)
+TOP_HOLD         = 500             # reference cycles that lock and en must hold
+HOOKUP_PINS      = {"win": "tie_win", "late": "tie_late", "clk_valid": "tie_valid"}   # logic inputs from the top
 SUPPLY_STEPS     = (("tt", 0.02), ("ss", 0.02), ("ff", -0.02))   # volts, inside each corner's supply range
 SUPPLY_SETTLE    = 250             # reference cycles from lock to the supply step, for acquisition to settle
 SUPPLY_HOLD      = 500             # reference cycles after the supply step
@@ -86,6 +90,48 @@ class Divergence(BenchError):
 # ------------------------------------------------------------------------------
 # Judgement helpers
 # ------------------------------------------------------------------------------
+
+def top_pins(path=TOP, name="cueva"):
+    """Ports of the analog top's subcircuit that one of its instances connects."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no analog top: {error}") from None
+    ports, body, inside = None, [], False
+    for line in lines:
+        parts = line.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        if inside and parts[0].startswith("+"):
+            (ports if not body else body[-1]).extend(line.strip()[1:].split())
+            continue
+        if len(parts) >= 2 and parts[0].lower() == ".subckt" and parts[1] == name:
+            ports, inside = parts[2:], True
+        elif inside and parts[0].lower() == ".ends":
+            break
+        elif inside:
+            body.append(parts)
+    else:
+        raise BenchError(f"{path} holds no whole subcircuit {name}")
+    if not ports or any("=" in word for word in ports):
+        raise BenchError(f"subcircuit {name} in {path} has no plain port list")
+    nodes = {node for words in body if words[0][0].lower() == "x" for node in words[1:-1]}
+    return [port for port in ports if port in nodes]
+
+
+def hookup(pins):
+    """Testbench ties for the logic inputs that the analog top has no pin for."""
+    return {tie: int(pin not in pins) for pin, tie in HOOKUP_PINS.items()}
+
+
+def held_after_lock(result):
+    """True when lock was declared, never lost and en never fell after it, and both are high at the end."""
+    if not result["locked"] or result["fail"]:
+        return False
+    first = result["locks"][0]
+    return (not result["losses"] and not any(moment > first for moment in result["en_falls"])
+            and bool(result["end"]["en"]) and bool(result["end"]["locked"]))
+
 
 def in_window(low, high, vdd):
     """True when vctrl from low to high stays inside the control window."""
@@ -675,6 +721,7 @@ class Bench:
         self.lock_us = []
         self.spine = []
         self.baseline = {}
+        self.hookup = []
 
     # The spine is judged in every case whose feedback comes from the model's ring, since only those
     # close the loop around the ring that the gate passes.
@@ -1112,6 +1159,25 @@ class Bench:
                                        "vmax": (result["vctrl_max_v"] or 0) / params["vdd"]})
 
     # release phase at the largest accepted frequency error
+    # cold starts with the logic's inputs taken only from the analog top's pins
+    def top_hookup(self):
+        ties = hookup(top_pins())
+        tied = [pin for pin, tie in HOOKUP_PINS.items() if ties[tie]]
+        for corner in CORNERS:
+            params = self.fits[corner]
+            for n in HOOKUP_CHANNELS:
+                name = f"top_{corner}_n{n}"
+                result = self.run(name, params, n, limit_cycles=OPEN_LIMIT, hold_cycles=TOP_HOLD, **ties)
+                passed = held_after_lock(result) and result["lock_us"] < LOCK_US_MAX
+                if result["locked"]:
+                    self.lock_us.append((result["lock_us"], name))
+                self.hookup.append((name, passed))
+                self.record(name, passed, {
+                    "lock_us": result["lock_us"] if result["lock_us"] is not None else -1.0,
+                    "band": result["band"], "trim": result["trim"], "tries": len(result["releases"]),
+                    "en_end": int(result["end"]["en"]), "fail": int(result["fail"]),
+                }, [f"tied low, no pin on the analog top: {', '.join(tied)}"] if tied else [])
+
     def release_phases(self):
         params = self.fits["tt"]
         n = 20
@@ -1175,7 +1241,7 @@ def main(argv):
               ("temperature", bench.temperature_ends), ("bandwidth", bench.temperature_loops),
               ("stop", bench.stopped_reference), ("drift", bench.drifts),
               ("phase", bench.release_phases), ("relock", bench.relock), ("supply", bench.supply_steps),
-              ("moves", bench.two_moves)]
+              ("moves", bench.two_moves), ("top", bench.top_hookup)]
     chosen = options.only.split(",") if options.only else [name for name, _ in groups]
 
     # The sign-off reruns the bench with slips_only = 1 for the row that the gate fault aims at, since
@@ -1211,6 +1277,8 @@ def main(argv):
         worst, worst_name = slowest(bench.lock_us)
         print(f"logic bench: slowest cold start {worst_name}", file=sys.stderr)
         figures.append(("lock_us_max", worst))
+    if bench.hookup:
+        figures.append(("top_failures", sum(1 for _, passed in bench.hookup if not passed)))
     if bench.spine:
         share, name = fastest_spine(bench.spine)
         print(f"logic bench: fastest spine cycle in {name}, over {sum(1 for pair in bench.spine if pair[0] is not None)} "

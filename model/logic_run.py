@@ -63,6 +63,9 @@ DEFAULTS = {
     "move_edges":      0,
     "window_s":        phase_step.WINDOW_S[0],
     "supply":          0,
+    "tie_win":         0,
+    "tie_late":        0,
+    "tie_valid":       0,
 }
 
 WINDOW_KEYS = ("window_start", "window_band", "window_lvl", "window_cycles", "window_count")
@@ -123,7 +126,7 @@ def settings_for(n, options):
     settings = dict(DEFAULTS)
     settings.update(options)
     settings.setdefault("ratio", n // 2 | (n % 2) << 4)
-    for key in ("until_release", "fb_direct", "relock"):
+    for key in ("until_release", "fb_direct", "relock", "tie_win", "tie_late", "tie_valid"):
         settings[key] = int(bool(settings[key]))
     return settings
 
@@ -308,6 +311,7 @@ def summary(log, cpu_s=0.0):
         "end_cycles": _whole(_single(log, "end_cycles"), "end_cycles"),
         "cal_rises": log.get("cal_rise", []),
         "gate_closes": log.get("gate_close", []),
+        "en_falls": log.get("en_fall", []),
     }
     _check_probe(result)
     if first_release is None:

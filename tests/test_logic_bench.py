@@ -900,3 +900,40 @@ def test_two_move_channel_skips_a_channel_that_may_end_in_two_bands(monkeypatch)
     monkeypatch.setattr(logic, "move_edges", lambda params, band, n: None)
     with pytest.raises(logic.BenchError):
         logic.two_move_channel({})
+
+
+# ------------------------------------------------------------------------------
+# Analog top's pins
+# ------------------------------------------------------------------------------
+
+def test_top_pins_are_the_connected_ports():
+    # clk_valid is a port that only a capacitor touches, so no block drives it
+    pins = logic.top_pins(ROOT / "tests" / "cases" / "top_pins.sp")
+    assert pins == ["ref", "en", "win", "late", "fb", "vdd", "vss"]
+    assert logic.hookup(pins) == {"tie_win": 0, "tie_late": 0, "tie_valid": 1}
+
+
+def test_top_without_window_ties_every_input():
+    assert logic.hookup(["ref", "fb", "clk"]) == {"tie_win": 1, "tie_late": 1, "tie_valid": 1}
+
+
+@pytest.mark.parametrize("path, name", [("top_pins_open.sp", "cueva"), ("top_pins.sp", "nocell"),
+                                        ("missing.sp", "cueva")])
+def test_top_pins_fail_on_a_broken_top(path, name):
+    with pytest.raises(logic.BenchError):
+        logic.top_pins(ROOT / "tests" / "cases" / path, name)
+
+
+def held(locks, losses=(), en_falls=(), fail=False, en=1, locked=1):
+    return {"locked": bool(locks), "locks": list(locks), "losses": list(losses), "en_falls": list(en_falls),
+            "fail": fail, "end": {"en": en, "locked": locked}}
+
+
+def test_lock_held_only_with_en_high_to_the_end():
+    assert logic.held_after_lock(held([5e-6], en_falls=[1e-6]))
+    assert not logic.held_after_lock(held([5e-6], en_falls=[1e-6, 6e-6]))
+    assert not logic.held_after_lock(held([5e-6], losses=[7e-6]))
+    assert not logic.held_after_lock(held([]))
+    assert not logic.held_after_lock(held([5e-6], fail=True))
+    assert not logic.held_after_lock(held([5e-6], en=0))
+    assert not logic.held_after_lock(held([5e-6], locked=0))

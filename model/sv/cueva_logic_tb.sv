@@ -80,13 +80,14 @@ module cueva_logic_tb;
   );
   /* verilator lint_on PINCONNECTEMPTY */
 
+  // pins that the analog top leaves undriven are tied low
   cueva_ctrl dut (
     .refclk    (refclk),
     .fb        (logic_fb),
     .rst_n     (rst_n),
-    .win       (win),
-    .late      (late),
-    .clk_valid (clk_valid),
+    .win       (`RUN_TIE_WIN ? 1'b0 : win),
+    .late      (`RUN_TIE_LATE ? 1'b0 : late),
+    .clk_valid (`RUN_TIE_VALID ? 1'b0 : clk_valid),
     .psel    (psel),
     .penable (penable),
     .pwrite  (pwrite),
@@ -221,6 +222,7 @@ module cueva_logic_tb;
   always @(posedge en)      begin releases = releases + 1; mark(RELEASE); end
   always @(posedge locked)  begin locks = locks + 1; mark(LOCK); end
   always @(negedge locked)  if (rst_n) begin losses = losses + 1; mark(UNLOCK); end
+  always @(negedge en)      if (rst_n) log_value("en_fall", $realtime);
   always @(posedge fail)    mark(FAIL);
   always @(posedge cal)     if (rst_n) log_value("cal_rise", $realtime);
   always @(negedge clk_valid) log_value("gate_close", $realtime);
