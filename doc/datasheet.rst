@@ -269,7 +269,7 @@ reset_gate          at most 0                      0                            
 pump_gain_zero      0.8 to 1.25          ratio     1.078 (ff)    1.067         1.065 (ss)      schematic                35f4fd1
 pump_calibration    at most 0            channels  0 (tt)        0             0 (ff)          schematic                35f4fd1
 spine_overclock     at most 2            %         0.5307                                      RTL with the model       35f4fd1
-lock_on_top         at most 0                      not run                                     RTL with the model       not run
+lock_on_top         at most 0            cases     not run                                     RTL with the model       not run
 band_overlap_tt     at least 10          %         82.91 (tt)                                  schematic                35f4fd1
 bandwidth_low_tt    at least 5           MHz       6.454 (tt)                                  model                    35f4fd1
 ==================  ===================  ========  ============  ============  ==============  =======================  =======
