@@ -60,13 +60,14 @@ PUMP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 
 # The DC solution leaves both PFD flip-flops at a metastable midpoint, and a
 # looser chgtol lets the step grow across the reset pulse until ngspice stops.
-PFD_IDLE = {"xpfd.qu": 0.0, "xpfd.qd": 0.0, "xpfd.rst": 0.0}
+PFD_IDLE = {"xpfd.qu": 0.0, "xpfd.qd": 0.0, "xpfd.rst": 0.0, "xpfd.wmb": 0.0, "xpfd.lateq": 0.0, "win": 0.0}
 
 # The inner nodes of the nmos stacks that are off in the idle state (umy, dmy
 # and bothx in the PFD, high1, low1 and low2 in the filter's decode with cal
 # low) are held by leakage alone. At ss and -20 C the operating point fails
 # unless they are preset as well, so they start discharged.
-PFD_STACKS = {"xpfd.umy": 0.0, "xpfd.dmy": 0.0, "xpfd.bothx": 0.0}
+PFD_STACKS = {"xpfd.umy": 0.0, "xpfd.dmy": 0.0, "xpfd.bothx": 0.0, "xpfd.leadux": 0.0, "xpfd.leaddx": 0.0,
+              "xpfd.expx": 0.0}
 FILTER_STACKS = {"xfilt.high1": 0.0, "xfilt.low1": 0.0, "xfilt.low2": 0.0}
 IDLE_LEVEL = 0.1               # of vdd, up and dn at the first time point
 
@@ -657,10 +658,11 @@ def pfd_lines(code, ref_source, fb_source):
         f"Rref refsrc ref {SOURCE_OHMS}",
         f"Vfb fbsrc 0 {fb_source}",
         f"Rfb fbsrc fb {SOURCE_OHMS}",
-        "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb vdd up upb dn dnb win late vdd 0 pfd",
         f"xpump up upb dn dnb {code_nodes(code, 5)} vctrl vdd 0 pump",
         "Cref ref 0 {cwire}", "Cfb fb 0 {cwire}",
         "Cup up 0 {cwire}", "Cupb upb 0 {cwire}", "Cdn dn 0 {cwire}", "Cdnb dnb 0 {cwire}",
+        "Cwin win 0 {cwire}", "Clate late 0 {cwire}",
     ]
 
 

@@ -5,10 +5,10 @@
 * not part of this netlist; clk drives the spine, whose load is the user's.
 
 .subckt cueva ref en t4 t3 t2 t1 t0 cal lvl1 lvl0 b4 b3 b2 b1 b0 p3 p2 p1 p0 s
-+ clk fb vctrl vdd vss
++ clk fb win late vctrl vdd vss
 
 * phase detector and pump
-xpfd   ref fb en up upb dn dnb vdd vss pfd
+xpfd   ref fb en up upb dn dnb win late vdd vss pfd
 xpump  up upb dn dnb t4 t3 t2 t1 t0 vctrl vdd vss pump
 xfilt  vctrl cal lvl1 lvl0 vdd vss filter
 
@@ -32,5 +32,7 @@ Cop    op   vss {cwire}
 Con    on   vss {cwire}
 Cmc    mc   vss {cwire}
 Cq     q    vss {cwire}
+Cwin   win  vss {cwire}
+Clate  late vss {cwire}
 
 .ends cueva

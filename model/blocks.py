@@ -59,7 +59,25 @@ PFD_PERIODS     = 3
 PFD_FIRST       = 0.5e-9
 PFD_STEP        = 5e-12
 PFD_OPTIONS     = "method=trap reltol=1e-4 chgtol=1e-16"
-PFD_IDLE        = "v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0"
+# idle state of the PFD, shares of vdd, stack nodes included
+PFD_IDLE        = {"qu": 0, "qd": 0, "rst": 0, "umy": 0, "dmy": 0, "bothx": 0, "quw": 1, "qdw": 1, "leadub": 1,
+                   "leadux": 0, "leaddb": 1, "leaddx": 0, "pair": 0, "pairx": 0, "pairy": 0, "wd1": 1,
+                   "wd2": 0, "wd3": 1, "wd4": 0, "wd5": 1, "expb": 1, "expx": 0, "clr": 0, "clrx": 0,
+                   "clrb": 1, "bothw": 0, "bothwx": 1, "ck1": 1, "ck2": 0, "ck3": 1, "ckb": 0, "ck": 1,
+                   "wm": 1, "wmb": 0, "wmx": 0, "wmp": 1, "wmn": 1, "ws": 1, "wsp": 1, "wsn": 0, "winx": 1,
+                   "lateq": 0, "lateqb": 1, "lqx": 0, "lqbx": 1}
+# A charge tolerance of 1e-15 C gave the window of 1e-16 C to 1 ps at tt for
+# a third of the CPU time, and the plain tolerances gave it 4 ps narrow.
+WINDOW_OPTIONS  = "method=trap reltol=1e-4 chgtol=1e-15"
+WINDOW_SLOTS    = (0.6e-9, 0.5e-9)  # one pair of edges a slot, coarse and fine runs
+WINDOW_FIRST    = 0.4e-9          # first slot's leading edge
+WINDOW_GUARD    = 0.15e-9         # a slot is read from this long before its edges
+WINDOW_COARSE   = tuple(step * 20e-12 for step in range(2, 9))  # 40 to 160 ps
+WINDOW_FINE     = 4e-12
+WINDOW_ZERO     = 5e-12           # pairs closer than this must read inside
+LATE_LEAST      = 10e-12          # pairs this far apart must give late its sign
+LONE_MOST       = 3.0             # win falls within this many windows of a lone edge
+LEVEL_MARGIN    = 0.2             # win and late are read only beyond this share of vdd from either rail
 AC_RANGE        = (1e3, 10e9)
 AC_POINTS       = 10              # points a decade
 FIT_RESIDUAL    = 0.02            # largest rms relative error of the filter fit
@@ -734,11 +752,12 @@ def pfd_body(ref_delay, vdd, fref, stop, start):
         "Vdd vdd 0 {vdd}",
         f"Vref refsrc 0 {clock}", f"Rref refsrc ref {SOURCE_OHMS}",
         f"Vfb fbsrc 0 {clock}", f"Rfb fbsrc fb {SOURCE_OHMS}",
-        "xpfd ref fb vdd up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb vdd up upb dn dnb win late vdd 0 pfd",
         f"xpump up upb dn dnb {rails(PFD_CODE, 5)} vctrl vdd 0 pump",
         f"Vctl vctrl 0 {vdd / 2:.6f}",
         "Cref ref 0 {cwire}", "Cfb fb 0 {cwire}",
         "Cup up 0 {cwire}", "Cupb upb 0 {cwire}", "Cdn dn 0 {cwire}", "Cdnb dnb 0 {cwire}",
+        "Cwin win 0 {cwire}", "Clate late 0 {cwire}",
         start,
         f".option {PFD_OPTIONS}",
         f".tran 1p {stop:.6g} 0 {PFD_STEP:.4g}",
@@ -748,21 +767,14 @@ def pfd_body(ref_delay, vdd, fref, stop, start):
 
 
 def measure_pfd(sim, vdd, fref):
-    """Mean width of the up and dn pulses for ref and fb driven alike.
+    """Reset pulse and lock window of the PFD, as ({reset_s, window_s, ...}, details).
 
-    The flip-flops start from their idle state by .ic, since the plain
-    operating point leaves them at a metastable midpoint. Where that state
-    has no operating point of its own, a nodeset lets the solver settle next
-    to it.
+    The reset pulse is the mean width of the up and dn pulses for ref and fb
+    driven alike. The flip-flops and latches start from their idle state,
+    since the plain operating point leaves them at a metastable midpoint.
     """
     stop = PFD_FIRST + (PFD_PERIODS - 0.5) / fref
-    try:
-        sim.run("pfd", pfd_body(PFD_FIRST, vdd, fref, stop, f".ic {PFD_IDLE}"), ["pfd.txt"], stop)
-    except BlockError as error:
-        if isinstance(error, StallError) or "operating point" not in \
-                (sim.folder / "pfd.log").read_text(errors="replace").lower():
-            raise
-        sim.run("pfd_nodeset", pfd_body(PFD_FIRST, vdd, fref, stop, f".nodeset {PFD_IDLE}"), ["pfd.txt"], stop)
+    held_run(sim, "pfd", lambda start, step: (pfd_body(PFD_FIRST, vdd, fref, stop, start), stop), ["pfd.txt"], vdd)
     table = measure.read_wrdata(sim.folder / "pfd.txt", ["up", "dn"])
     widths = {}
     for name in ("up", "dn"):
@@ -772,7 +784,249 @@ def measure_pfd(sim, vdd, fref):
         if max(widths[name]) > 0.25 / fref:
             raise BlockError(f"a {name} pulse lasts {max(widths[name]) * 1e12:.0f} ps: the PFD did not reset")
     every = widths["up"] + widths["dn"]
-    return {"reset_s": sum(every) / len(every)}, widths
+    window, window_details = measure_window(sim, vdd)
+    return {"reset_s": sum(every) / len(every), **window}, {"widths_s": widths, "window": window_details}
+
+
+# ------------------------------------------------------------------------------
+# PFD lock window
+# ------------------------------------------------------------------------------
+
+def window_slots(kinds, slot):
+    """(ref edge, fb edge) of each slot, None where the slot has no such edge.
+
+    A kind is the fb edge less the ref edge in seconds, or "ref_only" or
+    "fb_only". The earlier edge of a pair comes at the slot's start.
+    """
+    slots = []
+    for index, kind in enumerate(kinds):
+        start = WINDOW_FIRST + index * slot
+        if kind == "ref_only":
+            slots.append((start, None))
+        elif kind == "fb_only":
+            slots.append((None, start))
+        elif isinstance(kind, (int, float)) and not isinstance(kind, bool) and abs(kind) < slot - 2 * WINDOW_GUARD:
+            slots.append((start + max(-kind, 0.0), start + max(kind, 0.0)))
+        else:
+            raise BlockError(f"slot kind {kind!r} is neither an edge difference nor a lone edge")
+    return slots
+
+
+def edge_source(edges, vdd, slot):
+    """PWL of rising edges in slots, each high for a third of a slot."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        if edge is not None:
+            points += [(edge, 0.0), (edge + EDGE, vdd), (edge + slot / 3, vdd), (edge + slot / 3 + EDGE, 0.0)]
+    return pwl(points)
+
+
+def window_body(kinds, vdd, start, slot, step=PFD_STEP):
+    slots = window_slots(kinds, slot)
+    stop = WINDOW_FIRST + len(slots) * slot - WINDOW_GUARD
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vref refsrc 0 {edge_source([ref for ref, _ in slots], vdd, slot)}", f"Rref refsrc ref {SOURCE_OHMS}",
+        f"Vfb fbsrc 0 {edge_source([fb for _, fb in slots], vdd, slot)}", f"Rfb fbsrc fb {SOURCE_OHMS}",
+        "xpfd ref fb vdd up upb dn dnb win late vdd 0 pfd",
+        "Cref ref 0 {cwire}", "Cfb fb 0 {cwire}",
+        # Into the bare pins the trapezoidal rule rang after an edge and stalled the run at ff, so the
+        # drivers see a time constant of one step.
+        f"Cdrvref ref 0 {step / SOURCE_OHMS:.4g}", f"Cdrvfb fb 0 {step / SOURCE_OHMS:.4g}",
+        "Cup up 0 {cwire}", "Cupb upb 0 {cwire}", "Cdn dn 0 {cwire}", "Cdnb dnb 0 {cwire}",
+        "Cwin win 0 {cwire}", "Clate late 0 {cwire}",
+        # synchroniser inputs
+        "Nwinp wins win vdd vdd pmos_lvt nfin=2 l=20n", "Nwinn wins win 0 0 nmos_lvt nfin=2 l=20n",
+        "Nlatep lates late vdd vdd pmos_lvt nfin=2 l=20n", "Nlaten lates late 0 0 nmos_lvt nfin=2 l=20n",
+        "Cwins wins 0 {cwire}", "Clates lates 0 {cwire}",
+        start,
+        f".option {WINDOW_OPTIONS}",
+        f".tran 1p {stop:.6g} 0 {step:.4g}",
+        control("run", "wrdata window.txt v(ref) v(fb) v(win) v(late)"),
+    ]
+    return "\n".join(lines), stop
+
+
+def _level(value, vdd, name, moment):
+    if value > (1 - LEVEL_MARGIN) * vdd:
+        return 1
+    if value < LEVEL_MARGIN * vdd:
+        return 0
+    raise BlockError(f"{name} is at {value:.3f} V at {moment * 1e9:.3f} ns, between the rails")
+
+
+def _value_at(time, value, moment):
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            share = (moment - time[index - 1]) / (time[index] - time[index - 1])
+            return value[index - 1] + share * (value[index] - value[index - 1])
+    raise BlockError(f"the waveform ends at {time[-1] * 1e9:.3f} ns, before {moment * 1e9:.3f} ns")
+
+
+def read_window(path, kinds, vdd, slot):
+    """One reading per slot of a window run written by wrdata (time, ref, fb, win, late).
+
+    A reading holds the slot's kind, its edges at the pins, the edge
+    difference (fb less ref) of a pair, win at the slot's start and end,
+    whether win dipped below vdd/2 in a slot that starts and ends high, the
+    delay from a lone edge to the fall of win, and late at the end. win must
+    not pulse high in a slot that ends with it low.
+    """
+    try:
+        table = measure.read_wrdata(path, ["ref", "fb", "win", "late"])
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
+    time = table["time"]
+    edges = {name: measure.crossings(time, table[name], vdd / 2, "rise") for name in ("ref", "fb")}
+    falls = measure.crossings(time, table["win"], vdd / 2, "fall")
+    rises = measure.crossings(time, table["win"], vdd / 2, "rise")
+    readings = []
+    for index, (kind, planned_edges) in enumerate(zip(kinds, window_slots(kinds, slot))):
+        begin = WINDOW_FIRST + index * slot - WINDOW_GUARD
+        end = begin + slot
+        found = {}
+        for name, planned in zip(("ref", "fb"), planned_edges):
+            inside = [edge for edge in edges[name] if begin <= edge < end]
+            if len(inside) != (planned is not None):
+                raise BlockError(f"{path}: slot {index} holds {len(inside)} {name} edges, "
+                                 f"where {int(planned is not None)} was planned")
+            found[name] = inside[0] if inside else None
+        moment = end - 0.02e-9
+        reading = {"kind": kind, "ref_s": found["ref"], "fb_s": found["fb"],
+                   "win_start": _level(_value_at(time, table["win"], begin), vdd, "win", begin),
+                   "win_end": _level(_value_at(time, table["win"], moment), vdd, "win", moment),
+                   "late_end": _level(_value_at(time, table["late"], moment), vdd, "late", moment)}
+        if found["ref"] is not None and found["fb"] is not None:
+            reading["difference_s"] = found["fb"] - found["ref"]
+        else:
+            lone = found["ref"] if found["ref"] is not None else found["fb"]
+            after = [fall for fall in falls if lone <= fall < end]
+            reading["lone_fall_s"] = after[0] - lone if after else None
+        span = [level for moment, level in zip(time, table["win"]) if begin <= moment <= end]
+        reading["dip"] = bool(reading["win_start"] and reading["win_end"] and min(span) < vdd / 2)
+        reading["pulse"] = bool(not reading["win_end"] and any(begin <= rise < end for rise in rises))
+        if reading["pulse"]:
+            raise BlockError(f"{path}: win pulsed high in slot {index}, which ends with win low")
+        readings.append(reading)
+    return readings
+
+
+def window_brackets(readings):
+    """{"early": (inside, outside), "late": (inside, outside)}: the widest edge difference read
+    inside the window and the narrowest read outside, on each side, checked.
+
+    Pairs within WINDOW_ZERO must set win, and win must never dip during a
+    pair inside the window. Each side must hold a pair outside the window,
+    and every pair inside it must lie closer than every pair outside. late
+    must give the sign of every pair at least LATE_LEAST apart.
+    """
+    sides = {"early": ([], []), "late": ([], [])}
+    for reading in readings:
+        if "difference_s" not in reading:
+            continue
+        difference = reading["difference_s"]
+        if abs(difference) < WINDOW_ZERO and not reading["win_end"]:
+            raise BlockError(f"a pair {difference * 1e12:.1f} ps apart left win low")
+        if reading["dip"]:
+            raise BlockError(f"win dipped during a pair {difference * 1e12:.1f} ps apart, inside the window")
+        if abs(difference) >= LATE_LEAST and reading["late_end"] != (difference > 0):
+            raise BlockError(f"late reads {reading['late_end']} after a pair {difference * 1e12:.1f} ps apart")
+        inside, outside = sides["late" if difference > 0 else "early"]
+        if abs(difference) < WINDOW_ZERO:
+            sides["early"][0].append(abs(difference))
+            sides["late"][0].append(abs(difference))
+        else:
+            (inside if reading["win_end"] else outside).append(abs(difference))
+    brackets = {}
+    for side, (inside, outside) in sides.items():
+        if not inside or not outside:
+            raise BlockError(f"the {side} side holds {len(inside)} pairs inside the window and {len(outside)} "
+                             "outside, where both are needed")
+        if max(inside) >= min(outside):
+            raise BlockError(f"on the {side} side a pair {max(inside) * 1e12:.1f} ps apart reads inside and one "
+                             f"{min(outside) * 1e12:.1f} ps apart outside")
+        brackets[side] = (max(inside), min(outside))
+    return brackets
+
+
+def lone_falls(readings):
+    """Delay from each lone edge to win's fall, for lone edges after which win was high.
+
+    win must stay low after a lone edge that finds it low, and late must give
+    the side of a lone edge that opens a pair.
+    """
+    delays = []
+    for index, reading in enumerate(readings):
+        if "difference_s" in reading:
+            continue
+        opens = index > 0 and "difference_s" in readings[index - 1]
+        if opens and reading["late_end"] != (reading["kind"] == "ref_only"):
+            raise BlockError(f"late reads {reading['late_end']} after a lone {reading['kind']} edge")
+        if reading["win_start"]:
+            if reading["lone_fall_s"] is None or reading["win_end"]:
+                raise BlockError(f"win did not fall after a lone {reading['kind']} edge in slot {index}")
+            delays.append(reading["lone_fall_s"])
+        elif reading["win_end"]:
+            raise BlockError(f"win rose after a lone {reading['kind']} edge in slot {index}")
+    if not delays:
+        raise BlockError("no lone edge found win high")
+    return delays
+
+
+def held_run(sim, name, deck, outputs, vdd, step=PFD_STEP):
+    """Run deck(start, step) from the PFD's idle state, held by .ic or, where that finds no operating
+    point, by a nodeset, which only starts the solver there."""
+    idle = " ".join(f"v(xpfd.{node})={share * vdd:.6g}" for node, share in PFD_IDLE.items())
+    try:
+        body, stop = deck(f".ic {idle}", step)
+        sim.run(name, body, outputs, stop)
+    except BlockError as error:
+        text = (sim.folder / f"{name}.log").read_text(errors="replace").lower()
+        if isinstance(error, StallError) and "initial timepoint" not in text or \
+                not any(sign in text for sign in ("operating point", "initial timepoint", "op failed")):
+            raise
+        body, stop = deck(f".nodeset {idle}", step)
+        sim.run(f"{name}_nodeset", body, outputs, stop)
+
+
+def window_run(sim, name, kinds, vdd, slot):
+    """Readings of one window run, repeated at a shorter step after a stalled time point."""
+    def simulate(step, stall):
+        run = name if stall == 0 else f"{name}_stall{stall}"
+        held_run(sim, run, lambda start, step: window_body(kinds, vdd, start, slot, step), ["window.txt"], vdd, step)
+        return read_window(sim.folder / "window.txt", kinds, vdd, slot)
+
+    return with_retries(simulate, PFD_STEP)
+
+
+def measure_window(sim, vdd):
+    """Lock window on each side, from a coarse sweep of edge differences and a fine one inside its brackets.
+
+    The coarse run also holds lone edges of both kinds, each after a pair
+    inside the window, and win must fall within LONE_MOST windows of them.
+    """
+    coarse = [0.0] + list(WINDOW_COARSE) + [-step for step in WINDOW_COARSE]
+    coarse += [0.0, "fb_only", "ref_only", 0.0, "ref_only", "fb_only"]
+    readings = window_run(sim, "pfd_window_coarse", coarse, vdd, WINDOW_SLOTS[0])
+    brackets = window_brackets(readings)
+    delays = lone_falls(readings)
+
+    fine = []
+    for sign, side in ((1, "late"), (-1, "early")):
+        inside, outside = brackets[side]
+        count = math.ceil((outside - inside) / WINDOW_FINE)
+        fine += [0.0] + [sign * (inside + step * (outside - inside) / count) for step in range(1, count)]
+    fine_readings = window_run(sim, "pfd_window_fine", fine, vdd, WINDOW_SLOTS[1])
+    fine_brackets = window_brackets(fine_readings + readings)
+    sides = {side: (inside + outside) / 2 for side, (inside, outside) in fine_brackets.items()}
+    window = min(sides.values())
+    if max(delays) > LONE_MOST * window:
+        raise BlockError(f"win fell {max(delays) * 1e12:.0f} ps after a lone edge, beyond {LONE_MOST} windows "
+                         f"of {window * 1e12:.1f} ps")
+    result = {"window_s": window, "window_early_s": sides["early"], "window_late_s": sides["late"]}
+    details = {"brackets_s": {side: list(bracket) for side, bracket in fine_brackets.items()},
+               "lone_fall_s": delays}
+    return result, details
 
 
 # ------------------------------------------------------------------------------
@@ -942,7 +1196,7 @@ def plate_tau(header):
 def _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserved, details):
     """Pump, PFD, divider, filter and preset runs, then blocks.json and the parameter dict."""
     pump, idle = measure_pump(sim, vdd)
-    pfd, widths = measure_pfd(sim, vdd, fref)
+    pfd, pfd_details = measure_pfd(sim, vdd, fref)
     div, delays, tried = measure_divider(sim, vdd, fref, top)
     filter_values, leak, rms = measure_filter(sim, vdd)
     pump["leak_a"] = leak
@@ -957,7 +1211,8 @@ def _blocks_after_ring(sim, folder, header, vdd, fref, corner, top, ring, unserv
     details.update({
         "ring_creep": {f"{band}/{level}": value[1] for (band, level), value in sorted(ring.items())},
         "pump_code0_a": idle,
-        "pfd_widths_s": widths,
+        "pfd_widths_s": pfd_details["widths_s"],
+        "pfd_window": pfd_details["window"],
         "div_delays_s": delays,
         "div_tried": [{"f_hz": f, "counts": counts, "right": right} for f, counts, right in tried],
         "filter_rms": rms,
