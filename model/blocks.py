@@ -1018,15 +1018,25 @@ def measure_window(sim, vdd):
         fine += [0.0] + [sign * (inside + step * (outside - inside) / count) for step in range(1, count)]
     fine_readings = window_run(sim, "pfd_window_fine", fine, vdd, WINDOW_SLOTS[1])
     fine_brackets = window_brackets(fine_readings + readings)
-    sides = {side: (inside + outside) / 2 for side, (inside, outside) in fine_brackets.items()}
-    window = min(sides.values())
-    if max(delays) > LONE_MOST * window:
-        raise BlockError(f"win fell {max(delays) * 1e12:.0f} ps after a lone edge, beyond {LONE_MOST} windows "
-                         f"of {window * 1e12:.1f} ps")
-    result = {"window_s": window, "window_early_s": sides["early"], "window_late_s": sides["late"]}
+    result = window_result(fine_brackets, delays)
     details = {"brackets_s": {side: list(bracket) for side, bracket in fine_brackets.items()},
                "lone_fall_s": delays}
     return result, details
+
+
+def window_result(brackets, delays):
+    """Window of each side at the middle of its bracket and the narrower of the two as window_s.
+
+    Every lone-edge delay must lie within LONE_MOST times window_s.
+    """
+    sides = {side: (inside + outside) / 2 for side, (inside, outside) in brackets.items()}
+    if set(sides) != {"early", "late"}:
+        raise BlockError(f"window brackets for {sorted(sides)}, where early and late were expected")
+    window = min(sides.values())
+    if not delays or max(delays) > LONE_MOST * window:
+        raise BlockError(f"win fell {max(delays or [math.inf]) * 1e12:.0f} ps after a lone edge, where "
+                         f"{LONE_MOST} windows of {window * 1e12:.1f} ps is the most")
+    return {"window_s": window, "window_early_s": sides["early"], "window_late_s": sides["late"]}
 
 
 # ------------------------------------------------------------------------------

@@ -61,7 +61,6 @@ DEFAULTS = {
     "ref_slip":        0,
     "slip_at":         0.625,
     "move_edges":      0,
-    "window_s":        phase_step.WINDOW_S[0],
     "supply":          0,
 }
 
@@ -114,13 +113,15 @@ def rtl_sources(rtl=None):
     return sources
 
 
-def settings_for(n, options):
+def settings_for(n, options, params):
+    """Testbench settings: DEFAULTS, the PFD window of params, then options."""
     if isinstance(n, bool) or not isinstance(n, int) or not 10 <= n <= 20:
         raise LogicRunError(f"the channel must be a whole N from 10 to 20, not {n!r}")
-    unknown = set(options) - set(DEFAULTS) - {"ratio"}
+    unknown = set(options) - set(DEFAULTS) - {"ratio", "window_s"}
     if unknown:
         raise LogicRunError(f"unknown options {sorted(unknown)}")
     settings = dict(DEFAULTS)
+    settings["window_s"] = phase_step.window(params)
     settings.update(options)
     settings.setdefault("ratio", n // 2 | (n % 2) << 4)
     for key in ("until_release", "fb_direct", "relock"):
@@ -350,14 +351,15 @@ def cold_start(params, n, folder, until="lock", changes=None, later=None, rtl=No
     ring fit the ring runs on from the action after lock, and tick_s is the
     model tick. supply is a list of (seconds, share) samples of the ring's
     frequency change that the action after lock applies. Other options are
-    the testbench settings of DEFAULTS.
+    the testbench settings of DEFAULTS, and window_s, which sets the PFD's
+    window in place of the one measured in params.
     """
     if until not in ("lock", "release"):
         raise LogicRunError(f"until must be lock or release, not {until!r}")
     if until == "release":
         options["until_release"] = 1
-    settings = settings_for(n, options)
     params = changed(params, changes)
+    settings = settings_for(n, options, params)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "later.svh").unlink(missing_ok=True)

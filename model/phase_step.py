@@ -35,7 +35,7 @@ TICK_S = 1e-12                 # oscillator and filter time step
 FLOOR_HZ = 1e6                 # lowest ring frequency of the fit
 FIT_TERMS = 6                  # coefficients a band takes in params.svh, zero padded
 LEVELS = {"0.3": "LOW", "0.5": "MID", "0.7": "HIGH"}
-WINDOW_S = (70e-12, 110e-12)   # narrowest and widest lock window that the PFD may have
+WINDOW_S = (70e-12, 110e-12)   # narrowest and widest lock window that the logic must work with
 MODEL = ["cueva_osc.sv", "cueva_div.sv", "cueva_pfd.sv", "cueva_pump_filter.sv", "cueva_gate.sv", "cueva_spine.sv",
          "cueva_pll.sv"]
 
@@ -264,6 +264,11 @@ def simulate(params, top, sources, settings, folder, tick_s=TICK_S, bands=None):
     return read_log(folder / "edges.txt"), cpu
 
 
+def window(params):
+    """The PFD's lock window measured at the parameters' corner."""
+    return _number(params, "pfd", "window_s", positive=True)
+
+
 def _code(value, name, bits):
     if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 1 << bits:
         raise SimulationError(f"{name} must be a whole number from 0 to {(1 << bits) - 1}, not {value!r}")
@@ -287,7 +292,7 @@ def phase_step(params, n, band, code, vctrl0, step_s, stop_s, folder, only_band=
         "start_v": _real(vctrl0, "vctrl0", low=0.0),
         "step_s": _real(step_s, "step_s", low=0.0),
         "stop_s": _real(stop_s, "stop_s", positive=True),
-        "window_s": WINDOW_S[1],
+        "window_s": window(params),
     }
     edges, _ = simulate(params, "cueva_pll_tb", [SOURCES / "cueva_pll_tb.sv"], settings, folder,
                         bands=[band] if only_band else None)

@@ -141,16 +141,39 @@ def test_missing_log_fails(tmp_path):
 # Options
 # ------------------------------------------------------------------------------
 
+WINDOW_PARAMS = {"pfd": {"reset_s": 44e-12, "window_s": 78e-12}}
+
+
 def test_channel_sets_the_ratio_word():
-    assert logic_run.settings_for(20, {})["ratio"] == 10
-    assert logic_run.settings_for(13, {})["ratio"] == 6 | 1 << 4
-    assert logic_run.settings_for(13, {"ratio": 4})["ratio"] == 4
+    assert logic_run.settings_for(20, {}, WINDOW_PARAMS)["ratio"] == 10
+    assert logic_run.settings_for(13, {}, WINDOW_PARAMS)["ratio"] == 6 | 1 << 4
+    assert logic_run.settings_for(13, {"ratio": 4}, WINDOW_PARAMS)["ratio"] == 4
 
 
 @pytest.mark.parametrize("n, options", [(9, {}), (21, {}), (True, {}), (15, {"colour": 1})])
 def test_bad_options_fail(n, options):
     with pytest.raises(SimulationError):
-        logic_run.settings_for(n, options)
+        logic_run.settings_for(n, options, WINDOW_PARAMS)
+
+
+def test_the_window_comes_from_the_parameters():
+    assert logic_run.settings_for(20, {}, WINDOW_PARAMS)["window_s"] == 78e-12
+    assert logic_run.settings_for(20, {"window_s": 110e-12}, WINDOW_PARAMS)["window_s"] == 110e-12
+
+
+@pytest.mark.parametrize("pfd", [{"reset_s": 44e-12}, {"reset_s": 44e-12, "window_s": 0.0},
+                                 {"reset_s": 44e-12, "window_s": "78p"}])
+def test_parameters_without_a_window_fail(pfd):
+    with pytest.raises(SimulationError):
+        logic_run.settings_for(20, {}, {"pfd": pfd})
+    with pytest.raises(SimulationError):
+        logic_run.settings_for(20, {"window_s": 110e-12}, {"pfd": pfd})
+
+
+def test_a_phase_step_without_a_window_fails(tmp_path):
+    with pytest.raises(SimulationError, match="window_s"):
+        phase_step.phase_step({"pfd": {"reset_s": 44e-12}}, 20, 0, 16, 0.35, 100e-12, 1e-6, tmp_path)
+    assert not (tmp_path / "params.svh").exists()
 
 
 def test_changes_touch_a_copy_only():
@@ -695,7 +718,7 @@ def test_cold_start_passes_its_tick_to_the_model(tmp_path, monkeypatch):
         return phase_step.read_log(write_log(tmp_path / "edges.txt", marks_text(ROWS) + window_text(WINDOWS) + reads())), 1.0
 
     monkeypatch.setattr(phase_step, "simulate", simulate)
-    params = {"corner": "tt"}
+    params = {"corner": "tt", "pfd": {"reset_s": 44e-12, "window_s": 70e-12}}
     logic_run.cold_start(params, 20, tmp_path / "default")
     logic_run.cold_start(params, 20, tmp_path / "coarse", tick_s=200e-12)
     assert ticks == [logic_run.TICK_S, 200e-12]

@@ -34,7 +34,7 @@ def loop_params():
         "pump": {"codes": list(range(1, 32)), "levels_v": [0.175, 0.35, 0.525],
                  "up_a": [[1e-6 * code for code in range(1, 32)]] * 3,
                  "dn_a": [[1e-6 * code for code in range(1, 32)]] * 3, "leak_a": 0.0},
-        "pfd": {"reset_s": 40e-12},
+        "pfd": {"reset_s": 40e-12, "window_s": 110e-12},
         "div": {"delay_s": 45e-12, "f_max_hz": 20e9, "f_max_bound": "measured"},
         "filter": {"r_ohm": 6e3, "c1_f": 48e-12, "c2_f": 1.2e-12},
         "preset": {"r_ohm": 1e3, "levels_v": {"0.3": 0.21, "0.5": 0.35, "0.7": 0.49}},
