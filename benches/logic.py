@@ -678,7 +678,10 @@ class Bench:
 
     # The spine is judged in every case whose feedback comes from the model's ring, since only those
     # close the loop around the ring that the gate passes.
+    # The cases run at the limits of the window that the logic must work with, not at the window
+    # measured at the fit's corner, so a case without its own window takes the narrowest.
     def run(self, name, params, n, **options):
+        options.setdefault("window_s", WINDOW_NARROW)
         result = logic_run.cold_start(params, n, self.folder / name, rtl=self.rtl, **options)
         if not options.get("fb_direct") and not options.get("open_error"):
             fref = (options.get("changes") or {}).get("fref", params["fref"])

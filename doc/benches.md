@@ -420,6 +420,19 @@ and resistance. Each code and direction of the pump sweeps vctrl over all levels
 Only the first point of a sweep needs gmin stepping, and the later ones start from the point
 before, so the levels cost little more than one did (note "Pump current at the locked vctrl").
 
+The PFD's lock window is measured on the PFD alone, driven through 200 ohm, with a synchroniser's
+input on win and late. A coarse run places one pair of edges in each 0.6 ns slot, fb late and then
+early by 40 to 160 ps in 20 ps steps, and then a lone fb edge and a lone ref edge, each after a
+pair inside the window. A fine run sweeps each side's 20 ps bracket in 4 ps steps, in 0.5 ns
+slots. The window of a side is the middle of its last bracket (the widest difference that set win
+and the narrowest that left it low), and window_s, the narrower side, is the window of the model's
+PFD. The run fails when a pair within 5 ps leaves win low, when win dips during a pair inside the
+window or pulses high in a slot that ends low, when a side has no pair outside, when a pair inside
+lies beyond one outside, when late gives the wrong sign for a pair 10 ps or more apart or for a
+lone edge, or when win does not fall within 3 windows of a lone edge. Both runs use
+`chgtol=1e-15` and a 5 ps step bound. They cost 12 to 15 CPU seconds a corner, and the PFD's
+window circuit adds about 3 s to the reset run.
+
 `model/linear.py` then judges every channel (N = 10 to 20) in every band that can serve it and at
 every trim code that the logic can set there. The logic counts at the levels of the preset ladder,
 which differ from the nominal shares of vdd by up to a few mV, and a window can hold either whole
@@ -519,7 +532,7 @@ jitter_supply about 0.075 or less.
 The lock time comes last. The RTL of `rtl/` runs with the SystemVerilog model on the parameters just
 measured, from cold start (vctrl and the R-C1 node at 0 V, reset, then the RATIO write of the
 channel) on every channel N = 10 to 20 (`model/logic_run.py`, at a 50 ps tick, with the PFD's window
-at 70 ps, the narrowest it may have and the slowest to lock). A band that serves no channel runs at
+measured at the corner). A band that serves no channel runs at
 its least measured frequency, which bounds it from above. lock_us is the time from reset release to
 the locked output on the worst channel, printed with that channel (lock_n).
 lock_band_mismatch counts the channels whose band differs from the calibration model's, which
