@@ -76,10 +76,10 @@ Nbothn1  bothb  qu     bothx  vss  nmos_lvt nfin=2 l=20n   $ AND of both outputs
 Nbothn2  bothx  qd     vss    vss  nmos_lvt nfin=2 l=20n   $ AND of both outputs, two fins
 
 * delay against the dead zone
-Ndel1p   del1   bothb  vdd    vdd  pmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 43 tt, 58 ss
-Ndel1n   del1   bothb  vss    vss  nmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 43 tt, 58 ss
-Ndel2p   del2   del1   vdd    vdd  pmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 43 tt, 58 ss
-Ndel2n   del2   del1   vss    vss  nmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 43 tt, 58 ss
+Ndel1p   del1   bothb  vdd    vdd  pmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 44 tt, 60 ss
+Ndel1n   del1   bothb  vss    vss  nmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 44 tt, 60 ss
+Ndel2p   del2   del1   vdd    vdd  pmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 44 tt, 60 ss
+Ndel2n   del2   del1   vss    vss  nmos_rvt nfin=1 l=20n   $ rvt minimum, reset pulse 34 ps ff, 44 tt, 60 ss
 
 * rst = !(del2 . en)
 Nrst1p   rst    del2   vdd    vdd  pmos_lvt nfin=4 l=20n   $ drives four flip-flop stages
