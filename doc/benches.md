@@ -429,7 +429,9 @@ and the narrowest that left it low), and window_s, the narrower side, is the win
 PFD. The run fails when a pair within 5 ps leaves win low, when win dips during a pair inside the
 window or pulses high in a slot that ends low, when a side has no pair outside, when a pair inside
 lies beyond one outside, when late gives the wrong sign for a pair 10 ps or more apart or for a
-lone edge, or when win does not fall within 3 windows of a lone edge. Both runs use
+lone edge, or when win does not fall within 3 windows of a lone edge. The bench prints both sides
+(pfd_window_early_ps, pfd_window_late_ps) and the later fall of win after a lone edge
+(pfd_lone_ps). Both runs use
 `chgtol=1e-15` and a 5 ps step bound. They cost 12 to 15 CPU seconds a corner, and the PFD's
 window circuit adds about 3 s to the reset run.
 
