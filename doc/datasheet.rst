@@ -76,6 +76,8 @@ p3..p0        in         P of the counter, 5 to 10
 s             in         S of the counter, 0 or 1
 clk           out        full-swing clock into the spine and the prescaler
 fb            out        feedback from the counter, to the PFD and the controller
+win           out        PFD's last pair of edges closer than its window, asynchronous
+late          out        PFD's last feedback edge after the reference edge, asynchronous
 vctrl         analog     control voltage at the loop filter
 vdd           supply     0.7 V ±5%
 vss           supply     ground
@@ -84,34 +86,46 @@ vss           supply     ground
 3.2 Controller
 --------------
 
-The ports of the controller ``cueva_ctrl`` are given in the following table. The APB3 interface
-runs on refclk, so PCLK is refclk and PRESETn is rst_n.
+The ports of the controller ``cueva_ctrl`` are given in the following table, with the pin of the
+analog top that each one connects to. The APB3 interface runs on refclk, so PCLK is refclk and
+PRESETn is rst_n.
 
-=======================  =========  =====  ======  ================================================
-Port                     Direction  Width  Reset   Function
-=======================  =========  =====  ======  ================================================
-refclk                   in         1              250 MHz reference
-fb                       in         1              feedback from the counter
-rst_n                    in         1              asynchronous reset, active low, released
-                                                   synchronously in each clock domain
-psel, penable, pwrite    in         1              APB3 control, one bit each
-paddr                    in         8              APB3 byte address
-pwdata                   in         32             APB3 write data
-prdata                   out        32     0       APB3 read data
-pready                   out        1      1       no wait states
-pslverr                  out        1      0       asserted in the access phase of a refused
-                                                   RATIO or OVERRIDE write
-en                       out        1      0       PFD enable
-cal                      out        1      1       filter preset switches on
-lvl                      out        2      00      preset level, as lvl1 lvl0 of the analog top
-b                        out        5      0       band code
-t                        out        5      16      pump trim code
-p                        out        4      10      P of the counter
-s                        out        1      0       S of the counter
-locked                   out        1      0       lock declared, cleared within 8 feedback cycles
-                                                   of a lost reference
-fail                     out        1      0       calibration failed three times in a row
-=======================  =========  =====  ======  ================================================
+=====================  =========  =====  ======  ================  ================================================
+Port                   Direction  Width  Reset   Analog top pin    Function
+=====================  =========  =====  ======  ================  ================================================
+refclk                 in         1              ref (same net)    250 MHz reference
+fb                     in         1              fb                feedback from the counter
+win                    in         1              win               PFD's last pair of edges inside its window,
+                                                                   asynchronous
+late                   in         1              late              PFD's last feedback edge after the reference
+                                                                   edge, asynchronous
+clk_valid              in         1              none, tie low     state of the output clock gate, which is not
+                                                                   built
+rst_n                  in         1                                asynchronous reset, active low, released
+                                                                   synchronously in each clock domain
+psel, penable, pwrite  in         1                                APB3 control, one bit each
+paddr                  in         8                                APB3 byte address
+pwdata                 in         32                               APB3 write data
+prdata                 out        32     0                         APB3 read data
+pready                 out        1      1                         no wait states
+pslverr                out        1      0                         asserted in the access phase of a refused RATIO
+                                                                   or OVERRIDE write
+en                     out        1      0       en                PFD enable
+cal                    out        1      1       cal               filter preset switches on
+lvl                    out        2      00      lvl1 lvl0         preset level
+b                      out        5      31      b4..b0            band code, 0 fastest
+t                      out        5      16      t4..t0            pump trim code
+p                      out        4      10      p3..p0            P of the counter
+s                      out        1      0       s                 S of the counter
+locked                 out        1      0                         lock declared, cleared within 8 feedback cycles
+                                                                   of a lost reference
+fail                   out        1      0                         calibration failed three times in a row
+open                   out        1      0       none, leave open  output clock gate enable, for a gate that is not
+                                                                   built
+pd                     out        1      0       none, leave open  power-down of ring, replica and pump, which is
+                                                                   not built; the controller still holds the PFD in
+                                                                   reset and turns the preset ladder off
+=====================  =========  =====  ======  ================  ================================================
 
 4. Registers
 ============
@@ -124,10 +138,13 @@ Address  Register  Access  Fields
 =======  ========  ======  ==========================================================================
 0x00     RATIO     RW      [3:0] P, reset 10. [4] S, reset 0
 0x04     OVERRIDE  RW      [4:0] band, [5] band_en, [12:8] trim, [13] trim_en, all reset 0
-0x08     STATUS    RO      [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state
-0x0C     RESULT    RO      [4:0] band, [12:8] trim, [17:16] band moves made by the margin check
+0x08     STATUS    RO      [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [6]
+                           clk_valid, [11:8] state, [12] win, [13] late
+0x0C     RESULT    RO      [4:0] band, reset 31. [12:8] trim, [17:16] band moves made by the margin
+                           check
 0x10     COUNTS    RO      [10:0] C3 and [26:16] C7 of the last gain counts
 0x14     SEARCH    RO      [10:0] last 64-cycle count, [20:16] band in which it was taken
+0x18     CONTROL   RW      [0] pd, reset 0
 =======  ========  ======  ==========================================================================
 
 A RATIO write with P outside 5 to 10, or with P = 10 and S = 1, is refused. pslverr is then
@@ -260,6 +277,8 @@ d2s_top             at least 1           flag      1 (tt)        1             1
 d2s_start           at most 0.1          %         0.06248 (tt)  0.06248       0.01337 (ss)    schematic                35f4fd1
 d2s_offsets         at most 0            devices   0 (tt)        0             0 (ff)          schematic                35f4fd1
 preset_settle       at most 0.35         us        0.2258 (ss)   0.1499        0.09239 (ff)    schematic                35f4fd1
+pfd_window_early    70 to 110            ps        not run                                     model                    not run
+pfd_window_late     70 to 110            ps        not run                                     model                    not run
 jitter_supply       at most 1            ps        0.3595 (ff)   0.1968        0.1596 (ss)     model estimate           35f4fd1
 supply_step         at most 40           ps        17.32 (ff)    8.569         7.989 (ss)      model                    35f4fd1
 div_errors          at most 0            cases     0 (tt)        0             0 (ff)          schematic                35f4fd1
@@ -320,6 +339,8 @@ d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)         
 d2s_start           at most 0.1 %       0.06248 (tt)   +0.03752  0.06548 (ff)   +0.03452  ``runs/wires/d2s-ff.txt``
 d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)         +0        ``runs/wires/d2s-tt.txt``
 preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)    +0.1242   ``runs/wires/preset-ss.txt``
+pfd_window_early    70 to 110 ps        not measured             not measured
+pfd_window_late     70 to 110 ps        not measured             not measured
 jitter_supply       at most 1 ps        0.3595 (ff)    +0.6405   0.3634 (ff)    +0.6366   ``runs/wires/model-ff.txt``
 supply_step         at most 40 ps       17.32 (ff)     +22.68    17.56 (ff)     +22.44    ``runs/wires/model-ff.txt``
 div_errors          at most 0 cases     0 (tt)         +0        0 (tt)         +0        ``runs/wires/div-tt.txt``

@@ -63,28 +63,34 @@ routed design with OpenSTA at the kit's slow Liberty (SS, 0.63 V, 100 °C) and f
 ships no Liberty at 125 °C or -20 °C, so the ends of the temperature range are not timed beyond
 that derate. The routed layout is drawn in `doc/plots/logic_layout.png`.
 
-The ports of `cueva_ctrl` are given in the following table. The APB3 interface runs on refclk
-(PCLK is refclk and PRESETn is rst_n).
+The ports of `cueva_ctrl` are given in the following table, with the pin of the analog top
+(subcircuit `cueva`) that each one connects to. The APB3 interface runs on refclk (PCLK is refclk
+and PRESETn is rst_n).
 
-| Port | Direction | Width | Reset | Function |
-|---|---|---|---|---|
-| refclk | in | 1 | | 250 MHz reference |
-| fb | in | 1 | | feedback from the counter |
-| rst_n | in | 1 | | asynchronous reset, active low, released synchronously in each clock domain |
-| psel, penable, pwrite | in | 1 each | | APB3 |
-| paddr | in | 8 | | APB3 byte address |
-| pwdata | in | 32 | | APB3 write data |
-| prdata | out | 32 | 0 | APB3 read data |
-| pready | out | 1 | 1 | no wait states |
-| pslverr | out | 1 | 0 | asserted in the access phase of a refused RATIO or OVERRIDE write |
-| en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
-| cal | out | 1 | 1 | filter preset switches on |
-| lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
-| b | out | 5 | 0 | band code, 0 fastest |
-| t | out | 5 | 16 | pump trim code |
-| p, s | out | 4, 1 | 10, 0 | P and S of the counter |
-| locked | out | 1 | 0 | lock declared, cleared within 8 feedback cycles of a lost reference |
-| fail | out | 1 | 0 | calibration failed three times in a row |
+| Port | Direction | Width | Reset | Analog top pin | Function |
+|---|---|---|---|---|---|
+| refclk | in | 1 | | ref (same net) | 250 MHz reference |
+| fb | in | 1 | | fb | feedback from the counter |
+| win | in | 1 | | win | PFD's last pair of edges inside its window, asynchronous |
+| late | in | 1 | | late | PFD's last feedback edge after the reference edge, asynchronous |
+| clk_valid | in | 1 | | none, tie low | state of the output clock gate, which is not built |
+| rst_n | in | 1 | | | asynchronous reset, active low, released synchronously in each clock domain |
+| psel, penable, pwrite | in | 1 each | | | APB3 |
+| paddr | in | 8 | | | APB3 byte address |
+| pwdata | in | 32 | | | APB3 write data |
+| prdata | out | 32 | 0 | | APB3 read data |
+| pready | out | 1 | 1 | | no wait states |
+| pslverr | out | 1 | 0 | | asserted in the access phase of a refused RATIO or OVERRIDE write |
+| en | out | 1 | 0 | en | PFD enable, 0 holds the PFD in reset |
+| cal | out | 1 | 1 | cal | filter preset switches on |
+| lvl | out | 2 | 00 | lvl1 lvl0 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
+| b | out | 5 | 31 | b4..b0 | band code, 0 fastest |
+| t | out | 5 | 16 | t4..t0 | pump trim code |
+| p, s | out | 4, 1 | 10, 0 | p3..p0, s | P and S of the counter |
+| locked | out | 1 | 0 | | lock declared, cleared within 8 feedback cycles of a lost reference |
+| fail | out | 1 | 0 | | calibration failed three times in a row |
+| open | out | 1 | 0 | none, leave open | output clock gate enable, for a gate that is not built |
+| pd | out | 1 | 0 | none, leave open | power-down of ring, replica and pump, which is not built; the controller's own part of it (PFD held in reset, preset ladder off) acts |
 
 The registers are 32-bit words, given in the following table. A RATIO write with P outside 5 to
 10, or with P = 10 and S = 1, is refused with pslverr and ratio_error, and RATIO keeps its value.
@@ -95,10 +101,11 @@ off. An accepted RATIO or OVERRIDE write restarts calibration.
 |---|---|---|---|
 | 0x00 | RATIO | RW | [3:0] P (reset 10), [4] S (reset 0) |
 | 0x04 | OVERRIDE | RW | [4:0] band, [5] band_en, [12:8] trim, [13] trim_en (reset 0) |
-| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [11:8] state |
-| 0x0C | RESULT | RO | [4:0] band, [12:8] trim, [17:16] band moves by the margin check |
+| 0x08 | STATUS | RO | [0] locked, [1] fail, [2] ratio_error, [3] busy, [5:4] tries, [6] clk_valid, [11:8] state, [12] win, [13] late |
+| 0x0C | RESULT | RO | [4:0] band (reset 31), [12:8] trim, [17:16] band moves by the margin check |
 | 0x10 | COUNTS | RO | [10:0] C3, [26:16] C7 of the last gain counts |
 | 0x14 | SEARCH | RO | [10:0] last 64-cycle count, [20:16] the band it was taken in |
+| 0x18 | CONTROL | RW | [0] pd (reset 0) |
 
 The logic bench runs the RTL around the SystemVerilog loop model on tuning fits committed from the
 model bench at tt, ss, ff and the four crossings (`make fits`, `model/fits/`), and fails when a
