@@ -512,14 +512,20 @@ fix made, or with the pending row that holds it where the fix is not built yet.
        0 at 0.5 vdd gives 10.5 GHz at tt and 16.4 GHz at ff), and no
        clock-valid output exists.
      - serious
-     - Not built yet.
-     - Pending row review-V2.
+     - The logic starts in the slowest band and holds a gate enable (CUEVA
+       logic, section 5). The gate in transistors and the power-down
+       of ring, replica and pump are not built yet.
+     - Logic bench, rows spine_overclock and spine_overclock_slips on the
+       model's gate. Pending row review-V2.
    * - V3
      - With the 1024-cycle lock count a cold start that moves the band once
        locks 9.95 to 9.99 us after reset, so a second move can't fit.
      - serious
-     - Not built yet.
-     - Pending row review-V3.
+     - Lock is declared after 64 cycles with the PFD's window output win
+       high, and the PFD measures the edge difference against a window of
+       70 to 110 ps in transistors (CUEVA logic, section 4).
+     - Logic bench, cases moves_FIT and row lock_on_top. Model bench, rows
+       lock_time, pfd_window_early and pfd_window_late.
    * - V4
      - The IP can't be integrated from its documents (power-up sequence,
        hookup, reference requirements, pin capacitance, asynchronous
@@ -559,7 +565,6 @@ fix made, or with the pending row that holds it where the fix is not built yet.
      - serious
      - Static sensitivity 0.07 at most, the step judged by its peak time
        error from the measured transfer, steps tt ±5%, ss +5% and ff -5%.
-       The window detector is not built yet (pending row review-V3).
      - Tuning bench, row supply_sensitivity. Model bench, row supply_step.
    * - W2
      - One slipped edge drives the pump for 4 ns and moves the ring by 6.5
@@ -586,3 +591,10 @@ fix made, or with the pending row that holds it where the fix is not built yet.
      - Each change names its CPU allowance, and the supply rows added runs
        to existing decks rather than new starts.
      - The clean-clone CI run's CPU minutes per bench, in the README.
+   * - X1
+     - The lock detector read a window output that no block of the analog
+       top drove, so with win tied low the controller never declared lock
+       and parked in FAIL with the PFD held in reset.
+     - serious
+     - The PFD drives win and late from transistors.
+     - Logic bench, row lock_on_top.

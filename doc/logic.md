@@ -3,7 +3,7 @@
 The logic is written in `rtl/`, one module a file, with `cueva_ctrl` as its top and an APB3
 register block. After reset it presets the filter in the slowest band, searches the band, measures
 the band's gain, checks its margin, sets the pump trim, releases the loop and watches lock on the
-PFD's phase window. It opens the output clock gate only while lock is declared. A lost lock is first
+PFD's phase window. It sets the enable of an output clock gate only while lock is declared. A lost lock is first
 reacquired in the same band and trim, and calibration runs again only when that fails. It
 calibrates up to three times before it parks in its fail state. Every output is defined by the
 asynchronous reset alone. `make lint` reads the RTL in Yosys and synthesises it without latches,
@@ -36,7 +36,7 @@ modules are listed in the following table.
 The search counts feedback edges over 64 reference cycles with vctrl preset to 0.5 vdd. A ring
 exactly on the channel gives 64 counts, so the target count is 64 for every channel. Code 0 is the
 fastest band. In reset and in every first preset the band is code 31, the slowest, so the ring
-starts below every channel, and the search then runs with the output gate closed. The search starts
+starts below every channel, and the search then runs with the output gate enable low. The search starts
 from code 0 and tries the bits from b4 down to b0, keeping each bit whose trial code still counts 64
 or more. It therefore ends on the slowest code that still reaches the target. The next slower code (one higher) is then counted too, and the code whose count lies
 nearer to 64 is kept, the faster one on a tie. A plain search can otherwise stop a whole band step
@@ -88,13 +88,20 @@ alone, and fall below 5 MHz at tt and ff.
 
 ## 4. Lock detection
 
-The PFD reports on its win output whether the last pair of reference and feedback edges lay closer
-than its window W (70 to 110 ps at every corner), and on late whether the feedback edge came after
-the reference edge. The window is on the difference of the two edges, not on the width of the up
-and down pulses, which carry the reset pulse. win falls W after the first edge of a pair whose
-second edge has not come, without a clock, and it rises again only when a later pair lands inside
-the window. Both signals are settled well before the falling reference edge while the loop is near
-lock. late takes part in no decision of the logic and is read in STATUS.
+The PFD (`blocks/pfd.sp`) reports on its win output whether the last pair of reference and
+feedback edges lay closer than its window W, and on late whether the feedback edge came after the
+reference edge. A pair signal runs from the first edge of a pair to the second, and a delay chain
+on it is sampled at the end of the reset pulse, so the window is on the difference of the two
+edges, not on the width of the up and down pulses, which carry the reset pulse. An earlier tap of
+the chain clears win when the second edge of a pair has not come, without a clock, and en low
+clears it too. win rises again only when a later pair lands inside the window. The model bench
+measures W on each side at every corner (pfd_window_early_ps and pfd_window_late_ps, held to 70 to
+110 ps), and the loop model's PFD takes the narrower side as its window. The clear follows a lone
+edge by 150 to 250 ps, about two windows, since it must stay behind the window at every corner.
+The model's PFD clears W after the lone edge, which is earlier, and the difference is a fraction of
+the half reference period before the falling edge at which the logic samples. Both signals are
+settled well before the falling reference edge while the loop is near lock. late takes part in no
+decision of the logic and is read in STATUS.
 
 win and late are each taken by two flops on the falling reference edge, so the detector reads the
 pair of the rising edge one and a half cycles before. A change of either near the falling edge can
@@ -129,30 +136,27 @@ sequencer and its locked flop.
 
 ## 5. Output gate and power-down
 
-The analog top drives the clock spine through a glitch-free gate, while the prescaler keeps an
-ungated copy. The gate's enable is open AND win, taken into effect only while the clock is low, and
-its state is returned on clk_valid. The logic asserts open while lock is declared. win falling
-closes the gate at once, without the reference clock, since a missing or extra edge drives the pump
-for a whole reference period and moves the ring by 6.5 to 11% before the logic could react.
-
-The PFD raises win again on the next pair inside its window, which comes before the detector has
-seen the loss, while the ring can still be off its channel. open is therefore held in a flop that
-is set as lock is declared and that win clears asynchronously. It stays low until lock is declared
-anew after the loss. The clear is released as win rises, which may fall near a reference edge, but
-the flop's next value is then 0 as well, since a new lock needs 64 cycles of win high, so no
-recovery race can set it. The sequencer reads the flop through a synchroniser and treats a gate
-that win closed without the detector seeing it as a lost lock. While locked, the spine therefore
-sees no cycle faster than the channel plus 2% in any case of the logic bench.
+The logic holds the enable of an output clock gate in a flop that is set as lock is declared and
+that win clears asynchronously. It stays low until lock is declared anew after a loss. The clear is
+released as win rises, which may fall near a reference edge, but the flop's next value is then 0 as
+well, since a new lock needs 64 cycles of win high, so no recovery race can set it. The flop drives
+open, and the sequencer reads it through a synchroniser and treats a gate that win closed without
+the detector seeing it as a lost lock. The analog top has no output gate yet, so open drives
+nothing, clk_valid must be tied low (STATUS then reads clk_valid as 0) and the spine is driven
+ungated by the converter. The loop model carries the gate that the logic is designed for (open AND
+win, taken while the clock is low), and with it the spine sees no cycle faster than the channel
+plus 2% in any case of the logic bench.
 
 A lost lock is reacquired with band and trim held and the loop released (state REACQUISITION).
-When lock is declared again within 512 cycles the gate opens again, and otherwise the try fails
-and calibration starts from its first preset. After a slipped edge the loop model locks again
+When lock is declared again within 512 cycles the gate enable is set again, and otherwise the try
+fails and calibration starts from its first preset. After a slipped edge the loop model locks again
 within 74 to 164 cycles at tt, and 172 cycles after a reference that stopped for 1 us came back.
 A stopped reference is taken as a lost lock too, once it is back.
 
-pd powers down the ring, replica and pump. While it is set the sequencer is held in its first
-preset, en and cal are low, so the PFD is held in reset and the preset ladder is off, and the gate
-is closed. Clearing pd starts calibration from its first preset.
+pd is the power-down bit of CONTROL. While it is set the sequencer is held in its first preset, en
+and cal are low, so the PFD is held in reset and the preset ladder is off, and open is low. The
+ring, replica and pump have no power-down input yet, so the pd output drives nothing and they keep
+running. Clearing pd starts calibration from its first preset.
 
 ## 6. Ports
 
@@ -166,7 +170,7 @@ reference (PCLK is refclk and PRESETn is rst_n).
 | rst_n | in | 1 | | asynchronous reset, active low |
 | win | in | 1 | | PFD's last pair inside its window, asynchronous; taken on the falling reference edge through two flops, and clears open at once as it falls |
 | late | in | 1 | | PFD's last feedback edge after the reference edge, asynchronous; taken like win |
-| clk_valid | in | 1 | | state of the output gate, asynchronous; taken on the rising reference edge through two flops |
+| clk_valid | in | 1 | | state of the output gate, asynchronous; taken on the rising reference edge through two flops; tied low, since the analog top has no gate yet |
 | psel | in | 1 | | APB3 select |
 | penable | in | 1 | | APB3 enable |
 | pwrite | in | 1 | | APB3 write |
@@ -178,14 +182,14 @@ reference (PCLK is refclk and PRESETn is rst_n).
 | en | out | 1 | 0 | PFD enable, 0 holds the PFD in reset |
 | cal | out | 1 | 1 | filter preset switches on |
 | lvl | out | 2 | 00 | preset level: 00 for 0.5 vdd, 01 for 0.3 vdd, 10 for 0.7 vdd |
-| b | out | 5 | 0 | band code, 0 fastest |
+| b | out | 5 | 31 | band code, 0 fastest |
 | t | out | 5 | 16 | pump trim code |
 | p | out | 4 | 10 | P of the counter |
 | s | out | 1 | 0 | S of the counter |
 | locked | out | 1 | 0 | lock declared |
 | fail | out | 1 | 0 | calibration failed three times in a row |
-| open | out | 1 | 0 | output gate enable: set as lock is declared, cleared as lock is lost or at once when win falls |
-| pd | out | 1 | 0 | power-down of ring, replica and pump, from CONTROL |
+| open | out | 1 | 0 | output gate enable: set as lock is declared, cleared as lock is lost or at once when win falls; drives nothing, since the analog top has no gate yet |
+| pd | out | 1 | 0 | power-down of ring, replica and pump, from CONTROL; drives nothing, since those blocks have no power-down input yet |
 
 ## 7. Registers
 
