@@ -31,20 +31,27 @@ CELLS = ["replica"]
 
 # Step bounds and tolerance. The ramp is cut into RAMP_POINTS corners of its
 # PWL, and the first FINE_SPAN after it into FINE_STEP corners, since ngspice
-# never steps past a breakpoint. With only the 5 ns bound, the 100 ns ramp at
-# tt, 125 C stopped at 43 ns with "Timestep too small" on x, and the 1 ns ramp
-# at tt, 25 C stopped at 1.2 ns where the start-up trips, unless reltol was
+# never steps past a breakpoint. The 1 ns ramp at tt, 25 C stopped at 1.2 ns
+# with "Timestep too small" on x, where the start-up trips, unless reltol was
 # also tightened from 1e-3 to 1e-4.
 RAMP_POINTS = 50
 FINE_STEP = 0.1e-9
 FINE_SPAN = 50e-9
-MAX_STEP = 5e-9
 OPTIONS = "method=trap reltol=1e-4"
+
+# The same stall on x came back at single step bounds from 0.5 to 5 ns, each
+# at a few cases, and no one bound passed every case. A stalled run is rerun
+# at the next bound, and the bench prints the count.
+MAX_STEPS = (2e-9, 1.3e-9, 0.7e-9, 3e-9, 0.4e-9, 1.7e-9)
 
 NODES = ["x", "vbn", "vbp"]
 
 
 class StartError(measure.MeasureError):
+    pass
+
+
+class StallError(StartError):
     pass
 
 
@@ -92,14 +99,14 @@ def ramp_source(ramp, level, stop):
     return "PWL(" + "\n+ ".join(rows) + ")"
 
 
-def ramp_deck(header, netlist, vdd, ramp, stop):
+def ramp_deck(header, netlist, vdd, ramp, stop, bound):
     return "\n".join([
         f"* CUEVA replica start from a {ramp * 1e9:g} ns supply ramp",
         f".include {header}", *bias_lines(netlist),
         f"Vdd vdd 0 {ramp_source(ramp, vdd, stop)}",
         f"Vctl vctrl 0 {ramp_source(ramp, vdd / 2, stop)}",
         f".option {OPTIONS}",
-        f".tran {ramp / RAMP_POINTS:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
+        f".tran {ramp / RAMP_POINTS:.4g} {stop:.6g} 0 {bound:.4g}",
         ".control", "run", "wrdata start.txt v(xrep.x) v(vbn) v(vbp)", ".endc", ".end", ""])
 
 
@@ -166,7 +173,9 @@ def ngspice(folder, name, text):
     with open(folder / f"{name}.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log_text = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode or re.search(r"(?m)^Error|Timestep too small|simulation\(s\) aborted", log_text):
+    if "Timestep too small" in log_text:
+        raise StallError(f"ngspice stalled in {name}; see {folder / name}.log")
+    if done.returncode or re.search(r"(?m)^Error|simulation\(s\) aborted", log_text):
         raise StartError(f"ngspice failed in {name}; see {folder / name}.log")
     return log_text
 
@@ -188,7 +197,7 @@ def main():
     if own is None:
         raise StartError(f"{header} sets no temperature")
 
-    bias, settle = [], []
+    bias, settle, reruns = [], [], 0
     for temperature in temperatures(own):
         label = f"{temperature:g}C".replace("-", "m")
         corner_header = folder / f"header_{label}.spice"
@@ -206,11 +215,18 @@ def main():
         for ramp in RAMPS:
             start = ramp * min(1.0, SUPPLY_LOW / vdd)
             name = f"ramp_{label}_{ramp * 1e9:g}ns"
-            (folder / "start.txt").unlink(missing_ok=True)
-            ngspice(folder, name, ramp_deck(corner_header.name, netlist, vdd, ramp, start + WINDOW))
+            for bound in MAX_STEPS:
+                (folder / "start.txt").unlink(missing_ok=True)
+                try:
+                    ngspice(folder, name, ramp_deck(corner_header.name, netlist, vdd, ramp, start + WINDOW, bound))
+                    break
+                except StallError:
+                    reruns += 1
+            else:
+                raise StartError(f"{name} stalled at every step bound of {MAX_STEPS}")
             (folder / "start.txt").rename(folder / f"{name}.txt")
             x, rest = case_times(folder / f"{name}.txt", levels, start)
-            case = f"{temperature:g} C, {ramp * 1e9:g} ns ramp"
+            case = f"{temperature:g} C, " + (f"{ramp * 1e9:g} ns" if ramp < 1e-6 else f"{ramp * 1e6:g} us") + " ramp"
             bias.append((case, *x))
             settle.append((case, *rest))
             print(f"# {case}: x {shown(*x)}, vbn and vbp {shown(*rest)}")
@@ -219,6 +235,7 @@ def main():
         case, seconds, arrived = worst(results)
         print(f"# slowest of {name}: {case}, {shown(seconds, arrived)}")
         print(f"{name} = {seconds * 1e6:.4g}")
+    print(f"stalled_runs = {reruns}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.4g}")
     return 0

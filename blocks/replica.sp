@@ -28,12 +28,41 @@ Nm4    vgn   o1    vss   vss nmos_lvt  nfin=4   l=200n
 Cgn    vgn   vss   {2p*cap_spread}                     $ dominant pole, also filters the amplifier's noise
 Cgp    vgp   vdd   {2p*cap_spread}                     $ holds vsg across fast supply edges
 
-* start-up, pulls vgn up while x is low
-Npsu   sg    x     vdd   vdd pmos_lvt  nfin=1   l=200n  $ weak, trips below 0.2 V on x
-Nsu    sg    x     vss   vss nmos_slvt nfin=4   l=20n
+* start-up detector, sg high while x is low
+Npsu   sg    x     vdd   vdd pmos_lvt  nfin=1   l=200n  $ weak, sets the trip with Nsu
+Nsu    sg    x     vss   vss nmos_lvt  nfin=4   l=20n   $ lvt, trips at 0.19 to 0.26 V on x at 0.665 to 0.735 V
 Npsb   sgb   sg    vdd   vdd pmos_lvt  nfin=1   l=20n
 Nnsb   sgb   sg    vss   vss nmos_lvt  nfin=1   l=20n
-Npst   vgn   sgb   vdd   vdd pmos_lvt  nfin=1   l=40n
+Npst   vgn   sgb   vdd   vdd pmos_lvt  nfin=1   l=40n   $ pulls vgn up while x is low
+
+* start-up timers, both cleared while x is low
+* The cascodes Nsrc, Npac and Ncc all take x as gate or bias, so at x = 0 no
+* current reaches the loop through them. Nssp and Nssc pull vgp and vcas down
+* for the short timer, and the switches hold vcg, vgf and vref on their
+* drivers for the long one, so the three 2 us filters start at their levels.
+Npsr   sgt   sg    vdd   vdd pmos_lvt  nfin=1   l=20n
+Rsgr   sgt   sgr   {200k*res_spread}                   $ with Cts, 2 us at tt
+Nnsr   sgr   sg    vss   vss nmos_lvt  nfin=2   l=20n
+Cts    sgr   vss   {10p*cap_spread}
+Npsa   sga   sgr   vdd   vdd pmos_lvt  nfin=1   l=200n  $ weak against Nnsa, so sga falls early on sgr
+Nnsa   sga   sgr   vss   vss nmos_slvt nfin=8   l=20n
+Nssp   vgp   sga   vss   vss nmos_lvt  nfin=1   l=40n   $ near the reference current, little overshoot on x
+Nssc   vcas  sga   vss   vss nmos_lvt  nfin=1   l=40n   $ pulls vcas below its level, Npcd lifts it back
+Npsw   sgu   sg    vdd   vdd pmos_lvt  nfin=1   l=20n
+Rsgw   sgu   sgw   {200k*res_spread}                   $ with Ctl, 10 us at tt, so a 10 us ramp ends inside the hold
+Nnsw   sgw   sg    vss   vss nmos_lvt  nfin=2   l=20n
+Ctl    sgw   vss   {50p*cap_spread}
+Npsq   sgq   sgw   vdd   vdd pmos_lvt  nfin=2   l=20n
+Nnsq   sgq   sgw   vss   vss nmos_lvt  nfin=2   l=20n
+Npsd   sgd   sgq   vdd   vdd pmos_lvt  nfin=4   l=20n
+Nnsd   sgd   sgq   vss   vss nmos_lvt  nfin=4   l=20n
+
+* filter bypass, off at rest with no voltage across it
+Nbcg   vcg   sgd   vcas  vdd pmos_slvt nfin=32  l=20n  $ wide, so vcg follows vcas through the hold
+Nbcn   vcg   sgq   vcas  vss nmos_slvt nfin=32  l=20n  $ the PMOS alone opens with vcg pulled low
+Nbgf   vgf   sgd   vgp   vdd pmos_slvt nfin=32  l=20n
+Nbgn   vgf   sgq   vgp   vss nmos_slvt nfin=32  l=20n
+Nbvf   vref  sgd   vs    vdd pmos_slvt nfin=32  l=20n  $ vref sits high, the PMOS alone suffices
 
 * swing reference
 * vref sits a fixed 0.18 V below vdd, so the ring's swing and the tails' vds
@@ -116,6 +145,13 @@ Cot    ot    vss   {cwire}
 Co1    o1    vss   {cwire}
 Csg    sg    vss   {cwire}
 Csgb   sgb   vss   {cwire}
+Csgt   sgt   vss   {cwire}
+Csgr   sgr   vss   {cwire}
+Csga   sga   vss   {cwire}
+Csgu   sgu   vss   {cwire}
+Csgw   sgw   vss   {cwire}
+Csgq   sgq   vss   {cwire}
+Csgd   sgd   vss   {cwire}
 Ccs    cs    vss   {cwire}
 Csr    sr    vss   {cwire}
 Cxc    xc    vss   {cwire}

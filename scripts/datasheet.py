@@ -45,6 +45,7 @@ SOURCES = {
     "d2s": "schematic",
     "pump": "schematic",
     "preset": "schematic",
+    "startup": "schematic",
     "div": "schematic",
     "loop": "schematic, whole loop",
     "model": "model",
