@@ -193,9 +193,10 @@ def main():
     if missing:
         raise StartError(f"{netlist} defines no {', '.join(missing)}: the bench's cell list must name them")
     header_text = header.read_text()
-    own = float(re.search(r"(?im)^\.temp\s+(\S+)", header_text)[1]) if re.search(r"(?im)^\.temp\s", header_text) else None
-    if own is None:
+    found = re.search(r"(?im)^\.temp\s+(\S+)", header_text)
+    if not found:
         raise StartError(f"{header} sets no temperature")
+    own = float(found[1])
 
     bias, settle, reruns = [], [], 0
     for temperature in temperatures(own):

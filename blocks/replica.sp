@@ -64,6 +64,11 @@ Nbgf   vgf   sgd   vgp   vdd pmos_slvt nfin=32  l=20n
 Nbgn   vgf   sgq   vgp   vss nmos_slvt nfin=32  l=20n
 Nbvf   vref  sgd   vs    vdd pmos_slvt nfin=32  l=20n  $ vref sits high, the PMOS alone suffices
 
+* The operating point of replica and ring together (tuning bench, code 4 at
+* ss, -20 C) failed on x with the start-up free, and converged with its nodes
+* started at rest. The hint does not move the operating point.
+.nodeset v(sg)=0 v(sgr)={vdd} v(sgw)={vdd} v(sga)=0 v(sgq)=0 v(sgd)={vdd}
+
 * swing reference
 * vref sits a fixed 0.18 V below vdd, so the ring's swing and the tails' vds
 * follow a supply step together. With vref at vdd/2 the ring moved by 0.9

@@ -70,8 +70,15 @@ The former figures come from the bench run on the former netlist. At tt only the
 ramp at 25 C at tt and at 125 C at ss, where x swings by about 5% either way when the sinks let go. With
 the model's worst cold-start lock time (5.57 us at ss), x is up with 3.3 us to spare.
 
-The replica's operating point did not move: x, y, vgn, vgp, vref, vbn and vbp at vctrl of 0.3,
+The replica's operating point did not move. Its x, y, vgn, vgp, vref, vbn and vbp at vctrl of 0.3,
 0.5 and 0.7 vdd at tt, ss and ff differ from the former netlist's by at most 6 uV (vgn at ss).
+The tuning bench at tt (`signoff sim signoff/cueva.toml tuning --corner tt -j 1`) gives the range,
+overlap and step margin of the clean-clone run on 35f4fd1 to four digits, and the supply spur
+from 1 mV of ripple at -62.9 dBc against -63.3 dBc.
+
+The ring (band code 16, vctrl at 0.5 vdd) behind the present replica is oscillating 1.2 us after a
+1 ns ramp, where the saved window starts, at 2.42 GHz at tt and at 1.52 GHz at ss, -20 C, with 0.29 and 0.31 V peak between
+op and on (a 1.6 us transient of replica and ring with no initial condition).
 
 ## 4. Bench
 
@@ -80,7 +87,16 @@ bound from 0.5 to 5 ns in some case and at the default reltol. The bench tighten
 bounds the step through the ramp and the first 50 ns after it, and reruns a stalled case at the
 next of six step bounds. It prints the count as stalled_runs (one to three a corner).
 
-## 5. Limits
+## 5. Operating point with the ring
+
+The tuning bench at ss, -20 C (`signoff sim signoff/cueva.toml tuning --corner ss --at temp=-20`)
+failed at code 4 with "Transient op failed" on x, where the former replica failed the same
+crossing at code 17. The same code 4 deck converged with the former replica and with the present
+one once the start-up's nodes were given a nodeset at their rest levels (sg, sga and sgq at vss,
+sgr, sgw and sgd at vdd). The replica now carries that nodeset. It is a hint to the solver only,
+and the operating points above did not change with it.
+
+## 6. Limits
 
 While the long timer holds, the filters are bypassed, so the reference's noise reaches Npfx and
 the cascode gates unfiltered for up to about 10 us at ss (the timer scales with res_spread and
