@@ -57,13 +57,14 @@ replica reached no point within the 10 us window in most cases, so its figure is
 
 | Corner | bias_us, former | bias_us, present | settle_us, present | CPU minutes |
 |---|---|---|---|---|
-| tt | 10 (lower bound) | 0.911 | 1.754 | 0.82 |
-| ss | 10 (lower bound) | 1.136 | 2.363 | 0.56 |
-| ff | 10 (lower bound) | 0.642 | 1.068 | 0.56 |
-| ss, -20 C | 10 (lower bound) | 1.136 | 2.363 | 0.43 |
-| ff, 125 C, 0.665 V | not run | 0.513 | 1.020 | 0.48 |
+| tt | 10 (lower bound) | 0.911 | 1.754 | 0.76 |
+| ss | 10 (lower bound) | 1.136 | 2.363 | 0.50 |
+| ff | 10 (lower bound) | 0.642 | 1.068 | 0.60 |
+| ss, -20 C | 10 (lower bound) | 1.136 | 2.363 | 0.51 |
+| ff, 125 C, 0.665 V | not run | 0.513 | 1.020 | 0.57 |
 
-The former figures come from the bench run on the former netlist. At tt only the 10 us ramp at
+The former figures come from `signoff sim signoff/cueva.toml startup --corner tt` on the commit
+that added the bench, and from the same script on the former netlist at ss and ff. At tt only the 10 us ramp at
 125 C reached x (8.0 us), and at ff only 125 C did (4.1 to 6.4 us). The present figures come from
 `signoff sim signoff/cueva.toml startup --corner tt -j 1` and the same command at ss, at ff, with
 `--at temp=-20` at ss and with `--at temp=125 --at vdd=0.665` at ff. The slowest case is the 1 ns
@@ -73,8 +74,9 @@ the model's worst cold-start lock time (5.57 us at ss), x is up with 3.3 us to s
 The replica's operating point did not move. Its x, y, vgn, vgp, vref, vbn and vbp at vctrl of 0.3,
 0.5 and 0.7 vdd at tt, ss and ff differ from the former netlist's by at most 6 uV (vgn at ss).
 The tuning bench at tt (`signoff sim signoff/cueva.toml tuning --corner tt -j 1`) gives the range,
-overlap and step margin of the clean-clone run on 35f4fd1 to four digits, and the supply spur
-from 1 mV of ripple at -62.9 dBc against -63.3 dBc.
+overlap and step margin of the clean-clone run on 35f4fd1 to four digits. The supply spur from
+1 mV of ripple came out at -63.9 dBc against -63.3 dBc, and at -62.9 dBc in a run of the same
+bench before the nodeset of section 5, so it moves by about 0.5 dB from run to run.
 
 The ring (band code 16, vctrl at 0.5 vdd) behind the present replica is oscillating 1.2 us after a
 1 ns ramp, where the saved window starts, at 2.42 GHz at tt and at 1.52 GHz at ss, -20 C, with 0.29 and 0.31 V peak between
