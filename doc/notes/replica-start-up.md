@@ -14,15 +14,15 @@ The former start-up (Npsu, Nsu, Npsb, Nnsb, Npst) pulled vgn up while x was low.
 reaches vgp only through the cascode Nsrc, whose gate is x, and Npa's current reaches x only
 through the cascode Npac, whose gate vcg is set by Ncc, also on x, through the 2 us filter Rcg,
 Ccg. At x = 0 all three are off, and only the subthreshold leakage of Nsrc moved vgp. The time to
-start therefore followed the temperature, from microseconds at 125 C to milliseconds at -20 C,
-and x sat at 20 to 130 mV meanwhile. The detector's slvt Nsu also tripped as low as 0.09 V on x
-at 125 C, so it released while x was far from its point.
+start therefore followed the temperature, from microseconds at 125 C to milliseconds at -20 C, and
+x sat at 20 to 130 mV meanwhile. The detector's slvt Nsu also tripped as low as 0.09 V on x at 125
+C, so it released while x was far from its point.
 
 ## 2. Start-up circuit
 
-The detector now uses an lvt Nsu, which trips at 0.19 to 0.26 V on x for vdd from 0.665 to
-0.735 V (a DC sweep of the two devices at the corners and temperature ends). Its output sg clears
-two RC timers while x is low, and each timer runs once x has tripped it.
+The detector now uses an lvt Nsu, which trips at 0.19 to 0.26 V on x for vdd from 0.665 to 0.735 V
+(a DC sweep of the two devices at the corners and temperature ends). Its output sg clears two RC
+timers while x is low, and each timer runs once x has tripped it.
 
 | Part | Devices | Action while held | Hold at tt |
 |---|---|---|---|
@@ -32,17 +32,17 @@ two RC timers while x is low, and each timer runs once x has tripped it.
 | Long timer | Npsw, Rsgw, Ctl, Npsq, Nnsq, Npsd, Nnsd | vcg, vgf and vref tied to vcas, vgp and vs | about 7 us after the trip |
 | Bypass switches | Nbcg, Nbcn, Nbgf, Nbgn, Nbvf | short Rcg, Rgf and Rvf | with the long timer |
 
-Nssp and Nssc drive current into the loop whatever x is, around the cascodes Nsrc and Npac. The
-switches hold the three 2 us filter nodes on their drivers, so they start at their levels and the
-filters carry no error when they open. Since no DC current flows in Rcg, Rgf and Rvf, the bias
-is at its operating point while the switches are still closed. The long hold covers a 10 us
-supply ramp, because at 125 C the detector can trip while vdd is still low and the loop's levels
-are not yet final.
+Nssp pulls vgp past Nsrc, and Nssc takes vcg, the gate of Npac, down past Ncc, so current reaches
+the loop whatever x is. The switches hold the three 2 us filter nodes on their drivers, so they
+start at their levels and the filters carry no error when they open. Since no DC current flows in
+Rcg, Rgf and Rvf, the bias is at its operating point while the switches are still closed. The long
+hold covers a 10 us supply ramp, because at 125 C the detector can trip while vdd is still low and
+the loop's levels are not yet final.
 
 At rest both timers sit at vdd, sga and sgq at vss and sgd at vdd, so the sinks are off and the
 switches see no voltage across them. The start-up then draws only the detector's current through
-Npsu, unchanged by this fix. The metered operating points (the start-up's supply and ground pins
-on zero-volt sources) are given in the following table.
+Npsu, much as before. The metered operating points (the start-up's supply and ground pins on
+zero-volt sources) are given in the following table.
 
 | Corner | Start-up current, former | Start-up current, present |
 |---|---|---|
@@ -52,8 +52,8 @@ on zero-volt sources) are given in the following table.
 
 ## 3. Results
 
-The bench's figures before and after the fix are given in the following table. The former
-replica reached no point within the 10 us window in most cases, so its figure is a lower bound.
+The bench's figures before and after the fix are given in the following table. The former replica
+reached no point within the 10 us window in most cases, so its figure is a lower bound.
 
 | Corner | bias_us, former | bias_us, present | settle_us, present | CPU minutes |
 |---|---|---|---|---|
@@ -64,23 +64,25 @@ replica reached no point within the 10 us window in most cases, so its figure is
 | ff, 125 C, 0.665 V | not run | 0.513 | 1.020 | 0.57 |
 
 The former figures come from `signoff sim signoff/cueva.toml startup --corner tt` on the commit
-that added the bench, and from the same script on the former netlist at ss and ff. At tt only the 10 us ramp at
-125 C reached x (8.0 us), and at ff only 125 C did (4.1 to 6.4 us). The present figures come from
-`signoff sim signoff/cueva.toml startup --corner tt -j 1` and the same command at ss, at ff, with
-`--at temp=-20` at ss and with `--at temp=125 --at vdd=0.665` at ff. The slowest case is the 1 ns
-ramp at 25 C at tt and at 125 C at ss, where x swings by about 5% either way when the sinks let go. With
-the model's worst cold-start lock time (5.57 us at ss), x is up with 3.3 us to spare.
+that added the bench, and from the same script on the former netlist at ss and ff. At tt only the
+10 us ramp at 125 C reached x (8.0 us), and at ff only 125 C did (4.1 to 6.4 us). The present
+figures come from `signoff sim signoff/cueva.toml startup --corner tt -j 1` and the same command
+at ss, at ff, with `--at temp=-20` at ss and with `--at temp=125 --at vdd=0.665` at ff. The
+slowest case is the 1 ns ramp at 25 C at tt and at 125 C at ss, where x swings by about 5% either
+way when the sinks let go. With the model's worst cold-start lock time (5.57 us at ss), x is up
+with 3.3 us to spare.
 
 The replica's operating point did not move. Its x, y, vgn, vgp, vref, vbn and vbp at vctrl of 0.3,
-0.5 and 0.7 vdd at tt, ss and ff differ from the former netlist's by at most 6 uV (vgn at ss).
-The tuning bench at tt (`signoff sim signoff/cueva.toml tuning --corner tt -j 1`) gives the range,
-overlap and step margin of the clean-clone run on 35f4fd1 to four digits. The supply spur from
-1 mV of ripple came out at -63.9 dBc against -63.3 dBc, and at -62.9 dBc in a run of the same
-bench before the nodeset of section 5, so it moves by about 0.5 dB from run to run.
+0.5 and 0.7 vdd at tt, ss and ff differ from the former netlist's by at most 6 uV (vgn at ss). The
+tuning bench at tt (`signoff sim signoff/cueva.toml tuning --corner tt -j 1`) gives the range,
+overlap and step margin of the clean-clone run on 35f4fd1 to four digits. The supply spur from 1
+mV of ripple came out at -63.9 dBc against -63.3 dBc, and at -62.9 dBc in a run of the same bench
+before the nodeset of section 5, so it moves by about 0.5 dB from run to run.
 
 The ring (band code 16, vctrl at 0.5 vdd) behind the present replica is oscillating 1.2 us after a
-1 ns ramp, where the saved window starts, at 2.42 GHz at tt and at 1.52 GHz at ss, -20 C, with 0.29 and 0.31 V peak between
-op and on (a 1.6 us transient of replica and ring with no initial condition).
+1 ns ramp, where the saved window starts, at 2.42 GHz at tt and at 1.52 GHz at ss, -20 C, with
+0.29 and 0.31 V peak between op and on (a 1.6 us transient of replica and ring with no initial
+condition).
 
 ## 4. Bench
 
@@ -91,12 +93,14 @@ next of six step bounds. It prints the count as stalled_runs (one to three a cor
 
 ## 5. Operating point with the ring
 
-The tuning bench at ss, -20 C (`signoff sim signoff/cueva.toml tuning --corner ss --at temp=-20`)
-failed at code 4 with "Transient op failed" on x, where the former replica failed the same
-crossing at code 17. The same code 4 deck converged with the former replica and with the present
-one once the start-up's nodes were given a nodeset at their rest levels (sg, sga and sgq at vss,
-sgr, sgw and sgd at vdd). The replica now carries that nodeset. It is a hint to the solver only,
-and the operating points above did not change with it.
+The operating point of replica and ring together remains the weak point at ss, -20 C. The tuning
+bench there (`signoff sim signoff/cueva.toml tuning --corner ss --at temp=-20`) failed at code 4
+with "Transient op failed" on x, where the former replica failed the same crossing at code 17. The
+same code 4 deck converged with the former replica, and with the present one once the start-up's
+nodes were given a nodeset at their rest levels (sg, sga and sgq at vss, sgr, sgw and sgd at vdd).
+The replica now carries that nodeset, a hint to the solver that leaves the operating points above
+unchanged. The crossing still fails, now at code 3 with the same message, so the start-up's extra
+nodes make that operating point harder to find than it was.
 
 ## 6. Limits
 
