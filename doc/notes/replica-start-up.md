@@ -102,6 +102,11 @@ The replica now carries that nodeset, a hint to the solver that leaves the opera
 unchanged. The crossing still fails, now at code 3 with the same message, so the start-up's extra
 nodes make that operating point harder to find than it was.
 
+The benches' fallbacks are still needed. At ff the pump bench (`signoff sim signoff/cueva.toml
+pump --corner ff`) held 3 balances and 14 starts, and met every row with the figures of the
+clean-clone run. The tuning bench at ss (`signoff sim signoff/cueva.toml tuning --corner ss`) met
+every row with no held balance.
+
 ## 6. Limits
 
 While the long timer holds, the filters are bypassed, so the reference's noise reaches Npfx and
