@@ -104,8 +104,8 @@ nodes make that operating point harder to find than it was.
 
 The benches' fallbacks are still needed. At ff the pump bench (`signoff sim signoff/cueva.toml
 pump --corner ff`) held 3 balances and 14 starts, and met every row with the figures of the
-clean-clone run. The tuning bench at ss (`signoff sim signoff/cueva.toml tuning --corner ss`) met
-every row with no held balance.
+clean-clone run. The tuning bench at ss and at ff (`signoff sim signoff/cueva.toml tuning --corner ss`, then ff)
+met every row with no held balance.
 
 ## 6. Limits
 
