@@ -268,6 +268,7 @@ reset               at most 0                      0                            
 route               at most 0                      0                                           routed logic             35f4fd1
 setup_slack         at least 0           ns        0.05953                                     routed logic             35f4fd1
 hold_slack          at least 0           ns        0.01323                                     routed logic             35f4fd1
+bias_start          at most 4            us        not run                                     schematic                not run
 step_margin         at least 0           %         4.961 (ss)    12.04         15.27 (ff)      schematic                35f4fd1
 ring_drift          -0.03 to 0.03        %         0.00395 (ss)  0.000678      2.758e-05 (ff)  schematic                35f4fd1
 supply_sensitivity  at most 0.07         ratio     0.01299 (ss)  0.009723      0.009723 (tt)   schematic                35f4fd1
