@@ -36,7 +36,8 @@ watches lock, with an APB3 register block.
 ================
 
 The analog top (``blocks/cueva.sp``) wires eight leaf cells, one subcircuit each in ``blocks/``,
-as drawn below. The codes en, t4..t0, cal, lvl1 lvl0, b4..b0, P and S come from the controller.
+as drawn below. The codes en, t4..t0, cal, lvl1 lvl0, b4..b0, P and S come from the controller,
+and the PFD's lock window outputs win and late go to it.
 
 ::
 
@@ -168,6 +169,28 @@ output frequency            2.5          5.0    GHz
 spine load                         20           fF
 control window, vctrl       0.25         0.75   vdd
 ==========================  =====  ====  =====  ====
+
+The bias starts from supply ramps of 1 ns to 10 us at either end of the temperature range. The
+times from vdd reaching 0.665 V until the replica's reference node x is within 5% of its operating
+point, and until vbn and vbp are within 1% of theirs, are given in the following table, each the
+slowest over the three ramps and both temperature ends (start-up bench, ``signoff sim
+signoff/cueva.toml startup`` at each corner, records in ``runs/startup/``).
+
+=========================  ============  ================
+Corner                     x up (us)     vbn, vbp (us)
+=========================  ============  ================
+tt                         0.91          1.75
+ss                         1.14          2.36
+ff                         0.64          1.07
+ff at 125 °C and 0.665 V   0.51          1.02
+=========================  ============  ================
+
+rst_n must be held low for at least 2.5 us after vdd reaches 0.665 V, because calibration starts
+at its release and counts the ring's frequency, which follows vbn and vbp. A cold start to lock
+then takes that time plus the lock time of section 6. For about 7 us at tt and 10 us at ss after
+the bias starts, the start-up also bypasses the 2 us filters of the bias, so the reference's noise
+reaches the ring unfiltered while calibration and acquisition run. The jitter of section 6 holds
+once the bypass opens.
 
 The supply figures of section 6 hold for supply noise at the analog top's vdd of up to 1 mV rms,
 white from 100 kHz to 100 MHz (jitter_supply), 10 mV peak of ripple at the reference frequency
@@ -860,6 +883,12 @@ as that table states them.
      - The lock detector read a window output that no block of the analog top drove, so with win
        tied low the controller never declared lock and parked in FAIL with the PFD held in reset.
      - Logic bench, row lock_on_top
+   * - X2
+     - Review of the design as built
+     - serious
+     - After power-up the replica's reference stayed at zero current for up to 1.87 ms (ss at -20
+       °C), since every start-up path ran through cascodes that x biases, so the ring was dead.
+     - Start-up bench, row bias_start
 
 .. end of generated table
 
@@ -885,7 +914,7 @@ The pending list holds 10 items, each with its reason cut at its first note or c
 - ``crossing-supply-ff-hot-low``: model bench at ff, 125 C, 0.665 V misses jitter_supply.
 - ``crossing-supply-ss-passives-low``: model bench at ss with passives -20% misses jitter.
 - ``crossing-supply-ff-passives-high``: model bench at ff with passives +20% misses jitter_supply.
-- ``crossing-supply-ss-cold``: model bench at ss, -20 C misses supply_step by 0.4 ps.
+- ``crossing-supply-ss-cold``: model bench at ss, -20 C misses supply_step by 0.7 ps.
 - ``records-supply-replica``: the fits.
 
 .. end of generated table

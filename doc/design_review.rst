@@ -598,3 +598,11 @@ fix made, or with the pending row that holds it where the fix is not built yet.
      - serious
      - The PFD drives win and late from transistors.
      - Logic bench, row lock_on_top.
+   * - X2
+     - After power-up the replica's reference stayed at zero current for up
+       to 1.87 ms (ss at -20 °C), since every start-up path ran through
+       cascodes that x biases, so the ring was dead.
+     - serious
+     - Timed sinks on vgp and vcas, and the bias filters bypassed while the
+       bias starts.
+     - Start-up bench, row bias_start.

@@ -32,7 +32,8 @@ spine and a TSPC 2/3 prescaler, which a transistor-level pulse-swallow counter e
 ```
 
 The leaves are in `blocks/`, one subcircuit each, and `blocks/cueva.sp` wires them. The codes
-(en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic in `rtl/` (section 2).
+(en, t4..t0, cal, lvl1 lvl0, b4..b0, P, S) come from the logic in `rtl/` (section 2), and the PFD's
+lock window outputs win and late go to it.
 
 The loop model is in `model/`. Its parameters come from block runs at the corner being judged
 (`model/blocks.py`): a quartic tuning curve for each band, the pump's current per code, the PFD's

@@ -16,6 +16,7 @@ The built benches are given in the following table.
 | loop | all eight leaves | form, locked, lock_us, static_offset_ps, power_mw, step_err_pct, step_err_cycle, model_settle_us, model_held_us, model_static_offset_ps, model_fit_offset_pct, first_error_ps, last_error_ps, sim_us, loop_retries, loop_cpu_min, open_cpu_min, measure_cpu_min, start_err_pct, band, trim, gain_count_low, gain_count_high, vctrl_v, kvco_ghz_v, count_ok, cpu_min |
 | model | all eight leaves | bw_min_mhz, bw_max_mhz, peaking_db (each with its channel, band and code), pump_shift_pct, rows, trim_failures, jitter_ps with its band and sources, jitter_devices_ps, jitter_supply_ps, jitter_bN_ps of each band, supply_step_ps and supply_sensitivity with their bands, supply_bN_* of each band, supply_cpu_min, trim and band range, block figures, lock_us, lock_n, lock_failures, lock_band_mismatch, lock_unjudged, blocks_cpu_min, cpu_min |
 | preset | filter | preset_us, preset_err_pct |
+| startup | replica | bias_us, settle_us, each case's times, stalled_runs, cpu_min |
 | tuning | replica, ring, d2s | f_low_ghz, f_high_ghz, f_top_ghz, overlap_pct, step_span_max, step_margin_pct, drift_pct, settle_pct, supply_sensitivity (signed, with its step), supply_settle_ns, supply_creep_pct, spur_supply_dbc, spur_supply_1mv_dbc, retries, cpu_min |
 | d2s | replica, ring, d2s, presc | duty_low_pct, duty_high_pct, duty_mean_pct, duty_sigma_pct, start_diff_pct, mismatch_*, top_ghz, top_count_ok, cpu_min |
 | pump | pfd, pump, filter, replica, ring | spur_dbc, spur_channel, spur_window_dbc, unit_ua, gain_zero_ratio, charge_fc_*, cal_failures, band_N*, trim_N*, cpu_min |
@@ -192,6 +193,25 @@ Each run lasts 0.6 us with gear. The step is held to 5 ps for the first nanoseco
 cal source every 5 ps, because coarser steps stalled the solver 70 to 110 ps into the run at every
 corner (note "Preset and pump benches within their CPU time"). After that the step is bounded at
 0.5 ns, which gives nine steps for the time constant of Rzero and C2 at the low spreads.
+
+### 1.2a Start-up
+
+The start-up bench (`benches/startup.py`) runs the replica with its top-level loads (vbn and vbp
+with one wire load each) from supply ramps of 0 V to the corner's vdd in 1 ns, 100 ns and 10 us,
+with vctrl ramped with vdd to 0.5 vdd, no initial condition and no shunt resistance. It runs each
+ramp at the corner's temperature and at the other end of the temperature range (25, -20 and 125
+C at tt). Each run lasts 10 us after vdd passes 0.665 V, the bottom of the supply range, from
+which every time is counted. bias_us is the slowest time over the cases until x stays within 5% of
+its operating point, and settle_us the slowest until vbn and vbp both stay within 1% of theirs.
+The operating point is the DC solution at the final supply and 0.5 vdd, and it must put x between
+0.2 and 0.4 V, above the zero-current state. A case that does not arrive within its run
+gives 10 us, a lower bound that fails the row bias_start (4 us at most, so that the start and the
+model's worst cold-start lock time stay inside the 10 us of the lock time).
+
+ngspice stalls with "Timestep too small" on x near the start-up's trip at some step bounds, and no
+single bound ran every case, so the bench runs with reltol 1e-4 and reruns a stalled case at the
+next of six bounds. It prints the count as stalled_runs (note "Replica start-up from a supply
+ramp").
 
 ### 1.3 Tuning
 
@@ -588,6 +608,7 @@ The cases are given in the following table.
 | drift_plus10, minus10 | a ±10% ring drift after lock on the channel nearest a window end keeps vctrl inside the window and ends locked |
 | release_phase_0 to 7 | lock at the largest accepted frequency error from eight release phases |
 | supply_step_tt, ss, ff | a 20 mV step of vdd in 1 ns (+20 mV at tt and ss, -20 mV at ff), 250 cycles after lock at the 5 GHz channel, keeps lock |
+| top_CORNER_nN, 6 | at tt, ss and ff, N = 20 and 10, with win, late and clk_valid taken only from pins of the analog top that one of its blocks connects (`blocks/cueva.sp`) and tied low where there is none, lock within 10 us of reset on the fit's measured window, then held with en high for 500 cycles; their count of misses is top_failures, the project row lock_on_top |
 
 The two-move cases take, on each fit, the channel whose ring starts farthest from it at release
 among those whose search and calibration end in one band whichever way each count reads by an
