@@ -30,7 +30,8 @@ watches lock, with an APB3 register block.
 - Estimated integrated jitter at 5 GHz at most 5 ps rms (100 kHz to 100 MHz).
 - Clock duty 50 ±4% into a 20 fF spine under mismatch, untrimmed.
 - At most 12 mW at 5 GHz at the typical corner.
-- Lock and loss-of-lock detection, a reference watch, and a fail state after three tries.
+- Lock declared after 64 reference cycles inside the PFD's phase window (74 to 105 ps over the
+  corners), loss of lock, a reference watch, and a fail state after three tries.
 
 2. Block diagram
 ================
