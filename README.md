@@ -127,21 +127,24 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 |---|---|---|---|---|---|
 | locked, whole transistor loop (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench |
 | lock time of the whole transistor loop (us) | 0.070 | 0.074 | 0.078 |  | loop bench |
-| static phase offset, mean of the 12 held cycles (ps) | +3.8 | +0.5 | +10.7 |  | loop bench |
-| model against transistors, phase step (%) | 2.8 | 2.4 | 4.1 | 20 at most | loop bench |
+| static phase offset, mean of the 12 held cycles (ps) | +5.1 | +1.0 | +12.0 |  | loop bench |
+| model against transistors, phase step (%) | 1.1 | 2.9 | 2.3 | 20 at most | loop bench |
 | model's lock time from the step (us) | 0.064 | 0.064 | 0.068 |  | loop bench, model part |
 | power at 5 GHz (mW) | 5.13 | 3.93 | 6.81 | 12 at tt | loop bench |
 | starting frequency error (%) | +0.005 | +0.039 | -0.026 | 0.1 | loop bench, open-loop check run |
 | band, pump code (gain counts C3, C7) | 6, 11 (94, 162) | 4, 15 (99, 149) | 10, 10 (96, 169) |  | loop bench, calibration by the logic |
-| lock time from cold start, worst channel, model with the logic (us) | 5.146 | 5.570 | 4.862 | 10 at most | model bench |
-| logic bench cases missed, of 88 run (spine_overclock, worst case, %) | 0 (0.53) | | | 0, at least 12 cases (2) | logic bench, tt |
+| lock time from cold start, worst channel, model with the logic (us) | 5.118 | 5.434 | 4.846 | 10 at most | model bench |
+| PFD lock window, feedback early and late (ps) | 78.0, 78.0 | 105.0, 98.3 | 78.0, 78.0 | 70 to 110 | model bench |
+| replica bias up after a supply ramp, x within 5% (us) | 0.91 | 1.14 | 0.64 | 4 at most | start-up bench |
+| logic bench cases missed, of 94 run (spine_overclock, worst case, %) | 0 (0.53) | | | 0, at least 12 cases (2) | logic bench, tt |
+| cold starts with the logic's inputs from the analog top's pins that miss lock (lock_on_top) | 0 of 6 | | | 0 | logic bench, tt |
 | output bits unknown, and band or gate wrong, after reset | 0, 0 | | | 0 | reset test, tt |
 | least bandwidth over channels, bands and reachable codes, model (MHz) | 6.45 | 7.36 | 5.45 | 5 at least | model bench |
 | greatest bandwidth, model (MHz) | 10.33 | 11.30 | 9.92 | 15 at most | model bench |
 | greatest peaking, model (dB) | 0.77 | 0.55 | 1.21 | 1.5 at most | model bench |
 | jitter at 5 GHz, 100 kHz to 100 MHz, worst reachable band, estimate (ps rms) | 4.00 (band 6) | 4.85 (band 4) | 3.17 (band 10) | 5 at most (stretch 4) | model bench |
-| jitter from 1 mV rms of white noise on vdd, in quadrature in the above (ps rms) | 0.20 | 0.16 | 0.36 | 1 at most | model bench |
-| peak time error at the PFD, 20 mV step of vdd in 1 ns, model with the measured transfer (ps) | 8.6 | 8.0 | 17.3 | 40 at most | model bench |
+| jitter from 1 mV rms of white noise on vdd, in quadrature in the above (ps rms) | 0.20 | 0.16 | 0.35 | 1 at most | model bench |
+| peak time error at the PFD, 20 mV step of vdd in 1 ns, model with the measured transfer (ps) | 8.5 | 7.9 | 16.8 | 40 at most | model bench |
 | lowest frequency, code 31 at 0.25 vdd (GHz) | 0.908 | 0.721 | 1.348 | 2.5 at most | tuning bench |
 | highest frequency, code 0 at 0.75 vdd (GHz) | 11.56 | 8.17 | 16.81 | 5.0 at least | tuning bench |
 | top frequency, code 0 at vdd (GHz) | 12.72 | 8.72 | 18.76 |  | tuning bench |
@@ -149,19 +152,19 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | step rule margin, worst code (%) | 12.04 | 4.96 | 15.27 | 0 at least | tuning bench |
 | ring drift from 10 ns to 150 ns (%) | +0.0007 | +0.0040 | +0.0000 | ±0.03 | tuning bench |
 | supply sensitivity at the 5 GHz point, worst 5% step of vdd (its end, V) | 0.010 (0.665) | 0.013 (0.698) | 0.010 (0.698) | 0.07 at most | tuning bench |
-| sideband from 10 mV peak of 250 MHz ripple on vdd (dBc) | -43.7 | -38.4 | -44.0 | -30 at most | tuning bench |
-| sideband from 1 mV peak of 250 MHz ripple on vdd (dBc) | -63.3 | -57.9 | -64.2 | -50 at most | tuning bench |
+| sideband from 10 mV peak of 250 MHz ripple on vdd (dBc) | -43.7 | -38.4 | -44.1 | -30 at most | tuning bench |
+| sideband from 1 mV peak of 250 MHz ripple on vdd (dBc) | -63.9 | -58.0 | -64.4 | -50 at most | tuning bench |
 | converter duty, low (%) | 48.14 | 47.34 | 48.42 | 46 at least | d2s bench, 30 seeds |
 | converter duty, high (%) | 52.48 | 52.77 | 52.46 | 54 at most | d2s bench, 30 seeds |
-| reference spur, worst channel (dBc) | -96.0 | -99.6 | -96.1 | -32 at most | pump bench |
-| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -85.2 | -87.0 | -84.5 |  | pump bench |
+| reference spur, worst channel (dBc) | -95.4 | -99.6 | -96.3 | -32 at most | pump bench |
+| reference spur, worst of vctrl at 0.25, 0.5, 0.75 vdd (dBc) | -84.9 | -86.8 | -84.2 |  | pump bench |
 | pump unit current (uA) | 1.24 | 1.01 | 1.63 |  | pump bench |
-| pump charge gain near zero, share of that at ±50 ps | 1.067 | 1.065 | 1.078 | 0.8 to 1.25 | pump bench |
+| pump charge gain near zero, share of that at ±50 ps | 1.066 | 1.059 | 1.084 | 0.8 to 1.25 | pump bench |
 | divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit 35f4fd1, with the replica's
-supply-independent reference, in which every bench ran at once on eight cores (`signoff run
+The figures come from a clean-clone run of `.ci/run` on commit 4c26eaa, with the PFD's lock window
+and the replica's start-up, in which every bench ran at once on eight cores (`signoff run
 signoff/cueva.toml`). The supply rows hold at tt, ss and ff. At the crossings of the ranges some of
 them do not (`signoff/pending`, rows crossing-supply-*). The ring is scaled by 3 from its first
 sizes, which cut its own share of the jitter (note "Jitter above 5 ps at ss, set by the ring's own
@@ -213,80 +216,35 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| loop | 10.4 | 10.0 | 11.5 | 31.9 |
-| model | 7.0 | 5.8 | 9.4 | 22.3 |
-| tuning | 9.0 | 8.3 | 7.6 | 24.8 |
-| d2s | 5.6 | 6.5 | 4.9 | 17.0 |
-| pump | 6.2 | 5.5 | 9.8 | 21.5 |
-| div | 6.0 | 5.8 | 6.4 | 18.1 |
-| preset | 0.2 | 0.2 | 0.2 | 0.7 |
-| logic | 1.3 |  |  | 1.3 |
+| loop | 10.2 | 9.8 | 10.7 | 30.7 |
+| model | 5.9 | 5.1 | 8.4 | 19.4 |
+| tuning | 8.6 | 8.1 | 7.5 | 24.1 |
+| d2s | 5.6 | 6.9 | 4.7 | 17.1 |
+| pump | 8.6 | 7.3 | 11.5 | 27.5 |
+| div | 4.7 | 4.5 | 4.8 | 14.0 |
+| preset | 0.2 | 0.2 | 0.2 | 0.6 |
+| startup | 0.7 | 0.4 | 0.5 | 1.6 |
+| logic | 1.2 |  |  | 1.2 |
 | reset | 0.0 |  |  | 0.0 |
-| flow | 11.8 |  |  | 11.8 |
-| tuning at 0.3 fF | 9.1 | 8.9 | 8.7 | 26.7 |
-| pump at 0.3 fF | 6.9 | 5.9 | 9.6 | 22.4 |
-| div at 0.3 fF | 5.7 | 5.2 | 5.3 | 16.2 |
+| flow | 9.5 |  |  | 9.5 |
+| tuning at 0.3 fF | 7.2 | 6.8 | 6.8 | 20.8 |
+| pump at 0.3 fF | 7.2 | 6.0 | 9.7 | 22.9 |
+| div at 0.3 fF | 4.6 | 4.3 | 4.4 | 13.2 |
 | logic, slip cases | 0.05 | | | 0.05 |
 
-The five faults' reruns printed 25.7 CPU minutes in the same run (the layout fault's flow 9.47, the
-band bits fault's tuning bench 8.96, the pump bias fault's model bench 5.72, the band search fault's
-logic bench 1.51 and the gate fault's slip cases 0.05), so the whole sign-off printed 240.5 CPU
-minutes against the 180 of the 2-core bound, and took 50.4 minutes of wall time on eight cores
-while other simulations ran beside it. The last clean-clone run before it, on 013803f, printed
-174.5. Against the table of 2cb990b that this one replaces, the replica with the supply-independent
-reference made every deck that holds it slower: the tuning bench by 2.7 to 3.7 minutes a corner,
-the pump bench by 2.7 to 5.5, the converter by 1.3 to 1.4 and the loop bench by 0.3 to 1.9. No cut
-pays for it yet, and the row sign-off-cpu of `signoff/pending` holds it.
+The five faults' reruns printed 21.7 CPU minutes in the same run (the band bits fault's tuning
+bench 7.81, the layout fault's flow 7.73, the pump bias fault's model bench 5.18, the band search
+fault's logic bench 0.98 and the gate fault's slip cases 0.04), so the whole sign-off sums to 224.6
+CPU minutes against the 180 of the 2-core bound. Its spec part took 30.3 minutes of wall time on
+eight cores and the faults 7.9, while other simulations ran beside it at low priority. The run
+before it, on 35f4fd1, printed 240.5. No cut pays for the excess yet, and the row sign-off-cpu of
+`signoff/pending` holds it. CPU minutes of the same decks move with the load of the machine by a
+tenth or more.
 
-The flow bench was added after that run. At 04ab0df it routed the logic (2342 cells) with no
-violation, and left a worst setup slack of +55.8 ps at the slow corner and a worst hold slack of
-+15.7 ps at the fast corner, with the 5% derate. It printed 11.6 CPU minutes, nearly all of them in
-detailed routing on one thread (`make flow`, record `runs/flow.txt`, and `signoff sim
-signoff/cueva.toml flow` on the same commit). The flow now routes on four threads, which gave the
-same figures in 5.6 minutes of wall time and 12.2 CPU minutes (note "Sign-off CPU minutes against
-the 2-core budget", section 4).
-
-A clean-clone run of `.ci/run` on 9d5ef61, with the flow, passed all 44 spec items and took 29.7
-minutes of wall time on eight cores. The flow bench gave the same figures as on 04ab0df (0 violations,
-+55.8 ps of setup and +15.7 ps of hold slack), in 11.1 CPU minutes. Its layout fault of that commit, a core smaller than
-the logic's cells, stopped the flow before placement, which the fault check does not count as a
-failed row, so the run ended SIGNOFF FAIL on faults (3 of 4 passed). The fault was replaced by the
-one described below. The spec benches of that run printed 162.9 CPU minutes (the 0.3 fF reruns and
-the flow included), and the three faults that passed 13.6, so with a whole flow run for the new
-fault (about 11) the sign-off comes to about 187 CPU minutes against 170, which stands in
-`signoff/pending` (row sign-off-cpu).
-
-The three faults' reruns of the tuning bench at tt, the model bench at tt and the logic bench added
-6.97, 6.60 and 1.90 minutes. The whole sign-off therefore sums to 118.5 CPU minutes, against
-110 for today's benches and faults before the flow and the 0.3 fF rows arrive, and the tuning, pump
-and div benches to 41.0 against 35. Both stand in `signoff/pending` (row sign-off-cpu), with the
-attempts of each bench in note "Sign-off CPU minutes against the 2-core budget". The run took 22.5
-minutes of wall time on eight cores, against an aim of 30 and a bound of 120, while `make wires`
-ran beside it at the lowest priority. The CPU minutes of the same decks move with the machine and
-not with its load: the tuning bench at tt, whose decks this run shares with the run on 369ffb3
-earlier the same day, printed 6.80 there, 6.88 alone on a quiet machine and 5.3 here.
-
-A second clean-clone run of `.ci/run` on 7dfa792, which adds the rows at 0.3 fF (section on the
-doubled wire loads below) to the same benches, ended SIGNOFF OPEN with 41 of 44 spec items passed,
-the three open ones being the flow's rows. Its benches and faults printed 124.1 CPU minutes at
-0.15 fF and 44.4 more for the tuning, pump and div benches at 0.3 fF (tuning 17.1, pump 11.5, div
-15.8), 168.5 in all before the flow arrives, and it took 29.7 minutes of wall time on eight cores
-while six crossing runs went on beside it at the lowest priority.
-
-The release sign-off, `signoff run signoff/cueva.toml --release` on a clean clone of 072a74b,
-ended SIGNOFF PASS: 44 of 44 spec items and 4 of 4 faults passed, the layout fault with a hold
-slack of -184.5 ps. Its spec benches took 25.3 minutes of wall time on eight cores and its faults
-11.2, the layout fault's whole flow run setting the second. They printed 175.3 and 27.5 CPU
-minutes, 203 in all, on a machine that ran the same flow deck in 11.66 minutes against 11.14 in the
-run on 9d5ef61. The release verdict judges the specification's rows and faults only. The project's
-own rows in `signoff/pending` (the bandwidth after a temperature change, the step rule at ss with
-passives -20% and the sign-off's CPU minutes) stay open. The datasheet's tables come from this run
-(`runs/signoff/values.csv`).
-
-The last clean-clone run of `.ci/run`, on 013803f with the flow on four threads, ended exit 0 and
-SIGNOFF PASS (44 of 44 spec items, 4 of 4 faults, the layout fault's hold slack -184.5 ps) in 27.7
-minutes of wall time on eight cores. Its spec benches printed 152.3 CPU minutes (the flow 11.8,
-the 0.3 fF reruns 38.4) and its faults 22.2 (the layout fault 9.5), 174.5 in all against 170.
+In the same run the flow bench routed the logic (2354 cells) with no violation, and left a worst
+setup slack of +59.5 ps at the slow corner and a worst hold slack of +13.2 ps at the fast corner,
+with the 5% derate, in 9.5 CPU minutes on four routing threads. The layout fault's rerun gave a hold
+slack of -119.8 ps. The datasheet's tables come from this run (`runs/signoff/values.csv`).
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
 at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
