@@ -69,7 +69,10 @@ PFD_IDLE        = {"qu": 0, "qd": 0, "rst": 0, "umy": 0, "dmy": 0, "bothx": 0, "
 # A charge tolerance of 1e-15 C gave the window of 1e-16 C to 1 ps at tt for
 # a third of the CPU time, and the plain tolerances gave it 4 ps narrow.
 WINDOW_OPTIONS  = "method=trap reltol=1e-4 chgtol=1e-15"
-WINDOW_SLOTS    = (0.6e-9, 0.5e-9)  # one pair of edges a slot, coarse and fine runs
+# One pair of edges a slot, coarse and fine runs. The delay chain takes up to
+# 0.5 ns to recover after a pair at ss with the wire loads doubled, and slots
+# of 0.6 and 0.5 ns then read the next pair against a chain still high.
+WINDOW_SLOTS    = (1.2e-9, 1.0e-9)
 WINDOW_FIRST    = 0.4e-9          # first slot's leading edge
 WINDOW_GUARD    = 0.15e-9         # a slot is read from this long before its edges
 WINDOW_COARSE   = tuple(step * 20e-12 for step in range(2, 9))  # 40 to 160 ps
