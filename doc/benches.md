@@ -168,18 +168,19 @@ reference edges after the ramp's start.
 | step_cycles, step_vdd_v | count of these edges (40), and v(vdd) at the end |
 
 The record at tt (`make loop-whole CORNER=tt SUPPLY_STEP=0.02`, `runs/loop-whole-step-tt.txt`,
-on 7a0d081, the replica with the supply-independent reference) is given in the following table,
-beside the model bench's supply_step_ps at tt from the fit of the same commit (`make fits`,
-`runs/fits/tt.txt`).
+on the blocks of 4c26eaa, with the PFD's window and the replica's start-up) is given in the
+following table, beside the model bench's supply_step_ps at tt from the fit of the same blocks
+(`make fits`, `runs/fits/tt.txt`).
 
 | Corner | supply_step_mv | locked | static_offset_ps | step_peak_ps | step_peak_ns | step_locked | step_offset_ps | sim_us | cpu_min | model supply_step_ps |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 1 | 3.8 | +6.1 | 55 | 1 | 6.9 | 0.280 | 19.94 | 8.57 (band 6) |
+| tt | 20 | 1 | 5.1 | +4.9 | 47 | 1 | 7.2 | 0.280 | 16.62 | 8.50 |
 
 Up to the step this run gives the plain record's figures. The transistor loop holds lock through
-the step (held again 87 ns after the ramp's start), with a peak of 6.1 ps against the model's
-8.6 ps from the measured supply transfer. The record of the replica before it
-(25fd085, sensitivity 0.89) peaked at -519 ps and had not settled 40 cycles after the step.
+the step (held again 79 ns after the ramp's start), with a peak of 4.9 ps against the model's
+8.5 ps from the measured supply transfer. The record of the replica before the supply-independent
+reference (25fd085, sensitivity 0.89) peaked at -519 ps and had not settled 40 cycles after the
+step.
 
 ### 1.2 Preset
 
