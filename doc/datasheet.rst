@@ -30,8 +30,8 @@ watches lock, with an APB3 register block.
 - Estimated integrated jitter at 5 GHz at most 5 ps rms (100 kHz to 100 MHz).
 - Clock duty 50 ±4% into a 20 fF spine under mismatch, untrimmed.
 - At most 12 mW at 5 GHz at the typical corner.
-- Lock declared after 64 reference cycles inside the PFD's phase window (74 to 105 ps over the
-  corners), loss of lock, a reference watch, and a fail state after three tries.
+- Lock declared after 64 reference cycles inside the PFD's phase window (78 to 102 ps at tt, ss
+  and ff), loss of lock, a reference watch, and a fail state after three tries.
 
 2. Block diagram
 ================
@@ -265,57 +265,57 @@ table.
 .. table: electrical
 
 The figures in the following table come from ``signoff run signoff/cueva.toml (a clean clone, on
-4c26eaa)``. A row that the run does not hold yet reads not run.
+b4ad2af)``. A row that the run does not hold yet reads not run.
 
 ==================  ===================  ========  =============  ============  ==============  =======================  =======
 Row                 Limit                Unit      Worst          Typical (tt)  Best            Source                   Run
 ==================  ===================  ========  =============  ============  ==============  =======================  =======
-range_low           at most 2.5          GHz       1.348 (ff)     0.9085        0.7211 (ss)     schematic                4c26eaa
-range_high          at least 5           GHz       8.165 (ss)     11.56         16.81 (ff)      schematic                4c26eaa
-band_overlap        at least 10          %         79.1 (ss)      82.91         85.13 (ff)      schematic                4c26eaa
-duty_low            at least 46          %         47.34 (ss)     48.14         48.42 (ff)      schematic                4c26eaa
-duty_high           at most 54           %         52.77 (ss)     52.48         52.46 (ff)      schematic                4c26eaa
-spur                at most -32          dBc       -95.44 (tt)    -95.44        -99.6 (ss)      schematic                4c26eaa
-power               at most 12           mW        5.134 (tt)                                   schematic, whole loop    4c26eaa
-lock_typical        at least 1                     1 (tt)                                       schematic, whole loop    4c26eaa
-lock_corners        at least 1                     1 (tt)         1             1 (ff)          schematic, whole loop    4c26eaa
-agreement           at most 20           %         2.853 (ss)     1.134         1.134 (tt)      model against schematic  4c26eaa
-lock_time           at most 10           us        5.434 (ss)     5.118         4.846 (ff)      model with the logic     4c26eaa
-bandwidth_low       at least 5           MHz       5.45 (ff)      6.455         7.365 (ss)      model                    4c26eaa
-bandwidth_high      at most 15           MHz       11.3 (ss)      10.33         9.924 (ff)      model                    4c26eaa
-peaking             at most 1.5          dB        1.212 (ff)     0.7715        0.552 (ss)      model                    4c26eaa
-jitter              at most 5            ps        4.854 (ss)     3.999         3.169 (ff)      model estimate           4c26eaa
-jitter_stretch      at most 4 (stretch)  ps        4.854 (ss)     3.999         3.169 (ff)      model estimate           4c26eaa
-logic_bench         at most 0                      0                                            RTL with the model       4c26eaa
-logic_cases         at least 12                    94                                           RTL with the model       4c26eaa
-reset               at most 0                      0                                            RTL in Icarus            4c26eaa
-route               at most 0                      0                                            routed logic             4c26eaa
-setup_slack         at least 0           ns        0.05953                                      routed logic             4c26eaa
-hold_slack          at least 0           ns        0.01323                                      routed logic             4c26eaa
-bias_start          at most 4            us        1.136 (ss)     0.9114        0.6419 (ff)     schematic                4c26eaa
-step_margin         at least 0           %         4.962 (ss)     12.04         15.27 (ff)      schematic                4c26eaa
-ring_drift          -0.03 to 0.03        %         0.003949 (ss)  0.0006629     3.624e-05 (ff)  schematic                4c26eaa
-supply_sensitivity  at most 0.07         ratio     0.01303 (ss)   0.009639      0.009639 (tt)   schematic                4c26eaa
-spur_supply         at most -30          dBc       -38.41 (ss)    -43.72        -44.14 (ff)     schematic                4c26eaa
-spur_supply_1mv     at most -50          dBc       -57.98 (ss)    -63.92        -64.39 (ff)     schematic                4c26eaa
-d2s_top             at least 1           flag      1 (tt)         1             1 (ff)          schematic                4c26eaa
-d2s_start           at most 0.1          %         0.0626 (tt)    0.0626        0.01345 (ss)    schematic                4c26eaa
-d2s_offsets         at most 0            devices   0 (tt)         0             0 (ff)          schematic                4c26eaa
-preset_settle       at most 0.35         us        0.2258 (ss)    0.1499        0.09239 (ff)    schematic                4c26eaa
-pfd_window_early    70 to 110            ps        105 (ss)       78.02         78.02 (tt)      model                    4c26eaa
-pfd_window_late     70 to 110            ps        78 (ff)        78.02         98.35 (ss)      model                    4c26eaa
-jitter_supply       at most 1            ps        0.3492 (ff)    0.1955        0.1578 (ss)     model estimate           4c26eaa
-supply_step         at most 40           ps        16.8 (ff)      8.496         7.89 (ss)       model                    4c26eaa
-div_errors          at most 0            cases     0 (tt)         0             0 (ff)          schematic                4c26eaa
-div_cases           42 to 42             cases     42 (tt)        42            42 (ff)         schematic                4c26eaa
-reset_states        at most 0                      0                                            RTL in Icarus            4c26eaa
-reset_gate          at most 0                      0                                            RTL in Icarus            4c26eaa
-pump_gain_zero      0.8 to 1.25          ratio     1.084 (ff)     1.066         1.059 (ss)      schematic                4c26eaa
-pump_calibration    at most 0            channels  0 (tt)         0             0 (ff)          schematic                4c26eaa
-spine_overclock     at most 2            %         0.5312                                       RTL with the model       4c26eaa
-lock_on_top         at most 0            cases     0                                            RTL with the model       4c26eaa
-band_overlap_tt     at least 10          %         82.91 (tt)                                   schematic                4c26eaa
-bandwidth_low_tt    at least 5           MHz       6.455 (tt)                                   model                    4c26eaa
+range_low           at most 2.5          GHz       1.348 (ff)     0.9085        0.7211 (ss)     schematic                b4ad2af
+range_high          at least 5           GHz       8.165 (ss)     11.56         16.81 (ff)      schematic                b4ad2af
+band_overlap        at least 10          %         79.1 (ss)      82.91         85.13 (ff)      schematic                b4ad2af
+duty_low            at least 46          %         47.34 (ss)     48.14         48.42 (ff)      schematic                b4ad2af
+duty_high           at most 54           %         52.77 (ss)     52.48         52.46 (ff)      schematic                b4ad2af
+spur                at most -32          dBc       -95.44 (tt)    -95.44        -99.6 (ss)      schematic                b4ad2af
+power               at most 12           mW        5.134 (tt)                                   schematic, whole loop    b4ad2af
+lock_typical        at least 1                     1 (tt)                                       schematic, whole loop    b4ad2af
+lock_corners        at least 1                     1 (tt)         1             1 (ff)          schematic, whole loop    b4ad2af
+agreement           at most 20           %         2.853 (ss)     1.134         1.134 (tt)      model against schematic  b4ad2af
+lock_time           at most 10           us        5.434 (ss)     5.118         4.846 (ff)      model with the logic     b4ad2af
+bandwidth_low       at least 5           MHz       5.45 (ff)      6.455         7.365 (ss)      model                    b4ad2af
+bandwidth_high      at most 15           MHz       11.3 (ss)      10.33         9.924 (ff)      model                    b4ad2af
+peaking             at most 1.5          dB        1.212 (ff)     0.7715        0.552 (ss)      model                    b4ad2af
+jitter              at most 5            ps        4.854 (ss)     3.999         3.169 (ff)      model estimate           b4ad2af
+jitter_stretch      at most 4 (stretch)  ps        4.854 (ss)     3.999         3.169 (ff)      model estimate           b4ad2af
+logic_bench         at most 0                      0                                            RTL with the model       b4ad2af
+logic_cases         at least 12                    94                                           RTL with the model       b4ad2af
+reset               at most 0                      0                                            RTL in Icarus            b4ad2af
+route               at most 0                      0                                            routed logic             b4ad2af
+setup_slack         at least 0           ns        0.05953                                      routed logic             b4ad2af
+hold_slack          at least 0           ns        0.01323                                      routed logic             b4ad2af
+bias_start          at most 4            us        1.136 (ss)     0.9114        0.6419 (ff)     schematic                b4ad2af
+step_margin         at least 0           %         4.962 (ss)     12.04         15.27 (ff)      schematic                b4ad2af
+ring_drift          -0.03 to 0.03        %         0.003949 (ss)  0.0006629     3.624e-05 (ff)  schematic                b4ad2af
+supply_sensitivity  at most 0.07         ratio     0.01303 (ss)   0.009639      0.009639 (tt)   schematic                b4ad2af
+spur_supply         at most -30          dBc       -38.41 (ss)    -43.72        -44.14 (ff)     schematic                b4ad2af
+spur_supply_1mv     at most -50          dBc       -57.98 (ss)    -63.92        -64.39 (ff)     schematic                b4ad2af
+d2s_top             at least 1           flag      1 (tt)         1             1 (ff)          schematic                b4ad2af
+d2s_start           at most 0.1          %         0.0626 (tt)    0.0626        0.01345 (ss)    schematic                b4ad2af
+d2s_offsets         at most 0            devices   0 (tt)         0             0 (ff)          schematic                b4ad2af
+preset_settle       at most 0.35         us        0.2258 (ss)    0.1499        0.09239 (ff)    schematic                b4ad2af
+pfd_window_early    70 to 110            ps        78 (ff)        82            82 (tt)         model                    b4ad2af
+pfd_window_late     70 to 110            ps        77.99 (ff)     78            98.36 (ss)      model                    b4ad2af
+jitter_supply       at most 1            ps        0.3492 (ff)    0.1955        0.1578 (ss)     model estimate           b4ad2af
+supply_step         at most 40           ps        16.8 (ff)      8.496         7.89 (ss)       model                    b4ad2af
+div_errors          at most 0            cases     0 (tt)         0             0 (ff)          schematic                b4ad2af
+div_cases           42 to 42             cases     42 (tt)        42            42 (ff)         schematic                b4ad2af
+reset_states        at most 0                      0                                            RTL in Icarus            b4ad2af
+reset_gate          at most 0                      0                                            RTL in Icarus            b4ad2af
+pump_gain_zero      0.8 to 1.25          ratio     1.084 (ff)     1.066         1.059 (ss)      schematic                b4ad2af
+pump_calibration    at most 0            channels  0 (tt)         0             0 (ff)          schematic                b4ad2af
+spine_overclock     at most 2            %         0.5312                                       RTL with the model       b4ad2af
+lock_on_top         at most 0            cases     0                                            RTL with the model       b4ad2af
+band_overlap_tt     at least 10          %         82.91 (tt)                                   schematic                b4ad2af
+bandwidth_low_tt    at least 5           MHz       6.455 (tt)                                   model                    b4ad2af
 ==================  ===================  ========  =============  ============  ==============  =======================  =======
 
 .. end of generated table
@@ -335,46 +335,46 @@ nearer limit, positive inside.
 .. table: margins
 
 The 0.15 fF figures in the following table come from ``signoff run signoff/cueva.toml (a clean
-clone, on 4c26eaa)``, and the 0.3 fF figures from the records in ``runs/wires/``.
+clone, on b4ad2af)``, and the 0.3 fF figures from the records in ``runs/wires/``.
 
-==================  ==================  =============  ========  =============  ========  ============================
-Row                 Limit               0.15 fF worst  Margin    0.3 fF worst   Margin    0.3 fF record
-==================  ==================  =============  ========  =============  ========  ============================
-range_low           at most 2.5 GHz     1.348 (ff)     +1.152    1.347 (ff)     +1.153    ``runs/wires/tuning-ff.txt``
-range_high          at least 5 GHz      8.165 (ss)     +3.165    8.035 (ss)     +3.035    ``runs/wires/tuning-ss.txt``
-band_overlap        at least 10 %       79.1 (ss)      +69.1     78.96 (ss)     +68.96    ``runs/wires/tuning-ss.txt``
-duty_low            at least 46 %       47.34 (ss)     +1.342    47.16 (ss)     +1.162    ``runs/wires/d2s-ss.txt``
-duty_high           at most 54 %        52.77 (ss)     +1.233    52.89 (ss)     +1.111    ``runs/wires/d2s-ss.txt``
-spur                at most -32 dBc     -95.44 (tt)    +63.44    -95.22 (ff)    +63.22    ``runs/wires/pump-ff.txt``
-power               at most 12 mW       5.134 (tt)     +6.866    5.181 (tt)     +6.819    ``runs/wires/loop-tt.txt``
-lock_typical        at least 1          1 (tt)         +0        1 (tt)         +0        ``runs/wires/loop-tt.txt``
-lock_corners        at least 1          1 (tt)         +0        1 (tt)         +0        ``runs/wires/loop-tt.txt``
-agreement           at most 20 %        2.853 (ss)     +17.15    3.969 (ss)     +16.03    ``runs/wires/loop-ss.txt``
-lock_time           at most 10 us       5.434 (ss)     +4.566    5.55 (ss)      +4.45     ``runs/wires/model-ss.txt``
-bandwidth_low       at least 5 MHz      5.45 (ff)      +0.4505   5.519 (ff)     +0.5191   ``runs/wires/model-ff.txt``
-bandwidth_high      at most 15 MHz      11.3 (ss)      +3.7      11.65 (ss)     +3.354    ``runs/wires/model-ss.txt``
-peaking             at most 1.5 dB      1.212 (ff)     +0.2879   1.201 (ff)     +0.2989   ``runs/wires/model-ff.txt``
-jitter              at most 5 ps        4.854 (ss)     +0.1461   4.753 (ss)     +0.2473   ``runs/wires/model-ss.txt``
-step_margin         at least 0 %        4.962 (ss)     +4.962    4.917 (ss)     +4.917    ``runs/wires/tuning-ss.txt``
-ring_drift          -0.03 to 0.03 %     0.003949 (ss)  +0.02605  0.004426 (ss)  +0.02557  ``runs/wires/tuning-ss.txt``
-supply_sensitivity  at most 0.07 ratio  0.01303 (ss)   +0.05697  0.02207 (ss)   +0.04793  ``runs/wires/tuning-ss.txt``
-spur_supply         at most -30 dBc     -38.41 (ss)    +8.413    -38.15 (ss)    +8.146    ``runs/wires/tuning-ss.txt``
-spur_supply_1mv     at most -50 dBc     -57.98 (ss)    +7.976    -57.8 (ss)     +7.799    ``runs/wires/tuning-ss.txt``
-d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)         +0        ``runs/wires/d2s-tt.txt``
-d2s_start           at most 0.1 %       0.0626 (tt)    +0.0374   0.06548 (ff)   +0.03452  ``runs/wires/d2s-ff.txt``
-d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)         +0        ``runs/wires/d2s-tt.txt``
-preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)    +0.1242   ``runs/wires/preset-ss.txt``
-pfd_window_early    70 to 110 ps        105 (ss)       +4.986    not measured
-pfd_window_late     70 to 110 ps        78 (ff)        +7.996    not measured
-jitter_supply       at most 1 ps        0.3492 (ff)    +0.6508   0.3634 (ff)    +0.6366   ``runs/wires/model-ff.txt``
-supply_step         at most 40 ps       16.8 (ff)      +23.2     17.56 (ff)     +22.44    ``runs/wires/model-ff.txt``
-div_errors          at most 0 cases     0 (tt)         +0        0 (tt)         +0        ``runs/wires/div-tt.txt``
-div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)        +0        ``runs/wires/div-tt.txt``
-pump_gain_zero      0.8 to 1.25 ratio   1.084 (ff)     +0.166    1.058 (ff)     +0.1919   ``runs/wires/pump-ff.txt``
-pump_calibration    at most 0 channels  0 (tt)         +0        0 (tt)         +0        ``runs/wires/pump-tt.txt``
-band_overlap_tt     at least 10 %       82.91 (tt)     +72.91    82.98 (tt)     +72.98    ``runs/wires/tuning-tt.txt``
-bandwidth_low_tt    at least 5 MHz      6.455 (tt)     +1.455    6.539 (tt)     +1.539    ``runs/wires/model-tt.txt``
-==================  ==================  =============  ========  =============  ========  ============================
+==================  ==================  =============  ========  ============  ========  ============================
+Row                 Limit               0.15 fF worst  Margin    0.3 fF worst  Margin    0.3 fF record
+==================  ==================  =============  ========  ============  ========  ============================
+range_low           at most 2.5 GHz     1.348 (ff)     +1.152    not measured
+range_high          at least 5 GHz      8.165 (ss)     +3.165    not measured
+band_overlap        at least 10 %       79.1 (ss)      +69.1     not measured
+duty_low            at least 46 %       47.34 (ss)     +1.342    47.16 (ss)    +1.162    ``runs/wires/d2s-ss.txt``
+duty_high           at most 54 %        52.77 (ss)     +1.233    52.89 (ss)    +1.111    ``runs/wires/d2s-ss.txt``
+spur                at most -32 dBc     -95.44 (tt)    +63.44    not measured
+power               at most 12 mW       5.134 (tt)     +6.866    5.181 (tt)    +6.819    ``runs/wires/loop-tt.txt``
+lock_typical        at least 1          1 (tt)         +0        1 (tt)        +0        ``runs/wires/loop-tt.txt``
+lock_corners        at least 1          1 (tt)         +0        1 (tt)        +0        ``runs/wires/loop-tt.txt``
+agreement           at most 20 %        2.853 (ss)     +17.15    3.969 (ss)    +16.03    ``runs/wires/loop-ss.txt``
+lock_time           at most 10 us       5.434 (ss)     +4.566    5.55 (ss)     +4.45     ``runs/wires/model-ss.txt``
+bandwidth_low       at least 5 MHz      5.45 (ff)      +0.4505   5.519 (ff)    +0.5191   ``runs/wires/model-ff.txt``
+bandwidth_high      at most 15 MHz      11.3 (ss)      +3.7      11.65 (ss)    +3.354    ``runs/wires/model-ss.txt``
+peaking             at most 1.5 dB      1.212 (ff)     +0.2879   1.201 (ff)    +0.2989   ``runs/wires/model-ff.txt``
+jitter              at most 5 ps        4.854 (ss)     +0.1461   4.753 (ss)    +0.2473   ``runs/wires/model-ss.txt``
+step_margin         at least 0 %        4.962 (ss)     +4.962    not measured
+ring_drift          -0.03 to 0.03 %     0.003949 (ss)  +0.02605  not measured
+supply_sensitivity  at most 0.07 ratio  0.01303 (ss)   +0.05697  not measured
+spur_supply         at most -30 dBc     -38.41 (ss)    +8.413    not measured
+spur_supply_1mv     at most -50 dBc     -57.98 (ss)    +7.976    not measured
+d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)        +0        ``runs/wires/d2s-tt.txt``
+d2s_start           at most 0.1 %       0.0626 (tt)    +0.0374   0.06548 (ff)  +0.03452  ``runs/wires/d2s-ff.txt``
+d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)        +0        ``runs/wires/d2s-tt.txt``
+preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)   +0.1242   ``runs/wires/preset-ss.txt``
+pfd_window_early    70 to 110 ps        78 (ff)        +8.003    not measured
+pfd_window_late     70 to 110 ps        77.99 (ff)     +7.991    not measured
+jitter_supply       at most 1 ps        0.3492 (ff)    +0.6508   0.3634 (ff)   +0.6366   ``runs/wires/model-ff.txt``
+supply_step         at most 40 ps       16.8 (ff)      +23.2     17.56 (ff)    +22.44    ``runs/wires/model-ff.txt``
+div_errors          at most 0 cases     0 (tt)         +0        0 (tt)        +0        ``runs/wires/div-tt.txt``
+div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)       +0        ``runs/wires/div-tt.txt``
+pump_gain_zero      0.8 to 1.25 ratio   1.084 (ff)     +0.166    not measured
+pump_calibration    at most 0 channels  0 (tt)         +0        not measured
+band_overlap_tt     at least 10 %       82.91 (tt)     +72.91    not measured
+bandwidth_low_tt    at least 5 MHz      6.455 (tt)     +1.455    6.539 (tt)    +1.539    ``runs/wires/model-tt.txt``
+==================  ==================  =============  ========  ============  ========  ============================
 
 .. end of generated table
 
@@ -385,22 +385,22 @@ that repeat them with the doubled load.
 .. table: doubled
 
 The rows judged at the doubled load in the same run (``signoff run signoff/cueva.toml (a clean
-clone, on 4c26eaa)``) are given in the following table.
+clone, on b4ad2af)``) are given in the following table.
 
 ======================  =============  ========  ==============  =============  ========  ==============  =======
 Row                     Limit          Unit      At              Worst          Margin    Best            Run
 ======================  =============  ========  ==============  =============  ========  ==============  =======
-spine_overclock_slips   at most 2      %         slips_only = 1  0.05853        +1.941                    4c26eaa
-range_low_wires         at most 2.5    GHz       cwire = 0.3 fF  1.347 (ff)     +1.153    0.7208 (ss)     4c26eaa
-range_high_wires        at least 5     GHz       cwire = 0.3 fF  8.035 (ss)     +3.035    16.47 (ff)      4c26eaa
-band_overlap_wires      at least 10    %         cwire = 0.3 fF  78.97 (ss)     +68.97    85.23 (ff)      4c26eaa
-step_margin_wires       at least 0     %         cwire = 0.3 fF  4.918 (ss)     +4.918    15.65 (ff)      4c26eaa
-ring_drift_wires        -0.03 to 0.03  %         cwire = 0.3 fF  0.004365 (ss)  +0.02563  5.035e-05 (ff)  4c26eaa
-spur_wires              at most -32    dBc       cwire = 0.3 fF  -95.12 (ff)    +63.12    -100.6 (ss)     4c26eaa
-pump_gain_zero_wires    0.8 to 1.25    ratio     cwire = 0.3 fF  1.06 (ff)      +0.1901   1.036 (ss)      4c26eaa
-pump_calibration_wires  at most 0      channels  cwire = 0.3 fF  0 (tt)         +0        0 (ff)          4c26eaa
-div_errors_wires        at most 0      cases     cwire = 0.3 fF  0 (tt)         +0        0 (ff)          4c26eaa
-div_cases_wires         42 to 42       cases     cwire = 0.3 fF  42 (tt)        +0        42 (ff)         4c26eaa
+spine_overclock_slips   at most 2      %         slips_only = 1  0.05853        +1.941                    b4ad2af
+range_low_wires         at most 2.5    GHz       cwire = 0.3 fF  1.347 (ff)     +1.153    0.7208 (ss)     b4ad2af
+range_high_wires        at least 5     GHz       cwire = 0.3 fF  8.035 (ss)     +3.035    16.47 (ff)      b4ad2af
+band_overlap_wires      at least 10    %         cwire = 0.3 fF  78.97 (ss)     +68.97    85.23 (ff)      b4ad2af
+step_margin_wires       at least 0     %         cwire = 0.3 fF  4.918 (ss)     +4.918    15.65 (ff)      b4ad2af
+ring_drift_wires        -0.03 to 0.03  %         cwire = 0.3 fF  0.004365 (ss)  +0.02563  5.035e-05 (ff)  b4ad2af
+spur_wires              at most -32    dBc       cwire = 0.3 fF  -95.12 (ff)    +63.12    -100.6 (ss)     b4ad2af
+pump_gain_zero_wires    0.8 to 1.25    ratio     cwire = 0.3 fF  1.06 (ff)      +0.1901   1.036 (ss)      b4ad2af
+pump_calibration_wires  at most 0      channels  cwire = 0.3 fF  0 (tt)         +0        0 (ff)          b4ad2af
+div_errors_wires        at most 0      cases     cwire = 0.3 fF  0 (tt)         +0        0 (ff)          b4ad2af
+div_cases_wires         42 to 42       cases     cwire = 0.3 fF  42 (tt)        +0        42 (ff)         b4ad2af
 ======================  =============  ========  ==============  =============  ========  ==============  =======
 
 .. end of generated table
@@ -909,7 +909,7 @@ The pending list holds 12 items, each with its reason cut at its first note or c
   wire loads doubled, step_margin_wires -0.08% at code 3.
 - ``crossing-pump-ss-cold``: pump bench at ss, -20 C stops before any row: the operating point of
   replica and ring with the balance held at code 30 finds no start.
-- ``sign-off-cpu``: the clean-clone CI run on 4c26eaa printed 202.9 CPU minutes for its spec
+- ``sign-off-cpu``: the clean-clone CI run on b4ad2af printed 186.6 CPU minutes for its spec
   benches.
 - ``review-V2``: the spine is driven ungated, so it sees the trial bands of the search.
 - ``review-V4``: the datasheet gives the controller's hookup to the analog top.

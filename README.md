@@ -134,7 +134,7 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | starting frequency error (%) | +0.005 | +0.039 | -0.026 | 0.1 | loop bench, open-loop check run |
 | band, pump code (gain counts C3, C7) | 6, 11 (94, 162) | 4, 15 (99, 149) | 10, 10 (96, 169) |  | loop bench, calibration by the logic |
 | lock time from cold start, worst channel, model with the logic (us) | 5.118 | 5.434 | 4.846 | 10 at most | model bench |
-| PFD lock window, feedback early and late (ps) | 78.0, 78.0 | 105.0, 98.3 | 78.0, 78.0 | 70 to 110 | model bench |
+| PFD lock window, feedback early and late (ps) | 82.0, 78.0 | 101.7, 98.4 | 78.0, 78.0 | 70 to 110 | model bench |
 | replica bias up after a supply ramp, x within 5% (us) | 0.91 | 1.14 | 0.64 | 4 at most | start-up bench |
 | logic bench cases missed, of 94 run (spine_overclock, worst case, %) | 0 (0.53) | | | 0, at least 12 cases (2) | logic bench, tt |
 | cold starts with the logic's inputs from the analog top's pins that miss lock (lock_on_top) | 0 of 6 | | | 0 | logic bench, tt |
@@ -163,7 +163,7 @@ figure is from the schematic at the corner named, with 0.15 fF on every local ne
 | divider count errors over 42 cases | 0 | 0 | 0 | 0 | div bench |
 | filter preset settling (us) | 0.150 | 0.226 | 0.092 | 0.35 | preset bench |
 
-The figures come from a clean-clone run of `.ci/run` on commit 4c26eaa, with the PFD's lock window
+The figures come from a clean-clone run of `.ci/run` on commit b4ad2af, with the PFD's lock window
 and the replica's start-up, in which every bench ran at once on eight cores (`signoff run
 signoff/cueva.toml`). The supply rows hold at tt, ss and ff. At the crossings of the ranges some of
 them do not (`signoff/pending`, rows crossing-supply-*). The ring is scaled by 3 from its first
@@ -216,34 +216,33 @@ The CPU minutes that each bench printed a corner in the same run are given in th
 
 | Bench | tt | ss | ff | Sum |
 |---|---|---|---|---|
-| loop | 10.2 | 9.8 | 10.7 | 30.7 |
-| model | 5.9 | 5.1 | 8.4 | 19.4 |
-| tuning | 8.6 | 8.1 | 7.5 | 24.1 |
-| d2s | 5.6 | 6.9 | 4.7 | 17.1 |
-| pump | 8.6 | 7.3 | 11.5 | 27.5 |
-| div | 4.7 | 4.5 | 4.8 | 14.0 |
+| loop | 9.2 | 8.9 | 10.1 | 28.2 |
+| model | 5.9 | 5.3 | 8.0 | 19.3 |
+| tuning | 7.6 | 6.9 | 6.6 | 21.2 |
+| d2s | 4.8 | 5.5 | 4.1 | 14.4 |
+| pump | 7.2 | 5.9 | 10.3 | 23.4 |
+| div | 4.1 | 3.8 | 4.3 | 12.2 |
 | preset | 0.2 | 0.2 | 0.2 | 0.6 |
 | startup | 0.7 | 0.4 | 0.5 | 1.6 |
-| logic | 1.2 |  |  | 1.2 |
+| logic | 1.3 |  |  | 1.3 |
 | reset | 0.0 |  |  | 0.0 |
-| flow | 9.5 |  |  | 9.5 |
-| tuning at 0.3 fF | 7.2 | 6.8 | 6.8 | 20.8 |
-| pump at 0.3 fF | 7.2 | 6.0 | 9.7 | 22.9 |
-| div at 0.3 fF | 4.6 | 4.3 | 4.4 | 13.2 |
-| logic, slip cases | 0.05 | | | 0.05 |
+| flow | 9.2 |  |  | 9.2 |
+| tuning at 0.3 fF | 6.9 | 6.4 | 6.4 | 19.7 |
+| pump at 0.3 fF | 7.2 | 5.8 | 9.4 | 22.5 |
+| div at 0.3 fF | 4.5 | 4.3 | 4.3 | 13.1 |
+| logic, slip cases | 0.04 | | | 0.04 |
 
-The five faults' reruns printed 21.7 CPU minutes in the same run (the band bits fault's tuning
-bench 7.81, the layout fault's flow 7.73, the pump bias fault's model bench 5.18, the band search
-fault's logic bench 0.98 and the gate fault's slip cases 0.04), so the whole sign-off sums to 224.6
-CPU minutes against the 180 of the 2-core bound. Its spec part took 30.3 minutes of wall time on
-eight cores and the faults 7.9, while other simulations ran beside it at low priority. The run
-before it, on 35f4fd1, printed 240.5. No cut pays for the excess yet, and the row sign-off-cpu of
-`signoff/pending` holds it. CPU minutes of the same decks move with the load of the machine by a
-tenth or more.
+The five faults' reruns printed 22.3 CPU minutes in the same run (the band bits fault's tuning
+bench 7.92, the layout fault's flow 7.88, the pump bias fault's model bench 5.34, the band search
+fault's logic bench 1.08 and the gate fault's slip cases 0.04), so the whole sign-off sums to 208.9
+CPU minutes against the 180 of the 2-core bound. Its spec part took 27.6 minutes of wall time on
+eight cores and the faults 8.0, while crossing runs went on beside it at low priority. No cut pays
+for the excess yet, and the row sign-off-cpu of `signoff/pending` holds it. CPU minutes of the same
+decks move with the load of the machine by a tenth or more.
 
 In the same run the flow bench routed the logic (2354 cells) with no violation, and left a worst
 setup slack of +59.5 ps at the slow corner and a worst hold slack of +13.2 ps at the fast corner,
-with the 5% derate, in 9.5 CPU minutes on four routing threads. The layout fault's rerun gave a hold
+with the 5% derate, in 9.2 CPU minutes on four routing threads. The layout fault's rerun gave a hold
 slack of -119.8 ps. The datasheet's tables come from this run (`runs/signoff/values.csv`).
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
@@ -267,19 +266,19 @@ step rule missed at ss with passives -20%".
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
 bench at tt: the band bits b3 and b4 swapped at the ring's bank instances
 (`tests/faults/ring_band_bits_swapped.patch`). Under it the row band_overlap_tt must fail, and in
-the clean-clone run above it gave an overlap of -170.8% at code 15. A second fault sizes the pump's
+the clean-clone run above it gave an overlap of -74.7% at code 15. A second fault sizes the pump's
 bias resistor for one unit of reference current instead of two
 (`tests/faults/pump_bias_resistor_doubled.patch`), which halves every pump code's current while the
 trim code, set from the ring's gain counts, does not see it. The model bench must then fail the
-row bandwidth_low_tt, and it gave 3.29 MHz against 5.96 MHz. A third fault, in the logic, compares
+row bandwidth_low_tt, and it gave 3.52 MHz against 6.45 MHz. A third fault, in the logic, compares
 the two bracketing codes' distances with the wrong sign, so the band search keeps the farther code
 (`tests/faults/logic_band_search_farther.patch`). Under it the logic bench must fail, and it missed
-29 of 75 cases, most of them cold starts whose band differs from the rule replayed on the logic's
+39 of 94 cases, most of them cold starts whose band differs from the rule replayed on the logic's
 own counts. A fourth fault, in the layout, points the flow at a copy of the logic's constraints
 that names the reference by the analog top's pin, ref (`tests/faults/flow_reference_pin_name.patch`).
 The flow then builds no clock tree for the 313 registers on the reference, and the flow bench, which
-times the routed design against the logic's own constraints, must fail the row hold_slack. In a
-trial run it gave -185 ps at the slow corner (note "Layout fault that stops the flow fails no row").
+times the routed design against the logic's own constraints, must fail the row hold_slack. In the
+run above it gave -119.8 ps at the slow corner (note "Layout fault that stops the flow fails no row").
 
 The layout step of CUEVA doubles the wire load of every local net, from 0.15 fF to 0.3 fF, since
 nothing analog is drawn on ASAP7. The worst figure of each schematic row and its margin to the
