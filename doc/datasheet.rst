@@ -337,44 +337,44 @@ nearer limit, positive inside.
 The 0.15 fF figures in the following table come from ``signoff run signoff/cueva.toml (a clean
 clone, on b4ad2af)``, and the 0.3 fF figures from the records in ``runs/wires/``.
 
-==================  ==================  =============  ========  ============  ========  ============================
-Row                 Limit               0.15 fF worst  Margin    0.3 fF worst  Margin    0.3 fF record
-==================  ==================  =============  ========  ============  ========  ============================
-range_low           at most 2.5 GHz     1.348 (ff)     +1.152    not measured
-range_high          at least 5 GHz      8.165 (ss)     +3.165    not measured
-band_overlap        at least 10 %       79.1 (ss)      +69.1     not measured
-duty_low            at least 46 %       47.34 (ss)     +1.342    47.16 (ss)    +1.162    ``runs/wires/d2s-ss.txt``
-duty_high           at most 54 %        52.77 (ss)     +1.233    52.89 (ss)    +1.111    ``runs/wires/d2s-ss.txt``
-spur                at most -32 dBc     -95.44 (tt)    +63.44    not measured
-power               at most 12 mW       5.134 (tt)     +6.866    5.181 (tt)    +6.819    ``runs/wires/loop-tt.txt``
-lock_typical        at least 1          1 (tt)         +0        1 (tt)        +0        ``runs/wires/loop-tt.txt``
-lock_corners        at least 1          1 (tt)         +0        1 (tt)        +0        ``runs/wires/loop-tt.txt``
-agreement           at most 20 %        2.853 (ss)     +17.15    3.969 (ss)    +16.03    ``runs/wires/loop-ss.txt``
-lock_time           at most 10 us       5.434 (ss)     +4.566    5.55 (ss)     +4.45     ``runs/wires/model-ss.txt``
-bandwidth_low       at least 5 MHz      5.45 (ff)      +0.4505   5.519 (ff)    +0.5191   ``runs/wires/model-ff.txt``
-bandwidth_high      at most 15 MHz      11.3 (ss)      +3.7      11.65 (ss)    +3.354    ``runs/wires/model-ss.txt``
-peaking             at most 1.5 dB      1.212 (ff)     +0.2879   1.201 (ff)    +0.2989   ``runs/wires/model-ff.txt``
-jitter              at most 5 ps        4.854 (ss)     +0.1461   4.753 (ss)    +0.2473   ``runs/wires/model-ss.txt``
-step_margin         at least 0 %        4.962 (ss)     +4.962    not measured
-ring_drift          -0.03 to 0.03 %     0.003949 (ss)  +0.02605  not measured
-supply_sensitivity  at most 0.07 ratio  0.01303 (ss)   +0.05697  not measured
-spur_supply         at most -30 dBc     -38.41 (ss)    +8.413    not measured
-spur_supply_1mv     at most -50 dBc     -57.98 (ss)    +7.976    not measured
-d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)        +0        ``runs/wires/d2s-tt.txt``
-d2s_start           at most 0.1 %       0.0626 (tt)    +0.0374   0.06548 (ff)  +0.03452  ``runs/wires/d2s-ff.txt``
-d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)        +0        ``runs/wires/d2s-tt.txt``
-preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)   +0.1242   ``runs/wires/preset-ss.txt``
-pfd_window_early    70 to 110 ps        78 (ff)        +8.003    not measured
-pfd_window_late     70 to 110 ps        77.99 (ff)     +7.991    not measured
-jitter_supply       at most 1 ps        0.3492 (ff)    +0.6508   0.3634 (ff)   +0.6366   ``runs/wires/model-ff.txt``
-supply_step         at most 40 ps       16.8 (ff)      +23.2     17.56 (ff)    +22.44    ``runs/wires/model-ff.txt``
-div_errors          at most 0 cases     0 (tt)         +0        0 (tt)        +0        ``runs/wires/div-tt.txt``
-div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)       +0        ``runs/wires/div-tt.txt``
-pump_gain_zero      0.8 to 1.25 ratio   1.084 (ff)     +0.166    not measured
-pump_calibration    at most 0 channels  0 (tt)         +0        not measured
-band_overlap_tt     at least 10 %       82.91 (tt)     +72.91    not measured
-bandwidth_low_tt    at least 5 MHz      6.455 (tt)     +1.455    6.539 (tt)    +1.539    ``runs/wires/model-tt.txt``
-==================  ==================  =============  ========  ============  ========  ============================
+==================  ==================  =============  ========  =============  ========  ============================
+Row                 Limit               0.15 fF worst  Margin    0.3 fF worst   Margin    0.3 fF record
+==================  ==================  =============  ========  =============  ========  ============================
+range_low           at most 2.5 GHz     1.348 (ff)     +1.152    1.347 (ff)     +1.153    ``runs/wires/tuning-ff.txt``
+range_high          at least 5 GHz      8.165 (ss)     +3.165    8.035 (ss)     +3.035    ``runs/wires/tuning-ss.txt``
+band_overlap        at least 10 %       79.1 (ss)      +69.1     78.97 (ss)     +68.97    ``runs/wires/tuning-ss.txt``
+duty_low            at least 46 %       47.34 (ss)     +1.342    47.16 (ss)     +1.161    ``runs/wires/d2s-ss.txt``
+duty_high           at most 54 %        52.77 (ss)     +1.233    52.89 (ss)     +1.111    ``runs/wires/d2s-ss.txt``
+spur                at most -32 dBc     -95.44 (tt)    +63.44    -95.12 (ff)    +63.12    ``runs/wires/pump-ff.txt``
+power               at most 12 mW       5.134 (tt)     +6.866    5.181 (tt)     +6.819    ``runs/wires/loop-tt.txt``
+lock_typical        at least 1          1 (tt)         +0        1 (tt)         +0        ``runs/wires/loop-tt.txt``
+lock_corners        at least 1          1 (tt)         +0        1 (tt)         +0        ``runs/wires/loop-tt.txt``
+agreement           at most 20 %        2.853 (ss)     +17.15    4.661 (ss)     +15.34    ``runs/wires/loop-ss.txt``
+lock_time           at most 10 us       5.434 (ss)     +4.566    5.334 (ss)     +4.666    ``runs/wires/model-ss.txt``
+bandwidth_low       at least 5 MHz      5.45 (ff)      +0.4505   5.519 (ff)     +0.5191   ``runs/wires/model-ff.txt``
+bandwidth_high      at most 15 MHz      11.3 (ss)      +3.7      11.65 (ss)     +3.354    ``runs/wires/model-ss.txt``
+peaking             at most 1.5 dB      1.212 (ff)     +0.2879   1.201 (ff)     +0.2989   ``runs/wires/model-ff.txt``
+jitter              at most 5 ps        4.854 (ss)     +0.1461   4.764 (ss)     +0.2362   ``runs/wires/model-ss.txt``
+step_margin         at least 0 %        4.962 (ss)     +4.962    4.918 (ss)     +4.918    ``runs/wires/tuning-ss.txt``
+ring_drift          -0.03 to 0.03 %     0.003949 (ss)  +0.02605  0.004365 (ss)  +0.02563  ``runs/wires/tuning-ss.txt``
+supply_sensitivity  at most 0.07 ratio  0.01303 (ss)   +0.05697  0.02213 (ss)   +0.04787  ``runs/wires/tuning-ss.txt``
+spur_supply         at most -30 dBc     -38.41 (ss)    +8.413    -38.16 (ss)    +8.164    ``runs/wires/tuning-ss.txt``
+spur_supply_1mv     at most -50 dBc     -57.98 (ss)    +7.976    -57.67 (ss)    +7.669    ``runs/wires/tuning-ss.txt``
+d2s_top             at least 1 flag     1 (tt)         +0        1 (tt)         +0        ``runs/wires/d2s-tt.txt``
+d2s_start           at most 0.1 %       0.0626 (tt)    +0.0374   0.06538 (ff)   +0.03462  ``runs/wires/d2s-ff.txt``
+d2s_offsets         at most 0 devices   0 (tt)         +0        0 (tt)         +0        ``runs/wires/d2s-tt.txt``
+preset_settle       at most 0.35 us     0.2258 (ss)    +0.1242   0.2258 (ss)    +0.1242   ``runs/wires/preset-ss.txt``
+pfd_window_early    70 to 110 ps        78 (ff)        +8.003    121.7 (ss)     -11.68    ``runs/wires/model-ss.txt``
+pfd_window_late     70 to 110 ps        77.99 (ff)     +7.991    122 (ss)       -12.02    ``runs/wires/model-ss.txt``
+jitter_supply       at most 1 ps        0.3492 (ff)    +0.6508   0.3655 (ff)    +0.6345   ``runs/wires/model-ff.txt``
+supply_step         at most 40 ps       16.8 (ff)      +23.2     17.67 (ff)     +22.33    ``runs/wires/model-ff.txt``
+div_errors          at most 0 cases     0 (tt)         +0        0 (tt)         +0        ``runs/wires/div-tt.txt``
+div_cases           42 to 42 cases      42 (tt)        +0        42 (tt)        +0        ``runs/wires/div-tt.txt``
+pump_gain_zero      0.8 to 1.25 ratio   1.084 (ff)     +0.166    1.06 (ff)      +0.1901   ``runs/wires/pump-ff.txt``
+pump_calibration    at most 0 channels  0 (tt)         +0        0 (tt)         +0        ``runs/wires/pump-tt.txt``
+band_overlap_tt     at least 10 %       82.91 (tt)     +72.91    82.98 (tt)     +72.98    ``runs/wires/tuning-tt.txt``
+bandwidth_low_tt    at least 5 MHz      6.455 (tt)     +1.455    6.539 (tt)     +1.539    ``runs/wires/model-tt.txt``
+==================  ==================  =============  ========  =============  ========  ============================
 
 .. end of generated table
 
@@ -903,12 +903,15 @@ after every sign-off run.
 .. generated by scripts/datasheet.py, do not edit
 .. table: pending
 
-The pending list holds 12 items, each with its reason cut at its first note or clause:
+The pending list holds 14 items, each with its reason cut at its first note or clause:
 
 - ``crossing-ss-passives-low``: tuning bench at ss with passives -20% misses the step rule with the
   wire loads doubled, step_margin_wires -0.08% at code 3.
-- ``crossing-pump-ss-cold``: pump bench at ss, -20 C stops before any row: the operating point of
-  replica and ring with the balance held at code 30 finds no start.
+- ``crossing-ss-cold-solver``: at ss, -20 C the tuning bench.
+- ``crossing-pump-ff-passives-high``: pump bench at ff with passives +20% stops in its spur deck
+  held at N = 15.
+- ``crossing-div-ff-hot-low-wires``: div bench at ff, 125 C, 0.665 V with every local net's wire
+  load doubled counts one of its 42 cases wrong.
 - ``sign-off-cpu``: the clean-clone CI run on b4ad2af printed 186.6 CPU minutes for its spec
   benches.
 - ``review-V2``: the spine is driven ungated, so it sees the trial bands of the search.
@@ -918,8 +921,9 @@ The pending list holds 12 items, each with its reason cut at its first note or c
 - ``crossing-supply-ss-passives-low``: model bench at ss with passives -20% misses jitter.
 - ``crossing-supply-ff-passives-high``: model bench at ff with passives +20% misses jitter_supply.
 - ``crossing-supply-ss-cold``: model bench at ss, -20 C misses supply_step by 0.7 ps.
-- ``records-supply-replica``: the whole-loop records.
+- ``records-div-ff-passives-high``: the div bench at ff with passives +20% stalls 6.2 ns into its
+  band survey at the reference's node x.
 - ``wires-pfd-window``: with every local net's wire load doubled the PFD's window at ss is 121.7 ps
-  on both sides, above the 70 to 110 ps at which the logic bench runs its cases.
+  early and 122.0 ps late, above the 70 to 110 ps at which the logic bench runs its cases.
 
 .. end of generated table

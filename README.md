@@ -187,10 +187,9 @@ pump's zero-charge offset at the locked vctrl and code, +0.67, +2.45 and +0.20 p
 (`benches/pump_offset.py`, note "Static phase offset of the PFD and pump"), which is also where
 the longer transistor records end against the model. The
 2.5 GHz channel (N = 10) is recorded beside the 5 GHz one by `make loop-whole CORNER=c N=10`
-(`runs/loop-whole-n10-*.txt`): it locks at 0.071, 0.071 and 0.075 us at tt, ss and ff in bands 15,
-11 and 23, with offsets of +4.2, +3.5 and +9.5 ps, and the 5 GHz records lock at 0.070, 0.070
-and 0.078 us with +3.8, +1.5 and +10.7 ps (records made on 7a0d081, the record at ss and N = 10 on
-35f4fd1's loop bench). The first whole run at
+(`runs/loop-whole-n10-*.txt`): it locks at 0.071, 0.071 and 0.079 us at tt, ss and ff in bands 15,
+11 and 23, with offsets of +5.2, +4.1 and +11.2 ps, and the 5 GHz records lock at 0.070, 0.074
+and 0.078 us with +5.1, +1.0 and +12.0 ps (records made on the blocks of 4c26eaa). The first whole run at
 tt never settled, because the bottom plates of the band capacitors whose switches were off floated
 and drifted the ring by 0.18% over 100 ns. Each plate is now held at its inverted bit through a
 resistor, and the tuning bench holds the drift within ±0.03% (the project row ring_drift).
@@ -206,7 +205,7 @@ cycle's bias points, since ngspice has no periodic noise analysis and its device
 transient. At tt the replica bias gives 2.88 ps of the 3.99 ps, the ring 2.18 ps, the filter
 resistor 1.57 ps and the pump 0.65 ps, and 1 mV rms of white noise on vdd adds 0.20 ps in
 quadrature. The phase noise by source at tt is drawn in `doc/plots/phase_noise.png` (model bench
-at tt in the clean-clone run on 35f4fd1).
+at tt in the clean-clone run on b4ad2af).
 
 The lock time from cold start is set mostly by the sequence, since lock is declared after 64
 reference cycles with the PFD's edges inside its window (`doc/logic.md`). The logic bench's cases,
@@ -246,22 +245,17 @@ with the 5% derate, in 9.2 CPU minutes on four routing threads. The layout fault
 slack of -119.8 ps. The datasheet's tables come from this run (`runs/signoff/values.csv`).
 
 The tuning curves of the 32 bands at the three corners are in `doc/plots/tuning.png` (tuning bench
-at tt, ss and ff, `signoff sim signoff/cueva.toml tuning --corner tt,ss,ff -j 3` on the blocks
-of that commit), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
+at tt, ss and ff in the clean-clone run on b4ad2af, drawn by `make plots`), and the lock transient of the whole transistor loop at tt in `doc/plots/lock_tt_whole.png`
 (`make loop-whole CORNER=tt`, record `runs/loop-whole-tt.txt`). Each block's shortest bench was
 also run at the crossings of the ranges (ss at -20 °C, ff at 125 °C and 0.665 V, and the passives
-at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make -j8 crossings`, and the
-model bench at the same crossings by `make fits` (records in `runs/fits/`). At the crossings the
-preset, converter, pump and div rows held (the div records at ss cold and with the passives at
-±20% were made with the top survey at 1.6 ps, before it went back to 0.8 ps, and the pump records at
-all four crossings and the tuning records at ss cold and at ss with passives -20% were made again on
-2cb990b, whose bench changes leave the decks of the other records alone), and the model bench met every row, with jitter from 2.46
-ps (ff hot, 0.665 V) to 3.68 ps (ff, passives +20%, band 8) and bandwidth from 6.63 to 14.75 MHz.
-The tuning bench met its drift row at every crossing (+0.0116% at ss cold, +0.0060% at ff with
-passives +20%), after the ring's plate holders were made stiffer and its plate resistors lowered
-(note "Drift at ss cold and at ff with passives +20%"). It misses its step rule at ss with passives
--20% (-5.79% at code 3), which stands in `signoff/pending` with the attempts recorded in note "Band
-step rule missed at ss with passives -20%".
+at -20% with ss and +20% with ff), recorded in `runs/crossings/` by `make crossings` on the blocks of
+4c26eaa, and the model bench at the same crossings by `make fits` (records in `runs/fits/`). The
+preset and converter rows hold at every crossing. The tuning, pump and div benches stop before
+measuring a row at ss, -20 °C, where the solver finds no start of replica and ring, the pump bench
+does so too at ff with passives +20%, and the div bench stalls there as before. The tuning bench
+misses its supply rows at ff hot and at ss with passives -20%, and its step rule there with the
+wire loads doubled, and the div bench counts one case wrong at ff hot with the wire loads doubled.
+Each of these stands in `signoff/pending` with its record.
 
 The sign-off also applies a planted circuit fault to a copy of the project and reruns the tuning
 bench at tt: the band bits b3 and b4 swapped at the ring's bank instances
@@ -286,7 +280,8 @@ limit, at 0.15 fF and at 0.3 fF, are given in the following table, with the corn
 The 0.15 fF figures come from the clean-clone sign-off run named above (its `values.csv`), and the
 0.3 fF figures from `make -j8 wires`, which runs every bench of the schematic at tt, ss and ff with
 `--at cwire=0.3e-15` and records each run in `runs/wires/`, failures too. The records were made on
-35f4fd1, the commit of that run. The tuning, pump and div rows are also judged at 0.3 fF in CI, as
+b4ad2af, the commit of that run. With the wire loads doubled the PFD's window at ss leaves the 70
+to 110 ps of its rows (pending row wires-pfd-window). The tuning, pump and div rows are also judged at 0.3 fF in CI, as
 project rows that repeat them with `at = {cwire = [0.3e-15]}` (range_low_wires and the rest in
 `signoff/cueva.toml`), so signoff reruns those three benches at every corner with the doubled loads.
 The longer benches (converter, model and loop) stay in the recorded runs. The table is written into
@@ -297,36 +292,38 @@ this file by `scripts/margins.py`, which reads both sources and fails on a missi
 |---|---|---|---|---|---|---|
 | range_low | at most 2.5 GHz | 1.348 (ff) | +1.152 | 1.347 (ff) | +1.153 | `runs/wires/tuning-ff.txt` |
 | range_high | at least 5 GHz | 8.165 (ss) | +3.165 | 8.035 (ss) | +3.035 | `runs/wires/tuning-ss.txt` |
-| band_overlap | at least 10 % | 79.1 (ss) | +69.1 | 78.96 (ss) | +68.96 | `runs/wires/tuning-ss.txt` |
-| duty_low | at least 46 % | 47.34 (ss) | +1.342 | 47.16 (ss) | +1.162 | `runs/wires/d2s-ss.txt` |
+| band_overlap | at least 10 % | 79.1 (ss) | +69.1 | 78.97 (ss) | +68.97 | `runs/wires/tuning-ss.txt` |
+| duty_low | at least 46 % | 47.34 (ss) | +1.342 | 47.16 (ss) | +1.161 | `runs/wires/d2s-ss.txt` |
 | duty_high | at most 54 % | 52.77 (ss) | +1.233 | 52.89 (ss) | +1.111 | `runs/wires/d2s-ss.txt` |
-| spur | at most -32 dBc | -96 (tt) | +64 | -95.22 (ff) | +63.22 | `runs/wires/pump-ff.txt` |
+| spur | at most -32 dBc | -95.44 (tt) | +63.44 | -95.12 (ff) | +63.12 | `runs/wires/pump-ff.txt` |
 | power | at most 12 mW | 5.134 (tt) | +6.866 | 5.181 (tt) | +6.819 | `runs/wires/loop-tt.txt` |
 | lock_typical | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
 | lock_corners | at least 1 | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/loop-tt.txt` |
-| agreement | at most 20 % | 4.139 (ff) | +15.86 | 3.969 (ss) | +16.03 | `runs/wires/loop-ss.txt` |
-| lock_time | at most 10 us | 5.57 (ss) | +4.43 | 5.55 (ss) | +4.45 | `runs/wires/model-ss.txt` |
-| bandwidth_low | at least 5 MHz | 5.45 (ff) | +0.45 | 5.519 (ff) | +0.5191 | `runs/wires/model-ff.txt` |
+| agreement | at most 20 % | 2.853 (ss) | +17.15 | 4.661 (ss) | +15.34 | `runs/wires/loop-ss.txt` |
+| lock_time | at most 10 us | 5.434 (ss) | +4.566 | 5.334 (ss) | +4.666 | `runs/wires/model-ss.txt` |
+| bandwidth_low | at least 5 MHz | 5.45 (ff) | +0.4505 | 5.519 (ff) | +0.5191 | `runs/wires/model-ff.txt` |
 | bandwidth_high | at most 15 MHz | 11.3 (ss) | +3.7 | 11.65 (ss) | +3.354 | `runs/wires/model-ss.txt` |
-| peaking | at most 1.5 dB | 1.212 (ff) | +0.288 | 1.201 (ff) | +0.2989 | `runs/wires/model-ff.txt` |
-| jitter | at most 5 ps | 4.85 (ss) | +0.1503 | 4.753 (ss) | +0.2473 | `runs/wires/model-ss.txt` |
-| step_margin | at least 0 % | 4.961 (ss) | +4.961 | 4.917 (ss) | +4.917 | `runs/wires/tuning-ss.txt` |
-| ring_drift | -0.03 to 0.03 % | 0.00395 (ss) | +0.02605 | 0.004426 (ss) | +0.02557 | `runs/wires/tuning-ss.txt` |
-| supply_sensitivity | at most 0.07 ratio | 0.01299 (ss) | +0.05701 | 0.02207 (ss) | +0.04793 | `runs/wires/tuning-ss.txt` |
-| spur_supply | at most -30 dBc | -38.41 (ss) | +8.415 | -38.15 (ss) | +8.146 | `runs/wires/tuning-ss.txt` |
-| spur_supply_1mv | at most -50 dBc | -57.91 (ss) | +7.907 | -57.8 (ss) | +7.799 | `runs/wires/tuning-ss.txt` |
+| peaking | at most 1.5 dB | 1.212 (ff) | +0.2879 | 1.201 (ff) | +0.2989 | `runs/wires/model-ff.txt` |
+| jitter | at most 5 ps | 4.854 (ss) | +0.1461 | 4.764 (ss) | +0.2362 | `runs/wires/model-ss.txt` |
+| step_margin | at least 0 % | 4.962 (ss) | +4.962 | 4.918 (ss) | +4.918 | `runs/wires/tuning-ss.txt` |
+| ring_drift | -0.03 to 0.03 % | 0.003949 (ss) | +0.02605 | 0.004365 (ss) | +0.02563 | `runs/wires/tuning-ss.txt` |
+| supply_sensitivity | at most 0.07 ratio | 0.01303 (ss) | +0.05697 | 0.02213 (ss) | +0.04787 | `runs/wires/tuning-ss.txt` |
+| spur_supply | at most -30 dBc | -38.41 (ss) | +8.413 | -38.16 (ss) | +8.164 | `runs/wires/tuning-ss.txt` |
+| spur_supply_1mv | at most -50 dBc | -57.98 (ss) | +7.976 | -57.67 (ss) | +7.669 | `runs/wires/tuning-ss.txt` |
 | d2s_top | at least 1 flag | 1 (tt) | +0 | 1 (tt) | +0 | `runs/wires/d2s-tt.txt` |
-| d2s_start | at most 0.1 % | 0.06248 (tt) | +0.03752 | 0.06548 (ff) | +0.03452 | `runs/wires/d2s-ff.txt` |
+| d2s_start | at most 0.1 % | 0.0626 (tt) | +0.0374 | 0.06538 (ff) | +0.03462 | `runs/wires/d2s-ff.txt` |
 | d2s_offsets | at most 0 devices | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/d2s-tt.txt` |
 | preset_settle | at most 0.35 us | 0.2258 (ss) | +0.1242 | 0.2258 (ss) | +0.1242 | `runs/wires/preset-ss.txt` |
-| jitter_supply | at most 1 ps | 0.3595 (ff) | +0.6405 | 0.3634 (ff) | +0.6366 | `runs/wires/model-ff.txt` |
-| supply_step | at most 40 ps | 17.32 (ff) | +22.68 | 17.56 (ff) | +22.44 | `runs/wires/model-ff.txt` |
+| pfd_window_early | 70 to 110 ps | 78 (ff) | +8.003 | 121.7 (ss) | -11.68 | `runs/wires/model-ss.txt` |
+| pfd_window_late | 70 to 110 ps | 77.99 (ff) | +7.991 | 122 (ss) | -12.02 | `runs/wires/model-ss.txt` |
+| jitter_supply | at most 1 ps | 0.3492 (ff) | +0.6508 | 0.3655 (ff) | +0.6345 | `runs/wires/model-ff.txt` |
+| supply_step | at most 40 ps | 16.8 (ff) | +23.2 | 17.67 (ff) | +22.33 | `runs/wires/model-ff.txt` |
 | div_errors | at most 0 cases | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/div-tt.txt` |
 | div_cases | 42 to 42 cases | 42 (tt) | +0 | 42 (tt) | +0 | `runs/wires/div-tt.txt` |
-| pump_gain_zero | 0.8 to 1.25 ratio | 1.078 (ff) | +0.1719 | 1.058 (ff) | +0.1919 | `runs/wires/pump-ff.txt` |
+| pump_gain_zero | 0.8 to 1.25 ratio | 1.084 (ff) | +0.166 | 1.06 (ff) | +0.1901 | `runs/wires/pump-ff.txt` |
 | pump_calibration | at most 0 channels | 0 (tt) | +0 | 0 (tt) | +0 | `runs/wires/pump-tt.txt` |
 | band_overlap_tt | at least 10 % | 82.91 (tt) | +72.91 | 82.98 (tt) | +72.98 | `runs/wires/tuning-tt.txt` |
-| bandwidth_low_tt | at least 5 MHz | 6.454 (tt) | +1.454 | 6.539 (tt) | +1.539 | `runs/wires/model-tt.txt` |
+| bandwidth_low_tt | at least 5 MHz | 6.455 (tt) | +1.455 | 6.539 (tt) | +1.539 | `runs/wires/model-tt.txt` |
 <!-- end of margins table -->
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI

@@ -28,3 +28,15 @@ iteration was not found.
 
 The div bench at ff with passives +20% stalls later, 6.2 ns into its band survey, at the
 reference's node x, and is not fixed; it stands in the pending list.
+
+## 3. With the replica's start-up
+
+The start-up that the replica gained later (note "Replica start-up from a supply ramp") added a
+detector, two timers and the filter bypass to the reference loop, and it carries a nodeset of
+those nodes at rest. The crossings rerun on it (`make -j2 crossings` on the blocks of 4c26eaa)
+stop at ss, -20 C in three benches: the tuning bench at code 3, whose run failed four times, the
+pump bench in its balance held at code 30 ("Transient op failed") and the div bench 28 ns into its
+band survey ("Timestep too small" at the node xrep.x). The same crossing ran the pump bench to
+its end on 35f4fd1, with its fallbacks. The replica itself starts at ss, -20 C in 1.14 us from a
+supply ramp in the start-up bench, and a ring driven by it oscillates 1.2 us after a 1 ns ramp, so
+the circuit runs there and the solver's trouble was not traced. It stands in the pending list.
